@@ -145,108 +145,127 @@ C {lab_pin.sym} 1700 570 0 1 {name=l82 lab=vint}
 C {lab_pin.sym} 1700 630 0 1 {name=l83 lab=vss}
 T {C_I 10 pF, six 1.67 pF units} 1180 650 0 0 0.2 0.2 {}
 T {preset ladder 3:2:2:3} 60 820 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 100 900 0 0 {name=R6 W=1 L=27.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 900 0 0 {name=R6 W=2 L=3.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 870 0 1 {name=l84 lab=vdda}
 C {lab_pin.sym} 100 930 0 1 {name=l85 lab=ladder1}
 C {lab_pin.sym} 80 900 0 0 {name=l86 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 250 900 0 0 {name=R7 W=1 L=27.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 250 900 0 0 {name=R7 W=2 L=3.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 250 870 0 1 {name=l87 lab=ladder1}
 C {lab_pin.sym} 250 930 0 1 {name=l88 lab=ladder2}
 C {lab_pin.sym} 230 900 0 0 {name=l89 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 900 0 0 {name=R8 W=1 L=27.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 900 0 0 {name=R8 W=2 L=3.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 870 0 1 {name=l90 lab=ladder2}
 C {lab_pin.sym} 400 930 0 1 {name=l91 lab=tap_hi}
 C {lab_pin.sym} 380 900 0 0 {name=l92 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 550 900 0 0 {name=R9 W=1 L=27.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 550 900 0 0 {name=R9 W=2 L=3.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 550 870 0 1 {name=l93 lab=tap_hi}
 C {lab_pin.sym} 550 930 0 1 {name=l94 lab=ladder3}
 C {lab_pin.sym} 530 900 0 0 {name=l95 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 900 0 0 {name=R10 W=1 L=27.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 900 0 0 {name=R10 W=2 L=3.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 870 0 1 {name=l96 lab=ladder3}
 C {lab_pin.sym} 700 930 0 1 {name=l97 lab=tap_mid}
 C {lab_pin.sym} 680 900 0 0 {name=l98 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 850 900 0 0 {name=R11 W=1 L=27.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 850 900 0 0 {name=R11 W=2 L=3.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 850 870 0 1 {name=l99 lab=tap_mid}
 C {lab_pin.sym} 850 930 0 1 {name=l100 lab=ladder4}
 C {lab_pin.sym} 830 900 0 0 {name=l101 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 900 0 0 {name=R12 W=1 L=27.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 900 0 0 {name=R12 W=2 L=3.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 870 0 1 {name=l102 lab=ladder4}
 C {lab_pin.sym} 1000 930 0 1 {name=l103 lab=tap_lo}
 C {lab_pin.sym} 980 900 0 0 {name=l104 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1150 900 0 0 {name=R13 W=1 L=27.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1150 900 0 0 {name=R13 W=2 L=3.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1150 870 0 1 {name=l105 lab=tap_lo}
 C {lab_pin.sym} 1150 930 0 1 {name=l106 lab=ladder5}
 C {lab_pin.sym} 1130 900 0 0 {name=l107 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1300 900 0 0 {name=R14 W=1 L=27.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 900 0 0 {name=R14 W=2 L=3.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 870 0 1 {name=l108 lab=ladder5}
 C {lab_pin.sym} 1300 930 0 1 {name=l109 lab=ladder6}
 C {lab_pin.sym} 1280 900 0 0 {name=l110 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1450 900 0 0 {name=R15 W=1 L=27.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1450 900 0 0 {name=R15 W=2 L=3.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1450 870 0 1 {name=l111 lab=ladder6}
-C {lab_pin.sym} 1450 930 0 1 {name=l112 lab=vss}
+C {lab_pin.sym} 1450 930 0 1 {name=l112 lab=foot}
 C {lab_pin.sym} 1430 900 0 0 {name=l113 lab=vss}
-T {9.3 kohm units, 19 uA in all, so each tap sees about 20 kohm} 60 950 0 0 0.2 0.2 {}
+T {800 ohm units, about 2 kohm at each tap against 10 pF} 60 950 0 0 0.2 0.2 {}
+T {225 uA, drawn only while a preset holds the foot on} 60 970 0 0 0.2 0.2 {}
 T {preset switches} 60 1120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1200 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1200 0 0 {name=M11 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 1170 0 1 {name=l114 lab=vdda}
 C {lab_pin.sym} 80 1200 0 0 {name=l115 lab=pre_lo}
 C {lab_pin.sym} 120 1230 0 1 {name=l116 lab=pre_lo_b}
 C {lab_pin.sym} 120 1200 0 1 {name=l117 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1400 0 0 {name=M12 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1400 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 1370 0 1 {name=l118 lab=pre_lo_b}
 C {lab_pin.sym} 80 1400 0 0 {name=l119 lab=pre_lo}
 C {lab_pin.sym} 120 1430 0 1 {name=l120 lab=vss}
 C {lab_pin.sym} 120 1400 0 1 {name=l121 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1200 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1200 0 0 {name=M13 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1170 0 1 {name=l122 lab=vdda}
 C {lab_pin.sym} 280 1200 0 0 {name=l123 lab=pre_mid}
 C {lab_pin.sym} 320 1230 0 1 {name=l124 lab=pre_mid_b}
 C {lab_pin.sym} 320 1200 0 1 {name=l125 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1400 0 0 {name=M14 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1400 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1370 0 1 {name=l126 lab=pre_mid_b}
 C {lab_pin.sym} 280 1400 0 0 {name=l127 lab=pre_mid}
 C {lab_pin.sym} 320 1430 0 1 {name=l128 lab=vss}
 C {lab_pin.sym} 320 1400 0 1 {name=l129 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1200 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1200 0 0 {name=M15 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 1170 0 1 {name=l130 lab=vdda}
 C {lab_pin.sym} 480 1200 0 0 {name=l131 lab=pre_hi}
 C {lab_pin.sym} 520 1230 0 1 {name=l132 lab=pre_hi_b}
 C {lab_pin.sym} 520 1200 0 1 {name=l133 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1400 0 0 {name=M16 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1400 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 1370 0 1 {name=l134 lab=pre_hi_b}
 C {lab_pin.sym} 480 1400 0 0 {name=l135 lab=pre_hi}
 C {lab_pin.sym} 520 1430 0 1 {name=l136 lab=vss}
 C {lab_pin.sym} 520 1400 0 1 {name=l137 lab=vss}
-T {minimum inverters for the complements} 60 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1400 0 0 {name=M17 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {inverters for the complements, sized for the 40 um gates} 60 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1400 0 0 {name=M17 L=0.5 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1370 0 1 {name=l138 lab=vint}
 C {lab_pin.sym} 780 1400 0 0 {name=l139 lab=pre_lo}
 C {lab_pin.sym} 820 1430 0 1 {name=l140 lab=tap_lo}
 C {lab_pin.sym} 820 1400 0 1 {name=l141 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=M18 L=0.5 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=M18 L=0.5 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 1 {name=l142 lab=tap_lo}
 C {lab_pin.sym} 780 1200 0 0 {name=l143 lab=pre_lo_b}
 C {lab_pin.sym} 820 1230 0 1 {name=l144 lab=vint}
 C {lab_pin.sym} 820 1200 0 1 {name=l145 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1400 0 0 {name=M19 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1400 0 0 {name=M19 L=0.5 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1370 0 1 {name=l146 lab=vint}
 C {lab_pin.sym} 980 1400 0 0 {name=l147 lab=pre_mid}
 C {lab_pin.sym} 1020 1430 0 1 {name=l148 lab=tap_mid}
 C {lab_pin.sym} 1020 1400 0 1 {name=l149 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1200 0 0 {name=M20 L=0.5 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1200 0 0 {name=M20 L=0.5 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1170 0 1 {name=l150 lab=tap_mid}
 C {lab_pin.sym} 980 1200 0 0 {name=l151 lab=pre_mid_b}
 C {lab_pin.sym} 1020 1230 0 1 {name=l152 lab=vint}
 C {lab_pin.sym} 1020 1200 0 1 {name=l153 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=M21 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=M21 L=0.5 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1370 0 1 {name=l154 lab=vint}
 C {lab_pin.sym} 1180 1400 0 0 {name=l155 lab=pre_hi}
 C {lab_pin.sym} 1220 1430 0 1 {name=l156 lab=tap_hi}
 C {lab_pin.sym} 1220 1400 0 1 {name=l157 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=M22 L=0.5 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=M22 L=0.5 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 1 {name=l158 lab=tap_hi}
 C {lab_pin.sym} 1180 1200 0 0 {name=l159 lab=pre_hi_b}
 C {lab_pin.sym} 1220 1230 0 1 {name=l160 lab=vint}
 C {lab_pin.sym} 1220 1200 0 1 {name=l161 lab=vdda}
-T {wide enough that the 20 kohm taps, not the gates, set the 2 us settling} 760 1450 0 0 0.2 0.2 {}
+T {wide enough that the mid preset settles to 0.3 % in 320 ns at ss} 760 1450 0 0 0.2 0.2 {}
 T {L=0.5 keeps the off leakage into C_I low at 125 C} 760 1470 0 0 0.2 0.2 {}
+T {ladder foot, one switch for each preset} 1460 1120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1400 0 0 {name=M23 L=0.15 W=100 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 1370 0 1 {name=l162 lab=foot}
+C {lab_pin.sym} 1480 1400 0 0 {name=l163 lab=pre_lo}
+C {lab_pin.sym} 1520 1430 0 1 {name=l164 lab=vss}
+C {lab_pin.sym} 1520 1400 0 1 {name=l165 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1400 0 0 {name=M24 L=0.15 W=100 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 1370 0 1 {name=l166 lab=foot}
+C {lab_pin.sym} 1680 1400 0 0 {name=l167 lab=pre_mid}
+C {lab_pin.sym} 1720 1430 0 1 {name=l168 lab=vss}
+C {lab_pin.sym} 1720 1400 0 1 {name=l169 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 1400 0 0 {name=M25 L=0.15 W=100 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 1370 0 1 {name=l170 lab=foot}
+C {lab_pin.sym} 1880 1400 0 0 {name=l171 lab=pre_hi}
+C {lab_pin.sym} 1920 1430 0 1 {name=l172 lab=vss}
+C {lab_pin.sym} 1920 1400 0 1 {name=l173 lab=vss}
+T {about 10 ohm on, so the taps sit within 0.25 % of their shares} 1460 1450 0 0 0.2 0.2 {}
+T {off, the ladder rests at vdda and draws nothing} 1460 1470 0 0 0.2 0.2 {}
