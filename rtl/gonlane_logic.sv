@@ -66,7 +66,7 @@ module gonlane_logic (
     mash modulator (
         .clk_div(clk_div),
         .rst_n(rst_div_n),
-        .enable(enable),
+        .run(enable),
         .frac_en(frac_en),
         .n(n),
         .f(f),

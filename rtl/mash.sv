@@ -1,7 +1,9 @@
-module mash (
+module mash #(
+    parameter logic [3:0] OPEN_RATIO = 4'd4
+) (
     input  logic              clk_div,
     input  logic              rst_n,
-    input  logic              enable,
+    input  logic              run,
     input  logic              frac_en,
     input  logic [3:0]        n,
     input  logic [6:0]        f,
@@ -9,12 +11,13 @@ module mash (
     output logic [3:0]        d
 );
 
-    // N, F and frac_en come from clk_ref registers without a handshake. They are
-    // taken once, on the clk_div edge after enable has passed two flops, so they
-    // must be written before enable is set. A later write takes effect at the
-    // next rising edge of enable.
-    logic enable_meta;
-    logic enable_sync;
+    // run comes from the sequencer in clk_ref and passes two flops. N, F and
+    // frac_en come from clk_ref registers without a handshake and are taken
+    // once, on the clk_div edge after run has passed the two flops, so they
+    // must be written before the sequencer is started. A later write takes
+    // effect at the next rise of run.
+    logic run_meta;
+    logic run_sync;
     logic running;
     logic dither;
     logic [3:0] n_held;
@@ -23,17 +26,17 @@ module mash (
 
     always_ff @(posedge clk_div or negedge rst_n) begin
         if (!rst_n) begin
-            enable_meta <= 1'b0;
-            enable_sync <= 1'b0;
+            run_meta <= 1'b0;
+            run_sync <= 1'b0;
             running <= 1'b0;
             n_held <= 4'd7;
             f_held <= 7'd0;
             frac_held <= 1'b0;
         end else begin
-            enable_meta <= enable;
-            enable_sync <= enable_meta;
-            running <= enable_sync;
-            if (enable_sync && !running) begin
+            run_meta <= run;
+            run_sync <= run_meta;
+            running <= run_sync;
+            if (run_sync && !running) begin
                 n_held <= n;
                 f_held <= f;
                 frac_held <= frac_en;
@@ -43,14 +46,15 @@ module mash (
 
     assign dither = running && frac_held;
 
-    // accumulators, each stage one cycle behind the one before
+    // accumulators, each stage one cycle behind the one before, and each
+    // adding its own carry back so that it wraps at 127
     logic [6:0] sum1, sum2, sum3;
     logic carry1, carry2, carry3;
     logic [7:0] next1, next2, next3;
 
     assign next1 = {1'b0, sum1} + {1'b0, f_held} + {7'd0, carry1};
-    assign next2 = {1'b0, sum2} + {1'b0, sum1};
-    assign next3 = {1'b0, sum3} + {1'b0, sum2};
+    assign next2 = {1'b0, sum2} + {1'b0, sum1} + {7'd0, carry2};
+    assign next3 = {1'b0, sum3} + {1'b0, sum2} + {7'd0, carry3};
 
     always_ff @(posedge clk_div or negedge rst_n) begin
         if (!rst_n) begin
@@ -95,13 +99,14 @@ module mash (
 
     assign ratio = n_held + 4'(y);
 
+    // the divider counts D = 4 for the monitor until the modulator runs
     always_ff @(posedge clk_div or negedge rst_n) begin
         if (!rst_n) begin
             y <= 4'sd0;
-            d <= 4'd7;
+            d <= OPEN_RATIO;
         end else begin
             y <= dither ? offset : 4'sd0;
-            d <= ratio;
+            d <= running ? ratio : OPEN_RATIO;
         end
     end
 

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from tools import spice
 from tools.hkmash import hkmash
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -12,6 +13,7 @@ DECK = ROOT / "benches" / "cosim_smoke.sp"
 RUN_DIR = ROOT / "build" / "work" / "cosim_smoke"
 NINT = 7
 FRAC = 37
+OPEN_RATIO = 4
 MODULUS = 127
 DIV_PERIOD = 9.9e-9
 SAMPLE_START = 1.05e-9
@@ -19,15 +21,19 @@ FIRST_CLOCK_EDGE = 12e-9
 
 
 def align(ratios, n, frac):
-    """Return the sample at which the modulator output starts, checked against the model."""
+    """Return the sample at which the modulator output starts, checked against the model.
+
+    D holds the open-loop ratio, then N, until the first y of the model.
+    """
     ratios = np.asarray(ratios)
+    opened = int(np.flatnonzero(ratios != OPEN_RATIO)[0])
     model = n + np.asarray(hkmash(frac, len(ratios)))
     first_model = int(np.flatnonzero(model != n)[0])
-    first_logic = int(np.flatnonzero(ratios != n)[0])
+    first_logic = opened + int(np.flatnonzero(ratios[opened:] != n)[0])
     start = first_logic - first_model
-    if start < 0:
+    if start < opened:
         raise ValueError("D left N earlier than the model allows")
-    if np.any(ratios[:start] != n):
+    if np.any(ratios[opened:start] != n):
         raise ValueError("D moved before the modulator started")
     return start
 
@@ -44,16 +50,10 @@ def smoke():
 
     # signoff puts the project root in place of $ROOT, and so does this run
     deck = DECK.read_text().replace("$ROOT", str(ROOT))
-    (RUN_DIR / "run.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=RUN_DIR, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (RUN_DIR / "run.log").write_text(log)
-    assert run.returncode == 0, log
-    for word in ("Error", "error:", "Cannot open", "failed"):
-        assert word not in log, f"ngspice reported {word!r}, see {RUN_DIR / 'run.log'}"
-
-    table = np.loadtxt(RUN_DIR / "cosim_smoke.txt", skiprows=1)
-    assert table.ndim == 2 and table.shape[1] == 4 and len(table) > 300
+    spice.run(RUN_DIR, "run", deck, outputs=("cosim_smoke.txt",))
+    columns = spice.read_table(RUN_DIR / "cosim_smoke.txt", ("ratio", "readback", "preset_mid"))
+    table = np.column_stack([columns[name] for name in ("time", "ratio", "readback", "preset_mid")])
+    assert len(table) > 300
     cycles = (table[:, 0] - SAMPLE_START) / DIV_PERIOD
     assert np.all(np.abs(cycles - np.rint(cycles)) < 1e-3), "samples off the mid-cycle grid"
     assert table[0, 0] < FIRST_CLOCK_EDGE
@@ -87,7 +87,7 @@ def test_readback_and_preset(smoke):
     preset_mid = smoke[:, 2]
     assert readback[-1] == FRAC
     # the first sample comes before any clock edge, so it shows the reset values
-    assert smoke[0, 0] == NINT
+    assert smoke[0, 0] == OPEN_RATIO
     assert preset_mid[0] == 1
     assert preset_mid[-1] == 0
     release = int(np.flatnonzero(preset_mid == 0)[0])
@@ -96,11 +96,13 @@ def test_readback_and_preset(smoke):
 
 def test_align_known_answers():
     model = NINT + np.asarray(hkmash(FRAC, 300))
-    delayed = np.concatenate((np.full(9, NINT), model))[:300]
+    delayed = np.concatenate((np.full(5, OPEN_RATIO), np.full(4, NINT), model))[:300]
     assert align(delayed, NINT, FRAC) == 9
     early = delayed.copy()
-    early[0] = NINT + 1
+    early[5] = NINT + 1
     with pytest.raises(ValueError):
         align(early, NINT, FRAC)
     with pytest.raises(IndexError):
         align(np.full(300, NINT), NINT, FRAC)
+    with pytest.raises(IndexError):
+        align(np.full(300, OPEN_RATIO), NINT, FRAC)

@@ -10,32 +10,37 @@ from tools.hkmash import hkmash
 
 ROOT = Path(__file__).resolve().parents[1]
 WORK = ROOT / "build" / "work" / "logic_tests"
-CYCLES = 2000
-# edges from enable to the first y: two synchroniser flops, the load of N and F,
+BLOCK = 1000
+CYCLES = 131 * BLOCK
+# edges from run to the first y: two synchroniser flops, the load of N and F,
 # three accumulator stages and the output adder
 LATENCY = 6
-CASES = {1: 7, 37: 6, 63: 8, 126: 7}
+# D leaves the open-loop ratio on the fourth edge after run
+OPEN_RATIO = 4
+OPEN_CYCLES = 3
+CASES = {1: 7, 2: 6, 64: 8, 100: 7, 37: 6, 126: 8}
 
 
 def parse(output):
     """Return {F: (y array, d array)} from the dump testbench."""
     rows = {}
-    for line in output.splitlines():
-        if not line.startswith("sample"):
+    lines = output.splitlines()
+    for line in lines:
+        if not line.startswith("block"):
             continue
-        match = re.fullmatch(r"sample (\d+) (\d+) (-?\d+) (\d+)", line)
-        if not match:
-            raise ValueError(f"unparsed line: {line!r}")
-        frac, cycle, y, d = map(int, match.groups())
-        rows.setdefault(frac, []).append((cycle, y, d))
-    if "done" not in output.splitlines():
+        match = re.fullmatch(r"block (\d+) (\d+) ([0-7]+) ([0-9a-f]+)", line)
+        if not match or len(match.group(3)) != BLOCK or len(match.group(4)) != BLOCK:
+            raise ValueError(f"unparsed line: {line[:60]!r}")
+        rows.setdefault(int(match.group(1)), []).append((int(match.group(2)), match.group(3), match.group(4)))
+    if "done" not in lines:
         raise ValueError("the dump did not finish")
     result = {}
-    for frac, samples in rows.items():
-        cycles = [cycle for cycle, _, _ in samples]
-        if cycles != list(range(len(cycles))):
+    for frac, blocks in rows.items():
+        if [first for first, _, _ in blocks] != list(range(0, len(blocks) * BLOCK, BLOCK)):
             raise ValueError(f"cycles missing for F = {frac}")
-        result[frac] = (np.array([y for _, y, _ in samples]), np.array([d for _, _, d in samples]))
+        y = np.array([int(digit, 8) - 3 for _, digits, _ in blocks for digit in digits])
+        d = np.array([int(digit, 16) for _, _, digits in blocks for digit in digits])
+        result[frac] = (y, d)
     return result
 
 
@@ -57,20 +62,27 @@ def dump():
 def test_rtl_matches_model(dump, frac):
     ratio = CASES[frac]
     y, d = dump[frac]
-    assert len(y) >= LATENCY + 1 + CYCLES
-    expected = np.array(hkmash(frac, CYCLES))
+    assert len(y) == CYCLES
+    expected = np.array(hkmash(frac, CYCLES - LATENCY))
     assert np.all(y[:LATENCY] == 0)
-    assert np.array_equal(y[LATENCY:LATENCY + CYCLES], expected)
-    assert np.array_equal(d[LATENCY + 1:LATENCY + 1 + CYCLES], ratio + expected)
+    assert np.array_equal(y[LATENCY:], expected)
+    assert np.all(d[:OPEN_CYCLES] == OPEN_RATIO)
+    assert np.all(d[OPEN_CYCLES:LATENCY + 1] == ratio)
+    assert np.array_equal(d[LATENCY + 1:], ratio + expected[:-1])
 
 
 def test_parse_rejects_garbled():
-    good = "sample 5 0 0 7\nsample 5 1 1 8\ndone\n"
+    first = "0" * (BLOCK - 1) + "7"
+    second = "7" * (BLOCK - 1) + "c"
+    good = f"block 5 0 {first} {second}\nblock 5 1000 {first} {second}\ndone\n"
     y, d = parse(good)[5]
-    assert list(y) == [0, 1] and list(d) == [7, 8]
+    assert list(y[:2]) == [-3, -3] and y[BLOCK - 1] == 4 and len(y) == 2 * BLOCK
+    assert d[0] == 7 and d[BLOCK - 1] == 12
     with pytest.raises(ValueError):
-        parse("sample 5 0 0 7\nsample 5 x 1 8\ndone\n")
+        parse(f"block 5 0 {first[:-1]}8 {second}\ndone\n")
     with pytest.raises(ValueError):
-        parse("sample 5 0 0 7\nsample 5 2 1 8\ndone\n")
+        parse(f"block 5 0 {first[:-1]} {second}\ndone\n")
     with pytest.raises(ValueError):
-        parse("sample 5 0 0 7\n")
+        parse(f"block 5 0 {first} {second}\nblock 5 2000 {first} {second}\ndone\n")
+    with pytest.raises(ValueError):
+        parse(f"block 5 0 {first} {second}\n")

@@ -9,10 +9,16 @@ MODULUS = WIDTH - 1
 Y_MIN = -3
 Y_MAX = 4
 
-# 127 * 128 * 128 cycles hold a whole number of periods for every F
-LONG_RUN = MODULUS * WIDTH * WIDTH
+# every stage wraps at 127, so the sequence repeats after 127^3 cycles for every F
+LONG_RUN = MODULUS ** 3
 # the reset state is never revisited, and y is periodic from cycle 3 on
 SETTLE = 16
+
+# spectrum check: Hann segments of 2^15 cycles, lines judged from f_ref/10^4 (10 kHz) up
+SEGMENT = 1 << 15
+LOWEST_LINE = 1e-4
+# variance of the last stage's residue, uniform on 0 to 127
+RESIDUE_VARIANCE = (WIDTH * WIDTH - 1) / 12
 
 
 def _check_frac(frac):
@@ -21,13 +27,26 @@ def _check_frac(frac):
     return int(frac)
 
 
+def _stage(added):
+    """Carries and residues of one accumulator that adds its own carry back.
+
+    s + c after cycle n is the running sum of the input mod 127, held as 1 to
+    127 once the sum is above 0, so the carries follow from the running sum.
+    """
+    total = np.cumsum(added)
+    wraps = np.where(total > 0, (total - 1) // MODULUS, 0)
+    carry = np.diff(wraps, prepend=0)
+    residue = total - MODULUS * wraps - carry
+    return carry, residue
+
+
 def sequence(frac, n_cycles, frac_en=True):
     """Return y[0:n_cycles] as an int64 NumPy array.
 
     All registers start at 0 and y[0] is the output of the first clock.
-    Stages two and three add the residue that the stage before them made in
-    the same cycle, so a pipelined implementation gives this sequence
-    delayed by its latency.
+    Every stage adds its own carry of the cycle before, and stages two and
+    three add the residue that the stage before them made in the same cycle,
+    so a pipelined implementation gives this sequence delayed by its latency.
     """
     frac = _check_frac(frac)
     n_cycles = int(n_cycles)
@@ -38,19 +57,9 @@ def sequence(frac, n_cycles, frac_en=True):
 
     cycle = np.arange(n_cycles, dtype=np.int64)
 
-    # stage 1: s1 + c1 before cycle n is n*F mod 127, held as 1..127 after reset
-    held = (cycle * frac - 1) % MODULUS + 1
-    held[0] = 0
-    total = held + frac
-    c1 = total >> BITS
-    s1 = total & (WIDTH - 1)
-
-    # stages 2 and 3 are plain accumulators, so their carries follow from running sums
-    sum2 = np.cumsum(s1)
-    c2 = np.diff(sum2 >> BITS, prepend=0)
-    s2 = sum2 & (WIDTH - 1)
-    sum3 = np.cumsum(s2)
-    c3 = np.diff(sum3 >> BITS, prepend=0)
+    c1, s1 = _stage(np.full(n_cycles, frac, dtype=np.int64))
+    c2, s2 = _stage(s1)
+    c3, _ = _stage(s2)
 
     c2_1 = np.concatenate(([0], c2[:-1]))
     c3_1 = np.concatenate(([0], c3[:-1]))
@@ -98,8 +107,34 @@ def period(frac, frac_en=True):
     frac = _check_frac(frac)
     y = sequence(frac, SETTLE + 2 * LONG_RUN, frac_en)
     steady = y[SETTLE:SETTLE + LONG_RUN]
-    candidates = sorted({factor * (1 << power) for factor in (1, MODULUS) for power in range(2 * BITS + 1)})
+    candidates = [MODULUS ** power for power in range(4)]
     for length in candidates:
         if np.array_equal(steady, y[SETTLE + length:SETTLE + length + LONG_RUN]):
             return length
     raise RuntimeError(f"no period of y divides {LONG_RUN} for F = {frac}")
+
+
+def line_excess_db(y, frac):
+    """Height in dB of the highest line of y's spectrum above the third-order floor.
+
+    The floor is that of (128 - z^-1) y = F - (1 - z^-1)^3 e with e white and
+    uniform on 0 to 127. y is cut into Hann segments of SEGMENT cycles, whose
+    power spectra are averaged, and lines from LOWEST_LINE of the clock up to
+    half of it are compared with the floor through the same window.
+    """
+    y = np.asarray(y, dtype=float)
+    if y.ndim != 1 or y.size < SEGMENT:
+        raise ValueError(f"need at least {SEGMENT} cycles of y")
+    if not np.all(np.isfinite(y)):
+        raise ValueError("y holds a non-finite value")
+    frac = _check_frac(frac)
+
+    window = np.hanning(SEGMENT + 1)[:SEGMENT]
+    segments = (y[:y.size // SEGMENT * SEGMENT] - frac / MODULUS).reshape(-1, SEGMENT)
+    power = (np.abs(np.fft.rfft(segments * window, axis=1)) ** 2).mean(axis=0)
+
+    frequency = np.arange(SEGMENT // 2 + 1) / SEGMENT
+    delay = np.exp(-2j * np.pi * frequency)
+    floor = (window ** 2).sum() * RESIDUE_VARIANCE * np.abs((1 - delay) ** 3) ** 2 / np.abs(WIDTH - delay) ** 2
+    judged = frequency >= LOWEST_LINE
+    return float(10 * np.log10((power[judged] / floor[judged]).max()))

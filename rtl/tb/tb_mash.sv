@@ -2,12 +2,15 @@
 
 module tb_mash;
 
-    localparam int PERIOD = 32512;
+    localparam int RUN_CYCLES = 20000;
     localparam int LATENCY = 6;
+    // 127 times the sum of y over any window, less F times its length, is the
+    // change of y plus that of the second difference of the last residue
+    localparam int SUM_BOUND = 2 * 4 + 2 * 254;
 
     logic clk_div = 1'b0;
     logic rst_n = 1'b0;
-    logic enable = 1'b0;
+    logic run = 1'b0;
     logic frac_en = 1'b0;
     logic [3:0] n = 4'd7;
     logic [6:0] f = 7'd0;
@@ -17,13 +20,14 @@ module tb_mash;
     int failures = 0;
     int checks = 0;
 
-    mash dut (.clk_div(clk_div), .rst_n(rst_n), .enable(enable), .frac_en(frac_en), .n(n), .f(f), .y(y), .d(d));
+    mash dut (.clk_div(clk_div), .rst_n(rst_n), .run(run), .frac_en(frac_en), .n(n), .f(f), .y(y), .d(d));
 
     always #5 clk_div = !clk_div;
 
     // every cycle: y in range, and D = N + y one cycle later
     logic signed [3:0] y_last = 4'sd0;
     logic [3:0] n_last = 4'd7;
+    logic running_last = 1'b0;
 
     always @(posedge clk_div) begin
         #1;
@@ -33,7 +37,7 @@ module tb_mash;
                 failures++;
                 $display("FAIL y = %0d out of range", y);
             end
-            if ($signed({1'b0, d}) != $signed({1'b0, n_last}) + y_last) begin
+            if (running_last && $signed({1'b0, d}) != $signed({1'b0, n_last}) + y_last) begin
                 failures++;
                 $display("FAIL d = %0d for N = %0d and y = %0d", d, n_last, y_last);
             end
@@ -44,38 +48,48 @@ module tb_mash;
         end
         y_last = y;
         n_last = dut.n_held;
+        running_last = dut.running;
     end
 
     task automatic start(input int ratio, input int frac, input bit dither);
-        enable = 1'b0;
+        run = 1'b0;
         repeat (4) @(negedge clk_div);
+        checks++;
+        if (d != 4'd4) begin
+            failures++;
+            $display("FAIL d = %0d with the modulator stopped", d);
+        end
         n = 4'(ratio);
         f = 7'(frac);
         frac_en = dither;
         @(negedge clk_div);
-        enable = 1'b1;
+        run = 1'b1;
         repeat (LATENCY + 2) @(negedge clk_div);
     endtask
 
-    // sum of y over one whole period must be exactly F times PERIOD / 127
+    // the running sum of y keeps to F/127 a cycle within a fixed bound
     task automatic check_mean(input int ratio, input int frac);
-        longint total;
+        longint error;
+        longint worst;
         int low, high;
         start(ratio, frac, 1'b1);
         repeat (100) @(negedge clk_div);
-        total = 0;
+        error = 0;
+        worst = 0;
         low = 0;
         high = 0;
-        repeat (PERIOD) begin
+        repeat (RUN_CYCLES) begin
             @(negedge clk_div);
-            total += y;
+            error += 127 * y - frac;
+            if (error > worst) worst = error;
+            if (-error > worst) worst = -error;
             if (y < low) low = y;
             if (y > high) high = y;
         end
         checks++;
-        if (total * 127 != longint'(frac) * PERIOD) begin
+        if (worst > SUM_BOUND) begin
             failures++;
-            $display("FAIL N = %0d F = %0d: sum of y %0d over %0d cycles", ratio, frac, total, PERIOD);
+            $display("FAIL N = %0d F = %0d: 127 sum of y strays %0d from F times the cycles", ratio, frac, worst);
         end
         if (frac > 0 && high - low < 3) begin
             failures++;
@@ -96,7 +110,7 @@ module tb_mash;
         end
     endtask
 
-    // N and F written while enabled wait for the next rise of enable
+    // N and F written while running wait for the next rise of run
     task automatic check_hold;
         start(7, 37, 1'b1);
         n = 4'd6;
@@ -105,13 +119,14 @@ module tb_mash;
         checks++;
         if (dut.n_held != 4'd7 || dut.f_held != 7'd37) begin
             failures++;
-            $display("FAIL words taken while enabled");
+            $display("FAIL words taken while running");
         end
         start(6, 90, 1'b1);
+        repeat (2) @(negedge clk_div);
         checks++;
         if (dut.n_held != 4'd6 || dut.f_held != 7'd90) begin
             failures++;
-            $display("FAIL words not taken at enable");
+            $display("FAIL words not taken at run");
         end
     endtask
 
@@ -121,6 +136,8 @@ module tb_mash;
 
         check_mean(7, 37);
         check_mean(6, 1);
+        check_mean(7, 2);
+        check_mean(8, 100);
         check_mean(8, 63);
         check_mean(6, 126);
         check_mean(8, 126);

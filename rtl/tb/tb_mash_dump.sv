@@ -2,31 +2,41 @@
 
 module tb_mash_dump;
 
-    localparam int CYCLES = 2008;
+    localparam int BLOCK = 1000;
+    localparam int BLOCKS = 131;
 
     logic clk_div = 1'b0;
     logic rst_n = 1'b0;
-    logic enable = 1'b0;
+    logic run = 1'b0;
     logic frac_en = 1'b1;
     logic [3:0] n = 4'd7;
     logic [6:0] f = 7'd0;
     logic signed [3:0] y;
     logic [3:0] d;
 
-    mash dut (.clk_div(clk_div), .rst_n(rst_n), .enable(enable), .frac_en(frac_en), .n(n), .f(f), .y(y), .d(d));
+    mash dut (.clk_div(clk_div), .rst_n(rst_n), .run(run), .frac_en(frac_en), .n(n), .f(f), .y(y), .d(d));
 
     always #5 clk_div = !clk_div;
 
-    // one line a cycle from the first edge after enable: frac, cycle, y, d
+    // from the first edge after run, lines of BLOCK cycles: F, first cycle,
+    // y + 3 as one octal digit a cycle, then D as one hex digit a cycle
     task automatic dump(input int ratio, input int frac);
-        enable = 1'b0;
+        string offsets;
+        string ratios;
+        run = 1'b0;
         repeat (8) @(negedge clk_div);
         n = 4'(ratio);
         f = 7'(frac);
-        enable = 1'b1;
-        for (int cycle = 0; cycle < CYCLES; cycle++) begin
-            @(negedge clk_div);
-            $display("sample %0d %0d %0d %0d", frac, cycle, y, d);
+        run = 1'b1;
+        for (int block = 0; block < BLOCKS; block++) begin
+            offsets = "";
+            ratios = "";
+            for (int cycle = 0; cycle < BLOCK; cycle++) begin
+                @(negedge clk_div);
+                offsets = {offsets, $sformatf("%0o", 3'(y + 4'sd3))};
+                ratios = {ratios, $sformatf("%0h", d)};
+            end
+            $display("block %0d %0d %s %s", frac, block * BLOCK, offsets, ratios);
         end
     endtask
 
@@ -34,9 +44,11 @@ module tb_mash_dump;
         repeat (3) @(negedge clk_div);
         rst_n = 1'b1;
         dump(7, 1);
+        dump(6, 2);
+        dump(8, 64);
+        dump(7, 100);
         dump(6, 37);
-        dump(8, 63);
-        dump(7, 126);
+        dump(8, 126);
         $display("done");
         $finish;
     end

@@ -72,7 +72,7 @@ module tb_regs;
         expect_bit(pre_hi, 1'b0, "pre_hi after reset");
         expect_bit(cal_fail, 1'b0, "cal_fail after reset");
         checks++;
-        if (band != 4'd8 || ip != 4'd5 || d != 4'd7) begin
+        if (band != 4'd8 || ip != 4'd5 || d != 4'd4) begin
             failures++;
             $display("FAIL outputs after reset: band %0d ip %0d d %0d", band, ip, d);
         end
