@@ -30,12 +30,12 @@ ain [low low reg_wdata5 low reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0
 
 alogic [din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0]
 + [dd3 dd2 dd1 dd0 dband3 dband2 dband1 dband0 dip3 dip2 dip1 dip0 dpre_lo dpre_mid dpre_hi
-+ dlocked dlol dcal_fail drd7 drd6 drd5 drd4 drd3 drd2 drd1 drd0] gonlane_logic
++ dlocked dlol dcal_fail dloop_en dcal_up dcal_dn drd7 drd6 drd5 drd4 drd3 drd2 drd1 drd0] gonlane_logic
 .model gonlane_logic d_cosim(simulation="$ROOT/build/cosim/gonlane_cosim.so" delay=100p)
 
 * back to voltages
-aout [dd3 dd2 dd1 dd0 dpre_mid drd7 drd6 drd5 drd4 drd3 drd2 drd1 drd0]
-+ [d3 d2 d1 d0 pre_mid rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0] from_logic
+aout [dd3 dd2 dd1 dd0 dpre_mid dloop_en drd7 drd6 drd5 drd4 drd3 drd2 drd1 drd0]
++ [d3 d2 d1 d0 pre_mid loop_en rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0] from_logic
 .model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)
 
 * one sample in the middle of every divider cycle, the first at 10.95 ns before any
@@ -48,8 +48,9 @@ run
 let ratio = (8*v(d3) + 4*v(d2) + 2*v(d1) + v(d0))/v(vdd)
 let readback = (128*v(rd7) + 64*v(rd6) + 32*v(rd5) + 16*v(rd4) + 8*v(rd3) + 4*v(rd2) + 2*v(rd1) + v(rd0))/v(vdd)
 let preset_mid = v(pre_mid)/v(vdd)
+let closed = v(loop_en)/v(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata cosim_smoke.txt ratio readback preset_mid
+wrdata cosim_smoke.txt ratio readback preset_mid closed
 .endc
 .end

@@ -5,9 +5,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = ["rtl/reset_sync.sv", "rtl/regs.sv", "rtl/mash.sv", "rtl/lockdet.sv", "rtl/gonlane_logic.sv",
-           "rtl/tb/tb_reset.sv"]
-OUTPUT_BITS = 26
+SOURCES = ["rtl/reset_sync.sv", "rtl/regs.sv", "rtl/seq.sv", "rtl/monitor.sv", "rtl/mash.sv", "rtl/lockdet.sv",
+           "rtl/gonlane_logic.sv", "rtl/tb/tb_reset.sv"]
+OUTPUT_BITS = 29
 
 
 def unknown_bits(log):

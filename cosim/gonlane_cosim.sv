@@ -11,25 +11,28 @@
 //   0     16                  clk_ref
 //
 //   dout  d_cosim output pin  signal
-//   25:22 1 to 4              d[3:0]
-//   21:18 5 to 8              band[3:0]
-//   17:14 9 to 12             ip[3:0]
-//   13    13                  pre_lo
-//   12    14                  pre_mid
-//   11    15                  pre_hi
-//   10    16                  locked
-//   9     17                  lol
-//   8     18                  cal_fail
-//   7:0   19 to 26            reg_rdata[7:0]
+//   28:25 1 to 4              d[3:0]
+//   24:21 5 to 8              band[3:0]
+//   20:17 9 to 12             ip[3:0]
+//   16    13                  pre_lo
+//   15    14                  pre_mid
+//   14    15                  pre_hi
+//   13    16                  locked
+//   12    17                  lol
+//   11    18                  cal_fail
+//   10    19                  loop_en
+//   9     20                  cal_up
+//   8     21                  cal_dn
+//   7:0   22 to 29            reg_rdata[7:0]
 
 module gonlane_cosim (
     input  logic [15:0] din,
-    output logic [25:0] dout
+    output logic [28:0] dout
 );
 
     logic [7:0] reg_rdata;
     logic [3:0] d, band, ip;
-    logic pre_lo, pre_mid, pre_hi, locked, lol, cal_fail;
+    logic pre_lo, pre_mid, pre_hi, locked, lol, cal_fail, loop_en, cal_up, cal_dn;
 
     gonlane_logic logic_top (
         .clk_ref(din[0]),
@@ -47,9 +50,12 @@ module gonlane_cosim (
         .pre_hi(pre_hi),
         .locked(locked),
         .lol(lol),
-        .cal_fail(cal_fail)
+        .cal_fail(cal_fail),
+        .loop_en(loop_en),
+        .cal_up(cal_up),
+        .cal_dn(cal_dn)
     );
 
-    assign dout = {d, band, ip, pre_lo, pre_mid, pre_hi, locked, lol, cal_fail, reg_rdata};
+    assign dout = {d, band, ip, pre_lo, pre_mid, pre_hi, locked, lol, cal_fail, loop_en, cal_up, cal_dn, reg_rdata};
 
 endmodule

@@ -15,7 +15,12 @@ module regs (
     output logic [6:0] f,
     output logic [3:0] band,
     output logic [3:0] ip,
-    output logic       pre_mid,
+
+    input  logic       band_load,
+    input  logic [3:0] band_value,
+    input  logic       ip_load,
+    input  logic [3:0] ip_value,
+    input  logic       busy,
 
     input  logic       locked,
     input  logic       lol,
@@ -36,11 +41,24 @@ module regs (
     logic bad_word;
     logic nint_ok;
     logic frac_ok;
+    logic code_ok;
+    logic refused;
     logic start_write;
 
+    // BAND and IP belong to the sequencer while it searches and calibrates
     assign nint_ok = reg_wdata >= 8'd6 && reg_wdata <= 8'd8;
     assign frac_ok = reg_wdata <= 8'd126;
+    assign code_ok = reg_wdata <= 8'd15 && !busy;
     assign start_write = reg_we && reg_addr == ADDR_CTRL && reg_wdata[3];
+
+    always_comb begin
+        case (reg_addr)
+            ADDR_NINT: refused = !nint_ok;
+            ADDR_FRAC: refused = !frac_ok;
+            ADDR_BAND, ADDR_IP: refused = !code_ok;
+            default: refused = 1'b0;
+        endcase
+    end
 
     // write port
     always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -53,15 +71,21 @@ module regs (
             f <= 7'd0;
             band <= 4'd8;
             ip <= 4'd5;
-        end else if (reg_we) begin
-            case (reg_addr)
-                ADDR_CTRL: {start, preset, frac_en, enable} <= reg_wdata[3:0];
-                ADDR_NINT: if (nint_ok) n <= reg_wdata[3:0];
-                ADDR_FRAC: if (frac_ok) f <= reg_wdata[6:0];
-                ADDR_BAND: band <= reg_wdata[3:0];
-                ADDR_IP:   ip <= reg_wdata[3:0];
-                default: ;
-            endcase
+        end else begin
+            if (reg_we && !refused) begin
+                case (reg_addr)
+                    ADDR_CTRL: {start, preset, frac_en, enable} <= reg_wdata[3:0];
+                    ADDR_NINT: n <= reg_wdata[3:0];
+                    ADDR_FRAC: f <= reg_wdata[6:0];
+                    ADDR_BAND: band <= reg_wdata[3:0];
+                    ADDR_IP:   ip <= reg_wdata[3:0];
+                    default: ;
+                endcase
+            end
+            if (band_load)
+                band <= band_value;
+            if (ip_load)
+                ip <= ip_value;
         end
     end
 
@@ -71,20 +95,16 @@ module regs (
             bad_word <= 1'b0;
         else if (start_write)
             bad_word <= 1'b0;
-        else if (reg_we && ((reg_addr == ADDR_NINT && !nint_ok) || (reg_addr == ADDR_FRAC && !frac_ok)))
+        else if (reg_we && refused)
             bad_word <= 1'b1;
     end
 
-    // start strobe and preset control
+    // start strobe
     always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n)
             start_pulse <= 1'b0;
-            pre_mid <= 1'b1;
-        end else begin
+        else
             start_pulse <= start_write;
-            if (reg_we && reg_addr == ADDR_CTRL)
-                pre_mid <= !(reg_wdata[0] && reg_wdata[3]);
-        end
     end
 
     // read-back

@@ -27,12 +27,12 @@ alogic_in [reg_wdata7 reg_wdata6 reg_wdata5 reg_wdata4 reg_wdata3 reg_wdata2 reg
 alogic [l_wdata7 l_wdata6 l_wdata5 l_wdata4 l_wdata3 l_wdata2 l_wdata1 l_wdata0
 + l_addr3 l_addr2 l_addr1 l_addr0 l_we l_rst_n l_div l_ref]
 + [l_d3 l_d2 l_d1 l_d0 l_band3 l_band2 l_band1 l_band0 l_ip3 l_ip2 l_ip1 l_ip0
-+ l_pre_lo l_pre_mid l_pre_hi l_locked l_lol l_cal_fail
++ l_pre_lo l_pre_mid l_pre_hi l_locked l_lol l_cal_fail l_loop_en l_cal_up l_cal_dn
 + l_rd7 l_rd6 l_rd5 l_rd4 l_rd3 l_rd2 l_rd1 l_rd0] gonlane_logic
 alogic_out [l_d3 l_d2 l_d1 l_d0 l_band3 l_band2 l_band1 l_band0 l_ip3 l_ip2 l_ip1 l_ip0
-+ l_pre_lo l_pre_mid l_pre_hi l_locked l_lol l_cal_fail]
++ l_pre_lo l_pre_mid l_pre_hi l_locked l_lol l_cal_fail l_loop_en l_cal_up l_cal_dn]
 + [d3 d2 d1 d0 band3 band2 band1 band0 ip3 ip2 ip1 ip0
-+ pre_lo pre_mid pre_hi locked lol cal_fail] logic_out
++ pre_lo pre_mid pre_hi locked lol cal_fail loop_en cal_up cal_dn] logic_out
 
 * the bridges stand for the logic's own input and output cells
 .model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p)

@@ -51,8 +51,9 @@ def smoke():
     # signoff puts the project root in place of $ROOT, and so does this run
     deck = DECK.read_text().replace("$ROOT", str(ROOT))
     spice.run(RUN_DIR, "run", deck, outputs=("cosim_smoke.txt",))
-    columns = spice.read_table(RUN_DIR / "cosim_smoke.txt", ("ratio", "readback", "preset_mid"))
-    table = np.column_stack([columns[name] for name in ("time", "ratio", "readback", "preset_mid")])
+    names = ("ratio", "readback", "preset_mid", "closed")
+    columns = spice.read_table(RUN_DIR / "cosim_smoke.txt", names)
+    table = np.column_stack([columns[name] for name in ("time", *names)])
     assert len(table) > 300
     cycles = (table[:, 0] - SAMPLE_START) / DIV_PERIOD
     assert np.all(np.abs(cycles - np.rint(cycles)) < 1e-3), "samples off the mid-cycle grid"
@@ -92,6 +93,15 @@ def test_readback_and_preset(smoke):
     assert preset_mid[-1] == 0
     release = int(np.flatnonzero(preset_mid == 0)[0])
     assert np.all(preset_mid[release:] == 0)
+    assert np.array_equal(smoke[:, 3], 1 - preset_mid)
+
+
+def test_modulator_leads_release(smoke):
+    # D leaves the open-loop ratio before the detector is released
+    ratios = smoke[:, 0]
+    release = int(np.flatnonzero(smoke[:, 3] == 1)[0])
+    opened = int(np.flatnonzero(ratios != OPEN_RATIO)[0])
+    assert 0 < opened < release
 
 
 def test_align_known_answers():

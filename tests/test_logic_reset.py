@@ -10,13 +10,13 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from reset import unknown_bits  # noqa: E402
 
-CLEAN = "0" * 26
+CLEAN = "0" * 29
 
 
 def test_known_answers():
     assert unknown_bits(f"unknown at reset: {CLEAN}\nunknown output bits: 0\n") == 0
-    log = (f"unknown at reset: {'1111' + '0' * 22}\n"
-           f"unknown at release: {'0' * 25 + '1'}\n"
+    log = (f"unknown at reset: {'1111' + '0' * 25}\n"
+           f"unknown at release: {'0' * 28 + '1'}\n"
            "unknown output bits: 5\n")
     assert unknown_bits(log) == 5
 
@@ -29,7 +29,7 @@ def test_garbled_logs_fail():
     with pytest.raises(ValueError):
         unknown_bits("unknown at reset: 0101\nunknown output bits: 2\n")
     with pytest.raises(ValueError):
-        unknown_bits(f"unknown at reset: {'1' + '0' * 25}\nunknown output bits: 0\n")
+        unknown_bits(f"unknown at reset: {'1' + '0' * 28}\nunknown output bits: 0\n")
 
 
 def test_reset_bench():

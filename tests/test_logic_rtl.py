@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = [ROOT / "rtl" / name for name in ("reset_sync.sv", "regs.sv", "mash.sv", "lockdet.sv", "gonlane_logic.sv")]
+RTL = [ROOT / "rtl" / name for name in ("reset_sync.sv", "regs.sv", "seq.sv", "monitor.sv", "mash.sv", "lockdet.sv",
+                                        "gonlane_logic.sv")]
 WORK = ROOT / "build" / "work" / "logic_tests"
 
 
@@ -80,6 +81,16 @@ def test_regs(simulator):
 @pytest.mark.parametrize("simulator", SIMULATORS)
 def test_lockdet(simulator):
     check_bench("tb_lockdet", RTL, simulator)
+
+
+@pytest.mark.parametrize("simulator", SIMULATORS)
+def test_monitor(simulator):
+    check_bench("tb_monitor", [ROOT / "rtl" / "monitor.sv"], simulator)
+
+
+@pytest.mark.parametrize("simulator", SIMULATORS)
+def test_seq(simulator):
+    check_bench("tb_seq", RTL, simulator)
 
 
 def test_failures_of():

@@ -12,7 +12,7 @@ module tb_lockdet;
     logic reg_we = 1'b0;
     logic [7:0] reg_rdata;
     logic [3:0] d, band, ip;
-    logic pre_lo, pre_mid, pre_hi, locked, lol, cal_fail;
+    logic pre_lo, pre_mid, pre_hi, locked, lol, cal_fail, loop_en, cal_up, cal_dn;
 
     int failures = 0;
     int checks = 0;
@@ -21,7 +21,7 @@ module tb_lockdet;
         .clk_ref(clk_ref), .clk_div(clk_div), .rst_n(rst_n),
         .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
         .d(d), .band(band), .ip(ip), .pre_lo(pre_lo), .pre_mid(pre_mid), .pre_hi(pre_hi),
-        .locked(locked), .lol(lol), .cal_fail(cal_fail)
+        .locked(locked), .lol(lol), .cal_fail(cal_fail), .loop_en(loop_en), .cal_up(cal_up), .cal_dn(cal_dn)
     );
 
     // reference, rising at 5 ns + k 10 ns, and held while stopped

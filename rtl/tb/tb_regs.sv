@@ -10,7 +10,7 @@ module tb_regs;
     logic reg_we = 1'b0;
     logic [7:0] reg_rdata;
     logic [3:0] d, band, ip;
-    logic pre_lo, pre_mid, pre_hi, locked, lol, cal_fail;
+    logic pre_lo, pre_mid, pre_hi, locked, lol, cal_fail, loop_en, cal_up, cal_dn;
 
     int failures = 0;
     int checks = 0;
@@ -19,7 +19,7 @@ module tb_regs;
         .clk_ref(clk_ref), .clk_div(clk_div), .rst_n(rst_n),
         .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
         .d(d), .band(band), .ip(ip), .pre_lo(pre_lo), .pre_mid(pre_mid), .pre_hi(pre_hi),
-        .locked(locked), .lol(lol), .cal_fail(cal_fail)
+        .locked(locked), .lol(lol), .cal_fail(cal_fail), .loop_en(loop_en), .cal_up(cal_up), .cal_dn(cal_dn)
     );
 
     always #5 clk_ref = !clk_ref;
@@ -122,16 +122,33 @@ module tb_regs;
             $display("FAIL band %0d ip %0d", band, ip);
         end
 
-        // pre_mid falls only with enable and start
+        // codes above 15 are refused
+        write(0, 8'h08);
+        write(3, 16);
+        expect_read(3, 13, "BAND 16 refused");
+        expect_read(5, 8'h10, "bad_word after BAND 16");
+        write(0, 8'h08);
+        write(4, 8'h25);
+        expect_read(4, 2, "IP 0x25 refused");
+        expect_read(5, 8'h10, "bad_word after IP 0x25");
+        write(4, 0);
+        expect_read(4, 0, "IP 0 accepted");
+        write(4, 2);
+
+        // pre_mid falls only once the preset hold of a preset start has passed
         write(0, 8'h01);
         expect_bit(pre_mid, 1'b1, "pre_mid with enable alone");
         write(0, 8'h0f);
-        @(negedge clk_ref);
+        repeat (20) @(negedge clk_ref);
+        expect_bit(pre_mid, 1'b1, "pre_mid during the preset hold");
+        repeat (20) @(negedge clk_ref);
         expect_bit(pre_mid, 1'b0, "pre_mid released");
+        expect_bit(loop_en, 1'b1, "loop_en after the preset hold");
         expect_read(0, 8'h0f, "CTRL all");
         write(0, 8'h00);
         @(negedge clk_ref);
         expect_bit(pre_mid, 1'b1, "pre_mid back with enable low");
+        expect_bit(loop_en, 1'b0, "loop_en low with enable low");
 
         // asynchronous reset
         write(1, 6);

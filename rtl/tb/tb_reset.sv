@@ -10,23 +10,23 @@ module tb_reset;
     logic reg_we = 1'b0;
     logic [7:0] reg_rdata;
     logic [3:0] d, band, ip;
-    logic pre_lo, pre_mid, pre_hi, locked, lol, cal_fail;
+    logic pre_lo, pre_mid, pre_hi, locked, lol, cal_fail, loop_en, cal_up, cal_dn;
 
     gonlane_logic dut (
         .clk_ref(clk_ref), .clk_div(clk_div), .rst_n(rst_n),
         .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
         .d(d), .band(band), .ip(ip), .pre_lo(pre_lo), .pre_mid(pre_mid), .pre_hi(pre_hi),
-        .locked(locked), .lol(lol), .cal_fail(cal_fail)
+        .locked(locked), .lol(lol), .cal_fail(cal_fail), .loop_en(loop_en), .cal_up(cal_up), .cal_dn(cal_dn)
     );
 
-    logic [25:0] outputs;
-    logic [25:0] unknown = 26'd0;
+    logic [28:0] outputs;
+    logic [28:0] unknown = 29'd0;
 
-    assign outputs = {reg_rdata, d, band, ip, pre_lo, pre_mid, pre_hi, locked, lol, cal_fail};
+    assign outputs = {reg_rdata, d, band, ip, pre_lo, pre_mid, pre_hi, locked, lol, cal_fail, loop_en, cal_up, cal_dn};
 
     task automatic collect(input string moment);
-        logic [25:0] now;
-        for (int bit_index = 0; bit_index < 26; bit_index++)
+        logic [28:0] now;
+        for (int bit_index = 0; bit_index < 29; bit_index++)
             now[bit_index] = outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz;
         unknown |= now;
         $display("unknown at %s: %b", moment, now);
