@@ -82,6 +82,7 @@ module gonlane_logic (
         .clk_ref(clk_ref),
         .rst_n(rst_ref_n),
         .enable(enable),
+        .frac_en(frac_en),
         .preset(preset),
         .start(start),
         .start_pulse(start_pulse),

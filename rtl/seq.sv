@@ -4,6 +4,7 @@ module seq #(
     input  logic       clk_ref,
     input  logic       rst_n,
     input  logic       enable,
+    input  logic       frac_en,
     input  logic       preset,
     input  logic       start,
     input  logic       start_pulse,
@@ -70,7 +71,7 @@ module seq #(
     logic slow;
     logic [19:0] gain_numerator;
 
-    assign ratio_127 = 11'd127 * {7'd0, n} + {4'd0, f};
+    assign ratio_127 = 11'd127 * {7'd0, n} + (frac_en ? {4'd0, f} : 11'd0);
     assign search_target = 20'(SEARCH_WINDOW) * {9'd0, ratio_127};
     assign search_scaled = 20'(127 * OPEN_RATIO) * {10'd0, count};
     assign slow = search_scaled <= search_target;

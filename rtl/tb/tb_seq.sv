@@ -86,6 +86,8 @@ module tb_seq;
 
     // state trace and invariants, every reference edge
     int trace[$];
+    int entered[$];
+    bit dither = 1'b1;
     int cycle = 0;
     int reset_cycle = 0;
     bit both_pumps = 1'b0;
@@ -96,8 +98,10 @@ module tb_seq;
     always @(posedge clk_ref) begin
         #1;
         cycle++;
-        if (trace.size() == 0 || trace[$] != int'(dut.sequencer.state))
+        if (trace.size() == 0 || trace[$] != int'(dut.sequencer.state)) begin
             trace.push_back(int'(dut.sequencer.state));
+            entered.push_back(cycle - reset_cycle);
+        end
         both_pumps |= cal_up && cal_dn;
         pumps_closed |= loop_en && (cal_up || cal_dn);
         loop_early |= loop_en && pre_mid;
@@ -157,6 +161,15 @@ module tb_seq;
         return text;
     endfunction
 
+    // reference cycles from reset release to the entry of each state
+    function automatic string timing_text();
+        string text;
+        text = "";
+        foreach (trace[index])
+            text = {text, index == 0 ? "" : " ", $sformatf("%s@%0d", state_name(trace[index]), entered[index])};
+        return text;
+    endfunction
+
     // the states passed since reset, by name
     task automatic expect_trace(input string wanted, input string what);
         checks++;
@@ -165,12 +178,15 @@ module tb_seq;
 
     // reset, then the oscillator and the words for one case
     task automatic power_up(input real lowest, input real gain, input int ratio, input int frac);
+        real fraction;
         rst_n = 1'b0;
+        fraction = dither ? frac / 127.0 : 0.0;
         lowest_mhz = lowest;
-        step_mhz = gain * 6.283185 * 0.6 * (ratio + frac / 127.0) / 5.0;
-        target_mhz = 100.0 * (ratio + frac / 127.0);
+        step_mhz = gain * 6.283185 * 0.6 * (ratio + fraction) / 5.0;
+        target_mhz = 100.0 * (ratio + fraction);
         repeat (3) @(negedge clk_ref);
         trace.delete();
+        entered.delete();
         cycle = 0;
         both_pumps = 1'b0;
         pumps_closed = 1'b0;
@@ -224,7 +240,7 @@ module tb_seq;
         int wanted_band;
         power_up(lowest, gain, ratio, frac);
         wanted_band = nearest_band();
-        write(0, 8'h0b);
+        write(0, dither ? 8'h0b : 8'h09);
         settle(3000, took);
         expect_true(loop_en, {name, ": loop not released"});
         expect_trace(full_path, name);
@@ -242,8 +258,13 @@ module tb_seq;
         expect_true(value == int'(ip), {name, ": IP does not read the code"});
         $display("%s: band %0d (%0.1f MHz for %0.1f MHz), code %0d, released %0d cycles after start", name, band,
                  band_mhz(int'(band)), target_mhz, ip, took);
+        $display("%s: %s", name, timing_text());
 
-        repeat (400) @(posedge clk_ref);
+        start_cycle = cycle;
+        while (!locked && cycle - start_cycle < 400)
+            @(posedge clk_ref);
+        $display("%s: locked %0d cycles after release", name, cycle - start_cycle);
+        repeat (400 - (cycle - start_cycle)) @(posedge clk_ref);
         expect_true(locked, {name, ": not locked 4 us after release"});
         expect_true(!lol, {name, ": lol after release"});
         expect_true(!both_pumps, {name, ": cal_up and cal_dn high together"});
@@ -287,6 +308,11 @@ module tb_seq;
         // the nearest band above the target, and codes from a weak and a strong pump
         full_start("above", 450.0, 0.6, 7, 76, 1);
         full_start("strong", 450.0, 1.8, 7, 76, 1);
+
+        // integer mode aims at N alone, although FRAC holds a word
+        dither = 1'b0;
+        full_start("integer", 450.0, 1.0, 6, 100, -1);
+        dither = 1'b1;
 
         // the search ends at either end of the bank
         full_start("bottom", 590.0, 1.0, 6, 0, -1);
