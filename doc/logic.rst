@@ -1,0 +1,405 @@
+Logic
+=====
+
+The logic of Gonlane is synthesisable SystemVerilog in rtl/, with gonlane_logic as its top. It runs in two clock
+domains. clk_ref is the 100 MHz reference and clocks the registers, the sequencer, the monitor's windows and the
+lock detector's windows. clk_div is the divider output and clocks the modulator, the monitor's edge counter and the
+reference watchdog. The asynchronous reset rst_n reaches each domain through its own synchroniser, so a register
+write is taken from the third rising reference edge after rst_n rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - unit
+     - file
+     - domain
+     - function
+   * - regs
+     - rtl/regs.sv
+     - clk_ref
+     - register block, refusal of illegal words, read-back
+   * - seq
+     - rtl/seq.sv
+     - clk_ref
+     - start-up sequencer: bias wait, preset hold, band search, gain calibration, loop release
+   * - monitor
+     - rtl/monitor.sv
+     - both
+     - 10-bit count of clk_div edges in back-to-back windows of 64 or 128 reference cycles
+   * - mash
+     - rtl/mash.sv
+     - clk_div
+     - HK-MASH 1-1-1 modulator and the divider ratio D
+   * - lockdet
+     - rtl/lockdet.sv
+     - both
+     - lock and loss of lock from closed-loop windows, reference watchdog
+   * - reset_sync
+     - rtl/reset_sync.sv
+     - each
+     - reset asserted at once and released on the second clock edge
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - dir
+     - description
+   * - clk_ref, clk_div
+     - in
+     - reference and divider output
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - reg_addr[3:0], reg_wdata[7:0], reg_we
+     - in
+     - register write, taken on the rising clk_ref edge; inputs change on the falling edge
+   * - reg_rdata[7:0]
+     - out
+     - read-back of the register at reg_addr, combinational
+   * - d[3:0]
+     - out
+     - divider ratio, 4 while the modulator is stopped, N + y while it runs; changes on the rising clk_div edge
+   * - band[3:0], ip[3:0]
+     - out
+     - ring band and proportional pump code, from BAND and IP
+   * - pre_mid
+     - out
+     - holds C_I at V_mid, high whenever the loop is open
+   * - pre_lo, pre_hi
+     - out
+     - always low
+   * - loop_en
+     - out
+     - high while the loop is closed; low holds the detector in reset and turns both pumps off
+   * - cal_up, cal_dn
+     - out
+     - with loop_en low, drive the proportional pump fully UP or fully DN; never high together
+   * - locked, lol, cal_fail
+     - out
+     - status
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - name
+     - bits
+     - reset
+     - notes
+   * - 0
+     - CTRL
+     - start[3], preset[2], frac_en[1], enable[0]
+     - 0
+     - writing start = 1 with enable starts the sequencer and clears lol, cal_done, cal_fail and bad_word
+   * - 1
+     - NINT
+     - n[3:0]
+     - 7
+     - a byte outside 6 to 8 is refused
+   * - 2
+     - FRAC
+     - f[6:0]
+     - 0
+     - a byte above 126 is refused
+   * - 3
+     - BAND
+     - band[3:0]
+     - 8
+     - preset or found band; a byte above 15 is refused, and so is any write during the search and calibration
+   * - 4
+     - IP
+     - ip[3:0]
+     - 5
+     - preset or calibrated I_P code; refused as BAND
+   * - 5
+     - STATUS
+     - bad_word[4], cal_fail[3], cal_done[2], lol[1], locked[0]
+     - 0
+     - read only
+   * - 6
+     - COUNT0
+     - count[7:0]
+     - 0
+     - last monitor count, read only
+   * - 7
+     - COUNT1
+     - count[9:8]
+     - 0
+     - read only
+
+A refused word leaves the register unchanged and sets bad_word. Writes to STATUS, COUNT0, COUNT1 and to addresses 8
+to 15 are ignored. N, F and frac_en must be written before start, because the modulator takes them once, when the
+sequencer starts it.
+
+Start-up sequence
+-----------------
+
+After reset the sequencer counts the bias start-up. A write of CTRL with enable and start (0x0b in fractional mode)
+then runs the sequence below, and a start written during the bias wait is kept until the wait is over. While the
+loop is open, pre_mid holds C_I at V_mid, loop_en is low and the divider counts at D = 4, which the monitor's
+targets assume.
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - length (reference cycles)
+     - loop_en
+     - cal_up, cal_dn
+     - D
+     - action
+   * - BIAS
+     - BIAS_WAIT
+     - 0
+     - 0, 0
+     - 4
+     - waits for the bias; entered at reset
+   * - IDLE
+     - until enable and start
+     - 0
+     - 0, 0
+     - 4
+     -
+   * - PRESET
+     - PRESET_HOLD
+     - 0
+     - 0, 0
+     - 4
+     - lets the preset ladder settle before any count
+   * - SEARCH
+     - 69 a band, 4 or 5 bands
+     - 0
+     - 0, 0
+     - 4
+     - binary band search, BAND follows the band under test
+   * - GAIN_UP
+     - 289
+     - 0
+     - 1, 0
+     - 4
+     - IP = CAL_CODE, count over two long windows
+   * - GAIN_DOWN
+     - 289
+     - 0
+     - 0, 1
+     - 4
+     - count over two long windows
+   * - SCALE
+     - code + 2
+     - 0
+     - 0, 0
+     - 4
+     - scales the code and writes IP
+   * - RELEASE
+     - GAIN_SETTLE, or PRESET_HOLD for a preset start
+     - 0
+     - 0, 0
+     - 4, then N + y
+     - starts the modulator MOD_LEAD cycles before the end
+   * - CLOSED
+     - until enable falls or start is written
+     - 1
+     - 0, 0
+     - N + y
+     - pre_mid low, lock detector running
+   * - FAILED
+     - until enable falls or start is written
+     - 0
+     - 0, 0
+     - 4
+     - cal_fail high
+
+With CTRL.preset set, start takes the sequencer straight to RELEASE for PRESET_HOLD cycles, from BIAS or IDLE alike,
+and BAND and IP keep the values written. This fast re-lock is meant for an IP whose bias has been powered for longer
+than the bias start-up. loop_en rises on the 33rd rising reference edge after the edge that takes the start write,
+and the modulator is started on the 25th. D leaves 4 on the fourth clk_div edge after that, so the divider counts
+N + y before the detector is released. enable low returns the sequencer to IDLE at once, with the loop open and D = 4.
+
+In tb_seq (Icarus, start written right after reset) the states were entered at these reference cycles from the
+release of rst_n: PRESET 259, SEARCH 291, GAIN_UP 567 (636 when band 0 is measured), GAIN_DOWN 856, SCALE 1145,
+RELEASE 1150 to 1155 and CLOSED 1182 to 1187. locked rose 316 cycles after the release, with the testbench's loop
+locked from the first cycle.
+
+Timing constants
+----------------
+
+The constants are localparams, and the lock-time model reads them from the RTL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - localparam
+     - file
+     - value
+     - purpose
+   * - BIAS_WAIT
+     - seq.sv
+     - 256 (2.56 us)
+     - bias start-up of at most 2 us, with margin
+   * - PRESET_HOLD
+     - seq.sv
+     - 32 (320 ns)
+     - five time constants of the preset ladder at ss
+   * - MOD_LEAD
+     - seq.sv
+     - 8 (80 ns)
+     - modulator start ahead of loop_en, four slow divider cycles with margin
+   * - BAND_SETTLE
+     - seq.sv
+     - 4 (40 ns)
+     - band switch and the monitor's two-cycle synchroniser before a window
+   * - GAIN_SETTLE
+     - seq.sv
+     - 32 (320 ns)
+     - vprop settling after a pump swing, more than five R_P C_P at ss
+   * - SEARCH_WINDOW
+     - seq.sv
+     - 64
+     - monitor window of the band search
+   * - GAIN_WINDOW, GAIN_WINDOWS
+     - seq.sv
+     - 128, 2
+     - two back-to-back long windows make each 256-cycle gain count
+   * - BAND_WINDOW
+     - seq.sv
+     - 16
+     - a band is accepted within 1/16 of the target count
+   * - CAL_CODE
+     - seq.sv
+     - 5
+     - design-point I_P code used by the calibration
+   * - GAIN_TARGET
+     - seq.sv
+     - 389
+     - see Gain calibration
+   * - OPEN_RATIO
+     - gonlane_logic.sv
+     - 4
+     - D while the modulator is stopped
+   * - WINDOW, LOCK_WINDOWS, REF_TIMEOUT
+     - lockdet.sv
+     - 64, 4, 16
+     - lock windows, windows to lock, watchdog in clk_div cycles
+
+Band search
+-----------
+
+Band codes rise with frequency. With C_I at V_mid, the search counts one window of SEARCH_WINDOW cycles for each band
+and compares the count c with the target through 127 D c against SEARCH_WINDOW (127 N + F), both whole numbers
+(F reads as 0 with frac_en low). It is a binary search from the top bit that keeps a band bit when the band is not
+faster than the target, so four windows find the fastest band not above the target. The band above it is always one
+of the four tried, and the counts of all of them are kept, so the check of the neighbouring band needs a fifth
+window only when the result is band 0, which is never tried. The band whose count lies nearest the target is then
+written to BAND. If its error exceeds 1/BAND_WINDOW of the target, the sequencer stops in FAILED with that band in
+BAND.
+
+Gain calibration
+----------------
+
+IP is set to CAL_CODE and the proportional pump is driven fully UP, then fully DN, into R_P with C_I held, each for
+GAIN_SETTLE cycles and then two windows of 128 cycles. The difference of the two counts over 2.56 us at D = 4 is
+
+    difference = 2 K_P I_P R_P x 2.56 us / 4 = 1.28 us x K_P I_P R_P
+
+with K_P I_P R_P in Hz. The design point K_P I_P R_P / (N + F/127) = 2 pi 0.6 MHz gives a target difference of
+4.83 (N + F/127), and the code is scaled in proportion:
+
+    code = round(GAIN_TARGET (127 N + F) / (2048 difference))
+
+GAIN_TARGET = round(2048 x CAL_CODE x 2 pi 0.6 MHz x 1.28 us / 127) = 389. The division is made by repeated
+addition, one step a cycle. A difference of 0 or less, or a code outside 1 to 15, stops the sequencer in FAILED with
+IP at CAL_CODE. Otherwise IP takes the code, cal_done is set and the loop is released. The code steps are 20 % at the
+design point, so rounding leaves the product within 10 %.
+
+Lock detection and watchdog
+---------------------------
+
+The lock detector runs while loop_en is high. Its windows of 64 reference cycles close on the falling clk_ref edge,
+clear of the divider edges that the modulator moves by up to 3.3 ns, and a locked loop counts exactly 64 clk_div
+edges in each. locked rises after four such windows in a row, following one window that primes the count, and falls
+on any other count. Once locked has risen, any other count raises lol, and so does the watchdog when clk_div sees
+no clk_ref edge for 16 of its cycles. lol stays high until start is written.
+
+Clock-domain crossings
+----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - signal
+     - from, to
+     - method
+   * - divider edge count (monitor, lockdet)
+     - clk_div to clk_ref
+     - Gray-coded counter taken through two flops, one count of error at most per sample
+   * - mod_run
+     - clk_ref to clk_div
+     - two flops in mash
+   * - N, F, frac_en
+     - clk_ref to clk_div
+     - static while the modulator runs, taken once after mod_run has passed its two flops
+   * - reference toggle (watchdog)
+     - clk_ref to clk_div
+     - two flops
+   * - "locked has risen" flag
+     - clk_ref to clk_div
+     - two flops
+   * - watchdog flag
+     - clk_div to clk_ref
+     - two flops, masked by the clk_ref flag so that start clears lol at once
+   * - rst_n
+     - pin to each domain
+     - reset_sync
+
+Verification
+------------
+
+The testbenches in rtl/tb/ are self-checking and print their checks and failures. tests/test_logic_rtl.py runs them
+in Icarus and in Verilator and lints the RTL with the wrapper under Verilator -Wall. tests/test_logic_hkmash.py
+compares the modulator with tools/hkmash.py, tests/test_hkmash.py checks the model, tests/test_logic_cosim.py runs the
+co-simulated library in ngspice and tests/test_logic_reset.py runs the reset bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - testbench
+     - what is checked
+   * - tb_seq
+     - every state in both modes with their order, the bias wait before the search, searches that end below and above
+       the target and at band 0 and band 15, integer mode, codes 3, 5 and 8 from three pump gains, cal_fail with no
+       fitting band above and below the bank and with scaled codes of about 0.4 and 17, loop open with D = 4 after a failure,
+       the preset hold of 32 cycles from reset and after the bias wait, the modulator's lead of 8 cycles, BAND and IP
+       refused during the search and calibration, enable low, lock after release, watchdog lol with the reference
+       stopped, cal_up and cal_dn never together and never with loop_en
+   * - tb_monitor
+     - counts within one of the expected value at 412.5 MHz in windows of 128 cycles (528, no wrap) and 64 cycles,
+       and at five other frequencies up to a count of 998
+   * - tb_mash
+     - y within -3 to 4, D = N + y and within 3 to 12 every cycle, D = 4 while stopped, 127 times the running sum of
+       y within 516 of F times the cycles over 20000 cycles for nine words, integer mode, words taken only at run
+   * - tb_mash_dump
+     - y and D equal tools/hkmash.py bit for bit over 131000 cycles for F = 1, 2, 64, 100, 37 and 126
+   * - tb_regs
+     - reset values, accepted and refused NINT, FRAC, BAND and IP words, bad_word, read-only STATUS, pre_mid and
+       loop_en around a preset start, asynchronous reset
+   * - tb_lockdet
+     - a loop 1 % slow or fast never locks, a healthy start locks without lol, a missing edge raises a sticky lol,
+       start clears it, a removed reference raises lol, no watchdog lol before lock
+   * - tb_reset
+     - no output bit unknown during reset with no clock edge, or after release at any read address
+
+On the model, tests/test_hkmash.py finds for F = 1, 2, 64 and 100 a period of exactly 127^3 cycles, a mean of
+exactly F/127 over it, y within -3 to 4, and no line of the spectrum more than 15 dB above the third-order floor
+(tools/hkmash.py line_excess_db, Hann segments of 2^15 cycles averaged over one period, lines from 10 kHz to
+50 MHz). The highest lines stood 2.1, 1.9, 2.8 and 1.2 dB above the floor. With the carry fed back in the first stage
+alone, the same measure gives 48.2, 36.2, 42.1 and 17.2 dB, at f_ref/127 (2 f_ref/127 for F = 2).
+
+The logic bench around the models of ring, pumps, filter and divider, and the OpenROAD flow, are not part of these
+tests.
