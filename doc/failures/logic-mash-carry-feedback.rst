@@ -8,8 +8,8 @@ The modulator fed its carry back into the first accumulator alone. Its output th
 128 y = F + c1[n-1] - (1 - z^-1)^3 e3, so the first stage's error reached y unshaped. With
 tools/hkmash.py line_excess_db over 127^3 cycles, the highest line stood 48.2 dB above the third-order floor for
 F = 1, 42.1 dB for F = 64 and 17.2 dB for F = 100, each at f_ref/127 (787 kHz, inside the loop bandwidth), and
-36.2 dB at 2 f_ref/127 for F = 2. The period was 127 times a power of two (32512 cycles for most words), and the old
-tests had that period written into them.
+36.2 dB at 2 f_ref/127 for F = 2. The period was 127 times a power of two (32512 cycles for F = 1 and 37, 508 for
+F = 64), and the old tests had 32512 cycles written into them.
 
 Cause
 -----
