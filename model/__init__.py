@@ -1,0 +1,3 @@
+from model.measure import calibrated_code, measure_blocks, step_response
+
+__all__ = ["calibrated_code", "measure_blocks", "step_response"]

@@ -5,254 +5,255 @@ from dataclasses import replace
 
 import numpy as np
 
-from model import blocks, noise, ring, ring_noise
-from model.loop import Loop, figures, fractional_spur, pick_worst
-from model.spice import Corner, SimulationError
-from tools import ringmeas
+from model import blocks, noise, ring_noise, sequence
+from model.acquire import Release, acquire
+from model.loop import figures, fractional_spur, pick_worst
+from model.calibration import step_left
+from model.measure import (F_REF, LOCK_TARGETS, SPAN, build_loop, calibrated_code, calibration_codes,
+                           calibration_means, filter_poles, lock_gains, measure_blocks, placement_mv,
+                           search_band)
+from tools import spice
 from tools.hkmash import hkmash
 
-F_REF = 100e6
-TARGETS = np.arange(600e6, 800e6 + 1, 10e6)
+TARGET_STEP = 10e6
 SPUR_WORDS = (1, 2, 5, 13, 37, 63, 64, 100, 126)
 SPUR_N = 7
 JITTER_WORD = 37
-DELTA = 0.05
-BAND_STEP = 1.11
-# the detector's reset delay, from the block interface, not measured here
-RESET_OVERLAP = 150e-12
+RELEASE_PHASES = (0.0, 0.25, 0.5, 0.75)
+ACQUIRE_LIMIT = 20e-6
 
 
-def band_curves(corner, start=8, span=(600e6, 800e6)):
-    """Tuning curves of the bands that can serve span, walking out from the reset band
-    until a band misses span on each side. Each run's time step and windows follow
-    from the neighbour already measured."""
-    vint = [0.4, corner.vdd / 2, corner.vdd - 0.4]
-    points = [(v, corner.vdd / 2) for v in vint]
-
-    def measure(band, guess):
-        name = f"model_ring_b{band:02d}"
-        if guess is not None:
-            try:
-                return ring.band_frequencies(corner, band, points, name,
-                                             slow=0.7 * guess[0], fast=1.3 * guess[1])
-            except ringmeas.TooFewCycles:
-                pass
-        return ring.band_frequencies(corner, band, points, name)
-
-    curves = {start: (vint, measure(start, None))}
-    for step in (-1, 1):
-        band = start
-        while 0 <= band + step <= 15:
-            freq = curves[band][1]
-            if (freq[-1] < span[0]) if step < 0 else (freq[0] > span[1]):
-                break
-            ratio = BAND_STEP if step > 0 else 1 / BAND_STEP
-            band += step
-            curves[band] = (vint, measure(band, (freq[0] * ratio, freq[-1] * ratio)))
-    return dict(sorted(curves.items()))
+def words(target):
+    """NINT and FRAC for an output frequency."""
+    n_int = int(math.floor(target / F_REF + 1e-9))
+    return n_int, int(round((target / F_REF - n_int) * 127))
 
 
-def choose_bands(curves, targets, middle):
-    """Band and vint for each target: the band whose lock point lies nearest the
-    middle of the vint range, as the band search from V_mid settles."""
-    choice = {}
-    for target in targets:
-        candidates = []
-        for band, (vint, freq) in curves.items():
-            lock = ring.lock_control(vint, freq, target)
-            if lock is not None:
-                candidates.append((abs(lock[0] - middle), band, lock[0]))
-        if not candidates:
-            raise SimulationError(f"no band reaches {target / 1e6:.0f} MHz")
-        _, band, control = min(candidates)
-        choice[float(target)] = (band, control)
-    return choice
+def targets_of(found, span=SPAN, step=TARGET_STEP):
+    """The span on a grid of step, and each band's own ends inside the span, so that
+    lock points at a band's weak bottom and strong top are checked."""
+    grid = set(np.arange(span[0], span[1] + step / 2, step).tolist())
+    for curve in found.curves.values():
+        grid |= {f for f in (curve.low, curve.high) if span[0] <= f <= span[1]}
+    return sorted(grid)
 
 
-def lock_points(choice):
-    """Targets that each used band serves, lowest to highest, with their vint."""
-    served = {}
-    for target, (band, control) in sorted(choice.items()):
-        served.setdefault(band, []).append((target, control))
-    return served
+def loop_rows(found, counts, targets):
+    """Bandwidth and margin at every lock point of every band, at every code that the
+    calibration can choose there."""
+    rows, failed = [], []
+    for band in found.curves:
+        for target in targets:
+            gains = lock_gains(found, band, target)
+            if gains is None:
+                continue
+            for code in calibration_codes(found, band, target, counts):
+                if code is None:
+                    failed.append((band, target))
+                    continue
+                loop = build_loop(found, band, target, code)
+                rows.append({"band": band, "target": target, "vint": gains[0], "kp": loop.kp,
+                             "ki": loop.ki, "code": code, **figures(loop)})
+    return rows, failed
 
 
-def ring_gains(corner, served, curves):
-    """K_I and K_P (Hz/V) at the lowest and highest target of each used band.
-
-    One run a band takes central differences at its middle target. K_P is taken as
-    constant across the band, and K_I at the ends follows the slope of the band's
-    tuning curve, scaled to the measured value in the middle.
-    """
-    vprop = corner.vdd / 2
-    gains = []
-    for band, pairs in served.items():
-        target, v = pairs[len(pairs) // 2]
-        controls = [(v - DELTA, vprop), (v + DELTA, vprop), (v, vprop - DELTA), (v, vprop + DELTA)]
-        f = ring.band_frequencies(corner, band, controls, f"model_gain_b{band:02d}",
-                                  slow=0.8 * target, fast=1.25 * target)
-        ki, kp = (f[1] - f[0]) / (2 * DELTA), (f[3] - f[2]) / (2 * DELTA)
-        vint, freq = curves[band]
-        ends = [pairs[0]] if len(pairs) == 1 else [pairs[0], pairs[-1]]
-        for end_target, end_v in ends:
-            scale = ring.curve_slope(vint, freq, end_v) / ring.curve_slope(vint, freq, v)
-            gains.append({"band": band, "target": end_target, "vint": end_v,
-                          "ki": ki * scale, "kp": kp})
-    return gains
+def held(found):
+    """Frequency of every measured band with C_I at V_mid and the pumps off."""
+    return {band: freq[1] for band, freq in found.coarse.items()}
 
 
-def build_loops(pumps, lpf, gains):
-    loops = []
-    for gain in gains:
-        loop = Loop(kp=gain["kp"], ki=gain["ki"],
-                    ip=(pumps["ip_up"] + pumps["ip_dn"]) / 2,
-                    ii=(pumps["ii_up"] + pumps["ii_dn"]) / 2,
-                    rp=lpf["rp"], cp=lpf["cp_loop"], r3=lpf["r3"], c3=lpf["c3_loop"], ci=lpf["ci"],
-                    n=gain["target"] / F_REF, f_ref=F_REF,
-                    ip_up=pumps["ip_up"], ip_dn=pumps["ip_dn"],
-                    ii_up=pumps["ii_up"], ii_dn=pumps["ii_dn"], overlap=RESET_OVERLAP)
-        if loop.kp <= 0 or loop.ki <= 0:
-            raise SimulationError(f"band {gain['band']}: ring gain has the wrong sign")
-        loops.append((gain, loop))
-    return loops
+def lock_times(found, counts):
+    """Lock time from reset at each lock target: the sequencer's cycles up to loop_en,
+    then acquisition in the band that the search leaves, at every code that the
+    calibration can choose and every start phase of the divider."""
+    w_p, w_3 = filter_poles(found)
+    rows = []
+    for target in LOCK_TARGETS:
+        frequencies = held(found)
+        band = search_band(frequencies, target)
+        if abs(frequencies[band] - target) * counts["band_window"] > target:
+            raise spice.SimulationError(f"no band within 1/{counts['band_window']} of "
+                                        f"{target / 1e6:.0f} MHz (cal_fail)")
+        if band not in found.curves:
+            raise spice.SimulationError(f"the search leaves band {band} for {target / 1e6:.0f} MHz, "
+                                        "which has no curve")
+        n_int, frac = words(target)
+        codes = calibration_codes(found, band, target, counts)
+        if None in codes:
+            raise spice.SimulationError(f"band {band}: the calibration can fail for "
+                                        f"{target / 1e6:.0f} MHz (cal_fail)")
+        y = hkmash(frac, int(2 * ACQUIRE_LIMIT * F_REF))
+        for code in codes:
+            start = sequence.start_cycles(counts, code, band_zero=band == 0) / F_REF
+            gap = sequence.release_gap(counts, code) / F_REF
+            release_vprop = -found.pumps["ip_dn"] * found.lpf["rp"] * step_left(w_p, w_3, gap)
+            loop = build_loop(found, band, target, code)
+            for phase in RELEASE_PHASES:
+                result = acquire(loop, found.curves[band], found.vref, n_int, y,
+                                 Release(found.vmid, release_vprop, phase),
+                                 counts["lock_window"], counts["lock_windows"], ACQUIRE_LIMIT)
+                rows.append({"target": target, "band": band, "code": code, "phase": phase,
+                             "start": start, "acquire": result.lock_s,
+                             "lock": None if result.lock_s is None else start + result.lock_s})
+    return rows
 
 
-def measure_loops(corner):
-    """Loops at every lock point that the 600 to 800 MHz targets use, from this corner's
-    transistor runs. The I_P code is the preset 5, because no gain calibration acts."""
-    pumps = blocks.pumps(corner)
-    lpf = blocks.loop_filter(corner)
-    curves = band_curves(corner)
-    choice = choose_bands(curves, TARGETS, corner.vdd / 2)
-    gains = ring_gains(corner, lock_points(choice), curves)
-    return pumps, lpf, curves, build_loops(pumps, lpf, gains)
+def search_loop(found, counts, target):
+    band = search_band(held(found), target)
+    code = calibrated_code(found, band, target, counts)
+    return band, code, build_loop(found, band, target, code)
 
 
-def measure_loop_at(corner, band, f_out):
-    """The loop at one preset band and output frequency, from this corner's pumps,
-    filter and that band alone, for a comparison with the transistor loop."""
-    pumps = blocks.pumps(corner)
-    lpf = blocks.loop_filter(corner)
-    vint = [0.4, corner.vdd / 2, corner.vdd - 0.4]
-    freq = ring.band_frequencies(corner, band, [(v, corner.vdd / 2) for v in vint],
-                                 f"model_ring_b{band:02d}")
-    lock = ring.lock_control(vint, freq, f_out)
-    if lock is None:
-        raise SimulationError(f"band {band} does not reach {f_out / 1e6:.1f} MHz")
-    served = {band: [(f_out, lock[0])]}
-    gains = ring_gains(corner, served, {band: (vint, freq)})
-    return build_loops(pumps, lpf, gains)[0][1]
-
-
-def loop_at(loops, f_out):
-    """The measured loop whose lock point lies nearest f_out, at the ratio of f_out."""
-    _, loop = min(loops, key=lambda item: abs(item[0]["target"] - f_out))
-    return replace(loop, n=f_out / F_REF)
-
-
-def spur_sweep(loops, modulator):
+def spur_sweep(found, counts, modulator):
     results = []
     for frac in SPUR_WORDS:
-        loop = loop_at(loops, (SPUR_N + frac / 127) * F_REF)
+        target = (SPUR_N + frac / 127) * F_REF
+        band, code, loop = search_loop(found, counts, target)
         level, freq = fractional_spur(loop, frac, modulator)
-        results.append({"frac": frac, "dbc": level, "offset": freq})
+        results.append({"frac": frac, "band": band, "code": code, "dbc": level, "offset": freq})
     return results
 
 
-def jitter_estimate(corner, loops, modulator):
-    """Random jitter estimate (s) in fractional mode at N = 7, worst over the swept words,
-    and the shares at the worst word. The ring's share comes from one lock point."""
+def jitter_estimate(corner, found, counts, modulator):
+    """Random jitter estimate (s) in fractional mode at N = 7, worst over the swept words
+    and the codes that the calibration can choose, with the share of each source. The
+    ring's share comes from its lock point at the jitter word."""
     target = (SPUR_N + JITTER_WORD / 127) * F_REF
-    gain, loop = min(loops, key=lambda item: abs(item[0]["target"] - target))
+    band = search_band(held(found), target)
+    vint = lock_gains(found, band, target)[0]
     pumps_psd = noise.pump_noise(corner)
     filter_psd = noise.filter_noise(corner)
-    isf = ring_noise.isf_run(corner, gain["band"], gain["vint"], corner.vdd / 2, gain["target"])
-    freq, spectra = ring_noise.bias_point_noise(corner, gain["band"], gain["vint"], corner.vdd / 2,
-                                                isf["voltages"])
+    isf = ring_noise.isf_run(corner, band, vint, found.vref, target)
+    freq, spectra = ring_noise.bias_point_noise(corner, band, vint, found.vref, isf["voltages"])
     ring_psd = (freq, ring_noise.free_running_psd(freq, spectra, isf["phases"], isf["sensitivity"]))
 
     results = []
-    for frac in SPUR_WORDS:
-        fractional = replace(loop, n=SPUR_N + frac / 127)
-        mod_freq, mod_psd, on_up, on_dn = noise.modulator_share(fractional, frac, modulator)
-        shares = noise.loop_phase_noise(fractional, pumps_psd, filter_psd, on_up, on_dn, ring_psd)
-        power = {name: noise.integrate(shares["freq"], shares[name]) for name in ("pumps", "filter", "ring")}
-        power["modulator"] = noise.integrate(mod_freq, mod_psd)
-        total = noise.jitter_seconds(sum(power.values()), fractional.f_out)
-        shares_s = {name: noise.jitter_seconds(value, fractional.f_out) for name, value in power.items()}
-        results.append({"frac": frac, "jitter": total, **shares_s})
+    for code in calibration_codes(found, band, target, counts):
+        if code is None:
+            raise spice.SimulationError(f"band {band}: the calibration can fail at the jitter word")
+        loop = build_loop(found, band, target, code)
+        matched = replace(loop, ip_up=loop.ip, ip_dn=loop.ip, ii_up=loop.ii, ii_dn=loop.ii)
+        for frac in SPUR_WORDS:
+            fractional = replace(loop, n=SPUR_N + frac / 127)
+            mod_freq, mod_psd, on_up, on_dn = noise.modulator_share(fractional, frac, modulator)
+            clean_freq, clean_psd, _, _ = noise.modulator_share(replace(matched, n=fractional.n), frac, modulator)
+            shares = noise.loop_phase_noise(fractional, pumps_psd, filter_psd, on_up, on_dn, ring_psd)
+            power = {name: noise.integrate(shares["freq"], shares[name]) for name in ("pumps", "filter", "ring")}
+            shaped = noise.integrate(mod_freq, mod_psd)
+            power["modulator"] = min(noise.integrate(clean_freq, clean_psd), shaped)
+            power["folding"] = shaped - power["modulator"]
+            total = noise.jitter_seconds(sum(power.values()), fractional.f_out)
+            share = {name: noise.jitter_seconds(value, fractional.f_out) for name, value in power.items()}
+            results.append({"code": code, "frac": frac, "jitter": total, **share})
     return pick_worst(results, key=lambda row: row["jitter"], lowest=False), results, isf
 
 
-def write_report(corner, pumps, lpf, curves, rows, spurs):
+def write_csv(path, header, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        writer.writerows(rows)
+
+
+def write_report(corner, found, counts, rows, locks, spurs):
     folder = corner.folder
-    with open(folder / "model_blocks.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["quantity", "value"])
-        for name, value in list(pumps.items()) + list(lpf.items()):
-            writer.writerow([name, f"{value:.6g}"])
-    with open(folder / "model_bands.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["band", "f_low_hz", "f_mid_hz", "f_high_hz"])
-        for band, (_, freq) in curves.items():
-            writer.writerow([band] + [f"{f:.6g}" for f in freq])
-    with open(folder / "model_loops.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["band", "target_hz", "vint", "kp_hz_per_v", "ki_hz_per_v",
-                         "f_c_hz", "bw_hz", "pm_deg"])
-        for row in rows:
-            writer.writerow([row["band"], f"{row['target']:.6g}", f"{row['vint']:.4f}",
-                             f"{row['kp']:.5g}", f"{row['ki']:.5g}", f"{row['f_c']:.5g}",
-                             f"{row['bw']:.5g}", f"{row['pm_deg']:.3f}"])
-    with open(folder / "model_spurs.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["frac", "spur_dbc", "offset_hz"])
-        for spur in spurs:
-            writer.writerow([spur["frac"], f"{spur['dbc']:.2f}", f"{spur['offset']:.6g}"])
+    write_csv(folder / "model_blocks.csv", ["quantity", "value"],
+              [[name, f"{value:.6g}"] for name, value in list(found.pumps.items()) + list(found.lpf.items())])
+    write_csv(folder / "model_bands.csv", ["band", "f_low_hz", "f_mid_hz", "f_high_hz"],
+              [[band] + [f"{f:.6g}" for f in freq] for band, freq in found.coarse.items()])
+    curve_rows = []
+    for band, curve in found.curves.items():
+        curve_rows += [[band, "curve", f"{v:.4f}", f"{f:.6g}"] for v, f in zip(curve.vint, curve.freq)]
+        curve_rows += [[band, "kp", f"{v:.4f}", f"{k:.6g}"] for v, k in zip(curve.kp_vint, curve.kp)]
+    write_csv(folder / "model_curves.csv", ["band", "kind", "vint", "value"], curve_rows)
+    calibration = []
+    for band in found.curves:
+        up, dn = calibration_means(found, band, counts)
+        for target in LOCK_TARGETS:
+            codes = calibration_codes(found, band, target, counts)
+            calibration.append([band, f"{target:.6g}", f"{found.swing_freq[band][0]:.6g}",
+                                f"{found.swing_freq[band][1]:.6g}", f"{up:.3f}", f"{dn:.3f}",
+                                " ".join("fail" if code is None else str(code) for code in codes)])
+    write_csv(folder / "model_calibration.csv",
+              ["band", "target_hz", "f_up_hz", "f_dn_hz", "count_up", "count_dn", "codes"], calibration)
+    write_csv(folder / "model_loops.csv",
+              ["band", "target_hz", "vint", "kp_hz_per_v", "ki_hz_per_v", "code", "f_c_hz", "bw_hz", "pm_deg"],
+              [[row["band"], f"{row['target']:.6g}", f"{row['vint']:.4f}", f"{row['kp']:.5g}",
+                f"{row['ki']:.5g}", row["code"], f"{row['f_c']:.5g}", f"{row['bw']:.5g}",
+                f"{row['pm_deg']:.3f}"] for row in rows])
+    write_csv(folder / "model_lock.csv",
+              ["target_hz", "band", "code", "divider_phase", "release_us", "acquire_us", "lock_us"],
+              [[f"{row['target']:.6g}", row["band"], row["code"], row["phase"], f"{row['start'] * 1e6:.3f}",
+                "none" if row["acquire"] is None else f"{row['acquire'] * 1e6:.3f}",
+                "none" if row["lock"] is None else f"{row['lock'] * 1e6:.3f}"] for row in locks])
+    write_csv(folder / "model_sequence.csv", ["count", "value", "source"],
+              [[key, value, "rtl/" + sequence.COUNTS[key][0]] for key, value in counts.items()])
+    write_csv(folder / "model_spurs.csv", ["frac", "band", "code", "spur_dbc", "offset_hz"],
+              [[spur["frac"], spur["band"], spur["code"], f"{spur['dbc']:.2f}", f"{spur['offset']:.6g}"]
+               for spur in spurs])
 
 
 def main():
-    corner = Corner()
-    pumps, lpf, curves, loops = measure_loops(corner)
-    rows = []
-    for gain, loop in loops:
-        rows.append({**gain, **figures(loop)})
+    corner = spice.corner()
+    counts = sequence.counts()
+    if counts["cal_code"] != blocks.PRESET_CODE:
+        raise spice.SimulationError(f"the sequencer calibrates at code {counts['cal_code']}, "
+                                    f"the pumps are measured at {blocks.PRESET_CODE}")
+    found = measure_blocks(corner)
+    targets = targets_of(found)
+    rows, failed = loop_rows(found, counts, targets)
+    for band, target in failed:
+        print(f"band {band} at {target / 1e6:.2f} MHz: the calibration can leave 1 to 15 (cal_fail)",
+              file=sys.stderr)
     narrow = pick_worst(rows, key=lambda row: row["bw"])
     wide = pick_worst(rows, key=lambda row: row["bw"], lowest=False)
     margin = pick_worst(rows, key=lambda row: row["pm_deg"])
-    spurs = spur_sweep(loops, hkmash)
+    locks = lock_times(found, counts)
+    spurs = spur_sweep(found, counts, hkmash)
     worst_spur = pick_worst(spurs, key=lambda row: row["dbc"], lowest=False)
-    write_report(corner, pumps, lpf, curves, rows, spurs)
+    write_report(corner, found, counts, rows, locks, spurs)
+
     figures_out = [("bw_min_mhz", narrow["bw"] / 1e6), ("bw_max_mhz", wide["bw"] / 1e6),
                    ("pm_min_deg", margin["pm_deg"]), ("frac_spur_dbc", worst_spur["dbc"])]
+    for target in LOCK_TARGETS:
+        band, code, _ = search_loop(found, counts, target)
+        figures_out.append((f"ip_code_{target / 1e6:.0f}mhz", code))
+    write_csv(corner.folder / "model_checks.csv", ["check", "value"],
+              [["lock_placement_half_density_mv", f"{placement_mv(found, targets):.2f}"],
+               ["loop_rows", len(rows)], ["cal_fail_rows", len(failed)]])
 
     # jitter is specified at the typical corner alone
     if corner.process == "tt":
-        worst, jitter_rows, isf = jitter_estimate(corner, loops, hkmash)
-        with open(corner.folder / "model_jitter.csv", "w", newline="") as handle:
-            writer = csv.writer(handle)
-            keys = ["frac", "jitter", "modulator", "pumps", "filter", "ring"]
-            writer.writerow([key if key == "frac" else key + "_ps" for key in keys])
-            for row in jitter_rows:
-                writer.writerow([row["frac"]] + [f"{row[key] * 1e12:.3f}" for key in keys[1:]])
+        worst, jitter_rows, isf = jitter_estimate(corner, found, counts, hkmash)
+        keys = ["jitter", "ring", "pumps", "filter", "modulator", "folding"]
+        write_csv(corner.folder / "model_jitter.csv", ["code", "frac"] + [key + "_ps" for key in keys],
+                  [[row["code"], row["frac"]] + [f"{row[key] * 1e12:.3f}" for key in keys]
+                   for row in jitter_rows])
         figures_out.append(("jitter_rms_ps", worst["jitter"] * 1e12))
 
         # analog supply of ring, buffers, samplers, pumps, bias, filter, divider and
         # detector; the logic is co-simulated and has no transistor current to add
         f_vco = (SPUR_N + JITTER_WORD / 127) * F_REF
         divider = blocks.divider_supply(corner, f_vco, ratio=SPUR_N)
-        current = isf["supply_current"] + pumps["supply"] + divider
+        current = isf["supply_current"] + found.pumps["supply"] + divider
         power_mw = current * corner.vdd * 1e3
         figures_out.append(("fom_db", 10 * math.log10(worst["jitter"] ** 2 * power_mw)))
-        with open(corner.folder / "model_power.csv", "w", newline="") as handle:
-            handle.write(f"quantity,value\nring_supply_a,{isf['supply_current']:.6g}\n"
-                         f"pump_set_supply_a,{pumps['supply']:.6g}\ndivider_supply_a,{divider:.6g}\n"
-                         f"power_mw,{power_mw:.6g}\n")
+        write_csv(corner.folder / "model_power.csv", ["quantity", "value"],
+                  [["ring_supply_a", f"{isf['supply_current']:.6g}"],
+                   ["pump_set_supply_a", f"{found.pumps['supply']:.6g}"],
+                   ["divider_supply_a", f"{divider:.6g}"], ["power_mw", f"{power_mw:.6g}"]])
 
+    unlocked = [row for row in locks if row["lock"] is None]
+    if not unlocked:
+        figures_out.append(("lock_time_us", max(row["lock"] for row in locks) * 1e6))
     for name, value in figures_out:
         if not math.isfinite(value):
-            raise SimulationError(f"{name} is not finite")
+            raise spice.SimulationError(f"{name} is not finite")
         print(f"{name} = {value:.4g}")
+    if unlocked:
+        row = unlocked[0]
+        raise spice.SimulationError(f"no lock within {ACQUIRE_LIMIT * 1e6:.0f} us of the release at "
+                                    f"{row['target'] / 1e6:.0f} MHz, band {row['band']}, code {row['code']}")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from model.spice import SimulationError, measures, read_table, run
+from tools.spice import SimulationError, measures, read_table, run
 
 PRESET_CODE = 5
 
@@ -44,7 +44,7 @@ def pumps(corner):
         ".endc",
         ".end",
     ]
-    values = measures(run(corner, "model_pumps", "\n".join(lines) + "\n"), names)
+    values = measures(run(corner.folder, "model_pumps", "\n".join(lines) + "\n"), names)
 
     # a pump sources into its held output on UP and sinks from it on DN
     currents = {"ip_up": values["ip_up"], "ip_dn": -values["ip_dn"],
@@ -83,7 +83,7 @@ def divider_supply(corner, f_in, ratio=7):
              f"targ v(fout) val={corner.vdd / 2} rise=10",
              ".endc",
              ".end"]
-    values = measures(run(corner, "model_divider", "\n".join(lines) + "\n"),
+    values = measures(run(corner.folder, "model_divider", "\n".join(lines) + "\n"),
                       ["divider_supply", "divider_edges"])
     expected = 8 * ratio * period
     if abs(values["divider_edges"] / expected - 1) > 0.01:
@@ -174,6 +174,13 @@ def loop_filter(corner):
 
     # R_3 at DC: a small current drawn from vprop drops across it alone
     lines.append("ir3 vprop_r 0 1u")
+
+    # R_P's reference, read on a copy with vpf and vprop left open
+    lines += ["xbias_o vdda 0 cpi_o cpp_o lpf_o bias",
+              "rcpi_o vdda cpi_o 50k",
+              "rcpp_o vdda cpp_o 50k",
+              "xlpf_o vdda 0 lpf_o vint_o vpf_o vprop_o 0 0 0 lpf",
+              f"vint_o vint_o 0 {half}"]
     lines += [
         ".control",
         "set num_threads=1",
@@ -183,7 +190,8 @@ def loop_filter(corner):
         "let bias_i = i(vsense_i)",
         "let bias_p = i(vsense_p)",
         "let r3_drop = v(vpf_r) - v(vprop_r)",
-        "wrdata model_lpf_op.dat bias_i bias_p r3_drop",
+        "let vref = v(vpf_o)",
+        "print bias_i bias_p r3_drop vref",
         "ac dec 10 30k 30meg",
         "let yi_re = real(-i(vint_i))",
         "let yi_im = imag(-i(vint_i))",
@@ -195,17 +203,20 @@ def loop_filter(corner):
         ".endc",
         ".end",
     ]
-    run(corner, "model_lpf", "\n".join(lines) + "\n",
-        outputs=("model_lpf_op.dat", "model_lpf_ac.dat"))
+    log = run(corner.folder, "model_lpf", "\n".join(lines) + "\n", outputs=("model_lpf_ac.dat",))
 
     # the bias must have started, or the R_P buffer reads as an open
-    op = read_table(corner.folder / "model_lpf_op.dat")
+    op = measures(log, ["bias_i", "bias_p", "r3_drop", "vref"])
     for column in ("bias_i", "bias_p"):
-        current = abs(op[column][0])
+        current = abs(op[column])
         if current < 5e-6:
             raise SimulationError(f"lpf bias current {current:g} A: the bias did not start")
 
     table = read_table(corner.folder / "model_lpf_ac.dat")
     freq = np.array(table["frequency"])
     column = lambda name: np.array(table[name + "_re"]) + 1j * np.array(table[name + "_im"])
-    return fit_filter(freq, column("yi"), column("yp"), column("h"), op["r3_drop"][0] / 1e-6)
+    values = fit_filter(freq, column("yi"), column("yp"), column("h"), op["r3_drop"] / 1e-6)
+    values["vref"] = op["vref"]
+    if abs(values["vref"] - half) > 0.1 * corner.vdd:
+        raise SimulationError(f"R_P's reference rests at {values['vref']:.3f} V, not near vdd/2")
+    return values

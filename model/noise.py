@@ -4,7 +4,7 @@ import numpy as np
 
 from model.blocks import PRESET_CODE, code_bits
 from model.loop import open_loop, simulate
-from model.spice import SimulationError, read_table, run
+from tools.spice import SimulationError, measures, read_table, run
 
 F_LOW = 10e3
 F_HIGH = 50e6
@@ -113,7 +113,7 @@ def pump_noise(corner):
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"]
     for case in cases:
         lines.append(f"let dc_{case} = i(vsense_{case})")
-    lines.append("wrdata model_pump_op.dat " + " ".join(f"dc_{case}" for case in cases))
+    lines.append("print " + " ".join(f"dc_{case}" for case in cases))
     for case in cases:
         lines += [f"noise v(sense_{case}) vsupply dec 10 {F_LOW / 2:g} {F_HIGH * 2:g}",
                   f"setplot noise{2 * cases.index(case) + 1}",
@@ -121,13 +121,13 @@ def pump_noise(corner):
                   f"wrdata model_noise_{case}.dat s_{case}",
                   "setplot const"]
     lines += [".endc", ".end"]
-    outputs = ["model_pump_op.dat"] + [f"model_noise_{case}.dat" for case in cases]
-    run(corner, "model_pump_noise", "\n".join(lines) + "\n", outputs=outputs)
+    outputs = [f"model_noise_{case}.dat" for case in cases]
+    log = run(corner.folder, "model_pump_noise", "\n".join(lines) + "\n", outputs=outputs)
 
-    op = read_table(corner.folder / "model_pump_op.dat")
+    op = measures(log, [f"dc_{case}" for case in cases])
     result = {}
     for case in cases:
-        current = abs(op[f"dc_{case}"][0])
+        current = abs(op[f"dc_{case}"])
         if current < 1e-6:
             raise SimulationError(f"pump {case} conducts {current:g} A at the noise run's operating point")
         table = read_table(corner.folder / f"model_noise_{case}.dat")
@@ -149,15 +149,15 @@ def filter_noise(corner):
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "op",
              "let vpf_dc = v(vpf)",
-             "wrdata model_filter_op.dat vpf_dc",
+             "print vpf_dc",
              f"noise v(vprop) vsupply dec 10 {F_LOW / 2:g} {F_HIGH * 2:g}",
              "setplot noise1",
              "let s_vprop = onoise_spectrum ^ 2",
              "wrdata model_noise_vprop.dat s_vprop",
              ".endc", ".end"]
-    run(corner, "model_filter_noise", "\n".join(lines) + "\n",
-        outputs=("model_filter_op.dat", "model_noise_vprop.dat"))
-    vpf = read_table(corner.folder / "model_filter_op.dat")["vpf_dc"][0]
+    log = run(corner.folder, "model_filter_noise", "\n".join(lines) + "\n",
+              outputs=("model_noise_vprop.dat",))
+    vpf = measures(log, ["vpf_dc"])["vpf_dc"]
     if abs(vpf - half) > 0.2 * corner.vdd:
         raise SimulationError(f"vpf rests at {vpf:.3f} V, the R_P reference is not near vdd/2")
     table = read_table(corner.folder / "model_noise_vprop.dat")

@@ -2,10 +2,22 @@ from pathlib import Path
 
 import numpy as np
 
-from model.spice import SimulationError
+from model.curve import TuningCurve
+from tools.spice import SimulationError
 from tools import ringmeas
 
 RING8 = Path(ringmeas.RING8)
+CONTROL_MARGIN = ringmeas.CONTROL_MARGIN
+CURVE_STEP = 0.05
+CURVE_MARGIN = 0.1
+KP_STEP = 0.3
+KP_DELTA = 0.05
+# a point that reads below its lower neighbour by no more than this share is dropped
+FLAT_TOLERANCE = 2e-4
+
+
+def control_range(vdd):
+    return CONTROL_MARGIN, vdd - CONTROL_MARGIN
 
 
 def band_frequencies(corner, band, points, name, slow=300e6, fast=2.5e9):
@@ -18,24 +30,82 @@ def band_frequencies(corner, band, points, name, slow=300e6, fast=2.5e9):
     return [point.frequency for point in results]
 
 
-def lock_control(vint, freq, target):
-    """vint where a quadratic through the band's measured points reaches target,
-    and the slope there (Hz/V), or None outside the measured span."""
+def coarse_points(vdd):
+    low, high = control_range(vdd)
+    return [low, vdd / 2, high]
+
+
+def rising(vint, freq, tolerance=FLAT_TOLERANCE):
+    """The points of a curve that rise, dropping each point that reads at or below the
+    last kept one by no more than tolerance of its frequency (the flat bottom of a band,
+    where the measurement's own scatter exceeds the slope)."""
+    kept_v, kept_f = [vint[0]], [freq[0]]
+    for v, f in zip(vint[1:], freq[1:]):
+        if f > kept_f[-1]:
+            kept_v.append(v)
+            kept_f.append(f)
+        elif kept_f[-1] - f > tolerance * f:
+            raise SimulationError(f"ring frequency falls by {(kept_f[-1] - f) / 1e3:.0f} kHz "
+                                  f"from vint {kept_v[-1]:.3f} V to {v:.3f} V")
+    return kept_v, kept_f
+
+
+def grid(low, high, step=CURVE_STEP):
+    """Points from low to high no further apart than step, both ends included."""
+    count = max(int(np.ceil((high - low) / step - 1e-9)), 1)
+    return list(np.linspace(low, high, count + 1))
+
+
+def curve_range(vint, freq, span, vdd, include=()):
+    """vint range that reaches span on a band's coarse points, widened by CURVE_MARGIN
+    and to every vint in include, within the control range."""
+    low, high = control_range(vdd)
     vint = np.asarray(vint, dtype=float)
     freq = np.asarray(freq, dtype=float)
     if np.any(np.diff(freq) <= 0):
         raise SimulationError("ring frequency does not rise with vint")
-    if not freq[0] <= target <= freq[-1]:
-        return None
-    curve = np.polyfit(vint, freq, 2)
-    roots = np.roots(curve - np.array([0, 0, target]))
-    roots = [r.real for r in roots if abs(r.imag) < 1e-9 and vint[0] - 1e-6 <= r.real <= vint[-1] + 1e-6]
-    if len(roots) != 1:
-        raise SimulationError("tuning curve is not single-valued at the target")
-    return roots[0], float(np.polyval(np.polyder(curve), roots[0]))
+    start = np.interp(span[0], freq, vint) if freq[0] < span[0] else low
+    stop = np.interp(span[1], freq, vint) if freq[-1] > span[1] else high
+    start = min([start] + list(include)) - CURVE_MARGIN
+    stop = max([stop] + list(include)) + CURVE_MARGIN
+    return max(start, low), min(stop, high)
 
 
-def curve_slope(vint, freq, control):
-    """Slope (Hz/V) at control of the quadratic through a band's measured points."""
-    curve = np.polyfit(np.asarray(vint, dtype=float), np.asarray(freq, dtype=float), 2)
-    return float(np.polyval(np.polyder(curve), control))
+def measure_curve(corner, band, coarse_freq, vprop_0, swings, vmid, span, include=()):
+    """A band's tuning curve over the vint range it needs, K_P along it, and its
+    frequencies at vint = vmid with vprop at each of swings (the calibration's drive).
+
+    The curve's points lie on a grid of CURVE_STEP, and K_P is a central difference
+    of +-KP_DELTA on vprop at points no more than KP_STEP apart. The swing points go
+    first because the first point of a run reads the ring before it has settled.
+    """
+    vint_coarse = coarse_points(corner.vdd)
+    start, stop = curve_range(vint_coarse, coarse_freq, span, corner.vdd, include)
+    low, high = control_range(corner.vdd)
+    dense = [v for v in grid(low, high) if start - 1e-9 <= v <= stop + 1e-9]
+    if len(dense) < 3:
+        dense = grid(start, stop, (stop - start) / 2)
+    kp_points = grid(dense[0], dense[-1], KP_STEP)
+
+    points = [(vmid, swing) for swing in swings]
+    points += [(v, vprop_0) for v in dense]
+    for v in kp_points:
+        points += [(v, vprop_0 + KP_DELTA), (v, vprop_0 - KP_DELTA)]
+
+    # the calibration's swing moves the ring by up to about 10 %
+    f_mid = np.interp(vmid, vint_coarse, coarse_freq)
+    slow = 0.85 * min(np.interp(dense[0], vint_coarse, coarse_freq), f_mid)
+    fast = 1.15 * max(np.interp(dense[-1], vint_coarse, coarse_freq), f_mid)
+    name = f"model_curve_b{band:02d}"
+    try:
+        measured = band_frequencies(corner, band, points, name, slow=slow, fast=fast)
+    except ringmeas.TooFewCycles:
+        measured = band_frequencies(corner, band, points, name, slow=0.7 * slow, fast=1.2 * fast)
+
+    swing_freq = measured[:len(swings)]
+    freq = measured[len(swings):len(swings) + len(dense)]
+    pairs = measured[len(swings) + len(dense):]
+    kp = [(pairs[2 * k] - pairs[2 * k + 1]) / (2 * KP_DELTA) for k in range(len(kp_points))]
+    curve_v, curve_f = rising(dense, freq)
+    curve = TuningCurve(band, tuple(curve_v), tuple(curve_f), vprop_0, tuple(kp_points), tuple(kp))
+    return curve, swing_freq

@@ -3,8 +3,9 @@ import math
 import numpy as np
 
 from model.ring import RING8
-from model.spice import SimulationError, read_table, run
-from tools.ringmeas import DIVIDER_LOAD, rising_edges
+from tools.edges import edges as find_edges
+from tools.ringmeas import DIVIDER_LOAD
+from tools.spice import SimulationError, read_table, run
 
 KICK_CHARGE = 2e-15
 KICK_WIDTH = 10e-12
@@ -136,17 +137,17 @@ def isf_run(corner, band, vint, vprop, f_guess, name="model_isf"):
               "let supply_current = -i(vsupply)",
               f"wrdata {name}.dat v(fvco) {probes} supply_current",
               ".endc", ".end"]
-    run(corner, name, "\n".join(lines) + "\n", outputs=(f"{name}.dat",))
+    run(corner.folder, name, "\n".join(lines) + "\n", outputs=(f"{name}.dat",))
 
     table = read_table(corner.folder / f"{name}.dat")
     time = np.array(table["time"])
     fvco = np.array(next(v for k, v in table.items() if "fvco" in k.lower()))
-    edges = rising_edges(time, fvco, corner.vdd / 2)
-    delays, period, phases = fit_kicks(edges, kicks, period, start=SETTLE / 2)
+    rising = find_edges(time, fvco, corner.vdd / 2)
+    delays, period, phases = fit_kicks(rising, kicks, period, start=SETTLE / 2)
     sensitivity = -2 * math.pi * delays / period / KICK_CHARGE
 
     # bias points over the last whole cycle before the first kick
-    settled = edges[edges < kicks[0] - period]
+    settled = rising[rising < kicks[0] - period]
     if len(settled) < 2:
         raise SimulationError("no settled cycle before the kicks")
     origin = settled[-1]
@@ -191,7 +192,7 @@ def bias_point_noise(corner, band, vint, vprop, voltages, name="model_ring_noise
                   "setplot const"]
     lines += [".endc", ".end"]
     outputs = [f"{name}_{p}.dat" for p in range(len(voltages))]
-    run(corner, name, "\n".join(lines) + "\n", outputs=outputs)
+    run(corner.folder, name, "\n".join(lines) + "\n", outputs=outputs)
     freq = None
     spectra = []
     for p in range(len(voltages)):

@@ -1,10 +1,10 @@
 import numpy as np
 import pytest
 
-from model.bench import choose_bands, lock_points
+from model import measure, ring
 from model.blocks import fit_filter
-from model.ring import lock_control
-from model.spice import Corner, SimulationError, measures, read_table
+from model.calibration import CROSSOVER
+from tools.spice import SimulationError
 
 
 def filter_response(rp=6.6e3, cp=6.7e-12, r3=10e3, c3=1.8e-12, ci=10e-12, leak=1e-9):
@@ -64,76 +64,9 @@ def test_filter_fit_refuses_a_resonant_filter():
         fit_filter(freq, y_vint, y_vpf, h, r3=10e3)
 
 
-def test_lock_control_on_known_curve():
-    vint = np.array([0.4, 0.9, 1.4])
-    freq = 700e6 + 100e6 * (vint - 0.9) - 20e6 * (vint - 0.9) ** 2
-    control, slope = lock_control(vint, freq, 720e6)
-    assert control == pytest.approx(0.9 + (5 - 21 ** 0.5) / 2)
-    assert slope == pytest.approx(100e6 - 40e6 * (control - 0.9))
-    assert lock_control(vint, freq, 900e6) is None
-
-
-def test_lock_control_refuses_falling_curve():
-    with pytest.raises(SimulationError):
-        lock_control([0.4, 0.9, 1.4], [700e6, 690e6, 710e6], 700e6)
-
-
-def band_set(order):
-    vint = [0.4, 0.9, 1.4]
-    bands = {0: (vint, [560e6, 620e6, 670e6]), 1: (vint, [640e6, 700e6, 760e6]),
-             2: (vint, [720e6, 790e6, 850e6])}
-    return {band: bands[band] for band in order}
-
-
-@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
-def test_band_choice_prefers_the_middle(order):
-    choice = choose_bands(band_set(order), [650e6, 700e6, 750e6, 790e6], 0.9)
-    assert choice[650e6][0] == 0
-    assert choice[700e6] == (1, pytest.approx(0.9))
-    assert choice[750e6][0] == 2
-    assert choice[790e6] == (2, pytest.approx(0.9))
-    served = lock_points(choice)
-    assert {band: [target for target, _ in pairs] for band, pairs in served.items()} == {
-        0: [650e6], 1: [700e6], 2: [750e6, 790e6]}
-
-
-def test_band_gap_fails():
-    with pytest.raises(SimulationError):
-        choose_bands(band_set((0, 2)), [700e6], 0.9)
-
-
-def test_corner_needs_its_environment(tmp_path):
-    with pytest.raises(SimulationError):
-        Corner({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"})
-    with pytest.raises(SimulationError):
-        Corner({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8",
-                "SIGNOFF_HEADER": str(tmp_path / "nothing.spice"),
-                "SIGNOFF_NETLIST": str(tmp_path / "nothing.spice")})
-
-
-def test_measures_from_log():
-    log = "ip_up               =  4.100000e-05 from=  4.000000e-06 to=  5.000000e-06\n"
-    assert measures(log, ["ip_up"]) == {"ip_up": pytest.approx(4.1e-5)}
-    with pytest.raises(SimulationError):
-        measures(log, ["ip_up", "ip_dn"])
-
-
-def test_table_reader(tmp_path):
-    path = tmp_path / "table.dat"
-    path.write_text(" frequency yi_re\n 1.0e3 2.0e-6\n 2.0e3 4.0e-6\n")
-    assert read_table(path) == {"frequency": [1e3, 2e3], "yi_re": [2e-6, 4e-6]}
-    path.write_text(" frequency yi_re\n 1.0e3 2.0e-6\n 2.0e3\n")
-    with pytest.raises(SimulationError):
-        read_table(path)
-    path.write_text(" frequency yi_re\n 1.0e3 nonsense\n")
-    with pytest.raises(SimulationError):
-        read_table(path)
-    with pytest.raises(OSError):
-        read_table(tmp_path / "missing.dat")
-
-
 class StandInCorner:
     vdd = 1.8
+    folder = None
 
 
 def stand_in_ring(table):
@@ -148,78 +81,128 @@ def stand_in_ring(table):
 
 
 def test_band_walk_stops_past_the_span(monkeypatch):
-    from model import bench, ring
     table = {band: (400e6 * 1.11 ** band, 480e6 * 1.11 ** band) for band in range(16)}
     frequencies, calls = stand_in_ring(table)
     monkeypatch.setattr(ring, "band_frequencies", frequencies)
-    curves = bench.band_curves(StandInCorner())
+    coarse = measure.band_walk(StandInCorner())
     covering = [b for b in range(16) if table[b][1] >= 600e6 and table[b][0] <= 800e6]
-    assert set(covering) <= set(curves)
+    assert measure.covering(coarse) == covering
     # the reset band lies above the span here, so the walk goes down alone
     assert calls == [8, 7, 6, 5, 4, 3, 2]
-    assert min(curves) == min(covering) - 1
+    assert min(coarse) == min(covering) - 1
 
 
 def test_band_walk_from_a_slow_reset_band(monkeypatch):
-    from model import bench, ring
     table = {band: (250e6 * 1.11 ** band, 300e6 * 1.11 ** band) for band in range(16)}
     frequencies, _ = stand_in_ring(table)
     monkeypatch.setattr(ring, "band_frequencies", frequencies)
-    assert list(bench.band_curves(StandInCorner())) == list(range(6, 13))
+    assert list(measure.band_walk(StandInCorner())) == list(range(6, 13))
 
 
-def test_loop_at_one_band_uses_measured_parts(monkeypatch):
-    from model import bench, blocks, ring
-    pumps = {"ip_up": 42e-6, "ip_dn": 38e-6, "ii_up": 2.1e-6, "ii_dn": 1.9e-6, "supply": 1e-4}
-    lpf = {"rp": 6.6e3, "cp_loop": 10e-12, "r3": 10e3, "c3_loop": 0.5e-12, "ci": 10e-12}
-    monkeypatch.setattr(blocks, "pumps", lambda corner: pumps)
-    monkeypatch.setattr(blocks, "loop_filter", lambda corner: lpf)
+@pytest.mark.parametrize("order", [(3, 4, 5), (5, 4, 3), (4, 5, 3)])
+def test_search_takes_the_nearest_held_frequency(order):
+    held = {3: 640e6, 4: 705e6, 5: 780e6}
+    held = {band: held[band] for band in order}
+    assert measure.search_band(held, 700e6) == 4
+    assert measure.search_band(held, 760e6) == 5
+    assert measure.search_band(held, 600e6) == 3
+    with pytest.raises(SimulationError):
+        measure.search_band({}, 700e6)
 
-    # stands in for tools.ringmeas: 100 MHz/V on vint, 150 MHz/V on vprop
+
+def test_curve_range_follows_the_span():
+    vint = [0.4, 0.9, 1.4]
+    assert ring.curve_range(vint, [500e6, 600e6, 700e6], (600e6, 800e6), 1.8) == pytest.approx((0.8, 1.4))
+    assert ring.curve_range(vint, [700e6, 800e6, 900e6], (600e6, 800e6), 1.8) == pytest.approx((0.4, 1.0))
+    assert ring.curve_range(vint, [750e6, 850e6, 950e6], (600e6, 800e6), 1.8, [0.9]) == pytest.approx((0.4, 1.0))
+    with pytest.raises(SimulationError):
+        ring.curve_range(vint, [700e6, 690e6, 710e6], (600e6, 800e6), 1.8)
+
+
+PUMPS = {"ip_up": 42e-6, "ip_dn": 38e-6, "ii_up": 2.1e-6, "ii_dn": 1.9e-6, "supply": 1e-4}
+LPF = {"rp": 6.6e3, "cp_loop": 6.7e-12, "r3": 10e3, "c3_loop": 1.8e-12, "ci": 10e-12,
+       "fp_loop": 3.6e6, "f3_loop": 9e6, "vref": 0.901}
+
+
+def linear_ring(ki=100e6, kp=150e6):
+    # stands in for tools.ringmeas: linear in both ports, 650 MHz at the middle of band 8
     def frequencies(corner, band, points, name, slow=300e6, fast=2.5e9):
-        return [650e6 + 100e6 * (v - 0.9) + 150e6 * (p - 0.9) for v, p in points]
-    monkeypatch.setattr(ring, "band_frequencies", frequencies)
+        return [650e6 * 1.11 ** (band - 8) + ki * (v - 0.9) + kp * (p - 0.9) for v, p in points]
+    return frequencies
 
-    loop = bench.measure_loop_at(StandInCorner(), 8, 700e6)
-    assert loop.ki == pytest.approx(100e6) and loop.kp == pytest.approx(150e6)
-    assert loop.ip == pytest.approx(40e-6) and loop.ii == pytest.approx(2e-6)
-    assert loop.n == pytest.approx(7) and loop.cp == pytest.approx(10e-12)
+
+@pytest.fixture
+def blocks_at(monkeypatch):
+    from model import blocks
+
+    def make(ki=100e6, kp=150e6):
+        monkeypatch.setattr(blocks, "pumps", lambda corner: PUMPS)
+        monkeypatch.setattr(blocks, "loop_filter", lambda corner: LPF)
+        monkeypatch.setattr(ring, "band_frequencies", linear_ring(ki, kp))
+        return measure.measure_blocks(StandInCorner())
+    return make
+
+
+def test_blocks_measure_curves_and_swings(blocks_at):
+    found = blocks_at()
+    assert set(found.curves) == set(measure.covering(found.coarse))
+    curve = found.curves[8]
+    vint = curve.lock(650e6 + 150e6 * (0.901 - 0.9), found.vref)
+    assert vint == pytest.approx(0.9, abs=1e-6)
+    assert curve.ki(0.9) == pytest.approx(100e6, rel=1e-3)
+    assert curve.kp_at(0.9) == pytest.approx(150e6, rel=1e-3)
+    up, dn = found.swing_freq[8]
+    assert up - dn == pytest.approx(150e6 * 6.6e3 * 80e-6, rel=1e-6)
+
+
+COUNTS = {"gain_settle": 32, "gain_window": 128, "gain_windows": 2, "gain_target": 389}
+
+
+@pytest.mark.parametrize("kp, code", [(150e6, 3), (100e6, 5), (60e6, 8)])
+def test_calibrated_code_scales_to_the_design_point(blocks_at, kp, code):
+    found = blocks_at(kp=kp)
+    # K_P I_P R_P / N at code 5 against the design crossover
+    expected = 5 * CROSSOVER * 7 / (kp * 40e-6 * 6.6e3)
+    assert round(expected) == code
+    assert measure.calibrated_code(found, 9, 700e6, COUNTS) == code
+    assert code in measure.calibration_codes(found, 9, 700e6, COUNTS)
+
+
+def test_ratio_of_a_target():
+    assert measure.ratio_127(700e6) == 889
+    assert measure.ratio_127(800e6) == 1016
+    assert measure.ratio_127((7 + 37 / 127) * 100e6) == 926
+
+
+def test_loop_at_a_lock_point_uses_the_code(blocks_at):
+    found = blocks_at()
+    loop = measure.build_loop(found, 8, 650e6, 3)
+    assert loop.ki == pytest.approx(100e6, rel=1e-3) and loop.kp == pytest.approx(150e6, rel=1e-3)
+    assert loop.ip_up == pytest.approx(42e-6 * 3 / 5) and loop.ip_dn == pytest.approx(38e-6 * 3 / 5)
+    assert loop.ii == pytest.approx(2e-6) and loop.n == pytest.approx(6.5)
     with pytest.raises(SimulationError):
-        bench.measure_loop_at(StandInCorner(), 8, 900e6)
+        measure.build_loop(found, 8, 900e6, 3)
 
 
-class FolderCorner:
-    def __init__(self, folder):
-        self.folder = folder
+def test_step_response_starts_at_the_step(blocks_at):
+    found = blocks_at()
+    time, error, raw = measure.step_response(found, 9, 3, 7, 0, 300e-12, 600)
+    assert time[1] == pytest.approx(10e-9)
+    # a later reference edge leaves the divider early
+    assert error[0] - error[-200:].mean() == pytest.approx(-300e-12, rel=0.02)
+    assert np.all(error == raw)
+    assert abs(error[-1] - error[-200:].mean()) < 3e-12
 
 
-DECK = """measure check
-v1 a 0 pulse(0 1 1n 1n 1n 5n 10n)
-r1 a 0 1k
-.control
-set num_threads=1
-tran 0.1n 20n
-meas tran rise_time trig v(a) val=0.1 rise=1 targ v(a) val=0.9 rise=1
-{extra}
-.endc
-.end
-"""
+def test_fractional_step_response_removes_the_modulator_phase(blocks_at):
+    found = blocks_at()
+    _, error, raw = measure.step_response(found, 8, 3, 6, 64, 300e-12, 600)
+    assert np.std(raw[-200:]) > 5 * np.std(error[-200:])
 
 
-def test_run_returns_the_log(tmp_path):
-    from model.spice import run
-    log = run(FolderCorner(tmp_path), "good", DECK.format(extra=""))
-    assert measures(log, ["rise_time"])["rise_time"] == pytest.approx(0.8e-9, rel=0.01)
-
-
-def test_run_fails_on_a_failed_measure(tmp_path):
-    from model.spice import run
-    bad = "meas tran never trig v(a) val=5 rise=1 targ v(a) val=0.9 rise=1"
+def test_flat_bottom_drops_a_point_that_does_not_rise():
+    vint = [0.4, 0.45, 0.5, 0.55, 0.6]
+    freq = [600.00e6, 600.05e6, 600.04e6, 600.3e6, 601e6]
+    assert ring.rising(vint, freq) == ([0.4, 0.45, 0.55, 0.6], [600.00e6, 600.05e6, 600.3e6, 601e6])
     with pytest.raises(SimulationError):
-        run(FolderCorner(tmp_path), "bad", DECK.format(extra=bad))
-
-
-def test_run_fails_on_a_missing_output(tmp_path):
-    from model.spice import run
-    with pytest.raises(SimulationError):
-        run(FolderCorner(tmp_path), "quiet", DECK.format(extra=""), outputs=("never.dat",))
+        ring.rising(vint, [600e6, 601e6, 600.5e6, 602e6, 603e6])

@@ -6,7 +6,7 @@ import pytest
 from model.loop import design_point
 from model.noise import integrate, jitter_seconds, pump_to_phase, vco_to_phase, welch
 from model.ring_noise import fit_kicks, free_running_psd, probe_subckt
-from model.spice import SimulationError
+from tools.spice import SimulationError
 
 RING = """* ring
 .subckt ring8 vdda vss vint vprop b0 b1 b2 b3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fvco

@@ -1,0 +1,212 @@
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from model import blocks, calibration, ring, sequence
+from model.curve import placement_error
+from model.loop import Loop, simulate
+from tools.spice import SimulationError
+from tools import ringmeas
+from tools.hkmash import hkmash
+
+F_REF = 100e6
+SPAN = (600e6, 800e6)
+LOCK_TARGETS = (600e6, 700e6, 800e6)
+BAND_STEP = 1.11
+START_BAND = 8
+# the detector's reset delay, from the block interface, not measured here
+RESET_OVERLAP = 150e-12
+
+
+@dataclass
+class Blocks:
+    """One corner's block figures: pumps at code 5, the fitted filter with its R_P
+    reference, and each measured band's curve and calibration frequencies."""
+    vdd: float
+    pumps: dict
+    lpf: dict
+    coarse: dict
+    curves: dict = field(default_factory=dict)
+    swing_freq: dict = field(default_factory=dict)
+
+    @property
+    def vmid(self):
+        return self.vdd / 2
+
+    @property
+    def vref(self):
+        return self.lpf["vref"]
+
+    def swings(self):
+        """vprop while cp_p drives R_P fully UP and fully DN at code 5."""
+        return (self.vref + self.pumps["ip_up"] * self.lpf["rp"],
+                self.vref - self.pumps["ip_dn"] * self.lpf["rp"])
+
+    def held_frequency(self, band):
+        """Frequency with C_I at V_mid and vprop at the R_P reference (pumps off)."""
+        curve = self.curves[band]
+        return curve.frequency(self.vmid) + curve.kp_at(self.vmid) * (self.vref - curve.vprop_0)
+
+
+def band_walk(corner, span=SPAN, start=START_BAND):
+    """Coarse points of the bands that can serve span, walking out from the reset band
+    until a band misses span on each side. Each run's time step and windows follow
+    from the neighbour already measured."""
+    vint = ring.coarse_points(corner.vdd)
+    points = [(v, corner.vdd / 2) for v in vint]
+
+    def measure(band, guess):
+        name = f"model_ring_b{band:02d}"
+        if guess is not None:
+            try:
+                return ring.band_frequencies(corner, band, points, name,
+                                             slow=0.7 * guess[0], fast=1.3 * guess[1])
+            except ringmeas.TooFewCycles:
+                pass
+        return ring.band_frequencies(corner, band, points, name)
+
+    coarse = {start: measure(start, None)}
+    for step in (-1, 1):
+        band = start
+        while 0 <= band + step <= 15:
+            freq = coarse[band]
+            if (freq[-1] < span[0]) if step < 0 else (freq[0] > span[1]):
+                break
+            ratio = BAND_STEP if step > 0 else 1 / BAND_STEP
+            band += step
+            coarse[band] = measure(band, (freq[0] * ratio, freq[-1] * ratio))
+    return dict(sorted(coarse.items()))
+
+
+def covering(coarse, span=SPAN):
+    return [band for band, freq in coarse.items() if freq[-1] >= span[0] and freq[0] <= span[1]]
+
+
+def search_band(held, target):
+    """The band that the search leaves: its held frequency (C_I at V_mid) nearest the target."""
+    if not held:
+        raise SimulationError("no band measured")
+    return min(held, key=lambda band: (abs(held[band] - target), band))
+
+
+def measure_blocks(corner, bands=None, span=SPAN, lock_targets=LOCK_TARGETS):
+    """Block figures at this corner. Every band that reaches span gets a curve, unless
+    bands names them; a band that the search would choose for a lock target gets its
+    curve from V_mid to the lock point as well."""
+    pumps = blocks.pumps(corner)
+    lpf = blocks.loop_filter(corner)
+    coarse = band_walk(corner, span)
+    found = Blocks(corner.vdd, pumps, lpf, coarse)
+    chosen = covering(coarse, span) if bands is None else list(bands)
+    missing = [band for band in chosen if band not in coarse]
+    if not chosen or missing:
+        raise SimulationError(f"no coarse run of band {missing or 'reaching the span'}")
+
+    mid_index = 1
+    held = {band: coarse[band][mid_index] for band in coarse}
+    searched = {search_band(held, target) for target in lock_targets}
+    for band in chosen:
+        include = [found.vmid] if band in searched else []
+        curve, swing = ring.measure_curve(corner, band, coarse[band], corner.vdd / 2, found.swings(),
+                                          found.vmid, span, include)
+        found.curves[band] = curve
+        found.swing_freq[band] = tuple(swing)
+    return found
+
+
+# calibration
+
+def ratio_127(target):
+    """127 N + F for an output frequency, the sequencer's scaled ratio."""
+    n_int = int(math.floor(target / F_REF + 1e-9))
+    return 127 * n_int + int(round((target / F_REF - n_int) * 127))
+
+
+def filter_poles(found):
+    return 2 * math.pi * found.lpf["fp_loop"], 2 * math.pi * found.lpf["f3_loop"]
+
+
+def calibration_means(found, band, counts):
+    """Mean UP and DN counts of the gain calibration in band. Each drive runs gain_settle
+    cycles and the cycle that starts the monitor before its windows open."""
+    w_p, w_3 = filter_poles(found)
+    f_up, f_dn = found.swing_freq[band]
+    gap = (counts["gain_settle"] + 1) / F_REF
+    return calibration.window_means(f_up, f_dn, found.held_frequency(band),
+                                    counts["gain_windows"] * counts["gain_window"], F_REF, w_p, w_3, gap)
+
+
+def calibration_codes(found, band, target, counts):
+    """Every I_P code that the calibration can choose in band for target, with None
+    for cal_fail."""
+    up, dn = calibration_means(found, band, counts)
+    return calibration.codes(up, dn, ratio_127(target), counts["gain_target"])
+
+
+def calibrated_code(found, band, target, counts=None):
+    """The I_P code that the calibration chooses in band for target from the nearest
+    whole count difference, the code that a preset run should use. Raises where the
+    calibration fails."""
+    counts = counts or sequence.counts()
+    up, dn = calibration_means(found, band, counts)
+    code = calibration.scaled_code(round(up - dn), ratio_127(target), counts["gain_target"])
+    if code is None:
+        raise SimulationError(f"band {band}: the calibration leaves 1 to 15 (cal_fail)")
+    return code
+
+
+# loops
+
+def lock_gains(found, band, target):
+    """vint, K_I and K_P where band runs at target with vprop at the R_P reference."""
+    curve = found.curves[band]
+    vint = curve.lock(target, found.vref)
+    if vint is None:
+        return None
+    return vint, curve.ki(vint), curve.kp_at(vint)
+
+
+def build_loop(found, band, target, code, kp=None, ki=None):
+    gains = lock_gains(found, band, target)
+    if gains is None:
+        raise SimulationError(f"band {band} does not reach {target / 1e6:.2f} MHz")
+    _, ki_lock, kp_lock = gains
+    pumps, lpf = found.pumps, found.lpf
+    scale = code / blocks.PRESET_CODE
+    loop = Loop(kp=kp or kp_lock, ki=ki or ki_lock,
+                ip=scale * (pumps["ip_up"] + pumps["ip_dn"]) / 2,
+                ii=(pumps["ii_up"] + pumps["ii_dn"]) / 2,
+                rp=lpf["rp"], cp=lpf["cp_loop"], r3=lpf["r3"], c3=lpf["c3_loop"], ci=lpf["ci"],
+                n=target / F_REF, f_ref=F_REF,
+                ip_up=scale * pumps["ip_up"], ip_dn=scale * pumps["ip_dn"],
+                ii_up=pumps["ii_up"], ii_dn=pumps["ii_dn"], overlap=RESET_OVERLAP)
+    if loop.kp <= 0 or loop.ki <= 0:
+        raise SimulationError(f"band {band}: ring gain has the wrong sign")
+    return loop
+
+
+def placement_mv(found, targets):
+    return 1e3 * max(placement_error(curve, targets, found.vref) for curve in found.curves.values())
+
+
+# phase step
+
+def step_response(found, band, code, n_int, frac, step_s, n_cycles, settle_cycles=400):
+    """Detector error (s, positive when the divider edge is late) at each reference edge
+    after every reference edge from then on comes step_s later, in the loop at band and
+    code with the divider at n_int + y, y from the modulator at F = frac.
+
+    Returns the times after the step, the error less the modulator's own divider phase
+    (the running sum of y - F/127 in VCO periods), and the raw error. The loop runs
+    settle_cycles with the modulator before the step so that its shaped error and the
+    pumps' static offset are in the state.
+    """
+    target = (n_int + frac / 127) * F_REF
+    loop = build_loop(found, band, target, code)
+    y = np.asarray(hkmash(frac, settle_cycles + n_cycles), dtype=float)
+    error, _ = simulate(loop, y=y, frac=frac, step_s=step_s, step_cycle=settle_cycles)
+    own = np.cumsum(y - frac / 127) / target
+    time = np.arange(n_cycles) / F_REF
+    raw = error[settle_cycles:]
+    return time, raw - own[settle_cycles:], raw
