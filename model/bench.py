@@ -104,6 +104,13 @@ def search_loop(found, counts, target):
     return band, code, build_loop(found, band, target, code)
 
 
+def measure_loop_at(corner, band, f_out):
+    """The loop in band at f_out with the pumps at code 5, from this corner's pumps,
+    filter and that band alone."""
+    found = measure_blocks(corner, bands=[band], span=(f_out, f_out), lock_targets=())
+    return build_loop(found, band, f_out, blocks.PRESET_CODE)
+
+
 def spur_sweep(found, counts, modulator):
     results = []
     for frac in SPUR_WORDS:

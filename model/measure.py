@@ -39,14 +39,13 @@ class Blocks:
         return self.lpf["vref"]
 
     def swings(self):
-        """vprop while cp_p drives R_P fully UP and fully DN at code 5."""
+        """vprop while cp_p drives R_P fully UP and fully DN at code 5, and with the pumps off."""
         return (self.vref + self.pumps["ip_up"] * self.lpf["rp"],
-                self.vref - self.pumps["ip_dn"] * self.lpf["rp"])
+                self.vref - self.pumps["ip_dn"] * self.lpf["rp"], self.vref)
 
     def held_frequency(self, band):
         """Frequency with C_I at V_mid and vprop at the R_P reference (pumps off)."""
-        curve = self.curves[band]
-        return curve.frequency(self.vmid) + curve.kp_at(self.vmid) * (self.vref - curve.vprop_0)
+        return self.swing_freq[band][2]
 
 
 def band_walk(corner, span=SPAN, start=START_BAND):
@@ -96,7 +95,12 @@ def measure_blocks(corner, bands=None, span=SPAN, lock_targets=LOCK_TARGETS):
     curve from V_mid to the lock point as well."""
     pumps = blocks.pumps(corner)
     lpf = blocks.loop_filter(corner)
-    coarse = band_walk(corner, span)
+    if bands is None:
+        coarse = band_walk(corner, span)
+    else:
+        points = [(v, corner.vdd / 2) for v in ring.coarse_points(corner.vdd)]
+        coarse = {band: ring.band_frequencies(corner, band, points, f"model_ring_b{band:02d}")
+                  for band in bands}
     found = Blocks(corner.vdd, pumps, lpf, coarse)
     chosen = covering(coarse, span) if bands is None else list(bands)
     missing = [band for band in chosen if band not in coarse]
@@ -131,9 +135,9 @@ def calibration_means(found, band, counts):
     """Mean UP and DN counts of the gain calibration in band. Each drive runs gain_settle
     cycles and the cycle that starts the monitor before its windows open."""
     w_p, w_3 = filter_poles(found)
-    f_up, f_dn = found.swing_freq[band]
+    f_up, f_dn, f_mid = found.swing_freq[band]
     gap = (counts["gain_settle"] + 1) / F_REF
-    return calibration.window_means(f_up, f_dn, found.held_frequency(band),
+    return calibration.window_means(f_up, f_dn, f_mid,
                                     counts["gain_windows"] * counts["gain_window"], F_REF, w_p, w_3, gap)
 
 

@@ -151,7 +151,8 @@ def test_blocks_measure_curves_and_swings(blocks_at):
     assert vint == pytest.approx(0.9, abs=1e-6)
     assert curve.ki(0.9) == pytest.approx(100e6, rel=1e-3)
     assert curve.kp_at(0.9) == pytest.approx(150e6, rel=1e-3)
-    up, dn = found.swing_freq[8]
+    up, dn, held = found.swing_freq[8]
+    assert held == pytest.approx(650e6 + 150e6 * 0.001)
     assert up - dn == pytest.approx(150e6 * 6.6e3 * 80e-6, rel=1e-6)
 
 
@@ -206,3 +207,22 @@ def test_flat_bottom_drops_a_point_that_does_not_rise():
     assert ring.rising(vint, freq) == ([0.4, 0.45, 0.55, 0.6], [600.00e6, 600.05e6, 600.3e6, 601e6])
     with pytest.raises(SimulationError):
         ring.rising(vint, [600e6, 601e6, 600.5e6, 602e6, 603e6])
+
+
+def test_loop_of_one_band_skips_the_walk(monkeypatch):
+    from model import bench, blocks
+    monkeypatch.setattr(blocks, "pumps", lambda corner: PUMPS)
+    monkeypatch.setattr(blocks, "loop_filter", lambda corner: LPF)
+    calls = []
+    stand_in = linear_ring()
+
+    def frequencies(corner, band, points, name, slow=300e6, fast=2.5e9):
+        calls.append(band)
+        return stand_in(corner, band, points, name)
+    monkeypatch.setattr(ring, "band_frequencies", frequencies)
+    loop = bench.measure_loop_at(StandInCorner(), 9, 700e6)
+    assert set(calls) == {9}
+    assert loop.ki == pytest.approx(100e6, rel=1e-3) and loop.kp == pytest.approx(150e6, rel=1e-3)
+    assert loop.ip == pytest.approx(40e-6) and loop.n == pytest.approx(7)
+    with pytest.raises(SimulationError):
+        bench.measure_loop_at(StandInCorner(), 9, 900e6)
