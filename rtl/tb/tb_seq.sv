@@ -12,6 +12,7 @@ module tb_seq;
     localparam int BIAS_WAIT = 256;
     localparam int PRESET_HOLD = 32;
     localparam int MOD_LEAD = 8;
+    localparam int GAIN_SETTLE = 32;
 
     logic clk_ref = 1'b0;
     logic clk_div = 1'b0;
@@ -244,6 +245,12 @@ module tb_seq;
         settle(3000, took);
         expect_true(loop_en, {name, ": loop not released"});
         expect_trace(full_path, name);
+        if (entered.size() == 9) begin
+            expect_true(entered[3] - entered[2] == PRESET_HOLD,
+                        $sformatf("%s: preset held %0d cycles", name, entered[3] - entered[2]));
+            expect_true(entered[8] - entered[7] == GAIN_SETTLE,
+                        $sformatf("%s: release after %0d cycles", name, entered[8] - entered[7]));
+        end
         expect_true(int'(band) == wanted_band, $sformatf("%s: band %0d, nearest is %0d", name, band, wanted_band));
         expect_true((band_mhz(int'(band)) > target_mhz) == (side > 0),
                     $sformatf("%s: band %0d not on the expected side of the target", name, band));
