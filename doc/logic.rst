@@ -217,7 +217,7 @@ targets assume.
      - cal_fail high
 
 With CTRL.preset set, start takes the sequencer straight to RELEASE for PRESET_HOLD cycles, from BIAS or IDLE alike,
-and BAND and IP keep the values written. This fast re-lock is meant for an IP whose bias has been powered for longer
+BAND and IP keep the values written and cal_done stays low. This fast re-lock is meant for an IP whose bias has been powered for longer
 than the bias start-up. loop_en rises on the 33rd rising reference edge after the edge that takes the start write,
 and the modulator is started on the 25th. D leaves 4 on the fourth clk_div edge after that, so the divider counts
 N + y before the detector is released. enable low returns the sequencer to IDLE at once, with the loop open and D = 4.
