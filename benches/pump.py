@@ -1,18 +1,17 @@
 import math
 import os
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from tools import pumpmeas, ringmeas  # noqa: E402
+from tools import edges, hkmash, pumpmeas, ringmeas, spice  # noqa: E402
 
 F_REF = 100e6
 N_DIV = 7
 IP_CODE = 5
-MISMATCH_CODES = (1, 5, 15)
+MISMATCH_CODES = (1, 3, 5, 15)
 SETTLE = 2.5e-6
 RIPPLE_CYCLES = 20
 STEP = 25e-12
@@ -24,51 +23,34 @@ RING_BAND = 8
 RING_SLOW = 350e6
 RING_FAST = 1.6e9
 
+# replay of the typical loop's detector sequence: band 11 at N = 6, F = 124, released at code 3
+# after the calibration at code 5
+REPLAY_N = 6
+REPLAY_FRAC = 124
+REPLAY_CODE = 3
+REPLAY_WARM = 10
+REPLAY_CYCLES = 40
+REPLAY_STEP = 300e-12
+REPLAY_START = 100e-9
+REPLAY_CODE_LEAD = 22e-9
+
 
 def fail(message):
     print(f"pump: {message}", file=sys.stderr)
     sys.exit(1)
 
 
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        fail(f"{', '.join(missing)} not set")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.path.isfile(os.environ[name]):
-            fail(f"{name} names no file: {os.environ[name]}")
-    return os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])
-
-
-def run(folder, name, text):
-    deck = os.path.join(folder, f"{name}.sp")
-    log = os.path.join(folder, f"{name}.log")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        fail(f"ngspice exited {result.returncode} on {deck}, see {log}")
-    try:
-        pumpmeas.check_log(log)
-    except pumpmeas.InputError as error:
-        fail(str(error))
-
-
 def code_bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
-def mismatch_deck(header, netlist, vdd, codes):
+def mismatch_deck(corner, codes):
+    vdd = corner.vdd
     low, high = 0.4, vdd - 0.4
     points = int(round((high - low) / SWEEP_STEP))
     step = (high - low) / points
     lines = [
-        "pump currents over the vint range",
-        f".include {header}",
-        f".include {netlist}",
-        ".options method=trap",
+        corner.preamble("pump currents over the vint range"),
         "vdda vdda 0 {vdd}",
         "xbias vdda 0 ib_cpi ib_cpp ib_lpf bias",
         "vlpf ib_lpf vdda 0",
@@ -85,7 +67,8 @@ def mismatch_deck(header, netlist, vdd, codes):
         "xcpi vdda 0 up upb dn dnb ib_cpi outi cp_i",
         "xcpp vdda 0 up upb dn dnb ib_cpp ip0 ip1 ip2 ip3 outp cp_p",
         ".control",
-        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
     ]
     for code in codes:
         for bit, value in enumerate(code_bits(code)):
@@ -100,13 +83,10 @@ def mismatch_deck(header, netlist, vdd, codes):
     return "\n".join(lines)
 
 
-def ramp_deck(header, netlist, vdd):
+def ramp_deck(corner):
     bits = code_bits(IP_CODE)
     lines = [
-        "cp_p currents with the supply at dc and ramped",
-        f".include {header}",
-        f".include {netlist}",
-        ".options method=trap",
+        corner.preamble("cp_p currents with the supply at dc and ramped"),
         "vdc vdda_dc 0 {vdd}",
         f"vramp vdda_ramp 0 pwl(0 0 {RAMP:.4g} {{vdd}})",
     ]
@@ -124,8 +104,9 @@ def ramp_deck(header, netlist, vdd):
             ]
     lines += [
         ".control",
-        "set num_threads=1",
         f"tran 5n {RAMP_READ:.4g} 0 20n",
+        "set wr_singlescale",
+        "set wr_vecnames",
         "wrdata ramp.dat i(vout_dc_up) i(vout_dc_dn) i(vout_ramp_up) i(vout_ramp_dn)",
         ".endc",
         ".end",
@@ -134,13 +115,10 @@ def ramp_deck(header, netlist, vdd):
     return "\n".join(lines)
 
 
-def loop_deck(header, netlist, vdd, kp, ki):
+def loop_deck(corner, kp, ki):
     bits = code_bits(IP_CODE)
     lines = [
-        "pump closed loop in integer mode",
-        f".include {header}",
-        f".include {netlist}",
-        ".options method=trap",
+        corner.preamble("pump closed loop in integer mode"),
         f".param kp={kp:.6g} ki={ki:.6g} fref={F_REF:.6g} ndiv={N_DIV}",
         "vdda vdda 0 {vdd}",
         "vddd vddd 0 {vdd}",
@@ -164,9 +142,78 @@ def loop_deck(header, netlist, vdd, kp, ki):
         "bdiv divsource 0 v = vdd/2*(1 + tanh(30*sin(6.283185307*(fref*(time - 1.04n) + v(phase)))))",
         "rdiv divsource div 50",
         ".control",
-        "set num_threads=1",
         f"tran {STEP:.3g} {SETTLE:.4g} {SETTLE - (RIPPLE_CYCLES + 5) / F_REF:.4g}",
-        "wrdata loop.dat v(ref) v(div) v(vprop) v(vint) v(phase)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata loop.dat v(ref) v(div) v(vprop) v(vint)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def replay_errors(step):
+    """Detector errors of the replay, one a reference cycle: the modulator's own divider phase
+    less its mean over the counted cycles, plus the step on the counted cycles."""
+    total = REPLAY_WARM + REPLAY_CYCLES
+    # the first cycles after reset are not yet on the modulator's periodic pattern
+    skip = hkmash.SETTLE
+    y = hkmash.sequence(REPLAY_FRAC, skip + total)[skip:]
+    period = 1 / (F_REF * (REPLAY_N + REPLAY_FRAC / hkmash.MODULUS))
+    phase = hkmash.divider_phase(y, REPLAY_FRAC)[:total] * period
+    phase -= phase[REPLAY_WARM:].mean()
+    phase[REPLAY_WARM:] += step
+    return phase
+
+
+def replay_window():
+    start = REPLAY_START + REPLAY_WARM / F_REF - 0.5 / F_REF
+    return start, start + REPLAY_CYCLES / F_REF
+
+
+def replay_deck(corner, name, step, code_before):
+    """pfd, both pumps and the filter on transistors, fed the loop's detector sequence open-loop."""
+    vdd = corner.vdd
+    edge = 80e-12
+    points = ["0 0"]
+    for cycle, error in enumerate(replay_errors(step)):
+        rise = REPLAY_START + cycle / F_REF + error
+        fall = rise + 4e-9
+        points.append(f"{rise - edge / 2:.6e} 0 {rise + edge / 2:.6e} {{vdd}} "
+                      f"{fall - edge / 2:.6e} {{vdd}} {fall + edge / 2:.6e} 0")
+    release = REPLAY_START + REPLAY_WARM / F_REF - REPLAY_CODE_LEAD
+    start, end = replay_window()
+    lines = [
+        corner.preamble(f"pump replay of the loop's detector sequence, {step * 1e12:.0f} ps step"),
+        "vdda vdda 0 {vdd}",
+        "vddd vddd 0 {vdd}",
+        "xbias vdda 0 ib_cpi ib_cpp ib_lpf bias",
+        "xpfd vddd 0 ref div up upb dn dnb pfd",
+        "xcpi vdda 0 up upb dn dnb ib_cpi outi cp_i",
+        "vmeasi outi vint 0",
+        "xcpp vdda 0 up upb dn dnb ib_cpp ip0 ip1 ip2 ip3 outp cp_p",
+        "vmeasp outp vpf 0",
+        "xlpf vdda 0 ib_lpf vint vpf vprop 0 pre_mid 0 lpf",
+        "vpre pre_mid 0 pwl(0 {vdd} 50n {vdd} 50.1n 0)",
+        f"vref refsource 0 pulse(0 {{vdd}} {REPLAY_START - edge / 2:.6e} {edge:.3g} {edge:.3g} "
+        f"{0.5 / F_REF - edge:.4g} {1 / F_REF:.4g})",
+        "rref refsource ref 50",
+        "vdiv divsource 0 pwl(" + "\n+ ".join(points) + ")",
+        "rdiv divsource div 50",
+    ]
+    # the code moves from the calibration's to the loop's just before the release, as the sequencer does
+    for bit, (before, after) in enumerate(zip(code_bits(code_before), code_bits(REPLAY_CODE))):
+        lines.append(f"vip{bit} ip{bit} 0 pwl(0 {before * vdd:.4f} {release:.6e} {before * vdd:.4f} "
+                     f"{release + 100e-12:.6e} {after * vdd:.4f})")
+    lines += [
+        ".control",
+        f"tran 10p {end + 10e-9:.6e} 0 20p",
+        f"meas tran charge_p integ i(vmeasp) from={start:.6e} to={end:.6e}",
+        f"meas tran charge_i integ i(vmeasi) from={start:.6e} to={end:.6e}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.dat v(ref) v(div)",
         ".endc",
         ".end",
         "",
@@ -184,76 +231,108 @@ def ring_gains(folder, vdd):
     return k_proportional, k_integral
 
 
-def main():
-    folder, header, netlist, vdd = environment()
-
-    kp, ki = ring_gains(folder, vdd)
-
-    # up and dn currents over the vint range
-    run(folder, "sweep", mismatch_deck(header, netlist, vdd, MISMATCH_CODES))
+def sweep_currents(corner):
+    """Worst UP/DN mismatch of each pump over the vint range, and the currents at vdda/2 by code."""
+    spice.run(corner.folder, "sweep", mismatch_deck(corner, MISMATCH_CODES),
+              outputs=[f"sweep_{direction}_{code}.dat" for code in MISMATCH_CODES for direction in ("up", "dn")])
     worst_p = worst_i = 0.0
     currents = {}
     for code in MISMATCH_CODES:
-        tables = {}
-        for direction in ("up", "dn"):
-            path = os.path.join(folder, f"sweep_{direction}_{code}.dat")
-            try:
-                voltage, values = pumpmeas.read_table(path, 2)
-            except pumpmeas.InputError as error:
-                fail(str(error))
-            if voltage[0] > 0.4 + 1e-3 or voltage[-1] < vdd - 0.4 - 1e-3:
-                fail(f"{path}: sweep covers {voltage[0]:.3f} to {voltage[-1]:.3f} V only")
-            tables[direction] = (voltage, values)
-        voltage = tables["up"][0]
-        try:
-            worst_p = max(worst_p, pumpmeas.mismatch_pct(tables["up"][1][:, 0], tables["dn"][1][:, 0]))
-            worst_i = max(worst_i, pumpmeas.mismatch_pct(tables["up"][1][:, 1], tables["dn"][1][:, 1]))
-        except pumpmeas.InputError as error:
-            fail(f"code {code}: {error}")
-        middle = int(len(voltage) // 2)
-        currents[code] = (abs(tables["up"][1][middle, 0]), abs(tables["up"][1][middle, 1]))
+        tables = {direction: spice.read_table(corner.folder / f"sweep_{direction}_{code}.dat",
+                                              ["i(vmeasp)", "i(vmeasi)"])
+                  for direction in ("up", "dn")}
+        # the first column is the swept voltage
+        voltage = next(iter(tables["up"].values()))
+        if voltage[0] > 0.4 + 1e-3 or voltage[-1] < corner.vdd - 0.4 - 1e-3:
+            raise pumpmeas.InputError(f"code {code}: sweep covers {voltage[0]:.3f} to {voltage[-1]:.3f} V only")
+        up, down = tables["up"], tables["dn"]
+        worst_p = max(worst_p, pumpmeas.mismatch_pct(up["i(vmeasp)"], down["i(vmeasp)"]))
+        worst_i = max(worst_i, pumpmeas.mismatch_pct(up["i(vmeasi)"], down["i(vmeasi)"]))
+        middle = int(np.argmin(np.abs(voltage - corner.vdd / 2)))
+        currents[code] = {
+            "p": (abs(up["i(vmeasp)"][middle]), abs(down["i(vmeasp)"][middle])),
+            "i": (abs(up["i(vmeasi)"][middle]), abs(down["i(vmeasi)"][middle])),
+        }
+    return worst_p, worst_i, currents
 
-    # code 5 after a supply ramp, against the dc supply
-    run(folder, "ramp", ramp_deck(header, netlist, vdd))
-    try:
-        time, values = pumpmeas.read_table(os.path.join(folder, "ramp.dat"), 4)
-    except pumpmeas.InputError as error:
-        fail(str(error))
+
+def ramp_mismatch(corner):
+    spice.run(corner.folder, "ramp", ramp_deck(corner), outputs=["ramp.dat"])
+    table = spice.read_table(corner.folder / "ramp.dat")
+    time = table["time"]
     window = time >= RAMP_READ - 1e-6
     if window.sum() < 2:
-        fail("ramp.dat: too few points in the last microsecond")
+        raise pumpmeas.InputError("ramp.dat: too few points in the last microsecond")
     span = time[window]
-    average = [float(np.sum(np.diff(span) * (current[1:] + current[:-1])) / 2 / np.ptp(span)) for current in values[window].T]
-    ramp_mismatch = 100 * max(abs(average[2] / average[0] - 1), abs(average[3] / average[1] - 1))
+    average = [float(np.sum(np.diff(span) * (current[window][1:] + current[window][:-1])) / 2 / np.ptp(span))
+               for current in (table["i(vout_dc_up)"], table["i(vout_dc_dn)"],
+                               table["i(vout_ramp_up)"], table["i(vout_ramp_dn)"])]
+    return 100 * max(abs(average[2] / average[0] - 1), abs(average[3] / average[1] - 1))
 
-    # locked loop
-    run(folder, "loop", loop_deck(header, netlist, vdd, kp, ki))
-    try:
-        time, values = pumpmeas.read_table(os.path.join(folder, "loop.dat"), 5)
-        ref, div, vprop, vint = (values[:, column] for column in range(4))
-        vprop_harmonic = pumpmeas.first_harmonic(time, vprop, F_REF, RIPPLE_CYCLES)
-        vint_harmonic = pumpmeas.first_harmonic(time, vint, F_REF, RIPPLE_CYCLES)
-        spur = pumpmeas.spur_dbc(kp, vprop_harmonic, ki, vint_harmonic, F_REF)
-        offset = pumpmeas.static_offset(
-            pumpmeas.rising_edges(time, ref, vdd / 2), pumpmeas.rising_edges(time, div, vdd / 2), 1 / F_REF
-        )
-    except pumpmeas.InputError as error:
-        fail(str(error))
 
-    figures = {
-        "ref_spur_dbc": spur,
+def locked_loop(corner, kp, ki):
+    spice.run(corner.folder, "loop", loop_deck(corner, kp, ki), outputs=["loop.dat"])
+    table = spice.read_table(corner.folder / "loop.dat", ["v(ref)", "v(div)", "v(vprop)", "v(vint)"])
+    time, vprop, vint = table["time"], table["v(vprop)"], table["v(vint)"]
+    vprop_harmonic = pumpmeas.first_harmonic(time, vprop, F_REF, RIPPLE_CYCLES)
+    vint_harmonic = pumpmeas.first_harmonic(time, vint, F_REF, RIPPLE_CYCLES)
+    offset = pumpmeas.static_offset(edges.edges(time, table["v(ref)"], corner.vdd / 2),
+                                    edges.edges(time, table["v(div)"], corner.vdd / 2), 1 / F_REF)
+    return {
+        "ref_spur_dbc": pumpmeas.spur_dbc(kp, vprop_harmonic, ki, vint_harmonic, F_REF),
         "vprop_ripple_uv": abs(vprop_harmonic) * 1e6,
         "static_offset_ps": offset * 1e12,
         "vint_lock_v": float(vint.mean()),
         "vprop_lock_v": float(vprop.mean()),
-        "up_dn_mismatch_pct": worst_p,
-        "cpi_up_dn_mismatch_pct": worst_i,
-        "ramp_mismatch_pct": ramp_mismatch,
-        "ip_code5_ua": currents[5][0] * 1e6,
-        "ii_ua": currents[5][1] * 1e6,
-        "kp_mhz_per_v": kp / 1e6,
-        "ki_mhz_per_v": ki / 1e6,
     }
+
+
+def replay(corner, currents):
+    """Charge of each pump for the step, against I times the added phase error. The still run keeps
+    the loop's code throughout, the step run switches it from the calibration's just before the
+    step, so what the code switch leaves behind counts against the step."""
+    start, end = replay_window()
+    charges, errors = {}, {}
+    for name, step, code_before in (("replay_still", 0.0, REPLAY_CODE), ("replay_step", REPLAY_STEP, IP_CODE)):
+        log = spice.run(corner.folder, name, replay_deck(corner, name, step, code_before), outputs=[f"{name}.dat"])
+        charges[name] = spice.measures(log, ["charge_p", "charge_i"])
+        table = spice.read_table(corner.folder / f"{name}.dat", ["v(ref)", "v(div)"])
+        level = corner.vdd / 2
+        errors[name] = pumpmeas.phase_errors(edges.edges(table["time"], table["v(ref)"], level),
+                                             edges.edges(table["time"], table["v(div)"], level), start, end,
+                                             1 / F_REF)
+    if errors["replay_step"].size != REPLAY_CYCLES or errors["replay_still"].size != REPLAY_CYCLES:
+        raise pumpmeas.InputError(f"replay window holds {errors['replay_step'].size} detector cycles, "
+                                  f"{REPLAY_CYCLES} expected")
+    figures = {}
+    for pump in ("p", "i"):
+        current = float(np.mean(currents[REPLAY_CODE][pump]))
+        figures[f"replay_charge_ratio_{pump}"] = pumpmeas.charge_ratio(
+            charges["replay_step"][f"charge_{pump}"], charges["replay_still"][f"charge_{pump}"], current,
+            errors["replay_step"], errors["replay_still"])
+        figures[f"replay_still_charge_fc_{pump}"] = charges["replay_still"][f"charge_{pump}"] / REPLAY_CYCLES * 1e15
+    return figures
+
+
+def main():
+    try:
+        corner = spice.corner()
+        kp, ki = ring_gains(str(corner.folder), corner.vdd)
+        worst_p, worst_i, currents = sweep_currents(corner)
+        figures = {
+            "up_dn_mismatch_pct": worst_p,
+            "cpi_up_dn_mismatch_pct": worst_i,
+            "ramp_mismatch_pct": ramp_mismatch(corner),
+            "ip_code5_ua": currents[5]["p"][0] * 1e6,
+            "ii_ua": currents[5]["i"][0] * 1e6,
+            "kp_mhz_per_v": kp / 1e6,
+            "ki_mhz_per_v": ki / 1e6,
+        }
+        figures.update(locked_loop(corner, kp, ki))
+        figures.update(replay(corner, currents))
+    except (spice.SimulationError, pumpmeas.InputError) as error:
+        fail(str(error))
+
     for name, value in figures.items():
         if not math.isfinite(value):
             fail(f"{name} is not finite")

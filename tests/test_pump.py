@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import os
 import subprocess
@@ -9,6 +10,9 @@ import pytest
 from tools import pumpmeas
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+spec = importlib.util.spec_from_file_location("pump_bench", os.path.join(ROOT, "benches", "pump.py"))
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
 F_REF = 100e6
 
 
@@ -82,33 +86,60 @@ def test_slipping_loop_fails():
         pumpmeas.static_offset(ref, div, 10e-9)
 
 
-def test_rising_edges_ignore_falling():
-    time = np.linspace(0, 18e-9, 1801)
-    wave = np.where((time % 10e-9) < 5e-9, 1.8, 0.0)
-    edges = pumpmeas.rising_edges(time, wave, 0.9)
-    assert edges.size == 1
-    assert edges[0] == pytest.approx(10e-9, abs=20e-12)
+def test_phase_errors_sign_and_window():
+    ref = np.arange(10) * 10e-9
+    div = ref + np.array([0.5, -1.5, 2.0, 0.0, 0.3, -0.3, 1.0, 1.0, -2.0, 0.1]) * 1e-9
+    errors = pumpmeas.phase_errors(ref, div, 15e-9, 55e-9, 10e-9)
+    assert errors == pytest.approx([2.0e-9, 0.0, 0.3e-9, -0.3e-9])
+    assert pumpmeas.phase_errors(div, ref, 15e-9, 55e-9, 10e-9)[0] == pytest.approx(-2.0e-9, abs=1e-12)
 
 
-def test_garbled_table_fails(tmp_path):
-    path = tmp_path / "sweep.dat"
-    path.write_text(" 0.4 1e-5 0.4 2e-6\n 0.45 oops 0.45 2e-6\n")
+def test_phase_errors_without_edges_fail():
     with pytest.raises(pumpmeas.InputError):
-        pumpmeas.read_table(path, 2)
-
-
-def test_missing_table_fails(tmp_path):
+        pumpmeas.phase_errors(np.arange(5) * 10e-9, np.zeros(0), 0, 50e-9, 10e-9)
     with pytest.raises(pumpmeas.InputError):
-        pumpmeas.read_table(tmp_path / "absent.dat", 2)
+        pumpmeas.phase_errors(np.arange(5) * 10e-9, np.arange(5) * 10e-9, 60e-9, 90e-9, 10e-9)
 
 
-def test_log_with_error_fails(tmp_path):
-    path = tmp_path / "loop.log"
-    path.write_text("Warning: Pdibl1 = -0.05 is negative.\nError: no such vector vprop\n")
+def test_phase_errors_of_a_lost_edge_fail():
+    ref = np.arange(5) * 10e-9
+    div = ref + 5.5e-9
     with pytest.raises(pumpmeas.InputError):
-        pumpmeas.check_log(path)
-    path.write_text("Warning: Pdibl1 = -0.05 is negative.\nNo. of Data Rows : 13\n")
-    pumpmeas.check_log(path)
+        pumpmeas.phase_errors(ref, div[:2], 15e-9, 45e-9, 10e-9)
+
+
+def test_charge_ratio_of_a_linear_pump():
+    # 40 cycles of 300 ps at 24 uA add 288 fC over an offset of -40 fC
+    still = np.array([1e-9, -1e-9] * 20)
+    step = still + 300e-12
+    assert pumpmeas.charge_ratio(248e-15, -40e-15, 24e-6, step, still) == pytest.approx(1.0)
+    assert pumpmeas.charge_ratio(-328e-15, -40e-15, 24e-6, still - 300e-12, still) == pytest.approx(1.0)
+    assert pumpmeas.charge_ratio(536e-15, -40e-15, 24e-6, step, still) == pytest.approx(2.0)
+
+
+def test_charge_ratio_without_step_or_current_fails():
+    still = np.array([1e-9, -1e-9])
+    with pytest.raises(pumpmeas.InputError):
+        pumpmeas.charge_ratio(1e-15, 0.0, 24e-6, still, still)
+    with pytest.raises(pumpmeas.InputError):
+        pumpmeas.charge_ratio(1e-15, 0.0, 0.0, still + 1e-9, still)
+    with pytest.raises(pumpmeas.InputError):
+        pumpmeas.charge_ratio(1e-15, 0.0, float("nan"), still + 1e-9, still)
+
+
+def test_replay_errors_carry_the_step_over_the_modulator_phase():
+    still = bench.replay_errors(0.0)
+    step = bench.replay_errors(300e-12)
+    counted = slice(bench.REPLAY_WARM, None)
+    assert still.size == bench.REPLAY_WARM + bench.REPLAY_CYCLES
+    assert still[counted].mean() == pytest.approx(0.0, abs=1e-15)
+    assert (step - still)[counted] == pytest.approx(np.full(bench.REPLAY_CYCLES, 300e-12))
+    assert np.all(step[:bench.REPLAY_WARM] == still[:bench.REPLAY_WARM])
+    # each cycle the divider phase moves by y - F/127 VCO periods
+    vco = 1 / (F_REF * (bench.REPLAY_N + bench.REPLAY_FRAC / 127))
+    moves = np.diff(still) / vco + bench.REPLAY_FRAC / 127
+    assert np.all(np.abs(moves - np.round(moves)) < 1e-6)
+    assert 0.5e-9 < np.ptp(still) < 6e-9
 
 
 def test_bench_without_environment_fails():

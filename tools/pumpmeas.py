@@ -1,68 +1,10 @@
 import math
-import re
 
 import numpy as np
-
-NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
-
-# ngspice prints these on a simulation it could not finish
-LOG_FAILURES = (
-    "error",
-    "timestep too small",
-    "singular matrix",
-    "no convergence",
-    "simulation(s) aborted",
-    "failed",
-)
 
 
 class InputError(Exception):
     pass
-
-
-def read_table(path, columns):
-    """Rows of an ngspice wrdata file, as (time or sweep value, value) pairs of each vector."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise InputError(f"cannot read {path}: {error.strerror}") from None
-
-    rows = []
-    for number, line in enumerate(lines, 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2 * columns or not all(NUMBER.match(field) for field in fields):
-            raise InputError(f"{path}:{number}: expected {2 * columns} numbers, got {line.strip()!r}")
-        rows.append([float(field) for field in fields])
-    if len(rows) < 2:
-        raise InputError(f"{path}: fewer than two rows")
-
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise InputError(f"{path}: value not finite")
-    axis = table[:, 0]
-    for column in range(1, columns):
-        if not np.array_equal(axis, table[:, 2 * column]):
-            raise InputError(f"{path}: vectors do not share one axis")
-    return axis, table[:, 1::2]
-
-
-def check_log(path):
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise InputError(f"cannot read {path}: {error.strerror}") from None
-    for line in text.splitlines():
-        lowered = line.lower()
-        # the kit's model cards print harmless parameter warnings
-        if lowered.startswith("warning"):
-            continue
-        for failure in LOG_FAILURES:
-            if failure in lowered:
-                raise InputError(f"{path}: {line.strip()}")
 
 
 def mismatch_pct(up, down):
@@ -108,15 +50,6 @@ def spur_dbc(kp_hz_per_v, vprop_harmonic, ki_hz_per_v, vint_harmonic, f_ref):
     return 20 * math.log10(deviation / (2 * f_ref))
 
 
-def rising_edges(time, value, threshold):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    below = value < threshold
-    index = np.nonzero(below[:-1] & ~below[1:])[0]
-    fraction = (threshold - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def static_offset(ref_edges, div_edges, period, spread=50e-12):
     """Mean delay of each div edge behind the nearest ref edge (negative where div leads)."""
     ref_edges = np.asarray(ref_edges, dtype=float)
@@ -135,3 +68,27 @@ def static_offset(ref_edges, div_edges, period, spread=50e-12):
     if np.ptp(delays) > spread:
         raise InputError(f"div wanders by {np.ptp(delays) * 1e12:.1f} ps against ref, the loop is not locked")
     return float(np.mean(delays))
+
+
+def phase_errors(ref_edges, div_edges, start, end, period):
+    """Delay of the nearest div edge behind each ref edge from start to end (positive where div lags)."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    chosen = ref_edges[(ref_edges >= start) & (ref_edges < end)]
+    if chosen.size == 0 or div_edges.size == 0:
+        raise InputError("no ref or div edges in the window")
+    errors = np.array([div_edges[np.argmin(np.abs(div_edges - edge))] - edge for edge in chosen])
+    if np.any(np.abs(errors) >= period / 2):
+        raise InputError("a div edge lies half a period or more from its ref edge")
+    return errors
+
+
+def charge_ratio(charge_step, charge_still, current, errors_step, errors_still):
+    """Charge that a run with a phase step delivers over the same run without it, against the linear
+    figure, current times the added phase error."""
+    added = float(np.sum(errors_step) - np.sum(errors_still))
+    if not current > 0 or not math.isfinite(current):
+        raise InputError(f"pump current {current!r} is not positive")
+    if abs(added) * current <= 0:
+        raise InputError("the step adds no phase error")
+    return (charge_step - charge_still) / (current * added)
