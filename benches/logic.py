@@ -55,6 +55,7 @@ SPREAD_MIM = 1.12
 # the other cases
 COMPLIANCE_CODE = 14
 COMPLIANCE_RATIO = 0.95
+CODE_TOLERANCE = 1 + 1e-6
 BIAS_FULL = 2e-6
 WATCHDOG_MARGIN = 4
 
@@ -614,7 +615,7 @@ def judge(log, params, constants):
     result["compliance_ratio_min"] = printed["compliance_ratio_min"]
     result["case_compliance"] = float(printed["compliance_released"] == 1 and printed["compliance_locked"] == 1
                                       and printed["compliance_ratio_min"] >= COMPLIANCE_RATIO
-                                      and abs(code - wanted) <= 1)
+                                      and abs(code - wanted) <= CODE_TOLERANCE)
     return result
 
 

@@ -251,7 +251,9 @@ def test_judge_reads_and_decides():
     assert result["compliance_expected_code"] == pytest.approx(bench.COMPLIANCE_CODE)
     assert 0.85 < result["nominal_bw_mhz"] < 1.1
 
-    # a code two steps off, a pump out of compliance, a wild spread code
+    # a code one step off passes, two steps off fails, as do a pump out of compliance and a wild spread code
+    assert bench.judge(LOG.format(band=band).replace("compliance_code = 14", "compliance_code = 13"),
+                       params, constants)["case_compliance"] == 1
     assert bench.judge(LOG.format(band=band).replace("compliance_code = 14", "compliance_code = 12"),
                        params, constants)["case_compliance"] == 0
     assert bench.judge(LOG.format(band=band).replace("ratio_min = 0.99", "ratio_min = 0.9"),
