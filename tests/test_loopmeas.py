@@ -146,7 +146,7 @@ def test_locked_fractional(measure):
     assert figures["phase_error_ps"] < 5
     assert figures["phase_error_raw_ps"] > 100
     assert figures["freq_error_ppm"] < 1
-    assert figures["d_mismatch_cycles"] == 0
+    assert figures["wrong_counts"] == 0
     assert "lock_detect" not in figures
 
 
@@ -246,23 +246,88 @@ def test_plain_column_names(measure):
     assert figures["phase_error_ps"] < 5
 
 
-def test_few_count_errors_are_reported(measure):
+def test_count_errors_are_counted(measure):
     figures = measure(count_errors=((20, 1), (25, -1)))
-    assert figures["d_mismatch_cycles"] == 2
+    assert figures["wrong_counts"] == 2
     assert figures["phase_error_ps"] < 5
 
 
 def test_divider_registering_its_ratio(measure):
     figures = measure(late_ratio=True)
     assert figures["phase_error_ps"] < 5
-    assert figures["d_mismatch_cycles"] == 0
+    assert figures["wrong_counts"] == 0
 
 
-def test_many_count_errors_fail(tmp_path, monkeypatch, capsys):
-    build_loop(tmp_path, count_errors=[(cycle, 1) for cycle in range(20, 60, 8)])
-    status, figures, errors = run(tmp_path, monkeypatch, capsys)
-    assert status != 0 and not figures
-    assert "fvco count" in errors
+def test_many_count_errors_are_all_counted(measure):
+    figures = measure(count_errors=[(cycle, 1) for cycle in range(20, 60, 8)])
+    assert figures["wrong_counts"] == 5
+
+
+@pytest.mark.parametrize("cycle, delta", ((40, 1), (120, -1)))
+def test_one_wrong_count(tmp_path, cycle, delta):
+    build_loop(tmp_path, count_errors=((cycle, delta),))
+    parameters = loopmeas.read_parameters(tmp_path / "loop.par")
+    waves = loopmeas.read_waveforms(tmp_path / "loop.dat")
+    assert loopmeas.wrong_counts(parameters, waves, 0.0) == 1
+    divider = loopmeas.rising_edges(waves["time"], waves["div"], VDD)
+    # a start after the wrong cycle leaves it out
+    assert loopmeas.wrong_counts(parameters, waves, divider[cycle + 2]) == 0
+
+
+def test_wrong_counts_needs_cycles(tmp_path):
+    build_loop(tmp_path)
+    parameters = loopmeas.read_parameters(tmp_path / "loop.par")
+    waves = loopmeas.read_waveforms(tmp_path / "loop.dat")
+    with pytest.raises(loopmeas.InputError):
+        loopmeas.wrong_counts(parameters, waves, waves["time"][-1])
+
+
+@pytest.mark.parametrize(
+    "start_error, charge, change, expected",
+    (
+        (300e-12, 2e-13, 1e6, 0),
+        (300e-12, -2e-13, 1e6, 1),
+        (300e-12, 2e-13, -1e6, 1),
+        (300e-12, -2e-13, -1e6, 2),
+        (-300e-12, -2e-13, -1e6, 0),
+        (-300e-12, 2e-13, -1e6, 1),
+        (-300e-12, -2e-13, 1e6, 1),
+        (-300e-12, 2e-13, 1e6, 2),
+        (300e-12, 0.0, 1e6, 1),
+    ),
+)
+def test_wrong_signs(start_error, charge, change, expected):
+    assert loopmeas.wrong_signs(start_error, charge, change) == expected
+
+
+@pytest.mark.parametrize("values", ((0.0, 1e-13, 1e6), (300e-12, math.nan, 1e6), (300e-12, 1e-13, math.inf)))
+def test_wrong_signs_refuses_bad_input(values):
+    with pytest.raises(loopmeas.InputError):
+        loopmeas.wrong_signs(*values)
+
+
+def test_net_charge():
+    time = np.array([0.0, 1e-9, 3e-9, 4e-9])
+    current = np.array([0.0, 10e-6, 10e-6, -20e-6])
+    # 5 fC up to 1 ns, 20 fC to 3 ns, then -5 fC to 4 ns
+    assert loopmeas.net_charge(time, current, 0.0, 4e-9) == pytest.approx(20e-15)
+    assert loopmeas.net_charge(time, current, 1e-9, 3e-9) == pytest.approx(20e-15)
+    with pytest.raises(loopmeas.InputError):
+        loopmeas.net_charge(time, current, 0.0, 5e-9)
+
+
+@pytest.mark.parametrize("before, after", ((700e6, 701e6), (701e6, 700e6)))
+def test_frequency_change(before, after):
+    release = 100e-9
+    early = release - np.arange(40)[::-1] / before
+    late = release + 1e-9 + np.arange(40) / after
+    change = loopmeas.frequency_change(np.concatenate((early, late)), release, late[-1], 20e-9)
+    assert change == pytest.approx(after - before, abs=1.0)
+
+
+def test_frequency_change_needs_edges():
+    with pytest.raises(loopmeas.InputError):
+        loopmeas.frequency_change(np.array([1e-9, 2e-9]), 2e-9, 10e-9, 5e-9)
 
 
 def test_stuck_bit_fails(tmp_path, monkeypatch, capsys):
@@ -370,7 +435,7 @@ def test_command_line(tmp_path):
         "power_mw",
         "lock_detect",
         "settle_us",
-        "d_mismatch_cycles",
+        "wrong_counts",
     ]
 
 

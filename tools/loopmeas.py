@@ -4,17 +4,17 @@ import math
 import os
 import re
 import sys
-import warnings
 
 import numpy as np
 
-from tools import hkmash
+from tools import edges, hkmash, spice
 
 SPAN = 1e-6
 WINDOW = 8
 SETTLE_LIMIT = 200e-12
-MISMATCH_LIMIT = 3
 MAX_LATENCY = 2
+# d bits read a quarter period after a divider edge may disagree with the model near a join
+JOIN_LIMIT = 3
 END_TOLERANCE = 1e-12
 
 # the first d bits read may already be a few modulator cycles in
@@ -82,30 +82,19 @@ def column_name(raw):
 
 def read_waveforms(path):
     try:
-        with open(path) as handle:
-            header = handle.readline()
-        with warnings.catch_warnings():
-            warnings.simplefilter("error")
-            table = np.loadtxt(path, skiprows=1, comments=None, ndmin=2)
-    except OSError as error:
-        raise InputError(f"cannot read {path}: {error.strerror}") from None
-    except (ValueError, UserWarning) as error:
-        raise InputError(f"{path}: {error}") from None
+        table = spice.read_table(path)
+    except spice.SimulationError as error:
+        raise InputError(str(error)) from None
 
-    names = [column_name(token) for token in header.split()]
-    if len(set(names)) != len(names):
-        raise InputError(f"{path}: repeated column names {names}")
-    if table.shape[0] < 2 or table.shape[1] != len(names):
-        raise InputError(f"{path}: {table.shape[1]} columns under a header of {len(names)} names, {table.shape[0]} rows")
-    if not np.all(np.isfinite(table)):
-        raise InputError(f"{path}: non-finite value")
-
-    time = table[:, 0]
-    if np.any(np.diff(time) < 0):
+    names = list(table)
+    waves = {"time": table[names[0]]}
+    for name in names[1:]:
+        plain = column_name(name)
+        if plain in waves:
+            raise InputError(f"{path}: repeated column name {plain}")
+        waves[plain] = table[name]
+    if np.any(np.diff(waves["time"]) < 0):
         raise InputError(f"{path}: time goes backwards")
-    waves = {"time": time}
-    for index, name in enumerate(names[1:], 1):
-        waves[name] = table[:, index]
     missing = [name for name in COLUMNS if name not in waves]
     if missing:
         raise InputError(f"{path}: missing column {', '.join(missing)}")
@@ -113,27 +102,8 @@ def read_waveforms(path):
 
 
 def rising_edges(time, values, vdd):
-    """Times of the rising vdd/2 crossings, interpolated.
-
-    A crossing counts only after the signal has been below 0.4 vdd since the
-    last one, so that a slow edge with a ripple on it is not counted twice.
-    """
-    threshold = vdd / 2
-    low = np.cumsum(values < 0.4 * vdd)
-    crossings = np.flatnonzero((values[:-1] < threshold) & (values[1:] >= threshold))
-    kept = []
-    armed_count = 0
-    for index in crossings:
-        if low[index] > armed_count:
-            kept.append(index)
-            armed_count = low[index]
-    kept = np.array(kept, dtype=int)
-    if kept.size == 0:
-        return np.zeros(0)
-    before = values[kept]
-    after = values[kept + 1]
-    step = time[kept + 1] - time[kept]
-    return time[kept] + (threshold - before) / (after - before) * step
+    """Rising vdd/2 crossings, each counted only after the signal has been below 0.4 vdd."""
+    return edges.edges(time, values, vdd / 2, rising=True, rearm=0.4 * vdd)
 
 
 def sliding_mean(values, width):
@@ -210,7 +180,7 @@ def align_to_model(offsets, frac, frac_en, first_usable):
             key = (misses, start, model_start)
             if best is None or key < best:
                 best = key
-    if best is None or best[0] > MISMATCH_LIMIT:
+    if best is None or best[0] > JOIN_LIMIT:
         misses = "no" if best is None else best[0]
         raise InputError(f"divider ratios do not follow the modulator model ({misses} mismatches at the best join)")
     return best[1], best[2]
@@ -249,7 +219,7 @@ def measure_with_response(parameters, waves):
     vco_period = 1 / f_vco
     target = (n_int + frac / hkmash.MODULUS) * parameters["f_ref"]
 
-    phase, mismatches = modulator_phase(parameters, waves, div_edges, vco_edges, start)
+    phase, _ = modulator_phase(parameters, waves, div_edges, vco_edges, start)
     correction = phase * vco_period
 
     # detector samples in the last microsecond, paired by index from the first
@@ -285,7 +255,7 @@ def measure_with_response(parameters, waves):
 
     after, response = step_response(parameters, ref_edges, div_edges, correction, t_last)
     figures["settle_us"] = settle_time(parameters, after, response) * 1e6
-    figures["d_mismatch_cycles"] = mismatches
+    figures["wrong_counts"] = wrong_counts(parameters, waves, div_edges[min(2, div_edges.size - 1)])
     return figures, (after - parameters["t_step"], response)
 
 
@@ -310,7 +280,7 @@ def step_response(parameters, ref_edges, div_edges, correction, t_last):
 
 def modulator_phase(parameters, waves, div_edges, vco_edges, window_start):
     """The modulator's own divider phase at each divider edge, in VCO periods less its long-run
-    mean, and the count of divider cycles whose fvco count disagrees with the d bits.
+    mean, and the count of divider cycles from the join on whose fvco count disagrees with the d bits.
 
     The d bits must follow the modulator model from some divider edge before window_start on.
     """
@@ -331,11 +301,6 @@ def modulator_phase(parameters, waves, div_edges, vco_edges, window_start):
 
     counted = np.diff(np.searchsorted(vco_edges, div_edges, side="right"))
     latency, mismatches = divider_latency(ratios, counted, join)
-    if mismatches > MISMATCH_LIMIT:
-        raise InputError(
-            f"{mismatches} divider cycles whose fvco count differs from the d bits at the best "
-            f"latency of {latency} cycles (limit {MISMATCH_LIMIT})")
-    print(f"loopmeas: d bits reach the divider count after {latency} divider edges", file=sys.stderr)
 
     # modulator phase at each divider edge, in vco periods
     opening = join + latency
@@ -348,6 +313,48 @@ def modulator_phase(parameters, waves, div_edges, vco_edges, window_start):
         phase[opening + 1:opening + 1 + known] = start_phase + scaled[:known] / hkmash.MODULUS
     mean_phase = hkmash.phase_mean(frac, bool(frac_en)) if frac else 0.0
     return phase - mean_phase, mismatches
+
+
+def wrong_counts(parameters, waves, start):
+    """Divider cycles starting at or after start whose fvco edge count differs from the ratio that
+    the d bits set, at the divider's latency (the one of 0 to MAX_LATENCY with the fewest)."""
+    vdd = parameters["vdd"]
+    time = waves["time"]
+    div_edges = rising_edges(time, waves["div"], vdd)
+    vco_edges = rising_edges(time, waves["fvco"], vdd)
+    ratios = ratio_sequence(waves, div_edges, vdd, 1 / parameters["f_ref"], time[-1])
+    counted = np.diff(np.searchsorted(vco_edges, div_edges, side="right"))
+    first = int(np.searchsorted(div_edges, start))
+    if ratios.size - first < MAX_LATENCY + 2:
+        raise InputError("too few divider cycles to check the counts")
+    return divider_latency(ratios, counted, first)[1]
+
+
+def net_charge(time, current, start, stop):
+    """Charge (C) of a current over start to stop."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise InputError(f"charge window {start:.6g} to {stop:.6g} s lies outside the run")
+    return window_average(time, current, start, stop) * (stop - start)
+
+
+def frequency_change(vco_edges, release, stop, span):
+    """Mean fvco frequency over span before stop less that over span before release."""
+    def mean(end):
+        inside = vco_edges[(vco_edges >= end - span) & (vco_edges <= end)]
+        if inside.size < 3:
+            raise InputError(f"fewer than three fvco edges in the {span * 1e9:.3g} ns before {end:.6g} s")
+        return (inside.size - 1) / (inside[-1] - inside[0])
+    return mean(stop) - mean(release)
+
+
+def wrong_signs(start_error, charge, frequency_change):
+    """Of the pumps' net charge and the oscillator's frequency change, the number whose sign does
+    not reduce the starting detector error. A late divider (positive error) needs UP charge and a
+    faster oscillator; a zero never counts as a correction."""
+    if start_error == 0 or not all(math.isfinite(value) for value in (start_error, charge, frequency_change)):
+        raise InputError("the starting error and both checks must be finite, and the error not 0")
+    direction = math.copysign(1.0, start_error)
+    return sum(1 for value in (charge, frequency_change) if value * direction <= 0)
 
 
 def settle_time(parameters, after, corrected):
@@ -393,3 +400,36 @@ def main():
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+def release_alignment(parameters, waves, release_edge, step, held_span):
+    """Shift of the reference edge at release_edge that puts it step ahead of the divider edge that it
+    meets, less the modulator's own divider phase, from a run that ends just after release_edge.
+
+    Returns the shift and the corrected divider edge.
+    """
+    vdd = parameters["vdd"]
+    period = 1 / parameters["f_ref"]
+    divider = rising_edges(waves["time"], waves["div"], vdd)
+    vco = rising_edges(waves["time"], waves["fvco"], vdd)
+    held = vco[(vco > release_edge - held_span) & (vco < release_edge)]
+    if held.size < 10 or divider.size == 0:
+        raise InputError("too few edges before the release")
+    frequency = (held.size - 1) / (held[-1] - held[0])
+
+    phase, _ = modulator_phase(parameters, waves, divider, vco, release_edge - period / 2)
+    index = int(np.abs(divider - release_edge).argmin())
+    if math.isnan(phase[index]):
+        raise InputError("the modulator phase is unknown at the release")
+    meet = divider[index] - phase[index] / frequency
+    return meet - step - release_edge, meet
+
+
+def lock_rise(time, locked, vdd):
+    """When the lock flag last rose, or None if it is low at the end."""
+    if locked[-1] <= vdd / 2:
+        return None
+    rises = rising_edges(time, locked, vdd)
+    if rises.size == 0:
+        return float(time[0])
+    return float(rises[-1])
