@@ -9,6 +9,9 @@ from tools import ringmeas
 RING8 = Path(ringmeas.RING8)
 CONTROL_MARGIN = ringmeas.CONTROL_MARGIN
 CURVE_STEP = 0.05
+# above vdd/2 + KNEE_CLEARANCE the curve bends gently and the grid may be twice as wide
+CURVE_STEP_HIGH = 0.1
+KNEE_CLEARANCE = 0.1
 CURVE_MARGIN = 0.1
 KP_STEP = 0.3
 KP_DELTA = 0.05
@@ -56,6 +59,15 @@ def grid(low, high, step=CURVE_STEP):
     return list(np.linspace(low, high, count + 1))
 
 
+def curve_grid(vdd):
+    """vint points of a full curve: CURVE_STEP up to the knee's clearance above vdd/2,
+    CURVE_STEP_HIGH above it."""
+    low, high = control_range(vdd)
+    knee = min(vdd / 2 + KNEE_CLEARANCE, high)
+    fine = grid(low, knee)
+    return fine + [v for v in grid(knee, high, CURVE_STEP_HIGH) if v > knee + 1e-9]
+
+
 def curve_range(vint, freq, span, vdd, include=()):
     """vint range that reaches span on a band's coarse points, widened by CURVE_MARGIN
     and to every vint in include, within the control range."""
@@ -81,8 +93,7 @@ def measure_curve(corner, band, coarse_freq, vprop_0, swings, vmid, span, includ
     """
     vint_coarse = coarse_points(corner.vdd)
     start, stop = curve_range(vint_coarse, coarse_freq, span, corner.vdd, include)
-    low, high = control_range(corner.vdd)
-    dense = [v for v in grid(low, high) if start - 1e-9 <= v <= stop + 1e-9]
+    dense = [v for v in curve_grid(corner.vdd) if start - 1e-9 <= v <= stop + 1e-9]
     if len(dense) < 3:
         dense = grid(start, stop, (stop - start) / 2)
     kp_points = grid(dense[0], dense[-1], KP_STEP)
@@ -92,10 +103,10 @@ def measure_curve(corner, band, coarse_freq, vprop_0, swings, vmid, span, includ
     for v in kp_points:
         points += [(v, vprop_0 + KP_DELTA), (v, vprop_0 - KP_DELTA)]
 
-    # the calibration's swing moves the ring by up to about 10 %
+    # the calibration's swing moves the ring by up to about 8 %
     f_mid = np.interp(vmid, vint_coarse, coarse_freq)
-    slow = 0.85 * min(np.interp(dense[0], vint_coarse, coarse_freq), f_mid)
-    fast = 1.15 * max(np.interp(dense[-1], vint_coarse, coarse_freq), f_mid)
+    slow = 0.95 * min(np.interp(dense[0], vint_coarse, coarse_freq), 0.9 * f_mid)
+    fast = 1.05 * max(np.interp(dense[-1], vint_coarse, coarse_freq), 1.1 * f_mid)
     name = f"model_curve_b{band:02d}"
     try:
         measured = band_frequencies(corner, band, points, name, slow=slow, fast=fast)

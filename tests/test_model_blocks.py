@@ -226,3 +226,12 @@ def test_loop_of_one_band_skips_the_walk(monkeypatch):
     assert loop.ip == pytest.approx(40e-6) and loop.n == pytest.approx(7)
     with pytest.raises(SimulationError):
         bench.measure_loop_at(StandInCorner(), 9, 900e6)
+
+
+@pytest.mark.parametrize("vdd", [1.71, 1.8, 1.89])
+def test_curve_grid_is_fine_below_the_knee(vdd):
+    points = ring.curve_grid(vdd)
+    steps = np.diff(points)
+    assert points[0] == pytest.approx(0.4) and points[-1] == pytest.approx(vdd - 0.4)
+    assert np.all(steps[np.array(points[1:]) <= vdd / 2 + 0.1 + 1e-9] <= 0.05 + 1e-9)
+    assert np.all(steps <= 0.1 + 1e-9)
