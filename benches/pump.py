@@ -320,8 +320,8 @@ def main():
         kp, ki = ring_gains(str(corner.folder), corner.vdd)
         worst_p, worst_i, currents = sweep_currents(corner)
         figures = {
-            "up_dn_mismatch_pct": worst_p,
-            "cpi_up_dn_mismatch_pct": worst_i,
+            "cp_p_mismatch_pct": worst_p,
+            "cp_i_mismatch_pct": worst_i,
             "ramp_mismatch_pct": ramp_mismatch(corner),
             "ip_code5_ua": currents[5]["p"][0] * 1e6,
             "ii_ua": currents[5]["i"][0] * 1e6,
@@ -329,7 +329,9 @@ def main():
             "ki_mhz_per_v": ki / 1e6,
         }
         figures.update(locked_loop(corner, kp, ki))
-        figures.update(replay(corner, currents))
+        # a mismatch sample leaves out the replay, which no sampled row reads
+        if not os.environ.get("SIGNOFF_SEED"):
+            figures.update(replay(corner, currents))
     except (spice.SimulationError, pumpmeas.InputError) as error:
         fail(str(error))
 

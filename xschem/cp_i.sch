@@ -20,13 +20,13 @@ C {lab_pin.sym} 220 40 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 260 70 0 1 {name=l3 lab=ibias}
 C {lab_pin.sym} 260 40 0 1 {name=l4 lab=vdda}
 T {10 uA diode, same cell as in cp_p} 280 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 240 240 0 0 {name=MPN L=2 W=3.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 240 240 0 0 {name=MPN L=8 W=17.3 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 260 210 0 1 {name=l5 lab=vdda}
 C {lab_pin.sym} 220 240 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 260 270 0 1 {name=l7 lab=vbn}
 C {lab_pin.sym} 260 240 0 1 {name=l8 lab=vdda}
-T {copy of MPS, 2 uA into MND} 280 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 240 440 0 0 {name=MND L=4 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MPS made 1.7 % narrower, which centres the UP/DN error over 0.4 V to vdd - 0.4 V} 280 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 440 0 0 {name=MND L=20 W=17 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 260 410 0 1 {name=l9 lab=vbn}
 C {lab_pin.sym} 220 440 0 0 {name=l10 lab=vbn}
 C {lab_pin.sym} 260 470 0 1 {name=l11 lab=vss}
@@ -34,18 +34,18 @@ C {lab_pin.sym} 260 440 0 1 {name=l12 lab=vss}
 T {copy of MNS as diode} 280 460 0 0 0.2 0.2 {}
 
 T {sources} 800 -60 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 40 0 0 {name=MPS L=2 W=3.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 40 0 0 {name=MPS L=8 W=17.6 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 10 0 1 {name=l13 lab=vdda}
 C {lab_pin.sym} 780 40 0 0 {name=l14 lab=ibias}
 C {lab_pin.sym} 820 70 0 1 {name=l15 lab=sp}
 C {lab_pin.sym} 820 40 0 1 {name=l16 lab=vdda}
-T {2 uA, narrower than a fifth of MPD because of its edges} 840 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 240 0 0 {name=MNS L=4 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {2 uA at L = 8, 140 um2 so that mismatch leaves UP and DN within 5 %} 840 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 240 0 0 {name=MNS L=20 W=17 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 210 0 1 {name=l17 lab=sn}
 C {lab_pin.sym} 780 240 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 820 270 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 820 240 0 1 {name=l20 lab=vss}
-T {cp_p sink density at L = 4, 2 uA down to vint = 0.4 V} 840 260 0 0 0.2 0.2 {}
+T {2 uA at L = 20, 340 um2 for matching, the longest channel the models bin} 840 260 0 0 0.2 0.2 {}
 
 T {steering switches} 1400 -60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 40 0 0 {name=MSU L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 1680 640 0 0 {name=l313 lab=dum}
 C {lab_pin.sym} 1720 670 0 1 {name=l314 lab=tl}
 C {lab_pin.sym} 1720 640 0 1 {name=l315 lab=vss}
 T {matches MB1} 1740 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 740 0 0 {name=MB5 L=4 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 740 0 0 {name=MB5 L=20 W=17 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 710 0 1 {name=l316 lab=tl}
 C {lab_pin.sym} 1380 740 0 0 {name=l317 lab=vbn}
 C {lab_pin.sym} 1420 770 0 1 {name=l318 lab=vss}

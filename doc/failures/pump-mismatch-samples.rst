@@ -22,8 +22,15 @@ sigma of a few percent.
 Fix
 ---
 
-Not applied yet. The devices of the DN chain need more area at the same
-current density, in cp_i by a longer channel on MPS, MPN, MNS and MND with the
-width scaled to keep 2 uA, and in cp_p by making MPN and MND four units. Each
-change must be checked for the systematic error of a longer-channel mirror
-against MPD, and the ten samples rerun.
+cp_i now uses L = 8 for MPS and MPN (140 um2 each) and L = 20, the longest
+channel that the kit's models bin, for MND and MNS (340 um2 each), with the
+widths chosen for 2 uA. The long channels also flatten the DN current over
+vint, which left the nominal error at 3.4 % with MPN a copy of MPS. MPN was
+then made 1.7 % narrower, which centres the error over 0.4 V to vdd - 0.4 V
+and leaves 1.9 % nominal.
+
+A DC sweep of cp_i with the kit's mismatch switched on and seeds 1 to 10, in
+plain ngspice with the header of the pump bench at tt_27C_1v80, gave 10.6 % for
+seed 8 on the old devices, as in the sample run above, and 3.5 % at worst on
+the new ones. The row cp_i_match holds the pump bench's cp_i_mismatch_pct to
+5 % in each of ten samples. cp_p is unchanged here.
