@@ -34,6 +34,12 @@ REPLAY_STEP = 300e-12
 REPLAY_START = 100e-9
 REPLAY_CODE_LEAD = 22e-9
 
+# calibration drive with the loop open: cal_up, then cal_dn, each long enough for R_P C_P and the
+# filter reference to settle
+CAL_START = 100e-9
+CAL_WINDOW = 1e-6
+CAL_READ = 50e-9
+
 
 def fail(message):
     print(f"pump: {message}", file=sys.stderr)
@@ -123,8 +129,8 @@ def loop_deck(corner, kp, ki):
         "vdda vdda 0 {vdd}",
         "vddd vddd 0 {vdd}",
         "xbias vdda 0 ib_cpi ib_cpp ib_lpf bias",
-        "xpfd vddd 0 ref div up upb dn dnb pfd",
-        "xcpi vdda 0 up upb dn dnb ib_cpi vint cp_i",
+        "xpfd vddd 0 ref div vddd 0 0 up upb dn dnb upi upib dni dnib pfd",
+        "xcpi vdda 0 upi upib dni dnib ib_cpi vint cp_i",
         "xcpp vdda 0 up upb dn dnb ib_cpp ip0 ip1 ip2 ip3 vpf cp_p",
         "xlpf vdda 0 ib_lpf vint vpf vprop 0 pre_mid 0 lpf",
     ]
@@ -189,8 +195,8 @@ def replay_deck(corner, name, step, code_before):
         "vdda vdda 0 {vdd}",
         "vddd vddd 0 {vdd}",
         "xbias vdda 0 ib_cpi ib_cpp ib_lpf bias",
-        "xpfd vddd 0 ref div up upb dn dnb pfd",
-        "xcpi vdda 0 up upb dn dnb ib_cpi outi cp_i",
+        "xpfd vddd 0 ref div vddd 0 0 up upb dn dnb upi upib dni dnib pfd",
+        "xcpi vdda 0 upi upib dni dnib ib_cpi outi cp_i",
         "vmeasi outi vint 0",
         "xcpp vdda 0 up upb dn dnb ib_cpp ip0 ip1 ip2 ip3 outp cp_p",
         "vmeasp outp vpf 0",
@@ -219,6 +225,78 @@ def replay_deck(corner, name, step, code_before):
         "",
     ]
     return "\n".join(lines)
+
+
+def calibration_deck(corner):
+    """pfd held open by loop_en, driving cp_p fully UP and then fully DN into the filter at code 5,
+    with C_I on its preset and the reference and divider running."""
+    bits = code_bits(IP_CODE)
+    up_end = CAL_START + CAL_WINDOW
+    dn_end = up_end + CAL_WINDOW
+    lines = [
+        corner.preamble("calibration drive of cp_p with the loop open"),
+        "vdda vdda 0 {vdd}",
+        "vddd vddd 0 {vdd}",
+        "xbias vdda 0 ib_cpi ib_cpp ib_lpf bias",
+        "xpfd vddd 0 ref div loop_en cal_up cal_dn up upb dn dnb upi upib dni dnib pfd",
+        "xcpi vdda 0 upi upib dni dnib ib_cpi outi cp_i",
+        "vmeasi outi vint 0",
+        "xcpp vdda 0 up upb dn dnb ib_cpp ip0 ip1 ip2 ip3 outp cp_p",
+        "vmeasp outp vpf 0",
+        "xlpf vdda 0 ib_lpf vint vpf vprop 0 pre_mid 0 lpf",
+        "vpre pre_mid 0 {vdd}",
+        "vloop loop_en 0 0",
+        f"vcalup cal_up 0 pwl(0 0 {CAL_START:.4e} 0 {CAL_START + 100e-12:.4e} {{vdd}} {up_end:.4e} {{vdd}} "
+        f"{up_end + 100e-12:.4e} 0)",
+        f"vcaldn cal_dn 0 pwl(0 0 {up_end + 100e-12:.4e} 0 {up_end + 200e-12:.4e} {{vdd}} {dn_end:.4e} {{vdd}} "
+        f"{dn_end + 100e-12:.4e} 0)",
+        "vref refsource 0 pulse(0 {vdd} 1n 80p 80p 4.92n 10n)",
+        "rref refsource ref 50",
+        "vdiv divsource 0 pulse(0 {vdd} 3n 80p 80p 4.92n 10n)",
+        "rdiv divsource div 50",
+    ]
+    lines += [f"vip{bit} ip{bit} 0 {{{bit_value}*vdd}}" for bit, bit_value in enumerate(bits)]
+    lines += [
+        ".control",
+        f"tran 50p {dn_end + 10e-9:.4e} 0 100p",
+        f"meas tran rest_v avg v(vpf) from={CAL_START - CAL_READ:.4e} to={CAL_START:.4e}",
+        f"meas tran up_v avg v(vpf) from={up_end - CAL_READ:.4e} to={up_end:.4e}",
+        f"meas tran dn_v avg v(vpf) from={dn_end - CAL_READ:.4e} to={dn_end:.4e}",
+        f"meas tran up_i avg i(vmeasp) from={up_end - CAL_READ:.4e} to={up_end:.4e}",
+        f"meas tran dn_i avg i(vmeasp) from={dn_end - CAL_READ:.4e} to={dn_end:.4e}",
+        f"meas tran vref_up avg v(xlpf.vref) from={up_end - CAL_READ:.4e} to={up_end:.4e}",
+        f"meas tran vref_dn avg v(xlpf.vref) from={dn_end - CAL_READ:.4e} to={dn_end:.4e}",
+        f"meas tran integral_charge integ i(vmeasi) from={CAL_START:.4e} to={dn_end:.4e}",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def calibration(corner, currents):
+    """How far vpf moves each way from its rest under the calibration drive, against I_P R_P. I_P is
+    the pump's current at vdda/2 from the sweep, and R_P is read from the same run, as the swing
+    across it over the current that the pump delivers at the end of each window."""
+    log = spice.run(corner.folder, "calibration", calibration_deck(corner))
+    values = spice.measures(log, ["rest_v", "up_v", "dn_v", "up_i", "dn_i", "vref_up", "vref_dn",
+                                  "integral_charge"])
+    across = (values["up_v"] - values["vref_up"]) + (values["vref_dn"] - values["dn_v"])
+    delivered = values["up_i"] - values["dn_i"]
+    if not (values["up_i"] > 0 > values["dn_i"] and across > 0):
+        raise pumpmeas.InputError("the calibration drive does not move vpf both ways")
+    r_p = across / delivered
+    rated_up, rated_dn = currents[IP_CODE]["p"]
+    moved_up = values["up_v"] - values["rest_v"]
+    moved_dn = values["rest_v"] - values["dn_v"]
+    return {
+        "cal_vpf_up_v": moved_up,
+        "cal_vpf_dn_v": moved_dn,
+        "cal_ip_rp_v": (rated_up + rated_dn) / 2 * r_p,
+        "cal_swing_ratio_up": moved_up / (rated_up * r_p),
+        "cal_swing_ratio_dn": moved_dn / (rated_dn * r_p),
+        "cal_cp_i_charge_fc": values["integral_charge"] * 1e15,
+    }
 
 
 def ring_gains(folder, vdd):
@@ -329,6 +407,7 @@ def main():
             "ki_mhz_per_v": ki / 1e6,
         }
         figures.update(locked_loop(corner, kp, ki))
+        figures.update(calibration(corner, currents))
         # a mismatch sample leaves out the replay, which no sampled row reads
         if not os.environ.get("SIGNOFF_SEED"):
             figures.update(replay(corner, currents))

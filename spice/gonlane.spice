@@ -10,8 +10,8 @@
 xbias vdda vss ib_cpi ib_cpp ib_lpf bias
 
 * detector, pumps and filter
-xpfd vddd vss ref_clk div up upb dn dnb pfd
-xcp_i vdda vss up upb dn dnb ib_cpi vint cp_i
+xpfd vddd vss ref_clk div loop_en cal_up cal_dn up upb dn dnb upi upib dni dnib pfd
+xcp_i vdda vss upi upib dni dnib ib_cpi vint cp_i
 xcp_p vdda vss up upb dn dnb ib_cpp ip0 ip1 ip2 ip3 vpf cp_p
 xlpf vdda vss ib_lpf vint vpf vprop pre_lo pre_mid pre_hi lpf
 

@@ -142,6 +142,41 @@ def test_replay_errors_carry_the_step_over_the_modulator_phase():
     assert 0.5e-9 < np.ptp(still) < 6e-9
 
 
+def calibration_log(up_v, dn_v, up_i, dn_i):
+    return "\n".join([
+        "rest_v = 0.9", f"up_v = {up_v}", f"dn_v = {dn_v}", f"up_i = {up_i}", f"dn_i = {dn_i}",
+        "vref_up = 0.9", "vref_dn = 0.9", "integral_charge = 1e-19", ""])
+
+
+def test_calibration_swing_against_ip_rp(monkeypatch, tmp_path):
+    corner = type("Corner", (), {"folder": tmp_path, "vdd": 1.8})()
+    currents = {bench.IP_CODE: {"p": (40e-6, 40e-6), "i": (2e-6, 2e-6)}}
+    # 40 uA into 6.6 kohm each way, then an UP side that delivers only 36 uA at its end
+    monkeypatch.setattr(bench.spice, "run", lambda *args, **kwargs: calibration_log(1.164, 0.636, 40e-6, -40e-6))
+    monkeypatch.setattr(bench, "calibration_deck", lambda corner: "")
+    figures = bench.calibration(corner, currents)
+    assert figures["cal_vpf_up_v"] == pytest.approx(0.264)
+    assert figures["cal_vpf_dn_v"] == pytest.approx(0.264)
+    assert figures["cal_ip_rp_v"] == pytest.approx(0.264)
+    assert figures["cal_swing_ratio_up"] == pytest.approx(1.0)
+    monkeypatch.setattr(bench.spice, "run", lambda *args, **kwargs: calibration_log(1.1376, 0.636, 36e-6, -40e-6))
+    figures = bench.calibration(corner, currents)
+    assert figures["cal_swing_ratio_up"] == pytest.approx(0.9)
+    assert figures["cal_swing_ratio_dn"] == pytest.approx(1.0)
+
+
+def test_calibration_the_wrong_way_or_unmeasured_fails(monkeypatch, tmp_path):
+    corner = type("Corner", (), {"folder": tmp_path, "vdd": 1.8})()
+    currents = {bench.IP_CODE: {"p": (40e-6, 40e-6), "i": (2e-6, 2e-6)}}
+    monkeypatch.setattr(bench, "calibration_deck", lambda corner: "")
+    monkeypatch.setattr(bench.spice, "run", lambda *args, **kwargs: calibration_log(0.636, 1.164, -40e-6, 40e-6))
+    with pytest.raises(pumpmeas.InputError):
+        bench.calibration(corner, currents)
+    monkeypatch.setattr(bench.spice, "run", lambda *args, **kwargs: "rest_v = 0.9\n")
+    with pytest.raises(bench.spice.SimulationError):
+        bench.calibration(corner, currents)
+
+
 def test_bench_without_environment_fails():
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     result = subprocess.run([sys.executable, "benches/pump.py"], cwd=ROOT, env=environment,
