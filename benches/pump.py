@@ -310,10 +310,11 @@ def ring_gains(folder, vdd):
 
 
 def sweep_currents(corner):
-    """Worst UP/DN mismatch of each pump over the vint range, and the currents at vdda/2 by code."""
+    """Worst UP/DN mismatch of cp_p over the vint range and codes, and the currents of both pumps at
+    vdda/2 by code. cp_i's matching is judged by its own deck, benches/pump_match.sp."""
     spice.run(corner.folder, "sweep", mismatch_deck(corner, MISMATCH_CODES),
               outputs=[f"sweep_{direction}_{code}.dat" for code in MISMATCH_CODES for direction in ("up", "dn")])
-    worst_p = worst_i = 0.0
+    worst_p = 0.0
     currents = {}
     for code in MISMATCH_CODES:
         tables = {direction: spice.read_table(corner.folder / f"sweep_{direction}_{code}.dat",
@@ -325,13 +326,12 @@ def sweep_currents(corner):
             raise pumpmeas.InputError(f"code {code}: sweep covers {voltage[0]:.3f} to {voltage[-1]:.3f} V only")
         up, down = tables["up"], tables["dn"]
         worst_p = max(worst_p, pumpmeas.mismatch_pct(up["i(vmeasp)"], down["i(vmeasp)"]))
-        worst_i = max(worst_i, pumpmeas.mismatch_pct(up["i(vmeasi)"], down["i(vmeasi)"]))
         middle = int(np.argmin(np.abs(voltage - corner.vdd / 2)))
         currents[code] = {
             "p": (abs(up["i(vmeasp)"][middle]), abs(down["i(vmeasp)"][middle])),
             "i": (abs(up["i(vmeasi)"][middle]), abs(down["i(vmeasi)"][middle])),
         }
-    return worst_p, worst_i, currents
+    return worst_p, currents
 
 
 def ramp_mismatch(corner):
@@ -396,10 +396,9 @@ def main():
     try:
         corner = spice.corner()
         kp, ki = ring_gains(str(corner.folder), corner.vdd)
-        worst_p, worst_i, currents = sweep_currents(corner)
+        worst_p, currents = sweep_currents(corner)
         figures = {
             "cp_p_mismatch_pct": worst_p,
-            "cp_i_mismatch_pct": worst_i,
             "ramp_mismatch_pct": ramp_mismatch(corner),
             "ip_code5_ua": currents[5]["p"][0] * 1e6,
             "ii_ua": currents[5]["i"][0] * 1e6,
