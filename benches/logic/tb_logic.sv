@@ -76,9 +76,9 @@ module tb_logic;
     `include "logic_params.svh"
     `include "logic_cases.svh"
 
-    // every count against its expected value
-    logic search_checked;
-    real monitor_error_max;
+    // every count against its expected value; the slow-bias run keeps its own figure
+    logic search_checked, bias_checked;
+    real monitor_error_max, slow_bias_error_max;
     int monitor_counts;
 
     task automatic check_count(input int count, input real expected);
@@ -86,15 +86,20 @@ module tb_logic;
         error = count - expected;
         if (error < 0.0)
             error = -error;
-        if (error > monitor_error_max)
-            monitor_error_max = error;
-        monitor_counts++;
+        if (bias_checked) begin
+            if (error > slow_bias_error_max)
+                slow_bias_error_max = error;
+        end else begin
+            if (error > monitor_error_max)
+                monitor_error_max = error;
+            monitor_counts++;
+        end
     endtask
 
     // the search's own counts, open loop with the pumps off, in the band that each was made in
     always @(posedge clk_ref)
         if (dut.count_valid === 1'b1 && dut.measure === 1'b1 && loop_en === 1'b0 && cal_up === 1'b0
-            && cal_dn === 1'b0 && dut.window == monitor_window && search_checked)
+            && cal_dn === 1'b0 && dut.window == monitor_window && (search_checked || bias_checked))
             check_count(dut.count, expected_rate[band] * monitor_window);
 
     task automatic probe_every_band();
@@ -206,6 +211,38 @@ module tb_logic;
         end
     endtask
 
+    // preset release into a band scaled short, with the mean frequency over the second half of the hold
+    int ring_edges;
+    logic counting_edges;
+
+    always @(posedge fvco)
+        if (counting_edges)
+            ring_edges++;
+
+    task automatic run_short(input int code_band, input int code_ip, input real scale, output int rose_at,
+                             output real railed);
+        int settle_cycles;
+        nominal_models();
+        power_up(1.0);
+        ring.scale[code_band] = scale;
+        write_word(ADDR_NINT, 8'd7);
+        write_word(ADDR_FRAC, 8'd0);
+        write_word(ADDR_BAND, 8'(code_band));
+        write_word(ADDR_IP, 8'(code_ip));
+        write_word(ADDR_CTRL, CTRL_PRESET);
+        until_settled(search_limit, settle_cycles);
+        rose_at = -1;
+        ring_edges = 0;
+        for (int cycle = 0; cycle < short_limit; cycle++) begin
+            @(posedge clk_ref);
+            counting_edges = cycle >= short_limit / 2;
+            if (locked === 1'b1 && rose_at < 0)
+                rose_at = cycle;
+        end
+        counting_edges = 1'b0;
+        railed = ring_edges / ((short_limit - short_limit / 2) * REF_PERIOD * 1.0e-9);
+    endtask
+
     int divider_errors;
     int figures_failed;
 
@@ -246,6 +283,8 @@ module tb_logic;
         logic [7:0] word;
 
         search_checked = 1'b0;
+        bias_checked = 1'b0;
+        counting_edges = 1'b0;
         load_parameters();
         load_cases();
         for (int index = 0; index < 16; index++)
@@ -326,19 +365,20 @@ module tb_logic;
         read_result(found_band, found_code, failed);
         report("no_band_flag", (failed && cal_fail === 1'b1 && loop_en === 1'b0) ? 1 : 0);
 
-        // a preset band 1 % short of the target: never locked (review R5)
-        nominal_models();
-        power_up(1.0);
-        ring.scale[nominal_band] = short_scale[nominal_band][nominal_code];
-        write_word(ADDR_NINT, 8'd7);
-        write_word(ADDR_FRAC, 8'd0);
-        write_word(ADDR_BAND, 8'(nominal_band));
-        write_word(ADDR_IP, 8'(nominal_code));
-        write_word(ADDR_CTRL, CTRL_PRESET);
-        until_settled(search_limit, settle_cycles);
-        hold_locked(short_limit, rose_at);
-        $display("short_vint = %0.4f", vint);
-        report("case_band_short", (loop_en === 1'b1 && rose_at < 0) ? 1 : 0);
+        // a preset band whose top, vint at the supply and vprop at rest, is 1 % short of the target: never
+        // locked (review R5); then a band 1 % short even with the proportional pump always UP, for comparison
+        begin
+            real railed;
+            run_short(nominal_band, nominal_code, short_scale[nominal_band], rose_at, railed);
+            $display("short_vint = %0.4f", vint);
+            $display("short_lift_mv = %0.2f", 1000.0 * (vprop - filter.v_ref));
+            report("short_railed_mhz", railed / 1.0e6);
+            report("short_locked_cycles", rose_at);
+            report("case_band_short", (loop_en === 1'b1 && rose_at < 0) ? 1 : 0);
+            run_short(nominal_band, nominal_code, reach_scale[nominal_band][nominal_code], rose_at, railed);
+            report("reach_railed_mhz", railed / 1.0e6);
+            report("reach_locked_cycles", rose_at);
+        end
 
         // R_P 22 % high and the MIM 12 % high (review R2); bandwidth and margin follow in the bench's Python
         nominal_models();
@@ -370,12 +410,16 @@ module tb_logic;
         // a bias that takes its full 2 us (review C3)
         nominal_models();
         search_checked = 1'b0;
+        bias_checked = 1'b1;
+        slow_bias_error_max = 0.0;
         start_search(7, bias_stretch);
         until_settled(search_limit, settle_cycles);
+        bias_checked = 1'b0;
         read_result(found_band, found_code, failed);
         $display("slow_bias_band = %0d", found_band);
         $display("slow_bias_code = %0d", found_code);
-        report("case_slow_bias", (loop_en === 1'b1 && !failed && found_band == nominal_band
+        report("slow_bias_error_max", slow_bias_error_max);
+        report("case_slow_bias", (loop_en === 1'b1 && !failed && found_band == nominal_band && slow_bias_error_max <= 1.0
                                   && found_code >= nominal_code - 1 && found_code <= nominal_code + 1) ? 1 : 0);
 
         report("monitor_error_max", monitor_error_max);
