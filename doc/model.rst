@@ -1,0 +1,188 @@
+Loop model
+==========
+
+The loop model (model/) predicts the closed loop's bandwidth, phase margin, lock
+time from reset, fractional spur and random jitter at one corner. Every parameter
+comes from block runs on transistors that the model bench makes at that corner,
+and from the sequencer's localparams in the RTL. The bench is run by
+``signoff sim signoff/gonlane.toml model --corner CORNER`` (command
+``python3 -m model.bench``) and prints its figures as ``name = number`` lines.
+The jitter and figure of merit are estimates, because ngspice has no periodic noise
+analysis and its devices are silent in transient.
+
+Block figures
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Run (deck in the run folder)
+     - How it is taken
+   * - I_P and I_I, UP and DN
+     - model_pumps
+     - both pumps with their own bias at code 5, outputs held at vdd/2, mean over the
+       last microsecond of a 5 us supply ramp
+   * - C_I, R_P, R_3 and the two proportional poles
+     - model_lpf
+     - AC fit of the vprop transimpedance below 3 MHz, R_3 from a DC drop
+   * - R_P reference (vref)
+     - model_lpf
+     - operating point of a copy with vpf and vprop open
+   * - band ends
+     - model_ring_bNN
+     - ring8 with lane samplers at vint = 0.4 V, vdd/2 and vdd - 0.4 V, walking out
+       from band 8 until a band misses 600 to 800 MHz on each side
+   * - tuning curve, K_I
+     - model_curve_bNN
+     - vint 50 mV apart up to vdd/2 + 0.1 V and 100 mV apart above, over the range
+       that the band's lock points need, with vprop at vdd/2
+   * - K_P
+     - model_curve_bNN
+     - central difference of +-50 mV on vprop, at points no more than 0.3 V apart
+   * - calibration frequencies
+     - model_curve_bNN
+     - vint at V_mid (vdd/2) with vprop at vref + I_P,UP R_P, vref - I_P,DN R_P and vref
+   * - sequencer counts
+     - rtl/seq.sv, rtl/lockdet.sv
+     - localparams read from the RTL at every run
+   * - pump, filter and ring noise
+     - model_pump_noise, model_filter_noise, model_isf, model_ring_noise
+     - typical corner only, as in the jitter row
+   * - supply current
+     - model_isf, model_pumps, model_divider
+     - typical corner only, for the figure of merit
+
+The detector's reset overlap (150 ps) is the block interface's figure and is not
+measured here.
+
+Tuning curve
+------------
+
+Each band's frequency against vint is a shape-preserving cubic (Fritsch and
+Carlson) through the measured points. The lock point is the vint at which the
+curve, with K_P times (vref - vdd/2) added, reaches the target. K_I is the
+cubic's slope there and K_P is interpolated linearly between its points. A point
+that reads no more than 0.02 % below its lower neighbour is dropped, because the
+flat bottom of a band is within the measurement's scatter. A larger fall stops
+the bench.
+
+The grid was chosen from one 41-point run of band 11 at tt_27C_1v80 (schematic,
+25 mV apart, outside the bench). The curve bends sharply between its flat bottom
+and about 0.9 V and gently above. Against that run this grid places every lock
+point from 653 to 776 MHz within 6.8 mV (0.3 mV above 0.65 V) and gives K_I
+within 16 % in the flat bottom and 4.1 % above it. A uniform 100 mV grid misses by
+up to 11 mV and 23 %. Every run writes a check to model_checks.csv: the largest
+move of a lock point when every other grid point is left out, which is an upper
+bound several times the full grid's own error.
+
+The bench checks every band that reaches 600 to 800 MHz, at every target on a
+10 MHz grid and at the band's own ends within the span, so alternates in overlaps
+and lock points in a band's weak bottom are included. A band that the search
+chooses for one of the lock-time targets gets its curve from V_mid to the lock
+point as well.
+
+Gain calibration
+----------------
+
+The model runs each loop at the I_P code that the sequencer's calibration would
+choose in that band for that target. With C_I held at V_mid and cp_p fully UP,
+then fully DN, at code 5, the monitor counts clk_div edges at D = 4 over
+GAIN_WINDOWS x GAIN_WINDOW reference cycles each. The mean counts are
+
+    count = f (GAIN_WINDOWS GAIN_WINDOW) / (4 f_ref)
+
+with f the ring's frequency at the swing, less the area that vprop has not yet
+reached when the windows open (GAIN_SETTLE + 1 cycles after the drive changes,
+through the filter's two fitted poles). The code is the sequencer's
+
+    code = round(GAIN_TARGET (127 N + F) / (2048 (count_UP - count_DN)))
+
+in whole numbers, and cal_fail where it falls outside 1 to 15. Each count reads
+the floor or the ceiling of its mean, so up to three differences and up to two or
+three codes can result. The rows are judged at every one of them. The pumps are
+taken as linear in the code (I_P = 8 uA x code).
+
+``model.calibrated_code(found, band, target)`` gives the code of the nearest whole
+count difference, which is the code that a preset transistor run should use.
+``found`` is the result of ``model.measure_blocks(corner, bands=[band],
+span=(target, target))``.
+
+Lock time
+---------
+
+Lock time runs from reset to the lock detector's flag at 600, 700 and 800 MHz.
+The sequencer part is counted in reference cycles from the RTL's localparams:
+
+    2 + BIAS_WAIT + 1 + PRESET_HOLD + 4 (BAND_SETTLE + SEARCH_WINDOW + 1)
+      + 2 (GAIN_SETTLE + GAIN_WINDOWS GAIN_WINDOW + 1) + (code + 2) + GAIN_SETTLE
+
+The search leaves the band whose frequency at V_mid lies nearest the target, and
+the model stops with cal_fail where that band is further than 1/BAND_WINDOW from
+it. Acquisition then starts with C_I at V_mid, vprop still settling from the DN
+drive, and the divider's first edge at 0, 1/4, 1/2 and 3/4 of a reference period
+after loop_en. It is a time-step simulation of the tri-state detector (64 steps a
+reference period, edges interpolated, the reset overlap included), the pumps'
+UP and DN currents into C_I and the fitted proportional filter, the ring on its
+measured curve with K_P at the current vint, and the divider at N + y with y from
+the modulator. Windows of WINDOW divider edges end on the falling reference edge
+two cycles after the edges they count, and the flag rises after LOCK_WINDOWS exact
+windows that follow the first (priming) window. lock_time_us is the worst over
+targets, codes and start phases. A case that has not locked 20 us after loop_en
+stops the bench with an error.
+
+Phase-step response
+-------------------
+
+``model.step_response(found, band, code, n_int, frac, step_s, n_cycles)`` gives
+the detector error at each reference edge after every reference edge from then on
+comes step_s later, in the loop at that band's lock point for (n_int + frac/127)
+f_ref and at that I_P code. It returns the times after the step, the error less
+the modulator's own divider phase (the running sum of y - F/127 in VCO periods,
+divided by the output frequency) and the raw error. The loop is the linear,
+sampled model with unequal UP and DN currents and the reset overlap, run 400
+cycles with the modulator before the step. The error is positive when the
+divider edge is late. The closed-loop bench compares this with the transistors
+for model_agreement.
+
+Fractional spur and jitter
+--------------------------
+
+The fractional spur is the largest tone of the sampled output phase over the
+fractional words 1, 2, 5, 13, 37, 63, 64, 100 and 126 at N = 7, with the
+modulator of tools/hkmash.py, in the band and at the code that the search and
+calibration choose.
+
+The jitter estimate integrates the output phase noise from 10 kHz to 50 MHz at
+F = 37 and the same words, at every code the calibration can choose, and keeps
+the worst. Its lines are the ring (impulse sensitivity from 20 charge kicks and
+.noise at 16 bias points of the cycle), the pumps (.noise scaled by the share of
+the cycle in which each conducts), the filter at vprop, the modulator's shaped
+noise with matched pumps, and the folding of that noise by the measured UP and DN
+mismatch (the rise of the modulator line from matched to measured pumps). All of
+them are estimates.
+
+Outputs
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - model_blocks.csv
+     - pump currents and filter fit
+   * - model_bands.csv, model_curves.csv
+     - band ends, curve points and K_P points
+   * - model_calibration.csv
+     - swing frequencies, mean counts and the possible codes of each band
+   * - model_loops.csv
+     - every lock point with its gains, code, crossover, bandwidth and margin
+   * - model_lock.csv
+     - lock time of every target, code and start phase
+   * - model_sequence.csv
+     - the localparams that were read
+   * - model_spurs.csv, model_jitter.csv, model_power.csv
+     - spur sweep, jitter lines (typical corner), supply
+   * - model_checks.csv
+     - lock placement check, number of loops checked and of cal_fail cases
