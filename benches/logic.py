@@ -593,7 +593,7 @@ def judge(log, params, constants):
         "short_railed_mhz", "short_locked_cycles", "reach_railed_mhz", "reach_locked_cycles",
         "case_slow_bias", "slow_bias_error_max", "search_700_band", "search_700_code", "spread_band", "spread_code", "spread_released",
         "compliance_band", "compliance_code", "compliance_released", "compliance_ratio_min", "compliance_locked",
-        "divider_illegal"])
+        "divider_illegal", "simulated_us"])
     if printed["divider_illegal"] != 0:
         raise BenchError(f"the logic gave the divider {printed['divider_illegal']:.0f} ratios outside 3 to 12")
     target = TARGETS[1]
@@ -601,7 +601,7 @@ def judge(log, params, constants):
     result = {name: printed[name] for name in (
         "monitor_error_max", "ref_loss_flag", "no_band_flag", "case_illegal_word", "case_band_short",
         "short_railed_mhz", "short_locked_cycles", "reach_railed_mhz", "reach_locked_cycles", "case_slow_bias",
-        "slow_bias_error_max", "search_700_band", "search_700_code")}
+        "slow_bias_error_max", "search_700_band", "search_700_code", "simulated_us")}
     nominal = loop_figures(params, int(printed["search_700_band"]), int(printed["search_700_code"]), target)
     result["nominal_bw_mhz"] = nominal["bw"] / 1e6
     result["nominal_pm_deg"] = nominal["pm_deg"]
@@ -642,8 +642,11 @@ def main():
     params.lpf = blocks.loop_filter(corner)
     measure_ring(corner, params)
 
+    before = cpu_minutes()
     log = simulate(corner.folder, params, constants)
+    testbench = cpu_minutes() - before
     result = judge(log, params, constants)
+    result["testbench_cpu_minutes"] = testbench
     result["bias_start_us"] = params.bias_start * 1e6
     result["preset_tau_us"] = params.preset_tau * 1e6
     result["cpu_minutes"] = cpu_minutes()

@@ -242,6 +242,7 @@ compliance_released = 1
 compliance_ratio_min = 0.99
 compliance_locked = 1
 divider_illegal = 0
+simulated_us = 135.5
 """
 
 

@@ -1,0 +1,204 @@
+Logic testbench on the models
+=============================
+
+The logic testbench (benches/logic/tb_logic.sv) runs gonlane_logic from rtl/ in
+Icarus Verilog, closed around real-number models of the ring, the detector and
+pumps, the loop filter, the bias start-up and the divider. The ring model
+integrates its phase from vint and vprop, so the monitor, the gain calibration
+and the lock detector count real edges. The bench script benches/logic.py
+measures the analog blocks on transistors at tt_27C_1v80, writes the models'
+parameters into two include files in the run folder (logic_params.svh and
+logic_cases.svh), compiles and runs the testbench, and judges the two
+calibration cases with the loop formula of the architecture. Nothing is carried
+over from another bench or an earlier run.
+
+It is the command bench ``logic`` of signoff/gonlane.toml, run by
+``signoff sim signoff/gonlane.toml logic --corner tt_27C_1v80``. Its rows
+(monitor_count, reference_loss and no_band) sit at tt_27C_1v80 alone, because
+the testbench simulates no analog corner.
+
+Models
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - model
+     - file
+     - behaviour
+   * - ring_model
+     - ring_model.sv
+     - Each band is a quadratic in vint through three measured points about the middle tap, straight beyond
+       them, plus K_P times the offset of vprop from rest. Every 0.1 ns the phase advances at the frequency of
+       the step's start, and each half cycle of fvco is placed in time by interpolation.
+   * - detector_model
+     - pump_model.sv
+     - Tri-state detector with a 150 ps reset delay (the block interface's figure, not measured here), held in
+       reset while loop_en is low. Then cal_up and cal_dn drive the proportional set and the integral set is off.
+   * - pump_model
+     - pump_model.sv
+     - UP and DN currents of cp_p at every code and of cp_i, interpolated in the output voltage, so compliance is
+       included. The currents scale with the bias start-up.
+   * - bias_model
+     - pump_model.sv
+     - Start-up of the pump bias and of R_P's reference, as shares of their final values against time from
+       power-up. A stretch factor slows both.
+   * - filter_model
+     - filter_model.sv
+     - C_I with the preset ladder, R_P and C_P from vpf to the reference, R_3 and C_3 to vprop, integrated by
+       forward Euler in steps of at most 0.1 ns and at every change of a pump current.
+   * - divider_model
+     - divider_model.sv
+     - Divides fvco by D from the logic. The ratio presented after one output edge sets the cycle that starts at
+       the next, and a ratio outside 3 to 12 is counted as an error that stops the bench.
+
+A second ring and divider, held at the middle tap with D = 4, drive a separate
+instance of the monitor for the check in every band.
+
+Block runs
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - run (in the run folder)
+     - how it is taken
+   * - bias start-up, reference of R_P
+     - logic_startup
+     - bias and lpf on a 1 us supply ramp, pump-side diode loads; start is the last time that either bias output
+       or vprop lies outside 5 % of its final value
+   * - V_lo, V_mid, V_hi, preset time constant
+     - logic_startup
+     - each preset in turn; the time constant is the 63 % point of the step from V_lo to V_mid
+   * - pump currents
+     - logic_pumps
+     - DC sweep of the output from 0 to vdd in 50 mV, UP and DN, every cp_p code, with the pumps' own bias
+   * - C_I, R_P, C_P, R_3, C_3 and the proportional poles
+     - model_lpf
+     - the loop model's small-signal fit (model.blocks.loop_filter)
+   * - tuning curves, K_I and K_P
+     - logic_ring_b00 to b15
+     - tools/ringmeas.py in every band: vint at 0.4 V, V_mid and vdd - 0.4 V with vprop at the reference, and
+       vint at V_mid with vprop 0.25 V higher for K_P
+
+The sequencer's counts and the lock detector's window and watchdog time-out are
+read from the localparams of rtl/seq.sv and rtl/lockdet.sv through
+model/sequence.py. The expected monitor counts, the scale factors of the cases
+and the codes that the calibration should choose are computed in
+benches/logic.py, whose tests are tests/test_logic_bench.py.
+
+Checks and cases
+----------------
+
+Every run starts from power-up, with rst_n released 0.2 us after the supply
+ramp starts and the bias models counting from the ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - what is run
+     - passes when
+   * - monitor_error_max
+     - every count of the searches at 600, 700 and 800 MHz, of the R_P and compliance cases, and the separate
+       monitor in every band at the middle tap (64-cycle windows) and in band 15 at vdd - 0.4 V (128-cycle windows)
+     - no count differs from f / (4 f_ref) times its window by more than 1 (row monitor_count)
+   * - ref_loss_flag
+     - the 700 MHz search released and locked, eight lock windows later the reference is stopped
+     - locked high and lol low just before, lol high four watchdog time-outs after (row reference_loss)
+   * - no_band_flag
+     - every band scaled until band 15 misses 800 MHz by 5 % at its top code and the rail, search at 800 MHz
+     - cal_fail set, STATUS.cal_fail set and the loop left open (row no_band)
+   * - case_illegal_word
+     - NINT written with 9 and 5, FRAC with 127, then start
+     - the old values kept, bad_word set, and cleared by start
+   * - case_band_short
+     - preset start into the 700 MHz band, scaled so that vint at the supply with vprop at rest gives 1 % below
+       700 MHz (review R5)
+     - locked never rises in 24 lock windows
+   * - case_spread
+     - R_P 22 % high and every MIM capacitor 12 % high, search at 700 MHz (review R2)
+     - the calibrated code gives a closed-loop bandwidth of 0.7 to 1.6 MHz and at least 50 degrees, by the loop
+       formula at the lock point
+   * - case_compliance
+     - K_P lowered until the calibration must choose code 14, search at 700 MHz (review C1)
+     - during calibration cp_p keeps 95 % of its current at the middle tap, the code is within one step of the
+       linear one, and the loop locks at it
+   * - case_slow_bias
+     - bias start-up stretched to 2 us, search at 700 MHz (review C3)
+     - the band and code of the nominal search (the code within one step), and every search count within 1 of
+       its settled value
+
+The band-short run is repeated with the band 1 % short even with the
+proportional pump always UP (reach_railed_mhz, reach_locked_cycles) to show
+where the loop goes over from locking to slipping.
+
+Results
+-------
+
+The figures below come from ``signoff sim signoff/gonlane.toml logic --corner
+tt_27C_1v80`` on a clean copy of commit 5186cab with the netlists made by
+``make netlists`` (schematics, models fitted at tt). The run took 4.8 CPU
+minutes and simulated 136 us of the logic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - limit
+   * - monitor_error_max
+     - 0.78 counts over 54 counts
+     - at most 1, met
+   * - ref_loss_flag
+     - 1
+     - 1, met
+   * - no_band_flag
+     - 1
+     - 1, met
+   * - case_illegal_word
+     - 1
+     - 1
+   * - case_band_short
+     - 0: locked rose 12.8 us after release, mean 697.7 MHz in the last half of the run
+     - 1, missed
+   * - case_spread
+     - 1: code 3, 1.19 MHz, 57.2 degrees
+     - 1
+   * - case_compliance
+     - 1: code 14 for 14.0, 99.2 % of the current kept
+     - 1
+   * - case_slow_bias
+     - 1: band 11, code 3, counts within 0.78
+     - 1
+   * - reach_locked_cycles
+     - -1 (never locked), mean 678.8 MHz
+     - none
+
+The searches chose band 9 at 600 MHz, band 11 at 700 MHz and band 12 at
+800 MHz, each with I_P code 3, and loop_en rose 1173 reference cycles after the
+start write. At band 11 and code 3 the loop formula gives 0.98 MHz and 60.4 degrees.
+The 700 MHz loop locked 3.2 us after release. The bias settled 1.09 us after
+the start of the supply ramp, and the preset's time constant was 24 ns.
+
+The band-short case is missed. A band whose top at the rail is 1 % short locks
+through the proportional path alone, with vint at the rail and a standing phase
+error, so the exact 64-edge window has nothing to reject. The note
+doc/failures/logicbench-band-short-lock.rst gives the cause.
+
+The fault tests/faults/logic_monitor_window.patch closes every monitor window one
+reference cycle early. On a patched copy of the same commit the same command read
+monitor_error_max = 3.59 counts, so monitor_count fails, and the
+clean copy passes it.
+
+Limits of the models
+--------------------
+
+The bench runs at the typical corner alone. The detector's reset delay is taken
+from the block interface. K_P is the chord from the rest of vprop to 0.25 V
+above it, constant over vint, and each curve has three points in vint. A band
+change is instantaneous. The bias reaches the loop only through the pump
+currents and R_P's reference. The calibration cases are judged with the loop
+formula and the filter's fitted poles, as in the loop model, not with a
+transient of the closed loop.
