@@ -22,6 +22,7 @@ RAMP_READ = 5e-6
 RING_BAND = 8
 RING_SLOW = 350e6
 RING_FAST = 1.6e9
+RING_RETRIES = 2
 
 # replay of the typical loop's detector sequence: band 11 at N = 6, F = 124, released at code 3
 # after the calibration at code 5
@@ -300,10 +301,18 @@ def calibration(corner, currents):
 
 
 def ring_gains(folder, vdd):
-    try:
-        _, k_integral, k_proportional = ringmeas.gains(RING_BAND, vdd / 2, vdd / 2, folder, slow=RING_SLOW, fast=RING_FAST)
-    except ringmeas.MeasureError as error:
-        fail(f"ring8 gain: {error}")
+    # a ring slower than expected leaves too few cycles in the windows, so widen them and rerun
+    slow = RING_SLOW
+    for attempt in range(RING_RETRIES + 1):
+        try:
+            _, k_integral, k_proportional = ringmeas.gains(RING_BAND, vdd / 2, vdd / 2, folder, slow=slow, fast=RING_FAST)
+            break
+        except ringmeas.TooFewCycles as error:
+            if attempt == RING_RETRIES:
+                fail(f"ring8 gain: {error}")
+            slow /= 2
+        except ringmeas.MeasureError as error:
+            fail(f"ring8 gain: {error}")
     if not (k_integral > 0 and k_proportional > 0):
         fail(f"ring8 gain is not positive: K_I {k_integral:.4g}, K_P {k_proportional:.4g} Hz/V")
     return k_proportional, k_integral
