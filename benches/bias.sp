@@ -29,12 +29,13 @@ cwlpf ib_lpf 0 20f
 set num_threads=1
 run
 
-* start_us counts from the end of the supply's rise (the first sample at its
-* final value) to the last sample of any output outside 5 % of that output's
-* final value. It reads 0 if the outputs settled before the rise ended, and
-* an output that ends below 1 uA counts as never settled.
+* start_us counts from the start of the supply's rise (the last sample below
+* 0.1 % of its final value) to the last sample of any output outside 5 % of
+* that output's final value. An output that ends below 1 uA counts as never
+* settled.
 let top = v(supply)[length(time) - 1]
 let rise = vecmin(time + 1 * (v(supply) lt 0.9999 * top))
+let begin = vecmax(time * (v(supply) lt 0.001 * top) * (time lt rise))
 let late = 0
 let seen = 0
 foreach name scpi scpp slpf
@@ -53,10 +54,9 @@ end
 if seen lt 3
   unlet late
 end
-let start_us = 1e6 * (late - rise) * (late gt rise) + 0
-let from_ramp_start_us = 1e6 * late
+let start_us = 1e6 * (late - begin) * (late gt begin) + 0
 let iref_ua = 1e3 * (v(vdda) - v(scpi))[length(time) - 1]
-print start_us from_ramp_start_us
+print start_us
 print iref_ua
 .endc
 
