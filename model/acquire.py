@@ -40,7 +40,8 @@ def _filter_step(loop, dt):
 
 
 def _tables(curve, vref):
-    grid = np.arange(curve.vint[0], curve.vint[-1] + TABLE_STEP / 2, TABLE_STEP)
+    count = int(np.ceil((curve.vint[-1] - curve.vint[0]) / TABLE_STEP)) + 1
+    grid = np.linspace(curve.vint[0], curve.vint[-1], count)
     freq = np.array([curve.frequency(v) for v in grid])
     kp = np.interp(grid, curve.kp_vint, curve.kp)
     return grid, freq + kp * (vref - curve.vprop_0), kp
@@ -61,7 +62,7 @@ def acquire(loop, curve, vref, n_int, y, release, window=64, lock_windows=4, lim
     phi, gamma = _filter_step(loop, dt)
     grid, table_f, table_kp = _tables(curve, vref)
     v_low, v_high = grid[0], grid[-1]
-    inverse = 1 / TABLE_STEP
+    inverse = (len(grid) - 1) / (v_high - v_low)
     last = len(grid) - 2
 
     vint = release.vint
