@@ -65,6 +65,7 @@ CONSTANTS = {**sequence.COUNTS, "ref_timeout": ("lockdet.sv", "REF_TIMEOUT")}
 
 # run lengths: the sequencer's longest start, and lock within a multiple of the lock detector's windows
 SEARCH_MARGIN = 2
+RUN_LIMIT = 1e-3
 LOCK_LIMIT_WINDOWS = 30
 SHORT_LIMIT_WINDOWS = 24
 
@@ -533,6 +534,7 @@ def case_task(params, constants):
              "real reach_scale [0:15][0:15];",
              "real compliance_gain_scale [0:15];",
              "int monitor_window, gain_window, search_limit, lock_limit, short_limit;",
+             "real run_limit_us;",
              "real top_vint, top_rate, watchdog_wait, no_band_scale, spread_rp, spread_mim, bias_stretch;",
              "task automatic load_cases();"]
     for index, target in enumerate(TARGETS):
@@ -551,6 +553,7 @@ def case_task(params, constants):
         f"    top_vint = {_real(top_vint)};",
         f"    top_rate = {_real(top_rate)};",
         f"    search_limit = {search_limit};",
+        f"    run_limit_us = {_real(RUN_LIMIT * 1e6)};",
         f"    lock_limit = {LOCK_LIMIT_WINDOWS * constants['lock_window']};",
         f"    short_limit = {SHORT_LIMIT_WINDOWS * constants['lock_window']};",
         f"    watchdog_wait = {_real(WATCHDOG_MARGIN * constants['ref_timeout'] * 1e9 / F_REF)};",

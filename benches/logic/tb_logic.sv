@@ -10,8 +10,6 @@ module tb_logic;
     localparam logic [3:0] ADDR_BAND = 4'd3;
     localparam logic [3:0] ADDR_IP = 4'd4;
     localparam logic [3:0] ADDR_STATUS = 4'd5;
-    localparam logic [3:0] ADDR_COUNT0 = 4'd6;
-    localparam logic [3:0] ADDR_COUNT1 = 4'd7;
 
     localparam logic [7:0] CTRL_START = 8'b1001;
     localparam logic [7:0] CTRL_PRESET = 8'b1101;
@@ -76,6 +74,14 @@ module tb_logic;
     `include "logic_params.svh"
     `include "logic_cases.svh"
 
+    // a run that hangs prints no figures, so the bench fails
+    initial begin
+        #1;
+        #(run_limit_us * 1000.0);
+        $display("testbench stopped at its time limit");
+        $finish;
+    end
+
     // every count against its expected value; the slow-bias run keeps its own figure
     logic search_checked, bias_checked;
     real monitor_error_max, slow_bias_error_max;
@@ -102,7 +108,21 @@ module tb_logic;
             && cal_dn === 1'b0 && dut.window == monitor_window && (search_checked || bias_checked))
             check_count(dut.count, expected_rate[band] * monitor_window);
 
+    // the next count of the separate monitor; one that never comes reads as no edges at all
+    localparam int PROBE_LIMIT = 1024;
+
+    task automatic probe_wait_valid(output int count);
+        int cycles;
+        cycles = 0;
+        do begin
+            @(posedge clk_ref);
+            cycles++;
+        end while (probe_valid !== 1'b1 && cycles < PROBE_LIMIT);
+        count = probe_valid === 1'b1 ? int'(probe_count) : 0;
+    endtask
+
     task automatic probe_every_band();
+        int count;
         probe_rst_n = 1'b0;
         probe_run = 1'b0;
         probe_vint = filter.v_mid;
@@ -118,8 +138,8 @@ module tb_logic;
             repeat (4) @(posedge clk_ref);
             probe_run = 1'b1;
             repeat (2) begin
-                do @(posedge clk_ref); while (probe_valid !== 1'b1);
-                check_count(probe_count, expected_rate[code] * monitor_window);
+                probe_wait_valid(count);
+                check_count(count, expected_rate[code] * monitor_window);
             end
             probe_run = 1'b0;
         end
@@ -130,8 +150,8 @@ module tb_logic;
         repeat (4) @(posedge clk_ref);
         probe_run = 1'b1;
         repeat (2) begin
-            do @(posedge clk_ref); while (probe_valid !== 1'b1);
-            check_count(probe_count, top_rate * gain_window);
+            probe_wait_valid(count);
+            check_count(count, top_rate * gain_window);
         end
         probe_run = 1'b0;
         probe_ring.running = 1'b0;
@@ -166,10 +186,6 @@ module tb_logic;
         data = reg_rdata;
         reg_addr = ADDR_STATUS;
     endtask
-
-    function automatic logic status_bit(input int position);
-        return reg_addr == ADDR_STATUS && reg_rdata[position] === 1'b1;
-    endfunction
 
     // power-up with the bias starting from the supply ramp
     task automatic power_up(input real stretch);
@@ -243,9 +259,6 @@ module tb_logic;
         railed = ring_edges / ((short_limit - short_limit / 2) * REF_PERIOD * 1.0e-9);
     endtask
 
-    int divider_errors;
-    int figures_failed;
-
     task automatic report(input string name, input real value);
         $display("%s = %0.6g", name, value);
     endtask
@@ -289,7 +302,6 @@ module tb_logic;
         load_cases();
         for (int index = 0; index < 16; index++)
             gain_measured[index] = ring.gain_prop[index];
-        divider_errors = 0;
 
         // illegal register words
         nominal_models();
@@ -424,8 +436,7 @@ module tb_logic;
 
         report("monitor_error_max", monitor_error_max);
         $display("monitor_counts = %0d", monitor_counts);
-        divider_errors = divider.illegal;
-        $display("divider_illegal = %0d", divider_errors);
+        $display("divider_illegal = %0d", divider.illegal);
         $display("simulated_us = %0.3f", $realtime / 1000.0);
         $finish;
     end
