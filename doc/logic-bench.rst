@@ -138,9 +138,10 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/gonlane.toml logic --corner
-tt_27C_1v80`` on a clean copy of commit 5186cab with the netlists made by
-``make netlists`` (schematics, models fitted at tt). The run took 4.8 CPU
-minutes and simulated 136 us of the logic.
+tt_27C_1v80`` on a clean copy of commit 2d5d2ea with the netlists made by
+``make netlists`` (schematics, models fitted at tt). The run took 4.7 CPU
+minutes, of which 0.56 went to the testbench, which simulated 136 us of the
+logic. The rest went to the block runs, mostly the sixteen ring runs.
 
 .. list-table::
    :header-rows: 1
@@ -188,9 +189,9 @@ error, so the exact 64-edge window has nothing to reject. The note
 doc/failures/logicbench-band-short-lock.rst gives the cause.
 
 The fault tests/faults/logic_monitor_window.patch closes every monitor window one
-reference cycle early. On a patched copy of the same commit the same command read
-monitor_error_max = 3.59 counts, so monitor_count fails, and the
-clean copy passes it.
+reference cycle early. On a patched copy of the same commit, the same command
+read monitor_error_max = 3.59 counts, so monitor_count fails where the clean
+copy passes. Its [[fault]] entry in signoff/gonlane.toml names that row.
 
 Limits of the models
 --------------------

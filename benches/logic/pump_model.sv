@@ -149,7 +149,7 @@ module pump_model (
         current_prop = ready * (source - sink);
         current_int = ready * ((up_int ? interpolate(2, 0, vint) : 0.0) - (dn_int ? interpolate(3, 0, vint) : 0.0));
 
-        // share of the pump's current at the middle tap left at the output's voltage, while watched
+        // lowest current against the current at rest, while watched
         if (watch && up != dn) begin
             real ratio;
             ratio = up ? source / interpolate(0, code, rest) : sink / interpolate(1, code, rest);
