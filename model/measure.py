@@ -51,7 +51,7 @@ class Blocks:
 def band_walk(corner, span=SPAN, start=START_BAND):
     """Coarse points of the bands that can serve span, walking out from the reset band
     until a band misses span on each side. Each run's time step and windows follow
-    from the neighbour already measured."""
+    from the band already measured."""
     vint = ring.coarse_points(corner.vdd)
     points = [(v, corner.vdd / 2) for v in vint]
 
@@ -65,16 +65,31 @@ def band_walk(corner, span=SPAN, start=START_BAND):
                 pass
         return ring.band_frequencies(corner, band, points, name)
 
+    def beyond(freq, step):
+        return freq[-1] < span[0] if step < 0 else freq[0] > span[1]
+
+    def reaches(freq, step):
+        return freq[0] <= span[1] if step < 0 else freq[-1] >= span[0]
+
     coarse = {start: measure(start, None)}
     for step in (-1, 1):
         band = start
         while 0 <= band + step <= 15:
             freq = coarse[band]
-            if (freq[-1] < span[0]) if step < 0 else (freq[0] > span[1]):
+            if beyond(freq, step):
                 break
+
+            # Two bands away from the span a band is skipped: with the bank in order, it
+            # lies between its neighbours, so it is measured only if the next one reaches
+            # the span.
             ratio = BAND_STEP if step > 0 else 1 / BAND_STEP
-            band += step
-            coarse[band] = measure(band, (freq[0] * ratio, freq[-1] * ratio))
+            far = (freq[0] > span[1] * BAND_STEP ** 2) if step < 0 else (freq[-1] < span[0] / BAND_STEP ** 2)
+            stride = 2 if far and 0 <= band + 2 * step <= 15 else 1
+            landed = band + stride * step
+            coarse[landed] = measure(landed, (freq[0] * ratio ** stride, freq[-1] * ratio ** stride))
+            if stride == 2 and reaches(coarse[landed], step):
+                coarse[band + step] = measure(band + step, (freq[0] * ratio, freq[-1] * ratio))
+            band = landed
     return dict(sorted(coarse.items()))
 
 

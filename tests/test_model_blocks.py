@@ -235,3 +235,17 @@ def test_curve_grid_is_fine_below_the_knee(vdd):
     assert points[0] == pytest.approx(0.4) and points[-1] == pytest.approx(vdd - 0.4)
     assert np.all(steps[np.array(points[1:]) <= vdd / 2 + 0.1 + 1e-9] <= 0.05 + 1e-9)
     assert np.all(steps <= 0.1 + 1e-9)
+
+
+@pytest.mark.parametrize("base", [900e6, 1.05e9, 300e6])
+def test_band_walk_skips_far_bands_and_finds_every_covering_one(monkeypatch, base):
+    table = {band: (base * 1.1 ** (band - 8), 1.2 * base * 1.1 ** (band - 8)) for band in range(16)}
+    frequencies, calls = stand_in_ring(table)
+    monkeypatch.setattr(ring, "band_frequencies", frequencies)
+    coarse = measure.band_walk(StandInCorner())
+    covering = [b for b in range(16) if table[b][1] >= 600e6 and table[b][0] <= 800e6]
+    assert measure.covering(coarse) == covering
+    assert len(calls) == len(set(calls))
+    skipped = {900e6: [8, 7, 6, 5, 4, 3, 2, 1], 1.05e9: [8, 6, 5, 4, 3, 2, 1, 0],
+               300e6: [8, 10, 12, 13, 14, 15]}
+    assert calls == skipped[base]
