@@ -196,9 +196,9 @@ copy passes. Its [[fault]] entry in signoff/gonlane.toml names that row.
 Two cases were also run against scratch copies of the logic, with the models of
 an earlier tt_27C_1v80 run of this bench, to see that they can fail. With the
 calibration at code 15 (CAL_CODE 15, GAIN_TARGET 1167), cp_p kept only 86 % of
-its current, IP read 15 with the loop left open, and case_compliance read 0. With the bias
-wait cut to 16 reference cycles, the slow-bias search was 17.5 counts off and
-case_slow_bias read 0. These copies are not kept.
+its current, IP read 15 with the loop left open, and case_compliance read 0.
+With the bias wait cut to 16 reference cycles, the slow-bias search was 17.5
+counts off and case_slow_bias read 0. These copies are not kept.
 
 Limits of the models
 --------------------
