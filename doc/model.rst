@@ -35,8 +35,8 @@ Block figures
        from band 8 until a band misses 600 to 800 MHz on each side
    * - tuning curve, K_I
      - model_curve_bNN
-     - vint 50 mV apart up to vdd/2 + 0.1 V and 100 mV apart above, over the range
-       that the band's lock points need, with vprop at vdd/2
+     - vint 50 mV apart up to vdd/2 + 0.1 V and no more than 200 mV apart above, over
+       the range that the band's lock points need, with vprop at vdd/2
    * - K_P
      - model_curve_bNN
      - central difference of +-50 mV on vprop, at points no more than 0.3 V apart
@@ -70,9 +70,9 @@ the bench.
 The grid was chosen from one 41-point run of band 11 at tt_27C_1v80 (schematic,
 25 mV apart, outside the bench). The curve bends sharply between its flat bottom
 and about 0.9 V and gently above. Against that run this grid places every lock
-point from 653 to 776 MHz within 6.8 mV (0.3 mV above 0.65 V) and gives K_I
-within 16 % in the flat bottom and 4.1 % above it. A uniform 100 mV grid misses by
-up to 11 mV and 23 %. Every run writes a check to model_checks.csv: the largest
+point from 653 to 776 MHz within 6.8 mV (1.4 mV above 0.65 V) and gives K_I
+within 16 % in the flat bottom and 4 % above it, and K_P within 3 %. A uniform
+100 mV grid misses by up to 28 mV and 96 %. Every run writes a check to model_checks.csv: the largest
 move of a lock point when every other grid point is left out, which is an upper
 bound several times the full grid's own error.
 

@@ -10,7 +10,7 @@ RING8 = Path(ringmeas.RING8)
 CONTROL_MARGIN = ringmeas.CONTROL_MARGIN
 CURVE_STEP = 0.05
 # above vdd/2 + KNEE_CLEARANCE the curve bends gently and the grid may be twice as wide
-CURVE_STEP_HIGH = 0.1
+CURVE_STEP_HIGH = 0.2
 KNEE_CLEARANCE = 0.1
 CURVE_MARGIN = 0.1
 KP_STEP = 0.3

@@ -234,7 +234,7 @@ def test_curve_grid_is_fine_below_the_knee(vdd):
     steps = np.diff(points)
     assert points[0] == pytest.approx(0.4) and points[-1] == pytest.approx(vdd - 0.4)
     assert np.all(steps[np.array(points[1:]) <= vdd / 2 + 0.1 + 1e-9] <= 0.05 + 1e-9)
-    assert np.all(steps <= 0.1 + 1e-9)
+    assert np.all(steps <= 0.2 + 1e-9)
 
 
 @pytest.mark.parametrize("base", [900e6, 1.05e9, 300e6])
