@@ -1,224 +1,486 @@
-"""Closed-loop bench: presets from the ring at this corner, then the whole IP on transistors.
+"""Closed-loop bench: the whole IP on transistors with the logic co-simulated, released by the sequencer's
+preset mode with a 300 ps reference phase step, after presets taken from this corner's own ring and block
+runs. The whole run settles at the typical corner; the other corners run ten reference cycles."""
 
-The band is the one whose frequency at the preset V_mid lies nearest the middle of the range, and
-N and F are chosen so that the target equals the held oscillator's frequency, because the loop is
-released with C_I at V_mid. A first short run up to the release finds the divider edge, less the
-modulator's own divider phase, that the first reference edge after the release will meet, and the
-full run moves the reference 300 ps ahead of it. Both runs are identical up to that moment, so
-the loop starts from exactly that phase error.
-"""
-
+import argparse
 import math
 import os
 import re
+import resource
 import sys
+import textwrap
 import time
+
+import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from tools import loopmeas, ringmeas  # noqa: E402
+from model import measure as model_measure  # noqa: E402
+from model import ring as ring_model  # noqa: E402
+from model.loop import response_error_pct  # noqa: E402
+from tools import edges, hkmash, loopmeas, ringmeas, spice  # noqa: E402
 
 TEMPLATE = os.path.join(ROOT, "benches", "loop.sp")
 
 F_REF = 100e6
-CENTRE = 729e6
-R_P = 6.6e3
-I_UNIT = 8e-6
-CROSSOVER = 2 * math.pi * 0.6e6
-SPAN = (600e6, 800e6)
-BAND_STEP = 1.11
-SEARCH_TRIES = 6
-# frequency bounds for the ring runs, which set their windows and time step
-RING_BOUNDS = {"slow": 450e6, "fast": 1.1e9}
+N_INT = 7
+FRAC = 37
+TARGET = (N_INT + FRAC / hkmash.MODULUS) * F_REF
 
+# register port
+REGISTER = {"ctrl": 0, "nint": 1, "frac": 2, "band": 3, "ip": 4}
+ENABLE, FRAC_EN, PRESET, START = 1, 2, 4, 8
+
+# Reference. The writes and the first 24 cycles of the sequencer's preset hold run at FAST_PERIOD, which
+# shortens the part of the run before the release, where the preset switch pulls C_I toward V_mid. The
+# last 8, from the modulator's start, leave time for four divider cycles at D = 4 and one at N + y
+# before loop_en rises.
+RESET_RELEASE = 1.1e-9
 FIRST_EDGE = 2e-9
-RELEASE_EDGE = 31
-FREE_RUN = 150e-9
-ALIGN_TRIES = 2
+FIRST_WRITE = 3
+FAST_PERIOD = 0.5e-9
+LEAD_PERIOD = 4.5e-9
+START_TO_MODULATOR = 25
+START_TO_RELEASE = 33
+EDGE = 100e-12
+HIGH_MAX = 4.9e-9
+
+# run
 PHASE_STEP = 300e-12
+SHORT_CYCLES = 10
 SETTLE = 2.0e-6
-EDGE_MARGIN = 0.2e-9
+ALIGN_AFTER = 30e-9
+RELEASE_MARGIN = 5e-9
+HELD_SPAN = 12e-9
+QUIET_MARGIN = 0.2e-9
+BAND_TRIES = 6
+
+PUMPS = ("xcp_i", "xcp_p")
+
+
+class BenchError(RuntimeError):
+    pass
 
 
 def log(message):
     print(f"loop: {message}", file=sys.stderr)
 
 
-def words(frequency):
-    """N and F whose target lies nearest the frequency, with F not 0."""
-    ratio = frequency / F_REF
-    n_int = int(ratio)
-    frac = round((ratio - n_int) * 127)
-    if frac == 127:
-        n_int, frac = n_int + 1, 0
-    frac = max(1, frac)
-    if not 6 <= n_int <= 8:
-        raise RuntimeError(f"{frequency / 1e6:.1f} MHz needs N = {n_int}")
-    return n_int, frac
+# presets
+
+def choose_band(corner):
+    """The band that the search leaves for the target, walking from the reset band with coarse runs."""
+    points = [(v, corner.vdd / 2) for v in ring_model.coarse_points(corner.vdd)]
+    coarse = {}
+    band, bounds = model_measure.START_BAND, {}
+    for _ in range(BAND_TRIES):
+        name = f"loop_ring_b{band:02d}"
+        try:
+            coarse[band] = ring_model.band_frequencies(corner, band, points, name, **bounds)
+        except ringmeas.TooFewCycles:
+            coarse[band] = ring_model.band_frequencies(corner, band, points, name)
+        held = {code: values[1] for code, values in coarse.items()}
+        step = round(math.log(TARGET / held[band]) / math.log(model_measure.BAND_STEP))
+        following = min(15, max(0, band + step))
+        if following == band or following in coarse:
+            return model_measure.search_band(held, TARGET)
+        scale = model_measure.BAND_STEP ** (following - band)
+        bounds = {"slow": 0.7 * scale * coarse[band][0], "fast": 1.3 * scale * coarse[band][-1]}
+        band = following
+    raise BenchError(f"the band walk did not settle on a band for {TARGET / 1e6:.2f} MHz")
 
 
-def preset(vdd, workdir):
-    """Band whose frequency at V_mid lies nearest the middle of the range, that frequency, and
-    the I_P code that the gain calibration would choose there."""
-    mid = vdd / 2
-    seen = {}
-    band = 8
-    for _ in range(SEARCH_TRIES):
-        if band in seen:
-            break
-        seen[band] = ringmeas.measure(band, [(mid, mid)], workdir, name=f"band{band:02d}",
-                                      **RING_BOUNDS)[0].frequency
-        step = round(math.log(CENTRE / seen[band]) / math.log(BAND_STEP))
-        if step == 0:
-            break
-        band = min(15, max(0, band + step))
-    inside = {code: value for code, value in seen.items() if SPAN[0] <= value <= SPAN[1]}
-    if not inside:
-        raise RuntimeError(f"no measured band reaches 600 to 800 MHz at V_mid: {seen}")
-    band = min(inside, key=lambda code: abs(inside[code] - CENTRE))
-
-    # crossover K_P I_P R_P / N at the design point
-    _, _, k_prop = ringmeas.gains(band, mid, mid, workdir, **RING_BOUNDS)
-    n_int, frac = words(inside[band])
-    code = min(15, max(1, round(CROSSOVER * (n_int + frac / 127) / (R_P * k_prop * I_UNIT))))
-    log(f"band {band} runs at {inside[band] / 1e6:.2f} MHz at V_mid, K_P {k_prop / 1e6:.1f} MHz/V, "
-        f"so the I_P code is {code}")
-    return band, inside[band], code
+def presets(corner):
+    """Band, calibrated I_P code and lock voltage at the target, with the block figures behind them."""
+    band = choose_band(corner)
+    found = model_measure.measure_blocks(corner, bands=[band])
+    code = model_measure.calibrated_code(found, band, TARGET)
+    vint = found.curves[band].lock(TARGET, found.vref)
+    if vint is None:
+        raise BenchError(f"band {band} does not reach {TARGET / 1e6:.2f} MHz")
+    return found, band, code, vint
 
 
-def write_deck(text, header, netlist, values, path):
-    for name, value in values.items():
-        text, count = re.subn(rf"\b{name}=[^\s]+", f"{name}={value}", text, count=1)
-        if count != 1:
-            raise RuntimeError(f"the deck has no parameter {name}")
-    text = text.replace("$ROOT", ROOT)
-    text = re.sub(r"^\.include spice/", f".include {ROOT}/spice/", text, flags=re.MULTILINE)
-    title, rest = text.split("\n", 1)
+def preset_start(corner, vint, hold):
+    """The C_I voltage at time 0 that the filter's preset switch, closed from then until the release,
+    pulls to vint. From one run of the filter alone, taken as a first-order pull toward the ladder tap."""
+    lines = [
+        "filter preset pull for the loop bench",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        "vdda vdda 0 {vdd}",
+        "vpre pre_mid 0 {vdd}",
+        "xlpf vdda 0 ibias vint vpf vprop 0 pre_mid 0 lpf",
+        f".ic v(vint)={vint:.6g}",
+        ".options method=trap",
+        f".tran 0.1n {hold:.6g}",
+        f".meas tran vint_end find v(vint) at={hold:.6g}",
+        f".meas tran tap find v(xlpf.tap_mid) at={hold:.6g}",
+        ".end",
+    ]
+    values = spice.measures(spice.run(corner.folder, "loop_preset", "\n".join(lines) + "\n"),
+                            ["vint_end", "tap"])
+    tap = values["tap"]
+    if abs(vint - tap) < 5e-3:
+        return vint
+    kept = (values["vint_end"] - tap) / (vint - tap)
+    if not 0.2 < kept <= 1:
+        raise BenchError(f"the preset switch keeps {kept:.3f} of the C_I offset over the hold")
+    start = tap + (vint - tap) / kept
+    if not 0.1 < start < corner.vdd - 0.1:
+        raise BenchError(f"C_I would have to start at {start:.3f} V to reach {vint:.3f} V at the release")
+    return start
+
+
+# stimulus
+
+def reference_rises(aligned=None, cycles=0):
+    """Rising reference edges: writes and hold, then from aligned on at the reference rate."""
+    start = FIRST_WRITE + len(REGISTER) - 1
+    rises = [FIRST_EDGE + k * FAST_PERIOD for k in range(start + START_TO_MODULATOR + 1)]
+    while len(rises) <= start + START_TO_RELEASE:
+        rises.append(rises[-1] + LEAD_PERIOD)
+    if aligned is not None:
+        rises += [aligned + k / F_REF for k in range(cycles + 1)]
+    return rises
+
+
+def reference_pwl(rises, vdd):
+    points = [(0.0, 0.0)]
+    for index, rise in enumerate(rises):
+        gap = rises[index + 1] - rise if index + 1 < len(rises) else FAST_PERIOD
+        high = min(gap / 2, HIGH_MAX) - EDGE
+        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + EDGE + high, vdd), (rise + 2 * EDGE + high, 0.0)]
+    return pwl(points)
+
+
+def pwl(points):
+    words = [f"{t:.6g} {v:.6g}" for t, v in points]
+    return "pwl(" + "\n+ ".join(textwrap.wrap(" ".join(words), 100)) + ")"
+
+
+def register_writes(band, code):
+    writes = [("ip", code), ("nint", N_INT), ("frac", FRAC), ("band", band),
+              ("ctrl", ENABLE | FRAC_EN | PRESET | START)]
+    return [(FIRST_WRITE + index, REGISTER[name], value) for index, (name, value) in enumerate(writes)]
+
+
+def port_sources(rises, writes, vdd):
+    """rst_n and the register port as PWL sources, each write held from the falling edge before its
+    reference edge to the one after."""
+    signals = {"reg_we": []}
+    signals.update({f"reg_addr{bit}": [] for bit in range(4)})
+    signals.update({f"reg_wdata{bit}": [] for bit in range(8)})
+    for edge, address, data in writes:
+        begin = round(rises[edge] - FAST_PERIOD / 2, 15)
+        end = round(rises[edge] + FAST_PERIOD / 2, 15)
+        signals["reg_we"].append((begin, end, 1))
+        for bit in range(4):
+            signals[f"reg_addr{bit}"].append((begin, end, (address >> bit) & 1))
+        for bit in range(8):
+            signals[f"reg_wdata{bit}"].append((begin, end, (data >> bit) & 1))
+
+    lines = [f"vrst rst_n 0 {pwl([(0.0, 0.0), (RESET_RELEASE, 0.0), (RESET_RELEASE + EDGE, vdd)])}"]
+    for name, spans in signals.items():
+        # back-to-back writes share their boundary, where the later one's value holds
+        changes = {end: 0 for _, end, _ in spans}
+        changes.update({begin: value for begin, _, value in spans})
+        points = [(0.0, 0.0)]
+        level = 0
+        for moment in sorted(changes):
+            if changes[moment] != level:
+                points += [(moment, level * vdd), (moment + EDGE, changes[moment] * vdd)]
+                level = changes[moment]
+        source = pwl(points) if len(points) > 1 else "0"
+        lines.append(f"v{name} {name} 0 {source}")
+    return "\n".join(lines)
+
+
+# deck
+
+def subckt(text, name):
+    """Ports and device lines of one subcircuit in a netlist, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends", joined,
+                      flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise BenchError(f"no subcircuit {name} in the cell netlist")
+    ports = [word for word in match.group(1).split() if "=" not in word]
+    return ports, match.group(2).splitlines()
+
+
+def pump_probes(netlist_text):
+    """Drain currents whose sum is each pump's current into its output, as (vector, sign) pairs.
+
+    ngspice gives an NMOS id as the current into its drain and a PMOS id as the current out of it, so an
+    NMOS with its drain on the output delivers -id there and a PMOS +id, and the signs swap for a source.
+    """
+    instances = {"xcp_i": "cp_i", "xcp_p": "cp_p"}
+    probes = {}
+    for instance, cell in instances.items():
+        ports, lines = subckt(netlist_text, cell)
+        out = ports[-1].lower()
+        found = []
+        for line in lines:
+            words = line.split()
+            if len(words) < 6 or not words[0].lower().startswith("x") or "fet" not in words[5].lower():
+                continue
+            drain, source = words[1].lower(), words[3].lower()
+            if (drain == out) == (source == out):
+                continue
+            vector = f"@m.xip.{instance}.{words[0].lower()}.m{words[5].lower()}[id]"
+            sign = 1 if "pfet" in words[5].lower() else -1
+            found.append((vector, sign if drain == out else -sign))
+        if not found:
+            raise BenchError(f"no transistor of {cell} reaches its output {out}")
+        probes[instance] = found
+    return probes
+
+
+def open_logic_top(folder):
+    """The IP top with the logic's bridges and d_cosim taken out and every net they drive held at 0 V,
+    as the logic's outputs are at the operating point."""
+    with open(os.path.join(ROOT, "spice", "gonlane.spice")) as handle:
+        text = re.sub(r"\n\+", " ", handle.read())
+    driven = []
+    kept = []
+    for line in text.splitlines():
+        if line.startswith("alogic_out"):
+            driven = re.findall(r"\[([^\]]*)\]", line)[1].split()
+        if not line.startswith(("alogic", ".model logic")):
+            kept.append(line)
+    if not driven or ".ends" not in kept:
+        raise BenchError("the IP top has no logic output bridge")
+    ends = kept.index(".ends")
+    kept[ends:ends] = [f"vheld_{net} {net} vss 0" for net in driven]
+    path = os.path.join(folder, "loop_op_top.spice")
     with open(path, "w") as handle:
-        handle.write(f"{title}\n.include {header}\n.include {netlist}\n{rest}")
+        handle.write("\n".join(kept) + "\n")
+    return path, driven
 
 
-def simulate(folder, name):
+def starting_state(folder, driven, fixed):
+    """.ic lines for every node of the IP and the lane samplers from the operating point of the deck
+    without the logic, with the nodes in fixed set to their own values."""
+    table = spice.read_table(os.path.join(folder, "loop_op.dat"))
+    skipped = {f"xip.{net}" for net in driven}
+    names = [name for name in table
+             if name.startswith(("xip.", "xs", "ph")) and "#" not in name and name not in skipped]
+    if len(names) < 100:
+        raise BenchError(f"the operating point run gave only {len(names)} nodes")
+    values = {name: table[name][0] for name in names}
+    values.update(fixed)
+    words = [f"v({name})={value:.6g}" for name, value in values.items()]
+    return ".ic " + "\n+ ".join(textwrap.wrap(" ".join(words), 100))
+
+
+def deck(corner, rises, writes, stage, t_end, initial="", probes=None):
+    with open(TEMPLATE) as handle:
+        text = handle.read()
+    if stage == "op":
+        save = ""
+        uic = ""
+        write = "wrdata loop_op.dat all"
+    else:
+        names = ["v(ref_clk)", "v(xip.div)", "v(xip.fvco)", "v(locked)", "v(xip.vint)", "v(xip.vprop)",
+                 "v(xip.loop_en)", "v(vdda)", "v(vddd)", "i(vdda)", "i(vddd)"] + [f"v(xip.d{bit})" for bit in range(4)]
+        lets = ["let ref = v(ref_clk)", "let div = v(xip.div)", "let fvco = v(xip.fvco)",
+                "let locked = v(locked)", "let vint = v(xip.vint)", "let vprop = v(xip.vprop)",
+                "let loop_en = v(xip.loop_en)", "let power = -(v(vdda)*i(vdda) + v(vddd)*i(vddd))"]
+        lets += [f"let d{bit} = v(xip.d{bit})" for bit in range(4)]
+        columns = ["ref", "div", "d0", "d1", "d2", "d3", "fvco", "power", "locked", "vint", "vprop",
+                   "loop_en"]
+        for instance, pairs in probes.items():
+            names += [vector for vector, _ in pairs]
+            terms = " ".join(f"{'+' if sign > 0 else '-'} {vector}" for vector, sign in pairs)
+            lets.append(f"let i_{instance[1:]} = 0 {terms}")
+            columns.append(f"i_{instance[1:]}")
+        save = ".save " + "\n+ ".join(textwrap.wrap(" ".join(names), 100))
+        uic = ""
+        write = "\n".join(lets) + f"\nwrdata {stage}.dat " + " ".join(columns)
+
+    vdd = corner.vdd
+    fills = {"HEADER": str(corner.header), "NETLIST": str(corner.netlist), "ROOT": ROOT,
+             "REFERENCE": reference_pwl(rises, vdd), "PORT": port_sources(rises, writes, vdd),
+             "INITIAL": initial, "SAVE": save, "T_END": f"{t_end:.6g}{uic}", "WRITE": write}
+    for key, value in fills.items():
+        text = text.replace(f"@{key}@", value)
+    if stage == "op":
+        text = text.replace(f"{ROOT}/spice/gonlane.spice", open_logic_top(corner.folder)[0])
+        text = re.sub(r"^\.model gonlane_logic .*\n", "", text, flags=re.MULTILINE)
+    if "@" in re.sub(r"@m\.\S+\[id\]", "", text):
+        raise BenchError("the deck template has an unfilled field")
+    return text
+
+
+def write_parameters(path, vdd, t_step, t_end):
+    with open(path, "w") as handle:
+        handle.write(f"vdd = {vdd}\nf_ref = {F_REF:.6g}\nn_int = {N_INT}\nfrac = {FRAC}\nfrac_en = 1\n"
+                     f"t_step = {t_step:.9g}\nt_end = {t_end:.9g}\n")
+
+
+def simulate(corner, name, text, output):
     began = time.monotonic()
-    ringmeas.run_ngspice(os.path.join(folder, f"{name}.sp"), os.path.join(folder, f"{name}.log"))
+    log_text = spice.run(corner.folder, name, text, outputs=(output,))
     log(f"{name} took {(time.monotonic() - began) / 60:.1f} minutes")
+    return log_text
 
 
-def alignment(folder, vdd):
-    """From the first run: the oscillator's frequency while C_I is held, and the shift of the
-    reference and its switching time that put the release edge 300 ps ahead of the divider once
-    the modulator's own divider phase is taken out."""
-    parameters = loopmeas.read_parameters(os.path.join(folder, "loop.par"), window=False)
-    waves = loopmeas.read_waveforms(os.path.join(folder, "loop.dat"))
-    release = FIRST_EDGE + RELEASE_EDGE / F_REF
+# alignment and figures
+
+def release_time(waves, vdd):
+    rises = edges.edges(waves["time"], waves["loop_en"], vdd / 2)
+    if rises.size != 1:
+        raise BenchError(f"loop_en rose {rises.size} times, not once")
+    return float(rises[0])
+
+
+def alignment(folder, vdd, rises):
+    """Release time, start of the aligned reference edge, and the corrected divider edge it leads by
+    the phase step, from the run that stops just after the release."""
+    parameters = loopmeas.read_parameters(os.path.join(folder, "loop_align.par"), window=False)
+    waves = loopmeas.read_waveforms(os.path.join(folder, "loop_align.dat"))
+    release = release_time(waves, vdd)
     divider = loopmeas.rising_edges(waves["time"], waves["div"], vdd)
     vco = loopmeas.rising_edges(waves["time"], waves["fvco"], vdd)
-    held = vco[(vco > release - FREE_RUN) & (vco < release - 10e-9)]
-    if held.size < 10 or divider.size == 0:
-        raise RuntimeError("the first run has too few edges before the release")
+    held = vco[(vco > release - HELD_SPAN) & (vco < release)]
+    if held.size < 5:
+        raise BenchError("too few oscillator edges before the release")
     frequency = (held.size - 1) / (held[-1] - held[0])
 
-    phase, _ = loopmeas.modulator_phase(parameters, waves, divider, vco, release - 5e-9)
-    index = int(abs(divider - release).argmin())
-    if math.isnan(phase[index]):
-        raise RuntimeError("the modulator phase is unknown at the release")
-    meet = divider[index] - phase[index] / frequency
-    shift = meet - PHASE_STEP - release
-    if abs(shift) > 5e-9 - 2 * EDGE_MARGIN:
-        raise RuntimeError(f"the divider edge at {meet * 1e9:.3f} ns is too far from the release edge")
-    low_from = release - 5e-9 + 0.1e-9 + max(0.0, shift)
-    low_to = release + min(0.0, shift)
-    return frequency, shift, (low_from + low_to) / 2, meet
+    # the reference's crossing lags its source's edge by the edge and the 50 ohm
+    reference = loopmeas.rising_edges(waves["time"], waves["ref"], vdd)
+    lag = float(reference[np.abs(reference - rises[-1]).argmin()] - rises[-1])
+    if not 0 < lag < 0.5e-9:
+        raise BenchError(f"the reference crosses {lag * 1e12:.0f} ps after its source's edge")
+
+    phase, _ = loopmeas.modulator_phase(parameters, waves, divider, vco, release)
+    earliest = max(release + RELEASE_MARGIN, rises[-1] + FAST_PERIOD)
+    for index in np.flatnonzero(divider > release + RELEASE_MARGIN):
+        if math.isnan(phase[index]):
+            raise BenchError("the modulator phase is unknown after the release")
+        meet = divider[index] - phase[index] / frequency
+        aligned = meet - PHASE_STEP - lag
+        if aligned > earliest:
+            return release, aligned, meet, frequency, float(waves["vint"][np.searchsorted(waves["time"], release)])
+    raise BenchError("no divider edge after the release in the alignment run")
 
 
-def model_error(band, f_out, code, response):
-    """Largest difference of the model's and the transistors' step responses, in % of the step."""
-    from dataclasses import replace
+def corrected_response(parameters, waves, release):
+    """Reference edges after the step and the detector error at each less the modulator's phase."""
+    vdd = parameters["vdd"]
+    time = waves["time"]
+    reference = loopmeas.rising_edges(time, waves["ref"], vdd)
+    divider = loopmeas.rising_edges(time, waves["div"], vdd)
+    vco = loopmeas.rising_edges(time, waves["fvco"], vdd)
+    phase, _ = loopmeas.modulator_phase(parameters, waves, divider, vco, release)
+    after_release = vco[vco > release]
+    if after_release.size < 10:
+        raise BenchError("too few oscillator edges after the release")
+    period = (after_release[-1] - after_release[0]) / (after_release.size - 1)
+    return loopmeas.step_response(parameters, reference, divider, phase * period, time[-1])
 
-    from model import bench as model_bench
-    from model import loop as model_loop
-    from model.spice import Corner
 
-    loop = model_bench.measure_loop_at(Corner(), band, f_out)
-    # the model's pumps are measured at code 5, and the pump is linear in its code
-    scale = code / 5
-    loop = replace(loop, ip=loop.ip * scale, ip_up=loop.ip_up * scale, ip_dn=loop.ip_dn * scale,
-                   n=f_out / F_REF)
-    times, errors = response
-    times = times - times[0]
-    # a reference advanced by the step leaves the divider late by it
-    time_model, error_model = model_loop.phase_step_response(loop, step_s=-PHASE_STEP,
-                                                             n_cycles=len(times) + 10)
-    return model_loop.response_error_pct(time_model, error_model, times, errors, PHASE_STEP)
+def model_error(found, band, code, times, errors):
+    model_times, model_errors, _ = model_measure.step_response(found, band, code, N_INT, FRAC, -PHASE_STEP,
+                                                               n_cycles=times.size + 2)
+    return response_error_pct(model_times, model_errors, times, errors, PHASE_STEP)
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not (folder and header and netlist and vdd):
-        log("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
-        return 2
-    vdd = float(vdd)
-
-    # the whole-loop run takes 40 to 50 minutes and stays at the typical corner; at ss_125C_1v71 and
-    # ff_n40C_1v89 its operating point did not converge in 25 minutes, and the two-run form that the
-    # other corners need is not built yet
-    if os.environ.get("SIGNOFF_PROCESS") != "tt":
-        log(f"no whole-loop run at {os.environ.get('SIGNOFF_CORNER', 'this corner')}: it stays at the "
-            "typical corner, and the two-run form for the other corners is not built yet")
-        return 1
-    template = sys.argv[1] if len(sys.argv) > 1 else TEMPLATE
-    with open(template) as handle:
-        text = handle.read()
-    settle = float(sys.argv[2]) if len(sys.argv) > 2 else SETTLE
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--settle", type=float, default=None,
+                        help="settle this long after the step at any corner (s); the whole run")
+    options = parser.parse_args()
 
     try:
-        band, frequency, code = preset(vdd, os.path.join(folder, "preset"))
-        release = FIRST_EDGE + RELEASE_EDGE / F_REF
+        corner = spice.corner()
+    except spice.SimulationError as error:
+        log(str(error))
+        return 2
+    whole = options.settle is not None or corner.process == "tt"
+    settle = options.settle if options.settle is not None else SETTLE
+    folder = str(corner.folder)
+    vdd = corner.vdd
 
-        # the first run may show the held oscillator off the ring bench's figure by more than
-        # half a step of F; then F follows the oscillator, and the first run is repeated
-        for _ in range(ALIGN_TRIES):
-            n_int, frac = words(frequency)
-            values = {"n_int": n_int, "frac": frac, "band": band, "ip": code,
-                      "t_switch": f"{release + 10e-9:.6g}", "phase_shift": 0,
-                      "t_end": f"{release + 10e-9:.6g}"}
-            write_deck(text, header, netlist, values, os.path.join(folder, "align.sp"))
-            simulate(folder, "align")
-            frequency, shift, switch, meet = alignment(folder, vdd)
-            log(f"held at {frequency / 1e6:.3f} MHz; N = {n_int}, F = {frac}")
-            if words(frequency) == (n_int, frac):
-                break
-        else:
-            log("F did not settle on the held oscillator's frequency; the last first run stands")
-        log(f"divider edge less its modulator phase at {meet * 1e9:.3f} ns, "
-            f"reference moved by {shift * 1e12:.0f} ps at {switch * 1e9:.3f} ns")
+    figures = {}
+    try:
+        found, band, code, vint = presets(corner)
+        log(f"band {band}, I_P code {code}, target {TARGET / 1e6:.3f} MHz at vint {vint:.4f} V")
+        with open(corner.netlist) as handle:
+            probes = pump_probes(handle.read())
+        writes = register_writes(band, code)
 
-        values.update({"t_switch": f"{switch:.6g}", "phase_shift": f"{shift:.6g}",
-                       "t_end": f"{switch + settle:.6g}"})
-        write_deck(text, header, netlist, values, os.path.join(folder, "loop.sp"))
-        simulate(folder, "loop")
-        figures, response = loopmeas.measure_with_response(
-            loopmeas.read_parameters(os.path.join(folder, "loop.par")),
-            loopmeas.read_waveforms(os.path.join(folder, "loop.dat")))
-    except (ringmeas.MeasureError, loopmeas.InputError, RuntimeError) as error:
+        # The operating point of the whole deck fails at every corner, so the runs start from that of the
+        # deck without the logic (uic), with C_I preset and the ring given an imbalance.
+        rises = reference_rises()
+        simulate(corner, "loop_op", deck(corner, rises, writes, "op", 40e-12), "loop_op.dat")
+        hold = rises[-1] + 0.2e-9
+        start = preset_start(corner, vint, hold)
+        _, driven = open_logic_top(folder)
+        initial = starting_state(folder, driven, {"xip.vint": start, "xip.xring.r0": vdd, "xip.xring.r4": 0.0})
+        log(f"C_I starts at {start:.4f} V so that the preset switch leaves it at {vint:.4f} V")
+
+        # alignment run up to just after the release
+        t_align = rises[-1] + ALIGN_AFTER
+        write_parameters(os.path.join(folder, "loop_align.par"), vdd, rises[0], t_align)
+        simulate(corner, "loop_align", deck(corner, rises, writes, "loop_align", t_align, initial, probes),
+                 "loop_align.dat")
+        release, aligned, meet, held, vint_release = alignment(folder, vdd, rises)
+        log(f"release at {release * 1e9:.3f} ns, held at {held / 1e6:.3f} MHz with vint {vint_release:.4f} V; "
+            f"corrected divider edge at {meet * 1e9:.3f} ns, reference edge from {aligned * 1e9:.3f} ns")
+
+        # main run, identical up to the aligned edge
+        cycles = int(math.ceil(settle * F_REF)) if whole else SHORT_CYCLES
+        rises_main = reference_rises(aligned, cycles)
+        t_end = (aligned + settle) if whole else rises_main[-1] + 6e-9
+        write_parameters(os.path.join(folder, "loop.par"), vdd, aligned - 1e-9, t_end)
+        simulate(corner, "loop", deck(corner, rises_main, writes, "loop", t_end, initial, probes), "loop.dat")
+
+        parameters = loopmeas.read_parameters(os.path.join(folder, "loop.par"), window=whole)
+        waves = loopmeas.read_waveforms(os.path.join(folder, "loop.dat"))
+        if whole:
+            figures.update(loopmeas.measure_with_response(parameters, waves)[0])
+        figures["wrong_counts"] = loopmeas.wrong_counts(parameters, waves, rises[FIRST_WRITE])
+
+        after, response = corrected_response(parameters, waves, release)
+        if after.size < SHORT_CYCLES + 1 or np.any(np.isnan(response)):
+            raise BenchError("the corrected response after the step is incomplete")
+        window_end = after[SHORT_CYCLES]
+        charge = sum(loopmeas.net_charge(waves["time"], waves[f"i_{name[1:]}"], release, window_end)
+                     for name in PUMPS)
+        # the oscillator's starting frequency comes from the quiet time between the release and the
+        # first edge that the detector sees, because C_I is still slewing under the preset before it
+        vco = loopmeas.rising_edges(waves["time"], waves["fvco"], vdd)
+        divider = loopmeas.rising_edges(waves["time"], waves["div"], vdd)
+        quiet = (release + QUIET_MARGIN, min(after[0], divider[divider > release][0]))
+        span = quiet[1] - quiet[0]
+        change = loopmeas.frequency_change(vco, quiet[0], window_end, span)
+        figures["wrong_signs"] = loopmeas.wrong_signs(response[0], charge, change)
+        figures["start_error_ps"] = response[0] * 1e12
+        figures["start_frequency_error_ppm"] = (loopmeas.mean_frequency(vco, *quiet) / TARGET - 1) * 1e6
+        figures["charge_fc"] = charge * 1e15
+        figures["frequency_change_ppm"] = change / TARGET * 1e6
+    except (BenchError, spice.SimulationError, ringmeas.MeasureError, loopmeas.InputError) as error:
         log(str(error))
         return 1
 
-    # the model comparison is a row of its own, so a failure here leaves the lock figures standing
+    # the model comparison is a row of its own, so a failure here leaves the other figures standing
     try:
-        figures["model_error_pct"] = model_error(band, (n_int + frac / 127) * F_REF, code, response)
-    except Exception as error:  # noqa: BLE001
+        figures["model_error_pct"] = model_error(found, band, code, after - after[0], response)
+    except (spice.SimulationError, ValueError) as error:
         log(f"model comparison failed: {error}")
 
     figures["band_preset"] = band
-    figures["frac_word"] = frac
-    figures["n_word"] = n_int
     figures["ip_code"] = code
+    figures["vint_preset_v"] = vint
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"simulations took {(usage.ru_utime + usage.ru_stime) / 60:.1f} CPU minutes")
     for name, value in figures.items():
+        if isinstance(value, float) and not math.isfinite(value):
+            log(f"{name} is not finite")
+            return 1
         print(f"{name} = {loopmeas.format_figure(value)}")
     return 0
 

@@ -318,10 +318,10 @@ def test_net_charge():
 
 @pytest.mark.parametrize("before, after", ((700e6, 701e6), (701e6, 700e6)))
 def test_frequency_change(before, after):
-    release = 100e-9
-    early = release - np.arange(40)[::-1] / before
-    late = release + 1e-9 + np.arange(40) / after
-    change = loopmeas.frequency_change(np.concatenate((early, late)), release, late[-1], 20e-9)
+    start = 100e-9
+    early = start + np.arange(20) / before
+    late = early[-1] + np.arange(1, 41) / after
+    change = loopmeas.frequency_change(np.concatenate((early, late)), start, late[-1], 20e-9)
     assert change == pytest.approx(after - before, abs=1.0)
 
 
@@ -446,3 +446,10 @@ def test_command_line_without_folder(tmp_path):
     )
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+@pytest.mark.parametrize("zeros", (1, 4))
+def test_join_over_pipeline_zeros(zeros):
+    model = hkmash.sequence(37, 40)
+    offsets = np.concatenate(([-3, -3], np.zeros(zeros, dtype=np.int64), model))
+    assert loopmeas.align_to_model(offsets, 37, 1, 3) == (2, -zeros)

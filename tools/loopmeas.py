@@ -17,8 +17,9 @@ MAX_LATENCY = 2
 JOIN_LIMIT = 3
 END_TOLERANCE = 1e-12
 
-# the first d bits read may already be a few modulator cycles in
+# the first d bits read may already be a few modulator cycles in, or its pipeline may still give zeros
 MODEL_SKIP = 4
+LEAD_ZEROS = 8
 
 COLUMNS = ("ref", "div", "d0", "d1", "d2", "d3", "fvco", "power")
 PARAMETERS = ("vdd", "f_ref", "n_int", "frac", "frac_en", "t_end", "t_step")
@@ -164,26 +165,29 @@ def align_to_model(offsets, frac, frac_en, first_usable):
     """Find where the measured ratio offsets join the model sequence.
 
     Returns (start, model_start): measured cycle start is model cycle
-    model_start, and every later cycle follows. Only joins at or before
-    cycle first_usable are tried, and the one with the fewest mismatches
-    wins, the longest overlap breaking ties.
+    model_start, and every later cycle follows. A negative model_start -z
+    means that z zeros from the modulator's pipeline come before model cycle
+    0. Only joins at or before cycle first_usable are tried, and the one with
+    the fewest mismatches wins, the earliest join breaking ties.
     """
     count = offsets.size
     model = hkmash.sequence(frac, count + MODEL_SKIP, bool(frac_en))
     best = None
     for start in range(0, first_usable + 1):
-        for model_start in range(0, MODEL_SKIP + 1):
-            if start and model_start:
+        for model_start in range(-LEAD_ZEROS, MODEL_SKIP + 1):
+            if start and model_start > 0:
                 continue
             length = count - start
-            misses = int(np.count_nonzero(offsets[start:] != model[model_start:model_start + length]))
-            key = (misses, start, model_start)
-            if best is None or key < best:
-                best = key
+            reference = np.concatenate((np.zeros(max(0, -model_start), dtype=model.dtype),
+                                        model[max(0, model_start):]))[:length]
+            misses = int(np.count_nonzero(offsets[start:] != reference))
+            key = (misses, start, abs(model_start))
+            if best is None or key < best[:3]:
+                best = (*key, model_start)
     if best is None or best[0] > JOIN_LIMIT:
         misses = "no" if best is None else best[0]
         raise InputError(f"divider ratios do not follow the modulator model ({misses} mismatches at the best join)")
-    return best[1], best[2]
+    return best[1], best[3]
 
 
 def measure(parameters, waves):
@@ -304,7 +308,11 @@ def modulator_phase(parameters, waves, div_edges, vco_edges, window_start):
 
     # modulator phase at each divider edge, in vco periods
     opening = join + latency
-    start_phase = hkmash.divider_phase(hkmash.sequence(frac, model_start, bool(frac_en)), frac)[-1]
+    if model_start >= 0:
+        start_phase = hkmash.divider_phase(hkmash.sequence(frac, model_start, bool(frac_en)), frac)[-1]
+    else:
+        # each leading zero leaves the divider F/127 behind before model cycle 0
+        start_phase = -model_start * frac / hkmash.MODULUS
     scaled = np.cumsum(hkmash.MODULUS * (ratios[join:] - n_int) - frac)
     phase = np.full(div_edges.size, np.nan)
     if opening < div_edges.size:
@@ -337,14 +345,16 @@ def net_charge(time, current, start, stop):
     return window_average(time, current, start, stop) * (stop - start)
 
 
-def frequency_change(vco_edges, release, stop, span):
-    """Mean fvco frequency over span before stop less that over span before release."""
-    def mean(end):
-        inside = vco_edges[(vco_edges >= end - span) & (vco_edges <= end)]
-        if inside.size < 3:
-            raise InputError(f"fewer than three fvco edges in the {span * 1e9:.3g} ns before {end:.6g} s")
-        return (inside.size - 1) / (inside[-1] - inside[0])
-    return mean(stop) - mean(release)
+def mean_frequency(vco_edges, start, stop):
+    inside = vco_edges[(vco_edges >= start) & (vco_edges <= stop)]
+    if inside.size < 3:
+        raise InputError(f"fewer than three fvco edges from {start:.6g} to {stop:.6g} s")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def frequency_change(vco_edges, start, stop, span):
+    """Mean fvco frequency over span before stop less that over span after start."""
+    return mean_frequency(vco_edges, stop - span, stop) - mean_frequency(vco_edges, start, start + span)
 
 
 def wrong_signs(start_error, charge, frequency_change):
