@@ -7,7 +7,8 @@ gonlane settling run: behavioural ring and divider fitted at this corner, detect
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
-* reference, 100 ps edges through 50 ohm, rising edge k at 2 ns + k * 10 ns until the phase step
+* reference, 100 ps edges through 50 ohm, rising edge k at 2 ns + k * 10 ns until the edges before the
+* release move by the phase step's shift
 vref ref_source 0 @REFERENCE@
 rref ref_source ref_clk 50
 
@@ -45,7 +46,8 @@ adiv_out [div_out] [div_source] divider_edges
 .model divider_edges dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=@DIVIDER_RISE@ t_fall=@DIVIDER_FALL@)
 rdiv div_source div 200
 
-* C_I starts at the target's vint, the proportional path at the filter reference
+* C_I starts at the target's vint and the proportional path at the filter reference; the preset hold
+* then pulls C_I to V_mid, from which the loop is released
 .ic v(vint)=@VINT@ v(vpf)={vdd/2} v(vprop)={vdd/2}
 .options method=trap klu
 .tran 10p @T_END@ 0 @MAX_STEP@
