@@ -1,0 +1,81 @@
+"""Long runs outside CI: each bench at each corner through signoff sim, with the figures written to a table."""
+
+import argparse
+import csv
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def long_config(config, bench, arguments, minutes, target):
+    """A copy of config whose bench takes arguments and a longer time limit."""
+    blocks = re.split(r"(?m)^(?=\[\[)", Path(config).read_text())
+    found = 0
+    for index, block in enumerate(blocks):
+        if block.startswith("[[bench]]") and re.search(rf'(?m)^name = "{bench}"$', block):
+            block, commands = re.subn(r'(?m)^(command = ".*)"$', rf'\1 {arguments}"', block)
+            block = re.sub(r"(?m)^minutes = .*\n", "", block)
+            blocks[index] = block.rstrip("\n") + f"\nminutes = {minutes}\n\n"
+            found += commands
+    if found != 1:
+        raise SystemExit(f"{config} has no command bench {bench}")
+    target.write_text("".join(blocks))
+
+
+def run(config, bench, corner, folder):
+    command = ["signoff", "sim", str(config), bench, "--corner", corner, "-j", "1", "--out", str(folder)]
+    with open(folder.with_suffix(".log"), "w") as log:
+        status = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
+    values = folder / "spec" / "values.csv"
+    rows = []
+    if values.is_file():
+        with open(values) as handle:
+            rows = [row for row in csv.DictReader(handle) if row["where"].startswith(corner)]
+    return status, rows
+
+
+def table(results, command):
+    lines = ["Long runs", "=========", "",
+             f"Written by tools/sweep.py (make sweep), which ran {command}. Do not edit.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - bench", "     - corner", "     - row", "     - figure", "     - unit", "     - run"]
+    for bench, corner, status, rows in results:
+        if not rows:
+            lines += [f"   * - {bench}", f"     - {corner}", "     - none", "     - no figure",
+                      "     -", f"     - failed, exit status {status}"]
+        for row in rows:
+            lines += [f"   * - {bench}", f"     - {corner}", f"     - {row['row']}", f"     - {row['value']}",
+                      f"     - {row['unit']}", f"     - exit status {status}, {row['netlist']}"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("config")
+    parser.add_argument("bench")
+    parser.add_argument("corners", nargs="+")
+    parser.add_argument("--arguments", default="", help="added to the bench's command")
+    parser.add_argument("--minutes", type=int, default=900)
+    parser.add_argument("--out", default="build/sweep")
+    parser.add_argument("--doc", required=True)
+    options = parser.parse_args()
+
+    out = ROOT / options.out
+    out.mkdir(parents=True, exist_ok=True)
+    config = out / Path(options.config).name
+    long_config(ROOT / options.config, options.bench, options.arguments, options.minutes, config)
+    results = []
+    for corner in options.corners:
+        status, rows = run(config.relative_to(ROOT), options.bench, corner, out / f"{options.bench}-{corner}")
+        results.append((options.bench, corner, status, rows))
+        print(f"{options.bench} at {corner}: exit status {status}, {len(rows)} figures", file=sys.stderr)
+    command = f"signoff sim on {options.bench} with '{options.arguments}' at {', '.join(options.corners)}"
+    (ROOT / options.doc).write_text(table(results, command))
+    return 0 if all(status == 0 and rows for _, _, status, rows in results) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
