@@ -1,14 +1,30 @@
 import os
-import subprocess
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from tools import spice  # noqa: E402
+from tools.edges import edges  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+RING8 = os.path.join(ROOT, 'spice', 'ring8.spice')
 
 FIN_HZ = 1.2e9
 STEPS_PER_CYCLE = 50
 EARLY_NS = 0.1
 LATE_NS = 2.0
 RATIOS = range(3, 13)
+
+# the ring at its top: fastest band with both controls on the supply
+TOP_BAND = 15
+TOP_MARGIN = 1.1
+TOP_RUN_NS = 40.0
+TOP_CYCLES = 12
+TOP_RATIO = 3
+CYCLE_POINTS = 24
+RING_NODE_OHMS = 100
 
 # warm-up, each ratio in turn, then jumps across both range boundaries, then the power window
 WARMUP = [8] * 4
@@ -18,31 +34,21 @@ SEQUENCE = (WARMUP
                12, 7, 8, 4, 3, 11, 12, 4, 7, 9, 5, 12, 6, 3, 10, 4, 11]
             + [7] * 6)
 POWER_RATIO = 7
+WAVES = ['v(fin)', 'v(fout)', 'v(d0)', 'v(d1)', 'v(d2)', 'v(d3)', 'i(vddd)']
 
 
 class MeasureError(Exception):
     pass
 
 
-def crossings(time, value, level, rising=True):
-    above = value > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = value[index], value[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
 def glitches(time, fout, vdd, fin_period):
     # a runt crosses one level and not the next, and a sliver is narrower than half an input cycle
-    counts = [len(crossings(time, fout, share * vdd)) for share in (0.25, 0.5, 0.75)]
+    counts = [len(edges(time, fout, share * vdd)) for share in (0.25, 0.5, 0.75)]
     runts = abs(counts[0] - counts[1]) + abs(counts[2] - counts[1])
-    rises = crossings(time, fout, 0.5 * vdd, True)
-    falls = crossings(time, fout, 0.5 * vdd, False)
-    edges = np.sort(np.concatenate([rises, falls]))
-    slivers = int(np.sum(np.diff(edges) < 0.5 * fin_period))
+    rises = edges(time, fout, 0.5 * vdd, rising=True)
+    falls = edges(time, fout, 0.5 * vdd, rising=False)
+    both = np.sort(np.concatenate([rises, falls]))
+    slivers = int(np.sum(np.diff(both) < 0.5 * fin_period))
     return runts + slivers
 
 
@@ -57,8 +63,8 @@ def ratio_at(time, bits, vdd, when):
 
 
 def count_cycles(time, fin, fout, bits, vdd, skip=len(WARMUP) + 1, settle=30e-12):
-    fin_edges = crossings(time, fin, 0.5 * vdd)
-    fout_edges = crossings(time, fout, 0.5 * vdd)
+    fin_edges = edges(time, fin, 0.5 * vdd)
+    fout_edges = edges(time, fout, 0.5 * vdd)
     if len(fin_edges) < 20 or len(fout_edges) < skip + 3:
         raise MeasureError('too few edges: %d input, %d output' % (len(fin_edges), len(fout_edges)))
     fin_period = float(np.median(np.diff(fin_edges)))
@@ -72,11 +78,16 @@ def count_cycles(time, fin, fout, bits, vdd, skip=len(WARMUP) + 1, settle=30e-12
         raise MeasureError('output delay wanders by %.0f ps' % (np.ptp(lag[skip:]) * 1e12))
 
     cycles = []
-    for start, stop in zip(fout_edges[skip:-1], fout_edges[skip + 1:]):
-        counted = int(np.sum((fin_edges > start) & (fin_edges <= stop)))
-        expected = ratio_at(time, bits, vdd, start - settle)
-        cycles.append((start, stop, expected, counted))
+    starts = fout_edges[skip:]
+    for start, stop, counted in zip(starts[:-1], starts[1:], counts_between(fin_edges, starts)):
+        cycles.append((start, stop, ratio_at(time, bits, vdd, start - settle), counted))
     return cycles, fin_period
+
+
+def counts_between(fin_edges, fout_edges):
+    """Input edges after each output edge up to and including the next one."""
+    return [int(np.sum((fin_edges > start) & (fin_edges <= stop)))
+            for start, stop in zip(fout_edges[:-1], fout_edges[1:])]
 
 
 def wrong_ratios(cycles, ratios=RATIOS):
@@ -109,6 +120,18 @@ def power_uw(time, current, vdd, cycles, ratio=POWER_RATIO):
     return -vdd * charge / (time[inside][-1] - time[inside][0]) * 1e6
 
 
+def one_cycle(time, wave, level, cycles=TOP_CYCLES, points=CYCLE_POINTS):
+    """Frequency over the last whole cycles of wave, and its mean cycle resampled from one rising crossing."""
+    rises = edges(time, wave, level)
+    if len(rises) < cycles + 2:
+        raise MeasureError('%d rising edges, %d needed' % (len(rises), cycles + 2))
+    rises = rises[-cycles - 1:]
+    period = (rises[-1] - rises[0]) / cycles
+    phase = np.linspace(0, 1, points, endpoint=False)
+    shape = np.mean([np.interp(start + phase * period, time, wave) for start in rises[:-1]], axis=0)
+    return 1 / period, shape
+
+
 def state_file(path, sequence):
     with open(path, 'w') as handle:
         for state, ratio in enumerate(sequence):
@@ -126,22 +149,44 @@ def fet(name, kind, drain, gate, source, width):
                2 * (width + 0.29), 2 * (width + 0.29), 0.29 / width, 0.29 / width))
 
 
-def deck(header, netlist, vdd, delay_ns, stop_s):
-    period = 1 / FIN_HZ
-    step = period / STEPS_PER_CYCLE
-    lines = [
-        'mmd bench, D after fout by %g ns' % delay_ns,
-        '.include %s' % header,
-        '.include %s' % netlist,
-        'vddd vddd 0 {vdd}',
-        'vbuf vdd_b 0 {vdd}',
-        'vgnd vss_b 0 0',
+def pulse_driver(frequency):
+    period = 1 / frequency
+    return [
         'vsrc src 0 pulse(0 {vdd} 0 60p 60p %gp %gp)' % ((period / 2 - 60e-12) * 1e12, period * 1e12),
         'rsrc src src_r 200',
         fet('mb1', 'p', 'fin_b', 'src_r', 'vdd_b', 2.0),
         fet('mb2', 'n', 'fin_b', 'src_r', 'vss_b', 1.0),
         fet('mb3', 'p', 'fin', 'fin_b', 'vdd_b', 4.0),
         fet('mb4', 'n', 'fin', 'fin_b', 'vss_b', 2.0),
+    ]
+
+
+def ring_driver(frequency, shape):
+    # one mean cycle of the ring node, repeated, into the divider's own phase buffer
+    period = 1 / frequency
+    times = np.linspace(0, period, len(shape) + 1)
+    values = np.append(shape, shape[0])
+    points = ' '.join('%.6gp %.6g' % (t * 1e12, v) for t, v in zip(times, values))
+    return [
+        'vsrc src 0 pwl(%s) r=0' % points,
+        'rsrc src node %d' % RING_NODE_OHMS,
+        'xbuf vdd_b vss_b node fin phase_buf',
+        'xmatch vdd_b vss_b node match phase_buf',
+        'cwire_fin fin 0 5f',
+        'cwire_match match 0 5f',
+    ]
+
+
+def sequence_deck(header, netlist, vdd, driver, frequency, delay_ns, stop_s, title):
+    step = 1 / (frequency * STEPS_PER_CYCLE)
+    lines = [
+        '%s, D after fout by %g ns' % (title, delay_ns),
+        '.include %s' % header,
+        '.include %s' % netlist,
+        'vddd vddd 0 {vdd}',
+        'vbuf vdd_b 0 {vdd}',
+        'vgnd vss_b 0 0',
+        *driver,
         'xdut vddd 0 fin fout d0 d1 d2 d3 mmd',
         'cpfd fout 0 10f',
         'aout [fout] [fout_d] edge',
@@ -153,11 +198,51 @@ def deck(header, netlist, vdd, delay_ns, stop_s):
         % (delay_ns * 1e3),
         'abits [b0 b1 b2 b3] [d0 d1 d2 d3] level',
         '.model level dac_bridge(out_low=0 out_high=%g out_undef=%g t_rise=40p t_fall=40p)' % (vdd, vdd / 2),
+        '.options method=trap',
         '.tran %gp %gn 0 %gp' % (step * 1e12, stop_s * 1e9, step * 1e12),
         '.control',
         'set num_threads=1',
+        'set wr_singlescale',
+        'set wr_vecnames',
         'run',
-        'wrdata waves.txt v(fin) v(fout) v(d0) v(d1) v(d2) v(d3) i(vddd)',
+        'wrdata waves.txt %s' % ' '.join(WAVES),
+        '.endc',
+        '.end',
+    ]
+    return '\n'.join(lines) + '\n'
+
+
+def top_deck(header, netlist, vdd):
+    # the divider holds D = 3 on fvco, its real load, and the lane samplers load the phases
+    step = 1 / (2.5e9 * STEPS_PER_CYCLE)
+    phases = ' '.join('ph%d' % index for index in range(8))
+    bits = ' '.join('b%d' % bit for bit in range(4))
+    ratio = ['vd%d d%d 0 %s' % (bit, bit, '{vdd}' if (TOP_RATIO >> bit) & 1 else '0') for bit in range(4)]
+    lines = [
+        'mmd bench, ring8 at band %d with both controls on vdda' % TOP_BAND,
+        '.include %s' % header,
+        '.include %s' % netlist,
+        '.include %s' % RING8,
+        'vdda vdda 0 {vdd}',
+        'vddd vddd 0 {vdd}',
+        'vlane vlane 0 {vdd}',
+        *['vb%d b%d 0 %s' % (bit, bit, '{vdd}' if (TOP_BAND >> bit) & 1 else '0') for bit in range(4)],
+        'xring vdda 0 vdda vdda %s %s fvco ring8' % (bits, phases),
+        *['xlane%d vlane 0 ph%d lane_sampler' % (index, index) for index in range(8)],
+        *ratio,
+        'xdut vddd 0 fvco fout d0 d1 d2 d3 mmd',
+        'cpfd fout 0 10f',
+        '* the balanced state is an equilibrium, so start the ring from an imbalance',
+        '* with r0 low, fvco starts low and the divider finds its operating point',
+        '.ic v(xring.r0)=0 v(xring.r4)=%g' % vdd,
+        '.options method=trap',
+        '.tran %gp %gn 0 %gp' % (step * 1e12 / 10, TOP_RUN_NS, step * 1e12),
+        '.control',
+        'set num_threads=1',
+        'set wr_singlescale',
+        'set wr_vecnames',
+        'run',
+        'wrdata ring_top.txt v(xring.r0) v(fvco) v(fout)',
         '.endc',
         '.end',
     ]
@@ -165,63 +250,87 @@ def deck(header, netlist, vdd, delay_ns, stop_s):
 
 
 def simulate(folder, name, text):
-    path = os.path.join(folder, name + '.sp')
-    with open(path, 'w') as handle:
-        handle.write(text)
-    waves = os.path.join(folder, 'waves.txt')
-    if os.path.exists(waves):
-        os.remove(waves)
-    log = os.path.join(folder, name + '.log')
-    with open(log, 'w') as handle:
-        result = subprocess.run(['ngspice', '-b', path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = open(log).read().lower()
-    if result.returncode != 0 or 'error' in text or not os.path.exists(waves):
-        raise MeasureError('ngspice failed on %s, see %s' % (name, log))
-    data = np.loadtxt(waves)
-    os.rename(waves, os.path.join(folder, name + '.waves'))
-    time = data[:, 0]
-    return time, data[:, 1], data[:, 3], [data[:, 5 + 2 * k] for k in range(4)], data[:, 13]
+    spice.run(folder, name, text, outputs=['waves.txt'])
+    path = os.path.join(folder, name + '.txt')
+    os.replace(os.path.join(folder, 'waves.txt'), path)
+    table = spice.read_table(path, WAVES)
+    return (table['time'], table['v(fin)'], table['v(fout)'],
+            [table['v(d%d)' % bit] for bit in range(4)], table['i(vddd)'])
+
+
+def sequence_run(folder, name, deck, vdd, report):
+    time, fin, fout, bits, current = simulate(folder, name, deck)
+    cycles, fin_period = count_cycles(time, fin, fout, bits, vdd)
+    if len(cycles) < len(SEQUENCE) - len(WARMUP) - 3:
+        raise MeasureError('%s: only %d cycles of %d' % (name, len(cycles), len(SEQUENCE)))
+    found = wrong_ratios(cycles)
+    bad = glitches(time, fout, vdd, fin_period)
+    report.write('%s run at %.1f MHz: wrong %s, glitches %d\n' % (name, 1e-6 / fin_period, sorted(found), bad))
+    for start, stop, expected, counted in cycles:
+        report.write('  %9.3f ns  D %s  counted %d%s\n' % (start * 1e9, expected, counted,
+                                                           '' if expected == counted else '  WRONG'))
+    return found, bad, (time, current, cycles)
+
+
+def ring_top(corner):
+    spice.run(corner.folder, 'ring_top', top_deck(corner.header, corner.netlist, corner.vdd),
+              outputs=['ring_top.txt'])
+    table = spice.read_table(os.path.join(corner.folder, 'ring_top.txt'),
+                             ['v(xring.r0)', 'v(fvco)', 'v(fout)'])
+    time = table['time']
+    frequency, shape = one_cycle(time, table['v(xring.r0)'], 0.5 * corner.vdd)
+
+    # the divider on the ring itself, over the same window
+    fvco_edges = edges(time, table['v(fvco)'], 0.5 * corner.vdd)
+    fout_edges = edges(time, table['v(fout)'], 0.5 * corner.vdd)
+    fout_edges = fout_edges[fout_edges > 0.5 * time[-1]]
+    if len(fout_edges) < 2:
+        raise MeasureError('the divider gave %d edges on the ring at its top' % len(fout_edges))
+    wrong = sum(count != TOP_RATIO for count in counts_between(fvco_edges, fout_edges))
+    return frequency, shape, wrong
 
 
 def main():
-    folder = os.environ['SIGNOFF_DIR']
-    header = os.environ['SIGNOFF_HEADER']
-    netlist = os.environ['SIGNOFF_NETLIST']
-    vdd = float(os.environ['SIGNOFF_VDD'])
-    with open(os.path.join(folder, '.spiceinit'), 'w') as handle:
-        handle.write('set num_threads=1\n')
+    corner = spice.corner()
+    folder = str(corner.folder)
+    vdd = corner.vdd
     state_file(os.path.join(folder, 'sequence.txt'), SEQUENCE)
-    stop_s = (sum(SEQUENCE) + 12) / FIN_HZ
 
-    report = open(os.path.join(folder, 'mmd_cycles.log'), 'w')
-    wrong = set()
-    total_glitches = 0
-    power = None
-    for name, delay in (('early', EARLY_NS), ('late', LATE_NS)):
-        time, fin, fout, bits, current = simulate(folder, name, deck(header, netlist, vdd, delay, stop_s))
-        cycles, fin_period = count_cycles(time, fin, fout, bits, vdd)
-        if len(cycles) < len(SEQUENCE) - len(WARMUP) - 3:
-            raise MeasureError('%s: only %d cycles of %d' % (name, len(cycles), len(SEQUENCE)))
-        found = wrong_ratios(cycles)
-        bad = glitches(time, fout, vdd, fin_period)
-        report.write('%s run, D %g ns after fout: wrong %s, glitches %d\n' % (name, delay, sorted(found), bad))
-        for start, stop, expected, counted in cycles:
-            report.write('  %9.3f ns  D %s  counted %d%s\n' % (start * 1e9, expected, counted,
-                                                               '' if expected == counted else '  WRONG'))
-        wrong |= found
-        total_glitches += bad
-        if name == 'early':
-            power = power_uw(time, current, vdd, cycles)
-    report.close()
+    with open(os.path.join(folder, 'mmd_cycles.log'), 'w') as report:
+        wrong = set()
+        total_glitches = 0
+        power = None
+        stop_s = (sum(SEQUENCE) + 12) / FIN_HZ
+        for name, delay in (('early', EARLY_NS), ('late', LATE_NS)):
+            deck = sequence_deck(corner.header, corner.netlist, vdd, pulse_driver(FIN_HZ), FIN_HZ, delay, stop_s,
+                                 'mmd bench at %g GHz' % (FIN_HZ / 1e9))
+            found, bad, (time, current, cycles) = sequence_run(folder, name, deck, vdd, report)
+            wrong |= found
+            total_glitches += bad
+            if name == 'early':
+                power = power_uw(time, current, vdd, cycles)
+
+        top, shape, top_cycles_wrong = ring_top(corner)
+        fast = TOP_MARGIN * top
+        report.write('ring top %.1f MHz, %d wrong cycles at D = %d on the ring\n'
+                     % (top / 1e6, top_cycles_wrong, TOP_RATIO))
+        deck = sequence_deck(corner.header, corner.netlist, vdd, ring_driver(fast, shape), fast, EARLY_NS,
+                             (sum(SEQUENCE) + 12) / fast, 'mmd bench at %g times the ring top' % TOP_MARGIN)
+        wrong_top, glitches_top, _ = sequence_run(folder, 'top', deck, vdd, report)
 
     print('wrong_ratios = %d' % len(wrong))
     print('fout_glitches = %d' % total_glitches)
     print('power_uw = %.1f' % power)
+    print('ring_top_mhz = %.1f' % (top / 1e6))
+    print('ring_top_wrong_cycles = %d' % top_cycles_wrong)
+    print('fin_top_mhz = %.1f' % (fast / 1e6))
+    print('wrong_ratios_top = %d' % len(wrong_top))
+    print('fout_glitches_top = %d' % glitches_top)
 
 
 if __name__ == '__main__':
     try:
         main()
-    except MeasureError as error:
+    except (MeasureError, spice.SimulationError) as error:
         sys.stderr.write('mmd bench: %s\n' % error)
         sys.exit(1)

@@ -1,10 +1,15 @@
 import importlib.util
 import os
+import sys
 
 import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from tools import spice  # noqa: E402
+
 spec = importlib.util.spec_from_file_location('mmd_bench', os.path.join(ROOT, 'benches', 'mmd.py'))
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
@@ -130,5 +135,42 @@ def test_power_of_a_known_current():
 
 
 def test_missing_simulator_output_fails(tmp_path):
-    with pytest.raises(bench.MeasureError):
+    with pytest.raises(spice.SimulationError):
         bench.simulate(str(tmp_path), 'broken', 'broken deck\nx1 a b nosuchcell\n.end\n')
+
+
+def test_counts_between_output_edges():
+    fin = np.arange(40) * 1.0
+    assert bench.counts_between(fin, [0.5, 3.5, 15.5, 16.5]) == [3, 12, 1]
+    assert bench.counts_between(fin, [16.5, 3.5]) == [0]
+
+
+def sawtooth(time, frequency, rise_share):
+    # rises over rise_share of each cycle and falls over the rest
+    phase = (time * frequency) % 1
+    return np.where(phase < rise_share, phase / rise_share, (1 - phase) / (1 - rise_share)) * VDD
+
+
+def test_ring_cycle_frequency_and_shape():
+    time = np.arange(0, 30e-9, 2e-12)
+    frequency, shape = bench.one_cycle(time, sawtooth(time, 1.7e9, 0.2), VDD / 2, cycles=12, points=100)
+    assert frequency == pytest.approx(1.7e9, rel=1e-3)
+    # from the rising mid crossing: the peak after a tenth of a cycle, the trough after nine tenths
+    assert np.argmax(shape) == pytest.approx(10, abs=1)
+    assert np.argmin(shape) == pytest.approx(90, abs=1)
+    assert shape[0] == pytest.approx(VDD / 2, abs=0.02)
+
+
+def test_ring_cycle_in_the_other_order():
+    time = np.arange(0, 30e-9, 2e-12)
+    _, shape = bench.one_cycle(time, sawtooth(time, 0.85e9, 0.8), VDD / 2, cycles=12, points=100)
+    assert np.argmax(shape) == pytest.approx(40, abs=1)
+    assert np.argmin(shape) == pytest.approx(60, abs=1)
+
+
+def test_ring_cycle_needs_enough_edges():
+    time = np.arange(0, 5e-9, 2e-12)
+    with pytest.raises(bench.MeasureError):
+        bench.one_cycle(time, sawtooth(time, 1e9, 0.5), VDD / 2, cycles=12)
+    with pytest.raises(bench.MeasureError):
+        bench.one_cycle(time, np.full_like(time, VDD), VDD / 2)

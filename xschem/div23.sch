@@ -368,7 +368,7 @@ C {lab_pin.sym} 1160 620 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {stage one pull-down} 1230 610 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 620 0 0 {name=MO_4
 L=0.15
-W=1.0
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -384,10 +384,10 @@ C {lab_pin.sym} 1580 590 0 1 {name=l85 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 1540 620 0 0 {name=l86 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 1580 650 0 1 {name=l87 sig_type=std_logic lab=o_s2}
 C {lab_pin.sym} 1580 620 0 1 {name=l88 sig_type=std_logic lab=vddd}
-T {precharge} 1650 610 0 0 0.15 0.15 {}
+T {precharge, sized for the wider stage three} 1650 610 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1980 620 0 0 {name=MO_5
 L=0.15
-W=1.2
+W=1.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -403,10 +403,10 @@ C {lab_pin.sym} 2000 590 0 1 {name=l89 sig_type=std_logic lab=o_s2}
 C {lab_pin.sym} 1960 620 0 0 {name=l90 sig_type=std_logic lab=o_s1}
 C {lab_pin.sym} 2000 650 0 1 {name=l91 sig_type=std_logic lab=o_i2}
 C {lab_pin.sym} 2000 620 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {evaluate pair} 2070 610 0 0 0.15 0.15 {}
+T {evaluate pair, sized for the wider stage three} 2070 610 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 620 0 0 {name=MO_6
 L=0.15
-W=1.2
+W=1.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -424,7 +424,7 @@ C {lab_pin.sym} 2420 650 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 620 0 1 {name=l96 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 820 0 0 {name=MO_7
 L=0.15
-W=1.5
+W=3.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -440,10 +440,10 @@ C {lab_pin.sym} 320 790 0 1 {name=l97 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 280 820 0 0 {name=l98 sig_type=std_logic lab=o_s2}
 C {lab_pin.sym} 320 850 0 1 {name=l99 sig_type=std_logic lab=out}
 C {lab_pin.sym} 320 820 0 1 {name=l100 sig_type=std_logic lab=vddd}
-T {drives the next cell clock} 390 810 0 0 0.15 0.15 {}
+T {drives the next cell clock, wide for a full swing at 2.5 GHz} 390 810 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 820 0 0 {name=MO_8
 L=0.15
-W=1.5
+W=3.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -462,7 +462,7 @@ C {lab_pin.sym} 740 820 0 1 {name=l104 sig_type=std_logic lab=vss}
 T {drives the next cell clock} 810 810 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 820 0 0 {name=MO_9
 L=0.15
-W=1.5
+W=3.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -611,7 +611,7 @@ C {lab_pin.sym} 1160 1360 0 1 {name=l136 sig_type=std_logic lab=vss}
 T {stage one pull-down} 1230 1350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 1360 0 0 {name=MM_4
 L=0.15
-W=1.0
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -627,10 +627,10 @@ C {lab_pin.sym} 1580 1330 0 1 {name=l137 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 1540 1360 0 0 {name=l138 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 1580 1390 0 1 {name=l139 sig_type=std_logic lab=m_s2}
 C {lab_pin.sym} 1580 1360 0 1 {name=l140 sig_type=std_logic lab=vddd}
-T {precharge} 1650 1350 0 0 0.15 0.15 {}
+T {precharge, sized for the wider stage three} 1650 1350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1980 1360 0 0 {name=MM_5
 L=0.15
-W=1.2
+W=1.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -646,10 +646,10 @@ C {lab_pin.sym} 2000 1330 0 1 {name=l141 sig_type=std_logic lab=m_s2}
 C {lab_pin.sym} 1960 1360 0 0 {name=l142 sig_type=std_logic lab=m_s1}
 C {lab_pin.sym} 2000 1390 0 1 {name=l143 sig_type=std_logic lab=m_i2}
 C {lab_pin.sym} 2000 1360 0 1 {name=l144 sig_type=std_logic lab=vss}
-T {evaluate pair} 2070 1350 0 0 0.15 0.15 {}
+T {evaluate pair, sized for the wider stage three} 2070 1350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 1360 0 0 {name=MM_6
 L=0.15
-W=1.2
+W=1.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -667,7 +667,7 @@ C {lab_pin.sym} 2420 1390 0 1 {name=l147 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 1360 0 1 {name=l148 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1560 0 0 {name=MM_7
 L=0.15
-W=1.5
+W=3.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -683,10 +683,10 @@ C {lab_pin.sym} 320 1530 0 1 {name=l149 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 280 1560 0 0 {name=l150 sig_type=std_logic lab=m_s2}
 C {lab_pin.sym} 320 1590 0 1 {name=l151 sig_type=std_logic lab=modout}
 C {lab_pin.sym} 320 1560 0 1 {name=l152 sig_type=std_logic lab=vddd}
-T {drives the OR gate and output buffers} 390 1550 0 0 0.15 0.15 {}
+T {drives the OR gate and output buffers, wide for a full swing at 2.5 GHz} 390 1550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1560 0 0 {name=MM_8
 L=0.15
-W=1.5
+W=3.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -705,7 +705,7 @@ C {lab_pin.sym} 740 1560 0 1 {name=l156 sig_type=std_logic lab=vss}
 T {drives the OR gate and output buffers} 810 1550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 1560 0 0 {name=MM_9
 L=0.15
-W=1.5
+W=3.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
