@@ -32,11 +32,12 @@ Block figures
    * - band ends
      - model_ring_bNN
      - ring8 with lane samplers at vint = 0.4 V, vdd/2 and vdd - 0.4 V, walking out
-       from band 8 until a band misses 600 to 800 MHz on each side
+       from band 8 until a band misses 600 to 800 MHz on each side (a band two bands
+       clear of the span is skipped, since the bank is in order)
    * - tuning curve, K_I
      - model_curve_bNN
-     - vint 50 mV apart up to vdd/2 + 0.1 V and no more than 200 mV apart above, over
-       the range that the band's lock points need, with vprop at vdd/2
+     - vint 50 mV apart up to vdd/2 + 0.1 V and no more than 200 mV apart above, from
+       0.1 V below to 0.1 V above the band's lock points, with vprop at vdd/2
    * - K_P
      - model_curve_bNN
      - central difference of +-50 mV on vprop, at points no more than 0.3 V apart
@@ -76,11 +77,12 @@ within 16 % in the flat bottom and 4 % above it, and K_P within 3 %. A uniform
 move of a lock point when every other grid point is left out, which is an upper
 bound several times the full grid's own error.
 
-The bench checks every band that reaches 600 to 800 MHz, at every target on a
-10 MHz grid and at the band's own ends within the span, so alternates in overlaps
-and lock points in a band's weak bottom are included. A band that the search
-chooses for one of the lock-time targets gets its curve from V_mid to the lock
-point as well.
+The bench checks the targets 600, 700 and 800 MHz in every band that reaches
+them, so alternates in overlaps and lock points in a band's weak bottom are
+included. A band that the search chooses for a target gets its curve from V_mid
+to the lock point as well. The band's coarse points place a lock point in the
+flat bottom too low, so a curve that misses a target is measured again out to
+the end of the control range.
 
 Gain calibration
 ----------------
@@ -150,12 +152,13 @@ Fractional spur and jitter
 
 The fractional spur is the largest tone of the sampled output phase over the
 fractional words 1, 2, 5, 13, 37, 63, 64, 100 and 126 at N = 7, with the
-modulator of tools/hkmash.py, in the band and at the code that the search and
-calibration choose.
+modulator of tools/hkmash.py. The loop has the gains of the 700 MHz lock point in
+the band that the search chooses for it, the ratio N + F/127 and the code that
+the calibration chooses for that ratio.
 
-The jitter estimate integrates the output phase noise from 10 kHz to 50 MHz at
-F = 37 and the same words, at every code the calibration can choose, and keeps
-the worst. Its lines are the ring (impulse sensitivity from 20 charge kicks and
+The jitter estimate integrates the output phase noise from 10 kHz to 50 MHz over
+the same words and loops, at every code that the calibration can choose, and
+keeps the worst. Its lines are the ring (impulse sensitivity from 20 charge kicks and
 .noise at 16 bias points of the cycle), the pumps (.noise scaled by the share of
 the cycle in which each conducts), the filter at vprop, the modulator's shaped
 noise with matched pumps, and the folding of that noise by the measured UP and DN

@@ -3,19 +3,17 @@ import math
 import sys
 from dataclasses import replace
 
-import numpy as np
 
 from model import blocks, noise, ring_noise, sequence
 from model.acquire import Release, acquire
 from model.loop import figures, fractional_spur, pick_worst
 from model.calibration import step_left
-from model.measure import (F_REF, LOCK_TARGETS, SPAN, build_loop, calibrated_code, calibration_codes,
+from model.measure import (F_REF, LOCK_TARGETS, build_loop, calibrated_code, calibration_codes,
                            calibration_means, filter_poles, lock_gains, measure_blocks, placement_mv,
                            search_band)
 from tools import spice
 from tools.hkmash import hkmash
 
-TARGET_STEP = 10e6
 SPUR_WORDS = (1, 2, 5, 13, 37, 63, 64, 100, 126)
 SPUR_N = 7
 JITTER_WORD = 37
@@ -29,18 +27,9 @@ def words(target):
     return n_int, int(round((target / F_REF - n_int) * 127))
 
 
-def targets_of(found, span=SPAN, step=TARGET_STEP):
-    """The span on a grid of step, and each band's own ends inside the span, so that
-    lock points at a band's weak bottom and strong top are checked."""
-    grid = set(np.arange(span[0], span[1] + step / 2, step).tolist())
-    for curve in found.curves.values():
-        grid |= {f for f in (curve.low, curve.high) if span[0] <= f <= span[1]}
-    return sorted(grid)
-
-
-def loop_rows(found, counts, targets):
-    """Bandwidth and margin at every lock point of every band, at every code that the
-    calibration can choose there."""
+def loop_rows(found, counts, targets=LOCK_TARGETS):
+    """Bandwidth and margin at the lock point of every target in every band that
+    reaches it, at every code that the calibration can choose there."""
     rows, failed = [], []
     for band in found.curves:
         for target in targets:
@@ -104,18 +93,28 @@ def search_loop(found, counts, target):
     return band, code, build_loop(found, band, target, code)
 
 
+def fractional_loop(found, counts, frac, code=None):
+    """The loop at N = SPUR_N and F = frac, in the band that the search leaves for the
+    integer target and with its gains there, at the code that the calibration chooses
+    for N + F/127 (or at code)."""
+    base = SPUR_N * F_REF
+    band = search_band(held(found), base)
+    target = (SPUR_N + frac / 127) * F_REF
+    code = code or calibrated_code(found, band, target, counts)
+    return band, code, replace(build_loop(found, band, base, code), n=SPUR_N + frac / 127)
+
+
 def measure_loop_at(corner, band, f_out):
     """The loop in band at f_out with the pumps at code 5, from this corner's pumps,
     filter and that band alone."""
-    found = measure_blocks(corner, bands=[band], span=(f_out, f_out), lock_targets=())
+    found = measure_blocks(corner, bands=[band], targets=[f_out])
     return build_loop(found, band, f_out, blocks.PRESET_CODE)
 
 
 def spur_sweep(found, counts, modulator):
     results = []
     for frac in SPUR_WORDS:
-        target = (SPUR_N + frac / 127) * F_REF
-        band, code, loop = search_loop(found, counts, target)
+        band, code, loop = fractional_loop(found, counts, frac)
         level, freq = fractional_spur(loop, frac, modulator)
         results.append({"frac": frac, "band": band, "code": code, "dbc": level, "offset": freq})
     return results
@@ -124,26 +123,27 @@ def spur_sweep(found, counts, modulator):
 def jitter_estimate(corner, found, counts, modulator):
     """Random jitter estimate (s) in fractional mode at N = 7, worst over the swept words
     and the codes that the calibration can choose, with the share of each source. The
-    ring's share comes from its lock point at the jitter word."""
-    target = (SPUR_N + JITTER_WORD / 127) * F_REF
-    band = search_band(held(found), target)
-    vint = lock_gains(found, band, target)[0]
+    ring's share comes from its lock point at the integer target."""
+    base = SPUR_N * F_REF
+    band = search_band(held(found), base)
+    vint = lock_gains(found, band, base)[0]
     pumps_psd = noise.pump_noise(corner)
     filter_psd = noise.filter_noise(corner)
-    isf = ring_noise.isf_run(corner, band, vint, found.vref, target)
+    isf = ring_noise.isf_run(corner, band, vint, found.vref, base)
     freq, spectra = ring_noise.bias_point_noise(corner, band, vint, found.vref, isf["voltages"])
     ring_psd = (freq, ring_noise.free_running_psd(freq, spectra, isf["phases"], isf["sensitivity"]))
 
     results = []
-    for code in calibration_codes(found, band, target, counts):
-        if code is None:
-            raise spice.SimulationError(f"band {band}: the calibration can fail at the jitter word")
-        loop = build_loop(found, band, target, code)
-        matched = replace(loop, ip_up=loop.ip, ip_dn=loop.ip, ii_up=loop.ii, ii_dn=loop.ii)
-        for frac in SPUR_WORDS:
-            fractional = replace(loop, n=SPUR_N + frac / 127)
+    for frac in SPUR_WORDS:
+        codes = calibration_codes(found, band, (SPUR_N + frac / 127) * F_REF, counts)
+        if None in codes:
+            raise spice.SimulationError(f"band {band}: the calibration can fail at F = {frac}")
+        for code in codes:
+            _, _, fractional = fractional_loop(found, counts, frac, code)
+            matched = replace(fractional, ip_up=fractional.ip, ip_dn=fractional.ip,
+                              ii_up=fractional.ii, ii_dn=fractional.ii)
             mod_freq, mod_psd, on_up, on_dn = noise.modulator_share(fractional, frac, modulator)
-            clean_freq, clean_psd, _, _ = noise.modulator_share(replace(matched, n=fractional.n), frac, modulator)
+            clean_freq, clean_psd, _, _ = noise.modulator_share(matched, frac, modulator)
             shares = noise.loop_phase_noise(fractional, pumps_psd, filter_psd, on_up, on_dn, ring_psd)
             power = {name: noise.integrate(shares["freq"], shares[name]) for name in ("pumps", "filter", "ring")}
             shaped = noise.integrate(mod_freq, mod_psd)
@@ -207,8 +207,7 @@ def main():
         raise spice.SimulationError(f"the sequencer calibrates at code {counts['cal_code']}, "
                                     f"the pumps are measured at {blocks.PRESET_CODE}")
     found = measure_blocks(corner)
-    targets = targets_of(found)
-    rows, failed = loop_rows(found, counts, targets)
+    rows, failed = loop_rows(found, counts)
     for band, target in failed:
         print(f"band {band} at {target / 1e6:.2f} MHz: the calibration can leave 1 to 15 (cal_fail)",
               file=sys.stderr)
@@ -226,7 +225,7 @@ def main():
         band, code, _ = search_loop(found, counts, target)
         figures_out.append((f"ip_code_{target / 1e6:.0f}mhz", code))
     write_csv(corner.folder / "model_checks.csv", ["check", "value"],
-              [["lock_placement_half_density_mv", f"{placement_mv(found, targets):.2f}"],
+              [["lock_placement_half_density_mv", f"{placement_mv(found, LOCK_TARGETS):.2f}"],
                ["loop_rows", len(rows)], ["cal_fail_rows", len(failed)]])
 
     # jitter is specified at the typical corner alone

@@ -11,7 +11,6 @@ from tools import ringmeas
 from tools.hkmash import hkmash
 
 F_REF = 100e6
-SPAN = (600e6, 800e6)
 LOCK_TARGETS = (600e6, 700e6, 800e6)
 BAND_STEP = 1.11
 START_BAND = 8
@@ -48,7 +47,7 @@ class Blocks:
         return self.swing_freq[band][2]
 
 
-def band_walk(corner, span=SPAN, start=START_BAND):
+def band_walk(corner, span=(LOCK_TARGETS[0], LOCK_TARGETS[-1]), start=START_BAND):
     """Coarse points of the bands that can serve span, walking out from the reset band
     until a band misses span on each side. Each run's time step and windows follow
     from the band already measured."""
@@ -93,8 +92,9 @@ def band_walk(corner, span=SPAN, start=START_BAND):
     return dict(sorted(coarse.items()))
 
 
-def covering(coarse, span=SPAN):
-    return [band for band, freq in coarse.items() if freq[-1] >= span[0] and freq[0] <= span[1]]
+def served(freq, targets):
+    """Targets that a band's coarse points reach."""
+    return [target for target in targets if freq[0] <= target <= freq[-1]]
 
 
 def search_band(held, target):
@@ -104,31 +104,41 @@ def search_band(held, target):
     return min(held, key=lambda band: (abs(held[band] - target), band))
 
 
-def measure_blocks(corner, bands=None, span=SPAN, lock_targets=LOCK_TARGETS):
-    """Block figures at this corner. Every band that reaches span gets a curve, unless
-    bands names them; a band that the search would choose for a lock target gets its
-    curve from V_mid to the lock point as well."""
+def measure_blocks(corner, bands=None, targets=LOCK_TARGETS):
+    """Block figures at this corner. Every band that reaches one of the targets gets a
+    curve around its lock points, or the bands named do; a band that the search would
+    choose for a target also gets it down or up to V_mid."""
     pumps = blocks.pumps(corner)
     lpf = blocks.loop_filter(corner)
     if bands is None:
-        coarse = band_walk(corner, span)
+        coarse = band_walk(corner, (min(targets), max(targets)))
     else:
         points = [(v, corner.vdd / 2) for v in ring.coarse_points(corner.vdd)]
         coarse = {band: ring.band_frequencies(corner, band, points, f"model_ring_b{band:02d}")
                   for band in bands}
     found = Blocks(corner.vdd, pumps, lpf, coarse)
-    chosen = covering(coarse, span) if bands is None else list(bands)
-    missing = [band for band in chosen if band not in coarse]
-    if not chosen or missing:
-        raise SimulationError(f"no coarse run of band {missing or 'reaching the span'}")
+    chosen = [band for band in coarse if served(coarse[band], targets)] if bands is None else list(bands)
+    if not chosen:
+        raise SimulationError("no band reaches the targets")
 
     mid_index = 1
     held = {band: coarse[band][mid_index] for band in coarse}
-    searched = {search_band(held, target) for target in lock_targets}
+    searched = {search_band(held, target) for target in targets}
+    low, high = ring.control_range(corner.vdd)
     for band in chosen:
+        reach = served(coarse[band], targets) or list(targets)
         include = [found.vmid] if band in searched else []
         curve, swing = ring.measure_curve(corner, band, coarse[band], corner.vdd / 2, found.swings(),
-                                          found.vmid, span, include)
+                                          found.vmid, (min(reach), max(reach)), include)
+
+        # the coarse points place a lock point in the flat bottom too low, so a curve
+        # that misses a target is measured again out to the end of the control range
+        lower = [t for t in reach if curve.lock(t, found.vref) is None and t < curve.high]
+        upper = [t for t in reach if curve.lock(t, found.vref) is None and t > curve.low]
+        if lower or upper:
+            include += ([low] if lower else []) + ([high] if upper else [])
+            curve, swing = ring.measure_curve(corner, band, coarse[band], corner.vdd / 2, found.swings(),
+                                              found.vmid, (min(reach), max(reach)), include)
         found.curves[band] = curve
         found.swing_freq[band] = tuple(swing)
     return found

@@ -86,7 +86,7 @@ def test_band_walk_stops_past_the_span(monkeypatch):
     monkeypatch.setattr(ring, "band_frequencies", frequencies)
     coarse = measure.band_walk(StandInCorner())
     covering = [b for b in range(16) if table[b][1] >= 600e6 and table[b][0] <= 800e6]
-    assert measure.covering(coarse) == covering
+    assert [b for b in coarse if coarse[b][-1] >= 600e6 and coarse[b][0] <= 800e6] == covering
     # the reset band lies above the span here, so the walk goes down alone
     assert calls == [8, 7, 6, 5, 4, 3, 2]
     assert min(coarse) == min(covering) - 1
@@ -145,7 +145,8 @@ def blocks_at(monkeypatch):
 
 def test_blocks_measure_curves_and_swings(blocks_at):
     found = blocks_at()
-    assert set(found.curves) == set(measure.covering(found.coarse))
+    targets = (600e6, 700e6, 800e6)
+    assert set(found.curves) == {b for b in found.coarse if measure.served(found.coarse[b], targets)}
     curve = found.curves[8]
     vint = curve.lock(650e6 + 150e6 * (0.901 - 0.9), found.vref)
     assert vint == pytest.approx(0.9, abs=1e-6)
@@ -244,8 +245,28 @@ def test_band_walk_skips_far_bands_and_finds_every_covering_one(monkeypatch, bas
     monkeypatch.setattr(ring, "band_frequencies", frequencies)
     coarse = measure.band_walk(StandInCorner())
     covering = [b for b in range(16) if table[b][1] >= 600e6 and table[b][0] <= 800e6]
-    assert measure.covering(coarse) == covering
+    assert [b for b in coarse if coarse[b][-1] >= 600e6 and coarse[b][0] <= 800e6] == covering
     assert len(calls) == len(set(calls))
     skipped = {900e6: [8, 7, 6, 5, 4, 3, 2, 1], 1.05e9: [8, 6, 5, 4, 3, 2, 1, 0],
                300e6: [8, 10, 12, 13, 14, 15]}
     assert calls == skipped[base]
+
+
+def test_curve_measured_again_when_the_flat_bottom_hides_the_lock_point(monkeypatch):
+    from model import blocks
+    monkeypatch.setattr(blocks, "pumps", lambda corner: PUMPS)
+    monkeypatch.setattr(blocks, "loop_filter", lambda corner: LPF)
+    runs = []
+
+    # flat below 0.6 V, so a chord through the coarse points places 655 MHz near 0.48 V;
+    # band 7 runs 7 % slower, so the search takes it and band 8 gets no curve to V_mid
+    def frequencies(corner, band, points, name, slow=300e6, fast=2.5e9):
+        runs.append(name)
+        return [0.93 ** (8 - band) * (650e6 + 25e6 * np.log1p(np.exp((v - 0.75) / 0.1))
+                                      - 20e6 * (v - 0.75) ** 2 + 150e6 * (p - 0.9)) for v, p in points]
+    monkeypatch.setattr(ring, "band_frequencies", frequencies)
+    found = measure.measure_blocks(StandInCorner(), bands=[7, 8], targets=[655e6])
+    assert runs.count("model_curve_b08") == 2 and runs.count("model_curve_b07") == 1
+    vint = found.curves[8].lock(655e6, 0.9)
+    assert vint == pytest.approx(0.75 + 0.1 * np.log(np.expm1((5e6 + 20e6 * (vint - 0.75) ** 2) / 25e6)), abs=1e-3)
+    assert 0.55 < vint < 0.65
