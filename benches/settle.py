@@ -15,7 +15,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import mmd  # noqa: E402
-from model import blocks, measure, sequence  # noqa: E402
+from model import measure, sequence  # noqa: E402
 from model import ring as ring_model  # noqa: E402
 from tools import edges, hkmash, loopmeas, ringmeas, spice  # noqa: E402
 
@@ -51,7 +51,7 @@ RESET_RELEASE = 1.1e-9
 # run
 PHASE_STEP = 300e-12
 SHIFT_STEP = 2.5e-9
-SETTLE = 5.0e-6
+SETTLE = 7.0e-6
 MAX_STEP = 200e-12
 ALIGN_AFTER = 10e-9
 RELEASE_MARGIN = 4
@@ -127,12 +127,9 @@ def fit_error(freq, kp, vprop_0, points):
 
 def fit_ring(corner):
     """Band, tuning curve, calibrated I_P code, lock voltage, and a check of the curve at the lock."""
-    band, coarse = choose_band(corner, TARGET)
-    found = measure.Blocks(corner.vdd, blocks.pumps(corner), blocks.loop_filter(corner), coarse)
-    curve, swing = ring_model.measure_curve(corner, band, coarse[band], corner.vdd / 2, found.swings(),
-                                            found.vmid, measure.SPAN, [found.vmid])
-    found.curves[band] = curve
-    found.swing_freq[band] = tuple(swing)
+    band, _ = choose_band(corner, TARGET)
+    found = measure.measure_blocks(corner, bands=[band], targets=(TARGET,))
+    curve = found.curves[band]
     code = measure.calibrated_code(found, band, TARGET)
     locked_at = curve.lock(TARGET, found.vref)
     if locked_at is None:
@@ -150,7 +147,7 @@ def fit_ring(corner):
         log(f"ring check at vint {v:.4f} V, vprop {vprop:.4f} V: {measured / 1e6:.3f} MHz, "
             f"curve {model / 1e6:.3f} MHz")
     return {"band": band, "code": code, "curve": curve, "freq": freq, "kp": kp, "lock": locked_at,
-            "vmid": found.vmid, "error_ppm": fit_error(freq, kp, curve.vprop_0, check),
+            "error_ppm": fit_error(freq, kp, curve.vprop_0, check),
             "k_int_error_pct": abs(curve.ki(locked_at) / k_int - 1) * 100,
             "k_prop_error_pct": abs(curve.kp_at(locked_at) / k_prop - 1) * 100}
 
