@@ -121,51 +121,91 @@ def test_gains():
     assert proportional == pytest.approx(100e6)
 
 
-# waveform files
+# settling
 
-def test_read_columns(tmp_path):
-    path = tmp_path / "ring.txt"
-    path.write_text(" time v(ph0) v(ph1) i(vdda)\n 0 0 1.8 -1e-3\n 1e-12 0.1 1.7 -1e-3\n 2e-12 0.2 1.6 -1e-3\n")
-    columns = ringmeas.read_columns(str(path), ["v(ph0)", "v(ph1)", "i(vdda)"])
-    assert list(columns["v(ph1)"]) == [1.8, 1.7, 1.6]
+def test_settled_from_a_clock_that_steps():
+    time = np.linspace(0.0, 200e-9, 400001)
+    phase = np.where(time < 80e-9, 600e6 * time, 600e6 * 80e-9 + 700e6 * (time - 80e-9))
+    wave = 0.9 + 0.9 * np.sin(2 * np.pi * phase)
+    settled = ringmeas.settled_from(time, wave, 0.9, 700e6, 0.01)
+    assert 70e-9 < settled < 82e-9
+    assert ringmeas.settled_from(time, wave, 0.9, 600e6, 0.01) is None
 
 
-def test_missing_waveform_fails(tmp_path):
+def test_settled_from_a_flat_wave_is_none():
+    time = np.linspace(0.0, 50e-9, 5001)
+    assert ringmeas.settled_from(time, np.full_like(time, 0.9), 0.9, 700e6, 0.01) is None
+
+
+def test_ripple_on_an_edge_counts_once():
+    time = np.linspace(0.0, 40e-9, 40001)
+    wave = 0.9 + 0.9 * np.sin(2 * np.pi * 500e6 * time) + 0.1 * np.sin(2 * np.pi * 20e9 * time)
+    value = ringmeas.frequency(time, wave, 0.9, 0.0, time[-1])
+    assert value == pytest.approx(500e6, rel=2e-3)
+
+
+def chirp(drift_ppm, duration=2e-6, frequency=700e6):
+    # frequency rises linearly by drift_ppm over the run
+    time = np.linspace(0.0, duration, 2_000_001)
+    phase = frequency * (time + 0.5 * drift_ppm * 1e-6 * time ** 2 / duration)
+    return time, 0.9 + 0.9 * np.sin(2 * np.pi * phase)
+
+
+def test_drift_of_a_known_chirp():
+    time, wave = chirp(200.0)
+    ppm, first, last = ringmeas.drift_ppm(time, wave, 0.9, 0.5e-6, 150)
+    # the windows centre near 0.6 and 1.9 us
+    assert ppm == pytest.approx(200.0 * 1.3 / 2.0, rel=0.05)
+    assert last > first
+
+
+def test_drift_is_a_magnitude_either_way():
+    time, wave = chirp(-200.0)
+    ppm, first, last = ringmeas.drift_ppm(time, wave, 0.9, 0.5e-6, 150)
+    assert ppm == pytest.approx(130.0, rel=0.05)
+    assert last < first
+
+
+def test_drift_without_cycles_fails():
+    time, wave = chirp(0.0, duration=0.6e-6)
     with pytest.raises(MeasureError):
-        ringmeas.read_columns(str(tmp_path / "none.txt"), ["v(ph0)"])
+        ringmeas.drift_ppm(time, wave, 0.9, 0.5e-6, 150)
 
 
-def test_garbled_waveform_fails(tmp_path):
-    path = tmp_path / "ring.txt"
-    path.write_text(" time v(ph0)\n 0 0\n 1e-12 nan\n 2e-12 0.2\n")
+# choices and ranges
+
+def test_nearest_band():
+    assert ringmeas.nearest({10: 640e6, 11: 705e6, 12: 770e6}, 700e6) == 11
+    assert ringmeas.nearest({12: 770e6, 11: 705e6, 10: 640e6}, 740e6) == 12
     with pytest.raises(MeasureError):
-        ringmeas.read_columns(str(path), ["v(ph0)"])
-    path.write_text(" time v(ph0)\n 0 0\n 1e-12 0.1 0.3\n 2e-12 0.2\n")
-    with pytest.raises(MeasureError):
-        ringmeas.read_columns(str(path), ["v(ph0)"])
-    path.write_text(" time v(ph0)\n 0 0\n 1e-12 abc\n 2e-12 0.2\n")
-    with pytest.raises(MeasureError):
-        ringmeas.read_columns(str(path), ["v(ph0)"])
+        ringmeas.nearest({}, 700e6)
 
 
-def test_missing_column_fails(tmp_path):
-    path = tmp_path / "ring.txt"
-    path.write_text(" time v(ph0)\n 0 0\n 1e-12 0.1\n 2e-12 0.2\n")
+def test_widest_range_within_a_ratio():
+    vint = [0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0]
+    gains = [10.0, 110.0, 140.0, 160.0, 150.0, 120.0, 90.0]
+    assert ringmeas.widest_within(vint, gains, 1.5) == (0.5, 0.9)
+    assert ringmeas.widest_within(vint[::-1], gains[::-1], 1.5) == (0.5, 0.9)
+    flat_start = [0.0, -1.0, 140.0, 160.0, 150.0, 120.0, 90.0]
+    assert ringmeas.widest_within(vint, flat_start, 1.5) == (0.6, 0.9)
     with pytest.raises(MeasureError):
-        ringmeas.read_columns(str(path), ["v(ph0)", "v(ph1)"])
+        ringmeas.widest_within(vint, [0.0] * 7, 1.5)
 
+
+def test_grid_holds_both_ends():
+    points = ringmeas.grid(0.4, 1.4, 0.05)
+    assert points[0] == 0.4 and points[-1] == pytest.approx(1.4)
+    assert len(points) == 21
+    with pytest.raises(MeasureError):
+        ringmeas.grid(1.4, 0.4, 0.05)
+
+
+# runs
 
 def test_missing_header_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(MeasureError):
         ringmeas.measure(8, [(0.9, 0.9)], str(tmp_path), netlist=str(tmp_path), vdd=1.8)
-
-
-def test_failed_ngspice_run_fails(tmp_path):
-    deck = tmp_path / "broken.sp"
-    deck.write_text("* broken\nr1 a 0 1k\n.tran 1n 10n\n.control\nrun\nlet x = nosuchvector\n.endc\n.end\n")
-    with pytest.raises(MeasureError):
-        ringmeas.run_ngspice(str(deck), str(tmp_path / "broken.log"))
 
 
 def test_schedule_windows_hold_enough_cycles():
@@ -174,3 +214,12 @@ def test_schedule_windows_hold_enough_cycles():
         assert begin < open_at < stop
         assert (stop - open_at) * 500e6 == pytest.approx(ringmeas.WINDOW_CYCLES)
     assert steps[1][0] == steps[0][2]
+
+
+def test_deck_sets_the_band_bits():
+    steps = ringmeas.schedule(1, 500e6)
+    text = ringmeas.deck("h.spice", "n.spice", 11, [(0.9, 0.9)], 1.8, steps, 20e-12)
+    assert "vb0 b0 0 1.8" in text and "vb1 b1 0 1.8" in text
+    assert "vb2 b2 0 0" in text and "vb3 b3 0 1.8" in text
+    with pytest.raises(MeasureError):
+        ringmeas.deck("h.spice", "n.spice", 16, [(0.9, 0.9)], 1.8, steps, 20e-12)

@@ -1,8 +1,10 @@
 import os
-import subprocess
 from dataclasses import dataclass
 
 import numpy as np
+
+from tools import spice
+from tools.edges import edges
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RING8 = os.path.join(ROOT, "spice", "ring8.spice")
@@ -13,15 +15,18 @@ STEPS_PER_CYCLE = 50
 WINDOW_CYCLES = 8
 SETTLE_CYCLES = 2
 MIN_CYCLES = 6
-START_NS = 3.0
 RAMP_NS = 0.2
 DIVIDER_LOAD = "3f"
 PHASE_LAG = 0.125
 PHASE_TOLERANCE = 0.05
 
+# the ring settles within 100 ppm about 1 ns after its start-up kick and 2 cycles after a control step
+START_NS = 3.0
 
-class MeasureError(RuntimeError):
-    pass
+# a crossing counts only after the wave has fallen back below this share of the level
+REARM = 0.6
+
+MeasureError = spice.SimulationError
 
 
 class TooFewCycles(MeasureError):
@@ -44,65 +49,31 @@ class Point:
     current: float
 
 
-# waveform reading
-
-def read_columns(path, names):
-    if not os.path.isfile(path):
-        raise MeasureError(f"no waveform file {path}")
-    with open(path) as handle:
-        lines = handle.read().splitlines()
-    if len(lines) < 3:
-        raise MeasureError(f"waveform file {path} is empty")
-    header = [word.lower() for word in lines[0].split()]
-    missing = [name for name in names if name.lower() not in header]
-    if missing:
-        raise MeasureError(f"waveform file {path} lacks {', '.join(missing)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(header):
-            raise MeasureError(f"{path}:{number}: expected {len(header)} columns")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"waveform file {path} holds a non-finite value")
-    return {name: data[:, header.index(name.lower())] for name in ["time", *names]}
-
-
 # edges and frequency
 
-def rising_edges(time, wave, level):
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    below = wave[:-1] < level
-    above = wave[1:] >= level
-    index = np.nonzero(below & above)[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+def rising(time, wave, level):
+    return edges(time, wave, level, rearm=REARM * level)
 
 
 def edges_in(time, wave, level, start, stop):
-    edges = rising_edges(time, wave, level)
-    return edges[(edges >= start) & (edges <= stop)]
+    found = rising(time, wave, level)
+    return found[(found >= start) & (found <= stop)]
 
 
 def frequency(time, wave, level, start, stop, min_cycles=MIN_CYCLES):
     """Mean frequency over the whole cycles between the first and last rising edge in the window."""
-    edges = edges_in(time, wave, level, start, stop)
-    cycles = len(edges) - 1
+    found = edges_in(time, wave, level, start, stop)
+    cycles = len(found) - 1
     if cycles < min_cycles:
         raise TooFewCycles(f"{max(cycles, 0)} cycles between {start:.4g} s and {stop:.4g} s, "
                            f"{min_cycles} needed")
-    return cycles / (edges[-1] - edges[0])
+    return cycles / (found[-1] - found[0])
 
 
 def lag_fraction(time, reference, other, level, start, stop):
     """Mean delay from each rising edge of reference to the next one of other, in cycles."""
     first = edges_in(time, reference, level, start, stop)
-    second = rising_edges(time, other, level)
+    second = rising(time, other, level)
     if len(first) < 2:
         raise MeasureError("too few reference edges for a phase lag")
     period = (first[-1] - first[0]) / (len(first) - 1)
@@ -126,6 +97,36 @@ def average(time, wave, start, stop):
     t = time[inside]
     w = wave[inside]
     return float(np.sum(0.5 * (w[1:] + w[:-1]) * np.diff(t)) / (t[-1] - t[0]))
+
+
+def settled_from(time, wave, level, expected, tolerance, cycles=WINDOW_CYCLES):
+    """Time from which every run of `cycles` cycles reads within tolerance of expected, or None.
+
+    The answer is the first edge of the earliest window after which no window strays.
+    """
+    found = rising(time, wave, level)
+    if len(found) <= cycles:
+        return None
+    means = cycles / (found[cycles:] - found[:-cycles])
+    inside = np.abs(means / expected - 1) <= tolerance
+    if not inside[-1]:
+        return None
+    outside = np.flatnonzero(~inside)
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    return float(found[first])
+
+
+def drift_ppm(time, wave, level, start, cycles):
+    """Change of frequency from the first `cycles` cycles after start to the last `cycles` of the wave,
+    in ppm of the first, as a magnitude, with both frequencies."""
+    found = rising(time, wave, level)
+    early = found[found >= start][:cycles + 1]
+    late = found[-(cycles + 1):]
+    if len(early) < cycles + 1 or late[0] < early[-1]:
+        raise MeasureError(f"fewer than twice {cycles} cycles after {start:.4g} s")
+    first = cycles / (early[-1] - early[0])
+    last = cycles / (late[-1] - late[0])
+    return 1e6 * abs(last / first - 1), first, last
 
 
 # band plan
@@ -160,8 +161,8 @@ def overlaps(bands, span=SPAN_MHZ):
     for slow, fast in zip(bands, bands[1:]):
         if fast.code != slow.code + 1:
             raise MeasureError(f"band {slow.code + 1} is missing")
-        edges = (slow.high, fast.low)
-        if max(edges) < span[0] or min(edges) > span[1]:
+        ends = (slow.high, fast.low)
+        if max(ends) < span[0] or min(ends) > span[1]:
             continue
         if fast.low <= slow.low or fast.high <= slow.high:
             percent = -100.0
@@ -176,6 +177,13 @@ def overlap_min(bands, span=SPAN_MHZ):
     if not pairs:
         raise MeasureError(f"no band junction lies within {span[0]:g} to {span[1]:g} MHz")
     return min(percent for _, percent in pairs)
+
+
+def nearest(values, target):
+    """Key of the value nearest target; the lower key wins a tie."""
+    if not values:
+        raise MeasureError("nothing to choose from")
+    return min(sorted(values), key=lambda key: abs(values[key] - target))
 
 
 # deck
@@ -202,8 +210,14 @@ def pwl(values, steps):
     return "pwl(" + " ".join(words) + ")"
 
 
+def band_bits(band):
+    if not 0 <= band <= 15:
+        raise MeasureError(f"band {band} is outside 0 to 15")
+    return [(band >> bit) & 1 for bit in range(4)]
+
+
 def deck(header, netlist, band, points, vdd, steps, max_step, waveform="ring.txt"):
-    bits = [vdd if (band >> bit) & 1 else 0.0 for bit in range(4)]
+    bits = [vdd * bit for bit in band_bits(band)]
     phases = " ".join(f"ph{index}" for index in range(8))
     lines = [
         f"* ring8 at band {band}, {len(points)} control points",
@@ -229,6 +243,7 @@ def deck(header, netlist, band, points, vdd, steps, max_step, waveform="ring.txt
         "* the balanced state is an equilibrium, so start the ring from an imbalance",
         f".ic v(xring.r0)={vdd:.6g} v(xring.r4)=0",
         ".options method=trap",
+        ".save v(ph0) v(ph1) i(vdda)",
         f".tran {max_step / 10:.6g} {steps[-1][2]:.6g} 0 {max_step:.6g}",
         "",
         ".control",
@@ -241,19 +256,6 @@ def deck(header, netlist, band, points, vdd, steps, max_step, waveform="ring.txt
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def run_ngspice(path, log):
-    folder = os.path.dirname(os.path.abspath(path))
-    with open(log, "w") as output:
-        status = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=folder,
-                                stdout=output, stderr=subprocess.STDOUT).returncode
-    with open(log) as handle:
-        text = handle.read()
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if status != 0 or bad:
-        raise MeasureError(f"ngspice failed on {path} (status {status}): {' / '.join(bad[:3])}")
 
 
 def environment(header, netlist, vdd):
@@ -282,22 +284,15 @@ def measure(band, points, workdir, header=None, netlist=None, vdd=None,
     header, netlist, vdd = environment(header, netlist, vdd)
     if not points:
         raise MeasureError("no control points")
-    if not 0 <= band <= 15:
-        raise MeasureError(f"band {band} is outside 0 to 15")
+    band_bits(band)
     name = name or f"band{band:02d}"
     os.makedirs(workdir, exist_ok=True)
     steps = schedule(len(points), slow)
-    path = os.path.join(workdir, f"{name}.sp")
     waveform = f"{name}.txt"
-    with open(path, "w") as handle:
-        handle.write(deck(header, netlist, band, points, vdd, steps,
-                          1.0 / (STEPS_PER_CYCLE * fast), waveform))
-    target = os.path.join(workdir, waveform)
-    if os.path.exists(target):
-        os.remove(target)
-    run_ngspice(path, os.path.join(workdir, f"{name}.log"))
+    text = deck(header, netlist, band, points, vdd, steps, 1.0 / (STEPS_PER_CYCLE * fast), waveform)
+    spice.run(workdir, name, text, outputs=[waveform])
 
-    columns = read_columns(target, ["v(ph0)", "v(ph1)", "i(vdda)"])
+    columns = spice.read_table(os.path.join(workdir, waveform), ["v(ph0)", "v(ph1)", "i(vdda)"])
     time = columns["time"]
     if time[-1] < 0.999 * steps[-1][2]:
         raise MeasureError(f"{name}: transient stopped at {time[-1]:.4g} s")
@@ -331,3 +326,56 @@ def gains(band, vint, vprop, workdir, delta=0.05, **options):
     """Frequency and K_I, K_P (Hz/V) of one band at one control point."""
     points = measure(band, gain_points(vint, vprop, delta), workdir, name=f"gain{band:02d}", **options)
     return gains_from(points, delta)
+
+
+def grid(low, high, step):
+    """Points from low to high no further apart than step, both ends included."""
+    if not high > low or not step > 0:
+        raise MeasureError(f"no grid from {low:.3f} to {high:.3f} V in steps of {step:.3f} V")
+    count = max(int(np.ceil((high - low) / step - 1e-9)), 1)
+    return [float(value) for value in np.linspace(low, high, count + 1)]
+
+
+def tuning_curve(band, vint, vprop, workdir, kp_vint=(), delta=0.05, name=None, **options):
+    """One band's frequency at every vint (vprop held) and K_P at every kp_vint, from one transient.
+
+    The result is a TuningCurve, which gives the frequency and K_I anywhere
+    between its points and places a lock voltage; K_P is a central difference
+    of +-delta on vprop.
+    """
+    from model.curve import TuningCurve
+
+    vint = [float(value) for value in vint]
+    kp_vint = [float(value) for value in kp_vint] or [vint[len(vint) // 2]]
+    points = [(value, vprop) for value in vint]
+    for value in kp_vint:
+        points += [(value, vprop + delta), (value, vprop - delta)]
+    measured = measure(band, points, workdir, name=name or f"curve{band:02d}", **options)
+    freq = [point.frequency for point in measured[:len(vint)]]
+    pairs = measured[len(vint):]
+    kp = [(pairs[2 * k].frequency - pairs[2 * k + 1].frequency) / (2 * delta) for k in range(len(kp_vint))]
+    return TuningCurve(band, tuple(vint), tuple(freq), vprop, tuple(kp_vint), tuple(kp))
+
+
+def widest_within(vint, values, ratio):
+    """Ends of the widest run of adjacent positive points whose largest value is at most ratio times the smallest."""
+    if len(vint) != len(values) or len(vint) < 2:
+        raise MeasureError("a range needs at least two points")
+    order = np.argsort(vint)
+    vint = [float(vint[index]) for index in order]
+    values = np.asarray(values, dtype=float)[order]
+    if not np.any(values > 0):
+        raise MeasureError("no positive value")
+    best = None
+    for first in range(len(vint)):
+        if values[first] <= 0:
+            continue
+        if best is None:
+            best = (vint[first], vint[first])
+        for last in range(first + 1, len(vint)):
+            run = values[first:last + 1]
+            if run.min() <= 0 or run.max() > ratio * run.min():
+                break
+            if vint[last] - vint[first] > best[1] - best[0]:
+                best = (vint[first], vint[last])
+    return best

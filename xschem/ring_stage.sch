@@ -225,15 +225,15 @@ C {lab_pin.sym} 20 90 2 0 {name=l53 sig_type=std_logic lab=en0}
 C {lab_pin.sym} -20 120 0 0 {name=l54 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 20 150 2 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 120 2 0 {name=l56 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C1 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C1 model=cap_mim_m3_1 W=1.555 L=1.555 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 2 0 {name=l57 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 300 30 2 0 {name=l58 sig_type=std_logic lab=swp0}
-T {square plates, 1.5 to 4.49 um for binary weights with their edges counted} 340 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 200 0 0 {name=C2 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+T {square plates, 1.555 to 4.43 um for binary steps with each bottom plate's switches counted} 340 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 200 0 0 {name=C2 model=cap_mim_m3_1 W=1.555 L=1.555 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 170 2 0 {name=l59 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 300 230 2 0 {name=l60 sig_type=std_logic lab=swn0}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M12
-W=0.5
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -250,9 +250,9 @@ C {lab_pin.sym} 620 -30 2 0 {name=l61 sig_type=std_logic lab=swp0}
 C {lab_pin.sym} 580 0 0 0 {name=l62 sig_type=std_logic lab=en0}
 C {lab_pin.sym} 620 30 2 0 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 0 2 0 {name=l64 sig_type=std_logic lab=vss}
-T {switch scaled with its capacitor, RC far below a cycle} 660 -10 0 0 0.2 0.2 {}
+T {switch scaled with its capacitor, half the first width as its junction is the off-state load, RC still far below a cycle} 660 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M13
-W=0.5
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -305,14 +305,14 @@ C {lab_pin.sym} 1220 90 2 0 {name=l73 sig_type=std_logic lab=en1}
 C {lab_pin.sym} 1180 120 0 0 {name=l74 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 1220 150 2 0 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 120 2 0 {name=l76 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=C3 model=cap_mim_m3_1 W=2.16 L=2.16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=C3 model=cap_mim_m3_1 W=2.21 L=2.21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -30 2 0 {name=l77 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1500 30 2 0 {name=l78 sig_type=std_logic lab=swp1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 200 0 0 {name=C4 model=cap_mim_m3_1 W=2.16 L=2.16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 200 0 0 {name=C4 model=cap_mim_m3_1 W=2.21 L=2.21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 170 2 0 {name=l79 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1500 230 2 0 {name=l80 sig_type=std_logic lab=swn1}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M16
-W=1
+W=0.5
 L=0.15
 nf=1
 mult=1
@@ -330,7 +330,7 @@ C {lab_pin.sym} 1780 0 0 0 {name=l82 sig_type=std_logic lab=en1}
 C {lab_pin.sym} 1820 30 2 0 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 0 2 0 {name=l84 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=M17
-W=1
+W=0.5
 L=0.15
 nf=1
 mult=1
@@ -383,14 +383,14 @@ C {lab_pin.sym} 2420 90 2 0 {name=l93 sig_type=std_logic lab=en2}
 C {lab_pin.sym} 2380 120 0 0 {name=l94 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 2420 150 2 0 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 120 2 0 {name=l96 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 0 0 0 {name=C5 model=cap_mim_m3_1 W=3.12 L=3.12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 0 0 0 {name=C5 model=cap_mim_m3_1 W=3.127 L=3.127 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2700 -30 2 0 {name=l97 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2700 30 2 0 {name=l98 sig_type=std_logic lab=swp2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 200 0 0 {name=C6 model=cap_mim_m3_1 W=3.12 L=3.12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 200 0 0 {name=C6 model=cap_mim_m3_1 W=3.127 L=3.127 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2700 170 2 0 {name=l99 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2700 230 2 0 {name=l100 sig_type=std_logic lab=swn2}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=M20
-W=2
+W=1
 L=0.15
 nf=1
 mult=1
@@ -408,7 +408,7 @@ C {lab_pin.sym} 2980 0 0 0 {name=l102 sig_type=std_logic lab=en2}
 C {lab_pin.sym} 3020 30 2 0 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3020 0 2 0 {name=l104 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 200 0 0 {name=M21
-W=2
+W=1
 L=0.15
 nf=1
 mult=1
@@ -461,14 +461,14 @@ C {lab_pin.sym} 3620 90 2 0 {name=l113 sig_type=std_logic lab=en3}
 C {lab_pin.sym} 3580 120 0 0 {name=l114 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 3620 150 2 0 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3620 120 2 0 {name=l116 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 0 0 0 {name=C7 model=cap_mim_m3_1 W=4.49 L=4.49 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 0 0 0 {name=C7 model=cap_mim_m3_1 W=4.43 L=4.43 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3900 -30 2 0 {name=l117 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 3900 30 2 0 {name=l118 sig_type=std_logic lab=swp3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 200 0 0 {name=C8 model=cap_mim_m3_1 W=4.49 L=4.49 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 200 0 0 {name=C8 model=cap_mim_m3_1 W=4.43 L=4.43 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3900 170 2 0 {name=l119 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 3900 230 2 0 {name=l120 sig_type=std_logic lab=swn3}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 0 0 0 {name=M24
-W=4
+W=2
 L=0.15
 nf=1
 mult=1
@@ -486,7 +486,7 @@ C {lab_pin.sym} 4180 0 0 0 {name=l122 sig_type=std_logic lab=en3}
 C {lab_pin.sym} 4220 30 2 0 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4220 0 2 0 {name=l124 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 200 0 0 {name=M25
-W=4
+W=2
 L=0.15
 nf=1
 mult=1
@@ -503,3 +503,149 @@ C {lab_pin.sym} 4220 170 2 0 {name=l125 sig_type=std_logic lab=swn3}
 C {lab_pin.sym} 4180 200 0 0 {name=l126 sig_type=std_logic lab=en3}
 C {lab_pin.sym} 4220 230 2 0 {name=l127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4220 200 2 0 {name=l128 sig_type=std_logic lab=vss}
+T {plate short, a switched-out capacitor has both plates on its ring node, so its bottom plate never floats} 0 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M26
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 370 2 0 {name=l200 sig_type=std_logic lab=outp}
+C {lab_pin.sym} -20 400 0 0 {name=l201 sig_type=std_logic lab=en0}
+C {lab_pin.sym} 20 430 2 0 {name=l202 sig_type=std_logic lab=swp0}
+C {lab_pin.sym} 20 400 2 0 {name=l203 sig_type=std_logic lab=vdda}
+T {minimum size, on while its bit is high, its parasitics load the ring node} 60 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=M27
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 320 370 2 0 {name=l204 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 280 400 0 0 {name=l205 sig_type=std_logic lab=en0}
+C {lab_pin.sym} 320 430 2 0 {name=l206 sig_type=std_logic lab=swn0}
+C {lab_pin.sym} 320 400 2 0 {name=l207 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=M28
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 370 2 0 {name=l208 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1180 400 0 0 {name=l209 sig_type=std_logic lab=en1}
+C {lab_pin.sym} 1220 430 2 0 {name=l210 sig_type=std_logic lab=swp1}
+C {lab_pin.sym} 1220 400 2 0 {name=l211 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 400 0 0 {name=M29
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 370 2 0 {name=l212 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1480 400 0 0 {name=l213 sig_type=std_logic lab=en1}
+C {lab_pin.sym} 1520 430 2 0 {name=l214 sig_type=std_logic lab=swn1}
+C {lab_pin.sym} 1520 400 2 0 {name=l215 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 400 0 0 {name=M30
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 370 2 0 {name=l216 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 2380 400 0 0 {name=l217 sig_type=std_logic lab=en2}
+C {lab_pin.sym} 2420 430 2 0 {name=l218 sig_type=std_logic lab=swp2}
+C {lab_pin.sym} 2420 400 2 0 {name=l219 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 400 0 0 {name=M31
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2720 370 2 0 {name=l220 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 2680 400 0 0 {name=l221 sig_type=std_logic lab=en2}
+C {lab_pin.sym} 2720 430 2 0 {name=l222 sig_type=std_logic lab=swn2}
+C {lab_pin.sym} 2720 400 2 0 {name=l223 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 400 0 0 {name=M32
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 370 2 0 {name=l224 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 3580 400 0 0 {name=l225 sig_type=std_logic lab=en3}
+C {lab_pin.sym} 3620 430 2 0 {name=l226 sig_type=std_logic lab=swp3}
+C {lab_pin.sym} 3620 400 2 0 {name=l227 sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 400 0 0 {name=M33
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3920 370 2 0 {name=l228 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 3880 400 0 0 {name=l229 sig_type=std_logic lab=en3}
+C {lab_pin.sym} 3920 430 2 0 {name=l230 sig_type=std_logic lab=swn3}
+C {lab_pin.sym} 3920 400 2 0 {name=l231 sig_type=std_logic lab=vdda}
