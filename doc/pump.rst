@@ -2,11 +2,14 @@ Phase detector and charge pumps
 ===============================
 
 The phase detector (pfd) compares the reference with the divided clock and drives
-two current-steering pumps from the same four lines. The integral pump (cp_i)
-charges C_I on vint with 2 uA. The proportional pump (cp_p) drives vpf, where R_P
-returns to vdda/2, with I_P = 8 uA x code. All three are kit transistors in
-xschem/pfd.sch, xschem/cp_i.sch and xschem/cp_p.sch, with ideal capacitors as wire
-estimates on the detector outputs, the reset line and the pump nodes.
+two current-steering pumps, each from its own set of four lines. The integral pump
+(cp_i) charges C_I on vint with 2 uA. The proportional pump (cp_p) drives vpf,
+where R_P returns to the filter reference, with I_P = 8 uA x code. While the loop
+is open (loop_en low) the detector is held in reset and the logic can drive cp_p
+fully UP or fully DN for the gain calibration. All three blocks are kit
+transistors in xschem/pfd.sch, xschem/cp_i.sch and xschem/cp_p.sch, with ideal
+capacitors as wire estimates on the detector outputs, the reset line and the pump
+nodes.
 
 Detector
 --------
@@ -15,37 +18,50 @@ Each side is a dynamic flip-flop whose data input is tied high in effect. While
 the input is low, the first node (nu, nd) precharges. The rising input edge then
 discharges the output node (ubu, ubd), which sets the side. A weak PMOS keeper
 holds that node high through the half period in which nothing else drives it.
-When both sides are set, a NAND and three inverters raise rst, which discharges
-the first nodes and clears both sides.
+When both sides are set, the reset gate and three inverters raise rst, which
+discharges the first nodes and clears both sides. The delay from both sides set
+to rst removes the dead zone, because both pumps are fully on before either
+turns off.
 
-The delay from both sides set to rst is what removes the dead zone, because
-both pumps are fully on before either turns off. The outputs up and dn are taken
-through two inverters, and upb and dnb through a pass gate and an inverter, so
-that both lines of a pair see two stages of delay.
+The reset gate is a NAND of the two sides with an extra pull-down from the
+inverted loop_en. With loop_en low it holds rst high, so neither side can be set
+and both output sets stay off.
+
+Each side has two output sets with two stages of delay on every line. The
+integral set (upi, upib and dni, dnib) is taken as before, through two inverters
+for upi and through a pass gate and an inverter for upib. In the proportional set
+(up, upb and dn, dnb) the first inverter and the output inverter of the
+complement are NOR gates whose second input is the calibration line cu (cd).
+cu is cal_up while loop_en is low and low while the loop is closed, so the
+calibration drive reaches cp_p alone and is ignored in lock.
+
+In a transient of pfd with both pumps into 0.9 V at tt_27C_1v80 (ideal 10 uA on
+each ibias), the reset pulse lasts 329 ps and up and dn last 307 ps at zero phase
+error, against 268 ps and 292 ps before the calibration drive was added. The
+delay from ref to up grew from 208 ps to 335 ps with the extra load on xu.
 
 Pumps
 -----
 
 Both pumps take 10 uA from the bias block on ibias into a PMOS diode. The
 sources are scaled copies of that diode, and a PMOS copy feeds an NMOS diode for
-the sinks. Each source and sink always conducts and is
-steered either to out or to a dummy node (dum). A five-transistor follower holds
-dum at the voltage of out, so that the source drains do not jump when the
-switches move and the pumps keep their charge balance in lock. The follower has
-an NMOS input pair in weak inversion.
+the sinks. Each source and sink always conducts and is steered either to out or
+to a dummy node (dum). A five-transistor follower holds dum at the voltage of
+out, so that the source drains do not jump when the switches move.
 
-cp_p has four binary-weighted groups of 8 uA units for the code bits. A bit
-that is 1 connects its group gates to the bias lines through pass devices. A
-bit that is 0 turns the pass devices off and parks the group gates at vdda
-(sources) and vss (sinks). All groups share one pair of steering switches.
+cp_i has one source and one sink of 2 uA. They and their mirrors have long
+channels (L = 8 for the PMOS, L = 20 for the NMOS) for matching under mismatch,
+and MPN is made 1.7 % narrower than MPS, which centres the UP/DN error over the
+range of vint (failure note "Pump matching under device mismatch").
 
-The source gates are passed by a complementary pair (MPG and MNP), because
-ibias sits over 1 V below vdda, where a PMOS alone hardly conducts. With a PMOS
-alone, the gates kept the charge coupled in from the supply ramp, or the vdda
-level of a bit that had just been set. The UP current after a 1 us ramp then
-fell to 76 % of its DC value at tt_27C_1v80 and to 22 % at ff_n40C_1v89 (see
-doc/failures/pump-power-up-state.rst). The sink gates need only an NMOS (MNG),
-since vbn is about 0.7 V.
+cp_p has four binary-weighted groups of 8 uA units for the code bits. Every
+group has its gate wired to ibias or vbn and is switched at its drain by a
+transmission gate on the code bit, so a code change never disturbs the bias
+lines and a group carries its current as soon as it is switched in (failure
+note "cp_p charge after an I_P code change"). All groups share one pair of steering
+switches. The follower of cp_p has a 24 uA tail and 1.8 pF on dum, which holds
+dum within a few millivolts of out while a detector pulse of a few nanoseconds
+steers one side of the pump to out.
 
 Ports
 -----
@@ -57,20 +73,29 @@ Ports
      - Port
      - Function
    * - pfd
-     - vddd, vss
-     - divider and logic supply, ground
+     - vdd, vss
+     - divider and logic supply (vddd), ground
    * - pfd
      - ref, div
      - reference and divided clock, rising edges compared
    * - pfd
+     - loop_en
+     - high with the loop closed; low holds the detector in reset
+   * - pfd
+     - cal_up, cal_dn
+     - with loop_en low, drive cp_p fully UP or fully DN (never both)
+   * - pfd
      - up, upb, dn, dnb
-     - pump commands and their complements, to both pumps
+     - to cp_p
+   * - pfd
+     - upi, upib, dni, dnib
+     - to cp_i, off while loop_en is low
    * - cp_i, cp_p
      - vdda, vss
      - analog supply, ground
    * - cp_i, cp_p
      - up, upb, dn, dnb
-     - from pfd
+     - pump commands and their complements from pfd
    * - cp_i, cp_p
      - ibias
      - 10 uA sunk by bias (ib_cpi, ib_cpp)
@@ -84,56 +109,76 @@ Ports
      - out
      - vpf
 
-Bench
------
+Benches
+-------
 
-The pump bench (benches/pump.py, measurement code in tools/pumpmeas.py) runs
-four simulations at each corner, all with the bias block on transistors.
+The matching deck (benches/pump_match.sp, bench pump_match) sweeps a common
+output voltage of both pumps from 0.4 V to vdd - 0.4 V, once with UP held and once
+with DN held, cp_p at code 5. It prints cp_i_mismatch_pct and cp_p_mismatch_pct,
+the worst abs(I_up - I_dn) over their mean on the sweep, and the mean currents of
+cp_i. The row cp_i_match holds cp_i to 5 % in each of ten mismatch samples.
+
+The pump bench (benches/pump.py, measurement code in tools/pumpmeas.py) runs the
+following at each corner, all with the bias block on transistors.
 
 1. ring8 at band 8 with vint and vprop at vdda/2 and steps of 50 mV on each
-   port, through tools/ringmeas.py, gives K_I and K_P.
-2. A DC sweep of a common output voltage from 0.4 V to vdd - 0.4 V, once with
-   up held high and once with dn held high, gives the UP and DN currents of both
-   pumps at codes 1, 5 and 15. The mismatch figure is the worst
-   abs(I_up - I_dn) over their mean on the sweep, and the worst code for cp_p.
-3. A 5 us transient holds two copies of cp_p at code 5, one with the supply
-   at DC and one with the supply ramped from 0 V in 1 us, each with UP and DN
-   instances into vdda/2. The currents over the last microsecond are compared,
-   and ramp_mismatch_pct is the larger of the UP and DN differences in percent
-   of the DC current.
-4. A 2.5 us transient closes an integer-N loop (N = 7) with pfd, both pumps, lpf
-   and bias on transistors. The reference is a 100 MHz pulse with 80 ps edges
-   behind 50 ohm. The oscillator and divider are the only behavioural part. A
-   node integrates the frequency error, f = 700 MHz + K_P (vprop - vdda/2) +
-   K_I (vint - vdda/2), divided by N, and the divider output is a tanh-shaped
-   square wave of that phase behind 50 ohm. vint starts on the middle preset tap
-   for the first 100 ns.
+   port gives K_I and K_P (ring measurement code of the ring bench).
+2. A DC sweep as in the matching deck, at codes 1, 3, 5 and 15, gives the
+   worst UP/DN mismatch of cp_p and the currents of both pumps at vdda/2.
+3. A 5 us transient holds two copies of cp_p at code 5, one with the supply at
+   DC and one with the supply ramped from 0 V in 1 us. ramp_mismatch_pct is the
+   larger of the UP and DN differences of their currents over the last
+   microsecond, in percent of the DC current.
+4. A 2.5 us transient closes an integer-N loop (N = 7) with pfd, both pumps,
+   lpf and bias on transistors and loop_en tied high. The oscillator and divider
+   are the only behavioural part: a node integrates the frequency error from
+   K_P and K_I, and the divider output is a tanh-shaped square wave of that
+   phase behind 50 ohm. The reference is a 100 MHz pulse with 80 ps edges behind
+   50 ohm. The last 20 reference cycles give the ripple and the static offset.
+5. The calibration case holds loop_en low with C_I on its preset, runs the
+   reference and divider, and drives cal_up for 1 us and then cal_dn for 1 us
+   at code 5. vpf is read over the last 50 ns of each window.
+6. The replay case feeds pfd, both pumps and the filter open-loop with the
+   detector sequence of the typical loop: N = 6, F = 124, the modulator's own
+   divider phase less its mean (1 to 3 ns a cycle), and a 300 ps step on 40
+   counted cycles after 10 cycles of warm-up. The still run keeps code 3 and no
+   step. The step run switches the code from 5 to 3 22 ns before the step, as
+   the sequencer does after the calibration. The charge of each pump through a
+   0 V source is integrated over the counted cycles.
 
-The last 20 reference cycles give the ripple. Its first harmonic on vprop (A_P)
-and on vint (A_I) are taken as phasors after a linear trend is removed, and the
-spur is the narrow-band FM sideband
+The spur is the narrow-band FM sideband of the first harmonic of the ripple on
+vprop (A_P) and vint (A_I), taken as phasors after a linear trend is removed:
 
    ref_spur_dbc = 20 log10(abs(K_P A_P + K_I A_I) / (2 f_ref))
 
 The static offset is the mean delay of the div edges at the pfd input behind the
-ref edges, positive when div lags. Any ngspice error, a short or garbled data
-file, a dead pump or a loop that does not lock fails the run.
+ref edges, positive when div lags. The replay ratio of each pump is
 
-The bench prints ref_spur_dbc, vprop_ripple_uv, static_offset_ps, vint_lock_v,
-vprop_lock_v, up_dn_mismatch_pct (cp_p), cpi_up_dn_mismatch_pct,
-ramp_mismatch_pct, ip_code5_ua and ii_ua (UP currents at vdda/2), kp_mhz_per_v
-and ki_mhz_per_v. It sets no seed,
-so the ref_spur_mismatch row draws its own samples.
+   replay_charge_ratio = (Q_step - Q_still) / (I x (sum of e_step - sum of e_still))
+
+with e the detector errors measured at the pfd inputs and I the mean of the
+pump's UP and DN currents at vdda/2, so it is 1 for a linear pump and counts
+anything that the code switch leaves behind. replay_still_charge_fc is the
+still run's charge a cycle. The calibration case prints how far vpf moves each
+way from its rest (cal_vpf_up_v, cal_vpf_dn_v), the product I_P R_P
+(cal_ip_rp_v, with R_P read from the same run as the swing across it over the
+current that the pump delivers), their ratios (cal_swing_ratio_up, _dn, which
+fall below 1 where the pump leaves its compliance) and the charge of cp_i over
+both windows (cal_cp_i_charge_fc).
+
+Any ngspice error, a missing or garbled data file, a dead pump, a loop that does
+not lock or a calibration drive that does not move vpf both ways fails the run.
+In a mismatch sample ($SIGNOFF_SEED set) the bench leaves out the replay, which
+no sampled row reads. It sets no seed, so the sampled rows draw their own
+samples.
 
 Results
 -------
 
-The figures below come from ``signoff sim signoff/gonlane.toml pump --corner CORNER``
-(tt as the nominal run of the sample run below, ss and ff with
-``--samples 0``), on the schematics with the bias, lpf and ring8 netlists of the
-same tree. The ring gains are those of ring8 at the time of the run, and the
-spur follows them. The first table predates the NMOS pass devices of cp_p and
-the ramp check. Only tt has been rerun since (second table).
+The figures come from ``signoff sim signoff/gonlane.toml pump --corner CORNER
+--samples 0`` and ``signoff sim signoff/gonlane.toml pump_match``, on the
+schematics with the bias, lpf and ring8 netlists of the same tree. The ring
+gains are those of ring8 at the time of the run, and the spur follows them.
 
 .. list-table:: pump bench, schematic
    :header-rows: 1
@@ -143,145 +188,144 @@ the ramp check. Only tt has been rerun since (second table).
      - ss_125C_1v71
      - ff_n40C_1v89
    * - ref_spur_dbc
-     - -99.8
-     - -105.0
-     - -89.9
+     - -120.2
+     - -104.0
+     - -96.1
    * - vprop_ripple_uv
-     - 14.5
-     - 10.8
-     - 29.0
+     - 1.33
+     - 10.2
+     - 14.9
    * - static_offset_ps
-     - 30.3
-     - 34.1
-     - 18.2
-   * - up_dn_mismatch_pct (cp_p)
-     - 2.82
-     - 3.20
-     - 3.56
-   * - cpi_up_dn_mismatch_pct
-     - 2.46
-     - 2.17
-     - 3.03
-   * - ip_code5_ua
-     - 40.4
-     - 42.0
-     - 40.8
-   * - ii_ua
-     - 2.00
-     - 1.98
-     - 2.09
-   * - kp_mhz_per_v
-     - 134.7
-     - 106.0
-     - 217.9
-   * - ki_mhz_per_v
-     - 169.5
-     - 133.2
-     - 274.0
-
-.. list-table:: pump bench at tt_27C_1v80 with the pass gates, schematic (``--samples 0``)
-   :header-rows: 1
-
-   * - Figure
-     - Value
-   * - ref_spur_dbc
-     - -101.4
-   * - vprop_ripple_uv
-     - 11.9
-   * - static_offset_ps
-     - 29.8
-   * - up_dn_mismatch_pct (cp_p)
-     - 2.36
-   * - cpi_up_dn_mismatch_pct
-     - 2.46
-   * - ramp_mismatch_pct
-     - 3e-7
+     - 50.6
+     - 41.2
+     - 64.3
+   * - cp_p_mismatch_pct (codes 1, 3, 5, 15)
+     - 2.25
+     - 3.04
+     - 2.72
    * - ip_code5_ua
      - 40.6
+     - 42.3
+     - 41.0
    * - ii_ua
-     - 2.00
+     - 1.92
+     - 1.98
+     - 1.96
    * - kp_mhz_per_v
      - 134.7
+     - 111.3
+     - 210.1
    * - ki_mhz_per_v
      - 169.5
+     - 140.2
+     - 264.6
+   * - cal_vpf_up_v
+     - 0.268
+     - 0.332
+     - 0.228
+   * - cal_vpf_dn_v
+     - 0.269
+     - 0.333
+     - 0.229
+   * - cal_ip_rp_v
+     - 0.269
+     - 0.334
+     - 0.228
+   * - cal_swing_ratio_up
+     - 1.001
+     - 0.997
+     - 1.002
+   * - cal_swing_ratio_dn
+     - 0.996
+     - 0.994
+     - 0.996
+   * - replay_charge_ratio_p
+     - 1.021
+     - 1.029
+     - 1.006
+   * - replay_charge_ratio_i
+     - 0.971
+     - 0.969
+     - 0.972
+   * - replay_still_charge_fc_p
+     - -1.88
+     - -2.37
+     - -1.80
+   * - replay_still_charge_fc_i
+     - -0.130
+     - -0.122
+     - -0.138
 
-The spur is far inside the -35 dBc limit at every corner because the pumps
-leave only a few femtocoulombs a cycle on C_P, and R_3 C_3 attenuates the
-100 MHz ripple by about 11 before it reaches vprop. The static offset is set by
-cp_i, whose net charge must be zero in lock. At 2 uA, 0.06 fC of switch charge
-is already 30 ps.
-
-Ten fixed-seed mismatch samples at tt (``signoff sim signoff/gonlane.toml pump
---corner tt_27C_1v80 --samples 10 -j 2``), run before the pass gates were
-changed, gave the spread below. The spur meets the ref_spur_mismatch row in
-every sample. The 5 % matching target is missed in
-one sample of cp_p and in three of cp_i (see doc/failures/pump-mismatch-samples.rst).
-
-.. list-table:: pump bench, 10 mismatch samples at tt_27C_1v80, schematic
-   :header-rows: 1
-
-   * - Figure
-     - Lowest
-     - Highest
-     - Sigma
-   * - ref_spur_dbc
-     - -109.2
-     - -88.0
-     - 7.1
-   * - static_offset_ps
-     - -5.5
-     - 66.5
-     - 26.4
-   * - up_dn_mismatch_pct (cp_p)
-     - 2.06
-     - 5.24
-     - 1.11
-   * - cpi_up_dn_mismatch_pct
-     - 2.17
-     - 10.60
-     - 2.87
-   * - ip_code5_ua
-     - 36.9
-     - 41.8
-     - 1.6
-   * - ii_ua
-     - 1.86
-     - 2.06
-     - 0.06
-
-Detector timing was measured in a separate transient of pfd driving both pumps
-into 0.9 V, with an ideal 10 uA on each ibias (not part of the pump bench).
-
-.. list-table:: pfd, schematic
+.. list-table:: pump_match, schematic
    :header-rows: 1
 
    * - Figure
      - tt_27C_1v80
      - ss_125C_1v71
      - ff_n40C_1v89
-   * - both sides set to rst (ps)
-     - 166
-     - 222
-     - 131
-   * - up and dn width at zero phase error (ps)
-     - 289
-     - 380
-     - 230
+   * - cp_i_mismatch_pct
+     - 1.89
+     - 2.01
+     - 2.84
+   * - cp_p_mismatch_pct (code 5)
+     - 2.05
+     - 1.98
+     - 2.27
+   * - cp_i_up_ua (mean over the sweep)
+     - 1.92
+     - 1.98
+     - 1.95
+
+Ten fixed-seed mismatch samples of pump_match at tt gave cp_i_mismatch_pct of
+1.97 % to 3.51 % (worst in sample 8, sigma 0.53 %), and cp_p_mismatch_pct at
+code 5 of 1.86 % to 3.88 %.
+
+Two fixed-seed mismatch samples of the pump bench at tt (``--samples 2``, the
+first two of the ten that the ref_spur_mismatch row draws) gave ref_spur_dbc of
+-88.2 and -85.5 dBc and static_offset_ps of 122 and 178 ps. The other eight
+were not run on the final circuits. In a sample the DC and ramped copies of cp_p in the ramp
+case are separate instances with their own mismatch, so ramp_mismatch_pct (4.5
+to 6.3 %) there shows their mismatch, not the ramp.
+
+With the old cp_p (gates switched by the code bits, 8 uA follower tail) the
+replay gave replay_charge_ratio_p = 1.54 at tt, from the charge that the code
+switch left on the bias lines. The spur is far inside the -35 dBc limit at every
+corner because the pumps leave only a few femtocoulombs a cycle on C_P, and
+R_3 C_3 attenuates the 100 MHz ripple before it reaches vprop. The static offset
+is set by cp_i, whose net charge must be zero in lock. At 2 uA, 0.1 fC of switch
+charge a cycle is already 50 ps. It grew from 30 ps to 51 ps at tt with the
+wider drains of the long-channel cp_i.
+
+Run time
+--------
+
+CPU minutes of one pump bench run, from ``/usr/bin/time`` around ``signoff sim``
+with one job, on a machine shared with other simulations:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU minutes
+   * - tt_27C_1v80
+     - 6.1
+   * - ss_125C_1v71
+     - 6.6
+   * - ff_n40C_1v89
+     - 7.1
+   * - one mismatch sample at tt (no replay)
+     - 3.8
+   * - pump_match, ten samples and the nominal run
+     - 0.2
 
 Known limits
 ------------
 
-A DC sweep of out with both pumps idle (ideal 10 uA on ibias, separate from the
-pump bench) shows dum within 8 mV of out in cp_i from 0.6 V to 1.2 V, and within
-15 mV in cp_p from 0.6 V to 1.1 V, at every corner. At the ends of the vint
-range the cp_i follower is off by 30 to 100 mV at 0.4 V and by 13 to 26 mV at
-1.4 V. Current matching is unaffected, but the static offset of cp_i grows
-there. vpf stays inside the tracking range in lock.
-
 At code 15 a continuous pump current would move vpf by 120 uA x 6.6 kohm =
-0.79 V, beyond the compliance range, so the current at that code is not the
-rated one during a long UP or DN (not simulated).
+0.79 V, beyond the compliance range, so the calibration runs at code 5, where
+vpf moves 0.27 V each way at tt, 0.33 V at ss and 0.23 V at ff, with the pump
+current within 0.6 % of its rated value.
 
-Under mismatch, cp_i misses the 5 % matching target in three of ten samples
-because its DN chain is made of small devices. The remedy is described in
-doc/failures/pump-mismatch-samples.rst and is not applied.
+The follower of each pump is a single stage with its input pair in weak
+inversion. At the ends of the vint range the cp_i follower is off by tens of
+millivolts, which shifts the static offset of cp_i but not its current.
