@@ -30,7 +30,8 @@ Ports
      - ground
    * - fin
      - input
-     - full-swing CMOS clock from the divider buffer of ring8, up to 1.2 GHz
+     - full-swing CMOS clock from the divider buffer of ring8 (fvco), up to 1.1 times
+       the ring's top
    * - fout
      - output
      - divided clock (clk_div), high for one fin period per cycle
@@ -136,7 +137,15 @@ within one fin period (833 ps). At ss_125C_1v71 the input of the out flip-flop
 settled at least 329 ps and the input of the modout flip-flop at least 288 ps before
 the fin edge that samples it, which leaves room for wiring once the cell is drawn.
 These figures come from the same kind of transient over the first 130 ns of the
-bench sequence.
+bench sequence. The delays and settling margins above were measured before stage
+three of the flip-flops was widened to 3.0 um and have not been measured again.
+
+The limit on the input frequency is stage three of each flip-flop, which must
+charge its load fully while the clock is high, because stage two precharges and
+only the weak keeper holds the output once the clock falls. With 1.5 um devices
+there, the modout of the first cell peaked at 0.75 V at 2.2 GHz at ff_n40C_1v89
+and the divider stopped. With 3.0 um devices the first cycles of the bench
+sequence came out right at 2.5 GHz in a trial run at that corner.
 
 From power-up with D held at 3, the third cell is never clocked and keeps whatever
 state it powered up in, so the first cycle after a later change to 8 or more can be
@@ -148,19 +157,36 @@ start-up.
 Verification
 ------------
 
-The mmd bench (benches/mmd.py, a command bench on the mmd netlist) drives fin at
-1.2 GHz from a pulse source through 200 ohm into two kit-transistor inverters. A
-state machine clocked by fout stands in for the modulator and steps D through a
-fixed sequence of 79 ratios. After a warm-up at D = 8, each ratio from 3 to 12 is
-held for three cycles. Then come 39 cycles in which D changes at nearly every edge,
-with 3 to 12, 12 to 3 and crossings of both range boundaries in each direction.
-The last six cycles are at D = 7 for the power figure. The sequence is run twice, once with D changing 0.1 ns after fout and once
+The mmd bench (benches/mmd.py, a command bench on the netlists of mmd, ring_stage,
+phase_buf and lane_sampler) makes four runs through the project's ngspice runner
+and edge finder (tools/spice.py and tools/edges.py).
+
+The first two drive fin at 1.2 GHz from a pulse source through 200 ohm into two
+kit-transistor inverters. A state machine clocked by fout stands in for the
+modulator and steps D through a fixed sequence of 79 ratios. After a warm-up at
+D = 8, each ratio from 3 to 12 is held for three cycles. Then come 39 cycles in
+which D changes at nearly every edge, with 3 to 12, 12 to 3 and crossings of both
+range boundaries in each direction. The last six cycles are at D = 7 for the
+power figure. The sequence is run once with D changing 0.1 ns after fout and once
 2.0 ns after it, at 50 time steps per fin cycle.
 
-The bench counts the fin edges between successive rising edges of fout and
-compares each count with the value of D held just before the cycle started. Every
-cycle is listed in mmd_cycles.log in the run folder. The bench prints these
-figures.
+The third run finds the ring's top. It runs ring8 in band 15 with vint and vprop
+both on vdda, which is as fast as a loop that has run away to the rail can drive
+it, with the lane samplers on the phases and the divider at D = 3 on fvco as its
+real load, for 40 ns. It measures the frequency of ring node r0 over the last 12
+cycles, keeps their mean cycle as 24 points, and counts the fvco edges in each
+divider cycle of the second half.
+
+The fourth run repeats that ring-node cycle, 1.1 times faster, from a PWL source
+through 100 ohm into a phase buffer and its matching buffer, as fvco is driven in
+ring8, with a 5 fF wire estimate. The divider runs the same 79-ratio sequence
+there with D changing 0.1 ns after fout. The ratio timing is judged at 1.2 GHz
+only.
+
+In each sequence run the bench counts the fin edges between successive rising
+edges of fout and compares each count with the value of D held just before the
+cycle started. Every cycle is listed in mmd_cycles.log in the run folder. The
+bench prints these figures.
 
 .. list-table::
    :header-rows: 1
@@ -168,12 +194,23 @@ figures.
    * - Figure
      - Meaning
    * - wrong_ratios
-     - ratios of 3 to 12 with at least one wrong cycle in either run, a ratio never
-       seen counting as wrong
+     - ratios of 3 to 12 with at least one wrong cycle in either 1.2 GHz run, a
+       ratio never seen counting as wrong
    * - fout_glitches
-     - runt pulses on fout, and pulses or gaps narrower than half a fin period
+     - runt pulses on fout, and pulses or gaps narrower than half a fin period,
+       in the 1.2 GHz runs
    * - power_uw
      - mean power from vddd over the last six cycles at D = 7, early run
+   * - ring_top_mhz
+     - the ring's top, band 15 with vint and vprop on vdda
+   * - ring_top_wrong_cycles
+     - divider cycles at D = 3 on the ring itself with a wrong count
+   * - fin_top_mhz
+     - input frequency of the fourth run, 1.1 times ring_top_mhz
+   * - wrong_ratios_top
+     - as wrong_ratios, in the fourth run (project row divider_top, at most 0)
+   * - fout_glitches_top
+     - as fout_glitches, in the fourth run
 
 A separate cycle model of the equations above (tests/test_mmd_cycle_model.py)
 checks every ratio from all 64 start states, every pair of ratios with one cycle of
@@ -183,8 +220,8 @@ short tests on synthetic waveforms (tests/test_mmd_bench.py).
 Results
 -------
 
-Each row is from ``signoff sim signoff/gonlane.toml mmd --corner CORNER`` on the
-schematic, with fin at 1.2 GHz.
+Each row is from ``signoff sim`` of the mmd bench at the corner, on the schematic,
+with the bench as committed.
 
 .. list-table::
    :header-rows: 1
@@ -193,20 +230,44 @@ schematic, with fin at 1.2 GHz.
      - wrong_ratios
      - fout_glitches
      - power_uw
+     - ring_top_mhz
+     - fin_top_mhz
+     - wrong_ratios_top
+     - fout_glitches_top
+     - CPU minutes
    * - tt_27C_1v80
      - 0
      - 0
-     - 242.9
+     - 295.9
+     - 1299.4
+     - 1429.4
+     - 0
+     - 0
+     - 6.5
    * - ss_125C_1v71
      - 0
      - 0
-     - 226.8
+     - 276.3
+     - 1040.6
+     - 1144.6
+     - 0
+     - 0
+     - 7.0
    * - ff_n40C_1v89
      - 0
      - 0
-     - 266.8
+     - 319.5
+     - 1969.8
+     - 2166.7
+     - 0
+     - 0
+     - 7.3
 
-The specification allows no wrong ratio at any corner, and the power is well inside
-the 2 mW that the plan gives the divider. The divider has not been
-drawn or extracted, it has had no mismatch run, and it has been simulated only
-with a 1.2 GHz input.
+ring_top_wrong_cycles was 0 at every corner. The ring's top depends on the ring's
+own schematic, which the bench reads at each run, so these figures move with it.
+
+The specification allows no wrong ratio at 1.2 GHz at any corner, and the power is
+well inside the divider's 2 mW budget. The divider counts every
+ratio at 1.1 times the ring's top at every corner, so a loop that runs the ring to
+its top still gets a correct divided clock. The divider has not been drawn or
+extracted and has had no mismatch run.
