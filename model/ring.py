@@ -13,6 +13,7 @@ CURVE_STEP = 0.05
 CURVE_STEP_HIGH = 0.2
 KNEE_CLEARANCE = 0.1
 CURVE_MARGIN = 0.1
+MIN_WIDTH = 0.3
 KP_STEP = 0.3
 KP_DELTA = 0.05
 # a point that reads below its lower neighbour by no more than this share is dropped
@@ -78,9 +79,15 @@ def curve_range(vint, freq, span, vdd, include=()):
         raise SimulationError("ring frequency does not rise with vint")
     start = np.interp(span[0], freq, vint) if freq[0] < span[0] else low
     stop = np.interp(span[1], freq, vint) if freq[-1] > span[1] else high
-    start = min([start] + list(include)) - CURVE_MARGIN
-    stop = max([stop] + list(include)) + CURVE_MARGIN
-    return max(start, low), min(stop, high)
+    start = max(min([start] + list(include)) - CURVE_MARGIN, low)
+    stop = min(max([stop] + list(include)) + CURVE_MARGIN, high)
+
+    # a flat bottom may lose points as scatter, so no range is narrower than MIN_WIDTH
+    missing = MIN_WIDTH - (stop - start)
+    if missing > 0:
+        start, stop = max(start - missing / 2, low), min(stop + missing / 2, high)
+        start, stop = max(min(start, stop - MIN_WIDTH), low), min(max(stop, start + MIN_WIDTH), high)
+    return start, stop
 
 
 def measure_curve(corner, band, coarse_freq, vprop_0, swings, vmid, span, include=()):
@@ -94,8 +101,6 @@ def measure_curve(corner, band, coarse_freq, vprop_0, swings, vmid, span, includ
     vint_coarse = coarse_points(corner.vdd)
     start, stop = curve_range(vint_coarse, coarse_freq, span, corner.vdd, include)
     dense = [v for v in curve_grid(corner.vdd) if start - 1e-9 <= v <= stop + 1e-9]
-    if len(dense) < 3:
-        dense = grid(start, stop, (stop - start) / 2)
     kp_points = grid(dense[0], dense[-1], KP_STEP)
 
     points = [(vmid, swing) for swing in swings]

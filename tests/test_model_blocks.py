@@ -115,6 +115,9 @@ def test_curve_range_follows_the_span():
     assert ring.curve_range(vint, [500e6, 600e6, 700e6], (600e6, 800e6), 1.8) == pytest.approx((0.8, 1.4))
     assert ring.curve_range(vint, [700e6, 800e6, 900e6], (600e6, 800e6), 1.8) == pytest.approx((0.4, 1.0))
     assert ring.curve_range(vint, [750e6, 850e6, 950e6], (600e6, 800e6), 1.8, [0.9]) == pytest.approx((0.4, 1.0))
+    # a single target gets at least 0.3 V, kept inside the control range
+    assert ring.curve_range(vint, [500e6, 600e6, 700e6], (650e6, 650e6), 1.8) == pytest.approx((1.0, 1.3))
+    assert ring.curve_range(vint, [700e6, 800e6, 900e6], (705e6, 705e6), 1.8) == pytest.approx((0.4, 0.7))
     with pytest.raises(SimulationError):
         ring.curve_range(vint, [700e6, 690e6, 710e6], (600e6, 800e6), 1.8)
 
@@ -258,15 +261,17 @@ def test_curve_measured_again_when_the_flat_bottom_hides_the_lock_point(monkeypa
     monkeypatch.setattr(blocks, "loop_filter", lambda corner: LPF)
     runs = []
 
-    # flat below 0.6 V, so a chord through the coarse points places 655 MHz near 0.48 V;
-    # band 7 runs 7 % slower, so the search takes it and band 8 gets no curve to V_mid
+    def knee(v):
+        return 650e6 + 25e6 * np.log1p(np.exp((v - 0.85) / 0.08)) - 20e6 * (v - 0.85) ** 2
+
+    # flat below 0.7 V, so a chord through the coarse points places 656 MHz near 0.55 V;
+    # band 7 runs 3 % slower, so the search takes it and band 8 gets no curve to V_mid
     def frequencies(corner, band, points, name, slow=300e6, fast=2.5e9):
         runs.append(name)
-        return [0.93 ** (8 - band) * (650e6 + 25e6 * np.log1p(np.exp((v - 0.75) / 0.1))
-                                      - 20e6 * (v - 0.75) ** 2 + 150e6 * (p - 0.9)) for v, p in points]
+        return [0.97 ** (8 - band) * (knee(v) + 150e6 * (p - 0.9)) for v, p in points]
     monkeypatch.setattr(ring, "band_frequencies", frequencies)
-    found = measure.measure_blocks(StandInCorner(), bands=[7, 8], targets=[655e6])
+    found = measure.measure_blocks(StandInCorner(), bands=[7, 8], targets=[656e6])
     assert runs.count("model_curve_b08") == 2 and runs.count("model_curve_b07") == 1
-    vint = found.curves[8].lock(655e6, 0.9)
-    assert vint == pytest.approx(0.75 + 0.1 * np.log(np.expm1((5e6 + 20e6 * (vint - 0.75) ** 2) / 25e6)), abs=1e-3)
-    assert 0.55 < vint < 0.65
+    grid = np.linspace(0.4, 1.4, 100001)
+    true = grid[np.argmax(knee(grid) + 150e6 * 0.001 >= 656e6)]
+    assert found.curves[8].lock(656e6, 0.901) == pytest.approx(true, abs=2e-3)
