@@ -106,8 +106,9 @@ def search_band(held, target):
 
 def measure_blocks(corner, bands=None, targets=LOCK_TARGETS):
     """Block figures at this corner. Every band that reaches one of the targets gets a
-    curve around its lock points, or the bands named do; a band that the search would
-    choose for a target also gets it down or up to V_mid."""
+    curve around its lock points. Bands named instead get theirs over the part of
+    min(targets) to max(targets) that they reach. A band that the search would choose
+    for a target also gets it down or up to V_mid."""
     pumps = blocks.pumps(corner)
     lpf = blocks.loop_filter(corner)
     if bands is None:
@@ -126,15 +127,16 @@ def measure_blocks(corner, bands=None, targets=LOCK_TARGETS):
     searched = {search_band(held, target) for target in targets}
     low, high = ring.control_range(corner.vdd)
     for band in chosen:
-        reach = served(coarse[band], targets) or list(targets)
+        reach = served(coarse[band], targets) if bands is None else list(targets)
         include = [found.vmid] if band in searched else []
         curve, swing = ring.measure_curve(corner, band, coarse[band], corner.vdd / 2, found.swings(),
                                           found.vmid, (min(reach), max(reach)), include)
 
         # the coarse points place a lock point in the flat bottom too low, so a curve
         # that misses a target is measured again out to the end of the control range
-        lower = [t for t in reach if curve.lock(t, found.vref) is None and t < curve.high]
-        upper = [t for t in reach if curve.lock(t, found.vref) is None and t > curve.low]
+        inside = served(coarse[band], reach)
+        lower = [t for t in inside if curve.lock(t, found.vref) is None and t < curve.high]
+        upper = [t for t in inside if curve.lock(t, found.vref) is None and t > curve.low]
         if lower or upper:
             include += ([low] if lower else []) + ([high] if upper else [])
             curve, swing = ring.measure_curve(corner, band, coarse[band], corner.vdd / 2, found.swings(),

@@ -275,3 +275,14 @@ def test_curve_measured_again_when_the_flat_bottom_hides_the_lock_point(monkeypa
     grid = np.linspace(0.4, 1.4, 100001)
     true = grid[np.argmax(knee(grid) + 150e6 * 0.001 >= 656e6)]
     assert found.curves[8].lock(656e6, 0.901) == pytest.approx(true, abs=2e-3)
+
+
+def test_named_band_gets_its_whole_reach_of_the_span(blocks_at, monkeypatch):
+    from model import blocks
+    monkeypatch.setattr(blocks, "pumps", lambda corner: PUMPS)
+    monkeypatch.setattr(blocks, "loop_filter", lambda corner: LPF)
+    monkeypatch.setattr(ring, "band_frequencies", linear_ring())
+    found = measure.measure_blocks(StandInCorner(), bands=[9])
+    # band 9 runs 671.5 to 771.5 MHz: a fractional target inside it has a lock point
+    assert found.curves[9].lock(729e6, found.vref) == pytest.approx(0.9 + (729e6 - 721.5e6 - 0.15e6) / 100e6, abs=1e-4)
+    assert found.curves[9].low == pytest.approx(671.5e6, rel=1e-3)

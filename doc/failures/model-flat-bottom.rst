@@ -27,3 +27,9 @@ Each curve is now measured in one transient of its own, and the calibration's
 swing points go first, where the settling matters least. A point that reads no
 more than 0.02 % below the last kept point is dropped as scatter in the flat
 bottom, and a larger fall still stops the bench.
+
+A later run at ff_n40C_1v89 (signoff sim model, schematic) stopped at band 7 with
+"tuning curve is short or ragged". Band 7 reaches 800 MHz only in its flat
+bottom, so its curve held three points from 0.40 to 0.50 V, and one of them was
+dropped as scatter. No curve is now narrower than 0.3 V (seven points on the
+50 mV grid).
