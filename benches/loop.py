@@ -50,8 +50,10 @@ HIGH_MAX = 4.9e-9
 PHASE_STEP = 300e-12
 SHORT_CYCLES = 10
 SETTLE = 2.0e-6
-ALIGN_AFTER = 30e-9
-RELEASE_MARGIN = 5e-9
+ALIGN_AFTER = 22e-9
+ALIGN_GUESS = 16e-9
+DETECTOR_READY = 0.5e-9
+QUIET_TIME = 4e-9
 HELD_SPAN = 12e-9
 QUIET_MARGIN = 0.2e-9
 BAND_TRIES = 6
@@ -135,8 +137,11 @@ def preset_start(corner, vint, hold):
 
 # stimulus
 
-def reference_rises(aligned=None, cycles=0):
-    """Rising reference edges: writes and hold, then from aligned on at the reference rate."""
+def reference_rises(aligned=None, cycles=0, hold=None):
+    """Rising reference edges: writes and hold (or the hold edges given), then from aligned on at the
+    reference rate."""
+    if hold is not None:
+        return list(hold) + ([aligned + k / F_REF for k in range(cycles + 1)] if aligned is not None else [])
     start = FIRST_WRITE + len(REGISTER) - 1
     rises = [FIRST_EDGE + k * FAST_PERIOD for k in range(start + START_TO_MODULATOR + 1)]
     while len(rises) <= start + START_TO_RELEASE:
@@ -238,38 +243,85 @@ def pump_probes(netlist_text):
     return probes
 
 
-def open_logic_top(folder):
-    """The IP top with the logic's bridges and d_cosim taken out and every net they drive held at 0 V,
-    as the logic's outputs are at the operating point."""
+def open_top(folder):
+    """The IP top for the operating point: the logic's bridges, d_cosim and ring8 taken out, and every
+    net that they drive held at 0 V, which is where the logic's outputs sit at the operating point."""
     with open(os.path.join(ROOT, "spice", "gonlane.spice")) as handle:
         text = re.sub(r"\n\+", " ", handle.read())
     driven = []
+    ring = []
     kept = []
     for line in text.splitlines():
         if line.startswith("alogic_out"):
             driven = re.findall(r"\[([^\]]*)\]", line)[1].split()
-        if not line.startswith(("alogic", ".model logic")):
+        if line.startswith("xring "):
+            ring = [net for net in line.split()[1:-1] if net.startswith("ph") or net == "fvco"]
+        elif not line.startswith(("alogic", ".model logic")):
             kept.append(line)
-    if not driven or ".ends" not in kept:
-        raise BenchError("the IP top has no logic output bridge")
+    if not driven or not ring or ".ends" not in kept:
+        raise BenchError("the IP top has no logic output bridge or no ring8")
     ends = kept.index(".ends")
-    kept[ends:ends] = [f"vheld_{net} {net} vss 0" for net in driven]
+    kept[ends:ends] = [f"vheld_{net} {net} vss 0" for net in driven + ring]
     path = os.path.join(folder, "loop_op_top.spice")
     with open(path, "w") as handle:
         handle.write("\n".join(kept) + "\n")
     return path, driven
 
 
-def starting_state(folder, driven, fixed):
-    """.ic lines for every node of the IP and the lane samplers from the operating point of the deck
-    without the logic, with the nodes in fixed set to their own values."""
-    table = spice.read_table(os.path.join(folder, "loop_op.dat"))
-    skipped = {f"xip.{net}" for net in driven}
-    names = [name for name in table
-             if name.startswith(("xip.", "xs", "ph")) and "#" not in name and name not in skipped]
-    if len(names) < 100:
-        raise BenchError(f"the operating point run gave only {len(names)} nodes")
-    values = {name: table[name][0] for name in names}
+def ring_state(corner, vint, vprop):
+    """Every node of ring8 and the lane samplers at an operating point with r0 high and r4 low, named
+    as in the loop deck. The ring alone converges where the whole IP does not."""
+    vdd = corner.vdd
+    phases = " ".join(f"ph{index}" for index in range(8))
+    lines = [
+        "ring8 operating point for the loop bench",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {ROOT}/spice/ring8.spice",
+        "vdda vdda 0 {vdd}",
+        "vlane vlane 0 {vdd}",
+        f"vint vint 0 {vint:.6g}",
+        f"vprop vprop 0 {vprop:.6g}",
+        f"xring vdda 0 vint vprop 0 0 0 0 {phases} fvco ring8",
+    ]
+    lines += [f"xs{index} vlane 0 ph{index} lane_sampler" for index in range(8)]
+    lines += [
+        f".ic v(xring.r0)={vdd} v(xring.r4)=0",
+        ".options method=trap",
+        ".tran 1p 2p",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata loop_ring_op.dat all",
+        ".endc",
+        ".end",
+    ]
+    spice.run(corner.folder, "loop_ring_op", "\n".join(lines) + "\n", outputs=("loop_ring_op.dat",))
+    table = spice.read_table(os.path.join(corner.folder, "loop_ring_op.dat"))
+    state = {}
+    for name, values in table.items():
+        if "#" in name:
+            continue
+        if name.startswith("xring.") or name == "fvco":
+            state[f"xip.{name}"] = values[0]
+        elif name.startswith(("xs", "ph")):
+            state[name] = values[0]
+    return state
+
+
+def starting_state(corner, driven, vint, fixed):
+    """.ic lines for every node of the IP and the lane samplers: the ring's from its own operating point,
+    the rest from that of the deck without the logic and the ring, and the nodes in fixed their own."""
+    table = spice.read_table(os.path.join(corner.folder, "loop_op.dat"))
+    skipped = {f"xip.{net}" for net in driven} | {"xip.fvco"}
+    values = {name: table[name][0] for name in table
+              if name.startswith("xip.") and "#" not in name and name not in skipped
+              and not name.startswith("xip.xring.")}
+    if len(values) < 100 or "xip.vprop" not in values:
+        raise BenchError(f"the operating point run gave only {len(values)} nodes")
+    values.update(ring_state(corner, vint, values["xip.vprop"]))
     values.update(fixed)
     words = [f"v({name})={value:.6g}" for name, value in values.items()]
     return ".ic " + "\n+ ".join(textwrap.wrap(" ".join(words), 100))
@@ -307,7 +359,7 @@ def deck(corner, rises, writes, stage, t_end, initial="", probes=None):
     for key, value in fills.items():
         text = text.replace(f"@{key}@", value)
     if stage == "op":
-        text = text.replace(f"{ROOT}/spice/gonlane.spice", open_logic_top(corner.folder)[0])
+        text = text.replace(f"{ROOT}/spice/gonlane.spice", open_top(corner.folder)[0])
         text = re.sub(r"^\.model gonlane_logic .*\n", "", text, flags=re.MULTILINE)
     if "@" in re.sub(r"@m\.\S+\[id\]", "", text):
         raise BenchError("the deck template has an unfilled field")
@@ -336,9 +388,18 @@ def release_time(waves, vdd):
     return float(rises[0])
 
 
+class Retime(Exception):
+    """The first divider edge after the release comes too soon for a reference edge to lead it."""
+
+    def __init__(self, delay):
+        super().__init__(f"release moved by {delay * 1e9:.2f} ns")
+        self.delay = delay
+
+
 def alignment(folder, vdd, rises):
-    """Release time, start of the aligned reference edge, and the corrected divider edge it leads by
-    the phase step, from the run that stops just after the release."""
+    """Release time, start of the aligned reference edge, the corrected divider edge it leads by the
+    phase step, the oscillator's frequency and vint just before the release, from the run that stops
+    just after the release. The aligned divider edge is the first that the detector sees."""
     parameters = loopmeas.read_parameters(os.path.join(folder, "loop_align.par"), window=False)
     waves = loopmeas.read_waveforms(os.path.join(folder, "loop_align.dat"))
     release = release_time(waves, vdd)
@@ -356,15 +417,19 @@ def alignment(folder, vdd, rises):
         raise BenchError(f"the reference crosses {lag * 1e12:.0f} ps after its source's edge")
 
     phase, _ = loopmeas.modulator_phase(parameters, waves, divider, vco, release)
-    earliest = max(release + RELEASE_MARGIN, rises[-1] + FAST_PERIOD)
-    for index in np.flatnonzero(divider > release + RELEASE_MARGIN):
-        if math.isnan(phase[index]):
-            raise BenchError("the modulator phase is unknown after the release")
-        meet = divider[index] - phase[index] / frequency
-        aligned = meet - PHASE_STEP - lag
-        if aligned > earliest:
-            return release, aligned, meet, frequency, float(waves["vint"][np.searchsorted(waves["time"], release)])
-    raise BenchError("no divider edge after the release in the alignment run")
+    following = np.flatnonzero(divider > release + DETECTOR_READY)
+    if following.size == 0 or divider[following[0]] > rises[-1] + ALIGN_GUESS:
+        raise BenchError("no divider edge after the release in the alignment run")
+    index = int(following[0])
+    if math.isnan(phase[index]):
+        raise BenchError("the modulator phase is unknown after the release")
+    meet = divider[index] - phase[index] / frequency
+    aligned = meet - PHASE_STEP - lag
+    # the oscillator's starting frequency is read in the quiet time before the first detector edge
+    if min(aligned, divider[index]) < max(release + QUIET_TIME, rises[-1] + FAST_PERIOD):
+        raise Retime(divider[index] + DETECTOR_READY - release)
+    vint = float(waves["vint"][np.searchsorted(waves["time"], release)])
+    return release, aligned, meet, frequency, vint
 
 
 def corrected_response(parameters, waves, release):
@@ -412,28 +477,40 @@ def main():
             probes = pump_probes(handle.read())
         writes = register_writes(band, code)
 
-        # The operating point of the whole deck fails at every corner, so the runs start from that of the
-        # deck without the logic (uic), with C_I preset and the ring given an imbalance.
+        # The operating point of the whole deck fails at every corner, so the runs give every node the
+        # value from operating points of its parts, with C_I preset and the ring given an imbalance.
         rises = reference_rises()
         simulate(corner, "loop_op", deck(corner, rises, writes, "op", 40e-12), "loop_op.dat")
         hold = rises[-1] + 0.2e-9
         start = preset_start(corner, vint, hold)
-        _, driven = open_logic_top(folder)
-        initial = starting_state(folder, driven, {"xip.vint": start, "xip.xring.r0": vdd, "xip.xring.r4": 0.0})
+        _, driven = open_top(folder)
+        initial = starting_state(corner, driven, start, {"xip.vint": start, "xip.xring.r0": vdd, "xip.xring.r4": 0.0})
         log(f"C_I starts at {start:.4f} V so that the preset switch leaves it at {vint:.4f} V")
 
-        # alignment run up to just after the release
-        t_align = rises[-1] + ALIGN_AFTER
-        write_parameters(os.path.join(folder, "loop_align.par"), vdd, rises[0], t_align)
-        simulate(corner, "loop_align", deck(corner, rises, writes, "loop_align", t_align, initial, probes),
-                 "loop_align.dat")
-        release, aligned, meet, held, vint_release = alignment(folder, vdd, rises)
+        # Alignment run up to just after the release. Its reference resumes ALIGN_GUESS after the last
+        # hold edge, because a detector left with divider edges alone holds DN, and the run then failed
+        # on its last step. Where the first divider edge after the release comes too soon for the
+        # reference to lead it, the last hold edge moves past it and the run is repeated.
+        for _ in range(2):
+            t_align = rises[-1] + ALIGN_AFTER
+            guessed = reference_rises(rises[-1] + ALIGN_GUESS, 2, rises)
+            write_parameters(os.path.join(folder, "loop_align.par"), vdd, rises[0], t_align)
+            simulate(corner, "loop_align", deck(corner, guessed, writes, "loop_align", t_align, initial, probes),
+                     "loop_align.dat")
+            try:
+                release, aligned, meet, held, vint_release = alignment(folder, vdd, rises)
+                break
+            except Retime as moved:
+                log(str(moved))
+                rises = rises[:-1] + [rises[-1] + moved.delay]
+        else:
+            raise BenchError("the release still comes just before a divider edge")
         log(f"release at {release * 1e9:.3f} ns, held at {held / 1e6:.3f} MHz with vint {vint_release:.4f} V; "
             f"corrected divider edge at {meet * 1e9:.3f} ns, reference edge from {aligned * 1e9:.3f} ns")
 
         # main run, identical up to the aligned edge
         cycles = int(math.ceil(settle * F_REF)) if whole else SHORT_CYCLES
-        rises_main = reference_rises(aligned, cycles)
+        rises_main = reference_rises(aligned, cycles, rises)
         t_end = (aligned + settle) if whole else rises_main[-1] + 6e-9
         write_parameters(os.path.join(folder, "loop.par"), vdd, aligned - 1e-9, t_end)
         simulate(corner, "loop", deck(corner, rises_main, writes, "loop", t_end, initial, probes), "loop.dat")
