@@ -57,6 +57,7 @@ QUIET_TIME = 4e-9
 HELD_SPAN = 12e-9
 QUIET_MARGIN = 0.2e-9
 BAND_TRIES = 6
+PRESET_SPREAD = 0.1
 
 PUMPS = ("xcp_i", "xcp_p")
 
@@ -106,30 +107,30 @@ def presets(corner):
 
 def preset_start(corner, vint, hold):
     """The C_I voltage at time 0 that the filter's preset switch, closed from then until the release,
-    pulls to vint. From one run of the filter alone, taken as a first-order pull toward the ladder tap."""
+    leaves at vint. Two copies of the filter alone start PRESET_SPREAD either side of vint, and the
+    voltage at the release is taken as linear in the starting one between them."""
+    starts = (vint - PRESET_SPREAD, vint + PRESET_SPREAD)
     lines = [
         "filter preset pull for the loop bench",
         f".include {corner.header}",
         f".include {corner.netlist}",
         "vdda vdda 0 {vdd}",
         "vpre pre_mid 0 {vdd}",
-        "xlpf vdda 0 ibias vint vpf vprop 0 pre_mid 0 lpf",
-        f".ic v(vint)={vint:.6g}",
+        "xlow vdda 0 ibias_low vint_low vpf_low vprop_low 0 pre_mid 0 lpf",
+        "xhigh vdda 0 ibias_high vint_high vpf_high vprop_high 0 pre_mid 0 lpf",
+        f".ic v(vint_low)={starts[0]:.6g} v(vint_high)={starts[1]:.6g}",
         ".options method=trap",
         f".tran 0.1n {hold:.6g}",
-        f".meas tran vint_end find v(vint) at={hold:.6g}",
-        f".meas tran tap find v(xlpf.tap_mid) at={hold:.6g}",
+        f".meas tran end_low find v(vint_low) at={hold:.6g}",
+        f".meas tran end_high find v(vint_high) at={hold:.6g}",
         ".end",
     ]
     values = spice.measures(spice.run(corner.folder, "loop_preset", "\n".join(lines) + "\n"),
-                            ["vint_end", "tap"])
-    tap = values["tap"]
-    if abs(vint - tap) < 5e-3:
-        return vint
-    kept = (values["vint_end"] - tap) / (vint - tap)
-    if not 0.2 < kept <= 1:
-        raise BenchError(f"the preset switch keeps {kept:.3f} of the C_I offset over the hold")
-    start = tap + (vint - tap) / kept
+                            ["end_low", "end_high"])
+    slope = (values["end_high"] - values["end_low"]) / (starts[1] - starts[0])
+    if not 0.02 < slope <= 1:
+        raise BenchError(f"the preset switch keeps {slope:.3f} of a C_I offset over the hold")
+    start = starts[0] + (vint - values["end_low"]) / slope
     if not 0.1 < start < corner.vdd - 0.1:
         raise BenchError(f"C_I would have to start at {start:.3f} V to reach {vint:.3f} V at the release")
     return start

@@ -10,10 +10,12 @@ point, in which the ring oscillates. With the logic in the deck, each such attem
 bridges, so the event loop asks for yet another operating point and never ends. A .ic line of any value (even the
 one that the free operating point gives vint) also made gmin stepping fail where it had converged before.
 
-Fix: a staged operating point. The bench first runs the deck with the logic's bridges and d_cosim taken out and
-every net that they drive held at 0 V, which is where the logic's outputs sit at the operating point. Its transient
-operating point converges in under a minute. The runs with the logic then give every node of the IP and the lane
-samplers that value by .ic, except C_I and the two ring nodes that start the oscillation, which get their own.
-With every node given, their operating point converges at the first attempt. Nodes that only a bridge drives are
-left out, because KLU cannot hold a .ic on a node that has no element of its own. A .nodeset from the same values
-was not enough, and uic failed on its first step because the transistors' internal body nodes then start at 0 V.
+Fix: operating points of the parts. The bench solves the IP with the logic's bridges, d_cosim and ring8 taken out
+and every net that they drive held at 0 V, which is where the logic's outputs sit at the operating point, and it
+solves ring8 with its lane samplers alone, with r0 at vdd and r4 at 0 V. Both converge within seconds by ordinary
+gmin stepping. The runs with the logic then give every node of the IP and the lane samplers its value from these
+by .ic, with C_I at its preset, and their operating point converges at the first attempt because nothing is left
+to solve but the devices' internal nodes. Nodes that only a bridge drives are left out, because KLU cannot hold a
+.ic on a node that has no element of its own. A .nodeset from the same values was not enough, uic failed on its
+first step because the transistors' internal body nodes then start at 0 V, and a transient operating point limited
+to 100 ns left the filter reference at 0.53 V instead of 0.86 V.
