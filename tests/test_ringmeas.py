@@ -172,6 +172,25 @@ def test_drift_without_cycles_fails():
         ringmeas.drift_ppm(time, wave, 0.9, 0.5e-6, 150)
 
 
+# tuning curves
+
+def test_curve_of_a_flat_bottom_places_the_lock_point():
+    vint = [0.40, 0.45, 0.50, 0.55, 0.60, 0.70, 0.80, 0.90, 1.00]
+    # flat within 20 ppm scatter up to 0.5 V, then 200 MHz/V
+    freq = [638.526e6, 638.518e6, 638.530e6] + [638.53e6 + 200e6 * (v - 0.5) for v in vint[3:]]
+    curve = ringmeas.curve_from(3, vint, freq, 0.945, [0.4, 1.0], [220e6, 150e6])
+    assert 0.45 not in curve.vint
+    assert curve.lock(700e6) == pytest.approx(0.5 + 61.47e6 / 200e6, abs=2e-3)
+    assert curve.ki(0.8) == pytest.approx(200e6, rel=0.02)
+
+
+def test_curve_that_falls_fails():
+    vint = [0.4, 0.5, 0.6, 0.7]
+    freq = [650e6, 660e6, 655e6, 670e6]
+    with pytest.raises(MeasureError):
+        ringmeas.curve_from(3, vint, freq, 0.9, [0.5], [150e6])
+
+
 # choices and ranges
 
 def test_nearest_band():

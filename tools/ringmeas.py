@@ -343,8 +343,6 @@ def tuning_curve(band, vint, vprop, workdir, kp_vint=(), delta=0.05, name=None, 
     between its points and places a lock voltage; K_P is a central difference
     of +-delta on vprop.
     """
-    from model.curve import TuningCurve
-
     vint = [float(value) for value in vint]
     kp_vint = [float(value) for value in kp_vint] or [vint[len(vint) // 2]]
     points = [(value, vprop) for value in vint]
@@ -354,7 +352,17 @@ def tuning_curve(band, vint, vprop, workdir, kp_vint=(), delta=0.05, name=None, 
     freq = [point.frequency for point in measured[:len(vint)]]
     pairs = measured[len(vint):]
     kp = [(pairs[2 * k].frequency - pairs[2 * k + 1].frequency) / (2 * delta) for k in range(len(kp_vint))]
-    return TuningCurve(band, tuple(vint), tuple(freq), vprop, tuple(kp_vint), tuple(kp))
+    return curve_from(band, vint, freq, vprop, kp_vint, kp)
+
+
+def curve_from(band, vint, freq, vprop, kp_vint, kp):
+    """TuningCurve of measured points. In a band's flat bottom the scatter of the
+    windows exceeds the slope, so points that do not rise there are left out."""
+    from model.curve import TuningCurve
+    from model.ring import rising as rising_points
+
+    kept_v, kept_f = rising_points(list(vint), list(freq))
+    return TuningCurve(band, tuple(kept_v), tuple(kept_f), vprop, tuple(kp_vint), tuple(kp))
 
 
 def widest_within(vint, values, ratio):
