@@ -107,8 +107,9 @@ taken as linear in the code (I_P = 8 uA x code).
 
 ``model.calibrated_code(found, band, target)`` gives the code of the nearest whole
 count difference, which is the code that a preset transistor run should use.
-``found`` is the result of ``model.measure_blocks(corner, bands=[band],
-span=(target, target))``.
+``found`` is the result of ``model.measure_blocks(corner, bands=[band])``, which
+measures the pumps, the filter and that band alone, with its curve over the part
+of 600 to 800 MHz that it reaches (``targets=[f]`` narrows it to one lock point).
 
 Lock time
 ---------

@@ -14,6 +14,7 @@ CURVE_STEP_HIGH = 0.2
 KNEE_CLEARANCE = 0.1
 CURVE_MARGIN = 0.1
 MIN_WIDTH = 0.3
+MIN_POINTS = 5
 KP_STEP = 0.3
 KP_DELTA = 0.05
 # a point that reads below its lower neighbour by no more than this share is dropped
@@ -100,7 +101,9 @@ def measure_curve(corner, band, coarse_freq, vprop_0, swings, vmid, span, includ
     """
     vint_coarse = coarse_points(corner.vdd)
     start, stop = curve_range(vint_coarse, coarse_freq, span, corner.vdd, include)
-    dense = [v for v in curve_grid(corner.vdd) if start - 1e-9 <= v <= stop + 1e-9]
+    dense = [v for v in curve_grid(corner.vdd) if start - 1e-6 <= v <= stop + 1e-6]
+    if len(dense) < MIN_POINTS:
+        dense = list(np.linspace(start, stop, MIN_POINTS))
     kp_points = grid(dense[0], dense[-1], KP_STEP)
 
     points = [(vmid, swing) for swing in swings]
