@@ -37,7 +37,8 @@ Block figures
    * - tuning curve, K_I
      - model_curve_bNN
      - vint 50 mV apart up to vdd/2 + 0.1 V and no more than 200 mV apart above, from
-       0.1 V below to 0.1 V above the band's lock points, with vprop at vdd/2
+       0.1 V below to 0.1 V above the band's lock points (at least 0.3 V and five
+       points), with vprop at vdd/2
    * - K_P
      - model_curve_bNN
      - central difference of +-50 mV on vprop, at points no more than 0.3 V apart

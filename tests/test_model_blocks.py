@@ -286,3 +286,12 @@ def test_named_band_gets_its_whole_reach_of_the_span(blocks_at, monkeypatch):
     # band 9 runs 671.5 to 771.5 MHz: a fractional target inside it has a lock point
     assert found.curves[9].lock(729e6, found.vref) == pytest.approx(0.9 + (729e6 - 721.5e6 - 0.15e6) / 100e6, abs=1e-4)
     assert found.curves[9].low == pytest.approx(671.5e6, rel=1e-3)
+
+
+def test_curve_near_the_top_keeps_five_points(monkeypatch):
+    monkeypatch.setattr(ring, "band_frequencies", linear_ring())
+    coarse = [600e6, 650e6, 700e6]
+    curve, swing = ring.measure_curve(StandInCorner(), 8, coarse, 0.9, (1.17, 0.63, 0.9), 0.9, (690e6, 690e6))
+    assert len(curve.vint) >= 5 and curve.vint[-1] == pytest.approx(1.4)
+    assert curve.lock(690e6) == pytest.approx(0.9 + 40e6 / 100e6, abs=1e-6)
+    assert len(swing) == 3
