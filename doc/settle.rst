@@ -56,8 +56,8 @@ C_I is given the lock voltage as its initial condition, but the preset hold pull
 loop is released from V_mid with the band's own residual error (see
 doc/failures/settle-preset-hold.rst).
 
-A first run stops 30 ns after the release. It gives the divider edge that the first reference edge
-after the release meets, less the modulator's own divider phase (tools/loopmeas.py). The main run is
+A first run stops a few reference cycles after the release. It gives the divider edge nearest the
+first reference edge after the release, less the modulator's own divider phase (tools/loopmeas.py). The main run is
 the same deck, identical up to the move, except that the reference edges before the release edge are
 moved in steps of at most 2.5 ns, while the detector is still held in reset, so that the release edge
 leads that corrected divider edge by 300 ps. The run then settles for 7 us.
@@ -183,16 +183,19 @@ commit c5566cf, run one corner after another on a machine shared with other simu
      - 185.7
      - 0.83
 
-wrong_counts was 0 in every run. The ring check differs most at vprop = vprop_0 - 50 mV, where K_P,
-taken between points 0.3 V apart on vint, leaves the largest error.
+wrong_counts was 0 in every run. At tt the whole check run reads 200 to 440 ppm above the curve run,
+its centre point included, which is the scatter between two runs of the ring rather than an error of
+the tables. At ff the check differs most at vprop 50 mV either side of vprop_0 (339 ppm).
 
 Run time
 --------
 
 A 100 ns slice was timed at tt_27C_1v80 before the bench was finished, with the first logic and a
-50 ps maximum step: the closed loop took 11.5 s of ngspice time for each 100 ns, against 45 s a
-microsecond before the release. Most time points come from the oscillator's edges. With a 200 ps
+50 ps maximum step: the closed loop took 11.5 s of ngspice time for each 100 ns, against 3.2 s for
+each 100 ns before the release. Most time points come from the oscillator's edges, which the analog
+solver must stop at. With a 200 ps
 maximum step the same run took 23 % less, and the detector errors moved by at most 2 ps, so the bench
-uses 200 ps. Of the totals above, the fits (band walk, the model's block runs for the band, the check
+uses 200 ps. The only adc_bridge inputs are the logic's clocks, whose time-step jitter reaches no
+edge that the detector or the divider stand-in sees. Of the totals above, the fits (band walk, the model's block runs for the band, the check
 and divider runs) take about 4 to 5 minutes and the 7.4 us main run about 2 to 3. The three corners
 together took 24.2 CPU minutes.
