@@ -479,7 +479,7 @@ def divider_model_error(waves, delay, vdd):
     """Largest difference of the behavioural divider's delay from the fitted one, in s."""
     fvco = edges.edges(waves["time"], waves["fvco"], vdd / 2, rearm=0.4 * vdd)
     div = edges.edges(waves["time"], waves["div"], vdd / 2, rearm=0.4 * vdd)
-    div = div[div > fvco[0]]
+    div = div[div > fvco[0]] if fvco.size else div[:0]
     if div.size < 10:
         raise BenchError("too few divider edges to judge the behavioural divider")
     before = fvco[np.searchsorted(fvco, div) - 1]

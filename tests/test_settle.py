@@ -265,6 +265,28 @@ def test_divider_model_error_of_a_known_delay():
     assert settle.divider_model_error(waves, 250e-12, VDD) == pytest.approx(10e-12, abs=1e-12)
 
 
+def test_divider_model_error_is_the_worst_edge_in_either_order():
+    time = np.arange(0, 1e-6, 5e-12)
+    period = 1 / 729e6
+    vco = np.arange(1e-9, 0.99e-6, period)
+    for late in (3, 60):
+        div = vco[::7] + 260e-12
+        div[late] += 30e-12
+        div[90 - late] -= 12e-12
+        waves = {"time": time, "fvco": square(time, vco, period / 2), "div": square(time, div, period)}
+        assert settle.divider_model_error(waves, 260e-12, VDD) == pytest.approx(30e-12, abs=1e-12)
+
+
+def test_stand_in_checks_need_edges():
+    time = np.arange(0, 1e-6, 5e-12)
+    flat = {"time": time, "fvco": np.zeros_like(time), "div": np.zeros_like(time),
+            "vint": np.full_like(time, 0.9), "vprop": np.full_like(time, 0.9)}
+    with pytest.raises(settle.BenchError):
+        settle.ring_model_error(flat, FREQ, KP, 0.9, 0.2e-6, 0.8e-6, VDD)
+    with pytest.raises(settle.BenchError):
+        settle.divider_model_error(flat, 260e-12, VDD)
+
+
 # run checks
 
 def flag(time, changes):
