@@ -116,3 +116,8 @@ run at tt_27C_1v80 after the change (``signoff sim signoff/gonlane.toml pump
 ref_spur_dbc = -101.4 and up_dn_mismatch_pct = 2.36. The ramp deck of that
 bench, rerun in plain ngspice on the earlier cp_p, gave 23.8 %. The bench was
 not rerun at ss_125C_1v71 or ff_n40C_1v89.
+
+The pass gates were later removed. Every group gate of cp_p is now wired to
+ibias or vbn for good, and the code bits switch the group drains (failure note
+"cp_p charge after an I_P code change"). The ramp case of the pump bench gave
+ramp_mismatch_pct = 6e-4 at tt_27C_1v80 on that circuit.
