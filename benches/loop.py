@@ -58,6 +58,7 @@ HELD_SPAN = 12e-9
 QUIET_MARGIN = 0.2e-9
 BAND_TRIES = 6
 PRESET_SPREAD = 0.1
+PRESET_MARGIN = 0.1
 
 PUMPS = ("xcp_i", "xcp_p")
 
@@ -131,8 +132,10 @@ def preset_start(corner, vint, hold):
     if not 0.02 < slope <= 1:
         raise BenchError(f"the preset switch keeps {slope:.3f} of a C_I offset over the hold")
     start = starts[0] + (vint - values["end_low"]) / slope
-    if not 0.1 < start < corner.vdd - 0.1:
-        raise BenchError(f"C_I would have to start at {start:.3f} V to reach {vint:.3f} V at the release")
+    if not PRESET_MARGIN < start < corner.vdd - PRESET_MARGIN:
+        # the loop then starts with the frequency error that the preset leaves, which the figures show
+        log(f"C_I would have to start at {start:.3f} V to reach {vint:.3f} V at the release")
+        start = min(corner.vdd - PRESET_MARGIN, max(PRESET_MARGIN, start))
     return start
 
 
@@ -535,9 +538,15 @@ def main():
         quiet = (release + QUIET_MARGIN, min(after[0], divider[divider > release][0]))
         span = quiet[1] - quiet[0]
         change = loopmeas.frequency_change(vco, quiet[0], window_end, span)
-        figures["wrong_signs"] = loopmeas.wrong_signs(response[0], charge, change)
+        # The starting error is the mean that the detector would see over the window with no correction:
+        # the phase step less the drift of the starting frequency error.
+        start_frequency = loopmeas.mean_frequency(vco, *quiet)
+        drift = (start_frequency / TARGET - 1) * (after[:SHORT_CYCLES + 1] - after[0])
+        open_loop = response[0] - float(np.mean(drift))
+        figures["wrong_signs"] = loopmeas.wrong_signs(open_loop, charge, change)
         figures["start_error_ps"] = response[0] * 1e12
-        figures["start_frequency_error_ppm"] = (loopmeas.mean_frequency(vco, *quiet) / TARGET - 1) * 1e6
+        figures["open_loop_error_ps"] = open_loop * 1e12
+        figures["start_frequency_error_ppm"] = (start_frequency / TARGET - 1) * 1e6
         figures["charge_fc"] = charge * 1e15
         figures["frequency_change_ppm"] = change / TARGET * 1e6
     except (BenchError, spice.SimulationError, ringmeas.MeasureError, loopmeas.InputError) as error:
