@@ -1,113 +1,178 @@
 Closed-loop bench
 =================
 
-The loop bench (benches/loop.py around the deck benches/loop.sp) runs the whole IP on transistors with the logic
-co-simulated through d_cosim and Verilator, and a lane sampler on each of the eight phases. Every block in the
-deck is its transistor schematic; the only XSPICE elements are the bridges at the logic's pins and the d_cosim
-instance itself.
+The loop bench (benches/loop.py around the deck template benches/loop.sp) runs the whole IP on transistors with the
+logic co-simulated through d_cosim and Verilator, and a lane sampler on each of the eight phases. Every block in the
+deck is its transistor schematic. The only XSPICE elements are the logic's bridges and the d_cosim instance. The
+measurement is in tools/loopmeas.py, and every simulation goes through tools/spice.py.
+
+The target is fixed at every corner: N = 7 and F = 37, so (N + F/127) times 100 MHz gives 729.134 MHz.
+
+Presets
+-------
+
+The bench takes its presets from runs that it makes itself at the corner.
+
+1. Band. Coarse ring runs (ring8 alone, vint at 0.4 V, vdd/2 and vdd - 0.4 V) walk from band 8 toward the target
+   until the band whose frequency at V_mid lies nearest the target is found, which is the band that the search
+   leaves.
+2. Block figures. The model's measure_blocks gives the pumps, the fitted filter and that band's tuning curve. The
+   lock voltage is where the curve reaches the target with vprop at the filter reference, and the I_P code is the
+   one that the gain calibration chooses (model.calibrated_code).
+3. C_I. The sequencer holds pre_mid from reset until loop_en rises, and the preset switch pulls C_I toward V_mid
+   within tens of nanoseconds. Two copies of the filter alone, started 0.1 V either side of the lock voltage with
+   pre_mid high until the release time, give the start that the switch leaves at the lock voltage. Where that start
+   lies outside 0.1 V to vdd - 0.1 V it is held at the limit, and the loop starts with the frequency error that the
+   preset leaves.
 
 Sequence
 --------
 
-The bench first measures ring8 alone at the corner it is given, at vint = vprop = vdd/2, and takes the band whose
-frequency there lies nearest 729 MHz within 600 to 800 MHz. It measures K_P in that band and presets the I_P code
-that the gain calibration would choose, the one that puts the crossover K_P I_P R_P / N at the design point of
-0.6 MHz. N and F are chosen so that (N + F/127) times the reference equals the band's frequency, because the loop
-is released with C_I held at the preset V_mid.
+The reference has 100 ps edges through 50 ohm. rst_n rises at 1.1 ns, and the register port changes on falling
+reference edges.
 
-The deck resets the logic and writes IP = 0 on reference edge 3, so that the proportional path stays idle while C_I
-is held, then NINT, FRAC and BAND on edges 4 to 6 and CTRL (enable, frac_en, preset) on edge 7. The modulator then
-drives the divider for more than twenty cycles. The I_P code follows on edge 29, and start on edge 30, which
-releases the loop before edge 31.
+.. list-table::
+   :header-rows: 1
 
-A first run stops 10 ns after the release. It gives the frequency of the held oscillator, and if that lies more
-than half a step of F from the target, F is chosen again and the first run repeated. It also gives the divider edge
-that reference edge 31 will meet, less the modulator's own divider phase at that edge. The full run is the same
-deck, identical up to the release, except that the reference moves at the release so that edge 31 leads that
-corrected divider edge by 300 ps. The loop therefore starts from a 300 ps phase error, in the same terms as the
-lock figures, and settles for 2.0 us, so the last microsecond starts 1.0 us after the step.
+   * - reference edge
+     - period before it
+     - action
+   * - 0 to 2
+     - 0.5 ns
+     - reset synchroniser
+   * - 3 to 7
+     - 0.5 ns
+     - writes IP (calibrated code), NINT = 7, FRAC = 37, BAND, then CTRL = 0x0f (enable, frac_en, preset, start)
+   * - 8 to 32
+     - 0.5 ns
+     - preset hold; the modulator starts on edge 32
+   * - 33 to 40
+     - 4.5 ns
+     - D leaves 4 after four divider cycles, then the modulator's pipeline gives four cycles of N
+   * - after 40
+     - 10 ns
+     - loop_en rises; the first edge is placed 300 ps ahead of the corrected divider edge
 
-The lock figures come from tools/loopmeas.py over the last microsecond. The detector phase error of each reference
-cycle has the modulator's own divider phase subtracted, which is the running sum of D - N - F/127 times the
-measured VCO period less its long-run mean, and the raw figure is printed beside it. The model's response to the
-same 300 ps step, with this corner's pumps, filter and band, is compared with the corrected error after the release
-(model_error_pct).
+The writes and the first part of the hold run fast because C_I is pulled toward V_mid for as long as pre_mid is
+high, and because every nanosecond before the release costs as much as one after it. The last eight hold cycles keep
+enough time for the divider to leave D = 4 and for the modulator's pipeline zeros to pass, so that the measured D
+sequence joins the modulator model before the release.
 
-The lock detector needs four windows of 64 reference cycles, 2.56 us, before locked rises, which is longer than the
-run, so the lock_flag row stays open until a longer run fits the time that CI allows.
+A first run stops 22 ns after the release. Its reference resumes 16 ns after the last hold edge, because a
+detector left with divider edges alone holds DN (see doc/failures/loop-alignment-held-dn.rst). It gives the release
+time (loop_en), the oscillator's frequency just before it, and the first divider edge that the detector sees, less
+the modulator's own divider phase at that edge. If that edge comes within 4 ns of the release, too soon for a
+reference edge to lead it and for the starting frequency to be read, the last hold edge moves to just after it and
+the first run is repeated. The main run is identical to the last first run up to the aligned edge, which leads the
+corrected divider edge by 300 ps. The loop therefore starts with a corrected detector error of +300 ps (the divider
+late), and with the residual frequency error of the ring in the loop against the ring bench's curve.
 
-Results at tt
--------------
+Operating point
+---------------
 
-The 1.3 us run in the whole CI run of commit 1ffc81d still drifted through its last microsecond, so it read 270 ps
-and 393 ppm. After the 300 ps step the corrected error undershoots to -407 ps at 0.18 us, crosses zero at 0.5 us
-and decays from about 100 ps at 0.8 us with the slow pole of the integral path. The bench now settles for 2.0 us.
-The same main run with 2.0 us of settling, from the same first runs, was repeated alone in plain ngspice
-(deterministic deck, same header and cells) and gave the figures below.
+The operating point of the whole deck fails at every corner (see doc/failures/loop-operating-point.rst). The bench
+solves the IP with the logic's bridges, d_cosim and ring8 taken out and every net that they drive held at 0 V,
+which is where the logic's outputs sit at the operating point, and ring8 with its lane samplers alone with r0 at
+vdd and r4 at 0 V. The runs with the logic give every node of the IP and the lane samplers its value from these by
+.ic, with C_I at its preset.
+
+Forms and figures
+-----------------
+
+At tt_27C_1v80 the main run settles for 2.0 us after the step (the whole run). At ss_125C_1v71 and ff_n40C_1v89 it
+runs ten reference cycles after the step. `python3 benches/loop.py --settle 6e-6` runs the whole form at any corner
+for the given time; it is meant for the sweep at ss and ff until the lock flag rises, which needs at least 3.2 us
+after the release, and is not part of CI.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - 1.3 us of settling (CI run of 1ffc81d)
-     - 2.0 us of settling (main run alone)
-   * - phase_error_ps (less the modulator phase)
-     - 270.4
-     - 93.5
-   * - phase_error_raw_ps
-     - 369.6
-     - 310.8
-   * - freq_error_ppm
-     - 393.2
-     - 92.4
-   * - power_mw
-     - 3.99
-     - 3.98
-   * - lock_detect
-     - 0
-     - 0
+     - corners
+     - definition
+   * - wrong_counts
+     - all
+     - divider cycles from the first register write on whose fvco edge count differs from D read from the logic's
+       d bits, at the divider's latency; no tolerance
+   * - wrong_signs
+     - all
+     - of the net charge of cp_i and cp_p and the change of the oscillator frequency over the first ten reference
+       cycles after the step, the number whose sign does not reduce the starting error (0 to 2)
    * - model_error_pct
-     - 186.7
-     - not computed in the repeat
+     - all
+     - largest difference of the model's response to the 300 ps step (model.step_response with this corner's block
+       figures, band and code) and the transistors' corrected error at each reference edge of the run, in % of
+       the step
+   * - phase_error_ps, phase_error_raw_ps, freq_error_ppm, power_mw, lock_detect, settle_us
+     - tt (whole run)
+     - lock figures over the last microsecond, as in the lock rows
+   * - start_error_ps, start_frequency_error_ppm, open_loop_error_ps, charge_fc, frequency_change_ppm
+     - all
+     - the corrected error at the first edge, the oscillator's frequency between the release and the first edge
+       that the detector sees, the starting error that wrong_signs judges against, and the two signed quantities
+       that it judges
 
-The band was 11, N = 6 and F = 124 (697.64 MHz), with I_P code 3, chosen by the bench from the ring at tt. The
-frequency error of 92 ppm is close to the 100 ppm limit because the phase still moves by about 90 ps through the
-window. The lock flag does not rise, because the lock detector needs 2.56 us of windows.
+The sign checks use the first ten cycles at every corner, because over a whole settling run the net charge of a
+type-II loop after a phase step returns to zero. The starting error that they judge against is the mean error that
+the detector would see over those cycles with no correction, the phase step less the drift that the starting
+frequency error gives, so that a start with a large frequency error is judged by the correction that it needs. The pump currents are the drain currents of each pump's output
+switches, saved from the transistors (an NMOS id is the current into its drain and a PMOS id the current out of
+it). The starting frequency is taken between the release and the first detector edge, because before the release
+C_I is still moving under the preset switch.
 
-Run time
---------
+Results
+-------
 
-The plan asks for a 100 ns slice of the whole deck to be timed at tt before the bench is written. These are the
-timings on this machine, one ngspice thread each, with the first-cut blocks:
+The runs below are `signoff sim signoff/gonlane.toml loop --corner CORNER -j 1 --out build/signoff/loop-CORNER`
+with the bench of commit 6e720b2 (ss) and the blocks in the working tree at 01:10 UTC on 21 December 2026, which
+held the detector and pumps of commit 6326eb2 and a ring stage with uncommitted changes. The whole run at
+tt_27C_1v80 and the run at ff_n40C_1v89 are listed below when they have finished.
 
 .. list-table::
    :header-rows: 1
 
-   * - run
-     - solver and step control
-     - time points
-     - wall time
-   * - 100 ns slice, tt_27C_1v80
-     - sparse, trtol cut to 1 by XSPICE, 10 ps maximum step
-     - 10,286
-     - 3 min 41 s
-   * - 100 ns slice, tt_27C_1v80
-     - KLU, trtol cut to 1, 10 ps maximum step
-     - 10,286
-     - 2 min 37 s
-   * - 100 ns slice, tt_27C_1v80
-     - KLU, trtol cut to 1, 50 ps maximum step
-     - 5,743
-     - 2 min 26 s
-   * - 400 ns, tt_27C_1v80
-     - KLU, xtrtol = 7, 20 ps maximum step
-     - 21,050 (93,313 iterations)
-     - 8 min 17 s
+   * - figure
+     - ss_125C_1v71
+   * - band, I_P code, lock voltage
+     - 14, 3, 0.838 V
+   * - vint at the release
+     - 0.836 V (release moved by 1.19 ns past a divider edge)
+   * - wrong_counts
+     - 0
+   * - wrong_signs
+     - 0
+   * - model_error_pct
+     - 10.4
+   * - start_error_ps
+     - 301.7
+   * - start_frequency_error_ppm
+     - -695
+   * - charge_fc
+     - +68.1
+   * - frequency_change_ppm
+     - +1027
 
-With xtrtol = 7 the step settles near 19 ps, about 70 steps a VCO cycle, and each Newton iteration costs about
-5 ms for the 510 transistors, so a microsecond of loop time takes 11 to 20 minutes, depending on the load of the
-machine. In the whole CI run of commit 1ffc81d (45 min 41 s on 8 cores, empty HOME, clean clone) the loop bench at
-tt took the ring search, two first runs of 5.6 and 5.4 minutes and a main run of 20.7 minutes for 1.6 us. The main
-run of 2.3 us that the bench now makes took 25.3 minutes when run alone. The bench therefore takes 40 to 50 minutes
-at tt, above the 30 minutes that the specification sets for the whole-loop form. The typical corner keeps the whole run. The other corners run the same bench in
-parallel in CI, and a row they miss stays in the pending list.
+At ss the corrected error fell from 302 ps to 266 ps over the ten cycles. cp_p's charge in each cycle followed the
+detector's raw error, which the modulator moves by up to 1.4 ns (+25.3 fC for the first cycle's 1.10 ns UP and
+-27.5 fC for a 0.91 ns DN, about 23 uA at code 3), and cp_i gave 1 to 3 fC a cycle with the same signs. vprop rose
+by 2 to 6 mV, which is what the charge on C_P gives, so the proportional path no longer moved several times its
+linear figure as in the first loop.
+
+An earlier run at ss with blocks of about 00:20 UTC released with C_I still slewing under the preset switch (the
+first form of the bench measured the starting frequency before the release) and gave model_error_pct 49.3 with the
+same machinery. Its starting frequency, measured between the release and the first detector edge, was 355 ppm
+above the target, and the oscillator rose by about 1 MHz within two cycles.
+
+Run time
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - CPU minutes
+     - parts
+   * - ss_125C_1v71
+     - 7.2
+     - ring, pump and filter runs for the presets and the model 3.1, operating points under 0.1, two first runs
+       1.9 (the release moved once), main run 2.1

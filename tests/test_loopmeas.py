@@ -453,3 +453,56 @@ def test_join_over_pipeline_zeros(zeros):
     model = hkmash.sequence(37, 40)
     offsets = np.concatenate(([-3, -3], np.zeros(zeros, dtype=np.int64), model))
     assert loopmeas.align_to_model(offsets, 37, 1, 3) == (2, -zeros)
+
+
+def test_pump_probes_signs():
+    from benches import loop
+
+    netlist = "\n".join([
+        ".subckt cp_i vdda vss up upb dn dnb ibias out",
+        "XMSU out upb sp vdda sky130_fd_pr__pfet_01v8 L=1 W=2",
+        "XMSD out dn sn vss sky130_fd_pr__nfet_01v8 L=1 W=1",
+        "XMB1 ob out tl vss sky130_fd_pr__nfet_01v8 L=1 W=1",
+        "Cw1 out vss 5f",
+        ".ends",
+        ".subckt cp_p vdda vss up upb dn dnb ibias ip0 ip1 ip2 ip3 out",
+        "XMP sp upb out vdda sky130_fd_pr__pfet_01v8 L=1",
+        "+ W=2",
+        "XMN sn dn out vss sky130_fd_pr__nfet_01v8 L=1 W=1",
+        ".ends",
+    ])
+    probes = loop.pump_probes(netlist)
+    assert probes["xcp_i"] == [("@m.xip.xcp_i.xmsu.msky130_fd_pr__pfet_01v8[id]", 1),
+                               ("@m.xip.xcp_i.xmsd.msky130_fd_pr__nfet_01v8[id]", -1)]
+    assert probes["xcp_p"] == [("@m.xip.xcp_p.xmp.msky130_fd_pr__pfet_01v8[id]", -1),
+                               ("@m.xip.xcp_p.xmn.msky130_fd_pr__nfet_01v8[id]", 1)]
+
+
+def test_pump_probes_need_an_output_switch():
+    from benches import loop
+
+    netlist = ".subckt cp_i vdda vss out\nXMB1 ob out tl vss sky130_fd_pr__nfet_01v8 L=1 W=1\n.ends\n"
+    with pytest.raises(loop.BenchError):
+        loop.pump_probes(netlist + ".subckt cp_p vdda vss out\n.ends\n")
+
+
+def test_register_port_writes():
+    from benches import loop
+
+    rises = loop.reference_rises()
+    writes = loop.register_writes(band=11, code=3)
+    assert [address for _, address, _ in writes] == [4, 1, 2, 3, 0]
+    assert writes[-1][2] == 0x0F
+    lines = {line.split()[0]: line for line in loop.port_sources(rises, writes, 1.8).replace("\n+", " ").splitlines()}
+
+    def level(name, time):
+        words = lines[f"v{name}"].split("pwl(")[1].rstrip(")").split() if "pwl(" in lines[f"v{name}"] else ["0", "0"]
+        points = np.array(words, dtype=float).reshape(-1, 2)
+        assert np.all(np.diff(points[:, 0]) >= 0)
+        return np.interp(time, points[:, 0], points[:, 1]) > 0.9
+
+    for edge, address, data in writes:
+        assert level("reg_we", rises[edge])
+        assert [level(f"reg_addr{bit}", rises[edge]) for bit in range(4)] == [bool(address >> bit & 1) for bit in range(4)]
+        assert [level(f"reg_wdata{bit}", rises[edge]) for bit in range(8)] == [bool(data >> bit & 1) for bit in range(8)]
+    assert not level("reg_we", rises[writes[-1][0] + 1])
