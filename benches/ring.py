@@ -20,9 +20,9 @@ KP_STEP = 0.25
 GAIN_STEP = 0.05
 KI_RATIO = 1.5
 
-# start-up: a 200 ns ramp, then within 1 % of the steady frequency for good
+# start-up: a 200 ns ramp, then 100 ns within 1 % of the steady frequency
 RAMP = 200e-9
-START_RUN = 400e-9
+START_RUN = 300e-9
 START_TOLERANCE = 0.01
 
 # drift: the typical start-up run is held for 2 us and read in 150-cycle windows
@@ -125,24 +125,31 @@ def main():
     cover_low, cover_high = ringmeas.coverage(bands)
     overlap = ringmeas.overlap_min(bands)
 
-    # tuning curve of the band nearest 700 MHz at V_mid, K_P along it
+    # the band nearest 700 MHz at V_mid: its dense tuning curve at the typical corner, its gains elsewhere
+    typical = corner.process == "tt"
     centre = {band: measured[1].frequency for band, measured in results.items()}
     band = ringmeas.nearest(centre, TARGET)
     ends = [point.frequency for point in results[band]]
-    # 50 mV up to just above the knee, 100 mV where the curve bends gently
-    knee = middle + 0.1
-    vint = ringmeas.grid(low, knee, CURVE_STEP) + ringmeas.grid(knee, high, 2 * CURVE_STEP)[1:]
-    curve = ringmeas.tuning_curve(band, vint, middle, folder, kp_vint=ringmeas.grid(low, high, KP_STEP),
-                                  delta=GAIN_STEP, slow=0.85 * min(ends), fast=1.15 * max(ends))
-    ki = [curve.ki(value) for value in curve.vint]
-    kp = [curve.kp_at(value) for value in curve.vint]
-    linear_low, linear_high = ringmeas.widest_within(curve.vint, ki, KI_RATIO)
-    lock = curve.lock(TARGET)
-    with open(os.path.join(folder, "ring_curve.csv"), "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["band", "vint_v", "f_mhz", "ki_mhz_per_v", "kp_mhz_per_v"])
-        for value, frequency, slope, gain in zip(curve.vint, curve.freq, ki, kp):
-            writer.writerow([band, f"{value:.3f}", f"{frequency / 1e6:.3f}", f"{slope / 1e6:.1f}", f"{gain / 1e6:.1f}"])
+    bounds = {"slow": 0.85 * min(ends), "fast": 1.15 * max(ends)}
+    if typical:
+        # 50 mV up to just above the knee, 100 mV where the curve bends gently
+        knee = middle + 0.1
+        vint = ringmeas.grid(low, knee, CURVE_STEP) + ringmeas.grid(knee, high, 2 * CURVE_STEP)[1:]
+        curve = ringmeas.tuning_curve(band, vint, middle, folder, kp_vint=ringmeas.grid(low, high, KP_STEP),
+                                      delta=GAIN_STEP, **bounds)
+        ki = [curve.ki(value) for value in curve.vint]
+        kp = [curve.kp_at(value) for value in curve.vint]
+        linear = ringmeas.widest_within(curve.vint, ki, KI_RATIO)
+        lock = curve.lock(TARGET)
+        k_integral, k_proportional = curve.ki(middle), curve.kp_at(middle)
+        with open(os.path.join(folder, "ring_curve.csv"), "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["band", "vint_v", "f_mhz", "ki_mhz_per_v", "kp_mhz_per_v"])
+            for value, frequency, slope, gain in zip(curve.vint, curve.freq, ki, kp):
+                writer.writerow([band, f"{value:.3f}", f"{frequency / 1e6:.3f}", f"{slope / 1e6:.1f}",
+                                 f"{gain / 1e6:.1f}"])
+    else:
+        _, k_integral, k_proportional = ringmeas.gains(band, middle, middle, folder, delta=GAIN_STEP, **bounds)
 
     # band table
     ordered = ringmeas.ordered(bands)
@@ -161,7 +168,6 @@ def main():
                              f"{centre_point.current * vdd * 1e3:.2f}"])
 
     # start-up from a supply ramp; at the typical corner the same run gives the drift
-    typical = corner.process == "tt"
     expected = centre[band]
     settled, wave = start_up(corner, band, expected, DRIFT_RUN if typical else START_RUN)
     if typical:
@@ -173,12 +179,13 @@ def main():
     print(f"overlap_min_pct = {overlap:.2f}")
     print(f"top_mhz = {top.frequency / 1e6:.1f}")
     print(f"curve_band = {band}")
-    print(f"ki_mhz_per_v = {curve.ki(middle) / 1e6:.1f}")
-    print(f"kp_mhz_per_v = {curve.kp_at(middle) / 1e6:.1f}")
-    print(f"ki_linear_low_v = {linear_low:.3f}")
-    print(f"ki_linear_high_v = {linear_high:.3f}")
-    if lock is not None:
-        print(f"lock_700_v = {lock:.4f}")
+    print(f"ki_mhz_per_v = {k_integral / 1e6:.1f}")
+    print(f"kp_mhz_per_v = {k_proportional / 1e6:.1f}")
+    if typical:
+        print(f"ki_linear_low_v = {linear[0]:.3f}")
+        print(f"ki_linear_high_v = {linear[1]:.3f}")
+        if lock is not None:
+            print(f"lock_700_v = {lock:.4f}")
     print(f"started = {0 if settled is None else 1}")
     if settled is not None:
         print(f"start_ns = {settled * 1e9:.1f}")
