@@ -160,4 +160,8 @@ as a deck bench.
      - 50.5
      - 0.16
 
-The filter has not been drawn or extracted and has had no mismatch run.
+At ss, -40 C and 1.71 V, a crossed corner outside the sign-off set, the
+transmission gates have a dead zone near 1.0 V and the mid and 0.7 vdda presets
+miss the 1 % limit by far (17.7 %). The crossed runs are recorded with the other
+block benches at crossed corners. The filter has not been drawn or extracted and
+has had no mismatch run.
