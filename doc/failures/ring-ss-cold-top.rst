@@ -1,0 +1,27 @@
+Ring top at slow and cold
+=========================
+
+What failed
+-----------
+
+At the crossing ss, -40 C, 1.71 V (res and cap high), outside the sign-off
+corners, band 15 reached only 690.9 MHz at vint = vdda - 0.4 V and 773.4 MHz
+with both controls at the rail (ring bench, quick case, schematic). The ring
+cannot reach 800 MHz there, so range_high would fail at that crossing.
+
+Cause
+-----
+
+The tail devices run at small overdrive. M7 has its gate on vdda, and M8 and
+M9 see at most vdda - 0.4 V. At -40 C the threshold of the slow NMOS rises by
+about 0.1 V, which takes more current than the higher mobility gives back, so
+the ring runs slower cold than at ss_125C_1v71 (934.7 MHz at the same point).
+
+Fix
+---
+
+None yet. The ring is to be recentred for the extracted layout, which already
+needs more speed at ss (an extracted ring runs at 0.45 to 0.8 of its
+schematic). That recentring must take ss at -40 C as its slow end, for example
+with wider or shorter tail devices or a tail whose fixed part is biased from
+the bias block rather than from vdda.
