@@ -41,6 +41,13 @@ schematics as committed.
 Results
 -------
 
+The lpf rows are from the filter with the preset switches that its document
+gives, run with
+``signoff sim CONFIG lpf --corner NAME -j 1 --out build/signoff/lpfcold-NAME``.
+The leakage column is the largest current on vint from a DC sweep of vint from
+0.2 to 1.6 V with every preset low, in plain ngspice on the netlists and corner
+models of the same runs.
+
 .. list-table:: lpf bench (limit of preset_settle 1 %)
    :header-rows: 1
 
@@ -49,26 +56,31 @@ Results
      - worst slot
      - release_step_mv
      - drift_mv_per_us
+     - leakage (nA)
    * - ss_n40C_1v71
-     - 17.75
-     - mid from vdda (hi from vss 17.70)
-     - -0.86
+     - 0.46
+     - hi from vss (mid from vdda 0.44)
+     - 0.90
      - 0.00
+     - 0.006
    * - ff_125C_1v71
      - 0.37
      - lo from vdda
-     - -1.07
-     - -0.03
+     - 1.06
+     - -0.04
+     - 0.22
    * - ss_125C_1v71_rclow
      - 0.40
      - lo from vdda
-     - -0.98
+     - 1.69
      - -0.03
+     - 0.22
    * - ff_n40C_1v89_rchigh
      - 0.15
      - lo from vdda
-     - -1.19
+     - 0.25
      - 0.00
+     - 0.015
 
 .. list-table:: bias bench (limit of bias_start 2 us)
    :header-rows: 1
@@ -135,20 +147,17 @@ each.
 Findings
 --------
 
-The preset misses its limit at ss_n40C_1v71. At the middle tap both devices of
-the transmission gate have about 0.86 V of gate drive, and with the body effect
-at -40 C in the slow corner neither threshold is below it, so the gate has a dead
-zone around 1.0 V. C_I stopped near 1.0 V from either side, on the way down to
-V_mid and on the way up to the 0.7 vdda preset. The other presets and corners
-settle to within 0.4 %. A rerun of that case with the nodes saved showed vint
-still creeping toward the tap by 0.8 mV/ns at the end of the hold. The case is
-not mended. Two remedies were tried on a
-scratch copy of the filter. Low-threshold transmission gates settled everywhere
-but leaked about 1 uA into C_I at ff_125C_1v71. Dividers switched at the rails,
-with C_I wired to their taps, have no dead zone and settled fully at every corner
-tried, but the junction and gate charge of the rail switches moved vint by 3 to
-17 mV at release and their on-resistance moved the presets by up to 3 % of their
-share. The design choice between these is open.
+The first run of the lpf bench missed its limit at ss_n40C_1v71 by 17.7 %. At
+the middle tap both devices of each transmission gate had about 0.86 V of gate
+drive, and with the body effect at -40 C in the slow corner neither threshold was
+below it, so C_I stopped near 1.0 V from either side, on the way down to V_mid and
+on the way up to the 0.7 vdda preset. Low-threshold gates removed the stall but
+leaked about 1 uA into C_I at ff_125C_1v71. Dividers switched at the rails, with
+C_I on their taps, moved vint by 3 to 17 mV at release and the presets by up to
+3 % of their share. The filter now puts the PMOS of the middle and high gates in
+wells tied to their own taps and doubles the middle gate, which settles every
+preset within 0.46 % at every crossed corner with under 0.25 nA of leakage and
+under 2 mV of release step. The filter document gives the switches.
 
 The bias current follows the resistor corner more than the process. The sign-off
 corners pair high resistors with the slow process and low with the fast, which

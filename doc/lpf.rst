@@ -74,12 +74,51 @@ The foot goes to vss through three 100 um NMOS switches in parallel, one gated
 by each preset line, so the ladder draws current (225 uA at tt_27C_1v80) only while
 a preset is asserted. With every preset low the ladder rests at vdda.
 
-Each tap reaches vint through a transmission gate of 20/0.5 NMOS and 40/0.5 PMOS,
-driven by the preset and its complement. The source resistance seen by C_I is
-about 2 kohm at the middle tap. L stays at 0.5 um because gates of 0.15 um, even at
-half the width, leaked about 24 nA into C_I at ss_125C_1v71 with the taps at vdda,
-against the 2 uA of cp_i. The foot switches pull the taps up by
-about 0.25 % of their share, which is included in the settling figure below.
+Each tap reaches vint through a transmission gate driven by the preset and its
+complement, with L = 0.5 um on every device.
+
+.. list-table:: Preset switches
+   :header-rows: 1
+
+   * - Tap
+     - NMOS
+     - PMOS
+     - PMOS well
+   * - tap_lo
+     - 20/0.5
+     - 40/0.5
+     - vdda
+   * - tap_mid
+     - 40/0.5
+     - 80/0.5
+     - tap_mid
+   * - tap_hi
+     - 20/0.5
+     - 40/0.5
+     - tap_hi
+
+Near 1.0 V neither device of a gate with its PMOS well on vdda conducts well at
+ss and -40 C, because the source of each is raised against its body. The PMOS of
+the middle and high gates therefore sits in its own n-well tied to its tap, which
+removes its body effect at the end of the hold. With every preset low the ladder
+rests at vdda, so those wells are then at vdda as before. The middle gate is
+doubled for the last 0.15 V down to V_mid at that corner, where both of its
+devices are in weak inversion. The low gate keeps its well on vdda, because tap_lo sits below vint
+during the other presets and a well on it would be forward biased by up to
+0.4 vdda.
+
+Two junctions are forward biased for a short time by design. At the start of a
+preset from vdda, the PMOS drains of the middle and high gates on vint are up to
+0.85 V above their wells until C_I comes down, and during the high preset the
+middle gate's drain sits about 0.2 vdda (0.35 V) above tap_mid. In the models
+this is only diode current, which the ladder absorbs (the high preset settles to
+0.07 % at 125 C). The vertical PNP that the drain, well and substrate form is not
+modelled, so the two wells need substrate taps around them in the layout.
+
+L stays at 0.5 um because gates of 0.15 um, even at half the width, leaked about
+24 nA into C_I at ss_125C_1v71 with the taps at vdda, against the 2 uA of cp_i.
+The foot switches pull the taps up by about 0.25 % of their share, which is
+included in the settling figure below.
 
 The sequencer holds a preset for 32 reference cycles (320 ns) with the pumps off.
 C_I must be within 1 % of its preset share of vdda at the end of that hold from
@@ -107,7 +146,8 @@ answers in tests/test_lpf_check.py.
 Results
 -------
 
-From ``signoff sim signoff/gonlane.toml lpf --corner CORNER`` on the schematic.
+From ``signoff sim signoff/gonlane.toml lpf --corner CORNER -j 1 --out
+build/signoff/lpfcold-CORNER`` on the schematic with the preset switches above.
 
 .. list-table:: lpf bench
    :header-rows: 1
@@ -120,21 +160,28 @@ From ``signoff sim signoff/gonlane.toml lpf --corner CORNER`` on the schematic.
    * - tt_27C_1v80
      - 0.26
      - lo from vdda
-     - -1.14
+     - 0.97
      - 0.00
    * - ss_125C_1v71
      - 0.31
      - lo from vdda
-     - -0.79
+     - 1.27
      - -0.02
    * - ff_n40C_1v89
      - 0.19
-     - lo from vdda
-     - -1.49
+     - lo from vss
+     - 0.33
      - 0.00
 
+The leakage of the off switches was measured by a DC sweep in plain ngspice on
+the netlists and corner models of the runs above (scratch decks in
+build/work/lpfcold), with every preset low and vint forced from
+0.2 to 1.6 V. It is at most 0.015 nA at tt_27C_1v80 and ff_n40C_1v89 and 0.22 nA
+at ss_125C_1v71, drawn out of C_I by the junctions on vint.
+
 From benches/lpf_check.sp through a scratch signoff configuration that lists it
-as a deck bench.
+as a deck bench (bench lpfcheck, ``-j 1 --out build/signoff/lpfcold-check-CORNER``),
+with the preset switches above.
 
 .. list-table:: lpf_check
    :header-rows: 1
@@ -148,20 +195,21 @@ as a deck bench.
      - 2.52
      - -2.88
      - 50.1
-     - 0.17
+     - 0.12
    * - ss_125C_1v71
      - 3.00
      - -3.28
      - 55.6
-     - 0.18
+     - 0.15
    * - ff_n40C_1v89
      - 2.18
      - -2.47
      - 50.5
-     - 0.16
+     - 0.10
 
-At ss, -40 C and 1.71 V, a crossed corner outside the sign-off set, the
-transmission gates have a dead zone near 1.0 V and the mid and 0.7 vdda presets
-miss the 1 % limit by far (17.7 %). The crossed runs are recorded with the other
-block benches at crossed corners. The filter has not been drawn or extracted and
-has had no mismatch run.
+The lpf bench was also run at four crossed corners outside the sign-off set,
+and these runs are recorded with the other block benches at crossed corners. The
+worst is 0.46 % at ss, -40 C and 1.71 V, for the high preset from vss. The
+leakage into C_I is at most 0.22 nA at every crossed corner, and the release step
+at most 1.69 mV. The filter has not been drawn or extracted and has had no
+mismatch run.

@@ -218,7 +218,7 @@ C {lab_pin.sym} 520 1370 0 1 {name=l134 lab=pre_hi_b}
 C {lab_pin.sym} 480 1400 0 0 {name=l135 lab=pre_hi}
 C {lab_pin.sym} 520 1430 0 1 {name=l136 lab=vss}
 C {lab_pin.sym} 520 1400 0 1 {name=l137 lab=vss}
-T {inverters for the complements, sized for the 40 um gates} 60 1450 0 0 0.2 0.2 {}
+T {inverters for the complements, sized for the 40 to 80 um gates} 60 1450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1400 0 0 {name=M17 L=0.5 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1370 0 1 {name=l138 lab=vint}
 C {lab_pin.sym} 780 1400 0 0 {name=l139 lab=pre_lo}
@@ -229,16 +229,16 @@ C {lab_pin.sym} 820 1170 0 1 {name=l142 lab=tap_lo}
 C {lab_pin.sym} 780 1200 0 0 {name=l143 lab=pre_lo_b}
 C {lab_pin.sym} 820 1230 0 1 {name=l144 lab=vint}
 C {lab_pin.sym} 820 1200 0 1 {name=l145 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1400 0 0 {name=M19 L=0.5 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1400 0 0 {name=M19 L=0.5 W=40 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1370 0 1 {name=l146 lab=vint}
 C {lab_pin.sym} 980 1400 0 0 {name=l147 lab=pre_mid}
 C {lab_pin.sym} 1020 1430 0 1 {name=l148 lab=tap_mid}
 C {lab_pin.sym} 1020 1400 0 1 {name=l149 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1200 0 0 {name=M20 L=0.5 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1200 0 0 {name=M20 L=0.5 W=80 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1170 0 1 {name=l150 lab=tap_mid}
 C {lab_pin.sym} 980 1200 0 0 {name=l151 lab=pre_mid_b}
 C {lab_pin.sym} 1020 1230 0 1 {name=l152 lab=vint}
-C {lab_pin.sym} 1020 1200 0 1 {name=l153 lab=vdda}
+C {lab_pin.sym} 1020 1200 0 1 {name=l153 lab=tap_mid}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=M21 L=0.5 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1370 0 1 {name=l154 lab=vint}
 C {lab_pin.sym} 1180 1400 0 0 {name=l155 lab=pre_hi}
@@ -248,9 +248,13 @@ C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=M22 L=0.5 W=40 nf=4 mult=1 mo
 C {lab_pin.sym} 1220 1170 0 1 {name=l158 lab=tap_hi}
 C {lab_pin.sym} 1180 1200 0 0 {name=l159 lab=pre_hi_b}
 C {lab_pin.sym} 1220 1230 0 1 {name=l160 lab=vint}
-C {lab_pin.sym} 1220 1200 0 1 {name=l161 lab=vdda}
-T {wide enough that the mid preset settles to 0.3 % in 320 ns at ss} 760 1450 0 0 0.2 0.2 {}
-T {L=0.5 keeps the off leakage into C_I low at 125 C} 760 1470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 1200 0 1 {name=l161 lab=tap_hi}
+T {20/40 at the low tap, where the NMOS has 1.2 V of drive and settles alone} 760 1450 0 0 0.2 0.2 {}
+T {40/80 at the middle tap, doubled for the last 0.15 V down to V_mid at ss and -40 C} 760 1470 0 0 0.2 0.2 {}
+T {20/40 at the high tap, enough once its well has no body effect} 760 1490 0 0 0.2 0.2 {}
+T {wells of the mid and high PMOS on their own taps, so they conduct near 1.0 V at ss and -40 C} 760 1510 0 0 0.2 0.2 {}
+T {the taps rest at vdda with every preset low, so the wells are then at vdda} 760 1530 0 0 0.2 0.2 {}
+T {L=0.5 keeps the off leakage into C_I low at 125 C} 760 1550 0 0 0.2 0.2 {}
 T {ladder foot, one switch for each preset} 1460 1120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 1400 0 0 {name=M23 L=0.15 W=100 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 1370 0 1 {name=l162 lab=foot}
