@@ -180,7 +180,7 @@ band's frequency from the sweep. The ring started at every corner, at 196.6 ns
 
 At the typical corner the same deck runs for 2 us, and the frequency of the
 150 cycles after 0.5 us is compared with that of the last 150 cycles. Band 11
-read 695.8006 MHz in both, a change below 0.1 ppm (row ring_drift, limit
+read 695.8006 MHz in both, a change of 0.03 ppm (row ring_drift, limit
 100 ppm). The floating-plate ring had risen from 696.79 MHz at 0.3 us to
 697.45 MHz at 2.85 us in the same band.
 
@@ -210,9 +210,9 @@ Bench
 The bench also writes ring_table.csv (every band) and, at the typical corner,
 ring_curve.csv in its run folder. At the other corners it reads K_I and K_P at
 vdda/2 from +-50 mV steps instead of the whole curve, and runs the start-up case
-for 300 ns. ngspice used 9.4 CPU minutes at tt_27C_1v80 (the 2 us run about 4 of
-them), 4.9 at ss_125C_1v71 and 7.5 at ff_n40C_1v89, with other jobs
-sharing the machine. The runs at ff take the longest, because the bands there
+for 300 ns. ngspice used 9.4 and 12.5 CPU minutes in two runs at tt_27C_1v80 (the 2 us
+run about 4 of them), 4.9 at ss_125C_1v71 and 7.5 at ff_n40C_1v89, with other
+jobs sharing the machine. The runs at ff take the longest, because the bands there
 are fastest and a time step costs more. `python3 benches/ring.py quick` runs
 only bands 0 and 15 and the start-up case in band 15, for corners outside the
 sign-off set (see "Ring at corner crossings").
