@@ -531,16 +531,18 @@ def main():
         window_end = after[SHORT_CYCLES]
         charge = sum(loopmeas.net_charge(waves["time"], waves[f"i_{name[1:]}"], release, window_end)
                      for name in PUMPS)
-        # the oscillator's starting frequency comes from the quiet time between the release and the
-        # first edge that the detector sees, because C_I is still slewing under the preset before it
+        # The oscillator's starting frequency comes from the quiet time between the release and the first
+        # edge that the detector sees, before which C_I is still moving under the preset switch. Its change
+        # is the mean over the window less that, because the modulator's detector errors ripple vprop by
+        # several hundred ppm from cycle to cycle.
         vco = loopmeas.rising_edges(waves["time"], waves["fvco"], vdd)
         divider = loopmeas.rising_edges(waves["time"], waves["div"], vdd)
         quiet = (release + QUIET_MARGIN, min(after[0], divider[divider > release][0]))
-        span = quiet[1] - quiet[0]
-        change = loopmeas.frequency_change(vco, quiet[0], window_end, span)
+        start_frequency = loopmeas.mean_frequency(vco, *quiet)
+        change = loopmeas.mean_frequency(vco, after[0], window_end) - start_frequency
+
         # The starting error is the mean that the detector would see over the window with no correction:
         # the phase step less the drift of the starting frequency error.
-        start_frequency = loopmeas.mean_frequency(vco, *quiet)
         drift = (start_frequency / TARGET - 1) * (after[:SHORT_CYCLES + 1] - after[0])
         open_loop = response[0] - float(np.mean(drift))
         figures["wrong_signs"] = loopmeas.wrong_signs(open_loop, charge, change)

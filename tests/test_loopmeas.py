@@ -317,17 +317,21 @@ def test_net_charge():
 
 
 @pytest.mark.parametrize("before, after", ((700e6, 701e6), (701e6, 700e6)))
-def test_frequency_change(before, after):
+def test_mean_frequency(before, after):
     start = 100e-9
     early = start + np.arange(20) / before
     late = early[-1] + np.arange(1, 41) / after
-    change = loopmeas.frequency_change(np.concatenate((early, late)), start, late[-1], 20e-9)
-    assert change == pytest.approx(after - before, abs=1.0)
+    edges = np.concatenate((early, late))
+    assert loopmeas.mean_frequency(edges, start, early[-1]) == pytest.approx(before, rel=1e-9)
+    assert loopmeas.mean_frequency(edges, early[-1], late[-1]) == pytest.approx(after, rel=1e-9)
+    # a window across both holds the mean over its whole periods
+    both = loopmeas.mean_frequency(edges, start, late[-1])
+    assert both == pytest.approx(59 / (19 / before + 40 / after), rel=1e-9)
 
 
-def test_frequency_change_needs_edges():
+def test_mean_frequency_needs_edges():
     with pytest.raises(loopmeas.InputError):
-        loopmeas.frequency_change(np.array([1e-9, 2e-9]), 2e-9, 10e-9, 5e-9)
+        loopmeas.mean_frequency(np.array([1e-9, 2e-9]), 0.0, 10e-9)
 
 
 def test_stuck_bit_fails(tmp_path, monkeypatch, capsys):

@@ -346,15 +346,12 @@ def net_charge(time, current, start, stop):
 
 
 def mean_frequency(vco_edges, start, stop):
+    """Mean fvco frequency over the whole periods between start and stop."""
     inside = vco_edges[(vco_edges >= start) & (vco_edges <= stop)]
     if inside.size < 3:
         raise InputError(f"fewer than three fvco edges from {start:.6g} to {stop:.6g} s")
     return (inside.size - 1) / (inside[-1] - inside[0])
 
-
-def frequency_change(vco_edges, start, stop, span):
-    """Mean fvco frequency over span before stop less that over span after start."""
-    return mean_frequency(vco_edges, stop - span, stop) - mean_frequency(vco_edges, start, start + span)
 
 
 def wrong_signs(start_error, charge, frequency_change):
