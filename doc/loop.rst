@@ -110,7 +110,7 @@ after the release, and is not part of CI.
      - all
      - the corrected error at the first edge, the oscillator's frequency between the release and the first edge
        that the detector sees, the starting error that wrong_signs judges against, and the two signed quantities
-       that it judges
+       that it judges (the frequency change is the mean over the ten cycles less the starting frequency)
 
 The sign checks use the first ten cycles at every corner, because over a whole settling run the net charge of a
 type-II loop after a phase step returns to zero. The starting error that they judge against is the mean error that
@@ -124,33 +124,59 @@ Results
 -------
 
 The runs below are `signoff sim signoff/gonlane.toml loop --corner CORNER -j 1 --out build/signoff/loop-CORNER`
-with the bench of commit 6e720b2 (ss) and the blocks in the working tree at 01:10 UTC on 21 December 2026, which
-held the detector and pumps of commit 6326eb2 and a ring stage with uncommitted changes. The whole run at
-tt_27C_1v80 and the run at ff_n40C_1v89 are listed below when they have finished.
+on the blocks in the working tree on 21 December 2026 (detector and pumps of commit 6326eb2, the drift-free ring
+stage). ss used the bench of commit 6e720b2 and tt that of commit 4d63a70. Their sign figures are recomputed from
+the runs' own loop.dat with the frequency check of commit 7496ef7 (mean over the ten cycles); the figures that the
+runs printed with the older check (the last short span of the window) are given in brackets.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - ss_125C_1v71
+     - tt_27C_1v80 (whole run, 2.0 us)
+     - ss_125C_1v71 (ten cycles)
    * - band, I_P code, lock voltage
+     - 11, 4, 1.064 V
      - 14, 3, 0.838 V
    * - vint at the release
+     - 1.067 V
      - 0.836 V (release moved by 1.19 ns past a divider edge)
    * - wrong_counts
      - 0
-   * - wrong_signs
      - 0
+   * - wrong_signs
+     - 0 (1)
+     - 0 (0)
    * - model_error_pct
+     - 65.5
      - 10.4
    * - start_error_ps
+     - 294.0
      - 301.7
    * - start_frequency_error_ppm
+     - +1354
      - -695
+   * - open_loop_error_ps
+     - +226
+     - +336
    * - charge_fc
+     - +67.8
      - +68.1
    * - frequency_change_ppm
-     - +1027
+     - +656 (-61)
+     - +1050 (+1027)
+   * - phase_error_ps (raw)
+     - 75.2 (256.7)
+     -
+   * - freq_error_ppm
+     - 135.0
+     -
+   * - power_mw
+     - 4.28
+     -
+   * - lock_detect
+     - 0
+     -
 
 At ss the corrected error fell from 302 ps to 266 ps over the ten cycles. cp_p's charge in each cycle followed the
 detector's raw error, which the modulator moves by up to 1.4 ns (+25.3 fC for the first cycle's 1.10 ns UP and
@@ -158,10 +184,14 @@ detector's raw error, which the modulator moves by up to 1.4 ns (+25.3 fC for th
 by 2 to 6 mV, which is what the charge on C_P gives, so the proportional path no longer moved several times its
 linear figure as in the first loop.
 
-An earlier run at ss with blocks of about 00:20 UTC released with C_I still slewing under the preset switch (the
-first form of the bench measured the starting frequency before the release) and gave model_error_pct 49.3 with the
-same machinery. Its starting frequency, measured between the release and the first detector edge, was 355 ppm
-above the target, and the oscillator rose by about 1 MHz within two cycles.
+At tt the loop started 3.2 mV above the lock voltage, with vprop at 0.901 V, and the
+oscillator ran 870 to 1350 ppm fast before the first detector edge. The corrected error fell from 294 ps through
+zero at 0.15 us to -185 ps at 0.45 us, and returned to +30 ps by 1.8 us while vint fell by 4.8 mV. That is the
+integral path removing the starting frequency error with the loop zero's time constant of about 1.3 us, and it is
+the shape that the first loop showed (-415 ps at 0.2 us and a 1 us tail). The model starts without a frequency
+error, so model_error_pct reads 65 % at tt, and the last microsecond still drifted by about 95 ps, which leaves
+freq_error_ppm at 135. The starting frequency error comes from the preset: a linear fit of the preset switch over
+0.2 V left C_I 3.2 mV high, and the switch is far from linear there.
 
 Run time
 --------
@@ -172,7 +202,10 @@ Run time
    * - corner
      - CPU minutes
      - parts
+   * - tt_27C_1v80
+     - 33.9
+     - presets and model runs 4.1, operating points under 0.1, first run 1.0, main run 28.8
    * - ss_125C_1v71
      - 7.2
-     - ring, pump and filter runs for the presets and the model 3.1, operating points under 0.1, two first runs
-       1.9 (the release moved once), main run 2.1
+     - presets and model runs 3.1, operating points under 0.1, two first runs 1.9 (the release moved once),
+       main run 2.1
