@@ -191,3 +191,86 @@ Outputs
      - spur sweep, jitter lines (typical corner), supply
    * - model_checks.csv
      - lock placement check, number of loops checked and of cal_fail cases
+
+Results
+-------
+
+The figures below are from ``signoff sim signoff/gonlane.toml model --corner
+CORNER -j 1`` on the schematics, with the ring of commit 97320d0 and the pumps and
+detector of commit 1bdfe81 and the model of commit f144c6b (later model commits
+change tests and documents alone). The ss and ff runs used the filter before
+commit 0ecf7c5 and the tt run the filter of 0ecf7c5, whose change is in the
+preset switches alone. CPU time is the
+user time of the whole run on a shared machine with five to seven other
+simulations running.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+     - Limit
+   * - bw_min_mhz
+     - 0.943
+     - 0.994
+     - 0.671
+     - at least 0.7
+   * - bw_max_mhz
+     - 1.460
+     - 1.595
+     - 1.427
+     - at most 1.6
+   * - pm_min_deg
+     - 54.1
+     - 51.2
+     - 58.3
+     - at least 50
+   * - lock_time_us
+     - 15.66
+     - 15.65
+     - 15.72
+     - at most 20
+   * - frac_spur_dbc
+     - -61.7
+     - -63.0
+     - -61.6
+     - at most -40 (stretch)
+   * - jitter_rms_ps (estimate)
+     - 12.7
+     - 
+     - 
+     - at most 15
+   * - fom_db (estimate)
+     - -211.5
+     - 
+     - 
+     - at most -201 (stretch)
+   * - I_P code at 600, 700, 800 MHz
+     - 4, 4, 4
+     - 3, 3, 3
+     - 4, 4, 4
+     - 1 to 15
+   * - lock points checked
+     - 9
+     - 5
+     - 9
+     - 
+   * - CPU minutes
+     - 15.4
+     - 4.9
+     - 22.1
+     - aim 8
+
+At tt_27C_1v80 the jitter estimate is worst at code 3 (ring 10.9 ps, pumps
+5.3 ps, filter 3.3 ps, modulator 1.8 ps, folding 0.4 ps), which the count
+quantisation allows in band 11 beside the nominal code 4.
+
+At ff_n40C_1v89 the narrowest loop is band 4 at 800 MHz, locked at vint = 1.43 V
+near the top of its control range, where K_P is 112 MHz/V against about
+190 MHz/V at its 700 MHz lock point. The search would take band 6 for 800 MHz
+(807 MHz at V_mid), so band 4 is an alternate two bands away, and its code was
+set from the swing at V_mid. The lock time is set by the sequencer's 11.8 to
+12.5 us up to loop_en; acquisition then takes 3.2 to 3.8 us, of which 3.2 us is
+the lock detector's five windows.

@@ -27,3 +27,9 @@ search chooses the band. The grid widens to 200 mV above vdd/2 + 0.1 V, where th
 curve bends gently, and the walk skips a band that lies two bands clear of the
 span. The spur sweep and the jitter estimate take the gains of the 700 MHz lock
 point instead of one lock point for each fractional word.
+
+With these the bench took 15.4 CPU minutes at tt_27C_1v80 (of which about
+4 minutes are the noise runs of the jitter estimate), 4.9 at ss_125C_1v71 and
+22.1 at ff_n40C_1v89, on a machine shared with five to seven other simulations.
+At ff_n40C_1v89 eight bands still reach a target and each ring8 step is the
+slowest, so the aim of 8 minutes is not met there.

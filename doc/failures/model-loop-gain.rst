@@ -39,6 +39,13 @@ currents at the design point (fractional words 1, 37 and 64).
 Fix
 ---
 
-No fix is in place. The loop needs the ring's gains near 100 MHz/V at the
-lock points (or the gain calibration that scales the I_P code), and UP/DN
-matching of the proportional pump near the 5 % target at every corner.
+The model now runs every loop at the I_P code that the sequencer's gain
+calibration chooses for that band and target, including the codes that the
+monitor's count quantisation allows, and takes K_I and K_P from a measured curve
+at the lock point. The proportional pump has since been matched at every corner.
+With these, the bandwidth and margin rows are met at tt_27C_1v80 and
+ss_125C_1v71 (see the model document for the runs). At ff_n40C_1v89 the narrowest
+loop reads 0.671 MHz at the top of an alternate band, because K_P falls from
+about 250 to 110 MHz/V along vint and the calibration sets the code from the
+secant of its swing at V_mid. A control range in which K_P stays within a factor
+of 1.5, or a calibration swing closer to the lock point, would remove it.
