@@ -105,8 +105,8 @@ def search_band(held, target):
 
 
 def measure_blocks(corner, bands=None, targets=LOCK_TARGETS):
-    """Block figures at this corner. Every band that reaches one of the targets gets a
-    curve around its lock points. Bands named instead get theirs over the part of
+    """Block figures at this corner. Every band that reaches one of the targets, and whose
+    held frequency the band search accepts for it, gets a curve around its lock points. Bands named instead get theirs over the part of
     min(targets) to max(targets) that they reach. A band that the search would choose
     for a target also gets it down or up to V_mid."""
     pumps = blocks.pumps(corner)
@@ -118,16 +118,26 @@ def measure_blocks(corner, bands=None, targets=LOCK_TARGETS):
         coarse = {band: ring.band_frequencies(corner, band, points, f"model_ring_b{band:02d}")
                   for band in bands}
     found = Blocks(corner.vdd, pumps, lpf, coarse)
-    chosen = [band for band in coarse if served(coarse[band], targets)] if bands is None else list(bands)
-    if not chosen:
-        raise SimulationError("no band reaches the targets")
-
     mid_index = 1
     held = {band: coarse[band][mid_index] for band in coarse}
+    window = sequence.counts()["band_window"]
+
+    # The search accepts a band only if its held count lies within 1/window of the
+    # target, so a band further away never carries that target.
+    def reach_of(band):
+        if bands is not None:
+            return list(targets)
+        return [target for target in served(coarse[band], targets)
+                if abs(held[band] - target) * window <= target]
+
+    chosen = [band for band in coarse if reach_of(band)]
+    if not chosen:
+        raise SimulationError("no band that the search accepts reaches the targets")
+
     searched = {search_band(held, target) for target in targets}
     low, high = ring.control_range(corner.vdd)
     for band in chosen:
-        reach = served(coarse[band], targets) if bands is None else list(targets)
+        reach = reach_of(band)
         include = [found.vmid] if band in searched else []
         curve, swing = ring.measure_curve(corner, band, coarse[band], corner.vdd / 2, found.swings(),
                                           found.vmid, (min(reach), max(reach)), include)

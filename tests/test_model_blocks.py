@@ -127,6 +127,10 @@ LPF = {"rp": 6.6e3, "cp_loop": 6.7e-12, "r3": 10e3, "c3_loop": 1.8e-12, "ci": 10
        "fp_loop": 3.6e6, "f3_loop": 9e6, "vref": 0.901}
 
 
+# 650 MHz is the held frequency of band 8, so that band carries a target
+STAND_IN_TARGETS = (600e6, 650e6, 700e6, 800e6)
+
+
 def linear_ring(ki=100e6, kp=150e6):
     # stands in for tools.ringmeas: linear in both ports, 650 MHz at the middle of band 8
     def frequencies(corner, band, points, name, slow=300e6, fast=2.5e9):
@@ -142,14 +146,13 @@ def blocks_at(monkeypatch):
         monkeypatch.setattr(blocks, "pumps", lambda corner: PUMPS)
         monkeypatch.setattr(blocks, "loop_filter", lambda corner: LPF)
         monkeypatch.setattr(ring, "band_frequencies", linear_ring(ki, kp))
-        return measure.measure_blocks(StandInCorner())
+        return measure.measure_blocks(StandInCorner(), targets=STAND_IN_TARGETS)
     return make
 
 
 def test_blocks_measure_curves_and_swings(blocks_at):
     found = blocks_at()
-    targets = (600e6, 700e6, 800e6)
-    assert set(found.curves) == {b for b in found.coarse if measure.served(found.coarse[b], targets)}
+    assert set(found.curves) == {7, 8, 9, 10}
     curve = found.curves[8]
     vint = curve.lock(650e6 + 150e6 * (0.901 - 0.9), found.vref)
     assert vint == pytest.approx(0.9, abs=1e-6)
@@ -158,6 +161,17 @@ def test_blocks_measure_curves_and_swings(blocks_at):
     up, dn, held = found.swing_freq[8]
     assert held == pytest.approx(650e6 + 150e6 * 0.001)
     assert up - dn == pytest.approx(150e6 * 6.6e3 * 80e-6, rel=1e-6)
+
+
+def test_only_bands_that_the_search_accepts_get_curves(blocks_at):
+    # with a wide integral range band 6 reaches 600 MHz from 528 MHz held, 12 % away
+    found = blocks_at(ki=300e6)
+    held = {b: found.coarse[b][1] for b in found.coarse}
+    reaching = {b for b in found.coarse if measure.served(found.coarse[b], STAND_IN_TARGETS)}
+    accepted = {b for b in reaching
+                if any(abs(held[b] - t) * 16 <= t for t in measure.served(found.coarse[b], STAND_IN_TARGETS))}
+    assert 6 in reaching and 6 not in accepted
+    assert set(found.curves) == accepted
 
 
 COUNTS = {"gain_settle": 32, "gain_window": 128, "gain_windows": 2, "gain_target": 389}
