@@ -489,7 +489,7 @@ def main():
         start = preset_start(corner, vint, hold)
         _, driven = open_top(folder)
         initial = starting_state(corner, driven, start, {"xip.vint": start, "xip.xring.r0": vdd, "xip.xring.r4": 0.0})
-        log(f"C_I starts at {start:.4f} V so that the preset switch leaves it at {vint:.4f} V")
+        log(f"C_I starts at {start:.4f} V for a lock voltage of {vint:.4f} V")
 
         # Alignment run up to just after the release. Its reference resumes ALIGN_GUESS after the last
         # hold edge, because a detector left with divider edges alone holds DN, and the run then failed

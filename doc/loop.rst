@@ -125,7 +125,7 @@ Results
 
 The runs below are `signoff sim signoff/gonlane.toml loop --corner CORNER -j 1 --out build/signoff/loop-CORNER`
 on the blocks in the working tree on 21 December 2026 (detector and pumps of commit 6326eb2, the drift-free ring
-stage). ss used the bench of commit 6e720b2 and tt that of commit 4d63a70. Their sign figures are recomputed from
+stage). ss used the bench of commit 6e720b2, and tt and ff that of commit 4d63a70. Their sign figures are recomputed from
 the runs' own loop.dat with the frequency check of commit 7496ef7 (mean over the ten cycles); the figures that the
 runs printed with the older check (the last short span of the window) are given in brackets.
 
@@ -135,47 +135,62 @@ runs printed with the older check (the last short span of the window) are given 
    * - figure
      - tt_27C_1v80 (whole run, 2.0 us)
      - ss_125C_1v71 (ten cycles)
+     - ff_n40C_1v89 (ten cycles)
    * - band, I_P code, lock voltage
      - 11, 4, 1.064 V
      - 14, 3, 0.838 V
+     - 5, 4, 0.803 V
    * - vint at the release
      - 1.067 V
      - 0.836 V (release moved by 1.19 ns past a divider edge)
+     - 0.908 V (C_I started at the 0.1 V limit)
    * - wrong_counts
+     - 0
      - 0
      - 0
    * - wrong_signs
      - 0 (1)
      - 0 (0)
+     - 0 (0)
    * - model_error_pct
      - 65.5
      - 10.4
+     - 1038
    * - start_error_ps
      - 294.0
      - 301.7
+     - 302.7
    * - start_frequency_error_ppm
      - +1354
      - -695
+     - +34800
    * - open_loop_error_ps
      - +226
      - +336
+     - -1437
    * - charge_fc
      - +67.8
      - +68.1
+     - -540
    * - frequency_change_ppm
      - +656 (-61)
      - +1050 (+1027)
+     - -1832 (-6929)
    * - phase_error_ps (raw)
      - 75.2 (256.7)
+     -
      -
    * - freq_error_ppm
      - 135.0
      -
+     -
    * - power_mw
      - 4.28
      -
+     -
    * - lock_detect
      - 0
+     -
      -
 
 At ss the corrected error fell from 302 ps to 266 ps over the ten cycles. cp_p's charge in each cycle followed the
@@ -193,6 +208,13 @@ error, so model_error_pct reads 65 % at tt, and the last microsecond still drift
 freq_error_ppm at 135. The starting frequency error comes from the preset: a linear fit of the preset switch over
 0.2 V left C_I 3.2 mV high, and the switch is far from linear there.
 
+At ff the preset switch pulls C_I to V_mid within about 20 ns, so no start between 0.1 V and vdd - 0.1 V leaves it at
+the lock voltage of 0.803 V, 142 mV below V_mid, at the release. The loop started at 0.908 V with the oscillator
+3.5 % fast, the divider gained about 330 ps a cycle on the reference, and the pumps and the oscillator both moved
+the right way (DN, -1832 ppm). The model comparison has no meaning for such a start. A start in lock at ff needs
+either a preset that holds C_I at the lock voltage or a hold short enough for the switch to leave it there, and
+neither is in the logic's preset mode.
+
 Run time
 --------
 
@@ -209,3 +231,10 @@ Run time
      - 7.2
      - presets and model runs 3.1, operating points under 0.1, two first runs 1.9 (the release moved once),
        main run 2.1
+   * - ff_n40C_1v89
+     - 10.4
+     - presets and model runs 5.6 (the band walk from band 8 to band 5), operating points under 0.1, first run
+       1.2, main run 3.6
+
+The three corners take 51.5 CPU minutes together, over the aim of 40 at tt and 6 at each of ss and ff. Most of the
+excess at ss and ff is the band walk and the curve run of the model's block figures.
