@@ -57,8 +57,6 @@ QUIET_TIME = 4e-9
 HELD_SPAN = 12e-9
 QUIET_MARGIN = 0.2e-9
 BAND_TRIES = 6
-PRESET_SPREAD = 0.1
-PRESET_MARGIN = 0.1
 
 PUMPS = ("xcp_i", "xcp_p")
 
@@ -104,39 +102,6 @@ def presets(corner):
     if vint is None:
         raise BenchError(f"band {band} does not reach {TARGET / 1e6:.2f} MHz")
     return found, band, code, vint
-
-
-def preset_start(corner, vint, hold):
-    """The C_I voltage at time 0 that the filter's preset switch, closed from then until the release,
-    leaves at vint. Two copies of the filter alone start PRESET_SPREAD either side of vint, and the
-    voltage at the release is taken as linear in the starting one between them."""
-    starts = (vint - PRESET_SPREAD, vint + PRESET_SPREAD)
-    lines = [
-        "filter preset pull for the loop bench",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        "vdda vdda 0 {vdd}",
-        "vpre pre_mid 0 {vdd}",
-        "xlow vdda 0 ibias_low vint_low vpf_low vprop_low 0 pre_mid 0 lpf",
-        "xhigh vdda 0 ibias_high vint_high vpf_high vprop_high 0 pre_mid 0 lpf",
-        f".ic v(vint_low)={starts[0]:.6g} v(vint_high)={starts[1]:.6g}",
-        ".options method=trap",
-        f".tran 0.1n {hold:.6g}",
-        f".meas tran end_low find v(vint_low) at={hold:.6g}",
-        f".meas tran end_high find v(vint_high) at={hold:.6g}",
-        ".end",
-    ]
-    values = spice.measures(spice.run(corner.folder, "loop_preset", "\n".join(lines) + "\n"),
-                            ["end_low", "end_high"])
-    slope = (values["end_high"] - values["end_low"]) / (starts[1] - starts[0])
-    if not 0.02 < slope <= 1:
-        raise BenchError(f"the preset switch keeps {slope:.3f} of a C_I offset over the hold")
-    start = starts[0] + (vint - values["end_low"]) / slope
-    if not PRESET_MARGIN < start < corner.vdd - PRESET_MARGIN:
-        # the loop then starts with the frequency error that the preset leaves, which the figures show
-        log(f"C_I would have to start at {start:.3f} V to reach {vint:.3f} V at the release")
-        start = min(corner.vdd - PRESET_MARGIN, max(PRESET_MARGIN, start))
-    return start
 
 
 # stimulus
@@ -485,8 +450,8 @@ def main():
         # value from operating points of its parts, with C_I preset and the ring given an imbalance.
         rises = reference_rises()
         simulate(corner, "loop_op", deck(corner, rises, writes, "op", 40e-12), "loop_op.dat")
-        hold = rises[-1] + 0.2e-9
-        start = preset_start(corner, vint, hold)
+        # a preset start leaves C_I alone through the hold, so it starts at the lock voltage
+        start = vint
         _, driven = open_top(folder)
         initial = starting_state(corner, driven, start, {"xip.vint": start, "xip.xring.r0": vdd, "xip.xring.r4": 0.0})
         log(f"C_I starts at {start:.4f} V for a lock voltage of {vint:.4f} V")

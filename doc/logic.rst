@@ -68,7 +68,7 @@ Pins
      - ring band and proportional pump code, from BAND and IP
    * - pre_mid
      - out
-     - holds C_I at V_mid, high whenever the loop is open
+     - holds C_I at V_mid from the start of a search until the release, and after a failed calibration
    * - pre_lo, pre_hi
      - out
      - always low
@@ -143,8 +143,9 @@ Start-up sequence
 
 After reset the sequencer counts the bias start-up. A write of CTRL with enable and start (0x0b in fractional mode)
 then runs the sequence below, and a start written during the bias wait is kept until the wait is over. While the
-loop is open, pre_mid holds C_I at V_mid, loop_en is low and the divider counts at D = 4, which the monitor's
-targets assume.
+loop is open during a search or calibration, pre_mid holds C_I at V_mid, loop_en is low and the divider counts at
+D = 4, which the monitor's targets assume. After reset, with enable low and during a preset start, pre_mid is low and
+C_I is left where it is.
 
 .. list-table::
    :header-rows: 1
@@ -217,7 +218,8 @@ targets assume.
      - cal_fail high
 
 With CTRL.preset set, start takes the sequencer straight to RELEASE for PRESET_HOLD cycles, from BIAS or IDLE alike,
-BAND and IP keep the values written and cal_done stays low. This fast re-lock is meant for an IP whose bias has been powered for longer
+BAND and IP keep the values written and cal_done stays low. pre_mid stays low, so C_I keeps its voltage through the
+hold and a loop re-closed from stored codes starts at its old lock voltage. This fast re-lock is meant for an IP whose bias has been powered for longer
 than the bias start-up. loop_en rises on the 33rd rising reference edge after the edge that takes the start write,
 and the modulator is started on the 25th. D leaves 4 on the fourth clk_div edge after that, so the divider counts
 N + y before the detector is released. enable low returns the sequencer to IDLE at once, with the loop open and D = 4.

@@ -118,7 +118,7 @@ module seq #(
             ip_load <= 1'b0;
             ip_value <= 4'd0;
             loop_en <= 1'b0;
-            pre_mid <= 1'b1;
+            pre_mid <= 1'b0;
             cal_up <= 1'b0;
             cal_dn <= 1'b0;
             mod_run <= 1'b0;
@@ -155,7 +155,7 @@ module seq #(
                 state <= IDLE;
                 measure <= 1'b0;
                 loop_en <= 1'b0;
-                pre_mid <= 1'b1;
+                pre_mid <= 1'b0;
                 cal_up <= 1'b0;
                 cal_dn <= 1'b0;
                 mod_run <= 1'b0;
@@ -168,7 +168,10 @@ module seq #(
                 timer <= 9'(PRESET_HOLD - 1);
                 measure <= 1'b0;
                 loop_en <= 1'b0;
-                pre_mid <= 1'b1;
+
+                // A preset start leaves C_I where it is, so a loop re-closed from stored
+                // codes starts at its old lock voltage rather than pulling in from V_mid.
+                pre_mid <= !preset;
                 cal_up <= 1'b0;
                 cal_dn <= 1'b0;
                 mod_run <= 1'b0;

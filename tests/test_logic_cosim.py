@@ -89,11 +89,12 @@ def test_readback_and_preset(smoke):
     assert readback[-1] == FRAC
     # the first sample comes before any clock edge, so it shows the reset values
     assert smoke[0, 0] == OPEN_RATIO
-    assert preset_mid[0] == 1
-    assert preset_mid[-1] == 0
-    release = int(np.flatnonzero(preset_mid == 0)[0])
-    assert np.all(preset_mid[release:] == 0)
-    assert np.array_equal(smoke[:, 3], 1 - preset_mid)
+    # a preset start holds the loop open without presetting the filter
+    assert np.all(preset_mid == 0)
+    closed = smoke[:, 3]
+    assert closed[0] == 0 and closed[-1] == 1
+    release = int(np.flatnonzero(closed == 1)[0])
+    assert np.all(closed[release:] == 1)
 
 
 def test_modulator_leads_release(smoke):

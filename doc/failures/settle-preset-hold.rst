@@ -19,7 +19,8 @@ and none after 320 ns). No start voltage can therefore put C_I at the lock volta
 Fix
 ---
 
-None in the circuit, which does what the sequencer asks. The settling run releases the loop from
-V_mid, as the IP itself does after a preset start, and prints vint at the release (vint_release_v)
-beside the lock voltage of the curve (vint_preset_v). The loop then pulls in over the band's own
-residual error as well as the 300 ps phase step.
+A preset start no longer presets the filter. The sequencer keeps pre_mid low through the hold of a
+preset start, so C_I keeps the voltage that it had and a loop re-closed from stored codes starts at its
+old lock voltage. The cold start still presets C_I to V_mid for the search and the calibration. The
+settling and loop benches give C_I the lock voltage of the target as its initial condition and print
+vint at the release beside it.

@@ -67,7 +67,7 @@ module tb_regs;
         expect_read(5, 0, "STATUS reset");
         expect_read(6, 0, "COUNT low");
         expect_read(7, 0, "COUNT high");
-        expect_bit(pre_mid, 1'b1, "pre_mid after reset");
+        expect_bit(pre_mid, 1'b0, "pre_mid after reset");
         expect_bit(pre_lo, 1'b0, "pre_lo after reset");
         expect_bit(pre_hi, 1'b0, "pre_hi after reset");
         expect_bit(cal_fail, 1'b0, "cal_fail after reset");
@@ -110,7 +110,7 @@ module tb_regs;
         write(0, 8'h08);
         expect_read(5, 8'h00, "bad_word cleared by start");
         expect_read(0, 8'h08, "CTRL start alone");
-        expect_bit(pre_mid, 1'b1, "pre_mid with start alone");
+        expect_bit(pre_mid, 1'b0, "pre_mid with start alone");
 
         // BAND and IP drive their outputs
         write(3, 13);
@@ -135,19 +135,20 @@ module tb_regs;
         expect_read(4, 0, "IP 0 accepted");
         write(4, 2);
 
-        // pre_mid falls only once the preset hold of a preset start has passed
+        // a preset start holds the loop open without presetting the filter
         write(0, 8'h01);
-        expect_bit(pre_mid, 1'b1, "pre_mid with enable alone");
+        expect_bit(pre_mid, 1'b0, "pre_mid with enable alone");
         write(0, 8'h0f);
         repeat (20) @(negedge clk_ref);
-        expect_bit(pre_mid, 1'b1, "pre_mid during the preset hold");
+        expect_bit(pre_mid, 1'b0, "pre_mid during the preset hold");
+        expect_bit(loop_en, 1'b0, "loop_en during the preset hold");
         repeat (20) @(negedge clk_ref);
         expect_bit(pre_mid, 1'b0, "pre_mid released");
         expect_bit(loop_en, 1'b1, "loop_en after the preset hold");
         expect_read(0, 8'h0f, "CTRL all");
         write(0, 8'h00);
         @(negedge clk_ref);
-        expect_bit(pre_mid, 1'b1, "pre_mid back with enable low");
+        expect_bit(pre_mid, 1'b0, "pre_mid low with enable low");
         expect_bit(loop_en, 1'b0, "loop_en low with enable low");
 
         // asynchronous reset

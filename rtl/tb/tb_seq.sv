@@ -347,7 +347,7 @@ module tb_seq;
         // enable low opens the loop at once and stops the modulator
         write(0, 8'h00);
         repeat (20) @(posedge clk_ref);
-        expect_true(!loop_en && pre_mid && !cal_up && !cal_dn && d == 4'd4, "enable low left the loop driven");
+        expect_true(!loop_en && !pre_mid && !cal_up && !cal_dn && d == 4'd4, "enable low left the loop driven");
         expect_true(dut.sequencer.state == 4'(IDLE), "not idle with enable low");
 
         // no band brings the count within its window, above or below the bank
