@@ -52,9 +52,10 @@ short mmd run at the target gives the divider's timing.
 The logic is reset and written through a d_source table: IP, NINT, FRAC and BAND on reference edges 3
 to 6, and CTRL with enable, frac_en, preset and start on edge 7. The sequencer holds the filter preset
 for its 32 cycles with loop_en low, starts the modulator 8 cycles before the end, and raises loop_en.
-C_I is given the lock voltage as its initial condition, but the preset hold pulls it to V_mid, so the
-loop is released from V_mid with the band's own residual error (see
-doc/failures/settle-preset-hold.rst).
+C_I is given the lock voltage as its initial condition. A preset start leaves the filter alone through
+the hold, so the loop is released at the lock voltage with the curve's own error, and the bench prints
+vint at the release (vint_release_v). The results below come from runs made before that change, when
+the hold pulled C_I to V_mid (see doc/failures/settle-preset-hold.rst).
 
 A first run stops a few reference cycles after the release. It gives the divider edge nearest the
 first reference edge after the release, less the modulator's own divider phase (tools/loopmeas.py). The main run is
