@@ -6,7 +6,8 @@ and start-up at the worst corner, the logic's sequences and the CPU time of the 
 shown by arithmetic on the plan's equations and the kit's corner files, not by simulation, and the plan was changed
 for each. The last column names the row, test or run that covers the finding today, and says plainly where that
 part is not built yet. Rows C1 to C3 come from a second reading of the plan and the specification, and rows B1 to
-B5 from building the first cut, where a simulation showed a case that the plan had not covered.
+B5 from building the first cut, where a simulation showed a case that the plan had not covered. Rows L1 to L13 come
+from reading the first loop as netlists and waveforms, and rows N1 to N6 from building the second cut.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +32,8 @@ B5 from building the first cut, where a simulation showed a case that the plan h
      - serious
      - Pole ratios w_z = w_c/5, w_p = 6 w_c, w_3 = 15 w_c. The gain calibration measures K_P I_P R_P itself by
        driving cp_p into R_P with C_I held.
-     - Row phase_margin at every corner (model bench). The logic bench case with R_P +22 % and MIM +12 % is not
-       built yet (pending).
+     - Row phase_margin at every corner (model bench, at the calibrated code). The logic bench's case_spread
+       (R_P +22 %, MIM +12 %) calibrates to code 3 with 1.19 MHz and 57.2 degrees at tt.
    * - R3
      - A tuning plan of 460 to 1100 MHz at tt reaches only about 827 MHz at ss before extraction, and its bottom is
        605 MHz at ff.
@@ -55,8 +56,8 @@ B5 from building the first cut, where a simulation showed a case that the plan h
      - serious
      - Closed-loop windows end on the falling reference edge, clear of the modulator's wander, and a locked loop
        must count exactly 64 edges.
-     - Row lock_flag and the logic's own lock-detector test with a loop 1 % slow. The logic bench on the models is
-       not built yet (pending).
+     - Row lock_flag and the logic's own lock-detector test with a loop 1 % slow. The logic bench's
+       case_band_short is a listed miss (row N1 below).
    * - R6
      - With phase 0 alone driving the divider, its buffer carries about 20 fF more and both spacings next to it
        miss 6 ps.
@@ -74,7 +75,8 @@ B5 from building the first cut, where a simulation showed a case that the plan h
        rises at a legal target.
      - moderate
      - 10-bit count, read over two registers.
-     - Register map (COUNT low and high). The monitor and its bench case are not built yet (pending).
+     - Row monitor_count (logic bench, every band at the 600, 700 and 800 MHz targets and the fastest band) and
+       tb_monitor (528 counts in 128 cycles, no wrap).
    * - R9
      - The modulator's share of jitter is 2.9 to 3.4 ps, not 2 ps, because the loop falls at 40 dB/decade between
        w_p and w_3.
@@ -101,32 +103,33 @@ B5 from building the first cut, where a simulation showed a case that the plan h
        simulated on cp_p, bias and lpf alone: at code 15 the move is 0.68 V up and 0.68 V down at
        ss_125C_1v71 against 0.97 V for an ideal pump (0.67 and 0.71 V at tt against 0.79 V), while at code 5
        it is 0.35 V at ss and 0.26 V at tt, within 4 % of I_P R_P (plain ngspice, benches/cases/calibration_swing.sp).
-     - Not built yet: the gain calibration is in the pending list with this rule.
+     - The sequencer calibrates at code 5 with two 128-cycle windows each way (rtl/seq.sv). The logic bench's
+       case_compliance keeps 99.2 % of the pump current at the top code, and the pump bench's calibration-drive
+       case prints the move of vpf each way.
    * - C2
      - Normal acquisition counted 63 or 65 edges in an early window and set the sticky lol, so lol was high after
        every start and a reference-loss test passed even with a dead watchdog.
      - serious
      - lol rises only after locked has risen and clears on each start.
      - Fixed in the lock detector. Its tests check lol low through a healthy start and a removed reference
-       raising it. The logic bench on the models, which must check lol low just before the reference is removed,
-       is not built yet (pending).
+       raising it. Row reference_loss (logic bench) checks lol low just before the reference is removed.
    * - C3
      - The band search can decide before the bias has settled, when the bias takes its full 2 us, so a slow ring
        reads a band as too slow and the binary search never recovers.
      - moderate
      - The sequencer waits at least the bias's 2 us plus a margin before its first decision, and the wait is added
        to the lock-time budget.
-     - The bias bench gives start_us = 0 at every corner, because the reference is within 5 % before the 1 us
-       supply ramp ends (0.75 to 0.83 us from the ramp's start, signoff sim bias). The sequencer is not built
-       yet, and the rule stands in the pending list.
+     - The sequencer waits 256 reference cycles (2.56 us) after reset. Row bias_start, now counted from the
+       start of the supply ramp, reads 0.75 to 0.83 us. The logic bench's case_slow_bias (a bias that takes its
+       full 2 us) keeps every search count at its settled value.
    * - B1
      - The first-cut ring has K_P of 134 MHz/V and K_I of 170 MHz/V at band 8 (547 MHz) at tt, and near 700 MHz
        K_P is 168 MHz/V, against the plan's 100 MHz/V. With the reset I_P code the closed-loop bandwidth reaches
        2.0 MHz at ss and the margin falls to 47 degrees, and K_I/K_P of 1.26 moves the loop zero up.
      - serious
-     - Open. The loop bench presets the I_P code from the measured K_P, as the gain calibration will. The ring's
-       control devices and the integral pump current need a second cut.
-     - Rows bandwidth_high and phase_margin (model bench), pending.
+     - The gain calibration scales the I_P code to the measured K_P I_P R_P (codes 3 and 4 at the three
+       corners). The ring's gains are still 1.7 to 2.4 times the plan's.
+     - Rows bandwidth_high and phase_margin (model bench at the calibrated code).
    * - B2
      - cp_p's source groups reached ibias through one PMOS each, which barely conducts at the bias level. After a
        supply ramp, or a code bit turned on with the supply up, the UP current stayed low (29.9 uA against 39.8 uA
@@ -156,3 +159,128 @@ B5 from building the first cut, where a simulation showed a case that the plan h
      - moderate
      - The divider was the first block swapped to transistors, and every run with the logic uses it.
      - The behavioural loop document.
+   * - L1
+     - Only the first accumulator fed its carry back, so its error reached y unshaped as a tone at f_ref/127, 51 dB
+       above the third-order floor for F = 1.
+     - serious
+     - Every accumulator adds its own carry back (rtl/mash.sv and tools/hkmash.py), so (128 - z^-1) y = F - (1 -
+       z^-1)^3 e3 and the period is 127^3.
+     - tests/test_hkmash.py: period 127^3 and mean F/127 for F = 1, 2, 64 and 100, y in -3 to +4, highest line 1.2 to
+       2.8 dB above the floor. tests/test_logic_hkmash.py: the RTL equals the model bit for bit. Row fractional_spur,
+       -61.6 to -63.0 dBc (model bench at the three corners).
+   * - L2
+     - The transistor loop rang far more than the model: vprop moved about four times the linear figure after the
+       step, and the model error was 187 % at tt.
+     - serious
+     - cp_p's code bits switch the group drains and its gates stay on the bias lines, so each cycle's charge follows
+       the detector error. The rest of the tt ringing came from a frequency error at the release, which the preset
+       start now avoids (row N5).
+     - The pump bench's replay case prints each pump's net charge against the linear figure. In the loop bench at ss
+       each cycle's charge followed the raw error (+25.3 fC for a 1.10 ns UP at code 3). Row model_agreement at every
+       corner (pending until a run of the final bench meets it).
+   * - L3
+     - The switched-out band capacitors' bottom plates floated, so the free-running ring drifted by 0.2 % over 3 us.
+     - serious
+     - A minimum PMOS shorts each switched-out capacitor to its ring node, so no plate floats. A pull-up to the
+       supply was tried and left 2.47 V across the switch.
+     - Project row ring_drift: 0.03 ppm from 0.5 to 2 us at tt (ring bench).
+   * - L4
+     - The model's three-point quadratic misplaced the lock voltage by up to 0.1 V and the gains at band ends by 13
+       to 90 %.
+     - serious
+     - The model reads each band's measured curve around its lock points (within 6.8 mV of a 41-point reference at
+       tt) in every band that the search can accept for a target, alternates included. K_I within a factor of 1.5
+       holds only over 0.33 to 0.45 V of vint, so that aim stays open for the ring's recentring.
+     - Rows bandwidth_low, bandwidth_high and phase_margin. tests/test_model_curve.py (a curve with a known lock
+       point) and the model's lock placement check.
+   * - L5
+     - The model ran at the reset code while the loop bench preset another, and at code 3 the jitter estimate with
+       the true gains reached 15.9 ps.
+     - serious
+     - The model runs at every code that the sequencer's calibration can choose at that corner and band, read from
+       the RTL's constants, and the loop and settling benches preset the same code (model.calibrated_code).
+     - Rows bandwidth_high and phase_margin met at the three corners, jitter 12.7 ps (estimate, tt, model bench).
+   * - L6
+     - The divider was checked only at 1.2 GHz while the ring reaches 1.8 GHz at ff.
+     - serious
+     - Stage three of the TSPC flip-flops is wider, and the mmd bench drives the divider through a phase buffer at
+       1.1 times the ring's measured top.
+     - Project row divider_top: 0 wrong ratios at 1429, 1145 and 2167 MHz (tt, ss, ff).
+   * - L7
+     - The loop bench chose F from the held oscillator and set the filter by .ic, so no run started with the ring's
+       own error, and the preset ladder's settling was never simulated.
+     - serious
+     - A fixed target (N = 7, F = 37) at every corner, C_I at the lock voltage of this corner's curve, and a preset
+       ladder of 800 ohm units switched on by the preset lines.
+     - Project row preset_settle (0.26, 0.31 and 0.19 % after the 320 ns hold; 0.46 % at ss, -40 C). The loop and
+       settling benches.
+   * - L8
+     - bias_start read 0 by construction, and no ring run started from a supply ramp.
+     - moderate
+     - bias_start counts from the start of the ramp, and a ring case starts from a supply ramp with no .ic.
+     - Row bias_start (0.75 to 0.83 us) and project row ring_start (about 197 ns) at every corner.
+   * - L9
+     - CI took 93.8 minutes on two cores, and the new benches push it past 120.
+     - serious
+     - Each bench's CPU minutes are recorded, and the whole loop stays at tt.
+     - The CPU table in doc/cpu.rst.
+   * - L10
+     - The ring is 18.5 dB above the phase-noise floor, so the jitter estimate sits near its limit.
+     - moderate
+     - Open. Power is to be spent on the ring at its recentring for the drawn block.
+     - Row jitter (12.7 ps estimate at tt).
+   * - L11
+     - cp_i's DN side mismatched UP by 10.6 % in one mismatch sample.
+     - moderate
+     - Long-channel source, sink and mirrors in cp_i.
+     - Project row cp_i_match over 10 mismatch samples (pump bench's matching deck).
+   * - L12
+     - At ss the junction of bands 14 and 15 overlapped 1.4 %, and the top of 946 MHz leaves no margin for
+       extraction.
+     - serious
+     - Open. The ring is recentred with its layout.
+     - Row band_overlap now judges that junction inside the span (3.34 % at ss). Row N2.
+   * - L13
+     - The loop's measurement tolerated three wrong divider counts.
+     - moderate
+     - Every divider cycle whose count differs from the ratio that the modulator set is counted.
+     - Row lock_count at every corner; tests of the count in tests/test_loopmeas.py.
+   * - N1
+     - A band 1 % short of the target still locks: vint rails and a standing UP duty lifts vprop by about 60 mV, so
+       every window counts exactly 64 edges. Any band short by less than K_P I_P R_P (about 3.6 % at code 3) does the
+       same.
+     - serious
+     - Open. It needs a check on vint or on the detector's pulse width.
+     - The logic bench's case_band_short, a listed miss in the pending list.
+   * - N2
+     - At ss, -40 C, 1.71 V band 15 reaches only 690.9 MHz (773.4 MHz with both controls on the supply).
+     - serious
+     - Open. The recentring must take ss cold as its slow end.
+     - The ring bench's quick case at the corner crossings (doc/crossings-ring.rst), a listed miss.
+   * - N3
+     - At ss, -40 C, 1.71 V the filter preset missed by 17.7 %, because both devices of each preset switch lacked
+       gate drive near 1.0 V.
+     - serious
+     - The middle and high preset PMOS sit in wells on their own taps and the middle switch is doubled. Their drain
+       junctions can be forward biased at the start of a preset, so the layout must surround those wells with
+       substrate taps.
+     - The lpf bench at the crossings (0.46 %, doc/crossings-blocks.rst).
+   * - N4
+     - The whole loop deck's operating point failed at every corner, and the transient fallback never converged with
+       the logic's bridges toggling.
+     - serious
+     - Operating points of the IP without the logic and ring, and of ring8 alone, give every node its starting value.
+     - The loop bench at the three corners; doc/failures/loop-operating-point.rst.
+   * - N5
+     - A preset start held pre_mid for its whole hold, so C_I was pulled to V_mid and no run could start at the lock
+       voltage (3.5 % off at ff).
+     - serious
+     - A preset start leaves C_I alone through the hold. The cold start still presets V_mid for the search and
+       calibration.
+     - tb_regs and tb_seq; the loop and settling benches print vint at the release.
+   * - N6
+     - The calibration's swing of 0.27 V each way measures a secant of the ring's K_P about 20 % below its tangent at
+       the lock point, which widens the bandwidth spread with K_P falling 2:1 along vint.
+     - moderate
+     - Open. A smaller swing or a ring with flatter K_P.
+     - Rows bandwidth_low and bandwidth_high (model bench).
