@@ -280,16 +280,15 @@ Ten fixed-seed mismatch samples of pump_match at tt gave cp_i_mismatch_pct of
 1.97 % to 3.51 % (worst in sample 8, sigma 0.53 %), and cp_p_mismatch_pct at
 code 5 of 1.86 % to 3.88 %.
 
-A run of the pump bench with ten fixed-seed mismatch samples at tt (``--samples
-10``) finished nine of them before this record was written. Their ref_spur_dbc
-lay from -115.1 to -84.5 dBc and their static_offset_ps from -54 to 178 ps,
+Ten fixed-seed mismatch samples of the pump bench at tt (``--samples 10``) met
+the ref_spur_mismatch row. Their ref_spur_dbc lay from -115.1 to -84.5 dBc and their static_offset_ps from -54 to 178 ps,
 around the 51 ps of the nominal run. With four times the area on the follower
 devices of cp_i (MB1 to MB4 at L = 4), in a plain ngspice repeat of the bench's
 loop deck, the first two samples moved from 122 and 178 ps to 85 and 163 ps, so
 the follower's offset is only part of the spread. That change was not adopted,
 because its stability was not checked. In a sample the DC and ramped copies of
 cp_p in the ramp case are separate instances with their own mismatch, so
-ramp_mismatch_pct (4.5 to 6.3 %) there shows their mismatch, not the ramp.
+ramp_mismatch_pct (2.1 to 10.2 %) there shows their mismatch, not the ramp.
 
 With the old cp_p (gates switched by the code bits, 8 uA follower tail) the
 replay gave replay_charge_ratio_p = 1.54 at tt, from the charge that the code
@@ -317,8 +316,8 @@ with one job, on a machine shared with other simulations:
      - 6.6
    * - ff_n40C_1v89
      - 7.1
-   * - one mismatch sample at tt (no replay)
-     - 3.8
+   * - one mismatch sample at tt (no replay), mean of ten
+     - 4.7
    * - pump_match, ten samples and the nominal run
      - 0.2
 
