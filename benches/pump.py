@@ -408,16 +408,18 @@ def main():
         worst_p, currents = sweep_currents(corner)
         figures = {
             "cp_p_mismatch_pct": worst_p,
-            "ramp_mismatch_pct": ramp_mismatch(corner),
             "ip_code5_ua": currents[5]["p"][0] * 1e6,
             "ii_ua": currents[5]["i"][0] * 1e6,
             "kp_mhz_per_v": kp / 1e6,
             "ki_mhz_per_v": ki / 1e6,
         }
         figures.update(locked_loop(corner, kp, ki))
-        figures.update(calibration(corner, currents))
-        # a mismatch sample leaves out the replay, which no sampled row reads
+
+        # a mismatch sample leaves out the supply ramp, calibration and replay cases, which no
+        # sampled row reads
         if not os.environ.get("SIGNOFF_SEED"):
+            figures["ramp_mismatch_pct"] = ramp_mismatch(corner)
+            figures.update(calibration(corner, currents))
             figures.update(replay(corner, currents))
     except (spice.SimulationError, pumpmeas.InputError) as error:
         fail(str(error))
