@@ -11,8 +11,8 @@ vref ref_source 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
 rref ref_source ref_clk 50
 
 xbias vdda 0 ib_cpi ib_cpp ib_lpf bias
-xpfd vddd 0 ref_clk div up upb dn dnb pfd
-xcp_i vdda 0 up upb dn dnb ib_cpi vint cp_i
+xpfd vddd 0 ref_clk div vddd 0 0 up upb dn dnb upi upib dni dnib pfd
+xcp_i vdda 0 upi upib dni dnib ib_cpi vint cp_i
 xcp_p vdda 0 up upb dn dnb ib_cpp ip0 ip1 ip2 ip3 vpf cp_p
 xlpf vdda 0 ib_lpf vint vpf vprop pre_lo pre_mid pre_hi lpf
 xring vdda 0 vint vprop b0 b1 b2 b3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fvco ring8
