@@ -17,32 +17,43 @@ logic: registers, HK-MASH (clk_div), lock detector
 ## Results
 
 Each figure names the run that made it and whether it comes from the model, the schematic or an extracted layout.
-Rows not met yet stand in signoff/pending, which CI prints.
+The runs are `signoff sim signoff/gonlane.toml BENCH --corner CORNER` on the schematics of the commits named in the
+block documents (doc/ring.rst, doc/pump.rst, doc/mmd.rst, doc/lpf.rst, doc/model.rst, doc/logic-bench.rst,
+doc/settle.rst, doc/loop.rst), which also give each run's folder. Rows not met yet stand in signoff/pending, which CI
+prints, and doc/results.md holds the table of the last whole sign-off run.
 
-| row | limit | figure | run |
+| row | limit | figure (tt, ss, ff) | run |
 |---|---|---|---|
-| range_low | at most 600 MHz | 324 (tt), 230 (ss), 556 (ff) MHz | signoff sim ring, schematic |
-| range_high | at least 800 MHz | 1196 (tt), 946 (ss), 1836 (ff) MHz | signoff sim ring, schematic |
-| band_overlap | at least 2 % | 6.3 (tt), 4.4 (ss), 11.5 (ff) % | signoff sim ring, schematic |
-| ref_spur | at most -35 dBc | -99.8 (tt), -105.0 (ss), -89.9 (ff) dBc | signoff sim pump, schematic, ring gain measured |
-| ref_spur_mismatch | at most -35 dBc | -88.0 dBc, worst of 10 samples at tt | signoff sim pump, schematic |
-| divider_ratios | 0 wrong | 0 at every corner | signoff sim mmd, schematic, 1.2 GHz |
-| bias_start | at most 2 us | 0 us after the 1 us ramp at every corner | signoff sim bias, schematic |
-| reset_known | 0 unknown | 0 | signoff sim reset, Icarus |
-| bandwidth_low | at least 0.7 MHz | 1.33 MHz (ff, worst) | signoff sim model, schematic, reset I_P code |
-| bandwidth_high | at most 1.6 MHz | 2.00 MHz (ss, worst), missed | signoff sim model, schematic, reset I_P code |
-| phase_margin | at least 50 deg | 47.0 deg (ss, worst), missed | signoff sim model, schematic, reset I_P code |
-| jitter | at most 15 ps | 12.0 ps rms, estimate | signoff sim model, tt, schematic |
-| fom (stretch) | at most -201 dB | -211.8 dB, estimate | signoff sim model, tt, schematic |
-| fractional_spur (stretch) | at most -40 dBc | -40.4 dBc (ss, worst) | signoff sim model, schematic |
-| lock_typical | at most 200 ps | 93.5 ps (raw 310.8 ps) | loop main run at tt with 2.0 us settling, repeated alone; transistors, logic co-simulated |
-| lock_typical_frequency | at most 100 ppm | 92.4 ppm | the same run |
-| power | at most 65 mW | 3.98 mW | the same run (3.99 mW in the CI run of 1ffc81d) |
-| lock_flag, lock_every_corner, model_agreement | see the specification | open | see signoff/pending |
+| range_low | at most 600 MHz | 325.9, 232.4, 559.7 MHz | ring bench, schematic |
+| range_high | at least 800 MHz | 1180.8, 934.7, 1811.8 MHz | ring bench, schematic |
+| band_overlap | at least 2 % | 7.16, 3.34, 11.48 % | ring bench, schematic |
+| ring_drift (project) | at most 100 ppm | 0.03 ppm (tt) | ring bench, 2 us at fixed controls |
+| ring_start (project) | starts from a supply ramp | about 197 ns at every corner | ring bench |
+| ref_spur | at most -35 dBc | -120.2, -104.0, -96.1 dBc | pump bench, schematic, ring gain measured |
+| ref_spur_mismatch | at most -35 dBc | -84.5 dBc, worst of 10 samples at tt | pump bench |
+| cp_i_match (project) | at most 5 % | 3.51 %, worst of 10 samples at tt | pump_match bench |
+| divider_ratios | 0 wrong | 0 at every corner | mmd bench, 1.2 GHz |
+| divider_top (project) | 0 wrong | 0 at 1429, 1145, 2167 MHz | mmd bench, 1.1 times the ring's top |
+| bias_start | at most 2 us | 0.79, 0.83, 0.75 us from the ramp's start | bias bench |
+| preset_settle (project) | at most 1 % | 0.26, 0.31, 0.19 % | lpf bench, 320 ns hold |
+| bandwidth_low | at least 0.7 MHz | 0.943, 0.994 MHz (tt, ss); ff in the CI run | model bench at the calibrated codes |
+| bandwidth_high | at most 1.6 MHz | 1.460, 1.595, 1.427 MHz | model bench at the calibrated codes |
+| phase_margin | at least 50 deg | 54.1, 51.2, 58.3 deg | model bench at the calibrated codes |
+| lock_time | at most 20 us | 15.66, 15.65, 15.72 us | model bench, sequencer counts from the RTL |
+| jitter | at most 15 ps | 12.7 ps rms, estimate (tt) | model bench |
+| fom (stretch) | at most -201 dB | -211.5 dB, estimate (tt) | model bench |
+| fractional_spur (stretch) | at most -40 dBc | -61.7, -63.0, -61.6 dBc | model bench, modulator with every carry fed back |
+| lock_every_corner | at most 200 ps | 70.2, 62.6, 95.4 ps | settling bench (behavioural ring and divider fitted at the corner) |
+| lock_every_corner_frequency | at most 100 ppm | 8.2, 13.1, 7.7 ppm | settling bench |
+| lock_flag | 1 | 1 at every corner | settling bench, logic co-simulated |
+| lock_typical, lock_typical_frequency, power | 200 ps, 100 ppm, 65 mW | see doc/results.md | loop bench at tt, transistors, logic co-simulated |
+| lock_count, lock_sign, model_agreement | see the specification | see doc/results.md and signoff/pending | loop bench at every corner |
+| monitor_count | at most 1 count | 0.78 counts, worst of 54 | logic bench on the models |
+| reference_loss, no_band | 1 | 1, 1 | logic bench on the models |
+| reset_known | 0 unknown | 0 | reset test, Icarus |
 
-doc/results.md holds the table of the whole CI run of commit 1ffc81d, written by `make results` from the table that
-`signoff run` leaves; that run settled the loop for 1.3 us and read 270 ps and 393 ppm. doc/loop.rst gives both
-loop runs. Every row that is not met yet stands in signoff/pending with its reason.
+The settling-bench figures come from runs in which the preset hold still pulled C_I to V_mid, so the loop pulled in
+over the band's own error; a preset start now leaves C_I at its lock voltage.
 
 ## Using it
 
@@ -51,6 +62,7 @@ loop runs. Every row that is not met yet stands in signoff/pending with its reas
 | `make` | writes the netlists from the schematics, builds the co-simulated logic and runs the typical closed loop |
 | `make check` | the test command: builds, then runs the measurement and logic tests |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
+| `make sweep` | the whole transistor loop at ss and ff with a long settling time, outside CI; writes doc/sweep.rst |
 | `bash .ci/run` | what CI runs on a clean clone |
 
 The project needs `signoff`, the sign-off tool installed on the design machines, besides ngspice 45 (with d_cosim),
