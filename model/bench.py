@@ -8,7 +8,7 @@ from model import blocks, noise, ring_noise, sequence
 from model.acquire import Release, acquire
 from model.loop import figures, fractional_spur, pick_worst
 from model.calibration import step_left
-from model.measure import (F_REF, LOCK_TARGETS, build_loop, calibrated_code, calibration_codes,
+from model.measure import (F_REF, LOCK_TARGETS, accepted, build_loop, calibrated_code, calibration_codes,
                            calibration_means, filter_poles, lock_gains, measure_blocks, placement_mv,
                            search_band)
 from tools import spice
@@ -29,10 +29,14 @@ def words(target):
 
 def loop_rows(found, counts, targets=LOCK_TARGETS):
     """Bandwidth and margin at the lock point of every target in every band that
-    reaches it, at every code that the calibration can choose there."""
+    reaches it and that the band search can end on for it, at every code that the
+    calibration can choose there."""
+    frequencies = held(found)
     rows, failed = [], []
     for band in found.curves:
         for target in targets:
+            if not accepted(frequencies[band], target, counts["band_window"]):
+                continue
             gains = lock_gains(found, band, target)
             if gains is None:
                 continue

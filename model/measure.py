@@ -97,6 +97,12 @@ def served(freq, targets):
     return [target for target in targets if freq[0] <= target <= freq[-1]]
 
 
+def accepted(held_frequency, target, window):
+    """Whether the band search can end on a band whose held frequency is this, for the target:
+    its count must lie within 1/window of the target's."""
+    return abs(held_frequency - target) * window <= target
+
+
 def search_band(held, target):
     """The band that the search leaves: its held frequency (C_I at V_mid) nearest the target."""
     if not held:
@@ -127,8 +133,7 @@ def measure_blocks(corner, bands=None, targets=LOCK_TARGETS):
     def reach_of(band):
         if bands is not None:
             return list(targets)
-        return [target for target in served(coarse[band], targets)
-                if abs(held[band] - target) * window <= target]
+        return [target for target in served(coarse[band], targets) if accepted(held[band], target, window)]
 
     chosen = [band for band in coarse if reach_of(band)]
     if not chosen:

@@ -309,3 +309,11 @@ def test_curve_near_the_top_keeps_five_points(monkeypatch):
     assert len(curve.vint) >= 5 and curve.vint[-1] == pytest.approx(1.4)
     assert curve.lock(690e6) == pytest.approx(0.9 + 40e6 / 100e6, abs=1e-6)
     assert len(swing) == 3
+
+
+@pytest.mark.parametrize("held, target, window, expected", [
+    (726e6, 700e6, 16, True), (726e6, 800e6, 16, False), (790e6, 750e6, 16, True), (750e6, 800e6, 16, True), (800e6, 750e6, 16, False),
+    (740e6, 800e6, 16, False), (740e6, 800e6, 8, True),
+])
+def test_accepted_by_the_search(held, target, window, expected):
+    assert measure.accepted(held, target, window) is expected
