@@ -79,8 +79,10 @@ move of a lock point when every other grid point is left out, which is an upper
 bound several times the full grid's own error.
 
 The bench checks the targets 600, 700 and 800 MHz in every band that reaches
-them, so alternates in overlaps and lock points in a band's weak bottom are
-included. A band that the search chooses for a target gets its curve from V_mid
+them and that the band search can end on for them, which is every band whose
+frequency at V_mid lies within 1/BAND_WINDOW (6.25 %) of the target. Alternates
+in overlaps and lock points in a band's weak bottom are therefore included, and a
+band that no search can choose for a target is not. A band that the search chooses for a target gets its curve from V_mid
 to the lock point as well. The band's coarse points place a lock point in the
 flat bottom too low, so a curve that misses a target is measured again out to
 the end of the control range.
@@ -267,10 +269,13 @@ At tt_27C_1v80 the jitter estimate is worst at code 3 (ring 10.9 ps, pumps
 5.3 ps, filter 3.3 ps, modulator 1.8 ps, folding 0.4 ps), which the count
 quantisation allows in band 11 beside the nominal code 4.
 
-At ff_n40C_1v89 the narrowest loop is band 4 at 800 MHz, locked at vint = 1.43 V
-near the top of its control range, where K_P is 112 MHz/V against about
-190 MHz/V at its 700 MHz lock point. The search would take band 6 for 800 MHz
-(807 MHz at V_mid), so band 4 is an alternate two bands away, and its code was
-set from the swing at V_mid. The lock time is set by the sequencer's 11.8 to
+In the ff_n40C_1v89 run in the table above the narrowest loop was band 4 at
+800 MHz, locked at vint = 1.43 V near the top of its control range, where K_P is
+112 MHz/V against about 190 MHz/V at its 700 MHz lock point. Band 4 runs at
+726 MHz at V_mid, 9.3 % below 800 MHz, so the search can never end on it for that
+target (band 6, at 807 MHz, is chosen), and the bench no longer judges that pair.
+Of the same run's loops, those the search can choose give 0.954 to 1.426 MHz and
+at least 58.4 degrees (model_loops.csv of signoff sim model at ff_n40C_1v89,
+read again with the acceptance rule). The lock time is set by the sequencer's 11.8 to
 12.5 us up to loop_en; acquisition then takes 3.2 to 3.8 us, of which 3.2 us is
 the lock detector's five windows.
