@@ -497,12 +497,12 @@ def main():
         charge = sum(loopmeas.net_charge(waves["time"], waves[f"i_{name[1:]}"], release, window_end)
                      for name in PUMPS)
         # The oscillator's starting frequency comes from the quiet time between the release and the first
-        # edge that the detector sees, before which C_I is still moving under the preset switch. Its change
+        # edge that the detector sees (a divider edge within DETECTOR_READY of the release is not seen). Its change
         # is the mean over the window less that, because the modulator's detector errors ripple vprop by
         # several hundred ppm from cycle to cycle.
         vco = loopmeas.rising_edges(waves["time"], waves["fvco"], vdd)
         divider = loopmeas.rising_edges(waves["time"], waves["div"], vdd)
-        quiet = (release + QUIET_MARGIN, min(after[0], divider[divider > release][0]))
+        quiet = (release + QUIET_MARGIN, min(after[0], divider[divider > release + DETECTOR_READY][0]))
         start_frequency = loopmeas.mean_frequency(vco, *quiet)
         change = loopmeas.mean_frequency(vco, after[0], window_end) - start_frequency
 
