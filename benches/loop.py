@@ -385,6 +385,12 @@ def alignment(folder, vdd, rises):
     if not 0 < lag < 0.5e-9:
         raise BenchError(f"the reference crosses {lag * 1e12:.0f} ps after its source's edge")
 
+    # A divider edge too close after the release is not seen by the detector but is counted in the
+    # modulator's phase, so the release moves past it.
+    early = divider[(divider > release) & (divider <= release + DETECTOR_READY)]
+    if early.size:
+        raise Retime(early[-1] + DETECTOR_READY - release)
+
     phase, _ = loopmeas.modulator_phase(parameters, waves, divider, vco, release)
     following = np.flatnonzero(divider > release + DETECTOR_READY)
     if following.size == 0 or divider[following[0]] > rises[-1] + ALIGN_GUESS:
