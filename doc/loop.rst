@@ -19,11 +19,8 @@ The bench takes its presets from runs that it makes itself at the corner.
 2. Block figures. The model's measure_blocks gives the pumps, the fitted filter and that band's tuning curve. The
    lock voltage is where the curve reaches the target with vprop at the filter reference, and the I_P code is the
    one that the gain calibration chooses (model.calibrated_code).
-3. C_I. The sequencer holds pre_mid from reset until loop_en rises, and the preset switch pulls C_I toward V_mid
-   within tens of nanoseconds. Two copies of the filter alone, started 0.1 V either side of the lock voltage with
-   pre_mid high until the release time, give the start that the switch leaves at the lock voltage. Where that start
-   lies outside 0.1 V to vdd - 0.1 V it is held at the limit, and the loop starts with the frequency error that the
-   preset leaves.
+3. C_I. A preset start leaves C_I alone through the sequencer's hold, so the deck gives it the lock voltage as its
+   initial condition and the loop is released there, with the curve's own error as its starting frequency error.
 
 Sequence
 --------
@@ -53,8 +50,8 @@ reference edges.
      - 10 ns
      - loop_en rises; the first edge is placed 300 ps ahead of the corrected divider edge
 
-The writes and the first part of the hold run fast because C_I is pulled toward V_mid for as long as pre_mid is
-high, and because every nanosecond before the release costs as much as one after it. The last eight hold cycles keep
+The writes and the first part of the hold run fast because every nanosecond before the release costs as much as one
+after it. The last eight hold cycles keep
 enough time for the divider to leave D = 4 and for the modulator's pipeline zeros to pass, so that the measured D
 sequence joins the modulator model before the release.
 
@@ -117,11 +114,62 @@ type-II loop after a phase step returns to zero. The starting error that they ju
 the detector would see over those cycles with no correction, the phase step less the drift that the starting
 frequency error gives, so that a start with a large frequency error is judged by the correction that it needs. The pump currents are the drain currents of each pump's output
 switches, saved from the transistors (an NMOS id is the current into its drain and a PMOS id the current out of
-it). The starting frequency is taken between the release and the first detector edge, because before the release
-C_I is still moving under the preset switch.
+it). The starting frequency is taken between the release and the first detector edge that the detector can see.
 
 Results
 -------
+
+The runs of the final bench are `signoff sim signoff/gonlane.toml loop --corner CORNER -j 1` on the schematics with
+a preset start that leaves C_I at the lock voltage (tt on the bench of commit 84d1042, ss and ff on that of commit
+02ae9e5, which moves the release past a divider edge that the detector cannot yet see; tt has no such edge, so both
+benches run it alike). Run folders build/signoff/lead-loop-tt_27C_1v80, lead-loop3-ss and lead-loop3-ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_27C_1v80 (whole run, 2.0 us)
+     - ss_125C_1v71 (ten cycles)
+     - ff_n40C_1v89 (ten cycles)
+   * - phase_error_ps (lock_typical)
+     - 65.0
+     -
+     -
+   * - freq_error_ppm (lock_typical_frequency)
+     - 75.2
+     -
+     -
+   * - power_mw
+     - 4.28
+     -
+     -
+   * - wrong_counts (lock_count)
+     - 0
+     - 0
+     - 0
+   * - wrong_signs (lock_sign)
+     - 0
+     - 0
+     - 0
+   * - model_error_pct (model_agreement)
+     - 26.1
+     - 8.9
+     - 16.1
+   * - start_frequency_error_ppm
+     - 456
+     - -113
+     - -376
+   * - CPU minutes of the simulations
+     - about 34
+     - 8.6
+     - 11.5
+
+model_agreement misses at tt, where the whole run starts 456 ppm fast from the curve's own error at the lock voltage
+and the model starts with no frequency error. The earlier runs below released the loop from a C_I that the preset
+switch had pulled toward V_mid.
+
+Earlier runs
+------------
 
 The runs below are `signoff sim signoff/gonlane.toml loop --corner CORNER -j 1 --out build/signoff/loop-CORNER`
 on the blocks in the working tree on 21 December 2026 (detector and pumps of commit 6326eb2, the drift-free ring
