@@ -46,14 +46,16 @@ prints, and doc/results.md holds the table of the last whole sign-off run.
 | lock_every_corner | at most 200 ps | 70.2, 62.6, 95.4 ps | settling bench (behavioural ring and divider fitted at the corner) |
 | lock_every_corner_frequency | at most 100 ppm | 8.2, 13.1, 7.7 ppm | settling bench |
 | lock_flag | 1 | 1 at every corner | settling bench, logic co-simulated |
-| lock_typical, lock_typical_frequency, power | 200 ps, 100 ppm, 65 mW | see doc/results.md | loop bench at tt, transistors, logic co-simulated |
-| lock_count, lock_sign, model_agreement | see the specification | see doc/results.md and signoff/pending | loop bench at every corner |
+| lock_typical, lock_typical_frequency, power | 200 ps, 100 ppm, 65 mW | 65.0 ps, 75.2 ppm, 4.28 mW (tt) | loop bench at tt, whole run on transistors, logic co-simulated |
+| lock_count, lock_sign | 0 | 0 and 0 at every corner | loop bench: whole run at tt, ten cycles started in lock at ss and ff |
+| model_agreement | at most 20 % | 26.1 % (tt, missed), 8.9 % (ss), 16.1 % (ff) | loop bench against the model |
 | monitor_count | at most 1 count | 0.78 counts, worst of 54 | logic bench on the models |
 | reference_loss, no_band | 1 | 1, 1 | logic bench on the models |
 | reset_known | 0 unknown | 0 | reset test, Icarus |
 
-The settling-bench figures come from runs in which the preset hold still pulled C_I to V_mid, so the loop pulled in
-over the band's own error; a preset start now leaves C_I at its lock voltage.
+The settling-bench figures at tt and ss come from runs in which the preset hold still pulled C_I to V_mid, so the
+loop pulled in over the band's own error; a preset start now leaves C_I at its lock voltage (95.6 ps, 7.9 ppm at ff
+in a run after that change). The loop figures are from the runs listed in doc/loop.rst.
 
 ## Using it
 
