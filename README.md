@@ -17,45 +17,43 @@ logic: registers, HK-MASH (clk_div), lock detector
 ## Results
 
 Each figure names the run that made it and whether it comes from the model, the schematic or an extracted layout.
-The runs are `signoff sim signoff/gonlane.toml BENCH --corner CORNER` on the schematics of the commits named in the
-block documents (doc/ring.rst, doc/pump.rst, doc/mmd.rst, doc/lpf.rst, doc/model.rst, doc/logic-bench.rst,
-doc/settle.rst, doc/loop.rst), which also give each run's folder. Rows not met yet stand in signoff/pending, which CI
-prints, and doc/results.md holds the table of the last whole sign-off run.
+The figures are from the whole CI run of commit 196d988 (`bash .ci/run` on a clean clone with an empty HOME, every
+block on its schematic), whose table doc/results.md holds. The final loop bench (commit 02ae9e5) was run alone at ss
+after it, as doc/loop.rst records. Rows not met stand in signoff/pending, which CI prints.
 
-| row | limit | figure (tt, ss, ff) | run |
+| row | limit | figure (tt, ss, ff) | bench |
 |---|---|---|---|
-| range_low | at most 600 MHz | 325.9, 232.4, 559.7 MHz | ring bench, schematic |
-| range_high | at least 800 MHz | 1180.8, 934.7, 1811.8 MHz | ring bench, schematic |
-| band_overlap | at least 2 % | 7.16, 3.34, 11.48 % | ring bench, schematic |
-| ring_drift (project) | at most 100 ppm | 0.03 ppm (tt) | ring bench, 2 us at fixed controls |
-| ring_start (project) | starts from a supply ramp | about 197 ns at every corner | ring bench |
-| ref_spur | at most -35 dBc | -120.2, -104.0, -96.1 dBc | pump bench, schematic, ring gain measured |
-| ref_spur_mismatch | at most -35 dBc | -84.5 dBc, worst of 10 samples at tt | pump bench |
-| cp_i_match (project) | at most 5 % | 3.51 %, worst of 10 samples at tt | pump_match bench |
-| divider_ratios | 0 wrong | 0 at every corner | mmd bench, 1.2 GHz |
-| divider_top (project) | 0 wrong | 0 at 1429, 1145, 2167 MHz | mmd bench, 1.1 times the ring's top |
-| bias_start | at most 2 us | 0.79, 0.83, 0.75 us from the ramp's start | bias bench |
-| preset_settle (project) | at most 1 % | 0.26, 0.31, 0.19 % | lpf bench, 320 ns hold |
-| bandwidth_low | at least 0.7 MHz | 0.943, 0.994 MHz (tt, ss); ff in the CI run | model bench at the calibrated codes |
-| bandwidth_high | at most 1.6 MHz | 1.460, 1.595, 1.427 MHz | model bench at the calibrated codes |
-| phase_margin | at least 50 deg | 54.1, 51.2, 58.3 deg | model bench at the calibrated codes |
-| lock_time | at most 20 us | 15.66, 15.65, 15.72 us | model bench, sequencer counts from the RTL |
-| jitter | at most 15 ps | 12.7 ps rms, estimate (tt) | model bench |
-| fom (stretch) | at most -201 dB | -211.5 dB, estimate (tt) | model bench |
-| fractional_spur (stretch) | at most -40 dBc | -61.7, -63.0, -61.6 dBc | model bench, modulator with every carry fed back |
-| lock_every_corner | at most 200 ps | 70.2, 62.6, 95.4 ps | settling bench (behavioural ring and divider fitted at the corner) |
-| lock_every_corner_frequency | at most 100 ppm | 8.2, 13.1, 7.7 ppm | settling bench |
-| lock_flag | 1 | 1 at every corner | settling bench, logic co-simulated |
-| lock_typical, lock_typical_frequency, power | 200 ps, 100 ppm, 65 mW | 65.0 ps, 75.2 ppm, 4.28 mW (tt) | loop bench at tt, whole run on transistors, logic co-simulated |
-| lock_count, lock_sign | 0 | 0 and 0 at every corner | loop bench: whole run at tt, ten cycles started in lock at ss and ff |
-| model_agreement | at most 20 % | 26.1 % (tt, missed), 8.9 % (ss), 16.1 % (ff) | loop bench against the model |
-| monitor_count | at most 1 count | 0.78 counts, worst of 54 | logic bench on the models |
+| range_low | at most 600 MHz | 325.9, 232.4, 559.7 MHz | ring |
+| range_high | at least 800 MHz | 1180.8, 934.7, 1811.8 MHz | ring |
+| band_overlap | at least 2 % | 7.16, 3.34, 11.48 % | ring |
+| ring_drift (project) | at most 100 ppm | 0.03 ppm (tt) | ring, 2 us at fixed controls |
+| ring_start (project) | starts from a supply ramp | 196.6, 197.4, 197.0 ns | ring |
+| ref_spur | at most -35 dBc | -101.3, -98.5, -103.8 dBc | pump, ring gain measured |
+| ref_spur_mismatch | at most -35 dBc | -83.2 dBc, worst of 10 samples at tt | pump |
+| cp_i_match (project) | at most 5 % | 3.51 %, worst of 10 samples at tt | pump_match |
+| divider_ratios | 0 wrong | 0, 0, 0 | mmd, 1.2 GHz |
+| divider_top (project) | 0 wrong | 0, 0, 0 | mmd, 1.1 times the ring's top |
+| bias_start | at most 2 us | 0.79, 0.83, 0.75 us from the ramp's start | bias |
+| preset_settle (project) | at most 1 % | 0.26, 0.31, 0.19 % | lpf, 320 ns hold |
+| bandwidth_low | at least 0.7 MHz | 1.131, 1.168, 0.954 MHz | model at the calibrated codes |
+| bandwidth_high | at most 1.6 MHz | 1.460, 1.606 (missed), 1.426 MHz | model at the calibrated codes |
+| phase_margin | at least 50 deg | 54.1, 51.3, 58.4 deg | model at the calibrated codes |
+| lock_time | at most 20 us | 15.66, 15.65, 15.72 us | model, sequencer counts from the RTL |
+| jitter | at most 15 ps | 12.7 ps rms, estimate (tt) | model |
+| fom (stretch) | at most -201 dB | -211.5 dB, estimate (tt) | model |
+| fractional_spur (stretch) | at most -40 dBc | -61.7, -62.9, -61.6 dBc | model, every carry fed back |
+| lock_every_corner | at most 200 ps | 69.6, 67.6, 95.6 ps | settle (behavioural ring and divider fitted at the corner) |
+| lock_every_corner_frequency | at most 100 ppm | 10.1, 10.6, 7.9 ppm | settle |
+| lock_flag | 1 | 1, 1, 1 | settle, logic co-simulated |
+| lock_typical | at most 200 ps | 65.0 ps (tt) | loop, whole run on transistors, logic co-simulated |
+| lock_typical_frequency | at most 100 ppm | 75.2 ppm (tt) | loop |
+| power | at most 65 mW | 4.28 mW (tt) | loop |
+| lock_count | 0 | 0, 0, 0 | loop: whole run at tt, ten cycles started in lock at ss and ff |
+| lock_sign | 0 | 0, 1, 0 (0 at ss with the final bench) | loop |
+| model_agreement | at most 20 % | 26.1 (missed), 135.8, 16.1 % (8.9 % at ss with the final bench) | loop against the model |
+| monitor_count | at most 1 count | 0.85 counts | logic bench on the models |
 | reference_loss, no_band | 1 | 1, 1 | logic bench on the models |
 | reset_known | 0 unknown | 0 | reset test, Icarus |
-
-The settling-bench figures at tt and ss come from runs in which the preset hold still pulled C_I to V_mid, so the
-loop pulled in over the band's own error; a preset start now leaves C_I at its lock voltage (95.6 ps, 7.9 ppm at ff
-in a run after that change). The loop figures are from the runs listed in doc/loop.rst.
 
 ## Using it
 
