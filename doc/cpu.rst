@@ -87,3 +87,7 @@ The benches together take about 235 CPU minutes, over the 150 that keep CI withi
 machine, so the budget stands in signoff/pending. The pump bench's mismatch samples, the model bench at tt and ff
 and the whole loop at tt are the largest parts. On eight cores the whole loop at tt (about 34 minutes alone) sets
 the wall time.
+
+The whole CI run of commit 196d988 (``bash .ci/run`` on a clean clone with an empty HOME, eight cores, shared at
+times with two single bench runs) took 62 min 17 s of wall time and 253 CPU minutes, of which the tests took 2 min 20 s.
+doc/results.md holds its table.
