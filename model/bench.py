@@ -64,7 +64,7 @@ def lock_times(found, counts):
     for target in LOCK_TARGETS:
         frequencies = held(found)
         band = search_band(frequencies, target)
-        if abs(frequencies[band] - target) * counts["band_window"] > target:
+        if not accepted(frequencies[band], target, counts["band_window"]):
             raise spice.SimulationError(f"no band within 1/{counts['band_window']} of "
                                         f"{target / 1e6:.0f} MHz (cal_fail)")
         if band not in found.curves:
