@@ -50,13 +50,20 @@ HIGH_MAX = 4.9e-9
 PHASE_STEP = 300e-12
 SHORT_CYCLES = 10
 SETTLE = 2.0e-6
+TIME_STEP = 27e-12
 ALIGN_AFTER = 22e-9
 ALIGN_GUESS = 16e-9
 DETECTOR_READY = 0.5e-9
 QUIET_TIME = 4e-9
-HELD_SPAN = 12e-9
+HELD_SPAN = 40e-9
 QUIET_MARGIN = 0.2e-9
 BAND_TRIES = 6
+
+# C_I is moved once by the curve's slope when the held oscillator misses the target by more than this
+PRESET_TOLERANCE = 50e-6
+
+# the pumps' balance point is read only over a run this long, since the first cycles carry their start
+BALANCE_CYCLES = 100
 
 PUMPS = ("xcp_i", "xcp_p")
 
@@ -296,7 +303,7 @@ def starting_state(corner, driven, vint, fixed):
     return ".ic " + "\n+ ".join(textwrap.wrap(" ".join(words), 100))
 
 
-def deck(corner, rises, writes, stage, t_end, initial="", probes=None):
+def deck(corner, rises, writes, stage, t_end, initial="", probes=None, step=TIME_STEP):
     with open(TEMPLATE) as handle:
         text = handle.read()
     if stage == "op":
@@ -324,7 +331,8 @@ def deck(corner, rises, writes, stage, t_end, initial="", probes=None):
     vdd = corner.vdd
     fills = {"HEADER": str(corner.header), "NETLIST": str(corner.netlist), "ROOT": ROOT,
              "REFERENCE": reference_pwl(rises, vdd), "PORT": port_sources(rises, writes, vdd),
-             "INITIAL": initial, "SAVE": save, "T_END": f"{t_end:.6g}{uic}", "WRITE": write}
+             "INITIAL": initial, "SAVE": save, "STEP": f"{step:.6g}", "T_END": f"{t_end:.6g}{uic}",
+             "WRITE": write}
     for key, value in fills.items():
         text = text.replace(f"@{key}@", value)
     if stage == "op":
@@ -374,10 +382,7 @@ def alignment(folder, vdd, rises):
     release = release_time(waves, vdd)
     divider = loopmeas.rising_edges(waves["time"], waves["div"], vdd)
     vco = loopmeas.rising_edges(waves["time"], waves["fvco"], vdd)
-    held = vco[(vco > release - HELD_SPAN) & (vco < release)]
-    if held.size < 5:
-        raise BenchError("too few oscillator edges before the release")
-    frequency = (held.size - 1) / (held[-1] - held[0])
+    frequency = loopmeas.fitted_frequency(vco, release - HELD_SPAN, release)
 
     # the reference's crossing lags its source's edge by the edge and the 50 ohm
     reference = loopmeas.rising_edges(waves["time"], waves["ref"], vdd)
@@ -422,16 +427,22 @@ def corrected_response(parameters, waves, release):
     return loopmeas.step_response(parameters, reference, divider, phase * period, time[-1])
 
 
-def model_error(found, band, code, times, errors):
-    model_times, model_errors, _ = model_measure.step_response(found, band, code, N_INT, FRAC, -PHASE_STEP,
-                                                               n_cycles=times.size + 2)
-    return response_error_pct(model_times, model_errors, times, errors, PHASE_STEP)
+def model_error(found, band, code, times, errors, frequency_error, balance):
+    """The model's response from the transistor run's own start against the run's, in % of the step."""
+    cycles = times.size + 2
+    model_times, stepped, _ = model_measure.step_response(found, band, code, N_INT, FRAC, -PHASE_STEP,
+                                                          n_cycles=cycles)
+    _, still, _ = model_measure.step_response(found, band, code, N_INT, FRAC, 0.0, n_cycles=cycles)
+    started = loopmeas.started_response(stepped, still, -PHASE_STEP, F_REF, frequency_error, balance)
+    return response_error_pct(model_times, started, times, errors, PHASE_STEP)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--settle", type=float, default=None,
                         help="settle this long after the step at any corner (s); the whole run")
+    parser.add_argument("--step", type=float, default=TIME_STEP,
+                        help="largest time step of the runs with the logic (s)")
     options = parser.parse_args()
 
     try:
@@ -466,20 +477,33 @@ def main():
         # hold edge, because a detector left with divider edges alone holds DN, and the run then failed
         # on its last step. Where the first divider edge after the release comes too soon for the
         # reference to lead it, the last hold edge moves past it and the run is repeated.
-        for _ in range(2):
+        # The curve places the lock voltage only to a few hundred ppm, so where the held oscillator
+        # misses the target by more than PRESET_TOLERANCE, C_I is moved once by the curve's slope
+        # and the run is repeated too.
+        moved = False
+        for _ in range(4):
             t_align = rises[-1] + ALIGN_AFTER
             guessed = reference_rises(rises[-1] + ALIGN_GUESS, 2, rises)
             write_parameters(os.path.join(folder, "loop_align.par"), vdd, rises[0], t_align)
-            simulate(corner, "loop_align", deck(corner, guessed, writes, "loop_align", t_align, initial, probes),
+            simulate(corner, "loop_align", deck(corner, guessed, writes, "loop_align", t_align, initial, probes,
+                                                    options.step),
                      "loop_align.dat")
             try:
                 release, aligned, meet, held, vint_release = alignment(folder, vdd, rises)
+            except Retime as later:
+                log(str(later))
+                rises = rises[:-1] + [rises[-1] + later.delay]
+                continue
+            miss = held / TARGET - 1
+            if moved or abs(miss) <= PRESET_TOLERANCE:
                 break
-            except Retime as moved:
-                log(str(moved))
-                rises = rises[:-1] + [rises[-1] + moved.delay]
+            start -= (held - TARGET) / found.curves[band].ki(start)
+            initial = starting_state(corner, driven, start, {"xip.vint": start, "xip.xring.r0": vdd,
+                                                             "xip.xring.r4": 0.0})
+            moved = True
+            log(f"held {miss * 1e6:+.0f} ppm from the target, so C_I starts again at {start:.5f} V")
         else:
-            raise BenchError("the release still comes just before a divider edge")
+            raise BenchError("no alignment run gave a release in place")
         log(f"release at {release * 1e9:.3f} ns, held at {held / 1e6:.3f} MHz with vint {vint_release:.4f} V; "
             f"corrected divider edge at {meet * 1e9:.3f} ns, reference edge from {aligned * 1e9:.3f} ns")
 
@@ -488,7 +512,8 @@ def main():
         rises_main = reference_rises(aligned, cycles, rises)
         t_end = (aligned + settle) if whole else rises_main[-1] + 6e-9
         write_parameters(os.path.join(folder, "loop.par"), vdd, aligned - 1e-9, t_end)
-        simulate(corner, "loop", deck(corner, rises_main, writes, "loop", t_end, initial, probes), "loop.dat")
+        simulate(corner, "loop", deck(corner, rises_main, writes, "loop", t_end, initial, probes, options.step),
+                 "loop.dat")
 
         parameters = loopmeas.read_parameters(os.path.join(folder, "loop.par"), window=whole)
         waves = loopmeas.read_waveforms(os.path.join(folder, "loop.dat"))
@@ -522,19 +547,37 @@ def main():
         figures["start_frequency_error_ppm"] = (start_frequency / TARGET - 1) * 1e6
         figures["charge_fc"] = charge * 1e15
         figures["frequency_change_ppm"] = change / TARGET * 1e6
+
+        # Starting state of the model. The oscillator's error is fitted over the hold, where C_I and
+        # vprop stand still. cp_i's balance point sets the loop's static error, which a start aligned
+        # for none leaves to settle with the loop zero, so it is read over a long run.
+        held_error = loopmeas.fitted_frequency(vco, release - HELD_SPAN, release) / TARGET - 1
+        figures["held_frequency_error_ppm"] = held_error * 1e6
+        balance = 0.0
+        if after.size > BALANCE_CYCLES:
+            reference = loopmeas.rising_edges(waves["time"], waves["ref"], vdd)
+            counted = waves["time"] >= after[0] - 0.5 / F_REF
+            for name in PUMPS:
+                _, point = loopmeas.pump_offset(waves["time"][counted], waves[f"i_{name[1:]}"][counted],
+                                                reference[reference >= after[0]], divider)
+                figures[f"balance_{name[4:]}_ps"] = point * 1e12
+                if name == "xcp_i":
+                    balance = point
     except (BenchError, spice.SimulationError, ringmeas.MeasureError, loopmeas.InputError) as error:
         log(str(error))
         return 1
 
     # the model comparison is a row of its own, so a failure here leaves the other figures standing
     try:
-        figures["model_error_pct"] = model_error(found, band, code, after - after[0], response)
-    except (spice.SimulationError, ValueError) as error:
+        figures["model_error_pct"] = model_error(found, band, code, after - after[0], response, held_error,
+                                                 balance)
+    except (spice.SimulationError, ValueError, loopmeas.InputError) as error:
         log(f"model comparison failed: {error}")
 
     figures["band_preset"] = band
     figures["ip_code"] = code
     figures["vint_preset_v"] = vint
+    figures["vint_start_v"] = start
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"simulations took {(usage.ru_utime + usage.ru_stime) / 60:.1f} CPU minutes")
     for name, value in figures.items():

@@ -35,7 +35,7 @@ xs7 vlane 0 ph7 lane_sampler
 
 .options method=trap klu
 @SAVE@
-.tran 20p @T_END@
+.tran @STEP@ @T_END@
 
 .control
 set num_threads=1

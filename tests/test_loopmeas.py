@@ -334,6 +334,114 @@ def test_mean_frequency_needs_edges():
         loopmeas.mean_frequency(np.array([1e-9, 2e-9]), 0.0, 10e-9)
 
 
+@pytest.mark.parametrize("frequency", (729e6, 364.5e6))
+def test_fitted_frequency_averages_crossing_error(frequency):
+    # alternate edges 1 ps early and late, as a coarse time step leaves them
+    edges = 20e-9 + np.arange(60) / frequency + np.where(np.arange(60) % 2, 1e-12, -1e-12)
+    fitted = loopmeas.fitted_frequency(edges, 20e-9, edges[-1])
+    assert fitted == pytest.approx(frequency, rel=2e-5)
+    # the two-edge reading over the first five periods misses by far more
+    assert abs(loopmeas.mean_frequency(edges, edges[0], edges[5]) / frequency - 1) > 1e-4
+
+
+def test_fitted_frequency_needs_edges():
+    with pytest.raises(loopmeas.InputError):
+        loopmeas.fitted_frequency(np.arange(7) * 1.4e-9, 0.0, 1e-8)
+
+
+def pump_run(errors, gain, charge_at_zero, width=0.5e-9):
+    """Reference and divider edges with the given detector errors, and a pump current that moves
+    gain times each error plus charge_at_zero in a rectangular pulse at each reference edge."""
+    reference = 20e-9 + np.arange(len(errors)) / F_REF
+    divider = reference + np.asarray(errors)
+    time = [0.0]
+    current = [0.0]
+    for edge, error in zip(reference, errors):
+        level = (gain * error + charge_at_zero) / (width + 1e-12)
+        time += [edge - 1e-12, edge, edge + width, edge + width + 1e-12]
+        current += [0.0, level, level, 0.0]
+    time.append(reference[-1] + REF_PERIOD)
+    current.append(0.0)
+    return np.array(time), np.array(current), reference, divider
+
+
+ERRORS = (1.1e-9, 0.7e-9, 0.29e-9, -0.12e-9, 0.84e-9, -0.93e-9, 1.4e-9, 0.99e-9, -0.79e-9, 0.17e-9, 0.4e-9)
+
+
+@pytest.mark.parametrize("charge_at_zero, balance", ((-0.16e-15, 80e-12), (0.16e-15, -80e-12), (-0.32e-15, 160e-12)))
+def test_pump_offset_of_a_known_pump(charge_at_zero, balance):
+    time, current, reference, divider = pump_run(ERRORS, 2e-6, charge_at_zero)
+    gain, point = loopmeas.pump_offset(time, current, reference, divider)
+    assert gain == pytest.approx(2e-6, rel=1e-6)
+    assert point == pytest.approx(balance, abs=1e-15)
+
+
+def test_pump_offset_refuses_a_pump_of_the_wrong_sign():
+    time, current, reference, divider = pump_run(ERRORS, -2e-6, 0.0)
+    with pytest.raises(loopmeas.InputError):
+        loopmeas.pump_offset(time, current, reference, divider)
+
+
+@pytest.mark.parametrize("errors", ((300e-12,) * 11, ERRORS[:6]))
+def test_pump_offset_needs_varied_whole_cycles(errors):
+    time, current, reference, divider = pump_run(errors, 2e-6, 0.0)
+    with pytest.raises(loopmeas.InputError):
+        loopmeas.pump_offset(time, current, reference, divider)
+
+
+def first_order(count, ratio=0.9, still=3e-12, step_s=-300e-12):
+    """A loop whose error after a reference moved step_s later decays by ratio each cycle."""
+    decay = ratio ** np.arange(count)
+    return still - step_s * decay, np.full(count, still), decay
+
+
+def test_started_response_of_the_step_alone():
+    stepped, still, decay = first_order(50)
+    started = loopmeas.started_response(stepped, still, -300e-12, F_REF, 0.0, 0.0)
+    assert started == pytest.approx(300e-12 * decay, abs=1e-18)
+
+
+@pytest.mark.parametrize("error", (500e-6, -250e-6))
+def test_started_response_of_a_frequency_error(error):
+    stepped, still, decay = first_order(50)
+    started = loopmeas.started_response(stepped, still, -300e-12, F_REF, error, 0.0)
+    # a fast oscillator pulls the divider edge earlier by error / f_ref a cycle, less what the loop has taken back
+    drift = -error / F_REF * (1 - decay) / (1 - 0.9)
+    assert started - 300e-12 * decay == pytest.approx(drift, abs=1e-18)
+    assert started[1] - 300e-12 * decay[1] == pytest.approx(-error / F_REF, rel=1e-9)
+
+
+@pytest.mark.parametrize("balance", (80e-12, -40e-12))
+def test_started_response_of_a_pump_balance(balance):
+    stepped, still, decay = first_order(80)
+    started = loopmeas.started_response(stepped, still, -300e-12, F_REF, 0.0, balance)
+    assert started - 300e-12 * decay == pytest.approx(balance * (1 - decay), abs=1e-18)
+    assert started[0] == pytest.approx(300e-12)
+    assert started[-1] == pytest.approx(balance, rel=1e-3)
+
+
+@pytest.mark.parametrize(
+    "change",
+    (
+        lambda stepped, still: (stepped[:-1], still),
+        lambda stepped, still: (np.where(np.arange(stepped.size) == 4, np.nan, stepped), still),
+        lambda stepped, still: (stepped[:1], still[:1]),
+    ),
+)
+def test_started_response_refuses_bad_responses(change):
+    stepped, still, _ = first_order(20)
+    with pytest.raises(loopmeas.InputError):
+        loopmeas.started_response(*change(stepped, still), -300e-12, F_REF, 0.0, 0.0)
+
+
+@pytest.mark.parametrize("arguments", ((0.0, F_REF, 0.0, 0.0), (-300e-12, F_REF, math.nan, 0.0),
+                                       (-300e-12, F_REF, 0.0, math.inf)))
+def test_started_response_refuses_bad_state(arguments):
+    stepped, still, _ = first_order(20)
+    with pytest.raises(loopmeas.InputError):
+        loopmeas.started_response(stepped, still, *arguments)
+
+
 def test_stuck_bit_fails(tmp_path, monkeypatch, capsys):
     build_loop(tmp_path)
     path = tmp_path / "loop.dat"

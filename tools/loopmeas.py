@@ -353,6 +353,70 @@ def mean_frequency(vco_edges, start, stop):
     return (inside.size - 1) / (inside[-1] - inside[0])
 
 
+def fitted_frequency(vco_edges, start, stop):
+    """fvco frequency from a straight-line fit of the edge times between start and stop.
+
+    A fit over many edges averages out the crossing error that a coarse time step leaves on each
+    edge, which limits a two-edge reading over a few cycles to several hundred ppm.
+    """
+    inside = vco_edges[(vco_edges >= start) & (vco_edges <= stop)]
+    if inside.size < 8:
+        raise InputError(f"fewer than eight fvco edges from {start:.6g} to {stop:.6g} s")
+    slope = np.polyfit(np.arange(inside.size), inside, 1)[0]
+    return 1 / slope
+
+
+def pump_offset(time, current, reference, divider):
+    """Charge gain (A) and balance point (s) of a pump, from a straight-line fit of its charge in
+    each reference cycle against that cycle's raw detector error.
+
+    The balance point is the detector error at which the pump's net charge is zero, positive
+    when the divider must lag. Each cycle's charge is taken over half a period either side of
+    its reference edge, and its error is the nearest divider edge less the reference edge.
+    """
+    if reference.size < 2 or divider.size == 0:
+        raise InputError("too few detector edges for the pump's balance point")
+    half = float(np.median(np.diff(reference))) / 2
+    inside = reference[(reference - half >= time[0]) & (reference + half <= time[-1])]
+    if inside.size < 8:
+        raise InputError("fewer than eight whole reference cycles for the pump's balance point")
+    nearest = divider[np.clip(np.searchsorted(divider, inside), 1, divider.size - 1)]
+    earlier = divider[np.clip(np.searchsorted(divider, inside) - 1, 0, divider.size - 1)]
+    meets = np.where(np.abs(earlier - inside) <= np.abs(nearest - inside), earlier, nearest)
+    errors = meets - inside
+    charges = np.array([net_charge(time, current, edge - half, edge + half) for edge in inside])
+    if np.ptp(errors) <= 0:
+        raise InputError("the detector error does not vary, so the pump's gain is unknown")
+    gain, charge_at_zero = np.polyfit(errors, charges, 1)
+    if gain <= 0:
+        raise InputError(f"the pump's charge falls as the divider lags (gain {gain:.3g} A)")
+    return float(gain), float(-charge_at_zero / gain)
+
+
+def started_response(stepped, still, step_s, f_ref, frequency_error, balance_s):
+    """The model's detector error at each reference edge for the transistor loop's own start.
+
+    stepped and still are the model's errors from its own lock, with and without the reference
+    moved step_s later at edge 0, under the same modulator sequence. The loop is linear, so its
+    response to the start adds to the step's: an oscillator frequency_error (relative, positive
+    when fast) from edge 0 on moves every later edge like a reference that drifts later by
+    frequency_error / f_ref a cycle, and pumps that balance at balance_s from edge 0 on act as a
+    reference moved balance_s later, with the error read balance_s above the loop's. The model's
+    own balance point, the mean of still, is taken out because the transistor run starts from
+    none.
+    """
+    stepped = np.asarray(stepped, dtype=float)
+    still = np.asarray(still, dtype=float)
+    if stepped.shape != still.shape or stepped.size < 2:
+        raise InputError("the model's stepped and still responses must be equally long")
+    if step_s == 0 or not all(map(math.isfinite, (step_s, f_ref, frequency_error, balance_s))):
+        raise InputError("the step, reference and starting state must be finite, and the step not 0")
+    if not (np.all(np.isfinite(stepped)) and np.all(np.isfinite(still))):
+        raise InputError("the model's response is not finite")
+    unit = (stepped - still) / step_s
+    drift = frequency_error / f_ref * np.concatenate(([0.0], np.cumsum(unit)[:-1]))
+    return stepped - float(np.mean(still)) + drift + balance_s * (1 + unit)
+
 
 def wrong_signs(start_error, charge, frequency_change):
     """Of the pumps' net charge and the oscillator's frequency change, the number whose sign does
