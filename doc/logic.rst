@@ -279,7 +279,7 @@ The constants are localparams, and the lock-time model reads them from the RTL.
      - design-point I_P code used by the calibration
    * - GAIN_TARGET
      - seq.sv
-     - 389
+     - 363
      - see Gain calibration
    * - OPEN_RATIO
      - gonlane_logic.sv
@@ -310,15 +310,22 @@ GAIN_SETTLE cycles and then two windows of 128 cycles. The difference of the two
 
     difference = 2 K_P I_P R_P x 2.56 us / 4 = 1.28 us x K_P I_P R_P
 
-with K_P I_P R_P in Hz. The design point K_P I_P R_P / (N + F/127) = 2 pi 0.6 MHz gives a target difference of
-4.83 (N + F/127), and the code is scaled in proportion:
+with K_P I_P R_P in Hz. The design point K_P I_P R_P / (N + F/127) = 2 pi 0.56 MHz gives a target difference of
+4.50 (N + F/127), and the code is scaled in proportion:
 
     code = round(GAIN_TARGET (127 N + F) / (2048 difference))
 
-GAIN_TARGET = round(2048 x CAL_CODE x 2 pi 0.6 MHz x 1.28 us / 127) = 389. The division is made by repeated
+GAIN_TARGET = round(2048 x CAL_CODE x 2 pi 0.56 MHz x 1.28 us / 127) = 363. The division is made by repeated
 addition, one step a cycle. A difference of 0 or less, or a code outside 1 to 15, stops the sequencer in FAILED with
-IP at CAL_CODE. Otherwise IP takes the code, cal_done is set and the loop is released. The code steps are 20 % at the
-design point, so rounding leaves the product within 10 %.
+IP at CAL_CODE. Otherwise IP takes the code, cal_done is set and the loop is released.
+
+The design point is 0.56 MHz rather than the architecture's 0.6 MHz because the swing reads K_P as its secant at
+V_mid, 4 to 31 % below the slope there, while the loop runs at its lock point, where K_P can be up to 58 % above the
+secant. The calibrated loops therefore cross over above the design point and land on codes 3 and 4, whose steps are
+33 % and 25 %. In the loop model, with the block runs at the three corners, every calibrated loop but one keeps its
+bandwidth and phase margin within the specification's limits for GAIN_TARGET from 330 to 395, and 363 is the middle
+of that range. The exception is band 14 at 700 MHz at ss_125C_1v71, which the Loop model document describes under
+Design point.
 
 Lock detection and watchdog
 ---------------------------

@@ -114,6 +114,156 @@ count difference, which is the code that a preset transistor run should use.
 measures the pumps, the filter and that band alone, with its curve over the part
 of 600 to 800 MHz that it reaches (``targets=[f]`` narrows it to one lock point).
 
+Design point
+------------
+
+GAIN_TARGET is 363, which encodes K_P I_P R_P / N = 2 pi 0.56 MHz at CAL_CODE 5. It was chosen from the table
+below, which the model computes from the block runs of the model bench in the whole CI run of commit 196d988 at the
+three corners, with GAIN_TARGET as the only change. Each row is a lock point that the band search can end on, with
+its closed-loop bandwidth and phase margin at codes 2 to 4. A code is allowed where the loop lies within 0.7 to
+1.6 MHz with at least 50 degrees. The window is the range of GAIN_TARGET in which every code that the count
+quantisation can give is allowed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - Target (MHz)
+     - Code 2 (MHz, deg)
+     - Code 3 (MHz, deg)
+     - Code 4 (MHz, deg)
+     - Codes at 363
+     - GAIN_TARGET window
+   * - tt_27C_1v80
+     - 9
+     - 600
+     - 0.879, 45.4
+     - 1.131, 54.2
+     - 1.420, 56.6
+     - 3
+     - 283 to 483
+   * - tt_27C_1v80
+     - 11
+     - 700
+     - 0.900, 45.6
+     - 1.163, 54.1
+     - 1.460, 56.3
+     - 3
+     - 283 to 487
+   * - tt_27C_1v80
+     - 12
+     - 800
+     - 0.770, 44.9
+     - 0.977, 54.8
+     - 1.224, 58.1
+     - 3, 4
+     - 268 to 565
+   * - tt_27C_1v80
+     - 13
+     - 800
+     - 0.785, 67.4
+     - 1.195, 65.9
+     - 1.610, 62.2
+     - 3
+     - 176 to 395
+   * - ss_125C_1v71
+     - 12
+     - 600
+     - 1.025, 48.0
+     - 1.363, 51.3
+     - 1.685, 49.9
+     - 3
+     - 330 to 442
+   * - ss_125C_1v71
+     - 13
+     - 700
+     - 0.870, 49.7
+     - 1.168, 54.1
+     - 1.466, 53.3
+     - 3
+     - 312 to 539
+   * - ss_125C_1v71
+     - 14
+     - 700
+     - 1.172, 53.5
+     - 1.606, 51.9
+     - 1.985, 47.9
+     - 3
+     - 204 to 328
+   * - ss_125C_1v71
+     - 15
+     - 800
+     - 1.115, 56.6
+     - 1.561, 53.8
+     - 1.946, 49.3
+     - 3
+     - 200 to 451
+   * - ff_n40C_1v89
+     - 0
+     - 600
+     - 0.837, 40.7
+     - 1.016, 52.5
+     - 1.240, 58.4
+     - 4
+     - 256 to 532
+   * - ff_n40C_1v89
+     - 1
+     - 600
+     - 0.893, 46.3
+     - 1.133, 56.7
+     - 1.426, 60.4
+     - 3, 4
+     - 263 to 447
+   * - ff_n40C_1v89
+     - 3
+     - 700
+     - 0.764, 39.9
+     - 0.916, 52.2
+     - 1.108, 58.7
+     - 4
+     - 248 to 613
+   * - ff_n40C_1v89
+     - 4
+     - 700
+     - 0.886, 44.4
+     - 1.108, 55.3
+     - 1.382, 59.7
+     - 4
+     - 260 to 445
+   * - ff_n40C_1v89
+     - 5
+     - 800
+     - 0.671, 39.7
+     - 0.795, 52.5
+     - 0.954, 59.6
+     - 4
+     - 242 to 695
+   * - ff_n40C_1v89
+     - 6
+     - 800
+     - 0.864, 41.2
+     - 1.054, 52.8
+     - 1.292, 58.4
+     - 4
+     - 252 to 532
+
+The windows of every loop but one overlap from 330 to 395, and 363 lies in the middle, 9 % from either end. The
+exception is band 14 at 700 MHz at ss_125C_1v71, which allows code 2 alone (window 204 to 328), while band 12 at
+600 MHz at the same corner allows code 3 alone (330 to 442). The two windows miss by two units, because the count
+difference is read to a whole count (47 to 49 counts in band 12, 57 to 59 in band 14). No GAIN_TARGET meets both, so
+band 14 runs at code 3 and reads 1.606 MHz, 0.4 % above the limit. CAL_CODE 3, 4, 6, 7 and 8 were estimated as well,
+with the swing frequencies taken from a cubic through the measured code-5 swing and the slope at V_mid, and none of
+them gives an overlap. CAL_CODE stays at 5, where the swing is measured.
+
+The margin row cannot hold at a lower bandwidth in band 12 at 600 MHz at ss_125C_1v71. At code 3 the loop's zero,
+K_I I_I / (2 pi C_I K_P I_P R_P), lies at 176 kHz and the proportional filter's pole at 1.80 MHz. They are only a
+factor of 10 apart, so the margin peaks at 51.3 degrees near code 3 and stays at 50 degrees or more only from code
+2.35 to 3.95 (taken as continuous), about 1.15 to 1.7 MHz of bandwidth. A lower code moves the crossover down and
+the zero up, since the zero falls as 1/I_P, and code 2 gives 48.0 degrees. The zero is high in this band because the
+lock point (0.946 V) lies where K_I / K_P is 1.28, against 0.80 in band 14. A finer I_P step near code 3, or a
+proportional pole above 1.8 MHz at ss_125C_1v71, would open the overlap.
+
 Lock time
 ---------
 

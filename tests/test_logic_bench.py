@@ -41,7 +41,7 @@ def design_parameters(kp=100e6, ki=100e6, code_current=8e-6):
 # constants of the logic
 
 COUNTS = {"bias_wait": 256, "preset_hold": 32, "band_settle": 4, "search_window": 64, "band_window": 16,
-          "gain_settle": 32, "gain_window": 128, "gain_windows": 2, "cal_code": 5, "gain_target": 389,
+          "gain_settle": 32, "gain_window": 128, "gain_windows": 2, "cal_code": 5, "gain_target": 363,
           "lock_window": 64, "lock_windows": 4, "ref_timeout": 16}
 
 
@@ -215,6 +215,13 @@ def test_case_task_refuses_an_overflowing_count():
     assert "monitor_window = 64;" in text
     rate = bench.ring_frequency(params.curves[3], V_MID, V_MID, V_MID) / (4 * 100e6)
     assert f"expected_rate[3] = {rate:.9e};" in text
+
+    # the short bands: 1 % below 700 MHz and below 7 + 37/127 times the reference at the rail, and 0.3 % below
+    rail = bench.ring_frequency(params.curves[3], VDD, V_MID, V_MID)
+    assert f"short_scale[3] = {0.99 * 700e6 / rail:.9e};" in text
+    assert f"short_frac_scale[3] = {0.99 * (7 + 37 / 127) * 100e6 / rail:.9e};" in text
+    assert f"slight_scale[3] = {0.997 * 700e6 / rail:.9e};" in text
+    assert "short_frac = 37;" in text
     params.curves[15] = bench.BandCurve((0.4, 0.9, 1.4), (3.0e9, 3.2e9, 3.4e9), 300e6)
     with pytest.raises(bench.BenchError, match="10-bit"):
         bench.case_task(params, COUNTS)
@@ -225,8 +232,14 @@ monitor_error_max = 0.75
 ref_loss_flag = 1
 no_band_flag = 1
 case_band_short = 1
-short_railed_mhz = 693.2
+short_railed_mhz = 700.0
+short_lag_ns = 3.7
 short_locked_cycles = -1
+case_band_short_frac = 1
+short_frac_lag_ns = 3.6
+short_frac_locked_cycles = -1
+slight_lag_ns = 1.1
+slight_locked_cycles = 900
 reach_railed_mhz = 680.1
 reach_locked_cycles = -1
 case_slow_bias = 1
@@ -252,6 +265,8 @@ def test_judge_reads_and_decides():
     constants = COUNTS
     result = bench.judge(LOG.format(band=band), params, constants)
     assert result["monitor_error_max"] == 0.75
+    assert result["case_band_short"] == 1 and result["case_band_short_frac"] == 1
+    assert result["short_lag_ns"] == 3.7 and result["slight_locked_cycles"] == 900
     assert result["case_spread"] == 1
     assert result["case_compliance"] == 1
     assert result["compliance_expected_code"] == pytest.approx(bench.COMPLIANCE_CODE)

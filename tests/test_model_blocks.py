@@ -174,7 +174,7 @@ def test_only_bands_that_the_search_accepts_get_curves(blocks_at):
     assert set(found.curves) == accepted
 
 
-COUNTS = {"gain_settle": 32, "gain_window": 128, "gain_windows": 2, "gain_target": 389}
+COUNTS = {"gain_settle": 32, "gain_window": 128, "gain_windows": 2, "gain_target": 363}
 
 
 @pytest.mark.parametrize("kp, code", [(150e6, 3), (100e6, 5), (60e6, 8)])

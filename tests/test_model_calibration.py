@@ -7,7 +7,7 @@ from model.calibration import (codes, design_difference, possible_differences, s
 
 F_REF = 100e6
 # the sequencer's GAIN_TARGET: code 5 times the design difference a unit ratio, in 1/2048, over 127
-GAIN_TARGET = 389
+GAIN_TARGET = 363
 
 
 def test_window_count_at_divide_by_four():
@@ -21,7 +21,7 @@ def test_gain_target_is_the_design_point():
 
 @pytest.mark.parametrize("ratio", [6, 7, 8])
 def test_design_point_keeps_code_five(ratio):
-    swing = ratio * 2 * math.pi * 0.6e6
+    swing = ratio * 2 * math.pi * 0.56e6
     up = window_counts(700e6 + swing, 256, F_REF)
     dn = window_counts(700e6 - swing, 256, F_REF)
     assert up - dn == pytest.approx(design_difference(ratio, 256, F_REF))
@@ -35,19 +35,19 @@ def test_code_scales_inversely_with_the_gain(gain, code):
 
 
 def test_code_follows_the_ratio():
-    # 34 counts is the design point at N = 7
-    assert scaled_code(34, 127 * 7, GAIN_TARGET) == 5
-    assert scaled_code(34, 127 * 8, GAIN_TARGET) == 6
-    assert scaled_code(34, 127 * 6, GAIN_TARGET) == 4
-    assert scaled_code(34, 127 * 7 + 100, GAIN_TARGET) == 6
+    # 32 counts is the design point at N = 7
+    assert scaled_code(32, 127 * 7, GAIN_TARGET) == 5
+    assert scaled_code(32, 127 * 8, GAIN_TARGET) == 6
+    assert scaled_code(32, 127 * 6, GAIN_TARGET) == 4
+    assert scaled_code(32, 127 * 7 + 126, GAIN_TARGET) == 6
 
 
 def test_code_rounds_half_up_like_the_sequencer():
-    # 389 * 889 / 2048 = 168.86, so 168.86 / d crosses k + 1/2 at d = 168.86 / (k + 1/2)
-    assert scaled_code(48, 889, GAIN_TARGET) == 4
-    assert scaled_code(49, 889, GAIN_TARGET) == 3
-    assert scaled_code(37, 889, GAIN_TARGET) == 5
-    assert scaled_code(38, 889, GAIN_TARGET) == 4
+    # 363 * 889 / 2048 = 157.57, so 157.57 / d crosses k + 1/2 at d = 157.57 / (k + 1/2)
+    assert scaled_code(45, 889, GAIN_TARGET) == 4
+    assert scaled_code(46, 889, GAIN_TARGET) == 3
+    assert scaled_code(35, 889, GAIN_TARGET) == 5
+    assert scaled_code(36, 889, GAIN_TARGET) == 4
 
 
 def test_code_out_of_range_is_a_failure():
@@ -55,8 +55,10 @@ def test_code_out_of_range_is_a_failure():
     assert scaled_code(400, 889, GAIN_TARGET) is None
     assert scaled_code(0, 889, GAIN_TARGET) is None
     assert scaled_code(-34, 889, GAIN_TARGET) is None
-    assert scaled_code(11, 889, GAIN_TARGET) == 15
-    assert scaled_code(330, 889, GAIN_TARGET) == 1
+    assert scaled_code(12, 1016, GAIN_TARGET) == 15
+    assert scaled_code(11, 1016, GAIN_TARGET) is None
+    assert scaled_code(315, 889, GAIN_TARGET) == 1
+    assert scaled_code(316, 889, GAIN_TARGET) is None
 
 
 def test_quantised_differences():
@@ -67,8 +69,8 @@ def test_quantised_differences():
 
 def test_codes_cover_the_quantisation():
     assert codes(50.5, 17.0, 889, GAIN_TARGET) == [5]
-    assert codes(200.4, 180.7, 889, GAIN_TARGET) == [8, 9]
-    assert codes(50.5, 39.6, 889, GAIN_TARGET) == [None, 14, 15]
+    assert codes(200.4, 181.7, 889, GAIN_TARGET) == [8, 9]
+    assert codes(50.5, 39.6, 889, GAIN_TARGET) == [None, 13, 14]
 
 
 def test_settling_of_two_poles():
