@@ -301,6 +301,12 @@ cycles with the modulator before the step. The error is positive when the
 divider edge is late. The closed-loop bench compares this with the transistors
 for model_agreement.
 
+The optional ``frequency_error`` (relative, positive when the oscillator is fast,
+default 0) starts the oscillator that far from the frequency that holds the loop
+at the step, as in a transistor run released from a preset vint whose curve is off
+by that much. It is added to the integral node, so C_I returns a charge of
+frequency_error f_out C_I / K_I over the response.
+
 Fractional spur and jitter
 --------------------------
 

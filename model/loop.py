@@ -157,9 +157,11 @@ def _transition(loop):
     return _expm(a / loop.f_ref)
 
 
-def simulate(loop, y=None, frac=0, step_s=0.0, step_cycle=0, n_cycles=None):
+def simulate(loop, y=None, frac=0, step_s=0.0, step_cycle=0, n_cycles=None, frequency_error=0.0):
     """Detector error (s, positive when the divider is late) and excess output phase
-    (VCO cycles) at every reference edge."""
+    (VCO cycles) at every reference edge. From step_cycle on, the reference edges come
+    step_s later and the oscillator starts frequency_error (relative, positive when fast)
+    away from the frequency that holds the loop."""
     if y is None:
         if n_cycles is None:
             raise ValueError("give y or n_cycles")
@@ -179,6 +181,10 @@ def simulate(loop, y=None, frac=0, step_s=0.0, step_cycle=0, n_cycles=None):
     error = np.empty(count)
     phase = np.empty(count)
     for k in range(count):
+        # The starting error goes on the integral node. To the linear loop this is the
+        # same as an oscillator that stays off by as much.
+        if k == step_cycle:
+            state[0] += frequency_error * f0 / loop.ki
         offset = step_s if k >= step_cycle else 0.0
         deviation = loop.ki * state[0] + loop.kp * state[2]
         e = (divider_phase[k] - state[3]) / (f0 + deviation) - offset

@@ -238,10 +238,12 @@ def placement_mv(found, targets):
 
 # phase step
 
-def step_response(found, band, code, n_int, frac, step_s, n_cycles, settle_cycles=400):
+def step_response(found, band, code, n_int, frac, step_s, n_cycles, settle_cycles=400, frequency_error=0.0):
     """Detector error (s, positive when the divider edge is late) at each reference edge
     after every reference edge from then on comes step_s later, in the loop at band and
-    code with the divider at n_int + y, y from the modulator at F = frac.
+    code with the divider at n_int + y, y from the modulator at F = frac. At the step the
+    oscillator starts frequency_error (relative, positive when fast) away from the
+    frequency that holds the loop, as a transistor run released from a preset vint does.
 
     Returns the times after the step, the error less the modulator's own divider phase
     (the running sum of y - F/127 in VCO periods), and the raw error. The loop runs
@@ -251,7 +253,8 @@ def step_response(found, band, code, n_int, frac, step_s, n_cycles, settle_cycle
     target = (n_int + frac / 127) * F_REF
     loop = build_loop(found, band, target, code)
     y = np.asarray(hkmash(frac, settle_cycles + n_cycles), dtype=float)
-    error, _ = simulate(loop, y=y, frac=frac, step_s=step_s, step_cycle=settle_cycles)
+    error, _ = simulate(loop, y=y, frac=frac, step_s=step_s, step_cycle=settle_cycles,
+                        frequency_error=frequency_error)
     own = np.cumsum(y - frac / 127) / target
     time = np.arange(n_cycles) / F_REF
     raw = error[settle_cycles:]

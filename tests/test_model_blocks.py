@@ -213,6 +213,32 @@ def test_step_response_starts_at_the_step(blocks_at):
     assert abs(error[-1] - error[-200:].mean()) < 3e-12
 
 
+@pytest.mark.parametrize("start", [456e-6, -300e-6])
+def test_step_response_from_a_frequency_error(blocks_at, start):
+    found = blocks_at()
+    # matched pumps, so that the integral charge is the sum of the errors
+    found.pumps = dict(found.pumps, ip_up=40e-6, ip_dn=40e-6, ii_up=2e-6, ii_dn=2e-6)
+    _, still, _ = measure.step_response(found, 9, 3, 7, 0, 0.0, 4000)
+    _, started, _ = measure.step_response(found, 9, 3, 7, 0, 0.0, 4000, frequency_error=start)
+    moved = started - still
+    loop = measure.build_loop(found, 9, 700e6, 3)
+
+    # a fast oscillator brings the divider edge start / f_ref earlier in the first cycle
+    assert moved[0] == pytest.approx(0, abs=1e-15)
+    assert moved[1] == pytest.approx(-start / 100e6, rel=0.03)
+
+    # C_I must give back exactly the charge that moved vint by start f_out / K_I
+    assert moved.sum() == pytest.approx(-start * 700e6 * LPF["ci"] / (loop.ki * 2e-6), rel=0.01)
+    assert abs(moved[-1]) < 1e-3 * abs(start) / 100e6
+
+
+def test_step_response_without_a_frequency_error_is_unchanged(blocks_at):
+    found = blocks_at()
+    _, plain, _ = measure.step_response(found, 9, 3, 7, 0, 300e-12, 600)
+    _, zero, _ = measure.step_response(found, 9, 3, 7, 0, 300e-12, 600, frequency_error=0.0)
+    assert np.array_equal(plain, zero)
+
+
 def test_fractional_step_response_removes_the_modulator_phase(blocks_at):
     found = blocks_at()
     _, error, raw = measure.step_response(found, 8, 3, 6, 64, 300e-12, 600)
