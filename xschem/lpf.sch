@@ -59,25 +59,27 @@ C {lab_pin.sym} 880 300 0 0 {name=l30 lab=vmid}
 C {lab_pin.sym} 920 330 0 1 {name=l31 lab=tail}
 C {lab_pin.sym} 920 300 0 1 {name=l32 lab=vss}
 T {wide input pair near weak inversion for low offset and headroom} 660 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 100 0 0 {name=M9 L=0.5 W=12 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 100 0 0 {name=M9 L=0.5 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 70 0 1 {name=l33 lab=vdda}
 C {lab_pin.sym} 1080 100 0 0 {name=l34 lab=drive}
 C {lab_pin.sym} 1120 130 0 1 {name=l35 lab=vref}
 C {lab_pin.sym} 1120 100 0 1 {name=l36 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=M10 L=0.5 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 300 0 0 {name=M10 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 270 0 1 {name=l37 lab=vref}
-C {lab_pin.sym} 1080 300 0 0 {name=l38 lab=drive}
+C {lab_pin.sym} 1080 300 0 0 {name=l38 lab=gn}
 C {lab_pin.sym} 1120 330 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1120 300 0 1 {name=l40 lab=vss}
-T {push-pull output, sources or sinks 120 uA with 10 to 17 uA at rest} 1060 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 100 0 0 {name=R1 W=1 L=10 model=res_high_po spiceprefix=X mult=1}
+T {lvt push-pull output, sources or sinks 120 uA, rests at 4.5 times the class-AB stack current} 1060 350 0 0 0.2 0.2 {}
+T {M9 on drive and M10 on gn, so the rest current no longer hangs on vdda against the two thresholds} 1060 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 100 0 0 {name=R1 W=1 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 70 0 1 {name=l41 lab=drive}
 C {lab_pin.sym} 1300 130 0 1 {name=l42 lab=miller}
 C {lab_pin.sym} 1280 100 0 0 {name=l43 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=C1 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=C1 W=28 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1300 270 0 1 {name=l44 lab=miller}
 C {lab_pin.sym} 1300 330 0 1 {name=l45 lab=vref}
-T {0.8 pF Miller with 3.6 kohm zero nulling} 1260 350 0 0 0.2 0.2 {}
+T {1.6 pF Miller with 7 kohm, about 1/gm of the output pair at rest} 1260 350 0 0 0.2 0.2 {}
+T {55 degrees or more at every corner and load} 1260 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 300 0 0 {name=C2 W=28.75 L=28.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1500 270 0 1 {name=l46 lab=vref}
 C {lab_pin.sym} 1500 330 0 1 {name=l47 lab=vss}
@@ -273,3 +275,60 @@ C {lab_pin.sym} 1920 1430 0 1 {name=l172 lab=vss}
 C {lab_pin.sym} 1920 1400 0 1 {name=l173 lab=vss}
 T {about 10 ohm on, so the taps sit within 0.25 % of their shares} 1460 1450 0 0 0.2 0.2 {}
 T {off, the ladder rests at vdda and draws nothing} 1460 1470 0 0 0.2 0.2 {}
+T {class-AB control of the output pair} 2060 20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 100 0 0 {name=M26 L=0.5 W=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 70 0 1 {name=l200 lab=vdda}
+C {lab_pin.sym} 2080 100 0 0 {name=l201 lab=pstack}
+C {lab_pin.sym} 2120 130 0 1 {name=l202 lab=pstack}
+C {lab_pin.sym} 2120 100 0 1 {name=l203 lab=vdda}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 300 0 0 {name=M27 L=0.5 W=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 270 0 1 {name=l204 lab=pstack}
+C {lab_pin.sym} 2080 300 0 0 {name=l205 lab=vbp}
+C {lab_pin.sym} 2120 330 0 1 {name=l206 lab=vbp}
+C {lab_pin.sym} 2120 300 0 1 {name=l207 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 500 0 0 {name=M28 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 470 0 1 {name=l208 lab=vbp}
+C {lab_pin.sym} 2080 500 0 0 {name=l209 lab=nbias}
+C {lab_pin.sym} 2120 530 0 1 {name=l210 lab=vss}
+C {lab_pin.sym} 2120 500 0 1 {name=l211 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 100 0 0 {name=M31 L=2 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 70 0 1 {name=l212 lab=vdda}
+C {lab_pin.sym} 2380 100 0 0 {name=l213 lab=ibias}
+C {lab_pin.sym} 2420 130 0 1 {name=l214 lab=vbn}
+C {lab_pin.sym} 2420 100 0 1 {name=l215 lab=vdda}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 300 0 0 {name=M30 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 270 0 1 {name=l216 lab=vbn}
+C {lab_pin.sym} 2380 300 0 0 {name=l217 lab=vbn}
+C {lab_pin.sym} 2420 330 0 1 {name=l218 lab=nstack}
+C {lab_pin.sym} 2420 300 0 1 {name=l219 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 500 0 0 {name=M29 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 470 0 1 {name=l220 lab=nstack}
+C {lab_pin.sym} 2380 500 0 0 {name=l221 lab=nstack}
+C {lab_pin.sym} 2420 530 0 1 {name=l222 lab=vss}
+C {lab_pin.sym} 2420 500 0 1 {name=l223 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 100 0 0 {name=M34 L=2 W=10 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 70 0 1 {name=l224 lab=vdda}
+C {lab_pin.sym} 2680 100 0 0 {name=l225 lab=ibias}
+C {lab_pin.sym} 2720 130 0 1 {name=l226 lab=drive}
+C {lab_pin.sym} 2720 100 0 1 {name=l227 lab=vdda}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 300 0 0 {name=M32 L=0.5 W=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2720 270 0 1 {name=l228 lab=drive}
+C {lab_pin.sym} 2680 300 0 0 {name=l229 lab=vbp}
+C {lab_pin.sym} 2720 330 0 1 {name=l230 lab=gn}
+C {lab_pin.sym} 2720 300 0 1 {name=l231 lab=vdda}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 300 0 0 {name=M33 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2920 270 0 1 {name=l232 lab=drive}
+C {lab_pin.sym} 2880 300 0 0 {name=l233 lab=vbn}
+C {lab_pin.sym} 2920 330 0 1 {name=l234 lab=gn}
+C {lab_pin.sym} 2920 300 0 1 {name=l235 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 500 0 0 {name=M35 L=2 W=4.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 470 0 1 {name=l236 lab=gn}
+C {lab_pin.sym} 2680 500 0 0 {name=l237 lab=nbias}
+C {lab_pin.sym} 2720 530 0 1 {name=l238 lab=vss}
+C {lab_pin.sym} 2720 500 0 1 {name=l239 lab=vss}
+T {two lvt diodes of a quarter of M9, because two regular PMOS drops do not fit under 1.71 V at ss and -40 C} 2060 580 0 0 0.2 0.2 {}
+T {M28 2/2 and M31 5/2 give each stack about a quarter of ib_lpf} 2060 600 0 0 0.2 0.2 {}
+T {two lvt diodes of a quarter of M10} 2060 620 0 0 0.2 0.2 {}
+T {M32 and M33 match the diodes, so each loop sets the rest current of its output device} 2060 640 0 0 0.2 0.2 {}
+T {M34 10/2 feeds the floating pair with about half of ib_lpf and M35 takes it back out of gn} 2060 660 0 0 0.2 0.2 {}
+T {M35 at 4.2 um balances M34 through the nbias chain, since any difference offsets vref} 2060 680 0 0 0.2 0.2 {}
