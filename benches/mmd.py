@@ -20,20 +20,28 @@ RATIOS = range(3, 13)
 # the ring at its top: fastest band with both controls on the supply
 TOP_BAND = 15
 TOP_MARGIN = 1.1
-TOP_RUN_NS = 40.0
+TOP_RUN_NS = 20.0
 TOP_CYCLES = 12
 TOP_RATIO = 3
 CYCLE_POINTS = 24
+HARMONICS = 11
 RING_NODE_OHMS = 100
 
-# warm-up, each ratio in turn, then jumps across both range boundaries, then the power window
+# warm-up, each ratio in turn, then jumps across both range boundaries
 WARMUP = [8] * 4
+ORDER = (3, 12, 4, 11, 5, 10, 6, 9, 7, 8)
 SEQUENCE = (WARMUP
-            + [r for r in (3, 12, 4, 11, 5, 10, 6, 9, 7, 8) for _ in range(3)]
+            + [r for r in ORDER for _ in range(3)]
             + [3, 12, 3, 12, 12, 3, 3, 8, 3, 7, 4, 8, 4, 12, 5, 3, 9, 3, 10, 6, 11, 3,
-               12, 7, 8, 4, 3, 11, 12, 4, 7, 9, 5, 12, 6, 3, 10, 4, 11]
-            + [7] * 6)
+               12, 7, 8, 4, 3, 11, 12, 4, 7, 9, 5, 12, 6, 3, 10, 4, 11])
+
+# the power window closes the early run
 POWER_RATIO = 7
+EARLY_SEQUENCE = SEQUENCE + [POWER_RATIO] * 6
+
+# a late change leaves less than 0.5 ns before the next edge only in a cycle at D = 3,
+# so the late run presents every ratio in one
+LATE_SEQUENCE = WARMUP + [value for r in ORDER for value in (3, r)]
 WAVES = ['v(fin)', 'v(fout)', 'v(d0)', 'v(d1)', 'v(d2)', 'v(d3)', 'i(vddd)']
 
 
@@ -132,6 +140,16 @@ def one_cycle(time, wave, level, cycles=TOP_CYCLES, points=CYCLE_POINTS):
     return 1 / period, shape
 
 
+def harmonics(shape, count=HARMONICS):
+    """Mean, and amplitude and phase in degrees (of a sine) of each harmonic of one sampled cycle."""
+    shape = np.asarray(shape, dtype=float)
+    if len(shape) < 2 * count + 2:
+        raise MeasureError('%d samples hold fewer than %d harmonics' % (len(shape), count))
+    terms = np.fft.rfft(shape) / len(shape)
+    return float(terms[0].real), [(2 * abs(terms[k]), (np.degrees(np.angle(terms[k])) + 270) % 360 - 180)
+                                  for k in range(1, count + 1)]
+
+
 def state_file(path, sequence):
     with open(path, 'w') as handle:
         for state, ratio in enumerate(sequence):
@@ -149,10 +167,10 @@ def fet(name, kind, drain, gate, source, width):
                2 * (width + 0.29), 2 * (width + 0.29), 0.29 / width, 0.29 / width))
 
 
-def pulse_driver(frequency):
-    period = 1 / frequency
+def sine_driver(frequency):
+    # a sine has no corners, which would each force short time steps; the inverters square it
     return [
-        'vsrc src 0 pulse(0 {vdd} 0 60p 60p %gp %gp)' % ((period / 2 - 60e-12) * 1e12, period * 1e12),
+        'vsrc src 0 sin({vdd/2} {vdd/2} %g)' % frequency,
         'rsrc src src_r 200',
         fet('mb1', 'p', 'fin_b', 'src_r', 'vdd_b', 2.0),
         fet('mb2', 'n', 'fin_b', 'src_r', 'vss_b', 1.0),
@@ -162,13 +180,16 @@ def pulse_driver(frequency):
 
 
 def ring_driver(frequency, shape):
-    # one mean cycle of the ring node, repeated, into the divider's own phase buffer
-    period = 1 / frequency
-    times = np.linspace(0, period, len(shape) + 1)
-    values = np.append(shape, shape[0])
-    points = ' '.join('%.6gp %.6g' % (t * 1e12, v) for t, v in zip(times, values))
+    # the ring node's mean cycle as sine sources in series, into the divider's own phase buffer
+    # (a pwl of the samples sets a breakpoint at each one, which more than doubled the run's time steps)
+    mean, terms = harmonics(shape)
+    nodes = ['src'] + ['h%d' % index for index in range(2, len(terms) + 1)] + ['0']
+    sources = ['vh%d %s %s sin(%.6g %.6g %.8g 0 0 %.3f)'
+               % (index, nodes[index - 1], nodes[index], mean if index == 1 else 0, amplitude,
+                  index * frequency, phase)
+               for index, (amplitude, phase) in enumerate(terms, start=1)]
     return [
-        'vsrc src 0 pwl(%s) r=0' % points,
+        *sources,
         'rsrc src node %d' % RING_NODE_OHMS,
         'xbuf vdd_b vss_b node fin phase_buf',
         'xmatch vdd_b vss_b node match phase_buf',
@@ -177,7 +198,7 @@ def ring_driver(frequency, shape):
     ]
 
 
-def sequence_deck(header, netlist, vdd, driver, frequency, delay_ns, stop_s, title):
+def sequence_deck(header, netlist, vdd, driver, frequency, delay_ns, stop_s, title, states):
     step = 1 / (frequency * STEPS_PER_CYCLE)
     lines = [
         '%s, D after fout by %g ns' % (title, delay_ns),
@@ -194,8 +215,8 @@ def sequence_deck(header, netlist, vdd, driver, frequency, delay_ns, stop_s, tit
         'vzero zero 0 0',
         'azero [zero] [zero_d] edge',
         'aseq [zero_d] fout_d zero_d [b0 b1 b2 b3] sequencer',
-        '.model sequencer d_state(clk_delay=%gp reset_delay=1p state_file="sequence.txt" reset_state=0)'
-        % (delay_ns * 1e3),
+        '.model sequencer d_state(clk_delay=%gp reset_delay=1p state_file="%s" reset_state=0)'
+        % (delay_ns * 1e3, states),
         'abits [b0 b1 b2 b3] [d0 d1 d2 d3] level',
         '.model level dac_bridge(out_low=0 out_high=%g out_undef=%g t_rise=40p t_fall=40p)' % (vdd, vdd / 2),
         '.options method=trap',
@@ -258,11 +279,11 @@ def simulate(folder, name, text):
             [table['v(d%d)' % bit] for bit in range(4)], table['i(vddd)'])
 
 
-def sequence_run(folder, name, deck, vdd, report):
+def sequence_run(folder, name, deck, sequence, vdd, report):
     time, fin, fout, bits, current = simulate(folder, name, deck)
     cycles, fin_period = count_cycles(time, fin, fout, bits, vdd)
-    if len(cycles) < len(SEQUENCE) - len(WARMUP) - 3:
-        raise MeasureError('%s: only %d cycles of %d' % (name, len(cycles), len(SEQUENCE)))
+    if len(cycles) < len(sequence) - len(WARMUP) - 3:
+        raise MeasureError('%s: only %d cycles of %d' % (name, len(cycles), len(sequence)))
     found = wrong_ratios(cycles)
     bad = glitches(time, fout, vdd, fin_period)
     report.write('%s run at %.1f MHz: wrong %s, glitches %d\n' % (name, 1e-6 / fin_period, sorted(found), bad))
@@ -290,21 +311,26 @@ def ring_top(corner):
     return frequency, shape, wrong
 
 
+def states(folder, name, sequence):
+    path = name + '.states'
+    state_file(os.path.join(folder, path), sequence)
+    return path
+
+
 def main():
     corner = spice.corner()
     folder = str(corner.folder)
     vdd = corner.vdd
-    state_file(os.path.join(folder, 'sequence.txt'), SEQUENCE)
 
     with open(os.path.join(folder, 'mmd_cycles.log'), 'w') as report:
         wrong = set()
         total_glitches = 0
         power = None
-        stop_s = (sum(SEQUENCE) + 12) / FIN_HZ
-        for name, delay in (('early', EARLY_NS), ('late', LATE_NS)):
-            deck = sequence_deck(corner.header, corner.netlist, vdd, pulse_driver(FIN_HZ), FIN_HZ, delay, stop_s,
-                                 'mmd bench at %g GHz' % (FIN_HZ / 1e9))
-            found, bad, (time, current, cycles) = sequence_run(folder, name, deck, vdd, report)
+        for name, delay, sequence in (('early', EARLY_NS, EARLY_SEQUENCE), ('late', LATE_NS, LATE_SEQUENCE)):
+            deck = sequence_deck(corner.header, corner.netlist, vdd, sine_driver(FIN_HZ), FIN_HZ, delay,
+                                 (sum(sequence) + 12) / FIN_HZ, 'mmd bench at %g GHz' % (FIN_HZ / 1e9),
+                                 states(folder, name, sequence))
+            found, bad, (time, current, cycles) = sequence_run(folder, name, deck, sequence, vdd, report)
             wrong |= found
             total_glitches += bad
             if name == 'early':
@@ -315,8 +341,9 @@ def main():
         report.write('ring top %.1f MHz, %d wrong cycles at D = %d on the ring\n'
                      % (top / 1e6, top_cycles_wrong, TOP_RATIO))
         deck = sequence_deck(corner.header, corner.netlist, vdd, ring_driver(fast, shape), fast, EARLY_NS,
-                             (sum(SEQUENCE) + 12) / fast, 'mmd bench at %g times the ring top' % TOP_MARGIN)
-        wrong_top, glitches_top, _ = sequence_run(folder, 'top', deck, vdd, report)
+                             (sum(SEQUENCE) + 12) / fast, 'mmd bench at %g times the ring top' % TOP_MARGIN,
+                             states(folder, 'top', SEQUENCE))
+        wrong_top, glitches_top, _ = sequence_run(folder, 'top', deck, SEQUENCE, vdd, report)
 
     print('wrong_ratios = %d' % len(wrong))
     print('fout_glitches = %d' % total_glitches)

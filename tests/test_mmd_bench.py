@@ -174,3 +174,52 @@ def test_ring_cycle_needs_enough_edges():
         bench.one_cycle(time, sawtooth(time, 1e9, 0.5), VDD / 2, cycles=12)
     with pytest.raises(bench.MeasureError):
         bench.one_cycle(time, np.full_like(time, VDD), VDD / 2)
+
+
+def test_harmonics_of_a_known_cycle():
+    phase = np.arange(24) / 24
+    shape = 0.9 + 0.7 * np.sin(2 * np.pi * phase) + 0.1 * np.sin(2 * np.pi * 3 * phase + np.radians(30))
+    mean, terms = bench.harmonics(shape)
+    assert mean == pytest.approx(0.9, abs=1e-9)
+    assert len(terms) == bench.HARMONICS
+    assert terms[0][0] == pytest.approx(0.7, abs=1e-9)
+    assert terms[0][1] == pytest.approx(0, abs=1e-6)
+    assert terms[2][0] == pytest.approx(0.1, abs=1e-9)
+    assert terms[2][1] == pytest.approx(30, abs=1e-6)
+    assert max(amplitude for amplitude, _ in terms[3:] + terms[1:2]) < 1e-9
+
+
+def test_harmonics_rebuild_a_sampled_cycle():
+    time = np.arange(0, 30e-9, 2e-12)
+    _, shape = bench.one_cycle(time, sawtooth(time, 1.3e9, 0.3), VDD / 2, cycles=12, points=24)
+    mean, terms = bench.harmonics(shape)
+    phase = np.arange(24) / 24
+    rebuilt = mean + sum(amplitude * np.sin(2 * np.pi * k * phase + np.radians(offset))
+                         for k, (amplitude, offset) in enumerate(terms, start=1))
+    # all but the term at half the sample rate
+    assert np.max(np.abs(rebuilt - shape)) < 0.05 * VDD
+    assert np.max(np.abs(rebuilt - shape)) > 0
+
+
+def test_harmonics_need_enough_samples():
+    with pytest.raises(bench.MeasureError):
+        bench.harmonics(np.zeros(12))
+    with pytest.raises(bench.MeasureError):
+        bench.harmonics([])
+
+
+def test_ring_driver_sources_add_up_to_the_cycle():
+    phase = np.arange(24) / 24
+    shape = 0.9 + 0.6 * np.sin(2 * np.pi * phase) - 0.05 * np.cos(2 * np.pi * 2 * phase)
+    lines = bench.ring_driver(1e9, shape)
+    sources = [line.split() for line in lines if line.startswith('vh')]
+    assert len(sources) == bench.HARMONICS
+    # one chain from src to ground
+    assert sources[0][1] == 'src' and sources[-1][2] == '0'
+    assert all(later[1] == earlier[2] for earlier, later in zip(sources, sources[1:]))
+    total = np.zeros(24)
+    for words in sources:
+        offset, amplitude, frequency = (float(word) for word in (words[3][4:], words[4], words[5]))
+        degrees = float(words[8].rstrip(')'))
+        total += offset + amplitude * np.sin(2 * np.pi * frequency * phase / 1e9 + np.radians(degrees))
+    assert np.max(np.abs(total - shape)) < 1e-3
