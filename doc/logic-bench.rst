@@ -92,7 +92,9 @@ Checks and cases
 ----------------
 
 Every run starts from power-up, with rst_n released 0.2 us after the supply
-ramp starts and the bias models counting from the ramp.
+ramp starts and the bias models counting from the ramp. The filter model starts
+with C_I discharged, so the band-short runs, which use a preset start, first set
+C_I to V_mid, where a cold start leaves it.
 
 .. list-table::
    :header-rows: 1
@@ -114,8 +116,11 @@ ramp starts and the bias models counting from the ramp.
      - NINT written with 9 and 5, FRAC with 127, then start
      - the old values kept, bad_word set, and cleared by start
    * - case_band_short
-     - preset start into the 700 MHz band, scaled so that vint at the supply with vprop at rest gives 1 % below
-       700 MHz (review R5)
+     - preset start into the 700 MHz band in integer mode, scaled so that vint at the supply with vprop at rest
+       gives 1 % below 700 MHz (review R5 and N1)
+     - locked never rises in 24 lock windows
+   * - case_band_short_frac
+     - the same in fractional mode (N = 7, F = 37), with the band 1 % below 729.1 MHz at the rail
      - locked never rises in 24 lock windows
    * - case_spread
      - R_P 22 % high and every MIM capacitor 12 % high, search at 700 MHz (review R2)
@@ -130,9 +135,14 @@ ramp starts and the bias models counting from the ramp.
      - the band and code of the nominal search (the code within one step), and every search count within 1 of
        its settled value
 
-The band-short run is repeated with the band 1 % short even with the
-proportional pump always UP (reach_railed_mhz, reach_locked_cycles) to show
-where the loop goes over from locking to slipping.
+Each band-short run also prints the mean time from the rising reference edge to
+the divider edge over the second half of the run (short_lag_ns), taken between
+-5 and 5 ns. The integer-mode run is repeated with the band 0.3 % short
+(slight_lag_ns, slight_locked_cycles) to show how far below K_P I_P R_P the
+lock detector's phase probe still rejects the loop, and with the band 1 % short
+even with the proportional pump always UP (reach_railed_mhz,
+reach_locked_cycles) to show where the loop goes over from locking to slipping.
+The same lag over eight windows of the healthy 700 MHz lock is lock_700_lag_ns.
 
 Results
 -------

@@ -33,7 +33,7 @@ write is taken from the third rising reference edge after rst_n rises.
    * - lockdet
      - rtl/lockdet.sv
      - both
-     - lock and loss of lock from closed-loop windows, reference watchdog
+     - lock and loss of lock from closed-loop windows, phase probe in integer mode, reference watchdog
    * - reset_sync
      - rtl/reset_sync.sv
      - each
@@ -62,7 +62,8 @@ Pins
      - read-back of the register at reg_addr, combinational
    * - d[3:0]
      - out
-     - divider ratio, 4 while the modulator is stopped, N + y while it runs; changes on the rising clk_div edge
+     - divider ratio, 4 while the modulator is stopped, N + y while it runs (N - 1 or N + 1 for one cycle during a
+       phase probe); changes on the rising clk_div edge
    * - band[3:0], ip[3:0]
      - out
      - ring band and proportional pump code, from BAND and IP
@@ -336,6 +337,23 @@ edges in each. locked rises after four such windows in a row, following one wind
 on any other count. Once locked has risen, any other count raises lol, and so does the watchdog when clk_div sees
 no clk_ref edge for 16 of its cycles. lol stays high until start is written.
 
+In integer mode a window must also pass a phase probe before it counts towards lock. The exact count alone cannot
+reject a loop whose vint has railed, because the proportional path still holds the frequency with a standing UP or
+DN duty, and the divider edge then sits a fixed time after or before the reference edge. At the start of every
+window, until locked rises, the detector sets D to N - 1 and, two divider cycles later, to N + 1, which moves two
+divider edges one VCO period early and then returns them. The next window uses N + 1 first and moves them late.
+clk_ref is sampled two divider edges after D leaves N, on an edge that is moved whether the divider takes a new
+ratio at its next output edge or at the one after. It must be low for an early probe and high for a late one. A
+window whose probe fails, or is not answered before the window ends, resets the run of windows. A standing lag of
+more than one VCO period (1.43 ns at 700 MHz) in either direction therefore never locks, while a healthy loop,
+whose divider edge sits near the reference edge, passes with about a VCO period of margin on each side. The probe
+stops once locked has risen, so a locked loop in integer mode carries no added spur. A band that drifts short after
+lock is not caught until the loop slips.
+
+In fractional mode the modulator already moves the divider edges by up to 3.3 ns, which hides a one-period probe,
+so the probe is answered as passed without moving an edge. A band short of its target in fractional mode is
+therefore still reported locked when the proportional path holds it (see the logic bench's case_band_short_frac).
+
 Clock-domain crossings
 ----------------------
 
@@ -363,6 +381,16 @@ Clock-domain crossings
    * - watchdog flag
      - clk_div to clk_ref
      - two flops, masked by the clk_ref flag so that start clears lol at once
+   * - probe request and direction
+     - clk_ref to clk_div
+     - request toggle through two flops, direction held until the answer
+   * - probe answer and result
+     - clk_div to clk_ref
+     - answer toggle through two flops, result held from the edge that toggles it
+   * - clk_ref sampled by the probe
+     - clk_ref to clk_div
+     - one flop on the moved edge, a VCO period from the reference edge in a healthy loop, and a whole clk_div
+       cycle to settle before it is used
    * - rst_n
      - pin to each domain
      - reset_sync
@@ -400,7 +428,9 @@ co-simulated library in ngspice and tests/test_logic_reset.py runs the reset ben
        loop_en around a preset start, asynchronous reset
    * - tb_lockdet
      - a loop 1 % slow or fast never locks, a healthy start locks without lol, a missing edge raises a sticky lol,
-       start clears it, a removed reference raises lol, no watchdog lol before lock
+       start clears it, a removed reference raises lol, no watchdog lol before lock; in integer mode with the
+       divider following D, a lag of 0.3 ns locks with the probe running before lock and not after, and standing
+       lags of 1.7, 3.7, 7.0 and -3.7 ns never lock; in fractional mode D is never moved by the probe
    * - tb_reset
      - no output bit unknown during reset with no clock edge, or after release at any read address
 

@@ -39,6 +39,8 @@ module gonlane_logic (
     logic [7:0] window;
     logic [9:0] count;
     logic band_load, ip_load, busy;
+    logic integer_run;
+    logic signed [1:0] shift;
     logic [3:0] band_value, ip_value;
 
     // y is kept for probing
@@ -124,8 +126,10 @@ module gonlane_logic (
         .frac_en(frac_en),
         .n(n),
         .f(f),
+        .shift(shift),
         .y(y),
-        .d(d)
+        .d(d),
+        .integer_run(integer_run)
     );
 
     lockdet lock_detector (
@@ -135,6 +139,8 @@ module gonlane_logic (
         .rst_div_n(rst_div_n),
         .closed(loop_en),
         .clear(start_pulse),
+        .integer_run(integer_run),
+        .shift(shift),
         .locked(locked),
         .lol(lol),
         .locked_ref(locked_ref),

@@ -5,6 +5,8 @@ module lockdet (
     input  logic rst_div_n,
     input  logic closed,
     input  logic clear,
+    input  logic integer_run,
+    output logic signed [1:0] shift,
     output logic locked,
     output logic lol,
     output logic locked_ref,
@@ -21,6 +23,9 @@ module lockdet (
     //    for the reference watchdog.
     //  - the flag that locked has risen passes two clk_div flops, and the
     //    watchdog's flag passes two clk_ref flops for the status register.
+    //  - the phase probe's request is a clk_ref toggle with a direction bit
+    //    held until it is answered, and its answer is a clk_div toggle with a
+    //    result bit, each toggle taken through two flops.
     // The window logic runs on the falling clk_ref edge.
 
     localparam int WINDOW = 64;
@@ -75,10 +80,15 @@ module lockdet (
     logic lock_flag;
     logic was_locked;
     logic lol_window;
+    logic probe_request;
+    logic probe_late;
+    logic probe_passed;
+    logic good;
 
     assign window_end = phase == 6'(WINDOW - 1);
     assign edges = sampled - window_start;
     assign exact = edges == 9'(WINDOW);
+    assign good = exact && (lock_flag || probe_passed);
 
     always_ff @(negedge clk_ref or negedge rst_ref_n) begin
         if (!rst_ref_n) begin
@@ -98,7 +108,7 @@ module lockdet (
             if (window_end) begin
                 window_start <= sampled;
                 primed <= 1'b1;
-                if (primed && exact) begin
+                if (primed && good) begin
                     if (streak != 3'(LOCK_WINDOWS))
                         streak <= streak + 3'd1;
                     if (streak >= 3'(LOCK_WINDOWS - 1))
@@ -108,6 +118,97 @@ module lockdet (
                     lock_flag <= 1'b0;
                 end
             end
+        end
+    end
+
+    // phase probe, once a window until locked rises
+    // A loop held by a railed vint counts exactly, so each window also moves two
+    // divider edges a VCO period early or late and checks that they land on that
+    // side of the reference edge. Fractional mode answers it as passed, because
+    // the modulator already moves the edges by up to 3.3 ns.
+    logic [1:0] answer_sync;
+    logic answer_seen;
+    logic answered;
+    logic asked;
+    logic probe_answer;
+    logic probe_result;
+
+    assign answered = answer_sync[1] != answer_seen;
+
+    always_ff @(negedge clk_ref or negedge rst_ref_n) begin
+        if (!rst_ref_n) begin
+            probe_request <= 1'b0;
+            probe_late <= 1'b0;
+            probe_passed <= 1'b0;
+            answer_sync <= 2'd0;
+            answer_seen <= 1'b0;
+            asked <= 1'b0;
+        end else begin
+            answer_sync <= {answer_sync[0], probe_answer};
+            answer_seen <= answer_sync[1];
+            if (!closed || clear || window_end) begin
+                probe_passed <= 1'b0;
+                asked <= 1'b0;
+            end else if (answered && asked) begin
+                probe_passed <= probe_result;
+            end
+            if (closed && !clear && !lock_flag && phase == 6'd0 && answer_sync[1] == probe_request) begin
+                probe_request <= !probe_request;
+                probe_late <= !probe_late;
+                asked <= 1'b1;
+            end
+        end
+    end
+
+    // divider side of the probe
+    logic [1:0] request_sync;
+    logic [2:0] step;
+    logic late;
+    logic ref_sample;
+
+    always_ff @(posedge clk_div or negedge rst_div_n) begin
+        if (!rst_div_n) begin
+            request_sync <= 2'd0;
+            step <= 3'd0;
+            late <= 1'b0;
+            shift <= 2'sd0;
+            ref_sample <= 1'b0;
+            probe_answer <= 1'b0;
+            probe_result <= 1'b0;
+        end else begin
+            request_sync <= {request_sync[0], probe_request};
+            case (step)
+                3'd0:
+                    if (request_sync[1] != probe_answer) begin
+                        if (integer_run) begin
+                            late <= probe_late;
+                            shift <= probe_late ? 2'sd1 : -2'sd1;
+                            step <= 3'd1;
+                        end else begin
+                            probe_result <= 1'b1;
+                            probe_answer <= request_sync[1];
+                        end
+                    end
+                3'd1: begin
+                    shift <= 2'sd0;
+                    step <= 3'd2;
+                end
+                3'd2: begin
+                    shift <= late ? -2'sd1 : 2'sd1;
+                    step <= 3'd3;
+                end
+                3'd3: begin
+                    // the ratio set two edges ago has moved this edge
+                    shift <= 2'sd0;
+                    ref_sample <= clk_ref;
+                    step <= 3'd4;
+                end
+                default: begin
+                    probe_result <= ref_sample == late;
+                    probe_answer <= request_sync[1];
+                    step <= 3'd0;
+                end
+            endcase
         end
     end
 

@@ -7,8 +7,10 @@ module mash #(
     input  logic              frac_en,
     input  logic [3:0]        n,
     input  logic [6:0]        f,
+    input  logic signed [1:0] shift,
     output logic signed [3:0] y,
-    output logic [3:0]        d
+    output logic [3:0]        d,
+    output logic              integer_run
 );
 
     // run comes from the sequencer in clk_ref and passes two flops. N, F and
@@ -45,6 +47,7 @@ module mash #(
     end
 
     assign dither = running && frac_held;
+    assign integer_run = running && !frac_held;
 
     // accumulators, each stage one cycle behind the one before, and each
     // adding its own carry back so that it wraps at 127
@@ -94,10 +97,11 @@ module mash #(
     assign offset = $signed({3'd0, carry1_d2}) + $signed({3'd0, carry2_d1}) - $signed({3'd0, carry2_d2})
                   + $signed({3'd0, carry3}) - $signed({2'd0, carry3_d1, 1'b0}) + $signed({3'd0, carry3_d2});
 
-    // 4-bit wrap-around sum, exact for N = 6 to 8 and y = -3 to 4
+    // 4-bit wrap-around sum, exact for N = 6 to 8 and y = -3 to 4; the lock
+    // detector's shift of one is only ever set in integer mode, where y is 0
     logic [3:0] ratio;
 
-    assign ratio = n_held + 4'(y);
+    assign ratio = n_held + 4'(y) + 4'(shift);
 
     // the divider counts D = 4 for the monitor until the modulator runs
     always_ff @(posedge clk_div or negedge rst_n) begin

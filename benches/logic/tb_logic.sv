@@ -13,6 +13,7 @@ module tb_logic;
 
     localparam logic [7:0] CTRL_START = 8'b1001;
     localparam logic [7:0] CTRL_PRESET = 8'b1101;
+    localparam logic [7:0] CTRL_FRAC = 8'b0010;
 
     // logic under test
     logic clk_ref, ref_running, rst_n, reg_we;
@@ -227,28 +228,45 @@ module tb_logic;
         end
     endtask
 
-    // preset release into a band scaled short, with the mean frequency over the second half of the hold
-    int ring_edges;
+    // preset release into a band scaled short, with the mean frequency and the mean lag of the divider edge
+    // behind the reference edge over the second half of the run
+    int ring_edges, lag_count;
+    real lag_sum, ref_rise;
     logic counting_edges;
 
     always @(posedge fvco)
         if (counting_edges)
             ring_edges++;
 
-    task automatic run_short(input int code_band, input int code_ip, input real scale, output int rose_at,
-                             output real railed);
+    always @(posedge clk_ref)
+        ref_rise = $realtime;
+
+    always @(posedge clk_div)
+        if (counting_edges) begin
+            real lag;
+            lag = $realtime - ref_rise;
+            lag_sum += lag > REF_PERIOD / 2 ? lag - REF_PERIOD : lag;
+            lag_count++;
+        end
+
+    // C_I starts at V_mid, where a cold start leaves it, and not where the case before left it
+    task automatic run_short(input int code_band, input int code_ip, input real scale, input int frac,
+                             output int rose_at, output real railed, output real lag);
         int settle_cycles;
         nominal_models();
         power_up(1.0);
+        filter.vint = filter.v_mid;
         ring.scale[code_band] = scale;
         write_word(ADDR_NINT, 8'd7);
-        write_word(ADDR_FRAC, 8'd0);
+        write_word(ADDR_FRAC, 8'(frac));
         write_word(ADDR_BAND, 8'(code_band));
         write_word(ADDR_IP, 8'(code_ip));
-        write_word(ADDR_CTRL, CTRL_PRESET);
+        write_word(ADDR_CTRL, frac == 0 ? CTRL_PRESET : CTRL_PRESET | CTRL_FRAC);
         until_settled(search_limit, settle_cycles);
         rose_at = -1;
         ring_edges = 0;
+        lag_sum = 0.0;
+        lag_count = 0;
         for (int cycle = 0; cycle < short_limit; cycle++) begin
             @(posedge clk_ref);
             counting_edges = cycle >= short_limit / 2;
@@ -257,6 +275,7 @@ module tb_logic;
         end
         counting_edges = 1'b0;
         railed = ring_edges / ((short_limit - short_limit / 2) * REF_PERIOD * 1.0e-9);
+        lag = lag_count > 0 ? lag_sum / lag_count : 0.0;
     endtask
 
     task automatic report(input string name, input real value);
@@ -355,7 +374,12 @@ module tb_logic;
                 nominal_code = found_code;
                 hold_locked(lock_limit, rose_at);
                 $display("lock_700_cycles = %0d", rose_at);
+                lag_sum = 0.0;
+                lag_count = 0;
+                counting_edges = 1'b1;
                 repeat (8 * 64) @(posedge clk_ref);
+                counting_edges = 1'b0;
+                report("lock_700_lag_ns", lag_count > 0 ? lag_sum / lag_count : 0.0);
                 locked_seen = locked === 1'b1;
                 lol_before = lol;
                 ref_running = 1'b0;
@@ -378,16 +402,26 @@ module tb_logic;
         report("no_band_flag", (failed && cal_fail === 1'b1 && loop_en === 1'b0) ? 1 : 0);
 
         // a preset band whose top, vint at the supply and vprop at rest, is 1 % short of the target: never
-        // locked (review R5); then a band 1 % short even with the proportional pump always UP, for comparison
+        // locked (review R5), in integer and in fractional mode; then the same band only slightly short, and a
+        // band 1 % short even with the proportional pump always UP
         begin
-            real railed;
-            run_short(nominal_band, nominal_code, short_scale[nominal_band], rose_at, railed);
+            real railed, lag;
+            run_short(nominal_band, nominal_code, short_scale[nominal_band], 0, rose_at, railed, lag);
             $display("short_vint = %0.4f", vint);
             $display("short_lift_mv = %0.2f", 1000.0 * (vprop - filter.v_ref));
             report("short_railed_mhz", railed / 1.0e6);
+            report("short_lag_ns", lag);
             report("short_locked_cycles", rose_at);
             report("case_band_short", (loop_en === 1'b1 && rose_at < 0) ? 1 : 0);
-            run_short(nominal_band, nominal_code, reach_scale[nominal_band][nominal_code], rose_at, railed);
+            run_short(nominal_band, nominal_code, short_frac_scale[nominal_band], short_frac, rose_at, railed, lag);
+            $display("short_frac_vint = %0.4f", vint);
+            report("short_frac_locked_cycles", rose_at);
+            report("case_band_short_frac", (loop_en === 1'b1 && rose_at < 0) ? 1 : 0);
+            run_short(nominal_band, nominal_code, slight_scale[nominal_band], 0, rose_at, railed, lag);
+            $display("slight_vint = %0.4f", vint);
+            report("slight_lag_ns", lag);
+            report("slight_locked_cycles", rose_at);
+            run_short(nominal_band, nominal_code, reach_scale[nominal_band][nominal_code], 0, rose_at, railed, lag);
             report("reach_railed_mhz", railed / 1.0e6);
             report("reach_locked_cycles", rose_at);
         end

@@ -28,9 +28,19 @@ the mean frequency was 678.8 MHz (3.0 % short) and locked never rose.
 Fix
 ---
 
-Open. The exact 64-edge window catches slipping loops, not a loop held by a
-railed integrator. A check that can see it needs the state of vint or of the
-detector itself, for example a window comparator on vint or a count of reference
-cycles whose UP or DN pulse outlasts the reset pulse by a set margin. The case
-stays in the bench as a listed miss until the logic or the filter has such a
-check.
+The lock detector now probes the phase in integer mode. At the start of every
+window until locked rises, it moves two divider edges one VCO period early (D =
+N - 1, then N + 1), or late in the next window, and samples clk_ref on a moved
+edge. An early probe must find clk_ref low and a late one high, so a standing
+lag of more than one VCO period in either direction never locks. With C_I
+preset to V_mid by the case itself, the same band 1 % short gave a mean lag of
+2.08 ns and locked never rose in 24 windows, while the old detector, with the
+same models, had locked after 1278 reference cycles with a lag of 2.20 ns. A
+band 0.3 % short (lag 1.51 ns) was also rejected. The healthy 700 MHz loop
+locked after 380 cycles with a mean lag of 7 ps (316 cycles before the probe).
+
+The probe is not applied in fractional mode, where the modulator moves the
+divider edges by up to 3.3 ns. There the band 1 % short of 7 + 37/127 times the
+reference still locked, after 1470 cycles, and case_band_short_frac stays in the
+bench as a listed miss. A catch for that mode must place the probe against the
+modulator's own phase, or read vint or the detector's pulse width directly.

@@ -36,6 +36,8 @@ module tb_lockdet;
     // divider's mean phase onto the rising reference edge, and align does that here.
     real div_period = 10.0;
     real wander_ns = 3.3;
+    real lag_ns = 0.0;
+    bit follow_ratio = 1'b0;
     bit drop_edge = 1'b0;
     bit align = 1'b0;
 
@@ -50,13 +52,14 @@ module tb_lockdet;
     initial begin
         real ideal;
         real edge_time;
+        int ratio;
         ideal = 5.0;
         forever begin
             if (align) begin
                 ideal = 5.0 + 10.0 * $ceil((ideal - 5.0) / 10.0);
                 align = 1'b0;
             end
-            edge_time = ideal + wander_ns * draw();
+            edge_time = ideal + lag_ns + wander_ns * draw();
             if (edge_time > $realtime)
                 #(edge_time - $realtime);
             if (drop_edge)
@@ -65,7 +68,11 @@ module tb_lockdet;
                 clk_div = 1'b1;
                 #2 clk_div = 1'b0;
             end
-            ideal += div_period;
+            ratio = d;
+            if (follow_ratio && loop_en)
+                ideal += div_period * ratio / 7.0;
+            else
+                ideal += div_period;
         end
     end
 
@@ -103,6 +110,14 @@ module tb_lockdet;
     endtask
 
     bit saw_locked, saw_lol;
+
+    // ratios other than N = 7 while the modulator runs in integer mode
+    int probe_ratios = 0;
+    real standing_lags [4] = '{1.7, 3.7, 7.0, -3.7};
+
+    always @(posedge clk_div)
+        if (dut.modulator.integer_run && d != 4'd7)
+            probe_ratios++;
 
     initial begin
         repeat (3) @(negedge clk_ref);
@@ -212,6 +227,53 @@ module tb_lockdet;
         watch(2, saw_locked, saw_lol);
         checks++;
         if (locked || lol) fail("locked or lol with the loop open");
+
+        // integer mode: the divider follows D, and the probe moves its edges
+        wander_ns = 0.0;
+        follow_ratio = 1'b1;
+        align = 1'b1;
+        lag_ns = 0.3;
+        write(0, 8'h00);
+        write(0, 8'h0d);
+        probe_ratios = 0;
+        watch(7, saw_locked, saw_lol);
+        checks++;
+        if (!locked) fail("integer mode, lag 0.3 ns: not locked after seven windows");
+        checks++;
+        if (saw_lol) fail("integer mode, lag 0.3 ns: lol");
+        checks++;
+        if (probe_ratios < 8) fail($sformatf("integer mode: %0d probe ratios before lock", probe_ratios));
+        probe_ratios = 0;
+        watch(8, saw_locked, saw_lol);
+        checks++;
+        if (probe_ratios != 0) fail("integer mode: the probe runs after lock");
+        checks++;
+        if (!locked || lol) fail("integer mode, lag 0.3 ns: lock not held");
+
+        // a standing lag beyond one VCO period either way, as with vint railed, never locks
+        foreach (standing_lags[index]) begin
+            lag_ns = standing_lags[index];
+            write(0, 8'h00);
+            align = 1'b1;
+            write(0, 8'h0d);
+            watch(24, saw_locked, saw_lol);
+            checks++;
+            if (saw_locked) fail($sformatf("integer mode: locked with a standing lag of %0.1f ns", lag_ns));
+            checks++;
+            if (saw_lol) fail($sformatf("integer mode: lol without lock, lag %0.1f ns", lag_ns));
+        end
+
+        // fractional mode answers the probe without moving an edge
+        lag_ns = 3.7;
+        follow_ratio = 1'b0;
+        write(0, 8'h00);
+        write(0, 8'h0f);
+        probe_ratios = 0;
+        watch(7, saw_locked, saw_lol);
+        checks++;
+        if (!locked) fail("fractional mode, lag 3.7 ns: not locked");
+        checks++;
+        if (probe_ratios != 0) fail("fractional mode: the probe moved the ratio");
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);

@@ -14,7 +14,8 @@ module tb_mash_dump;
     logic signed [3:0] y;
     logic [3:0] d;
 
-    mash dut (.clk_div(clk_div), .rst_n(rst_n), .run(run), .frac_en(frac_en), .n(n), .f(f), .y(y), .d(d));
+    mash dut (.clk_div(clk_div), .rst_n(rst_n), .run(run), .frac_en(frac_en), .n(n), .f(f), .shift(2'sd0), .y(y), .d(d),
+              .integer_run());
 
     always #5 clk_div = !clk_div;
 
