@@ -18,7 +18,7 @@ build/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@test -s $@
 
 # co-simulated logic for d_cosim
-COSIM_SOURCES := cosim/gonlane_cosim.sv rtl/reset_sync.sv rtl/regs.sv rtl/seq.sv rtl/monitor.sv rtl/mash.sv rtl/lockdet.sv rtl/gonlane_logic.sv
+COSIM_SOURCES := cosim/gonlane_cosim.sv rtl/reset_sync.sv rtl/regs.sv rtl/seq.sv rtl/gray_counter.sv rtl/monitor.sv rtl/mash.sv rtl/lockdet.sv rtl/gonlane_logic.sv
 COSIM_LIB := build/cosim/gonlane_cosim.so
 
 cosim: $(COSIM_LIB)

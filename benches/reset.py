@@ -5,8 +5,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = ["rtl/reset_sync.sv", "rtl/regs.sv", "rtl/seq.sv", "rtl/monitor.sv", "rtl/mash.sv", "rtl/lockdet.sv",
-           "rtl/gonlane_logic.sv", "rtl/tb/tb_reset.sv"]
+SOURCES = ["rtl/reset_sync.sv", "rtl/regs.sv", "rtl/seq.sv", "rtl/gray_counter.sv", "rtl/monitor.sv", "rtl/mash.sv",
+           "rtl/lockdet.sv", "rtl/gonlane_logic.sv", "rtl/tb/tb_reset.sv"]
 OUTPUT_BITS = 29
 
 

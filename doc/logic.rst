@@ -34,6 +34,11 @@ write is taken from the third rising reference edge after rst_n rises.
      - rtl/lockdet.sv
      - both
      - lock and loss of lock from closed-loop windows, phase probe in integer mode, reference watchdog
+   * - gray_counter
+     - rtl/gray_counter.sv
+     - both
+     - clk_div edge counter in Gray code, two flops on the rising or falling clk_ref edge, binary count out; one
+       instance each in monitor (10 bits, rising) and lockdet (9 bits, falling)
    * - reset_sync
      - rtl/reset_sync.sv
      - each
@@ -365,7 +370,7 @@ Clock-domain crossings
      - method
    * - divider edge count (monitor, lockdet)
      - clk_div to clk_ref
-     - Gray-coded counter taken through two flops, one count of error at most per sample
+     - gray_counter, Gray-coded count taken through two flops, one count of error at most per sample
    * - mod_run
      - clk_ref to clk_div
      - two flops in mash

@@ -17,8 +17,7 @@ module lockdet (
     //  - clk_div edges are counted in a Gray-coded counter, which the falling
     //    clk_ref edge samples through two flops. In lock the falling edge is
     //    5 ns from the divider's mean edge and at least 1.7 ns from any edge
-    //    that the modulator moves, and Gray code limits a sample taken on an
-    //    edge to an error of one count.
+    //    that the modulator moves.
     //  - a toggle flipped on every rising clk_ref edge passes two clk_div flops
     //    for the reference watchdog.
     //  - the flag that locked has risen passes two clk_div flops, and the
@@ -32,42 +31,16 @@ module lockdet (
     localparam int LOCK_WINDOWS = 4;
     localparam int REF_TIMEOUT = 16;
 
-    // divider edge counter
-    logic [8:0] div_count;
-    logic [8:0] div_next;
-    logic [8:0] div_gray;
-
-    assign div_next = div_count + 9'd1;
-
-    always_ff @(posedge clk_div or negedge rst_div_n) begin
-        if (!rst_div_n) begin
-            div_count <= 9'd0;
-            div_gray <= 9'd0;
-        end else begin
-            div_count <= div_next;
-            div_gray <= div_next ^ (div_next >> 1);
-        end
-    end
-
-    // sample on the falling reference edge
-    logic [8:0] gray_meta;
-    logic [8:0] gray_sync;
+    // divider edges, sampled on the falling reference edge
     logic [8:0] sampled;
 
-    always_ff @(negedge clk_ref or negedge rst_ref_n) begin
-        if (!rst_ref_n) begin
-            gray_meta <= 9'd0;
-            gray_sync <= 9'd0;
-        end else begin
-            gray_meta <= div_gray;
-            gray_sync <= gray_meta;
-        end
-    end
-
-    always_comb begin
-        for (int bit_index = 0; bit_index < 9; bit_index++)
-            sampled[bit_index] = ^(gray_sync >> bit_index);
-    end
+    gray_counter #(.WIDTH(9), .SAMPLE_FALLING(1'b1)) edge_counter (
+        .clk_div(clk_div),
+        .rst_div_n(rst_div_n),
+        .clk_ref(clk_ref),
+        .rst_ref_n(rst_ref_n),
+        .count(sampled)
+    );
 
     // windows of 64 reference cycles
     logic [5:0] phase;

@@ -9,49 +9,19 @@ module monitor (
     output logic       valid
 );
 
-    // clk_div to clk_ref: the edge counter is Gray coded in clk_div and taken
-    // through two clk_ref flops. Only one bit moves per divider edge, so a
-    // sample caught on an edge reads the old or the new count, and every
-    // window is off by at most one. Both ends of a window see the same two
-    // cycles of latency, so the window is exactly its length in reference
-    // cycles. 10 bits hold 528 edges of the fastest band in 128 cycles.
-
-    // divider edge counter
-    logic [9:0] div_count;
-    logic [9:0] div_next;
-    logic [9:0] div_gray;
-
-    assign div_next = div_count + 10'd1;
-
-    always_ff @(posedge clk_div or negedge rst_div_n) begin
-        if (!rst_div_n) begin
-            div_count <= 10'd0;
-            div_gray <= 10'd0;
-        end else begin
-            div_count <= div_next;
-            div_gray <= div_next ^ (div_next >> 1);
-        end
-    end
-
-    // synchroniser and Gray to binary
-    logic [9:0] gray_meta;
-    logic [9:0] gray_sync;
+    // The divider edge count reaches clk_ref through two flops. Both ends of a
+    // window see the same two cycles of latency, so the window is exactly its
+    // length in reference cycles. 10 bits hold 528 edges of the fastest band
+    // in 128 cycles.
     logic [9:0] sampled;
 
-    always_ff @(posedge clk_ref or negedge rst_ref_n) begin
-        if (!rst_ref_n) begin
-            gray_meta <= 10'd0;
-            gray_sync <= 10'd0;
-        end else begin
-            gray_meta <= div_gray;
-            gray_sync <= gray_meta;
-        end
-    end
-
-    always_comb begin
-        for (int bit_index = 0; bit_index < 10; bit_index++)
-            sampled[bit_index] = ^(gray_sync >> bit_index);
-    end
+    gray_counter #(.WIDTH(10)) edge_counter (
+        .clk_div(clk_div),
+        .rst_div_n(rst_div_n),
+        .clk_ref(clk_ref),
+        .rst_ref_n(rst_ref_n),
+        .count(sampled)
+    );
 
     // back-to-back windows while run is high
     logic [7:0] phase;

@@ -6,8 +6,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = [ROOT / "rtl" / name for name in ("reset_sync.sv", "regs.sv", "seq.sv", "monitor.sv", "mash.sv", "lockdet.sv",
-                                        "gonlane_logic.sv")]
+RTL = [ROOT / "rtl" / name for name in ("reset_sync.sv", "regs.sv", "seq.sv", "gray_counter.sv", "monitor.sv",
+                                        "mash.sv", "lockdet.sv", "gonlane_logic.sv")]
 WORK = ROOT / "build" / "work" / "logic_tests"
 
 
@@ -85,7 +85,7 @@ def test_lockdet(simulator):
 
 @pytest.mark.parametrize("simulator", SIMULATORS)
 def test_monitor(simulator):
-    check_bench("tb_monitor", [ROOT / "rtl" / "monitor.sv"], simulator)
+    check_bench("tb_monitor", [ROOT / "rtl" / "gray_counter.sv", ROOT / "rtl" / "monitor.sv"], simulator)
 
 
 @pytest.mark.parametrize("simulator", SIMULATORS)
