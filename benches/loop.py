@@ -430,11 +430,12 @@ def corrected_response(parameters, waves, release):
 def model_error(found, band, code, times, errors, frequency_error, balance):
     """The model's response from the transistor run's own start against the run's, in % of the step."""
     cycles = times.size + 2
-    model_times, stepped, _ = model_measure.step_response(found, band, code, N_INT, FRAC, -PHASE_STEP,
-                                                          n_cycles=cycles)
+    model_times, started, _ = model_measure.step_response(found, band, code, N_INT, FRAC, -PHASE_STEP,
+                                                          n_cycles=cycles, frequency_error=frequency_error)
+    _, stepped, _ = model_measure.step_response(found, band, code, N_INT, FRAC, -PHASE_STEP, n_cycles=cycles)
     _, still, _ = model_measure.step_response(found, band, code, N_INT, FRAC, 0.0, n_cycles=cycles)
-    started = loopmeas.started_response(stepped, still, -PHASE_STEP, F_REF, frequency_error, balance)
-    return response_error_pct(model_times, started, times, errors, PHASE_STEP)
+    balanced = loopmeas.started_response(started, stepped, still, -PHASE_STEP, balance)
+    return response_error_pct(model_times, balanced, times, errors, PHASE_STEP)
 
 
 def main():

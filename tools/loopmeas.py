@@ -393,29 +393,25 @@ def pump_offset(time, current, reference, divider):
     return float(gain), float(-charge_at_zero / gain)
 
 
-def started_response(stepped, still, step_s, f_ref, frequency_error, balance_s):
+def started_response(started, stepped, still, step_s, balance_s):
     """The model's detector error at each reference edge for the transistor loop's own start.
 
-    stepped and still are the model's errors from its own lock, with and without the reference
-    moved step_s later at edge 0, under the same modulator sequence. The loop is linear, so its
-    response to the start adds to the step's: an oscillator frequency_error (relative, positive
-    when fast) from edge 0 on moves every later edge like a reference that drifts later by
-    frequency_error / f_ref a cycle, and pumps that balance at balance_s from edge 0 on act as a
-    reference moved balance_s later, with the error read balance_s above the loop's. The model's
-    own balance point, the mean of still, is taken out because the transistor run starts from
-    none.
+    started is the model's error from that start without the pumps' balance point, and stepped and
+    still are its errors from its own lock with and without the reference moved step_s later at edge
+    0, under the same modulator sequence. The loop is linear, so pumps that balance at balance_s from
+    edge 0 on add the response to a reference moved balance_s later, with the error read balance_s
+    above the loop's. The model's own balance point, the mean of still, is taken out because the
+    transistor run starts from none.
     """
-    stepped = np.asarray(stepped, dtype=float)
-    still = np.asarray(still, dtype=float)
-    if stepped.shape != still.shape or stepped.size < 2:
-        raise InputError("the model's stepped and still responses must be equally long")
-    if step_s == 0 or not all(map(math.isfinite, (step_s, f_ref, frequency_error, balance_s))):
-        raise InputError("the step, reference and starting state must be finite, and the step not 0")
-    if not (np.all(np.isfinite(stepped)) and np.all(np.isfinite(still))):
+    started, stepped, still = (np.asarray(values, dtype=float) for values in (started, stepped, still))
+    if not started.shape == stepped.shape == still.shape or started.size < 2:
+        raise InputError("the model's responses must be equally long")
+    if step_s == 0 or not all(map(math.isfinite, (step_s, balance_s))):
+        raise InputError("the step and the balance point must be finite, and the step not 0")
+    if not all(np.all(np.isfinite(values)) for values in (started, stepped, still)):
         raise InputError("the model's response is not finite")
     unit = (stepped - still) / step_s
-    drift = frequency_error / f_ref * np.concatenate(([0.0], np.cumsum(unit)[:-1]))
-    return stepped - float(np.mean(still)) + drift + balance_s * (1 + unit)
+    return started - float(np.mean(still)) + balance_s * (1 + unit)
 
 
 def wrong_signs(start_error, charge, frequency_change):
