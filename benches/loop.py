@@ -368,9 +368,10 @@ def release_time(waves, vdd):
 class Retime(Exception):
     """The first divider edge after the release comes too soon for a reference edge to lead it."""
 
-    def __init__(self, delay):
+    def __init__(self, delay, held):
         super().__init__(f"release moved by {delay * 1e9:.2f} ns")
         self.delay = delay
+        self.held = held
 
 
 def alignment(folder, vdd, rises):
@@ -394,7 +395,7 @@ def alignment(folder, vdd, rises):
     # modulator's phase, so the release moves past it.
     early = divider[(divider > release) & (divider <= release + DETECTOR_READY)]
     if early.size:
-        raise Retime(early[-1] + DETECTOR_READY - release)
+        raise Retime(early[-1] + DETECTOR_READY - release, frequency)
 
     phase, _ = loopmeas.modulator_phase(parameters, waves, divider, vco, release)
     following = np.flatnonzero(divider > release + DETECTOR_READY)
@@ -407,7 +408,7 @@ def alignment(folder, vdd, rises):
     aligned = meet - PHASE_STEP - lag
     # the oscillator's starting frequency is read in the quiet time before the first detector edge
     if min(aligned, divider[index]) < max(release + QUIET_TIME, rises[-1] + FAST_PERIOD):
-        raise Retime(divider[index] + DETECTOR_READY - release)
+        raise Retime(divider[index] + DETECTOR_READY - release, frequency)
     vint = float(waves["vint"][np.searchsorted(waves["time"], release)])
     return release, aligned, meet, frequency, vint
 
@@ -489,15 +490,18 @@ def main():
             simulate(corner, "loop_align", deck(corner, guessed, writes, "loop_align", t_align, initial, probes,
                                                     options.step),
                      "loop_align.dat")
+            later = None
             try:
                 release, aligned, meet, held, vint_release = alignment(folder, vdd, rises)
-            except Retime as later:
-                log(str(later))
-                rises = rises[:-1] + [rises[-1] + later.delay]
-                continue
+            except Retime as error:
+                log(str(error))
+                later, held = error, error.held
+                rises = rises[:-1] + [rises[-1] + error.delay]
             miss = held / TARGET - 1
             if moved or abs(miss) <= PRESET_TOLERANCE:
-                break
+                if later is None:
+                    break
+                continue
             start -= (held - TARGET) / found.curves[band].ki(start)
             initial = starting_state(corner, driven, start, {"xip.vint": start, "xip.xring.r0": vdd,
                                                              "xip.xring.r4": 0.0})
