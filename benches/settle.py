@@ -30,6 +30,10 @@ TARGET = (N_INT + FRAC / hkmash.MODULUS) * F_REF
 
 # ring fit: band walk, table step of the behavioural curve, check points about the lock
 BAND_TRIES = 6
+WALK_SLOW = 0.6
+WALK_FAST = 1.5
+# band 8 holds 400 to 930 MHz over the corners
+WALK_START_FAST = 1.5e9
 TABLE_STEP = 5e-3
 GAIN_STEP = 0.05
 
@@ -51,7 +55,11 @@ RESET_RELEASE = 1.1e-9
 # run
 PHASE_STEP = 300e-12
 SHIFT_STEP = 2.5e-9
-SETTLE = 7.0e-6
+# The flag rises five lock windows after the release at the earliest (3.19 us), and two more windows
+# have ended by 4.47 us. A run that does not show both is made again at SETTLE_LONG.
+SETTLE = 4.6e-6
+SETTLE_LONG = 7.0e-6
+HELD_WINDOWS = 2
 MAX_STEP = 200e-12
 ALIGN_AFTER = 10e-9
 RELEASE_MARGIN = 4
@@ -69,31 +77,30 @@ def log(message):
 # ring fit
 
 def choose_band(corner, target):
-    """Coarse runs of the bands around target, walking from the reset band, and the band that the
-    search leaves: the one whose frequency with C_I at V_mid lies nearest target."""
-    points = [(v, corner.vdd / 2) for v in ring_model.coarse_points(corner.vdd)]
-    coarse = {}
-    band, bounds = measure.START_BAND, {}
+    """The band that the search leaves, walking from the reset band with one point per band: the one
+    whose frequency with C_I at V_mid lies nearest target, and the frequencies measured on the way."""
+    point = [(corner.vdd / 2, corner.vdd / 2)]
+    held = {}
+    band, bounds = measure.START_BAND, {"fast": WALK_START_FAST}
     for _ in range(BAND_TRIES):
-        if band not in coarse:
+        if band not in held:
             name = f"settle_ring_b{band:02d}"
             try:
-                coarse[band] = ring_model.band_frequencies(corner, band, points, name, **bounds)
+                held[band] = ring_model.band_frequencies(corner, band, point, name, **bounds)[0]
             except ringmeas.TooFewCycles:
-                coarse[band] = ring_model.band_frequencies(corner, band, points, name)
-        held = {code: values[1] for code, values in coarse.items()}
+                held[band] = ring_model.band_frequencies(corner, band, point, name)[0]
         below = [code for code in held if held[code] <= target]
         above = [code for code in held if held[code] >= target]
         if (below and above and min(above) - max(below) <= 1) or (not below and 0 in held) \
                 or (not above and 15 in held):
-            return measure.search_band(held, target), coarse
+            return measure.search_band(held, target), held
         nearest = min(held, key=lambda code: abs(held[code] - target))
         step = round(math.log(target / held[nearest]) / math.log(measure.BAND_STEP))
-        if step == 0 or nearest + step in coarse:
+        if step == 0 or nearest + step in held:
             step = 1 if held[nearest] < target else -1
         band = min(15, max(0, nearest + step))
-        scale = measure.BAND_STEP ** (band - nearest)
-        bounds = {"slow": 0.7 * scale * coarse[nearest][0], "fast": 1.3 * scale * coarse[nearest][-1]}
+        guess = measure.BAND_STEP ** (band - nearest) * held[nearest]
+        bounds = {"slow": WALK_SLOW * guess, "fast": WALK_FAST * guess}
     raise BenchError(f"no pair of bands brackets {target / 1e6:.2f} MHz after {BAND_TRIES} runs")
 
 
@@ -486,6 +493,15 @@ def divider_model_error(waves, delay, vdd):
     return float(np.max(np.abs(div - before - delay)))
 
 
+def shown_settled(figures, lock_rise, parameters, held):
+    """Whether a run shows the loop settled: the lock flag high for at least held before the end, and
+    the last 8-cycle mean above 200 ps before the last microsecond, which the figures read."""
+    t_step, t_end = parameters["t_step"], parameters["t_end"]
+    if lock_rise is None or t_end - lock_rise < held:
+        return False
+    return t_step + figures["settle_us"] * 1e-6 <= t_end - loopmeas.SPAN
+
+
 def cpu_minutes():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -571,21 +587,31 @@ def main():
             f"{meet * 1e9:.3f} ns, reference moved by {shift * 1e12:.0f} ps in {steps} steps")
 
         # settling run
-        rises = reference_edges(offsets, release_edge + shift + settle)
-        t_step = (rises[release_index - 1] + REF_HIGH + 2 * REF_EDGE + rises[release_index]) / 2
-        t_end = float(f"{t_step + settle:.6g}")
-        (corner.folder / "port.txt").write_text(port_table(port + ["zero"], writes, t_end))
-        values.update({"REFERENCE": reference_pwl(reference_edges(offsets, t_end), vdd),
-                       "T_END": f"{t_end:.6g}"})
-        waves = simulate(corner.folder, "settle", deck(template, values))
-        parameters.update({"t_end": t_end, "t_step": t_step})
-        figures, _ = loopmeas.measure_with_response(parameters, waves)
+        def settling_run(length):
+            rises = reference_edges(offsets, release_edge + shift + length)
+            t_step = (rises[release_index - 1] + REF_HIGH + 2 * REF_EDGE + rises[release_index]) / 2
+            t_end = float(f"{t_step + length:.6g}")
+            (corner.folder / "port.txt").write_text(port_table(port + ["zero"], writes, t_end))
+            values.update({"REFERENCE": reference_pwl(reference_edges(offsets, t_end), vdd),
+                           "T_END": f"{t_end:.6g}"})
+            waves = simulate(corner.folder, "settle", deck(template, values))
+            parameters.update({"t_end": t_end, "t_step": t_step})
+            figures, _ = loopmeas.measure_with_response(parameters, waves)
+            lock_rise = loopmeas.lock_rise(waves["time"], waves["locked"], vdd)
+            return waves, figures, lock_rise
+
+        held = HELD_WINDOWS * sequence.counts()["lock_window"] / F_REF
+        waves, figures, lock_rise = settling_run(settle)
+        if settle < SETTLE_LONG and not shown_settled(figures, lock_rise, parameters, held):
+            log(f"the run of {settle * 1e6:.1f} us does not show the loop settled, run again for "
+                f"{SETTLE_LONG * 1e6:.1f} us")
+            waves, figures, lock_rise = settling_run(SETTLE_LONG)
+        t_step, t_end = parameters["t_step"], parameters["t_end"]
         if held_band(waves, vdd, t_step) != band:
             raise BenchError("the logic did not hold the preset band")
         ring_error = ring_model_error(waves, ring["freq"], ring["kp"], ring["curve"].vprop_0,
                                       t_end - loopmeas.SPAN, t_end, vdd)
         divider_error = divider_model_error(waves, divider["delay"], vdd)
-        lock_rise = loopmeas.lock_rise(waves["time"], waves["locked"], vdd)
         vint_release = float(np.interp(t_step, waves["time"], waves["vint"]))
     except (BenchError, spice.SimulationError, ringmeas.MeasureError, loopmeas.InputError,
             mmd.MeasureError, RuntimeError) as error:

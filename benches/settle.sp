@@ -46,8 +46,8 @@ adiv_out [div_out] [div_source] divider_edges
 .model divider_edges dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=@DIVIDER_RISE@ t_fall=@DIVIDER_FALL@)
 rdiv div_source div 200
 
-* C_I starts at the target's vint and the proportional path at the filter reference; the preset hold
-* then pulls C_I to V_mid, from which the loop is released
+* C_I starts at the target's vint, which a preset start keeps through the hold, and the proportional
+* path at the filter reference
 .ic v(vint)=@VINT@ v(vpf)={vdd/2} v(vprop)={vdd/2}
 .options method=trap klu
 .tran 10p @T_END@ 0 @MAX_STEP@

@@ -323,6 +323,16 @@ def test_lock_rise_is_the_last_rise_with_the_flag_high_at_the_end():
     assert loopmeas.lock_rise(time, flag(time, [(2e-6, 1), (4e-6, 0)]), VDD) is None
 
 
+def test_run_shows_the_loop_settled():
+    parameters = {"t_step": 0.4e-6, "t_end": 5.4e-6}
+    held = 1.28e-6
+    assert settle.shown_settled({"settle_us": 0.4}, 3.6e-6, parameters, held)
+    assert settle.shown_settled({"settle_us": 4.0}, 4.1e-6, parameters, held)
+    assert not settle.shown_settled({"settle_us": 0.4}, None, parameters, held)
+    assert not settle.shown_settled({"settle_us": 0.4}, 4.2e-6, parameters, held)
+    assert not settle.shown_settled({"settle_us": 4.1}, 3.6e-6, parameters, held)
+
+
 def test_release_alignment_of_a_known_error(tmp_path):
     for error in (0.0, 1.2e-9, -0.8e-9):
         test_loopmeas.build_loop(tmp_path, offset=lambda time, error=error: error, t_end=1.5e-6)
@@ -387,12 +397,40 @@ def test_a_port_that_nothing_drives_fails():
 
 def test_band_nearest_the_target_is_chosen(monkeypatch):
     corner = type("Corner", (), {"vdd": 1.8})()
-    for held_8, expected in ((540e6, 11), (560e6, 11), (500e6, 12)):
+    for held_8, expected in ((540e6, 11), (560e6, 11), (500e6, 12), (1100e6, 4)):
+        runs = []
+
         def frequencies(corner, band, points, name, held_8=held_8, **bounds):
-            held = held_8 * 1.1 ** (band - 8)
-            return [0.94 * held, held, 1.1 * held]
+            assert points == [(0.9, 0.9)]
+            runs.append(band)
+            return [held_8 * 1.1 ** (band - 8)]
         monkeypatch.setattr(settle.ring_model, "band_frequencies", frequencies)
-        band, coarse = settle.choose_band(corner, 729e6)
-        held = {code: values[1] for code, values in coarse.items()}
+        band, held = settle.choose_band(corner, 729e6)
         assert band == min(held, key=lambda code: abs(held[code] - 729e6))
         assert band == expected
+        assert runs[0] == 8 and len(runs) == len(set(runs))
+
+
+def test_band_walk_retries_without_bounds(monkeypatch):
+    corner = type("Corner", (), {"vdd": 1.8})()
+    calls = []
+
+    def frequencies(corner, band, points, name, **bounds):
+        calls.append((band, bool(bounds)))
+        if bounds and band == 11:
+            raise settle.ringmeas.TooFewCycles("window too short")
+        return [540e6 * 1.1 ** (band - 8)]
+    monkeypatch.setattr(settle.ring_model, "band_frequencies", frequencies)
+    band, _ = settle.choose_band(corner, 729e6)
+    assert band == 11
+    assert (11, True) in calls and (11, False) in calls
+
+
+def test_band_walk_stops_on_a_failed_run(monkeypatch):
+    corner = type("Corner", (), {"vdd": 1.8})()
+
+    def frequencies(*args, **bounds):
+        raise settle.ringmeas.TooFewCycles("no edges")
+    monkeypatch.setattr(settle.ring_model, "band_frequencies", frequencies)
+    with pytest.raises(settle.ringmeas.MeasureError):
+        settle.choose_band(corner, 729e6)
