@@ -19,9 +19,10 @@ reference that sinks and sources continuously, so a standing phase error gives a
 standing UP duty, a DC lift of vprop and a frequency offset of K_P I_P R_P times
 that duty. At code 3 in band 11, K_P I_P R_P is about 25 MHz (3.6 % of the
 target), so a band short by less than that locks as a type-I loop with a static
-phase error. Here vprop stood 60 mV above rest, which takes UP for about 37 % of
-each reference cycle. The divider then delivers exactly 64 edges in every window, and the lock
-detector has nothing to reject. A band short by more than the proportional path
+phase error. Here vprop stood 60 mV above rest, and the divider edge sat 2.2 ns
+behind the reference edge (short_lag_ns, measured later with this lock
+detector). The divider then delivers exactly 64 edges in every window, and the
+lock detector has nothing to reject. A band short by more than the proportional path
 can reach slips instead. With the band 1 % short even with the pump always UP,
 the mean frequency was 678.8 MHz (3.0 % short) and locked never rose.
 
@@ -32,10 +33,11 @@ The lock detector now probes the phase in integer mode. At the start of every
 window until locked rises, it moves two divider edges one VCO period early (D =
 N - 1, then N + 1), or late in the next window, and samples clk_ref on a moved
 edge. An early probe must find clk_ref low and a late one high, so a standing
-lag of more than one VCO period in either direction never locks. With C_I
-preset to V_mid by the case itself, the same band 1 % short gave a mean lag of
-2.08 ns and locked never rose in 24 windows, while the old detector, with the
-same models, had locked after 1278 reference cycles with a lag of 2.20 ns. A
+lag of more than one VCO period in either direction never locks. In the logic
+bench at tt_27C_1v80 on a clean copy of 2da92bd, with C_I preset to V_mid by the
+case itself, the same band 1 % short gave a mean lag of 2.08 ns and locked never
+rose in 24 windows. The old detector, run in the same testbench with the same
+models, had locked after 1278 reference cycles with a lag of 2.20 ns. A
 band 0.3 % short (lag 1.51 ns) was also rejected. The healthy 700 MHz loop
 locked after 380 cycles with a mean lag of 7 ps (316 cycles before the probe).
 
