@@ -12,13 +12,17 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 START_DECK = os.path.join(ROOT, "benches", "ring_start.sp")
 
 FIRST_SLOW = 600e6
-FIRST_FAST = 2.5e9
+FIRST_FAST = 2.0e9
+RAIL_FAST = 2.5e9
 RETRIES = 2
 TARGET = 700e6
 CURVE_STEP = 0.05
 KP_STEP = 0.25
 GAIN_STEP = 0.05
 KI_RATIO = 1.5
+
+# after the 2 settling cycles the ring repeats its cycle to a few ppm, so a short window is enough
+WINDOW_CYCLES = 2
 
 # start-up: a 200 ns ramp, then 100 ns within 1 % of the steady frequency
 RAMP = 200e-9
@@ -35,11 +39,11 @@ def log(message):
     print(f"ring: {message}", file=sys.stderr)
 
 
-def sweep_band(band, points, folder, slow, fast):
+def sweep_band(band, points, folder, slow, fast, **options):
     # a band slower than expected leaves too few cycles in its windows, so widen them and rerun
     for attempt in range(RETRIES + 1):
         try:
-            return ringmeas.measure(band, points, folder, slow=slow, fast=fast)
+            return ringmeas.measure(band, points, folder, slow=slow, fast=fast, **options)
         except ringmeas.TooFewCycles:
             if attempt == RETRIES:
                 raise
@@ -62,7 +66,7 @@ def start_deck(corner, band, tstop, fmax):
 
 def start_up(corner, band, expected, tstop):
     """Run the ring from a supply ramp; the time it runs within tolerance of expected, and the waveform."""
-    spice.run(corner.folder, "ring_start", start_deck(corner, band, tstop, 1.1 * expected),
+    spice.run(corner.folder, "ring_start", start_deck(corner, band, tstop, expected),
               outputs=["ring_start.txt"])
     wave = spice.read_table(corner.folder / "ring_start.txt", ["v(ph0)"])
     if wave["time"][-1] < 0.999 * tstop:
@@ -79,7 +83,7 @@ def quick(corner):
     low = ringmeas.CONTROL_MARGIN
     high = vdd - ringmeas.CONTROL_MARGIN
     fastest = sweep_band(15, [(vdd, vdd), (high, middle), (middle, middle), (low, middle)], folder,
-                         FIRST_SLOW, FIRST_FAST)
+                         FIRST_SLOW, RAIL_FAST)
     slowest = sweep_band(0, [(high, middle), (middle, middle), (low, middle)], folder,
                          0.25 * fastest[3].frequency, 0.5 * fastest[0].frequency)
     settled, _ = start_up(corner, 15, fastest[2].frequency, START_RUN)
@@ -105,17 +109,14 @@ def main():
     high = vdd - ringmeas.CONTROL_MARGIN
     points = [(high, middle), (middle, middle), (low, middle)]
 
-    # bands from the fastest down; band 15 first reads the top with both controls at the rail
+    # bands from the fastest down, each window sized from the band above
     results = {}
+    bounds = {}
     slow, fast = FIRST_SLOW, FIRST_FAST
-    top = None
     for band in range(15, -1, -1):
-        if band == 15:
-            measured = sweep_band(band, [(vdd, vdd)] + points, folder, slow, fast)
-            top, measured = measured[0], measured[1:]
-        else:
-            measured = sweep_band(band, points, folder, slow, fast)
+        measured = sweep_band(band, points, folder, slow, fast, window_cycles=WINDOW_CYCLES)
         results[band] = measured
+        bounds[band] = fast
         values = [point.frequency for point in measured]
         slow = 0.85 * min(values)
         fast = 1.1 * max(values)
@@ -129,14 +130,24 @@ def main():
     typical = corner.process == "tt"
     centre = {band: measured[1].frequency for band, measured in results.items()}
     band = ringmeas.nearest(centre, TARGET)
-    ends = [point.frequency for point in results[band]]
-    bounds = {"slow": 0.85 * min(ends), "fast": 1.15 * max(ends)}
+    swept = {point.vint: point.frequency for point in results[band]}
+    # the sweep's own time step, since the curve reuses its three points
+    options = {"slow": 0.85 * min(swept.values()), "fast": bounds[band], "window_cycles": WINDOW_CYCLES}
     if typical:
         # 50 mV up to just above the knee, 100 mV where the curve bends gently
         knee = middle + 0.1
         vint = ringmeas.grid(low, knee, CURVE_STEP) + ringmeas.grid(knee, high, 2 * CURVE_STEP)[1:]
-        curve = ringmeas.tuning_curve(band, vint, middle, folder, kp_vint=ringmeas.grid(low, high, KP_STEP),
-                                      delta=GAIN_STEP, **bounds)
+        kp_vint = ringmeas.grid(low, high, KP_STEP)
+        fresh = [value for value in vint if not any(abs(value - known) < 1e-6 for known in swept)]
+        steps = [(value, middle + sign * GAIN_STEP) for value in kp_vint for sign in (1, -1)]
+        measured = ringmeas.measure(band, [(value, middle) for value in fresh] + steps, folder,
+                                    name=f"curve{band:02d}", **options)
+        found = dict(zip(fresh, (point.frequency for point in measured)))
+        for known, value in swept.items():
+            found.update({point: value for point in vint if abs(point - known) < 1e-6})
+        pairs = measured[len(fresh):]
+        kp = [(pairs[2 * k].frequency - pairs[2 * k + 1].frequency) / (2 * GAIN_STEP) for k in range(len(kp_vint))]
+        curve = ringmeas.curve_from(band, vint, [found[value] for value in vint], middle, kp_vint, kp)
         ki = [curve.ki(value) for value in curve.vint]
         kp = [curve.kp_at(value) for value in curve.vint]
         linear = ringmeas.widest_within(curve.vint, ki, KI_RATIO)
@@ -149,7 +160,10 @@ def main():
                 writer.writerow([band, f"{value:.3f}", f"{frequency / 1e6:.3f}", f"{slope / 1e6:.1f}",
                                  f"{gain / 1e6:.1f}"])
     else:
-        _, k_integral, k_proportional = ringmeas.gains(band, middle, middle, folder, delta=GAIN_STEP, **bounds)
+        # the centre point is the sweep's own
+        around = ringmeas.gain_points(middle, middle, GAIN_STEP)[1:]
+        measured = ringmeas.measure(band, around, folder, name=f"gain{band:02d}", **options)
+        _, k_integral, k_proportional = ringmeas.gains_from([results[band][1]] + measured, GAIN_STEP)
 
     # band table
     ordered = ringmeas.ordered(bands)
@@ -177,7 +191,6 @@ def main():
     print(f"cover_low_mhz = {cover_low:.1f}")
     print(f"cover_high_mhz = {cover_high:.1f}")
     print(f"overlap_min_pct = {overlap:.2f}")
-    print(f"top_mhz = {top.frequency / 1e6:.1f}")
     print(f"curve_band = {band}")
     print(f"ki_mhz_per_v = {k_integral / 1e6:.1f}")
     print(f"kp_mhz_per_v = {k_proportional / 1e6:.1f}")

@@ -235,6 +235,15 @@ def test_schedule_windows_hold_enough_cycles():
     assert steps[1][0] == steps[0][2]
 
 
+def test_schedule_with_short_windows():
+    long = ringmeas.schedule(3, 500e6)
+    short = ringmeas.schedule(3, 500e6, window_cycles=3)
+    for begin, open_at, stop in short:
+        assert (stop - open_at) * 500e6 == pytest.approx(3)
+    assert short[0][1] == pytest.approx(long[0][1])
+    assert short[-1][2] * 500e6 == pytest.approx(ringmeas.START_NS * 0.5 + 3 * (ringmeas.SETTLE_CYCLES + 3))
+
+
 def test_deck_sets_the_band_bits():
     steps = ringmeas.schedule(1, 500e6)
     text = ringmeas.deck("h.spice", "n.spice", 11, [(0.9, 0.9)], 1.8, steps, 20e-12)

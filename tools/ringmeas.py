@@ -188,10 +188,10 @@ def nearest(values, target):
 
 # deck
 
-def schedule(count, slow, start_ns=START_NS):
+def schedule(count, slow, start_ns=START_NS, window_cycles=WINDOW_CYCLES):
     """Start, window start and stop of each step, in seconds, for the slowest expected frequency."""
     settle = SETTLE_CYCLES / slow
-    window = WINDOW_CYCLES / slow
+    window = window_cycles / slow
     steps = []
     time = 0.0
     for index in range(count):
@@ -274,12 +274,13 @@ def environment(header, netlist, vdd):
 # measurements
 
 def measure(band, points, workdir, header=None, netlist=None, vdd=None,
-            slow=300e6, fast=2.5e9, name=None):
+            slow=300e6, fast=2.5e9, name=None, window_cycles=WINDOW_CYCLES):
     """Frequency, ph1 lag and supply current at each (vint, vprop) point of one band.
 
     slow and fast bound the expected frequencies: the windows hold
-    WINDOW_CYCLES cycles at slow, and the time step gives STEPS_PER_CYCLE
-    steps a cycle at fast.
+    window_cycles cycles at slow, and the time step gives STEPS_PER_CYCLE
+    steps a cycle at fast. A window may start just after an edge, so it is
+    read from one whole cycle fewer than it holds.
     """
     header, netlist, vdd = environment(header, netlist, vdd)
     if not points:
@@ -287,7 +288,7 @@ def measure(band, points, workdir, header=None, netlist=None, vdd=None,
     band_bits(band)
     name = name or f"band{band:02d}"
     os.makedirs(workdir, exist_ok=True)
-    steps = schedule(len(points), slow)
+    steps = schedule(len(points), slow, window_cycles=window_cycles)
     waveform = f"{name}.txt"
     text = deck(header, netlist, band, points, vdd, steps, 1.0 / (STEPS_PER_CYCLE * fast), waveform)
     spice.run(workdir, name, text, outputs=[waveform])
@@ -299,7 +300,7 @@ def measure(band, points, workdir, header=None, netlist=None, vdd=None,
     level = vdd / 2
     result = []
     for (vint, vprop), (_, open_at, stop) in zip(points, steps):
-        value = frequency(time, columns["v(ph0)"], level, open_at, stop)
+        value = frequency(time, columns["v(ph0)"], level, open_at, stop, min(MIN_CYCLES, window_cycles - 1))
         lag = lag_fraction(time, columns["v(ph0)"], columns["v(ph1)"], level, open_at, stop)
         if abs(lag - PHASE_LAG) > PHASE_TOLERANCE:
             raise MeasureError(f"{name}: ph1 lags ph0 by {lag:.3f} cycle, not {PHASE_LAG}, "
