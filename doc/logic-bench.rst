@@ -135,9 +135,9 @@ C_I to V_mid, where a cold start leaves it.
      - the band and code of the nominal search (the code within one step), and every search count within 1 of
        its settled value
 
-Each band-short run also prints the mean time from the rising reference edge to
-the divider edge over the second half of the run (short_lag_ns), taken between
--5 and 5 ns. The integer-mode run is repeated with the band 0.3 % short
+The integer-mode band-short run also prints the mean time from the rising
+reference edge to the divider edge over the second half of the run
+(short_lag_ns), taken between -5 and 5 ns. It is repeated with the band 0.3 % short
 (slight_lag_ns, slight_locked_cycles) to show how far below K_P I_P R_P the
 lock detector's phase probe still rejects the loop, and with the band 1 % short
 even with the proportional pump always UP (reach_railed_mhz,
