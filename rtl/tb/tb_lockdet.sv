@@ -111,12 +111,12 @@ module tb_lockdet;
 
     bit saw_locked, saw_lol;
 
-    // ratios other than N = 7 while the modulator runs in integer mode
+    // divider cycles that the probe moves
     int probe_ratios = 0;
     real standing_lags [4] = '{1.7, 3.7, 7.0, -3.7};
 
     always @(posedge clk_div)
-        if (dut.modulator.integer_run && d != 4'd7)
+        if (dut.lock_detector.shift != 2'sd0)
             probe_ratios++;
 
     initial begin
