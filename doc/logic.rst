@@ -445,5 +445,8 @@ exactly F/127 over it, y within -3 to 4, and no line of the spectrum more than 1
 50 MHz). The highest lines stood 2.1, 1.9, 2.8 and 1.2 dB above the floor. With the carry fed back in the first stage
 alone, the same measure gives 48.2, 36.2, 42.1 and 17.2 dB, at f_ref/127 (2 f_ref/127 for F = 2).
 
+On a scratch copy of lockdet whose windows ignore the probe's verdict, tb_lockdet in Icarus locked at all four
+standing lags and reported four failures. The copy is not kept.
+
 The logic bench around the models of ring, pumps, filter and divider, and the OpenROAD flow, are not part of these
 tests.
