@@ -161,27 +161,36 @@ The mmd bench (benches/mmd.py, a command bench on the netlists of mmd, ring_stag
 phase_buf and lane_sampler) makes four runs through the project's ngspice runner
 and edge finder (tools/spice.py and tools/edges.py).
 
-The first two drive fin at 1.2 GHz from a pulse source through 200 ohm into two
-kit-transistor inverters. A state machine clocked by fout stands in for the
-modulator and steps D through a fixed sequence of 79 ratios. After a warm-up at
-D = 8, each ratio from 3 to 12 is held for three cycles. Then come 39 cycles in
-which D changes at nearly every edge, with 3 to 12, 12 to 3 and crossings of both
-range boundaries in each direction. The last six cycles are at D = 7 for the
-power figure. The sequence is run once with D changing 0.1 ns after fout and once
-2.0 ns after it, at 50 time steps per fin cycle.
+The first two drive fin at 1.2 GHz from a sine source through 200 ohm into two
+kit-transistor inverters, which square it. A state machine clocked by fout stands
+in for the modulator and steps D through a fixed sequence. In the early run, where
+D changes 0.1 ns after fout, the sequence has 79 ratios. After a warm-up of four
+cycles at D = 8, each ratio from 3 to 12 is held for three cycles. Then come 39
+cycles in which D changes at nearly every edge, with 3 to 12, 12 to 3 and crossings
+of both range boundaries in each direction. The last six cycles are at D = 7 for
+the power figure. Both runs take 50 time steps per fin cycle.
+
+The late run, where D changes 2.0 ns after fout, presents every ratio from 3 to 12
+during a cycle at D = 3 (3, 3, 3, 12, 3, 4, ... 3, 8 after the same warm-up). The
+register samples D only at the rising edge of fout, and only a cycle at D = 3 ends
+less than 1.33 ns after a late change, so these are the cycles that test the
+setup limit. In a longer cycle the register sees a D that has been settled for
+more than a nanosecond, as in the early run.
 
 The third run finds the ring's top. It runs ring8 in band 15 with vint and vprop
 both on vdda, which is as fast as a loop that has run away to the rail can drive
 it, with the lane samplers on the phases and the divider at D = 3 on fvco as its
-real load, for 40 ns. It measures the frequency of ring node r0 over the last 12
+real load, for 20 ns. It measures the frequency of ring node r0 over the last 12
 cycles, keeps their mean cycle as 24 points, and counts the fvco edges in each
 divider cycle of the second half.
 
-The fourth run repeats that ring-node cycle, 1.1 times faster, from a PWL source
-through 100 ohm into a phase buffer and its matching buffer, as fvco is driven in
-ring8, with a 5 fF wire estimate. The divider runs the same 79-ratio sequence
-there with D changing 0.1 ns after fout. The ratio timing is judged at 1.2 GHz
-only.
+The fourth run repeats that ring-node cycle, 1.1 times faster, through 100 ohm
+into a phase buffer and its matching buffer, as fvco is driven in ring8, with a
+5 fF wire estimate. The source is the mean cycle's first eleven harmonics, one
+sine source each in series, which pass through the 24 points to within the
+twelfth harmonic. The divider runs the early run's sequence there without the
+power window (73 ratios), with D changing 0.1 ns after fout. The ratio timing is
+judged at 1.2 GHz only.
 
 In each sequence run the bench counts the fin edges between successive rising
 edges of fout and compares each count with the value of D held just before the
@@ -238,30 +247,30 @@ with the bench as committed.
    * - tt_27C_1v80
      - 0
      - 0
-     - 295.9
+     - 295.3
      - 1299.4
      - 1429.4
      - 0
      - 0
-     - 6.5
+     - 3.6
    * - ss_125C_1v71
      - 0
      - 0
-     - 276.3
+     - 276.1
      - 1040.6
      - 1144.6
      - 0
      - 0
-     - 7.0
+     - 3.4
    * - ff_n40C_1v89
      - 0
      - 0
-     - 319.5
+     - 319.7
      - 1969.8
      - 2166.7
      - 0
      - 0
-     - 7.3
+     - 4.2
 
 ring_top_wrong_cycles was 0 at every corner. The ring's top depends on the ring's
 own schematic, which the bench reads at each run, so these figures move with it.
@@ -271,3 +280,26 @@ well inside the divider's 2 mW budget. The divider counts every
 ratio at 1.1 times the ring's top at every corner, so a loop that runs the ring to
 its top still gets a correct divided clock. The divider has not been drawn or
 extracted and has had no mismatch run.
+
+Run time
+--------
+
+ngspice sets a breakpoint at every corner of a pulse or pwl source and shortens
+the steps after it. With a pulse source the 1.2 GHz runs took about 40 000 time
+points, where 50 steps per fin cycle need 29 000, and the top run, whose pwl
+source had 24 corners a cycle, took 71 000. The sine source and the harmonic
+source leave the runs at 28 000 to 33 000 points. The late run is 24 ratios
+long instead of 79, the top run leaves out the power window, and the ring's top
+run stops at 20 ns instead of 40 ns. The CPU time of the bench fell from 6.5 to
+7.3 minutes a corner to 3.4 to 4.2 (table above, machine shared with other
+simulations). At tt_27C_1v80 the early, late, ring top and top runs took 97, 27,
+19 and 70 s.
+
+No row moved. With the previous bench (pulse drive, pwl ring cycle, 79 ratios
+in every run, 40 ns top run) the same corners gave no wrong ratio and no glitch
+in any run, ring_top_mhz of 1299.4, 1040.6 and 1969.8 MHz, and power_uw of
+295.9, 276.3 and 319.5 uW. The power now reads within 0.2 % of those, because
+the sine drive gives fin slightly different edges. In the 40 ns top runs of the
+previous bench, the 12 ring cycles that end at 20 ns gave the same frequency as
+the last 12 within 0.04 MHz at all three corners, so the ring has settled well
+before 20 ns.
