@@ -20,7 +20,13 @@ The bench takes its presets from runs that it makes itself at the corner.
    lock voltage is where the curve reaches the target with vprop at the filter reference, and the I_P code is the
    one that the gain calibration chooses (model.calibrated_code).
 3. C_I. A preset start leaves C_I alone through the sequencer's hold, so the deck gives it the lock voltage as its
-   initial condition and the loop is released there, with the curve's own error as its starting frequency error.
+   initial condition and the loop is released there.
+4. Held frequency. The alignment run (below) shows the oscillator's frequency over the last 40 ns of the hold, where
+   vint and vprop stand still, from a straight-line fit of its edge times. Where it misses the target by more than
+   50 ppm, C_I is moved once by that error over the curve's slope at the lock voltage and the alignment run is
+   repeated. The curve places the lock voltage only to a few hundred ppm (band 11 at tt has points at 1.0 V and
+   1.2 V around its lock voltage of 1.064 V), and the deck's own ring differs from the ring bench's by the time
+   step.
 
 Sequence
 --------
@@ -57,12 +63,12 @@ sequence joins the modulator model before the release.
 
 A first run stops 22 ns after the release. Its reference resumes 16 ns after the last hold edge, because a
 detector left with divider edges alone holds DN (see doc/failures/loop-alignment-held-dn.rst). It gives the release
-time (loop_en), the oscillator's frequency just before it, and the first divider edge that the detector sees, less
-the modulator's own divider phase at that edge. If that edge comes within 4 ns of the release, too soon for a
-reference edge to lead it and for the starting frequency to be read, the last hold edge moves to just after it and
-the first run is repeated. The main run is identical to the last first run up to the aligned edge, which leads the
+time (loop_en), the oscillator's held frequency, and the first divider edge that the detector sees, less the
+modulator's own divider phase at that edge. If that edge comes within 4 ns of the release, too soon for a reference
+edge to lead it and for the starting frequency to be read, the last hold edge moves to just after it and the first
+run is repeated, together with any move of C_I. The main run is identical to the last first run up to the aligned edge, which leads the
 corrected divider edge by 300 ps. The loop therefore starts with a corrected detector error of +300 ps (the divider
-late), and with the residual frequency error of the ring in the loop against the ring bench's curve.
+late), and with the held frequency within 50 ppm of the target.
 
 Operating point
 ---------------
@@ -78,8 +84,9 @@ Forms and figures
 
 At tt_27C_1v80 the main run settles for 2.0 us after the step (the whole run). At ss_125C_1v71 and ff_n40C_1v89 it
 runs ten reference cycles after the step. `python3 benches/loop.py --settle 6e-6` runs the whole form at any corner
-for the given time; it is meant for the sweep at ss and ff until the lock flag rises, which needs at least 3.2 us
-after the release, and is not part of CI.
+for the given time. It is meant for the sweep at ss and ff until the lock flag rises, which needs at least 3.2 us
+after the release, and is not part of CI. `--step` sets the largest time step of the runs with the logic (27 ps
+by default).
 
 .. list-table::
    :header-rows: 1
@@ -90,16 +97,15 @@ after the release, and is not part of CI.
    * - wrong_counts
      - all
      - divider cycles from the first register write on whose fvco edge count differs from D read from the logic's
-       d bits, at the divider's latency; no tolerance
+       d bits, at the divider's latency, with no tolerance
    * - wrong_signs
      - all
      - of the net charge of cp_i and cp_p and the change of the oscillator frequency over the first ten reference
        cycles after the step, the number whose sign does not reduce the starting error (0 to 2)
    * - model_error_pct
      - all
-     - largest difference of the model's response to the 300 ps step (model.step_response with this corner's block
-       figures, band and code) and the transistors' corrected error at each reference edge of the run, in % of
-       the step
+     - largest difference of the model's response from the run's own start (below) and the transistors' corrected
+       error at each reference edge of the run, in % of the 300 ps step
    * - phase_error_ps, phase_error_raw_ps, freq_error_ppm, power_mw, lock_detect, settle_us
      - tt (whole run)
      - lock figures over the last microsecond, as in the lock rows
@@ -108,21 +114,70 @@ after the release, and is not part of CI.
      - the corrected error at the first edge, the oscillator's frequency between the release and the first edge
        that the detector sees, the starting error that wrong_signs judges against, and the two signed quantities
        that it judges (the frequency change is the mean over the ten cycles less the starting frequency)
+   * - held_frequency_error_ppm, vint_preset_v, vint_start_v
+     - all
+     - the oscillator's error over the last 40 ns of the hold in the main run, the lock voltage from the curve, and
+       C_I's start after the move by the held frequency
+   * - balance_i_ps, balance_p_ps
+     - tt (whole run)
+     - detector error at which each pump's net charge is zero (positive when the divider lags)
 
 The sign checks use the first ten cycles at every corner, because over a whole settling run the net charge of a
 type-II loop after a phase step returns to zero. The starting error that they judge against is the mean error that
 the detector would see over those cycles with no correction, the phase step less the drift that the starting
-frequency error gives, so that a start with a large frequency error is judged by the correction that it needs. The pump currents are the drain currents of each pump's output
-switches, saved from the transistors (an NMOS id is the current into its drain and a PMOS id the current out of
-it). The starting frequency is taken between the release and the first detector edge that the detector can see.
+frequency error gives, so that a start with a large frequency error is judged by the correction that it needs. The
+pump currents are the drain currents of each pump's output switches, saved from the transistors (an NMOS id is the
+current into its drain and a PMOS id the current out of it). The starting frequency is taken between the release and
+the first detector edge that the detector can see.
+
+Model comparison
+----------------
+
+The model's response is model.step_response with this corner's block figures, band and code, started in the
+transistor run's own state:
+
+1. The 300 ps step at the first reference edge after the release.
+2. The held frequency error, through the step response's frequency_error argument.
+3. cp_i's balance point, read over the whole run (tt only). Each reference cycle's charge of cp_i (half a period
+   either side of its edge) is fitted by a straight line against the raw detector error of that cycle. The point
+   where the line crosses zero charge is the static error at which the transistor loop settles. The run is aligned
+   for a loop that settles at zero, so the model gets the response to a reference moved by the balance point at the
+   first edge, read above it. The model's own balance point (its pumps' mismatch with the reset overlap, about 3 ps)
+   is taken out.
+
+The loop model is linear, so these responses add. cp_i sets the static error because its charge must be zero in
+lock. cp_p's balance point is printed for comparison and is not used. The ten-cycle runs leave out the balance
+point, because their first cycles carry the pumps' start (a fit over the first ten cycles at tt gave 103 ps against
+81 ps over the whole run) and its response over ten cycles is a few picoseconds. A constant balance point in
+both pumps is how the pump bench's replay shows the switch charge of cp_i (replay_still_charge_fc_i).
+
+Run length and time step
+------------------------
+
+The whole run at tt shows how soon the corrected error settles (8-cycle mean, run loop-tt1). It falls from 300 ps to
+71 ps at 0.47 us, dips to 27 to 33 ps around 0.9 us, and then rises with the loop zero's time constant toward cp_i's
+balance point of 77 ps: 32 ps at 1.07 us, 54 ps at 1.47 us, 73 ps at 1.97 us. The model from the run's start follows
+the same path to within 4 ps from 0.6 us on and reaches 76 to 78 ps from 2.4 us. The last microsecond of the 2.0 us
+run therefore lies on the slow tail, not in a settled part. Its phase_error_ps of 73.7 ps is within 5 ps of the
+settled value, and its freq_error_ppm of 48 ppm is the tail's own drift, which a longer run would lower. A shorter
+run would move the last microsecond onto the dip (the mean frequency over 0.5 to 1.5 us is -6 ppm), where the
+frequency figure would no longer show the tail, so the run stays at 2.0 us. A start aligned at the balance point
+instead of at zero would settle within about 1.2 us, but the balance point is known only after the run.
+
+The runs with the logic use a largest time step of 27 ps, 50 steps of the 1.37 ns output period, instead of 20 ps.
+The ring's step was held at the largest step almost throughout (median and largest step both 20 ps in the 2.0 us
+run at 20 ps). The time step moves the ring's own frequency: at the lock voltage from the curve the deck held 508
+ppm fast at 20 ps and 242 ppm fast at 27 ps, which the move of C_I by the held frequency takes out. The lock figures
+with both steps are given below.
 
 Results
 -------
 
-The runs of the final bench are `signoff sim signoff/gonlane.toml loop --corner CORNER -j 1` on the schematics with
-a preset start that leaves C_I at the lock voltage (tt on the bench of commit 84d1042, ss and ff on that of commit
-02ae9e5, which moves the release past a divider edge that the detector cannot yet see; tt has no such edge, so both
-benches run it alike). Run folders build/signoff/lead-loop-tt_27C_1v80, lead-loop3-ss and lead-loop3-ff.
+The runs are `signoff sim signoff/gonlane.toml loop --corner CORNER -j 1 --out build/signoff/loop-CORNER1` (run
+folders loop-tt1, loop-ss1 and loop-ff1) on the schematics, with the bench of commit 6b8e76b. That bench added the
+held frequency error to the model through its own superposition, which gives the model's frequency_error argument
+to within 1 ps. The runs at ss and ff repeated the alignment run once more than the present bench does, because the
+release and C_I moved in separate repeats.
 
 .. list-table::
    :header-rows: 1
@@ -131,16 +186,32 @@ benches run it alike). Run folders build/signoff/lead-loop-tt_27C_1v80, lead-loo
      - tt_27C_1v80 (whole run, 2.0 us)
      - ss_125C_1v71 (ten cycles)
      - ff_n40C_1v89 (ten cycles)
+   * - band, I_P code
+     - 11, 3
+     - 14, 3
+     - 5, 4
+   * - vint_preset_v, vint_start_v
+     - 1.0643, 1.0633
+     - 0.8340, 0.8344
+     - 0.8001, 0.8006
+   * - held frequency before and after the move of C_I (ppm)
+     - +242, -4.0
+     - -109, -4.3
+     - -137, +2.6
    * - phase_error_ps (lock_typical)
-     - 65.0
+     - 73.7
      -
      -
    * - freq_error_ppm (lock_typical_frequency)
-     - 75.2
+     - 48.4
      -
      -
    * - power_mw
-     - 4.28
+     - 4.27
+     -
+     -
+   * - lock_detect, settle_us
+     - 0, 0.18
      -
      -
    * - wrong_counts (lock_count)
@@ -152,24 +223,61 @@ benches run it alike). Run folders build/signoff/lead-loop-tt_27C_1v80, lead-loo
      - 0
      - 0
    * - model_error_pct (model_agreement)
-     - 26.1
-     - 8.9
-     - 16.1
+     - 9.88
+     - 6.75
+     - 11.56
+   * - balance_i_ps, balance_p_ps
+     - 77.4, 91.1
+     -
+     -
    * - start_frequency_error_ppm
-     - 456
-     - -113
-     - -376
-   * - CPU minutes of the simulations
-     - about 34
-     - 8.6
-     - 11.5
+     - -27
+     - -286
+     - -487
+   * - CPU minutes (user and system time of `signoff sim`)
+     - 21.2
+     - 6.1
+     - 9.1
 
-model_agreement misses at tt, where the whole run starts 456 ppm fast from the curve's own error at the lock voltage
-and the model starts with no frequency error. The earlier runs below released the loop from a C_I that the preset
-switch had pulled toward V_mid.
+Every row of the bench is met at every corner. Of the model_agreement figures, the model without the balance point
+read 34.2 % at tt, and without the run's starting state 7.2 % at ss and 14.5 % at ff (replays of the same runs).
+The balance point of cp_i is therefore the larger part at tt, and the move of C_I the larger part at ss and ff,
+where the last bench without it read 8.9 % and 16.1 % with starting errors of -113 and -376 ppm.
+start_frequency_error_ppm is read over the few cycles between the release and the first detector edge and moves by
+several hundred ppm against the held frequency, because the pumps' first charge reaches vprop there.
+
+Run time
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - CPU minutes
+     - parts (wall seconds of each simulation)
+   * - tt_27C_1v80
+     - 21.2
+     - band runs 56, model's block runs 125, operating points 3, two alignment runs 72, main run 1015
+   * - ss_125C_1v71
+     - 6.1
+     - band runs 57, model's block runs 78, operating points 3, three alignment runs 132, main run 96
+   * - ff_n40C_1v89
+     - 9.1
+     - band runs 110, model's block runs 132, operating points 5, two alignment runs 158, main run 137
+
+The three corners take 36.4 CPU minutes together, against 51.5 with the bench before (20 ps step, one alignment
+run). The model's block runs repeat the coarse ring run of the chosen band (model_ring_b11 at tt, 40 s), which the
+band walk has already made. The rest is the whole run at tt, which the settling needs (see Run length and time
+step).
 
 Earlier runs
 ------------
+
+The bench before the move of C_I (commit 84d1042 at tt, 02ae9e5 at ss and ff, 20 ps step, run folders
+build/signoff/lead-loop-tt_27C_1v80, lead-loop3-ss and lead-loop3-ff) met lock_count and lock_sign at every corner,
+read 65.0 ps, 75.2 ppm and 4.28 mW at tt, and gave model_error_pct of 26.1 % at tt, 8.9 % at ss and 16.1 % at ff
+with a model that started from its own lock (failure note "Model started from another state than the transistor
+loop"). It took 34, 8.6 and 11.5 CPU minutes.
 
 The runs below are `signoff sim signoff/gonlane.toml loop --corner CORNER -j 1 --out build/signoff/loop-CORNER`
 on the blocks in the working tree on 21 December 2026 (detector and pumps of commit 6326eb2, the drift-free ring
@@ -262,27 +370,3 @@ the lock voltage of 0.803 V, 142 mV below V_mid, at the release. The loop starte
 the right way (DN, -1832 ppm). The model comparison has no meaning for such a start. A start in lock at ff needs
 either a preset that holds C_I at the lock voltage or a hold short enough for the switch to leave it there, and
 neither is in the logic's preset mode.
-
-Run time
---------
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - CPU minutes
-     - parts
-   * - tt_27C_1v80
-     - 33.9
-     - presets and model runs 4.1, operating points under 0.1, first run 1.0, main run 28.8
-   * - ss_125C_1v71
-     - 7.2
-     - presets and model runs 3.1, operating points under 0.1, two first runs 1.9 (the release moved once),
-       main run 2.1
-   * - ff_n40C_1v89
-     - 10.4
-     - presets and model runs 5.6 (the band walk from band 8 to band 5), operating points under 0.1, first run
-       1.2, main run 3.6
-
-The three corners take 51.5 CPU minutes together, over the aim of 40 at tt and 6 at each of ss and ff. Most of the
-excess at ss and ff is the band walk and the curve run of the model's block figures.
