@@ -37,17 +37,18 @@ C {lab_pin.sym} 520 330 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 520 300 0 1 {name=l16 lab=vss}
 T {wide tail, its drain sits near 0.25 V} 440 350 0 0 0.2 0.2 {}
 T {reference buffer} 660 20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 100 0 0 {name=M7 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 100 0 0 {name=M7 L=1 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 70 0 1 {name=l17 lab=vdda}
 C {lab_pin.sym} 680 100 0 0 {name=l18 lab=mirror}
 C {lab_pin.sym} 720 130 0 1 {name=l19 lab=mirror}
 C {lab_pin.sym} 720 100 0 1 {name=l20 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 900 100 0 0 {name=M8 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 100 0 0 {name=M8 L=1 W=32 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 70 0 1 {name=l21 lab=vdda}
 C {lab_pin.sym} 880 100 0 0 {name=l22 lab=mirror}
 C {lab_pin.sym} 920 130 0 1 {name=l23 lab=drive}
 C {lab_pin.sym} 920 100 0 1 {name=l24 lab=vdda}
-T {load sized so drive rests near the gate voltage the output pair wants} 660 150 0 0 0.2 0.2 {}
+T {M8 twice M7, so half of its current feeds the floating pair of the output control} 660 150 0 0 0.2 0.2 {}
+T {16/1 and 32/1 for a low saturation voltage, since drive sits within 0.3 V of vdda at ff, 125 C and 1.71 V} 660 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=M5 L=1 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 270 0 1 {name=l25 lab=mirror}
 C {lab_pin.sym} 680 300 0 0 {name=l26 lab=vref}
@@ -306,11 +307,6 @@ C {lab_pin.sym} 2420 470 0 1 {name=l220 lab=nstack}
 C {lab_pin.sym} 2380 500 0 0 {name=l221 lab=nstack}
 C {lab_pin.sym} 2420 530 0 1 {name=l222 lab=vss}
 C {lab_pin.sym} 2420 500 0 1 {name=l223 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 100 0 0 {name=M34 L=2 W=10 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2720 70 0 1 {name=l224 lab=vdda}
-C {lab_pin.sym} 2680 100 0 0 {name=l225 lab=ibias}
-C {lab_pin.sym} 2720 130 0 1 {name=l226 lab=drive}
-C {lab_pin.sym} 2720 100 0 1 {name=l227 lab=vdda}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 300 0 0 {name=M32 L=0.5 W=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2720 270 0 1 {name=l228 lab=drive}
 C {lab_pin.sym} 2680 300 0 0 {name=l229 lab=vbp}
@@ -321,7 +317,7 @@ C {lab_pin.sym} 2920 270 0 1 {name=l232 lab=drive}
 C {lab_pin.sym} 2880 300 0 0 {name=l233 lab=vbn}
 C {lab_pin.sym} 2920 330 0 1 {name=l234 lab=gn}
 C {lab_pin.sym} 2920 300 0 1 {name=l235 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 500 0 0 {name=M35 L=2 W=4.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 500 0 0 {name=M35 L=2 W=3.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 470 0 1 {name=l236 lab=gn}
 C {lab_pin.sym} 2680 500 0 0 {name=l237 lab=nbias}
 C {lab_pin.sym} 2720 530 0 1 {name=l238 lab=vss}
@@ -330,5 +326,5 @@ T {two lvt diodes of a quarter of M9, because two regular PMOS drops do not fit 
 T {M28 2/2 and M31 5/2 give each stack about a quarter of ib_lpf} 2060 600 0 0 0.2 0.2 {}
 T {two lvt diodes of a quarter of M10} 2060 620 0 0 0.2 0.2 {}
 T {M32 and M33 match the diodes, so each loop sets the rest current of its output device} 2060 640 0 0 0.2 0.2 {}
-T {M34 10/2 feeds the floating pair with about half of ib_lpf and M35 takes it back out of gn} 2060 660 0 0 0.2 0.2 {}
-T {M35 at 4.2 um balances M34 through the nbias chain, since any difference offsets vref} 2060 680 0 0 0.2 0.2 {}
+T {M35 takes the floating pair current back out of gn, half the tail less 15 % because M8 runs at a lower Vds than M7} 2060 660 0 0 0.2 0.2 {}
+T {any mismatch between M8 and M35 flows into the amplifier and offsets vref} 2060 680 0 0 0.2 0.2 {}
