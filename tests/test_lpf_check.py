@@ -1,14 +1,15 @@
 import math
 import pathlib
-import re
-import shutil
-import subprocess
 
 import pytest
 
+from tools import spice
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "lpf_check.sp"
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+FIGURES = ["ref_offset_mv", "ref_sink40_mv", "ref_source40_mv", "ref_sink120_mv", "ref_source120_mv",
+           "lpf_supply_ua", "preset_lo_mv", "preset_mid_mv", "preset_hi_mv", "hold_hi_mv",
+           "preset_settle_us", "ref_step_peak_mv", "ref_step_settle_ns"]
 
 # stand-ins with closed-form answers: vdda/2 + 1 mV behind 50 ohm, ideal
 # switches to taps behind their own resistors, 10 pF on vint, 20 uA of load
@@ -48,17 +49,8 @@ def figures(tmp_path, out="vref", rlo=20e3, rhi=20e3):
     text = DECK.read_text()
     body = text[text.index("\n") + 1:]
     stand_ins = STAND_INS.replace("{OUT}", out).replace("{RLO}", str(rlo)).replace("{RHI}", str(rhi))
-    deck = tmp_path / "case.sp"
-    deck.write_text("* lpf_check on stand-ins\n" + stand_ins + body)
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=300)
-    found = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
+    log = spice.run(tmp_path, "case", "* lpf_check on stand-ins\n" + stand_ins + body)
+    return spice.measures(log, FIGURES)
 
 
 def settle_us(resistance, start, end):
@@ -90,7 +82,6 @@ def test_worst_preset_in_the_other_order(tmp_path):
     assert result["preset_settle_us"] == pytest.approx(settle_us(40e3, 0.9, 1.26), abs=0.01)
 
 
-def test_missing_reference_node_gives_no_reference_figures(tmp_path):
-    result = figures(tmp_path, out="vout")
-    for name in ("ref_offset_mv", "ref_sink40_mv", "ref_step_peak_mv", "ref_step_settle_ns"):
-        assert name not in result
+def test_missing_reference_node_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        figures(tmp_path, out="vout")
