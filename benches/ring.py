@@ -21,7 +21,7 @@ KP_STEP = 0.25
 GAIN_STEP = 0.05
 KI_RATIO = 1.5
 
-# after the 2 settling cycles the ring repeats its cycle to a few ppm, so a short window is enough
+# two cycles after a control step the period is within about 0.02 % of its final value
 WINDOW_CYCLES = 2
 
 # start-up: a 200 ns ramp, then 100 ns within 1 % of the steady frequency

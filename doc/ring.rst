@@ -57,8 +57,8 @@ Band plan
 ---------
 
 The ring bench (benches/ring.py, signoff sim ring, schematic) sweeps every band
-at vint = 0.4 V, vdda/2 and vdda - 0.4 V with vprop at vdda/2, and reads the
-top with band 15 and both controls at vdda.
+at vint = 0.4 V, vdda/2 and vdda - 0.4 V with vprop at vdda/2. Each row below is
+from the bench as committed, at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -67,26 +67,28 @@ top with band 15 and both controls at vdda.
      - Lowest (MHz)
      - Highest (MHz)
      - Least overlap in 600 to 800 MHz
-     - Top at the rails (MHz)
      - Band nearest 700 MHz at vdda/2
    * - tt_27C_1v80
      - 325.9
-     - 1180.8
-     - 7.16 %
-     - 1299.4
+     - 1180.7
+     - 7.17 %
      - 11 (695.9 MHz)
    * - ss_125C_1v71
      - 232.4
-     - 934.7
-     - 3.34 %
-     - 1040.5
-     - 14 (733.3 MHz)
+     - 934.6
+     - 3.35 %
+     - 14 (733.2 MHz)
    * - ff_n40C_1v89
      - 559.7
-     - 1811.8
-     - 11.48 %
-     - 1969.7
+     - 1811.4
+     - 11.47 %
      - 3 (684.4 MHz)
+
+The ring's top, band 15 with vint and vprop both on vdda, is measured by the
+divider bench, which needs it for its own run at 1.1 times the top and has the
+divider on fvco as its load. Its ring_top_mhz read 1299.4 MHz at tt_27C_1v80,
+1040.6 MHz at ss_125C_1v71 and 1969.8 MHz at ff_n40C_1v89 (signoff sim mmd,
+schematic).
 
 At ss_125C_1v71 the least overlap is that of bands 14 and 15 (3.3 % at 788 to
 815 MHz), which now lies inside the judged span. In the ring bench's run of the
@@ -100,10 +102,11 @@ Tuning curve
 
 The bench measures the band nearest 700 MHz at vdda/2 on a 50 mV grid up to
 vdda/2 + 0.1 V and a 100 mV grid above, with K_P from +-50 mV steps of vprop
-every 0.25 V, all in one transient. tools/ringmeas.py gives K_I and the lock
-voltage from the shape-preserving cubic through the points (model.curve), so a
-lock voltage is placed well within 10 mV. In band 11 at tt_27C_1v80 the curve
-is:
+every 0.25 V. The sweep has already measured the band at 0.4 V, vdda/2 and
+vdda - 0.4 V, so one transient at the sweep's time step adds the other 24
+points. tools/ringmeas.py gives K_I and the lock voltage from the
+shape-preserving cubic through the points (model.curve), so a lock voltage is
+placed well within 10 mV. In band 11 at tt_27C_1v80 the curve is:
 
 .. list-table::
    :header-rows: 1
@@ -114,48 +117,48 @@ is:
      - K_P (MHz/V)
    * - 0.40
      - 652.1
-     - 0.0
-     - 201.4
+     - 0.2
+     - 201.1
    * - 0.50
-     - 652.2
-     - 2.8
-     - 200.9
+     - 652.3
+     - 3.2
+     - 201.2
    * - 0.60
-     - 653.2
-     - 20.5
-     - 200.5
+     - 653.3
+     - 20.3
+     - 201.3
    * - 0.70
      - 658.9
-     - 97.7
-     - 194.7
+     - 97.1
+     - 195.7
    * - 0.80
      - 674.5
-     - 193.1
-     - 183.7
+     - 193.2
+     - 184.4
    * - 0.90
      - 695.9
-     - 217.7
-     - 172.7
+     - 217.6
+     - 173.1
    * - 1.00
-     - 717.0
-     - 196.8
-     - 157.4
+     - 717.1
+     - 197.0
+     - 157.5
    * - 1.10
-     - 735.6
-     - 171.2
-     - 142.2
+     - 735.7
+     - 171.0
+     - 142.0
    * - 1.20
      - 751.5
-     - 145.8
-     - 129.7
+     - 145.7
+     - 129.5
    * - 1.30
      - 765.0
-     - 124.2
-     - 120.1
+     - 124.9
+     - 120.2
    * - 1.40
-     - 776.5
-     - 105.2
-     - 110.4
+     - 776.6
+     - 106.9
+     - 110.9
 
 Below about 0.65 V the vint device is in weak inversion and the band barely
 tunes, so the lower third of the control range is of little use. K_I stays
@@ -175,13 +178,14 @@ The start-up case (benches/ring_start.sp) ramps vdda, the lane supply, both
 controls (to vdda/2) and the band bits together in 200 ns from zero, with no
 initial condition, in the band nearest 700 MHz. It reports the time from the
 start of the ramp after which every 8-cycle window stays within 1 % of the
-band's frequency from the sweep. The ring started at every corner, at 196.6 ns
-(tt), 197.4 ns (ss) and 197.0 ns (ff), before the end of the ramp.
+band's frequency from the sweep. The time step is a fiftieth of a cycle at that
+frequency. The ring started at every corner, at 196.6 ns (tt), 197.4 ns (ss)
+and 197.0 ns (ff), before the end of the ramp.
 
 At the typical corner the same deck runs for 2 us, and the frequency of the
 150 cycles after 0.5 us is compared with that of the last 150 cycles. Band 11
-read 695.8006 MHz in both, a change of 0.03 ppm (row ring_drift, limit
-100 ppm). The floating-plate ring had risen from 696.79 MHz at 0.3 us to
+read 695.7276 MHz and then 695.7281 MHz, a change of 0.7 ppm (row ring_drift,
+limit 100 ppm). The floating-plate ring had risen from 696.79 MHz at 0.3 us to
 697.45 MHz at 2.85 us in the same band.
 
 Bench
@@ -194,8 +198,6 @@ Bench
      - Meaning
    * - cover_low_mhz, cover_high_mhz, overlap_min_pct
      - rows range_low, range_high, band_overlap
-   * - top_mhz
-     - band 15 with vint = vprop = vdda, the highest frequency the ring can reach
    * - curve_band, ki_mhz_per_v, kp_mhz_per_v
      - band nearest 700 MHz at vdda/2 and its gains there
    * - ki_linear_low_v, ki_linear_high_v
@@ -209,10 +211,58 @@ Bench
 
 The bench also writes ring_table.csv (every band) and, at the typical corner,
 ring_curve.csv in its run folder. At the other corners it reads K_I and K_P at
-vdda/2 from +-50 mV steps instead of the whole curve, and runs the start-up case
-for 300 ns. ngspice used 9.4 and 12.5 CPU minutes in two runs at tt_27C_1v80 (the 2 us
-run about 4 of them), 4.9 at ss_125C_1v71 and 7.5 at ff_n40C_1v89, with other
-jobs sharing the machine. The runs at ff take the longest, because the bands there
-are fastest and a time step costs more. `python3 benches/ring.py quick` runs
-only bands 0 and 15 and the start-up case in band 15, for corners outside the
-sign-off set (see "Ring at corner crossings").
+vdda/2 from +-50 mV steps around the sweep's centre point instead of the whole
+curve, and runs the start-up case for 300 ns. `python3 benches/ring.py quick`
+runs only bands 0 and 15 and the start-up case in band 15, for corners outside
+the sign-off set (see "Ring at corner crossings").
+
+Run time
+--------
+
+The CPU time of a transient grows with the number of cycles it simulates, so
+the bench simulates no cycle that a figure does not read. Each sweep point
+settles for 2 cycles and is read over a window of 2 cycles, both at 0.85 times
+the lowest frequency of the band above (600 MHz for band 15), and at least one
+whole cycle must fall in the window. Two cycles after a control step the period
+is within about 0.02 % of its final value (band 11 at ss_125C_1v71), far inside
+the rows' margins. The time step is a fiftieth of a cycle at 1.1 times the
+highest frequency of the band above (2.0 GHz for band 15). The tuning curve and
+the gains reuse the sweep's points of their band at the sweep's time step. The
+ring's top is no longer read here, since the divider bench measures it with its
+real load.
+
+.. list-table:: CPU minutes of ngspice (signoff sim ring, schematic, machine shared with other simulations)
+   :header-rows: 1
+
+   * - Corner
+     - 8-cycle windows, top read here
+     - This bench
+   * - tt_27C_1v80
+     - 9.4 and 12.5 (two runs)
+     - 7.6 (sweep 1.5, curve 0.5, start-up and drift 5.6)
+   * - ss_125C_1v71
+     - 4.9
+     - 1.8
+   * - ff_n40C_1v89
+     - 7.5
+     - 3.3
+
+The shorter windows move no row. Against the runs with 8-cycle windows, every
+frequency in ring_table.csv agreed within 0.06 % at ss_125C_1v71 and within
+0.03 % at the other two corners, and overlap_min_pct read 7.17, 3.35 and
+11.47 % against 7.16, 3.34 and 11.48 %. At tt_27C_1v80 the 17 points of the
+tuning curve agreed within 0.16 MHz and K_I within 1.7 MHz/V, and lock_700_v
+read 0.9188 V in both.
+
+The 2 us run at the typical corner is now about three quarters of the bench,
+and its time step could not be relaxed. The start-up case used to take its step
+from 1.1 times the band's frequency, and now takes 50 steps a cycle of the band
+itself. Band 11 then reads about 0.01 % lower, the same in both windows, and
+start_ns stayed at 196.6 ns. drift_ppm read 0.031 ppm before the change and
+0.004 and 0.7 ppm in two runs after it, whose steps differed by 26 ppm, so
+about 1 ppm is the figure's numerical floor. Trial runs of the same deck at
+tt_27C_1v80 tried larger steps. With a maximum step of a tenth of a cycle and
+trtol = 20, a 300 ns run needed 40 % of the Newton iterations, but in a 2 us
+run the frequency of the 150-cycle windows wandered by 0.03 % and the drift
+read 318 ppm. With a maximum step of a 25th of a cycle and the default
+tolerances, a 300 ns run needed more iterations than at 50 steps a cycle.
