@@ -186,11 +186,11 @@ divider cycle of the second half.
 
 The fourth run repeats that ring-node cycle, 1.1 times faster, through 100 ohm
 into a phase buffer and its matching buffer, as fvco is driven in ring8, with a
-5 fF wire estimate. The source is the mean cycle's first eleven harmonics, one
-sine source each in series, which pass through the 24 points to within the
-twelfth harmonic. The divider runs the early run's sequence there without the
-power window (73 ratios), with D changing 0.1 ns after fout. The ratio timing is
-judged at 1.2 GHz only.
+5 fF wire estimate. The source is a chain of eleven sine sources, one for each
+harmonic of the mean cycle up to the eleventh, so it meets the 24 points except
+for their small twelfth harmonic. The divider runs the early run's sequence
+there without the power window (73 ratios), with D changing 0.1 ns after fout.
+The ratio timing is judged at 1.2 GHz only.
 
 In each sequence run the bench counts the fin edges between successive rising
 edges of fout and compares each count with the value of D held just before the
