@@ -168,7 +168,7 @@ def fet(name, kind, drain, gate, source, width):
 
 
 def sine_driver(frequency):
-    # a sine has no corners, which would each force short time steps; the inverters square it
+    # a sine has no corners to force short time steps, and the inverters square it
     return [
         'vsrc src 0 sin({vdd/2} {vdd/2} %g)' % frequency,
         'rsrc src src_r 200',
@@ -180,8 +180,8 @@ def sine_driver(frequency):
 
 
 def ring_driver(frequency, shape):
-    # the ring node's mean cycle as sine sources in series, into the divider's own phase buffer
-    # (a pwl of the samples sets a breakpoint at each one, which more than doubled the run's time steps)
+    # sine sources in series rebuild the ring node's mean cycle, since a pwl of the samples
+    # set a breakpoint at each one and more than doubled the time steps
     mean, terms = harmonics(shape)
     nodes = ['src'] + ['h%d' % index for index in range(2, len(terms) + 1)] + ['0']
     sources = ['vh%d %s %s sin(%.6g %.6g %.8g 0 0 %.3f)'
