@@ -93,7 +93,9 @@ def divider_supply(corner, f_in, ratio=7):
     return -values["divider_supply"]
 
 
-FIT_TOP = 3e6
+# the bandwidth limit (1.6 MHz) with some room; above it the reference buffer of the
+# filter adds a zero that two poles cannot follow, and no figure reads that range
+FIT_TOP = 2e6
 
 
 def fit_filter(freq, y_vint, y_vpf, h_prop, r3):
@@ -101,10 +103,11 @@ def fit_filter(freq, y_vint, y_vpf, h_prop, r3):
 
     C_I comes from the vint admittance, C_3 from R_3 (measured at DC) and the vprop
     time constant, and C_P from the vpf admittance less the C_3 branch at the lowest
-    frequencies. The loop's w_p and w_3 are the two real poles of a fit to the
+    frequencies. The loop's w_p and w_3 are the real, stable pole pair nearest the
     transimpedance vprop / i(vpf) below FIT_TOP. R_3 loading of C_P and the
     reference buffer's output impedance both move them from 1/(R_P C_P) and
-    1/(R_3 C_3), and only the fitted pair reproduces the loop's phase.
+    1/(R_3 C_3), and only the fitted pair reproduces the loop's phase. Where the
+    buffer cancels the second pole below FIT_TOP, w_3 ends a thousand times above it.
     """
     w = 2 * np.pi * np.asarray(freq, dtype=float)
     y_vint = np.asarray(y_vint, dtype=complex)
@@ -128,16 +131,8 @@ def fit_filter(freq, y_vint, y_vpf, h_prop, r3):
     transimpedance = h_prop / y_vpf
     s = 1j * w[band]
     admittance = 1 / transimpedance[band]
-    weight = 1 / np.abs(admittance)
-    basis = np.column_stack([np.ones_like(s), s, s ** 2]) * weight[:, None]
-    g, a, b = _complex_lstsq(basis, admittance * weight)
-    if not g > 0:
-        raise SimulationError(f"R_P reads {1 / g if g else math.inf:g} ohm, the reference looks open")
+    g, w_p, w_3 = _two_pole_fit(s, admittance)
     rp = 1 / g
-    roots = np.roots([b, a, g])
-    if np.any(np.abs(roots.imag) > 1e-6 * np.abs(roots.real)) or np.any(roots.real >= 0):
-        raise SimulationError(f"transimpedance poles are not real and stable: {roots}")
-    w_p, w_3 = sorted(-roots.real)
     model = rp / ((1 + s / w_p) * (1 + s / w_3))
     residual = float(np.max(np.abs(model / transimpedance[band] - 1)))
 
@@ -150,6 +145,48 @@ def fit_filter(freq, y_vint, y_vpf, h_prop, r3):
     if residual > 0.05:
         raise SimulationError(f"filter fit misses the transimpedance by {100 * residual:.0f} %")
     return values
+
+
+def _pole_pair(s, admittance, w_3):
+    """g and w_p of g (1 + s / w_p) (1 + s / w_3) nearest the admittance, and the
+    weighted squared error, or None where g or w_p is not positive."""
+    weight = 1 / np.abs(admittance)
+    basis = np.column_stack([np.ones_like(s), s]) * weight[:, None]
+    target = admittance / (1 + s / w_3) * weight
+    g, slope = _complex_lstsq(basis, target)
+    if not (g > 0 and slope > 0):
+        return None
+    error = basis @ np.array([g, slope]) - target
+    return g, g / slope, float(np.sum(np.abs(error) ** 2))
+
+
+def _two_pole_fit(s, admittance):
+    """g, w_p and w_3 of the real, stable pole pair nearest the admittance. The second
+    pole is searched from the fit's top frequency to a thousand times above it, where
+    the pair is a single pole within the data."""
+    top = float(np.max(np.abs(s)))
+    candidates = np.logspace(math.log10(top), math.log10(1e3 * top), 241)
+    errors = [(_pole_pair(s, admittance, w_3) or (0, 0, math.inf))[2] for w_3 in candidates]
+    k = int(np.argmin(errors))
+    if not math.isfinite(errors[k]):
+        g = float(np.real(np.mean(admittance[:3])))
+        raise SimulationError(f"no real, stable pole pair fits the transimpedance "
+                              f"(R_P reads {1 / g if g else math.inf:g} ohm)")
+
+    # golden-section search on log w_3 between the neighbours of the best candidate
+    low = math.log(candidates[max(k - 1, 0)])
+    high = math.log(candidates[min(k + 1, len(candidates) - 1)])
+    error_at = lambda x: (_pole_pair(s, admittance, math.exp(x)) or (0, 0, math.inf))[2]
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        a, b = high - ratio * (high - low), low + ratio * (high - low)
+        if error_at(a) < error_at(b):
+            high = b
+        else:
+            low = a
+    w_3 = math.exp((low + high) / 2)
+    g, w_p, _ = _pole_pair(s, admittance, w_3)
+    return g, min(w_p, w_3), min(max(w_p, w_3), candidates[-1])
 
 
 def _complex_lstsq(basis, target):

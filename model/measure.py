@@ -14,6 +14,12 @@ F_REF = 100e6
 LOCK_TARGETS = (600e6, 700e6, 800e6)
 BAND_STEP = 1.11
 START_BAND = 8
+# bounds of a band's frequencies against the neighbour's scaled by BAND_STEP, which
+# the bank meets within 5 %; a miss is caught by the runner and measured again
+GUESS_SLOW = 0.85
+GUESS_FAST = 1.15
+# a band with no guess yet; a faster ring is caught by the runner and measured again
+START_FAST = 1.5e9
 # the detector's reset delay, from the block interface, not measured here
 RESET_OVERLAP = 150e-12
 
@@ -59,10 +65,10 @@ def band_walk(corner, span=(LOCK_TARGETS[0], LOCK_TARGETS[-1]), start=START_BAND
         if guess is not None:
             try:
                 return ring.band_frequencies(corner, band, points, name,
-                                             slow=0.7 * guess[0], fast=1.3 * guess[1])
+                                             slow=GUESS_SLOW * guess[0], fast=GUESS_FAST * guess[1])
             except ringmeas.TooFewCycles:
                 pass
-        return ring.band_frequencies(corner, band, points, name)
+        return ring.band_frequencies(corner, band, points, name, fast=START_FAST)
 
     def beyond(freq, step):
         return freq[-1] < span[0] if step < 0 else freq[0] > span[1]
@@ -121,7 +127,7 @@ def measure_blocks(corner, bands=None, targets=LOCK_TARGETS):
         coarse = band_walk(corner, (min(targets), max(targets)))
     else:
         points = [(v, corner.vdd / 2) for v in ring.coarse_points(corner.vdd)]
-        coarse = {band: ring.band_frequencies(corner, band, points, f"model_ring_b{band:02d}")
+        coarse = {band: ring.band_frequencies(corner, band, points, f"model_ring_b{band:02d}", fast=START_FAST)
                   for band in bands}
     found = Blocks(corner.vdd, pumps, lpf, coarse)
     mid_index = 1

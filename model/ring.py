@@ -19,6 +19,7 @@ KP_STEP = 0.3
 KP_DELTA = 0.05
 # a point that reads below its lower neighbour by no more than this share is dropped
 FLAT_TOLERANCE = 2e-4
+FAST_MARGIN = 1.1
 
 
 def control_range(vdd):
@@ -26,13 +27,19 @@ def control_range(vdd):
 
 
 def band_frequencies(corner, band, points, name, slow=300e6, fast=2.5e9):
-    """Ring frequency (Hz) at each (vint, vprop) point of one band, one transient."""
-    results = ringmeas.measure(band, points, str(corner.folder), header=str(corner.header),
-                               netlist=str(corner.netlist), vdd=corner.vdd,
-                               slow=slow, fast=fast, name=name)
-    if len(results) != len(points):
-        raise SimulationError(f"{name}: {len(results)} results for {len(points)} points")
-    return [point.frequency for point in results]
+    """Ring frequency (Hz) at each (vint, vprop) point of one band, one transient. A run
+    that finds a point above fast is made again with the time step that point needs."""
+    for _ in range(2):
+        results = ringmeas.measure(band, points, str(corner.folder), header=str(corner.header),
+                                   netlist=str(corner.netlist), vdd=corner.vdd,
+                                   slow=slow, fast=fast, name=name)
+        if len(results) != len(points):
+            raise SimulationError(f"{name}: {len(results)} results for {len(points)} points")
+        top = max(point.frequency for point in results)
+        if top <= fast:
+            return [point.frequency for point in results]
+        fast = FAST_MARGIN * top
+    raise SimulationError(f"{name}: the ring runs above {fast / 1e6:.0f} MHz")
 
 
 def coarse_points(vdd):
@@ -80,6 +87,12 @@ def curve_range(vint, freq, span, vdd, include=()):
         raise SimulationError("ring frequency does not rise with vint")
     start = np.interp(span[0], freq, vint) if freq[0] < span[0] else low
     stop = np.interp(span[1], freq, vint) if freq[-1] > span[1] else high
+
+    # A flat bottom keeps the curve below the chord, so a target under the middle
+    # point can lock anywhere from the chord's estimate up to that point.
+    if span[0] < freq[1]:
+        stop = max(stop, vint[1])
+
     start = max(min([start] + list(include)) - CURVE_MARGIN, low)
     stop = min(max([stop] + list(include)) + CURVE_MARGIN, high)
 
@@ -91,24 +104,44 @@ def curve_range(vint, freq, span, vdd, include=()):
     return start, stop
 
 
+def kp_points(dense, step=KP_STEP):
+    """Points of dense no more than step apart, from its first to its last, where K_P is taken."""
+    picks = [dense[0]]
+    while picks[-1] < dense[-1]:
+        within = [v for v in dense if picks[-1] < v <= picks[-1] + step + 1e-9]
+        picks.append(within[-1] if within else min(v for v in dense if v > picks[-1]))
+    return picks
+
+
 def measure_curve(corner, band, coarse_freq, vprop_0, swings, vmid, span, include=()):
     """A band's tuning curve over the vint range it needs, K_P along it, and its
-    frequencies at vint = vmid with vprop at each of swings (the calibration's drive).
+    frequencies at vint = vmid with vprop at each of swings (the calibration's drive,
+    then the R_P reference).
 
     The curve's points lie on a grid of CURVE_STEP, and K_P is a central difference
-    of +-KP_DELTA on vprop at points no more than KP_STEP apart. The swing points go
-    first because the first point of a run reads the ring before it has settled.
+    of +-KP_DELTA on vprop at grid points no more than KP_STEP apart, where the mean
+    of the pair stands for the curve's point. The drive points go first because the
+    first point of a run reads the ring before it has settled.
     """
     vint_coarse = coarse_points(corner.vdd)
     start, stop = curve_range(vint_coarse, coarse_freq, span, corner.vdd, include)
-    dense = [v for v in curve_grid(corner.vdd) if start - 1e-6 <= v <= stop + 1e-6]
+
+    # Above the knee the grid is wider than the margin, so the grid point beyond an
+    # end is taken where the range would otherwise stop short of its lock points.
+    full = curve_grid(corner.vdd)
+    first = max([v for v in full if v <= start + CURVE_MARGIN + 1e-6], default=full[0])
+    last = min([v for v in full if v >= stop - CURVE_MARGIN - 1e-6], default=full[-1])
+    dense = [v for v in full if min(first, start) - 1e-6 <= v <= max(last, stop) + 1e-6]
     if len(dense) < MIN_POINTS:
         dense = list(np.linspace(start, stop, MIN_POINTS))
-    kp_points = grid(dense[0], dense[-1], KP_STEP)
+    paired = kp_points(dense)
+    single = [v for v in dense if v not in paired]
 
-    points = [(vmid, swing) for swing in swings]
-    points += [(v, vprop_0) for v in dense]
-    for v in kp_points:
+    # the reference point needs no run of its own: the coarse run held vmid at vprop_0
+    drives = list(swings[:2])
+    points = [(vmid, swing) for swing in drives]
+    points += [(v, vprop_0) for v in single]
+    for v in paired:
         points += [(v, vprop_0 + KP_DELTA), (v, vprop_0 - KP_DELTA)]
 
     # the calibration's swing moves the ring by up to about 8 %
@@ -121,10 +154,12 @@ def measure_curve(corner, band, coarse_freq, vprop_0, swings, vmid, span, includ
     except ringmeas.TooFewCycles:
         measured = band_frequencies(corner, band, points, name, slow=0.7 * slow, fast=1.2 * fast)
 
-    swing_freq = measured[:len(swings)]
-    freq = measured[len(swings):len(swings) + len(dense)]
-    pairs = measured[len(swings) + len(dense):]
-    kp = [(pairs[2 * k] - pairs[2 * k + 1]) / (2 * KP_DELTA) for k in range(len(kp_points))]
-    curve_v, curve_f = rising(dense, freq)
-    curve = TuningCurve(band, tuple(curve_v), tuple(curve_f), vprop_0, tuple(kp_points), tuple(kp))
-    return curve, swing_freq
+    swing_freq = measured[:len(drives)]
+    lone = dict(zip(single, measured[len(drives):len(drives) + len(single)]))
+    pairs = measured[len(drives) + len(single):]
+    kp = [(pairs[2 * k] - pairs[2 * k + 1]) / (2 * KP_DELTA) for k in range(len(paired))]
+    lone.update({v: (pairs[2 * k] + pairs[2 * k + 1]) / 2 for k, v in enumerate(paired)})
+    curve_v, curve_f = rising(dense, [lone[v] for v in dense])
+    curve = TuningCurve(band, tuple(curve_v), tuple(curve_f), vprop_0, tuple(paired), tuple(kp))
+    held = f_mid + curve.kp_at(vmid) * (swings[2] - vprop_0)
+    return curve, swing_freq + [held]

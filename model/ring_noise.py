@@ -174,18 +174,19 @@ def bias_point_noise(corner, band, vint, vprop, voltages, name="model_ring_noise
              f".include {corner.folder / 'ring8_probe.spice'}",
              f"vsupply vdda 0 dc {corner.vdd} ac 1",
              f"vint vint 0 {vint:.5f}",
-             f"vprop vprop 0 {vprop:.5f}"]
-    for p, row in enumerate(voltages):
-        nodes = " ".join(f"ring{p}_{k}" for k in range(8))
-        lines.append(f"xring{p} vdda 0 vint vprop {_bits(band)} "
-                     + " ".join(f"ph{p}_{k}" for k in range(8)) + f" fvco{p} {nodes} ring8_probe")
-        lines.append(f"vsense{p} ring{p}_0 held{p} 0")
-        lines.append(f"hsense{p} sense{p} 0 vsense{p} 1")
-        lines.append(f"vhold{p}_0 held{p} 0 {row[0]:.5f}")
-        lines += [f"vhold{p}_{k} ring{p}_{k} 0 {row[k]:.5f}" for k in range(1, 8)]
+             f"vprop vprop 0 {vprop:.5f}",
+             f"xring vdda 0 vint vprop {_bits(band)} " + " ".join(f"ph{k}" for k in range(8))
+             + " fvco " + " ".join(f"ring{k}" for k in range(8)) + " ring8_probe",
+             "vsense ring0 held 0",
+             "hsense sense 0 vsense 1",
+             f"vhold0 held 0 {voltages[0][0]:.5f}"]
+    lines += [f"vhold{k} ring{k} 0 {voltages[0][k]:.5f}" for k in range(1, 8)]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"]
-    for p in range(len(voltages)):
-        lines += [f"noise v(sense{p}) vsupply dec 10 5k 100meg",
+
+    # one ring, its holds moved to each bias point in turn
+    for p, row in enumerate(voltages):
+        lines += [f"alter vhold{k} dc = {row[k]:.5f}" for k in range(8)]
+        lines += ["noise v(sense) vsupply dec 10 5k 100meg",
                   f"setplot noise{2 * p + 1}",
                   f"let s{p} = onoise_spectrum ^ 2",
                   f"wrdata {name}_{p}.dat s{p}",

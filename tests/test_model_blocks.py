@@ -42,6 +42,18 @@ def test_filter_fit_tells_resistors_apart():
     assert values["f3_loop"] == pytest.approx(f_3, rel=1e-3)
 
 
+def test_filter_fit_of_a_single_pole_puts_the_second_far_above():
+    freq, y_vint, _, h = filter_response()
+    s = 2j * np.pi * freq
+    # a buffer whose output cancels the C_3 pole leaves R_P with one pole at 1.9 MHz
+    y_vpf = h * (1 + s / (2 * np.pi * 1.9e6)) / 7.9e3
+    values = fit_filter(freq, y_vint, y_vpf, h, r3=10e3)
+    assert values["rp"] == pytest.approx(7.9e3, rel=1e-3)
+    assert values["fp_loop"] == pytest.approx(1.9e6, rel=2e-3)
+    assert values["f3_loop"] > 300 * values["fp_loop"]
+    assert values["fit_residual"] < 1e-2
+
+
 def test_filter_fit_refuses_short_or_broken_data():
     freq, y_vint, y_vpf, h = filter_response()
     with pytest.raises(SimulationError):
@@ -117,7 +129,9 @@ def test_curve_range_follows_the_span():
     assert ring.curve_range(vint, [750e6, 850e6, 950e6], (600e6, 800e6), 1.8, [0.9]) == pytest.approx((0.4, 1.0))
     # a single target gets at least 0.3 V, kept inside the control range
     assert ring.curve_range(vint, [500e6, 600e6, 700e6], (650e6, 650e6), 1.8) == pytest.approx((1.0, 1.3))
-    assert ring.curve_range(vint, [700e6, 800e6, 900e6], (705e6, 705e6), 1.8) == pytest.approx((0.4, 0.7))
+    # under the middle point the lock can lie anywhere up to it, since the bottom is flat
+    assert ring.curve_range(vint, [700e6, 800e6, 900e6], (705e6, 705e6), 1.8) == pytest.approx((0.4, 1.0))
+    assert ring.curve_range(vint, [700e6, 800e6, 900e6], (805e6, 805e6), 1.8) == pytest.approx((0.775, 1.075))
     with pytest.raises(SimulationError):
         ring.curve_range(vint, [700e6, 690e6, 710e6], (600e6, 800e6), 1.8)
 
@@ -295,7 +309,7 @@ def test_band_walk_skips_far_bands_and_finds_every_covering_one(monkeypatch, bas
     assert calls == skipped[base]
 
 
-def test_curve_measured_again_when_the_flat_bottom_hides_the_lock_point(monkeypatch):
+def test_flat_bottom_curve_reaches_the_middle_in_one_run(monkeypatch):
     from model import blocks
     monkeypatch.setattr(blocks, "pumps", lambda corner: PUMPS)
     monkeypatch.setattr(blocks, "loop_filter", lambda corner: LPF)
@@ -311,10 +325,32 @@ def test_curve_measured_again_when_the_flat_bottom_hides_the_lock_point(monkeypa
         return [0.97 ** (8 - band) * (knee(v) + 150e6 * (p - 0.9)) for v, p in points]
     monkeypatch.setattr(ring, "band_frequencies", frequencies)
     found = measure.measure_blocks(StandInCorner(), bands=[7, 8], targets=[656e6])
-    assert runs.count("model_curve_b08") == 2 and runs.count("model_curve_b07") == 1
+    assert runs.count("model_curve_b08") == 1 and runs.count("model_curve_b07") == 1
     grid = np.linspace(0.4, 1.4, 100001)
     true = grid[np.argmax(knee(grid) + 150e6 * 0.001 >= 656e6)]
     assert found.curves[8].lock(656e6, 0.901) == pytest.approx(true, abs=2e-3)
+
+
+def test_curve_measured_again_when_the_top_bends_past_the_chord(monkeypatch):
+    from model import blocks
+    monkeypatch.setattr(blocks, "pumps", lambda corner: PUMPS)
+    monkeypatch.setattr(blocks, "loop_filter", lambda corner: LPF)
+    runs = []
+
+    def bent(v):
+        return 600e6 + 200e6 * np.minimum((v - 0.4) / 0.6, 1) + 5e6 * (v - 0.4)
+
+    # the chord places 790 MHz near 1.19 V, the curve reaches it at 0.96 V; band 7 runs
+    # 3 % faster, so the search takes it and band 8 gets no curve to V_mid
+    def frequencies(corner, band, points, name, slow=300e6, fast=2.5e9):
+        runs.append(name)
+        return [1.03 ** (8 - band) * (bent(v) + 150e6 * (p - 0.9)) for v, p in points]
+    monkeypatch.setattr(ring, "band_frequencies", frequencies)
+    found = measure.measure_blocks(StandInCorner(), bands=[7, 8], targets=[790e6])
+    assert runs.count("model_curve_b08") == 2 and runs.count("model_curve_b07") == 1
+    grid = np.linspace(0.4, 1.4, 100001)
+    true = grid[np.argmax(bent(grid) + 150e6 * 0.001 >= 790e6)]
+    assert found.curves[8].lock(790e6, 0.901) == pytest.approx(true, abs=2e-3)
 
 
 def test_named_band_gets_its_whole_reach_of_the_span(blocks_at, monkeypatch):
@@ -335,6 +371,55 @@ def test_curve_near_the_top_keeps_five_points(monkeypatch):
     assert len(curve.vint) >= 5 and curve.vint[-1] == pytest.approx(1.4)
     assert curve.lock(690e6) == pytest.approx(0.9 + 40e6 / 100e6, abs=1e-6)
     assert len(swing) == 3
+
+
+def test_kp_points_lie_on_the_curve_grid():
+    dense = [0.4 + 0.05 * k for k in range(13)] + [1.2, 1.4]
+    picks = ring.kp_points(dense)
+    assert picks == pytest.approx([0.4, 0.7, 1.0, 1.2, 1.4])
+    assert ring.kp_points([0.9, 1.0, 1.1]) == pytest.approx([0.9, 1.1])
+    assert ring.kp_points([0.8, 1.2]) == pytest.approx([0.8, 1.2])
+
+
+def test_curve_point_at_a_kp_point_is_the_pair_mean(monkeypatch):
+    names = []
+
+    # curved in vprop, so that the pair mean reads K_PP delta^2 / 2 above the point
+    def frequencies(corner, band, points, name, slow=300e6, fast=2.5e9):
+        names.append(len(points))
+        return [650e6 + 100e6 * (v - 0.9) + 150e6 * (p - 0.9) + 400e6 * (p - 0.9) ** 2 for v, p in points]
+    monkeypatch.setattr(ring, "band_frequencies", frequencies)
+    curve, swing = ring.measure_curve(StandInCorner(), 8, [600e6, 650e6, 700e6], 0.9, (1.17, 0.63, 0.901),
+                                      0.9, (640e6, 660e6))
+    paired = set(curve.kp_vint)
+    assert len(paired) >= 2 and paired <= set(curve.vint)
+    for v, f in zip(curve.vint, curve.freq):
+        lift = 400e6 * 0.05 ** 2 if v in paired else 0.0
+        assert f == pytest.approx(650e6 + 100e6 * (v - 0.9) + lift, abs=1)
+    assert curve.kp_at(0.9) == pytest.approx(150e6, rel=1e-9)
+
+    # two drive points, one point for each grid point and one more for each K_P point
+    assert names == [2 + len(curve.vint) + len(paired)]
+    assert swing[2] == pytest.approx(650e6 + 150e6 * 0.001)
+
+
+def test_ring_run_repeated_when_a_point_is_faster_than_its_bound(monkeypatch):
+    from tools import ringmeas
+    calls = []
+
+    def measure(band, points, workdir, header=None, netlist=None, vdd=None, slow=300e6, fast=2.5e9, name=None):
+        calls.append(fast)
+        return [ringmeas.Point(v, p, 1.2e9 if v > 1 else 0.8e9, 0.125, 1e-3) for v, p in points]
+    monkeypatch.setattr(ringmeas, "measure", measure)
+
+    class Folder(StandInCorner):
+        folder = header = netlist = "."
+    points = [(0.4, 0.9), (1.4, 0.9)]
+    assert ring.band_frequencies(Folder(), 8, points, "b", fast=1e9) == [0.8e9, 1.2e9]
+    assert calls == pytest.approx([1e9, 1.1 * 1.2e9])
+    calls.clear()
+    assert ring.band_frequencies(Folder(), 8, points, "b", fast=1.3e9) == [0.8e9, 1.2e9]
+    assert calls == [1.3e9]
 
 
 @pytest.mark.parametrize("held, target, window, expected", [
