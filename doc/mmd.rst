@@ -293,7 +293,7 @@ long instead of 79, the top run leaves out the power window, and the ring's top
 run stops at 20 ns instead of 40 ns. The CPU time of the bench fell from 6.5 to
 7.3 minutes a corner to 3.4 to 4.2 (table above, machine shared with other
 simulations). At tt_27C_1v80 the early, late, ring top and top runs took 97, 27,
-19 and 70 s.
+19 and 70 s of wall time.
 
 No row moved. With the previous bench (pulse drive, pwl ring cycle, 79 ratios
 in every run, 40 ns top run) the same corners gave no wrong ratio and no glitch

@@ -239,7 +239,7 @@ real load.
      - This bench
    * - tt_27C_1v80
      - 9.4 and 12.5 (two runs)
-     - 7.6 (sweep 1.5, curve 0.5, start-up and drift 5.6)
+     - 7.6 (by wall time, sweep 1.5, curve 0.5, start-up and drift 5.6)
    * - ss_125C_1v71
      - 4.9
      - 1.8
