@@ -19,9 +19,15 @@ SWEEP_STEP = 0.05
 RAMP = 1e-6
 RAMP_READ = 5e-6
 
+# a tight reltol with a loose step cap resolves the detector edges and steps over the quiet part
+# of each cycle, at a third of the cost of a fixed 25 ps cap
+LOOP_MAX_STEP = 250e-12
+LOOP_RELTOL = 2e-4
+
+# band 8 at vdda/2 runs near 400 MHz at ss and 925 MHz at ff
 RING_BAND = 8
-RING_SLOW = 350e6
-RING_FAST = 1.6e9
+RING_SLOW = 450e6
+RING_FAST = 1.0e9
 RING_RETRIES = 2
 
 # replay of the typical loop's detector sequence: band 11 at N = 6, F = 124, released at code 3
@@ -35,11 +41,17 @@ REPLAY_STEP = 300e-12
 REPLAY_START = 100e-9
 REPLAY_CODE_LEAD = 22e-9
 
+# the replay charges need the tighter reltol once the step cap is loosened, because with the
+# default reltol and a 100 ps cap the still run's charge moves by half
+REPLAY_MAX_STEP = 100e-12
+REPLAY_RELTOL = 1e-4
+
 # calibration drive with the loop open: cal_up, then cal_dn, each long enough for R_P C_P and the
 # filter reference to settle
 CAL_START = 100e-9
-CAL_WINDOW = 1e-6
+CAL_WINDOW = 0.7e-6
 CAL_READ = 50e-9
+CAL_MAX_STEP = 1e-9
 
 
 def fail(message):
@@ -148,8 +160,9 @@ def loop_deck(corner, kp, ki):
         "be 0 phase i = time > 0 ? 1n*((ndiv*fref + kp*(v(vprop) - vdd/2) + ki*(v(vint) - vdd/2))/ndiv - fref) : 0",
         "bdiv divsource 0 v = vdd/2*(1 + tanh(30*sin(6.283185307*(fref*(time - 1.04n) + v(phase)))))",
         "rdiv divsource div 50",
+        f".options reltol={LOOP_RELTOL:.3g}",
         ".control",
-        f"tran {STEP:.3g} {SETTLE:.4g} {SETTLE - (RIPPLE_CYCLES + 5) / F_REF:.4g}",
+        f"tran {STEP:.3g} {SETTLE:.4g} {SETTLE - (RIPPLE_CYCLES + 5) / F_REF:.4g} {LOOP_MAX_STEP:.3g}",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata loop.dat v(ref) v(div) v(vprop) v(vint)",
@@ -214,8 +227,9 @@ def replay_deck(corner, name, step, code_before):
         lines.append(f"vip{bit} ip{bit} 0 pwl(0 {before * vdd:.4f} {release:.6e} {before * vdd:.4f} "
                      f"{release + 100e-12:.6e} {after * vdd:.4f})")
     lines += [
+        f".options reltol={REPLAY_RELTOL:.3g}",
         ".control",
-        f"tran 10p {end + 10e-9:.6e} 0 20p",
+        f"tran 10p {end + 10e-9:.6e} 0 {REPLAY_MAX_STEP:.3g}",
         f"meas tran charge_p integ i(vmeasp) from={start:.6e} to={end:.6e}",
         f"meas tran charge_i integ i(vmeasi) from={start:.6e} to={end:.6e}",
         "set wr_singlescale",
@@ -259,7 +273,7 @@ def calibration_deck(corner):
     lines += [f"vip{bit} ip{bit} 0 {{{bit_value}*vdd}}" for bit, bit_value in enumerate(bits)]
     lines += [
         ".control",
-        f"tran 50p {dn_end + 10e-9:.4e} 0 100p",
+        f"tran 50p {dn_end + 10e-9:.4e} 0 {CAL_MAX_STEP:.3g}",
         f"meas tran rest_v avg v(vpf) from={CAL_START - CAL_READ:.4e} to={CAL_START:.4e}",
         f"meas tran up_v avg v(vpf) from={up_end - CAL_READ:.4e} to={up_end:.4e}",
         f"meas tran dn_v avg v(vpf) from={dn_end - CAL_READ:.4e} to={dn_end:.4e}",
