@@ -122,7 +122,10 @@ The pump bench (benches/pump.py, measurement code in tools/pumpmeas.py) runs the
 following at each corner, all with the bias block on transistors.
 
 1. ring8 at band 8 with vint and vprop at vdda/2 and steps of 50 mV on each
-   port gives K_I and K_P (ring measurement code of the ring bench).
+   port gives K_I and K_P (ring measurement code of the ring bench). The
+   windows hold 8 cycles at 450 MHz and the step is 20 ps. Band 8 runs near
+   400 MHz at ss, 549 MHz at tt and 925 MHz at ff, and the run is repeated with
+   wider windows if the ring is slower than that.
 2. A DC sweep as in the matching deck, at codes 1, 3, 5 and 15, gives the
    worst UP/DN mismatch of cp_p and the currents of both pumps at vdda/2.
 3. A 5 us transient holds two copies of cp_p at code 5, one with the supply at
@@ -135,16 +138,20 @@ following at each corner, all with the bias block on transistors.
    K_P and K_I, and the divider output is a tanh-shaped square wave of that
    phase behind 50 ohm. The reference is a 100 MHz pulse with 80 ps edges behind
    50 ohm. The last 20 reference cycles give the ripple and the static offset.
+   The transient runs with reltol = 2e-4 and a 250 ps step cap, so the step is
+   fine at the edges and long in the quiet part of each cycle.
 5. The calibration case holds loop_en low with C_I on its preset, runs the
-   reference and divider, and drives cal_up for 1 us and then cal_dn for 1 us
-   at code 5. vpf is read over the last 50 ns of each window.
+   reference and divider, and drives cal_up for 0.7 us and then cal_dn for
+   0.7 us at code 5. vpf is read over the last 50 ns of each window. At tt vpf
+   is within 0.1 mV of its final value 0.6 us into either window.
 6. The replay case feeds pfd, both pumps and the filter open-loop with the
    detector sequence of the typical loop: N = 6, F = 124, the modulator's own
    divider phase less its mean (1 to 3 ns a cycle), and a 300 ps step on 40
    counted cycles after 10 cycles of warm-up. The still run keeps code 3 and no
    step. The step run switches the code from 5 to 3 22 ns before the step, as
    the sequencer does after the calibration. The charge of each pump through a
-   0 V source is integrated over the counted cycles.
+   0 V source is integrated over the counted cycles. Both runs use
+   reltol = 1e-4 and a 100 ps step cap.
 
 The spur is the narrow-band FM sideband of the first harmonic of the ripple on
 vprop (A_P) and vint (A_I), taken as phasors after a linear trend is removed:
@@ -168,17 +175,19 @@ both windows (cal_cp_i_charge_fc).
 
 Any ngspice error, a missing or garbled data file, a dead pump, a loop that does
 not lock or a calibration drive that does not move vpf both ways fails the run.
-In a mismatch sample ($SIGNOFF_SEED set) the bench leaves out the replay, which
+In a mismatch sample ($SIGNOFF_SEED set) the bench runs the gain, the sweep and
+the loop, and leaves out the supply ramp, the calibration and the replay, which
 no sampled row reads. It sets no seed, so the sampled rows draw their own
 samples.
 
 Results
 -------
 
-The figures come from ``signoff sim signoff/gonlane.toml pump --corner CORNER
---samples 0`` and ``signoff sim signoff/gonlane.toml pump_match``, on the
-schematics with the bias, lpf and ring8 netlists of the same tree. The ring
-gains are those of ring8 at the time of the run, and the spur follows them.
+The pump bench figures come from one run of the whole bench, three corners and
+ten mismatch samples (``signoff sim signoff/gonlane.toml pump -j 1``), on the
+schematics with the filter's class-AB reference buffer. The pump_match figures
+come from ``signoff sim signoff/gonlane.toml pump_match``. The ring gains are
+those of ring8 at the time of the run, and the spur follows them.
 
 .. list-table:: pump bench, schematic
    :header-rows: 1
@@ -188,17 +197,17 @@ gains are those of ring8 at the time of the run, and the spur follows them.
      - ss_125C_1v71
      - ff_n40C_1v89
    * - ref_spur_dbc
-     - -120.2
-     - -104.0
-     - -96.1
+     - -94.2
+     - -92.0
+     - -98.1
    * - vprop_ripple_uv
-     - 1.33
+     - 26.8
+     - 43.3
      - 10.2
-     - 14.9
    * - static_offset_ps
-     - 50.6
-     - 41.2
-     - 64.3
+     - 23.0
+     - -3.9
+     - 44.0
    * - cp_p_mismatch_pct (codes 1, 3, 5, 15)
      - 2.25
      - 3.04
@@ -212,49 +221,49 @@ gains are those of ring8 at the time of the run, and the spur follows them.
      - 1.98
      - 1.96
    * - kp_mhz_per_v
-     - 134.7
-     - 111.3
-     - 210.1
+     - 137.9
+     - 110.7
+     - 220.7
    * - ki_mhz_per_v
-     - 169.5
-     - 140.2
-     - 264.6
+     - 174.0
+     - 139.4
+     - 277.9
    * - cal_vpf_up_v
      - 0.268
      - 0.332
      - 0.228
    * - cal_vpf_dn_v
-     - 0.269
-     - 0.333
+     - 0.270
+     - 0.334
      - 0.229
    * - cal_ip_rp_v
      - 0.269
-     - 0.334
+     - 0.333
      - 0.228
    * - cal_swing_ratio_up
-     - 1.001
-     - 0.997
      - 1.002
+     - 0.999
+     - 1.003
    * - cal_swing_ratio_dn
-     - 0.996
-     - 0.994
-     - 0.996
+     - 0.999
+     - 0.998
+     - 0.998
    * - replay_charge_ratio_p
-     - 1.021
-     - 1.029
-     - 1.006
+     - 1.027
+     - 1.032
+     - 1.010
    * - replay_charge_ratio_i
-     - 0.971
-     - 0.969
-     - 0.972
+     - 0.973
+     - 0.961
+     - 0.976
    * - replay_still_charge_fc_p
-     - -1.88
-     - -2.37
-     - -1.80
+     - -2.10
+     - -2.39
+     - -2.05
    * - replay_still_charge_fc_i
-     - -0.130
-     - -0.122
-     - -0.138
+     - -0.148
+     - -0.135
+     - -0.179
 
 .. list-table:: pump_match, schematic
    :header-rows: 1
@@ -280,15 +289,16 @@ Ten fixed-seed mismatch samples of pump_match at tt gave cp_i_mismatch_pct of
 1.97 % to 3.51 % (worst in sample 8, sigma 0.53 %), and cp_p_mismatch_pct at
 code 5 of 1.86 % to 3.88 %.
 
-Ten fixed-seed mismatch samples of the pump bench at tt (``--samples 10``) met
-the ref_spur_mismatch row. Their ref_spur_dbc lay from -115.1 to -84.5 dBc and their static_offset_ps from -54 to 178 ps,
-around the 51 ps of the nominal run. With four times the area on the follower
-devices of cp_i (MB1 to MB4 at L = 4), in a plain ngspice repeat of the bench's
-loop deck, the first two samples moved from 122 and 178 ps to 85 and 163 ps, so
-the follower's offset is only part of the spread. That change was not adopted,
-because its stability was not checked. In a sample the DC and ramped copies of
-cp_p in the ramp case are separate instances with their own mismatch, so
-ramp_mismatch_pct (2.1 to 10.2 %) there shows their mismatch, not the ramp.
+Ten fixed-seed mismatch samples of the pump bench at tt met the
+ref_spur_mismatch row in the same run. Their ref_spur_dbc lay from -105.3 to
+-82.3 dBc (worst in sample 5) and their static_offset_ps from -67 to 161 ps,
+around the 23 ps of the nominal run. cp_p_mismatch_pct lay from 2.07 % to
+4.32 %. The spur is lowest in the samples whose offset lies near 60 to 80 ps and
+highest in those furthest from it. With four times the area on the
+follower devices of cp_i (MB1 to MB4 at L = 4), in a plain ngspice repeat of the
+bench's loop deck on an earlier filter, the first two samples moved from 122
+and 178 ps to 85 and 163 ps, so the follower's offset is only part of the
+spread. That change was not adopted, because its stability was not checked.
 
 With the old cp_p (gates switched by the code bits, 8 uA follower tail) the
 replay gave replay_charge_ratio_p = 1.54 at tt, from the charge that the code
@@ -302,24 +312,111 @@ wider drains of the long-channel cp_i.
 Run time
 --------
 
-CPU minutes of one pump bench run, from ``/usr/bin/time`` around ``signoff sim``
-with one job, on a machine shared with other simulations:
+The loop deck is the largest part of the bench, and every mismatch sample
+repeats it. It does not settle within its 2.5 us. Once the loop has acquired
+lock, vint must still move from the middle tap to its lock point, and that point
+depends on the static offset, because cp_p's net current through R_P moves vprop
+by about 26 uV for each picosecond of offset. This tail is set by the loop's
+zero and decays by 1/e in about 1 us. One 2.5 us run of the loop deck at
+tt_27C_1v80 with the whole waveform written (schematics of the Results, bench
+settings below) gave these figures for the 20 cycles that end at each time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - End of the window
+     - ref_spur_dbc
+     - Static offset (ps)
+   * - 1.0 us
+     - -83.8
+     - -37.9
+   * - 1.5 us
+     - -87.0
+     - -11.8
+   * - 2.0 us
+     - -90.6
+     - 8.9
+   * - 2.5 us
+     - -94.2
+     - 22.8
+
+A run with the 25 ps step cap on the earlier filter read -89.0, -93.6, -97.7
+and -101.3 dBc at the same times. The spur falls as the offset approaches the
+point at which cp_p's net charge a cycle vanishes, so in the typical run the
+printed figure lies above the settled spur. The 10 dB from 1.0 to 2.5 us are
+small against the 59 dB of margin at tt, but a shorter run would still change
+the printed figure, and in a sample whose offset passes that point late it
+could read below the settled spur. The run length was therefore kept, and the
+run time was cut in the step control of each case and in the gain run's
+windows. Each cut was checked by one run at tt_27C_1v80 at both settings on the
+same netlists (``signoff sim signoff/gonlane.toml pump --corner tt_27C_1v80
+--samples 0``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Before
+     - After
+     - Figures before
+     - Figures after
+   * - loop
+     - 25 ps step cap
+     - reltol = 2e-4, 250 ps cap
+     - ref_spur_dbc -96.4, static_offset_ps 27.2
+     - ref_spur_dbc -94.2, static_offset_ps 23.0
+   * - ring gain
+     - windows for 350 MHz, 12.5 ps step
+     - windows for 450 MHz, 20 ps step
+     - K_P 137.99, K_I 174.00 MHz/V
+     - K_P 137.94, K_I 173.95 MHz/V
+   * - calibration
+     - 1 us windows, 100 ps cap
+     - 0.7 us windows, 1 ns cap
+     - cal_swing_ratio_up 1.0020, _dn 0.9989
+     - cal_swing_ratio_up 1.0021, _dn 0.9989
+   * - replay
+     - 20 ps cap
+     - reltol = 1e-4, 100 ps cap
+     - replay_charge_ratio_p 1.021, _i 0.971, still charge -1.89 and -0.130 fC a cycle
+     - replay_charge_ratio_p 1.027, _i 0.973, still charge -2.10 and -0.148 fC a cycle
+
+The spur at tt moved by 2.1 dB. In the worst mismatch sample (sample 5), run
+again with the earlier settings from the sample's own header and netlist with
+SIGNOFF_SEED set as signoff sets it, the spur read -82.4 dBc against -82.3 dBc
+in the Results, and the run took 3.4 CPU minutes against 1.6.
+
+The replay's still charges moved by 0.02 to 0.2 fC a cycle. That is the
+numerical spread of these small figures: with reltol = 1e-4 and a 250 ps cap the
+same runs gave -2.10 and -0.165 fC and a replay_charge_ratio_i of 0.993. No
+case, corner or sample was left out.
+
+The whole bench, three corners and ten samples, took 24.6 CPU minutes
+(``/usr/bin/time`` around the run of the Results, one job, on a machine shared
+with other simulations at a load of about five). Before the change the bench
+took 6.4 CPU minutes at tt_27C_1v80 alone, and about 80 wall minutes in the
+whole CI run of commit 196d988.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - CPU minutes
+     - Minutes
    * - tt_27C_1v80
-     - 6.1
+     - 2.9
    * - ss_125C_1v71
-     - 6.6
+     - 2.9
    * - ff_n40C_1v89
-     - 7.1
-   * - one mismatch sample at tt (no replay), mean of ten
-     - 4.7
+     - 3.1
+   * - one mismatch sample at tt, mean of ten
+     - 1.6
+   * - whole bench (CPU)
+     - 24.6
    * - pump_match, ten samples and the nominal run
      - 0.2
+
+The per-run minutes are wall times from the run folders of that single-job run,
+in which CPU and wall time agree within a few percent.
 
 Known limits
 ------------
