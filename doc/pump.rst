@@ -317,7 +317,7 @@ repeats it. It does not settle within its 2.5 us. Once the loop has acquired
 lock, vint must still move from the middle tap to its lock point, and that point
 depends on the static offset, because cp_p's net current through R_P moves vprop
 by about 26 uV for each picosecond of offset. This tail is set by the loop's
-zero and decays by 1/e in about 1 us. One 2.5 us run of the loop deck at
+zero and decays by 1/e in about 1 us. One 6 us run of the loop deck at
 tt_27C_1v80 with the whole waveform written (schematics of the Results, bench
 settings below) gave these figures for the 20 cycles that end at each time:
 
@@ -329,7 +329,7 @@ settings below) gave these figures for the 20 cycles that end at each time:
      - Static offset (ps)
    * - 1.0 us
      - -83.8
-     - -37.9
+     - -38.9
    * - 1.5 us
      - -87.0
      - -11.8
@@ -337,19 +337,34 @@ settings below) gave these figures for the 20 cycles that end at each time:
      - -90.6
      - 8.9
    * - 2.5 us
-     - -94.2
+     - -94.1
      - 22.8
+   * - 3.0 us
+     - -97.1
+     - 30.0
+   * - 4.0 us
+     - -103.8
+     - 41.8
+   * - 5.0 us
+     - -113.6
+     - 47.6
+   * - 6.0 us
+     - -118.2
+     - 48.0
 
-A run with the 25 ps step cap on the earlier filter read -89.0, -93.6, -97.7
-and -101.3 dBc at the same times. The spur falls as the offset approaches the
-point at which cp_p's net charge a cycle vanishes, so in the typical run the
-printed figure lies above the settled spur. The 10 dB from 1.0 to 2.5 us are
-small against the 59 dB of margin at tt, but a shorter run would still change
-the printed figure, and in a sample whose offset passes that point late it
-could read below the settled spur. The run length was therefore kept, and the
-run time was cut in the step control of each case and in the gain run's
-windows. Each cut was checked by one run at tt_27C_1v80 at both settings on the
-same netlists (``signoff sim signoff/gonlane.toml pump --corner tt_27C_1v80
+A 2.5 us run with the 25 ps step cap on the earlier filter read -89.0, -93.6,
+-97.7 and -101.3 dBc at 1.0 to 2.5 us. The spur falls as the offset approaches
+the point at which cp_p's net charge a cycle vanishes, which in this run lies
+close to the settled offset, so the figure printed at 2.5 us lies 24 dB above
+the settled spur. The 10 dB from 1.0 to 2.5 us are small against the 59 dB of
+margin at tt, but a shorter run would still change the printed figure, and in a
+sample whose offset passes that point late it could read below the settled
+spur. The run length was therefore kept, and the run time was cut in the step
+control of each case and in the gain run's windows. A run long enough to settle
+(5 us) would take twice as long.
+
+Each cut was checked by one run at tt_27C_1v80 at both settings on the same
+netlists (``signoff sim signoff/gonlane.toml pump --corner tt_27C_1v80
 --samples 0``):
 
 .. list-table::
