@@ -294,11 +294,11 @@ ref_spur_mismatch row in the same run. Their ref_spur_dbc lay from -105.3 to
 -82.3 dBc (worst in sample 5) and their static_offset_ps from -67 to 161 ps,
 around the 23 ps of the nominal run. cp_p_mismatch_pct lay from 2.07 % to
 4.32 %. The spur is lowest in the samples whose offset lies near 60 to 80 ps and
-highest in those furthest from it. With four times the area on the
-follower devices of cp_i (MB1 to MB4 at L = 4), in a plain ngspice repeat of the
-bench's loop deck on an earlier filter, the first two samples moved from 122
-and 178 ps to 85 and 163 ps, so the follower's offset is only part of the
-spread. That change was not adopted, because its stability was not checked.
+highest in those furthest from it. With four times the area on the follower
+devices of cp_i (MB1 to MB4 at L = 4), in a plain ngspice repeat of the bench's
+loop deck on an earlier filter, the first two samples moved from 122 and 178 ps
+to 85 and 163 ps, so the follower's offset is only part of the spread. That
+change was not adopted, because its stability was not checked.
 
 With the old cp_p (gates switched by the code bits, 8 uA follower tail) the
 replay gave replay_charge_ratio_p = 1.54 at tt, from the charge that the code
@@ -307,7 +307,8 @@ corner because the pumps leave only a few femtocoulombs a cycle on C_P, and
 R_3 C_3 attenuates the 100 MHz ripple before it reaches vprop. The static offset
 is set by cp_i, whose net charge must be zero in lock. At 2 uA, 0.1 fC of switch
 charge a cycle is already 50 ps. It grew from 30 ps to 51 ps at tt with the
-wider drains of the long-channel cp_i.
+wider drains of the long-channel cp_i, and with the present filter it settles
+at 48 ps at tt (section Run time).
 
 Run time
 --------
@@ -440,6 +441,11 @@ At code 15 a continuous pump current would move vpf by 120 uA x 6.6 kohm =
 0.79 V, beyond the compliance range, so the calibration runs at code 5, where
 vpf moves 0.27 V each way at tt, 0.33 V at ss and 0.23 V at ff, with the pump
 current within 0.6 % of its rated value.
+
+The loop deck reads the spur 2.5 us after its start, before the static offset
+has settled (section Run time). In the typical run the printed figure lies above
+the settled spur, but a sample whose offset passes the point of zero net cp_p
+charge late in its tail could read below it.
 
 The follower of each pump is a single stage with its input pair in weak
 inversion. At the ends of the vint range the cp_i follower is off by tens of
