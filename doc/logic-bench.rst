@@ -148,14 +148,11 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/gonlane.toml logic --corner
-tt_27C_1v80`` on a clean copy of commit 2da92bd with the netlists made by
-``make netlists`` (schematics, models fitted at tt). The copy carries the filter
-schematic of commit 0b37c20, because with the class-AB reference buffer of
-cbe0b48 the loop model's filter fit, which this bench calls, stops with
-transimpedance poles that are not real.
+tt_27C_1v80`` on a clean copy of commit 00dd48a with the netlists made by
+``make netlists`` (schematics, models fitted at tt).
 
-The run took 5.07 CPU minutes by the bench's own count (5.10 minutes of user and
-system time around ``signoff sim``), of which 0.80 went to the testbench, which
+The run took 5.40 CPU minutes by the bench's own count (5.44 minutes of user and
+system time around ``signoff sim``), of which 0.58 went to the testbench, which
 simulated 169 us of the logic. The rest went to the block runs, mostly the
 sixteen ring runs. The bench's share of the CI budget is 6 CPU minutes.
 
@@ -166,7 +163,7 @@ sixteen ring runs. The bench's share of the CI budget is 6 CPU minutes.
      - value
      - limit
    * - monitor_error_max
-     - 0.85 counts over 54 counts
+     - 0.82 counts over 54 counts
      - at most 1, met
    * - ref_loss_flag
      - 1
@@ -178,44 +175,46 @@ sixteen ring runs. The bench's share of the CI budget is 6 CPU minutes.
      - 1
      - 1
    * - case_band_short
-     - 1: never locked, vint 1.796 V, vprop 60.7 mV above rest, lag 2.08 ns, 697.9 MHz in the second half
+     - 1: never locked, vint 1.796 V, vprop 60.6 mV above rest, lag 2.07 ns, 697.7 MHz in the second half
      - 1
    * - case_band_short_frac
      - 0: locked after 1470 reference cycles, vint 1.796 V
      - 1, missed
    * - slight_locked_cycles
-     - -1 (never locked), vint 1.791 V, lag 1.51 ns
+     - -1 (never locked), vint 1.791 V, lag 1.50 ns
      - none
    * - reach_locked_cycles
      - -1 (never locked), mean 678.3 MHz
      - none
    * - lock_700_lag_ns
-     - 0.007
+     - 0.005
      - none
    * - case_spread
-     - 1: code 2, 0.86 MHz, 55.2 degrees
+     - 1: code 2, 0.85 MHz, 56.0 degrees
      - 1
    * - case_compliance
-     - 1: code 13 for 14.0, 99.2 % of the current kept
+     - 1: code 14 for 14.0, 99.2 % of the current kept
      - 1
    * - case_slow_bias
-     - 1: band 11, code 3, counts within 0.30
+     - 1: band 11, code 3, counts within 0.70
      - 1
 
 The searches chose band 9 at 600 MHz, band 11 at 700 MHz and band 12 at
 800 MHz, each with I_P code 3, and loop_en rose 1173 reference cycles after the
-start write. At band 11 and code 3 the loop formula gives 0.99 MHz and 60.3
-degrees. The 700 MHz loop locked 3.8 us after release, one lock window later
-than without the phase probe. The bias settled 1.09 us after the start of the
+start write. At band 11 and code 3 the loop formula gives 0.97 MHz and 61.1
+degrees. The 700 MHz loop locked 3.8 us after release. With the models of an
+earlier run, the detector without the probe locked it one lock window sooner.
+The bias settled 1.09 us after the start of the
 supply ramp, and the preset's time constant was 24 ns.
 
 In integer mode the band-short case now passes. The band 1 % short still drives
 vint to the rail and holds 700 MHz through the proportional path, with the
-divider edge 2.08 ns behind the reference edge, and the lock detector's phase
+divider edge 2.07 ns behind the reference edge, and the lock detector's phase
 probe rejects every window because the lag exceeds one VCO period. With the
-same models, the lock detector without the probe locked the same case after
-1278 reference cycles. The band 0.3 % short, with a lag of 1.51 ns, is rejected
-too. A band so slightly short that its lag stays under one VCO period (1.43 ns)
+models of an earlier run of this bench, the lock detector without the probe
+locked the same case after 1278 reference cycles. The band 0.3 % short, with a
+lag of 1.50 ns, is rejected too, though only 0.07 ns beyond one VCO period
+(1.43 ns). A band so slightly short that its lag stays under one VCO period
 would lock.
 
 The fractional case is a listed miss. The probe is not applied in fractional
@@ -224,7 +223,7 @@ reported locked" in doc/failures gives the cause and what a fix needs.
 
 The fault tests/faults/logic_monitor_window.patch closes every monitor window one
 reference cycle early. On a patched copy of the same tree, the same command
-read monitor_error_max = 3.60 counts, so monitor_count fails where the clean
+read monitor_error_max = 3.55 counts, so monitor_count fails where the clean
 copy passes. Its [[fault]] entry in signoff/gonlane.toml names that row.
 
 Two cases were also run against scratch copies of the logic, with the models of

@@ -34,12 +34,13 @@ window until locked rises, it moves two divider edges one VCO period early (D =
 N - 1, then N + 1), or late in the next window, and samples clk_ref on a moved
 edge. An early probe must find clk_ref low and a late one high, so a standing
 lag of more than one VCO period in either direction never locks. In the logic
-bench at tt_27C_1v80 on a clean copy of 2da92bd, with C_I preset to V_mid by the
-case itself, the same band 1 % short gave a mean lag of 2.08 ns and locked never
-rose in 24 windows. The old detector, run in the same testbench with the same
-models, had locked after 1278 reference cycles with a lag of 2.20 ns. A
-band 0.3 % short (lag 1.51 ns) was also rejected. The healthy 700 MHz loop
-locked after 380 cycles with a mean lag of 7 ps (316 cycles before the probe).
+bench at tt_27C_1v80 on a clean copy of 00dd48a, with C_I preset to V_mid by the
+case itself, the same band 1 % short gave a mean lag of 2.07 ns and locked never
+rose in 24 windows. The old detector, run in the same testbench with the models
+of an earlier run of the bench, had locked after 1278 reference cycles with a
+lag of 2.20 ns. A band 0.3 % short (lag 1.50 ns) was also rejected. The healthy
+700 MHz loop locked after 380 cycles with a mean lag of 5 ps, one window later
+than the old detector with the earlier models (316 cycles).
 
 The probe is not applied in fractional mode, where the modulator moves the
 divider edges by up to 3.3 ns. There the band 1 % short of 7 + 37/127 times the
