@@ -78,17 +78,51 @@ again after a fix to the bench.
      - 6.8
      - 6.7
 
-At ss with -40 C and 1.71 V (res and cap high) the bench printed no figures. Its
-first run stopped in the ring measurement (failure note "Pump bench ring gain at
-a cold slow corner"), and after that fix the integer loop of the bench did not
-settle. The divider wandered by 92 ps against the reference over the last 20
-cycles, at about 5.9 MHz, and the run failed as not locked. A repeat of the same
-loop deck with more nodes saved (plain ngspice, header and cells of that run)
-shows the filter reference vref swinging from 0.837 V to 0.877 V with a period of
-about 200 ns, while vint stood still at 0.854 V. vpf and vprop follow vref, and
-the pumps' pulses stayed between 0.39 and 0.51 ns, so the oscillation is in the
-reference buffer of lpf, not in pfd or the pumps. That crossing is left open for
-the filter.
+At ss with -40 C and 1.71 V (res and cap high) the bench first printed no figures.
+Its first run stopped in the ring measurement (failure note "Pump bench ring gain at
+a cold slow corner"). After that fix the integer loop did not settle, because the
+filter reference vref oscillated from 0.837 V to 0.877 V with a period of about 200
+ns while vint stood still (failure note "Filter reference oscillation at ss, -40 C
+and 1.71 V"). With the class-AB reference buffer of the filter the whole bench
+runs at that crossing (``signoff sim CONFIG pump --corner ss_n40C_1v71 -j 1
+--samples 0`` in the crossed-corner configuration, run folder
+build/signoff/lpf-pump-cold, 3.1 CPU minutes). The divider moves by 1.4 ps against
+the reference over the last 25 cycles of the integer loop (92 ps over the last 20
+before), and vprop by 0.08 mV.
+
+.. list-table:: pump bench at ss, -40 C, 1.71 V, res and cap high, schematic
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - ref_spur_dbc
+     - -107.5
+   * - static_offset_ps
+     - 33.9
+   * - cp_p_mismatch_pct (codes 1, 3, 5, 15)
+     - 1.57
+   * - ip_code5_ua
+     - 27.0
+   * - ii_ua
+     - 1.30
+   * - kp_mhz_per_v
+     - 73.6
+   * - ki_mhz_per_v
+     - 94.0
+   * - cal_vpf_up_v
+     - 0.196
+   * - cal_vpf_dn_v
+     - 0.197
+   * - cal_ip_rp_v
+     - 0.196
+   * - cal_swing_ratio_up
+     - 1.005
+   * - cal_swing_ratio_dn
+     - 1.001
+   * - replay_charge_ratio_p
+     - 1.048
+   * - replay_charge_ratio_i
+     - 1.023
 
 At the two crossings with low resistors, the bias gives 1.6 to 1.7 times its
 nominal current, so I_P at code 5 is 65 to 70 uA and the calibration drive moves

@@ -70,7 +70,7 @@ C {lab_pin.sym} 1120 270 0 1 {name=l37 lab=vref}
 C {lab_pin.sym} 1080 300 0 0 {name=l38 lab=gn}
 C {lab_pin.sym} 1120 330 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1120 300 0 1 {name=l40 lab=vss}
-T {lvt push-pull output, sources or sinks 120 uA, rests at 4.5 times the class-AB stack current} 1060 350 0 0 0.2 0.2 {}
+T {lvt push-pull output, sources or sinks 120 uA, rests at about 5 times the class-AB stack current} 1060 350 0 0 0.2 0.2 {}
 T {M9 on drive and M10 on gn, so the rest current no longer hangs on vdda against the two thresholds} 1060 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 100 0 0 {name=R1 W=1 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 70 0 1 {name=l41 lab=drive}
