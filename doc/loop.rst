@@ -148,8 +148,9 @@ transistor run's own state:
 The loop model is linear, so these responses add. cp_i sets the static error because its charge must be zero in
 lock. cp_p's balance point is printed for comparison and is not used. The ten-cycle runs leave out the balance
 point, because their first cycles carry the pumps' start (a fit over the first ten cycles at tt gave 103 ps against
-81 ps over the whole run) and its response over ten cycles is a few picoseconds. A constant balance point in
-both pumps is how the pump bench's replay shows the switch charge of cp_i (replay_still_charge_fc_i).
+81 ps over the whole run) and its response over ten cycles is a few picoseconds. The balance point is cp_i's
+charge at zero error over its gain (about -0.15 fC a cycle at tt), which the pump bench's replay shows as
+replay_still_charge_fc_i.
 
 Run length and time step
 ------------------------
@@ -157,7 +158,7 @@ Run length and time step
 The whole run at tt shows how soon the corrected error settles (8-cycle mean, run loop-tt1). It falls from 300 ps to
 71 ps at 0.47 us, dips to 27 to 33 ps around 0.9 us, and then rises with the loop zero's time constant toward cp_i's
 balance point of 77 ps: 32 ps at 1.07 us, 54 ps at 1.47 us, 73 ps at 1.97 us. The model from the run's start follows
-the same path to within 4 ps from 0.6 us on and reaches 76 to 78 ps from 2.4 us. The last microsecond of the 2.0 us
+the same path to within 7 ps from 0.6 us on and reaches 76 to 78 ps from 2.4 us. The last microsecond of the 2.0 us
 run therefore lies on the slow tail, not in a settled part. Its phase_error_ps of 73.7 ps is within 5 ps of the
 settled value, and its freq_error_ppm of 48 ppm is the tail's own drift, which a longer run would lower. A shorter
 run would move the last microsecond onto the dip (the mean frequency over 0.5 to 1.5 us is -6 ppm), where the
@@ -166,9 +167,50 @@ instead of at zero would settle within about 1.2 us, but the balance point is kn
 
 The runs with the logic use a largest time step of 27 ps, 50 steps of the 1.37 ns output period, instead of 20 ps.
 The ring's step was held at the largest step almost throughout (median and largest step both 20 ps in the 2.0 us
-run at 20 ps). The time step moves the ring's own frequency: at the lock voltage from the curve the deck held 508
-ppm fast at 20 ps and 242 ppm fast at 27 ps, which the move of C_I by the held frequency takes out. The lock figures
-with both steps are given below.
+run at 20 ps). The time step moves the ring's own frequency: at the lock voltage from the curve the deck held 537
+ppm fast at 20 ps and 242 ppm fast at 27 ps (same cells), which the move of C_I by the held frequency takes out. The whole run at tt
+was made at both steps on the same cells (loop-tt1 through signoff, loop-tt20 by `python3 benches/loop.py --step
+20e-12` in a folder with loop-tt1's header and cells).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 20 ps
+     - 27 ps
+     - row's limit
+   * - phase_error_ps
+     - 77.9
+     - 73.7
+     - 200
+   * - freq_error_ppm
+     - 47.4
+     - 48.4
+     - 100
+   * - power_mw
+     - 4.267
+     - 4.270
+     - 65
+   * - model_error_pct
+     - 10.45
+     - 9.88
+     - 20
+   * - wrong_counts, wrong_signs
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - balance_i_ps
+     - 82.4
+     - 77.4
+     -
+   * - CPU minutes (main run in wall minutes)
+     - 25.1 (21.0)
+     - 21.2 (16.9)
+     -
+
+The 8-cycle corrected error of the two runs differs by at most 6.2 ps over the whole run (by 3.6 ps on average,
+the 27 ps run lower), which is 5 % of the phase row's margin. The frequency figure moves by 1 ppm and the model
+figure by 0.6 %.
 
 Results
 -------
