@@ -86,7 +86,7 @@ ns while vint stood still (failure note "Filter reference oscillation at ss, -40
 and 1.71 V"). With the class-AB reference buffer of the filter the whole bench
 runs at that crossing (``signoff sim CONFIG pump --corner ss_n40C_1v71 -j 1
 --samples 0`` in the crossed-corner configuration, run folder
-build/signoff/lpf-pump-cold, 3.1 CPU minutes). The divider moves by 1.4 ps against
+build/signoff/lpf-pump-cold, 3.4 CPU minutes). The divider moves by 1.4 ps against
 the reference over the last 25 cycles of the integer loop (92 ps over the last 20
 before), and vprop by 0.08 mV.
 
