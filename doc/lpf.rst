@@ -178,7 +178,8 @@ uA sunk and sourced through R_P, and prints the crossover and phase margin at
 rest (vref_crossover_mhz, vref_rest_margin_deg) and the worst margin of the seven
 (vref_margin_deg). Project row vref_margin holds that worst margin to at least
 45 degrees. Near DC the measured ratio is limited by the common-mode rejection of
-the amplifier, so only its crossover region is read.
+the amplifier, so only its crossover region is read. A run takes 7 to 35 CPU
+seconds a corner, most of it at ff_n40C_1v89.
 
 benches/lpf_vref_pulses.sp runs the same circuit for 900 ns with cp_p at code 5
 and the pfd fed a 100 MHz reference and a divider signal, both testbench sources
@@ -401,7 +402,7 @@ where it fails, and there it oscillates.
      - 217
      - 43.6
 
-The preset settling to 3 mV in lpf_check is unchanged at 0.10 to 0.29 us. The
+The preset settling to 3 mV in lpf_check is unchanged at 0.09 to 0.29 us. The
 filter draws 61.7 uA at tt_27C_1v80 at rest, against 50.1 uA with the earlier
 buffer, and 42.7 to 97.8 uA over the other corners (55.6 uA and 50.5 uA at
 ss_125C_1v71 and ff_n40C_1v89 before). This is the buffer with its bias mirrors
