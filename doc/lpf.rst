@@ -179,7 +179,7 @@ rest (vref_crossover_mhz, vref_rest_margin_deg) and the worst margin of the seve
 (vref_margin_deg). Project row vref_margin holds that worst margin to at least
 45 degrees. Near DC the measured ratio is limited by the common-mode rejection of
 the amplifier, so only its crossover region is read. A run takes 7 to 35 CPU
-seconds a corner, most of it at ff_n40C_1v89.
+seconds a corner, the longest at -40 C and 1.89 V.
 
 benches/lpf_vref_pulses.sp runs the same circuit for 900 ns with cp_p at code 5
 and the pfd fed a 100 MHz reference and a divider signal, both testbench sources
