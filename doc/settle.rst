@@ -24,7 +24,7 @@ Stand-ins
      - Fitted from
    * - ring8
      - XSPICE d_osc whose frequency is f(vint) + K_P(vint) (vprop - vprop_0), with f on a 5 mV PWL
-       table of the band's curve and K_P linear between its measured points; fvco through a dac_bridge
+       table of the band's curve and K_P linear between its measured points, and fvco through a dac_bridge
        with 30 ps edges
      - the band's tuning curve from the model's curve run (model/ring.py through tools/ringmeas.py)
    * - mmd
@@ -42,26 +42,44 @@ Sequence
 --------
 
 The target is N = 7, F = 37 (729.134 MHz), the same at every corner. The bench walks the bands from
-the reset band with three-point ring runs and takes the band whose frequency with C_I at V_mid lies
-nearest the target, as the band search leaves it. For that band it runs the pump, filter and curve
-measurements of the model and takes the I_P code that the gain calibration chooses
-(model.measure.calibrated_code) and the lock voltage of the target on the curve. A second ring run of
-five points about the lock voltage (vint and vprop each 50 mV either side) checks the curve, and a
-short mmd run at the target gives the divider's timing.
+the reset band with ring runs of one point each (vint and vprop at V_mid) and stops once two adjacent
+bands bracket the target. It takes the band whose frequency there lies nearest the target, as the band
+search leaves it. The first run has its time step set for 1.5 GHz. Each later run has its window and
+time step set for 0.6 to 1.5 times the frequency that the nearest band measured so far predicts, and a
+run that finds too few cycles is made again with the default window.
+
+For the chosen band the bench calls the model's block measurement (model.measure.measure_blocks),
+which makes its own three-point and curve runs of that band as well as the pump and filter runs. It
+takes the I_P code that the gain calibration chooses (model.measure.calibrated_code) and the lock
+voltage of the target on the curve. A second ring run of five points about the lock voltage (vint and
+vprop each 50 mV either side) checks the curve, and a short mmd run at the target gives the divider's
+timing.
 
 The logic is reset and written through a d_source table: IP, NINT, FRAC and BAND on reference edges 3
-to 6, and CTRL with enable, frac_en, preset and start on edge 7. The sequencer holds the filter preset
-for its 32 cycles with loop_en low, starts the modulator 8 cycles before the end, and raises loop_en.
-C_I is given the lock voltage as its initial condition. A preset start leaves the filter alone through
-the hold, so the loop is released at the lock voltage with the curve's own error, and the bench prints
-vint at the release (vint_release_v). The results below come from runs made before that change, when
-the hold pulled C_I to V_mid (see doc/failures/settle-preset-hold.rst).
+to 6, and CTRL with enable, frac_en, preset and start on edge 7. The sequencer holds loop_en low for
+its 32-cycle preset hold, starts the modulator 8 cycles before the end, and raises loop_en. C_I is
+given the lock voltage as its initial condition. A preset start leaves the filter alone through the
+hold, so the loop is released at the lock voltage with the curve's own error, and the bench prints
+vint at the release (vint_release_v). Earlier the hold pulled C_I to V_mid (failure note "Settling run
+released from V_mid").
 
 A first run stops a few reference cycles after the release. It gives the divider edge nearest the
-first reference edge after the release, less the modulator's own divider phase (tools/loopmeas.py). The main run is
-the same deck, identical up to the move, except that the reference edges before the release edge are
-moved in steps of at most 2.5 ns, while the detector is still held in reset, so that the release edge
-leads that corrected divider edge by 300 ps. The run then settles for 7 us.
+first reference edge after the release, less the modulator's own divider phase (tools/loopmeas.py).
+The main run is the same deck, identical up to the move, except that the reference edges before the
+release edge are moved in steps of at most 2.5 ns, while the detector is still held in reset, so that
+the release edge leads that corrected divider edge by 300 ps. The run then goes on for 4.6 us after
+the phase step.
+
+The lock detector judges windows of 64 reference cycles, so the flag rises five windows after the
+release at the earliest (3.19 us after the step), and two more windows have been judged by 4.47 us.
+The run is taken as settled when both of the following hold:
+
+- the lock flag has been high for at least two windows (1.28 us) at the end of the run,
+- the last 8-cycle mean error above 200 ps (settle_us) comes before the last microsecond, which the
+  lock figures read.
+
+A run that fails either test is made again for 7 us, and the figures of that run are printed, so a
+loop that locks late is judged over the same length as before.
 
 Figures
 -------
@@ -109,8 +127,9 @@ Results
 -------
 
 Each row is from ``signoff sim signoff/gonlane.toml settle --corner CORNER -j 1`` on the schematics at
-commit c5566cf, run one corner after another on a machine shared with other simulations (load average
-5 to 7). The CPU minutes are the bench's own figure, which includes every fitting run.
+commit 00dd48a (the tt and ss runs were made at 69abd22 and 17ab249, which change only documents),
+run one corner after another on a machine shared with other simulations (load average 3 to 5). The
+CPU minutes are the bench's own figure, which includes every fitting run.
 
 .. list-table::
    :header-rows: 1
@@ -125,32 +144,32 @@ commit c5566cf, run one corner after another on a machine shared with other simu
      - settle_us
      - CPU minutes
    * - tt_27C_1v80
-     - 11, 4
-     - 1.064, 0.900
-     - 70.2
-     - 8.2
+     - 11, 3
+     - 1.065, 1.064
+     - 68.3
+     - 15.3
      - 1
-     - 4.47
-     - 3.87
-     - 7.9
+     - 3.19
+     - 0.47
+     - 5.7
    * - ss_125C_1v71
      - 14, 3
-     - 0.838, 0.854
-     - 62.6
-     - 13.1
+     - 0.840, 0.839
+     - 73.7
+     - 1.2
      - 1
      - 3.19
-     - 1.47
-     - 6.8
+     - 0.41
+     - 5.8
    * - ff_n40C_1v89
      - 4, 4
-     - 0.959, 0.943
-     - 95.4
-     - 7.7
+     - 0.959, 0.957
+     - 93.6
+     - 11.7
      - 1
      - 3.19
-     - 1.48
-     - 9.5
+     - 0.41
+     - 6.9
 
 .. list-table:: Fit figures of the same runs
    :header-rows: 1
@@ -163,40 +182,134 @@ commit c5566cf, run one corner after another on a machine shared with other simu
      - divider_delay_ps
      - divider_model_error_ps
    * - tt_27C_1v80
-     - 443
-     - 0.02
-     - 0.61
-     - 0.55
+     - 491
+     - 0.14
+     - 0.87
+     - 0.62
      - 238.4
-     - 0.91
+     - 0.92
    * - ss_125C_1v71
-     - 98
-     - 1.32
-     - 0.49
-     - 16.0
+     - 119
+     - 1.35
+     - 0.60
+     - 7.4
      - 309.9
-     - 1.02
+     - 1.03
    * - ff_n40C_1v89
-     - 339
-     - 0.58
-     - 0.53
-     - 11.6
+     - 328
+     - 0.66
+     - 0.61
+     - 11.8
      - 185.7
-     - 0.83
+     - 0.84
 
-wrong_counts was 0 in every run. At tt the whole check run reads 200 to 440 ppm above the curve run,
-its centre point included, which is the scatter between two runs of the ring rather than an error of
-the tables. At ff the check differs most at vprop 50 mV either side of vprop_0 (339 ppm).
+wrong_counts was 0 in every run, and no run needed the 7 us repeat. The loop is released within
+1.2 mV of the lock voltage at every corner. At tt the whole check run reads 220 to 490 ppm above the
+curve run, its centre point included, which is the scatter between two runs of the ring rather than
+an error of the tables. At ss and ff the check differs most at vprop 50 mV either side of vprop_0
+(119 and 328 ppm).
+
+The CPU minutes change with the machine's load. An earlier ss run with the same figures took 4.3 CPU
+minutes, so the three corners take 16.9 to 18.4 CPU minutes. Before the change they took 23.7 (7.4 at
+tt in the run named under Run time, and 6.8 at ss and 9.5 at ff in runs at commit c5566cf under a
+load average of 5 to 7).
 
 Run time
 --------
 
-A 100 ns slice was timed at tt_27C_1v80 before the bench was finished, with the first logic and a
-50 ps maximum step: the closed loop took 11.5 s of ngspice time for each 100 ns, against 3.2 s for
-each 100 ns before the release. Most time points come from the oscillator's edges, which the analog
-solver must stop at. With a 200 ps
-maximum step the same run took 23 % less, and the detector errors moved by at most 2 ps, so the bench
-uses 200 ps. The only adc_bridge inputs are the logic's clocks, whose time-step jitter reaches no
-edge that the detector or the divider stand-in sees. Of the totals above, the fits (band walk, the model's block runs for the band, the check
-and divider runs) take about 4 to 5 minutes and the 7.4 us main run about 2 to 3. The three corners
-together took 24.2 CPU minutes.
+Most time points of the main run come from the oscillator's edges, which the analog solver must stop
+at, and most of its time goes to the transistor blocks around each reference edge. A 100 ns slice
+timed at tt_27C_1v80 with the first logic took 11.5 s of ngspice time for each 100 ns of closed loop
+with a 50 ps maximum step, against 3.2 s for each 100 ns before the release. A 200 ps maximum step took
+23 % less and moved the detector errors by at most 2 ps, so the bench uses 200 ps. The only
+adc_bridge inputs are the logic's clocks, whose time-step jitter reaches no edge that the detector or
+the divider stand-in sees.
+
+Two changes cut the bench's time by about a quarter:
+
+- The band walk runs one point per band instead of three. Only the middle point chose the band, and
+  the model's block measurement runs the chosen band's three points again, so the outer points served
+  only to bound the next run.
+- The main run goes on for 4.6 us after the phase step instead of 7 us.
+
+.. list-table:: Minutes of each part at tt_27C_1v80, from the times of the runs' logs
+   :header-rows: 1
+
+   * - Part
+     - 7 us run at commit fee133c
+     - 4.6 us run at commit 69abd22
+   * - band walk (settle_ring_b08, b11, b12)
+     - 1.21
+     - 0.47
+   * - model's block runs (pumps, filter, model_ring_b11, model_curve_b11)
+     - 1.73
+     - 1.28
+   * - ring check (settle_check_b11)
+     - 0.32
+     - 0.29
+   * - divider run
+     - 0.56
+     - 0.75
+   * - first run
+     - 0.20
+     - 0.26
+   * - main run
+     - 3.40
+     - 2.66
+   * - whole bench (cpu_minutes)
+     - 7.43
+     - 5.71
+
+The first run was made under a load average of 1 to 4, the second under 3 to 5, which slows every
+part by up to a third (the divider and first runs did not change).
+The model's block runs got shorter through changes to the model itself, which this bench calls
+unchanged. The main run simulates 5.0 us instead of 7.4 us and has 67,380 time points instead of
+99,791.
+
+The shorter run was judged on the 7 us run at tt_27C_1v80 made before the change
+(``signoff sim signoff/gonlane.toml settle --corner tt_27C_1v80 -j 1`` at commit fee133c). Up to any
+time a run is the same whatever its end, so that run was measured as if it had ended earlier.
+
+.. list-table:: The 7 us run at tt_27C_1v80 read with an earlier end
+   :header-rows: 1
+
+   * - End after the step (us)
+     - phase_error_ps
+     - freq_error_ppm
+     - lock_rise_us
+     - settle_us
+   * - 4.6
+     - 67.2
+     - 17.0
+     - 3.19
+     - 0.42
+   * - 5.0
+     - 62.6
+     - 6.6
+     - 3.19
+     - 0.42
+   * - 5.5
+     - 61.2
+     - 1.2
+     - 3.19
+     - 0.42
+   * - 6.5
+     - 65.8
+     - 1.5
+     - 3.19
+     - 0.42
+   * - 7.0
+     - 69.6
+     - 10.1
+     - 3.19
+     - 0.42
+
+The lock flag stayed high to every end. From 2.8 us after the step on, the mean frequency over each
+microsecond stays within 17 ppm of the target and vint within 0.1 mV of 1.0650 V, so the last
+microsecond of a 4.6 us run reads the settled loop and its figures scatter as those of a longer run
+do.
+
+Two other cuts were tried on the decks of the same run and left out. A 400 ps maximum step gave 8 %
+fewer time points (91,410 against 99,791) but no shorter run (207 s of ngspice time against 202 s).
+The divider run with 40 steps a cycle instead of 60 took 32 s against 38 s and moved the fitted delay
+by 0.02 ps, too small a saving to change the fit.
