@@ -326,12 +326,11 @@ addition, one step a cycle. A difference of 0 or less, or a code outside 1 to 15
 IP at CAL_CODE. Otherwise IP takes the code, cal_done is set and the loop is released.
 
 The design point is 0.56 MHz rather than the architecture's 0.6 MHz because the swing reads K_P as its secant at
-V_mid, 4 to 31 % below the slope there, while the loop runs at its lock point, where K_P can be up to 58 % above the
+V_mid, 4 to 29 % below the slope there, while the loop runs at its lock point, where K_P can be up to 58 % above the
 secant. The calibrated loops therefore cross over above the design point and land on codes 3 and 4, whose steps are
-33 % and 25 %. In the loop model, with the block runs at the three corners, every calibrated loop but one keeps its
-bandwidth and phase margin within the specification's limits for GAIN_TARGET from 330 to 395, and 363 is the middle
-of that range. The exception is band 14 at 700 MHz at ss_125C_1v71, which the Loop model document describes under
-Design point.
+33 % and 25 %. In the loop model, with the block runs at the three corners, every calibrated loop keeps its bandwidth
+and phase margin within the specification's limits for GAIN_TARGET from 330 to 442, and 363 lies 10 % above the lower
+end of that range. The Loop model document gives the loops under Design point.
 
 Lock detection and watchdog
 ---------------------------

@@ -25,7 +25,9 @@ Block figures
        last microsecond of a 5 us supply ramp
    * - C_I, R_P, R_3 and the two proportional poles
      - model_lpf
-     - AC fit of the vprop transimpedance below 3 MHz, R_3 from a DC drop
+     - real, stable pole pair nearest the vprop transimpedance below 2 MHz (the
+       second pole ends a thousand times above that where the reference buffer
+       cancels it), R_3 from a DC drop
    * - R_P reference (vref)
      - model_lpf
      - operating point of a copy with vpf and vprop open
@@ -41,10 +43,13 @@ Block figures
        points), with vprop at vdd/2
    * - K_P
      - model_curve_bNN
-     - central difference of +-50 mV on vprop, at points no more than 0.3 V apart
+     - central difference of +-50 mV on vprop, at curve points no more than 0.3 V
+       apart, where the mean of the pair is the curve's point
    * - calibration frequencies
      - model_curve_bNN
-     - vint at V_mid (vdd/2) with vprop at vref + I_P,UP R_P, vref - I_P,DN R_P and vref
+     - vint at V_mid (vdd/2) with vprop at vref + I_P,UP R_P and vref - I_P,DN R_P, and
+       the held frequency (vprop at vref) from the band's coarse point at V_mid moved by
+       K_P (vref - vdd/2)
    * - sequencer counts
      - rtl/seq.sv, rtl/lockdet.sv
      - localparams read from the RTL at every run
@@ -69,6 +74,11 @@ that reads no more than 0.02 % below its lower neighbour is dropped, because the
 flat bottom of a band is within the measurement's scatter. A larger fall stops
 the bench.
 
+The mean of a K_P pair lies K_PP (50 mV)^2 / 2 above the curve, where K_PP is the
+curvature along vprop. The calibration swings of the CI run of commit 196d988 give
+K_PP of 11 to 166 MHz/V^2, so the mean reads at most 0.21 MHz high, which moves a
+lock point by at most 0.8 mV.
+
 The grid was chosen from one 41-point run of band 11 at tt_27C_1v80 (schematic,
 25 mV apart, outside the bench). The curve bends sharply between its flat bottom
 and about 0.9 V and gently above. Against that run this grid places every lock
@@ -82,10 +92,17 @@ The bench checks the targets 600, 700 and 800 MHz in every band that reaches
 them and that the band search can end on for them, which is every band whose
 frequency at V_mid lies within 1/BAND_WINDOW (6.25 %) of the target. Alternates
 in overlaps and lock points in a band's weak bottom are therefore included, and a
-band that no search can choose for a target is not. A band that the search chooses for a target gets its curve from V_mid
-to the lock point as well. The band's coarse points place a lock point in the
-flat bottom too low, so a curve that misses a target is measured again out to
-the end of the control range.
+band that no search can choose for a target is not. A band that the search
+chooses for a target gets its curve from V_mid to the lock point as well.
+
+The range of a curve is set from the chord through the coarse points. A band's
+flat bottom keeps its curve below the chord, so a target below the held frequency
+can lock anywhere from the chord's estimate up to V_mid, and the curve covers all
+of it. Above V_mid the curve bends gently and the chord's estimate lies at most
+60 mV above the lock point in the CI run of commit 196d988. Above the knee, where
+the grid is 200 mV wide, the grid point beyond each end is added when the end
+would stop short of the estimate. A curve that still misses a target is measured
+again out to the end of the control range.
 
 Gain calibration
 ----------------
@@ -117,12 +134,12 @@ of 600 to 800 MHz that it reaches (``targets=[f]`` narrows it to one lock point)
 Design point
 ------------
 
-GAIN_TARGET is 363, which encodes K_P I_P R_P / N = 2 pi 0.56 MHz at CAL_CODE 5. It was chosen from the table
-below, which the model computes from the block runs of the model bench in the whole CI run of commit 196d988 at the
-three corners, with GAIN_TARGET as the only change. Each row is a lock point that the band search can end on, with
-its closed-loop bandwidth and phase margin at codes 2 to 4. A code is allowed where the loop lies within 0.7 to
-1.6 MHz with at least 50 degrees. The window is the range of GAIN_TARGET in which every code that the count
-quantisation can give is allowed.
+GAIN_TARGET is 363, which encodes K_P I_P R_P / N = 2 pi 0.56 MHz at CAL_CODE 5. The
+table below gives every lock point that the band search can end on, with its
+closed-loop bandwidth and phase margin at codes 2 to 4, from the model bench runs
+under Results. A code is allowed where the loop lies within 0.7 to 1.6 MHz with at
+least 50 degrees. The window is the range of GAIN_TARGET in which every code that
+the count quantisation can give is allowed.
 
 .. list-table::
    :header-rows: 1
@@ -138,131 +155,144 @@ quantisation can give is allowed.
    * - tt_27C_1v80
      - 9
      - 600
-     - 0.879, 45.4
-     - 1.131, 54.2
-     - 1.420, 56.6
+     - 0.869, 45.9
+     - 1.114, 55.0
+     - 1.395, 57.7
      - 3
      - 283 to 483
    * - tt_27C_1v80
      - 11
      - 700
-     - 0.900, 45.6
-     - 1.163, 54.1
-     - 1.460, 56.3
+     - 0.889, 46.2
+     - 1.143, 55.0
+     - 1.434, 57.4
      - 3
      - 283 to 487
    * - tt_27C_1v80
      - 12
      - 800
-     - 0.770, 44.9
-     - 0.977, 54.8
-     - 1.224, 58.1
+     - 0.762, 45.3
+     - 0.963, 55.5
+     - 1.204, 59.1
      - 3, 4
      - 268 to 565
    * - tt_27C_1v80
      - 13
      - 800
-     - 0.785, 67.4
-     - 1.195, 65.9
-     - 1.610, 62.2
+     - 0.782, 67.4
+     - 1.180, 66.5
+     - 1.588, 63.2
      - 3
-     - 176 to 395
+     - 176 to 507
    * - ss_125C_1v71
      - 12
      - 600
-     - 1.025, 48.0
-     - 1.363, 51.3
-     - 1.685, 49.9
+     - 1.003, 49.3
+     - 1.337, 52.9
+     - 1.659, 51.7
      - 3
      - 330 to 442
    * - ss_125C_1v71
      - 13
      - 700
-     - 0.870, 49.7
-     - 1.168, 54.1
-     - 1.466, 53.3
+     - 0.856, 50.4
+     - 1.148, 55.2
+     - 1.443, 54.7
      - 3
-     - 312 to 539
+     - 187 to 539
    * - ss_125C_1v71
      - 14
      - 700
-     - 1.172, 53.5
-     - 1.606, 51.9
-     - 1.985, 47.9
+     - 1.152, 54.4
+     - 1.581, 53.4
+     - 1.961, 49.8
      - 3
-     - 204 to 328
+     - 204 to 459
    * - ss_125C_1v71
      - 15
      - 800
-     - 1.115, 56.6
-     - 1.561, 53.8
-     - 1.946, 49.3
+     - 1.092, 57.6
+     - 1.531, 55.4
+     - 1.916, 51.3
      - 3
      - 200 to 451
    * - ff_n40C_1v89
      - 0
      - 600
-     - 0.837, 40.7
-     - 1.016, 52.5
-     - 1.240, 58.4
+     - 0.832, 41.0
+     - 1.007, 53.0
+     - 1.226, 59.0
      - 4
      - 256 to 532
    * - ff_n40C_1v89
      - 1
      - 600
-     - 0.893, 46.3
-     - 1.133, 56.7
-     - 1.426, 60.4
+     - 0.876, 47.2
+     - 1.111, 57.7
+     - 1.398, 61.5
      - 3, 4
-     - 263 to 447
+     - 269 to 459
    * - ff_n40C_1v89
      - 3
      - 700
-     - 0.764, 39.9
-     - 0.916, 52.2
-     - 1.108, 58.7
+     - 0.755, 40.4
+     - 0.904, 52.9
+     - 1.092, 59.5
      - 4
      - 248 to 613
    * - ff_n40C_1v89
      - 4
      - 700
-     - 0.886, 44.4
-     - 1.108, 55.3
-     - 1.382, 59.7
+     - 0.879, 44.8
+     - 1.096, 55.9
+     - 1.363, 60.4
      - 4
      - 260 to 445
    * - ff_n40C_1v89
      - 5
      - 800
-     - 0.671, 39.7
-     - 0.795, 52.5
-     - 0.954, 59.6
+     - 0.668, 39.9
+     - 0.790, 52.8
+     - 0.945, 60.0
      - 4
      - 242 to 695
    * - ff_n40C_1v89
      - 6
      - 800
-     - 0.864, 41.2
-     - 1.054, 52.8
-     - 1.292, 58.4
+     - 0.858, 41.5
+     - 1.045, 53.3
+     - 1.277, 59.0
      - 4
      - 252 to 532
 
-The windows of every loop but one overlap from 330 to 395, and 363 lies in the middle, 9 % from either end. The
-exception is band 14 at 700 MHz at ss_125C_1v71, which allows code 2 alone (window 204 to 328), while band 12 at
-600 MHz at the same corner allows code 3 alone (330 to 442). The two windows miss by two units, because the count
-difference is read to a whole count (47 to 49 counts in band 12, 57 to 59 in band 14). No GAIN_TARGET meets both, so
-band 14 runs at code 3 and reads 1.606 MHz, 0.4 % above the limit. CAL_CODE 3, 4, 6, 7 and 8 were estimated as well,
-with the swing frequencies taken from a cubic through the measured code-5 swing and the slope at V_mid, and none of
-them gives an overlap. CAL_CODE stays at 5, where the swing is measured.
+Every window contains 330 to 442. 363 lies 10 % above the lower end and 22 % below
+the upper end, and it gives the same worst figures as the middle of the range
+(386). It was chosen as the middle of the range 283 to 442 that the same runs gave
+on the filter of commit cbe0b48. The filter of commit 68b79c8 has a second pole
+again (34.6 MHz at ss_125C_1v71), which takes 1.4 degrees from band 12 at 600 MHz
+at ss_125C_1v71 and leaves it code 3 alone. The bandwidth row's margin is set by
+band 14 at 700 MHz at ss_125C_1v71 (1.581 MHz at code 3), which keeps code 3
+throughout the range, and the lowest bandwidth by band 5 at 800 MHz at
+ff_n40C_1v89 (0.945 MHz at code 4). The lowest phase margin is in band 12 at
+600 MHz at ss_125C_1v71 (52.9 degrees).
 
-The margin row cannot hold at a lower bandwidth in band 12 at 600 MHz at ss_125C_1v71. At code 3 the loop's zero,
-K_I I_I / (2 pi C_I K_P I_P R_P), lies at 176 kHz and the proportional filter's pole at 1.80 MHz. They are only a
-factor of 10 apart, so the margin peaks at 51.3 degrees near code 3 and stays at 50 degrees or more only from code
-2.35 to 3.95 (taken as continuous), about 1.15 to 1.7 MHz of bandwidth. A lower code moves the crossover down and
-the zero up, since the zero falls as 1/I_P, and code 2 gives 48.0 degrees. The zero is high in this band because the
-lock point (0.946 V) lies where K_I / K_P is 1.28, against 0.80 in band 14. A finer I_P step near code 3, or a
-proportional pole above 1.8 MHz at ss_125C_1v71, would open the overlap.
+The bandwidth cannot be lowered with the margin row held. At ff_n40C_1v89 the
+loop's zero, K_I I_I / (2 pi C_I K_P I_P R_P), lies at 285 to 321 kHz at code 3 in
+bands 0, 3, 5 and 6, only about half the crossover (0.51 to 0.65 MHz). A lower
+code moves the crossover down and the zero up, since the zero falls as 1/I_P, so
+the margin drops below 50 degrees under code 2.7 to 2.75 in those bands, and code 2
+gives 40 to 42 degrees at 0.67 to 0.86 MHz. At ss_125C_1v71 band 12 at 600 MHz has
+its zero at 171 kHz and its poles at 1.82 and 34.6 MHz, so its margin peaks at
+52.9 degrees near code 3 and stays at 50 degrees or more only from code 2.1 to 4.7.
+
+On the block runs of the CI run of commit 196d988, with the filter's earlier
+reference buffer, the windows did not overlap. The second filter pole (17.7 MHz at
+ss_125C_1v71) held the margin of band 12 at 600 MHz at ss_125C_1v71 to 51.3
+degrees, so only code 3 was allowed (window 330 to 442), while band 14 at 700 MHz
+at the same corner read 1.606 MHz at code 3 and allowed code 2 alone (204 to 328).
+With the class-AB buffer the second pole lies at 34.6 MHz or beyond, and band 14
+reads 1.581 MHz at code 3. CAL_CODE stays at 5, where the pumps and the swing are
+measured.
 
 Lock time
 ---------
@@ -354,13 +384,9 @@ Results
 -------
 
 The figures below are from ``signoff sim signoff/gonlane.toml model --corner
-CORNER -j 1`` on the schematics, with the ring of commit 97320d0 and the pumps and
-detector of commit 1bdfe81 and the model of commit f144c6b (later model commits
-change tests and documents alone). The ss and ff runs used the filter before
-commit 0ecf7c5 and the tt run the filter of 0ecf7c5, whose change is in the
-preset switches alone. CPU time is the
-user time of the whole run on a shared machine with five to seven other
-simulations running.
+CORNER -j 1`` on the schematics, with the model of commit d65c328, GAIN_TARGET 363
+and the filter of commit 68b79c8. CPU time is the user and system time of the whole
+run on a machine shared with five to seven other simulations.
 
 .. list-table::
    :header-rows: 1
@@ -371,19 +397,19 @@ simulations running.
      - ff_n40C_1v89
      - Limit
    * - bw_min_mhz
-     - 0.943
-     - 0.994
-     - 0.671
+     - 0.963
+     - 1.148
+     - 0.945
      - at least 0.7
    * - bw_max_mhz
-     - 1.460
-     - 1.595
-     - 1.427
+     - 1.204
+     - 1.581
+     - 1.398
      - at most 1.6
    * - pm_min_deg
-     - 54.1
-     - 51.2
-     - 58.3
+     - 55.0
+     - 52.9
+     - 57.7
      - at least 50
    * - lock_time_us
      - 15.66
@@ -391,47 +417,92 @@ simulations running.
      - 15.72
      - at most 20
    * - frac_spur_dbc
+     - -64.0
+     - -63.1
      - -61.7
-     - -63.0
-     - -61.6
      - at most -40 (stretch)
    * - jitter_rms_ps (estimate)
-     - 12.7
-     - 
-     - 
+     - 12.9
+     -
+     -
      - at most 15
    * - fom_db (estimate)
-     - -211.5
-     - 
-     - 
+     - -211.4
+     -
+     -
      - at most -201 (stretch)
    * - I_P code at 600, 700, 800 MHz
-     - 4, 4, 4
+     - 3, 3, 3
      - 3, 3, 3
      - 4, 4, 4
      - 1 to 15
-   * - lock points checked
-     - 9
+   * - loops checked (lock point and code)
      - 5
-     - 9
-     - 
-   * - CPU minutes
-     - 15.4
-     - 4.9
-     - 22.1
-     - aim 8
+     - 4
+     - 7
+     -
+   * - CPU minutes (user and system)
+     - 8.0
+     - 4.5
+     - 10.4
+     -
 
-At tt_27C_1v80 the jitter estimate is worst at code 3 (ring 10.9 ps, pumps
-5.3 ps, filter 3.3 ps, modulator 1.8 ps, folding 0.4 ps), which the count
-quantisation allows in band 11 beside the nominal code 4.
+At tt_27C_1v80 the jitter estimate is worst at code 3 and F = 1 (ring 10.9 ps,
+pumps 5.3 ps, filter 3.6 ps, modulator 2.2 ps, folding 0.4 ps). The lock time is
+set by the sequencer's 11.8 to 12.5 us up to loop_en. Acquisition then takes 3.2 to
+3.8 us, of which 3.2 us is the lock detector's five windows. The largest move of a
+lock point with every other grid point left out is 1.0, 1.1 and 1.8 mV at the three
+corners.
 
-In the ff_n40C_1v89 run in the table above the narrowest loop was band 4 at
-800 MHz, locked at vint = 1.43 V near the top of its control range, where K_P is
-112 MHz/V against about 190 MHz/V at its 700 MHz lock point. Band 4 runs at
-726 MHz at V_mid, 9.3 % below 800 MHz, so the search can never end on it for that
-target (band 6, at 807 MHz, is chosen), and the bench no longer judges that pair.
-Of the same run's loops, those the search can choose give 0.954 to 1.426 MHz and
-at least 58.4 degrees (model_loops.csv of signoff sim model at ff_n40C_1v89,
-read again with the acceptance rule). The lock time is set by the sequencer's 11.8 to
-12.5 us up to loop_en; acquisition then takes 3.2 to 3.8 us, of which 3.2 us is
-the lock detector's five windows.
+Run time
+--------
+
+A ring run costs about 500 time steps a point times the ratio of its fast to its
+slow frequency bound, because each point holds ten cycles at the slow bound and the
+time step gives 50 steps a cycle at the fast bound. The bench keeps both factors
+small:
+
+* The band walk bounds a band by its neighbour's ends scaled by 1.11, with 15 % of
+  room, since the bank's steps lie between 1.04 and 1.15. The first band is bounded by
+  300 MHz and 1.5 GHz. A run that finds a point above its fast bound is made again
+  with the bound 10 % above that point, and a run that counts too few cycles is made
+  again with the widest bounds.
+* The curve run takes the held frequency from the band's coarse point at V_mid
+  instead of measuring it again, and each K_P pair stands for the curve point at its
+  vint.
+* A curve below the held frequency reaches V_mid in its first run. In the CI run of
+  commit 196d988 three curves were measured twice, two of them out to the top of the
+  control range.
+* The ring noise at the 16 bias points comes from one ring whose node holds are moved
+  between the noise analyses. The earlier deck held 16 rings, and each of its 16
+  analyses computed the noise of all of them. The new deck gives the spectra of the
+  CI run of commit 196d988 at tt_27C_1v80 to every printed digit, in 1.7 s instead
+  of about 200 s.
+
+The three corners took 23.0 CPU minutes, against 47 wall minutes in the CI run of
+commit 196d988. The ss_125C_1v71 run was made again with the walk and curves of
+commit 0b37c20 (model/ring.py and model/measure.py, the rest as above) and took 5.5
+CPU minutes against 4.5. The two runs place every lock point within 0.1 mV of each
+other and read K_I within 1.8 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ss_125C_1v71
+     - Walk and curves of commit 0b37c20
+     - This bench
+   * - bw_min_mhz
+     - 1.147
+     - 1.148
+   * - bw_max_mhz
+     - 1.586
+     - 1.581
+   * - pm_min_deg
+     - 52.67
+     - 52.88
+   * - lock_time_us
+     - 15.65
+     - 15.65
+   * - frac_spur_dbc
+     - -63.11
+     - -63.15

@@ -14,8 +14,8 @@ F_REF = 100e6
 LOCK_TARGETS = (600e6, 700e6, 800e6)
 BAND_STEP = 1.11
 START_BAND = 8
-# bounds of a band's frequencies against the neighbour's scaled by BAND_STEP, which
-# the bank meets within 5 %; a miss is caught by the runner and measured again
+# bounds of a band's frequencies against the neighbour's scaled by BAND_STEP, for
+# steps of 1.04 to 1.15; a miss is caught by the runner and measured again
 GUESS_SLOW = 0.85
 GUESS_FAST = 1.15
 # a band with no guess yet; a faster ring is caught by the runner and measured again

@@ -26,8 +26,10 @@ Fix
 The fit now searches the real, stable pole pair nearest the data: for each second
 pole from the top of the fit to a thousand times above it, R_P and the first pole
 come from least squares, and the pair with the least error is kept. The fit ends at
-2 MHz instead of 3 MHz, which still covers the bandwidth limit of 1.6 MHz. On the new
-buffer the second pole ends at about 1.9 GHz, and the pair misses the data by at most
+2 MHz instead of 3 MHz, which still covers the bandwidth limit of 1.6 MHz. On the
+buffer of commit cbe0b48 the second pole ends at about 1.9 GHz, and the pair misses the data by at most
 1.8 % below 2 MHz (tt_27C_1v80) and by 0.2 degrees at 1 MHz. On the runs of the
 earlier buffer (CI run of commit 196d988) the first pole moves by up to 2.6 % against
 the fit up to 3 MHz.
+The buffer of commit 68b79c8 has a second pole again, which the fit places at
+34.6 MHz at ss_125C_1v71 with a 1.1 % misfit.
