@@ -50,7 +50,7 @@ module seq #(
     // in units of 1/2048 and per unit of 127 N + F, so the new code is
     // GAIN_TARGET (127 N + F) / (2048 difference).
     // The crossover is set to 0.56 MHz, not 0.6 MHz, because the calibration
-    // reads K_P low. It is the middle of the range that keeps the loop model's
+    // reads K_P low. It lies inside the range that keeps the loop model's
     // calibrated loops within their bandwidth and margin limits.
     localparam int CAL_CODE = 5;
     localparam int GAIN_TARGET = 363;
