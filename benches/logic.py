@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import blocks, sequence  # noqa: E402
+from model import blocks, calibration, sequence  # noqa: E402
 from model.loop import Loop, figures  # noqa: E402
 from tools import edges, ringmeas, spice  # noqa: E402
 
@@ -19,7 +19,6 @@ BANDS = 16
 CODES = 16
 OPEN_RATIO = 4
 TARGETS = (600e6, 700e6, 800e6)
-DESIGN_CROSSOVER = 0.6e6
 
 # the detector's reset delay, from the block interface, not measured here
 RESET_OVERLAP = 150e-12
@@ -470,7 +469,7 @@ def reachable_top(params, band, code):
 
 def design_product(ratio):
     """K_P I_P R_P at the design point, in Hz (K_P in Hz/V): 2 pi f_c N."""
-    return 2 * math.pi * DESIGN_CROSSOVER * ratio
+    return calibration.CROSSOVER * ratio
 
 
 def expected_code(params, band, ratio, design_code, rp_scale=1.0, kp_scale=1.0):

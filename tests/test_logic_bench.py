@@ -26,7 +26,7 @@ def design_parameters(kp=100e6, ki=100e6, code_current=8e-6):
     params.ci_up = [2e-6] * len(grid)
     params.ci_dn = [2e-6] * len(grid)
     params.ci_up_mid = params.ci_dn_mid = 2e-6
-    w_c = 2 * math.pi * 0.6e6
+    w_c = bench.calibration.CROSSOVER
     rp = w_c * 7 / (kp * 40e-6)
     params.lpf = {"ci": ki * 2e-6 / (w_c / 5 * kp * 40e-6 * rp), "rp": rp, "cp": 1 / (6 * w_c * rp),
                   "r3": 10e3, "c3": 1 / (15 * w_c * 10e3)}
@@ -160,7 +160,7 @@ def test_lock_control_finds_the_target():
 # calibration
 
 def test_design_product_and_code():
-    assert bench.design_product(7) == pytest.approx(2 * math.pi * 0.6e6 * 7)
+    assert bench.design_product(7) == pytest.approx(2 * math.pi * 0.56e6 * 7)
     params = design_parameters()
     # the design point is 40 uA at code 5
     assert bench.expected_code(params, 8, 7, 5) == pytest.approx(5)
@@ -173,7 +173,7 @@ def test_loop_figures_at_the_design_point():
     params = design_parameters()
     band = next(band for band, curve in params.curves.items() if curve.freq[0] < 700e6 < curve.freq[2])
     result = bench.loop_figures(params, band, 5, 700e6)
-    assert result["f_c"] == pytest.approx(0.6e6, rel=0.1)
+    assert result["f_c"] == pytest.approx(0.56e6, rel=0.1)
     assert 0.85e6 < result["bw"] < 1.1e6
     assert result["pm_deg"] > 55
     assert bench.inside_limits(result)
