@@ -7,7 +7,7 @@ shown by arithmetic on the plan's equations and the kit's corner files, not by s
 for each. The last column names the row, test or run that covers the finding today, and says plainly where that
 part is not built yet. Rows C1 to C3 come from a second reading of the plan and the specification, and rows B1 to
 B5 from building the first cut, where a simulation showed a case that the plan had not covered. Rows L1 to L13 come
-from reading the first loop as netlists and waveforms, and rows N1 to N6 from building the second cut.
+from reading the first loop as netlists and waveforms, and rows N1 to N9 from building the second cut.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +57,7 @@ from reading the first loop as netlists and waveforms, and rows N1 to N6 from bu
      - Closed-loop windows end on the falling reference edge, clear of the modulator's wander, and a locked loop
        must count exactly 64 edges.
      - Row lock_flag and the logic's own lock-detector test with a loop 1 % slow. The logic bench's
-       case_band_short is a listed miss (row N1 below).
+       case_band_short passes in integer mode, and case_band_short_frac is a listed miss (row N1 below).
    * - R6
      - With phase 0 alone driving the divider, its buffer carries about 20 fF more and both spacings next to it
        miss 6 ps.
@@ -183,7 +183,8 @@ from reading the first loop as netlists and waveforms, and rows N1 to N6 from bu
      - serious
      - A minimum PMOS shorts each switched-out capacitor to its ring node, so no plate floats. A pull-up to the
        supply was tried and left 2.47 V across the switch.
-     - Project row ring_drift: 0.03 ppm from 0.5 to 2 us at tt (ring bench).
+     - Project row ring_drift: 0.7 ppm from 0.5 to 2 us at tt (ring bench with 2-cycle sweep windows), where about
+       1 ppm is the figure's numerical floor.
    * - L4
      - The model's three-point quadratic misplaced the lock voltage by up to 0.1 V and the gains at band ends by 13
        to 90 %.
@@ -213,7 +214,7 @@ from reading the first loop as netlists and waveforms, and rows N1 to N6 from bu
      - A fixed target (N = 7, F = 37) at every corner, C_I at the lock voltage of this corner's curve, and a preset
        ladder of 800 ohm units switched on by the preset lines.
      - Project row preset_settle (0.26, 0.31 and 0.19 % after the 320 ns hold; 0.46 % at ss, -40 C). The loop and
-       settling benches.
+       settling benches; the settling runs release within 1.2 mV of the lock voltage at every corner.
    * - L8
      - bias_start read 0 by construction, and no ring run started from a supply ramp.
      - moderate
@@ -250,8 +251,13 @@ from reading the first loop as netlists and waveforms, and rows N1 to N6 from bu
        every window counts exactly 64 edges. Any band short by less than K_P I_P R_P (about 3.6 % at code 3) does the
        same.
      - serious
-     - Open. It needs a check on vint or on the detector's pulse width.
-     - The logic bench's case_band_short, a listed miss in the pending list.
+     - Fixed in integer mode: until lock rises, the lock detector moves two divider edges one VCO period early or
+       late each window, and they must land on that side of the reference edge, so a standing lag beyond one VCO
+       period never locks. Open in fractional mode, where the modulator already moves the edges by up to 3.3 ns; a
+       catch there must place the probe against the modulator's own phase, or read vint or the detector's pulse
+       width.
+     - The logic bench's case_band_short (passes, standing lag 2.07 ns) and case_band_short_frac (a listed miss in
+       the pending list); tb_lockdet's standing-lag cases.
    * - N2
      - At ss, -40 C, 1.71 V band 15 reaches only 690.9 MHz (773.4 MHz with both controls on the supply).
      - serious
@@ -282,5 +288,34 @@ from reading the first loop as netlists and waveforms, and rows N1 to N6 from bu
      - The calibration's swing of 0.27 V each way measures a secant of the ring's K_P about 20 % below its tangent at
        the lock point, which widens the bandwidth spread with K_P falling 2:1 along vint.
      - moderate
-     - Open. A smaller swing or a ring with flatter K_P.
-     - Rows bandwidth_low and bandwidth_high (model bench).
+     - The design point moved to a 0.56 MHz crossover (GAIN_TARGET 363), inside the window of 330 to 442 in which
+       every calibrated loop of the model meets its rows at the three corners. The worst loop (band 14 at 700 MHz,
+       ss) stays at code 3 across that window, so bandwidth_high keeps about 1 % of margin. A finer I_P code near
+       code 3, where a step is 33 %, is the remaining fix (row N9).
+     - Rows bandwidth_low, bandwidth_high and phase_margin (model bench; the Loop model document, section Design
+       point).
+   * - N7
+     - At ss, -40 C, 1.71 V the output pair of the filter's reference buffer rested at 0.7 uA, because its two
+       gates shared one node and the two thresholds summed above the supply. vref oscillated at about 5 MHz (-4.4
+       deg of margin) and the pump bench's integer loop did not settle.
+     - serious
+     - A class-AB output whose rest current a floating pair and two diode stacks set from the bias (9 to 23 uA over
+       the corners), with low-threshold output devices, and a 1.6 pF Miller capacitor with 7 kohm in series.
+     - Project row vref_margin (67.0, 73.9 and 64.5 deg, lpf_vref bench), and the lpf_vref and pump benches at the
+       crossed corners (the Loop filter document, and the crossed-corner document of the pumps).
+   * - N8
+     - The pump bench reads the integer-mode spur at 2.5 us, while vint is still on the tail set by the loop's zero
+       (about 1 us an e-fold), so the typical figure is 24 dB above the settled spur. A mismatch sample whose offset
+       crosses the zero-ripple point late in its tail could read below its settled spur.
+     - moderate
+     - Open. A settled read needs about 5 us of the deck, which doubles the bench's largest run.
+     - Rows ref_spur and ref_spur_mismatch (the Pumps document, section Known limits).
+   * - N9
+     - I_P steps by 33 % between codes 2 and 3, where the calibration places every loop at ss and tt, so the bandwidth
+       spread cannot be centred between its limits: code 2 drops the margin to 40 deg at ff, code 3 leaves
+       bandwidth_high 1.2 % of margin at ss. At code 14 the calibration's count difference is about 12, so one count
+       moves the code by 8 %, and in the logic bench's compliance case, which asks for code 14, the loop is not
+       released and IP stays at 5.
+     - moderate
+     - Open. A finer proportional pump (more code bits or a smaller unit) for the low codes.
+     - Row bandwidth_high (model bench); the logic bench's case_compliance, a listed miss in the pending list.

@@ -193,8 +193,9 @@ sixteen ring runs. The bench's share of the CI budget is 6 CPU minutes.
      - 1: code 2, 0.85 MHz, 56.0 degrees
      - 1
    * - case_compliance
-     - 1: code 14 for 14.0, 99.2 % of the current kept
-     - 1
+     - 0 in the run of 4440094: the loop was not released and IP stayed at 5 (99.2 % of the current kept); 1 in
+       the run of 00dd48a, code 14 for 14.0
+     - 1, missed
    * - case_slow_bias
      - 1: band 11, code 3, counts within 0.70
      - 1
@@ -216,6 +217,20 @@ locked the same case after 1278 reference cycles. The band 0.3 % short, with a
 lag of 1.50 ns, is rejected too, though only 0.07 ns beyond one VCO period
 (1.43 ns). A band so slightly short that its lag stays under one VCO period
 would lock.
+
+Up to commit 00dd48a the bench computed its expected codes for a 0.6 MHz
+design crossover while the sequencer's GAIN_TARGET had moved to 0.56 MHz, so the
+compliance case asked for a K_P 7 % higher than the one that calls for code 14,
+and the calibration's settling loss, about as large, made up the difference.
+Since 4440094 the bench takes the crossover from the model's calibration. In
+its run at tt (same command, otherwise the same figures to two digits) the
+compliance case asked for code 14 at the true design point and the loop stayed
+open with IP at 5. Code 14 at the design point needs a count difference of only
+11.7 at code 5, so one count moves the scaled code by about 8 %, and a
+difference one or two counts low (the settling loss) takes the scaled code past
+15. The run did not print the difference, so that cause is inferred, not traced.
+The case is a listed miss, and the review row N9 gives the fix, a finer
+proportional pump.
 
 The fractional case is a listed miss. The probe is not applied in fractional
 mode, and the band 1 % short of 729.1 MHz locks. The note "A band 1 % short is
