@@ -215,11 +215,11 @@ figure by 0.6 %.
 Results
 -------
 
-The runs are `signoff sim signoff/gonlane.toml loop --corner CORNER -j 1 --out build/signoff/loop-CORNER1` (run
-folders loop-tt1, loop-ss1 and loop-ff1) on the schematics, with the bench of commit 6b8e76b. That bench added the
-held frequency error to the model through its own superposition, which gives the model's frequency_error argument
-to within 1 ps. The runs at ss and ff repeated the alignment run once more than the present bench does, because the
-release and C_I moved in separate repeats.
+The runs are `signoff sim signoff/gonlane.toml loop --corner CORNER -j 1 --out FOLDER` on the schematics (run folders
+build/signoff/loop-tt1, loop-ss2 and loop-ff2). ss and ff ran the bench of commit c2f8605. tt ran that of commit
+6b8e76b, which added the held frequency error to the model by its own superposition (within 1 ps of the model's
+frequency_error argument) and made the same two alignment runs, because tt has no divider edge to move the release
+past.
 
 .. list-table::
    :header-rows: 1
@@ -234,12 +234,12 @@ release and C_I moved in separate repeats.
      - 5, 4
    * - vint_preset_v, vint_start_v
      - 1.0643, 1.0633
-     - 0.8340, 0.8344
-     - 0.8001, 0.8006
+     - 0.8395, 0.8399
+     - 0.8019, 0.8024
    * - held frequency before and after the move of C_I (ppm)
      - +242, -4.0
-     - -109, -4.3
-     - -137, +2.6
+     - -148, +0.2
+     - -139, +4.1
    * - phase_error_ps (lock_typical)
      - 73.7
      -
@@ -266,27 +266,32 @@ release and C_I moved in separate repeats.
      - 0
    * - model_error_pct (model_agreement)
      - 9.88
-     - 6.75
-     - 11.56
+     - 5.18
+     - 8.64
    * - balance_i_ps, balance_p_ps
      - 77.4, 91.1
      -
      -
    * - start_frequency_error_ppm
      - -27
-     - -286
-     - -487
+     - +67
+     - -612
    * - CPU minutes (user and system time of `signoff sim`)
      - 21.2
-     - 6.1
-     - 9.1
+     - 5.7
+     - 10.8
 
-Every row of the bench is met at every corner. Of the model_agreement figures, the model without the balance point
-read 34.2 % at tt, and without the run's starting state 7.2 % at ss and 14.5 % at ff (replays of the same runs).
-The balance point of cp_i is therefore the larger part at tt, and the move of C_I the larger part at ss and ff,
-where the last bench without it read 8.9 % and 16.1 % with starting errors of -113 and -376 ppm.
-start_frequency_error_ppm is read over the few cycles between the release and the first detector edge and moves by
-several hundred ppm against the held frequency, because the pumps' first charge reaches vprop there.
+Every row of the bench is met at every corner. At tt the model without the balance point read 34.2 % on the same
+run, so the balance point of cp_i is the larger part there. At ss and ff the move of C_I is the larger part: the
+bench before it read 8.9 % and 16.1 % with starting errors of -113 and -376 ppm, and the runs of commit 6b8e76b
+(loop-ss1 and loop-ff1) read 7.2 % and 14.5 % with the model started from its own lock against 6.75 % and 11.56 %
+from the held error. start_frequency_error_ppm is read over the few cycles between the release and the first
+detector edge and differs from the held frequency by up to 600 ppm, because the pumps' first charge reaches vprop
+there.
+
+Over the first ten cycles at ss, cp_i's charge lay about 0.86 fC a cycle below its linear figure (a balance point
+of 393 ps from the fit, loop-ss1), against 103 ps at tt and 34 ps at ff over the same ten cycles. The ten-cycle runs
+do not show whether that holds in lock.
 
 Run time
 --------
@@ -301,16 +306,19 @@ Run time
      - 21.2
      - band runs 56, model's block runs 125, operating points 3, two alignment runs 72, main run 1015
    * - ss_125C_1v71
-     - 6.1
-     - band runs 57, model's block runs 78, operating points 3, three alignment runs 132, main run 96
+     - 5.7
+     - band runs 64, model's block runs 108, operating points 4, two alignment runs 90, main run 76
    * - ff_n40C_1v89
-     - 9.1
-     - band runs 110, model's block runs 132, operating points 5, two alignment runs 158, main run 137
+     - 10.8
+     - band runs 96, model's block runs 150, operating points 4, two alignment runs 162, main run 231
 
-The three corners take 36.4 CPU minutes together, against 51.5 with the bench before (20 ps step, one alignment
-run). The model's block runs repeat the coarse ring run of the chosen band (model_ring_b11 at tt, 40 s), which the
-band walk has already made. The rest is the whole run at tt, which the settling needs (see Run length and time
-step).
+The three corners take 37.7 CPU minutes together, against 51.5 with the bench before (20 ps step, one alignment
+run). The same ff bench took 9.1 minutes in loop-ff1 with a main run of 137 s, so the machine's load moves these
+figures by about 15 %. The model's block runs repeat the coarse ring run of the chosen band (model_ring_b11 at tt,
+36 to 40 s at each corner), which the band walk has already made. The rest is mostly the whole run at tt, which
+the settling needs (see Run length and time step). A run at 40 ps was stopped after its main run had taken 14.3
+minutes against 16.9 at 27 ps, because at 40 ps the truncation error rather than the largest step sets the step. It
+held the ring at -184 ppm against +242 ppm at 27 ps, so 40 ps was not taken.
 
 Earlier runs
 ------------
