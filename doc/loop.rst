@@ -24,8 +24,8 @@ The bench takes its presets from runs that it makes itself at the corner.
 4. Held frequency. The alignment run (below) shows the oscillator's frequency over the last 40 ns of the hold, where
    vint and vprop stand still, from a straight-line fit of its edge times. Where it misses the target by more than
    50 ppm, C_I is moved once by that error over the curve's slope at the lock voltage and the alignment run is
-   repeated. The curve places the lock voltage only to a few hundred ppm (band 11 at tt has points at 1.0 V and
-   1.2 V around its lock voltage of 1.064 V), and the deck's own ring differs from the ring bench's by the time
+   repeated. The curve places the lock voltage only to a few hundred ppm (in run loop-tt1 band 11 had points at 1.0 V
+   and 1.2 V around its lock voltage of 1.064 V), and the deck's own ring differs from the ring bench's by the time
    step.
 
 Sequence
@@ -315,7 +315,7 @@ Run time
 The three corners take 37.7 CPU minutes together, against 51.5 with the bench before (20 ps step, one alignment
 run). The same ff bench took 9.1 minutes in loop-ff1 with a main run of 137 s, so the machine's load moves these
 figures by about 15 %. The model's block runs repeat the coarse ring run of the chosen band (model_ring_b11 at tt,
-36 to 40 s at each corner), which the band walk has already made. The rest is mostly the whole run at tt, which
+24 to 40 s at each corner), which the band walk has already made. The rest is mostly the whole run at tt, which
 the settling needs (see Run length and time step). A run at 40 ps was stopped after its main run had taken 14.3
 minutes against 16.9 at 27 ps, because at 40 ps the truncation error rather than the largest step sets the step. It
 held the ring at -184 ppm against +242 ppm at 27 ps, so 40 ps was not taken.
