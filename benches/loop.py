@@ -487,9 +487,8 @@ def main():
             t_align = rises[-1] + ALIGN_AFTER
             guessed = reference_rises(rises[-1] + ALIGN_GUESS, 2, rises)
             write_parameters(os.path.join(folder, "loop_align.par"), vdd, rises[0], t_align)
-            simulate(corner, "loop_align", deck(corner, guessed, writes, "loop_align", t_align, initial, probes,
-                                                    options.step),
-                     "loop_align.dat")
+            text = deck(corner, guessed, writes, "loop_align", t_align, initial, probes, options.step)
+            simulate(corner, "loop_align", text, "loop_align.dat")
             later = None
             try:
                 release, aligned, meet, held, vint_release = alignment(folder, vdd, rises)
