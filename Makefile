@@ -56,6 +56,7 @@ results: build/signoff/gonlane/spec/table.md
 # The whole transistor loop at ss and ff until the lock flag has risen and held, outside CI.
 # Several hours a corner; doc/sweep.rst records what each run printed, misses too.
 SWEEP_SETTLE ?= 6e-6
+SWEEP_JOBS ?= 2
 sweep: netlists cosim
 	$(PYTHON) tools/sweep.py $(CONFIG) loop ss_125C_1v71 ff_n40C_1v89 --arguments "--settle $(SWEEP_SETTLE)" \
-	    --doc doc/sweep.rst
+	    --jobs $(SWEEP_JOBS) --doc doc/sweep.rst

@@ -5,6 +5,7 @@ import csv
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -61,6 +62,7 @@ def main():
     parser.add_argument("--minutes", type=int, default=900)
     parser.add_argument("--out", default="build/sweep")
     parser.add_argument("--doc", required=True)
+    parser.add_argument("--jobs", type=int, default=1, help="corners run at once, each on one thread")
     options = parser.parse_args()
 
     out = ROOT / options.out
@@ -68,10 +70,13 @@ def main():
     config = out / Path(options.config).name
     long_config(ROOT / options.config, options.bench, options.arguments, options.minutes, config)
     results = []
-    for corner in options.corners:
-        status, rows = run(config.relative_to(ROOT), options.bench, corner, out / f"{options.bench}-{corner}")
-        results.append((options.bench, corner, status, rows))
-        print(f"{options.bench} at {corner}: exit status {status}, {len(rows)} figures", file=sys.stderr)
+    with ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
+        runs = [pool.submit(run, config.relative_to(ROOT), options.bench, corner, out / f"{options.bench}-{corner}")
+                for corner in options.corners]
+        for corner, future in zip(options.corners, runs):
+            status, rows = future.result()
+            results.append((options.bench, corner, status, rows))
+            print(f"{options.bench} at {corner}: exit status {status}, {len(rows)} figures", file=sys.stderr)
     command = f"signoff sim on {options.bench} with '{options.arguments}' at {', '.join(options.corners)}"
     (ROOT / options.doc).write_text(table(results, command))
     return 0 if all(status == 0 and rows for _, _, status, rows in results) else 1
