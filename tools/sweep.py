@@ -77,7 +77,10 @@ def main():
             status, rows = future.result()
             results.append((options.bench, corner, status, rows))
             print(f"{options.bench} at {corner}: exit status {status}, {len(rows)} figures", file=sys.stderr)
-    command = f"signoff sim on {options.bench} with '{options.arguments}' at {', '.join(options.corners)}"
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True,
+                            check=True).stdout.strip()
+    command = (f"signoff sim on {options.bench} with '{options.arguments}' at {', '.join(options.corners)}"
+               f" on commit {commit}")
     (ROOT / options.doc).write_text(table(results, command))
     return 0 if all(status == 0 and rows for _, _, status, rows in results) else 1
 
