@@ -30,32 +30,21 @@ module gray_counter #(
     end
 
     // two flops on the chosen reference edge
+    logic             sample_clk;
     logic [WIDTH-1:0] gray_meta;
     logic [WIDTH-1:0] gray_sync;
 
-    generate
-        if (SAMPLE_FALLING) begin : falling
-            always_ff @(negedge clk_ref or negedge rst_ref_n) begin
-                if (!rst_ref_n) begin
-                    gray_meta <= '0;
-                    gray_sync <= '0;
-                end else begin
-                    gray_meta <= div_gray;
-                    gray_sync <= gray_meta;
-                end
-            end
-        end else begin : rising
-            always_ff @(posedge clk_ref or negedge rst_ref_n) begin
-                if (!rst_ref_n) begin
-                    gray_meta <= '0;
-                    gray_sync <= '0;
-                end else begin
-                    gray_meta <= div_gray;
-                    gray_sync <= gray_meta;
-                end
-            end
+    assign sample_clk = SAMPLE_FALLING ? !clk_ref : clk_ref;
+
+    always_ff @(posedge sample_clk or negedge rst_ref_n) begin
+        if (!rst_ref_n) begin
+            gray_meta <= '0;
+            gray_sync <= '0;
+        end else begin
+            gray_meta <= div_gray;
+            gray_sync <= gray_meta;
         end
-    endgenerate
+    end
 
     // Gray to binary
     always_comb begin
