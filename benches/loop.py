@@ -108,6 +108,7 @@ def presets(corner):
     vint = found.curves[band].lock(TARGET, found.vref)
     if vint is None:
         raise BenchError(f"band {band} does not reach {TARGET / 1e6:.2f} MHz")
+    model_measure.measure_offsets(corner, found, band, TARGET, code)
     return found, band, code, vint
 
 
@@ -428,15 +429,13 @@ def corrected_response(parameters, waves, release):
     return loopmeas.step_response(parameters, reference, divider, phase * period, time[-1])
 
 
-def model_error(found, band, code, times, errors, frequency_error, balance):
-    """The model's response from the transistor run's own start against the run's, in % of the step."""
-    cycles = times.size + 2
-    model_times, started, _ = model_measure.step_response(found, band, code, N_INT, FRAC, -PHASE_STEP,
-                                                          n_cycles=cycles, frequency_error=frequency_error)
-    _, stepped, _ = model_measure.step_response(found, band, code, N_INT, FRAC, -PHASE_STEP, n_cycles=cycles)
-    _, still, _ = model_measure.step_response(found, band, code, N_INT, FRAC, 0.0, n_cycles=cycles)
-    balanced = loopmeas.started_response(started, stepped, still, -PHASE_STEP, balance)
-    return response_error_pct(model_times, balanced, times, errors, PHASE_STEP)
+def model_error(found, band, code, times, errors, frequency_error):
+    """The model's response, released from rest with the run's held frequency error, against the
+    run's, in % of the step."""
+    model_times, response, _ = model_measure.step_response(found, band, code, N_INT, FRAC, -PHASE_STEP,
+                                                           n_cycles=times.size + 2,
+                                                           frequency_error=frequency_error, released=True)
+    return response_error_pct(model_times, response, times, errors, PHASE_STEP)
 
 
 def main():
@@ -552,12 +551,11 @@ def main():
         figures["charge_fc"] = charge * 1e15
         figures["frequency_change_ppm"] = change / TARGET * 1e6
 
-        # Starting state of the model. The oscillator's error is fitted over the hold, where C_I and
-        # vprop stand still. cp_i's balance point sets the loop's static error, which a start aligned
-        # for none leaves to settle with the loop zero, so it is read over a long run.
+        # The model starts from the oscillator's error over the hold, where C_I and vprop stand still.
         held_error = loopmeas.fitted_frequency(vco, release - HELD_SPAN, release) / TARGET - 1
         figures["held_frequency_error_ppm"] = held_error * 1e6
-        balance = 0.0
+
+        # balance points of the run itself, printed beside the model's from the offset run
         if after.size > BALANCE_CYCLES:
             reference = loopmeas.rising_edges(waves["time"], waves["ref"], vdd)
             counted = waves["time"] >= after[0] - 0.5 / F_REF
@@ -565,16 +563,13 @@ def main():
                 _, point = loopmeas.pump_offset(waves["time"][counted], waves[f"i_{name[1:]}"][counted],
                                                 reference[reference >= after[0]], divider)
                 figures[f"balance_{name[4:]}_ps"] = point * 1e12
-                if name == "xcp_i":
-                    balance = point
     except (BenchError, spice.SimulationError, ringmeas.MeasureError, loopmeas.InputError) as error:
         log(str(error))
         return 1
 
     # the model comparison is a row of its own, so a failure here leaves the other figures standing
     try:
-        figures["model_error_pct"] = model_error(found, band, code, after - after[0], response, held_error,
-                                                 balance)
+        figures["model_error_pct"] = model_error(found, band, code, after - after[0], response, held_error)
     except (spice.SimulationError, ValueError, loopmeas.InputError) as error:
         log(f"model comparison failed: {error}")
 
@@ -582,6 +577,10 @@ def main():
     figures["ip_code"] = code
     figures["vint_preset_v"] = vint
     figures["vint_start_v"] = start
+    for pump in ("i", "p"):
+        figures[f"model_charge_{pump}_fc"] = found.offsets[pump]["charge"] * 1e15
+        figures[f"model_gain_{pump}_ua"] = found.offsets[pump]["gain"] * 1e6
+        figures[f"model_balance_{pump}_ps"] = found.offsets[pump]["balance"] * 1e12
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"simulations took {(usage.ru_utime + usage.ru_stime) / 60:.1f} CPU minutes")
     for name, value in figures.items():

@@ -5,6 +5,7 @@ import numpy as np
 from tools.spice import SimulationError, measures, read_table, run
 
 PRESET_CODE = 5
+F_REF = 100e6
 
 
 def code_bits(code):
@@ -258,3 +259,96 @@ def loop_filter(corner):
     if abs(values["vref"] - half) > 0.1 * corner.vdd:
         raise SimulationError(f"R_P's reference rests at {values['vref']:.3f} V, not near vdd/2")
     return values
+
+
+# detector error of the offset run's outer points, well inside the reset overlap's linear range
+OFFSET_ERROR = 40e-12
+OFFSET_WARM = 3
+OFFSET_CYCLES = 8
+OFFSET_START = 20e-9
+
+# The charge at zero error is a small difference of the two overlap pulses. At reltol 1e-4 and a
+# 100 ps cap it reads a third low, and at 3e-5 and 50 ps it is within 1 % of 1e-5 and 20 ps.
+OFFSET_MAX_STEP = 50e-12
+OFFSET_RELTOL = 3e-5
+OFFSET_LABELS = ("zero", "late", "early")
+
+
+def offset_errors():
+    """Detector error of every reference cycle of the offset run: zero, then late, then early."""
+    errors = []
+    for error in (0.0, OFFSET_ERROR, -OFFSET_ERROR):
+        errors += [error] * (OFFSET_WARM + OFFSET_CYCLES)
+    return errors
+
+
+def offset_windows():
+    """Counted window (start, stop) of each error in offset_errors, half a period either side of
+    its reference edges."""
+    windows = []
+    for segment in range(3):
+        first = segment * (OFFSET_WARM + OFFSET_CYCLES) + OFFSET_WARM
+        start = OFFSET_START + (first - 0.5) / F_REF
+        windows.append((start, start + OFFSET_CYCLES / F_REF))
+    return windows
+
+
+def offset_deck(corner, vint, code):
+    vdd = corner.vdd
+    edge = 80e-12
+    points = ["0 0"]
+    for cycle, error in enumerate(offset_errors()):
+        rise = OFFSET_START + cycle / F_REF + error
+        fall = rise + 4e-9
+        points.append(f"{rise - edge / 2:.6e} 0 {rise + edge / 2:.6e} {vdd} "
+                      f"{fall - edge / 2:.6e} {vdd} {fall + edge / 2:.6e} 0")
+    stop = OFFSET_START + len(offset_errors()) / F_REF
+    lines = [
+        corner.preamble("pump charge at small detector errors for the loop model"),
+        f"vdda vdda 0 {vdd}",
+        f"vddd vddd 0 {vdd}",
+        "xbias vdda 0 ib_cpi ib_cpp ib_lpf bias",
+        "xpfd vddd 0 ref div vddd 0 0 up upb dn dnb upi upib dni dnib pfd",
+        "xcpi vdda 0 upi upib dni dnib ib_cpi outi cp_i",
+        "vmeasi outi vint 0",
+        "xcpp vdda 0 up upb dn dnb ib_cpp " + " ".join(code_bits(code)) + " outp cp_p",
+        "vmeasp outp vpf 0",
+        "xlpf vdda 0 ib_lpf vint vpf vprop 0 0 0 lpf",
+        f".ic v(vint)={vint:.5f}",
+        f"vref refsource 0 pulse(0 {vdd} {OFFSET_START - edge / 2:.6e} {edge:.3g} {edge:.3g} "
+        f"{0.5 / F_REF - edge:.4g} {1 / F_REF:.4g})",
+        "rref refsource ref 50",
+        "vdiv divsource 0 pwl(" + "\n+ ".join(points) + ")",
+        "rdiv divsource div 50",
+        f".options reltol={OFFSET_RELTOL:.3g}",
+        ".control",
+        "set num_threads=1",
+        f"tran 10p {stop:.6e} 0 {OFFSET_MAX_STEP:.3g}",
+    ]
+    for label, (start, end) in zip(OFFSET_LABELS, offset_windows()):
+        for pump in ("i", "p"):
+            lines.append(f"meas tran q{pump}_{label} integ i(vmeas{pump}) from={start:.6e} to={end:.6e}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+
+def offset_figures(zero, late, early, error=OFFSET_ERROR):
+    """Charge a cycle at zero error (C), charge gain (A) and balance point (s, positive when the
+    divider must lag) of a pump, from its charge a cycle at zero, late and early errors."""
+    values = (zero, late, early)
+    if not all(math.isfinite(value) for value in values) or not error > 0:
+        raise SimulationError("pump charge run gave a value that is not finite")
+    gain = (late - early) / (2 * error)
+    if not gain > 0:
+        raise SimulationError(f"pump charge falls as the divider lags (gain {gain:.3g} A)")
+    return {"charge": zero, "gain": gain, "balance": -zero / gain}
+
+
+def pump_offsets(corner, vint, code):
+    """Each pump's charge a cycle at zero detector error and its charge gain, from the transistor
+    detector and both pumps into the filter at vint and I_P code."""
+    names = [f"q{pump}_{label}" for label in OFFSET_LABELS for pump in ("i", "p")]
+    values = measures(run(corner.folder, "model_offsets", offset_deck(corner, vint, code)), names)
+    return {pump: offset_figures(*(values[f"q{pump}_{label}"] / OFFSET_CYCLES for label in OFFSET_LABELS))
+            for pump in ("i", "p")}

@@ -22,6 +22,8 @@ class Loop:
     ii_up: float | None = None
     ii_dn: float | None = None
     overlap: float = 0.0      # s, both pumps on while the detector resets
+    offset_i: float | None = None   # C a cycle of cp_i at zero error, in place of the overlap's
+    offset_p: float | None = None
 
     @property
     def w_c(self):
@@ -157,11 +159,14 @@ def _transition(loop):
     return _expm(a / loop.f_ref)
 
 
-def simulate(loop, y=None, frac=0, step_s=0.0, step_cycle=0, n_cycles=None, frequency_error=0.0):
+def simulate(loop, y=None, frac=0, step_s=0.0, step_cycle=0, n_cycles=None, frequency_error=0.0,
+             released=False):
     """Detector error (s, positive when the divider is late) and excess output phase
     (VCO cycles) at every reference edge. From step_cycle on, the reference edges come
     step_s later and the oscillator starts frequency_error (relative, positive when fast)
-    away from the frequency that holds the loop."""
+    away from the frequency that holds the loop. A released loop starts at step_cycle from
+    rest, with the filter at its preset and no phase error, as after the sequencer's preset
+    hold, instead of from its own lock."""
     if y is None:
         if n_cycles is None:
             raise ValueError("give y or n_cycles")
@@ -184,6 +189,8 @@ def simulate(loop, y=None, frac=0, step_s=0.0, step_cycle=0, n_cycles=None, freq
         # The starting error goes on the integral node. To the linear loop this is the
         # same as an oscillator that stays off by as much.
         if k == step_cycle:
+            if released:
+                state[:] = 0.0
             state[0] += frequency_error * f0 / loop.ki
         offset = step_s if k >= step_cycle else 0.0
         deviation = loop.ki * state[0] + loop.kp * state[2]
@@ -194,10 +201,17 @@ def simulate(loop, y=None, frac=0, step_s=0.0, step_cycle=0, n_cycles=None, freq
         # pump charge lands as an impulse at the first edge
         on_up = loop.overlap + max(e, 0.0)
         on_dn = loop.overlap + max(-e, 0.0)
-        state[0] += (up_i * on_up - dn_i * on_dn) / loop.ci
-        state[1] += (up_p * on_up - dn_p * on_dn) / loop.cp
+        state[0] += charge(up_i, dn_i, on_up, on_dn, loop.overlap, loop.offset_i) / loop.ci
+        state[1] += charge(up_p, dn_p, on_up, on_dn, loop.overlap, loop.offset_p) / loop.cp
         state = transition @ state
     return error, phase
+
+
+def charge(up, dn, on_up, on_dn, overlap, offset):
+    """A pump's charge in one cycle. A measured offset replaces the overlap's mismatch charge."""
+    if offset is None:
+        return up * on_up - dn * on_dn
+    return offset + up * (on_up - overlap) - dn * (on_dn - overlap)
 
 
 def phase_step_response(loop, step_s=300e-12, n_cycles=600, settle_cycles=20):

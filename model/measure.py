@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -34,6 +34,7 @@ class Blocks:
     coarse: dict
     curves: dict = field(default_factory=dict)
     swing_freq: dict = field(default_factory=dict)
+    offsets: dict | None = None
 
     @property
     def vmid(self):
@@ -208,6 +209,24 @@ def calibrated_code(found, band, target, counts=None):
     return code
 
 
+# pump offsets
+
+def measure_offsets(corner, found, band, target, code):
+    """Each pump's charge a cycle at zero detector error and its charge gain, at band's lock
+    voltage for target and I_P code, kept in found for the loops built at that code."""
+    gains = lock_gains(found, band, target)
+    if gains is None:
+        raise SimulationError(f"band {band} does not reach {target / 1e6:.2f} MHz")
+    found.offsets = dict(blocks.pump_offsets(corner, gains[0], code), code=code)
+    return found.offsets
+
+
+def offset_charge(balance, up, dn):
+    """Charge a cycle at zero error that balances a model pump of these currents at balance (s),
+    the balance point of the transistor pump."""
+    return -balance * (up if balance > 0 else dn)
+
+
 # loops
 
 def lock_gains(found, band, target):
@@ -233,6 +252,11 @@ def build_loop(found, band, target, code, kp=None, ki=None):
                 n=target / F_REF, f_ref=F_REF,
                 ip_up=scale * pumps["ip_up"], ip_dn=scale * pumps["ip_dn"],
                 ii_up=pumps["ii_up"], ii_dn=pumps["ii_dn"], overlap=RESET_OVERLAP)
+    if found.offsets is not None:
+        if found.offsets["code"] != code:
+            raise SimulationError(f"pump offsets were measured at code {found.offsets['code']}, not {code}")
+        loop = replace(loop, offset_i=offset_charge(found.offsets["i"]["balance"], loop.ii_up, loop.ii_dn),
+                       offset_p=offset_charge(found.offsets["p"]["balance"], loop.ip_up, loop.ip_dn))
     if loop.kp <= 0 or loop.ki <= 0:
         raise SimulationError(f"band {band}: ring gain has the wrong sign")
     return loop
@@ -244,7 +268,8 @@ def placement_mv(found, targets):
 
 # phase step
 
-def step_response(found, band, code, n_int, frac, step_s, n_cycles, settle_cycles=400, frequency_error=0.0):
+def step_response(found, band, code, n_int, frac, step_s, n_cycles, settle_cycles=400, frequency_error=0.0,
+                  released=False):
     """Detector error (s, positive when the divider edge is late) at each reference edge
     after every reference edge from then on comes step_s later, in the loop at band and
     code with the divider at n_int + y, y from the modulator at F = frac. At the step the
@@ -254,13 +279,14 @@ def step_response(found, band, code, n_int, frac, step_s, n_cycles, settle_cycle
     Returns the times after the step, the error less the modulator's own divider phase
     (the running sum of y - F/127 in VCO periods), and the raw error. The loop runs
     settle_cycles with the modulator before the step so that its shaped error and the
-    pumps' static offset are in the state.
+    pumps' static offset are in the state, unless the loop is released from rest at the
+    step as a preset start is.
     """
     target = (n_int + frac / 127) * F_REF
     loop = build_loop(found, band, target, code)
     y = np.asarray(hkmash(frac, settle_cycles + n_cycles), dtype=float)
     error, _ = simulate(loop, y=y, frac=frac, step_s=step_s, step_cycle=settle_cycles,
-                        frequency_error=frequency_error)
+                        frequency_error=frequency_error, released=released)
     own = np.cumsum(y - frac / 127) / target
     time = np.arange(n_cycles) / F_REF
     raw = error[settle_cycles:]

@@ -389,50 +389,6 @@ def test_pump_offset_needs_varied_whole_cycles(errors):
         loopmeas.pump_offset(time, current, reference, divider)
 
 
-def first_order(count, ratio=0.9, still=3e-12, step_s=-300e-12):
-    """A loop whose error after a reference moved step_s later decays by ratio each cycle."""
-    decay = ratio ** np.arange(count)
-    return still - step_s * decay, np.full(count, still), decay
-
-
-def test_started_response_of_the_step_alone():
-    stepped, still, decay = first_order(50)
-    started = loopmeas.started_response(stepped, stepped, still, -300e-12, 0.0)
-    assert started == pytest.approx(300e-12 * decay, abs=1e-18)
-
-
-@pytest.mark.parametrize("balance", (80e-12, -40e-12))
-def test_started_response_of_a_pump_balance(balance):
-    stepped, still, decay = first_order(80)
-    # a start that also drifts stands for the model's frequency error, which passes through unchanged
-    drift = -5e-12 * np.arange(80)
-    started = loopmeas.started_response(stepped + drift, stepped, still, -300e-12, balance)
-    assert started - 300e-12 * decay - drift == pytest.approx(balance * (1 - decay), abs=1e-18)
-    assert started[0] == pytest.approx(300e-12)
-    assert started[-1] - drift[-1] == pytest.approx(balance, rel=1e-3)
-
-
-@pytest.mark.parametrize(
-    "change",
-    (
-        lambda stepped, still: (stepped, stepped[:-1], still),
-        lambda stepped, still: (stepped, np.where(np.arange(stepped.size) == 4, np.nan, stepped), still),
-        lambda stepped, still: (stepped[:1], stepped[:1], still[:1]),
-    ),
-)
-def test_started_response_refuses_bad_responses(change):
-    stepped, still, _ = first_order(20)
-    with pytest.raises(loopmeas.InputError):
-        loopmeas.started_response(*change(stepped, still), -300e-12, 0.0)
-
-
-@pytest.mark.parametrize("arguments", ((0.0, 0.0), (-300e-12, math.nan), (-300e-12, math.inf)))
-def test_started_response_refuses_bad_state(arguments):
-    stepped, still, _ = first_order(20)
-    with pytest.raises(loopmeas.InputError):
-        loopmeas.started_response(stepped, stepped, still, *arguments)
-
-
 def test_stuck_bit_fails(tmp_path, monkeypatch, capsys):
     build_loop(tmp_path)
     path = tmp_path / "loop.dat"

@@ -428,3 +428,52 @@ def test_ring_run_repeated_when_a_point_is_faster_than_its_bound(monkeypatch):
 ])
 def test_accepted_by_the_search(held, target, window, expected):
     assert measure.accepted(held, target, window) is expected
+
+
+def test_offset_figures_of_a_known_pump():
+    from model.blocks import offset_figures
+    figures = offset_figures(-0.15e-15, -0.15e-15 + 2e-6 * 40e-12, -0.15e-15 - 2e-6 * 40e-12)
+    assert figures["gain"] == pytest.approx(2e-6)
+    assert figures["balance"] == pytest.approx(75e-12)
+    assert figures["charge"] == pytest.approx(-0.15e-15)
+
+
+@pytest.mark.parametrize("values", [(-0.15e-15, -0.23e-15, -0.07e-15), (-0.15e-15, -0.15e-15, -0.15e-15),
+                                    (float("nan"), -0.07e-15, -0.23e-15)])
+def test_offset_figures_refuse_swapped_edges_or_broken_charge(values):
+    from model.blocks import offset_figures
+    with pytest.raises(SimulationError):
+        offset_figures(*values)
+
+
+def test_offset_windows_hold_one_error_each():
+    from model import blocks
+    errors = blocks.offset_errors()
+    for window, error in zip(blocks.offset_windows(), (0.0, blocks.OFFSET_ERROR, -blocks.OFFSET_ERROR)):
+        edges = [blocks.OFFSET_START + k / 100e6 for k in range(len(errors))
+                 if window[0] < blocks.OFFSET_START + k / 100e6 < window[1]]
+        assert len(edges) == blocks.OFFSET_CYCLES
+        inside = {errors[round((edge - blocks.OFFSET_START) * 100e6)] for edge in edges}
+        assert inside == {error}
+
+
+def test_model_locks_at_the_offset_run_balance_point(blocks_at, monkeypatch):
+    from model import blocks
+    found = blocks_at()
+    asked = {}
+
+    def offsets(corner, vint, code):
+        asked.update(vint=vint, code=code)
+        return {"i": {"charge": -0.15e-15, "gain": 2e-6, "balance": 75e-12},
+                "p": {"charge": -2e-15, "gain": 30e-6, "balance": 66e-12}}
+    monkeypatch.setattr(blocks, "pump_offsets", offsets)
+    measure.measure_offsets(StandInCorner(), found, 9, 700e6, 3)
+    assert asked["code"] == 3
+    assert asked["vint"] == pytest.approx(measure.lock_gains(found, 9, 700e6)[0])
+
+    _, error, _ = measure.step_response(found, 9, 3, 7, 0, 0.0, 600)
+    assert error[-100:].mean() == pytest.approx(75e-12, rel=0.02)
+    _, released, _ = measure.step_response(found, 9, 3, 7, 0, -300e-12, 600, released=True)
+    assert released[0] == pytest.approx(300e-12, rel=1e-3)
+    with pytest.raises(SimulationError):
+        measure.build_loop(found, 9, 700e6, 4)

@@ -144,3 +144,33 @@ def test_mismatch_with_overlap_settles_to_static_offset():
     assert error[-1] == pytest.approx(150e-12 * (44 / 36 - 1), rel=0.01)
     swapped = replace(loop, ip_up=44e-6, ip_dn=36e-6, ii_up=2.2e-6, ii_dn=1.8e-6)
     assert simulate(swapped, n_cycles=3000)[0][-1] == pytest.approx(-150e-12 * (44 / 36 - 1), rel=0.01)
+
+
+@pytest.mark.parametrize("offset", [-0.15e-15, 0.1e-15])
+def test_offset_charge_moves_the_lock_by_charge_over_gain(offset):
+    loop = replace(design_point(), ii_up=2.5e-6, ii_dn=2.0e-6, offset_i=offset, offset_p=0.0)
+    error, _ = simulate(loop, n_cycles=4000)
+    gain = 2.5e-6 if offset < 0 else 2.0e-6
+    assert error[-1] == pytest.approx(-offset / gain, rel=0.01)
+
+    # a swapped sign leaves the lock on the other side
+    swapped, _ = simulate(replace(loop, offset_i=-offset), n_cycles=4000)
+    assert swapped[-1] * error[-1] < 0
+    assert swapped[-1] != pytest.approx(error[-1], rel=0.5)
+
+
+def test_offset_replaces_the_overlap_mismatch():
+    loop = replace(design_point(), ii_up=1.8e-6, ii_dn=2.2e-6, overlap=150e-12, offset_i=0.0, offset_p=0.0)
+    error, _ = simulate(loop, n_cycles=3000)
+    assert abs(error[-1]) < 0.1e-12
+
+
+def test_released_loop_starts_from_rest():
+    loop = replace(design_point(), ii_up=2e-6, ii_dn=2e-6, offset_i=-0.15e-15, offset_p=0.0)
+    held, _ = simulate(loop, n_cycles=6000, step_s=-300e-12, step_cycle=3000)
+    released, _ = simulate(loop, n_cycles=6000, step_s=-300e-12, step_cycle=3000, released=True)
+
+    # from its own lock the step lands on the balance point, from rest on zero
+    assert held[3000] == pytest.approx(375e-12, rel=0.01)
+    assert released[3000] == pytest.approx(300e-12, rel=1e-6)
+    assert released[-1] == pytest.approx(75e-12, rel=0.01)

@@ -393,27 +393,6 @@ def pump_offset(time, current, reference, divider):
     return float(gain), float(-charge_at_zero / gain)
 
 
-def started_response(started, stepped, still, step_s, balance_s):
-    """The model's detector error at each reference edge for the transistor loop's own start.
-
-    started is the model's error from that start without the pumps' balance point, and stepped and
-    still are its errors from its own lock with and without the reference moved step_s later at edge
-    0, under the same modulator sequence. The loop is linear, so pumps that balance at balance_s from
-    edge 0 on add the response to a reference moved balance_s later, with the error read balance_s
-    above the loop's. The model's own balance point, the mean of still, is taken out because the
-    transistor run starts from none.
-    """
-    started, stepped, still = (np.asarray(values, dtype=float) for values in (started, stepped, still))
-    if not started.shape == stepped.shape == still.shape or started.size < 2:
-        raise InputError("the model's responses must be equally long")
-    if step_s == 0 or not all(map(math.isfinite, (step_s, balance_s))):
-        raise InputError("the step and the balance point must be finite, and the step not 0")
-    if not all(np.all(np.isfinite(values)) for values in (started, stepped, still)):
-        raise InputError("the model's response is not finite")
-    unit = (stepped - still) / step_s
-    return started - float(np.mean(still)) + balance_s * (1 + unit)
-
-
 def wrong_signs(start_error, charge, frequency_change):
     """Of the pumps' net charge and the oscillator's frequency change, the number whose sign does
     not reduce the starting detector error. A late divider (positive error) needs UP charge and a
