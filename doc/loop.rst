@@ -18,7 +18,8 @@ The bench takes its presets from runs that it makes itself at the corner.
    leaves.
 2. Block figures. The model's measure_blocks gives the pumps, the fitted filter and that band's tuning curve. The
    lock voltage is where the curve reaches the target with vprop at the filter reference, and the I_P code is the
-   one that the gain calibration chooses (model.calibrated_code).
+   one that the gain calibration chooses (model.calibrated_code). The model's offset run (model_offsets) then
+   gives each pump's charge a cycle at zero detector error and its charge gain at that lock voltage and code.
 3. C_I. A preset start leaves C_I alone through the sequencer's hold, so the deck gives it the lock voltage as its
    initial condition and the loop is released there.
 4. Held frequency. The alignment run (below) shows the oscillator's frequency over the last 40 ns of the hold, where
@@ -120,7 +121,11 @@ by default).
        C_I's start after the move by the held frequency
    * - balance_i_ps, balance_p_ps
      - tt (whole run)
-     - detector error at which each pump's net charge is zero (positive when the divider lags)
+     - detector error at which each pump's net charge is zero in the run itself (positive when the divider
+       lags), a straight-line fit of each reference cycle's charge against its raw error, printed for comparison
+   * - model_charge_i_fc, model_gain_i_ua, model_balance_i_ps (and _p)
+     - all
+     - each pump's charge a cycle at zero error, charge gain and balance point from the model's offset run
 
 The sign checks use the first ten cycles at every corner, because over a whole settling run the net charge of a
 type-II loop after a phase step returns to zero. The starting error that they judge against is the mean error that
@@ -133,32 +138,25 @@ the first detector edge that the detector can see.
 Model comparison
 ----------------
 
-The model's response is model.step_response with this corner's block figures, band and code, started in the
-transistor run's own state:
+The model's response is model.step_response with this corner's block figures, band and code, released from rest
+at the step (``released=True``) with the held frequency error as its frequency_error. Released from rest, the
+model's loop starts as the deck does after the sequencer's preset hold: C_I at its start, vprop at the filter
+reference, no charge from the pumps before the release and a corrected error of 300 ps at the first edge. The
+loop carries the pumps' charge at zero error from the offset run, so it drifts from there toward the pumps'
+balance point as the transistor loop does. It is compared as it is, and nothing in it is read from the run that
+it is compared with except the held frequency error, which is the deck's own state before the step.
 
-1. The 300 ps step at the first reference edge after the release.
-2. The held frequency error, through the step response's frequency_error argument.
-3. cp_i's balance point, read over the whole run (tt only). Each reference cycle's charge of cp_i (half a period
-   either side of its edge) is fitted by a straight line against the raw detector error of that cycle. The point
-   where the line crosses zero charge is the static error at which the transistor loop settles. The run is aligned
-   for a loop that settles at zero, so the model gets the response to a reference moved by the balance point at the
-   first edge, read above it. The model's own balance point (its pumps' mismatch with the reset overlap, about 3 ps)
-   is taken out.
-
-The loop model is linear, so these responses add. cp_i sets the static error because its charge must be zero in
-lock. cp_p's balance point is printed for comparison and is not used. The ten-cycle runs leave out the balance
-point, because their first cycles carry the pumps' start (a fit over the first ten cycles at tt gave 103 ps against
-81 ps over the whole run) and its response over ten cycles is a few picoseconds. The balance point is cp_i's
-charge at zero error over its gain (about -0.15 fC a cycle at tt), which the pump bench's replay shows as
-replay_still_charge_fc_i.
+The held frequency error is needed because the curve places the lock voltage only to a few hundred ppm. The
+balance point is needed because the run is aligned for a loop that settles at zero error. A model without
+either was 26.1 % away at tt (failure note "Model started from another state than the transistor loop").
 
 Run length and time step
 ------------------------
 
 The whole run at tt shows how soon the corrected error settles (8-cycle mean, run loop-tt1). It falls from 300 ps to
 71 ps at 0.47 us, dips to 27 to 33 ps around 0.9 us, and then rises with the loop zero's time constant toward cp_i's
-balance point of 77 ps: 32 ps at 1.07 us, 54 ps at 1.47 us, 73 ps at 1.97 us. The model from the run's start follows
-the same path to within 7 ps from 0.6 us on and reaches 76 to 78 ps from 2.4 us. The last microsecond of the 2.0 us
+balance point of 77 ps: 32 ps at 1.07 us, 54 ps at 1.47 us, 73 ps at 1.97 us. A loop model given the same start
+and that balance point reached 76 to 78 ps from 2.4 us. The last microsecond of the 2.0 us
 run therefore lies on the slow tail, not in a settled part. Its phase_error_ps of 73.7 ps is within 5 ps of the
 settled value, and its freq_error_ppm of 48 ppm is the tail's own drift, which a longer run would lower. A shorter
 run would move the last microsecond onto the dip (the mean frequency over 0.5 to 1.5 us is -6 ppm), where the
@@ -191,7 +189,7 @@ was made at both steps on the same cells (loop-tt1 through signoff, loop-tt20 by
      - 4.267
      - 4.270
      - 65
-   * - model_error_pct
+   * - model_error_pct (with the balance point fitted from the run, see Results)
      - 10.45
      - 9.88
      - 20
@@ -215,11 +213,9 @@ figure by 0.6 %.
 Results
 -------
 
-The runs are `signoff sim signoff/gonlane.toml loop --corner CORNER -j 1 --out FOLDER` on the schematics (run folders
-build/signoff/loop-tt1, loop-ss2 and loop-ff2). ss and ff ran the bench of commit c2f8605. tt ran that of commit
-6b8e76b, which added the held frequency error to the model by its own superposition (within 1 ps of the model's
-frequency_error argument) and made the same two alignment runs, because tt has no divider edge to move the release
-past.
+The runs are `signoff sim signoff/gonlane.toml loop --corner CORNER -j 1 --out FOLDER` on the schematics with the
+bench and model of commit deebf22 (run folders build/signoff/balance-loop-tt, balance-loop-ss and balance-loop-ff).
+The three corners ran at the same time beside the model bench at ss.
 
 .. list-table::
    :header-rows: 1
@@ -233,23 +229,23 @@ past.
      - 14, 3
      - 5, 4
    * - vint_preset_v, vint_start_v
-     - 1.0643, 1.0633
+     - 1.0652, 1.0641
      - 0.8395, 0.8399
      - 0.8019, 0.8024
    * - held frequency before and after the move of C_I (ppm)
-     - +242, -4.0
+     - +271, -5.5
      - -148, +0.2
      - -139, +4.1
    * - phase_error_ps (lock_typical)
-     - 73.7
+     - 73.8
      -
      -
    * - freq_error_ppm (lock_typical_frequency)
-     - 48.4
+     - 48.0
      -
      -
    * - power_mw
-     - 4.27
+     - 4.29
      -
      -
    * - lock_detect, settle_us
@@ -265,33 +261,40 @@ past.
      - 0
      - 0
    * - model_error_pct (model_agreement)
-     - 9.88
-     - 5.18
-     - 8.64
-   * - balance_i_ps, balance_p_ps
-     - 77.4, 91.1
+     - 7.45
+     - 2.76
+     - 5.49
+   * - model_charge_i_fc, model_gain_i_ua, model_balance_i_ps
+     - -0.152, 2.36, 64.4
+     - -0.142, 2.40, 59.3
+     - -0.114, 2.44, 46.8
+   * - model_charge_p_fc, model_gain_p_ua, model_balance_p_ps
+     - -2.11, 31.6, 66.7
+     - -2.43, 32.1, 75.8
+     - -2.59, 42.7, 60.5
+   * - balance_i_ps, balance_p_ps (from the run itself)
+     - 77.4, 91.2
      -
      -
    * - start_frequency_error_ppm
-     - -27
+     - -29
      - +67
      - -612
    * - CPU minutes (user and system time of `signoff sim`)
-     - 21.2
-     - 5.7
-     - 10.8
+     - 16.9
+     - 5.4
+     - 8.3
 
-Every row of the bench is met at every corner. At tt the model without the balance point read 34.2 % on the same
-run, so the balance point of cp_i is the larger part there. At ss and ff the move of C_I is the larger part: the
-bench before it read 8.9 % and 16.1 % with starting errors of -113 and -376 ppm, and the runs of commit 6b8e76b
-(loop-ss1 and loop-ff1) read 7.2 % and 14.5 % with the model started from its own lock against 6.75 % and 11.56 %
-from the held error. start_frequency_error_ppm is read over the few cycles between the release and the first
-detector edge and differs from the held frequency by up to 600 ppm, because the pumps' first charge reaches vprop
-there.
+Every row of the bench is met at every corner. At tt the offset run places cp_i's balance point 13 ps below the one
+that the whole run shows (64.4 ps against 77.4 ps), which is 4.3 % of the step at the end of the run.
+start_frequency_error_ppm is read over the few cycles between the release and the first detector edge and differs
+from the held frequency by up to 600 ppm, because the pumps' first charge reaches vprop there.
 
-Over the first ten cycles at ss, cp_i's charge lay about 0.86 fC a cycle below its linear figure (a balance point
-of 393 ps from the fit, loop-ss1), against 103 ps at tt and 34 ps at ff over the same ten cycles. The ten-cycle runs
-do not show whether that holds in lock.
+The bench of commits 6b8e76b at tt and c2f8605 at ss and ff (run folders loop-tt1, loop-ss2 and loop-ff2) compared the model
+started from its own lock, with its own balance point taken out and, at tt, the response to cp_i's balance point
+fitted from the compared run added. It read 9.88 % at tt (34.2 % without the fitted balance point), 5.18 % at ss
+and 8.64 % at ff. At ss and ff both changes (the start from rest and the pumps' offset charge) act over the ten
+cycles, and these runs do not separate them.
 
 Run time
 --------
@@ -301,24 +304,30 @@ Run time
 
    * - corner
      - CPU minutes
-     - parts (wall seconds of each simulation)
+     - main run (wall seconds)
+     - two alignment runs (wall seconds)
    * - tt_27C_1v80
-     - 21.2
-     - band runs 56, model's block runs 125, operating points 3, two alignment runs 72, main run 1015
+     - 16.9
+     - 760
+     - 80
    * - ss_125C_1v71
-     - 5.7
-     - band runs 64, model's block runs 108, operating points 4, two alignment runs 90, main run 76
+     - 5.4
+     - 96
+     - 61
    * - ff_n40C_1v89
-     - 10.8
-     - band runs 96, model's block runs 150, operating points 4, two alignment runs 162, main run 231
+     - 8.3
+     - 116
+     - 110
 
-The three corners take 37.7 CPU minutes together, against 51.5 with the bench before (20 ps step, one alignment
-run). The same ff bench took 9.1 minutes in loop-ff1 with a main run of 137 s, so the machine's load moves these
-figures by about 15 %. The model's block runs repeat the coarse ring run of the chosen band (model_ring_b11 at tt,
-24 to 40 s at each corner), which the band walk has already made. The rest is mostly the whole run at tt, which
-the settling needs (see Run length and time step). A run at 40 ps was stopped after its main run had taken 14.3
-minutes against 16.9 at 27 ps, because at 40 ps the truncation error rather than the largest step sets the step. It
-held the ring at -184 ppm against +242 ppm at 27 ps, so 40 ps was not taken.
+The rest of each corner is the band runs, the model's block runs and the operating points, as before. The model's
+offset run adds about 25 CPU seconds a corner (23 s at tt in a separate run on the cells of balance-loop-tt). The
+three corners take 30.6 CPU minutes together, against 37.7 for loop-tt1, loop-ss2 and loop-ff2. The bench is the
+same apart from the offset run and the model comparison, so the difference is the machine's load, which moves these
+figures by 15 % or more. The model's block runs repeat the coarse ring run of the chosen band (model_ring_b11 at tt,
+24 to 40 s at each corner), which the band walk has already made. The rest is mostly the whole run at tt, which the
+settling needs (see Run length and time step). A run at 40 ps was stopped after its main run had taken 14.3 minutes
+against 16.9 at 27 ps, because at 40 ps the truncation error rather than the largest step sets the step. It held
+the ring at -184 ppm against +242 ppm at 27 ps, so 40 ps was not taken.
 
 Earlier runs
 ------------

@@ -50,6 +50,10 @@ Block figures
      - vint at V_mid (vdd/2) with vprop at vref + I_P,UP R_P and vref - I_P,DN R_P, and
        the held frequency (vprop at vref) from the band's coarse point at V_mid moved by
        K_P (vref - vdd/2)
+   * - charge a cycle at zero detector error and charge gain of each pump
+     - model_offsets
+     - only where a loop at one lock point is run on its own (the closed-loop bench),
+       see Pump offsets
    * - sequencer counts
      - rtl/seq.sv, rtl/lockdet.sv
      - localparams read from the RTL at every run
@@ -337,6 +341,50 @@ at the step, as in a transistor run released from a preset vint whose curve is o
 by that much. It is added to the integral node, so C_I returns a charge of
 frequency_error f_out C_I / K_I over the response.
 
+With ``released=True`` the loop does not start from its own lock. Its filter
+and phase are set to rest at the step, as after the sequencer's preset hold, in
+which C_I holds the lock voltage, vprop rests at the filter reference and the
+pumps are off. The error at the step is then the step alone, and a loop with pump
+offsets moves from there to their balance point with the loop zero's time
+constant.
+
+Pump offsets
+------------
+
+The transistor pumps are not balanced at zero detector error. Their switch charge
+and the reset overlap leave a net charge in every cycle, so the loop settles at
+the error where cp_i's charge is zero (its balance point). The block pump figures
+above are DC currents and do not contain this charge.
+
+``model.measure_offsets(corner, found, band, target, code)`` measures it in the
+run model_offsets. The transistor detector, cp_i, cp_p at the given I_P code, the
+bias and the filter are driven by a 100 MHz reference and a divider edge through
+50 ohm, with C_I started at the band's lock voltage for the target. The divider
+edge comes at zero error for 11 cycles, then 40 ps late for 11 and 40 ps early for
+11. The net charge of each pump is read by .meas over the last 8 cycles of each
+error, half a period either side of the reference edges. The charge at zero error
+is the first reading, the charge gain is the difference of the late and early
+readings over 80 ps, and the balance point is the first over the second. A gain
+that is not positive (swapped edges or a pump that did not start) stops the run.
+The run takes about 25 CPU seconds.
+
+The charge at zero error is the small difference of two overlap pulses, so the run
+uses reltol 3e-5 and a 50 ps step cap. At tt_27C_1v80 (band 11 at 1.0633 V, code
+3) cp_i read -0.102 fC a cycle at reltol 1e-4 and 100 ps, -0.152 fC at 3e-5 and
+50 ps and -0.153 fC at 1e-5 and 20 ps. With 6 settling and 16 counted cycles at
+reltol 1e-4 it read -0.101 fC, so the counted cycles are long enough.
+
+The loop built at that code then carries, for each pump, the charge a cycle that
+places the model pump's balance point where the transistor pump's lies (the
+balance point times the model's UP current where the divider must lag, and its DN
+current otherwise). This charge replaces the overlap's mismatch charge, which the
+run already contains. A loop built at another code stops with an error.
+
+The closed-loop bench makes this run at its own lock point and prints its figures
+(model_charge_i_fc, model_gain_i_ua and model_balance_i_ps, and the same for cp_p).
+The model bench makes no offset run, so its loops keep the overlap's mismatch
+charge.
+
 Fractional spur and jitter
 --------------------------
 
@@ -446,6 +494,10 @@ run on a machine shared with five to seven other simulations.
      - 4.5
      - 10.4
      -
+
+The model bench was run again at ss_125C_1v71 with the model of commit deebf22, which
+added the pump offsets (run folder build/signoff/balance-model-ss). Every figure in the
+table was printed unchanged (bw_max_mhz 1.581), in 3.9 CPU minutes.
 
 At tt_27C_1v80 the jitter estimate is worst at code 3 and F = 1 (ring 10.9 ps,
 pumps 5.3 ps, filter 3.6 ps, modulator 2.2 ps, folding 0.4 ps). The lock time is

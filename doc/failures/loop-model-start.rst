@@ -22,8 +22,15 @@ replay of the same run gave 11.7 %. These figures come from the run's own loop.d
 its band and code (band 11, code 4).
 
 Fix: the bench reads the held frequency from the alignment run and, where it misses the target by more than
-50 ppm, moves C_I once by the curve's slope and repeats that run. The model's step response is then started with the
-frequency error that remains (fitted over the last 40 ns of the hold), and the response to cp_i's balance point,
-read from the whole run, is added to it. In the next whole run at tt (code 3, C_I moved by 1.0 mV
-to a held error of -4 ppm), the model without the balance point read 34.2 % and with it 9.9 %, so cp_i's balance
-point is the larger part once the start is in place.
+50 ppm, moves C_I once by the curve's slope and repeats that run. The model's step response is started from rest
+at the step with the frequency error that remains (fitted over the last 40 ns of the hold).
+
+A first version added the response to cp_i's balance point fitted from the compared run itself. In the next whole
+run at tt (code 3, C_I moved by 1.0 mV to a held error of -4 ppm), the model read 34.2 % without it and 9.9 % with
+it. A parameter read from the run under comparison makes the agreement partly true by construction, so it was
+replaced. The model now takes each pump's charge a cycle at zero detector error and its charge gain from its own
+short block run (model_offsets: the transistor detector and both pumps into the filter at the lock voltage and the
+calibrated code, at zero and +-40 ps error). Its loop carries these charges and is released from rest at the step.
+The offset run gives cp_i a balance point of 64.4 ps at tt, against 77.4 ps that the whole run shows, and
+model_agreement read 7.45 % at tt, 2.76 % at ss and 5.49 % at ff (runs balance-loop-tt, balance-loop-ss and
+balance-loop-ff).
