@@ -286,7 +286,12 @@ The three corners ran at the same time beside the model bench at ss.
      - 8.3
 
 Every row of the bench is met at every corner. At tt the offset run places cp_i's balance point 13 ps below the one
-that the whole run shows (64.4 ps against 77.4 ps), which is 4.3 % of the step at the end of the run.
+that the whole run shows (64.4 ps against 77.4 ps), which is 4.3 % of the step at the end of the run. The worst
+point lies at 0.65 us, in the dip after the first fall, where the model's error is 22 ps below the run's. The
+comparison was repeated outside the bench on balance-loop-tt's loop.dat, with the model's block runs made again on
+the same cells (same figures). The model read 33.5 % with no pump offsets and 5.2 % with cp_i's balance point set
+to the run's own 77.4 ps, both worst at 0.65 to 0.73 us. The balance point therefore accounts for about a third of
+the 7.45 %, and the depth of the dip for the rest. The second figure is a diagnostic only.
 start_frequency_error_ppm is read over the few cycles between the release and the first detector edge and differs
 from the held frequency by up to 600 ppm, because the pumps' first charge reaches vprop there.
 
