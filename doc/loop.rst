@@ -325,7 +325,7 @@ Run time
      - 110
 
 The rest of each corner is the band runs, the model's block runs and the operating points, as before. The model's
-offset run adds about 25 CPU seconds a corner (23 s at tt in a separate run on the cells of balance-loop-tt). The
+offset run adds about 25 CPU seconds a corner (23 s at tt in a separate run on the cells of loop-tt1). The
 three corners take 30.6 CPU minutes together, against 37.7 for loop-tt1, loop-ss2 and loop-ff2. The bench is the
 same apart from the offset run and the model comparison, so the difference is the machine's load, which moves these
 figures by 15 % or more. The model's block runs repeat the coarse ring run of the chosen band (model_ring_b11 at tt,
