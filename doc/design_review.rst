@@ -176,8 +176,10 @@ from reading the first loop as netlists and waveforms, and rows N1 to N9 from bu
        the detector error. The rest of the tt ringing came from a frequency error at the release, which the preset
        start now avoids (row N5).
      - The pump bench's replay case prints each pump's net charge against the linear figure. In the loop bench at ss
-       each cycle's charge followed the raw error (+25.3 fC for a 1.10 ns UP at code 3). Row model_agreement at every
-       corner (pending until a run of the final bench meets it).
+       each cycle's charge followed the raw error (+25.3 fC for a 1.10 ns UP at code 3). The steady offset is cp_i's
+       charge at zero error (balance point 64 ps at tt), which the model now takes from its own offset run of the
+       detector and pumps at the lock voltage and code. Row model_agreement, 7.45, 2.76 and 5.49 % at tt, ss and ff
+       (loop bench of deebf22), with nothing read from the compared run but its held frequency before the step.
    * - L3
      - The switched-out band capacitors' bottom plates floated, so the free-running ring drifted by 0.2 % over 3 us.
      - serious
@@ -211,8 +213,9 @@ from reading the first loop as netlists and waveforms, and rows N1 to N9 from bu
      - The loop bench chose F from the held oscillator and set the filter by .ic, so no run started with the ring's
        own error, and the preset ladder's settling was never simulated.
      - serious
-     - A fixed target (N = 7, F = 37) at every corner, C_I at the lock voltage of this corner's curve, and a preset
-       ladder of 800 ohm units switched on by the preset lines.
+     - A fixed target (N = 7, F = 37) at every corner, C_I at the lock voltage of this corner's curve, moved once by
+       the deck's own held frequency when that misses the target by over 50 ppm, and a preset ladder of 800 ohm
+       units switched on by the preset lines.
      - Project row preset_settle (0.26, 0.31 and 0.19 % after the 320 ns hold; 0.46 % at ss, -40 C). The loop and
        settling benches; the settling runs release within 1.2 mV of the lock voltage at every corner.
    * - L8
