@@ -85,3 +85,9 @@ whole CI run's own time is given at the end.
 
 The benches together take about 134 CPU minutes by this table, under the 150 that keep CI within 90 minutes on a
 two-core machine. The whole loop at tt (about 17 minutes alone) sets the wall time on eight cores.
+
+The whole CI run of commit 21c45c7 (``bash .ci/run`` on a clean clone with an empty HOME, eight cores, shared with
+two long loop runs outside CI) took 32 min 41 s of wall time and 123 CPU minutes (121.4 user, 1.9 system), of which
+the tests took 1 min 57 s. Its ``signoff run`` took 25.7 minutes for the rows and 4.8 for the three faults, and ended
+SIGNOFF OPEN with every failure on the pending list. doc/results.md holds its table. At 123 CPU minutes a two-core
+machine needs a little over an hour.

@@ -17,43 +17,45 @@ logic: registers, HK-MASH (clk_div), lock detector
 ## Results
 
 Each figure names the run that made it and whether it comes from the model, the schematic or an extracted layout.
-The figures are from the whole CI run of commit 196d988 (`bash .ci/run` on a clean clone with an empty HOME, every
-block on its schematic), whose table doc/results.md holds. The final loop bench (commit 02ae9e5) was run alone at ss
-after it, as doc/loop.rst records. Rows not met stand in signoff/pending, which CI prints.
+The figures are from the whole CI run of commit 21c45c7 (`bash .ci/run` on a clean clone with an empty HOME, every
+block on its schematic), whose table doc/results.md holds. Rows not met stand in signoff/pending, which CI prints.
 
 | row | limit | figure (tt, ss, ff) | bench |
 |---|---|---|---|
 | range_low | at most 600 MHz | 325.9, 232.4, 559.7 MHz | ring |
-| range_high | at least 800 MHz | 1180.8, 934.7, 1811.8 MHz | ring |
-| band_overlap | at least 2 % | 7.16, 3.34, 11.48 % | ring |
-| ring_drift (project) | at most 100 ppm | 0.03 ppm (tt) | ring, 2 us at fixed controls |
-| ring_start (project) | starts from a supply ramp | 196.6, 197.4, 197.0 ns | ring |
-| ref_spur | at most -35 dBc | -101.3, -98.5, -103.8 dBc | pump, ring gain measured |
-| ref_spur_mismatch | at most -35 dBc | -83.2 dBc, worst of 10 samples at tt | pump |
+| range_high | at least 800 MHz | 1180.7, 934.6, 1811.4 MHz | ring |
+| band_overlap | at least 2 % | 7.17, 3.35, 11.47 % | ring |
+| ring_drift (project) | at most 100 ppm | 0.7 ppm (tt) | ring, 2 us at fixed controls |
+| ring_start (project) | at most 2 us | 196.6, 197.4, 197.0 ns | ring, supply ramp with no initial condition |
+| ref_spur | at most -35 dBc | -99.9, -101.1, -103.8 dBc | pump, ring gain measured |
+| ref_spur_mismatch | at most -35 dBc | -83.3 dBc, worst of 10 samples at tt | pump |
 | cp_i_match (project) | at most 5 % | 3.51 %, worst of 10 samples at tt | pump_match |
 | divider_ratios | 0 wrong | 0, 0, 0 | mmd, 1.2 GHz |
 | divider_top (project) | 0 wrong | 0, 0, 0 | mmd, 1.1 times the ring's top |
 | bias_start | at most 2 us | 0.79, 0.83, 0.75 us from the ramp's start | bias |
 | preset_settle (project) | at most 1 % | 0.26, 0.31, 0.19 % | lpf, 320 ns hold |
-| bandwidth_low | at least 0.7 MHz | 1.131, 1.168, 0.954 MHz | model at the calibrated codes |
-| bandwidth_high | at most 1.6 MHz | 1.460, 1.606 (missed), 1.426 MHz | model at the calibrated codes |
-| phase_margin | at least 50 deg | 54.1, 51.3, 58.4 deg | model at the calibrated codes |
+| vref_margin (project) | at least 45 deg | 67.0, 73.9, 64.5 deg | lpf_vref, filter reference loop gain |
+| bandwidth_low | at least 0.7 MHz | 0.963, 1.148, 0.945 MHz | model at the calibrated codes |
+| bandwidth_high | at most 1.6 MHz | 1.204, 1.581, 1.398 MHz | model at the calibrated codes |
+| phase_margin | at least 50 deg | 55.0, 52.9, 57.7 deg | model at the calibrated codes |
 | lock_time | at most 20 us | 15.66, 15.65, 15.72 us | model, sequencer counts from the RTL |
-| jitter | at most 15 ps | 12.7 ps rms, estimate (tt) | model |
-| fom (stretch) | at most -201 dB | -211.5 dB, estimate (tt) | model |
-| fractional_spur (stretch) | at most -40 dBc | -61.7, -62.9, -61.6 dBc | model, every carry fed back |
-| lock_every_corner | at most 200 ps | 69.6, 67.6, 95.6 ps | settle (behavioural ring and divider fitted at the corner) |
-| lock_every_corner_frequency | at most 100 ppm | 10.1, 10.6, 7.9 ppm | settle |
+| jitter | at most 15 ps | 12.9 ps rms, estimate (tt) | model |
+| fom (stretch) | at most -201 dB | -211.4 dB, estimate (tt) | model |
+| fractional_spur (stretch) | at most -40 dBc | -64.0, -63.2, -61.7 dBc | model, every carry fed back |
+| lock_every_corner | at most 200 ps | 68.3, 73.7, 93.6 ps | settle (behavioural ring and divider fitted at the corner) |
+| lock_every_corner_frequency | at most 100 ppm | 15.3, 1.2, 11.7 ppm | settle |
 | lock_flag | 1 | 1, 1, 1 | settle, logic co-simulated |
-| lock_typical | at most 200 ps | 65.0 ps (tt) | loop, whole run on transistors, logic co-simulated |
-| lock_typical_frequency | at most 100 ppm | 75.2 ppm (tt) | loop |
-| power | at most 65 mW | 4.28 mW (tt) | loop |
+| lock_typical | at most 200 ps | 73.8 ps (tt) | loop, whole run on transistors, logic co-simulated |
+| lock_typical_frequency | at most 100 ppm | 48.0 ppm (tt) | loop |
+| power | at most 65 mW | 4.29 mW (tt) | loop |
 | lock_count | 0 | 0, 0, 0 | loop: whole run at tt, ten cycles started in lock at ss and ff |
-| lock_sign | 0 | 0, 1, 0 (0 at ss with the final bench) | loop |
-| model_agreement | at most 20 % | 26.1 (missed), 135.8, 16.1 % (8.9 % at ss with the final bench) | loop against the model |
-| monitor_count | at most 1 count | 0.85 counts | logic bench on the models |
+| lock_sign | 0 | 0, 0, 0 | loop |
+| model_agreement | at most 20 % | 7.5, 2.8, 5.5 % | loop against the model, pump offsets from the model's own block run |
+| monitor_count | at most 1 count | 0.82 counts | logic bench on the models |
 | reference_loss, no_band | 1 | 1, 1 | logic bench on the models |
 | reset_known | 0 unknown | 0 | reset test, Icarus |
+| phase_spacing | at most 6 ps | not built (no drawn ring yet) | pending |
+| route_clean, setup_slack, hold_slack | 0 violations, slack at least 0 | not built (no flow yet) | pending |
 
 ## Using it
 
