@@ -226,8 +226,11 @@ from reading the first loop as netlists and waveforms, and rows N1 to N9 from bu
    * - L9
      - CI took 93.8 minutes on two cores, and the new benches push it past 120.
      - serious
-     - Each bench's CPU minutes are recorded, and the whole loop stays at tt.
-     - The CPU table in doc/cpu.rst.
+     - Each bench's CPU minutes are recorded, and the whole loop stays at tt. Runs longer than their figure needed,
+       time steps finer than it needed and block runs made twice were cut, each with a run at both settings in its
+       block's document.
+     - The CPU table in doc/cpu.rst: the whole CI run of 21c45c7 took 123 CPU minutes and 32.7 minutes on eight
+       cores.
    * - L10
      - The ring is 18.5 dB above the phase-noise floor, so the jitter estimate sits near its limit.
      - moderate
