@@ -332,7 +332,7 @@ def deck(corner, rises, writes, stage, t_end, initial="", probes=None, step=TIME
     vdd = corner.vdd
     fills = {"HEADER": str(corner.header), "NETLIST": str(corner.netlist), "ROOT": ROOT,
              "REFERENCE": reference_pwl(rises, vdd), "PORT": port_sources(rises, writes, vdd),
-             "INITIAL": initial, "SAVE": save, "STEP": f"{step:.6g}", "T_END": f"{t_end:.6g}{uic}",
+             "INITIAL": initial, "SAVE": save, "STEP": f"{step:.6g}", "T_END": f"{seconds(t_end)}{uic}",
              "WRITE": write}
     for key, value in fills.items():
         text = text.replace(f"@{key}@", value)
@@ -344,10 +344,16 @@ def deck(corner, rises, writes, stage, t_end, initial="", probes=None, step=TIME
     return text
 
 
+def seconds(value):
+    """A time as the deck's stop and loop.par both write it. They must agree to well under the
+    measurement's 1 ps end tolerance, and six digits of a 6 us stop are 10 ps."""
+    return f"{value:.9g}"
+
+
 def write_parameters(path, vdd, t_step, t_end):
     with open(path, "w") as handle:
         handle.write(f"vdd = {vdd}\nf_ref = {F_REF:.6g}\nn_int = {N_INT}\nfrac = {FRAC}\nfrac_en = 1\n"
-                     f"t_step = {t_step:.9g}\nt_end = {t_end:.9g}\n")
+                     f"t_step = {seconds(t_step)}\nt_end = {seconds(t_end)}\n")
 
 
 def simulate(corner, name, text, output):
