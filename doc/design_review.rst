@@ -7,7 +7,7 @@ shown by arithmetic on the plan's equations and the kit's corner files, not by s
 for each. The last column names the row, test or run that covers the finding today, and says plainly where that
 part is not built yet. Rows C1 to C3 come from a second reading of the plan and the specification, and rows B1 to
 B5 from building the first cut, where a simulation showed a case that the plan had not covered. Rows L1 to L13 come
-from reading the first loop as netlists and waveforms, and rows N1 to N9 from building the second cut.
+from reading the first loop as netlists and waveforms, and rows N1 to N10 from building the second cut.
 
 .. list-table::
    :header-rows: 1
@@ -325,3 +325,11 @@ from reading the first loop as netlists and waveforms, and rows N1 to N9 from bu
      - moderate
      - Open. A finer proportional pump (more code bits or a smaller unit) for the low codes.
      - Row bandwidth_high (model bench); the logic bench's case_compliance, a listed miss in the pending list.
+   * - N10
+     - Over the whole 6 us transistor run at ss the model misses the loop by 36.2 % of the step (27.8 % without pump
+       offsets), while the ten-cycle comparison of CI reads 2.76 %. The model's offset run puts cp_i's balance point
+       at 59.3 ps and the whole run shows 95.2 ps.
+     - moderate
+     - Open. The offset run must see what the loop sees at its balance point (the filter's ripple on vint, the
+       reference buffer under the pump's pulses, or the modulator's error sequence are the candidates).
+     - The long runs of make sweep (the Closed-loop bench document, section Long runs; doc/sweep.rst).

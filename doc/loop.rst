@@ -434,3 +434,59 @@ the lock voltage of 0.803 V, 142 mV below V_mid, at the release. The loop starte
 the right way (DN, -1832 ppm). The model comparison has no meaning for such a start. A start in lock at ff needs
 either a preset that holds C_I at the lock voltage or a hold short enough for the switch to leave it there, and
 neither is in the logic's preset mode.
+
+Long runs
+---------
+
+``make sweep`` runs the whole form at ss_125C_1v71 and ff_n40C_1v89 for 6 us after the step, outside CI, and
+tools/sweep.py writes what each run printed to doc/sweep.rst. Two sweeps were made, each on a clean clone with both
+corners at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss, commit 07d9cc4
+     - ss, commit ee12a64
+     - limit of the matching row
+   * - phase_error_ps (corrected, last microsecond)
+     - 82.0
+     - 82.0
+     - 200
+   * - freq_error_ppm
+     - 2.35
+     - 2.35
+     - 100
+   * - lock_detect
+     - 1
+     - 1
+     - 1
+   * - wrong_counts, wrong_signs
+     - 0, 0
+     - 0, 0
+     - 0
+   * - power_mw
+     - 3.17
+     - 3.17
+     -
+   * - model_error_pct over the whole run
+     - 27.8
+     - 36.2
+     - 20
+   * - cp_i balance point in the run, in the model's offset run
+     - 95.2 ps, none
+     - 95.2 ps, 59.3 ps
+     -
+
+The whole transistor loop at ss locks, raises the lock flag (lock_detect 1) and settles to 82 ps and 2.4 ppm. Over the whole 6 us the
+model's response misses the transistors by more than the 20 % that model_agreement allows over ten cycles: 27.8 %
+with the bench of 07d9cc4, whose model had no pump offsets, and 36.2 % with the model's own offset run, whose cp_i
+balance point (59.3 ps) lies 36 ps short of the 95.2 ps that the whole run shows. The ten-cycle comparison of CI
+(2.76 % at ss) does not reach the part of the response that the balance point sets. The difference between the
+offset run and the loop is open (review row N10).
+
+The ff run of the first sweep failed after 95 minutes of simulation, because the deck's stop was rounded to six
+digits and ended 4.2 ps before the end that the measurement expects (doc/failures/loop-stop-rounding.rst). The
+second sweep's ff run was started before the mend, with the same deck. The bench is mended in b1ecafa, and no ff run
+of the mended bench fitted in the time, so the whole loop at ff has no long-run figure yet. The
+ss runs are build/sweep/loop-ss_125C_1v71 of each clone, and doc/sweep.rst holds the table of the first sweep.
