@@ -481,7 +481,8 @@ corners at once.
 The whole transistor loop at ss locks, raises the lock flag (lock_detect 1) and settles to 82 ps and 2.4 ppm. Over the whole 6 us the
 model's response misses the transistors by more than the 20 % that model_agreement allows over ten cycles: 27.8 %
 with the bench of 07d9cc4, whose model had no pump offsets, and 36.2 % with the model's own offset run, whose cp_i
-balance point (59.3 ps) lies 36 ps short of the 95.2 ps that the whole run shows. The ten-cycle comparison of CI
+balance point (59.3 ps) lies 36 ps short of the 95.2 ps that the whole run shows. That gap is about 12 % of the step,
+so it does not account for the whole miss, and the rest was not traced. The ten-cycle comparison of CI
 (2.76 % at ss) does not reach the part of the response that the balance point sets. The difference between the
 offset run and the loop is open (review row N10).
 
