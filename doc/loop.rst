@@ -488,6 +488,6 @@ offset run and the loop is open (review row N10).
 
 The ff run of the first sweep failed after 95 minutes of simulation, because the deck's stop was rounded to six
 digits and ended 4.2 ps before the end that the measurement expects (doc/failures/loop-stop-rounding.rst). The
-second sweep's ff run was started before the mend, with the same deck. The bench is mended in b1ecafa, and no ff run
+second sweep's ff run was started before the mend, with the same deck, and was stopped unfinished. The bench is mended in b1ecafa, and no ff run
 of the mended bench fitted in the time, so the whole loop at ff has no long-run figure yet. The
 ss runs are build/sweep/loop-ss_125C_1v71 of each clone, and doc/sweep.rst holds the table of the first sweep.
