@@ -332,7 +332,6 @@ def offset_deck(corner, vint, code):
     return "\n".join(lines)
 
 
-
 def offset_figures(zero, late, early, error=OFFSET_ERROR):
     """Charge a cycle at zero error (C), charge gain (A) and balance point (s, positive when the
     divider must lag) of a pump, from its charge a cycle at zero, late and early errors."""
