@@ -254,7 +254,6 @@ def ring_state(corner, vint, vprop):
         "ring8 operating point for the loop bench",
         f".include {corner.header}",
         f".include {corner.netlist}",
-        f".include {ROOT}/spice/ring8.spice",
         "vdda vdda 0 {vdd}",
         "vlane vlane 0 {vdd}",
         f"vint vint 0 {vint:.6g}",

@@ -1,7 +1,6 @@
 gonlane closed loop on transistors, from preset codes and a reference phase step
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/spice/ring8.spice
 .include @ROOT@/spice/gonlane.spice
 .model gonlane_logic d_cosim(simulation="@ROOT@/build/cosim/gonlane_cosim.so" delay=100p)
 

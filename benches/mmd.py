@@ -9,7 +9,6 @@ from tools import spice  # noqa: E402
 from tools.edges import edges  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-RING8 = os.path.join(ROOT, 'spice', 'ring8.spice')
 
 FIN_HZ = 1.2e9
 STEPS_PER_CYCLE = 50
@@ -243,7 +242,6 @@ def top_deck(header, netlist, vdd):
         'mmd bench, ring8 at band %d with both controls on vdda' % TOP_BAND,
         '.include %s' % header,
         '.include %s' % netlist,
-        '.include %s' % RING8,
         'vdda vdda 0 {vdd}',
         'vddd vddd 0 {vdd}',
         'vlane vlane 0 {vdd}',

@@ -59,7 +59,6 @@ def start_deck(corner, band, tstop, fmax):
         text, count = re.subn(rf"\b{name}=[^\s]+", f"{name}={value:.6g}", text, count=1)
         if count != 1:
             raise spice.SimulationError(f"ring_start.sp has no parameter {name}")
-    text = text.replace(".include spice/ring8.spice", f".include {ringmeas.RING8}")
     title, rest = text.split("\n", 1)
     return f"{title}\n.include {corner.header}\n.include {corner.netlist}\n{rest}"
 

@@ -1,6 +1,5 @@
 * ring8 start-up from a supply ramp with no initial condition, controls at vdda/2
 .param vdd=1.8 b0=0 b1=0 b2=0 b3=1 tramp=200n tstop=600n fmax=1e9
-.include spice/ring8.spice
 
 * supply, lane supply, filter presets and band bits all come up together
 vdda vdda 0 pwl(0 0 {tramp} {vdd})

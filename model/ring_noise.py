@@ -27,18 +27,21 @@ def _logical_lines(text):
     return lines
 
 
-def probe_subckt(text):
-    """ring8 with its eight ring nodes brought out as extra ports (ring8_probe), and
-    those nodes in stage order as (outp, outn) pairs."""
+def _ring8_lines(text, where):
     lines = _logical_lines(text)
     start = next((k for k, line in enumerate(lines)
                   if line.lower().split()[:2] == [".subckt", "ring8"]), None)
     if start is None:
-        raise SimulationError(f"{RING8}: no .subckt ring8")
+        raise SimulationError(f"{where}: no .subckt ring8")
     end = next((k for k in range(start, len(lines)) if lines[k].lower().startswith(".ends")), None)
     if end is None:
-        raise SimulationError(f"{RING8}: ring8 has no .ends")
-    body = lines[start + 1:end]
+        raise SimulationError(f"{where}: ring8 has no .ends")
+    return lines[start], lines[start + 1:end]
+
+
+def stage_pairs(design):
+    """The ring nodes in stage order as (outp, outn) pairs, from the design's own ring8."""
+    _, body = _ring8_lines(design, RING8)
     pairs = []
     for line in body:
         fields = line.split()
@@ -46,8 +49,20 @@ def probe_subckt(text):
             pairs.append((fields[5], fields[6]))
     if len(pairs) != 4:
         raise SimulationError(f"{RING8}: expected four ring_stage instances, found {len(pairs)}")
-    ports = lines[start].split()[2:]
+    return pairs
+
+
+def probe_subckt(netlist, design):
+    """ring8 as simulated (schematic or extracted) with its eight ring nodes brought out as
+    extra ports (ring8_probe), and those nodes in stage order as (outp, outn) pairs."""
+    pairs = stage_pairs(design)
+    header, body = _ring8_lines(netlist, "the bench's netlist")
     nodes = [node for pair in pairs for node in pair]
+    named = {word.lower() for line in body for word in line.split()[1:]}
+    missing = [node for node in nodes if node.lower() not in named]
+    if missing:
+        raise SimulationError("ring8 in the bench's netlist has no net " + " ".join(missing))
+    ports = header.split()[2:]
     header = ".subckt ring8_probe " + " ".join(ports + nodes)
     return "\n".join([header] + body + [".ends ring8_probe"]) + "\n", pairs
 
@@ -107,7 +122,7 @@ def fit_kicks(edges, kicks, period_guess, start=0.0):
 def isf_run(corner, band, vint, vprop, f_guess, name="model_isf"):
     """Phase response to small charge kicks on one ring node, and the ring node voltages
     over one undisturbed cycle, at one band and control point."""
-    probe, pairs = probe_subckt(RING8.read_text())
+    probe, pairs = probe_subckt(corner.netlist.read_text(), RING8.read_text())
     (corner.folder / "ring8_probe.spice").write_text(probe)
     nodes = [node for pair in pairs for node in pair]
     period = 1 / f_guess
@@ -121,7 +136,6 @@ def isf_run(corner, band, vint, vprop, f_guess, name="model_isf"):
     step = period / STEPS_PER_CYCLE
     probes = " ".join(f"v(ring{k})" for k in range(8))
     lines = [corner.preamble(f"ring8 band {band} impulse sensitivity for the loop model"),
-             f".include {RING8}",
              f".include {corner.folder / 'ring8_probe.spice'}",
              f"vsupply vdda 0 {corner.vdd}",
              f"vint vint 0 {vint:.5f}",
@@ -170,7 +184,6 @@ def bias_point_noise(corner, band, vint, vprop, voltages, name="model_ring_noise
     """Noise current PSD (A^2/Hz) into the first stage's positive output with every
     ring node held at each bias point of the cycle."""
     lines = [corner.preamble(f"ring8 band {band} noise at the cycle's bias points"),
-             f".include {RING8}",
              f".include {corner.folder / 'ring8_probe.spice'}",
              f"vsupply vdda 0 dc {corner.vdd} ac 1",
              f"vint vint 0 {vint:.5f}",

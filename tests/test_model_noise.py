@@ -102,14 +102,25 @@ def test_flicker_counts_the_dc_sensitivity():
 
 
 def test_probe_brings_out_ring_nodes():
-    text, pairs = probe_subckt(RING)
+    text, pairs = probe_subckt(RING, RING)
     assert pairs == [("n1p", "n1n"), ("n2p", "n2n"), ("n3p", "n3n"), ("n4p", "n4n")]
     assert text.splitlines()[0].endswith("fvco n1p n1n n2p n2n n3p n3n n4p n4n")
     assert text.strip().endswith(".ends ring8_probe")
 
 
+def test_probe_takes_a_flat_ring_from_the_netlist():
+    flat = (".subckt ring8 vdda vss vint vprop b0 b1 b2 b3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fvco\n"
+            "xm1 n1n n4p xstage1_tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.15\n"
+            "c1 n1p n2n 0.4f\nc2 n2p n3n 0.4f\nc3 n3p n4n 0.4f\nc4 n4p n1n 0.4f\n.ends\n")
+    text, pairs = probe_subckt(flat, RING)
+    assert len(pairs) == 4
+    assert "xstage1_tail" in text and "ring_stage" not in text
+
+
 def test_probe_refuses_other_netlists():
     with pytest.raises(SimulationError):
-        probe_subckt(RING.replace("x4 ", "* x4 "))
+        probe_subckt(RING, RING.replace("x4 ", "* x4 "))
     with pytest.raises(SimulationError):
-        probe_subckt("* nothing\n")
+        probe_subckt("* nothing\n", RING)
+    with pytest.raises(SimulationError):
+        probe_subckt(RING.replace("n3p", "n3x"), RING)

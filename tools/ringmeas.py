@@ -223,7 +223,6 @@ def deck(header, netlist, band, points, vdd, steps, max_step, waveform="ring.txt
         f"* ring8 at band {band}, {len(points)} control points",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        f'.include "{RING8}"',
         "",
         "vdda vdda 0 {vdd}",
         "vlane vlane 0 {vdd}",
