@@ -1,0 +1,537 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ring8.tcl
+# writes build/layout/ring8.gds
+
+# ring stage devices in row order: name kind W L fingers drain gate source
+set stage_devices {
+    M1  nfet 5    0.15 1 outn inp   tail
+    M2  nfet 5    0.15 1 outp inn   tail
+    M7  nfet 3.1  0.5  1 tail vdda  vss
+    M8  nfet 3.3  0.5  1 tail vint  vss
+    M9  nfet 2.65 0.5  1 tail vprop vss
+    M11 nfet 0.42 0.15 1 en0  b0    vss
+    M15 nfet 0.42 0.15 1 en1  b1    vss
+    M19 nfet 0.42 0.15 1 en2  b2    vss
+    M23 nfet 0.42 0.15 1 en3  b3    vss
+    M12 nfet 0.42 0.15 1 swp0 en0   vss
+    M13 nfet 0.42 0.15 1 swn0 en0   vss
+    M16 nfet 0.5  0.15 1 swp1 en1   vss
+    M17 nfet 0.5  0.15 1 swn1 en1   vss
+    M20 nfet 1    0.15 1 swp2 en2   vss
+    M21 nfet 1    0.15 1 swn2 en2   vss
+    M24 nfet 2    0.15 1 swp3 en3   vss
+    M25 nfet 2    0.15 1 swn3 en3   vss
+    M5  pfet 5    0.15 1 outn outn  vdda
+    M3  pfet 2.5  0.15 1 outn outp  vdda
+    M4  pfet 2.5  0.15 1 outp outn  vdda
+    M6  pfet 5    0.15 1 outp outp  vdda
+    M26 pfet 0.42 0.15 1 swp0 en0   outp
+    M27 pfet 0.42 0.15 1 swn0 en0   outn
+    M28 pfet 0.42 0.15 1 swp1 en1   outp
+    M29 pfet 0.42 0.15 1 swn1 en1   outn
+    M30 pfet 0.42 0.15 1 swp2 en2   outp
+    M31 pfet 0.42 0.15 1 swn2 en2   outn
+    M32 pfet 0.42 0.15 1 swp3 en3   outp
+    M33 pfet 0.42 0.15 1 swn3 en3   outn
+    M10 pfet 0.84 0.15 1 en0  b0    vdda
+    M14 pfet 0.84 0.15 1 en1  b1    vdda
+    M18 pfet 0.84 0.15 1 en2  b2    vdda
+    M22 pfet 0.84 0.15 1 en3  b3    vdda
+}
+
+# band capacitors: name W L top bottom
+set stage_caps {
+    C1 1.555 1.555 outp swp0
+    C2 1.555 1.555 outn swn0
+    C3 2.21  2.21  outp swp1
+    C4 2.21  2.21  outn swn1
+    C5 3.127 3.127 outp swp2
+    C6 3.127 3.127 outn swn2
+    C7 4.43  4.43  outp swp3
+    C8 4.43  4.43  outn swn3
+}
+
+# phase buffer devices: name kind W L fingers drain gate source
+set buffer_devices {
+    M1 pfet 1   0.15 1 mid in  vdda
+    M2 nfet 0.5 0.15 1 mid in  vss
+    M3 pfet 3   0.15 1 out mid vdda
+    M4 nfet 1.5 0.15 1 out mid vss
+}
+
+# the four buffers of a unit, with the stage node that each one reads
+set unit_buffers {0 outp 1 outp 2 outn 3 outn}
+
+# routing tracks on metal3, the first one nearest the band
+set gate_tracks {vdda vint vprop b0 b1 b2 b3 en3 en2 outn en1 en0 outp}
+set outer_tracks {tail sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 vss}
+set outer_rows {
+    swp0 sw0 swn0 sw1 swp1 sw2 swn1 sw3 swp2 sw4 swn2 sw5 swp3 sw6 swn3 sw7
+    mid0 sw0 out0 sw1 mid1 sw2 out1 sw3 mid2 sw4 out2 sw5 mid3 sw6 out3 sw7
+}
+set shared_nets {vdda vint vprop b0 b1 b2 b3 vss}
+
+# ring nodes of each stage (inp inn outp outn) and its buffer outputs
+set stages {
+    1 {r7 r3 r0 r4} {ph0 fvco ph4 match4}
+    2 {r0 r4 r1 r5} {ph1 match1 ph5 match5}
+    3 {r1 r5 r2 r6} {ph2 match2 ph6 match6}
+    4 {r2 r6 r3 r7} {ph3 match3 ph7 match7}
+}
+set ports {vdda vss vint vprop b0 b1 b2 b3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fvco}
+
+set pitch 0.7
+set gds_out build/layout/ring8.gds
+
+# drawing helpers, all in um on the 5 nm grid
+proc grid {v} {
+    return [expr {round($v * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc via1 {x y {m1_along v}} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    if {$m1_along eq "v"} {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    } else {
+        rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    }
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.18}] [expr {$x + 0.14}] [expr {$y + 0.18}]
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
+}
+
+proc wire2 {x y1 y2} {
+    rect m2 [expr {$x - 0.14}] $y1 [expr {$x + 0.14}] $y2
+}
+
+proc wire4 {x y1 y2} {
+    rect m4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+}
+
+proc place {cell x y {orient 0}} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    if {$orient == 0} {
+        getcell $cell child 0 0
+    } else {
+        getcell $cell $orient child 0 0
+    }
+}
+
+# one cell for each device size and gate side, drawn by the PDK generator around its origin
+proc device_cell {kind w l side} {
+    set name [string map {. p} "ring8_${kind}_w${w}_l${l}_$side"]
+    if {[lsearch [cellname list allcells] $name] < 0} {
+        set parent [cellname list self]
+        load $name -silent
+        box values 0 0 0 0
+        set device sky130_fd_pr__${kind}_01v8
+        if {$side eq "n"} {set contacts {topc 1 botc 0}} else {set contacts {topc 0 botc 1}}
+        set params [dict merge [sky130::${device}_defaults] [list w $w l $l nf 1 guard 0] $contacts]
+        sky130::${device}_draw $params
+        load $parent -silent
+    }
+    return $name
+}
+
+proc cap_cell {w l} {
+    set name [string map {. p} "ring8_cap_w${w}_l${l}"]
+    if {[lsearch [cellname list allcells] $name] < 0} {
+        load $name -silent
+        box values 0 0 0 0
+        set params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
+        sky130::sky130_fd_pr__cap_mim_m3_1_draw $params
+    }
+    return $name
+}
+
+# substrate or well tap strip along x, with its contact to metal1 at x1
+proc tap_strip {kind x1 x2 y} {
+    if {$kind eq "p"} {lassign {psc psd} contact diffusion} else {lassign {nsc nsd} contact diffusion}
+    rect li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect $contact [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
+    rect $diffusion $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x1 + 0.47}] [expr {$y + 0.085}]
+    rect m1 [expr {$x1 + 0.24}] [expr {$y - 0.145}] [expr {$x1 + 0.53}] [expr {$y + 0.145}]
+}
+
+# track rows and nets
+array set track_row {}
+set i 0
+foreach net $gate_tracks {
+    set track_row($net) [list gate $i]
+    incr i
+}
+set i 0
+foreach net $outer_tracks {
+    set track_row($net) [list outer $i]
+    incr i
+}
+foreach {net row} $outer_rows {
+    set track_row($net) $track_row($row)
+}
+foreach k {0 1 2 3} {
+    foreach net {mid out} {
+        set track_row(${net}_$k) $track_row(${net}$k)
+    }
+}
+
+proc gate_y {kind} {
+    if {$kind eq "pfet"} {return 0.32}
+    return 0.275
+}
+
+# capacitor cells first, since drawing one changes the edit cell
+foreach {name w l top bottom} $stage_caps {
+    cap_cell $w $l
+}
+
+# unit cell: one stage with its four buffers, the band on its south side (y < 0)
+load ring8_unit -silent
+box values 0 0 0 0
+
+# row geometry
+set row_half 0
+foreach list [list $stage_devices $buffer_devices] {
+    foreach {name kind w l nf d g s} $list {
+        set h [expr {$w / $nf / 2.0 + [gate_y $kind] + 0.13}]
+        if {$h > $row_half} {set row_half $h}
+    }
+}
+set gate_count [llength $gate_tracks]
+set gate_top [expr {0.5 + ($gate_count - 1) * $pitch}]
+set well_tap_y [expr {$gate_top + 0.75}]
+set row_y [expr {$well_tap_y + 0.5 + $row_half}]
+set sub_tap_y [expr {$row_y + $row_half + 0.45}]
+set outer_base [expr {$sub_tap_y + 0.8}]
+set unit_height [expr {$outer_base + ([llength $outer_tracks] - 1) * $pitch + 0.5}]
+
+proc track_y {net} {
+    global track_row pitch outer_base
+    lassign $track_row($net) channel index
+    if {$channel eq "gate"} {return [expr {0.5 + $index * $pitch}]}
+    return [expr {$outer_base + $index * $pitch}]
+}
+
+proc channel_of {net} {
+    global track_row
+    if {[info exists track_row($net)]} {return [lindex $track_row($net) 0]}
+    if {$net in {inp inn}} {return pin}
+    error "net $net has no track"
+}
+
+# outp and outn land at the same depth so that both carry the same wire
+set node_depth [expr {min([track_y outp], [track_y outn]) - 0.19}]
+
+array set track_span {}
+proc touch {net x} {
+    global track_span
+    if {![info exists track_span($net)]} {
+        set track_span($net) [list $x $x]
+    } else {
+        lassign $track_span($net) lo hi
+        set track_span($net) [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+    }
+}
+
+# vertical metal2 from a via1 at (x, y) to the net's track or pin
+array set pin_x {}
+proc drop {net x y} {
+    global node_depth pin_x
+    set channel [channel_of $net]
+    if {$channel eq "pin"} {
+        wire2 $x 0 $y
+        set pin_x($net) $x
+        return
+    }
+    set ty [track_y $net]
+    set end $ty
+    if {$net in {outp outn}} {set end $node_depth}
+    wire2 $x $end $y
+    via2 $x $ty
+    touch $net $x
+}
+
+# place one device and connect its three terminals
+proc device {kind w l x nets} {
+    global row_y
+    lassign $nets drain gate source
+    if {[channel_of $gate] eq "outer"} {set side n} else {set side s}
+
+    # the generator centres the bounding box, which the one gate contact makes longer on its side
+    set shift [expr {([gate_y $kind] + 0.035) / 2.0}]
+    if {$side eq "n"} {set origin_y [expr {$row_y + $shift}]} else {set origin_y [expr {$row_y - $shift}]}
+    place [device_cell $kind $w $l $side] $x $origin_y
+    set contact [expr {$l / 2.0 + 0.145}]
+    set strip_y [expr {$w / 2.0 - 0.18}]
+    foreach {net tx} [list $drain [expr {$x - $contact}] $source [expr {$x + $contact}]] {
+        if {[channel_of $net] eq "outer"} {set ty [expr {$row_y + $strip_y}]} else {set ty [expr {$row_y - $strip_y}]}
+        via1 $tx $ty v
+        drop $net $tx $ty
+    }
+    set gx [expr {$x + $contact + 0.45}]
+    set gy [expr {$w / 2.0 + [gate_y $kind]}]
+    if {$side eq "n"} {set gy [expr {$row_y + $gy}]} else {set gy [expr {$row_y - $gy}]}
+    rect m1 [expr {$x - 0.1}] [expr {$gy - 0.13}] $gx [expr {$gy + 0.13}]
+    via1 $gx $gy h
+    drop $gate $gx $gy
+}
+
+# place a group of devices from x, returning the x after it
+proc device_group {devices x {rename {}}} {
+    set first 1
+    set previous 0
+    foreach {name kind w l nf d g s} $devices {
+        set nets [list]
+        foreach net [list $d $g $s] {
+            if {[dict exists $rename $net]} {set net [dict get $rename $net]}
+            lappend nets $net
+        }
+        for {set f 0} {$f < $nf} {incr f} {
+            if {$first} {
+                set x [expr {$x + $l / 2.0 + 0.47}]
+                set first 0
+            } else {
+                set x [expr {$x + ($previous + $l) / 2.0 + 1.545}]
+            }
+            device $kind [expr {$w / double($nf)}] $l $x $nets
+            set previous $l
+        }
+    }
+    return [expr {$x + $previous / 2.0 + 0.775}]
+}
+
+proc devices_of {list kind} {
+    set out {}
+    foreach {name k w l nf d g s} $list {
+        if {$k eq $kind} {lappend out $name $k $w $l $nf $d $g $s}
+    }
+    return $out
+}
+
+# one tap group: substrate or well strip with its own connection
+proc tap_group {kind x1 x2} {
+    global well_tap_y sub_tap_y row_y row_half
+    if {$kind eq "n"} {
+        tap_strip n $x1 $x2 $well_tap_y
+        set tx [expr {$x1 + 0.385}]
+        via1 $tx $well_tap_y h
+        drop vdda $tx $well_tap_y
+        rect nwell [expr {$x1 - 0.2}] [expr {$well_tap_y - 0.4}] [expr {$x2 + 0.2}] [expr {$row_y + $row_half - 0.1}]
+    } else {
+        tap_strip p $x1 $x2 $sub_tap_y
+        set tx [expr {$x1 + 0.385}]
+        via1 $tx $sub_tap_y h
+        drop vss $tx $sub_tap_y
+    }
+}
+
+set x 0.5
+set nmos_start $x
+set x [device_group [devices_of $stage_devices nfet] [expr {$x + 0.8}]]
+set nmos_end $x
+tap_group p $nmos_start $nmos_end
+
+set x [expr {$x + 1.6}]
+set pmos_start $x
+set x [device_group [devices_of $stage_devices pfet] [expr {$x + 0.8}]]
+foreach {k node} $unit_buffers {
+    set x [device_group [devices_of $buffer_devices pfet] $x [list in $node mid mid_$k out out_$k]]
+}
+set pmos_end $x
+tap_group n $pmos_start $pmos_end
+
+set x [expr {$x + 1.6}]
+set nmos2_start $x
+set x [expr {$x + 0.8}]
+foreach {k node} $unit_buffers {
+    set x [device_group [devices_of $buffer_devices nfet] $x [list in $node mid mid_$k out out_$k]]
+}
+set nmos2_end $x
+tap_group p $nmos2_start $nmos2_end
+
+# output risers to the band
+set x [expr {$x + 0.6}]
+set riser_top [expr {max([track_y outp], [track_y outn]) + 0.19}]
+foreach net {outp outn} {
+    wire2 $x 0 $riser_top
+    via2 $x [track_y $net]
+    touch $net $x
+    set pin_x($net) $x
+    set x [expr {$x + 0.6}]
+}
+set unit_width [expr {$x + 0.4}]
+
+# band capacitors over the stage row, top plates south and bottom plates north on metal4
+set x [expr {$nmos_start + 1.0}]
+foreach {name w l top bottom} $stage_caps {
+    set cell [cap_cell $w $l]
+    set half [expr {$w / 2.0 + 0.2}]
+    set cx [expr {$x + $half}]
+    place $cell [expr {$cx + 0.73}] $row_y
+    set top_x $cx
+    set bottom_x [expr {$cx + $w / 2.0 + 1.4}]
+    wire4 $top_x $node_depth $row_y
+    via3 $top_x [track_y $top]
+    touch $top $top_x
+    wire4 $bottom_x $row_y [track_y $bottom]
+    via3 $bottom_x [track_y $bottom]
+    touch $bottom $bottom_x
+    set x [expr {$bottom_x + 0.5 + 1.2}]
+}
+
+# tracks
+foreach net [array names track_span] {
+    lassign $track_span($net) lo hi
+    if {$net in $shared_nets} {
+        set lo 0
+        set hi $unit_width
+    } else {
+        set lo [expr {$lo - 0.21}]
+        set hi [expr {$hi + 0.21}]
+    }
+    set y [track_y $net]
+    rect m3 $lo [expr {$y - 0.165}] $hi [expr {$y + 0.165}]
+}
+
+set unit_spans [array get track_span]
+
+# top cell: stages 1 and 2 north of the band, 3 and 4 turned through 180 degrees south of it
+load ring8 -silent
+box values 0 0 0 0
+set unit_y 2.5
+set origins [list 1 0 $unit_y 0 2 $unit_width $unit_y 0 \
+    3 [expr {2 * $unit_width}] -$unit_y 180 4 $unit_width -$unit_y 180]
+foreach {stage ox oy orient} $origins {
+    place ring8_unit $ox $oy $orient
+    set origin($stage) [list $ox $oy $orient]
+}
+
+proc to_top {stage x y} {
+    global origin
+    lassign $origin($stage) ox oy orient
+    if {$orient == 0} {return [list [expr {$ox + $x}] [expr {$oy + $y}]]}
+    return [list [expr {$ox - $x}] [expr {$oy - $y}]]
+}
+
+# band: four node tracks between vss shields
+set band_y {t0 1.05 t1 0.35 t2 -0.35 t3 -1.05}
+set shield_y {1.75 -1.75}
+
+# each node leaves its driving stage on one track and reaches the next stage on it
+set hops {}
+foreach {stage nodes outputs} $stages {
+    lassign $nodes inp inn outp outn
+    set driver($outp) [list $stage outp]
+    set driver($outn) [list $stage outn]
+    set receiver($inp) [list $stage inp]
+    set receiver($inn) [list $stage inn]
+}
+set node_track {r0 t1 r4 t0 r2 t2 r6 t3 r1 t1 r5 t2 r3 t2 r7 t1}
+
+set segments {}
+foreach {node track} $node_track {
+    set ty [dict get $band_y $track]
+    set xs {}
+    foreach end [list $driver($node) $receiver($node)] {
+        lassign $end stage pin
+        lassign [to_top $stage $pin_x($pin) 0] px py
+        set far $ty
+        # both ends of a hop within one row run to the inner track, so that every node has the same riser
+        if {$py > 0 && $ty > 0} {set far [dict get $band_y t1]}
+        if {$py < 0 && $ty < 0} {set far [dict get $band_y t2]}
+        if {$py > 0} {wire2 $px [expr {$far - 0.19}] $py} else {wire2 $px $py [expr {$far + 0.19}]}
+        via2 $px $ty
+        lappend xs $px
+    }
+    lappend segments [list $node $track [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+
+# pad every segment to the longest, on the side away from the other segments of its track
+set longest 0
+foreach segment $segments {
+    lassign $segment node track lo hi
+    set longest [expr {max($longest, $hi - $lo)}]
+}
+foreach segment $segments {
+    lassign $segment node track lo hi
+    set extra [expr {$longest - ($hi - $lo)}]
+    set left_free 1
+    foreach other $segments {
+        lassign $other onode otrack olo ohi
+        if {$otrack eq $track && $onode ne $node && $ohi < $lo && $ohi > $lo - $extra - 1.0} {set left_free 0}
+    }
+    if {$left_free} {set lo [expr {$lo - $extra}]} else {set hi [expr {$hi + $extra}]}
+    set ty [dict get $band_y $track]
+    rect m3 [expr {$lo - 0.21}] [expr {$ty - 0.165}] [expr {$hi + 0.21}] [expr {$ty + 0.165}]
+    set band_length($node) [expr {$hi - $lo}]
+}
+
+# shared nets join the two rows west of the units, vss through the band shields too
+set cx -0.8
+set left_edge 0
+foreach net $shared_nets {
+    lassign [to_top 1 0 [track_y $net]] dummy north_y
+    lassign [to_top 4 $unit_width [track_y $net]] dummy south_y
+    foreach y [list $north_y $south_y] {
+        rect m3 [expr {$cx - 0.21}] [expr {$y - 0.165}] 0 [expr {$y + 0.165}]
+        via2 $cx $y
+    }
+    wire2 $cx $south_y $north_y
+    if {$net eq "vss"} {
+        foreach y $shield_y {
+            via2 $cx $y
+        }
+    }
+    set connector($net) $cx
+    set left_edge [expr {$cx - 0.5}]
+    set cx [expr {$cx - 0.7}]
+}
+foreach y $shield_y {
+    rect m3 [expr {$connector(vss) - 0.21}] [expr {$y - 0.165}] [expr {2 * $unit_width}] [expr {$y + 0.165}]
+}
+
+# port labels, in the order of the schematic
+array set port_at {}
+foreach net $shared_nets {
+    set port_at($net) [list m2 $connector($net) 0]
+}
+array set spans $unit_spans
+foreach {stage nodes outputs} $stages {
+    foreach k {0 1 2 3} net $outputs {
+        if {![string match match* $net]} {
+            lassign $spans(out_$k) lo hi
+            set port_at($net) [list m3 {*}[to_top $stage [expr {($lo + $hi) / 2.0}] [track_y out_$k]]]
+        }
+    }
+}
+set index 1
+foreach net $ports {
+    lassign $port_at($net) layer x y
+    rect $layer [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    label $net c $layer
+    port make $index
+    incr index
+}
+
+gds write $gds_out
+puts "ring8: [format %.2f [expr {2 * $unit_width - $left_edge}]] x [format %.2f [expr {2 * ($unit_y + $unit_height)}]] um"
+foreach node [lsort [array names band_length]] {
+    puts "band $node [format %.2f $band_length($node)] um"
+}
+quit -noprompt
