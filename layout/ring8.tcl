@@ -62,8 +62,8 @@ set buffer_devices {
 set unit_buffers {0 outp 1 outp 2 outn 3 outn}
 
 # routing tracks on metal3, the first one nearest the band
-set gate_tracks {vdda vint vprop b0 b1 b2 b3 en3 en2 outn en1 en0 outp}
-set outer_tracks {tail sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 vss}
+set gate_tracks {vint vprop b0 b1 b2 b3 space outn space outp space vdda}
+set outer_tracks {en0 en1 en2 en3 tail sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 vss}
 set outer_rows {
     swp0 sw0 swn0 sw1 swp1 sw2 swn1 sw3 swp2 sw4 swn2 sw5 swp3 sw6 swn3 sw7
     mid0 sw0 out0 sw1 mid1 sw2 out1 sw3 mid2 sw4 out2 sw5 mid3 sw6 out3 sw7
@@ -235,8 +235,20 @@ proc channel_of {net} {
     error "net $net has no track"
 }
 
-# outp and outn land at the same depth so that both carry the same wire
-set node_depth [expr {min([track_y outp], [track_y outn]) - 0.19}]
+# nets that must carry the same wire run their stubs to the farthest track of their group
+set equal_groups {{outp outn} {mid_0 mid_1 mid_2 mid_3 out_0 out_1 out_2 out_3}}
+array set stub_end {}
+foreach group $equal_groups {
+    set ys {}
+    foreach net $group {lappend ys [track_y $net]}
+    if {[channel_of [lindex $group 0]] eq "gate"} {
+        set end [expr {[tcl::mathfunc::min {*}$ys] - 0.19}]
+    } else {
+        set end [expr {[tcl::mathfunc::max {*}$ys] + 0.19}]
+    }
+    foreach net $group {set stub_end($net) $end}
+}
+set node_depth $stub_end(outp)
 
 array set track_span {}
 proc touch {net x} {
@@ -252,7 +264,7 @@ proc touch {net x} {
 # vertical metal2 from a via1 at (x, y) to the net's track or pin
 array set pin_x {}
 proc drop {net x y} {
-    global node_depth pin_x
+    global stub_end pin_x
     set channel [channel_of $net]
     if {$channel eq "pin"} {
         wire2 $x 0 $y
@@ -261,7 +273,7 @@ proc drop {net x y} {
     }
     set ty [track_y $net]
     set end $ty
-    if {$net in {outp outn}} {set end $node_depth}
+    if {[info exists stub_end($net)]} {set end $stub_end($net)}
     wire2 $x $end $y
     via2 $x $ty
     touch $net $x
