@@ -66,7 +66,7 @@ set gate_tracks {vint vprop b0 b1 b2 b3 space outn space outp space vdda}
 set outer_tracks {en0 en1 en2 en3 tail sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 vss}
 set outer_rows {
     swp0 sw0 swn0 sw1 swp1 sw2 swn1 sw3 swp2 sw4 swn2 sw5 swp3 sw6 swn3 sw7
-    mid0 sw0 out0 sw1 mid1 sw2 out1 sw3 mid2 sw4 out2 sw5 mid3 sw6 out3 sw7
+    mid_0 sw0 out_0 sw1 mid_1 sw2 out_1 sw3 mid_2 sw4 out_2 sw5 mid_3 sw6 out_3 sw7
 }
 set shared_nets {vdda vint vprop b0 b1 b2 b3 vss}
 
@@ -185,11 +185,7 @@ foreach net $outer_tracks {
 foreach {net row} $outer_rows {
     set track_row($net) $track_row($row)
 }
-foreach k {0 1 2 3} {
-    foreach net {mid out} {
-        set track_row(${net}_$k) $track_row(${net}$k)
-    }
-}
+array unset track_row space
 
 proc gate_y {kind} {
     if {$kind eq "pfet"} {return 0.32}
@@ -209,7 +205,7 @@ box values 0 0 0 0
 set row_half 0
 foreach list [list $stage_devices $buffer_devices] {
     foreach {name kind w l nf d g s} $list {
-        set h [expr {$w / $nf / 2.0 + [gate_y $kind] + 0.13}]
+        set h [expr {$w / double($nf) / 2.0 + [gate_y $kind] + 0.13}]
         if {$h > $row_half} {set row_half $h}
     }
 }
@@ -219,7 +215,6 @@ set well_tap_y [expr {$gate_top + 0.75}]
 set row_y [expr {$well_tap_y + 0.5 + $row_half}]
 set sub_tap_y [expr {$row_y + $row_half + 0.45}]
 set outer_base [expr {$sub_tap_y + 0.8}]
-set unit_height [expr {$outer_base + ([llength $outer_tracks] - 1) * $pitch + 0.5}]
 
 proc track_y {net} {
     global track_row pitch outer_base
@@ -395,6 +390,8 @@ foreach {name w l top bottom} $stage_caps {
     set cell [cap_cell $w $l]
     set half [expr {$w / 2.0 + 0.2}]
     set cx [expr {$x + $half}]
+
+    # the generator centres the plate with its contact column 1.4 um east of the plate, so the plate lies 0.73 um west of the cell origin
     place $cell [expr {$cx + 0.73}] $row_y
     set top_x $cx
     set bottom_x [expr {$cx + $w / 2.0 + 1.4}]
@@ -421,8 +418,6 @@ foreach net [array names track_span] {
     rect m3 $lo [expr {$y - 0.165}] $hi [expr {$y + 0.165}]
 }
 
-set unit_spans [array get track_span]
-
 # top cell: stages 1 and 2 north of the band, 3 and 4 turned through 180 degrees south of it
 load ring8 -silent
 box values 0 0 0 0
@@ -446,7 +441,6 @@ set band_y {t0 1.05 t1 0.35 t2 -0.35 t3 -1.05}
 set shield_y {1.75 -1.75}
 
 # each node leaves its driving stage on one track and reaches the next stage on it
-set hops {}
 foreach {stage nodes outputs} $stages {
     lassign $nodes inp inn outp outn
     set driver($outp) [list $stage outp]
@@ -496,7 +490,6 @@ foreach segment $segments {
 
 # shared nets join the two rows west of the units, vss through the band shields too
 set cx -0.8
-set left_edge 0
 foreach net $shared_nets {
     lassign [to_top 1 0 [track_y $net]] dummy north_y
     lassign [to_top 4 $unit_width [track_y $net]] dummy south_y
@@ -511,7 +504,6 @@ foreach net $shared_nets {
         }
     }
     set connector($net) $cx
-    set left_edge [expr {$cx - 0.5}]
     set cx [expr {$cx - 0.7}]
 }
 foreach y $shield_y {
@@ -523,11 +515,10 @@ array set port_at {}
 foreach net $shared_nets {
     set port_at($net) [list m2 $connector($net) 0]
 }
-array set spans $unit_spans
 foreach {stage nodes outputs} $stages {
     foreach k {0 1 2 3} net $outputs {
         if {![string match match* $net]} {
-            lassign $spans(out_$k) lo hi
+            lassign $track_span(out_$k) lo hi
             set port_at($net) [list m3 {*}[to_top $stage [expr {($lo + $hi) / 2.0}] [track_y out_$k]]]
         }
     }
@@ -542,7 +533,9 @@ foreach net $ports {
 }
 
 gds write $gds_out
-puts "ring8: [format %.2f [expr {2 * $unit_width - $left_edge}]] x [format %.2f [expr {2 * ($unit_y + $unit_height)}]] um"
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts "ring8: [format %.2f [magic::i2u [expr {$x2 - $x1}]]] x [format %.2f [magic::i2u [expr {$y2 - $y1}]]] um"
 foreach node [lsort [array names band_length]] {
     puts "band $node [format %.2f $band_length($node)] um"
 }
