@@ -26,7 +26,7 @@ The switch enables moved to the outer channel, where the switches' gates
 now contact, and vdda moved to the track nearest the row. Each ring node
 track now has an empty track and then a static one on each side (b3 and outp
 beside outn, outn and vdda beside outp), so all eight nodes read 40.99 to
-41.34 fF (layout of commit eb19990). Three other orders were extracted and
+41.34 fF (layout of commit eb19990). Two other orders were extracted and
 dropped: outn four tracks from outp without the common stub depth gave the
 outn nodes 49.5 fF against 35.8 fF, and a b3 shield between the two tracks
 cut their coupling from 11.0 to 7.5 fF but raised each node to 44.2 fF.
