@@ -58,15 +58,25 @@ set buffer_devices {
     M4 nfet 1.5 0.15 1 out mid vss
 }
 
+# row order of a unit: devices in runs of one kind, and the capacitors drawn over them
+set stage_row {
+    {M1 M2 M7 M8 M9 M11 M15 M19 M23} {}
+    {M5 M3 M4 M6 M10 M14 M18 M22}    {}
+    {M12 M13 M26 M27}                {C1 C2}
+    {M16 M17 M28 M29}                {C3 C4}
+    {M20 M21 M30 M31}                {C5 C6}
+    {M24 M25 M32 M33}                {C7 C8}
+}
+
 # the four buffers of a unit, with the stage node that each one reads
 set unit_buffers {0 outp 1 outp 2 outn 3 outn}
 
-# routing tracks on metal3, the first one nearest the band
-set gate_tracks {vint vprop b0 b1 b2 b3 space outn space outp space vdda}
-set outer_tracks {en0 en1 en2 en3 tail sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 vss}
-set outer_rows {
-    swp0 sw0 swn0 sw1 swp1 sw2 swn1 sw3 swp2 sw4 swn2 sw5 swp3 sw6 swn3 sw7
-    mid_0 sw0 out_0 sw1 mid_1 sw2 out_1 sw3 mid_2 sw4 out_2 sw5 mid_3 sw6 out_3 sw7
+# metal3 track rows, the first one nearest the band; nets on one row must not overlap
+set gate_tracks {outn {} outp}
+set outer_tracks {
+    {swp0 swp1 swp2 swp3 mid_0} {swn0 swn1 swn2 swn3 out_0}
+    {en0 mid_1} {en1 out_1} {en2 mid_2} {en3 out_2} {tail mid_3} out_3
+    b0 b1 b2 b3 vint vprop vdda vss
 }
 set shared_nets {vdda vint vprop b0 b1 b2 b3 vss}
 
@@ -79,6 +89,7 @@ set stages {
 }
 set ports {vdda vss vint vprop b0 b1 b2 b3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fvco}
 
+# 0.7 um keeps metal3 spacing between via pads on neighbouring tracks
 set pitch 0.7
 set gds_out build/layout/ring8.gds
 
@@ -172,20 +183,20 @@ proc tap_strip {kind x1 x2 y} {
 
 # track rows and nets
 array set track_row {}
-set i 0
-foreach net $gate_tracks {
-    set track_row($net) [list gate $i]
-    incr i
+foreach {channel rows} [list gate $gate_tracks outer $outer_tracks] {
+    set i 0
+    foreach row $rows {
+        foreach net $row {
+            set track_row($net) [list $channel $i]
+        }
+        incr i
+    }
 }
-set i 0
-foreach net $outer_tracks {
-    set track_row($net) [list outer $i]
-    incr i
+
+array set device_info {}
+foreach {name kind w l nf d g s} $stage_devices {
+    set device_info($name) [list $kind $w $l $nf $d $g $s]
 }
-foreach {net row} $outer_rows {
-    set track_row($net) $track_row($row)
-}
-array unset track_row space
 
 proc gate_y {kind} {
     if {$kind eq "pfet"} {return 0.32}
@@ -195,26 +206,32 @@ proc gate_y {kind} {
 # capacitor cells first, since drawing one changes the edit cell
 foreach {name w l top bottom} $stage_caps {
     cap_cell $w $l
+    set cap_info($name) [list $w $l $top $bottom]
 }
 
 # unit cell: one stage with its four buffers, the band on its south side (y < 0)
 load ring8_unit -silent
 box values 0 0 0 0
 
-# row geometry
-set row_half 0
+# row geometry: devices stand on the row's band-side edge, so ring-node stubs stay short
+set row_height 0
 foreach list [list $stage_devices $buffer_devices] {
     foreach {name kind w l nf d g s} $list {
-        set h [expr {$w / double($nf) / 2.0 + [gate_y $kind] + 0.13}]
-        if {$h > $row_half} {set row_half $h}
+        set h [expr {$w / double($nf) + [gate_y $kind] + 0.26}]
+        if {$h > $row_height} {set row_height $h}
     }
 }
-set gate_count [llength $gate_tracks]
-set gate_top [expr {0.5 + ($gate_count - 1) * $pitch}]
-set well_tap_y [expr {$gate_top + 0.75}]
-set row_y [expr {$well_tap_y + 0.5 + $row_half}]
-set sub_tap_y [expr {$row_y + $row_half + 0.45}]
-set outer_base [expr {$sub_tap_y + 0.8}]
+set gate_top [expr {0.5 + ([llength $gate_tracks] - 1) * $pitch}]
+set row_bottom [expr {$gate_top + 0.6}]
+set row_top [expr {$row_bottom + $row_height}]
+set tap_y [expr {$row_top + 0.45}]
+set outer_base [expr {$tap_y + 0.8}]
+
+# capacitors keep 1.45 um from other metal3 (the kit asks 1.34 um from the MIM layer and 1.2 um from its plate)
+set largest 0
+foreach {name w l top bottom} $stage_caps {set largest [expr {max($largest, $l)}]}
+set outer_base [expr {max($outer_base, $gate_top + $largest + 2.9 + 0.33)}]
+set cap_y [expr {($gate_top + $outer_base) / 2.0}]
 
 proc track_y {net} {
     global track_row pitch outer_base
@@ -276,34 +293,40 @@ proc drop {net x y} {
 
 # place one device and connect its three terminals
 proc device {kind w l x nets} {
-    global row_y
+    global row_bottom
     lassign $nets drain gate source
     if {[channel_of $gate] eq "outer"} {set side n} else {set side s}
+    set half [expr {$w / 2.0}]
+    if {$side eq "s"} {set y [expr {$row_bottom + $half + [gate_y $kind] + 0.13}]} else {set y [expr {$row_bottom + $half + 0.13}]}
 
     # the generator centres the bounding box, which the one gate contact makes longer on its side
     set shift [expr {([gate_y $kind] + 0.035) / 2.0}]
-    if {$side eq "n"} {set origin_y [expr {$row_y + $shift}]} else {set origin_y [expr {$row_y - $shift}]}
+    if {$side eq "n"} {set origin_y [expr {$y + $shift}]} else {set origin_y [expr {$y - $shift}]}
     place [device_cell $kind $w $l $side] $x $origin_y
+
     set contact [expr {$l / 2.0 + 0.145}]
-    set strip_y [expr {$w / 2.0 - 0.18}]
+    set strip_y [expr {$half - 0.18}]
     foreach {net tx} [list $drain [expr {$x - $contact}] $source [expr {$x + $contact}]] {
-        if {[channel_of $net] eq "outer"} {set ty [expr {$row_y + $strip_y}]} else {set ty [expr {$row_y - $strip_y}]}
+        if {[channel_of $net] eq "outer"} {set ty [expr {$y + $strip_y}]} else {set ty [expr {$y - $strip_y}]}
         via1 $tx $ty v
         drop $net $tx $ty
     }
     set gx [expr {$x + $contact + 0.45}]
-    set gy [expr {$w / 2.0 + [gate_y $kind]}]
-    if {$side eq "n"} {set gy [expr {$row_y + $gy}]} else {set gy [expr {$row_y - $gy}]}
+    set gy [expr {$half + [gate_y $kind]}]
+    if {$side eq "n"} {set gy [expr {$y + $gy}]} else {set gy [expr {$y - $gy}]}
     rect m1 [expr {$x - 0.1}] [expr {$gy - 0.13}] $gx [expr {$gy + 0.13}]
     via1 $gx $gy h
     drop $gate $gx $gy
 }
 
-# place a group of devices from x, returning the x after it
+# one run of devices of one kind from x with its tap strip, returning the x after it
 proc device_group {devices x {rename {}}} {
+    global tap_y row_bottom
+    set start $x
+    set x [expr {$x + 0.8}]
     set first 1
     set previous 0
-    foreach {name kind w l nf d g s} $devices {
+    foreach {kind w l nf d g s} $devices {
         set nets [list]
         foreach net [list $d $g $s] {
             if {[dict exists $rename $net]} {set net [dict get $rename $net]}
@@ -320,60 +343,106 @@ proc device_group {devices x {rename {}}} {
             set previous $l
         }
     }
-    return [expr {$x + $previous / 2.0 + 0.775}]
+    set end [expr {$x + $previous / 2.0 + 0.775}]
+
+    # tap strip on the outer side, n-well over a PMOS run
+    set tx [expr {$start + 0.385}]
+    if {$kind eq "pfet"} {
+        tap_strip n $start $end $tap_y
+        via1 $tx $tap_y h
+        drop vdda $tx $tap_y
+        rect nwell [expr {$start - 0.2}] [expr {$row_bottom - 0.3}] [expr {$end + 0.2}] [expr {$tap_y + 0.4}]
+    } else {
+        tap_strip p $start $end $tap_y
+        via1 $tx $tap_y h
+        drop vss $tx $tap_y
+    }
+    return $end
 }
 
-proc devices_of {list kind} {
+# runs of one kind from a list of device names
+proc runs {names} {
+    global device_info
     set out {}
-    foreach {name k w l nf d g s} $list {
-        if {$k eq $kind} {lappend out $name $k $w $l $nf $d $g $s}
+    set run {}
+    set run_kind ""
+    foreach name $names {
+        set info $device_info($name)
+        if {[lindex $info 0] ne $run_kind && $run ne {}} {
+            lappend out $run
+            set run {}
+        }
+        set run_kind [lindex $info 0]
+        lappend run {*}$info
     }
+    if {$run ne {}} {lappend out $run}
     return $out
 }
 
-# one tap group: substrate or well strip with its own connection
-proc tap_group {kind x1 x2} {
-    global well_tap_y sub_tap_y row_y row_half
-    if {$kind eq "n"} {
-        tap_strip n $x1 $x2 $well_tap_y
-        set tx [expr {$x1 + 0.385}]
-        via1 $tx $well_tap_y h
-        drop vdda $tx $well_tap_y
-        rect nwell [expr {$x1 - 0.2}] [expr {$well_tap_y - 0.4}] [expr {$x2 + 0.2}] [expr {$row_y + $row_half - 0.1}]
-    } else {
-        tap_strip p $x1 $x2 $sub_tap_y
-        set tx [expr {$x1 + 0.385}]
-        via1 $tx $sub_tap_y h
-        drop vss $tx $sub_tap_y
+proc cap_width {name} {
+    global cap_info
+    return [expr {[lindex $cap_info($name) 0] + 1.86}]
+}
+
+# band capacitors from x, top plate south to its ring node and bottom plate north to its switch node on metal4
+proc caps {names x} {
+    global cap_info cap_y node_depth
+    foreach name $names {
+        lassign $cap_info($name) w l top bottom
+        set cx [expr {$x + $w / 2.0 + 0.2}]
+
+        # the generator centres the plate with its contact column 1.4 um east of the plate, so the plate lies 0.73 um west of the cell origin
+        place [cap_cell $w $l] [expr {$cx + 0.73}] $cap_y
+        wire4 $cx $node_depth $cap_y
+        via3 $cx [track_y $top]
+        touch $top $cx
+        set bottom_x [expr {$cx + $w / 2.0 + 1.4}]
+        wire4 $bottom_x $cap_y [track_y $bottom]
+        via3 $bottom_x [track_y $bottom]
+        touch $bottom $bottom_x
+        set x [expr {$x + [cap_width $name] + 1.44}]
     }
 }
 
+# stage row, each capacitor pair over the switches of its band
 set x 0.5
-set nmos_start $x
-set x [device_group [devices_of $stage_devices nfet] [expr {$x + 0.8}]]
-set nmos_end $x
-tap_group p $nmos_start $nmos_end
-
-set x [expr {$x + 1.6}]
-set pmos_start $x
-set x [device_group [devices_of $stage_devices pfet] [expr {$x + 0.8}]]
-foreach {k node} $unit_buffers {
-    set x [device_group [devices_of $buffer_devices pfet] $x [list in $node mid mid_$k out out_$k]]
+foreach {names cap_names} $stage_row {
+    set entry_start $x
+    foreach run [runs $names] {
+        set x [expr {[device_group $run $x] + 1.6}]
+    }
+    if {$cap_names ne {}} {
+        set needed -1.44
+        foreach name $cap_names {set needed [expr {$needed + [cap_width $name] + 1.44}]}
+        set span [expr {$x - 1.6 - $entry_start}]
+        if {$span < $needed} {
+            set x [expr {$entry_start + $needed + 1.6}]
+            set span $needed
+        }
+        caps $cap_names [expr {$entry_start + ($span - $needed) / 2.0}]
+    }
 }
-set pmos_end $x
-tap_group n $pmos_start $pmos_end
 
-set x [expr {$x + 1.6}]
-set nmos2_start $x
-set x [expr {$x + 0.8}]
-foreach {k node} $unit_buffers {
-    set x [device_group [devices_of $buffer_devices nfet] $x [list in $node mid mid_$k out out_$k]]
+# buffers, PMOS then NMOS
+foreach {kind names} {pfet {M1 M3} nfet {M2 M4}} {
+    set run {}
+    foreach {k node} $unit_buffers {
+        foreach {name k2 w l nf d g s} $buffer_devices {
+            if {$name ni $names} continue
+            set rename [list in $node mid mid_$k out out_$k]
+            set nets {}
+            foreach net [list $d $g $s] {
+                if {[dict exists $rename $net]} {set net [dict get $rename $net]}
+                lappend nets $net
+            }
+            lappend run $k2 $w $l $nf {*}$nets
+        }
+    }
+    set x [expr {[device_group $run $x] + 1.6}]
 }
-set nmos2_end $x
-tap_group p $nmos2_start $nmos2_end
 
 # output risers to the band
-set x [expr {$x + 0.6}]
+set x [expr {$x - 1.0}]
 set riser_top [expr {max([track_y outp], [track_y outn]) + 0.19}]
 foreach net {outp outn} {
     wire2 $x 0 $riser_top
@@ -384,27 +453,7 @@ foreach net {outp outn} {
 }
 set unit_width [expr {$x + 0.4}]
 
-# band capacitors over the stage row, top plates south and bottom plates north on metal4
-set x [expr {$nmos_start + 1.0}]
-foreach {name w l top bottom} $stage_caps {
-    set cell [cap_cell $w $l]
-    set half [expr {$w / 2.0 + 0.2}]
-    set cx [expr {$x + $half}]
-
-    # the generator centres the plate with its contact column 1.4 um east of the plate, so the plate lies 0.73 um west of the cell origin
-    place $cell [expr {$cx + 0.73}] $row_y
-    set top_x $cx
-    set bottom_x [expr {$cx + $w / 2.0 + 1.4}]
-    wire4 $top_x $node_depth $row_y
-    via3 $top_x [track_y $top]
-    touch $top $top_x
-    wire4 $bottom_x $row_y [track_y $bottom]
-    via3 $bottom_x [track_y $bottom]
-    touch $bottom $bottom_x
-    set x [expr {$bottom_x + 0.5 + 1.2}]
-}
-
-# tracks
+# tracks, with a check that nets sharing a row stay apart
 foreach net [array names track_span] {
     lassign $track_span($net) lo hi
     if {$net in $shared_nets} {
@@ -414,8 +463,17 @@ foreach net [array names track_span] {
         set lo [expr {$lo - 0.21}]
         set hi [expr {$hi + 0.21}]
     }
+    set track_extent($net) [list $lo $hi]
     set y [track_y $net]
     rect m3 $lo [expr {$y - 0.165}] $hi [expr {$y + 0.165}]
+}
+foreach a [array names track_extent] {
+    foreach b [array names track_extent] {
+        if {$a eq $b || $track_row($a) ne $track_row($b)} continue
+        lassign $track_extent($a) alo ahi
+        lassign $track_extent($b) blo bhi
+        if {$alo < $bhi + 0.3 && $blo < $ahi + 0.3} {error "tracks $a and $b overlap on one row"}
+    }
 }
 
 # top cell: stages 1 and 2 north of the band, 3 and 4 turned through 180 degrees south of it
