@@ -10,6 +10,7 @@ from tools import ringmeas, spice  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 START_DECK = os.path.join(ROOT, "benches", "ring_start.sp")
+LANE_SAMPLER = os.path.join(ROOT, "build", "lane_sampler.spice")
 
 FIRST_SLOW = 600e6
 FIRST_FAST = 2.0e9
@@ -48,6 +49,45 @@ def sweep_band(band, points, folder, slow, fast, **options):
             if attempt == RETRIES:
                 raise
             slow /= 2
+
+
+def sweep_all(folder, points, **options):
+    """Every band from the fastest down, each window sized from the band above; results and time-step bounds."""
+    results = {}
+    bounds = {}
+    slow, fast = FIRST_SLOW, FIRST_FAST
+    for band in range(15, -1, -1):
+        measured = sweep_band(band, points, folder, slow, fast, window_cycles=WINDOW_CYCLES, **options)
+        results[band] = measured
+        bounds[band] = fast
+        values = [point.frequency for point in measured]
+        slow = 0.85 * min(values)
+        fast = 1.1 * max(values)
+    bands = [ringmeas.Band(band, min(p.frequency for p in measured) / 1e6, max(p.frequency for p in measured) / 1e6)
+             for band, measured in results.items()]
+    return results, bounds, bands
+
+
+def lane_includes(netlist):
+    """The lane samplers' netlist where the bench's own netlist lacks them, as in the drawn block's configuration."""
+    with open(netlist) as handle:
+        if re.search(r"^\s*\.subckt\s+lane_sampler\b", handle.read(), re.IGNORECASE | re.MULTILINE):
+            return []
+    if not os.path.isfile(LANE_SAMPLER):
+        raise spice.SimulationError(f"no lane_sampler in {netlist} and no {LANE_SAMPLER} (make netlists)")
+    return [LANE_SAMPLER]
+
+
+def band_range(corner):
+    """Coverage and the overlap over the wide span, for the drawn block's own configuration."""
+    vdd = corner.vdd
+    middle = vdd / 2
+    points = [(vdd - ringmeas.CONTROL_MARGIN, middle), (middle, middle), (ringmeas.CONTROL_MARGIN, middle)]
+    _, _, bands = sweep_all(str(corner.folder), points, includes=lane_includes(corner.netlist))
+    cover_low, cover_high = ringmeas.coverage(bands)
+    print(f"cover_low_mhz = {cover_low:.1f}")
+    print(f"cover_high_mhz = {cover_high:.1f}")
+    print(f"wide_overlap_pct = {ringmeas.wide_overlap(bands):.2f}")
 
 
 def start_deck(corner, band, tstop, fmax):
@@ -99,6 +139,9 @@ def main():
     if sys.argv[1:] == ["quick"]:
         quick(corner)
         return
+    if sys.argv[1:] == ["range"]:
+        band_range(corner)
+        return
     if sys.argv[1:]:
         raise ValueError(f"unknown case {' '.join(sys.argv[1:])}")
     folder = str(corner.folder)
@@ -108,22 +151,10 @@ def main():
     high = vdd - ringmeas.CONTROL_MARGIN
     points = [(high, middle), (middle, middle), (low, middle)]
 
-    # bands from the fastest down, each window sized from the band above
-    results = {}
-    bounds = {}
-    slow, fast = FIRST_SLOW, FIRST_FAST
-    for band in range(15, -1, -1):
-        measured = sweep_band(band, points, folder, slow, fast, window_cycles=WINDOW_CYCLES)
-        results[band] = measured
-        bounds[band] = fast
-        values = [point.frequency for point in measured]
-        slow = 0.85 * min(values)
-        fast = 1.1 * max(values)
-
-    bands = [ringmeas.Band(band, min(p.frequency for p in measured) / 1e6, max(p.frequency for p in measured) / 1e6)
-             for band, measured in results.items()]
+    results, bounds, bands = sweep_all(folder, points)
     cover_low, cover_high = ringmeas.coverage(bands)
     overlap = ringmeas.overlap_min(bands)
+    wide = ringmeas.wide_overlap(bands)
 
     # the band nearest 700 MHz at V_mid: its dense tuning curve at the typical corner, its gains elsewhere
     typical = corner.process == "tt"
@@ -190,6 +221,7 @@ def main():
     print(f"cover_low_mhz = {cover_low:.1f}")
     print(f"cover_high_mhz = {cover_high:.1f}")
     print(f"overlap_min_pct = {overlap:.2f}")
+    print(f"wide_overlap_pct = {wide:.2f}")
     print(f"curve_band = {band}")
     print(f"ki_mhz_per_v = {k_integral / 1e6:.1f}")
     print(f"kp_mhz_per_v = {k_proportional / 1e6:.1f}")

@@ -113,6 +113,51 @@ def test_no_junction_in_span_fails():
         ringmeas.overlap_min([Band(0, 100.0, 200.0), Band(1, 190.0, 300.0)])
 
 
+# wide span of the drawn block
+
+WIDE = [Band(0, 540.0, 640.0), Band(1, 610.0, 720.0), Band(2, 700.0, 790.0), Band(3, 760.0, 880.0)]
+
+
+def test_wide_overlap_of_unequal_junctions_in_both_orders():
+    expected = 100 * (720.0 - 700.0) / 710.0
+    assert ringmeas.wide_overlap(WIDE) == pytest.approx(expected)
+    assert ringmeas.wide_overlap(WIDE[::-1]) == pytest.approx(expected)
+    other = [Band(0, 540.0, 640.0), Band(1, 632.0, 720.0), Band(2, 690.0, 790.0), Band(3, 760.0, 880.0)]
+    assert ringmeas.wide_overlap(other) == pytest.approx(100 * 8.0 / 636.0)
+    assert ringmeas.wide_overlap(other[::-1]) == pytest.approx(100 * 8.0 / 636.0)
+
+
+def test_wide_overlap_judges_junctions_beyond_the_narrow_span():
+    # the 590 MHz and 820 MHz junctions lie outside 600 to 800 MHz but inside 570 to 840 MHz
+    bands = [Band(0, 500.0, 592.0), Band(1, 588.0, 700.0), Band(2, 660.0, 822.0), Band(3, 818.0, 900.0)]
+    assert ringmeas.overlap_min(bands) == pytest.approx(100 * 40.0 / 680.0)
+    assert ringmeas.wide_overlap(bands) == pytest.approx(100 * 4.0 / 820.0)
+
+
+def test_wide_overlap_of_a_gap_is_negative():
+    bands = [Band(0, 540.0, 640.0), Band(1, 650.0, 760.0), Band(2, 740.0, 880.0)]
+    assert ringmeas.wide_overlap(bands) == pytest.approx(-100 * 10.0 / 645.0)
+
+
+def test_wide_overlap_of_a_span_not_reached():
+    short_top = [Band(0, 540.0, 640.0), Band(1, 610.0, 720.0), Band(2, 700.0, 830.0)]
+    assert ringmeas.wide_overlap(short_top) == pytest.approx(-100 * 10.0 / 840.0)
+    short_bottom = [Band(0, 582.0, 640.0), Band(1, 610.0, 720.0), Band(2, 700.0, 880.0)]
+    assert ringmeas.wide_overlap(short_bottom) == pytest.approx(-100 * 12.0 / 570.0)
+    assert ringmeas.wide_overlap(short_bottom[::-1]) == pytest.approx(-100 * 12.0 / 570.0)
+
+
+def test_wide_overlap_of_garbled_bands_fails():
+    with pytest.raises(MeasureError):
+        ringmeas.wide_overlap([])
+    with pytest.raises(MeasureError):
+        ringmeas.wide_overlap([Band(0, 540.0, 640.0), Band(2, 600.0, 880.0)])
+    with pytest.raises(MeasureError):
+        ringmeas.wide_overlap([Band(0, 540.0, 640.0), Band(1, 720.0, 610.0), Band(2, 700.0, 880.0)])
+    with pytest.raises(MeasureError):
+        ringmeas.wide_overlap([Band(0, 540.0, 640.0), Band(0, 610.0, 720.0)])
+
+
 def test_gains():
     points = [ringmeas.Point(0.9, 0.9, f, 0.125, 1e-3) for f in (700e6, 706e6, 694e6, 705e6, 695e6)]
     centre, integral, proportional = ringmeas.gains_from(points, 0.05)

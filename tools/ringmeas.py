@@ -11,6 +11,7 @@ RING8 = os.path.join(ROOT, "spice", "ring8.spice")
 
 CONTROL_MARGIN = 0.4
 SPAN_MHZ = (600.0, 800.0)
+WIDE_SPAN_MHZ = (570.0, 840.0)
 STEPS_PER_CYCLE = 50
 WINDOW_CYCLES = 8
 SETTLE_CYCLES = 2
@@ -179,6 +180,23 @@ def overlap_min(bands, span=SPAN_MHZ):
     return min(percent for _, percent in pairs)
 
 
+def wide_overlap(bands, span=WIDE_SPAN_MHZ):
+    """Least overlap in percent of the junctions within span, where the bands must also reach both ends.
+
+    An end that the bands do not reach counts as its shortfall in percent of
+    that end, so the figure is then at most zero, as it is for a gap.
+    """
+    low, high = coverage(bands)
+    figures = [percent for _, percent in overlaps(bands, span)]
+    if low > span[0]:
+        figures.append(-100.0 * (low - span[0]) / span[0])
+    if high < span[1]:
+        figures.append(-100.0 * (span[1] - high) / span[1])
+    if not figures:
+        raise MeasureError(f"no band junction lies within {span[0]:g} to {span[1]:g} MHz")
+    return min(figures)
+
+
 def nearest(values, target):
     """Key of the value nearest target; the lower key wins a tie."""
     if not values:
@@ -216,13 +234,16 @@ def band_bits(band):
     return [(band >> bit) & 1 for bit in range(4)]
 
 
-def deck(header, netlist, band, points, vdd, steps, max_step, waveform="ring.txt"):
+def deck(header, netlist, band, points, vdd, steps, max_step, waveform="ring.txt", includes=()):
     bits = [vdd * bit for bit in band_bits(band)]
     phases = " ".join(f"ph{index}" for index in range(8))
     lines = [
         f"* ring8 at band {band}, {len(points)} control points",
         f'.include "{header}"',
         f'.include "{netlist}"',
+    ]
+    lines += [f'.include "{path}"' for path in includes]
+    lines += [
         "",
         "vdda vdda 0 {vdd}",
         "vlane vlane 0 {vdd}",
@@ -273,7 +294,7 @@ def environment(header, netlist, vdd):
 # measurements
 
 def measure(band, points, workdir, header=None, netlist=None, vdd=None,
-            slow=300e6, fast=2.5e9, name=None, window_cycles=WINDOW_CYCLES):
+            slow=300e6, fast=2.5e9, name=None, window_cycles=WINDOW_CYCLES, includes=()):
     """Frequency, ph1 lag and supply current at each (vint, vprop) point of one band.
 
     slow and fast bound the expected frequencies: the windows hold
@@ -289,7 +310,7 @@ def measure(band, points, workdir, header=None, netlist=None, vdd=None,
     os.makedirs(workdir, exist_ok=True)
     steps = schedule(len(points), slow, window_cycles=window_cycles)
     waveform = f"{name}.txt"
-    text = deck(header, netlist, band, points, vdd, steps, 1.0 / (STEPS_PER_CYCLE * fast), waveform)
+    text = deck(header, netlist, band, points, vdd, steps, 1.0 / (STEPS_PER_CYCLE * fast), waveform, includes)
     spice.run(workdir, name, text, outputs=[waveform])
 
     columns = spice.read_table(os.path.join(workdir, waveform), ["v(ph0)", "v(ph1)", "i(vdda)"])
