@@ -20,9 +20,12 @@ build/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 # the drawn ring, from its own Magic script
 layout: build/layout/ring8.gds
 
+# magic exits 0 when its script stops on an error, so the old layout is removed first and the new one tested
 build/layout/ring8.gds: layout/ring8.tcl
 	mkdir -p build/layout
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ring8.tcl < /dev/null
+	@test -s $@
 
 # co-simulated logic for d_cosim
 COSIM_SOURCES := cosim/gonlane_cosim.sv rtl/reset_sync.sv rtl/regs.sv rtl/seq.sv rtl/gray_counter.sv rtl/monitor.sv rtl/mash.sv rtl/lockdet.sv rtl/gonlane_logic.sv

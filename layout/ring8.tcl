@@ -105,7 +105,14 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# via centres sit on a 10 nm grid, since Magic writes no cut for a via area centred between two 5 nm points
+proc on_grid {v} {
+    return [expr {round($v * 100.0) / 100.0}]
+}
+
 proc via1 {x y {m1_along v}} {
+    set x [on_grid $x]
+    set y [on_grid $y]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     if {$m1_along eq "v"} {
         rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
@@ -116,22 +123,28 @@ proc via1 {x y {m1_along v}} {
 }
 
 proc via2 {x y} {
+    set x [on_grid $x]
+    set y [on_grid $y]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
     rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
 }
 
 proc via3 {x y} {
+    set x [on_grid $x]
+    set y [on_grid $y]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect m3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
 }
 
 proc wire2 {x y1 y2} {
+    set x [on_grid $x]
     rect m2 [expr {$x - 0.14}] $y1 [expr {$x + 0.14}] $y2
 }
 
 proc wire4 {x y1 y2} {
+    set x [on_grid $x]
     rect m4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
 }
 
@@ -323,7 +336,7 @@ proc device {kind w l x nets} {
 proc device_group {devices x {rename {}}} {
     global tap_y row_bottom
     set start $x
-    set x [expr {$x + 0.8}]
+    set x [expr {$x + 0.55}]
     set first 1
     set previous 0
     foreach {kind w l nf d g s} $devices {
@@ -405,21 +418,22 @@ proc caps {names x} {
 }
 
 # stage row, each capacitor pair over the switches of its band
+set group_gap 0.6
 set x 0.5
 foreach {names cap_names} $stage_row {
     set entry_start $x
     foreach run [runs $names] {
-        set x [expr {[device_group $run $x] + 1.6}]
+        set x [expr {[device_group $run $x] + $group_gap}]
     }
     if {$cap_names ne {}} {
-        set needed -1.44
+        set needed 0
         foreach name $cap_names {set needed [expr {$needed + [cap_width $name] + 1.44}]}
-        set span [expr {$x - 1.6 - $entry_start}]
+        set span [expr {$x - $group_gap - $entry_start}]
         if {$span < $needed} {
-            set x [expr {$entry_start + $needed + 1.6}]
+            set x [expr {$entry_start + $needed + $group_gap}]
             set span $needed
         }
-        caps $cap_names [expr {$entry_start + ($span - $needed) / 2.0}]
+        caps $cap_names [expr {$entry_start + ($span - $needed + 1.44) / 2.0}]
     }
 }
 
@@ -438,7 +452,7 @@ foreach {kind names} {pfet {M1 M3} nfet {M2 M4}} {
             lappend run $k2 $w $l $nf {*}$nets
         }
     }
-    set x [expr {[device_group $run $x] + 1.6}]
+    set x [expr {[device_group $run $x] + $group_gap}]
 }
 
 # output risers to the band
