@@ -72,7 +72,7 @@ set stage_row {
 set unit_buffers {0 outp 1 outp 2 outn 3 outn}
 
 # metal3 track rows, the first one nearest the band; nets on one row must not overlap
-set gate_tracks {outn {} outp}
+set gate_tracks {{} outn {} {} outp}
 set outer_tracks {
     {swp0 swp1 swp2 swp3 mid_0} {swn0 swn1 swn2 swn3 out_0}
     {en0 mid_1} {en1 out_1} {en2 mid_2} {en3 out_2} {tail mid_3} out_3
