@@ -306,11 +306,22 @@ proc drop {net x y} {
 
 # place one device and connect its three terminals
 proc device {kind w l x nets} {
-    global row_bottom
+    global row_bottom row_top
     lassign $nets drain gate source
     if {[channel_of $gate] eq "outer"} {set side n} else {set side s}
     set half [expr {$w / 2.0}]
-    if {$side eq "s"} {set y [expr {$row_bottom + $half + [gate_y $kind] + 0.13}]} else {set y [expr {$row_bottom + $half + 0.13}]}
+    if {$side eq "s"} {set reach [expr {$half + [gate_y $kind] + 0.13}]} else {set reach [expr {$half + 0.13}]}
+
+    # a device with no ring-node terminal stands on the outer edge instead, which keeps the switch nodes short
+    set outer 1
+    foreach net $nets {
+        if {[channel_of $net] ne "outer"} {set outer 0}
+    }
+    if {$outer} {
+        set y [expr {$row_top - $w - 0.26 - [gate_y $kind] + $reach}]
+    } else {
+        set y [expr {$row_bottom + $reach}]
+    }
 
     # the generator centres the bounding box, which the one gate contact makes longer on its side
     set shift [expr {([gate_y $kind] + 0.035) / 2.0}]
