@@ -58,14 +58,15 @@ set buffer_devices {
     M4 nfet 1.5 0.15 1 out mid vss
 }
 
-# row order of a unit: devices in runs of one kind, and the capacitors drawn over them
+# row order of a unit: devices in runs of one kind, and the capacitors drawn over them;
+# buffer k of the unit is named bk_M1 to bk_M4 and fills the room under the larger capacitors
 set stage_row {
-    {M1 M2 M7 M8 M9 M11 M15 M19 M23} {}
-    {M5 M3 M4 M6 M10 M14 M18 M22}    {}
-    {M12 M13 M26 M27}                {C1 C2}
-    {M16 M17 M28 M29}                {C3 C4}
-    {M20 M21 M30 M31}                {C5 C6}
-    {M24 M25 M32 M33}                {C7 C8}
+    {M1 M2 M7 M8 M9 M11 M15 M19 M23}             {}
+    {M5 M3 M4 M6 M10 M14 M18 M22}                {}
+    {b1_M2 b1_M4 M12 M13 M26 M27 b1_M1 b1_M3}    {C1 C2}
+    {b0_M2 b0_M4 M16 M17 M28 M29 b0_M1 b0_M3}    {C3 C4}
+    {b2_M2 b2_M4 M20 M21 M30 M31 b2_M1 b2_M3}    {C5 C6}
+    {b3_M2 b3_M4 M24 M25 M32 M33 b3_M1 b3_M3}    {C7 C8}
 }
 
 # the four buffers of a unit, with the stage node that each one reads
@@ -74,9 +75,8 @@ set unit_buffers {0 outp 1 outp 2 outn 3 outn}
 # metal3 track rows, the first one nearest the band; nets on one row must not overlap
 set gate_tracks {{} outn {} {} outp}
 set outer_tracks {
-    {swp0 swp1 swp2 swp3 mid_0} {swn0 swn1 swn2 swn3 out_0}
-    {en0 mid_1} {en1 out_1} {en2 mid_2} {en3 out_2} {tail mid_3} out_3
-    b0 b1 b2 b3 vint vprop vdda vss
+    {swp0 swp1 swp2 swp3} {swn0 swn1 swn2 swn3} {mid_0 mid_1 mid_2 mid_3} {out_0 out_1 out_2 out_3}
+    en0 en1 en2 en3 tail b0 b1 b2 b3 vint vprop vdda vss
 }
 set shared_nets {vdda vint vprop b0 b1 b2 b3 vss}
 
@@ -210,6 +210,17 @@ array set device_info {}
 foreach {name kind w l nf d g s} $stage_devices {
     set device_info($name) [list $kind $w $l $nf $d $g $s]
 }
+foreach {k node} $unit_buffers {
+    set rename [list in $node mid mid_$k out out_$k]
+    foreach {name kind w l nf d g s} $buffer_devices {
+        set nets {}
+        foreach net [list $d $g $s] {
+            if {[dict exists $rename $net]} {set net [dict get $rename $net]}
+            lappend nets $net
+        }
+        set device_info(b${k}_$name) [list $kind $w $l $nf {*}$nets]
+    }
+}
 
 proc gate_y {kind} {
     if {$kind eq "pfet"} {return 0.32}
@@ -261,7 +272,7 @@ proc channel_of {net} {
 }
 
 # nets that must carry the same wire run their stubs to the farthest track of their group
-set equal_groups {{outp outn} {mid_0 mid_1 mid_2 mid_3 out_0 out_1 out_2 out_3}}
+set equal_groups {{outp outn}}
 array set stub_end {}
 foreach group $equal_groups {
     set ys {}
@@ -411,20 +422,29 @@ proc cap_width {name} {
 # band capacitors from x, top plate south to its ring node and bottom plate north to its switch node on metal4
 proc caps {names x} {
     global cap_info cap_y node_depth
+    set flip 0
     foreach name $names {
         lassign $cap_info($name) w l top bottom
-        set cx [expr {$x + $w / 2.0 + 0.2}]
 
-        # the generator centres the plate with its contact column 1.4 um east of the plate, so the plate lies 0.73 um west of the cell origin
-        place [cap_cell $w $l] [expr {$cx + 0.73}] $cap_y
+        # the generator centres the plate with its contact column 1.4 um east of it, so the plate lies 0.73 um
+        # west of the cell origin; the second capacitor of a pair is mirrored so that both contacts face the switches
+        if {$flip} {
+            set cx [expr {$x + $w / 2.0 + 1.66}]
+            place [cap_cell $w $l] [expr {$cx - 0.73}] $cap_y h
+            set bottom_x [expr {$cx - $w / 2.0 - 1.4}]
+        } else {
+            set cx [expr {$x + $w / 2.0 + 0.2}]
+            place [cap_cell $w $l] [expr {$cx + 0.73}] $cap_y
+            set bottom_x [expr {$cx + $w / 2.0 + 1.4}]
+        }
         wire4 $cx $node_depth $cap_y
         via3 $cx [track_y $top]
         touch $top $cx
-        set bottom_x [expr {$cx + $w / 2.0 + 1.4}]
         wire4 $bottom_x $cap_y [track_y $bottom]
         via3 $bottom_x [track_y $bottom]
         touch $bottom $bottom_x
         set x [expr {$x + [cap_width $name] + 1.44}]
+        set flip [expr {!$flip}]
     }
 }
 
@@ -446,24 +466,6 @@ foreach {names cap_names} $stage_row {
         }
         caps $cap_names [expr {$entry_start + ($span - $needed + 1.44) / 2.0}]
     }
-}
-
-# buffers, PMOS then NMOS
-foreach {kind names} {pfet {M1 M3} nfet {M2 M4}} {
-    set run {}
-    foreach {k node} $unit_buffers {
-        foreach {name k2 w l nf d g s} $buffer_devices {
-            if {$name ni $names} continue
-            set rename [list in $node mid mid_$k out out_$k]
-            set nets {}
-            foreach net [list $d $g $s] {
-                if {[dict exists $rename $net]} {set net [dict get $rename $net]}
-                lappend nets $net
-            }
-            lappend run $k2 $w $l $nf {*}$nets
-        }
-    }
-    set x [expr {[device_group $run $x] + $group_gap}]
 }
 
 # output risers to the band
