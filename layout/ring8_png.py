@@ -36,7 +36,10 @@ for (layer, datatype), (frame, fill) in colours.items():
     view.insert_layer(view.end_layers(), props)
 view.max_hier()
 view.zoom_fit()
-view.save_image_with_options("doc/ring8_layout.png", 1600, 480, 0, 0, 0, db.DBox(), False)
+box = layout.top_cell().dbbox()
+width = 1600
+height = int(width * box.height() / box.width()) + 20
+view.save_image_with_options("doc/ring8_layout.png", width, height, 0, 0, 0, db.DBox(), False)
 
 # a text chunk right after the header says that the image is generated
 with open("doc/ring8_layout.png", "rb") as handle:
