@@ -1,0 +1,39 @@
+Slow ring after extraction
+==========================
+
+What failed
+-----------
+
+The ring bench's range mode on the first extracted ring8 (signoff sim
+signoff/ring8.toml ring at tt_27C_1v80, layout of commit 66b8f37, schematic
+sizes of 97320d0) covered 231 to 382 MHz, where the schematic covers 326 to
+1181 MHz. The wide overlap read -54.5 %.
+
+Cause
+-----
+
+The first floorplan gave each ring node about 45 fF of wire against the
+schematic's 5 fF estimate, and each band switch node 12 to 17 fF against
+none. A switch node sits on its ring node through the shorting PMOS while its
+bit is high, so at band 15 all four switch nodes of a side add to the ring
+node as well. The stage's own junction and gate capacitance at band 15 is
+small by comparison, so the top fell most.
+
+Fix
+---
+
+The layout was reworked in steps, each checked by extraction:
+
+* Only outp and outn run in the band-side channel, with an empty track on
+  both sides, and the devices with a ring-node terminal stand on that side of
+  the row.
+* Each band's switches and shorting PMOS sit under its two capacitors, whose
+  bottom-plate contacts face them, and devices with no ring-node terminal
+  stand on the outer side of the row.
+* The buffers fill the room under the capacitors, which cut the unit from
+  116 to 95 um.
+
+Each ring node now carries about 30 fF (8.2 fF of it to its complement) and
+each switch node 4 to 10 fF (layout of commit 022c04b). The same bench gave
+255.3 to 523.8 MHz. The rest of the gap is left to the ring's sizing, which
+now takes the extracted capacitances as its wire estimates.
