@@ -13,11 +13,11 @@ Cause
 -----
 
 The first floorplan gave each ring node about 45 fF of wire against the
-schematic's 5 fF estimate, and each band switch node 12 to 17 fF against
+schematic's 5 fF estimate, and each band switch node 10 to 15 fF against
 none. A switch node sits on its ring node through the shorting PMOS while its
 bit is high, so at band 15 all four switch nodes of a side add to the ring
-node as well. The stage's own junction and gate capacitance at band 15 is
-small by comparison, so the top fell most.
+node as well. Band 15 has no capacitor switched in, so the added wire weighs
+most there, and the top fell most.
 
 Fix
 ---
