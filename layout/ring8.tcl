@@ -73,7 +73,7 @@ set stage_row {
 set unit_buffers {0 outp 1 outp 2 outn 3 outn}
 
 # metal3 track rows, the first one nearest the band; nets on one row must not overlap
-set gate_tracks {{} outn {} {} outp}
+set gate_tracks {{inp inn} outn {} {} outp}
 set outer_tracks {
     {swp0 swp1 swp2 swp3} {swn0 swn1 swn2 swn3} {mid_0 mid_1 mid_2 mid_3} {out_0 out_1 out_2 out_3}
     en0 en1 en2 en3 tail b0 b1 b2 b3 vint vprop vdda vss
@@ -267,7 +267,6 @@ proc track_y {net} {
 proc channel_of {net} {
     global track_row
     if {[info exists track_row($net)]} {return [lindex $track_row($net) 0]}
-    if {$net in {inp inn}} {return pin}
     error "net $net has no track"
 }
 
@@ -297,19 +296,19 @@ proc touch {net x} {
     }
 }
 
-# vertical metal2 from a via1 at (x, y) to the net's track or pin
+# vertical metal2 from a via1 at (x, y) to the net's track
 array set pin_x {}
 proc drop {net x y} {
     global stub_end pin_x
-    set channel [channel_of $net]
-    if {$channel eq "pin"} {
-        wire2 $x 0 $y
-        set pin_x($net) $x
-        return
-    }
     set ty [track_y $net]
     set end $ty
     if {[info exists stub_end($net)]} {set end $stub_end($net)}
+
+    # the first gate of the input pair also runs on to the unit's edge, where the band picks it up
+    if {$net in {inp inn} && ![info exists pin_x($net)]} {
+        set pin_x($net) $x
+        set end 0
+    }
     wire2 $x $end $y
     via2 $x $ty
     touch $net $x
@@ -480,15 +479,16 @@ foreach net {outp outn} {
 }
 set unit_width [expr {$x + 0.4}]
 
-# tracks, with a check that nets sharing a row stay apart
+# tracks, at least 0.76 um long for the metal3 area rule, with a check that nets sharing a row stay apart
 foreach net [array names track_span] {
     lassign $track_span($net) lo hi
     if {$net in $shared_nets} {
         set lo 0
         set hi $unit_width
     } else {
-        set lo [expr {$lo - 0.21}]
-        set hi [expr {$hi + 0.21}]
+        set grow [expr {max(0.21, (0.76 - ($hi - $lo)) / 2.0)}]
+        set lo [expr {$lo - $grow}]
+        set hi [expr {$hi + $grow}]
     }
     set track_extent($net) [list $lo $hi]
     set y [track_y $net]
