@@ -1,7 +1,7 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ring8.tcl
 # writes build/layout/ring8.gds
 
-# ring stage devices in row order: name kind W L fingers drain gate source
+# ring stage devices as in xschem/ring_stage.sch: name kind (nfet, pfet, nfet_lvt, pfet_lvt) W L fingers drain gate source
 set stage_devices {
     M1  nfet 5    0.15 1 outn inp   tail
     M2  nfet 5    0.15 1 outp inn   tail
@@ -164,7 +164,9 @@ proc device_cell {kind w l side} {
         set parent [cellname list self]
         load $name -silent
         box values 0 0 0 0
-        set device sky130_fd_pr__${kind}_01v8
+        lassign [split $kind _] type flavour
+        set device sky130_fd_pr__${type}_01v8
+        if {$flavour ne ""} {append device _$flavour}
         if {$side eq "n"} {set contacts {topc 1 botc 0}} else {set contacts {topc 0 botc 1}}
         set params [dict merge [sky130::${device}_defaults] [list w $w l $l nf 1 guard 0] $contacts]
         sky130::${device}_draw $params
@@ -223,7 +225,7 @@ foreach {k node} $unit_buffers {
 }
 
 proc gate_y {kind} {
-    if {$kind eq "pfet"} {return 0.32}
+    if {[string match pfet* $kind]} {return 0.32}
     return 0.275
 }
 
@@ -379,9 +381,22 @@ proc device_group {devices x {rename {}}} {
     }
     set end [expr {$x + $previous / 2.0 + 0.775}]
 
-    # tap strip on the outer side, n-well over a PMOS run
+    # tap strip on the outer side, n-well over a PMOS run, both joined to a run of the same type just before
+    global previous_run
+    lassign $previous_run previous_type previous_end
+    set type [string range $kind 0 3]
+    if {$type eq $previous_type} {
+        if {$type eq "pfet"} {
+            rect nsd $previous_end [expr {$tap_y - 0.085}] $start [expr {$tap_y + 0.085}]
+            rect nwell $previous_end [expr {$row_bottom - 0.3}] $start [expr {$tap_y + 0.4}]
+        } else {
+            rect psd $previous_end [expr {$tap_y - 0.085}] $start [expr {$tap_y + 0.085}]
+        }
+        rect li $previous_end [expr {$tap_y - 0.085}] $start [expr {$tap_y + 0.085}]
+    }
+    set previous_run [list $type $end]
     set tx [expr {$start + 0.385}]
-    if {$kind eq "pfet"} {
+    if {$type eq "pfet"} {
         tap_strip n $start $end $tap_y
         via1 $tx $tap_y h
         drop vdda $tx $tap_y
@@ -449,6 +464,7 @@ proc caps {names x} {
 
 # stage row, each capacitor pair over the switches of its band
 set group_gap 0.6
+set previous_run {none 0}
 set x 0.5
 foreach {names cap_names} $stage_row {
     set entry_start $x
