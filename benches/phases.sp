@@ -68,8 +68,8 @@ let vint_now = half
 let vint_low = 0.2
 let vint_high = supply - 0.2
 
-* each probe runs for its cycles at the period in bound, so a band 15 below 600 MHz fails its measure
-let bound = 1 / (0.75 * target)
+* each probe runs for its cycles at the period in bound, so a band 15 below 400 MHz fails its measure
+let bound = 1 / (0.5 * target)
 let probe_first = 1
 let probe_frequency = 0
 let top_period = 0
@@ -188,6 +188,10 @@ while stage lt 4
       else
         let slope = (probe_frequency - last_frequency) / (vint_now - last_vint)
       end
+      if slope le 0
+        echo "error: the frequency of band $&band does not rise with vint"
+        quit 1
+      end
       let last_vint = vint_now
       let last_frequency = probe_frequency
       let vint_now = vint_now + (target - probe_frequency) / slope
@@ -201,7 +205,18 @@ while stage lt 4
         echo "error: 800 MHz lies outside the control range of band $&band"
         quit 1
       end
-      let bound = 1.2 * target_period
+
+      * a probe at either limit of vint may be far from 800 MHz, so it runs longer
+      let bound = 1.3 * target_period
+      if probe_frequency lt target
+        let bound = 1.3 / probe_frequency
+      end
+      if vint_now eq vint_low
+        let bound = 2 * bound
+      end
+      if vint_now eq vint_high
+        let bound = 2 * bound
+      end
     end
   end
 
