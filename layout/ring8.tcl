@@ -1,53 +1,54 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ring8.tcl
 # writes build/layout/ring8.gds
 
-# ring stage devices as in xschem/ring_stage.sch: name kind (nfet, pfet, nfet_lvt, pfet_lvt) W L fingers drain gate source
+# ring stage devices as in xschem/ring_stage.sch: name kind (nfet, pfet, nfet_lvt, pfet_lvt) W L fingers drain gate source;
+# fingers are the layout's own split, which keeps every finger within the height that the largest capacitor sets
 set stage_devices {
-    M1  nfet 5    0.15 1 outn inp   tail
-    M2  nfet 5    0.15 1 outp inn   tail
-    M7  nfet 3.1  0.5  1 tail vdda  vss
-    M8  nfet 3.3  0.5  1 tail vint  vss
-    M9  nfet 2.65 0.5  1 tail vprop vss
-    M11 nfet 0.42 0.15 1 en0  b0    vss
-    M15 nfet 0.42 0.15 1 en1  b1    vss
-    M19 nfet 0.42 0.15 1 en2  b2    vss
-    M23 nfet 0.42 0.15 1 en3  b3    vss
-    M12 nfet 0.42 0.15 1 swp0 en0   vss
-    M13 nfet 0.42 0.15 1 swn0 en0   vss
-    M16 nfet 0.5  0.15 1 swp1 en1   vss
-    M17 nfet 0.5  0.15 1 swn1 en1   vss
-    M20 nfet 1    0.15 1 swp2 en2   vss
-    M21 nfet 1    0.15 1 swn2 en2   vss
-    M24 nfet 2    0.15 1 swp3 en3   vss
-    M25 nfet 2    0.15 1 swn3 en3   vss
-    M5  pfet 5    0.15 1 outn outn  vdda
-    M3  pfet 2.5  0.15 1 outn outp  vdda
-    M4  pfet 2.5  0.15 1 outp outn  vdda
-    M6  pfet 5    0.15 1 outp outp  vdda
-    M26 pfet 0.42 0.15 1 swp0 en0   outp
-    M27 pfet 0.42 0.15 1 swn0 en0   outn
-    M28 pfet 0.42 0.15 1 swp1 en1   outp
-    M29 pfet 0.42 0.15 1 swn1 en1   outn
-    M30 pfet 0.42 0.15 1 swp2 en2   outp
-    M31 pfet 0.42 0.15 1 swn2 en2   outn
-    M32 pfet 0.42 0.15 1 swp3 en3   outp
-    M33 pfet 0.42 0.15 1 swn3 en3   outn
-    M10 pfet 0.84 0.15 1 en0  b0    vdda
-    M14 pfet 0.84 0.15 1 en1  b1    vdda
-    M18 pfet 0.84 0.15 1 en2  b2    vdda
-    M22 pfet 0.84 0.15 1 en3  b3    vdda
+    M1  nfet_lvt 13   0.15 2 outn inp   tail
+    M2  nfet_lvt 13   0.15 2 outp inn   tail
+    M7  nfet_lvt 7.4  1    1 tail vdda  vss
+    M8  nfet_lvt 19.5 1    2 tail vint  vss
+    M9  nfet_lvt 14.8 1    2 tail vprop vss
+    M11 nfet     0.42 0.15 1 en0  b0    vss
+    M15 nfet     0.42 0.15 1 en1  b1    vss
+    M19 nfet     0.42 0.15 1 en2  b2    vss
+    M23 nfet     0.42 0.15 1 en3  b3    vss
+    M12 nfet     1.2  0.15 1 swp0 en0   vss
+    M13 nfet     1.2  0.15 1 swn0 en0   vss
+    M16 nfet     2.2  0.15 1 swp1 en1   vss
+    M17 nfet     2.2  0.15 1 swn1 en1   vss
+    M20 nfet     4.4  0.15 1 swp2 en2   vss
+    M21 nfet     4.4  0.15 1 swn2 en2   vss
+    M24 nfet     9    0.15 1 swp3 en3   vss
+    M25 nfet     9    0.15 1 swn3 en3   vss
+    M5  pfet_lvt 13   0.35 2 outn outn  vdda
+    M3  pfet_lvt 6.5  0.35 1 outn outp  vdda
+    M4  pfet_lvt 6.5  0.35 1 outp outn  vdda
+    M6  pfet_lvt 13   0.35 2 outp outp  vdda
+    M26 pfet     0.42 0.15 1 swp0 en0   outp
+    M27 pfet     0.42 0.15 1 swn0 en0   outn
+    M28 pfet     0.42 0.15 1 swp1 en1   outp
+    M29 pfet     0.42 0.15 1 swn1 en1   outn
+    M30 pfet     0.42 0.15 1 swp2 en2   outp
+    M31 pfet     0.42 0.15 1 swn2 en2   outn
+    M32 pfet     0.42 0.15 1 swp3 en3   outp
+    M33 pfet     0.42 0.15 1 swn3 en3   outn
+    M10 pfet     0.84 0.15 1 en0  b0    vdda
+    M14 pfet     0.84 0.15 1 en1  b1    vdda
+    M18 pfet     0.84 0.15 1 en2  b2    vdda
+    M22 pfet     0.84 0.15 1 en3  b3    vdda
 }
 
 # band capacitors: name W L top bottom
 set stage_caps {
-    C1 1.555 1.555 outp swp0
-    C2 1.555 1.555 outn swn0
-    C3 2.21  2.21  outp swp1
-    C4 2.21  2.21  outn swn1
-    C5 3.127 3.127 outp swp2
-    C6 3.127 3.127 outn swn2
-    C7 4.43  4.43  outp swp3
-    C8 4.43  4.43  outn swn3
+    C1 3.45 3.45 outp swp0
+    C2 3.45 3.45 outn swn0
+    C3 4.75 4.75 outp swp1
+    C4 4.75 4.75 outn swn1
+    C5 6.7  6.7  outp swp2
+    C6 6.7  6.7  outn swn2
+    C7 9.45 9.45 outp swp3
+    C8 9.45 9.45 outn swn3
 }
 
 # phase buffer devices: name kind W L fingers drain gate source
