@@ -57,6 +57,9 @@ set num_threads=1
 * search state, made before the first analysis so that it lives in the const plot
 let target = 800e6
 let target_period = 1 / target
+
+* the coarse probes read 0.06 to 0.19 % slower than the measuring run, so they aim 0.12 % low
+let aim = 0.9988 * target
 let coarse_step = 25e-12
 let fine_step = target_period / 200
 let cycles = 4
@@ -68,9 +71,8 @@ let vint_now = half
 let vint_low = 0.2
 let vint_high = supply - 0.2
 
-* each probe runs for its cycles at the period in bound, so a band 15 below 400 MHz fails its measure
-let bound = 1 / (0.5 * target)
-let probe_first = 1
+* each probe runs for its cycles at the period in bound, so a band 15 below 500 MHz fails its measure
+let bound = 1 / (0.625 * target)
 let probe_frequency = 0
 let top_period = 0
 let second_band = 0
@@ -99,12 +101,11 @@ while stage lt 4
   let probes = probes + 1
 
   if stage lt 3
-    * the band search reads the first cycle, which is within 0.3 % of the steady period
-    let probe_last = probe_first + 1
-    let stop = 0.2e-9 + (probe_first + 0.5) * bound
+    * the first cycle after the start runs up to 2 % slow, the second within 0.05 % of the steady period
+    let stop = 0.2e-9 + 2.5 * bound
     tran $&coarse_step $&stop 0 $&coarse_step
-    meas tran probe_start when v(ph0)=$&half rise=$&probe_first
-    meas tran probe_stop when v(ph0)=$&half rise=$&probe_last
+    meas tran probe_start when v(ph0)=$&half rise=2
+    meas tran probe_stop when v(ph0)=$&half rise=3
     let probe_frequency = 1 / (probe_stop - probe_start)
     echo "probe $&probes: band $&band, vint $&vint_now V, $&probe_frequency Hz"
   else
@@ -120,7 +121,7 @@ while stage lt 4
     echo "run $&fine_runs: band $&band, vint $&vint_now V, $&probe_frequency Hz"
   end
 
-  * band: period taken as linear in the code, from band 15 and one guess
+  * band: period taken as linear in the code, from band 15 and a guess of 13 % of its period a step
   if stage eq 1.5
     let stage = 2
   end
@@ -130,7 +131,7 @@ while stage lt 4
       if top_period ge target_period
         let stage = 2
       else
-        let second_band = floor(15.5 - (target_period / top_period - 1) / 0.1)
+        let second_band = floor(15.5 - (target_period / top_period - 1) / 0.13)
         if second_band gt 14
           let second_band = 14
         end
@@ -173,18 +174,17 @@ while stage lt 4
     end
   end
 
-  * vint: secant from mid-supply, its first step from a typical gain of 20 % a volt
+  * vint: secant from mid-supply, its first step from a typical gain of 30 % a volt
   if stage eq 2
-    let probe_first = 2
     if probes gt 12
       echo "error: no vint in band $&band gave 800 MHz in 12 runs"
       quit 1
     end
-    if abs(probe_frequency / target - 1) lt 3e-4
+    if abs(probe_frequency / aim - 1) lt 2e-4
       let stage = 3
     else
       if last_frequency eq 0
-        let slope = 0.2 * probe_frequency
+        let slope = 0.3 * probe_frequency
       else
         let slope = (probe_frequency - last_frequency) / (vint_now - last_vint)
       end
@@ -194,7 +194,7 @@ while stage lt 4
       end
       let last_vint = vint_now
       let last_frequency = probe_frequency
-      let vint_now = vint_now + (target - probe_frequency) / slope
+      let vint_now = vint_now + (aim - probe_frequency) / slope
       if vint_now lt vint_low
         let vint_now = vint_low
       end
@@ -231,7 +231,7 @@ while stage lt 4
         quit 1
       end
       if slope eq 0
-        let slope = 0.2 * probe_frequency
+        let slope = 0.3 * probe_frequency
       end
       let vint_now = vint_now + (target - probe_frequency) / slope
     end
