@@ -3,14 +3,19 @@ Layout of ring8
 
 ring8 is drawn in Magic by one script, layout/ring8.tcl, which ``make layout``
 runs into build/layout/ring8.gds. Every transistor and MIM capacitor comes from
-the PDK's own Magic generators (sky130::sky130_fd_pr__nfet_01v8_draw,
-sky130::sky130_fd_pr__pfet_01v8_draw and
-sky130::sky130_fd_pr__cap_mim_m3_1_draw), one cell for each size and gate
-side. The wiring is drawn by the script's own few procedures. Device sizes sit
-in tables at the top of the script (name, kind, W, L, fingers and nets), with
-the row order in a separate list, and the placement is computed from each
-device's size. A new size is therefore an edit of one table line. A device of
-several fingers is drawn as that many single-finger devices side by side.
+the PDK's own Magic generators (sky130::sky130_fd_pr__nfet_01v8_draw, its PMOS
+and low-threshold counterparts, and sky130::sky130_fd_pr__cap_mim_m3_1_draw),
+one cell for each size and gate side. The wiring is drawn by the script's own
+few procedures. Device sizes sit in tables at the top of the script (name,
+kind, W, L, fingers and nets), with the row order in a separate list, and the
+placement is computed from each device's size. A new size is therefore an
+edit of one table line.
+
+The fingers column is the layout's own split of a device. A device of several
+fingers is drawn as that many single-finger devices side by side, which LVS
+merges into the schematic's one device. The split keeps every finger within
+the height that the largest capacitor sets for the row (W = 13 um and wider
+are drawn in two fingers).
 
 .. image:: ring8_layout.png
 
@@ -78,44 +83,75 @@ nodes 1 to 7 are the same cell with unlabelled outputs.
 Checks
 ------
 
-``signoff run signoff/ring8.toml --only drc,lvs,pex`` on the layout of commit
-022c04b gave zero DRC errors in the kit's KLayout deck and in Magic's full
-rules, an LVS match and a capacitance-only extraction. The block measures
-ring8.area_um2 = 9687.5 um2 (194.9 by 49.7 um).
+``signoff run signoff/ring8.toml -j 1`` on the layout of commit 19303ce, with
+the stage sizes of 2b92a1f, gave zero DRC errors in the kit's KLayout deck and
+in Magic's full rules, an LVS match and a capacitance-only extraction, and the
+fault below was caught. The block measures ring8.area_um2 = 15598 um2 (261.1
+by 59.7 um). The lock check passed with the note that this configuration
+includes no locked limits file, so its limits are its own.
+
+The row ring8_range runs the ring bench's range mode on the extracted
+netlist:
+
+.. list-table:: ring8_range on the extracted ring (layout of commit 19303ce)
+   :header-rows: 1
+
+   * - Corner
+     - Lowest (MHz)
+     - Highest (MHz)
+     - wide_overlap_pct (at least 4)
+   * - tt_27C_1v80
+     - 302.0
+     - 1074.0
+     - 13.02 (met)
+   * - ss_125C_1v71
+     - 191.8
+     - 749.5
+     - -10.77 (missed)
+   * - ff_n40C_1v89
+     - 505.3
+     - 1620.4
+     - 15.53 (met)
+
+At ss_125C_1v71 the fastest band ends at 749.5 MHz, short of the 840 MHz that
+the wide span asks.
 
 ``signoff extract signoff/ring8.toml ring8`` writes build/extracted/ring8.spice.
 The table lists each net's wire capacitance in that netlist, summed over every
 capacitor on the net, coupling included. Device junctions and the MIM
 capacitors themselves are not part of it.
 
-.. list-table:: Extracted wire capacitance (layout of commit 022c04b)
+.. list-table:: Extracted wire capacitance (layout of commit 19303ce)
    :header-rows: 1
 
    * - Nets
      - Capacitance (fF)
    * - r0 to r3 (stage outp)
-     - 29.87 to 30.10
+     - 54.78 to 55.13
    * - r4 to r7 (stage outn)
-     - 30.27 to 30.46
+     - 55.78 to 55.97
    * - coupling of r(k) to r(k+4)
-     - 8.10 to 8.30
+     - 9.82 to 10.19
    * - swp0, swp1, swp2, swp3 (stage 1)
-     - 4.12, 4.74, 6.06, 8.40
+     - 7.05, 8.93, 13.01, 23.46
    * - swn0, swn1, swn2, swn3 (stage 1)
-     - 5.03, 5.82, 7.22, 9.65
+     - 8.47, 10.57, 14.25, 21.25
    * - ph0 to ph3
-     - 5.26
+     - 5.38
    * - ph4 to ph7
-     - 5.24
-   * - fvco
-     - 5.57
+     - 5.35
+   * - fvco, match1 to match3
+     - 5.69
+   * - match4 to match7
+     - 5.46
 
 The coupling between the two outputs of a stage is part of each node's total
 and acts about twice over, because the two nodes swing in opposite
-directions. A switch node sits on its ring node through the shorting PMOS
-while its bit is high.
+directions. Each switch node's total includes the fringe of its capacitor to
+the ring node (9.29 fF for swp3), which the shorting PMOS takes out while the
+bit is high. A switch node sits on its ring node through that PMOS.
 
 The fault layout_ring8_switch_drain (tests/faults/layout_ring8_switch_drain.patch)
-puts the drain of M13 on swp0 in the device table. ``signoff run
-signoff/ring8.toml --only faults`` rebuilt the layout with it, and LVS failed
-with 96 NMOS devices in the layout against 100 in the schematic.
+puts the drain of M13 on swp0 in the device table. The run rebuilt the layout
+with it, and LVS failed with 76 NMOS devices in the layout against 80 in the
+schematic (parallel devices counted as one).

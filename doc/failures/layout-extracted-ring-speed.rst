@@ -35,5 +35,9 @@ The layout was reworked in steps, each checked by extraction:
 
 Each ring node now carries about 30 fF (8.2 fF of it to its complement) and
 each switch node 4 to 10 fF (layout of commit 022c04b). The same bench gave
-255.3 to 523.8 MHz. The rest of the gap is left to the ring's sizing, which
-now takes the extracted capacitances as its wire estimates.
+255.3 to 523.8 MHz. The rest of the gap was left to the ring's sizing, which
+took the extracted capacitances as its wire estimates. With the stage sizes of
+2b92a1f (layout of commit 19303ce) the ring nodes carry about 55 fF, and the
+range mode gave 302.0 to 1074.0 MHz at tt_27C_1v80 and 505.3 to 1620.4 MHz at
+ff_n40C_1v89, but only 191.8 to 749.5 MHz at ss_125C_1v71, so ring8_range is
+still missed there.
