@@ -61,9 +61,11 @@ lie on a 10 nm grid (failure note "Vias with no cut").
 Taps and supplies
 -----------------
 
-Every run of one device kind has its own tap strip on the outer side of the
-row. NMOS runs have a substrate tap tied to vss, and each PMOS run sits in its
-own n-well with a tap tied to vdda. vss is the only ground. The shared nets
+Every run of one device kind has a tap strip on the outer side of the row,
+joined to the strip of the run before it where both are of one type (a
+low-threshold NMOS run beside a standard one, for example). NMOS runs have a
+substrate tap tied to vss, and PMOS runs sit in an n-well with a tap tied to
+vdda. vss is the only ground. The shared nets
 (vdda, vss, vint, vprop and b0 to b3) run through all units of a row and join
 the two rows on metal2 connectors west of the units, where their ports are
 labelled. vss also ties the two shields of the band. The phase outputs and
