@@ -99,6 +99,7 @@ while stage lt 4
   alter vb3 dc=$&level3
   alter vint dc=$&vint_now
   let probes = probes + 1
+  let probe_frequency = 0
 
   if stage lt 3
     * the first cycle after the start runs up to 2 % slow, the second within 0.05 % of the steady period
@@ -119,6 +120,12 @@ while stage lt 4
     let probe_frequency = 1 / period
     let fine_runs = fine_runs + 1
     echo "run $&fine_runs: band $&band, vint $&vint_now V, $&probe_frequency Hz"
+  end
+
+  * ngspice goes on after a failed measure, so the search stops here
+  if probe_frequency le 0
+    echo "error: transient $&probes gave too few edges on ph0"
+    quit 1
   end
 
   * band: period taken as linear in the code, from band 15 and a guess of 13 % of its period a step
