@@ -101,7 +101,7 @@ Results
 -------
 
 The figures below are from ring8 at commit 2b92a1f, its schematic with the
-wire estimates of that commit, and benches/phases.sp at commit 5de62ac.
+wire estimates of that commit, and benches/phases.sp at commit eb9f525.
 
 The nominal run (``signoff sim signoff/gonlane.toml phases --corner
 tt_27C_1v80 --samples 0``) found band 12 at vint = 0.8322 V and read
@@ -325,11 +325,12 @@ Run time
 --------
 
 In the mismatch run on the schematic every sample took five search transients
-and one measuring run, and ngspice reported 15.7 to 31.1 s of analysis time a
-sample (21.9 s on average) on a machine shared with other simulations. The
-whole run of 20 samples took 7 min 54 s. On the extracted ring a sample took
-four or five search transients and one measuring run, and 11.9 to 20.2 s
-(15.8 s on average).
+and one measuring run, and ngspice reported 12.9 to 20.1 s of analysis time a
+sample (16.3 s on average). The whole run of 20 samples took 5 min 55 s. The
+same search had taken 15.7 to 31.1 s a sample in an earlier run, while the
+machine carried more simulations of other blocks. On the extracted ring a
+sample took four or five search transients and one measuring run, and 11.9 to
+20.2 s (15.8 s on average).
 
 Spread over the samples
 -----------------------
