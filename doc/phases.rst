@@ -110,6 +110,11 @@ spacing 8). The ring-node estimates differ between r0 to r3 (21.7 to 21.9 fF)
 and r4 to r7 (22.0 to 22.3 fF), which accounts for a nominal error of this
 order.
 
+Nominal runs at the other corners found 800 MHz as well, although the row
+holds at the typical corner alone. At ss_125C_1v71 the search chose band 15
+at vint = 0.898 V (worst error 2.68 ps), and at ff_n40C_1v89 band 5 at
+1.0005 V (0.63 ps), where a second measuring run was needed.
+
 The mismatch run (``signoff sim signoff/gonlane.toml phases --corner
 tt_27C_1v80 --samples 20``) missed row phase_spacing in every sample, with
 worst errors of 26.9 to 79.0 ps. Every sample chose band 12, with vint from
@@ -259,8 +264,8 @@ Extracted ring
 
 A trial configuration outside the repository listed ring8 with
 build/layout/ring8.gds as it stood at commit 19303ce (stage sizes of
-2b92a1f, capacitance only) and ran the same deck. The ``.ic`` on xring.r0
-and xring.r4 reached the extracted nets. The nominal run found band 13 at
+2b92a1f, capacitance only) and ran the deck of commit 5de62ac. The ``.ic``
+on xring.r0 and xring.r4 reached the extracted nets. The nominal run found band 13 at
 vint = 0.8550 V, read 799.67 MHz and gave a worst error of 2.24 ps
 (spacing 4). With 20 samples (``--samples 20``) every sample chose band 13,
 with vint from 0.844 to 0.863 V and 799.50 to 799.78 MHz, and the worst errors
