@@ -47,6 +47,7 @@ band 15 below 500 MHz fails its measure. A failed measure that later lines
 use voids the run in signoff. The deck also prints a line starting with
 "error:" and exits with status 1 in these cases:
 
+- a transient gives too few edges on ph0 for its measures,
 - the second band is not slower than band 15,
 - the frequency does not rise with vint,
 - vint reaches the same limit twice,
