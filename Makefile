@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 .PHONY: all netlists cosim layout check loop signoff results sweep clean
 
-all: netlists cosim loop
+all: netlists cosim layout loop
 
 netlists: $(NETLISTS) build/ring8.spice build/ring8_estimated.spice
 
@@ -45,7 +45,7 @@ $(COSIM_LIB): $(COSIM_SOURCES)
 	@test -s build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
 
-check: netlists cosim
+check: netlists cosim layout
 	$(PYTHON) -m pytest -q tests
 
 loop: netlists cosim
