@@ -18,7 +18,7 @@ C {ipin.sym} -400 -200 0 0 {name=p11 lab=b2}
 C {ipin.sym} -400 -160 0 0 {name=p12 lab=b3}
 T {symmetric load} 0 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=M5
-W=13
+W=20
 L=0.35
 nf=1
 mult=1
@@ -35,9 +35,9 @@ C {lab_pin.sym} 20 -630 2 0 {name=l13 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 -600 0 0 {name=l14 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 -570 2 0 {name=l15 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 -600 2 0 {name=l16 sig_type=std_logic lab=vdda}
-T {low-threshold diode load at the kind's shortest length, its small swing leaves the tail headroom at ss and -40 C, width for 800 MHz there with the drawn ring-node wiring} 60 -610 0 0 0.2 0.2 {}
+T {low-threshold diode load at the kind's shortest length, wide for a small swing, which leaves the tail headroom and reaches 800 MHz at ss with the drawn wiring} 60 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -480 0 0 {name=M3
-W=6.5
+W=5.5
 L=0.35
 nf=1
 mult=1
@@ -54,9 +54,9 @@ C {lab_pin.sym} 20 -510 2 0 {name=l17 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 -480 0 0 {name=l18 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 20 -450 2 0 {name=l19 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 -480 2 0 {name=l20 sig_type=std_logic lab=vdda}
-T {half the diode, sharpens the edges and holds the high side} 60 -490 0 0 0.2 0.2 {}
+T {about a quarter of the diode, enough to sharpen the edges, since a wider pair raises the swing and slows the ring} 60 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -480 0 0 {name=M4
-W=6.5
+W=5.5
 L=0.35
 nf=1
 mult=1
@@ -74,7 +74,7 @@ C {lab_pin.sym} 380 -480 0 0 {name=l22 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 420 -450 2 0 {name=l23 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 420 -480 2 0 {name=l24 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -600 0 0 {name=M6
-W=13
+W=20
 L=0.35
 nf=1
 mult=1
@@ -225,15 +225,15 @@ C {lab_pin.sym} 20 90 2 0 {name=l53 sig_type=std_logic lab=en0}
 C {lab_pin.sym} -20 120 0 0 {name=l54 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 20 150 2 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 120 2 0 {name=l56 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C1 model=cap_mim_m3_1 W=3.45 L=3.45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C1 model=cap_mim_m3_1 W=4.2 L=4.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 2 0 {name=l57 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 300 30 2 0 {name=l58 sig_type=std_logic lab=swp0}
-T {square plates, 3.45 to 9.45 um for binary steps net of each switch node's own wiring and junctions, band 0 below 570 MHz at ff} 340 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 200 0 0 {name=C2 model=cap_mim_m3_1 W=3.45 L=3.45 MF=1 spiceprefix=X}
+T {square plates, 4.2 to 11.5 um for binary steps net of each switch node's own wiring and junctions, band 0 below 570 MHz at ff} 340 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 200 0 0 {name=C2 model=cap_mim_m3_1 W=4.2 L=4.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 170 2 0 {name=l59 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 300 230 2 0 {name=l60 sig_type=std_logic lab=swn0}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M12
-W=1.2
+W=1.8
 L=0.15
 nf=1
 mult=1
@@ -252,7 +252,7 @@ C {lab_pin.sym} 620 30 2 0 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 0 2 0 {name=l64 sig_type=std_logic lab=vss}
 T {switch scaled with its capacitor at about 20 fF a micron, RC far below a cycle, its junction is part of the off-state load} 660 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M13
-W=1.2
+W=1.8
 L=0.15
 nf=1
 mult=1
@@ -305,14 +305,14 @@ C {lab_pin.sym} 1220 90 2 0 {name=l73 sig_type=std_logic lab=en1}
 C {lab_pin.sym} 1180 120 0 0 {name=l74 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 1220 150 2 0 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 120 2 0 {name=l76 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=C3 model=cap_mim_m3_1 W=4.75 L=4.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=C3 model=cap_mim_m3_1 W=5.8 L=5.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -30 2 0 {name=l77 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1500 30 2 0 {name=l78 sig_type=std_logic lab=swp1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 200 0 0 {name=C4 model=cap_mim_m3_1 W=4.75 L=4.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 200 0 0 {name=C4 model=cap_mim_m3_1 W=5.8 L=5.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 170 2 0 {name=l79 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1500 230 2 0 {name=l80 sig_type=std_logic lab=swn1}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M16
-W=2.2
+W=3.3
 L=0.15
 nf=1
 mult=1
@@ -330,7 +330,7 @@ C {lab_pin.sym} 1780 0 0 0 {name=l82 sig_type=std_logic lab=en1}
 C {lab_pin.sym} 1820 30 2 0 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 0 2 0 {name=l84 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=M17
-W=2.2
+W=3.3
 L=0.15
 nf=1
 mult=1
@@ -383,14 +383,14 @@ C {lab_pin.sym} 2420 90 2 0 {name=l93 sig_type=std_logic lab=en2}
 C {lab_pin.sym} 2380 120 0 0 {name=l94 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 2420 150 2 0 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 120 2 0 {name=l96 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 0 0 0 {name=C5 model=cap_mim_m3_1 W=6.7 L=6.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 0 0 0 {name=C5 model=cap_mim_m3_1 W=8.2 L=8.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2700 -30 2 0 {name=l97 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2700 30 2 0 {name=l98 sig_type=std_logic lab=swp2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 200 0 0 {name=C6 model=cap_mim_m3_1 W=6.7 L=6.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 200 0 0 {name=C6 model=cap_mim_m3_1 W=8.2 L=8.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2700 170 2 0 {name=l99 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2700 230 2 0 {name=l100 sig_type=std_logic lab=swn2}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=M20
-W=4.4
+W=6.6
 L=0.15
 nf=1
 mult=1
@@ -408,7 +408,7 @@ C {lab_pin.sym} 2980 0 0 0 {name=l102 sig_type=std_logic lab=en2}
 C {lab_pin.sym} 3020 30 2 0 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3020 0 2 0 {name=l104 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 200 0 0 {name=M21
-W=4.4
+W=6.6
 L=0.15
 nf=1
 mult=1
@@ -461,14 +461,14 @@ C {lab_pin.sym} 3620 90 2 0 {name=l113 sig_type=std_logic lab=en3}
 C {lab_pin.sym} 3580 120 0 0 {name=l114 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 3620 150 2 0 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3620 120 2 0 {name=l116 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 0 0 0 {name=C7 model=cap_mim_m3_1 W=9.45 L=9.45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 0 0 0 {name=C7 model=cap_mim_m3_1 W=11.5 L=11.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3900 -30 2 0 {name=l117 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 3900 30 2 0 {name=l118 sig_type=std_logic lab=swp3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 200 0 0 {name=C8 model=cap_mim_m3_1 W=9.45 L=9.45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 200 0 0 {name=C8 model=cap_mim_m3_1 W=11.5 L=11.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3900 170 2 0 {name=l119 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 3900 230 2 0 {name=l120 sig_type=std_logic lab=swn3}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 0 0 0 {name=M24
-W=9
+W=13.5
 L=0.15
 nf=1
 mult=1
@@ -486,7 +486,7 @@ C {lab_pin.sym} 4180 0 0 0 {name=l122 sig_type=std_logic lab=en3}
 C {lab_pin.sym} 4220 30 2 0 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4220 0 2 0 {name=l124 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 200 0 0 {name=M25
-W=9
+W=13.5
 L=0.15
 nf=1
 mult=1
