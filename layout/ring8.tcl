@@ -13,18 +13,18 @@ set stage_devices {
     M15 nfet     0.42 0.15 1 en1  b1    vss
     M19 nfet     0.42 0.15 1 en2  b2    vss
     M23 nfet     0.42 0.15 1 en3  b3    vss
-    M12 nfet     1.2  0.15 1 swp0 en0   vss
-    M13 nfet     1.2  0.15 1 swn0 en0   vss
-    M16 nfet     2.2  0.15 1 swp1 en1   vss
-    M17 nfet     2.2  0.15 1 swn1 en1   vss
-    M20 nfet     4.4  0.15 1 swp2 en2   vss
-    M21 nfet     4.4  0.15 1 swn2 en2   vss
-    M24 nfet     9    0.15 1 swp3 en3   vss
-    M25 nfet     9    0.15 1 swn3 en3   vss
-    M5  pfet_lvt 13   0.35 2 outn outn  vdda
-    M3  pfet_lvt 6.5  0.35 1 outn outp  vdda
-    M4  pfet_lvt 6.5  0.35 1 outp outn  vdda
-    M6  pfet_lvt 13   0.35 2 outp outp  vdda
+    M12 nfet     1.8  0.15 1 swp0 en0   vss
+    M13 nfet     1.8  0.15 1 swn0 en0   vss
+    M16 nfet     3.3  0.15 1 swp1 en1   vss
+    M17 nfet     3.3  0.15 1 swn1 en1   vss
+    M20 nfet     6.6  0.15 1 swp2 en2   vss
+    M21 nfet     6.6  0.15 1 swn2 en2   vss
+    M24 nfet     13.5 0.15 2 swp3 en3   vss
+    M25 nfet     13.5 0.15 2 swn3 en3   vss
+    M5  pfet_lvt 20   0.35 2 outn outn  vdda
+    M3  pfet_lvt 5.5  0.35 1 outn outp  vdda
+    M4  pfet_lvt 5.5  0.35 1 outp outn  vdda
+    M6  pfet_lvt 20   0.35 2 outp outp  vdda
     M26 pfet     0.42 0.15 1 swp0 en0   outp
     M27 pfet     0.42 0.15 1 swn0 en0   outn
     M28 pfet     0.42 0.15 1 swp1 en1   outp
@@ -41,14 +41,14 @@ set stage_devices {
 
 # band capacitors: name W L top bottom
 set stage_caps {
-    C1 3.45 3.45 outp swp0
-    C2 3.45 3.45 outn swn0
-    C3 4.75 4.75 outp swp1
-    C4 4.75 4.75 outn swn1
-    C5 6.7  6.7  outp swp2
-    C6 6.7  6.7  outn swn2
-    C7 9.45 9.45 outp swp3
-    C8 9.45 9.45 outn swn3
+    C1 4.2  4.2  outp swp0
+    C2 4.2  4.2  outn swn0
+    C3 5.8  5.8  outp swp1
+    C4 5.8  5.8  outn swn1
+    C5 8.2  8.2  outp swp2
+    C6 8.2  8.2  outn swn2
+    C7 11.5 11.5 outp swp3
+    C8 11.5 11.5 outn swn3
 }
 
 # phase buffer devices: name kind W L fingers drain gate source
