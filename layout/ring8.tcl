@@ -4,8 +4,8 @@
 # ring stage devices as in xschem/ring_stage.sch: name kind (nfet, pfet, nfet_lvt, pfet_lvt) W L fingers drain gate source;
 # fingers are the layout's own split, which keeps every finger within the height that the largest capacitor sets
 set stage_devices {
-    M1  nfet_lvt 13   0.15 2 outn inp   tail
-    M2  nfet_lvt 13   0.15 2 outp inn   tail
+    M1  nfet_lvt 13   0.15 1 outn inp   tail
+    M2  nfet_lvt 13   0.15 1 outp inn   tail
     M7  nfet_lvt 7.4  1    1 tail vdda  vss
     M8  nfet_lvt 19.5 1    2 tail vint  vss
     M9  nfet_lvt 14.8 1    2 tail vprop vss
@@ -19,8 +19,8 @@ set stage_devices {
     M17 nfet     3.3  0.15 1 swn1 en1   vss
     M20 nfet     6.6  0.15 1 swp2 en2   vss
     M21 nfet     6.6  0.15 1 swn2 en2   vss
-    M24 nfet     13.5 0.15 2 swp3 en3   vss
-    M25 nfet     13.5 0.15 2 swn3 en3   vss
+    M24 nfet     13.5 0.15 1 swp3 en3   vss
+    M25 nfet     13.5 0.15 1 swn3 en3   vss
     M5  pfet_lvt 20   0.35 2 outn outn  vdda
     M3  pfet_lvt 5.5  0.35 1 outn outp  vdda
     M4  pfet_lvt 5.5  0.35 1 outp outn  vdda
@@ -59,16 +59,17 @@ set buffer_devices {
     M4 nfet 1.5 0.15 1 out mid vss
 }
 
-# row order of a unit: devices in runs of one kind, and the capacitors drawn over them;
-# buffer k of the unit is named bk_M1 to bk_M4 and fills the room under the larger capacitors
+# front row of a unit: the devices on a ring node, each entry with the band slice whose capacitors are drawn over it;
+# buffer k of the unit is named bk_M1 to bk_M4
 set stage_row {
-    {M1 M2 M7 M8 M9 M11 M15 M19 M23}             {}
-    {M5 M3 M4 M6 M10 M14 M18 M22}                {}
-    {b1_M2 b1_M4 M12 M13 M26 M27 b1_M1 b1_M3}    {C1 C2}
-    {b0_M2 b0_M4 M16 M17 M28 M29 b0_M1 b0_M3}    {C3 C4}
-    {b2_M2 b2_M4 M20 M21 M30 M31 b2_M1 b2_M3}    {C5 C6}
-    {b3_M2 b3_M4 M24 M25 M32 M33 b3_M1 b3_M3}    {C7 C8}
+    {M1 M2 M24 M25 M32 M33 M5 M3 M4 M6}                                    {C7 C8}
+    {b3_M2 b3_M4 b2_M2 b2_M4 M20 M21 M30 M31 b2_M1 b2_M3 b3_M1 b3_M3}      {C5 C6}
+    {b0_M2 b0_M4 M16 M17 M28 M29 b0_M1 b0_M3}                              {C3 C4}
+    {b1_M2 b1_M4 M12 M13 M26 M27 b1_M1 b1_M3}                              {C1 C2}
 }
+
+# back row, beyond the outer channel: the tail devices and band-code inverters, which touch no ring node
+set back_row {M7 M8 M9 M11 M15 M19 M23 M10 M14 M18 M22}
 
 # the four buffers of a unit, with the stage node that each one reads
 set unit_buffers {0 outp 1 outp 2 outn 3 outn}
@@ -76,10 +77,17 @@ set unit_buffers {0 outp 1 outp 2 outn 3 outn}
 # metal3 track rows, the first one nearest the band; nets on one row must not overlap
 set gate_tracks {{inp inn} outn {} {} outp}
 set outer_tracks {
-    {swp0 swp1 swp2 swp3} {swn0 swn1 swn2 swn3} {mid_0 mid_1 mid_2 mid_3} {out_0 out_1 out_2 out_3}
-    en0 en1 en2 en3 tail b0 b1 b2 b3 vint vprop vdda vss
+    {swp0 swp1 swp2 swp3} {swn0 swn1 swn2 swn3} {mid_0 mid_1 mid_2} {out_0 out_1 out_2} mid_3 out_3
+    en0 en1 en2 en3 tail vdda vss
 }
-set shared_nets {vdda vint vprop b0 b1 b2 b3 vss}
+
+# the back row has a channel of its own; nets of both rows carry the suffix _b there and are linked west of the rows
+set back_tracks {en0_b en1_b en2_b en3_b tail_b b0 b1 b2 b3 vint vprop vdda_b vss_b}
+set back_rename {tail tail_b en0 en0_b en1 en1_b en2 en2_b en3 en3_b vdda vdda_b vss vss_b}
+set links {tail en0 en1 en2 en3}
+
+# nets that run through all units of a row, with their names in the two channels
+set shared_nets {vdda {vdda vdda_b} vint vint vprop vprop b0 b0 b1 b1 b2 b2 b3 b3 vss {vss vss_b}}
 
 # ring nodes of each stage (inp inn outp outn) and its buffer outputs
 set stages {
@@ -199,7 +207,7 @@ proc tap_strip {kind x1 x2 y} {
 
 # track rows and nets
 array set track_row {}
-foreach {channel rows} [list gate $gate_tracks outer $outer_tracks] {
+foreach {channel rows} [list gate $gate_tracks outer $outer_tracks back $back_tracks] {
     set i 0
     foreach row $rows {
         foreach net $row {
@@ -260,10 +268,22 @@ foreach {name w l top bottom} $stage_caps {set largest [expr {max($largest, $l)}
 set outer_base [expr {max($outer_base, $gate_top + $largest + 2.9 + 0.33)}]
 set cap_y [expr {($gate_top + $outer_base) / 2.0}]
 
+# back row, standing on its own channel's side like the outer devices of the front row
+set back_height 0
+foreach name $back_row {
+    lassign $device_info($name) kind w l nf
+    set back_height [expr {max($back_height, $w / double($nf) + [gate_y $kind] + 0.26)}]
+}
+set back_bottom [expr {$outer_base + ([llength $outer_tracks] - 1) * $pitch + 0.165 + 0.6}]
+set back_top [expr {$back_bottom + $back_height}]
+set back_tap [expr {$back_top + 0.45}]
+set back_base [expr {$back_tap + 0.8}]
+
 proc track_y {net} {
-    global track_row pitch outer_base
+    global track_row pitch outer_base back_base
     lassign $track_row($net) channel index
     if {$channel eq "gate"} {return [expr {0.5 + $index * $pitch}]}
+    if {$channel eq "back"} {return [expr {$back_base + $index * $pitch}]}
     return [expr {$outer_base + $index * $pitch}]
 }
 
@@ -321,14 +341,14 @@ proc drop {net x y} {
 proc device {kind w l x nets} {
     global row_bottom row_top
     lassign $nets drain gate source
-    if {[channel_of $gate] eq "outer"} {set side n} else {set side s}
+    if {[channel_of $gate] in {outer back}} {set side n} else {set side s}
     set half [expr {$w / 2.0}]
     if {$side eq "s"} {set reach [expr {$half + [gate_y $kind] + 0.13}]} else {set reach [expr {$half + 0.13}]}
 
     # a device with no ring-node terminal stands on the outer edge instead, which keeps the switch nodes short
     set outer 1
     foreach net $nets {
-        if {[channel_of $net] ne "outer"} {set outer 0}
+        if {[channel_of $net] ni {outer back}} {set outer 0}
     }
     if {$outer} {
         set y [expr {$row_top - $w - 0.26 - [gate_y $kind] + $reach}]
@@ -344,7 +364,7 @@ proc device {kind w l x nets} {
     set contact [expr {$l / 2.0 + 0.145}]
     set strip_y [expr {$half - 0.18}]
     foreach {net tx} [list $drain [expr {$x - $contact}] $source [expr {$x + $contact}]] {
-        if {[channel_of $net] eq "outer"} {set ty [expr {$y + $strip_y}]} else {set ty [expr {$y - $strip_y}]}
+        if {[channel_of $net] in {outer back}} {set ty [expr {$y + $strip_y}]} else {set ty [expr {$y - $strip_y}]}
         via1 $tx $ty v
         drop $net $tx $ty
     }
@@ -354,6 +374,11 @@ proc device {kind w l x nets} {
     rect m1 [expr {$x - 0.1}] [expr {$gy - 0.13}] $gx [expr {$gy + 0.13}]
     via1 $gx $gy h
     drop $gate $gx $gy
+}
+
+proc renamed {rename net} {
+    if {[dict exists $rename $net]} {return [dict get $rename $net]}
+    return $net
 }
 
 # one run of devices of one kind from x with its tap strip, returning the x after it
@@ -400,12 +425,12 @@ proc device_group {devices x {rename {}}} {
     if {$type eq "pfet"} {
         tap_strip n $start $end $tap_y
         via1 $tx $tap_y h
-        drop vdda $tx $tap_y
+        drop [renamed $rename vdda] $tx $tap_y
         rect nwell [expr {$start - 0.2}] [expr {$row_bottom - 0.3}] [expr {$end + 0.2}] [expr {$tap_y + 0.4}]
     } else {
         tap_strip p $start $end $tap_y
         via1 $tx $tap_y h
-        drop vss $tx $tap_y
+        drop [renamed $rename vss] $tx $tap_y
     }
     return $end
 }
@@ -463,10 +488,32 @@ proc caps {names x} {
     }
 }
 
-# stage row, each capacitor pair over the switches of its band
+# links between the two channels, west of both rows
+set x 0.8
+foreach net $links {
+    wire2 $x [expr {[track_y $net] - 0.19}] [expr {[track_y ${net}_b] + 0.19}]
+    foreach end [list $net ${net}_b] {
+        via2 $x [track_y $end]
+        touch $end $x
+    }
+    set x [expr {$x + 0.7}]
+}
+set row_start [expr {$x - 0.7 + 0.6}]
+
+# back row, with the front row's globals pointed at it while it is drawn
 set group_gap 0.6
+set front_geometry [list $row_bottom $row_top $tap_y]
+lassign [list $back_bottom $back_top $back_tap] row_bottom row_top tap_y
 set previous_run {none 0}
-set x 0.5
+set x $row_start
+foreach run [runs $back_row] {
+    set x [expr {[device_group $run $x $back_rename] + $group_gap}]
+}
+lassign $front_geometry row_bottom row_top tap_y
+
+# front row, each capacitor pair over the entry of its band
+set previous_run {none 0}
+set x $row_start
 foreach {names cap_names} $stage_row {
     set entry_start $x
     foreach run [runs $names] {
@@ -497,9 +544,11 @@ foreach net {outp outn} {
 set unit_width [expr {$x + 0.4}]
 
 # tracks, at least 0.76 um long for the metal3 area rule, with a check that nets sharing a row stay apart
+set full_width {}
+foreach {net names} $shared_nets {lappend full_width {*}$names}
 foreach net [array names track_span] {
     lassign $track_span($net) lo hi
-    if {$net in $shared_nets} {
+    if {$net in $full_width} {
         set lo 0
         set hi $unit_width
     } else {
@@ -592,14 +641,16 @@ foreach segment $segments {
 
 # shared nets join the two rows west of the units, vss through the band shields too
 set cx -0.8
-foreach net $shared_nets {
-    lassign [to_top 1 0 [track_y $net]] dummy north_y
-    lassign [to_top 4 $unit_width [track_y $net]] dummy south_y
-    foreach y [list $north_y $south_y] {
+foreach {net names} $shared_nets {
+    set ys {}
+    foreach name $names {
+        lappend ys [lindex [to_top 1 0 [track_y $name]] 1] [lindex [to_top 4 $unit_width [track_y $name]] 1]
+    }
+    foreach y $ys {
         rect m3 [expr {$cx - 0.21}] [expr {$y - 0.165}] 0 [expr {$y + 0.165}]
         via2 $cx $y
     }
-    wire2 $cx $south_y $north_y
+    wire2 $cx [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
     if {$net eq "vss"} {
         foreach y $shield_y {
             via2 $cx $y
@@ -614,7 +665,7 @@ foreach y $shield_y {
 
 # port labels, in the order of the schematic
 array set port_at {}
-foreach net $shared_nets {
+foreach {net names} $shared_nets {
     set port_at($net) [list m2 $connector($net) 0]
 }
 foreach {stage nodes outputs} $stages {
