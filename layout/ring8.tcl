@@ -64,8 +64,8 @@ set buffer_devices {
 set stage_row {
     {M1 M2 M24 M25 M32 M33 M5 M3 M4 M6}                                    {C7 C8}
     {b3_M2 b3_M4 b2_M2 b2_M4 M20 M21 M30 M31 b2_M1 b2_M3 b3_M1 b3_M3}      {C5 C6}
-    {b0_M2 b0_M4 M16 M17 M28 M29 b0_M1 b0_M3}                              {C3 C4}
-    {b1_M2 b1_M4 M12 M13 M26 M27 b1_M1 b1_M3}                              {C1 C2}
+    {b1_M2 b1_M4 b0_M2 b0_M4 M16 M17 M28 M29 b0_M1 b0_M3 b1_M1 b1_M3}      {C3 C4}
+    {M12 M13 M26 M27}                                                      {C1 C2}
 }
 
 # back row, beyond the outer channel: the tail devices and band-code inverters, which touch no ring node
@@ -77,7 +77,7 @@ set unit_buffers {0 outp 1 outp 2 outn 3 outn}
 # metal3 track rows, the first one nearest the band; nets on one row must not overlap
 set gate_tracks {{inp inn} outn {} {} outp}
 set outer_tracks {
-    {swp0 swp1 swp2 swp3} {swn0 swn1 swn2 swn3} {mid_0 mid_1 mid_2} {out_0 out_1 out_2} mid_3 out_3
+    {swp0 swp1 swp2 swp3} {swn0 swn1 swn2 swn3} {mid_0 mid_2} {out_0 out_2} {mid_1 mid_3} {out_1 out_3}
     en0 en1 en2 en3 tail vdda vss
 }
 
