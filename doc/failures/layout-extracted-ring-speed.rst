@@ -41,3 +41,19 @@ took the extracted capacitances as its wire estimates. With the stage sizes of
 range mode gave 302.0 to 1074.0 MHz at tt_27C_1v80 and 505.3 to 1620.4 MHz at
 ff_n40C_1v89, but only 191.8 to 749.5 MHz at ss_125C_1v71, so ring8_range is
 still missed there.
+
+Second floorplan
+----------------
+
+With the stage sizes of 91a7a66 (larger plates, switches and diode loads),
+the one-row floorplan grew to a unit of 140 um and 65.6 fF on every ring
+node (layout of commit ae0e180). The tail devices and band-code inverters
+then moved to a back row with its own channel, so the front row holds only
+the devices on a ring node and the band switches, and the unit fell to
+96 um (layout of commit 26e7e8b). Each ring node carries about 61.6 fF, of
+which 26.3 fF lies between the node and its own capacitors' bottom plates
+(failure note "Ring-node totals above 30 fF"). The ring bench's range mode
+on this layout (signoff run signoff/ring8.toml, build/signoff/layout2-full)
+stopped at band 15 at every corner, because the single-ended phase buffers
+no longer switch fully on the narrower swing of the new stage, so
+ring8_range gave no value.
