@@ -71,8 +71,9 @@ set stage_row {
 # back row, beyond the outer channel: the tail devices and band-code inverters, which touch no ring node
 set back_row {M7 M8 M9 M11 M15 M19 M23 M10 M14 M18 M22}
 
-# the four buffers of a unit, with the stage node that each one reads
-set unit_buffers {0 outp 1 outp 2 outn 3 outn}
+# the four buffers of a unit, with the stage nodes on their inputs (in or inp first, then inn);
+# every other net of a buffer but the supplies is its own, named with the buffer's number
+set unit_buffers {0 {outp outn} 1 {outp outn} 2 {outn outp} 3 {outn outp}}
 
 # metal3 track rows, the first one nearest the band; nets on one row must not overlap
 set gate_tracks {{inp inn} outn {} {} outp}
@@ -221,12 +222,13 @@ array set device_info {}
 foreach {name kind w l nf d g s} $stage_devices {
     set device_info($name) [list $kind $w $l $nf $d $g $s]
 }
-foreach {k node} $unit_buffers {
-    set rename [list in $node mid mid_$k out out_$k]
+foreach {k inputs} $unit_buffers {
+    lassign $inputs first second
+    set rename [list in $first inp $first inn $second vdda vdda vss vss]
     foreach {name kind w l nf d g s} $buffer_devices {
         set nets {}
         foreach net [list $d $g $s] {
-            if {[dict exists $rename $net]} {set net [dict get $rename $net]}
+            if {[dict exists $rename $net]} {set net [dict get $rename $net]} else {set net ${net}_$k}
             lappend nets $net
         }
         set device_info(b${k}_$name) [list $kind $w $l $nf {*}$nets]
