@@ -11,8 +11,8 @@ band 15. These runs are not part of CI.
 Present ring
 ------------
 
-The ring at the sizes of 2b92a1f, with the wire estimates from the
-extraction of 022c04b, was run at ss, -40 C, 1.71 V with res and cap high,
+The ring at the sizes of 91a7a66, with the wire estimates from the
+extraction of 26e7e8b, was run at ss, -40 C, 1.71 V with res and cap high,
 the slow end that the recentring aimed at, and at ff_n40C_1v89 for the top.
 
 .. list-table::
@@ -24,21 +24,23 @@ the slow end that the recentring aimed at, and at ff_n40C_1v89 for the top.
      - Top at the rails (MHz)
      - Start-up (ns)
    * - ss, -40 C, 1.71 V, res and cap high
-     - 191.0
-     - 855.0
-     - 914.5
-     - 197.2
-   * - ff_n40C_1v89
-     - 529.7
-     - 1855.4
-     - 1955.5
-     - 197.1
+     - 189.1
+     - 838.0
+     - 891.9
+     - 198.1
 
-Band 15 reaches 855 MHz at ss and -40 C with vint at vdda - 0.4 V, so that
-crossing is no longer the slow end. The ring is now slower at ss_125C_1v71
-(862.5 MHz in the ring bench), because the low-threshold tail runs at an
-overdrive where the current falls with temperature. The other three
-crossings were not rerun.
+Band 15 reaches 838.0 MHz at ss and -40 C with vint at vdda - 0.4 V. At
+ff_n40C_1v89 the quick case failed in band 15 at vint = 0.4 V, where the
+phase buffer no longer followed the ring (failure note "Phase buffers behind
+the small ring swing at ff"). Its earlier windows read 2212.6 MHz with both
+controls on the supply and 2104.6 MHz at vint = vdda - 0.4 V (the bench's
+frequency measurement applied to the waveform that the failed run left), so
+the top is above the 1970 MHz at which the divider was last checked.
+
+On the estimates of the extraction of 19303ce, the same sizes gave 732.9 MHz
+(780.9 MHz at the rails) at ss and -40 C, and a top of 1943.6 MHz at
+ff_n40C_1v89. The ring of 2b92a1f, on the estimates of 022c04b, reached
+855.0 MHz at ss and -40 C. The other three crossings were not rerun.
 
 Earlier ring
 ------------

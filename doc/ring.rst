@@ -15,11 +15,15 @@ Stage
 -----
 
 An NMOS pair (M1, M2) steers the tail current into a symmetric load of PMOS
-diodes (M5, M6) and a cross-coupled PMOS pair (M3, M4) of half their width.
-Three tail devices set the current: M7 with its gate on vdda, M8 on vint (the
-integral path) and M9 on vprop (the proportional path). Every device of the
-core is of the kit's low-threshold kind, which keeps the tail in saturation
-at ss and -40 C (see the failure note "Ring top at slow and cold").
+diodes (M5, M6) and a cross-coupled PMOS pair (M3, M4) of about a quarter of
+their width. Three tail devices set the current: M7 with its gate on vdda, M8
+on vint (the integral path) and M9 on vprop (the proportional path).
+
+Every device of the core is of the kit's low-threshold kind, which leaves the
+tail more headroom at ss (failure note "Ring top at slow and cold"). The wide
+diodes and the weak cross-coupled pair keep the swing small, which is what
+buys speed against the drawn wiring (failure note "Ring against the drawn
+ring-node wiring").
 
 .. list-table:: Stage core
    :header-rows: 1
@@ -32,10 +36,10 @@ at ss and -40 C (see the failure note "Ring top at slow and cold").
      - 13 / 0.15
    * - M5, M6
      - pfet_01v8_lvt
-     - 13 / 0.35
+     - 20 / 0.35
    * - M3, M4
      - pfet_01v8_lvt
-     - 6.5 / 0.35
+     - 5.5 / 0.35
    * - M7
      - nfet_01v8_lvt
      - 7.4 / 1
@@ -47,8 +51,8 @@ at ss and -40 C (see the failure note "Ring top at slow and cold").
      - 14.8 / 1
 
 The band bank holds four binary-weighted pairs of MIM capacitors (square
-plates of 3.45, 4.75, 6.7 and 9.45 um), one on each output. While a band bit
-is low, an NMOS switch (1.2, 2.2, 4.4 and 9 um) ties the capacitor's bottom
+plates of 4.2, 5.8, 8.2 and 11.5 um), one on each output. While a band bit
+is low, an NMOS switch (1.8, 3.3, 6.6 and 13.5 um) ties the capacitor's bottom
 plate to vss. While the bit is high, a minimum PMOS shorts the capacitor to
 its ring node, so a switched-out capacitor never has a floating bottom plate.
 The bottom plate then swings with the ring node, and the switch's junction
@@ -88,42 +92,52 @@ Wire estimates
 --------------
 
 The estimates in spice/ring8.spice are taken from the capacitance extraction
-of layout/ring8.tcl at 022c04b (Magic, capacitance only), which was drawn with
-the stage sizes that preceded the ones above.
+of layout/ring8.tcl at 26e7e8b (Magic, capacitance only), which was drawn with
+the present stage sizes (91a7a66).
 
 .. list-table::
    :header-rows: 1
 
    * - Net
-     - Estimate (fF)
-   * - ring nodes r0 to r7, to vss
-     - 21.7 to 22.2
+     - Extracted total (fF)
+     - Estimate
+   * - ring nodes r0 to r7
+     - 61.5 to 62.0
+     - 26.3 to 27.5 to vss, the rest as the couplings below
    * - between r(k) and r(k+4)
-     - 8.1 to 8.3
+     - 8.85 to 9.03
+     - drawn between the two nodes
+   * - between a ring node and its own four switch nodes
+     - 26.3 (r0), 25.5 (r4)
+     - drawn between them, shared among the bits in proportion to the switch nodes' totals
    * - band switch nodes, bits 0 to 3
-     - 4.1 to 4.7, 4.7 to 5.8, 6.1 to 7.2, 8.4 to 9.7
+     - 8.3 to 9.0, 11.6 to 13.7, 17.7 to 19.9, 30.1 to 31.8
+     - the total less the share above, to vss
    * - phase lines ph0 to ph7
-     - 5.2 to 5.3
-   * - fvco
-     - 5.6
-   * - matching stubs match1 to match7 (not in the extraction)
-     - 5
+     - 5.59 to 5.65
+     - to vss
+   * - fvco and the matching stubs match1 to match7
+     - 7.53 to 7.63
+     - to vss
 
-The extraction lists the switch nodes of stage 1 only, and ring8 gives every
-stage the same figures, reaching the nodes inside the stages by their
-hierarchical names (xstage1.swp0 and so on). The coupling between
-complementary ring nodes is drawn between them, since they swing in opposite
-directions. The drawn ring with the present devices is larger, so its wiring
-is expected to come out above these figures.
+A ring node's coupling to its own switch nodes is mostly the fringe between
+the plates of its own MIM capacitors. It is shorted while a bit is high and
+lies in parallel with the capacitor while the bit is low, so it is drawn
+between the nodes rather than to vss. The extraction lists the switch nodes
+of stage 1 only, and ring8 gives every stage the same figures, reaching the
+nodes inside the stages by their hierarchical names (xstage1.swp0 and so on).
+The coupling between complementary ring nodes is drawn between them, since
+they swing in opposite directions.
 
 Band plan
 ---------
 
 The ring bench (benches/ring.py, signoff sim ring, schematic with the
 estimates above) sweeps every band at vint = 0.4 V, vdda/2 and vdda - 0.4 V
-with vprop at vdda/2. Each row below is from the bench at sizes of 2b92a1f.
-The wide overlap is the least overlap of adjacent bands whose junction lies
-within 570 to 840 MHz (design review row L12).
+with vprop at vdda/2. Each row below is from the bench at the sizes of
+91a7a66 on the estimates of 26e7e8b. The wide overlap is the least overlap of
+adjacent bands whose junction lies within 570 to 840 MHz (design review row
+L12).
 
 .. list-table::
    :header-rows: 1
@@ -136,37 +150,44 @@ within 570 to 840 MHz (design review row L12).
      - Band nearest 700 MHz at vdda/2
      - ring8 power at that band
    * - tt_27C_1v80
-     - 314.4
-     - 1230.4
-     - 14.18 %
-     - 14.18 %
-     - 10 (680.8 MHz)
-     - 9.3 mW
+     - 326.0
+     - 1369.0
+     - 9.82 %
+     - 9.82 %
+     - 10 (725.1 MHz)
+     - 9.5 mW
    * - ss_125C_1v71
-     - 199.8
-     - 862.5
-     - 10.36 %
-     - 10.36 %
-     - 14 (696.1 MHz)
-     - 6.1 mW
+     - 199.9
+     - 943.8
+     - 6.20 %
+     - 6.20 %
+     - 13 (662.3 MHz)
+     - 6.2 mW
    * - ff_n40C_1v89
-     - 529.5
-     - 1854.3
-     - 18.75 %
-     - 15.55 %
-     - 3 (702.5 MHz)
-     - 14.5 mW
+     - failed
+     - failed
+     - failed
+     - failed
+     - not reached
+     - not reached
 
 The power is that of ring8 with its 16 buffers at the middle control point.
-Bands are 21 to 26 % wide and overlap by 10 to 21 %. The slow end of the
-span is ss at 125 C, where band 15 ends 2.7 % above 840 MHz, and the fast end
-is the ring's top at ff. The two cannot move apart, because a faster ring
-raises both. The ring's top (band 15 with vint and vprop on vdda) read
-1955.5 MHz at ff_n40C_1v89 (`python3 benches/ring.py quick`, build
-configuration of its own), against the 1970 MHz at which the divider bench
-last checked the divider. A drawn ring slower than these estimates will move
-band 15's top at ss below 840 MHz before it moves the lowest band at ff above
-570 MHz, which has 7 % of margin.
+At tt and ss the bands are 19 to 23 % wide and overlap by 6 to 18 %, and
+band 15 at ss ends 12 % above 840 MHz. At ff_n40C_1v89 the bench stopped in
+band 15, where at vint = 0.4 V the ring ran at 1753 MHz but ph0 no longer
+swung below mid-supply (failure note "Phase buffers behind the small ring
+swing at ff"). The top at ff is above the 1970 MHz at which the divider was
+last checked (see "Ring at corner crossings"), so the ring is now faster than
+its band plan needs at every corner.
+
+The sizes were chosen on the estimates of the extraction of 19303ce, which
+put each ring node's coupling to its own switch nodes to vss. On those the
+bench gave 327.2 to 1202.6 MHz at tt_27C_1v80, 200.7 to 829.3 MHz at
+ss_125C_1v71 and 561.3 to 1848.2 MHz at ff_n40C_1v89, with wide overlaps of
+10.03, -1.27 and 13.20 %, and a top of 1943.6 MHz at ff. The ring of 2b92a1f
+(diodes of 13 um, cross-coupled pair of 6.5 um, plates of 3.45 to 9.45 um)
+covered 314.4 to 1230.4, 199.8 to 862.5 and 529.5 to 1854.3 MHz on the
+estimates of 022c04b.
 
 Tuning curve
 ------------
@@ -187,67 +208,70 @@ placed well within 10 mV. In band 10 at tt_27C_1v80 the curve is:
      - K_I (MHz/V)
      - K_P (MHz/V)
    * - 0.40
-     - 586.7
-     - 4.3
-     - 312.2
+     - 636.9
+     - 0.0
+     - 296.9
    * - 0.50
-     - 588.8
-     - 42.1
-     - 303.6
+     - 639.1
+     - 47.0
+     - 284.9
    * - 0.60
-     - 599.4
-     - 161.2
-     - 295.1
+     - 649.5
+     - 160.7
+     - 272.9
    * - 0.70
-     - 622.5
-     - 280.7
-     - 269.7
+     - 672.3
+     - 273.4
+     - 242.5
    * - 0.80
-     - 653.1
-     - 303.0
-     - 227.4
+     - 701.6
+     - 276.3
+     - 193.6
    * - 0.90
-     - 680.8
-     - 243.5
-     - 185.1
+     - 725.1
+     - 189.9
+     - 144.8
    * - 1.00
-     - 702.4
-     - 186.4
-     - 159.9
+     - 741.2
+     - 137.4
+     - 126.3
    * - 1.10
-     - 719.4
-     - 151.1
-     - 134.8
+     - 753.9
+     - 115.9
+     - 107.8
    * - 1.20
-     - 733.0
-     - 122.1
-     - 116.4
+     - 764.5
+     - 96.9
+     - 94.3
    * - 1.30
-     - 744.1
-     - 100.6
-     - 105.0
+     - 773.4
+     - 83.0
+     - 85.7
    * - 1.40
-     - 753.3
-     - 83.1
-     - 93.5
+     - 781.2
+     - 72.3
+     - 77.1
 
-The band runs at 700 MHz at vint = 0.987 V, where K_I is about 194 MHz/V and
-K_P about 163 MHz/V, or 0.277 and 0.233 of the frequency per volt. The loop
+The band runs at 700 MHz at vint = 0.794 V, where K_I is about 279 MHz/V and
+K_P about 196 MHz/V, or 0.40 and 0.28 of the frequency per volt. The loop
 filter and the gain calibration were designed for band 11 of the earlier ring
 (K_I 215 MHz/V and K_P 171 MHz/V at 700 MHz, 0.307 and 0.244 per volt), so
-the gains per MHz moved by -10 % and -5 %. At vdda/2 the bench read K_I and
-K_P of 232.8 and 175.5 MHz/V at ss_125C_1v71 (band 14, 696.1 MHz) and 254.3
-and 192.4 MHz/V at ff_n40C_1v89 (band 3, 702.5 MHz), between 0.25 and 0.36 of
-the frequency per volt.
+at this lock point K_I per MHz is 30 % higher, outside the 25 % that the
+loop's design allows for, and K_P per MHz 15 % higher. At vdda/2 the bench
+read K_I and K_P of 189.9 and 144.8 MHz/V at tt_27C_1v80 and 195.3 and
+147.2 MHz/V at ss_125C_1v71 (band 13, 662.3 MHz), 0.26 to 0.30 and 0.20 to
+0.22 of the frequency per volt. A lock point lower in a band sees more, up to
+0.43 per volt for K_I near 0.75 V and 0.47 per volt for K_P at 0.4 V.
 
 Below about 0.55 V the vint device is in weak inversion and the band barely
-tunes. Above 0.8 V K_I falls again, as the tail loses headroom and the swing
-grows with the current. K_I stays within a factor of 1.5 from 0.65 to 0.95 V
-at tt, a range of 0.30 V, against 0.45 V (0.75 to 1.20 V) for the earlier
-ring, so the design aim of a wider linear range is not met. Source degeneration and a
-native vint device made it narrower (failure note "Source degeneration of the
-vint device"). K_P falls from 312 to 94 MHz/V over the control range, because
-the vint device takes a growing share of the tail current.
+tunes. Above 0.75 V K_I falls again, as the tail loses headroom and the swing
+grows with the current. K_I stays within a factor of 1.5 from 0.65 to 0.85 V
+at tt, a range of 0.20 V, against 0.45 V (0.75 to 1.20 V) for the earlier
+ring, so the design aim of a wider linear range is not met. Source
+degeneration and a native vint device made it narrower (failure note "Source
+degeneration of the vint device"). K_P falls from 297 to 77 MHz/V over the
+control range, because the vint device takes a growing share of the tail
+current.
 
 Start-up and drift
 ------------------
@@ -257,12 +281,12 @@ controls (to vdda/2) and the band bits together in 200 ns from zero, with no
 initial condition, in the band nearest 700 MHz. It reports the time from the
 start of the ramp after which every 8-cycle window stays within 1 % of the
 band's frequency from the sweep. The time step is a fiftieth of a cycle at that
-frequency. The ring started at every corner, at 196.5 ns (tt), 196.7 ns (ss)
-and 196.3 ns (ff), before the end of the ramp.
+frequency. The ring started at 195.5 ns (tt) and 196.6 ns (ss), before the end of the
+ramp. At ff_n40C_1v89 the bench stopped before its start-up case.
 
 At the typical corner the same deck runs for 2 us, and the frequency of the
 150 cycles after 0.5 us is compared with that of the last 150 cycles. Band 10
-read 680.3856 MHz and then 680.3867 MHz, a change of 1.66 ppm (row
+read 724.6573 MHz and then 724.6574 MHz, a change of 0.13 ppm (row
 ring_drift).
 
 Bench
@@ -324,19 +348,19 @@ real load.
    * - Corner
      - 8-cycle windows, top read here
      - This bench
-     - This bench, sizes of 2b92a1f
+     - This bench, sizes of 91a7a66
    * - tt_27C_1v80
      - 9.4 and 12.5 (two runs)
      - 7.6 (by wall time, sweep 1.5, curve 0.5, start-up and drift 5.6)
-     - 7.9
+     - 8.2
    * - ss_125C_1v71
      - 4.9
      - 1.8
-     - 2.6
+     - 2.8
    * - ff_n40C_1v89
      - 7.5
      - 3.3
-     - 3.8
+     - 3.7 (estimates of 19303ce)
 
 The shorter windows move no row. Against the runs with 8-cycle windows, every
 frequency in ring_table.csv agreed within 0.06 % at ss_125C_1v71 and within

@@ -29,6 +29,16 @@ together to 817 MHz. The ratio of the ff_n40C_1v89 top at the rails to this
 figure fell from 2.90 to 2.15. The smaller swing of the low-threshold loads
 and the lower input threshold give the tail devices more headroom, which is
 inferred from these figures (the tail node was not probed). The core was then
-widened for the extracted wiring. The ring of 2b92a1f reaches 855.0 MHz at
+widened for the extracted wiring. The ring of 2b92a1f reached 855.0 MHz at
 this crossing, and 914.5 MHz with both controls on the supply (quick case,
 schematic with the estimates of the extraction of 022c04b).
+
+The wiring of the ring drawn at those sizes was larger, and the stage of
+91a7a66 gets its speed from wide diodes with a small swing. On the estimates
+of the extraction of 19303ce it reached only 732.9 MHz here, and 780.9 MHz
+with both controls on the supply, against 829.3 MHz at ss_125C_1v71. The
+extraction of the ring drawn at 91a7a66 (26e7e8b) separates each ring node's
+coupling to its own switch nodes, which the earlier estimates had put to
+vss. On those estimates the ring reaches 838.0 MHz here and 891.9 MHz with
+both controls on the supply (quick case, schematic), so this crossing is met
+with 4.7 % of margin.
