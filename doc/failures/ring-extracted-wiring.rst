@@ -58,3 +58,15 @@ and plates of 4.2, 5.8, 8.2 and 11.5 um with switches of 1.8, 3.3, 6.6 and
 13.5 um, so that band 0 at ff starts below 570 MHz again. ring8 carries the
 figures of the extraction of 19303ce as its estimates. The larger plates and
 diodes will again add wiring when the ring is redrawn.
+
+Third extraction
+----------------
+
+The ring drawn at the sizes of 91a7a66 (26e7e8b) gave about 62 fF on every
+ring node and 8 to 32 fF on the switch nodes, and listed apart that about
+26 fF of a ring node's total couples it to its own four switch nodes, mostly
+the fringe between the plates of its own capacitors. The earlier estimates
+had put all of that to vss on both nodes. ring8 now draws it between the ring
+node and its switch nodes, where it is shorted while a bit is high. On those
+estimates the ring is about 12 % faster than the sizes were chosen for (see
+the failure note "Phase buffers behind the small ring swing at ff").
