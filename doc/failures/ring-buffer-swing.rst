@@ -32,7 +32,11 @@ Fix
 Not made, since the sizes were frozen for the layout at 91a7a66. The ring now
 has about 12 % more speed than the band plan needs at ss_125C_1v71. A wider
 cross-coupled pair (M3, M4) gives some of it back and widens the swing, both
-of which help here, and it lowers the top at ff. A smaller tail would lower
-the frequency too, but it would also narrow the swing. The phase buffer's
+of which help here, and it lowers the top at ff. In a sizing deck on the same
+estimates, M3 and M4 at 8 um gave band 15 at ss_125C_1v71 843.7 MHz at
+vint = vdda - 0.4 V, and at ff_n40C_1v89 1943.9 MHz at the rails and
+1459.4 MHz at vint = 0.4 V, where ph0 followed the ring, with band 0
+starting at 466.9 MHz. That leaves no margin at ss. A smaller tail would
+lower the frequency too, but it would also narrow the swing. The phase buffer's
 threshold could instead be moved toward the ring's swing, which changes a
 cell that the phases bench depends on.
