@@ -10,25 +10,25 @@ xstage3 vdda vss r1 r5 r2 r6 vint vprop b0 b1 b2 b3 ring_stage
 xstage4 vdda vss r2 r6 r3 r7 vint vprop b0 b1 b2 b3 ring_stage
 
 * phase outputs
-xphase0 vdda vss r0 ph0 phase_buf
-xphase1 vdda vss r1 ph1 phase_buf
-xphase2 vdda vss r2 ph2 phase_buf
-xphase3 vdda vss r3 ph3 phase_buf
-xphase4 vdda vss r4 ph4 phase_buf
-xphase5 vdda vss r5 ph5 phase_buf
-xphase6 vdda vss r6 ph6 phase_buf
-xphase7 vdda vss r7 ph7 phase_buf
+xphase0 vdda vss r0 r4 ph0 phase_buf
+xphase1 vdda vss r1 r5 ph1 phase_buf
+xphase2 vdda vss r2 r6 ph2 phase_buf
+xphase3 vdda vss r3 r7 ph3 phase_buf
+xphase4 vdda vss r4 r0 ph4 phase_buf
+xphase5 vdda vss r5 r1 ph5 phase_buf
+xphase6 vdda vss r6 r2 ph6 phase_buf
+xphase7 vdda vss r7 r3 ph7 phase_buf
 
 * divider output and its matching buffers
 * nodes 1 to 7 carry an unused buffer so that every ring node has the same load as node 0
-xdivider vdda vss r0 fvco phase_buf
-xmatch1 vdda vss r1 match1 phase_buf
-xmatch2 vdda vss r2 match2 phase_buf
-xmatch3 vdda vss r3 match3 phase_buf
-xmatch4 vdda vss r4 match4 phase_buf
-xmatch5 vdda vss r5 match5 phase_buf
-xmatch6 vdda vss r6 match6 phase_buf
-xmatch7 vdda vss r7 match7 phase_buf
+xdivider vdda vss r0 r4 fvco phase_buf
+xmatch1 vdda vss r1 r5 match1 phase_buf
+xmatch2 vdda vss r2 r6 match2 phase_buf
+xmatch3 vdda vss r3 r7 match3 phase_buf
+xmatch4 vdda vss r4 r0 match4 phase_buf
+xmatch5 vdda vss r5 r1 match5 phase_buf
+xmatch6 vdda vss r6 r2 match6 phase_buf
+xmatch7 vdda vss r7 r3 match7 phase_buf
 
 * wire estimates from the capacitance extraction of layout/ring8.tcl at 26e7e8b, drawn with the stage sizes of
 * 91a7a66 (Magic, capacitance only), which the schematic simulation keeps until the drawn block is listed
