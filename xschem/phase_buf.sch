@@ -27,7 +27,7 @@ C {lab_pin.sym} 20 -130 2 0 {name=l1 sig_type=std_logic lab=dio}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 -70 2 0 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 -100 2 0 {name=l4 sig_type=std_logic lab=vss}
-T {input pair, area for about 4 mV sigma of threshold each against about 10 fF on the ring node} 60 -110 0 0 0.2 0.2 {}
+T {input pair, about 4 mV threshold sigma each for about 10 fF on each ring node} 60 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=M2
 W=4
 L=0.3
@@ -65,7 +65,7 @@ C {lab_pin.sym} 820 -130 2 0 {name=l9 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 780 -100 0 0 {name=l10 sig_type=std_logic lab=dio}
 C {lab_pin.sym} 820 -70 2 0 {name=l11 sig_type=std_logic lab=dio}
 C {lab_pin.sym} 820 -100 2 0 {name=l12 sig_type=std_logic lab=vdda}
-T {mirror, carries the whole tail current at a diode drop of about 0.9 V} 860 -110 0 0 0.2 0.2 {}
+T {mirror, as wide as the pair to keep o1 fast} 860 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=M4
 W=4
 L=0.3
@@ -103,7 +103,7 @@ C {lab_pin.sym} 20 130 2 0 {name=l17 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 160 0 0 {name=l18 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 190 2 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 160 2 0 {name=l20 sig_type=std_logic lab=vss}
-T {tail, about 100 uA with its gate on the supply} 60 150 0 0 0.2 0.2 {}
+T {tail, gate on the supply, no bias line needed} 60 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 160 0 0 {name=M6
 W=2
 L=0.15
