@@ -98,11 +98,57 @@ cycles (samples 1 and 17 of the earlier ring) and by 0.13 ps over 10 cycles
      - V
      - vint found
 
-Results
--------
+Results with the differential buffer
+------------------------------------
+
+phase_buf compares r(k) with r(k+4) in a differential pair with a mirror load
+(commit ea8a04a). Three sizings were run with 20 samples on ring8 with the
+stage sizes and wire estimates of 2b92a1f, in a configuration outside the
+repository that listed that ring with the new buffers. None met row
+phase_spacing. Failure note "Phase spacing under mismatch" describes each.
+
+.. list-table:: Differential buffers, 20 samples at tt_27C_1v80
+   :header-rows: 1
+
+   * - Buffer
+     - Node load (fF)
+     - Samples at 800 MHz
+     - Worst errors (ps)
+     - Sigma of a spacing (ps)
+   * - pair 4/0.3, mirror 4/0.3 (in phase_buf)
+     - 39.6
+     - 19
+     - 4.99 to 16.98
+     - 3.6 to 7.1
+   * - resistor-loaded pair, then pair with mirror
+     - 31.5
+     - 19
+     - 5.74 to 15.87
+     - 3.4 to 6.3
+   * - pair 4/0.3, mirror 8/0.3, tail 4/0.5
+     - 42
+     - 11
+     - 5.19 to 14.75
+     - 2.1 to 7.0
+
+The node load is the charge a buffer pair draws from a ring node driven at
+800 MHz, from a design bench outside the repository. The single-ended buffer
+drew 4.5 fF on it. With the heavier load the ring needed band 15 at
+vint = 1.07 to 1.28 V, and the samples that gave no figure stopped in the
+search with "error: the frequency of band 15 does not rise with vint".
+
+On ring8 of commit 7aedee4 (stage of 91a7a66) with the buffer of ea8a04a, the
+nominal run (``signoff sim signoff/gonlane.toml phases --corner tt_27C_1v80
+--samples 0``) chose band 12 near vint = 0.95 V but gave no figure. Its three
+measuring runs read 1.03 %, 0.56 % and 0.33 % above 800 MHz, against the 0.06
+to 0.19 % that the coarse search allows for.
+
+Results with the single-ended buffer
+------------------------------------
 
 The figures below are from ring8 at commit 2b92a1f, its schematic with the
-wire estimates of that commit, and benches/phases.sp at commit eb9f525.
+wire estimates of that commit, the single-ended phase_buf of that commit, and
+benches/phases.sp at commit eb9f525.
 
 The nominal run (``signoff sim signoff/gonlane.toml phases --corner
 tt_27C_1v80 --samples 0``) found band 12 at vint = 0.8322 V and read
@@ -240,12 +286,12 @@ worst errors of 26.9 to 79.0 ps. Every sample chose band 12, with vint from
      - 34.35
      - 8
 
-Where the error arises
-----------------------
+Where the single-ended error arose
+----------------------------------
 
 Sample 13 was run again with its operating point fixed and the ring nodes
 saved (a copy of its deck, band 12, vint = 0.8324 V, 16 ns at 6.25 ps). The
-zero crossings of r(k) - r(k+4), which the buffers do not see, were spaced
+zero crossings of r(k) - r(k+4), which those buffers did not see, were spaced
 within 2.0 ps of T/8. The delay from each crossing to the rising edge of its
 phase varied by 80 ps from buffer to buffer (-32.8 to +47.0 ps about their
 mean), which is the whole of the error at the phase outputs (79.1 ps at
@@ -253,12 +299,11 @@ spacing 6). On the earlier ring, samples 1 and 17 gave ring spacings within
 3.2 ps and 9.2 ps and buffer delays spread over 82 ps and 72 ps.
 
 The ring nodes swing from about 0.46 V to 1.63 V and slew at about 2 V/ns at
-mid-swing, and the buffer's first inverter switches on a single node. Its
-devices are the kit's smallest (W = 1 um and 0.5 um at L = 0.15 um), so their
-threshold mismatch moves the switching time by several picoseconds for every
+mid-swing, and the buffer's first inverter switched on a single node. Its
+devices were the kit's smallest (W = 1 um and 0.5 um at L = 0.15 um), so their
+threshold mismatch moved the switching time by several picoseconds for every
 10 mV. The measured sigma of 21 to 36 ps a spacing is about 30 times the
-0.7 ps a buffer of design review row R10. Failure note "Phase spacing under
-mismatch" gives the options.
+0.7 ps a buffer of design review row R10.
 
 Extracted ring
 --------------
