@@ -53,18 +53,25 @@ set stage_caps {
 
 # phase buffer devices: name kind W L fingers drain gate source
 set buffer_devices {
-    M1 pfet 1   0.15 1 mid in  vdda
-    M2 nfet 0.5 0.15 1 mid in  vss
-    M3 pfet 3   0.15 1 out mid vdda
-    M4 nfet 1.5 0.15 1 out mid vss
+    M1 nfet 4 0.3  1 dio  inp  tail
+    M2 nfet 4 0.3  1 o1   inn  tail
+    M3 pfet 4 0.3  1 dio  dio  vdda
+    M4 pfet 4 0.3  1 o1   dio  vdda
+    M5 nfet 2 0.5  1 tail vdda vss
+    M6 pfet 2 0.15 1 o2   o1   vdda
+    M7 nfet 1 0.15 1 o2   o1   vss
+    M8 pfet 4 0.15 1 out  o2   vdda
+    M9 nfet 2 0.15 1 out  o2   vss
 }
 
 # front row of a unit: the devices on a ring node, each entry with the band slice whose capacitors are drawn over it;
 # buffer k of the unit is named bk_M1 to bk_M4
 set stage_row {
     {M1 M2 M24 M25 M32 M33 M5 M3 M4 M6}                                    {C7 C8}
-    {b3_M2 b3_M4 b2_M2 b2_M4 M20 M21 M30 M31 b2_M1 b2_M3 b3_M1 b3_M3}      {C5 C6}
-    {b1_M2 b1_M4 b0_M2 b0_M4 M16 M17 M28 M29 b0_M1 b0_M3 b1_M1 b1_M3}      {C3 C4}
+    {b3_M1 b3_M2 b3_M5 b3_M7 b3_M9 b2_M1 b2_M2 b2_M5 b2_M7 b2_M9 M20 M21
+     M30 M31 b2_M3 b2_M4 b2_M6 b2_M8 b3_M3 b3_M4 b3_M6 b3_M8}              {C5 C6}
+    {b1_M1 b1_M2 b1_M5 b1_M7 b1_M9 b0_M1 b0_M2 b0_M5 b0_M7 b0_M9 M16 M17
+     M28 M29 b0_M3 b0_M4 b0_M6 b0_M8 b1_M3 b1_M4 b1_M6 b1_M8}              {C3 C4}
     {M12 M13 M26 M27}                                                      {C1 C2}
 }
 
@@ -78,7 +85,8 @@ set unit_buffers {0 {outp outn} 1 {outp outn} 2 {outn outp} 3 {outn outp}}
 # metal3 track rows, the first one nearest the band; nets on one row must not overlap
 set gate_tracks {{inp inn} outn {} {} outp}
 set outer_tracks {
-    {swp0 swp1 swp2 swp3} {swn0 swn1 swn2 swn3} {mid_0 mid_2} {out_0 out_2} {mid_1 mid_3} {out_1 out_3}
+    {swp0 swp1 swp2 swp3} {swn0 swn1 swn2 swn3} {dio_0 dio_2} {tail_0 tail_2} {o1_0 o1_2} {o2_0 o2_2} {out_0 out_2}
+    {dio_1 dio_3} {tail_1 tail_3} {o1_1 o1_3} {o2_1 o2_3} {out_1 out_3}
     en0 en1 en2 en3 tail vdda vss
 }
 
