@@ -121,6 +121,14 @@ nominal phases run). That run chose band 12, but its measuring runs read
 more than 0.1 % three times". Attempt 3 loads the ring more, and its 11
 samples show no clear gain over attempt 1.
 
+Attempt 1 also follows the ring where the single-ended buffer did not. The mmd
+bench at ff_n40C_1v89 ran ring8 in band 15 with vint and vprop on vdda at
+1965.4 MHz, and the divider behind its buffer counted every cycle (run folder
+build/signoff/buffer-mmd-ff). The load costs the ring speed. The ring bench at
+ss_125C_1v71 (build/signoff/buffer-ring-ss) gave 189.2 to 833.5 MHz against
+199.9 to 943.8 MHz with the single-ended buffers, so band 15 now ends 11.7 %
+lower, and the wide overlap fell from 6.20 % to -0.77 %.
+
 A pair large enough for the row will have to wait for a faster ring. A first
 stage shared by phases k and k + 4, or a divider fed from a phase output
 with equal dummy loads on the other seven, would halve the gates on each ring
