@@ -42,7 +42,7 @@ the block's west edge with the other shared nets.
 The front row is cut into four entries, each with one pair of band
 capacitors drawn over it on metal3 and metal4:
 
-.. list-table:: Front row of a unit, west to east (layout of commit 26e7e8b)
+.. list-table:: Front row of a unit, west to east (layout of commit aff0ccf)
    :header-rows: 1
 
    * - Entry
@@ -56,11 +56,11 @@ capacitors drawn over it on metal3 and metal4:
    * - 2
      - buffers 2 and 3, bit 2 switches and shorting PMOS
      - C5, C6
-     - 23.0
+     - 40.3
    * - 3
      - buffers 0 and 1, bit 1 switches and shorting PMOS
      - C3, C4
-     - 21.4
+     - 40.3
    * - 4
      - bit 0 switches and shorting PMOS
      - C1, C2
@@ -71,7 +71,10 @@ face the middle of the entry, where the pair's switches stand. Devices with
 a ring-node terminal stand on the band-side edge of the front row and the
 others on its outer edge, so that both the ring-node stubs and the
 switch-node stubs stay short. The output risers to the band are at the east
-end of the unit, which is 96.2 um long.
+end of the unit, which is 132.4 um long. With the single-ended buffers of
+the first pass (four devices each) it was 96.2 um long (layout of commit
+26e7e8b). The differential buffers have nine devices each, and entries 2 and
+3 are now set by their devices rather than by their capacitors.
 
 Four units make the block. Stages 1 and 2 sit side by side north of a band of
 ring-node tracks, and stages 3 and 4 are the same cell turned through 180
@@ -111,36 +114,62 @@ Every ring node carries the same structures: its own stage's outp or outn
 track, the stubs of its drivers, loads, capacitors and two buffers, one band
 segment and the receiving stage's gate. The stubs of outp and outn run to the
 farther of the two tracks, and each track has an empty track on both sides,
-so the complementary nodes see the same metal. The two buffers on outn
-(entry 2) and the two on outp (entry 3) stand in the same order, with their
-inner nets and outputs on the same track rows, so every phase line has the
-same neighbours. The divider buffer (fvco) is one of the four identical
+so the complementary nodes see the same metal. Every buffer reads both
+outputs of its stage (inp on r(k), inn on r(k+4)), and both gate stubs run
+to the farther of the two tracks, so each buffer loads the two outputs with
+the same wire. The two buffers whose inp is outn (entry 2) and the two whose
+inp is outp (entry 3) stand in the same order, with their inner nets and
+outputs on the same track rows, so every phase line has the same
+neighbours. The divider buffer (fvco) is one of the four identical
 buffers of stage 1, and the matching buffers on nodes 1 to 7 are the same
 cell with unlabelled outputs.
 
 Checks
 ------
 
-``signoff run signoff/ring8.toml -j 1`` on the layout of commit 26e7e8b, with
-the stage sizes of 91a7a66, gave zero DRC errors in the kit's KLayout deck and
-in Magic's full rules, an LVS match of 228 devices and 17 ports and a
-capacitance-only extraction, and the fault below was caught. The block
-measures ring8.area_um2 = 20228 um2 (198.4 by 102.0 um), against 15598 um2
-for the one-row floorplan of the first pass. The back rows fill about a third
-of their units' length, and the rest of their strip is empty. The lock check
-passed with the note that this configuration includes no locked limits file,
-so its limits are its own.
+``signoff run signoff/ring8.toml -j 1`` on the layout of commit aff0ccf, with
+the stage sizes of 91a7a66 and the differential buffers of ea8a04a, gave zero
+DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match
+of 228 devices and 17 ports and a capacitance-only extraction, and the fault
+below was caught. The block measures ring8.area_um2 = 29866 um2 (270.7 by
+110.3 um), against 15598 um2 for the one-row floorplan of the first pass. The
+back rows fill about a quarter of their units' length, and the rest of their
+strip is empty. The lock check passed with the note that this configuration
+includes no locked limits file, so its limits are its own.
 
 The row ring8_range runs the ring bench's range mode on the extracted
-netlist. On this layout it gave no value at any corner, because the bench
-stopped at band 15 with "0 cycles between 16.3 and 29.7 ns". The ring
-oscillates there, but with the narrower swing of the stage of 91a7a66 the
-single-ended phase buffer no longer switches fully: ph0 stayed between 1.13
-and 1.84 V at tt_27C_1v80 and between 0.62 and 1.74 V at ss_125C_1v71. The
-bench counts a rising edge at half the supply only after the wave has fallen
-below 0.6 of that level (0.51 V at ss_125C_1v71). The last value that the
-row gave is that of the first pass (layout of 19303ce with the stage sizes of
-2b92a1f), -10.77 % at ss_125C_1v71 with band 15 ending at 749.5 MHz.
+netlist:
+
+.. list-table:: ring8_range on the extracted ring (layout of commit aff0ccf)
+   :header-rows: 1
+
+   * - Corner
+     - Lowest (MHz)
+     - Highest (MHz)
+     - wide_overlap_pct (at least 4)
+   * - tt_27C_1v80
+     - 314.9
+     - 1167.4
+     - 10.31 (met)
+   * - ss_125C_1v71
+     - 191.9
+     - 798.8
+     - -4.90 (missed)
+   * - ff_n40C_1v89
+     - 542.8
+     - 1817.9
+     - 14.06 (met)
+
+At ss_125C_1v71 the fastest band ends at 798.8 MHz, short of the 840 MHz
+that the wide span asks. The first pass ended there at 749.5 MHz (layout of
+19303ce with the stage sizes of 2b92a1f).
+
+On the layout of commit 26e7e8b, which still carried the single-ended phase
+buffers, the bench stopped at band 15 at every corner with "0 cycles between
+16.3 and 29.7 ns". The ring oscillated there, but the buffers no longer
+switched fully on the narrower swing of the stage of 91a7a66 (ph0 stayed
+between 0.62 and 1.74 V at ss_125C_1v71), and the bench counts a rising edge
+at half the supply only after the wave has fallen below 0.6 of that level.
 
 Extracted capacitance
 ---------------------
@@ -148,45 +177,61 @@ Extracted capacitance
 ``signoff extract signoff/ring8.toml ring8`` writes build/extracted/ring8.spice.
 The table lists each net's wire capacitance in that netlist, summed over every
 capacitor on the net, coupling included. Device junctions and the MIM
-capacitors themselves are not part of it. Both layouts carry the stage sizes
-of 91a7a66.
+capacitors themselves are not part of it. All three layouts carry the stage
+sizes of 91a7a66.
 
 .. list-table:: Extracted wire capacitance (fF)
    :header-rows: 1
 
    * - Nets
-     - One row (layout of ae0e180)
-     - Two rows (layout of 26e7e8b)
+     - One row (ae0e180)
+     - Two rows (26e7e8b)
+     - Two rows, differential buffers (aff0ccf)
    * - r0 to r3 (stage outp)
      - 65.41 to 65.76
      - 61.47 to 61.67
+     - 65.75 to 65.95
    * - r4 to r7 (stage outn)
      - 66.36 to 66.55
      - 61.69 to 62.01
+     - 66.36 to 66.68
    * - r0 to its own switch nodes
      - 26.23
+     - 26.26
      - 26.26
    * - coupling of r(k) to r(k+4)
      - 10.03 to 10.40
      - 8.85 to 9.03
+     - 10.02 to 10.19
    * - swp0, swp1, swp2, swp3 (stage 1)
      - 9.09, 11.70, 19.34, 32.68
      - 8.31, 11.58, 17.70, 30.08
+     - 8.35, 11.58, 18.22, 30.10
    * - swn0, swn1, swn2, swn3 (stage 1)
      - 10.49, 13.07, 18.94, 30.89
      - 8.97, 13.69, 19.87, 31.76
+     - 8.96, 12.64, 18.53, 31.79
    * - ph0 to ph3
      - 6.07
      - 5.59
+     - 7.67
    * - ph4 to ph7
      - 6.12
      - 5.65
+     - 7.72
    * - fvco, match1 to match3
      - 6.35
      - 7.53
+     - 12.48
    * - match4 to match7
      - 6.91
      - 7.63
+     - 12.49
+
+The first two layouts carry the single-ended buffers of the first pass, and
+the third the differential buffers of ea8a04a. The rise from the second
+layout to the third follows mostly from the longer unit (36 um at about
+0.1 fF per um).
 
 About 26 fF of each ring node lies between the node and the bottom plates of
 its own four capacitors. It comes with the kit's capacitor cells and not

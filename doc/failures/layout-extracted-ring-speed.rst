@@ -57,3 +57,9 @@ on this layout (signoff run signoff/ring8.toml, build/signoff/layout2-full)
 stopped at band 15 at every corner, because the single-ended phase buffers
 no longer switch fully on the narrower swing of the new stage, so
 ring8_range gave no value.
+
+With the differential buffers of ea8a04a the unit grew to 132.4 um and each
+ring node to about 66 fF (layout of commit aff0ccf). The same run covered
+314.9 to 1167.4 MHz at tt_27C_1v80 (10.31 %), 542.8 to 1817.9 MHz at
+ff_n40C_1v89 (14.06 %) and 191.9 to 798.8 MHz at ss_125C_1v71 (-4.90 %), so
+ring8_range is still missed at ss, by 41 MHz at the top of band 15.

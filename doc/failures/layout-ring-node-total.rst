@@ -55,8 +55,9 @@ Fix
 The second floorplan shortened the unit from 140 to 96 um. It cut the part
 of r0 outside its own capacitor plates from 39.40 to 35.36 fF (layout of
 commit 26e7e8b), and the part of swp3 outside its plate from 19.44 to
-16.72 fF. A total of 30 fF is out of
-reach while the plates and devices keep their sizes. The wire estimates in
-the schematic should put the plate part between each ring node and its own
-switch nodes, not to ground, because a ground capacitor there slows band 15
-that the layout does not slow.
+16.72 fF. The differential buffers of ea8a04a, nine devices each, took the
+unit back to 132.4 um and r0 to 65.89 fF (layout of commit aff0ccf). A total
+of 30 fF is out of reach while the plates and devices keep their sizes. The
+wire estimates in the schematic should put the plate part between each ring
+node and its own switch nodes, not to ground, because a ground capacitor
+there slows band 15, which the layout does not.
