@@ -178,25 +178,20 @@ def sine_driver(frequency):
     ]
 
 
-def harmonic_chain(prefix, top, mean, terms, frequency, delay=0.0):
-    nodes = [top] + ['%s%d' % (prefix, index) for index in range(2, len(terms) + 1)] + ['0']
-    return ['v%s%d %s %s sin(%.6g %.6g %.8g 0 0 %.3f)'
-            % (prefix, index, nodes[index - 1], nodes[index], mean if index == 1 else 0, amplitude,
-               index * frequency, (phase - 360 * index * delay) % 360)
-            for index, (amplitude, phase) in enumerate(terms, start=1)]
-
-
 def ring_driver(frequency, shape):
     # sine sources in series rebuild the ring node's mean cycle, since a pwl of the samples
     # set a breakpoint at each one and more than doubled the time steps
     mean, terms = harmonics(shape)
+    nodes = ['src'] + ['h%d' % index for index in range(2, len(terms) + 1)] + ['0']
+    sources = ['vh%d %s %s sin(%.6g %.6g %.8g 0 0 %.3f)'
+               % (index, nodes[index - 1], nodes[index], mean if index == 1 else 0, amplitude,
+                  index * frequency, phase)
+               for index, (amplitude, phase) in enumerate(terms, start=1)]
     return [
-        *harmonic_chain('h', 'src', mean, terms, frequency),
-        *harmonic_chain('c', 'src_c', mean, terms, frequency, delay=0.5),
+        *sources,
         'rsrc src node %d' % RING_NODE_OHMS,
-        'rsrc_c src_c node_c %d' % RING_NODE_OHMS,
-        'xbuf vdd_b vss_b node node_c fin phase_buf',
-        'xmatch vdd_b vss_b node_c node match phase_buf',
+        'xbuf vdd_b vss_b node fin phase_buf',
+        'xmatch vdd_b vss_b node match phase_buf',
         'cwire_fin fin 0 5f',
         'cwire_match match 0 5f',
     ]

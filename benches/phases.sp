@@ -25,16 +25,6 @@ xlane5 vlane 0 ph5 lane_sampler
 xlane6 vlane 0 ph6 lane_sampler
 xlane7 vlane 0 ph7 lane_sampler
 
-* wire estimates, phase lines to the lane samplers
-cwire_ph0 ph0 0 10f
-cwire_ph1 ph1 0 10f
-cwire_ph2 ph2 0 10f
-cwire_ph3 ph3 0 10f
-cwire_ph4 ph4 0 10f
-cwire_ph5 ph5 0 10f
-cwire_ph6 ph6 0 10f
-cwire_ph7 ph7 0 10f
-
 * divider at D = 8
 vd0 d0 0 0
 vd1 d1 0 0

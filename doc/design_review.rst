@@ -7,7 +7,8 @@ shown by arithmetic on the plan's equations and the kit's corner files, not by s
 for each. The last column names the row, test or run that covers the finding today, and says plainly where that
 part is not built yet. Rows C1 to C3 come from a second reading of the plan and the specification, and rows B1 to
 B5 from building the first cut, where a simulation showed a case that the plan had not covered. Rows L1 to L13 come
-from reading the first loop as netlists and waveforms, and rows N1 to N10 from building the second cut.
+from reading the first loop as netlists and waveforms, rows N1 to N10 from building the second cut, and rows N11 to
+N13 from drawing the ring.
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +41,8 @@ from reading the first loop as netlists and waveforms, and rows N1 to N10 from b
      - serious
      - 450 MHz to 1.25 GHz at tt in 16 bands of about 11 % with at least 4 % overlap; divider and monitor sized for
        the fastest band.
-     - Rows range_low, range_high and band_overlap at every corner (ring bench). The extracted ring is not drawn
-       yet (pending).
+     - Rows range_low, range_high and band_overlap at every corner (ring bench, schematic). The drawn ring's own
+       row ring8_range (signoff/ring8.toml, extracted) is missed at every corner, a pending row. Row N11.
    * - R4
      - In a locked fractional loop the modulator's own divider phase has an 8-cycle mean of up to 0.25 VCO period,
        so the 200 ps lock rows passed or failed on F and the start phase.
@@ -63,7 +64,8 @@ from reading the first loop as netlists and waveforms, and rows N1 to N10 from b
        miss 6 ps.
      - serious
      - A ninth buffer on ring node 0 drives the divider, and matching buffer inputs load the other seven nodes.
-     - ring8 carries the ninth buffer. Row phase_spacing needs the drawn ring (pending).
+     - ring8 carries the ninth buffer, drawn identical to the others (extracted ring nodes within 0.7 fF of each
+       other). Row phase_spacing (phases bench) is missed for another cause, row N13.
    * - R7
      - The closed transistor loop needs 100 to 200 steps a cycle and d_cosim tightens the step control, so a
        corner may take 30 to 120 minutes.
@@ -88,7 +90,7 @@ from reading the first loop as netlists and waveforms, and rows N1 to N10 from b
        takes it to 5.8 ps.
      - moderate
      - 0.7 ps sigma a buffer and a stage.
-     - Row phase_spacing over 20 samples (pending until the ring is drawn).
+     - Row phase_spacing over 20 samples (phases bench), missed, row N13.
    * - R11
      - In fractional mode UP/DN mismatch folds the shaped modulator noise into the band: 4 to 5 ps at 5 %
        mismatch, 8 to 9 ps at 10 %.
@@ -234,8 +236,9 @@ from reading the first loop as netlists and waveforms, and rows N1 to N10 from b
    * - L10
      - The ring is 18.5 dB above the phase-noise floor, so the jitter estimate sits near its limit.
      - moderate
-     - Open. Power is to be spent on the ring at its recentring for the drawn block.
-     - Row jitter (12.7 ps estimate at tt).
+     - Open. The resized ring of the branch ring-redesign spends 9.5 mW on ring8 and brings the estimate to
+       8.45 ps (ring line 4.04 ps), but is not in the product (row N12).
+     - Row jitter (12.86 ps estimate at tt in CI).
    * - L11
      - cp_i's DN side mismatched UP by 10.6 % in one mismatch sample.
      - moderate
@@ -245,8 +248,10 @@ from reading the first loop as netlists and waveforms, and rows N1 to N10 from b
      - At ss the junction of bands 14 and 15 overlapped 1.4 %, and the top of 946 MHz leaves no margin for
        extraction.
      - serious
-     - Open. The ring is recentred with its layout.
-     - Row band_overlap now judges that junction inside the span (3.34 % at ss). Row N2.
+     - Open. The drawn product ring misses the span after extraction (row N11), and the resize of the branch
+       ring-redesign still misses it at ss (row N12).
+     - Row band_overlap now judges that junction inside the span (3.34 % at ss), and row ring8_range of the drawn
+       block judges every junction from 570 to 840 MHz with at least 4 %. Row N2.
    * - L13
      - The loop's measurement tolerated three wrong divider counts.
      - moderate
@@ -267,7 +272,8 @@ from reading the first loop as netlists and waveforms, and rows N1 to N10 from b
    * - N2
      - At ss, -40 C, 1.71 V band 15 reaches only 690.9 MHz (773.4 MHz with both controls on the supply).
      - serious
-     - Open. The recentring must take ss cold as its slow end.
+     - Open in the product. The resize of the branch ring-redesign reached 838.0 MHz there (schematic with its
+       extraction's estimates).
      - The ring bench's quick case at the corner crossings (doc/crossings-ring.rst), a listed miss.
    * - N3
      - At ss, -40 C, 1.71 V the filter preset missed by 17.7 %, because both devices of each preset switch lacked
@@ -333,3 +339,32 @@ from reading the first loop as netlists and waveforms, and rows N1 to N10 from b
      - Open. The offset run must see what the loop sees at its balance point (the filter's ripple on vint, the
        reference buffer under the pump's pulses, or the modulator's error sequence are the candidates).
      - The long runs of make sweep (the Closed-loop bench document, section Long runs; doc/sweep.rst).
+   * - N11
+     - The drawn ring runs at 0.44 of its schematic at every corner (top 412.5 MHz at ss against 934.6 MHz), because
+       each ring node carries about 30 fF of wiring and extracted plate charge of its band capacitors, more than its
+       whole device load at the top band. The schematic's 5 fF estimates hid it.
+     - serious
+     - Open. The ring must be sized against the drawn wiring. A resize at about three times the current, on
+       low-threshold devices, is kept on the branch ring-redesign (row N12).
+     - Row ring8_range of signoff/ring8.toml (extracted, three corners), a pending row; the Layout of ring8
+       document, section Extracted speed.
+   * - N12
+     - The resize for the drawn wiring widens the bands to 21 to 26 % to span the corners with 16 codes. A lock point
+       can then lie far from vdda/2, where K_P is lower than at the calibration's voltage, and bandwidth_low falls to
+       0.611 MHz at tt (band 9 locked at vint = 1.17 V). The same resize lifts the ring's top at ff to 2213 MHz with
+       single-ended buffers, above the divider's checked 1970 MHz.
+     - serious
+     - Open. More band codes or a finer bank over a narrower control range, or a gain calibration at the lock
+       voltage, before the resize enters the product.
+     - Model bench at tt on the resized ring (the Ring oscillator document, section Drawn ring); pending row
+       ring8_in_loop.
+   * - N13
+     - The phase buffer's first inverter switches on one ring node with the kit's smallest devices, and its
+       threshold mismatch moves the phase edges by 21 to 36 ps sigma a spacing, about 30 times the 0.7 ps of R10.
+       Differential buffers that compare r(k) with r(k+4) cut the worst error to about 15 to 17 ps but load each
+       ring node by 30 to 42 fF.
+     - serious
+     - Open. Three differential buffers were run on the resized ring (branch ring-redesign). A larger pair, or one
+       first stage shared by phases k and k + 4, needs the faster ring.
+     - Row phase_spacing (phases bench, 20 samples), a pending row with its three attempts; failure note "Phase
+       spacing under mismatch".

@@ -3,19 +3,14 @@ Phase spacing bench
 
 The phases bench (benches/phases.sp) measures how evenly the eight phases of
 ring8 are spaced at 800 MHz, untrimmed, with the ring's real loads. Each phase
-drives a lane sampler (lane_sampler, on its own supply vlane) through a 10 fF
-estimate of the phase line, and fvco drives the divider (mmd) at D = 8, whose
-output carries a 10 fF estimate of the detector's input and wire. vprop stays
-at vdda/2. The deck is a plain ngspice deck that signoff runs once for each
-fixed-seed mismatch sample of row phase_spacing (20 samples at tt_27C_1v80).
-signoff supplies ring8 as its schematic with wire estimates until the drawn
-block is listed with its layout, and the same deck then runs on the extracted
-ring.
-
-The phase-line estimates are placed in the deck because the lines lie outside
-the drawn block. Until spice/ring8.spice drops its own phase-line estimates
-(5.24 to 5.26 fF a line at commit 2b92a1f), a schematic run carries both,
-nearly equal on all eight lines.
+drives a lane sampler (lane_sampler, on its own supply vlane), whose schematic
+carries a 10 fF estimate of its phase line, and fvco drives the divider (mmd)
+at D = 8, whose output carries a 10 fF estimate of the detector's input and
+wire. vprop stays at vdda/2. The deck is a plain ngspice deck that signoff
+runs once for each fixed-seed mismatch sample of row phase_spacing (20 samples
+at tt_27C_1v80). signoff supplies ring8 as its schematic with wire estimates
+until the drawn block is listed with its layout, and the same deck then runs
+on the extracted ring.
 
 Operating point
 ---------------
@@ -72,8 +67,9 @@ and spacing 8 is m_0 + T - m_7 - T/8, so the eight errors sum to zero.
 
 Longer runs at a fixed operating point show that four cycles are enough. From
 the third cycle on, each spacing varied by at most 0.04 ps over 15 and 10
-cycles (samples 1 and 17 of the earlier ring) and by 0.13 ps over 10 cycles
-(sample 13 of the resized ring). The mean over cycles 3 to 6 was within
+cycles (samples 1 and 17 of the product ring in an earlier run) and by
+0.13 ps over 10 cycles (sample 13 of the resized ring of the branch
+ring-redesign). The mean over cycles 3 to 6 was within
 0.09 ps of the last cycle, and the divider's cycle of eight does not show.
 
 .. list-table:: Figures
@@ -98,14 +94,147 @@ cycles (samples 1 and 17 of the earlier ring) and by 0.13 ps over 10 cycles
      - V
      - vint found
 
-Results with the differential buffer
-------------------------------------
+Results
+-------
 
-phase_buf compares r(k) with r(k+4) in a differential pair with a mirror load
-(commit ea8a04a). Three sizings were run with 20 samples on ring8 with the
-stage sizes and wire estimates of 2b92a1f, in a configuration outside the
-repository that listed that ring with the new buffers. None met row
-phase_spacing. Failure note "Phase spacing under mismatch" describes each.
+The product ring (ring8 with the single-ended phase_buf, schematic with wire
+estimates) misses row phase_spacing in every sample. The mismatch run
+(``signoff sim signoff/gonlane.toml phases --corner tt_27C_1v80 --samples 20
+-j 3``, run folder build/signoff/lead-phases-mc, commit 314f32a with the
+product ring restored) gave worst errors of 29.90 to 78.08 ps (sample 1,
+spacing 5). Every sample found 799.43 to 799.66 MHz, in band 12 with vint
+from 0.994 to 1.073 V, except sample 19 in band 13 at 0.727 V.
+tools/phases_spread.py gave:
+
+.. list-table:: Spread of each spacing over 20 samples (ps)
+   :header-rows: 1
+
+   * - Spacing
+     - Mean
+     - Sigma
+     - Lowest
+     - Highest
+   * - 1
+     - 8.69
+     - 24.29
+     - -50.16
+     - 36.43
+   * - 2
+     - -12.94
+     - 25.95
+     - -65.47
+     - 24.58
+   * - 3
+     - 9.56
+     - 20.74
+     - -36.88
+     - 51.38
+   * - 4
+     - 0.79
+     - 27.36
+     - -55.52
+     - 48.35
+   * - 5
+     - -0.80
+     - 38.59
+     - -78.08
+     - 54.72
+   * - 6
+     - -7.47
+     - 29.92
+     - -68.86
+     - 65.01
+   * - 7
+     - 5.79
+     - 31.86
+     - -64.44
+     - 55.33
+   * - 8
+     - -3.63
+     - 31.06
+     - -50.13
+     - 56.30
+
+.. list-table:: Worst error of each sample (ps)
+   :header-rows: 1
+
+   * - Sample
+     - Worst
+     - Spacing
+     - Sample
+     - Worst
+     - Spacing
+   * - 1
+     - 78.08
+     - 5
+     - 11
+     - 50.13
+     - 8
+   * - 2
+     - 63.52
+     - 2
+     - 12
+     - 40.08
+     - 1
+   * - 3
+     - 46.85
+     - 7
+     - 13
+     - 68.86
+     - 6
+   * - 4
+     - 29.90
+     - 4
+     - 14
+     - 54.72
+     - 5
+   * - 5
+     - 65.47
+     - 2
+     - 15
+     - 56.30
+     - 8
+   * - 6
+     - 34.25
+     - 3
+     - 16
+     - 44.54
+     - 6
+   * - 7
+     - 36.88
+     - 3
+     - 17
+     - 76.73
+     - 5
+   * - 8
+     - 40.94
+     - 8
+     - 18
+     - 32.82
+     - 5
+   * - 9
+     - 65.01
+     - 6
+     - 19
+     - 55.52
+     - 4
+   * - 10
+     - 64.44
+     - 7
+     - 20
+     - 30.62
+     - 7
+
+Differential buffers
+--------------------
+
+A phase_buf that compares r(k) with r(k+4) in a differential pair with a
+mirror load removes the single node's threshold from the edge. Three sizings
+were run with 20 samples on the resized ring of the branch ring-redesign
+(stage sizes and wire estimates of 2b92a1f), in a configuration outside the
+repository. None met row phase_spacing, and each loads a ring node by 30 to
+42 fF, which the product ring cannot carry. Failure note "Phase spacing under
+mismatch" describes each.
 
 .. list-table:: Differential buffers, 20 samples at tt_27C_1v80
    :header-rows: 1
@@ -115,7 +244,7 @@ phase_spacing. Failure note "Phase spacing under mismatch" describes each.
      - Samples at 800 MHz
      - Worst errors (ps)
      - Sigma of a spacing (ps)
-   * - pair 4/0.3, mirror 4/0.3 (in phase_buf)
+   * - pair 4/0.3, mirror 4/0.3
      - 39.6
      - 19
      - 4.99 to 16.98
@@ -131,171 +260,18 @@ phase_spacing. Failure note "Phase spacing under mismatch" describes each.
      - 5.19 to 14.75
      - 2.1 to 7.0
 
-The node load is the charge a buffer pair draws from a ring node driven at
-800 MHz, from a design bench outside the repository. The single-ended buffer
-drew 4.5 fF on it. With the heavier load the ring needed band 15 at
-vint = 1.07 to 1.28 V, and the samples that gave no figure stopped in the
-search with "error: the frequency of band 15 does not rise with vint".
+Where the single-ended error arises
+-----------------------------------
 
-On ring8 of commit 7aedee4 (stage of 91a7a66) with the buffer of ea8a04a, the
-nominal run (``signoff sim signoff/gonlane.toml phases --corner tt_27C_1v80
---samples 0``) chose band 12 near vint = 0.95 V but gave no figure. Its three
-measuring runs read 1.03 %, 0.56 % and 0.33 % above 800 MHz, against the 0.06
-to 0.19 % that the coarse search allows for.
-
-Results with the single-ended buffer
-------------------------------------
-
-The figures below are from ring8 at commit 2b92a1f, its schematic with the
-wire estimates of that commit, the single-ended phase_buf of that commit, and
-benches/phases.sp at commit eb9f525.
-
-The nominal run (``signoff sim signoff/gonlane.toml phases --corner
-tt_27C_1v80 --samples 0``) found band 12 at vint = 0.8322 V and read
-800.53 MHz. Its worst error was 1.24 ps (spacing 4, with -1.06 ps on
-spacing 8). The ring-node estimates differ between r0 to r3 (21.7 to 21.9 fF)
-and r4 to r7 (22.0 to 22.3 fF), which accounts for a nominal error of this
-order.
-
-Nominal runs at the other corners found 800 MHz as well, although the row
-holds at the typical corner alone. At ss_125C_1v71 the search chose band 15
-at vint = 0.898 V (worst error 2.68 ps), and at ff_n40C_1v89 band 5 at
-1.0005 V (0.63 ps), where a second measuring run was needed.
-
-The mismatch run (``signoff sim signoff/gonlane.toml phases --corner
-tt_27C_1v80 --samples 20``) missed row phase_spacing in every sample, with
-worst errors of 26.9 to 79.0 ps. Every sample chose band 12, with vint from
-0.822 to 0.844 V and 800.49 to 800.57 MHz. tools/phases_spread.py gave:
-
-.. list-table:: Spread of each spacing over 20 samples (ps)
-   :header-rows: 1
-
-   * - Spacing
-     - Mean
-     - Sigma
-     - Lowest
-     - Highest
-   * - 1
-     - -0.89
-     - 21.47
-     - -39.12
-     - 38.47
-   * - 2
-     - 2.98
-     - 25.18
-     - -52.51
-     - 46.27
-   * - 3
-     - 6.94
-     - 32.17
-     - -57.81
-     - 71.89
-   * - 4
-     - -7.13
-     - 23.24
-     - -50.97
-     - 30.93
-   * - 5
-     - 3.40
-     - 24.58
-     - -45.50
-     - 49.24
-   * - 6
-     - -1.19
-     - 35.75
-     - -52.52
-     - 79.02
-   * - 7
-     - -6.57
-     - 34.40
-     - -71.54
-     - 48.02
-   * - 8
-     - 2.46
-     - 34.09
-     - -72.89
-     - 53.45
-
-.. list-table:: Worst error of each sample (ps)
-   :header-rows: 1
-
-   * - Sample
-     - Worst
-     - Spacing
-     - Sample
-     - Worst
-     - Spacing
-   * - 1
-     - 44.47
-     - 3
-     - 11
-     - 52.51
-     - 2
-   * - 2
-     - 52.52
-     - 6
-     - 12
-     - 43.39
-     - 7
-   * - 3
-     - 71.89
-     - 3
-     - 13
-     - 79.02
-     - 6
-   * - 4
-     - 48.02
-     - 7
-     - 14
-     - 43.97
-     - 8
-   * - 5
-     - 46.27
-     - 2
-     - 15
-     - 50.97
-     - 4
-   * - 6
-     - 76.03
-     - 6
-     - 16
-     - 71.54
-     - 7
-   * - 7
-     - 72.89
-     - 8
-     - 17
-     - 53.45
-     - 8
-   * - 8
-     - 26.88
-     - 4
-     - 18
-     - 57.81
-     - 3
-   * - 9
-     - 48.91
-     - 7
-     - 19
-     - 46.90
-     - 8
-   * - 10
-     - 57.03
-     - 3
-     - 20
-     - 34.35
-     - 8
-
-Where the single-ended error arose
-----------------------------------
-
-Sample 13 was run again with its operating point fixed and the ring nodes
-saved (a copy of its deck, band 12, vint = 0.8324 V, 16 ns at 6.25 ps). The
+Sample 13 of a run on the resized ring of the branch ring-redesign, which
+had the same single-ended buffers, was run again with its operating point
+fixed and the ring nodes saved (a copy of its deck, band 12, vint = 0.8324 V,
+16 ns at 6.25 ps). The
 zero crossings of r(k) - r(k+4), which those buffers did not see, were spaced
 within 2.0 ps of T/8. The delay from each crossing to the rising edge of its
 phase varied by 80 ps from buffer to buffer (-32.8 to +47.0 ps about their
 mean), which is the whole of the error at the phase outputs (79.1 ps at
-spacing 6). On the earlier ring, samples 1 and 17 gave ring spacings within
+spacing 6). On the product ring, samples 1 and 17 of an earlier run gave ring spacings within
 3.2 ps and 9.2 ps and buffer delays spread over 82 ps and 72 ps.
 
 The ring nodes swing from about 0.46 V to 1.63 V and slew at about 2 V/ns at
@@ -308,9 +284,10 @@ threshold mismatch moved the switching time by several picoseconds for every
 Extracted ring
 --------------
 
-A trial configuration outside the repository listed ring8 with
-build/layout/ring8.gds as it stood at commit 19303ce (stage sizes of
-2b92a1f, capacitance only) and ran the deck of commit 5de62ac. The ``.ic``
+The extracted product ring does not reach 800 MHz at tt (its top is
+522.5 MHz, Layout of ring8, section Extracted speed). A trial configuration
+outside the repository listed the resized ring of the branch ring-redesign
+with its layout at commit 19303ce (stage sizes of 2b92a1f, capacitance only) and ran the deck of commit 5de62ac. The ``.ic``
 on xring.r0 and xring.r4 reached the extracted nets. The nominal run found band 13 at
 vint = 0.8550 V, read 799.67 MHz and gave a worst error of 2.24 ps
 (spacing 4). With 20 samples (``--samples 20``) every sample chose band 13,
@@ -375,9 +352,10 @@ run stopped with "error: 800 MHz lies outside the control range of band 15".
 Run time
 --------
 
-In the mismatch run on the schematic every sample took five search transients
-and one measuring run, and ngspice reported 12.9 to 20.1 s of analysis time a
-sample (16.3 s on average). The whole run of 20 samples took 5 min 55 s. The
+In a mismatch run on the resized ring's schematic every sample took five
+search transients and one measuring run, and ngspice reported 12.9 to 20.1 s
+of analysis time a sample (16.3 s on average). The whole run of 20 samples
+took 5 min 55 s on one job. The
 same search had taken 15.7 to 31.1 s a sample in an earlier run, while the
 machine carried more simulations of other blocks. On the extracted ring a
 sample took four or five search transients and one measuring run, and 11.9 to

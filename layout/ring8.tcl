@@ -1,102 +1,84 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ring8.tcl
 # writes build/layout/ring8.gds
 
-# ring stage devices as in xschem/ring_stage.sch: name kind (nfet, pfet, nfet_lvt, pfet_lvt) W L fingers drain gate source;
-# fingers are the layout's own split, which keeps every finger within the height that the largest capacitor sets
+# ring stage devices in row order: name kind W L fingers drain gate source
 set stage_devices {
-    M1  nfet_lvt 13   0.15 1 outn inp   tail
-    M2  nfet_lvt 13   0.15 1 outp inn   tail
-    M7  nfet_lvt 7.4  1    1 tail vdda  vss
-    M8  nfet_lvt 19.5 1    2 tail vint  vss
-    M9  nfet_lvt 14.8 1    2 tail vprop vss
-    M11 nfet     0.42 0.15 1 en0  b0    vss
-    M15 nfet     0.42 0.15 1 en1  b1    vss
-    M19 nfet     0.42 0.15 1 en2  b2    vss
-    M23 nfet     0.42 0.15 1 en3  b3    vss
-    M12 nfet     1.8  0.15 1 swp0 en0   vss
-    M13 nfet     1.8  0.15 1 swn0 en0   vss
-    M16 nfet     3.3  0.15 1 swp1 en1   vss
-    M17 nfet     3.3  0.15 1 swn1 en1   vss
-    M20 nfet     6.6  0.15 1 swp2 en2   vss
-    M21 nfet     6.6  0.15 1 swn2 en2   vss
-    M24 nfet     13.5 0.15 1 swp3 en3   vss
-    M25 nfet     13.5 0.15 1 swn3 en3   vss
-    M5  pfet_lvt 20   0.35 2 outn outn  vdda
-    M3  pfet_lvt 5.5  0.35 1 outn outp  vdda
-    M4  pfet_lvt 5.5  0.35 1 outp outn  vdda
-    M6  pfet_lvt 20   0.35 2 outp outp  vdda
-    M26 pfet     0.42 0.15 1 swp0 en0   outp
-    M27 pfet     0.42 0.15 1 swn0 en0   outn
-    M28 pfet     0.42 0.15 1 swp1 en1   outp
-    M29 pfet     0.42 0.15 1 swn1 en1   outn
-    M30 pfet     0.42 0.15 1 swp2 en2   outp
-    M31 pfet     0.42 0.15 1 swn2 en2   outn
-    M32 pfet     0.42 0.15 1 swp3 en3   outp
-    M33 pfet     0.42 0.15 1 swn3 en3   outn
-    M10 pfet     0.84 0.15 1 en0  b0    vdda
-    M14 pfet     0.84 0.15 1 en1  b1    vdda
-    M18 pfet     0.84 0.15 1 en2  b2    vdda
-    M22 pfet     0.84 0.15 1 en3  b3    vdda
+    M1  nfet 5    0.15 1 outn inp   tail
+    M2  nfet 5    0.15 1 outp inn   tail
+    M7  nfet 3.1  0.5  1 tail vdda  vss
+    M8  nfet 3.3  0.5  1 tail vint  vss
+    M9  nfet 2.65 0.5  1 tail vprop vss
+    M11 nfet 0.42 0.15 1 en0  b0    vss
+    M15 nfet 0.42 0.15 1 en1  b1    vss
+    M19 nfet 0.42 0.15 1 en2  b2    vss
+    M23 nfet 0.42 0.15 1 en3  b3    vss
+    M12 nfet 0.42 0.15 1 swp0 en0   vss
+    M13 nfet 0.42 0.15 1 swn0 en0   vss
+    M16 nfet 0.5  0.15 1 swp1 en1   vss
+    M17 nfet 0.5  0.15 1 swn1 en1   vss
+    M20 nfet 1    0.15 1 swp2 en2   vss
+    M21 nfet 1    0.15 1 swn2 en2   vss
+    M24 nfet 2    0.15 1 swp3 en3   vss
+    M25 nfet 2    0.15 1 swn3 en3   vss
+    M5  pfet 5    0.15 1 outn outn  vdda
+    M3  pfet 2.5  0.15 1 outn outp  vdda
+    M4  pfet 2.5  0.15 1 outp outn  vdda
+    M6  pfet 5    0.15 1 outp outp  vdda
+    M26 pfet 0.42 0.15 1 swp0 en0   outp
+    M27 pfet 0.42 0.15 1 swn0 en0   outn
+    M28 pfet 0.42 0.15 1 swp1 en1   outp
+    M29 pfet 0.42 0.15 1 swn1 en1   outn
+    M30 pfet 0.42 0.15 1 swp2 en2   outp
+    M31 pfet 0.42 0.15 1 swn2 en2   outn
+    M32 pfet 0.42 0.15 1 swp3 en3   outp
+    M33 pfet 0.42 0.15 1 swn3 en3   outn
+    M10 pfet 0.84 0.15 1 en0  b0    vdda
+    M14 pfet 0.84 0.15 1 en1  b1    vdda
+    M18 pfet 0.84 0.15 1 en2  b2    vdda
+    M22 pfet 0.84 0.15 1 en3  b3    vdda
 }
 
 # band capacitors: name W L top bottom
 set stage_caps {
-    C1 4.2  4.2  outp swp0
-    C2 4.2  4.2  outn swn0
-    C3 5.8  5.8  outp swp1
-    C4 5.8  5.8  outn swn1
-    C5 8.2  8.2  outp swp2
-    C6 8.2  8.2  outn swn2
-    C7 11.5 11.5 outp swp3
-    C8 11.5 11.5 outn swn3
+    C1 1.555 1.555 outp swp0
+    C2 1.555 1.555 outn swn0
+    C3 2.21  2.21  outp swp1
+    C4 2.21  2.21  outn swn1
+    C5 3.127 3.127 outp swp2
+    C6 3.127 3.127 outn swn2
+    C7 4.43  4.43  outp swp3
+    C8 4.43  4.43  outn swn3
 }
 
 # phase buffer devices: name kind W L fingers drain gate source
 set buffer_devices {
-    M1 nfet 4 0.3  1 dio  inp  tail
-    M2 nfet 4 0.3  1 o1   inn  tail
-    M3 pfet 4 0.3  1 dio  dio  vdda
-    M4 pfet 4 0.3  1 o1   dio  vdda
-    M5 nfet 2 0.5  1 tail vdda vss
-    M6 pfet 2 0.15 1 o2   o1   vdda
-    M7 nfet 1 0.15 1 o2   o1   vss
-    M8 pfet 4 0.15 1 out  o2   vdda
-    M9 nfet 2 0.15 1 out  o2   vss
+    M1 pfet 1   0.15 1 mid in  vdda
+    M2 nfet 0.5 0.15 1 mid in  vss
+    M3 pfet 3   0.15 1 out mid vdda
+    M4 nfet 1.5 0.15 1 out mid vss
 }
 
-# front row of a unit: the devices on a ring node, each entry with the band slice whose capacitors are drawn over it;
-# buffer k of the unit is named bk_M1 to bk_M4
+# row order of a unit: devices in runs of one kind, and the capacitors drawn over them;
+# buffer k of the unit is named bk_M1 to bk_M4 and fills the room under the larger capacitors
 set stage_row {
-    {M1 M2 M24 M25 M32 M33 M5 M3 M4 M6}                                    {C7 C8}
-    {b3_M1 b3_M2 b3_M5 b3_M7 b3_M9 b2_M1 b2_M2 b2_M5 b2_M7 b2_M9 M20 M21
-     M30 M31 b2_M3 b2_M4 b2_M6 b2_M8 b3_M3 b3_M4 b3_M6 b3_M8}              {C5 C6}
-    {b1_M1 b1_M2 b1_M5 b1_M7 b1_M9 b0_M1 b0_M2 b0_M5 b0_M7 b0_M9 M16 M17
-     M28 M29 b0_M3 b0_M4 b0_M6 b0_M8 b1_M3 b1_M4 b1_M6 b1_M8}              {C3 C4}
-    {M12 M13 M26 M27}                                                      {C1 C2}
+    {M1 M2 M7 M8 M9 M11 M15 M19 M23}             {}
+    {M5 M3 M4 M6 M10 M14 M18 M22}                {}
+    {b1_M2 b1_M4 M12 M13 M26 M27 b1_M1 b1_M3}    {C1 C2}
+    {b0_M2 b0_M4 M16 M17 M28 M29 b0_M1 b0_M3}    {C3 C4}
+    {b2_M2 b2_M4 M20 M21 M30 M31 b2_M1 b2_M3}    {C5 C6}
+    {b3_M2 b3_M4 M24 M25 M32 M33 b3_M1 b3_M3}    {C7 C8}
 }
 
-# back row, beyond the outer channel: the tail devices and band-code inverters, which touch no ring node
-set back_row {M7 M8 M9 M11 M15 M19 M23 M10 M14 M18 M22}
-
-# the four buffers of a unit, with the stage nodes on their inputs (in or inp first, then inn);
-# every other net of a buffer but the supplies is its own, named with the buffer's number
-set unit_buffers {0 {outp outn} 1 {outp outn} 2 {outn outp} 3 {outn outp}}
+# the four buffers of a unit, with the stage node that each one reads
+set unit_buffers {0 outp 1 outp 2 outn 3 outn}
 
 # metal3 track rows, the first one nearest the band; nets on one row must not overlap
 set gate_tracks {{inp inn} outn {} {} outp}
 set outer_tracks {
-    {swp0 swp1 swp2 swp3} {swn0 swn1 swn2 swn3} {dio_0 dio_2} {tail_0 tail_2} {o1_0 o1_2} {o2_0 o2_2} {out_0 out_2}
-    {dio_1 dio_3} {tail_1 tail_3} {o1_1 o1_3} {o2_1 o2_3} {out_1 out_3}
-    en0 en1 en2 en3 tail vdda vss
+    {swp0 swp1 swp2 swp3} {swn0 swn1 swn2 swn3} {mid_0 mid_1 mid_2 mid_3} {out_0 out_1 out_2 out_3}
+    en0 en1 en2 en3 tail b0 b1 b2 b3 vint vprop vdda vss
 }
-
-# the back row has a channel of its own; nets of both rows carry the suffix _b there and are linked west of the rows
-set back_tracks {en0_b en1_b en2_b en3_b tail_b b0 b1 b2 b3 vint vprop vdda_b vss_b}
-set back_rename {tail tail_b en0 en0_b en1 en1_b en2 en2_b en3 en3_b vdda vdda_b vss vss_b}
-set links {tail en0 en1 en2 en3}
-
-# nets that run through all units of a row, with their names in the two channels
-set shared_nets {vdda {vdda vdda_b} vint vint vprop vprop b0 b0 b1 b1 b2 b2 b3 b3 vss {vss vss_b}}
+set shared_nets {vdda vint vprop b0 b1 b2 b3 vss}
 
 # ring nodes of each stage (inp inn outp outn) and its buffer outputs
 set stages {
@@ -182,9 +164,7 @@ proc device_cell {kind w l side} {
         set parent [cellname list self]
         load $name -silent
         box values 0 0 0 0
-        lassign [split $kind _] type flavour
-        set device sky130_fd_pr__${type}_01v8
-        if {$flavour ne ""} {append device _$flavour}
+        set device sky130_fd_pr__${kind}_01v8
         if {$side eq "n"} {set contacts {topc 1 botc 0}} else {set contacts {topc 0 botc 1}}
         set params [dict merge [sky130::${device}_defaults] [list w $w l $l nf 1 guard 0] $contacts]
         sky130::${device}_draw $params
@@ -216,7 +196,7 @@ proc tap_strip {kind x1 x2 y} {
 
 # track rows and nets
 array set track_row {}
-foreach {channel rows} [list gate $gate_tracks outer $outer_tracks back $back_tracks] {
+foreach {channel rows} [list gate $gate_tracks outer $outer_tracks] {
     set i 0
     foreach row $rows {
         foreach net $row {
@@ -230,13 +210,12 @@ array set device_info {}
 foreach {name kind w l nf d g s} $stage_devices {
     set device_info($name) [list $kind $w $l $nf $d $g $s]
 }
-foreach {k inputs} $unit_buffers {
-    lassign $inputs first second
-    set rename [list in $first inp $first inn $second vdda vdda vss vss]
+foreach {k node} $unit_buffers {
+    set rename [list in $node mid mid_$k out out_$k]
     foreach {name kind w l nf d g s} $buffer_devices {
         set nets {}
         foreach net [list $d $g $s] {
-            if {[dict exists $rename $net]} {set net [dict get $rename $net]} else {set net ${net}_$k}
+            if {[dict exists $rename $net]} {set net [dict get $rename $net]}
             lappend nets $net
         }
         set device_info(b${k}_$name) [list $kind $w $l $nf {*}$nets]
@@ -244,7 +223,7 @@ foreach {k inputs} $unit_buffers {
 }
 
 proc gate_y {kind} {
-    if {[string match pfet* $kind]} {return 0.32}
+    if {$kind eq "pfet"} {return 0.32}
     return 0.275
 }
 
@@ -278,22 +257,10 @@ foreach {name w l top bottom} $stage_caps {set largest [expr {max($largest, $l)}
 set outer_base [expr {max($outer_base, $gate_top + $largest + 2.9 + 0.33)}]
 set cap_y [expr {($gate_top + $outer_base) / 2.0}]
 
-# back row, standing on its own channel's side like the outer devices of the front row
-set back_height 0
-foreach name $back_row {
-    lassign $device_info($name) kind w l nf
-    set back_height [expr {max($back_height, $w / double($nf) + [gate_y $kind] + 0.26)}]
-}
-set back_bottom [expr {$outer_base + ([llength $outer_tracks] - 1) * $pitch + 0.165 + 0.6}]
-set back_top [expr {$back_bottom + $back_height}]
-set back_tap [expr {$back_top + 0.45}]
-set back_base [expr {$back_tap + 0.8}]
-
 proc track_y {net} {
-    global track_row pitch outer_base back_base
+    global track_row pitch outer_base
     lassign $track_row($net) channel index
     if {$channel eq "gate"} {return [expr {0.5 + $index * $pitch}]}
-    if {$channel eq "back"} {return [expr {$back_base + $index * $pitch}]}
     return [expr {$outer_base + $index * $pitch}]
 }
 
@@ -351,14 +318,14 @@ proc drop {net x y} {
 proc device {kind w l x nets} {
     global row_bottom row_top
     lassign $nets drain gate source
-    if {[channel_of $gate] in {outer back}} {set side n} else {set side s}
+    if {[channel_of $gate] eq "outer"} {set side n} else {set side s}
     set half [expr {$w / 2.0}]
     if {$side eq "s"} {set reach [expr {$half + [gate_y $kind] + 0.13}]} else {set reach [expr {$half + 0.13}]}
 
     # a device with no ring-node terminal stands on the outer edge instead, which keeps the switch nodes short
     set outer 1
     foreach net $nets {
-        if {[channel_of $net] ni {outer back}} {set outer 0}
+        if {[channel_of $net] ne "outer"} {set outer 0}
     }
     if {$outer} {
         set y [expr {$row_top - $w - 0.26 - [gate_y $kind] + $reach}]
@@ -374,7 +341,7 @@ proc device {kind w l x nets} {
     set contact [expr {$l / 2.0 + 0.145}]
     set strip_y [expr {$half - 0.18}]
     foreach {net tx} [list $drain [expr {$x - $contact}] $source [expr {$x + $contact}]] {
-        if {[channel_of $net] in {outer back}} {set ty [expr {$y + $strip_y}]} else {set ty [expr {$y - $strip_y}]}
+        if {[channel_of $net] eq "outer"} {set ty [expr {$y + $strip_y}]} else {set ty [expr {$y - $strip_y}]}
         via1 $tx $ty v
         drop $net $tx $ty
     }
@@ -384,11 +351,6 @@ proc device {kind w l x nets} {
     rect m1 [expr {$x - 0.1}] [expr {$gy - 0.13}] $gx [expr {$gy + 0.13}]
     via1 $gx $gy h
     drop $gate $gx $gy
-}
-
-proc renamed {rename net} {
-    if {[dict exists $rename $net]} {return [dict get $rename $net]}
-    return $net
 }
 
 # one run of devices of one kind from x with its tap strip, returning the x after it
@@ -417,30 +379,17 @@ proc device_group {devices x {rename {}}} {
     }
     set end [expr {$x + $previous / 2.0 + 0.775}]
 
-    # tap strip on the outer side, n-well over a PMOS run, both joined to a run of the same type just before
-    global previous_run
-    lassign $previous_run previous_type previous_end
-    set type [string range $kind 0 3]
-    if {$type eq $previous_type} {
-        if {$type eq "pfet"} {
-            rect nsd $previous_end [expr {$tap_y - 0.085}] $start [expr {$tap_y + 0.085}]
-            rect nwell $previous_end [expr {$row_bottom - 0.3}] $start [expr {$tap_y + 0.4}]
-        } else {
-            rect psd $previous_end [expr {$tap_y - 0.085}] $start [expr {$tap_y + 0.085}]
-        }
-        rect li $previous_end [expr {$tap_y - 0.085}] $start [expr {$tap_y + 0.085}]
-    }
-    set previous_run [list $type $end]
+    # tap strip on the outer side, n-well over a PMOS run
     set tx [expr {$start + 0.385}]
-    if {$type eq "pfet"} {
+    if {$kind eq "pfet"} {
         tap_strip n $start $end $tap_y
         via1 $tx $tap_y h
-        drop [renamed $rename vdda] $tx $tap_y
+        drop vdda $tx $tap_y
         rect nwell [expr {$start - 0.2}] [expr {$row_bottom - 0.3}] [expr {$end + 0.2}] [expr {$tap_y + 0.4}]
     } else {
         tap_strip p $start $end $tap_y
         via1 $tx $tap_y h
-        drop [renamed $rename vss] $tx $tap_y
+        drop vss $tx $tap_y
     }
     return $end
 }
@@ -498,32 +447,9 @@ proc caps {names x} {
     }
 }
 
-# links between the two channels, west of both rows
-set x 0.8
-foreach net $links {
-    wire2 $x [expr {[track_y $net] - 0.19}] [expr {[track_y ${net}_b] + 0.19}]
-    foreach end [list $net ${net}_b] {
-        via2 $x [track_y $end]
-        touch $end $x
-    }
-    set x [expr {$x + 0.7}]
-}
-set row_start [expr {$x - 0.7 + 0.6}]
-
-# back row, with the front row's globals pointed at it while it is drawn
+# stage row, each capacitor pair over the switches of its band
 set group_gap 0.6
-set front_geometry [list $row_bottom $row_top $tap_y]
-lassign [list $back_bottom $back_top $back_tap] row_bottom row_top tap_y
-set previous_run {none 0}
-set x $row_start
-foreach run [runs $back_row] {
-    set x [expr {[device_group $run $x $back_rename] + $group_gap}]
-}
-lassign $front_geometry row_bottom row_top tap_y
-
-# front row, each capacitor pair over the entry of its band
-set previous_run {none 0}
-set x $row_start
+set x 0.5
 foreach {names cap_names} $stage_row {
     set entry_start $x
     foreach run [runs $names] {
@@ -554,11 +480,9 @@ foreach net {outp outn} {
 set unit_width [expr {$x + 0.4}]
 
 # tracks, at least 0.76 um long for the metal3 area rule, with a check that nets sharing a row stay apart
-set full_width {}
-foreach {net names} $shared_nets {lappend full_width {*}$names}
 foreach net [array names track_span] {
     lassign $track_span($net) lo hi
-    if {$net in $full_width} {
+    if {$net in $shared_nets} {
         set lo 0
         set hi $unit_width
     } else {
@@ -651,16 +575,14 @@ foreach segment $segments {
 
 # shared nets join the two rows west of the units, vss through the band shields too
 set cx -0.8
-foreach {net names} $shared_nets {
-    set ys {}
-    foreach name $names {
-        lappend ys [lindex [to_top 1 0 [track_y $name]] 1] [lindex [to_top 4 $unit_width [track_y $name]] 1]
-    }
-    foreach y $ys {
+foreach net $shared_nets {
+    lassign [to_top 1 0 [track_y $net]] dummy north_y
+    lassign [to_top 4 $unit_width [track_y $net]] dummy south_y
+    foreach y [list $north_y $south_y] {
         rect m3 [expr {$cx - 0.21}] [expr {$y - 0.165}] 0 [expr {$y + 0.165}]
         via2 $cx $y
     }
-    wire2 $cx [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+    wire2 $cx $south_y $north_y
     if {$net eq "vss"} {
         foreach y $shield_y {
             via2 $cx $y
@@ -675,7 +597,7 @@ foreach y $shield_y {
 
 # port labels, in the order of the schematic
 array set port_at {}
-foreach {net names} $shared_nets {
+foreach net $shared_nets {
     set port_at($net) [list m2 $connector($net) 0]
 }
 foreach {stage nodes outputs} $stages {

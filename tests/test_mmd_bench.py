@@ -223,24 +223,3 @@ def test_ring_driver_sources_add_up_to_the_cycle():
         degrees = float(words[8].rstrip(')'))
         total += offset + amplitude * np.sin(2 * np.pi * frequency * phase / 1e9 + np.radians(degrees))
     assert np.max(np.abs(total - shape)) < 1e-3
-
-
-def test_ring_driver_complement_is_the_cycle_half_a_period_later():
-    phase = np.arange(24) / 24
-    shape = 0.9 + 0.6 * np.sin(2 * np.pi * phase) - 0.05 * np.cos(2 * np.pi * 2 * phase)
-    lines = bench.ring_driver(1e9, shape)
-    sources = [line.split() for line in lines if line.startswith('vc')]
-    assert len(sources) == bench.HARMONICS
-    assert sources[0][1] == 'src_c' and sources[-1][2] == '0'
-    assert all(later[1] == earlier[2] for earlier, later in zip(sources, sources[1:]))
-    total = np.zeros(24)
-    for words in sources:
-        offset, amplitude, frequency = (float(word) for word in (words[3][4:], words[4], words[5]))
-        degrees = float(words[8].rstrip(')'))
-        total += offset + amplitude * np.sin(2 * np.pi * frequency * phase / 1e9 + np.radians(degrees))
-    assert np.max(np.abs(total - np.roll(shape, 12))) < 1e-3
-    assert np.max(np.abs(total - shape)) > 0.5
-
-    # the divider's buffer compares the node with its complement, and the matching buffer the reverse
-    assert 'xbuf vdd_b vss_b node node_c fin phase_buf' in lines
-    assert 'xmatch vdd_b vss_b node_c node match phase_buf' in lines

@@ -213,3 +213,9 @@ C {lab_pin.sym} -20 -60 0 0 {name=l45 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 -30 2 0 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -60 2 0 {name=l47 sig_type=std_logic lab=vss}
 T {clocked tail, 1.5 um, the largest clock gate} 60 -70 0 0 0.2 0.2 {}
+C {capa.sym} -400 -40 0 0 {name=Cw1
+m=1
+value=10f}
+C {lab_pin.sym} -400 -70 0 1 {name=lw1 sig_type=std_logic lab=clk}
+C {lab_pin.sym} -400 -10 0 1 {name=lw2 sig_type=std_logic lab=vss}
+T {wire estimate, the phase line from ring8 to this sampler} -370 -50 0 0 0.15 0.15 {}

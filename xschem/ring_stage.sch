@@ -17,9 +17,9 @@ C {ipin.sym} -400 -240 0 0 {name=p10 lab=b1}
 C {ipin.sym} -400 -200 0 0 {name=p11 lab=b2}
 C {ipin.sym} -400 -160 0 0 {name=p12 lab=b3}
 T {symmetric load} 0 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=M5
-W=20
-L=0.35
+C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=M5
+W=5
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -28,17 +28,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -630 2 0 {name=l13 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 -600 0 0 {name=l14 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 -570 2 0 {name=l15 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 -600 2 0 {name=l16 sig_type=std_logic lab=vdda}
-T {low-threshold diode load at the kind's shortest length, wide for a small swing, which leaves the tail headroom and reaches 800 MHz at ss with the drawn wiring} 60 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -480 0 0 {name=M3
-W=5.5
-L=0.35
+T {diode load at minimum length, its pull-up sets the rising edge} 60 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -480 0 0 {name=M3
+W=2.5
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -47,17 +47,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -510 2 0 {name=l17 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 -480 0 0 {name=l18 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 20 -450 2 0 {name=l19 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 -480 2 0 {name=l20 sig_type=std_logic lab=vdda}
-T {about a quarter of the diode, enough to sharpen the edges, since a wider pair raises the swing and slows the ring} 60 -490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -480 0 0 {name=M4
-W=5.5
-L=0.35
+T {half the diode, sharpens the edges and holds the high side} 60 -490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -480 0 0 {name=M4
+W=2.5
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -66,16 +66,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 420 -510 2 0 {name=l21 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 380 -480 0 0 {name=l22 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 420 -450 2 0 {name=l23 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 420 -480 2 0 {name=l24 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -600 0 0 {name=M6
-W=20
-L=0.35
+C {sky130_fd_pr/pfet_01v8.sym} 400 -600 0 0 {name=M6
+W=5
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -84,7 +84,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 420 -630 2 0 {name=l25 sig_type=std_logic lab=vdda}
@@ -92,8 +92,8 @@ C {lab_pin.sym} 380 -600 0 0 {name=l26 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 420 -570 2 0 {name=l27 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 420 -600 2 0 {name=l28 sig_type=std_logic lab=vdda}
 T {input pair} 0 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -340 0 0 {name=M1
-W=13
+C {sky130_fd_pr/nfet_01v8.sym} 0 -340 0 0 {name=M1
+W=5
 L=0.15
 nf=1
 mult=1
@@ -103,16 +103,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -370 2 0 {name=l29 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -20 -340 0 0 {name=l30 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 -310 2 0 {name=l31 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 -340 2 0 {name=l32 sig_type=std_logic lab=vss}
-T {low threshold for tail headroom at ss and -40 C, width matched to the load} 60 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -340 0 0 {name=M2
-W=13
+T {minimum length, its gate is most of the ring node load} 60 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -340 0 0 {name=M2
+W=5
 L=0.15
 nf=1
 mult=1
@@ -122,7 +122,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 420 -370 2 0 {name=l33 sig_type=std_logic lab=outp}
@@ -130,9 +130,9 @@ C {lab_pin.sym} 380 -340 0 0 {name=l34 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 420 -310 2 0 {name=l35 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 420 -340 2 0 {name=l36 sig_type=std_logic lab=vss}
 T {tail} 0 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=M7
-W=7.4
-L=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M7
+W=3.1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -141,17 +141,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -230 2 0 {name=l37 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 -200 0 0 {name=l38 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 -170 2 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -200 2 0 {name=l40 sig_type=std_logic lab=vss}
-T {fixed part of the tail, L = 1 for low flicker noise, its share sets K_I and K_P per MHz} 60 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=M8
-W=19.5
-L=1
+T {fixed part of the tail, L = 0.5 for low flicker noise} 60 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=M8
+W=3.3
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -160,17 +160,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 420 -230 2 0 {name=l41 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 380 -200 0 0 {name=l42 sig_type=std_logic lab=vint}
 C {lab_pin.sym} 420 -170 2 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 -200 2 0 {name=l44 sig_type=std_logic lab=vss}
-T {integral control, K_I near a third of the frequency per volt at vdda/2, bands of about 30 %} 460 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -200 0 0 {name=M9
-W=14.8
-L=1
+T {integral control, bands of 17 to 20 % over the vint range} 460 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=M9
+W=2.65
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -179,14 +179,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 820 -230 2 0 {name=l45 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 780 -200 0 0 {name=l46 sig_type=std_logic lab=vprop}
 C {lab_pin.sym} 820 -170 2 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 -200 2 0 {name=l48 sig_type=std_logic lab=vss}
-T {proportional control, K_P near a quarter of the frequency per volt at vprop = vdda/2} 860 -210 0 0 0.2 0.2 {}
+T {proportional control, K_P near K_I at vprop = vdda/2} 860 -210 0 0 0.2 0.2 {}
 T {band select, a capacitor is switched in while its bit is low} 0 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M10
 W=0.84
@@ -225,15 +225,15 @@ C {lab_pin.sym} 20 90 2 0 {name=l53 sig_type=std_logic lab=en0}
 C {lab_pin.sym} -20 120 0 0 {name=l54 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 20 150 2 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 120 2 0 {name=l56 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C1 model=cap_mim_m3_1 W=4.2 L=4.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C1 model=cap_mim_m3_1 W=1.555 L=1.555 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 2 0 {name=l57 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 300 30 2 0 {name=l58 sig_type=std_logic lab=swp0}
-T {square plates, 4.2 to 11.5 um for binary steps net of each switch node's own wiring and junctions, band 0 below 570 MHz at ff} 340 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 200 0 0 {name=C2 model=cap_mim_m3_1 W=4.2 L=4.2 MF=1 spiceprefix=X}
+T {square plates, 1.555 to 4.43 um for binary steps with each bottom plate's switches counted} 340 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 200 0 0 {name=C2 model=cap_mim_m3_1 W=1.555 L=1.555 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 170 2 0 {name=l59 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 300 230 2 0 {name=l60 sig_type=std_logic lab=swn0}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M12
-W=1.8
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -250,9 +250,9 @@ C {lab_pin.sym} 620 -30 2 0 {name=l61 sig_type=std_logic lab=swp0}
 C {lab_pin.sym} 580 0 0 0 {name=l62 sig_type=std_logic lab=en0}
 C {lab_pin.sym} 620 30 2 0 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 0 2 0 {name=l64 sig_type=std_logic lab=vss}
-T {switch scaled with its capacitor at about 20 fF a micron, RC far below a cycle, its junction is part of the off-state load} 660 -10 0 0 0.2 0.2 {}
+T {switch scaled with its capacitor, half the first width as its junction is the off-state load, RC still far below a cycle} 660 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M13
-W=1.8
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -305,14 +305,14 @@ C {lab_pin.sym} 1220 90 2 0 {name=l73 sig_type=std_logic lab=en1}
 C {lab_pin.sym} 1180 120 0 0 {name=l74 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 1220 150 2 0 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 120 2 0 {name=l76 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=C3 model=cap_mim_m3_1 W=5.8 L=5.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=C3 model=cap_mim_m3_1 W=2.21 L=2.21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -30 2 0 {name=l77 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1500 30 2 0 {name=l78 sig_type=std_logic lab=swp1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 200 0 0 {name=C4 model=cap_mim_m3_1 W=5.8 L=5.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 200 0 0 {name=C4 model=cap_mim_m3_1 W=2.21 L=2.21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 170 2 0 {name=l79 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1500 230 2 0 {name=l80 sig_type=std_logic lab=swn1}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M16
-W=3.3
+W=0.5
 L=0.15
 nf=1
 mult=1
@@ -330,7 +330,7 @@ C {lab_pin.sym} 1780 0 0 0 {name=l82 sig_type=std_logic lab=en1}
 C {lab_pin.sym} 1820 30 2 0 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 0 2 0 {name=l84 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=M17
-W=3.3
+W=0.5
 L=0.15
 nf=1
 mult=1
@@ -383,14 +383,14 @@ C {lab_pin.sym} 2420 90 2 0 {name=l93 sig_type=std_logic lab=en2}
 C {lab_pin.sym} 2380 120 0 0 {name=l94 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 2420 150 2 0 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 120 2 0 {name=l96 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 0 0 0 {name=C5 model=cap_mim_m3_1 W=8.2 L=8.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 0 0 0 {name=C5 model=cap_mim_m3_1 W=3.127 L=3.127 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2700 -30 2 0 {name=l97 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2700 30 2 0 {name=l98 sig_type=std_logic lab=swp2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 200 0 0 {name=C6 model=cap_mim_m3_1 W=8.2 L=8.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 200 0 0 {name=C6 model=cap_mim_m3_1 W=3.127 L=3.127 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2700 170 2 0 {name=l99 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2700 230 2 0 {name=l100 sig_type=std_logic lab=swn2}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=M20
-W=6.6
+W=1
 L=0.15
 nf=1
 mult=1
@@ -408,7 +408,7 @@ C {lab_pin.sym} 2980 0 0 0 {name=l102 sig_type=std_logic lab=en2}
 C {lab_pin.sym} 3020 30 2 0 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3020 0 2 0 {name=l104 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 200 0 0 {name=M21
-W=6.6
+W=1
 L=0.15
 nf=1
 mult=1
@@ -461,14 +461,14 @@ C {lab_pin.sym} 3620 90 2 0 {name=l113 sig_type=std_logic lab=en3}
 C {lab_pin.sym} 3580 120 0 0 {name=l114 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 3620 150 2 0 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3620 120 2 0 {name=l116 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 0 0 0 {name=C7 model=cap_mim_m3_1 W=11.5 L=11.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 0 0 0 {name=C7 model=cap_mim_m3_1 W=4.43 L=4.43 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3900 -30 2 0 {name=l117 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 3900 30 2 0 {name=l118 sig_type=std_logic lab=swp3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 200 0 0 {name=C8 model=cap_mim_m3_1 W=11.5 L=11.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 200 0 0 {name=C8 model=cap_mim_m3_1 W=4.43 L=4.43 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3900 170 2 0 {name=l119 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 3900 230 2 0 {name=l120 sig_type=std_logic lab=swn3}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 0 0 0 {name=M24
-W=13.5
+W=2
 L=0.15
 nf=1
 mult=1
@@ -486,7 +486,7 @@ C {lab_pin.sym} 4180 0 0 0 {name=l122 sig_type=std_logic lab=en3}
 C {lab_pin.sym} 4220 30 2 0 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4220 0 2 0 {name=l124 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 200 0 0 {name=M25
-W=13.5
+W=2
 L=0.15
 nf=1
 mult=1

@@ -63,3 +63,7 @@ ring node to about 66 fF (layout of commit aff0ccf). The same run covered
 314.9 to 1167.4 MHz at tt_27C_1v80 (10.31 %), 542.8 to 1817.9 MHz at
 ff_n40C_1v89 (14.06 %) and 191.9 to 798.8 MHz at ss_125C_1v71 (-4.90 %), so
 ring8_range is still missed at ss, by 41 MHz at the top of band 15.
+
+The resized stage, its layouts and the differential buffers are kept on the
+branch ring-redesign. The product keeps the stage of the first loop and its
+layout of commit 160eb6e (the Ring oscillator document, section Drawn ring).

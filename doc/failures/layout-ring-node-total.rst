@@ -61,3 +61,7 @@ of 30 fF is out of reach while the plates and devices keep their sizes. The
 wire estimates in the schematic should put the plate part between each ring
 node and its own switch nodes, not to ground, because a ground capacitor
 there slows band 15, which the layout does not.
+
+The resized stage, its layouts and the differential buffers are kept on the
+branch ring-redesign. The product keeps the stage of the first loop and its
+layout of commit 160eb6e (the Ring oscillator document, section Drawn ring).

@@ -37,9 +37,13 @@ against the 0.7 ps a buffer of design review row R10.
 Fix
 ---
 
-phase_buf now compares r(k) with r(k+4) in a differential pair, so the edge
-follows the crossing of the two nodes and no longer a device threshold. Every
-ring node carries two pair inputs of the inp kind and two of the inn kind.
+A phase_buf that compares r(k) with r(k+4) in a differential pair makes the
+edge follow the crossing of the two nodes and no longer a device threshold.
+Every ring node then carries two pair inputs of the inp kind and two of the
+inn kind. Three such buffers were built and run (commit ea8a04a and the
+attempts below). They are kept with the resized ring on the branch
+ring-redesign, and the product still has the single-ended buffer, because
+their load needs the faster ring.
 
 The pair alone does not set the error. With 10 mV in series with one gate of
 one buffer, a nominal design run showed how far each device moves the output
@@ -110,19 +114,19 @@ of attempt 1 was run again at its vint (band 15, 1.2676 V, 10 ns at 6.25 ps,
 spaced within 2.1 ps of T/8, and of the 14.0 ps error of spacing 4 the
 buffers gave 12.8 ps, so the buffers still carry most of the error.
 
-Choice for the product
-----------------------
+Choice for the resized ring
+---------------------------
 
-Attempt 1 went into phase_buf. Attempt 2 does not follow the ring of 91a7a66
-with the estimates of 7aedee4. In band 15 at vint = 0.9 V (1.1 GHz, ring node
-swing 0.60 to 1.48 V, tt_27C_1v80) its first stage swung only 0.57 V and the
-second stage's output stayed between 0.38 and 0.70 V, so ph0 did not switch.
-Attempt 1 switched on that ring (band 15 at 1.106 GHz in the first probe of a
-nominal phases run). That run chose band 12, but its measuring runs read
-1.03 %, 0.56 % and 0.33 % above 800 MHz while the last coarse probe had read
-799.02 MHz, so it stopped with "error: the measuring run missed 800 MHz by
-more than 0.1 % three times". Attempt 3 loads the ring more, and its 11
-samples show no clear gain over attempt 1.
+Attempt 1 went into phase_buf on the branch ring-redesign. Attempt 2 does not
+follow the ring of 91a7a66 with the estimates of 7aedee4. In band 15 at
+vint = 0.9 V (1.1 GHz, ring node swing 0.60 to 1.48 V, tt_27C_1v80) its first
+stage swung only 0.57 V and the second stage's output stayed between 0.38 and
+0.70 V, so ph0 did not switch. Attempt 1 switched on that ring (band 15 at
+1.106 GHz in the first probe of a nominal phases run). That run chose band 12,
+but its measuring runs read 1.03 %, 0.56 % and 0.33 % above 800 MHz while the
+last coarse probe had read 799.02 MHz, so it stopped with "error: the measuring
+run missed 800 MHz by more than 0.1 % three times". Attempt 3 loads the ring
+more, and its 11 samples show no clear gain over attempt 1.
 
 Attempt 1 also follows the ring where the single-ended buffer did not. The mmd
 bench at ff_n40C_1v89 ran ring8 in band 15 with vint and vprop on vdda at

@@ -40,3 +40,7 @@ starting at 466.9 MHz. That leaves no margin at ss. A smaller tail would
 lower the frequency too, but it would also narrow the swing. The phase buffer's
 threshold could instead be moved toward the ring's swing, which changes a
 cell that the phases bench depends on.
+
+The resized stage, its layouts and the differential buffers are kept on the
+branch ring-redesign. The product keeps the stage of the first loop and its
+layout of commit 160eb6e (the Ring oscillator document, section Drawn ring).

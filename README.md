@@ -20,6 +20,11 @@ Each figure names the run that made it and whether it comes from the model, the 
 The figures are from the whole CI run of commit 21c45c7 (`bash .ci/run` on a clean clone with an empty HOME, every
 block on its schematic), whose table doc/results.md holds. Rows not met stand in signoff/pending, which CI prints.
 
+ring8 is drawn in Magic and passes DRC and LVS in its own configuration (signoff/ring8.toml), but its extracted
+netlist runs at 0.44 of the schematic, so the loop's benches still simulate the schematic with wire estimates and
+the drawn ring's rows are pending (doc/layout.rst, doc/ring.rst). A resize for the drawn wiring, with differential
+phase buffers, is kept on the branch ring-redesign until it keeps the loop's rows.
+
 | row | limit | figure (tt, ss, ff) | bench |
 |---|---|---|---|
 | range_low | at most 600 MHz | 325.9, 232.4, 559.7 MHz | ring |
@@ -54,21 +59,23 @@ block on its schematic), whose table doc/results.md holds. Rows not met stand in
 | monitor_count | at most 1 count | 0.82 counts | logic bench on the models |
 | reference_loss, no_band | 1 | 1, 1 | logic bench on the models |
 | reset_known | 0 unknown | 0 | reset test, Icarus |
-| phase_spacing | at most 6 ps | not built (no drawn ring yet) | pending |
+| phase_spacing | at most 6 ps | missed, 29.90 to 78.08 ps over 20 samples (tt, schematic) | phases, pending |
+| ring8_range (ring8, project) | at least 4 % over 570 to 840 MHz | missed, -37.79, -50.9, -5.51 % (extracted, layout of 160eb6e) | ring, range mode, pending |
 | route_clean, setup_slack, hold_slack | 0 violations, slack at least 0 | not built (no flow yet) | pending |
 
 ## Using it
 
 | command | what it does |
 |---|---|
-| `make` | writes the netlists from the schematics, builds the co-simulated logic and runs the typical closed loop |
+| `make` | writes the netlists from the schematics, draws the ring's layout, builds the co-simulated logic and runs the typical closed loop |
+| `make layout` | draws ring8 in Magic (layout/ring8.tcl) into build/layout/ring8.gds |
 | `make check` | the test command: builds, then runs the measurement and logic tests |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
 | `make sweep` | the whole transistor loop at ss and ff with a long settling time, outside CI; writes doc/sweep.rst |
 | `bash .ci/run` | what CI runs on a clean clone |
 
 The project needs `signoff`, the sign-off tool installed on the design machines, besides ngspice 45 (with d_cosim),
-xschem, Verilator 5, Icarus Verilog and the SKY130 PDK under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is
+xschem, Verilator 5, Icarus Verilog, Magic, netgen, KLayout and the SKY130 PDK under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is
 signed off. A run that ends in SIGNOFF OPEN has failures that are all on the pending list.
 
 ## Layout of the repository
@@ -77,10 +84,11 @@ signed off. A run that ends in SIGNOFF OPEN has failures that are all on the pen
 |---|---|
 | xschem/ | one schematic a block |
 | spice/ | the levels above the blocks (ring8, the IP top), hand-written |
+| layout/ | the Magic script that draws ring8, and the script that draws its picture |
 | rtl/ | the logic |
 | cosim/ | the wrapper that co-simulates the logic in ngspice |
 | benches/ | the block and loop testbenches |
 | tools/ | measurement code used by the benches |
 | model/ | the loop model |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (gonlane.toml for the IP, ring8.toml for the drawn ring), the locked limits and the pending list |
 | doc/ | datasheet, design review table and design notes |
