@@ -100,8 +100,8 @@ Results
 The product ring (ring8 with the single-ended phase_buf, schematic with wire
 estimates) misses row phase_spacing in every sample. The mismatch run
 (``signoff sim signoff/gonlane.toml phases --corner tt_27C_1v80 --samples 20
--j 3``, run folder build/signoff/lead-phases-mc, commit 314f32a with the
-product ring restored) gave worst errors of 29.90 to 78.08 ps (sample 1,
+-j 3``, run folder build/signoff/lead-phases-mc, on the circuits of commit
+517ef82) gave worst errors of 29.90 to 78.08 ps (sample 1,
 spacing 5). Every sample found 799.43 to 799.66 MHz, in band 12 with vint
 from 0.994 to 1.073 V, except sample 19 in band 13 at 0.727 V.
 tools/phases_spread.py gave:
