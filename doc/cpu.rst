@@ -76,6 +76,19 @@ whole CI run's own time is given at the end.
      - 8.3
      - one a corner (the whole run at tt)
      - 30.6
+   * - phases
+     - 0.3 to 0.6 a sample
+     -
+     -
+     - 20 mismatch samples at tt, each with its own band and vint search (12.4 minutes of ngspice analysis in
+       CI, about 5.5 alone)
+     - 12.4
+   * - ring8.toml (drawn ring)
+     - range mode and drc, lvs, pex
+     -
+     -
+     - the range sweep on the extracted ring at every corner, DRC, LVS and extraction, and the layout fault
+     - about 8
    * - faults
      - logic_monitor_window 5.4
      - circuit_bias_startup 0.1 a corner
@@ -91,3 +104,12 @@ two long loop runs outside CI) took 32 min 41 s of wall time and 123 CPU minutes
 the tests took 1 min 57 s. Its ``signoff run`` took 25.7 minutes for the rows and 4.8 for the three faults, and ended
 SIGNOFF OPEN with every failure on the pending list. doc/results.md holds its table. At 123 CPU minutes a two-core
 machine needs a little over an hour.
+
+The whole CI run of commit 1e48ad9 (the same benches with the phases bench and the drawn ring's own configuration
+added, clean clone, empty HOME, eight cores, nothing else running) took 45 min 15 s of wall time and 184 CPU minutes
+(181.2 user, 2.7 system), of which the tests took 2 min 33 s. Its ``signoff run`` of signoff/gonlane.toml took
+33.1 minutes for the rows and 5.3 for the faults, and that of signoff/ring8.toml about 4 minutes for the range
+row. Both ended SIGNOFF OPEN. The whole loop at tt took 28.7 minutes of ngspice analysis against 21.0 in the run of
+21c45c7, with the same deck and circuits, and the phases bench 12.4 minutes, more than twice its time alone. This
+run is over the 150 CPU minutes that the table aims at, which is listed in signoff/pending (ci_cpu_budget).
+

@@ -18,7 +18,8 @@ logic: registers, HK-MASH (clk_div), lock detector
 
 Each figure names the run that made it and whether it comes from the model, the schematic or an extracted layout.
 The figures are from the whole CI run of commit 21c45c7 (`bash .ci/run` on a clean clone with an empty HOME, every
-block on its schematic), whose table doc/results.md holds. Rows not met stand in signoff/pending, which CI prints.
+block on its schematic), and the CI run of commit 1e48ad9 printed the same figures and added phase_spacing and
+ring8_range. doc/results.md holds the table of 1e48ad9. Rows not met stand in signoff/pending, which CI prints.
 
 ring8 is drawn in Magic and passes DRC and LVS in its own configuration (signoff/ring8.toml), but its extracted
 netlist runs at 0.44 of the schematic, so the loop's benches still simulate the schematic with wire estimates and

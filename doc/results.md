@@ -13,7 +13,7 @@
 | narrowest closed-loop -3 dB bandwidth over every band (model, parameters from this corner's block benches) | at least 0.7 | 0.9453 | MHz | ff_n40C_1v89 | 0.9453 | 1.148 | met on the schematic |
 | widest closed-loop -3 dB bandwidth over every band (model) | at most 1.6 | 1.581 | MHz | ss_125C_1v71 | 1.204 | 1.581 | met on the schematic |
 | least phase margin over every band (model) | at least 50 | 52.88 | deg | ss_125C_1v71 | 52.88 | 57.7 | met on the schematic |
-| largest error of the eight 45-degree spacings at 800 MHz, untrimmed, with lane samplers and the divider as load, in every mismatch sample (extracted ring and buffers) | at most 6 |  | ps |  |  |  | not measured |
+| largest error of the eight 45-degree spacings at 800 MHz, untrimmed, with lane samplers and the divider as load, in every mismatch sample (extracted ring and buffers) | at most 6 | 78.079 | ps | tt_27C_1v80 sample 1 | 29.899 | 78.079 | missed on the schematic |
 | reset to lock with band search and gain calibration, worst of the 600, 700 and 800 MHz targets (model) | at most 20 | 15.72 | us | ff_n40C_1v89 | 15.65 | 15.72 | met on the schematic |
 | supply power of the locked loop with eight buffers driving lane samplers (transistors) | at most 65 | 4.2908 | mW | tt_27C_1v80 | 4.2908 | 4.2908 | met on the schematic |
 | largest detector phase error less the modulator's own divider phase, averaged over 8 reference cycles, in the last microsecond of a run from preset codes and a phase step (transistors, logic co-simulated) | at most 200 | 73.837 | ps | tt_27C_1v80 | 73.837 | 73.837 | met on the schematic |
