@@ -51,6 +51,12 @@ def sweep_band(band, points, folder, slow, fast, **options):
             slow /= 2
 
 
+def sweep_points(vdd):
+    """vint at the top, middle and bottom of its control range, vprop at vdda/2."""
+    middle = vdd / 2
+    return [(vdd - ringmeas.CONTROL_MARGIN, middle), (middle, middle), (ringmeas.CONTROL_MARGIN, middle)]
+
+
 def sweep_all(folder, points, **options):
     """Every band from the fastest down, each window sized from the band above; results and time-step bounds."""
     results = {}
@@ -80,10 +86,7 @@ def lane_includes(netlist):
 
 def band_range(corner):
     """Coverage and the overlap over the wide span, for the drawn block's own configuration."""
-    vdd = corner.vdd
-    middle = vdd / 2
-    points = [(vdd - ringmeas.CONTROL_MARGIN, middle), (middle, middle), (ringmeas.CONTROL_MARGIN, middle)]
-    _, _, bands = sweep_all(str(corner.folder), points, includes=lane_includes(corner.netlist))
+    _, _, bands = sweep_all(str(corner.folder), sweep_points(corner.vdd), includes=lane_includes(corner.netlist))
     cover_low, cover_high = ringmeas.coverage(bands)
     print(f"cover_low_mhz = {cover_low:.1f}")
     print(f"cover_high_mhz = {cover_high:.1f}")
@@ -118,12 +121,8 @@ def quick(corner):
     """Range ends, top and start-up from the two end bands only, for corners outside the sign-off set."""
     folder = str(corner.folder)
     vdd = corner.vdd
-    middle = vdd / 2
-    low = ringmeas.CONTROL_MARGIN
-    high = vdd - ringmeas.CONTROL_MARGIN
-    fastest = sweep_band(15, [(vdd, vdd), (high, middle), (middle, middle), (low, middle)], folder,
-                         FIRST_SLOW, RAIL_FAST)
-    slowest = sweep_band(0, [(high, middle), (middle, middle), (low, middle)], folder,
+    fastest = sweep_band(15, [(vdd, vdd)] + sweep_points(vdd), folder, FIRST_SLOW, RAIL_FAST)
+    slowest = sweep_band(0, sweep_points(vdd), folder,
                          0.25 * fastest[3].frequency, 0.5 * fastest[0].frequency)
     settled, _ = start_up(corner, 15, fastest[2].frequency, START_RUN)
     print(f"cover_low_mhz = {slowest[2].frequency / 1e6:.1f}")
@@ -149,9 +148,8 @@ def main():
     middle = vdd / 2
     low = ringmeas.CONTROL_MARGIN
     high = vdd - ringmeas.CONTROL_MARGIN
-    points = [(high, middle), (middle, middle), (low, middle)]
 
-    results, bounds, bands = sweep_all(folder, points)
+    results, bounds, bands = sweep_all(folder, sweep_points(vdd))
     cover_low, cover_high = ringmeas.coverage(bands)
     overlap = ringmeas.overlap_min(bands)
     wide = ringmeas.wide_overlap(bands)
