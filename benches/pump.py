@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import sys
@@ -23,6 +24,16 @@ RAMP_READ = 5e-6
 # of each cycle, at a third of the cost of a fixed 25 ps cap
 LOOP_MAX_STEP = 250e-12
 LOOP_RELTOL = 2e-4
+
+# A mismatch sample reads its spur with the divider held at cp_i's balance point, where the integer
+# loop settles, in place of the whole loop. The servo that finds the point moves the divider only
+# between 3.5 and 4.5 ns after each reference edge, clear of the detector's pulses and of div's fall.
+# The filter settles (7 R_P C_P) before the read, and cp_i's charge over the read must be within
+# BALANCE_TOLERANCE of its current.
+BALANCE_SETTLE_CYCLES = 30
+BALANCE_TOLERANCE = 0.5e-12
+BALANCE_TRACK = (3.5e-9, 1e-9)
+PRESET_RELEASE = 20e-9
 
 # band 8 at vdda/2 runs near 400 MHz at ss and 925 MHz at ff
 RING_BAND = 8
@@ -134,26 +145,36 @@ def ramp_deck(corner):
     return "\n".join(lines)
 
 
-def loop_deck(corner, kp, ki):
+def detector_lines(corner, title, integral, release):
+    """Bias, detector, both pumps and the filter at I_P code 5, C_I on its middle tap until release, and the
+    reference."""
     bits = code_bits(IP_CODE)
     lines = [
-        corner.preamble("pump closed loop in integer mode"),
-        f".param kp={kp:.6g} ki={ki:.6g} fref={F_REF:.6g} ndiv={N_DIV}",
+        corner.preamble(title),
+        f".param fref={F_REF:.6g}",
         "vdda vdda 0 {vdd}",
         "vddd vddd 0 {vdd}",
         "xbias vdda 0 ib_cpi ib_cpp ib_lpf bias",
         "xpfd vddd 0 ref div vddd 0 0 up upb dn dnb upi upib dni dnib pfd",
-        "xcpi vdda 0 upi upib dni dnib ib_cpi vint cp_i",
+        f"xcpi vdda 0 upi upib dni dnib ib_cpi {integral} cp_i",
         "xcpp vdda 0 up upb dn dnb ib_cpp ip0 ip1 ip2 ip3 vpf cp_p",
         "xlpf vdda 0 ib_lpf vint vpf vprop 0 pre_mid 0 lpf",
     ]
     lines += [f"vip{bit} ip{bit} 0 {{{bit_value}*vdd}}" for bit, bit_value in enumerate(bits)]
     lines += [
         "* vint starts on the middle tap, as after the band search",
-        "vpre pre_mid 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)",
+        f"vpre pre_mid 0 pwl(0 {{vdd}} {release:.4g} {{vdd}} {release + 0.1e-9:.5g} 0)",
         "* reference with real edges behind a source resistance",
         "vref refsource 0 pulse(0 {vdd} 1n 80p 80p 4.92n {1/fref})",
         "rref refsource ref 50",
+    ]
+    return lines
+
+
+def loop_deck(corner, kp, ki, settle=SETTLE):
+    lines = detector_lines(corner, "pump closed loop in integer mode", "vint", 100e-9)
+    lines += [
+        f".param kp={kp:.6g} ki={ki:.6g} ndiv={N_DIV}",
         "* behavioural oscillator and divider: phase of div against ref, in cycles",
         "ce phase 0 1n",
         "re phase 0 1e12",
@@ -162,10 +183,45 @@ def loop_deck(corner, kp, ki):
         "rdiv divsource div 50",
         f".options reltol={LOOP_RELTOL:.3g}",
         ".control",
-        f"tran {STEP:.3g} {SETTLE:.4g} {SETTLE - (RIPPLE_CYCLES + 5) / F_REF:.4g} {LOOP_MAX_STEP:.3g}",
+        f"tran {STEP:.3g} {settle:.4g} {settle - (RIPPLE_CYCLES + 5) / F_REF:.4g} {LOOP_MAX_STEP:.3g}",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata loop.dat v(ref) v(div) v(vprop) v(vint)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def balance_deck(corner, current):
+    """The loop deck with the oscillator replaced by a servo on cp_i alone: once a cycle, in the quiet
+    window, the divider's lag steps against the charge that cp_i has delivered so far, by half the
+    step that a pump of this current needs to balance. It ends half a cycle after its last reference
+    edge."""
+    stop = 1.04e-9 + (BALANCE_SETTLE_CYCLES + RIPPLE_CYCLES + 0.5) / F_REF
+    track_start, track_width = BALANCE_TRACK
+    lines = detector_lines(corner, "pump in integer mode at cp_i's balance point", "outi", PRESET_RELEASE)
+    lines += [
+        "vmeasi outi vint 0",
+        "* cp_i's charge in fC, and its value held over each cycle's edges",
+        "cq charge 0 1f",
+        "rq charge 0 1e12",
+        "bq 0 charge i = i(vmeasi)",
+        "bcopy copy 0 v = v(charge)",
+        f"vtrack track 0 pulse(0 1 {track_start:.4g} 0.1n 0.1n {track_width:.4g} {{1/fref}})",
+        "strack copy held track 0 track",
+        ".model track sw vt=0.5 vh=0 ron=1k roff=1e14",
+        "ch held 0 1f",
+        f".param servo={0.5 / current * 1e-15:.6g}",
+        "bdiv divsource 0 v = vdd/2*(1 + tanh(30*sin(6.283185307*fref*(time - 1.04n + servo*v(held)))))",
+        "rdiv divsource div 50",
+        f".options reltol={LOOP_RELTOL:.3g}",
+        ".control",
+        f"tran {STEP:.3g} {stop:.6e} {stop - (RIPPLE_CYCLES + 1) / F_REF:.6e} {LOOP_MAX_STEP:.3g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata balance.dat v(ref) v(div) v(vpf) v(vprop) v(vint) v(held)",
         ".endc",
         ".end",
         "",
@@ -371,21 +427,48 @@ def ramp_mismatch(corner):
     return 100 * max(abs(average[2] / average[0] - 1), abs(average[3] / average[1] - 1))
 
 
-def locked_loop(corner, kp, ki):
-    spice.run(corner.folder, "loop", loop_deck(corner, kp, ki), outputs=["loop.dat"])
+def ripple(table):
+    """First harmonics of vprop and vint over the last RIPPLE_CYCLES cycles of a table."""
+    return tuple(pumpmeas.first_harmonic(table["time"], table[node], F_REF, RIPPLE_CYCLES)
+                 for node in ("v(vprop)", "v(vint)"))
+
+
+def spur(kp, ki, vprop, vint):
+    return {"ref_spur_dbc": pumpmeas.spur_dbc(kp, vprop, ki, vint, F_REF), "vprop_ripple_uv": abs(vprop) * 1e6}
+
+
+def locked_loop(corner, kp, ki, settle=SETTLE):
+    spice.run(corner.folder, "loop", loop_deck(corner, kp, ki, settle), outputs=["loop.dat"])
     table = spice.read_table(corner.folder / "loop.dat", ["v(ref)", "v(div)", "v(vprop)", "v(vint)"])
-    time, vprop, vint = table["time"], table["v(vprop)"], table["v(vint)"]
-    vprop_harmonic = pumpmeas.first_harmonic(time, vprop, F_REF, RIPPLE_CYCLES)
-    vint_harmonic = pumpmeas.first_harmonic(time, vint, F_REF, RIPPLE_CYCLES)
-    offset = pumpmeas.static_offset(edges.edges(time, table["v(ref)"], corner.vdd / 2),
-                                    edges.edges(time, table["v(div)"], corner.vdd / 2), 1 / F_REF)
-    return {
-        "ref_spur_dbc": pumpmeas.spur_dbc(kp, vprop_harmonic, ki, vint_harmonic, F_REF),
-        "vprop_ripple_uv": abs(vprop_harmonic) * 1e6,
+    offset = pumpmeas.static_offset(edges.edges(table["time"], table["v(ref)"], corner.vdd / 2),
+                                    edges.edges(table["time"], table["v(div)"], corner.vdd / 2), 1 / F_REF)
+    figures = spur(kp, ki, *ripple(table))
+    figures.update({
         "static_offset_ps": offset * 1e12,
-        "vint_lock_v": float(vint.mean()),
-        "vprop_lock_v": float(vprop.mean()),
-    }
+        "vint_lock_v": float(table["v(vint)"].mean()),
+        "vprop_lock_v": float(table["v(vprop)"].mean()),
+    })
+    return figures
+
+
+def balanced_ripple(corner, kp, ki, currents):
+    """Spur at cp_i's balance point, where the integer loop settles, from the servo run."""
+    current = float(np.mean(currents[IP_CODE]["i"]))
+    spice.run(corner.folder, "balance", balance_deck(corner, current), outputs=["balance.dat"])
+    table = spice.read_table(corner.folder / "balance.dat", ["v(ref)", "v(div)", "v(vprop)", "v(vint)", "v(held)"])
+    offset = pumpmeas.static_offset(edges.edges(table["time"], table["v(ref)"], corner.vdd / 2),
+                                    edges.edges(table["time"], table["v(div)"], corner.vdd / 2), 1 / F_REF)
+
+    # the servo's own charge over the read, since a measure of the pump's spiky current on the
+    # stored points reads a hundred times more
+    held = table["v(held)"]
+    charge = (held[-1] - held[0]) * 1e-15 / RIPPLE_CYCLES
+    if abs(charge) > current * BALANCE_TOLERANCE:
+        raise pumpmeas.InputError(f"cp_i still delivers {charge * 1e15:.5f} fC a cycle at {offset * 1e12:.1f} ps, "
+                                  "off its balance point")
+    figures = spur(kp, ki, *ripple(table))
+    figures["balance_offset_ps"] = offset * 1e12
+    return figures
 
 
 def replay(corner, currents):
@@ -416,6 +499,11 @@ def replay(corner, currents):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="pump bench")
+    parser.add_argument("--compare", type=float, metavar="SECONDS",
+                        help="also run the integer loop this long in every run and print both spurs")
+    options = parser.parse_args()
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
     try:
         corner = spice.corner()
         kp, ki = ring_gains(str(corner.folder), corner.vdd)
@@ -427,14 +515,22 @@ def main():
             "kp_mhz_per_v": kp / 1e6,
             "ki_mhz_per_v": ki / 1e6,
         }
-        figures.update(locked_loop(corner, kp, ki))
 
-        # a mismatch sample leaves out the supply ramp, calibration and replay cases, which no
-        # sampled row reads
-        if not os.environ.get("SIGNOFF_SEED"):
+        # a mismatch sample reads the spur at the balance point and leaves out the supply ramp,
+        # calibration and replay cases, which no sampled row reads
+        if sample:
+            figures.update(balanced_ripple(corner, kp, ki, currents))
+        else:
+            figures.update(locked_loop(corner, kp, ki))
             figures["ramp_mismatch_pct"] = ramp_mismatch(corner)
             figures.update(calibration(corner, currents))
             figures.update(replay(corner, currents))
+
+        if options.compare:
+            loop = locked_loop(corner, kp, ki, options.compare)
+            balance = balanced_ripple(corner, kp, ki, currents)
+            figures.update({f"loop_{name}": value for name, value in loop.items()})
+            figures.update({f"balance_{name}": value for name, value in balance.items()})
     except (spice.SimulationError, pumpmeas.InputError) as error:
         fail(str(error))
 

@@ -183,3 +183,78 @@ def test_bench_without_environment_fails():
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+def balance_table(path, lag=120e-12, vprop=(60e-6, 0.4), vint=(8e-6, -1.1), vpf=(300e-6, 0.9), drift=0.0):
+    """A servo run's last cycles: div lag behind ref, known ripple on each filter node, and the held charge."""
+    cycles = bench.RIPPLE_CYCLES + 1
+    time = np.linspace(0, cycles / F_REF, cycles * 400 + 1) + 3e-7
+    columns = {"time": time}
+    for node, delay in (("v(ref)", 1.04e-9), ("v(div)", 1.04e-9 + lag)):
+        columns[node] = 0.9 * (1 + np.tanh(30 * np.sin(2 * math.pi * F_REF * (time - delay))))
+    for node, (amplitude, phase) in (("v(vpf)", vpf), ("v(vprop)", vprop), ("v(vint)", vint)):
+        columns[node] = 0.9 + amplitude * np.cos(2 * math.pi * F_REF * time + phase)
+    columns["v(held)"] = -0.47 + drift * (time - time[0]) * F_REF
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, rows, header=" ".join(names), comments="")
+
+
+def balance_reading(module, monkeypatch, tmp_path, **wave):
+    corner = type("Corner", (), {"folder": tmp_path, "vdd": 1.8, "preamble": lambda self, title: title + "\n"})()
+    currents = {module.IP_CODE: {"p": (40e-6, 40e-6), "i": (1.9e-6, 1.9e-6)}}
+
+    def servo_run(folder, name, deck, outputs=()):
+        balance_table(tmp_path / "balance.dat", **wave)
+        return ""
+
+    monkeypatch.setattr(module.spice, "run", servo_run)
+    return module.balanced_ripple(corner, 138e6, 174e6, currents)
+
+
+def known_spur(vprop=(60e-6, 0.4), vint=(8e-6, -1.1)):
+    phasor = [amplitude * complex(math.cos(phase), math.sin(phase)) for amplitude, phase in (vprop, vint)]
+    return pumpmeas.spur_dbc(138e6, phasor[0], 174e6, phasor[1], F_REF)
+
+
+def test_balance_reading_of_known_ripple(monkeypatch, tmp_path):
+    figures = balance_reading(bench, monkeypatch, tmp_path)
+    assert figures["ref_spur_dbc"] == pytest.approx(known_spur(), abs=0.1)
+    assert figures["vprop_ripple_uv"] == pytest.approx(60, rel=0.01)
+    assert figures["balance_offset_ps"] == pytest.approx(120, abs=1)
+
+
+def test_balance_reading_off_its_balance_point_fails(monkeypatch, tmp_path):
+    # a held charge still climbing by 0.002 fC a cycle is 1 ps a cycle at 1.9 uA
+    with pytest.raises(pumpmeas.InputError, match="off its balance point"):
+        balance_reading(bench, monkeypatch, tmp_path, drift=0.002)
+
+
+# deliberate test bugs: each pair turns a line of the bench into a wrong reading of the ripple
+WRONG_READINGS = {
+    "ripple doubled": ("return tuple(pumpmeas.first_harmonic(", "return tuple(2 * pumpmeas.first_harmonic("),
+    "ripple from vpf": ('for node in ("v(vprop)", "v(vint)"))', 'for node in ("v(vpf)", "v(vint)"))'),
+}
+
+
+@pytest.mark.parametrize("bug", sorted(WRONG_READINGS))
+def test_a_wrong_balance_reading_misses_the_known_spur(bug, monkeypatch, tmp_path):
+    original, planted = WRONG_READINGS[bug]
+    source = open(os.path.join(ROOT, "benches", "pump.py")).read()
+    assert source.count(original) == 1
+    copy = tmp_path / "pump_planted.py"
+    copy.write_text("# deliberate test bug: " + bug + "\n" + source.replace(original, planted))
+    planted_spec = importlib.util.spec_from_file_location("pump_planted", copy)
+    module = importlib.util.module_from_spec(planted_spec)
+    planted_spec.loader.exec_module(module)
+    figures = balance_reading(module, monkeypatch, tmp_path)
+    assert abs(figures["ref_spur_dbc"] - known_spur()) > 3
+
+
+def test_balance_deck_servo_moves_the_divider_against_the_charge():
+    corner = type("Corner", (), {"vdd": 1.8, "preamble": lambda self, title: title + "\n"})()
+    deck = bench.balance_deck(corner, 2e-6)
+    # 0.5 of the step that balances 2 uA, per fC held: 250 ps/fC, and a positive charge moves div earlier
+    assert ".param servo=2.5e-10" in deck
+    assert "time - 1.04n + servo*v(held)" in deck
+    assert "xcpi vdda 0 upi upib dni dnib ib_cpi outi cp_i" in deck and "vmeasi outi vint 0" in deck

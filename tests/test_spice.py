@@ -1,3 +1,4 @@
+import io
 import shutil
 
 import numpy as np
@@ -85,3 +86,38 @@ def test_corner_reads_the_variables(tmp_path):
                           "SIGNOFF_CORNER": "ss_125C_1v71", "SIGNOFF_TEMP": "125"})
     assert found.vdd == pytest.approx(1.71) and found.temp == 125 and found.name == "ss_125C_1v71"
     assert "num_threads=1" in (tmp_path / ".spiceinit").read_text()
+
+
+@pytest.mark.parametrize("deck, stop", [
+    (".tran 5p 10000n 0 5p\n", 10e-6),
+    ("x\n.control\ntran 2.5e-11 2.5e-06 2.25e-06 2.5e-10\n.endc\n", 2.5e-6),
+    ("x\n.TRAN 1n 3u\n", 3e-6),
+    ("x\n.op\n.end\n", None),
+])
+def test_transient_stop(deck, stop):
+    found = spice.transient_stop(deck)
+    assert found == (None if stop is None else pytest.approx(stop))
+
+
+def test_progress_writes_a_line_every_step_and_passes_every_line_on():
+    lines = [f" Reference value :  {t:.5e}\n" for t in np.linspace(0, 2e-6, 401)] + ["done\n"]
+    shown = io.StringIO()
+    assert list(spice.progress("run", 2e-6, lines, shown)) == lines
+    printed = shown.getvalue().splitlines()
+    assert len(printed) == round(1 / spice.PROGRESS_STEP)
+    assert printed[0] == "run: 5 % of 2 us simulated"
+    assert printed[-1] == "run: 100 % of 2 us simulated"
+
+
+def test_progress_without_a_transient_is_silent():
+    shown = io.StringIO()
+    assert list(spice.progress("run", None, [" Reference value :  1e-9\n"], shown))
+    assert shown.getvalue() == ""
+
+
+def test_run_shows_its_progress(tmp_path, capsys):
+    deck = "rc\nv1 in 0 pulse(0 1 0 1n 1n 5n 10n)\nr1 in out 1k\nc1 out 0 1p\n.control\ntran 1p 0.5u\n.endc\n.end\n"
+    spice.run(tmp_path, "rc", deck)
+    printed = capsys.readouterr().err.splitlines()
+    assert printed and all(line.startswith(f"{tmp_path.name}/rc: ") for line in printed)
+    assert len(printed) <= round(1 / spice.PROGRESS_STEP)

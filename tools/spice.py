@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,6 +12,14 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # lines of an ngspice log that void a run
 PROBLEM = re.compile(r"^\s*(error|fatal)|timestep too small|meas\w*\b.*\bfail|\bfail\w*\b.*\bmeas|"
                      r"no such vector|could not find|aborted|singular matrix", re.IGNORECASE)
+
+
+# ngspice prints the time point it has reached about four times a CPU second while it stores
+# points, and the runner passes on one line for every PROGRESS_STEP of the transient's stop time
+PROGRESS = re.compile(rf"^\s*Reference value\s*:\s*({NUMBER})")
+PROGRESS_STEP = 0.05
+TRAN = re.compile(r"^\s*\.?tran\s+(\S+)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class SimulationError(RuntimeError):
@@ -56,6 +65,36 @@ def corner(environ=None):
                   environ.get("SIGNOFF_PROCESS", ""), temp)
 
 
+def value(word):
+    """A SPICE number with its scale suffix, or None."""
+    match = re.fullmatch(rf"({NUMBER})(meg|[tgkmunpf])?[a-z]*", word.strip().lower())
+    if not match:
+        return None
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def transient_stop(deck):
+    """Stop time of the deck's first transient, or None."""
+    match = TRAN.search(deck)
+    return value(match.group(2)) if match else None
+
+
+def progress(name, stop, lines, stream=None):
+    """Pass the lines on, and write one line to stream each time the simulated time passes another
+    PROGRESS_STEP of stop."""
+    stream = stream or sys.stderr
+    shown = 0
+    for line in lines:
+        match = PROGRESS.match(line) if stop else None
+        if match:
+            step = int(float(match.group(1)) / stop / PROGRESS_STEP)
+            if step > shown:
+                shown = step
+                print(f"{name}: {min(100, round(step * PROGRESS_STEP * 100))} % of {stop * 1e6:.4g} us simulated",
+                      file=stream, flush=True)
+        yield line
+
+
 def run(folder, name, deck, outputs=()):
     """Run one deck in batch mode in folder and return its log text."""
     folder = Path(folder)
@@ -64,17 +103,18 @@ def run(folder, name, deck, outputs=()):
     deck_path.write_text(deck)
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
-    log_path.write_text(result.stdout)
-    problems = [line.strip() for line in result.stdout.splitlines() if PROBLEM.search(line)]
-    if result.returncode != 0 or problems:
-        raise SimulationError(f"{name}: ngspice failed (status {result.returncode}), see {log_path}: "
+    with subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, errors="replace") as process:
+        log = "".join(progress(f"{folder.name}/{name}", transient_stop(deck), process.stdout))
+    log_path.write_text(log)
+    problems = [line.strip() for line in log.splitlines() if PROBLEM.search(line)]
+    if process.returncode != 0 or problems:
+        raise SimulationError(f"{name}: ngspice failed (status {process.returncode}), see {log_path}: "
                               + "; ".join(problems[:3]))
     for output in outputs:
         if not (folder / output).exists():
             raise SimulationError(f"{name}: {output} was not written, see {log_path}")
-    return result.stdout
+    return log
 
 
 def measures(log, names):
