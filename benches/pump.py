@@ -501,7 +501,7 @@ def replay(corner, currents):
 def main():
     parser = argparse.ArgumentParser(description="pump bench")
     parser.add_argument("--compare", type=float, metavar="SECONDS",
-                        help="also run the integer loop this long in every run and print both spurs")
+                        help="run the integer loop this long and the balance point, and print both")
     options = parser.parse_args()
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     try:
@@ -516,21 +516,23 @@ def main():
             "ki_mhz_per_v": ki / 1e6,
         }
 
+        # the agreement run: the integer loop run long enough to settle, beside the balance point
+        if options.compare:
+            balance = balanced_ripple(corner, kp, ki, currents)
+            loop = locked_loop(corner, kp, ki, options.compare)
+            figures.update({f"loop_{name}": value for name, value in loop.items()})
+            figures.update({f"balance_{name}": value for name, value in balance.items()})
+            figures["ref_spur_dbc"] = balance["ref_spur_dbc"]
+
         # a mismatch sample reads the spur at the balance point and leaves out the supply ramp,
         # calibration and replay cases, which no sampled row reads
-        if sample:
+        elif sample:
             figures.update(balanced_ripple(corner, kp, ki, currents))
         else:
             figures.update(locked_loop(corner, kp, ki))
             figures["ramp_mismatch_pct"] = ramp_mismatch(corner)
             figures.update(calibration(corner, currents))
             figures.update(replay(corner, currents))
-
-        if options.compare:
-            loop = locked_loop(corner, kp, ki, options.compare)
-            balance = balanced_ripple(corner, kp, ki, currents)
-            figures.update({f"loop_{name}": value for name, value in loop.items()})
-            figures.update({f"balance_{name}": value for name, value in balance.items()})
     except (spice.SimulationError, pumpmeas.InputError) as error:
         fail(str(error))
 
