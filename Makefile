@@ -5,9 +5,9 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIG := signoff/gonlane.toml
 PYTHON ?= python3
 
-.PHONY: all netlists cosim layout check loop signoff results sweep clean
+.PHONY: all netlists cosim layout check settle loop signoff results sweep clean
 
-all: netlists cosim layout loop
+all: netlists cosim layout settle
 
 netlists: $(NETLISTS) build/ring8.spice build/ring8_estimated.spice
 
@@ -48,10 +48,20 @@ $(COSIM_LIB): $(COSIM_SOURCES)
 check: netlists cosim layout
 	$(PYTHON) -m pytest -q tests
 
+# The settling run at tt. signoff keeps a bench's output in its run folder until the bench ends,
+# so the runner's progress lines are followed there while it runs.
+SETTLE_RUN := build/signoff/settle-tt
+SETTLE_LOG := $(SETTLE_RUN)/spec/settle/tt_27C_1v80/command.log
+settle: netlists cosim
+	rm -rf $(SETTLE_RUN)
+	signoff sim $(CONFIG) settle --corner tt_27C_1v80 -j 1 --out $(SETTLE_RUN) & run=$$!; \
+	while kill -0 $$run 2>/dev/null && [ ! -f $(SETTLE_LOG) ]; do sleep 1; done; \
+	tail -n +1 -F --pid=$$run $(SETTLE_LOG) 2>/dev/null; wait $$run
+
 loop: netlists cosim
 	signoff sim $(CONFIG) loop --corner tt_27C_1v80
 
-signoff: netlists cosim
+signoff: netlists cosim layout
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
 
 clean:
