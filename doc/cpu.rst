@@ -26,8 +26,9 @@ whole CI run's own time is given at the end.
      - 2.9
      - 2.9
      - 3.1
-     - one a corner and 10 mismatch samples at tt (1.6 each)
-     - 24.6
+     - one a corner and 10 mismatch samples at tt, each read at the balance point (section Pump mismatch
+       samples, PUMPSAMPLE each)
+     - PUMPTOTAL
    * - pump_match
      - 0.2 with its 10 samples
      -
@@ -87,8 +88,9 @@ whole CI run's own time is given at the end.
      - range mode and drc, lvs, pex
      -
      -
-     - the range sweep on the extracted ring at every corner, DRC, LVS and extraction, and the layout fault
-     - about 8
+     - the range sweep on the extracted ring at every corner, two points a band, DRC, LVS and extraction, and
+       the layout fault
+     - RING8TOTAL
    * - faults
      - logic_monitor_window 5.4
      - circuit_bias_startup 0.1 a corner
@@ -96,8 +98,67 @@ whole CI run's own time is given at the end.
      - the logic bench once, bias and pump_match at every corner
      - 5.9
 
-The benches together take about 134 CPU minutes by this table, under the 150 that keep CI within 90 minutes on a
-two-core machine. The whole loop at tt (about 17 minutes alone) sets the wall time on eight cores.
+The pump and ring8 rows were cut as described below, and the other rows are as measured before. SUMMARY
+
+Pump mismatch samples
+---------------------
+
+A mismatch sample reads its reference spur at cp_i's balance point, where the integer loop settles, in place of
+the 2.5 us integer loop that the nominal run keeps. In one 500 ns run the divider follows a servo on cp_i's own
+charge, and the ripple of vprop and vint is read over the last 20 of 50 cycles (Pump sample spur read before the
+loop settled, in the failure notes). The row ref_spur_mismatch still reads pump.ref_spur_dbc over the ten samples.
+
+The bench's ``--compare`` option runs the integer loop for a given time beside the balance point. Both readings
+were taken at tt_27C_1v80 on commit ef67593 for the nominal run and samples 1 and 2, with the loop run for 6 us,
+long enough to settle (commands below). The 2.5 us readings are those of the run of commit 3e31966.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Loop at 2.5 us (dBc, ps)
+     - Loop at 6 us (dBc, ps)
+     - Balance point (dBc, ps)
+   * - nominal
+     - -99.9 at 35.2
+     - -117.1 at 49.3
+     - -113.7 at 48.0
+   * - sample 1
+     - -96.2 at 83.4
+     - -87.2 at 124.6
+     - -87.4 at 123.0
+   * - sample 2
+     - -85.7 at 175.6
+     - -82.8 at 212.7
+     - -82.5 at 220.4
+
+In both samples the readings agree within 0.4 dB, and in sample 2 the loop's offset was still 8 ps short of the
+balance point at 6 us. The nominal spur lies in a deep null about 80 dB below the limit, where the 1.3 ps between
+the two offsets moves the figure by a few dB (about 2 dB a picosecond near 48 ps, by the 6 us run of the pump
+document's section Run time), and the balance point reads the higher figure. The 2.5 us loop read 9 dB low in
+sample 1 and 3 dB low in sample 2, because their offsets were still moving.
+
+.. code-block:: sh
+
+   python3 -c "from pathlib import Path; from tools.sweep import long_config; \
+       long_config(Path('signoff/gonlane.toml'), 'pump', '--compare 6e-6', 60, Path('build/compare/gonlane.toml'))"
+   signoff sim build/compare/gonlane.toml pump --corner tt_27C_1v80 --samples 2 -j 1 \
+       --out build/signoff/pump-tt-ef67593-compare-6us
+
+Build and settling run
+----------------------
+
+``make`` builds the netlists, the layout and the co-simulated logic, then runs the settling bench at tt_27C_1v80
+(``signoff sim signoff/gonlane.toml settle --corner tt_27C_1v80``). signoff keeps a bench's output in its run
+folder, so the Makefile follows that log, and the ngspice runner writes one line for every 5 % of each run's
+simulated time, with the run's name. A transient that stores points only from a late start (``tstart``) shows
+its progress from there.
+
+On a fresh clone of commit 0c5965c with an empty HOME, ``taskset -c 0 make`` took 9 min 34 s of wall time and
+9.5 CPU minutes on one core of the loaded machine (settling bench 9.2 CPU minutes, lock_typical 68.3 ps), with 306
+lines of output, 178 of them progress lines.
+
+MEASURED
 
 The whole CI run of commit 21c45c7 (``bash .ci/run`` on a clean clone with an empty HOME, eight cores, shared with
 two long loop runs outside CI) took 32 min 41 s of wall time and 123 CPU minutes (121.4 user, 1.9 system), of which

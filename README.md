@@ -68,7 +68,7 @@ phase buffers, is kept on the branch ring-redesign until it keeps the loop's row
 
 | command | what it does |
 |---|---|
-| `make` | writes the netlists from the schematics, draws the ring's layout, builds the co-simulated logic and runs the settling bench at tt_27C_1v80, printing each ngspice run's progress (about 10 minutes on two cores) |
+| `make` | writes the netlists from the schematics, draws the ring's layout, builds the co-simulated logic and runs the settling bench at tt_27C_1v80, printing each ngspice run's progress (about 10 minutes) |
 | `make layout` | draws ring8 in Magic (layout/ring8.tcl) into build/layout/ring8.gds |
 | `make check` | the test command: builds, then runs the measurement and logic tests |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
