@@ -32,13 +32,27 @@ def welch(x, f_sample, segments=8):
     return np.fft.rfftfreq(length, 1 / f_sample), psd
 
 
-def integrate(freq, psd, low=F_LOW, high=F_HIGH):
+def spectrum(freq, psd, low=F_LOW, high=F_HIGH):
+    """The positive-frequency part of a PSD as arrays, refused unless it is finite, not
+    negative, in rising order and spans low to high."""
     freq = np.asarray(freq, dtype=float)
     psd = np.asarray(psd, dtype=float)
+    if freq.shape != psd.shape:
+        raise ValueError(f"spectrum of {freq.shape} frequencies and {psd.shape} values")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(psd))) or np.any(psd < 0):
+        raise ValueError("spectrum not finite or negative")
     psd = psd[freq > 0]
     freq = freq[freq > 0]
+    if np.any(np.diff(freq) <= 0):
+        raise ValueError("spectrum frequencies out of order")
     if len(freq) < 2 or freq[0] > low * 1.001 or freq[-1] < high * 0.999:
-        raise ValueError(f"spectrum spans {freq[0]:g} to {freq[-1]:g} Hz, not {low:g} to {high:g}")
+        raise ValueError(f"spectrum spans {freq[0]:g} to {freq[-1]:g} Hz, not {low:g} to {high:g}"
+                         if len(freq) else "spectrum is empty")
+    return freq, psd
+
+
+def integrate(freq, psd, low=F_LOW, high=F_HIGH):
+    freq, psd = spectrum(freq, psd, low, high)
     grid = np.logspace(math.log10(low), math.log10(high), 4000)
     values = np.exp(np.interp(np.log(grid), np.log(np.maximum(freq, 1e-30)),
                               np.log(np.maximum(psd, 1e-300))))
@@ -169,7 +183,11 @@ def loop_phase_noise(loop, pumps_psd, filter_psd, on_up, on_dn, ring_psd=None):
     scaled by the share of the reference cycle in which it conducts, which is
     conservative for its flicker part."""
     freq = np.logspace(math.log10(F_LOW), math.log10(F_HIGH), 400)
-    at = lambda pair: np.exp(np.interp(np.log(freq), np.log(pair[0]), np.log(np.maximum(pair[1], 1e-300))))
+
+    def at(pair):
+        source, psd = spectrum(*pair)
+        return np.exp(np.interp(np.log(freq), np.log(source), np.log(np.maximum(psd, 1e-300))))
+
     duty_up = on_up * loop.f_ref
     duty_dn = on_dn * loop.f_ref
     pumps = (pump_to_phase(loop, freq, "p") * (duty_up * at(pumps_psd["p_up"]) + duty_dn * at(pumps_psd["p_dn"]))
@@ -181,4 +199,6 @@ def loop_phase_noise(loop, pumps_psd, filter_psd, on_up, on_dn, ring_psd=None):
 
 
 def jitter_seconds(phase_rad2, f_out):
+    if not math.isfinite(phase_rad2) or phase_rad2 < 0:
+        raise ValueError(f"phase power {phase_rad2} rad^2")
     return math.sqrt(phase_rad2) / (2 * math.pi * f_out)

@@ -1,12 +1,17 @@
+import importlib.util
 import math
+import pathlib
 
 import numpy as np
 import pytest
 
-from model.loop import design_point
-from model.noise import integrate, jitter_seconds, pump_to_phase, vco_to_phase, welch
+import planted
+from model.loop import Loop, design_point
+from model.noise import integrate, jitter_seconds, loop_phase_noise, pump_to_phase, vco_to_phase, welch
 from model.ring_noise import fit_kicks, free_running_psd, probe_subckt
 from tools.spice import SimulationError
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 RING = """* ring
 .subckt ring8 vdda vss vint vprop b0 b1 b2 b3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fvco
@@ -124,3 +129,122 @@ def test_probe_refuses_other_netlists():
         probe_subckt("* nothing\n", RING)
     with pytest.raises(SimulationError):
         probe_subckt(RING.replace("n3p", "n3x"), RING)
+
+
+# a loop with almost no gain, so that every share is its forward path in closed form; the
+# levels give each source about 1 ps
+OPEN = Loop(kp=1.0, ki=1.0, ip=40e-6, ii=2e-6, rp=6.6e3, cp=0, r3=10e3, c3=0, ci=10e-12, n=7)
+FLAT = np.logspace(3, 9, 61)
+LEVELS = {"i_up": 5e-13, "i_dn": 4e-13, "p_up": 1e-8, "p_dn": 8e-9}
+FILTER_LEVEL = 0.2
+RING_LEVEL = 0.2
+
+
+def flat(level):
+    return FLAT, np.full(len(FLAT), level)
+
+
+def sources(levels=LEVELS, ring=RING_LEVEL):
+    pumps = {name: flat(level) for name, level in levels.items()}
+    return pumps, flat(FILTER_LEVEL), (FLAT, ring / FLAT ** 2)
+
+
+def powers(loop, on_up, on_dn, levels=LEVELS):
+    pumps, filter_psd, ring_psd = sources(levels)
+    shares = loop_phase_noise(loop, pumps, filter_psd, on_up, on_dn, ring_psd)
+    return {name: integrate(shares["freq"], shares[name]) for name in ("pumps", "filter", "ring")}
+
+
+def closed_form(on_up, on_dn, levels=LEVELS):
+    up, dn = on_up * OPEN.f_ref, on_dn * OPEN.f_ref
+    low, high = 10e3, 50e6
+    # forward paths: 2 pi K_I / (C_I s^2), 2 pi K_P R_P / s, 2 pi K_P / s and 1
+    integral = (OPEN.ki / (2 * math.pi * OPEN.ci)) ** 2 * (low ** -3 - high ** -3) / 3
+    inverse = 1 / low - 1 / high
+    return {"pumps": integral * (up * levels["i_up"] + dn * levels["i_dn"])
+            + (OPEN.kp * OPEN.rp) ** 2 * inverse * (up * levels["p_up"] + dn * levels["p_dn"]),
+            "filter": OPEN.kp ** 2 * FILTER_LEVEL * inverse,
+            "ring": RING_LEVEL * inverse}
+
+
+def test_shares_add_to_a_known_jitter():
+    result = powers(OPEN, 2e-9, 3e-9)
+    answer = closed_form(2e-9, 3e-9)
+    for name in answer:
+        assert result[name] == pytest.approx(answer[name], rel=1e-3), name
+        assert answer[name] > 0.2 * sum(answer.values())
+    total = jitter_seconds(sum(result.values()), OPEN.f_out)
+    assert total == pytest.approx(jitter_seconds(sum(answer.values()), OPEN.f_out), rel=1e-3)
+    # shares add as powers, not as jitters
+    assert total < 0.7 * sum(jitter_seconds(value, OPEN.f_out) for value in answer.values())
+
+
+def test_in_band_pumps_read_through_the_integral_path():
+    loop = design_point()
+    pumps, filter_psd, _ = sources(dict(LEVELS, p_up=0.0, p_dn=0.0))
+    shares = loop_phase_noise(loop, pumps, filter_psd, 2e-9, 3e-9)
+    in_band = (0.2 * LEVELS["i_up"] + 0.3 * LEVELS["i_dn"]) * (2 * math.pi * loop.n / loop.ii) ** 2
+    assert shares["pumps"][0] == pytest.approx(in_band, rel=0.03)
+    assert "ring" not in shares
+
+
+def test_each_pump_state_weighs_by_its_own_time():
+    only_up = dict(LEVELS, i_dn=0.0, p_dn=0.0)
+    base = powers(OPEN, 2e-9, 3e-9, only_up)["pumps"]
+    assert powers(OPEN, 4e-9, 3e-9, only_up)["pumps"] == pytest.approx(2 * base, rel=1e-6)
+    assert powers(OPEN, 2e-9, 6e-9, only_up)["pumps"] == pytest.approx(base, rel=1e-6)
+    assert base == pytest.approx(closed_form(2e-9, 3e-9, only_up)["pumps"], rel=1e-3)
+
+
+def test_swapped_states_and_swapped_pumps():
+    swapped = {"i_up": LEVELS["i_dn"], "i_dn": LEVELS["i_up"], "p_up": LEVELS["p_dn"], "p_dn": LEVELS["p_up"]}
+    assert powers(OPEN, 3e-9, 2e-9, swapped)["pumps"] == pytest.approx(powers(OPEN, 2e-9, 3e-9)["pumps"], rel=1e-9)
+    # the proportional pump's noise through the integral path would read 10^4 times higher in band
+    crossed = {"i_up": LEVELS["p_up"], "i_dn": LEVELS["p_dn"], "p_up": LEVELS["i_up"], "p_dn": LEVELS["i_dn"]}
+    assert powers(OPEN, 2e-9, 3e-9, crossed)["pumps"] > 1e3 * powers(OPEN, 2e-9, 3e-9)["pumps"]
+
+
+def test_jitter_halves_at_twice_the_frequency():
+    assert jitter_seconds(1e-5, 1400e6) == pytest.approx(jitter_seconds(1e-5, 700e6) / 2)
+    assert jitter_seconds(4e-5, 700e6) == pytest.approx(2 * jitter_seconds(1e-5, 700e6))
+
+
+@pytest.mark.parametrize("garble", ["nan", "negative", "short", "reversed", "length", "missing"])
+def test_garbled_spectra_fail(garble):
+    pumps, filter_psd, ring_psd = sources()
+    freq, psd = ring_psd
+    if garble == "nan":
+        ring_psd = (freq, np.where(freq > 1e6, np.nan, psd))
+    elif garble == "negative":
+        ring_psd = (freq, -psd)
+    elif garble == "short":
+        ring_psd = (freq[freq > 1e6], psd[freq > 1e6])
+    elif garble == "reversed":
+        ring_psd = (freq[::-1], psd)
+    elif garble == "length":
+        ring_psd = (freq, psd[:-1])
+    else:
+        del pumps["i_dn"]
+    with pytest.raises((ValueError, KeyError)):
+        loop_phase_noise(OPEN, pumps, filter_psd, 2e-9, 3e-9, ring_psd)
+
+
+def test_garbled_totals_fail():
+    with pytest.raises(ValueError):
+        integrate(FLAT, np.full(len(FLAT), np.nan))
+    with pytest.raises(ValueError):
+        jitter_seconds(math.nan, 700e6)
+    with pytest.raises(ValueError):
+        jitter_seconds(-1e-5, 700e6)
+
+
+def test_swapped_duty_is_caught(tmp_path):
+    path, = planted.apply(ROOT / "tests" / "cases" / "noise_swapped_duty.patch", tmp_path)
+    spec = importlib.util.spec_from_file_location("noise_swapped_duty", path)
+    copy = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(copy)
+    only_up = dict(LEVELS, i_dn=0.0, p_dn=0.0)
+    pumps, filter_psd, _ = sources(only_up)
+    shares = copy.loop_phase_noise(OPEN, pumps, filter_psd, 2e-9, 3e-9)
+    result = integrate(shares["freq"], shares["pumps"])
+    assert result != pytest.approx(closed_form(2e-9, 3e-9, only_up)["pumps"], rel=0.1)
