@@ -246,11 +246,26 @@ def test_step_response_from_a_frequency_error(blocks_at, start):
     assert abs(moved[-1]) < 1e-3 * abs(start) / 100e6
 
 
-def test_step_response_without_a_frequency_error_is_unchanged(blocks_at):
+def test_step_response_without_a_frequency_error_follows_the_step(blocks_at):
     found = blocks_at()
-    _, plain, _ = measure.step_response(found, 9, 3, 7, 0, 300e-12, 600)
-    _, zero, _ = measure.step_response(found, 9, 3, 7, 0, 300e-12, 600, frequency_error=0.0)
-    assert np.array_equal(plain, zero)
+    found.pumps = dict(found.pumps, ip_up=40e-6, ip_dn=40e-6, ii_up=2e-6, ii_dn=2e-6)
+    _, rest, _ = measure.step_response(found, 9, 3, 7, 0, 0.0, 2000)
+    _, late, _ = measure.step_response(found, 9, 3, 7, 0, 300e-12, 2000)
+    _, later, _ = measure.step_response(found, 9, 3, 7, 0, 600e-12, 2000, frequency_error=0.0)
+    _, early, _ = measure.step_response(found, 9, 3, 7, 0, -300e-12, 2000, frequency_error=0.0)
+
+    # with no step and no frequency error the settled loop stays where it is
+    assert np.ptp(rest) < 1e-15
+    moved = late - rest
+    assert moved[0] == pytest.approx(-300e-12, rel=1e-6)
+
+    # matched pumps keep the loop linear in the step and its sign, within the curve's bend
+    assert np.allclose(later - rest, 2 * moved, rtol=0, atol=6e-13)
+    assert np.allclose(early - rest, -moved, rtol=0, atol=6e-13)
+
+    # a phase step leaves the frequency where it was, so C_I gives back all it took
+    assert abs(moved.sum()) < 1e-6 * np.abs(moved).sum()
+    assert abs(moved[-1]) < 1e-6 * 300e-12
 
 
 def test_fractional_step_response_removes_the_modulator_phase(blocks_at):
