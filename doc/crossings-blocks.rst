@@ -7,7 +7,7 @@ with low ones). The divider, bias and filter benches were also run once at four
 crossed corners, outside CI, to find what the tied corners hide. The runs used a
 scratch signoff configuration in build/ that includes signoff/gonlane.toml and
 adds these corners, with ``signoff sim CONFIG BENCH --corner NAME`` on the
-schematics as committed.
+schematics of commit 7843185 (divider and bias) and 0ecf7c5 (filter).
 
 .. list-table:: Crossed corners
    :header-rows: 1

@@ -2,7 +2,7 @@ Pump bench at crossed corners
 =============================
 
 The pump bench was run once at each of four crossings outside CI, on the
-schematics of the same tree as the figures in the pump document. Two cross the
+schematics of commit 2ecbb4f (the cold crossing of commit d91d98f). Two cross the
 temperature or the supply of a sign-off corner (``signoff sim
 signoff/gonlane.toml pump --corner CORNER --at ...``). Two swap the resistor and
 capacitor corner of ss and ff, in a configuration written into build/ that adds

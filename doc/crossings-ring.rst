@@ -3,7 +3,7 @@ Ring at corner crossings
 
 The ring was run once at four crossings outside the sign-off corners, with a
 configuration of its own in the build folder (signoff sim, bench ring,
-`python3 benches/ring.py quick`, schematic). The quick case measures band 0 and
+`python3 benches/ring.py quick`, schematic of commit 707f47f). The quick case measures band 0 and
 band 15 at vint = 0.4 V, vdda/2 and vdda - 0.4 V with vprop at vdda/2, band 15
 with both controls at vdda, and the start-up case from a 200 ns supply ramp in
 band 15. These runs are not part of CI.

@@ -337,8 +337,8 @@ the ring at -184 ppm against +242 ppm at 27 ps, so 40 ps was not taken.
 Earlier runs
 ------------
 
-The bench before the move of C_I (commit 84d1042 at tt, 02ae9e5 at ss and ff, 20 ps step, run folders
-build/signoff/lead-loop-tt_27C_1v80, lead-loop3-ss and lead-loop3-ff) met lock_count and lock_sign at every corner,
+The bench before the move of C_I (commit 84d1042 at tt, 02ae9e5 at ss and ff, 20 ps step, each run as
+``signoff sim signoff/gonlane.toml loop --corner CORNER -j 1`` at that commit) met lock_count and lock_sign at every corner,
 read 65.0 ps, 75.2 ppm and 4.28 mW at tt, and gave model_error_pct of 26.1 % at tt, 8.9 % at ss and 16.1 % at ff
 with a model that started from its own lock (failure note "Model started from another state than the transistor
 loop"). It took 34, 8.6 and 11.5 CPU minutes.
