@@ -156,6 +156,6 @@ because the drawn wiring and the extracted plate-to-plate charge of the band
 capacitors are larger than the whole device load of a node. The ring is
 therefore not put back into the loop yet, and the loop's benches still
 simulate the schematic with its wire estimates. A resize of the stage for the
-drawn wiring, with a second floorplan and differential phase buffers, is kept
-apart from the product on the branch ring-redesign (see the Ring oscillator
+drawn wiring, with a second floorplan and differential phase buffers, was drawn
+at commit aff0ccf and left the product at commit 517ef82 (see the Ring oscillator
 document, section "Drawn ring").

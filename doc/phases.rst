@@ -68,8 +68,8 @@ and spacing 8 is m_0 + T - m_7 - T/8, so the eight errors sum to zero.
 Longer runs at a fixed operating point show that four cycles are enough. From
 the third cycle on, each spacing varied by at most 0.04 ps over 15 and 10
 cycles (samples 1 and 17 of the product ring in an earlier run) and by
-0.13 ps over 10 cycles (sample 13 of the resized ring of the branch
-ring-redesign). The mean over cycles 3 to 6 was within
+0.13 ps over 10 cycles (sample 13 of the resized ring of commit
+2b92a1f). The mean over cycles 3 to 6 was within
 0.09 ps of the last cycle, and the divider's cycle of eight does not show.
 
 .. list-table:: Figures
@@ -100,7 +100,7 @@ Results
 The product ring (ring8 with the single-ended phase_buf, schematic with wire
 estimates) misses row phase_spacing in every sample. The mismatch run
 (``signoff sim signoff/gonlane.toml phases --corner tt_27C_1v80 --samples 20
--j 3``, run folder build/signoff/lead-phases-mc, on the circuits of commit
+-j 3 --out build/signoff/phases-mc``, on the circuits of commit
 517ef82) gave worst errors of 29.90 to 78.08 ps (sample 1,
 spacing 5). Every sample found 799.43 to 799.66 MHz, in band 12 with vint
 from 0.994 to 1.073 V, except sample 19 in band 13 at 0.727 V.
@@ -230,9 +230,9 @@ Differential buffers
 
 A phase_buf that compares r(k) with r(k+4) in a differential pair with a
 mirror load removes the single node's threshold from the edge. Three sizings
-were run with 20 samples on the resized ring of the branch ring-redesign
-(stage sizes and wire estimates of 2b92a1f), in a configuration outside the
-repository. None met row phase_spacing, and each loads a ring node by 30 to
+were run with 20 samples on the resized ring (stage sizes and wire estimates
+of 2b92a1f), in runs whose circuits are not in the repository, since no commit
+holds that ring with these buffers. None met row phase_spacing, and each loads a ring node by 30 to
 42 fF, which the product ring cannot carry. Failure note "Phase spacing under
 mismatch" describes each.
 
@@ -263,7 +263,7 @@ mismatch" describes each.
 Where the single-ended error arises
 -----------------------------------
 
-Sample 13 of a run on the resized ring of the branch ring-redesign, which
+Sample 13 of a run on the resized ring of commit 2b92a1f, which
 had the same single-ended buffers, was run again with its operating point
 fixed and the ring nodes saved (a copy of its deck, band 12, vint = 0.8324 V,
 16 ns at 6.25 ps). The
@@ -285,8 +285,8 @@ Extracted ring
 --------------
 
 The extracted product ring does not reach 800 MHz at tt (its top is
-522.5 MHz, Layout of ring8, section Extracted speed). A trial configuration
-outside the repository listed the resized ring of the branch ring-redesign
+522.5 MHz, Layout of ring8, section Extracted speed). A trial configuration,
+which is not in the repository, listed the resized ring
 with its layout at commit 19303ce (stage sizes of 2b92a1f, capacitance only) and ran the deck of commit 5de62ac. The ``.ic``
 on xring.r0 and xring.r4 reached the extracted nets. The nominal run found band 13 at
 vint = 0.8550 V, read 799.67 MHz and gave a worst error of 2.24 ps

@@ -203,16 +203,18 @@ of its band capacitors, more than the node's whole device load at that band.
 The loop's benches therefore still simulate the schematic with its wire
 estimates, and the rows of the drawn ring are listed in signoff/pending.
 
-A resize for the drawn wiring was built and run, and is kept on the branch
-ring-redesign rather than in the product, because it does not yet keep the
+A resize for the drawn wiring was built and run at commits 2b92a1f to 314f32a,
+and commit 517ef82 took it out of the product, because it does not yet keep the
 loop's rows. It puts the pair, the loads and the tail on low-threshold devices
 at about three times the current, with band capacitors three times larger
 (stage of commit 91a7a66), a second floorplan, and differential phase buffers
 (commit ea8a04a). On the schematic with the wire estimates of its own
-extraction (about 62 fF on each ring node) it covered 326.0 to 1369.0 MHz at
+extraction (about 62 fF on each ring node, ``signoff sim signoff/gonlane.toml
+ring --corner CORNER`` at commit 4384c93) it covered 326.0 to 1369.0 MHz at
 tt_27C_1v80 (wide overlap 9.82 %) and 199.9 to 943.8 MHz at ss_125C_1v71
-(6.20 %), and reached 838.0 MHz at ss, -40 C, 1.71 V. The model bench at tt
-estimated 8.45 ps of jitter (ring line 4.04 ps) at 9.5 mW for ring8. It
+(6.20 %), drew 9.5 mW in ring8 at tt, and reached 838.0 MHz at ss, -40 C, 1.71 V
+(the crossing run that the document Ring at corner crossings of that commit gives). The model bench at tt, in a run whose
+circuits are not in the repository, estimated 8.45 ps of jitter (ring line 4.04 ps). It
 failed on three counts, each in its failure note:
 
 - The bands grew to 21 to 26 % of their frequency, so a lock point can lie far

@@ -64,6 +64,6 @@ ring node to about 66 fF (layout of commit aff0ccf). The same run covered
 ff_n40C_1v89 (14.06 %) and 191.9 to 798.8 MHz at ss_125C_1v71 (-4.90 %), so
 ring8_range is still missed at ss, by 41 MHz at the top of band 15.
 
-The resized stage, its layouts and the differential buffers are kept on the
-branch ring-redesign. The product keeps the stage of the first loop and its
+The resized stage, its layouts and the differential buffers are held at commit
+314f32a and left the product at commit 517ef82. The product keeps the stage of the first loop and its
 layout of commit 160eb6e (the Ring oscillator document, section Drawn ring).

@@ -62,6 +62,6 @@ wire estimates in the schematic should put the plate part between each ring
 node and its own switch nodes, not to ground, because a ground capacitor
 there slows band 15, which the layout does not.
 
-The resized stage, its layouts and the differential buffers are kept on the
-branch ring-redesign. The product keeps the stage of the first loop and its
+The resized stage, its layouts and the differential buffers are held at commit
+314f32a and left the product at commit 517ef82. The product keeps the stage of the first loop and its
 layout of commit 160eb6e (the Ring oscillator document, section Drawn ring).

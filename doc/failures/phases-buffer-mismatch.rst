@@ -10,7 +10,7 @@ schematic (``signoff sim signoff/gonlane.toml phases --corner tt_27C_1v80
 errors were 26.9 to 79.0 ps (sample 13, spacing 6), and on the ring before it
 29.6 to 81.7 ps (sample 1, spacing 5). The nominal errors were 1.24 ps and
 0.01 ps. The same deck on the extracted ring of commit 19303ce, in a trial
-configuration outside the repository, gave 32.2 to 109.1 ps.
+configuration that is not in the repository, gave 32.2 to 109.1 ps.
 
 The differential buffers described below cut the worst error to about 16 ps,
 and none of them meets the row.
@@ -40,10 +40,10 @@ Fix
 A phase_buf that compares r(k) with r(k+4) in a differential pair makes the
 edge follow the crossing of the two nodes and no longer a device threshold.
 Every ring node then carries two pair inputs of the inp kind and two of the
-inn kind. Three such buffers were built and run (commit ea8a04a and the
-attempts below). They are kept with the resized ring on the branch
-ring-redesign, and the product still has the single-ended buffer, because
-their load needs the faster ring.
+inn kind. Three such buffers were built and run (the attempts below, the first
+of them the phase_buf of commit ea8a04a). Commit 517ef82 took them out of the
+product with the resized ring, so the product still has the single-ended
+buffer, because their load needs the faster ring.
 
 The pair alone does not set the error. With 10 mV in series with one gate of
 one buffer, a nominal design run showed how far each device moves the output
@@ -59,9 +59,10 @@ once each node carries 30 to 40 fF more, so a larger pair cannot be tried
 until the ring is faster.
 
 Every attempt below ran ring8 with the stage sizes of 2b92a1f and the sixteen
-buffers wired as in the product, in a configuration outside the repository
-(``signoff sim ... phases --corner tt_27C_1v80 --samples 20``). The load and
-current figures come from a design bench outside the repository, which drives
+buffers wired as in the product (``signoff sim ... phases --corner tt_27C_1v80
+--samples 20``), in runs whose circuits are not in the repository, since no commit
+holds that ring with these buffers. The load and current figures come from a
+design bench that is not in the repository either, which drives
 sixteen buffers from sine sources at 800 MHz (0.47 V amplitude at the node,
 through 700 ohm with 60 fF on each node) and takes the charge drawn from a
 node as it rises from 0.8 V to 1.3 V. The single-ended buffer loaded a node by
@@ -117,7 +118,7 @@ buffers gave 12.8 ps, so the buffers still carry most of the error.
 Choice for the resized ring
 ---------------------------
 
-Attempt 1 went into phase_buf on the branch ring-redesign. Attempt 2 does not
+Attempt 1 went into phase_buf at commit ea8a04a. Attempt 2 does not
 follow the ring of 91a7a66 with the estimates of 7aedee4. In band 15 at
 vint = 0.9 V (1.1 GHz, ring node swing 0.60 to 1.48 V, tt_27C_1v80) its first
 stage swung only 0.57 V and the second stage's output stayed between 0.38 and
@@ -130,9 +131,9 @@ more, and its 11 samples show no clear gain over attempt 1.
 
 Attempt 1 also follows the ring where the single-ended buffer did not. The mmd
 bench at ff_n40C_1v89 ran ring8 in band 15 with vint and vprop on vdda at
-1965.4 MHz, and the divider behind its buffer counted every cycle (run folder
-build/signoff/buffer-mmd-ff). The load costs the ring speed. The ring bench at
-ss_125C_1v71 (build/signoff/buffer-ring-ss) gave 189.2 to 833.5 MHz against
+1965.4 MHz, and the divider behind its buffer counted every cycle (circuits of
+commit 90b3d14, run folder build/signoff/buffer-mmd-ff). The load costs the ring speed. The ring bench at
+ss_125C_1v71 (same commit, build/signoff/buffer-ring-ss) gave 189.2 to 833.5 MHz against
 199.9 to 943.8 MHz with the single-ended buffers, so band 15 now ends 11.7 %
 lower, and the wide overlap fell from 6.20 % to -0.77 %.
 

@@ -41,6 +41,6 @@ lower the frequency too, but it would also narrow the swing. The phase buffer's
 threshold could instead be moved toward the ring's swing, which changes a
 cell that the phases bench depends on.
 
-The resized stage, its layouts and the differential buffers are kept on the
-branch ring-redesign. The product keeps the stage of the first loop and its
+The resized stage, its layouts and the differential buffers are held at commit
+314f32a and left the product at commit 517ef82. The product keeps the stage of the first loop and its
 layout of commit 160eb6e (the Ring oscillator document, section Drawn ring).

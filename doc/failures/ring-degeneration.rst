@@ -33,6 +33,6 @@ Neither was kept. The vint device is a plain low-threshold NMOS at L = 1 um,
 whose lower threshold moves the start of the curve down by about 0.1 V. The
 range in which K_I stays within a factor of 1.5 remains about 0.35 V wide.
 
-The resized stage, its layouts and the differential buffers are kept on the
-branch ring-redesign. The product keeps the stage of the first loop and its
+The resized stage, its layouts and the differential buffers are held at commit
+314f32a and left the product at commit 517ef82. The product keeps the stage of the first loop and its
 layout of commit 160eb6e (the Ring oscillator document, section Drawn ring).

@@ -71,6 +71,6 @@ node and its switch nodes, where it is shorted while a bit is high. On those
 estimates the ring is about 12 % faster than the sizes were chosen for (see
 the failure note "Phase buffers behind the small ring swing at ff").
 
-The resized stage, its layouts and the differential buffers are kept on the
-branch ring-redesign. The product keeps the stage of the first loop and its
+The resized stage, its layouts and the differential buffers are held at commit
+314f32a and left the product at commit 517ef82. The product keeps the stage of the first loop and its
 layout of commit 160eb6e (the Ring oscillator document, section Drawn ring).

@@ -24,7 +24,7 @@ ring8_range. doc/results.md holds the table of 1e48ad9. Rows not met stand in si
 ring8 is drawn in Magic and passes DRC and LVS in its own configuration (signoff/ring8.toml), but its extracted
 netlist runs at 0.44 of the schematic, so the loop's benches still simulate the schematic with wire estimates and
 the drawn ring's rows are pending (doc/layout.rst, doc/ring.rst). A resize for the drawn wiring, with differential
-phase buffers, is kept on the branch ring-redesign until it keeps the loop's rows.
+phase buffers, was built at commits 2b92a1f to 314f32a and left the product at commit 517ef82 until it keeps the loop's rows.
 
 | row | limit | figure (tt, ss, ff) | bench |
 |---|---|---|---|
