@@ -3,6 +3,7 @@ import pathlib
 
 import pytest
 
+from decks import BIAS, on_stand_ins
 from tools import spice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -13,15 +14,9 @@ FIGURES = ["ref_offset_mv", "ref_sink40_mv", "ref_source40_mv", "ref_sink120_mv"
 
 # stand-ins with closed-form answers: vdda/2 + 1 mV behind 50 ohm, ideal
 # switches to taps behind their own resistors, 10 pF on vint, 20 uA of load
-STAND_INS = """
-.param vdd=1.8
+STAND_INS = BIAS + """
 .subckt sky130_fd_pr__pfet_01v8 d g s b w=1 l=1 nf=1
 r1 d s 1meg
-.ends
-.subckt bias vdda vss ib_cpi ib_cpp ib_lpf
-r1 ib_cpi vss 100k
-r2 ib_cpp vss 100k
-r3 ib_lpf vss 100k
 .ends
 .subckt lpf vdda vss ibias vint vpf vprop pre_lo pre_mid pre_hi
 ehalf half vss vdda vss 0.5
@@ -46,11 +41,8 @@ ci vint vss 10p
 
 
 def figures(tmp_path, out="vref", rlo=20e3, rhi=20e3):
-    text = DECK.read_text()
-    body = text[text.index("\n") + 1:]
     stand_ins = STAND_INS.replace("{OUT}", out).replace("{RLO}", str(rlo)).replace("{RHI}", str(rhi))
-    log = spice.run(tmp_path, "case", "* lpf_check on stand-ins\n" + stand_ins + body)
-    return spice.measures(log, FIGURES)
+    return on_stand_ins(tmp_path, DECK, stand_ins, FIGURES)
 
 
 def settle_us(resistance, start, end):

@@ -3,7 +3,7 @@ import pathlib
 
 import pytest
 
-import planted
+from decks import BIAS, edited, on_stand_ins, planted
 from tools import spice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -24,18 +24,12 @@ CI = 10.02e-12
 
 # stand-ins: kit devices as smooth 10 ohm switches (a hard switch cannot start as a diode), and a filter whose presets are ideal switches to
 # taps of vdda behind their own resistors onto 10 pF
-STAND_INS = """
-.param vdd=1.8
+STAND_INS = BIAS + """
 .subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1 nf=1
 b1 d s i=v(d, s) * (1e-13 + 0.1 / (1 + exp((0.9 - v(g, s)) / 0.01)))
 .ends
 .subckt sky130_fd_pr__pfet_01v8 d g s b w=1 l=1 nf=1
 b1 d s i=v(d, s) * (1e-13 + 0.1 / (1 + exp((0.9 - v(s, g)) / 0.01)))
-.ends
-.subckt bias vdda vss ib_cpi ib_cpp ib_lpf
-r1 ib_cpi vss 100k
-r2 ib_cpp vss 100k
-r3 ib_lpf vss 100k
 .ends
 .subckt lpf vdda vss ibias vint vpf vprop pre_lo pre_mid pre_hi
 rpf vpf vss 1meg
@@ -56,15 +50,12 @@ ci vint vss 10p
 
 
 def figures(folder, taps=(0.3, 0.5, 0.7), resistors=(5e3, 5e3, 5e3), mid_gate="pre_mid", deck=DECK):
-    text = pathlib.Path(deck).read_text()
-    body = text[text.index("\n") + 1:]
     values = {"{LO}": taps[0], "{MID}": taps[1], "{HI}": taps[2],
               "{RLO}": resistors[0], "{RMID}": resistors[1], "{RHI}": resistors[2]}
     stand_ins = STAND_INS.replace("{MID_GATE}", mid_gate)
     for key, value in values.items():
         stand_ins = stand_ins.replace(key, f"{value:g}")
-    log = spice.run(folder, "case", "* lpf_preset on stand-ins\n" + stand_ins + body)
-    return spice.measures(log, FIGURES)
+    return on_stand_ins(folder, deck, stand_ins, FIGURES)
 
 
 def expected(taps=(0.3, 0.5, 0.7), resistors=(5e3, 5e3, 5e3)):
@@ -116,13 +107,10 @@ def test_a_preset_that_never_closes_reads_the_rail(tmp_path):
 
 
 def test_a_read_after_the_run_fails(tmp_path):
-    deck = tmp_path / "lpf_preset.sp"
-    deck.write_text(DECK.read_text().replace(".tran 0.2n 5.1u", ".tran 0.2n 3u"))
     with pytest.raises(spice.SimulationError):
-        figures(tmp_path, deck=deck)
+        figures(tmp_path, deck=edited(tmp_path, DECK, ".tran 0.2n 5.1u", ".tran 0.2n 3u"))
 
 
 def test_swapped_shares_are_caught(tmp_path):
-    deck, = planted.apply(ROOT / "tests" / "cases" / "lpf_preset_swapped_shares.patch", tmp_path / "copy")
-    result = figures(tmp_path, deck=deck)
-    assert result["preset_error_pct"] > 40
+    deck, = planted("lpf_preset_swapped_shares", tmp_path / "copy")
+    assert figures(tmp_path, deck=deck)["preset_error_pct"] > 40

@@ -4,6 +4,7 @@ import pathlib
 
 import pytest
 
+from decks import BIAS, on_stand_ins
 from tools import spice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -12,13 +13,7 @@ PULSES = (ROOT / "benches" / "lpf_vref_pulses.sp", ["vref_wander_mv", "vref_kick
 
 # stand-ins: a two-pole buffer whose output pole is a diode's resistance against 10 pF, so the
 # margin follows the dc load on vpf; the sign of BIAS sets which load is worst
-STAND_INS = """
-.param vdd=1.8
-.subckt bias vdda vss ib_cpi ib_cpp ib_lpf
-r1 ib_cpi vss 100k
-r2 ib_cpp vss 100k
-r3 ib_lpf vss 100k
-.ends
+STAND_INS = BIAS + """
 .subckt pfd vdd vss ref div loop_en cal_up cal_dn up upb dn dnb upi upib dni dnib
 r1 up vss 1meg
 r2 upb vss 1meg
@@ -63,10 +58,7 @@ def figures(tmp_path, bench=LOOP_GAIN, bias=150e-6, wobble=0.0, gm=1e-3, c1=15.9
                  .replace("{WOBBLE}", str(wobble)).replace("{MID}", mid)
                  .replace("{GM}", str(gm)).replace("{C1}", str(c1)).replace("vref", out))
     deck, names = bench
-    text = deck.read_text()
-    body = text[text.index("\n") + 1:]
-    log = spice.run(tmp_path, "case", f"* {deck.stem} on stand-ins\n" + stand_ins + body)
-    return spice.measures(log, names)
+    return on_stand_ins(tmp_path, deck, stand_ins, names)
 
 
 def margin(load, bias, gm=1e-3, c1=15.9e-12):

@@ -1,17 +1,15 @@
 import importlib.util
 import math
-import pathlib
 
 import numpy as np
 import pytest
 
-import planted
+from decks import planted
 from model.loop import Loop, design_point
 from model.noise import integrate, jitter_seconds, loop_phase_noise, pump_to_phase, vco_to_phase, welch
 from model.ring_noise import fit_kicks, free_running_psd, probe_subckt
 from tools.spice import SimulationError
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 RING = """* ring
 .subckt ring8 vdda vss vint vprop b0 b1 b2 b3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fvco
@@ -239,7 +237,7 @@ def test_garbled_totals_fail():
 
 
 def test_swapped_duty_is_caught(tmp_path):
-    path, = planted.apply(ROOT / "tests" / "cases" / "noise_swapped_duty.patch", tmp_path)
+    path, = planted("noise_swapped_duty", tmp_path)
     spec = importlib.util.spec_from_file_location("noise_swapped_duty", path)
     copy = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(copy)

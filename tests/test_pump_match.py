@@ -3,7 +3,7 @@ import pathlib
 import numpy as np
 import pytest
 
-import planted
+from decks import BIAS, edited, on_stand_ins, planted
 from tools import spice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -14,13 +14,7 @@ VINT = np.linspace(0.4, 1.4, 41)
 # stand-ins: each pump sources UP and sinks DN as ideal currents while that input is high;
 # DN moves by SLOPE of itself per volt of the output away from 0.9 V, and outside the
 # deck's vint range it falls to OUTSIDE
-STAND_INS = """
-.param vdd=1.8
-.subckt bias vdda vss ib_cpi ib_cpp ib_lpf
-r1 ib_cpi vss 100k
-r2 ib_cpp vss 100k
-r3 ib_lpf vss 100k
-.ends
+STAND_INS = BIAS + """
 .subckt cp_i vdda vss up upb dn dnb ibias out
 bup vdda out i={I_UP} * v(up, vss) / v(vdda, vss)
 bdn out vss i=v(dn, vss) / v(vdda, vss) * (v(out, vss) < 0.39 || v(out, vss) > 1.41 ? {OUTSIDE}
@@ -34,15 +28,12 @@ bdn out vss i={P_DN} * v(dn, vss) / v(vdda, vss)
 
 
 def figures(folder, cp_i=(10e-6, 9e-6), cp_p=(40e-6, 30e-6), slope=0.0, outside=None, deck=DECK):
-    text = pathlib.Path(deck).read_text()
-    body = text[text.index("\n") + 1:]
     values = {"{I_UP}": cp_i[0], "{I_DN}": cp_i[1], "{P_UP}": cp_p[0], "{P_DN}": cp_p[1],
               "{SLOPE}": slope, "{OUTSIDE}": cp_i[1] if outside is None else outside}
     stand_ins = STAND_INS
     for key, value in values.items():
         stand_ins = stand_ins.replace(key, f"{value:g}")
-    log = spice.run(folder, "case", "* pump_match on stand-ins\n" + stand_ins + body)
-    return spice.measures(log, FIGURES)
+    return on_stand_ins(folder, deck, stand_ins, FIGURES)
 
 
 def expected_pct(up, dn, slope=0.0):
@@ -93,14 +84,12 @@ def test_a_pump_that_conducts_nothing_fails(tmp_path):
 
 
 def test_a_missing_pump_output_fails(tmp_path):
-    deck = tmp_path / "pump_match.sp"
-    deck.write_text(DECK.read_text().replace("ib_cpi outi cp_i", "ib_cpi cp_i"))
     with pytest.raises(spice.SimulationError):
-        figures(tmp_path, deck=deck)
+        figures(tmp_path, deck=edited(tmp_path, DECK, "ib_cpi outi cp_i", "ib_cpi cp_i"))
 
 
 def test_halved_mismatch_is_caught(tmp_path):
-    deck, = planted.apply(ROOT / "tests" / "cases" / "pump_match_half_mismatch.patch", tmp_path / "copy")
+    deck, = planted("pump_match_half_mismatch", tmp_path / "copy")
     result = figures(tmp_path, deck=deck)
     assert result["cp_i_mismatch_pct"] != pytest.approx(100 / 9.5, rel=0.05)
     assert result["cp_i_mismatch_pct"] == pytest.approx(50 / 9.5, rel=1e-4)
