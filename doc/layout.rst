@@ -157,5 +157,5 @@ capacitors are larger than the whole device load of a node. The ring is
 therefore not put back into the loop yet, and the loop's benches still
 simulate the schematic with its wire estimates. A resize of the stage for the
 drawn wiring, with a second floorplan and differential phase buffers, was drawn
-at commit aff0ccf and left the product at commit 517ef82 (see the Ring oscillator
+by commit aff0ccf and left the product at commit 517ef82 (see the Ring oscillator
 document, section "Drawn ring").

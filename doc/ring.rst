@@ -213,7 +213,7 @@ extraction (about 62 fF on each ring node, ``signoff sim signoff/gonlane.toml
 ring --corner CORNER`` at commit 4384c93) it covered 326.0 to 1369.0 MHz at
 tt_27C_1v80 (wide overlap 9.82 %) and 199.9 to 943.8 MHz at ss_125C_1v71
 (6.20 %), drew 9.5 mW in ring8 at tt, and reached 838.0 MHz at ss, -40 C, 1.71 V
-(the crossing run that the document Ring at corner crossings of that commit gives). The model bench at tt, in a run whose
+(crossing run of the same commit, in its document Ring at corner crossings). The model bench at tt, in a run whose
 circuits are not in the repository, estimated 8.45 ps of jitter (ring line 4.04 ps). It
 failed on three counts, each in its failure note:
 
