@@ -22,8 +22,8 @@ SHARE = {"lo": 0.3, "mid": 0.5, "hi": 0.7}
 # the stand-in's 10 pF and the deck's own 20 fF of wire on vint
 CI = 10.02e-12
 
-# stand-ins: kit devices as smooth 10 ohm switches (a hard switch cannot start as a diode), and a filter whose presets are ideal switches to
-# taps of vdda behind their own resistors onto 10 pF
+# stand-ins: kit devices as smooth 10 ohm switches, since a hard switch cannot start as a diode,
+# and a filter whose presets are ideal switches to taps of vdda behind their own resistors
 STAND_INS = BIAS + """
 .subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1 nf=1
 b1 d s i=v(d, s) * (1e-13 + 0.1 / (1 + exp((0.9 - v(g, s)) / 0.01)))
