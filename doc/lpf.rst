@@ -195,7 +195,7 @@ tested on stand-ins with known answers in tests/test_lpf_vref.py.
 Results
 -------
 
-The runs below are on the schematic with the class-AB buffer, through a scratch
+The runs below are on the schematic of commit d91d98f with the class-AB buffer, through a scratch
 configuration that includes signoff/gonlane.toml, adds the four crossed corners
 and lists lpf_check and lpf_vref_pulses as deck benches (``signoff sim CONFIG
 BENCH --corner CORNER -j 1``, run folders build/signoff/lpf-CORNER,

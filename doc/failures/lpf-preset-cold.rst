@@ -30,7 +30,7 @@ it has no body effect at the end of the hold, and the middle gate is doubled to
 40/0.5 NMOS and 80/0.5 PMOS. The taps rest at vdda with every preset low, so the
 wells are then at vdda and the off leakage stays low. On a scratch copy of the
 filter in plain ngspice, widening alone needed 80/640 gates for 0.39 % at
-ss_n40C_1v71. The lpf bench (``signoff sim`` with the crossed-corner
+ss_n40C_1v71. The lpf bench at commit 0ecf7c5 (``signoff sim`` with the crossed-corner
 configuration, ``--out build/signoff/lpfcold-ss_n40C_1v71``) now gives 0.46 % at
 ss_n40C_1v71 for the high preset from vss and 0.44 % for V_mid from vdda, with a
 release step of 0.90 mV. The sign-off corners give 0.19 to 0.31 % and the other
