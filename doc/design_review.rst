@@ -236,8 +236,9 @@ N13 from drawing the ring.
    * - L10
      - The ring is 18.5 dB above the phase-noise floor, so the jitter estimate sits near its limit.
      - moderate
-     - Open. The resized ring of the branch ring-redesign spends 9.5 mW on ring8 and brings the estimate to
-       8.45 ps (ring line 4.04 ps), but is not in the product (row N12).
+     - Open. The resized ring spends 9.5 mW on ring8 (ring bench of commit 4384c93). A model-bench run on it, whose
+       circuits are not in the repository, brought the estimate to 8.45 ps (ring line 4.04 ps). Commit 517ef82 took
+       it out of the product (row N12).
      - Row jitter (12.86 ps estimate at tt in CI).
    * - L11
      - cp_i's DN side mismatched UP by 10.6 % in one mismatch sample.
@@ -248,8 +249,8 @@ N13 from drawing the ring.
      - At ss the junction of bands 14 and 15 overlapped 1.4 %, and the top of 946 MHz leaves no margin for
        extraction.
      - serious
-     - Open. The drawn product ring misses the span after extraction (row N11), and the resize of the branch
-       ring-redesign still misses it at ss (row N12).
+     - Open. The drawn product ring misses the span after extraction (row N11), and the resize (layout of commit
+       aff0ccf, out of the product since commit 517ef82) still misses it at ss (row N12).
      - Row band_overlap now judges that junction inside the span (3.34 % at ss), and row ring8_range of the drawn
        block judges every junction from 570 to 840 MHz with at least 4 %. Row N2.
    * - L13
@@ -272,8 +273,8 @@ N13 from drawing the ring.
    * - N2
      - At ss, -40 C, 1.71 V band 15 reaches only 690.9 MHz (773.4 MHz with both controls on the supply).
      - serious
-     - Open in the product. The resize of the branch ring-redesign reached 838.0 MHz there (schematic with its
-       extraction's estimates).
+     - Open in the product. The resize reached 838.0 MHz there (schematic with its extraction's estimates,
+       crossing run of commit 4384c93).
      - The ring bench's quick case at the corner crossings (doc/crossings-ring.rst), a listed miss.
    * - N3
      - At ss, -40 C, 1.71 V the filter preset missed by 17.7 %, because both devices of each preset switch lacked
@@ -345,7 +346,8 @@ N13 from drawing the ring.
        whole device load at the top band. The schematic's 5 fF estimates hid it.
      - serious
      - Open. The ring must be sized against the drawn wiring. A resize at about three times the current, on
-       low-threshold devices, is kept on the branch ring-redesign (row N12).
+       low-threshold devices, was built at commits 2b92a1f to 314f32a and taken out of the product by commit
+       517ef82 (row N12).
      - Row ring8_range of signoff/ring8.toml (extracted, three corners), a pending row; the Layout of ring8
        document, section Extracted speed.
    * - N12
@@ -364,7 +366,8 @@ N13 from drawing the ring.
        Differential buffers that compare r(k) with r(k+4) cut the worst error to about 15 to 17 ps but load each
        ring node by 30 to 42 fF.
      - serious
-     - Open. Three differential buffers were run on the resized ring (branch ring-redesign). A larger pair, or one
-       first stage shared by phases k and k + 4, needs the faster ring.
+     - Open. Three differential buffers were run on the resized ring of commit 2b92a1f, in runs whose circuits are
+       not in the repository (the first is the phase_buf of commit ea8a04a). A larger pair, or one first stage
+       shared by phases k and k + 4, needs the faster ring.
      - Row phase_spacing (phases bench, 20 samples), a pending row with its three attempts; failure note "Phase
        spacing under mismatch".
