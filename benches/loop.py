@@ -17,7 +17,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from model import measure as model_measure  # noqa: E402
-from model import ring as ring_model  # noqa: E402
 from model.loop import response_error_pct  # noqa: E402
 from tools import edges, hkmash, loopmeas, ringmeas, spice  # noqa: E402
 
@@ -57,7 +56,6 @@ DETECTOR_READY = 0.5e-9
 QUIET_TIME = 4e-9
 HELD_SPAN = 40e-9
 QUIET_MARGIN = 0.2e-9
-BAND_TRIES = 6
 
 # C_I is moved once by the curve's slope when the held oscillator misses the target by more than this
 PRESET_TOLERANCE = 50e-6
@@ -79,25 +77,8 @@ def log(message):
 # presets
 
 def choose_band(corner):
-    """The band that the search leaves for the target, walking from the reset band with coarse runs."""
-    points = [(v, corner.vdd / 2) for v in ring_model.coarse_points(corner.vdd)]
-    coarse = {}
-    band, bounds = model_measure.START_BAND, {}
-    for _ in range(BAND_TRIES):
-        name = f"loop_ring_b{band:02d}"
-        try:
-            coarse[band] = ring_model.band_frequencies(corner, band, points, name, **bounds)
-        except ringmeas.TooFewCycles:
-            coarse[band] = ring_model.band_frequencies(corner, band, points, name)
-        held = {code: values[1] for code, values in coarse.items()}
-        step = round(math.log(TARGET / held[band]) / math.log(model_measure.BAND_STEP))
-        following = min(15, max(0, band + step))
-        if following == band or following in coarse:
-            return model_measure.search_band(held, TARGET)
-        scale = model_measure.BAND_STEP ** (following - band)
-        bounds = {"slow": 0.7 * scale * coarse[band][0], "fast": 1.3 * scale * coarse[band][-1]}
-        band = following
-    raise BenchError(f"the band walk did not settle on a band for {TARGET / 1e6:.2f} MHz")
+    """The band that the logic's search leaves for the target."""
+    return model_measure.held_search(corner, TARGET, "loop_ring")[0]
 
 
 def presets(corner):

@@ -16,7 +16,6 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import mmd  # noqa: E402
 from model import measure, sequence  # noqa: E402
-from model import ring as ring_model  # noqa: E402
 from tools import edges, hkmash, loopmeas, ringmeas, spice  # noqa: E402
 
 TEMPLATE = os.path.join(ROOT, "benches", "settle.sp")
@@ -28,12 +27,7 @@ N_INT = 7
 FRAC = 37
 TARGET = (N_INT + FRAC / hkmash.MODULUS) * F_REF
 
-# ring fit: band walk, table step of the behavioural curve, check points about the lock
-BAND_TRIES = 6
-WALK_SLOW = 0.6
-WALK_FAST = 1.5
-# band 8 holds 400 to 930 MHz over the corners
-WALK_START_FAST = 1.5e9
+# ring fit: table step of the behavioural curve, check points about the lock
 TABLE_STEP = 5e-3
 GAIN_STEP = 0.05
 
@@ -77,31 +71,8 @@ def log(message):
 # ring fit
 
 def choose_band(corner, target):
-    """The band that the search leaves, walking from the reset band with one point per band: the one
-    whose frequency with C_I at V_mid lies nearest target, and the frequencies measured on the way."""
-    point = [(corner.vdd / 2, corner.vdd / 2)]
-    held = {}
-    band, bounds = measure.START_BAND, {"fast": WALK_START_FAST}
-    for _ in range(BAND_TRIES):
-        if band not in held:
-            name = f"settle_ring_b{band:02d}"
-            try:
-                held[band] = ring_model.band_frequencies(corner, band, point, name, **bounds)[0]
-            except ringmeas.TooFewCycles:
-                held[band] = ring_model.band_frequencies(corner, band, point, name)[0]
-        below = [code for code in held if held[code] <= target]
-        above = [code for code in held if held[code] >= target]
-        if (below and above and min(above) - max(below) <= 1) or (not below and 0 in held) \
-                or (not above and 15 in held):
-            return measure.search_band(held, target), held
-        nearest = min(held, key=lambda code: abs(held[code] - target))
-        step = round(math.log(target / held[nearest]) / math.log(measure.BAND_STEP))
-        if step == 0 or nearest + step in held:
-            step = 1 if held[nearest] < target else -1
-        band = min(15, max(0, nearest + step))
-        guess = measure.BAND_STEP ** (band - nearest) * held[nearest]
-        bounds = {"slow": WALK_SLOW * guess, "fast": WALK_FAST * guess}
-    raise BenchError(f"no pair of bands brackets {target / 1e6:.2f} MHz after {BAND_TRIES} runs")
+    """The band that the logic's search leaves for target, and the held frequency of each band tried."""
+    return measure.held_search(corner, target, "settle_ring")
 
 
 def ring_table(curve, step=TABLE_STEP):

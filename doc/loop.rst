@@ -13,9 +13,9 @@ Presets
 
 The bench takes its presets from runs that it makes itself at the corner.
 
-1. Band. Coarse ring runs (ring8 alone, vint at 0.4 V, vdd/2 and vdd - 0.4 V) walk from band 8 toward the target
-   until the band whose frequency at V_mid lies nearest the target is found, which is the band that the search
-   leaves.
+1. Band. The band search of the logic is repeated on ring runs of one point each (ring8 alone, vint and vprop at
+   V_mid) by model/bandwalk.py, the one band walk of the settling bench and the model as well (section Band
+   search of the Settling bench document). The loop bench therefore judges the band that the settling run locks.
 2. Block figures. The model's measure_blocks gives the pumps, the fitted filter and that band's tuning curve. The
    lock voltage is where the curve reaches the target with vprop at the filter reference, and the I_P code is the
    one that the gain calibration chooses (model.calibrated_code). The model's offset run (model_offsets) then

@@ -41,12 +41,11 @@ modelled.
 Sequence
 --------
 
-The target is N = 7, F = 37 (729.134 MHz), the same at every corner. The bench walks the bands from
-the reset band with ring runs of one point each (vint and vprop at V_mid) and stops once two adjacent
-bands bracket the target. It takes the band whose frequency there lies nearest the target, as the band
-search leaves it. The first run has its time step set for 1.5 GHz. Each later run has its window and
-time step set for 0.6 to 1.5 times the frequency that the nearest band measured so far predicts, and a
-run that finds too few cycles is made again with the default window.
+The target is N = 7, F = 37 (729.134 MHz), the same at every corner. The bench chooses the band by
+the logic's own search (section Band search below), with one ring run a band at vint and vprop of
+V_mid. The first run has its time step set for 1.5 GHz. Each later run has its window and time step
+set for 0.6 to 1.5 times the frequency that the nearest band measured so far predicts, and a run that
+finds too few cycles is made again with the default window.
 
 For the chosen band the bench calls the model's block measurement (model.measure.measure_blocks),
 which makes its own three-point and curve runs of that band as well as the pump and filter runs. It
@@ -80,6 +79,24 @@ The run is taken as settled when both of the following hold:
 
 A run that fails either test is made again for 7 us, and the figures of that run are printed, so a
 loop that locks late is judged over the same length as before.
+
+Band search
+-----------
+
+Every bench and the model choose a band by one function, model/bandwalk.py, which repeats the
+sequencer's search (rtl/seq.sv) on a frequency or a monitor count a band, with C_I at V_mid and the
+pumps off. The search is binary from band 8, one band code bit a trial, and a band whose value lies at
+or below the target keeps its bit. Band 0 is never a trial, so it is measured last when every trial was
+too fast. The band left is the one tried nearest the target, the first tried on a tie, and the search
+fails (cal_fail) when that band lies further than 1/16 of the target away. The window of 1/16 is the
+sequencer's BAND_WINDOW, read from the RTL with the other counts (model/sequence.py).
+
+The tests in tests/test_bandwalk.py run the logic's search in Icarus on seven tables of held
+frequencies (testbench tests/cases/band_search_tb.sv) and compare its band and cal_fail with the
+function's. Three walks by other rules disagree with the logic on at least one table: steps of whole
+11 % band ratios from band 8 until the step rounds to 0 (the loop bench's earlier walk, which took band
+5 on its knee at ff where the search takes band 4), the nearest of all 16 bands, and the binary search
+without the band 0 trial.
 
 Figures
 -------

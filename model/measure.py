@@ -3,12 +3,13 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from model import blocks, calibration, ring, sequence
+from model import bandwalk, blocks, calibration, ring, sequence
+from model.bandwalk import accepted
 from model.curve import placement_error
 from model.loop import Loop, simulate
-from tools.spice import SimulationError
 from tools import ringmeas
 from tools.hkmash import hkmash
+from tools.spice import SimulationError
 
 F_REF = 100e6
 LOCK_TARGETS = (600e6, 700e6, 800e6)
@@ -20,6 +21,9 @@ GUESS_SLOW = 0.85
 GUESS_FAST = 1.15
 # a band with no guess yet; a faster ring is caught by the runner and measured again
 START_FAST = 1.5e9
+# window of a held-frequency run against the nearest band's frequency scaled by BAND_STEP
+HELD_SLOW = 0.6
+HELD_FAST = 1.5
 # the detector's reset delay, from the block interface, not measured here
 RESET_OVERLAP = 150e-12
 
@@ -54,10 +58,11 @@ class Blocks:
         return self.swing_freq[band][2]
 
 
-def band_walk(corner, span=(LOCK_TARGETS[0], LOCK_TARGETS[-1]), start=START_BAND):
+def band_walk(corner, span=(LOCK_TARGETS[0], LOCK_TARGETS[-1]), start=START_BAND, targets=LOCK_TARGETS):
     """Coarse points of the bands that can serve span, walking out from the reset band
-    until a band misses span on each side. Each run's time step and windows follow
-    from the band already measured."""
+    until a band misses span on each side, and of every band that the logic's search
+    tries for each of targets. Each run's time step and windows follow from the band
+    already measured."""
     vint = ring.coarse_points(corner.vdd)
     points = [(v, corner.vdd / 2) for v in vint]
 
@@ -96,6 +101,17 @@ def band_walk(corner, span=(LOCK_TARGETS[0], LOCK_TARGETS[-1]), start=START_BAND
             if stride == 2 and reaches(coarse[landed], step):
                 coarse[band + step] = measure(band + step, (freq[0] * ratio, freq[-1] * ratio))
             band = landed
+
+    # bands that the search tries beyond the walk, guessed from the nearest one measured
+    def held(band):
+        if band not in coarse:
+            nearest = min(coarse, key=lambda code: abs(code - band))
+            scale = BAND_STEP ** (band - nearest)
+            coarse[band] = measure(band, (coarse[nearest][0] * scale, coarse[nearest][-1] * scale))
+        return coarse[band][1]
+
+    for target in targets:
+        bandwalk.search(held, target)
     return dict(sorted(coarse.items()))
 
 
@@ -104,17 +120,40 @@ def served(freq, targets):
     return [target for target in targets if freq[0] <= target <= freq[-1]]
 
 
-def accepted(held_frequency, target, window):
-    """Whether the band search can end on a band whose held frequency is this, for the target:
-    its count must lie within 1/window of the target's."""
-    return abs(held_frequency - target) * window <= target
-
-
 def search_band(held, target):
-    """The band that the search leaves: its held frequency (C_I at V_mid) nearest the target."""
-    if not held:
-        raise SimulationError("no band measured")
-    return min(held, key=lambda band: (abs(held[band] - target), band))
+    """The band that the logic's search leaves for target, from the held frequencies (C_I at
+    V_mid, pumps off) of the bands measured, which must hold every band that it tries."""
+    def value(band):
+        if band not in held:
+            raise SimulationError(f"the search for {target / 1e6:.2f} MHz tries band {band}, which was not measured")
+        return held[band]
+    return bandwalk.search(value, target)[0]
+
+
+def held_search(corner, target, name):
+    """The band that the logic's search leaves for target, and the held frequency of each band that it
+    tried, from one ring run per band at V_mid with vprop at V_mid. Each run's window is set from the
+    nearest band measured so far, and a run that finds too few cycles is made again with the default
+    window. Raises SearchFailed where the logic would raise cal_fail."""
+    point = [(corner.vdd / 2, corner.vdd / 2)]
+    held = {}
+
+    def measure(band):
+        title = f"{name}_b{band:02d}"
+        if held:
+            nearest = min(held, key=lambda code: abs(code - band))
+            guess = BAND_STEP ** (band - nearest) * held[nearest]
+            bounds = {"slow": HELD_SLOW * guess, "fast": HELD_FAST * guess}
+        else:
+            bounds = {"fast": START_FAST}
+        try:
+            held[band] = ring.band_frequencies(corner, band, point, title, **bounds)[0]
+        except ringmeas.TooFewCycles:
+            held[band] = ring.band_frequencies(corner, band, point, title)[0]
+        return held[band]
+
+    band, _ = bandwalk.search_or_fail(measure, target)
+    return band, held
 
 
 def measure_blocks(corner, bands=None, targets=LOCK_TARGETS):
@@ -125,7 +164,7 @@ def measure_blocks(corner, bands=None, targets=LOCK_TARGETS):
     pumps = blocks.pumps(corner)
     lpf = blocks.loop_filter(corner)
     if bands is None:
-        coarse = band_walk(corner, (min(targets), max(targets)))
+        coarse = band_walk(corner, (min(targets), max(targets)), targets=targets)
     else:
         points = [(v, corner.vdd / 2) for v in ring.coarse_points(corner.vdd)]
         coarse = {band: ring.band_frequencies(corner, band, points, f"model_ring_b{band:02d}", fast=START_FAST)
@@ -146,7 +185,11 @@ def measure_blocks(corner, bands=None, targets=LOCK_TARGETS):
     if not chosen:
         raise SimulationError("no band that the search accepts reaches the targets")
 
-    searched = {search_band(held, target) for target in targets}
+    # named bands are taken as already searched, and the nearest of them carries each target
+    if bands is None:
+        searched = {search_band(held, target) for target in targets}
+    else:
+        searched = {min(held, key=lambda band: (abs(held[band] - target), band)) for target in targets}
     low, high = ring.control_range(corner.vdd)
     for band in chosen:
         reach = reach_of(band)

@@ -108,16 +108,23 @@ def test_band_walk_from_a_slow_reset_band(monkeypatch):
     table = {band: (250e6 * 1.11 ** band, 300e6 * 1.11 ** band) for band in range(16)}
     frequencies, _ = stand_in_ring(table)
     monkeypatch.setattr(ring, "band_frequencies", frequencies)
-    assert list(measure.band_walk(StandInCorner())) == list(range(6, 13))
+    # band 4 is the search's second trial for 600 MHz, band 8 being too fast
+    assert list(measure.band_walk(StandInCorner())) == [4] + list(range(6, 13))
 
 
 @pytest.mark.parametrize("order", [(3, 4, 5), (5, 4, 3), (4, 5, 3)])
 def test_search_takes_the_nearest_held_frequency(order):
-    held = {3: 640e6, 4: 705e6, 5: 780e6}
-    held = {band: held[band] for band in order}
+    held = {band: 705e6 * 1.1 ** (band - 4) for band in range(16)}
+    held.update({2: 550e6, 3: 640e6, 4: 705e6, 5: 780e6})
+    held = {band: held[band] for band in order} | held
     assert measure.search_band(held, 700e6) == 4
     assert measure.search_band(held, 760e6) == 5
     assert measure.search_band(held, 600e6) == 3
+
+
+def test_search_needs_every_band_that_it_tries():
+    with pytest.raises(SimulationError):
+        measure.search_band({3: 640e6, 4: 705e6, 5: 780e6}, 700e6)
     with pytest.raises(SimulationError):
         measure.search_band({}, 700e6)
 

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from model import ring as ring_model
 from tools import loopmeas
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -404,7 +405,7 @@ def test_band_nearest_the_target_is_chosen(monkeypatch):
             assert points == [(0.9, 0.9)]
             runs.append(band)
             return [held_8 * 1.1 ** (band - 8)]
-        monkeypatch.setattr(settle.ring_model, "band_frequencies", frequencies)
+        monkeypatch.setattr(ring_model, "band_frequencies", frequencies)
         band, held = settle.choose_band(corner, 729e6)
         assert band == min(held, key=lambda code: abs(held[code] - 729e6))
         assert band == expected
@@ -420,7 +421,7 @@ def test_band_walk_retries_without_bounds(monkeypatch):
         if bounds and band == 11:
             raise settle.ringmeas.TooFewCycles("window too short")
         return [540e6 * 1.1 ** (band - 8)]
-    monkeypatch.setattr(settle.ring_model, "band_frequencies", frequencies)
+    monkeypatch.setattr(ring_model, "band_frequencies", frequencies)
     band, _ = settle.choose_band(corner, 729e6)
     assert band == 11
     assert (11, True) in calls and (11, False) in calls
@@ -431,6 +432,6 @@ def test_band_walk_stops_on_a_failed_run(monkeypatch):
 
     def frequencies(*args, **bounds):
         raise settle.ringmeas.TooFewCycles("no edges")
-    monkeypatch.setattr(settle.ring_model, "band_frequencies", frequencies)
+    monkeypatch.setattr(ring_model, "band_frequencies", frequencies)
     with pytest.raises(settle.ringmeas.MeasureError):
         settle.choose_band(corner, 729e6)
