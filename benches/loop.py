@@ -1,6 +1,7 @@
 """Closed-loop bench: the whole IP on transistors with the logic co-simulated, released by the sequencer's
 preset mode with a 300 ps reference phase step, after presets taken from this corner's own ring and block
-runs. The whole run settles at the typical corner; the other corners run ten reference cycles."""
+runs. It runs ten reference cycles after the step; --whole runs on until the lock flag has risen and the
+last 0.5 us has settled."""
 
 import argparse
 import math
@@ -48,14 +49,16 @@ HIGH_MAX = 4.9e-9
 # run
 PHASE_STEP = 300e-12
 SHORT_CYCLES = 10
-SETTLE = 2.0e-6
+# whole run: reference cycles after the step of each try, the second made only where the first does not
+# show the flag risen before the last WHOLE_SPAN and every 8-cycle mean error within it inside 200 ps
+WHOLE_CYCLES = (400, 700)
+WHOLE_SPAN = 0.5e-6
 TIME_STEP = 27e-12
 ALIGN_AFTER = 22e-9
 ALIGN_GUESS = 16e-9
 DETECTOR_READY = 0.5e-9
 QUIET_TIME = 4e-9
 HELD_SPAN = 40e-9
-QUIET_MARGIN = 0.2e-9
 
 # C_I is moved once by the curve's slope when the held oscillator misses the target by more than this
 PRESET_TOLERANCE = 50e-6
@@ -393,7 +396,7 @@ def alignment(folder, vdd, rises):
         raise BenchError("the modulator phase is unknown after the release")
     meet = divider[index] - phase[index] / frequency
     aligned = meet - PHASE_STEP - lag
-    # the oscillator's starting frequency is read in the quiet time before the first detector edge
+    # the first detector edge comes QUIET_TIME or more after the release, as in every recorded run
     if min(aligned, divider[index]) < max(release + QUIET_TIME, rises[-1] + FAST_PERIOD):
         raise Retime(divider[index] + DETECTOR_READY - release, frequency)
     vint = float(waves["vint"][np.searchsorted(waves["time"], release)])
@@ -424,10 +427,56 @@ def model_error(found, band, code, times, errors, frequency_error):
     return response_error_pct(model_times, response, times, errors, PHASE_STEP)
 
 
+def whole_figures(parameters, waves):
+    """Lock figures over the last WHOLE_SPAN of a whole run, the lock flag and when it rose after the step,
+    and whether the run shows the loop settled (settled = 1)."""
+    measured, _ = loopmeas.measure_with_response(parameters, waves, span=WHOLE_SPAN)
+    rise = loopmeas.lock_rise(waves["time"], waves["locked"], parameters["vdd"])
+    t_step, window = parameters["t_step"], parameters["t_end"] - WHOLE_SPAN
+    figures = {name: measured[name] for name in ("phase_error_ps", "phase_error_raw_ps", "freq_error_ppm",
+                                                 "lock_detect", "settle_us")}
+    figures["locked_power_mw"] = measured["power_mw"]
+    figures["lock_rise_us"] = (rise - t_step) * 1e6 if rise is not None else -1.0
+    figures["settled"] = int(rise is not None and rise <= window and measured["lock_detect"] == 1
+                             and t_step + measured["settle_us"] * 1e-6 <= window)
+    return figures
+
+
+def ten_cycle_figures(parameters, waves, release, after, response):
+    """Signs, charges, frequencies and power over the first SHORT_CYCLES reference cycles after the step,
+    and the held frequency error that the model starts from."""
+    vdd = parameters["vdd"]
+    time = waves["time"]
+    figures = {}
+    window_end = after[SHORT_CYCLES]
+    charges = {name: loopmeas.net_charge(time, waves[f"i_{name[1:]}"], release, window_end) for name in PUMPS}
+
+    # Both frequencies are straight-line fits over many periods, because the time step moves a reading
+    # over a few periods by several hundred ppm. The hold's fit is the starting frequency, since C_I and
+    # vprop stand still there.
+    vco = loopmeas.rising_edges(time, waves["fvco"], vdd)
+    held = loopmeas.fitted_frequency(vco, release - HELD_SPAN, release)
+    change = loopmeas.fitted_frequency(vco, after[0], window_end) - held
+
+    # The starting error is the mean that the detector would see over the window with no correction:
+    # the phase step less the drift of the starting frequency error.
+    drift = (held / TARGET - 1) * (after[:SHORT_CYCLES + 1] - after[0])
+    open_loop = response[0] - float(np.mean(drift))
+    figures["wrong_signs"] = loopmeas.wrong_signs(open_loop, charges["xcp_i"], charges["xcp_p"], change)
+    figures["start_error_ps"] = response[0] * 1e12
+    figures["open_loop_error_ps"] = open_loop * 1e12
+    figures["held_frequency_error_ppm"] = (held / TARGET - 1) * 1e6
+    for name in PUMPS:
+        figures[f"charge_{name[4:]}_fc"] = charges[name] * 1e15
+    figures["frequency_change_ppm"] = change / TARGET * 1e6
+    figures["power_mw"] = loopmeas.window_average(time, waves["power"], release, window_end) * 1e3
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--settle", type=float, default=None,
-                        help="settle this long after the step at any corner (s); the whole run")
+    parser.add_argument("--whole", action="store_true",
+                        help="run on until the lock flag has risen and the last 0.5 us has settled")
     parser.add_argument("--step", type=float, default=TIME_STEP,
                         help="largest time step of the runs with the logic (s)")
     options = parser.parse_args()
@@ -437,8 +486,6 @@ def main():
     except spice.SimulationError as error:
         log(str(error))
         return 2
-    whole = options.settle is not None or corner.process == "tt"
-    settle = options.settle if options.settle is not None else SETTLE
     folder = str(corner.folder)
     vdd = corner.vdd
 
@@ -497,53 +544,35 @@ def main():
             f"corrected divider edge at {meet * 1e9:.3f} ns, reference edge from {aligned * 1e9:.3f} ns")
 
         # main run, identical up to the aligned edge
-        cycles = int(math.ceil(settle * F_REF)) if whole else SHORT_CYCLES
-        rises_main = reference_rises(aligned, cycles, rises)
-        t_end = (aligned + settle) if whole else rises_main[-1] + 6e-9
-        write_parameters(os.path.join(folder, "loop.par"), vdd, aligned - 1e-9, t_end)
-        simulate(corner, "loop", deck(corner, rises_main, writes, "loop", t_end, initial, probes, options.step),
-                 "loop.dat")
-
-        parameters = loopmeas.read_parameters(os.path.join(folder, "loop.par"), window=whole)
-        waves = loopmeas.read_waveforms(os.path.join(folder, "loop.dat"))
-        if whole:
-            figures.update(loopmeas.measure_with_response(parameters, waves)[0])
+        for cycles in WHOLE_CYCLES if options.whole else (SHORT_CYCLES,):
+            rises_main = reference_rises(aligned, cycles, rises)
+            t_end = rises_main[-1] + 6e-9
+            write_parameters(os.path.join(folder, "loop.par"), vdd, aligned - 1e-9, t_end)
+            simulate(corner, "loop", deck(corner, rises_main, writes, "loop", t_end, initial, probes, options.step),
+                     "loop.dat")
+            parameters = loopmeas.read_parameters(os.path.join(folder, "loop.par"), window=options.whole)
+            waves = loopmeas.read_waveforms(os.path.join(folder, "loop.dat"))
+            if not options.whole:
+                break
+            figures.update(whole_figures(parameters, waves))
+            if figures["settled"]:
+                break
+            log(f"the run of {cycles} cycles does not show the flag risen and the last "
+                f"{WHOLE_SPAN * 1e6:.1f} us settled")
+        if options.whole:
+            figures["whole_cycles"] = cycles
         figures["wrong_counts"] = loopmeas.wrong_counts(parameters, waves, rises[FIRST_WRITE])
 
         after, response = corrected_response(parameters, waves, release)
         if after.size < SHORT_CYCLES + 1 or np.any(np.isnan(response)):
             raise BenchError("the corrected response after the step is incomplete")
-        window_end = after[SHORT_CYCLES]
-        charge = sum(loopmeas.net_charge(waves["time"], waves[f"i_{name[1:]}"], release, window_end)
-                     for name in PUMPS)
-        # The oscillator's starting frequency comes from the quiet time between the release and the first
-        # edge that the detector sees (a divider edge within DETECTOR_READY of the release is not seen). Its change
-        # is the mean over the window less that, because the modulator's detector errors ripple vprop by
-        # several hundred ppm from cycle to cycle.
-        vco = loopmeas.rising_edges(waves["time"], waves["fvco"], vdd)
-        divider = loopmeas.rising_edges(waves["time"], waves["div"], vdd)
-        quiet = (release + QUIET_MARGIN, min(after[0], divider[divider > release + DETECTOR_READY][0]))
-        start_frequency = loopmeas.mean_frequency(vco, *quiet)
-        change = loopmeas.mean_frequency(vco, after[0], window_end) - start_frequency
-
-        # The starting error is the mean that the detector would see over the window with no correction:
-        # the phase step less the drift of the starting frequency error.
-        drift = (start_frequency / TARGET - 1) * (after[:SHORT_CYCLES + 1] - after[0])
-        open_loop = response[0] - float(np.mean(drift))
-        figures["wrong_signs"] = loopmeas.wrong_signs(open_loop, charge, change)
-        figures["start_error_ps"] = response[0] * 1e12
-        figures["open_loop_error_ps"] = open_loop * 1e12
-        figures["start_frequency_error_ppm"] = (start_frequency / TARGET - 1) * 1e6
-        figures["charge_fc"] = charge * 1e15
-        figures["frequency_change_ppm"] = change / TARGET * 1e6
-
-        # The model starts from the oscillator's error over the hold, where C_I and vprop stand still.
-        held_error = loopmeas.fitted_frequency(vco, release - HELD_SPAN, release) / TARGET - 1
-        figures["held_frequency_error_ppm"] = held_error * 1e6
+        figures.update(ten_cycle_figures(parameters, waves, release, after, response))
+        held_error = figures["held_frequency_error_ppm"] * 1e-6
 
         # balance points of the run itself, printed beside the model's from the offset run
         if after.size > BALANCE_CYCLES:
             reference = loopmeas.rising_edges(waves["time"], waves["ref"], vdd)
+            divider = loopmeas.rising_edges(waves["time"], waves["div"], vdd)
             counted = waves["time"] >= after[0] - 0.5 / F_REF
             for name in PUMPS:
                 _, point = loopmeas.pump_offset(waves["time"][counted], waves[f"i_{name[1:]}"][counted],
@@ -568,7 +597,7 @@ def main():
         figures[f"model_gain_{pump}_ua"] = found.offsets[pump]["gain"] * 1e6
         figures[f"model_balance_{pump}_ps"] = found.offsets[pump]["balance"] * 1e12
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log(f"simulations took {(usage.ru_utime + usage.ru_stime) / 60:.1f} CPU minutes")
+    figures["cpu_minutes"] = (usage.ru_utime + usage.ru_stime) / 60
     for name, value in figures.items():
         if isinstance(value, float) and not math.isfinite(value):
             log(f"{name} is not finite")

@@ -300,7 +300,25 @@ def test_wrong_signs(start_error, charge, change, expected):
     assert loopmeas.wrong_signs(start_error, charge, change) == expected
 
 
-@pytest.mark.parametrize("values", ((0.0, 1e-13, 1e6), (300e-12, math.nan, 1e6), (300e-12, 1e-13, math.inf)))
+# cp_i, cp_p and the frequency change of a run whose divider starts 300 ps late; the second case is the
+# ss run with cp_i's UP and DN swapped, where cp_p's charge hid cp_i's in their sum
+@pytest.mark.parametrize(
+    "charge_i, charge_p, change, expected",
+    (
+        (8.9e-15, 66.5e-15, 1e6, 0),
+        (-17.5e-15, 66.5e-15, 1e6, 1),
+        (8.9e-15, -66.5e-15, -1e6, 2),
+        (-8.9e-15, -66.5e-15, -1e6, 3),
+        (8.9e-15, 66.5e-15, -1e6, 1),
+    ),
+)
+def test_wrong_signs_judges_each_pump_alone(charge_i, charge_p, change, expected):
+    assert loopmeas.wrong_signs(300e-12, charge_i, charge_p, change) == expected
+    assert loopmeas.wrong_signs(-300e-12, -charge_i, -charge_p, -change) == expected
+
+
+@pytest.mark.parametrize("values", ((0.0, 1e-13, 1e6), (300e-12, math.nan, 1e6), (300e-12, 1e-13, math.inf),
+                                    (300e-12,)))
 def test_wrong_signs_refuses_bad_input(values):
     with pytest.raises(loopmeas.InputError):
         loopmeas.wrong_signs(*values)

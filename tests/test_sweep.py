@@ -20,9 +20,9 @@ def test_long_config_changes_only_its_bench(tmp_path):
     source = tmp_path / "gonlane.toml"
     source.write_text(CONFIG)
     target = tmp_path / "long.toml"
-    sweep.long_config(source, "loop", "--settle 6e-6", 900, target)
+    sweep.long_config(source, "loop", "--whole", 900, target)
     text = target.read_text()
-    assert 'command = "python3 benches/loop.py --settle 6e-6"' in text
+    assert 'command = "python3 benches/loop.py --whole"' in text
     assert "minutes = 900" in text and "minutes = 110" not in text
     assert 'command = "python3 benches/settle.py"' in text and "minutes = 30" in text
 
@@ -35,5 +35,15 @@ def test_long_config_without_the_bench_fails(tmp_path):
 
 
 def test_table_lists_a_failed_run():
-    text = sweep.table([("loop", "ss_125C_1v71", 1, [])], "signoff sim on loop")
+    text = sweep.table([("loop", "ss_125C_1v71", 1, [], {})], "signoff sim on loop")
     assert "failed, exit status 1" in text and "no figure" in text
+
+
+def test_printed_figures_are_read_from_the_log():
+    log = "loop: band 11, I_P code 3\nphase_error_ps = 73.8\nlock_detect = 1\nsettled = 0\nnot a = figure here\n"
+    assert sweep.printed(log) == {"phase_error_ps": "73.8", "lock_detect": "1", "settled": "0"}
+
+
+def test_table_lists_every_printed_figure():
+    text = sweep.table([("loop", "tt_27C_1v80", 0, [], {"lock_rise_us": "3.19"})], "signoff sim on loop")
+    assert "lock_rise_us" in text and "3.19" in text

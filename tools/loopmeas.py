@@ -194,8 +194,9 @@ def measure(parameters, waves):
     return measure_with_response(parameters, waves)[0]
 
 
-def measure_with_response(parameters, waves):
-    """The figures, and the corrected detector error at each reference edge after the step."""
+def measure_with_response(parameters, waves, span=SPAN):
+    """The figures over the last span of the run, and the corrected detector error at each reference
+    edge after the step."""
     vdd = parameters["vdd"]
     ref_period = 1 / parameters["f_ref"]
     frac_en = parameters["frac_en"]
@@ -204,21 +205,21 @@ def measure_with_response(parameters, waves):
     t_end = parameters["t_end"]
     time = waves["time"]
     t_last = time[-1]
-    start = t_end - SPAN
+    start = t_end - span
 
     if t_last < t_end - END_TOLERANCE:
         raise InputError(f"run ends at {t_last:.6g} s, before t_end = {t_end:.6g} s")
     if time[0] > start:
-        raise InputError("data starts inside the last microsecond")
+        raise InputError("data starts inside the measured window")
 
     ref_edges = rising_edges(time, waves["ref"], vdd)
     div_edges = rising_edges(time, waves["div"], vdd)
     vco_edges = rising_edges(time, waves["fvco"], vdd)
 
-    # vco frequency over the last microsecond
+    # vco frequency over the measured window
     span_vco = vco_edges[(vco_edges >= start) & (vco_edges <= t_end)]
     if span_vco.size < 2:
-        raise InputError("fewer than two fvco edges in the last microsecond")
+        raise InputError("fewer than two fvco edges in the measured window")
     f_vco = (span_vco.size - 1) / (span_vco[-1] - span_vco[0])
     vco_period = 1 / f_vco
     target = (n_int + frac / hkmash.MODULUS) * parameters["f_ref"]
@@ -226,12 +227,12 @@ def measure_with_response(parameters, waves):
     phase, _ = modulator_phase(parameters, waves, div_edges, vco_edges, start)
     correction = phase * vco_period
 
-    # detector samples in the last microsecond, paired by index from the first
+    # detector samples in the measured window, paired by index from the first
     # one so that a slipping loop accumulates its error instead of wrapping
     usable = (ref_edges >= start) & (ref_edges <= t_last - ref_period / 2)
     span_ref = ref_edges[usable]
     if span_ref.size < WINDOW:
-        raise InputError("fewer than 8 reference edges in the last microsecond")
+        raise InputError("fewer than 8 reference edges in the measured window")
     first = int(np.argmin(np.abs(div_edges - span_ref[0]))) if div_edges.size else 0
     paired = first + np.arange(span_ref.size)
     present = paired < div_edges.size
@@ -239,7 +240,7 @@ def measure_with_response(parameters, waves):
     raw = div_times - span_ref
     fix = np.where(present, correction[np.minimum(paired, div_edges.size - 1)], 0.0)
     if np.any(np.isnan(fix)):
-        raise InputError("modulator phase unknown inside the last microsecond")
+        raise InputError("modulator phase unknown inside the measured window")
     corrected = raw - fix
 
     figures = {}
@@ -393,14 +394,15 @@ def pump_offset(time, current, reference, divider):
     return float(gain), float(-charge_at_zero / gain)
 
 
-def wrong_signs(start_error, charge, frequency_change):
-    """Of the pumps' net charge and the oscillator's frequency change, the number whose sign does
-    not reduce the starting detector error. A late divider (positive error) needs UP charge and a
-    faster oscillator; a zero never counts as a correction."""
-    if start_error == 0 or not all(math.isfinite(value) for value in (start_error, charge, frequency_change)):
-        raise InputError("the starting error and both checks must be finite, and the error not 0")
+def wrong_signs(start_error, *checks):
+    """Of the checks (each pump's net charge, the oscillator's frequency change), the number whose sign
+    does not reduce the starting detector error. A late divider (positive error) needs UP charge from
+    every pump and a faster oscillator; a zero never counts as a correction."""
+    values = (start_error, *checks)
+    if not checks or start_error == 0 or not all(math.isfinite(value) for value in values):
+        raise InputError("the starting error and every check must be finite, and the error not 0")
     direction = math.copysign(1.0, start_error)
-    return sum(1 for value in (charge, frequency_change) if value * direction <= 0)
+    return sum(1 for value in checks if value * direction <= 0)
 
 
 def settle_time(parameters, after, corrected):

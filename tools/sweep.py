@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*) = ([-+0-9.eE]+|nan|inf)\s*$", re.MULTILINE)
 
 
 def long_config(config, bench, arguments, minutes, target):
@@ -26,30 +27,43 @@ def long_config(config, bench, arguments, minutes, target):
     target.write_text("".join(blocks))
 
 
+def printed(text):
+    """Figures that a bench printed, by name, as they stand in the log of signoff sim."""
+    return dict(FIGURE.findall(text))
+
+
 def run(config, bench, corner, folder):
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "-j", "1", "--out", str(folder)]
-    with open(folder.with_suffix(".log"), "w") as log:
-        status = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
+    log = folder.with_suffix(".log")
+    with open(log, "w") as handle:
+        status = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT).returncode
     values = folder / "spec" / "values.csv"
     rows = []
     if values.is_file():
         with open(values) as handle:
             rows = [row for row in csv.DictReader(handle) if row["where"].startswith(corner)]
-    return status, rows
+    return status, rows, printed(log.read_text())
 
 
 def table(results, command):
     lines = ["Long runs", "=========", "",
              f"Written by tools/sweep.py (make sweep), which ran {command}. Do not edit.", "",
-             ".. list-table::", "   :header-rows: 1", "",
+             ".. list-table:: Rows", "   :header-rows: 1", "",
              "   * - bench", "     - corner", "     - row", "     - figure", "     - unit", "     - run"]
-    for bench, corner, status, rows in results:
+    for bench, corner, status, rows, _ in results:
         if not rows:
             lines += [f"   * - {bench}", f"     - {corner}", "     - none", "     - no figure",
                       "     -", f"     - failed, exit status {status}"]
         for row in rows:
             lines += [f"   * - {bench}", f"     - {corner}", f"     - {row['row']}", f"     - {row['value']}",
                       f"     - {row['unit']}", f"     - exit status {status}, {row['netlist']}"]
+    lines += ["", ".. list-table:: Every figure printed", "   :header-rows: 1", "",
+              "   * - bench", "     - corner", "     - figure", "     - value"]
+    for bench, corner, _, _, figures in results:
+        if not figures:
+            lines += [f"   * - {bench}", f"     - {corner}", "     - none", "     - no figure"]
+        for name, value in figures.items():
+            lines += [f"   * - {bench}", f"     - {corner}", f"     - {name}", f"     - {value}"]
     return "\n".join(lines) + "\n"
 
 
@@ -74,15 +88,16 @@ def main():
         runs = [pool.submit(run, config.relative_to(ROOT), options.bench, corner, out / f"{options.bench}-{corner}")
                 for corner in options.corners]
         for corner, future in zip(options.corners, runs):
-            status, rows = future.result()
-            results.append((options.bench, corner, status, rows))
-            print(f"{options.bench} at {corner}: exit status {status}, {len(rows)} figures", file=sys.stderr)
+            status, rows, figures = future.result()
+            results.append((options.bench, corner, status, rows, figures))
+            print(f"{options.bench} at {corner}: exit status {status}, {len(rows)} rows, {len(figures)} figures",
+                  file=sys.stderr)
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True,
                             check=True).stdout.strip()
     command = (f"signoff sim on {options.bench} with '{options.arguments}' at {', '.join(options.corners)}"
                f" on commit {commit}")
     (ROOT / options.doc).write_text(table(results, command))
-    return 0 if all(status == 0 and rows for _, _, status, rows in results) else 1
+    return 0 if all(status == 0 and rows for _, _, status, rows, _ in results) else 1
 
 
 if __name__ == "__main__":
