@@ -1,16 +1,22 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from tools import phases_spread
 from tools.phases_spread import SpreadError
 
+CASES = Path(__file__).resolve().parent / "cases" / "phases"
+VDD = 1.8
 
-def log_text(spacings, worst=None, frequency=800.1, band=12, vint=1.0456):
+
+def log_text(spacings, worst=None, frequency=800.1, band=12, vint=1.0456, ring=2.5, buffer=30.0):
     worst = max(abs(value) for value in spacings) if worst is None else worst
-    lines = ["probe 1: band 15, vint 0.9 V, 1.0618E+09 Hz", "phase_edge          =  2.843000e-09"]
+    lines = ["search: held frequencies band 8 549.083 MHz, band 12 767.156 MHz"]
     lines.append("spacing_error_ps = %.10e" % worst)
     lines += ["spacing%d_ps = %.10e" % (index, value) for index, value in enumerate(spacings, start=1)]
-    lines += ["frequency_mhz = %.10e" % frequency, "band = %.6e" % band, "vint_v = %.10e" % vint]
+    lines += ["ring_error_ps = %.10e" % ring, "buffer_error_ps = %.10e" % buffer]
+    lines += ["frequency_mhz = %.10e" % frequency, "band = %d" % band, "vint_v = %.10e" % vint]
     return "\n".join(lines) + "\n"
 
 
@@ -18,7 +24,74 @@ def write_samples(folder, logs, corner="tt_27C_1v80"):
     for number, text in enumerate(logs, start=1):
         run = folder / "spec" / "phases" / ("%s_sample_%d" % (corner, number))
         run.mkdir(parents=True)
-        (run / "run.log").write_text(text)
+        (run / "command.log").write_text(text)
+
+
+# measurement on tables written by tests/cases/phases/make_waves.py: phases with known edge delays
+# and ring nodes with known wave delays, at 800 MHz
+
+def test_known_spacings():
+    spacings = phases_spread.measure_file(CASES / "known.txt", VDD)
+    assert 1 / spacings.period == pytest.approx(800e6, rel=1e-9)
+    assert spacings.errors == pytest.approx([3.0, -5.0, 7.0, -5.0, -4.0, 5.0, 1.5, -2.5], abs=1e-6)
+
+    # a ring node 2 ps late moves the crossings r(0) - r(4) and r(4) - r(0) by 1 ps each
+    assert spacings.ring_errors == pytest.approx([-1.0, 0.0, 0.0, 1.0, -1.0, 0.0, 0.0, 1.0], abs=1e-6)
+    figures = phases_spread.figures(spacings)
+    assert figures["spacing_error_ps"] == pytest.approx(7.0, abs=1e-6)
+    assert figures["spacing3_ps"] == pytest.approx(7.0, abs=1e-6)
+    assert figures["ring_error_ps"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["buffer_error_ps"] == pytest.approx(7.0, abs=1e-6)
+    assert sum(spacings.errors) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_doubled_delays_double_every_error():
+    known = phases_spread.measure_file(CASES / "known.txt", VDD)
+    doubled = phases_spread.measure_file(CASES / "doubled.txt", VDD)
+    assert doubled.errors == pytest.approx(2 * known.errors, abs=1e-6)
+    assert doubled.ring_errors == pytest.approx(2 * known.ring_errors, abs=1e-6)
+    assert phases_spread.figures(doubled)["spacing_error_ps"] == pytest.approx(14.0, abs=1e-6)
+
+
+def test_late_phase_lengthens_the_spacing_before_it():
+    # ph3 5 ps late: spacing 3 (ph2 to ph3) is 5 ps long and spacing 4 (ph3 to ph4) 5 ps short
+    spacings = phases_spread.measure_file(CASES / "late.txt", VDD)
+    assert spacings.errors == pytest.approx([0.0, 0.0, 5.0, -5.0, 0.0, 0.0, 0.0, 0.0], abs=1e-6)
+    assert spacings.ring_errors == pytest.approx(np.zeros(8), abs=1e-6)
+    assert spacings.buffer_errors == pytest.approx(spacings.errors, abs=1e-6)
+
+
+def test_swapped_phases_fail():
+    with pytest.raises(SpreadError, match="do not follow each other in order"):
+        phases_spread.measure_file(CASES / "swapped.txt", VDD)
+
+
+def test_run_too_short_fails():
+    with pytest.raises(SpreadError, match="ph0 rises 6 times, 7 needed"):
+        phases_spread.measure_file(CASES / "short.txt", VDD)
+
+
+def test_missing_phase_fails():
+    with pytest.raises(SpreadError, match="lacks v\\(ph7\\)"):
+        phases_spread.measure_file(CASES / "no_ph7.txt", VDD)
+
+
+def test_garbled_table_fails():
+    with pytest.raises(SpreadError, match="not a number"):
+        phases_spread.measure_file(CASES / "garbled.txt", VDD)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(SpreadError, match="no waveform file"):
+        phases_spread.measure_file(tmp_path / "phases.txt", VDD)
+
+
+def test_spacing_errors_need_eight_phases():
+    with pytest.raises(SpreadError, match="7 phases given"):
+        phases_spread.spacing_errors([np.array([0.0])] * 7, 1.25e-9)
+
+
+# spread over the samples' logs
 
 
 # three samples whose spacing errors sum to zero, as the bench's do
@@ -75,6 +148,7 @@ def test_missing_sample_fails(tmp_path, capsys):
 
 def test_garbled_line_fails(tmp_path):
     garbled = log_text(FIRST).replace("spacing3_ps = 5.0000000000e-01", "spacing3_ps = *****")
+    assert garbled != log_text(FIRST)
     write_samples(tmp_path, [log_text(SECOND), garbled])
     with pytest.raises(SpreadError, match="sample 2: .*spacing3_ps"):
         phases_spread.read_samples(tmp_path, samples=2)
@@ -91,3 +165,4 @@ def test_report_exits_zero(tmp_path, capsys):
     assert phases_spread.main([str(tmp_path), "--samples", "3"]) == 0
     output = capsys.readouterr().out
     assert "      1   -0.333" in output
+    assert "     2     4.000        1    2.500     30.000        800.100    12  1.0456" in output
