@@ -20,8 +20,10 @@ NOMINAL_HELD = {8: 549.08e6, 12: 767.16e6, 13: 848.62e6, 14: 943.65e6}
 BAND_STEP = 1.11
 
 # a probe reads ph0's second cycle, within 0.05 % of the steady period, and runs until its third
-# rising edge at a period up to this share longer than expected
+# rising edge at a period up to this share longer than expected; held runs that stop short (another
+# corner, or a band far from the nominal ones) are made again with the wide margin
 PROBE_MARGIN = 1.15
+WIDE_MARGIN = 2.0
 PROBE_START = 0.4e-9
 
 # ring gain near 800 MHz in band 12 of the nominal run, a share of the frequency a volt
@@ -82,7 +84,7 @@ def circuit(corner, band, vint, divider):
     return lines
 
 
-def held_deck(corner, bands):
+def held_deck(corner, bands, margin=PROBE_MARGIN):
     """One transient for each band with C_I at V_mid and vprop at vdd/2, reading ph0's second cycle.
     The divider gives way to its input estimate, which moved band 12 of a sample by 7 ppm and cuts
     the probes' time by two thirds."""
@@ -90,7 +92,7 @@ def held_deck(corner, bands):
     lines += circuit(corner, bands[0], corner.vdd / 2, divider=False)
     lines += ["", ".save v(ph0)", ".control", "set num_threads=1"]
     for band in bands:
-        stop = PROBE_START + 2 * PROBE_MARGIN / guess(band)
+        stop = PROBE_START + 2 * margin / guess(band)
         lines += [f"alter vb{bit} dc={level:.6g}" for bit, level in enumerate(band_levels(band, corner.vdd))]
         lines += [
             f"tran {COARSE_STEP:.6g} {stop:.6g} 0 {COARSE_STEP:.6g}",
@@ -105,7 +107,12 @@ def held_deck(corner, bands):
 
 def held_frequencies(corner, bands):
     bands = list(bands)
-    log = spice.run(corner.folder, "phases_held", held_deck(corner, bands))
+    name = "phases_held_" + "_".join(f"{band:02d}" for band in bands)
+    try:
+        log = spice.run(corner.folder, name, held_deck(corner, bands))
+    except spice.SimulationError as error:
+        print(f"search: {error}; made again with the wide margin", file=sys.stderr)
+        log = spice.run(corner.folder, name + "_wide", held_deck(corner, bands, WIDE_MARGIN))
     values = spice.measures(log, [f"held_{band}" for band in bands])
     return {band: values[f"held_{band}"] for band in bands}
 
@@ -184,7 +191,7 @@ while searching
 end
 
 * measuring run, stopped an eighth of a period after its last measured ph0 edge
-let stop = third_edge + {cycles} / aim + 1 / (8 * aim)
+let stop = third_edge + {after_third} / aim + 1 / (8 * aim)
 while fine_runs lt {fine_runs}
   alter vint dc=$&vint_now
   tran {fine} $&stop 0 {fine}
@@ -225,6 +232,8 @@ def measuring_deck(corner, band, held):
     nodes to WAVES."""
     names = [*phases_spread.phase_names(), *phases_spread.ring_names()]
     vmid = corner.vdd / 2
+    first_rise = phases_spread.SETTLE_CYCLES + 1
+    last_rise = first_rise + phases_spread.CYCLES
     lines = [corner.preamble(f"phases of ring8 at 800 MHz in band {band}, lane samplers and the divider as load")]
     lines += circuit(corner, band, vmid, divider=True)
     lines += ["", ".save " + " ".join(names)]
@@ -233,7 +242,7 @@ def measuring_deck(corner, band, held):
         gain=GAIN, band=band, coarse=f"{COARSE_STEP:.6g}", fine=f"{FINE_STEP:.6g}",
         probe_stop=f"{PROBE_START + 2 * PROBE_MARGIN / AIM:.6g}", coarse_tolerance=COARSE_TOLERANCE,
         coarse_probes=COARSE_PROBES, cycles=phases_spread.CYCLES, fine_runs=FINE_RUNS,
-        first_rise=phases_spread.SETTLE_CYCLES + 1, last_rise=phases_spread.SETTLE_CYCLES + phases_spread.CYCLES + 1,
+        first_rise=first_rise, last_rise=last_rise, after_third=last_rise - 3,
         fine_tolerance=FINE_TOLERANCE, waves=WAVES, saved=" ".join(names), control_low=CONTROL_MARGIN)
     return "\n".join(lines) + "\n" + control
 

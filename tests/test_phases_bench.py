@@ -87,4 +87,6 @@ def test_measuring_deck_carries_the_load_and_saves_every_node(tmp_path):
     assert all(f"xlane{index} vlane 0 ph{index} lane_sampler" in deck for index in range(8))
     saved = next(line for line in deck.splitlines() if line.startswith(".save"))
     assert all(f"v(ph{index})" in saved and f"v(xring.r{index})" in saved for index in range(8))
-    assert "rise=3" in deck and "rise=7" in deck
+    # one settling cycle, then four measured ones
+    assert "first_edge when v(ph0)=$&half rise=2" in deck
+    assert "last_edge when v(ph0)=$&half rise=6" in deck

@@ -67,7 +67,7 @@ def test_swapped_phases_fail():
 
 
 def test_run_too_short_fails():
-    with pytest.raises(SpreadError, match="ph0 rises 6 times, 7 needed"):
+    with pytest.raises(SpreadError, match="ph0 rises 5 times, 6 needed"):
         phases_spread.measure_file(CASES / "short.txt", VDD)
 
 

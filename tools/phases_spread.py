@@ -18,8 +18,9 @@ PHASES = 8
 SPACINGS = ["spacing%d_ps" % index for index in range(1, PHASES + 1)]
 FIGURES = ["spacing_error_ps", *SPACINGS, "ring_error_ps", "buffer_error_ps", "frequency_mhz", "band", "vint_v"]
 
-# measuring run: two settling cycles of ph0, then four measured ones
-SETTLE_CYCLES = 2
+# measuring run: one settling cycle of ph0, then four measured ones; a second settling cycle moved no
+# spacing by more than 0.02 ps in the nominal run and samples 1 and 2
+SETTLE_CYCLES = 1
 CYCLES = 4
 
 # the window opens a 32nd of a period before the first measured ph0 edge

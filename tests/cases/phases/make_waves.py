@@ -63,8 +63,8 @@ def main():
     swapped["v(ph2)"], swapped["v(ph6)"] = known["v(ph6)"], known["v(ph2)"]
     write("swapped.txt", swapped)
 
-    # ph0 rises six times before the cut, one fewer than two settling and four measured cycles need
-    write("short.txt", known, rows=int(round(7.0e-9 / STEP)))
+    # ph0 rises five times before the cut, one fewer than a settling and four measured cycles need
+    write("short.txt", known, rows=int(round(6.0e-9 / STEP)))
     write("no_ph7.txt", {key: value for key, value in known.items() if key != "v(ph7)"})
 
     write("garbled.txt", known)
