@@ -61,24 +61,16 @@ def test_late_phase_lengthens_the_spacing_before_it():
     assert spacings.buffer_errors == pytest.approx(spacings.errors, abs=1e-6)
 
 
-def test_swapped_phases_fail():
-    with pytest.raises(SpreadError, match="do not follow each other in order"):
-        phases_spread.measure_file(CASES / "swapped.txt", VDD)
-
-
-def test_run_too_short_fails():
-    with pytest.raises(SpreadError, match="ph0 rises 5 times, 6 needed"):
-        phases_spread.measure_file(CASES / "short.txt", VDD)
-
-
-def test_missing_phase_fails():
-    with pytest.raises(SpreadError, match="lacks v\\(ph7\\)"):
-        phases_spread.measure_file(CASES / "no_ph7.txt", VDD)
-
-
-def test_garbled_table_fails():
-    with pytest.raises(SpreadError, match="not a number"):
-        phases_spread.measure_file(CASES / "garbled.txt", VDD)
+# ph2 and ph6 swapped, a run cut after five ph0 edges, no ph7 column, a value that is not a number
+@pytest.mark.parametrize("name, message", [
+    ("swapped.txt", "do not follow each other in order"),
+    ("short.txt", "ph0 rises 5 times, 6 needed"),
+    ("no_ph7.txt", "lacks v\\(ph7\\)"),
+    ("garbled.txt", "not a number"),
+])
+def test_faulty_tables_fail(name, message):
+    with pytest.raises(SpreadError, match=message):
+        phases_spread.measure_file(CASES / name, VDD)
 
 
 def test_missing_table_fails(tmp_path):
