@@ -1,56 +1,74 @@
 Phase spacing bench
 ===================
 
-The phases bench (benches/phases.sp) measures how evenly the eight phases of
+The phases bench (benches/phases.py) measures how evenly the eight phases of
 ring8 are spaced at 800 MHz, untrimmed, with the ring's real loads. Each phase
 drives a lane sampler (lane_sampler, on its own supply vlane), whose schematic
 carries a 10 fF estimate of its phase line, and fvco drives the divider (mmd)
 at D = 8, whose output carries a 10 fF estimate of the detector's input and
-wire. vprop stays at vdda/2. The deck is a plain ngspice deck that signoff
+wire. vprop stays at vdda/2. The bench is a command bench that signoff
 runs once for each fixed-seed mismatch sample of row phase_spacing (20 samples
-at tt_27C_1v80). signoff supplies ring8 as its schematic with wire estimates
-until the drawn block is listed with its layout, and the same deck then runs
-on the extracted ring.
+at tt_27C_1v80), and its decks include $SIGNOFF_HEADER, which sets the
+sample's seed, and $SIGNOFF_NETLIST. signoff supplies ring8 as its schematic
+with wire estimates until the drawn block is listed with its layout, and the
+same bench then runs on the extracted ring.
 
 Operating point
 ---------------
 
 Mismatch moves the ring's frequency, and the band that holds 800 MHz moves
-whenever the ring is resized, so every run finds its own band and vint. The
-search runs short transients with a 25 ps step limit. Each reads the period
-of the second cycle of ph0, which is within 0.05 % of the steady period. Each
-transient starts from ``.ic v(xring.r0)=0 v(xring.r4)={vdd}``, since the
-balanced ring is an equilibrium.
+whenever the ring is resized, so every sample finds its own band and vint.
+Every probe is a short transient with a 25 ps step limit that reads the
+period of the second cycle of ph0, which is within 0.05 % of the steady
+period. Each transient starts from ``.ic v(xring.r0)=0 v(xring.r4)={vdd}``,
+since the balanced ring is an equilibrium.
 
-1. Band 15 is probed at vint = vdda/2. Where it runs below 800 MHz, band 15
-   is kept.
-2. A second band is probed, chosen on the assumption that each step of the
-   code adds 13 % of band 15's period.
-3. The period is taken as linear in the code through the two probes. Of the
-   two bands on either side of 1.25 ns, the one whose predicted frequency is
-   nearer 800 MHz in ratio is chosen, and probed unless it already has been.
-4. vint is found by a secant from vdda/2, whose first step assumes a gain of
-   30 % a volt, within 0.2 V to vdda - 0.2 V. The search stops within 0.02 %
-   of a frequency 0.12 % below 800 MHz, because the coarse probes read 0.06 to 0.19 %
-   slower than the measuring run.
-5. The measuring run uses a 6.25 ps step limit (200 steps a cycle). If it
-   reads more than 0.1 % from 800 MHz, vint is corrected with the last secant
-   slope and the run is repeated, three times at most.
+The band is the one that the logic's search leaves for 800 MHz, from the
+project's band walk (model/bandwalk.py, as in the loop and settling benches).
+The search is binary from the top bit of the band code on each band's held
+frequency (vint and vprop at vdda/2) and keeps the band tried nearest the
+target. A band that no trial brings within 1/16 of 800 MHz stops the sample,
+as cal_fail would stop the logic. The nominal run at tt_27C_1v80 tried bands
+8, 12, 14 and 13 and left band 12, so every sample's first ngspice run probes
+these four bands in turn, and a band that its search asks for beyond them
+gets a run of its own. In these held runs a 3 fF estimate of the divider's
+input (the ring bench's) replaces the divider. In sample 5 that moved band 12
+at vdda/2 by 7 ppm (763.420 MHz against 763.415 MHz with the divider) and cut
+the probe's analysis time from 3.6 s to 1.0 s. Every other run of the bench
+carries the divider.
 
-Each probe runs long enough for its cycles at a bound on its period, so a
-band 15 below 500 MHz fails its measure. A failed measure that later lines
-use voids the run in signoff. The deck also prints a line starting with
-"error:" and exits with status 1 in these cases:
+vint is then found in one ngspice run of the whole load, which ends with the
+measuring run.
 
-- a transient gives too few edges on ph0 for its measures,
-- the second band is not slower than band 15,
+1. The first coarse probe steps from the held point by a gain of 29 % a volt,
+   which is the nominal run's gain near 800 MHz in band 12. Later probes
+   take the secant through the last two points, within 0.2 V to
+   vdda - 0.2 V.
+2. The probes aim 0.12 % below 800 MHz, because they read 0.06 to 0.19 %
+   slower than the measuring run. Once a probe lies within 0.1 % of that
+   aim, one more secant step is taken without a probe.
+3. The measuring run uses a 6.25 ps step limit (200 steps a cycle) and stops
+   an eighth of a period after its last measured edge of ph0, which it
+   places from the last probe's edges. If it reads more than 0.1 % from
+   800 MHz, vint is corrected with the last secant slope and the run is
+   repeated, three times at most.
+
+The bench exits with status 1, which voids the sample in signoff, in these
+cases:
+
+- the search would end in cal_fail,
+- a transient gives too few edges on ph0 for its measures (a held run that
+  stops short is made once more with a bound of twice the expected period),
 - the frequency does not rise with vint,
 - vint reaches the same limit twice,
-- the vint search needs more than 12 transients,
+- six coarse probes do not reach the aim,
 - three measuring runs miss 800 MHz by more than 0.1 %,
-- the final vint lies outside the control range of 0.4 V to vdda - 0.4 V.
+- the final vint lies outside the control range of 0.4 V to vdda - 0.4 V,
+- the measuring run's table is missing, garbled or too short, its phases do
+  not follow each other in order, or its period misses 800 MHz by more than
+  0.1 %.
 
-The search changes the band bits and vint with ``alter`` on their sources,
+The runs change the band bits and vint with ``alter`` on their sources,
 so no ``reset`` is needed. The mismatch of a sample is kept across the
 transients. On the deck of sample 1, two transients in turn and a third after
 a ``reset`` gave the same edge times to 1 fs.
@@ -58,12 +76,21 @@ a ``reset`` gave the same edge times to 1 fs.
 Measurement
 -----------
 
-The measuring run holds two settling cycles and four measured cycles. Its
-window opens a 32nd of a period before the third rising crossing of vdd/2 on
-ph0. For each phase k, m_k is the mean time of its first four rising
-crossings of vdd/2 in the window, and T is the mean period of ph0 over the
-same cycles. The error of spacing k is m_k - m_(k-1) - T/8 for k = 1 to 7,
-and spacing 8 is m_0 + T - m_7 - T/8, so the eight errors sum to zero.
+The measuring run saves ph0 to ph7 and the ring nodes r0 to r7 and writes
+them to phases.txt in its run folder, and tools/phases_spread.py measures the
+table. The run holds one settling cycle and four measured cycles. Its window
+opens a 32nd of a period before the second rising crossing of vdd/2 on ph0.
+For each phase k, m_k is the mean time of its first four rising crossings of
+vdd/2 in the window, and T is the mean period of ph0 over the same cycles.
+The error of spacing k is m_k - m_(k-1) - T/8 for k = 1 to 7, and spacing 8
+is m_0 + T - m_7 - T/8, so the eight errors sum to zero. A phase whose mean
+crossing does not follow that of the phase before it within one period stops
+the bench.
+
+The ring's own crossings are measured in the same way on the differences
+r(k) - r(k+4), rising through zero, in a window that opens a 32nd of a period
+before the crossing of r0 - r4 that precedes the first measured edge of ph0.
+The buffer error of spacing k is its phase error less its ring error.
 
 Longer runs at a fixed operating point show that four cycles are enough. From
 the third cycle on, each spacing varied by at most 0.04 ps over 15 and 10
@@ -71,6 +98,17 @@ cycles (samples 1 and 17 of the product ring in an earlier run) and by
 0.13 ps over 10 cycles (sample 13 of the resized ring of the branch
 ring-redesign). The mean over cycles 3 to 6 was within
 0.09 ps of the last cycle, and the divider's cycle of eight does not show.
+
+One settling cycle is enough. In the nominal run and samples 1 and 2 of the
+20-sample run below, measuring cycles 2 to 5 instead of 3 to 6 moved no
+spacing by more than 0.02 ps and the frequency by 0.01 %.
+
+Tests of the measurement (tests/test_phases_spread.py) read tables that
+tests/cases/phases/make_waves.py writes with known edge delays: a known set
+of spacing and ring errors, the same delays doubled, one phase late (its
+spacing long and the next one short by as much), two phases swapped, a run
+too short, a missing phase and a garbled value. The last four must stop the
+measurement.
 
 .. list-table:: Figures
    :header-rows: 1
@@ -84,12 +122,18 @@ ring-redesign). The mean over cycles 3 to 6 was within
    * - spacing1_ps to spacing8_ps
      - ps
      - error of each spacing, signed, spacing k from ph(k-1) to phk, spacing 8 from ph7 to the next ph0
+   * - ring_error_ps
+     - ps
+     - largest magnitude of the eight spacing errors of the ring's crossings r(k) - r(k+4)
+   * - buffer_error_ps
+     - ps
+     - largest magnitude of the eight differences of phase and ring spacing errors
    * - frequency_mhz
      - MHz
      - frequency of ph0 in the measuring run
    * - band
      -
-     - band code found
+     - band that the logic's search leaves
    * - vint_v
      - V
      - vint found
@@ -352,25 +396,74 @@ run stopped with "error: 800 MHz lies outside the control range of band 15".
 Run time
 --------
 
-In a mismatch run on the resized ring's schematic every sample took five
-search transients and one measuring run, and ngspice reported 12.9 to 20.1 s
-of analysis time a sample (16.3 s on average). The whole run of 20 samples
-took 5 min 55 s on one job. The
-same search had taken 15.7 to 31.1 s a sample in an earlier run, while the
-machine carried more simulations of other blocks. On the extracted ring a
-sample took four or five search transients and one measuring run, and 11.9 to
-20.2 s (15.8 s on average).
+Every sample makes two ngspice runs: the held run of bands 8, 12, 13 and 14
+(four probes without the divider) and the run of the whole load, which holds
+the coarse vint probes and the measuring run. In the 20-sample run below, no
+sample asked for a band beyond the four, 18 samples took one coarse probe
+and samples 17 and 19 two, and no measuring run was repeated.
+
+Both forms were run on the same 20 samples, one after the other on a machine
+shared with about eight other simulations, and timed with ``/usr/bin/time``:
+
+- this bench, at commit 45a5b40: ``signoff sim signoff/gonlane.toml phases
+  --corner tt_27C_1v80 --samples 20 -j 1 --out
+  build/signoff/phases-tt-20-samples``,
+- the deck of commit 3e31966 (benches/phases.sp), through a copy of that
+  commit's configuration in the build folder, with its run folder
+  build/signoff/phases-deck-tt-20-samples.
+
+.. list-table:: CPU time of 20 samples at tt_27C_1v80
+   :header-rows: 1
+
+   * - Form
+     - ngspice analysis (min)
+     - CPU in all (min)
+     - Wall time
+     - Transients a sample
+   * - deck of 3e31966
+     - 14.63
+     - 15.35
+     - 15 min 24 s
+     - 3 to 6 probes, one measuring run
+   * - bench of 45a5b40
+     - 8.62 (1.75 held, 6.87 whole load)
+     - 9.97
+     - 10 min 3 s
+     - 4 held probes, 1 or 2 coarse probes, one measuring run
+
+The bench took 41 % less analysis time than the deck and 35 % less CPU time
+in all, since it starts one more ngspice process a sample. By the same ratio
+the 12.4 minutes that the deck took in the CI run of commit 1e48ad9 become
+about 7.3. The worst error of every sample moved by at most 0.03 ps between
+the two forms (sample 12, 40.083 ps against 40.051 ps), and every sample left
+the same band: band 13 in sample 19 and band 12 in the others. In sample 19
+band 12 held 758.43 MHz and band 13 839.13 MHz, so band 13 lay nearer
+800 MHz. Over the 20 samples band 12 held 758.4 to 777.0 MHz and band 13
+839.1 to 859.4 MHz.
+
+Ring crossings and buffers
+--------------------------
+
+The 20-sample run of commit 45a5b40 (section Run time) prints the worst
+error of the ring's own crossings and of the buffers apart. The ring's
+crossings gave worst errors of 2.41 to 9.19 ps a sample (median 4.11 ps), and
+5 of 20 samples exceed 6 ps there (samples 5, 10, 12, 17 and 18), so the
+ring alone would miss row phase_spacing in those. Over the 160 spacings the
+ring's errors have a sigma of 2.75 ps (1.75 to 3.55 ps a spacing, from the
+tables that the runs wrote). The buffers add 26.42 to 78.82 ps worst a sample
+and carry almost all of the phase error, whose sigma over the 160 spacings is
+29.47 ps.
 
 Spread over the samples
 -----------------------
 
-tools/phases_spread.py reads the run logs of a finished ``signoff sim ...
-phases --samples N`` or ``signoff run`` folder (spec/phases/CORNER_sample_N)
-and prints the mean, standard deviation (n - 1) and extremes of each spacing
-error, and the worst error of each sample with its spacing and operating
-point::
+tools/phases_spread.py reads the logs (command.log) of a finished ``signoff
+sim ... phases --samples N`` or ``signoff run`` folder
+(spec/phases/CORNER_sample_N) and prints the mean, standard deviation (n - 1)
+and extremes of each spacing error, and the worst error of each sample with
+its spacing, its ring and buffer errors and its operating point::
 
-    python3 tools/phases_spread.py build/signoff/phases-mc --samples 20
+    python3 tools/phases_spread.py build/signoff/phases-tt-20-samples --samples 20
 
 It stops with status 1 when a sample's log is missing, when a figure is not
 found, or when a sample's spacing_error_ps is not the largest of its printed
