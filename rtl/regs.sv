@@ -39,26 +39,37 @@ module regs (
     localparam logic [3:0] ADDR_COUNT1 = 4'd7;
 
     logic bad_word;
-    logic nint_ok;
-    logic frac_ok;
-    logic code_ok;
+    logic owned;
+    logic [3:0] n_next;
+    logic [6:0] f_next;
+    logic ratio_ok;
+    logic stops;
     logic refused;
     logic start_write;
 
-    // BAND and IP belong to the sequencer while it searches and calibrates
-    assign nint_ok = reg_wdata >= 8'd6 && reg_wdata <= 8'd8;
-    assign frac_ok = reg_wdata <= 8'd126;
-    assign code_ok = reg_wdata <= 8'd15 && !busy;
-    assign start_write = reg_we && reg_addr == ADDR_CTRL && reg_wdata[3];
+    // From start to release the words belong to the sequence. A CTRL write that clears
+    // enable or start is still taken, so a sequence can always be stopped.
+    assign owned = busy || start_pulse;
+    assign stops = !reg_wdata[0] || !reg_wdata[3];
+
+    // N and F as they would stand after this write; F > 0 is refused with N = 8 whatever
+    // frac_en, so the order of the writes does not matter
+    assign n_next = reg_addr == ADDR_NINT ? reg_wdata[3:0] : n;
+    assign f_next = reg_addr == ADDR_FRAC ? reg_wdata[6:0] : f;
+    assign ratio_ok = !(n_next == 4'd8 && f_next != 7'd0);
 
     always_comb begin
         case (reg_addr)
-            ADDR_NINT: refused = !nint_ok;
-            ADDR_FRAC: refused = !frac_ok;
-            ADDR_BAND, ADDR_IP: refused = !code_ok;
+            ADDR_CTRL: refused = (owned && !stops) || (reg_wdata[3] && !ratio_ok);
+            ADDR_NINT: refused = owned || reg_wdata < 8'd6 || reg_wdata > 8'd8 || !ratio_ok;
+            ADDR_FRAC: refused = owned || reg_wdata > 8'd126 || !ratio_ok;
+            ADDR_BAND: refused = owned || reg_wdata > 8'd15;
+            ADDR_IP: refused = owned || reg_wdata > 8'd15 || reg_wdata == 8'd0;
             default: refused = 1'b0;
         endcase
     end
+
+    assign start_write = reg_we && reg_addr == ADDR_CTRL && reg_wdata[3] && !refused;
 
     // write port
     always_ff @(posedge clk_ref or negedge rst_n) begin

@@ -54,6 +54,17 @@ module seq #(
     // calibrated loops within their bandwidth and margin limits.
     localparam int CAL_CODE = 5;
     localparam int GAIN_TARGET = 363;
+    localparam int GAIN_BITS = 9;
+
+    // The scaling tries every code up to 17 whatever the difference, so SCALE
+    // always takes CODE_STEPS + 3 cycles.
+    localparam int CODE_STEPS = 17;
+
+    // PRESET cycles (timer values, counting down) that build the targets
+    localparam int STEP_RATIO = PRESET_HOLD - 1;
+    localparam int STEP_FRACTION = PRESET_HOLD - 2;
+    localparam int STEP_PRODUCT = PRESET_HOLD - 3;
+    localparam int STEP_SEARCH = STEP_PRODUCT - GAIN_BITS;
 
     typedef enum logic [3:0] {
         BIAS, IDLE, PRESET, SEARCH, GAIN_UP, GAIN_DOWN, SCALE, RELEASE, CLOSED, FAILED
@@ -62,24 +73,33 @@ module seq #(
     state_t state;
     logic [8:0] timer;
     logic go;
+    logic running;
 
+    // Every state from PRESET to RELEASE belongs to a start, and so does a start that waits for
+    // the bias. The register block refuses words over all of them.
     assign go = enable && start;
-    assign busy = state == SEARCH || state == GAIN_UP || state == GAIN_DOWN || state == SCALE;
+    assign running = state == PRESET || state == SEARCH || state == GAIN_UP || state == GAIN_DOWN
+                     || state == SCALE || state == RELEASE;
+    assign busy = running || (go && (state == BIAS || state == IDLE));
 
-    // targets, with the count scaled by 127 D so that both are whole numbers
+    // targets, registered in PRESET; counts are scaled by 127 D so that both are whole numbers
     logic [10:0] ratio_127;
     logic [19:0] search_target;
-    logic [19:0] search_scaled;
-    logic [19:0] search_error;
-    logic slow;
     logic [19:0] gain_numerator;
+    logic [3:0] product_bit;
+    logic [GAIN_BITS-1:0] gain_target_bits;
 
-    assign ratio_127 = 11'd127 * {7'd0, n} + (frac_en ? {4'd0, f} : 11'd0);
-    assign search_target = 20'(SEARCH_WINDOW) * {9'd0, ratio_127};
-    assign search_scaled = 20'(127 * OPEN_RATIO) * {10'd0, count};
-    assign slow = search_scaled <= search_target;
-    assign search_error = slow ? search_target - search_scaled : search_scaled - search_target;
-    assign gain_numerator = 20'(GAIN_TARGET) * {9'd0, ratio_127};
+    assign gain_target_bits = GAIN_BITS'(GAIN_TARGET);
+
+    // search pipeline: scale the count, subtract both ways, then decide
+    logic [1:0] stage;
+    logic [19:0] scaled;
+    logic [20:0] deficit;
+    logic [19:0] excess;
+    logic slow;
+    logic [19:0] search_error;
+    logic closer;
+
 
     // band search state
     logic [3:0] found;
@@ -90,13 +110,12 @@ module seq #(
     logic [19:0] best_error;
     logic [3:0] found_next;
     logic [3:0] closest_band;
-    logic [19:0] closest_error;
-    logic band_fits;
 
+    assign slow = !deficit[20];
+    assign search_error = slow ? deficit[19:0] : excess;
+    assign closer = search_error < best_error;
     assign found_next = slow ? trial : found;
-    assign closest_band = search_error < best_error ? trial : best_band;
-    assign closest_error = search_error < best_error ? search_error : best_error;
-    assign band_fits = {4'd0, closest_error} * 24'(BAND_WINDOW) <= {4'd0, search_target};
+    assign closest_band = closer ? trial : best_band;
 
     // gain state
     logic [1:0] windows_left;
@@ -106,9 +125,8 @@ module seq #(
     logic [22:0] step;
     logic [22:0] accumulated;
     logic [4:0] code;
-    logic primed;
-
-    assign difference = $signed({1'b0, count_up}) - $signed({1'b0, gain_sum});
+    logic [4:0] code_step;
+    logic [1:0] scale_stage;
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
@@ -127,6 +145,14 @@ module seq #(
             mod_run <= 1'b0;
             cal_done <= 1'b0;
             cal_fail <= 1'b0;
+            ratio_127 <= 11'd0;
+            search_target <= 20'd0;
+            gain_numerator <= 20'd0;
+            product_bit <= 4'd0;
+            stage <= 2'd0;
+            scaled <= 20'd0;
+            deficit <= 21'd0;
+            excess <= 20'd0;
             found <= 4'd0;
             trial <= 4'd0;
             bit_index <= 2'd0;
@@ -136,10 +162,12 @@ module seq #(
             windows_left <= 2'd0;
             gain_sum <= 11'd0;
             count_up <= 11'd0;
+            difference <= 12'sd0;
             step <= 23'd0;
             accumulated <= 23'd0;
             code <= 5'd0;
-            primed <= 1'b0;
+            code_step <= 5'd0;
+            scale_stage <= 2'd0;
         end else begin
             band_load <= 1'b0;
             ip_load <= 1'b0;
@@ -154,7 +182,9 @@ module seq #(
                 else
                     timer <= timer - 9'd1;
 
-            end else if (!enable) begin
+            // clearing start stops a sequence as clearing enable does, because the register
+            // block takes such a CTRL write at any time
+            end else if (!enable || (running && !start)) begin
                 state <= IDLE;
                 measure <= 1'b0;
                 loop_en <= 1'b0;
@@ -183,14 +213,32 @@ module seq #(
 
             end else begin
                 case (state)
-                    // filter preset settles, then the search starts from band 8
+                    // while the preset settles: 127 N, plus F, then the gain numerator bit by
+                    // bit, then the search target; the search starts from band 8
                     PRESET: begin
+                        if (timer == 9'(STEP_RATIO))
+                            ratio_127 <= {n, 7'd0} - {7'd0, n};
+                        if (timer == 9'(STEP_FRACTION) && frac_en)
+                            ratio_127 <= ratio_127 + {4'd0, f};
+                        if (timer == 9'(STEP_FRACTION)) begin
+                            gain_numerator <= 20'd0;
+                            product_bit <= 4'(GAIN_BITS - 1);
+                        end
+                        if (timer <= 9'(STEP_PRODUCT) && timer > 9'(STEP_SEARCH)) begin
+                            gain_numerator <= (gain_numerator << 1)
+                                              + (gain_target_bits[product_bit] ? {9'd0, ratio_127} : 20'd0);
+                            product_bit <= product_bit - 4'd1;
+                        end
+                        if (timer == 9'(STEP_SEARCH))
+                            search_target <= 20'(ratio_127) * 20'(SEARCH_WINDOW);
+
                         if (timer != 9'd0)
                             timer <= timer - 9'd1;
                         else begin
                             state <= SEARCH;
                             timer <= 9'(BAND_SETTLE - 1);
                             window <= 8'(SEARCH_WINDOW);
+                            stage <= 2'd0;
                             found <= 4'd0;
                             trial <= 4'd8;
                             bit_index <= 2'd3;
@@ -201,17 +249,20 @@ module seq #(
                         end
                     end
 
-                    // one window a band, binary from the top bit, keeping the closest band
+                    // one window a band, binary from the top bit, keeping the closest band; each
+                    // count is scaled, then compared with the target, then decided on
                     SEARCH: begin
-                        if (timer != 9'd0)
-                            timer <= timer - 9'd1;
-                        else if (!measure)
-                            measure <= 1'b1;
-                        else if (count_valid) begin
-                            measure <= 1'b0;
+                        if (stage == 2'd1) begin
+                            stage <= 2'd2;
+                            deficit <= {1'b0, search_target} - {1'b0, scaled};
+                            excess <= scaled - search_target;
+                        end else if (stage == 2'd2) begin
+                            stage <= 2'd0;
                             timer <= 9'(BAND_SETTLE - 1);
-                            best_error <= closest_error;
-                            best_band <= closest_band;
+                            if (closer) begin
+                                best_error <= search_error;
+                                best_band <= trial;
+                            end
                             found <= found_next;
 
                             // band 0 is never a trial, so it is measured when band 1 is too fast
@@ -226,22 +277,32 @@ module seq #(
                                 band_load <= 1'b1;
                                 band_value <= 4'd0;
                             end else begin
+                                stage <= 2'd3;
                                 band_load <= 1'b1;
                                 band_value <= closest_band;
-                                if (band_fits) begin
-                                    state <= GAIN_UP;
-                                    timer <= 9'(GAIN_SETTLE - 1);
-                                    window <= 8'(GAIN_WINDOW);
-                                    windows_left <= 2'(GAIN_WINDOWS - 1);
-                                    gain_sum <= 11'd0;
-                                    ip_load <= 1'b1;
-                                    ip_value <= 4'(CAL_CODE);
-                                    cal_up <= 1'b1;
-                                end else begin
-                                    state <= FAILED;
-                                    cal_fail <= 1'b1;
-                                end
                             end
+                        end else if (stage == 2'd3) begin
+                            if ({4'd0, best_error} * 24'(BAND_WINDOW) <= {4'd0, search_target}) begin
+                                state <= GAIN_UP;
+                                timer <= 9'(GAIN_SETTLE - 1);
+                                window <= 8'(GAIN_WINDOW);
+                                windows_left <= 2'(GAIN_WINDOWS - 1);
+                                gain_sum <= 11'd0;
+                                ip_load <= 1'b1;
+                                ip_value <= 4'(CAL_CODE);
+                                cal_up <= 1'b1;
+                            end else begin
+                                state <= FAILED;
+                                cal_fail <= 1'b1;
+                            end
+                        end else if (timer != 9'd0)
+                            timer <= timer - 9'd1;
+                        else if (!measure)
+                            measure <= 1'b1;
+                        else if (count_valid) begin
+                            measure <= 1'b0;
+                            stage <= 2'd1;
+                            scaled <= 20'(count) * 20'(127 * OPEN_RATIO);
                         end
                     end
 
@@ -269,34 +330,44 @@ module seq #(
                                     state <= SCALE;
                                     gain_sum <= gain_sum + {1'b0, count};
                                     cal_dn <= 1'b0;
-                                    code <= 5'd0;
-                                    primed <= 1'b0;
+                                    scale_stage <= 2'd0;
                                 end
                             end
                         end
                     end
 
-                    // code = round(GAIN_TARGET (127 N + F) / (2048 difference)), one step a cycle
+                    // code = round(GAIN_TARGET (127 N + F) / (2048 difference)), one trial a cycle;
+                    // a rounded 16 is taken as 15
                     SCALE: begin
-                        if (!primed) begin
-                            primed <= 1'b1;
+                        if (scale_stage == 2'd0) begin
+                            scale_stage <= 2'd1;
+                            difference <= $signed({1'b0, count_up}) - $signed({1'b0, gain_sum});
+                        end else if (scale_stage == 2'd1) begin
+                            scale_stage <= 2'd2;
+                            code <= 5'd0;
+                            code_step <= 5'd0;
                             step <= 23'(difference) << 11;
                             accumulated <= 23'(difference) << 10;
-                            if (difference <= 12'sd0) begin
+                            if (difference[11] || difference == 12'sd0) begin
                                 state <= FAILED;
                                 cal_fail <= 1'b1;
                             end
-                        end else if (accumulated <= {3'd0, gain_numerator} && code != 5'd16) begin
-                            code <= code + 5'd1;
-                            accumulated <= accumulated + step;
-                        end else if (code == 5'd0 || code == 5'd16) begin
+                        end else if (code_step != 5'(CODE_STEPS)) begin
+                            code_step <= code_step + 5'd1;
+
+                            // accumulated stops once past the numerator, so it never wraps
+                            if (accumulated <= {3'd0, gain_numerator}) begin
+                                code <= code + 5'd1;
+                                accumulated <= accumulated + step;
+                            end
+                        end else if (code == 5'd0 || code == 5'(CODE_STEPS)) begin
                             state <= FAILED;
                             cal_fail <= 1'b1;
                         end else begin
                             state <= RELEASE;
                             timer <= 9'(GAIN_SETTLE - 1);
                             ip_load <= 1'b1;
-                            ip_value <= code[3:0];
+                            ip_value <= code == 5'd16 ? 4'd15 : code[3:0];
                             cal_done <= 1'b1;
                         end
                     end

@@ -81,7 +81,8 @@ module tb_regs;
         write(1, 6);
         expect_read(1, 6, "NINT 6");
         write(1, 8);
-        expect_read(1, 8, "NINT 8");
+        expect_read(1, 8, "NINT 8 with F = 0");
+        write(1, 7);
         write(2, 126);
         expect_read(2, 126, "FRAC 126");
         write(2, 1);
@@ -90,19 +91,51 @@ module tb_regs;
 
         // refused words keep the old value and flag bad_word
         write(1, 5);
-        expect_read(1, 8, "NINT 5 refused");
+        expect_read(1, 7, "NINT 5 refused");
         expect_read(5, 8'h10, "bad_word after NINT 5");
         write(1, 9);
-        expect_read(1, 8, "NINT 9 refused");
+        expect_read(1, 7, "NINT 9 refused");
         write(1, 8'h17);
-        expect_read(1, 8, "NINT 0x17 refused");
+        expect_read(1, 7, "NINT 0x17 refused");
         write(1, 0);
-        expect_read(1, 8, "NINT 0 refused");
+        expect_read(1, 7, "NINT 0 refused");
         write(2, 127);
         expect_read(2, 1, "FRAC 127 refused");
         write(2, 200);
         expect_read(2, 1, "FRAC 200 refused");
         expect_read(5, 8'h10, "bad_word stays");
+
+        // F > 0 with N = 8 is refused whichever is written last and whatever frac_en
+        write(0, 8'h08);
+        write(2, 100);
+        expect_read(2, 100, "FRAC 100 at N = 7");
+        write(1, 8);
+        expect_read(1, 7, "NINT 8 refused with F = 100");
+        expect_read(5, 8'h10, "bad_word after NINT 8 with F = 100");
+        write(0, 8'h0a);
+        write(1, 8);
+        expect_read(1, 7, "NINT 8 refused with F = 100 and frac_en");
+        write(2, 0);
+        write(1, 8);
+        expect_read(1, 8, "NINT 8 with F = 0 and frac_en");
+        write(0, 8'h08);
+        expect_read(5, 8'h00, "bad_word cleared by start");
+        write(2, 1);
+        expect_read(2, 0, "FRAC 1 refused at N = 8");
+        expect_read(5, 8'h10, "bad_word after FRAC 1 at N = 8");
+
+        // the check is made again at start, here on words that only a forced register can hold
+        write(0, 8'h08);
+        force dut.registers.f = 7'd5;
+        @(negedge clk_ref);
+        release dut.registers.f;
+        write(0, 8'h0a);
+        expect_read(0, 8'h08, "start refused with N = 8 and F = 5");
+        expect_read(5, 8'h10, "bad_word after start with N = 8 and F = 5");
+        write(2, 0);
+        write(1, 7);
+        write(2, 1);
+        expect_read(2, 1, "FRAC 1 at N = 7");
 
         // STATUS is read only, and start clears bad_word
         write(5, 8'hff);
@@ -131,8 +164,12 @@ module tb_regs;
         write(4, 8'h25);
         expect_read(4, 2, "IP 0x25 refused");
         expect_read(5, 8'h10, "bad_word after IP 0x25");
+        write(0, 8'h08);
         write(4, 0);
-        expect_read(4, 0, "IP 0 accepted");
+        expect_read(4, 2, "IP 0 refused");
+        expect_read(5, 8'h10, "bad_word after IP 0");
+        write(4, 1);
+        expect_read(4, 1, "IP 1");
         write(4, 2);
 
         // a preset start holds the loop open without presetting the filter
@@ -150,6 +187,46 @@ module tb_regs;
         @(negedge clk_ref);
         expect_bit(pre_mid, 1'b0, "pre_mid low with enable low");
         expect_bit(loop_en, 1'b0, "loop_en low with enable low");
+
+        // during a preset hold every word is refused, except a CTRL write that stops it
+        write(0, 8'h0f);
+        repeat (4) @(negedge clk_ref);
+        write(1, 6);
+        write(2, 7);
+        write(3, 1);
+        write(4, 9);
+        write(0, 8'h0b);
+        expect_read(1, 7, "NINT taken in the preset hold");
+        expect_read(2, 1, "FRAC taken in the preset hold");
+        expect_read(3, 13, "BAND taken in the preset hold");
+        expect_read(4, 2, "IP taken in the preset hold");
+        expect_read(0, 8'h0f, "CTRL taken in the preset hold");
+        expect_read(5, 8'h10, "bad_word after writes in the preset hold");
+        write(0, 8'h07);
+        expect_read(0, 8'h07, "CTRL that clears start refused");
+        repeat (40) @(negedge clk_ref);
+        expect_bit(loop_en, 1'b0, "loop_en after start was cleared in the preset hold");
+
+        // a search that fails (clk_div is no oscillator) leaves the words free and can be restarted
+        write(0, 8'h09);
+        repeat (2) @(negedge clk_ref);
+        write(4, 9);
+        expect_read(4, 2, "IP taken during the start");
+        while (cal_fail !== 1'b1)
+            @(negedge clk_ref);
+        write(1, 6);
+        write(4, 9);
+        write(3, 4);
+        expect_read(1, 6, "NINT refused after cal_fail");
+        expect_read(4, 9, "IP refused after cal_fail");
+        expect_read(3, 4, "BAND refused after cal_fail");
+        expect_read(5, 8'h18, "STATUS after words written after cal_fail");
+        write(0, 8'h09);
+        repeat (2) @(negedge clk_ref);
+        expect_bit(cal_fail, 1'b0, "cal_fail kept by a new start");
+        write(1, 7);
+        expect_read(1, 6, "NINT taken after the restart");
+        write(0, 8'h00);
 
         // asynchronous reset
         write(1, 6);

@@ -6,13 +6,20 @@ module tb_seq;
     localparam int IDLE = 1;
     localparam int PRESET = 2;
     localparam int SEARCH = 3;
+    localparam int GAIN_UP = 4;
     localparam int GAIN_DOWN = 5;
+    localparam int SCALE = 6;
+    localparam int RELEASE = 7;
     localparam int FAILED = 9;
 
     localparam int BIAS_WAIT = 256;
     localparam int PRESET_HOLD = 32;
     localparam int MOD_LEAD = 8;
     localparam int GAIN_SETTLE = 32;
+    localparam int BAND_SETTLE = 4;
+    localparam int SEARCH_WINDOW = 64;
+    localparam int CODE_STEPS = 17;
+    localparam int GAIN_TARGET = 363;
 
     logic clk_ref = 1'b0;
     logic clk_div = 1'b0;
@@ -230,10 +237,66 @@ module tb_seq;
         return int'(5.0 / gain);
     endfunction
 
+    // the sequencer's rule on its own measured difference: the rounded code, and the code taken
+    function automatic int rounded_code(input int ratio, input int frac);
+        int difference;
+        difference = int'(dut.sequencer.difference);
+        if (difference <= 0)
+            return -1;
+        return (GAIN_TARGET * (127 * ratio + (dither ? frac : 0)) + 1024 * difference) / (2048 * difference);
+    endfunction
+
+    function automatic int rule_code(input int ratio, input int frac);
+        int code;
+        code = rounded_code(ratio, frac);
+        if (code == 16)
+            return 15;
+        return code >= 1 && code <= 15 ? code : -1;
+    endfunction
+
     int value, took, start_cycle;
+    int codes_reached[16];
+    int owned_states[6] = '{PRESET, SEARCH, GAIN_UP, GAIN_DOWN, SCALE, RELEASE};
     string full_path = "BIAS IDLE PRESET SEARCH GAIN_UP GAIN_DOWN SCALE RELEASE CLOSED";
     string search_fails = "BIAS IDLE PRESET SEARCH FAILED";
     string scale_fails = "BIAS IDLE PRESET SEARCH GAIN_UP GAIN_DOWN SCALE FAILED";
+
+    // Starts at pump gains corrected until the count difference rounds to the code aimed at, each
+    // start checked against the rule. The testbench's UP and DN counts are symmetric, so their
+    // difference keeps its parity within a run, and F = 100 serves codes that F = 37 misses.
+    int clamped = 0;
+
+    task automatic aim_code(input int code);
+        int words[3] = '{37, 100, 70};
+        int frac, rounded;
+        real gain;
+        for (int word = 0; word < 3; word++) begin
+            frac = words[word];
+            gain = 4.66 / code;
+            for (int attempt = 0; attempt < 5; attempt++) begin
+                power_up(450.0, gain, 7, frac);
+                write(0, 8'h0b);
+                settle(3000, took);
+                rounded = rounded_code(7, frac);
+                $display("aim %0d: F = %0d, gain %0.3f, difference %0d, rounded %0d, code %0d", code, frac, gain,
+                         dut.sequencer.difference, rounded, ip);
+                if (rule_code(7, frac) < 0)
+                    expect_true(cal_fail && !loop_en, $sformatf("difference %0d, rounded code %0d, not failed",
+                                                                dut.sequencer.difference, rounded));
+                else
+                    expect_true(loop_en && !cal_fail && int'(ip) == rule_code(7, frac),
+                                $sformatf("difference %0d gave code %0d, the rule gives %0d",
+                                          dut.sequencer.difference, ip, rule_code(7, frac)));
+                if (loop_en) begin
+                    codes_reached[int'(ip)]++;
+                    clamped += rounded == 16 && int'(ip) == 15;
+                end
+                if (rounded == code)
+                    return;
+                gain *= rounded > 0 ? (rounded + 0.1 * attempt) / real'(code) : 0.9;
+            end
+        end
+    endtask
 
     // a whole start from reset: search and calibration, then lock
     task automatic full_start(input string name, input real lowest, input real gain, input int ratio,
@@ -248,6 +311,10 @@ module tb_seq;
         if (entered.size() == 9) begin
             expect_true(entered[3] - entered[2] == PRESET_HOLD,
                         $sformatf("%s: preset held %0d cycles", name, entered[3] - entered[2]));
+            expect_true(entered[4] - entered[3] == (wanted_band == 0 ? 5 : 4) * (BAND_SETTLE + SEARCH_WINDOW + 3) + 1,
+                        $sformatf("%s: search took %0d cycles", name, entered[4] - entered[3]));
+            expect_true(entered[7] - entered[6] == CODE_STEPS + 3,
+                        $sformatf("%s: scaling took %0d cycles", name, entered[7] - entered[6]));
             expect_true(entered[8] - entered[7] == GAIN_SETTLE,
                         $sformatf("%s: release after %0d cycles", name, entered[8] - entered[7]));
         end
@@ -255,16 +322,20 @@ module tb_seq;
         expect_true((band_mhz(int'(band)) > target_mhz) == (side > 0),
                     $sformatf("%s: band %0d not on the expected side of the target", name, band));
         expect_true(int'(ip) == expected_code(gain) || int'(ip) == expected_code(gain) + 1
-                    || int'(ip) == expected_code(gain) - 1,
+                    || int'(ip) == expected_code(gain) - 1 || (int'(ip) == 15 && expected_code(gain) >= 16),
                     $sformatf("%s: code %0d, expected about %0d", name, ip, expected_code(gain)));
+        expect_true(int'(ip) == rule_code(ratio, frac),
+                    $sformatf("%s: code %0d for a difference of %0d, the rule gives %0d", name, ip,
+                              dut.sequencer.difference, rule_code(ratio, frac)));
+        codes_reached[int'(ip)]++;
         read(5, value);
         expect_true(value == 8'h04, $sformatf("%s: STATUS %02h at release, expected cal_done alone", name, value));
         read(3, value);
         expect_true(value == int'(band), {name, ": BAND does not read the band"});
         read(4, value);
         expect_true(value == int'(ip), {name, ": IP does not read the code"});
-        $display("%s: band %0d (%0.1f MHz for %0.1f MHz), code %0d, released %0d cycles after start", name, band,
-                 band_mhz(int'(band)), target_mhz, ip, took);
+        $display("%s: band %0d (%0.1f MHz for %0.1f MHz), code %0d from a difference of %0d, released %0d cycles after start",
+                 name, band, band_mhz(int'(band)), target_mhz, ip, dut.sequencer.difference, took);
         $display("%s: %s", name, timing_text());
 
         start_cycle = cycle;
@@ -332,19 +403,60 @@ module tb_seq;
             @(posedge clk_ref);
         expect_true(cycle - reset_cycle >= BIAS_WAIT, $sformatf("search after %0d cycles", cycle - reset_cycle));
 
-        // BAND and IP are refused while the sequencer owns them
+        // from the start to the release every word is refused and the sequence runs on, the bias
+        // wait of a start included
+        write(1, 6);
+        read(1, value);
+        expect_true(value == 7, "NINT taken while a start waits for the bias");
+        foreach (owned_states[index]) begin
+            while (dut.sequencer.state != 4'(owned_states[index]))
+                @(posedge clk_ref);
+            write(0, 8'h0b);
+            write(1, 6);
+            write(2, 5);
+            write(3, 2);
+            write(4, 1);
+            expect_true(dut.sequencer.state == 4'(owned_states[index]),
+                        $sformatf("the writes in %s outlasted it", state_name(owned_states[index])));
+        end
+        settle(3000, took);
+        expect_trace(full_path, "words written during the sequence");
+        read(0, value);
+        expect_true(value == 8'h0b, $sformatf("CTRL %02h after writes during the sequence", value));
+        read(1, value);
+        expect_true(value == 7, $sformatf("NINT %0d after writes during the sequence", value));
+        read(2, value);
+        expect_true(value == 37, $sformatf("FRAC %0d after writes during the sequence", value));
+        expect_true(band == 4'(nearest_band()), $sformatf("band %0d after writes during the sequence", band));
+        expect_true(ip == 4'(rule_code(7, 37)), $sformatf("code %0d after writes during the sequence", ip));
+        read(5, value);
+        expect_true(value == 8'h14, $sformatf("STATUS %02h after writes during the sequence", value));
+
+        // a CTRL write that clears start or enable is taken and stops the sequence
+        write(0, 8'h0b);
         while (dut.sequencer.state != 4'(SEARCH))
             @(posedge clk_ref);
-        write(3, 2);
-        read(5, value);
-        expect_true(value == 8'h10, $sformatf("STATUS %02h after BAND written in the search", value));
-        expect_true(band != 4'd2, "BAND taken during the search");
-        while (dut.sequencer.state != 4'(GAIN_DOWN))
+        write(0, 8'h03);
+        repeat (2) @(posedge clk_ref);
+        expect_true(dut.sequencer.state == 4'(IDLE), "clearing start did not stop the search");
+        expect_true(!loop_en && !pre_mid && !cal_up && !cal_dn && d == 4'd4, "start cleared left the loop driven");
+        read(0, value);
+        expect_true(value == 8'h03, $sformatf("CTRL %02h after start was cleared", value));
+        write(0, 8'h0b);
+        while (dut.sequencer.state != 4'(GAIN_UP))
             @(posedge clk_ref);
-        write(4, 1);
-        expect_true(ip == 4'd5, "IP taken during the calibration");
+        write(0, 8'h0a);
+        repeat (2) @(posedge clk_ref);
+        expect_true(dut.sequencer.state == 4'(IDLE), "clearing enable did not stop the calibration");
+        read(0, value);
+        expect_true(value == 8'h0a, $sformatf("CTRL %02h after enable was cleared", value));
+        read(5, value);
+        expect_true(value[4] == 1'b0, "bad_word for a CTRL write that stops the sequence");
 
         // enable low opens the loop at once and stops the modulator
+        write(0, 8'h0b);
+        while (dut.sequencer.state != 4'(GAIN_DOWN))
+            @(posedge clk_ref);
         write(0, 8'h00);
         repeat (20) @(posedge clk_ref);
         expect_true(!loop_en && !pre_mid && !cal_up && !cal_dn && d == 4'd4, "enable low left the loop driven");
@@ -356,18 +468,38 @@ module tb_seq;
         failing_start("too slow", 200.0, 1.0, 8, 0, search_fails);
         expect_true(band == 4'd15, "band not left at the fastest");
 
-        // scaled code above 15 and below 1
-        failing_start("weak pump", 450.0, 0.3, 7, 37, scale_fails);
+        // scaled code of about 19 and below 1
+        failing_start("weak pump", 450.0, 0.24, 7, 37, scale_fails);
         failing_start("strong pump", 450.0, 12.0, 7, 37, scale_fails);
 
-        // a new start clears cal_fail
+        // the failed state is idle: words are taken again and a new start clears cal_fail
         lowest_mhz = 450.0;
         step_mhz = 6.283185 * 0.6 * (7 + 37 / 127.0) / 5.0;
+        write(1, 6);
+        write(2, 100);
+        write(3, 3);
+        write(4, 9);
+        read(5, value);
+        expect_true(value == 8'h08, $sformatf("STATUS %02h after words written in the failed state", value));
+        read(1, value);
+        expect_true(value == 6, "NINT refused in the failed state");
+        read(2, value);
+        expect_true(value == 100, "FRAC refused in the failed state");
+        expect_true(band == 4'd3 && ip == 4'd9, "BAND or IP refused in the failed state");
+        write(1, 7);
+        write(2, 37);
         write(0, 8'h0b);
         repeat (2) @(posedge clk_ref);
         expect_true(!cal_fail, "cal_fail kept after start");
         settle(3000, took);
         expect_true(loop_en && !cal_fail, "second start did not release");
+
+        // every code from 1 to 15, and a rounded 16 taken as 15
+        for (int code = 1; code <= 16; code++)
+            aim_code(code);
+        for (int code = 1; code <= 15; code++)
+            expect_true(codes_reached[code] > 0, $sformatf("code %0d never chosen", code));
+        expect_true(clamped > 0, "no rounded 16 taken as 15");
 
         // preset start straight after reset: no bias wait, search or calibration
         power_up(450.0, 1.0, 7, 37);
