@@ -44,10 +44,13 @@ def possible_differences(up, dn):
 
 def scaled_code(difference, ratio_127, gain_target):
     """The sequencer's new code, round(gain_target (127 N + F) / (2048 difference)) in
-    whole numbers, or None for cal_fail (no positive difference, or a code of 0 or 16)."""
+    whole numbers with a rounded 16 taken as 15, or None for cal_fail (no positive
+    difference, or a rounded code of 0 or above 16)."""
     if difference <= 0:
         return None
-    code = min((gain_target * ratio_127 + 1024 * difference) // (2048 * difference), 16)
+    code = (gain_target * ratio_127 + 1024 * difference) // (2048 * difference)
+    if code == CODE_RANGE[1] + 1:
+        return CODE_RANGE[1]
     return code if CODE_RANGE[0] <= code <= CODE_RANGE[1] else None
 
 

@@ -23,11 +23,17 @@ COUNTS = {
     "gain_windows": ("seq.sv", "GAIN_WINDOWS"),
     "cal_code": ("seq.sv", "CAL_CODE"),
     "gain_target": ("seq.sv", "GAIN_TARGET"),
+    "code_steps": ("seq.sv", "CODE_STEPS"),
     "lock_window": ("lockdet.sv", "WINDOW"),
     "lock_windows": ("lockdet.sv", "LOCK_WINDOWS"),
 }
 # one binary step for each bit of the 4-bit band code
 SEARCH_STEPS = 4
+# cycles after each search count (scale, compare, decide) and the final window check
+SEARCH_DECISION = 2
+SEARCH_FIT = 1
+# cycles of SCALE besides its code steps: difference, first step, decision
+SCALE_EXTRA = 3
 # reset synchroniser ahead of the sequencer
 RESET_SYNC = 2
 
@@ -80,15 +86,16 @@ def counts(rtl=RTL, names=None):
 
 
 def start_cycles(counts, code, band_zero=False):
-    """Reference cycles from reset to loop_en: bias wait, preset hold, one settle and
-    window for each step of the band search, the UP and DN gain windows, the scaling
-    (one cycle for each code step) and the release hold."""
-    search = (SEARCH_STEPS + band_zero) * (counts["band_settle"] + counts["search_window"] + 1)
+    """Reference cycles from reset to loop_en: bias wait, preset hold, one settle, window and
+    decision for each step of the band search, the UP and DN gain windows, the scaling and the
+    release hold. The scaling tries every code, so its length does not depend on code."""
+    search = ((SEARCH_STEPS + band_zero) * (counts["band_settle"] + counts["search_window"] + 1 + SEARCH_DECISION)
+              + SEARCH_FIT)
     gain = 2 * (counts["gain_settle"] + counts["gain_windows"] * counts["gain_window"] + 1)
     return (RESET_SYNC + counts["bias_wait"] + 1 + counts["preset_hold"] + search + gain
-            + code + 2 + counts["gain_settle"])
+            + release_gap(counts, code))
 
 
 def release_gap(counts, code):
-    """Reference cycles from the end of the DN drive to loop_en."""
-    return code + 2 + counts["gain_settle"]
+    """Reference cycles from the end of the DN drive to loop_en, the same at every code."""
+    return counts["code_steps"] + SCALE_EXTRA + counts["gain_settle"]

@@ -5,26 +5,30 @@ from pathlib import Path
 
 import pytest
 
+from model import sequence
+
 ROOT = Path(__file__).resolve().parents[1]
-RTL = [ROOT / "rtl" / name for name in ("reset_sync.sv", "regs.sv", "seq.sv", "gray_counter.sv", "monitor.sv",
-                                        "mash.sv", "lockdet.sv", "gonlane_logic.sv")]
+NAMES = ("reset_sync.sv", "regs.sv", "seq.sv", "gray_counter.sv", "monitor.sv", "mash.sv", "lockdet.sv",
+         "gonlane_logic.sv")
+RTL = [ROOT / "rtl" / name for name in NAMES]
 WORK = ROOT / "build" / "work" / "logic_tests"
+CASES = ROOT / "tests" / "cases"
 
 
-def simulate(bench, sources, simulator):
+def simulate(bench, sources, simulator, work=WORK):
     """Build a testbench with Icarus or Verilator, run it and return its output."""
     testbench = ROOT / "rtl" / "tb" / f"{bench}.sv"
-    WORK.mkdir(parents=True, exist_ok=True)
+    work.mkdir(parents=True, exist_ok=True)
     if simulator == "icarus":
         for tool in ("iverilog", "vvp"):
             assert shutil.which(tool), f"{tool} is not on PATH"
-        image = WORK / f"{bench}.vvp"
+        image = work / f"{bench}.vvp"
         build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, sources), str(testbench)],
                                capture_output=True, text=True)
         command = ["vvp", "-n", str(image)]
     else:
         assert shutil.which("verilator"), "verilator is not on PATH"
-        folder = WORK / "verilator" / bench
+        folder = work / "verilator" / bench
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
@@ -36,7 +40,7 @@ def simulate(bench, sources, simulator):
     assert build.returncode == 0, build.stdout + build.stderr
     run = subprocess.run(command, capture_output=True, text=True)
     output = run.stdout + run.stderr
-    (WORK / f"{bench}.{simulator}.log").write_text(output)
+    (work / f"{bench}.{simulator}.log").write_text(output)
     assert run.returncode == 0, output
     return output
 
@@ -102,3 +106,66 @@ def test_failures_of():
         failures_of("checks = 3\nfailures = 0\nchecks = 3\nfailures = 1\n")
     with pytest.raises(ValueError):
         failures_of("failures = 0 of 3\nchecks = 3\n")
+
+
+# the sequencer's own timing against the lock-time model
+
+def closed_after_reset(output, name):
+    """Reference cycles from the release of rst_n to CLOSED in one start of tb_seq."""
+    found = re.findall(rf"^{re.escape(name)}: .*\bCLOSED@(\d+)$", output, re.M)
+    if len(found) != 1:
+        raise ValueError(f"tb_seq printed no single timing for {name}")
+    return int(found[0])
+
+
+def test_model_counts_the_sequence_as_the_rtl_runs_it():
+    output = simulate("tb_seq", RTL, "icarus")
+    counts = sequence.counts()
+    assert closed_after_reset(output, "below") == sequence.start_cycles(counts, 5)
+    assert closed_after_reset(output, "bottom") == sequence.start_cycles(counts, 5, band_zero=True)
+
+
+def test_closed_after_reset_reads_one_start():
+    text = "below: BIAS@1 IDLE@258 RELEASE@1174 CLOSED@1206\nbottom: BIAS@1 CLOSED@1277\n"
+    assert closed_after_reset(text, "below") == 1206
+    with pytest.raises(ValueError):
+        closed_after_reset(text, "above")
+    with pytest.raises(ValueError):
+        closed_after_reset(text + text, "below")
+
+
+# deliberate bugs, each applied to a copy of rtl/, that a testbench or the timing comparison must catch
+
+PLANTED = [
+    ("seq_failed_owns_words", "tb_seq"),
+    ("seq_failed_owns_words", "tb_regs"),
+    ("seq_code_16_fails", "tb_seq"),
+    ("seq_search_extra_cycle", "tb_seq"),
+    ("regs_ip_zero_taken", "tb_regs"),
+    ("regs_ratio_on_frac_only", "tb_regs"),
+    ("regs_nint_taken_while_owned", "tb_seq"),
+    ("regs_stop_refused", "tb_seq"),
+    ("regs_stop_refused", "tb_regs"),
+]
+
+
+def patched_rtl(patch, folder):
+    assert shutil.which("patch"), "patch is not on PATH"
+    shutil.copytree(ROOT / "rtl", folder / "rtl")
+    applied = subprocess.run(["patch", "-p1", "-d", str(folder), "-i", str(CASES / f"{patch}.patch")],
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    return [folder / "rtl" / name for name in NAMES]
+
+
+@pytest.mark.parametrize("patch, bench", PLANTED)
+def test_planted_bug_fails(patch, bench, tmp_path):
+    sources = patched_rtl(patch, tmp_path)
+    checks, failures = failures_of(simulate(bench, sources, "icarus", work=tmp_path / "work"))
+    assert checks > 0
+    assert failures > 0
+
+
+def test_an_extra_search_cycle_breaks_the_timing(tmp_path):
+    output = simulate("tb_seq", patched_rtl("seq_search_extra_cycle", tmp_path), "icarus", work=tmp_path / "work")
+    assert closed_after_reset(output, "below") != sequence.start_cycles(sequence.counts(), 5)

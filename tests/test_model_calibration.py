@@ -56,7 +56,9 @@ def test_code_out_of_range_is_a_failure():
     assert scaled_code(0, 889, GAIN_TARGET) is None
     assert scaled_code(-34, 889, GAIN_TARGET) is None
     assert scaled_code(12, 1016, GAIN_TARGET) == 15
-    assert scaled_code(11, 1016, GAIN_TARGET) is None
+    # a rounded 16 is taken as 15, a rounded 18 fails
+    assert scaled_code(11, 1016, GAIN_TARGET) == 15
+    assert scaled_code(10, 1016, GAIN_TARGET) is None
     assert scaled_code(315, 889, GAIN_TARGET) == 1
     assert scaled_code(316, 889, GAIN_TARGET) is None
 
@@ -70,7 +72,8 @@ def test_quantised_differences():
 def test_codes_cover_the_quantisation():
     assert codes(50.5, 17.0, 889, GAIN_TARGET) == [5]
     assert codes(200.4, 181.7, 889, GAIN_TARGET) == [8, 9]
-    assert codes(50.5, 39.6, 889, GAIN_TARGET) == [None, 13, 14]
+    assert codes(50.5, 39.6, 889, GAIN_TARGET) == [13, 14, 15]
+    assert codes(50.5, 41.6, 889, GAIN_TARGET) == [None, 15]
 
 
 def test_settling_of_two_poles():

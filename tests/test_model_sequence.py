@@ -40,16 +40,17 @@ def test_missing_file_or_name_fails(tmp_path):
 
 
 COUNTS = {"bias_wait": 256, "preset_hold": 32, "band_settle": 4, "search_window": 64, "gain_settle": 32,
-          "gain_window": 128, "gain_windows": 2}
+          "gain_window": 128, "gain_windows": 2, "code_steps": 17}
 
 
 def test_start_cycles_add_up():
-    # reset synchroniser, bias, idle, preset, four search steps, two gain drives, scaling, release
-    expected = 2 + 256 + 1 + 32 + 4 * 69 + 2 * 289 + (3 + 2) + 32
+    # reset synchroniser, bias, idle, preset, four search steps and the fit check, two gain drives, scaling,
+    # release
+    expected = 2 + 256 + 1 + 32 + (4 * 71 + 1) + 2 * 289 + 20 + 32
     assert sequence.start_cycles(COUNTS, 3) == expected
-    assert sequence.start_cycles(COUNTS, 3, band_zero=True) == expected + 69
-    assert sequence.start_cycles(COUNTS, 9) == expected + 6
-    assert sequence.release_gap(COUNTS, 3) == 37
+    assert sequence.start_cycles(COUNTS, 3, band_zero=True) == expected + 71
+    assert sequence.start_cycles(COUNTS, 15) == expected
+    assert sequence.release_gap(COUNTS, 3) == 52
 
 
 def test_the_project_rtl_gives_every_count():
