@@ -14,6 +14,15 @@ module tb_logic;
     localparam logic [7:0] CTRL_START = 8'b1001;
     localparam logic [7:0] CTRL_PRESET = 8'b1101;
     localparam logic [7:0] CTRL_FRAC = 8'b0010;
+    localparam logic [7:0] CTRL_CLEAR = 8'b1000;
+
+    // sequencer states, in the order of their encoding
+    localparam int BIAS = 0;
+    localparam int IDLE = 1;
+    localparam int PRESET = 2;
+    localparam int SEARCH = 3;
+    localparam int GAIN_UP = 4;
+    localparam int GAIN_DOWN = 5;
 
     // logic under test
     logic clk_ref, ref_running, rst_n, reg_we;
@@ -300,6 +309,38 @@ module tb_logic;
         failed = word[3];
     endtask
 
+    task automatic wait_state(input int state);
+        while (int'(dut.sequencer.state) != state)
+            @(posedge clk_ref);
+    endtask
+
+    // a word written and read back, and whether bad_word is set after it
+    task automatic refused_word(input logic [3:0] address, input logic [7:0] data, input logic [7:0] kept,
+                                output int good);
+        logic [7:0] word;
+        write_word(address, data);
+        read_word(address, word);
+        good = word === kept;
+        read_word(ADDR_STATUS, word);
+        good &= word[4] === 1'b1;
+    endtask
+
+    // a start released with the nominal band, a code within one step and a lock
+    task automatic released_as_nominal(input int nominal_band, input int nominal_code, output int good);
+        int settle_cycles, found_band, found_code, failed, rose_at;
+
+        // the start write clears cal_fail on the second edge after it
+        repeat (2) @(posedge clk_ref);
+        until_settled(search_limit, settle_cycles);
+        read_result(found_band, found_code, failed);
+        good = loop_en === 1'b1 && !failed && found_band == nominal_band && found_code >= nominal_code - 1
+               && found_code <= nominal_code + 1;
+        if (good) begin
+            hold_locked(lock_limit, rose_at);
+            good = rose_at >= 0;
+        end
+    endtask
+
     task automatic hold_locked(input int limit, output int rose_at);
         rose_at = -1;
         for (int cycle = 0; cycle < limit && rose_at < 0; cycle++) begin
@@ -311,7 +352,7 @@ module tb_logic;
 
     initial begin
         int settle_cycles, found_band, found_code, failed, rose_at, locked_seen, lol_before;
-        int nominal_band, nominal_code;
+        int nominal_band, nominal_code, good_after;
         logic [7:0] word;
 
         search_checked = 1'b0;
@@ -328,26 +369,45 @@ module tb_logic;
         begin
             int good;
             good = 1;
-            write_word(ADDR_NINT, 8'd8);
+            write_word(ADDR_NINT, 8'd6);
             write_word(ADDR_FRAC, 8'd5);
             write_word(ADDR_NINT, 8'd9);
             read_word(ADDR_STATUS, word);
             good &= word[4] === 1'b1;
             read_word(ADDR_NINT, word);
-            good &= word === 8'd8;
+            good &= word === 8'd6;
             write_word(ADDR_NINT, 8'd5);
             read_word(ADDR_NINT, word);
-            good &= word === 8'd8;
+            good &= word === 8'd6;
             write_word(ADDR_FRAC, 8'd127);
             read_word(ADDR_FRAC, word);
             good &= word === 8'd5;
-            write_word(ADDR_CTRL, 8'd0 | CTRL_START);
+            write_word(ADDR_CTRL, CTRL_CLEAR);
             read_word(ADDR_STATUS, word);
             good &= word[4] === 1'b0;
             write_word(ADDR_FRAC, 8'd127);
             read_word(ADDR_STATUS, word);
             good &= word[4] === 1'b1;
             report("case_illegal_word", good);
+        end
+
+        // IP = 0, and F > 0 with N = 8 whichever is written last (review D5, E5); a start write with
+        // enable low clears bad_word between them
+        nominal_models();
+        power_up(1.0);
+        begin
+            int good;
+            refused_word(ADDR_IP, 8'd0, 8'd5, good);
+            report("case_word_ip_zero", good);
+            write_word(ADDR_CTRL, CTRL_CLEAR | CTRL_FRAC);
+            write_word(ADDR_FRAC, 8'd100);
+            refused_word(ADDR_NINT, 8'd8, 8'd7, good);
+            report("case_word_nint_above", good);
+            write_word(ADDR_FRAC, 8'd0);
+            write_word(ADDR_NINT, 8'd8);
+            write_word(ADDR_CTRL, CTRL_CLEAR | CTRL_FRAC);
+            refused_word(ADDR_FRAC, 8'd5, 8'd0, good);
+            report("case_word_frac_above", good);
         end
 
         // searches at the three targets, the first beside the monitor in every band; the 700 MHz one goes
@@ -400,6 +460,71 @@ module tb_logic;
         repeat (64) @(posedge clk_ref);
         read_result(found_band, found_code, failed);
         report("no_band_flag", (failed && cal_fail === 1'b1 && loop_en === 1'b0) ? 1 : 0);
+
+        // the failed state is idle: words are taken again and a new start releases the loop (review E5)
+        nominal_models();
+        search_checked = 1'b0;
+        begin
+            int good;
+            write_word(ADDR_NINT, 8'd7);
+            write_word(ADDR_BAND, 8'd3);
+            write_word(ADDR_IP, 8'd9);
+            read_word(ADDR_NINT, word);
+            good = word === 8'd7 && band == 4'd3 && ip == 4'd9;
+            read_word(ADDR_STATUS, word);
+            good &= word === 8'h08;
+            write_word(ADDR_CTRL, CTRL_START);
+            released_as_nominal(nominal_band, nominal_code, good_after);
+            report("case_word_restart", good && good_after);
+        end
+
+        // every word written between start and release is refused and the start runs as if it had not
+        // been written, one word in each state (review D5)
+        nominal_models();
+        start_search(7, 1.0);
+        begin
+            int good_ctrl, good_nint, good_band, good_frac, good_ip;
+            refused_word(ADDR_CTRL, CTRL_START | CTRL_FRAC, CTRL_START, good_ctrl);
+            wait_state(PRESET);
+            refused_word(ADDR_NINT, 8'd6, 8'd7, good_nint);
+            wait_state(SEARCH);
+            write_word(ADDR_BAND, 8'd2);
+            good_band = band != 4'd2;
+            wait_state(GAIN_UP);
+            refused_word(ADDR_FRAC, 8'd100, 8'd0, good_frac);
+            wait_state(GAIN_DOWN);
+            write_word(ADDR_IP, 8'd1);
+            good_ip = ip != 4'd1;
+            released_as_nominal(nominal_band, nominal_code, good_after);
+            report("case_word_busy_ctrl", good_ctrl && good_after);
+            report("case_word_busy_nint", good_nint && good_after);
+            report("case_word_busy_band", good_band && good_after);
+            report("case_word_busy_frac", good_frac && good_after);
+            report("case_word_busy_ip", good_ip && good_after);
+        end
+
+        // a CTRL write that clears start or enable is taken at any time and stops the start (review E5)
+        nominal_models();
+        start_search(7, 1.0);
+        begin
+            int good;
+            wait_state(SEARCH);
+            write_word(ADDR_CTRL, 8'h01);
+            repeat (4) @(posedge clk_ref);
+            read_word(ADDR_CTRL, word);
+            good = word === 8'h01 && int'(dut.sequencer.state) == IDLE && loop_en === 1'b0 && pre_mid === 1'b0;
+            write_word(ADDR_CTRL, CTRL_START);
+            wait_state(GAIN_UP);
+            write_word(ADDR_CTRL, CTRL_CLEAR);
+            repeat (4) @(posedge clk_ref);
+            read_word(ADDR_CTRL, word);
+            good &= word === CTRL_CLEAR && int'(dut.sequencer.state) == IDLE && cal_up === 1'b0;
+            read_word(ADDR_STATUS, word);
+            good &= word[4] === 1'b0;
+            write_word(ADDR_CTRL, CTRL_START);
+            released_as_nominal(nominal_band, nominal_code, good_after);
+            report("case_word_stop", good && good_after);
+        end
 
         // a preset band whose top, vint at the supply and vprop at rest, is 1 % short of the target: never
         // locked (review R5), in integer and in fractional mode; then the same band only slightly short, and a
