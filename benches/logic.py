@@ -62,6 +62,11 @@ CODE_TOLERANCE = 1 + 1e-6
 BIAS_FULL = 2e-6
 WATCHDOG_MARGIN = 4
 
+# register word cases of the testbench, each 1 when it passes
+WORD_CASES = ("case_word_ip_zero", "case_word_nint_above", "case_word_frac_above", "case_word_busy_ctrl",
+              "case_word_busy_nint", "case_word_busy_frac", "case_word_busy_band", "case_word_busy_ip",
+              "case_word_stop", "case_word_restart")
+
 # the logic's own constants that the cases need, besides the sequencer's counts
 CONSTANTS = {**sequence.COUNTS, "ref_timeout": ("lockdet.sv", "REF_TIMEOUT")}
 
@@ -601,7 +606,7 @@ def simulate(folder, params, constants):
 def judge(log, params, constants):
     """Figures of the testbench, with the calibration cases judged here by the loop formula."""
     printed = spice.measures(log, [
-        "monitor_error_max", "ref_loss_flag", "no_band_flag", "case_illegal_word", "case_band_short",
+        *WORD_CASES, "monitor_error_max", "ref_loss_flag", "no_band_flag", "case_illegal_word", "case_band_short",
         "short_railed_mhz", "short_lag_ns", "short_locked_cycles", "case_band_short_frac",
         "short_frac_locked_cycles", "slight_lag_ns", "slight_locked_cycles", "reach_railed_mhz", "reach_locked_cycles",
         "case_slow_bias", "slow_bias_error_max", "search_700_band", "search_700_code", "lock_700_lag_ns",
@@ -613,7 +618,7 @@ def judge(log, params, constants):
     target = TARGETS[1]
     design = constants["cal_code"]
     result = {name: printed[name] for name in (
-        "monitor_error_max", "ref_loss_flag", "no_band_flag", "case_illegal_word", "case_band_short",
+        *WORD_CASES, "monitor_error_max", "ref_loss_flag", "no_band_flag", "case_illegal_word", "case_band_short",
         "short_railed_mhz", "short_lag_ns", "short_locked_cycles", "case_band_short_frac",
         "short_frac_locked_cycles", "slight_lag_ns", "slight_locked_cycles", "reach_railed_mhz", "reach_locked_cycles",
         "case_slow_bias", "slow_bias_error_max", "search_700_band", "search_700_code", "lock_700_lag_ns",
