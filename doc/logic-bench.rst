@@ -13,9 +13,12 @@ calibration cases with the loop formula of the architecture. Nothing is carried
 over from another bench or an earlier run.
 
 It is the command bench ``logic`` of signoff/gonlane.toml, run by
-``signoff sim signoff/gonlane.toml logic --corner tt_27C_1v80``. Its rows
-(monitor_count, reference_loss and no_band) sit at tt_27C_1v80 alone, because
-the testbench simulates no analog corner.
+``signoff sim signoff/gonlane.toml logic --corner tt_27C_1v80``. Its rows sit at
+tt_27C_1v80 alone, because the testbench simulates no analog corner. The
+specification's rows are monitor_count, reference_loss and no_band. Every case
+figure below is also a project row of signoff/gonlane.toml, named after the case
+with logic in place of case (case_word_stop is row logic_word_stop), with a
+minimum of 1, so a case that drops to 0 fails the run.
 
 Models
 ------
@@ -113,8 +116,30 @@ C_I to V_mid, where a cold start leaves it.
      - every band scaled until band 15 misses 800 MHz by 5 % at its top code and the rail, search at 800 MHz
      - cal_fail set, STATUS.cal_fail set and the loop left open (row no_band)
    * - case_illegal_word
-     - NINT written with 9 and 5, FRAC with 127, then start
+     - NINT written with 9 and 5, FRAC with 127, then start with enable low
      - the old values kept, bad_word set, and cleared by start
+   * - case_word_ip_zero
+     - IP written with 0
+     - IP keeps 5 and bad_word is set
+   * - case_word_nint_above
+     - FRAC = 100 at N = 7 with frac_en, then NINT = 8 (review E5)
+     - N keeps 7 and bad_word is set
+   * - case_word_frac_above
+     - NINT = 8 at F = 0 with frac_en, then FRAC = 5
+     - F keeps 0 and bad_word is set
+   * - case_word_busy_ctrl, case_word_busy_nint, case_word_busy_band, case_word_busy_frac, case_word_busy_ip
+     - a search at 700 MHz with one write in each of its parts: CTRL with frac_en added while the start waits for
+       the bias, NINT = 6 in PRESET, BAND = 2 in SEARCH, FRAC = 100 in GAIN_UP and IP = 1 in GAIN_DOWN (review D5)
+     - the register keeps its value, bad_word reads set after the CTRL, NINT and FRAC writes, and the start
+       releases with the band of the nominal search and a code within one step of its code, and locks
+   * - case_word_stop
+     - a search at 700 MHz whose CTRL is written with start cleared in SEARCH, started again and written with
+       enable cleared in GAIN_UP, then started once more (review E5)
+     - each CTRL write taken without bad_word, the sequencer idle with the loop open and the pump off, and the last
+       start released as the nominal search and locked
+   * - case_word_restart
+     - after the no-band case's cal_fail, NINT, BAND and IP written and the models restored, then start (review E5)
+     - the words taken without bad_word, and the start released as the nominal search and locked
    * - case_band_short
      - preset start into the 700 MHz band in integer mode, scaled so that vint at the supply with vprop at rest
        gives 1 % below 700 MHz (review R5 and N1)

@@ -108,22 +108,22 @@ Registers
      - NINT
      - n[3:0]
      - 7
-     - a byte outside 6 to 8 is refused
+     - a byte outside 6 to 8 is refused, and 8 while F > 0
    * - 2
      - FRAC
      - f[6:0]
      - 0
-     - a byte above 126 is refused
+     - a byte above 126 is refused, and any F > 0 while N = 8
    * - 3
      - BAND
      - band[3:0]
      - 8
-     - preset or found band; a byte above 15 is refused, and so is any write during the search and calibration
+     - preset or found band; a byte above 15 is refused
    * - 4
      - IP
      - ip[3:0]
      - 5
-     - preset or calibrated I_P code; refused as BAND
+     - preset or calibrated I_P code; 0 and a byte above 15 are refused
    * - 5
      - STATUS
      - bad_word[4], cal_fail[3], cal_done[2], lol[1], locked[0]
@@ -140,9 +140,20 @@ Registers
      - 0
      - read only
 
-A refused word leaves the register unchanged and sets bad_word. Writes to STATUS, COUNT0, COUNT1 and to addresses 8
-to 15 are ignored. N, F and frac_en must be written before start, because the modulator takes them once, when the
-sequencer starts it.
+A refused word leaves the register unchanged and sets bad_word, which stays set until start is written. Writes to
+STATUS, COUNT0, COUNT1 and to addresses 8 to 15 are ignored.
+
+F > 0 with N = 8 would place the output above 800 MHz. N and F are checked together on every write to NINT or FRAC,
+with the value being written in place of the stored one, so the refusal does not depend on the order of the writes.
+frac_en does not enter the check, because a word refused in integer mode cannot then be taken into fractional mode by
+a CTRL write. A CTRL write with start set is checked against the stored N and F again.
+
+From the start write to the release of the loop, and from a start written during the bias wait, the words belong to
+the sequencer (the seq output busy). A write to CTRL, NINT, FRAC, BAND or IP in that time is refused, because the
+targets of the search and the calibration are computed from N and F in PRESET while the modulator takes them at the
+release. A CTRL write that clears enable or start is the exception. It is always taken and stops the sequence, with
+the loop open, D = 4 and pre_mid low. The failed state after cal_fail and the closed loop count as idle, so the words
+can be written again and the sequencer restarted by a start write.
 
 Start-up sequence
 -----------------
@@ -181,7 +192,7 @@ C_I is left where it is.
      - 4
      - lets the preset ladder settle before any count
    * - SEARCH
-     - 69 a band, 4 or 5 bands
+     - 71 a band, 4 or 5 bands, and 1
      - 0
      - 0, 0
      - 4
@@ -199,7 +210,7 @@ C_I is left where it is.
      - 4
      - count over two long windows
    * - SCALE
-     - code + 2
+     - CODE_STEPS + 3
      - 0
      - 0, 0
      - 4
@@ -228,12 +239,14 @@ BAND and IP keep the values written and cal_done stays low. pre_mid stays low, s
 hold and a loop re-closed from stored codes starts at its old lock voltage. This fast re-lock is meant for an IP whose bias has been powered for longer
 than the bias start-up. loop_en rises on the 33rd rising reference edge after the edge that takes the start write,
 and the modulator is started on the 25th. D leaves 4 on the fourth clk_div edge after that, so the divider counts
-N + y before the detector is released. enable low returns the sequencer to IDLE at once, with the loop open and D = 4.
+N + y before the detector is released. enable low returns the sequencer to IDLE at once, with the loop open and D = 4,
+and so does start low in any state from PRESET to RELEASE.
 
 In tb_seq (Icarus, start written right after reset) the states were entered at these reference cycles from the
-release of rst_n: PRESET 259, SEARCH 291, GAIN_UP 567 (636 when band 0 is measured), GAIN_DOWN 856, SCALE 1145,
-RELEASE 1150 to 1155 and CLOSED 1182 to 1187. locked rose 316 cycles after the release, with the testbench's loop
-locked from the first cycle.
+release of rst_n: PRESET 259, SEARCH 291, GAIN_UP 576 (647 when band 0 is measured), GAIN_DOWN 865, SCALE 1154,
+RELEASE 1174 and CLOSED 1206, at every code. locked rose 316 cycles after the release, with the testbench's loop
+locked from the first cycle. model/sequence.py gives the same count from the localparams, and
+tests/test_logic_rtl.py compares the two.
 
 Timing constants
 ----------------
@@ -287,6 +300,10 @@ The constants are localparams, and the lock-time model reads them from the RTL.
      - seq.sv
      - 363
      - see Gain calibration
+   * - CODE_STEPS
+     - seq.sv
+     - 17
+     - code steps of the scaling, made whatever the code
    * - OPEN_RATIO
      - gonlane_logic.sv
      - 4
@@ -299,14 +316,28 @@ The constants are localparams, and the lock-time model reads them from the RTL.
 Band search
 -----------
 
-Band codes rise with frequency. With C_I at V_mid, the search counts one window of SEARCH_WINDOW cycles for each band
-and compares the count c with the target through 127 D c against SEARCH_WINDOW (127 N + F), both whole numbers
-(F reads as 0 with frac_en low). It is a binary search from the top bit that keeps a band bit when the band is not
-faster than the target, so four windows find the fastest band not above the target. The band above it is always one
-of the four tried, and the counts of all of them are kept, so the check of the neighbouring band needs a fifth
-window only when the result is band 0, which is never tried. The band whose count lies nearest the target is then
-written to BAND. If its error exceeds 1/BAND_WINDOW of the target, the sequencer stops in FAILED with that band in
-BAND.
+Band codes rise with frequency. With C_I at V_mid, the pumps off and D = 4, the search counts one window of
+SEARCH_WINDOW cycles in each band that it tries. In PRESET the sequencer builds the ratio R = 127 N + F (F reads as 0
+with frac_en low) and the target T = SEARCH_WINDOW R. A count c is compared as S = 127 D c, so both are whole
+numbers. The rule is exact:
+
+1. The first trial is band 8, and found starts at 0.
+2. After each count, found takes the trial band if S <= T (the band is not faster than the target). The next trial
+   is found with the next lower bit set, down to bit 0, so four windows try bands 8, then 4 or 12, and so on.
+3. If found is still 0 after the fourth window (every trial was too fast), band 0 is counted in a fifth window.
+4. Every trial keeps its error |S - T|. The band with the smallest error is chosen, and an equal error keeps the
+   earlier trial. The band above the fastest band that is not too fast is always among the trials, so the neighbour
+   check needs no window of its own.
+5. The chosen band is written to BAND. If 16 times its error (BAND_WINDOW) exceeds T, the sequencer stops in FAILED
+   with that band in BAND.
+
+Every decision is registered. The count is latched into S on the cycle that the monitor presents it, as 128 D c - D c
+with one subtractor. On the next cycle T - S and S - T are registered, and on the one after the sign of T - S, the
+comparison with the best error and the next band are decided. The test of rule 5 takes one more cycle. A band
+therefore takes BAND_SETTLE + SEARCH_WINDOW + 3 cycles, and the search one more than four or five of these. T and the
+gain numerator are built in PRESET by one adder each, the numerator bit by bit over the 9 bits of GAIN_TARGET, so no
+clk_ref path holds more than one adder. SEARCH_WINDOW, BAND_WINDOW and OPEN_RATIO must stay powers of 2, because
+their products are wired as shifts.
 
 Gain calibration
 ----------------
@@ -319,11 +350,18 @@ GAIN_SETTLE cycles and then two windows of 128 cycles. The difference of the two
 with K_P I_P R_P in Hz. The design point K_P I_P R_P / (N + F/127) = 2 pi 0.56 MHz gives a target difference of
 4.50 (N + F/127), and the code is scaled in proportion:
 
-    code = round(GAIN_TARGET (127 N + F) / (2048 difference))
+    code = floor((GAIN_TARGET (127 N + F) + 1024 difference) / (2048 difference))
 
-GAIN_TARGET = round(2048 x CAL_CODE x 2 pi 0.56 MHz x 1.28 us / 127) = 363. The division is made by repeated
-addition, one step a cycle. A difference of 0 or less, or a code outside 1 to 15, stops the sequencer in FAILED with
-IP at CAL_CODE. Otherwise IP takes the code, cal_done is set and the loop is released.
+which is the rounded quotient GAIN_TARGET (127 N + F) / (2048 difference), halves rounded up. GAIN_TARGET =
+round(2048 x CAL_CODE x 2 pi 0.56 MHz x 1.28 us / 127) = 363. The difference is registered first, and the division
+is made by repeated addition over CODE_STEPS cycles, one trial code a cycle, whatever the result, so the scaling
+always takes CODE_STEPS + 3 cycles. A rounded 16 is taken as 15, the strongest code. A difference of 0 or less, or a
+rounded code of 0 or 17 and above, stops the sequencer in FAILED with IP at CAL_CODE. Otherwise IP takes the code,
+cal_done is set and the loop is released. model/calibration.py holds the same rule.
+
+At code 14 and 15 the difference is only 11 or 12 counts at 700 MHz, so one count moves the code by about 8 %. The
+count reads one or two low from the filter's settling loss, and a loop that needs code 14 or 15 then rounds to 16,
+which is why 16 is taken as 15 rather than refused.
 
 The design point is 0.56 MHz rather than the architecture's 0.6 MHz because the swing reads K_P as its secant at
 V_mid, 4 to 29 % below the slope there, while the loop runs at its lock point, where K_P can be up to 58 % above the
@@ -413,12 +451,16 @@ co-simulated library in ngspice and tests/test_logic_reset.py runs the reset ben
    * - testbench
      - what is checked
    * - tb_seq
-     - every state in both modes with their order, the bias wait before the search, searches that end below and above
-       the target and at band 0 and band 15, integer mode, codes 3, 5 and 8 from three pump gains, cal_fail with no
-       fitting band above and below the bank and with scaled codes of about 0.4 and 17, loop open with D = 4 after a failure,
-       the preset hold of 32 cycles from reset and after the bias wait, the modulator's lead of 8 cycles, BAND and IP
-       refused during the search and calibration, enable low, lock after release, watchdog lol with the reference
-       stopped, cal_up and cal_dn never together and never with loop_en
+     - every state in both modes with their order, the bias wait before the search, the length of the search and of
+       the scaling, searches that end below and above the target and at band 0 and band 15, integer mode, codes 3, 5
+       and 8 from three pump gains, every code from 1 to 15 and a rounded 16 taken as 15, each code equal to the rule
+       applied to the sequencer's own difference, cal_fail with no fitting band above and below the bank and with
+       scaled codes of about 0.4 and 19, loop open with D = 4 after a failure, the preset hold of 32 cycles from reset
+       and after the bias wait, the modulator's lead of 8 cycles, CTRL, NINT, FRAC, BAND and IP refused in every state
+       from PRESET to RELEASE and in a bias wait with start pending while the start runs on to the same band and
+       code, CTRL writes that clear start or enable taken and stopping the search and the calibration, words taken
+       and a restart after cal_fail, enable low, lock after release, watchdog lol with the reference stopped, cal_up
+       and cal_dn never together and never with loop_en
    * - tb_monitor
      - counts within one of the expected value at 412.5 MHz in windows of 128 cycles (528, no wrap) and 64 cycles,
        and at five other frequencies up to a count of 998
@@ -428,8 +470,10 @@ co-simulated library in ngspice and tests/test_logic_reset.py runs the reset ben
    * - tb_mash_dump
      - y and D equal tools/hkmash.py bit for bit over 131000 cycles for F = 1, 2, 64, 100, 37 and 126
    * - tb_regs
-     - reset values, accepted and refused NINT, FRAC, BAND and IP words, bad_word, read-only STATUS, pre_mid and
-       loop_en around a preset start, asynchronous reset
+     - reset values, accepted and refused NINT, FRAC, BAND and IP words, IP = 0 refused, F > 0 with N = 8 refused
+       in either order with frac_en low and high, a start refused on a forced N = 8 with F = 5, bad_word, read-only
+       STATUS, pre_mid and loop_en around a preset start, every word refused in the preset hold and a CTRL write
+       that clears start taken there, words taken and a restart after a failed search, asynchronous reset
    * - tb_lockdet
      - a loop 1 % slow or fast never locks, a healthy start locks without lol, a missing edge raises a sticky lol,
        start clears it, a removed reference raises lol, no watchdog lol before lock; in integer mode with the
@@ -443,6 +487,11 @@ exactly F/127 over it, y within -3 to 4, and no line of the spectrum more than 1
 (tools/hkmash.py line_excess_db, Hann segments of 2^15 cycles averaged over one period, lines from 10 kHz to
 50 MHz). The highest lines stood 2.1, 1.9, 2.8 and 1.2 dB above the floor. With the carry fed back in the first stage
 alone, the same measure gives 48.2, 36.2, 42.1 and 17.2 dB, at f_ref/127 (2 f_ref/127 for F = 2).
+
+Each new check of tb_seq and tb_regs has a deliberate bug in tests/cases/ that tests/test_logic_rtl.py applies to a
+copy of rtl/ and that the testbench named with it must fail: the failed state counted as busy, a rounded 16 ending in
+cal_fail, one more settle cycle a band (which also breaks the agreement with model/sequence.py), IP = 0 taken, N = 8
+checked on FRAC writes alone, NINT taken while busy, and a CTRL write that clears start refused while busy.
 
 On a scratch copy of lockdet whose windows ignore the probe's verdict, tb_lockdet in Icarus locked at all four
 standing lags and reported four failures. The copy is not kept.
