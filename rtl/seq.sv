@@ -302,7 +302,7 @@ module seq #(
                         else if (count_valid) begin
                             measure <= 1'b0;
                             stage <= 2'd1;
-                            scaled <= 20'(count) * 20'(127 * OPEN_RATIO);
+                            scaled <= ((20'(count) * 20'(OPEN_RATIO)) << 7) - 20'(count) * 20'(OPEN_RATIO);
                         end
                     end
 
