@@ -573,6 +573,7 @@ module tb_logic;
         read_result(found_band, found_code, failed);
         $display("compliance_band = %0d", found_band);
         $display("compliance_code = %0d", found_code);
+        $display("compliance_difference = %0d", dut.sequencer.difference);
         $display("compliance_released = %0d", loop_en === 1'b1 && !failed);
         $display("compliance_ratio_min = %0.4f", pumps.min_ratio);
         hold_locked(lock_limit, rose_at);
