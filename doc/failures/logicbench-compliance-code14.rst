@@ -8,10 +8,10 @@ GAIN_TARGET had moved to 0.56 MHz, so the case asked for a K_P 7 % higher than t
 passed. Once the bench took the crossover from the model's calibration (4440094), the run at tt left the loop open
 with IP at 5 (case_compliance = 0, 99.2 % of cp_p's current kept).
 
-Cause (inferred, not traced, because the run does not print the count difference): code 14 at the design point
-needs a count difference of 11.7 at code 5, so one count moves the scaled code by about 8 %, and a difference one or
-two counts low from the filter's settling loss takes the scaled code past 15, which the sequencer refuses.
+Cause: code 14 at the design point needs a count difference of 11.7 at code 5, so one count moves the scaled code by
+about 8 %. The calibration read 10 (printed as compliance_difference since commit b99b635), 1.7 counts low from the
+filter's settling loss, which rounds to 16, and the sequencer ended every rounded 16 in cal_fail.
 
-Fix: open. The proportional pump's steps are coarse at both ends of its range (review row N9); a finer pump, or a
-longer calibration window at high codes within the lock_time limit, would give the calibration the resolution it
-lacks. The case stays in as a listed miss (logic_compliance in the pending list).
+Fix: the sequencer takes a rounded 16 as 15, the strongest code, and fails only from a rounded 17. The case then
+chose code 15 for a linear 14.0 and locked (logic bench at tt, commit 8b4f1a1, case_compliance = 1). The coarse
+steps of the proportional pump at both ends of its range (review row N9) remain.
