@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIG := signoff/gonlane.toml
 PYTHON ?= python3
 
-.PHONY: all netlists cosim layout check loop signoff results sweep clean
+.PHONY: all netlists cosim layout check loop signoff results sweep timing clean
 
 all: netlists cosim layout loop
 
@@ -44,6 +44,10 @@ $(COSIM_LIB): $(COSIM_SOURCES)
 	cd build/cosim && ngspice vlnggen -- -j 1 -Wall --x-initial-edge --top-module gonlane_cosim $(COSIM_SOURCES:%=../../%) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -s build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
+
+# logic on sky130hd at ss, timed in OpenSTA; not part of CI
+timing:
+	tools/logic_timing.sh
 
 check: netlists cosim layout
 	$(PYTHON) -m pytest -q tests

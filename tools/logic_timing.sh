@@ -1,0 +1,41 @@
+#!/bin/bash
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+out=${TIMING_DIR:-$root/build/timing}
+liberty=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+
+for tool in yosys sta; do
+    command -v $tool > /dev/null || { echo "error: $tool is not on PATH"; exit 1; }
+done
+test -s "$liberty" || { echo "error: no Liberty at $liberty"; exit 1; }
+mkdir -p "$out"
+rm -f "$out"/gonlane_logic.v "$out"/sta.log "$out"/paths.rpt
+
+cd "$root"
+yosys -q -l "$out/yosys.log" -p "
+read_slang --top gonlane_logic $(ls rtl/*.sv | tr '\n' ' ')
+synth -top gonlane_logic -flatten
+dfflibmap -liberty $liberty
+abc -liberty $liberty
+opt_clean -purge
+stat -liberty $liberty
+write_verilog -noattr $out/gonlane_logic.v"
+test -s "$out/gonlane_logic.v" || { echo "error: no netlist"; exit 1; }
+
+TIMING_LIBERTY=$liberty TIMING_NETLIST=$out/gonlane_logic.v TIMING_REPORT=$out/paths.rpt \
+    sta -no_init -no_splash -exit tools/logic_timing.tcl > "$out/sta.log" 2>&1 || { cat "$out/sta.log"; exit 1; }
+
+# six figures, or the run fails
+figures=$(grep -E '^clk_(ref|div|div_open) (setup|hold)_slack_ns = -?[0-9.]+ at ' "$out/sta.log" || true)
+if [ "$(echo "$figures" | grep -c . || true)" != 6 ]; then
+    cat "$out/sta.log"
+    echo "error: the timing report lacks a clock's setup or hold slack"
+    exit 1
+fi
+if grep -qiE '^(error|warning: .*(not found|unknown))' "$out/sta.log"; then
+    cat "$out/sta.log"
+    echo "error: sta reported an error"
+    exit 1
+fi
+echo "$figures"

@@ -1,0 +1,72 @@
+read_liberty $::env(TIMING_LIBERTY)
+read_verilog $::env(TIMING_NETLIST)
+link_design gonlane_logic
+
+# clocks
+create_clock -name clk_ref -period 10.0 [get_ports clk_ref]
+create_clock -name clk_div -period 3.5 [get_ports clk_div]
+
+# While the loop is open the divider counts at D = 4, which at the fastest band
+# at ff gives a 2.0 ns clk_div. The modulator and the probe's divider side hold
+# still in that mode, so the open-loop clock times every other clk_div register.
+create_clock -name clk_div_open -period 2.0 -add [get_ports clk_div]
+set_clock_groups -physically_exclusive -group clk_div -group clk_div_open
+set_clock_groups -asynchronous -group clk_ref -group {clk_div clk_div_open}
+
+proc register_name {pin} {
+    set output [get_pins -quiet -of_objects [get_cells -of_objects $pin] -filter "direction == output"]
+    if {[llength $output] == 0} {
+        return [get_full_name $pin]
+    }
+    return [get_full_name [get_nets -of_objects [lindex $output 0]]]
+}
+
+proc registers_of {pattern} {
+    set drivers [get_pins -quiet -of_objects [get_nets -quiet $pattern] -filter "direction == output"]
+    return [get_cells -quiet -of_objects $drivers]
+}
+
+set registers {}
+foreach cell [all_registers -cells] {
+    dict set registers [get_full_name $cell] 1
+}
+
+set still {}
+foreach pattern {modulator.* lock_detector.step* lock_detector.late lock_detector.shift*
+                 lock_detector.ref_sample lock_detector.probe_* lock_detector.request_sync*} {
+    foreach cell [registers_of $pattern] {
+        if {[dict exists $registers [get_full_name $cell]]} {
+            lappend still $cell
+        }
+    }
+}
+set held [registers_of {modulator.run_meta modulator.run_sync modulator.running}]
+if {[llength $still] == 0 || [llength $held] != 3} {
+    puts "error: modulator and probe registers not found in the netlist"
+    exit 1
+}
+foreach cell $held {
+    set still [lsearch -all -inline -not -exact $still $cell]
+}
+set_false_path -from [get_clocks clk_div_open] -to $still
+set_false_path -from $still -to [get_clocks clk_div_open]
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# worst slack of every clock, both checks
+foreach clock {clk_ref clk_div clk_div_open} {
+    foreach {check delay} {setup max hold min} {
+        set ends [find_timing_paths -path_group $clock -path_delay $delay -group_path_count 1]
+        if {[llength $ends] != 1} {
+            puts "error: no $check path for $clock"
+            exit 1
+        }
+        set end [lindex $ends 0]
+        set endpoint [register_name [get_property $end endpoint]]
+        puts [format "%s %s_slack_ns = %.3f at %s" $clock $check [get_property $end slack] $endpoint]
+    }
+}
+
+report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -digits 3 > $::env(TIMING_REPORT)
+report_checks -path_delay min -group_path_count 3 -digits 3 >> $::env(TIMING_REPORT)
