@@ -13,11 +13,14 @@ mkdir -p "$out"
 rm -f "$out"/gonlane_logic.v "$out"/sta.log "$out"/paths.rpt
 
 cd "$root"
+# Each module is mapped on its own, because one ABC run over the whole logic
+# relaxes every path to the slowest one.
 yosys -q -l "$out/yosys.log" -p "
-read_slang --top gonlane_logic $(ls rtl/*.sv | tr '\n' ' ')
-synth -top gonlane_logic -flatten
+read_slang --keep-hierarchy --top gonlane_logic $(ls rtl/*.sv | tr '\n' ' ')
+synth -top gonlane_logic
 dfflibmap -liberty $liberty
-abc -liberty $liberty
+abc -liberty $liberty -script $root/tools/logic_timing.abc
+flatten
 opt_clean -purge
 stat -liberty $liberty
 write_verilog -noattr $out/gonlane_logic.v"
