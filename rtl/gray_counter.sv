@@ -12,20 +12,40 @@ module gray_counter #(
     // Only one bit of the Gray code moves per divider edge, so a sample caught
     // on an edge reads the old or the new count and is off by at most one.
 
-    // divider edge counter
-    logic [WIDTH-1:0] div_count;
-    logic [WIDTH-1:0] div_next;
-    logic [WIDTH-1:0] div_gray;
-
-    assign div_next = div_count + WIDTH'(1);
+    // The count's first stage toggles on every divider edge and clocks the
+    // stages above it on its falling edge, so they run at half the divider
+    // rate and keep up with the open-loop divider at D = 4. A second toggle
+    // in clk_div follows the lowest upper bit, so the lowest Gray bit is made
+    // in clk_div and the upper Gray bits in the toggle's own domain. Each
+    // divider edge moves exactly one of them.
+    logic             toggle;
+    logic             quarter;
+    logic             gray_lowest;
+    logic [WIDTH-2:0] upper;
+    logic [WIDTH-2:0] upper_next;
+    logic [WIDTH-2:0] gray_upper;
 
     always_ff @(posedge clk_div or negedge rst_div_n) begin
         if (!rst_div_n) begin
-            div_count <= '0;
-            div_gray <= '0;
+            toggle <= 1'b0;
+            quarter <= 1'b0;
+            gray_lowest <= 1'b0;
         end else begin
-            div_count <= div_next;
-            div_gray <= div_next ^ (div_next >> 1);
+            toggle <= !toggle;
+            quarter <= quarter ^ toggle;
+            gray_lowest <= !quarter;
+        end
+    end
+
+    assign upper_next = upper + (WIDTH - 1)'(1);
+
+    always_ff @(negedge toggle or negedge rst_div_n) begin
+        if (!rst_div_n) begin
+            upper <= '0;
+            gray_upper <= '0;
+        end else begin
+            upper <= upper_next;
+            gray_upper <= upper_next ^ (upper_next >> 1);
         end
     end
 
@@ -41,7 +61,7 @@ module gray_counter #(
             gray_meta <= '0;
             gray_sync <= '0;
         end else begin
-            gray_meta <= div_gray;
+            gray_meta <= {gray_upper, gray_lowest};
             gray_sync <= gray_meta;
         end
     end

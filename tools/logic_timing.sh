@@ -29,16 +29,22 @@ test -s "$out/gonlane_logic.v" || { echo "error: no netlist"; exit 1; }
 TIMING_LIBERTY=$liberty TIMING_NETLIST=$out/gonlane_logic.v TIMING_REPORT=$out/paths.rpt \
     sta -no_init -no_splash -exit tools/logic_timing.tcl > "$out/sta.log" 2>&1 || { cat "$out/sta.log"; exit 1; }
 
-# six figures, or the run fails
-figures=$(grep -E '^clk_(ref|div|div_open) (setup|hold)_slack_ns = -?[0-9.]+ at ' "$out/sta.log" || true)
-if [ "$(echo "$figures" | grep -c . || true)" != 6 ]; then
-    cat "$out/sta.log"
-    echo "error: the timing report lacks a clock's setup or hold slack"
-    exit 1
-fi
+# both figures of every clock, or the run fails
+figures=""
+for clock in clk_ref clk_div clk_div_open monitor_count monitor_count_open lockdet_count lockdet_count_open; do
+    for check in setup hold; do
+        line=$(grep -E "^$clock ${check}_slack_ns = -?[0-9]+\.[0-9]+ at [^ ]+$" "$out/sta.log" || true)
+        if [ "$(echo "$line" | grep -c .)" != 1 ]; then
+            cat "$out/sta.log"
+            echo "error: no single $check slack for $clock in the timing report"
+            exit 1
+        fi
+        figures+="$line"$'\n'
+    done
+done
 if grep -qiE '^(error|warning: .*(not found|unknown))' "$out/sta.log"; then
     cat "$out/sta.log"
     echo "error: sta reported an error"
     exit 1
 fi
-echo "$figures"
+printf "%s" "$figures"

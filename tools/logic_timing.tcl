@@ -10,8 +10,6 @@ create_clock -name clk_div -period 3.5 [get_ports clk_div]
 # at ff gives a 2.0 ns clk_div. The modulator and the probe's divider side hold
 # still in that mode, so the open-loop clock times every other clk_div register.
 create_clock -name clk_div_open -period 2.0 -add [get_ports clk_div]
-set_clock_groups -physically_exclusive -group clk_div -group clk_div_open
-set_clock_groups -asynchronous -group clk_ref -group {clk_div clk_div_open}
 
 proc register_name {pin} {
     set output [get_pins -quiet -of_objects [get_cells -of_objects $pin] -filter "direction == output"]
@@ -21,33 +19,57 @@ proc register_name {pin} {
     return [get_full_name [get_nets -of_objects [lindex $output 0]]]
 }
 
-proc registers_of {pattern} {
-    set drivers [get_pins -quiet -of_objects [get_nets -quiet $pattern] -filter "direction == output"]
-    return [get_cells -quiet -of_objects $drivers]
-}
-
 set registers {}
 foreach cell [all_registers -cells] {
     dict set registers [get_full_name $cell] 1
 }
 
-set still {}
-foreach pattern {modulator.* lock_detector.step* lock_detector.late lock_detector.shift*
-                 lock_detector.ref_sample lock_detector.probe_* lock_detector.request_sync*} {
-    foreach cell [registers_of $pattern] {
-        if {[dict exists $registers [get_full_name $cell]]} {
-            lappend still $cell
+proc registers_of {patterns} {
+    global registers
+    set found {}
+    foreach pattern $patterns {
+        set drivers [get_pins -quiet -of_objects [get_nets -quiet $pattern] -filter "direction == output"]
+        foreach cell [get_cells -quiet -of_objects $drivers] {
+            if {[dict exists $registers [get_full_name $cell]]} {
+                lappend found $cell
+            }
         }
     }
+    return $found
 }
+
+proc require {cells what} {
+    if {[llength $cells] == 0} {
+        puts "error: no registers of $what in the netlist"
+        exit 1
+    }
+}
+
+# Each Gray counter's upper stages run on the falling edge of its first
+# stage, at half the divider rate.
+set halves {}
+foreach {unit instance} {monitor frequency_monitor lockdet lock_detector} {
+    set toggle [registers_of $instance.edge_counter.toggle]
+    require $toggle "the $unit counter's first stage"
+    set source [get_pins -of_objects $toggle -filter "direction == output"]
+    create_generated_clock -name ${unit}_count -source [get_ports clk_div] -master_clock clk_div \
+        -divide_by 2 -add $source
+    create_generated_clock -name ${unit}_count_open -source [get_ports clk_div] -master_clock clk_div_open \
+        -divide_by 2 -add $source
+    lappend halves ${unit}_count ${unit}_count_open
+}
+set_clock_groups -physically_exclusive -group {clk_div monitor_count lockdet_count} \
+    -group {clk_div_open monitor_count_open lockdet_count_open}
+set_clock_groups -asynchronous -group clk_ref -group [concat clk_div clk_div_open $halves]
+
+set still [registers_of {modulator.* lock_detector.step* lock_detector.late lock_detector.shift*
+                         lock_detector.ref_sample lock_detector.probe_* lock_detector.request_sync*}]
 set held [registers_of {modulator.run_meta modulator.run_sync modulator.running}]
-if {[llength $still] == 0 || [llength $held] != 3} {
-    puts "error: modulator and probe registers not found in the netlist"
-    exit 1
-}
+require $held "the modulator's run synchroniser"
 foreach cell $held {
     set still [lsearch -all -inline -not -exact $still $cell]
 }
+require $still "the modulator and the probe"
 set_false_path -from [get_clocks clk_div_open] -to $still
 set_false_path -from $still -to [get_clocks clk_div_open]
 
@@ -55,7 +77,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # worst slack of every clock, both checks
-foreach clock {clk_ref clk_div clk_div_open} {
+foreach clock [concat clk_ref clk_div clk_div_open $halves] {
     foreach {check delay} {setup max hold min} {
         set ends [find_timing_paths -path_group $clock -path_delay $delay -group_path_count 1]
         if {[llength $ends] != 1} {
