@@ -278,6 +278,15 @@ its current, IP read 15 with the loop left open, and case_compliance read 0.
 With the bias wait cut to 16 reference cycles, the slow-bias search was 17.5
 counts off and case_slow_bias read 0. These copies are not kept.
 
+The testbench of commit b99b635 was also run with iverilog on the include files
+of the run above and the whole rtl/ of commit 3e31966, before the words were
+checked. case_word_ip_zero, case_word_nint_above, case_word_frac_above,
+case_word_stop and all five busy cases read 0, and case_word_restart read 1,
+because that logic already took words after cal_fail. The five busy cases share
+one start, so the NINT or CTRL word that the old logic took changed the search
+and failed all five. The compliance case read compliance_difference = 10 there
+too, ended in cal_fail and left IP at 5.
+
 Limits of the models
 --------------------
 
