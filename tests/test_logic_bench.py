@@ -42,7 +42,7 @@ def design_parameters(kp=100e6, ki=100e6, code_current=8e-6):
 
 COUNTS = {"bias_wait": 256, "preset_hold": 32, "band_settle": 4, "search_window": 64, "band_window": 16,
           "gain_settle": 32, "gain_window": 128, "gain_windows": 2, "cal_code": 5, "gain_target": 363,
-          "lock_window": 64, "lock_windows": 4, "ref_timeout": 16}
+          "lock_window": 64, "lock_windows": 4, "ref_timeout": 16, "code_steps": 17}
 
 
 def test_the_rtl_holds_every_constant_the_cases_need():
@@ -256,6 +256,16 @@ compliance_ratio_min = 0.99
 compliance_locked = 1
 divider_illegal = 0
 simulated_us = 135.5
+case_word_ip_zero = 1
+case_word_nint_above = 1
+case_word_frac_above = 1
+case_word_busy_ctrl = 1
+case_word_busy_nint = 1
+case_word_busy_frac = 0
+case_word_busy_band = 1
+case_word_busy_ip = 1
+case_word_stop = 1
+case_word_restart = 1
 """
 
 
@@ -271,6 +281,7 @@ def test_judge_reads_and_decides():
     assert result["case_compliance"] == 1
     assert result["compliance_expected_code"] == pytest.approx(bench.COMPLIANCE_CODE)
     assert 0.85 < result["nominal_bw_mhz"] < 1.1
+    assert all(result[name] == (0 if name == "case_word_busy_frac" else 1) for name in bench.WORD_CASES)
 
     # a code one step off passes, two steps off fails, as do a pump out of compliance and a wild spread code
     assert bench.judge(LOG.format(band=band).replace("compliance_code = 14", "compliance_code = 13"),
@@ -288,5 +299,7 @@ def test_judge_fails_on_a_missing_figure_or_a_bad_ratio():
     constants = COUNTS
     with pytest.raises(bench.spice.SimulationError):
         bench.judge(LOG.format(band=8).replace("no_band_flag = 1\n", ""), params, constants)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.judge(LOG.format(band=8).replace("case_word_stop = 1\n", ""), params, constants)
     with pytest.raises(bench.BenchError):
         bench.judge(LOG.format(band=8).replace("divider_illegal = 0", "divider_illegal = 3"), params, constants)
