@@ -238,6 +238,11 @@ testbench.
      - 1: band 11, code 3, counts within 0.30
      - 1, met
 
+The same command on commit cbc2ec8, whose Gray counters have a toggle first stage
+(``--out build/signoff/logic-word-cases-toggle-counters``), gave the same value
+for every figure of the table, printed compliance_difference = 10, and took 9.91
+CPU minutes (1.59 in the testbench).
+
 The searches chose band 9 at 600 MHz, band 11 at 700 MHz and band 12 at
 800 MHz, each with I_P code 3, and loop_en rose 1197 reference cycles after the
 start write at 600 and 700 MHz (1198 at 800 MHz), 24 more than before the
