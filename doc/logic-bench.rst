@@ -13,9 +13,12 @@ calibration cases with the loop formula of the architecture. Nothing is carried
 over from another bench or an earlier run.
 
 It is the command bench ``logic`` of signoff/gonlane.toml, run by
-``signoff sim signoff/gonlane.toml logic --corner tt_27C_1v80``. Its rows
-(monitor_count, reference_loss and no_band) sit at tt_27C_1v80 alone, because
-the testbench simulates no analog corner.
+``signoff sim signoff/gonlane.toml logic --corner tt_27C_1v80``. Its rows sit at
+tt_27C_1v80 alone, because the testbench simulates no analog corner. The
+specification's rows are monitor_count, reference_loss and no_band. Every case
+figure below is also a project row of signoff/gonlane.toml, named after the case
+with logic in place of case (case_word_stop is row logic_word_stop), with a
+minimum of 1, so a case that drops to 0 fails the run.
 
 Models
 ------
@@ -113,8 +116,30 @@ C_I to V_mid, where a cold start leaves it.
      - every band scaled until band 15 misses 800 MHz by 5 % at its top code and the rail, search at 800 MHz
      - cal_fail set, STATUS.cal_fail set and the loop left open (row no_band)
    * - case_illegal_word
-     - NINT written with 9 and 5, FRAC with 127, then start
+     - NINT written with 9 and 5, FRAC with 127, then start with enable low
      - the old values kept, bad_word set, and cleared by start
+   * - case_word_ip_zero
+     - IP written with 0
+     - IP keeps 5 and bad_word is set
+   * - case_word_nint_above
+     - FRAC = 100 at N = 7 with frac_en, then NINT = 8 (review E5)
+     - N keeps 7 and bad_word is set
+   * - case_word_frac_above
+     - NINT = 8 at F = 0 with frac_en, then FRAC = 5
+     - F keeps 0 and bad_word is set
+   * - case_word_busy_ctrl, case_word_busy_nint, case_word_busy_band, case_word_busy_frac, case_word_busy_ip
+     - a search at 700 MHz with one write in each of its parts: CTRL with frac_en added while the start waits for
+       the bias, NINT = 6 in PRESET, BAND = 2 in SEARCH, FRAC = 100 in GAIN_UP and IP = 1 in GAIN_DOWN (review D5)
+     - the register keeps its value, bad_word reads set after the CTRL, NINT and FRAC writes, and the start
+       releases with the band of the nominal search and a code within one step of its code, and locks
+   * - case_word_stop
+     - a search at 700 MHz whose CTRL is written with start cleared in SEARCH, started again and written with
+       enable cleared in GAIN_UP, then started once more (review E5)
+     - each CTRL write taken without bad_word, the sequencer idle with the loop open and the pump off, and the last
+       start released as the nominal search and locked
+   * - case_word_restart
+     - after the no-band case's cal_fail, NINT, BAND and IP written and the models restored, then start (review E5)
+     - the words taken without bad_word, and the start released as the nominal search and locked
    * - case_band_short
      - preset start into the 700 MHz band in integer mode, scaled so that vint at the supply with vprop at rest
        gives 1 % below 700 MHz (review R5 and N1)
@@ -147,14 +172,19 @@ The same lag over eight windows of the healthy 700 MHz lock is lock_700_lag_ns.
 Results
 -------
 
-The figures below come from ``signoff sim signoff/gonlane.toml logic --corner
-tt_27C_1v80`` on a clean copy of commit 00dd48a with the netlists made by
-``make netlists`` (schematics, models fitted at tt).
+The figures below come from ``signoff sim signoff/gonlane.toml logic -j 1 --out
+build/signoff/logic-word-cases`` on the files of commit 8b4f1a1 with the
+netlists made by ``make netlists`` (schematics, models fitted at tt).
 
-The run took 5.40 CPU minutes by the bench's own count (5.44 minutes of user and
-system time around ``signoff sim``), of which 0.58 went to the testbench, which
-simulated 169 us of the logic. The rest went to the block runs, mostly the
-sixteen ring runs. The bench's share of the CI budget is 6 CPU minutes.
+The run took 9.53 CPU minutes by the bench's own count (9.57 minutes of user and
+system time around ``signoff sim``) on a machine shared with seven other
+simulations, of which 1.60 went to the testbench, which simulated 220 us of the
+logic. The rest went to the block runs, mostly the sixteen ring runs. A run of
+the same bench with the testbench of commit 800da79, before the word cases, took
+8.30 CPU minutes (1.20 in the testbench, 170 us) on the same machine an hour
+earlier, so the word cases add about a third to the testbench. On a quiet machine
+the bench took 5.40 CPU minutes at commit 00dd48a, 0.58 of them in the
+testbench.
 
 .. list-table::
    :header-rows: 1
@@ -163,7 +193,7 @@ sixteen ring runs. The bench's share of the CI budget is 6 CPU minutes.
      - value
      - limit
    * - monitor_error_max
-     - 0.82 counts over 54 counts
+     - 0.82 counts
      - at most 1, met
    * - ref_loss_flag
      - 1
@@ -173,15 +203,24 @@ sixteen ring runs. The bench's share of the CI budget is 6 CPU minutes.
      - 1, met
    * - case_illegal_word
      - 1
-     - 1
+     - 1, met
+   * - case_word_ip_zero, case_word_nint_above, case_word_frac_above
+     - 1, 1, 1
+     - 1, met
+   * - case_word_busy_ctrl, case_word_busy_nint, case_word_busy_band, case_word_busy_frac, case_word_busy_ip
+     - 1, 1, 1, 1, 1
+     - 1, met
+   * - case_word_stop, case_word_restart
+     - 1, 1
+     - 1, met
    * - case_band_short
-     - 1: never locked, vint 1.796 V, vprop 60.6 mV above rest, lag 2.07 ns, 697.7 MHz in the second half
-     - 1
+     - 1: never locked, lag 2.07 ns, 697.7 MHz in the second half
+     - 1, met
    * - case_band_short_frac
-     - 0: locked after 1470 reference cycles, vint 1.796 V
+     - 0: locked after 1470 reference cycles
      - 1, missed
    * - slight_locked_cycles
-     - -1 (never locked), vint 1.791 V, lag 1.50 ns
+     - -1 (never locked), lag 1.50 ns
      - none
    * - reach_locked_cycles
      - -1 (never locked), mean 678.3 MHz
@@ -191,55 +230,51 @@ sixteen ring runs. The bench's share of the CI budget is 6 CPU minutes.
      - none
    * - case_spread
      - 1: code 2, 0.85 MHz, 56.0 degrees
-     - 1
+     - 1, met
    * - case_compliance
-     - 0 in the run of 4440094: the loop was not released and IP stayed at 5 (99.2 % of the current kept); 1 in
-       the run of 00dd48a, code 14 for 14.0
-     - 1, missed
+     - 1: code 15 for a linear 14.0, 99.2 % of cp_p's current kept, locked
+     - 1, met
    * - case_slow_bias
-     - 1: band 11, code 3, counts within 0.70
-     - 1
+     - 1: band 11, code 3, counts within 0.30
+     - 1, met
+
+The same command on commit cbc2ec8, whose Gray counters have a toggle first stage
+(``--out build/signoff/logic-word-cases-toggle-counters``), gave the same value
+for every figure of the table, printed compliance_difference = 10, and took 9.91
+CPU minutes (1.59 in the testbench).
 
 The searches chose band 9 at 600 MHz, band 11 at 700 MHz and band 12 at
-800 MHz, each with I_P code 3, and loop_en rose 1173 reference cycles after the
-start write. At band 11 and code 3 the loop formula gives 0.97 MHz and 61.1
-degrees. The 700 MHz loop locked 3.8 us after release. With the models of an
-earlier run, the detector without the probe locked it one lock window sooner.
-The bias settled 1.09 us after the start of the
-supply ramp, and the preset's time constant was 24 ns.
+800 MHz, each with I_P code 3, and loop_en rose 1197 reference cycles after the
+start write at 600 and 700 MHz (1198 at 800 MHz), 24 more than before the
+decisions were registered. At band 11 and code 3 the loop formula gives 0.97 MHz
+and 61.1 degrees. The 700 MHz loop locked 380 reference cycles after release.
+The bias settled 1.09 us after the start of the supply ramp, and the preset's
+time constant was 24 ns.
 
-In integer mode the band-short case now passes. The band 1 % short still drives
-vint to the rail and holds 700 MHz through the proportional path, with the
-divider edge 2.07 ns behind the reference edge, and the lock detector's phase
-probe rejects every window because the lag exceeds one VCO period. With the
-models of an earlier run of this bench, the lock detector without the probe
-locked the same case after 1278 reference cycles. The band 0.3 % short, with a
-lag of 1.50 ns, is rejected too, though only 0.07 ns beyond one VCO period
-(1.43 ns). A band so slightly short that its lag stays under one VCO period
-would lock.
+In integer mode the band 1 % short drives vint to the rail and holds 700 MHz
+through the proportional path, with the divider edge 2.07 ns behind the
+reference edge, and the lock detector's phase probe rejects every window because
+the lag exceeds one VCO period. The band 0.3 % short, with a lag of 1.50 ns, is
+rejected too, though only 0.07 ns beyond one VCO period (1.43 ns). A band so
+slightly short that its lag stays under one VCO period would lock.
 
-Up to commit 00dd48a the bench computed its expected codes for a 0.6 MHz
-design crossover while the sequencer's GAIN_TARGET had moved to 0.56 MHz, so the
-compliance case asked for a K_P 7 % higher than the one that calls for code 14,
-and the calibration's settling loss, about as large, made up the difference.
-Since 4440094 the bench takes the crossover from the model's calibration. In
-its run at tt (same command, otherwise the same figures to two digits) the
-compliance case asked for code 14 at the true design point and the loop stayed
-open with IP at 5. Code 14 at the design point needs a count difference of only
-11.7 at code 5, so one count moves the scaled code by about 8 %, and a
-difference one or two counts low (the settling loss) takes the scaled code past
-15. The run did not print the difference, so that cause is inferred, not traced.
-The case is a listed miss, and the review row N9 gives the fix, a finer
-proportional pump.
+The compliance case asks for code 14 at the design point. The calibration read a
+count difference of 10 where 11.7 gives code 14, so the rounded code was 16, which
+the sequencer now takes as 15. Before, a rounded 16 ended in cal_fail and the case
+read 0 (the note "Compliance case left the loop open at code 14" in
+doc/failures). The difference was read from compliance_difference, which the
+testbench of commit b99b635 prints, run with iverilog on the include files of the
+run above. The case passes within its one-step tolerance, and a finer
+proportional pump (review row N9) would still centre such loops better.
 
 The fractional case is a listed miss. The probe is not applied in fractional
 mode, and the band 1 % short of 729.1 MHz locks. The note "A band 1 % short is
 reported locked" in doc/failures gives the cause and what a fix needs.
 
 The fault tests/faults/logic_monitor_window.patch closes every monitor window one
-reference cycle early. On a patched copy of the same tree, the same command
-read monitor_error_max = 3.55 counts, so monitor_count fails where the clean
-copy passes. Its [[fault]] entry in signoff/gonlane.toml names that row.
+reference cycle early. On a patched copy at commit 00dd48a the same command read
+monitor_error_max = 3.55 counts, so monitor_count fails where the clean copy
+passes. Its [[fault]] entry in signoff/gonlane.toml names that row.
 
 Two cases were also run against scratch copies of the logic, with the models of
 an earlier tt_27C_1v80 run of this bench, to see that they can fail. With the
@@ -247,6 +282,15 @@ calibration at code 15 (CAL_CODE 15, GAIN_TARGET 1167), cp_p kept only 86 % of
 its current, IP read 15 with the loop left open, and case_compliance read 0.
 With the bias wait cut to 16 reference cycles, the slow-bias search was 17.5
 counts off and case_slow_bias read 0. These copies are not kept.
+
+The testbench of commit b99b635 was also run with iverilog on the include files
+of the run above and the whole rtl/ of commit 3e31966, before the words were
+checked. case_word_ip_zero, case_word_nint_above, case_word_frac_above,
+case_word_stop and all five busy cases read 0, and case_word_restart read 1,
+because that logic already took words after cal_fail. The five busy cases share
+one start, so the NINT or CTRL word that the old logic took changed the search
+and failed all five. The compliance case read compliance_difference = 10 there
+too, ended in cal_fail and left IP at 5.
 
 Limits of the models
 --------------------

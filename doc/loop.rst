@@ -13,9 +13,9 @@ Presets
 
 The bench takes its presets from runs that it makes itself at the corner.
 
-1. Band. Coarse ring runs (ring8 alone, vint at 0.4 V, vdd/2 and vdd - 0.4 V) walk from band 8 toward the target
-   until the band whose frequency at V_mid lies nearest the target is found, which is the band that the search
-   leaves.
+1. Band. The band search of the logic is repeated on ring runs of one point each (ring8 alone, vint and vprop at
+   V_mid) by model/bandwalk.py, the one band walk of the settling bench and the model as well (section Band
+   search of the Settling bench document). The loop bench therefore judges the band that the settling run locks.
 2. Block figures. The model's measure_blocks gives the pumps, the fitted filter and that band's tuning curve. The
    lock voltage is where the curve reaches the target with vprop at the filter reference, and the I_P code is the
    one that the gain calibration chooses (model.calibrated_code). The model's offset run (model_offsets) then
@@ -337,8 +337,8 @@ the ring at -184 ppm against +242 ppm at 27 ps, so 40 ps was not taken.
 Earlier runs
 ------------
 
-The bench before the move of C_I (commit 84d1042 at tt, 02ae9e5 at ss and ff, 20 ps step, run folders
-build/signoff/lead-loop-tt_27C_1v80, lead-loop3-ss and lead-loop3-ff) met lock_count and lock_sign at every corner,
+The bench before the move of C_I (commit 84d1042 at tt, 02ae9e5 at ss and ff, 20 ps step, each run as
+``signoff sim signoff/gonlane.toml loop --corner CORNER -j 1`` at that commit) met lock_count and lock_sign at every corner,
 read 65.0 ps, 75.2 ppm and 4.28 mW at tt, and gave model_error_pct of 26.1 % at tt, 8.9 % at ss and 16.1 % at ff
 with a model that started from its own lock (failure note "Model started from another state than the transistor
 loop"). It took 34, 8.6 and 11.5 CPU minutes.

@@ -108,16 +108,23 @@ def test_band_walk_from_a_slow_reset_band(monkeypatch):
     table = {band: (250e6 * 1.11 ** band, 300e6 * 1.11 ** band) for band in range(16)}
     frequencies, _ = stand_in_ring(table)
     monkeypatch.setattr(ring, "band_frequencies", frequencies)
-    assert list(measure.band_walk(StandInCorner())) == list(range(6, 13))
+    # band 4 is the search's second trial for 600 MHz, band 8 being too fast
+    assert list(measure.band_walk(StandInCorner())) == [4] + list(range(6, 13))
 
 
 @pytest.mark.parametrize("order", [(3, 4, 5), (5, 4, 3), (4, 5, 3)])
 def test_search_takes_the_nearest_held_frequency(order):
-    held = {3: 640e6, 4: 705e6, 5: 780e6}
-    held = {band: held[band] for band in order}
+    held = {band: 705e6 * 1.1 ** (band - 4) for band in range(16)}
+    held.update({2: 550e6, 3: 640e6, 4: 705e6, 5: 780e6})
+    held = {band: held[band] for band in order} | held
     assert measure.search_band(held, 700e6) == 4
     assert measure.search_band(held, 760e6) == 5
     assert measure.search_band(held, 600e6) == 3
+
+
+def test_search_needs_every_band_that_it_tries():
+    with pytest.raises(SimulationError):
+        measure.search_band({3: 640e6, 4: 705e6, 5: 780e6}, 700e6)
     with pytest.raises(SimulationError):
         measure.search_band({}, 700e6)
 
@@ -246,11 +253,26 @@ def test_step_response_from_a_frequency_error(blocks_at, start):
     assert abs(moved[-1]) < 1e-3 * abs(start) / 100e6
 
 
-def test_step_response_without_a_frequency_error_is_unchanged(blocks_at):
+def test_step_response_without_a_frequency_error_follows_the_step(blocks_at):
     found = blocks_at()
-    _, plain, _ = measure.step_response(found, 9, 3, 7, 0, 300e-12, 600)
-    _, zero, _ = measure.step_response(found, 9, 3, 7, 0, 300e-12, 600, frequency_error=0.0)
-    assert np.array_equal(plain, zero)
+    found.pumps = dict(found.pumps, ip_up=40e-6, ip_dn=40e-6, ii_up=2e-6, ii_dn=2e-6)
+    _, rest, _ = measure.step_response(found, 9, 3, 7, 0, 0.0, 2000)
+    _, late, _ = measure.step_response(found, 9, 3, 7, 0, 300e-12, 2000)
+    _, later, _ = measure.step_response(found, 9, 3, 7, 0, 600e-12, 2000, frequency_error=0.0)
+    _, early, _ = measure.step_response(found, 9, 3, 7, 0, -300e-12, 2000, frequency_error=0.0)
+
+    # with no step and no frequency error the settled loop stays where it is
+    assert np.ptp(rest) < 1e-15
+    moved = late - rest
+    assert moved[0] == pytest.approx(-300e-12, rel=1e-6)
+
+    # matched pumps keep the loop linear in the step and its sign, within the curve's bend
+    assert np.allclose(later - rest, 2 * moved, rtol=0, atol=6e-13)
+    assert np.allclose(early - rest, -moved, rtol=0, atol=6e-13)
+
+    # a phase step leaves the frequency where it was, so C_I gives back all it took
+    assert abs(moved.sum()) < 1e-6 * np.abs(moved).sum()
+    assert abs(moved[-1]) < 1e-6 * 300e-12
 
 
 def test_fractional_step_response_removes_the_modulator_phase(blocks_at):
