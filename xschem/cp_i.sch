@@ -98,12 +98,12 @@ C {lab_pin.sym} 1680 640 0 0 {name=l313 lab=dum}
 C {lab_pin.sym} 1720 670 0 1 {name=l314 lab=tl}
 C {lab_pin.sym} 1720 640 0 1 {name=l315 lab=vss}
 T {matches MB1} 1740 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 740 0 0 {name=MB5 L=20 W=17 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 740 0 0 {name=MB5 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 710 0 1 {name=l316 lab=tl}
 C {lab_pin.sym} 1380 740 0 0 {name=l317 lab=vbn}
 C {lab_pin.sym} 1420 770 0 1 {name=l318 lab=vss}
 C {lab_pin.sym} 1420 740 0 1 {name=l319 lab=vss}
-T {copy of MNS, 2 uA tail} 1440 760 0 0 0.2 0.2 {}
+T {1.6 to 1.9 uA tail from vbn, with 2 um2 of gate, because an L = 20 copy of MNS in triode at start-up pulled vbn 30 mV high through its gate} 1440 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 740 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1700 710 0 1 {name=l320 lab=dum}
 C {lab_pin.sym} 1700 770 0 1 {name=l321 lab=vss}
