@@ -52,7 +52,12 @@ out, so that the source drains do not jump when the switches move.
 cp_i has one source and one sink of 2 uA. They and their mirrors have long
 channels (L = 8 for the PMOS, L = 20 for the NMOS) for matching under mismatch,
 and MPN is made 1.7 % narrower than MPS, which centres the UP/DN error over the
-range of vint (failure note "Pump matching under device mismatch").
+range of vint (failure note "Pump matching under device mismatch"). Its
+follower has a tail of about 2 uA from vbn and 0.1 pF on dum. The tail device
+(MB5) is short and narrow, L = 1 and W = 2, because the L = 20 copy of MNS that
+it replaced coupled enough charge onto vbn, when the follower started far from
+vint, to unbalance the sink for hundreds of nanoseconds (failure note "cp_i
+sink bias pulled high by the follower tail").
 
 cp_p has four binary-weighted groups of 8 uA units for the code bits. Every
 group has its gate wired to ibias or vbn and is switched at its drain by a
@@ -309,6 +314,54 @@ is set by cp_i, whose net charge must be zero in lock. At 2 uA, 0.1 fC of switch
 charge a cycle is already 50 ps. It grew from 30 ps to 51 ps at tt with the
 wider drains of the long-channel cp_i, and with the present filter it settles
 at 48 ps at tt (section Run time).
+
+cp_i from a start far from lock
+-------------------------------
+
+The loop bench starts cp_i from an operating point with vint at 0.07 V and
+then sets vint to the lock voltage, as a preset of C_I from a low vint does in
+the product. Its ten counted cycles at ss_125C_1v71 read cp_i's net charge from
+the ``i_cp_i`` column of loop.dat, from the release to the tenth counted
+reference edge. The linear figure is 2.4 uA, the model's charge gain of cp_i,
+times the sum of the run's own detector errors over those cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - MB5
+     - cp_i charge (fC)
+     - Linear figure (fC)
+     - lock_sign
+     - model_agreement (%)
+     - CPU minutes
+   * - 3e31966
+     - L = 20, W = 17
+     - -0.90
+     - +8.88
+     - 0
+     - 2.76
+     - 10.2
+   * - 0763db7
+     - L = 1, W = 2
+     - +5.31
+     - +8.80
+     - 0
+     - 3.72
+     - 10.4
+
+Both rows come from ``signoff sim signoff/gonlane.toml loop --corner
+ss_125C_1v71 -j 1 --out build/signoff/loop-ss-cpi-charge-before`` (and
+``-after``), with the CPU time from ``/usr/bin/time``. The lock_sign of these
+runs judges the sum of both pumps, so it read 0 before the fix as well. After
+the fix cp_i gives 60 % of the linear figure. Its charge in each cycle follows
+1.98 uA, the pump's DC current at ss, for errors of 0.1 to 1.4 ns, and the
+static offset takes 0.15 fC a cycle, which together bring the figure to about
+5.8 fC. The loop deck's start leaves cp_i a further 0.3 to 0.5 fC short: a
+replay of the run's edges into cp_i alone gives 5.45 fC from the loop deck's
+starting values and 5.74 fC from cp_i's own operating point (``python3
+tools/cp_i_replay.py`` on the run's folder, failure note "cp_i sink bias pulled
+high by the follower tail").
 
 Run time
 --------
