@@ -363,6 +363,32 @@ starting values and 5.74 fC from cp_i's own operating point (``python3
 tools/cp_i_replay.py`` on the run's folder, failure note "cp_i sink bias pulled
 high by the follower tail").
 
+Every row that reads cp_i was run again on the changed circuit (commit 0763db7,
+one job each, CPU minutes from ``/usr/bin/time``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Figures
+     - CPU minutes
+   * - ``signoff sim signoff/gonlane.toml pump_match -j 1 --out build/signoff/pump-match-cpi-tail``
+     - cp_i_mismatch_pct 1.97 % to 3.51 % over ten samples at tt (sample 8 worst)
+     - 0.2
+   * - ``signoff sim signoff/gonlane.toml pump --corner ss_125C_1v71 -j 1 --out build/signoff/pump-ss-cpi-tail``
+     - ref_spur_dbc -101.2, static_offset_ps 34.6, ii_ua 1.983, replay_charge_ratio_i 0.969,
+       replay_still_charge_fc_i -0.140
+     - about 5.3 (wall time of the nominal case; the run was stopped in its mismatch samples)
+   * - ``signoff sim signoff/gonlane.toml model --corner tt_27C_1v80 -j 1 --samples 0 --out build/signoff/model-tt-cpi-fix``
+     - bw_min_mhz 0.963, bw_max_mhz 1.204, pm_min_deg 54.97, jitter_rms_ps 12.87, lock_time_us 15.66
+     - 12.6
+   * - ``signoff sim signoff/gonlane.toml model --corner ss_125C_1v71 -j 1 --samples 0 --out build/signoff/model-ss-cpi-fix``
+     - bw_min_mhz 1.148, bw_max_mhz 1.581, pm_min_deg 52.88, lock_time_us 15.65
+     - 8.1
+
+Each row met its limit, and the model's figures equal those of the results table
+before the change to the last printed digit but one.
+
 Run time
 --------
 
