@@ -386,8 +386,10 @@ one job each, CPU minutes from ``/usr/bin/time``):
      - bw_min_mhz 1.148, bw_max_mhz 1.581, pm_min_deg 52.88, lock_time_us 15.65
      - 8.1
 
-Each row met its limit, and the model's figures equal those of the results table
-before the change to the last printed digit but one.
+Each row met its limit. The model's figures agree with the results table of the
+circuit before the change (jitter 12.86 ps, phase margin 55.0 and 52.9 degrees,
+bandwidth_high 1.204 and 1.581 MHz at tt and ss) to the digits printed there,
+jitter aside, which moved by 0.01 ps.
 
 Run time
 --------
