@@ -391,6 +391,17 @@ circuit before the change (jitter 12.86 ps, phase margin 55.0 and 52.9 degrees,
 bandwidth_high 1.204 and 1.581 MHz at tt and ss) to the digits printed there,
 jitter aside, which moved by 0.01 ps.
 
+The planted fault circuit_model_cpi_source_length draws MPS at L = 2 with its
+L = 8 width, so cp_i's UP current is several times its DN current and the
+model's integral path gains as much. It is judged on the row jitter, which is
+judged at tt_27C_1v80 alone, so the fault check reruns one model run (phase
+margin or fractional spur would rerun the model at all three corners). On a copy
+of the tree at commit af6c503 with the patch applied (``make netlists cosim``,
+then ``signoff sim signoff/gonlane.toml model --corner tt_27C_1v80 -j 1
+--samples 0``), the model gave jitter_rms_ps 72.65 against 12.87 without it,
+pm_min_deg 37.12 against 54.97 and frac_spur_dbc -18.56 against -63.96, and the
+run took 13.5 CPU minutes.
+
 Run time
 --------
 
