@@ -396,7 +396,7 @@ L = 8 width, so cp_i's UP current is several times its DN current and the
 model's integral path gains as much. It is judged on the row jitter, which is
 judged at tt_27C_1v80 alone, so the fault check reruns one model run (phase
 margin or fractional spur would rerun the model at all three corners). On a copy
-of the tree at commit af6c503 with the patch applied (``make netlists cosim``,
+of the tree at commit 797e099 with the patch applied (``make netlists cosim``,
 then ``signoff sim signoff/gonlane.toml model --corner tt_27C_1v80 -j 1
 --samples 0``), the model gave jitter_rms_ps 72.65 against 12.87 without it,
 pm_min_deg 37.12 against 54.97 and frac_spur_dbc -18.56 against -63.96, and the
