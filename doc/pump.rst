@@ -319,8 +319,8 @@ cp_i from a start far from lock
 -------------------------------
 
 The loop bench starts cp_i from an operating point with vint at 0.07 V and
-then sets vint to the lock voltage, as a preset of C_I from a low vint does in
-the product. Its ten counted cycles at ss_125C_1v71 read cp_i's net charge from
+then sets vint to the lock voltage, much as a preset of C_I from a low vint
+would in the product. Its ten counted cycles at ss_125C_1v71 read cp_i's net charge from
 the ``i_cp_i`` column of loop.dat, from the release to the tenth counted
 reference edge. The linear figure is 2.4 uA, the model's charge gain of cp_i,
 times the sum of the run's own detector errors over those cycles.
@@ -381,7 +381,7 @@ one job each, CPU minutes from ``/usr/bin/time``):
      - about 5.3 (wall time of the nominal case; the run was stopped in its mismatch samples)
    * - ``signoff sim signoff/gonlane.toml model --corner tt_27C_1v80 -j 1 --samples 0 --out build/signoff/model-tt-cpi-fix``
      - bw_min_mhz 0.963, bw_max_mhz 1.204, pm_min_deg 54.97, jitter_rms_ps 12.87, lock_time_us 15.66
-     - 12.6
+     - 12.7
    * - ``signoff sim signoff/gonlane.toml model --corner ss_125C_1v71 -j 1 --samples 0 --out build/signoff/model-ss-cpi-fix``
      - bw_min_mhz 1.148, bw_max_mhz 1.581, pm_min_deg 52.88, lock_time_us 15.65
      - 8.1
