@@ -83,57 +83,81 @@ vdd and r4 at 0 V. The runs with the logic give every node of the IP and the lan
 Forms and figures
 -----------------
 
-At tt_27C_1v80 the main run settles for 2.0 us after the step (the whole run). At ss_125C_1v71 and ff_n40C_1v89 it
-runs ten reference cycles after the step. `python3 benches/loop.py --settle 6e-6` runs the whole form at any corner
-for the given time. It is meant for the sweep at ss and ff until the lock flag rises, which needs at least 3.2 us
-after the release, and is not part of CI. `--step` sets the largest time step of the runs with the logic (27 ps
-by default).
+At every corner, tt_27C_1v80 included, the main run goes on for ten reference cycles after the step. This is the
+short run of the specification's two-run form, and rows lock_count, lock_sign, model_agreement and power read it.
+The settling bench gives lock_typical and lock_typical_frequency at tt, because a whole transistor run that
+raises the lock flag takes over 30 CPU minutes.
+
+``python3 benches/loop.py --whole`` is the whole run, which ``make sweep`` makes at each corner outside CI. It
+first runs 400 reference cycles (4.0 us) after the step. The lock flag rises five 64-cycle windows after the
+release at the earliest (3.19 us after the step), so 4.0 us leaves room for the flag and a settled 0.5 us
+window after it. The run counts as settled (settled = 1) when the flag has risen before the last 0.5 us and stays
+high to the end, and every 8-cycle mean of the corrected error inside that window lies within 200 ps. A run
+that does not show both is made again for 700 cycles (7.0 us), and the figures of that run are printed with
+settled as it finds it. The length is a count of reference cycles, never a time limit. ``--step`` sets the
+largest time step of the runs with the logic (27 ps by default).
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - corners
+     - form
      - definition
    * - wrong_counts
-     - all
+     - both
      - divider cycles from the first register write on whose fvco edge count differs from D read from the logic's
-       d bits, at the divider's latency, with no tolerance
+       d bits, at the divider's latency, with no tolerance (row lock_count)
    * - wrong_signs
-     - all
-     - of the net charge of cp_i and cp_p and the change of the oscillator frequency over the first ten reference
-       cycles after the step, the number whose sign does not reduce the starting error (0 to 2)
+     - both
+     - of cp_i's net charge, cp_p's net charge and the oscillator's frequency change over the first ten reference
+       cycles after the step, the number whose sign does not reduce the starting error, 0 to 3 (row lock_sign)
+   * - power_mw
+     - both
+     - mean supply power of vdda and vddd from the release to the end of the ten cycles (row power at tt)
    * - model_error_pct
-     - all
-     - largest difference of the model's response from the run's own start (below) and the transistors' corrected
-       error at each reference edge of the run, in % of the 300 ps step
-   * - phase_error_ps, phase_error_raw_ps, freq_error_ppm, power_mw, lock_detect, settle_us
-     - tt (whole run)
-     - lock figures over the last microsecond, as in the lock rows
-   * - start_error_ps, start_frequency_error_ppm, open_loop_error_ps, charge_fc, frequency_change_ppm
-     - all
-     - the corrected error at the first edge, the oscillator's frequency between the release and the first edge
-       that the detector sees, the starting error that wrong_signs judges against, and the two signed quantities
-       that it judges (the frequency change is the mean over the ten cycles less the starting frequency)
-   * - held_frequency_error_ppm, vint_preset_v, vint_start_v
-     - all
-     - the oscillator's error over the last 40 ns of the hold in the main run, the lock voltage from the curve, and
-       C_I's start after the move by the held frequency
+     - both
+     - the model's response against the run's (row model_agreement, section Model comparison)
+   * - charge_i_fc, charge_p_fc, frequency_change_ppm
+     - both
+     - the three quantities that wrong_signs judges
+   * - start_error_ps, open_loop_error_ps, held_frequency_error_ppm
+     - both
+     - the corrected error at the first edge, the starting error that wrong_signs judges against, and the
+       oscillator's error over the last 40 ns of the hold
+   * - phase_error_ps, phase_error_raw_ps, freq_error_ppm, locked_power_mw
+     - whole
+     - lock figures over the last 0.5 us, measured as in the lock rows, and the mean power there
+   * - lock_detect, lock_rise_us, settle_us, settled, whole_cycles
+     - whole
+     - 1 if the lock flag rose and stayed high, when it last rose after the step (-1 if low at the end), the last
+       8-cycle mean above 200 ps, whether the run shows the loop settled, and the length of the run printed
    * - balance_i_ps, balance_p_ps
-     - tt (whole run)
+     - whole
      - detector error at which each pump's net charge is zero in the run itself (positive when the divider
-       lags), a straight-line fit of each reference cycle's charge against its raw error, printed for comparison
+       lags), a straight-line fit of each reference cycle's charge against its raw error
    * - model_charge_i_fc, model_gain_i_ua, model_balance_i_ps (and _p)
-     - all
+     - both
      - each pump's charge a cycle at zero error, charge gain and balance point from the model's offset run
+   * - band_preset, ip_code, vint_preset_v, vint_start_v, cpu_minutes
+     - both
+     - the presets, C_I's start after the move by the held frequency, and the CPU time of the simulations
 
-The sign checks use the first ten cycles at every corner, because over a whole settling run the net charge of a
-type-II loop after a phase step returns to zero. The starting error that they judge against is the mean error that
-the detector would see over those cycles with no correction, the phase step less the drift that the starting
-frequency error gives, so that a start with a large frequency error is judged by the correction that it needs. The
-pump currents are the drain currents of each pump's output switches, saved from the transistors (an NMOS id is the
-current into its drain and a PMOS id the current out of it). The starting frequency is taken between the release and
-the first detector edge that the detector can see.
+Sign checks
+-----------
+
+The sign checks use the first ten cycles, because over a whole settling run the net charge of a type-II loop after
+a phase step returns to zero. Each pump's net charge is judged on its own. A check of their sum missed cp_i with
+its UP and DN swapped at ss, where cp_p's +66.5 fC hid cp_i's -17.5 fC (review row D8). The pump currents are
+the drain currents of each pump's output switches, saved from the transistors (an NMOS id is the current into
+its drain and a PMOS id the current out of it).
+
+Both frequencies are straight-line fits of the oscillator's edge times, over the last 40 ns of the hold (the
+starting frequency, where C_I and vprop stand still) and over the ten cycles. A reading over the 3 to 5 periods
+between the release and the first detector edge scattered by -296 ppm at ss and -612 ppm at ff with the 27 ps
+step, where the fit of the hold read +0.6 and +4.1 ppm. The starting error is the mean that the detector would
+see over the ten cycles with no correction, the phase step less the drift that the starting frequency error
+gives, so that a start with a large frequency error is judged by the correction that it needs. A late divider
+(positive error) needs UP charge from each pump and a faster oscillator, and a zero counts as wrong.
 
 Model comparison
 ----------------
@@ -153,15 +177,14 @@ either was 26.1 % away at tt (failure note "Model started from another state tha
 Run length and time step
 ------------------------
 
-The whole run at tt shows how soon the corrected error settles (8-cycle mean, run loop-tt1). It falls from 300 ps to
-71 ps at 0.47 us, dips to 27 to 33 ps around 0.9 us, and then rises with the loop zero's time constant toward cp_i's
-balance point of 77 ps: 32 ps at 1.07 us, 54 ps at 1.47 us, 73 ps at 1.97 us. A loop model given the same start
-and that balance point reached 76 to 78 ps from 2.4 us. The last microsecond of the 2.0 us
-run therefore lies on the slow tail, not in a settled part. Its phase_error_ps of 73.7 ps is within 5 ps of the
-settled value, and its freq_error_ppm of 48 ppm is the tail's own drift, which a longer run would lower. A shorter
-run would move the last microsecond onto the dip (the mean frequency over 0.5 to 1.5 us is -6 ppm), where the
-frequency figure would no longer show the tail, so the run stays at 2.0 us. A start aligned at the balance point
-instead of at zero would settle within about 1.2 us, but the balance point is known only after the run.
+Up to commit 3e31966 CI ran the whole loop at tt for 2.0 us after the step. That run (run loop-tt1) shows how
+soon the corrected error settles (8-cycle mean). It falls from 300 ps to 71 ps at 0.47 us, dips to 27 to 33 ps
+around 0.9 us, and then rises with the loop zero's time constant toward cp_i's balance point of 77 ps: 32 ps at
+1.07 us, 54 ps at 1.47 us, 73 ps at 1.97 us. A loop model given the same start and that balance point reached 76
+to 78 ps from 2.4 us. The last microsecond of the 2.0 us run therefore lay on the slow tail, and its freq_error_ppm
+of 48 ppm was the tail's own drift. The lock detector needs a priming window and four 64-cycle windows (3.19 us),
+so that run printed lock_detect 0 (review row D7). The whole run now goes on until the flag has risen and the
+last 0.5 us has settled (section Forms and figures), outside CI.
 
 The runs with the logic use a largest time step of 27 ps, 50 steps of the 1.37 ns output period, instead of 20 ps.
 The ring's step was held at the largest step almost throughout (median and largest step both 20 ps in the 2.0 us
@@ -438,9 +461,13 @@ neither is in the logic's preset mode.
 Long runs
 ---------
 
-``make sweep`` runs the whole form at ss_125C_1v71 and ff_n40C_1v89 for 6 us after the step, outside CI, and
-tools/sweep.py writes what each run printed to doc/sweep.rst. Two sweeps were made, each on a clean clone with both
-corners at once.
+``make sweep`` runs the whole form (``--whole``) at tt_27C_1v80, ss_125C_1v71 and ff_n40C_1v89, two corners at a
+time, outside CI. tools/sweep.py writes every row and every figure that each run printed to doc/sweep.rst, with
+the commit. At tt this run carries the figures that lock_typical and lock_typical_frequency read from the
+settling run in CI (review rows D7 and E1).
+
+Before commit 052fa9e the sweep ran ss and ff alone, for a fixed 6 us after the step. Two such sweeps were made,
+each on a clean clone with both corners at once.
 
 .. list-table::
    :header-rows: 1

@@ -47,3 +47,17 @@ def test_printed_figures_are_read_from_the_log():
 def test_table_lists_every_printed_figure():
     text = sweep.table([("loop", "tt_27C_1v80", 0, [], {"lock_rise_us": "3.19"})], "signoff sim on loop")
     assert "lock_rise_us" in text and "3.19" in text
+
+
+def test_run_reads_the_bench_output_in_its_folder(tmp_path, monkeypatch):
+    folder = tmp_path / "loop-tt_27C_1v80"
+    output = folder / "spec" / "loop" / "tt_27C_1v80"
+
+    def signoff(command, **options):
+        output.mkdir(parents=True)
+        (output / "command.log").write_text("loop: band 11\nlock_detect = 1\n")
+        (folder / "spec" / "values.csv").write_text("row,value,unit,where,netlist\npower,4.2,mW,tt_27C_1v80,schematic\n")
+        return type("Done", (), {"returncode": 0})()
+    monkeypatch.setattr(sweep.subprocess, "run", signoff)
+    status, rows, figures = sweep.run("signoff/gonlane.toml", "loop", "tt_27C_1v80", folder)
+    assert status == 0 and rows[0]["row"] == "power" and figures == {"lock_detect": "1"}

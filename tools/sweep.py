@@ -28,21 +28,21 @@ def long_config(config, bench, arguments, minutes, target):
 
 
 def printed(text):
-    """Figures that a bench printed, by name, as they stand in the log of signoff sim."""
+    """Figures that a bench printed, by name, as its own output in the run folder holds them."""
     return dict(FIGURE.findall(text))
 
 
 def run(config, bench, corner, folder):
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "-j", "1", "--out", str(folder)]
-    log = folder.with_suffix(".log")
-    with open(log, "w") as handle:
+    with open(folder.with_suffix(".log"), "w") as handle:
         status = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT).returncode
     values = folder / "spec" / "values.csv"
     rows = []
     if values.is_file():
         with open(values) as handle:
             rows = [row for row in csv.DictReader(handle) if row["where"].startswith(corner)]
-    return status, rows, printed(log.read_text())
+    output = folder / "spec" / bench / corner / "command.log"
+    return status, rows, printed(output.read_text()) if output.is_file() else {}
 
 
 def table(results, command):
