@@ -236,6 +236,74 @@ figure by 0.6 %.
 Results
 -------
 
+The runs are ``signoff sim signoff/gonlane.toml loop --corner CORNER -j 1 --out build/signoff/loop-C-ten-cycles``
+(C is tt, ss or ff) on the schematics with the bench of commit 052fa9e, two corners at a time on a machine shared
+with other jobs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - band, I_P code
+     - 11, 3
+     - 14, 3
+     - 4, 4
+   * - vint_preset_v, vint_start_v
+     - 1.0652, 1.0641
+     - 0.8395, 0.8399
+     - 0.9587, 0.9589
+   * - held frequency before and after the move of C_I (ppm)
+     - +271, -5.5
+     - -148, +0.2
+     - -57, +4.6
+   * - start_error_ps, open_loop_error_ps
+     - 300.7, 301.0
+     - 300.6, 300.6
+     - 300.4, 300.2
+   * - charge_i_fc, charge_p_fc
+     - +5.41, +66.8
+     - -0.90, +63.5
+     - +5.02, +84.0
+   * - frequency_change_ppm
+     - +683
+     - +758
+     - +961
+   * - wrong_counts (lock_count)
+     - 0
+     - 0
+     - 0
+   * - wrong_signs (lock_sign)
+     - 0
+     - 1
+     - 0
+   * - model_error_pct (model_agreement)
+     - 3.17
+     - 2.76
+     - 4.45
+   * - power_mw (power at tt)
+     - 4.28
+     - 3.16
+     - 5.57
+   * - CPU minutes (user and system time of ``signoff sim``)
+     - 10.5
+     - 10.2
+     - 18.7
+
+The search now takes band 4 at ff, as the settling bench does, where the earlier walk took band 5 (failure note
+"Loop bench locked another band than the search at ff"). lock_sign is missed at ss, because cp_i delivers
+-0.90 fC over the ten cycles while cp_p and the oscillator correct the error (failure note "Integral pump against
+the error at ss"). The sum of the two charges that the bench judged before read +62.6 fC on this run. Every other
+row is met at every corner. The ten cycles at tt took 10.5 CPU minutes against 16.9 for the 2.0 us run. The ss
+run repeats the band, presets and deck of the run of commit deebf22 below, yet took 10.2 CPU minutes against 5.4
+(main run 2.9 against 1.6 wall minutes), so the machine's load inflates every CPU figure of this table by up to
+a factor of two. At ff the two alignment runs took 2.9 and 2.8 minutes and the main run 6.2.
+
+Results of commit deebf22
+-------------------------
+
 The runs are `signoff sim signoff/gonlane.toml loop --corner CORNER -j 1 --out FOLDER` on the schematics with the
 bench and model of commit deebf22 (run folders build/signoff/balance-loop-tt, balance-loop-ss and balance-loop-ff).
 The three corners ran at the same time beside the model bench at ss.

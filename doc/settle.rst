@@ -231,6 +231,13 @@ minutes, so the three corners take 16.9 to 18.4 CPU minutes. Before the change t
 tt in the run named under Run time, and 6.8 at ss and 9.5 at ff in runs at commit c5566cf under a
 load average of 5 to 7).
 
+The bench with the search of model/bandwalk.py (commit 052fa9e, ``signoff sim signoff/gonlane.toml settle
+--corner tt_27C_1v80 -j 1 --out build/signoff/settle-tt-band-search``) tried bands 8, 12, 10 and 11 at tt and
+took band 11, as before. Every figure of the tt row above came out the same (68.321 ps, 15.278 ppm, lock_detect
+1, lock_rise_us 3.1883, settle_us 0.47317), and the bench took 9.9 CPU minutes, against 5.7, on a machine
+loaded by other jobs. ss and ff were not run again with the search. At ff the settling bench already took band
+4, which the loop bench now takes too.
+
 Run time
 --------
 
