@@ -159,6 +159,81 @@ see over the ten cycles with no correction, the phase step less the drift that t
 gives, so that a start with a large frequency error is judged by the correction that it needs. A late divider
 (positive error) needs UP charge from each pump and a faster oscillator, and a zero counts as wrong.
 
+Pump swaps
+----------
+
+A bench that catches a pump swapped (UP and DN exchanged) needs the whole loop, which takes about 10 CPU minutes a
+corner, so the swaps run outside CI. Each is a patch to the IP top in tests/faults (loop_cp_i_swapped.patch,
+loop_cp_p_swapped.patch), and tests/test_loop_bench.py checks that each applies to a copy of the top and
+exchanges exactly that pump's inputs. The runs were made in a copy of the tree, for cp_i as follows and for
+cp_p alike::
+
+    mkdir -p build/swap/cp_i && git archive d0f2017 | tar -x -C build/swap/cp_i && cd build/swap/cp_i
+    patch -p1 -i tests/faults/loop_cp_i_swapped.patch && make netlists cosim
+    signoff sim signoff/gonlane.toml loop --corner ss_125C_1v71 -j 1 --out build/signoff/loop-ss-cp_i-swapped
+
+The copies took build/ from the worktree, whose netlists and co-simulated logic ``make netlists cosim`` had made
+from the same sources (the patch changes neither). The bench is that of commit 052fa9e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, unchanged
+     - tt, cp_i swapped
+     - tt, cp_p swapped
+     - ss, unchanged
+     - ss, cp_i swapped
+     - ss, cp_p swapped
+   * - charge_i_fc
+     - +5.41
+     - -8.80
+     - +6.61
+     - -0.90
+     - -17.55
+     - +0.84
+   * - charge_p_fc
+     - +66.8
+     - +68.5
+     - -136.5
+     - +63.5
+     - +66.5
+     - -152.3
+   * - frequency_change_ppm
+     - +683
+     - +448
+     - -933
+     - +758
+     - +434
+     - -1425
+   * - wrong_signs (lock_sign)
+     - 0
+     - 1
+     - 2
+     - 1
+     - 1
+     - 2
+   * - model_error_pct
+     - 3.17
+     - 5.56
+     - 50.4
+     - 2.76
+     - 10.59
+     - 71.1
+   * - CPU minutes
+     - 10.5
+     - 10.2
+     - 10.1
+     - 10.2
+     - 10.5
+     - 10.1
+
+The unchanged runs are those of section Results. Every swap fails lock_sign, and at tt, where the unchanged loop
+meets it, the swap alone adds the wrong sign. With cp_i swapped cp_p still delivers its +66.5 to +68.5 fC and the
+oscillator still speeds up, so a check of the two charges' sum would pass (+59.7 fC at tt, +48.9 fC at ss). At ss
+lock_sign reads 1 with cp_i swapped and unchanged alike, because the unchanged cp_i already delivers the wrong
+net charge there (failure note "Integral pump against the error at ss"). model_agreement stays met with cp_i
+swapped (5.56 % at tt, 10.59 % at ss), so lock_sign is the row that catches that swap.
 Model comparison
 ----------------
 

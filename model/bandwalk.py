@@ -1,25 +1,9 @@
-from pathlib import Path
-
 from model import sequence
 from tools.spice import SimulationError
 
+
 class SearchFailed(SimulationError):
     """No band tried lies within the search's window of the target, where the logic raises cal_fail."""
-
-
-def open_ratio(rtl=sequence.RTL):
-    """The divider ratio D that the monitor counts through while the loop is open."""
-    values = sequence.localparams(Path(rtl) / "gonlane_logic.sv")
-    if "OPEN_RATIO" not in values:
-        raise SimulationError("gonlane_logic.sv has no localparam OPEN_RATIO")
-    return values["OPEN_RATIO"]
-
-
-def count_target(target, f_ref, counts=None, ratio=None):
-    """The monitor count that a band running exactly at target would give in one search window."""
-    counts = counts or sequence.counts()
-    ratio = ratio or open_ratio()
-    return target * counts["search_window"] / (ratio * f_ref)
 
 
 def accepted(value, target, window):

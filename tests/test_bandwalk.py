@@ -7,7 +7,6 @@ from pathlib import Path
 import pytest
 
 from model import bandwalk, sequence
-from tools.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "tests" / "cases" / "band_search_tb.sv"
@@ -145,15 +144,3 @@ def test_a_band_outside_the_window_fails_the_search():
         bandwalk.search_or_fail(geometric(400e3, 1.25).__getitem__, TARGET_KHZ)
     band, values = bandwalk.search_or_fail(geometric(450e3, 1.07).__getitem__, TARGET_KHZ)
     assert band == 7 and sorted(values) == [4, 6, 7, 8]
-
-
-def test_count_target_from_the_logic_constants():
-    counts = sequence.counts()
-    assert bandwalk.open_ratio() == 4
-    assert bandwalk.count_target(729.134e6, 100e6) == pytest.approx(729.134e6 * counts["search_window"] / 4e8)
-
-
-def test_missing_open_ratio_fails(tmp_path):
-    (tmp_path / "gonlane_logic.sv").write_text("module gonlane_logic;\nendmodule\n")
-    with pytest.raises(SimulationError):
-        bandwalk.open_ratio(tmp_path)
