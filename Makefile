@@ -76,5 +76,5 @@ results: build/signoff/gonlane/spec/table.md
 # settled, outside CI. Hours a corner; doc/sweep.rst records what each run printed, misses too.
 SWEEP_JOBS ?= 2
 sweep: netlists cosim
-	$(PYTHON) tools/sweep.py $(CONFIG) loop tt_27C_1v80 ss_125C_1v71 ff_n40C_1v89 --arguments "--whole" \
+	$(PYTHON) tools/sweep.py $(CONFIG) loop tt_27C_1v80 ss_125C_1v71 ff_n40C_1v89 --arguments=--whole \
 	    --jobs $(SWEEP_JOBS) --doc doc/sweep.rst

@@ -1,6 +1,10 @@
+from pathlib import Path
+
 import pytest
 
 from tools import sweep
+
+ROOT = Path(__file__).resolve().parents[1]
 
 CONFIG = '''include = "limits.toml"
 
@@ -61,3 +65,14 @@ def test_run_reads_the_bench_output_in_its_folder(tmp_path, monkeypatch):
     monkeypatch.setattr(sweep.subprocess, "run", signoff)
     status, rows, figures = sweep.run("signoff/gonlane.toml", "loop", "tt_27C_1v80", folder)
     assert status == 0 and rows[0]["row"] == "power" and figures == {"lock_detect": "1"}
+
+
+def test_make_sweep_passes_the_whole_form_to_the_bench():
+    # an argument that starts with a dash must be joined to its option, or argparse takes it for one
+    lines = (ROOT / "Makefile").read_text().replace("\\\n", " ").splitlines()
+    command = next(line for line in lines if "tools/sweep.py" in line).split()
+    words = [word.replace("$(CONFIG)", "signoff/gonlane.toml") for word in command[command.index("tools/sweep.py") + 1:]]
+    words = [word.replace("$(SWEEP_JOBS)", "2") for word in words]
+    options = sweep.parser().parse_args(words)
+    assert options.arguments == "--whole"
+    assert options.corners == ["tt_27C_1v80", "ss_125C_1v71", "ff_n40C_1v89"]

@@ -67,7 +67,7 @@ def table(results, command):
     return "\n".join(lines) + "\n"
 
 
-def main():
+def parser():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("config")
     parser.add_argument("bench")
@@ -77,7 +77,11 @@ def main():
     parser.add_argument("--out", default="build/sweep")
     parser.add_argument("--doc", required=True)
     parser.add_argument("--jobs", type=int, default=1, help="corners run at once, each on one thread")
-    options = parser.parse_args()
+    return parser
+
+
+def main():
+    options = parser().parse_args()
 
     out = ROOT / options.out
     out.mkdir(parents=True, exist_ok=True)
