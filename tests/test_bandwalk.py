@@ -111,26 +111,22 @@ def test_knee_is_the_missed_band_of_the_whole_step_walk():
     assert logic_rule(TABLES["knee"])[0] == 4
 
 
-def test_trials_are_binary_from_the_top_bit():
+def tried(table):
     order = []
-    table = geometric(450e3, 1.07)
 
     def measure(band):
         order.append(band)
         return table[band]
-    assert bandwalk.search(measure, TARGET_KHZ)[0] == 7
-    assert order == [8, 4, 6, 7]
+    band, fits, _ = bandwalk.search(measure, TARGET_KHZ)
+    return band, fits, order
+
+
+def test_trials_are_binary_from_the_top_bit():
+    assert tried(geometric(450e3, 1.07)) == (7, True, [8, 4, 6, 7])
 
 
 def test_band_zero_is_tried_only_when_every_trial_is_fast():
-    order = []
-    table = geometric(750e3, 1.07)
-
-    def measure(band):
-        order.append(band)
-        return table[band]
-    assert bandwalk.search(measure, TARGET_KHZ)[:2] == (0, True)
-    assert order == [8, 4, 2, 1, 0]
+    assert tried(geometric(750e3, 1.07)) == (0, True, [8, 4, 2, 1, 0])
 
 
 def test_a_tie_keeps_the_band_tried_first():
