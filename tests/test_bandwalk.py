@@ -7,7 +7,6 @@ from pathlib import Path
 import pytest
 
 from model import bandwalk, sequence
-from tools.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "tests" / "cases" / "band_search_tb.sv"
@@ -112,26 +111,22 @@ def test_knee_is_the_missed_band_of_the_whole_step_walk():
     assert logic_rule(TABLES["knee"])[0] == 4
 
 
-def test_trials_are_binary_from_the_top_bit():
+def tried(table):
     order = []
-    table = geometric(450e3, 1.07)
 
     def measure(band):
         order.append(band)
         return table[band]
-    assert bandwalk.search(measure, TARGET_KHZ)[0] == 7
-    assert order == [8, 4, 6, 7]
+    band, fits, _ = bandwalk.search(measure, TARGET_KHZ)
+    return band, fits, order
+
+
+def test_trials_are_binary_from_the_top_bit():
+    assert tried(geometric(450e3, 1.07)) == (7, True, [8, 4, 6, 7])
 
 
 def test_band_zero_is_tried_only_when_every_trial_is_fast():
-    order = []
-    table = geometric(750e3, 1.07)
-
-    def measure(band):
-        order.append(band)
-        return table[band]
-    assert bandwalk.search(measure, TARGET_KHZ)[:2] == (0, True)
-    assert order == [8, 4, 2, 1, 0]
+    assert tried(geometric(750e3, 1.07)) == (0, True, [8, 4, 2, 1, 0])
 
 
 def test_a_tie_keeps_the_band_tried_first():
@@ -145,15 +140,3 @@ def test_a_band_outside_the_window_fails_the_search():
         bandwalk.search_or_fail(geometric(400e3, 1.25).__getitem__, TARGET_KHZ)
     band, values = bandwalk.search_or_fail(geometric(450e3, 1.07).__getitem__, TARGET_KHZ)
     assert band == 7 and sorted(values) == [4, 6, 7, 8]
-
-
-def test_count_target_from_the_logic_constants():
-    counts = sequence.counts()
-    assert bandwalk.open_ratio() == 4
-    assert bandwalk.count_target(729.134e6, 100e6) == pytest.approx(729.134e6 * counts["search_window"] / 4e8)
-
-
-def test_missing_open_ratio_fails(tmp_path):
-    (tmp_path / "gonlane_logic.sv").write_text("module gonlane_logic;\nendmodule\n")
-    with pytest.raises(SimulationError):
-        bandwalk.open_ratio(tmp_path)

@@ -28,21 +28,21 @@ def long_config(config, bench, arguments, minutes, target):
 
 
 def printed(text):
-    """Figures that a bench printed, by name, as they stand in the log of signoff sim."""
+    """Figures that a bench printed, by name, as its own output in the run folder holds them."""
     return dict(FIGURE.findall(text))
 
 
 def run(config, bench, corner, folder):
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "-j", "1", "--out", str(folder)]
-    log = folder.with_suffix(".log")
-    with open(log, "w") as handle:
+    with open(folder.with_suffix(".log"), "w") as handle:
         status = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT).returncode
     values = folder / "spec" / "values.csv"
     rows = []
     if values.is_file():
         with open(values) as handle:
             rows = [row for row in csv.DictReader(handle) if row["where"].startswith(corner)]
-    return status, rows, printed(log.read_text())
+    output = folder / "spec" / bench / corner / "command.log"
+    return status, rows, printed(output.read_text()) if output.is_file() else {}
 
 
 def table(results, command):
@@ -67,7 +67,7 @@ def table(results, command):
     return "\n".join(lines) + "\n"
 
 
-def main():
+def parser():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("config")
     parser.add_argument("bench")
@@ -77,7 +77,11 @@ def main():
     parser.add_argument("--out", default="build/sweep")
     parser.add_argument("--doc", required=True)
     parser.add_argument("--jobs", type=int, default=1, help="corners run at once, each on one thread")
-    options = parser.parse_args()
+    return parser
+
+
+def main():
+    options = parser().parse_args()
 
     out = ROOT / options.out
     out.mkdir(parents=True, exist_ok=True)
