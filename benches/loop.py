@@ -3,10 +3,12 @@ preset mode with a 300 ps reference phase step, after presets taken from this co
 runs. The whole run settles at the typical corner; the other corners run ten reference cycles."""
 
 import argparse
+import dataclasses
 import math
 import os
 import re
 import resource
+import subprocess
 import sys
 import textwrap
 import time
@@ -18,7 +20,7 @@ sys.path.insert(0, ROOT)
 
 from model import measure as model_measure  # noqa: E402
 from model import ring as ring_model  # noqa: E402
-from model.loop import response_error_pct  # noqa: E402
+from model.loop import driven_response  # noqa: E402
 from tools import edges, hkmash, loopmeas, ringmeas, spice  # noqa: E402
 
 TEMPLATE = os.path.join(ROOT, "benches", "loop.sp")
@@ -434,13 +436,45 @@ def corrected_response(parameters, waves, release):
     return loopmeas.step_response(parameters, reference, divider, phase * period, time[-1])
 
 
+def revision():
+    """The checkout's commit, marked where files differ from it."""
+    try:
+        commit = subprocess.run(["git", "-C", ROOT, "rev-parse", "--short", "HEAD"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "-C", ROOT, "status", "--porcelain", "--untracked-files=no"],
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return f"{commit} with local changes" if changed else commit
+
+
 def model_error(found, band, code, times, errors, frequency_error):
-    """The model's response, released from rest with the run's held frequency error, against the
-    run's, in % of the step."""
-    model_times, response, _ = model_measure.step_response(found, band, code, N_INT, FRAC, -PHASE_STEP,
-                                                           n_cycles=times.size + 2,
-                                                           frequency_error=frequency_error, released=True)
-    return response_error_pct(model_times, response, times, errors, PHASE_STEP)
+    """The model, released from rest with the run's held frequency error and driven by the run's own
+    modulator sequence, against the run: the larger of the corrected error's and the frequency
+    deviation's largest difference, each in % of the run's own peak. The compared cycles and the model
+    loop go to model_cycles.txt in the run folder."""
+    corner = spice.corner()
+    folder = corner.folder
+    parameters = loopmeas.read_parameters(os.path.join(folder, "loop.par"), window=False)
+    waves = loopmeas.read_waveforms(os.path.join(folder, "loop.dat"))
+    release = release_time(waves, parameters["vdd"])
+    after, _ = corrected_response(parameters, waves, release)
+    if after.size != times.size or not np.allclose(after - after[0], times, rtol=0, atol=1e-15):
+        raise loopmeas.InputError("the compared reference edges differ from the bench's")
+    record = loopmeas.model_cycles(parameters, waves, release, after, np.asarray(errors))
+    record["step_s"] = -PHASE_STEP
+    record["frequency_error"] = frequency_error
+
+    loop = model_measure.build_loop(found, band, TARGET, code)
+    comments = [f"written by benches/loop.py at {corner.name} (band {band}, I_P code {code}) from commit {revision()}"]
+    loopmeas.write_cycles(os.path.join(folder, "model_cycles.txt"), record, dataclasses.asdict(loop), comments)
+
+    model, frequency = driven_response(loop, record["y"], record["frac"], record["divider_start"],
+                                       record["step_s"], frequency_error)
+    phase_pct, frequency_pct = loopmeas.agreement(model, frequency, record["error_s"], record["frequency_hz"])
+    log(f"model against the run: corrected error {phase_pct:.2f} %, frequency deviation {frequency_pct:.2f} % "
+        f"over {record['cycle'].size} cycles")
+    return max(phase_pct, frequency_pct)
 
 
 def main():

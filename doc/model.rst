@@ -332,8 +332,7 @@ the modulator's own divider phase (the running sum of y - F/127 in VCO periods,
 divided by the output frequency) and the raw error. The loop is the linear,
 sampled model with unequal UP and DN currents and the reset overlap, run 400
 cycles with the modulator before the step. The error is positive when the
-divider edge is late. The closed-loop bench compares this with the transistors
-for model_agreement.
+divider edge is late.
 
 The optional ``frequency_error`` (relative, positive when the oscillator is fast,
 default 0) starts the oscillator that far from the frequency that holds the loop
@@ -384,6 +383,55 @@ The closed-loop bench makes this run at its own lock point and prints its figure
 (model_charge_i_fc, model_gain_i_ua and model_balance_i_ps, and the same for cp_p).
 The model bench makes no offset run, so its loops keep the overlap's mismatch
 charge.
+
+Comparison with the transistor loop
+-----------------------------------
+
+The closed-loop bench compares the model with the whole transistor loop over
+that run's cycles after the phase step (row model_agreement).
+``model.loop.driven_response(loop, y, frac, divider_start, step_s,
+frequency_error)`` runs the loop that ``build_loop`` gives for the run's band and
+code, released from rest at the first reference edge after the step with the run's
+held frequency error. Its divider runs the modulator sequence that the
+co-simulated logic produced in that run, aligned to the reference edges, from the
+divider phase that the run had before the first compared cycle. Another slice of
+the same sequence moves the oscillator by up to 0.57 MHz over ten cycles, against
+the step's 0.72 MHz, so the model must run the run's own.
+
+The record is taken from the run as follows. Each reference edge after the step is
+paired with its nearest divider edge, and the paired edges must be successive. The
+modulator's divider phase at each divider edge comes from the d bits (see the
+Closed-loop bench document), and y for the cycle that ends at a divider edge is
+that phase's step there plus F/127, which must be a whole number.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - transistor run
+     - model
+   * - corrected error at reference edge k
+     - divider edge less reference edge, less the modulator's divider phase
+     - raw error less the divider phase that y gives
+   * - frequency deviation in cycle k
+     - mean fvco frequency from reference edge k to k + 1 (edge count interpolated
+       between fvco edges), less the target
+     - excess phase gained from edge k to k + 1, times f_ref
+
+Each quantity's largest difference over the cycles is taken as a share of the
+run's own peak of that quantity, and model_error_pct is the larger of the two. The
+corrected error alone is not enough, because over ten cycles it moves by only 10 to
+16 % of the step when the loop gain is halved, while the frequency deviation moves
+with the gain from the first cycle.
+
+The bench writes the compared cycles (corrected error, frequency deviation and y),
+the y and divider phase before them, the step, the held frequency error and the
+model loop's parameters to model_cycles.txt in its run folder. One such file for
+each corner is kept as tests/cases/model-cycles-CORNER.txt, with the commit and run
+that wrote it and the command that writes it again, and
+tests/test_model_agreement.py runs the model against each. The model as built must
+agree within 20 %. With K_P and K_I both halved or both doubled, or with the
+sequence one cycle late, it must miss by more than 20 % at every corner.
 
 Fractional spur and jitter
 --------------------------

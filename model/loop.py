@@ -160,13 +160,14 @@ def _transition(loop):
 
 
 def simulate(loop, y=None, frac=0, step_s=0.0, step_cycle=0, n_cycles=None, frequency_error=0.0,
-             released=False):
+             released=False, divider_start=0.0):
     """Detector error (s, positive when the divider is late) and excess output phase
-    (VCO cycles) at every reference edge. From step_cycle on, the reference edges come
-    step_s later and the oscillator starts frequency_error (relative, positive when fast)
-    away from the frequency that holds the loop. A released loop starts at step_cycle from
-    rest, with the filter at its preset and no phase error, as after the sequencer's preset
-    hold, instead of from its own lock."""
+    (VCO cycles) at every reference edge. y[k] sets the divider cycle that ends at edge k,
+    and divider_start is the divider's phase (VCO cycles) before the first. From step_cycle
+    on, the reference edges come step_s later and the oscillator starts frequency_error
+    (relative, positive when fast) away from the frequency that holds the loop. A released
+    loop starts at step_cycle from rest, with the filter at its preset and no phase error,
+    as after the sequencer's preset hold, instead of from its own lock."""
     if y is None:
         if n_cycles is None:
             raise ValueError("give y or n_cycles")
@@ -182,7 +183,7 @@ def simulate(loop, y=None, frac=0, step_s=0.0, step_cycle=0, n_cycles=None, freq
 
     transition = _transition(loop)
     state = np.zeros(4)
-    divider_phase = np.cumsum(y - frac_part)
+    divider_phase = divider_start + np.cumsum(y - frac_part)
     error = np.empty(count)
     phase = np.empty(count)
     for k in range(count):
@@ -221,6 +222,21 @@ def phase_step_response(loop, step_s=300e-12, n_cycles=600, settle_cycles=20):
                         step_s=step_s, step_cycle=settle_cycles)
     time = np.arange(n_cycles) / loop.f_ref
     return time, error[settle_cycles:]
+
+
+def driven_response(loop, y, frac, divider_start, step_s, frequency_error=0.0):
+    """Corrected detector error (s) at each reference edge and the oscillator's mean
+    frequency deviation (Hz) from there to the next edge, for a loop released from rest at
+    the first edge with the reference step_s late. The divider runs at n + y[k] in the
+    cycle that ends at edge k, from divider_start (VCO cycles) before the first, so a
+    transistor run's own sequence and phase can drive it. The corrected error is the raw
+    error less the divider's own phase."""
+    y = np.append(np.asarray(y, dtype=float), 0.0)
+    error, phase = simulate(loop, y=y, frac=frac, step_s=step_s, frequency_error=frequency_error,
+                            released=True, divider_start=divider_start)
+    own = divider_start + np.cumsum(y - frac / 127)
+    corrected = error - own / (loop.n * loop.f_ref)
+    return corrected[:-1], np.diff(phase) * loop.f_ref
 
 
 def response_error_pct(time_model, error_model, time_measured, error_measured, step_s):

@@ -273,13 +273,17 @@ def step_response(parameters, ref_edges, div_edges, correction, t_last):
     after = ref_edges[(ref_edges >= parameters["t_step"]) & (ref_edges <= t_last - ref_period / 2)]
     if after.size == 0 or div_edges.size == 0:
         return after, np.full(after.size, np.nan)
-    index = np.clip(np.searchsorted(div_edges, after), 1, div_edges.size - 1)
-    if div_edges.size > 1:
-        nearer = np.abs(div_edges[index - 1] - after) <= np.abs(div_edges[index] - after)
-        index = np.where(nearer, index - 1, index)
-    else:
-        index = np.zeros_like(index)
+    index = nearest_edges(after, div_edges)
     return after, div_edges[index] - after - correction[index]
+
+
+def nearest_edges(ref_edges, div_edges):
+    """Index of the divider edge nearest each reference edge, the earlier one on a tie."""
+    if div_edges.size < 2:
+        return np.zeros(ref_edges.size, dtype=np.int64)
+    index = np.clip(np.searchsorted(div_edges, ref_edges), 1, div_edges.size - 1)
+    nearer = np.abs(div_edges[index - 1] - ref_edges) <= np.abs(div_edges[index] - ref_edges)
+    return np.where(nearer, index - 1, index)
 
 
 def modulator_phase(parameters, waves, div_edges, vco_edges, window_start):
@@ -321,6 +325,139 @@ def modulator_phase(parameters, waves, div_edges, vco_edges, window_start):
         phase[opening + 1:opening + 1 + known] = start_phase + scaled[:known] / hkmash.MODULUS
     mean_phase = hkmash.phase_mean(frac, bool(frac_en)) if frac else 0.0
     return phase - mean_phase, mismatches
+
+
+# model comparison
+
+CYCLE_COLUMNS = ("cycle", "error_s", "frequency_hz", "y")
+CYCLE_SCALARS = ("frac", "divider_start", "y_before", "step_s", "frequency_error")
+
+
+def cycle_frequency(vco_edges, times):
+    """Mean fvco frequency between each pair of successive times, from the edge count
+    interpolated between edges."""
+    if vco_edges.size < 2 or times[0] < vco_edges[0] or times[-1] > vco_edges[-1]:
+        raise InputError("the fvco edges do not cover the cycles")
+    count = np.interp(times, vco_edges, np.arange(vco_edges.size, dtype=float))
+    return np.diff(count) / np.diff(times)
+
+
+def model_cycles(parameters, waves, release, after, errors):
+    """The per-cycle record that the model is compared with, from the reference edges after
+    the step (after) and the corrected error at each (errors).
+
+    Each row holds a reference edge's corrected error, the oscillator's mean frequency
+    deviation from the target up to the next edge, and the ratio offset y of the divider
+    cycle that ends at the divider edge paired with it. The record also carries the
+    modulator's divider phase (VCO periods less its long-run mean) before the first row and
+    the y before it, so that the model can run the same sequence from the same phase.
+    """
+    vdd = parameters["vdd"]
+    frac = parameters["frac"] if parameters["frac_en"] else 0
+    target = (parameters["n_int"] + frac / hkmash.MODULUS) * parameters["f_ref"]
+    time = waves["time"]
+    divider = rising_edges(time, waves["div"], vdd)
+    vco = rising_edges(time, waves["fvco"], vdd)
+    if after.size < 3 or after.size != errors.size:
+        raise InputError("too few reference edges after the step")
+    phase, _ = modulator_phase(parameters, waves, divider, vco, release)
+
+    index = nearest_edges(after, divider)
+    if np.any(np.diff(index) != 1) or index[0] < 2:
+        raise InputError("the divider edges paired with the reference edges are not successive")
+    known = phase[index[0] - 2:index[-1] + 1]
+    if np.any(np.isnan(known)):
+        raise InputError("the modulator phase is unknown over the compared cycles")
+    steps = np.diff(known) + frac / hkmash.MODULUS
+    y = np.round(steps).astype(np.int64)
+    if np.any(np.abs(steps - y) > 1e-6):
+        raise InputError("the modulator phase does not step by whole ratios")
+
+    frequency = cycle_frequency(vco, after) - target
+    rows = np.arange(after.size - 1)
+    return {"frac": frac, "divider_start": float(known[1]), "y_before": int(y[0]),
+            "error_s": np.asarray(errors[:-1], dtype=float), "frequency_hz": frequency,
+            "y": y[1:-1], "cycle": rows}
+
+
+def agreement(model_error, model_frequency, errors, frequency):
+    """Largest difference of the model from the run, the corrected error and the frequency
+    deviation each in % of the run's own peak of it."""
+    shares = []
+    for model, run in ((model_error, errors), (model_frequency, frequency)):
+        model = np.asarray(model, dtype=float)
+        run = np.asarray(run, dtype=float)
+        if model.shape != run.shape or run.size == 0:
+            raise InputError("the model and the run cover different cycles")
+        peak = float(np.max(np.abs(run)))
+        if not peak > 0 or not np.all(np.isfinite(model)):
+            raise InputError("no response to compare with")
+        shares.append(100 * float(np.max(np.abs(model - run))) / peak)
+    return tuple(shares)
+
+
+def write_cycles(path, record, loop_fields, comments=()):
+    """The record of model_cycles and the model loop's parameters as a text file that
+    read_cycles takes back."""
+    lines = [f"# {line}" for line in comments]
+    for name, value in list(loop_fields.items()) + [(name, record[name]) for name in CYCLE_SCALARS
+                                                    if name in record]:
+        if value is not None:
+            lines.append(f"{name} = {number_text(value)}")
+    lines.append(" ".join(CYCLE_COLUMNS))
+    for k in range(record["cycle"].size):
+        lines.append(f"{int(record['cycle'][k])} {number_text(record['error_s'][k])} "
+                     f"{number_text(record['frequency_hz'][k])} {int(record['y'][k])}")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def number_text(value):
+    """A number written so that it reads back exactly."""
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    return repr(float(value))
+
+
+def read_cycles(path):
+    """Scalars (a dict of name = number lines) and the columns of a file from write_cycles."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error.strerror}") from None
+    scalars = {}
+    rows = []
+    header = False
+    for number, line in enumerate(lines, 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        if not header:
+            match = PARAMETER_LINE.match(line)
+            if match:
+                scalars[match.group(1)] = float(match.group(2))
+                continue
+            if line.split() != list(CYCLE_COLUMNS):
+                raise InputError(f"{path}:{number}: not a 'name = number' line or the column names")
+            header = True
+            continue
+        words = line.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            values = []
+        if len(values) != len(CYCLE_COLUMNS) or not all(math.isfinite(value) for value in values):
+            raise InputError(f"{path}:{number}: not {len(CYCLE_COLUMNS)} numbers")
+        rows.append(values)
+    missing = [name for name in CYCLE_SCALARS if name not in scalars]
+    if not header or len(rows) < 2 or missing:
+        raise InputError(f"{path}: no cycles or missing {', '.join(missing) or 'rows'}")
+    table = np.array(rows)
+    if np.any(table[:, 0] != np.arange(len(rows))):
+        raise InputError(f"{path}: cycles are not numbered 0, 1, 2 and so on")
+    columns = {name: table[:, index] for index, name in enumerate(CYCLE_COLUMNS)}
+    columns["y"] = columns["y"].astype(np.int64)
+    return scalars, columns
 
 
 def wrong_counts(parameters, waves, start):
