@@ -39,7 +39,7 @@ module gonlane_logic (
     logic [7:0] window;
     logic [9:0] count;
     logic band_load, ip_load, busy;
-    logic integer_run;
+    logic near, room_early, room_late;
     logic signed [1:0] shift;
     logic [3:0] band_value, ip_value;
 
@@ -129,7 +129,9 @@ module gonlane_logic (
         .shift(shift),
         .y(y),
         .d(d),
-        .integer_run(integer_run)
+        .near(near),
+        .room_early(room_early),
+        .room_late(room_late)
     );
 
     lockdet lock_detector (
@@ -139,7 +141,9 @@ module gonlane_logic (
         .rst_div_n(rst_div_n),
         .closed(loop_en),
         .clear(start_pulse),
-        .integer_run(integer_run),
+        .near(near),
+        .room_early(room_early),
+        .room_late(room_late),
         .shift(shift),
         .locked(locked),
         .lol(lol),

@@ -5,7 +5,9 @@ module lockdet (
     input  logic rst_div_n,
     input  logic closed,
     input  logic clear,
-    input  logic integer_run,
+    input  logic near,
+    input  logic room_early,
+    input  logic room_late,
     output logic signed [1:0] shift,
     output logic locked,
     output logic lol,
@@ -18,8 +20,10 @@ module lockdet (
     //    clk_ref edge samples through two flops. In lock the falling edge is
     //    5 ns from the divider's mean edge and at least 1.7 ns from any edge
     //    that the modulator moves.
-    //  - a toggle flipped on every rising clk_ref edge passes two clk_div flops
-    //    for the reference watchdog.
+    //  - a toggle flipped on every falling clk_ref edge passes two clk_div flops
+    //    for the reference watchdog. The rising edge would not serve, because
+    //    the modulator moves the divider edges to either side of it, and a
+    //    run of edges alternating about it samples the toggle unchanged.
     //  - the flag that locked has risen passes two clk_div flops, and the
     //    watchdog's flag passes two clk_ref flops for the status register.
     //  - the phase probe's request is a clk_ref toggle with a direction bit
@@ -97,8 +101,9 @@ module lockdet (
     // phase probe, once a window until locked rises
     // A loop held by a railed vint counts exactly, so each window also moves two
     // divider edges a VCO period early or late and checks that they land on that
-    // side of the reference edge. Fractional mode answers it as passed, because
-    // the modulator already moves the edges by up to 3.3 ns.
+    // side of the reference edge. In fractional mode the probe waits for an edge
+    // whose modulator phase lies within a quarter period of its mean (near), and
+    // every shift waits for a ratio that it keeps within 3 to 12.
     logic [1:0] answer_sync;
     logic answer_seen;
     logic answered;
@@ -134,54 +139,58 @@ module lockdet (
     end
 
     // divider side of the probe
+    // The wish to move or return a ratio comes from registers alone, and near
+    // and the room flags, which arrive late from the modulator, only gate it on
+    // its way into shift. The state follows what shift shows an edge later.
     logic [1:0] request_sync;
-    logic [2:0] step;
+    logic moved;
+    logic [1:0] age;
     logic late;
+    logic probed;
     logic ref_sample;
+    logic want_move;
+    logic want_return;
+    logic go_late;
+    logic go_early;
+
+    assign want_move = request_sync[1] != probe_answer && !moved && !probed && shift == 2'sd0;
+    assign want_return = moved && age != 2'd0 && shift == 2'sd0;
+    assign go_late = (want_move && probe_late && near && room_late) || (want_return && !late && room_late);
+    assign go_early = (want_move && !probe_late && near && room_early) || (want_return && late && room_early);
 
     always_ff @(posedge clk_div or negedge rst_div_n) begin
         if (!rst_div_n) begin
             request_sync <= 2'd0;
-            step <= 3'd0;
-            late <= 1'b0;
             shift <= 2'sd0;
+            moved <= 1'b0;
+            age <= 2'd0;
+            late <= 1'b0;
+            probed <= 1'b0;
             ref_sample <= 1'b0;
             probe_answer <= 1'b0;
             probe_result <= 1'b0;
         end else begin
             request_sync <= {request_sync[0], probe_request};
-            case (step)
-                3'd0:
-                    if (request_sync[1] != probe_answer) begin
-                        if (integer_run) begin
-                            late <= probe_late;
-                            shift <= probe_late ? 2'sd1 : -2'sd1;
-                            step <= 3'd1;
-                        end else begin
-                            probe_result <= 1'b1;
-                            probe_answer <= request_sync[1];
-                        end
-                    end
-                3'd1: begin
-                    shift <= 2'sd0;
-                    step <= 3'd2;
-                end
-                3'd2: begin
-                    shift <= late ? -2'sd1 : 2'sd1;
-                    step <= 3'd3;
-                end
-                3'd3: begin
-                    // the ratio set two edges ago has moved this edge
-                    shift <= 2'sd0;
+            shift <= go_late ? 2'sd1 : go_early ? -2'sd1 : 2'sd0;
+            if (!moved && !probed && shift != 2'sd0) begin
+                moved <= 1'b1;
+                age <= 2'd1;
+                late <= shift == 2'sd1;
+            end else if (moved) begin
+                if (age != 2'd3)
+                    age <= age + 2'd1;
+                // the ratio set two edges ago has moved this edge
+                if (age == 2'd2) begin
                     ref_sample <= clk_ref;
-                    step <= 3'd4;
+                    probed <= 1'b1;
                 end
-                default: begin
-                    probe_result <= ref_sample == late;
-                    probe_answer <= request_sync[1];
-                    step <= 3'd0;
-                end
-            endcase
+                if (shift == (late ? -2'sd1 : 2'sd1))
+                    moved <= 1'b0;
+            end else if (probed && shift == 2'sd0) begin
+                probe_result <= ref_sample == late;
+                probe_answer <= request_sync[1];
+                probed <= 1'b0;
+            end
         end
     end
 
@@ -204,7 +213,7 @@ module lockdet (
     // reference watchdog
     logic ref_toggle;
 
-    always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+    always_ff @(negedge clk_ref or negedge rst_ref_n) begin
         if (!rst_ref_n)
             ref_toggle <= 1'b0;
         else

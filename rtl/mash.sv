@@ -10,7 +10,9 @@ module mash #(
     input  logic signed [1:0] shift,
     output logic signed [3:0] y,
     output logic [3:0]        d,
-    output logic              integer_run
+    output logic              near,
+    output logic              room_early,
+    output logic              room_late
 );
 
     // run comes from the sequencer in clk_ref and passes two flops. N, F and
@@ -25,6 +27,9 @@ module mash #(
     logic [3:0] n_held;
     logic [6:0] f_held;
     logic frac_held;
+    logic load;
+
+    assign load = run_sync && !running;
 
     always_ff @(posedge clk_div or negedge rst_n) begin
         if (!rst_n) begin
@@ -38,7 +43,7 @@ module mash #(
             run_meta <= run;
             run_sync <= run_meta;
             running <= run_sync;
-            if (run_sync && !running) begin
+            if (load) begin
                 n_held <= n;
                 f_held <= f;
                 frac_held <= frac_en;
@@ -47,7 +52,6 @@ module mash #(
     end
 
     assign dither = running && frac_held;
-    assign integer_run = running && !frac_held;
 
     // accumulators, each stage one cycle behind the one before, and each
     // adding its own carry back so that it wraps at 127
@@ -76,42 +80,128 @@ module mash #(
     end
 
     // carry alignment
-    logic carry1_d1, carry1_d2, carry2_d1, carry2_d2, carry3_d1, carry3_d2;
+    logic carry1_d1, carry2_d1, carry3_d1;
 
     always_ff @(posedge clk_div or negedge rst_n) begin
         if (!rst_n) begin
-            {carry1_d1, carry1_d2, carry2_d1, carry2_d2, carry3_d1, carry3_d2} <= 6'd0;
+            {carry1_d1, carry2_d1, carry3_d1} <= 3'd0;
         end else begin
             carry1_d1 <= carry1;
-            carry1_d2 <= carry1_d1;
             carry2_d1 <= carry2;
-            carry2_d2 <= carry2_d1;
             carry3_d1 <= carry3;
-            carry3_d2 <= carry3_d1;
         end
     end
 
-    // output adder, y = c1 + (1 - z^-1) c2 + (1 - z^-1)^2 c3
-    logic signed [3:0] offset;
+    // Output adder, y = c1 + (1 - z^-1) c2 + (1 - z^-1)^2 c3. Every term but
+    // carry3 is a pipeline register whose value is known an edge ahead, so the
+    // rest of the sum is registered ahead, and carry3 only picks between
+    // results made in advance on its way to y, D, near and the room flags.
+    logic signed [2:0] early_next;
+    logic signed [2:0] early;
 
-    assign offset = $signed({3'd0, carry1_d2}) + $signed({3'd0, carry2_d1}) - $signed({3'd0, carry2_d2})
-                  + $signed({3'd0, carry3}) - $signed({2'd0, carry3_d1, 1'b0}) + $signed({3'd0, carry3_d2});
+    assign early_next = $signed({2'd0, carry1_d1}) + $signed({2'd0, carry2}) - $signed({2'd0, carry2_d1})
+                      - $signed({1'd0, carry3, 1'b0}) + $signed({2'd0, carry3_d1});
 
-    // 4-bit wrap-around sum, exact for N = 6 to 8 and y = -3 to 4; the lock
-    // detector's shift of one is only ever set in integer mode, where y is 0
-    logic [3:0] ratio;
+    always_ff @(posedge clk_div or negedge rst_n) begin
+        if (!rst_n)
+            early <= 3'sd0;
+        else
+            early <= early_next;
+    end
 
-    assign ratio = n_held + 4'(y) + 4'(shift);
+    always_ff @(posedge clk_div or negedge rst_n) begin
+        if (!rst_n)
+            y <= 4'sd0;
+        else if (!dither)
+            y <= 4'sd0;
+        else
+            y <= 4'(early) + $signed({3'd0, carry3});
+    end
+
+    // D is picked from three ratios registered with y, so the lock detector's
+    // shift only steers a multiplexer. The sums are 4-bit wrap-around sums,
+    // exact for N = 6 to 8 and y = -3 to 4. Until the load they take N from
+    // the register, which must be static by then.
+    logic [3:0] n_source;
+    logic [3:0] rest;
+    logic [3:0] ratio_early, ratio_mid, ratio_late;
+
+    assign rest = n_source + 4'(early);
+
+    always_ff @(posedge clk_div or negedge rst_n) begin
+        if (!rst_n) begin
+            n_source <= 4'd0;
+            {ratio_early, ratio_mid, ratio_late} <= {3{OPEN_RATIO}};
+        end else begin
+            n_source <= run_sync && running ? n_held : n;
+            ratio_early <= carry3 ? rest : rest - 4'd1;
+            ratio_mid <= carry3 ? rest + 4'd1 : rest;
+            ratio_late <= carry3 ? rest + 4'd2 : rest + 4'd1;
+        end
+    end
 
     // the divider counts D = 4 for the monitor until the modulator runs
     always_ff @(posedge clk_div or negedge rst_n) begin
-        if (!rst_n) begin
-            y <= 4'sd0;
+        if (!rst_n)
             d <= OPEN_RATIO;
+        else if (!running)
+            d <= OPEN_RATIO;
+        else if (shift == 2'sd1)
+            d <= ratio_late;
+        else if (shift == -2'sd1)
+            d <= ratio_early;
+        else
+            d <= ratio_mid;
+    end
+
+    // Room for a probe's shift on the ratio registered at this edge. With N = 6
+    // to 8, only N = 6 with y = -3 leaves no room below and only N = 8 with
+    // y = 4 none above, and each of those y has a single pattern of carries.
+    logic lowest_ahead;
+    logic highest_ahead;
+
+    always_ff @(posedge clk_div or negedge rst_n) begin
+        if (!rst_n) begin
+            lowest_ahead <= 1'b0;
+            highest_ahead <= 1'b0;
         end else begin
-            y <= dither ? offset : 4'sd0;
-            d <= running ? ratio : OPEN_RATIO;
+            lowest_ahead <= !carry1_d1 && !carry2 && carry2_d1 && carry3 && !carry3_d1;
+            highest_ahead <= carry1_d1 && carry2 && !carry2_d1 && !carry3 && carry3_d1;
         end
     end
+
+    assign room_early = !(dither && n_held == 4'd6 && lowest_ahead && !carry3);
+    assign room_late = !(dither && n_held == 4'd8 && highest_ahead && carry3);
+
+    // Divider phase after the cycle of the y registered at this edge, in
+    // 1/127 VCO periods: 127 (c2 + c3 - c3_d1) - (c1 + s1), with the carries
+    // and the first stage's residue at y's alignment. Its long-run mean is
+    // -F/127, and it lies within a quarter period of the mean when
+    // c1 + s1 <= 32 (31 for F < 32) for a carry term of 0, or c1 + s1 >= 96
+    // (97 for F >= 96) for a carry term of 1. Both outcomes of carry3 are
+    // registered ahead.
+    logic [7:0] first_total;
+    logic low_d1, high_d1;
+    logic signed [2:0] term_without;
+    logic signed [2:0] term_with;
+    logic near_without, near_with;
+
+    assign first_total = {1'b0, sum1} + {7'd0, carry1};
+    assign term_without = $signed({2'd0, carry2}) - $signed({2'd0, carry3});
+    assign term_with = term_without + 3'sd1;
+
+    always_ff @(posedge clk_div or negedge rst_n) begin
+        if (!rst_n) begin
+            {low_d1, high_d1} <= 2'd0;
+            {near_without, near_with} <= 2'd0;
+        end else begin
+            low_d1 <= first_total <= (f_held >= 7'd32 ? 8'd32 : 8'd31);
+            high_d1 <= first_total >= (f_held >= 7'd96 ? 8'd97 : 8'd96);
+            near_without <= (term_without == 3'sd0 && low_d1) || (term_without == 3'sd1 && high_d1);
+            near_with <= (term_with == 3'sd0 && low_d1) || (term_with == 3'sd1 && high_d1);
+        end
+    end
+
+    assign near = !dither || (carry3 ? near_with : near_without);
 
 endmodule

@@ -102,3 +102,27 @@ def test_failures_of():
         failures_of("checks = 3\nfailures = 0\nchecks = 3\nfailures = 1\n")
     with pytest.raises(ValueError):
         failures_of("failures = 0 of 3\nchecks = 3\n")
+
+
+# deliberate bugs in the lock detector, each with a line that tb_lockdet must print
+LOCKDET_BUGS = {
+    "lockdet_probe_ignored": "fractional mode: locked with a standing lag of 3.7 ns",
+    "lockdet_probe_anywhere": "of a VCO period from the mean",
+    "lockdet_room_ignored": "D = 2 out of range",
+    "lockdet_watchdog_rising": "lol during a healthy start",
+}
+
+
+@pytest.mark.parametrize("bug", sorted(LOCKDET_BUGS))
+def test_lockdet_catches(bug, tmp_path):
+    for source in RTL:
+        (tmp_path / "rtl").mkdir(exist_ok=True)
+        shutil.copy(source, tmp_path / "rtl" / source.name)
+    patch = ROOT / "tests" / "cases" / f"{bug}.patch"
+    applied = subprocess.run(["patch", "-p1", "-s", "-d", str(tmp_path), "-i", str(patch)], capture_output=True,
+                             text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    output = simulate("tb_lockdet", [tmp_path / "rtl" / source.name for source in RTL], "icarus")
+    checks, failures = failures_of(output)
+    assert failures > 0
+    assert any(LOCKDET_BUGS[bug] in line for line in output.splitlines() if line.startswith("FAIL"))

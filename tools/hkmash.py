@@ -83,6 +83,16 @@ def divider_phase(y, frac, frac_en=True):
     return scaled / MODULUS
 
 
+def probe_edges(frac, n_cycles, frac_en=True):
+    """Return a bool array, True where the divider phase after cycle n lies within a quarter VCO period of its mean.
+
+    The phase after cycle n is m[n + 1] of divider_phase, whose long-run mean is -F/127^2 of a period.
+    """
+    frac = _check_frac(frac) if frac_en else 0
+    scaled = np.cumsum(MODULUS * sequence(frac, n_cycles, bool(frac_en)) - frac)
+    return 4 * np.abs(MODULUS * scaled + frac) <= MODULUS * MODULUS
+
+
 def _scaled_phase(frac, n_cycles, frac_en):
     y = sequence(frac, n_cycles, frac_en)
     effective = frac if frac_en else 0

@@ -62,8 +62,9 @@ set_clock_groups -physically_exclusive -group {clk_div monitor_count lockdet_cou
     -group {clk_div_open monitor_count_open lockdet_count_open}
 set_clock_groups -asynchronous -group clk_ref -group [concat clk_div clk_div_open $halves]
 
-set still [registers_of {modulator.* lock_detector.step* lock_detector.late lock_detector.shift*
-                         lock_detector.ref_sample lock_detector.probe_* lock_detector.request_sync*}]
+set still [registers_of {modulator.* lock_detector.moved lock_detector.age* lock_detector.late
+                         lock_detector.probed lock_detector.shift* lock_detector.ref_sample
+                         lock_detector.probe_* lock_detector.request_sync*}]
 set held [registers_of {modulator.run_meta modulator.run_sync modulator.running}]
 require $held "the modulator's run synchroniser"
 foreach cell $held {

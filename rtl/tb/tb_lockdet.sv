@@ -32,12 +32,19 @@ module tb_lockdet;
     always @(ref_phase) if (ref_running) clk_ref = ref_phase;
 
     // divider output: mean period, a fixed-seed wander of each edge like the
-    // modulator's, and an optional missing edge. In lock the detector pulls the
-    // divider's mean phase onto the rising reference edge, and align does that here.
+    // modulator's, and an optional missing edge. With follow_ratio the divider
+    // counts the D read after the edge before last, as the real one does, and
+    // its edges move by the running sum of D - (N + F/127) in VCO periods, less
+    // that sum's mean since loop_en rose, because a locked loop pulls the
+    // divider's mean phase onto the rising reference edge. align restarts the
+    // grid on that edge.
     real div_period = 10.0;
     real wander_ns = 3.3;
     real lag_ns = 0.0;
+    int words = 127 * 7;
     bit follow_ratio = 1'b0;
+    real edge_units = 0.0;
+    longint tracked = 0;
     bit drop_edge = 1'b0;
     bit align = 1'b0;
 
@@ -52,14 +59,32 @@ module tb_lockdet;
     initial begin
         real ideal;
         real edge_time;
-        int ratio;
+        real phase_ns;
+        longint phase_units;
+        longint phase_sum;
+        longint cycles;
+        int held_ratio;
         ideal = 5.0;
+        phase_units = 0;
+        phase_sum = 0;
+        cycles = 0;
+        held_ratio = 4;
         forever begin
             if (align) begin
                 ideal = 5.0 + 10.0 * $ceil((ideal - 5.0) / 10.0);
+                phase_units = 0;
+                phase_sum = 0;
+                cycles = 0;
                 align = 1'b0;
             end
-            edge_time = ideal + lag_ns + wander_ns * draw();
+            phase_ns = 0.0;
+            edge_units = 0.0;
+            tracked = cycles;
+            if (follow_ratio && cycles > 0) begin
+                edge_units = real'(phase_units) - real'(phase_sum) / real'(cycles);
+                phase_ns = edge_units * div_period / real'(words);
+            end
+            edge_time = ideal + lag_ns + wander_ns * draw() + phase_ns;
             if (edge_time > $realtime)
                 #(edge_time - $realtime);
             if (drop_edge)
@@ -67,14 +92,63 @@ module tb_lockdet;
             else begin
                 clk_div = 1'b1;
                 #2 clk_div = 1'b0;
+                if (follow_ratio && loop_en) begin
+                    phase_units += 127 * held_ratio - words;
+                    phase_sum += phase_units;
+                    cycles++;
+                end else begin
+                    phase_units = 0;
+                    phase_sum = 0;
+                    cycles = 0;
+                end
+                held_ratio = d;
             end
-            ratio = d;
-            if (follow_ratio && loop_en)
-                ideal += div_period * ratio / 7.0;
-            else
-                ideal += div_period;
+            ideal += div_period;
         end
     end
+
+    // D within 3 to 12 on every divider edge of a closed loop, every probe
+    // returns the ratios that it moved, and in fractional mode the sampled edge
+    // lies a VCO period from the mean phase, give or take a quarter period and
+    // 8/127 for the testbench's estimate of the mean, once that has had a
+    // window to settle
+    int probe_balance = 0;
+    int held_back = 0;
+    int sampled_edges = 0;
+    logic sampled_last = 1'b0;
+
+    always @(negedge clk_div)
+        if (dut.lock_detector.want_return && !dut.lock_detector.go_late && !dut.lock_detector.go_early)
+            held_back++;
+
+    always @(posedge clk_div) begin
+        #1;
+        if (follow_ratio && loop_en && tracked >= 64 && !sampled_last && dut.lock_detector.probed) begin
+            sampled_edges++;
+            if (edge_units - (dut.lock_detector.late ? 127.0 : -127.0) > 127.0 / 4.0 + 8.0
+                || edge_units - (dut.lock_detector.late ? 127.0 : -127.0) < -127.0 / 4.0 - 8.0) begin
+                failures++;
+                $display("FAIL at %0t ns: probed edge %0.1f/127 of a VCO period from the mean", $time / 1000,
+                         edge_units);
+            end
+        end
+        sampled_last = dut.lock_detector.probed;
+        if (loop_en && (d < 4'd3 || d > 4'd12)) begin
+            failures++;
+            $display("FAIL at %0t ns: D = %0d out of range", $time / 1000, d);
+        end
+        probe_balance += dut.lock_detector.shift;
+        if (!dut.lock_detector.moved && dut.lock_detector.shift == 2'sd0 && probe_balance != 0) begin
+            failures++;
+            $display("FAIL at %0t ns: a probe left its ratios %0d VCO periods off", $time / 1000, probe_balance);
+            probe_balance = 0;
+        end
+    end
+
+    bit ever_locked = 1'b0;
+
+    always @(posedge locked)
+        ever_locked = 1'b1;
 
     task automatic write(input int address, input int value);
         @(negedge clk_ref);
@@ -114,6 +188,8 @@ module tb_lockdet;
     // divider cycles that the probe moves
     int probe_ratios = 0;
     real standing_lags [4] = '{1.7, 3.7, 7.0, -3.7};
+    int long_words [4] = '{1, 37, 64, 100};
+    int long_windows [4] = '{1500, 150, 150, 150};
 
     always @(posedge clk_div)
         if (dut.lock_detector.shift != 2'sd0)
@@ -123,7 +199,10 @@ module tb_lockdet;
         repeat (3) @(negedge clk_ref);
         rst_n = 1'b1;
         write(1, 7);
-        write(2, 0);
+        write(2, 37);
+        words = 127 * 7 + 37;
+        wander_ns = 0.0;
+        follow_ratio = 1'b1;
 
         // a loop 1 % slow (a band 1 % short) never locks
         div_period = 10.1;
@@ -228,9 +307,8 @@ module tb_lockdet;
         checks++;
         if (locked || lol) fail("locked or lol with the loop open");
 
-        // integer mode: the divider follows D, and the probe moves its edges
-        wander_ns = 0.0;
-        follow_ratio = 1'b1;
+        // integer mode: the probe moves the divider's edges
+        words = 127 * 7;
         align = 1'b1;
         lag_ns = 0.3;
         write(0, 8'h00);
@@ -263,17 +341,70 @@ module tb_lockdet;
             if (saw_lol) fail($sformatf("integer mode: lol without lock, lag %0.1f ns", lag_ns));
         end
 
-        // fractional mode answers the probe without moving an edge
-        lag_ns = 3.7;
-        follow_ratio = 1'b0;
+        // fractional mode: the divider follows D and its y, and the probe waits
+        // for an edge near the modulator's mean phase
+        words = 127 * 7 + 37;
+        lag_ns = 0.3;
         write(0, 8'h00);
+        align = 1'b1;
         write(0, 8'h0f);
         probe_ratios = 0;
-        watch(7, saw_locked, saw_lol);
+        watch(10, saw_locked, saw_lol);
         checks++;
-        if (!locked) fail("fractional mode, lag 3.7 ns: not locked");
+        if (!locked) fail("fractional mode, lag 0.3 ns: not locked after ten windows");
         checks++;
-        if (probe_ratios != 0) fail("fractional mode: the probe moved the ratio");
+        if (saw_lol) fail("fractional mode, lag 0.3 ns: lol");
+        checks++;
+        if (probe_ratios < 8) fail($sformatf("fractional mode: %0d probe ratios before lock", probe_ratios));
+        probe_ratios = 0;
+        watch(8, saw_locked, saw_lol);
+        checks++;
+        if (probe_ratios != 0) fail("fractional mode: the probe runs after lock");
+        checks++;
+        if (!locked || lol) fail("fractional mode, lag 0.3 ns: lock not held");
+
+        foreach (standing_lags[index]) begin
+            if (standing_lags[index] == 1.7)
+                continue;
+            lag_ns = standing_lags[index];
+            write(0, 8'h00);
+            align = 1'b1;
+            write(0, 8'h0f);
+            watch(24, saw_locked, saw_lol);
+            checks++;
+            if (saw_locked) fail($sformatf("fractional mode: locked with a standing lag of %0.1f ns", lag_ns));
+            checks++;
+            if (saw_lol) fail($sformatf("fractional mode: lol without lock, lag %0.1f ns", lag_ns));
+        end
+
+        // long fractional runs at N = 6 with the probe running in every window
+        write(1, 6);
+        lag_ns = 3.7;
+        held_back = 0;
+        foreach (long_words[index]) begin
+            int held_before;
+            held_before = held_back;
+            write(2, long_words[index]);
+            words = 127 * 6 + long_words[index];
+            write(0, 8'h00);
+            align = 1'b1;
+            ever_locked = 1'b0;
+            probe_ratios = 0;
+            write(0, 8'h0f);
+            #(long_windows[index] * WINDOW_NS);
+            checks++;
+            if (ever_locked) fail($sformatf("N = 6, F = %0d: locked with a lag of 3.7 ns", long_words[index]));
+            checks++;
+            if (probe_ratios < long_windows[index]) fail($sformatf("N = 6, F = %0d: %0d probe ratios in %0d windows",
+                                                                  long_words[index], probe_ratios, long_windows[index]));
+            $display("N = 6, F = %0d: %0d windows, %0d probe ratios, %0d returns held back", long_words[index],
+                     long_windows[index], probe_ratios, held_back - held_before);
+        end
+        checks++;
+        if (held_back == 0) fail("no probe return was held back in the long runs");
+        checks++;
+        if (sampled_edges < 1000) fail($sformatf("only %0d probed edges checked against the mean phase", sampled_edges));
+        $display("probed edges checked against the mean phase: %0d", sampled_edges);
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);

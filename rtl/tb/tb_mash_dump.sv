@@ -13,17 +13,20 @@ module tb_mash_dump;
     logic [6:0] f = 7'd0;
     logic signed [3:0] y;
     logic [3:0] d;
+    logic near;
 
     mash dut (.clk_div(clk_div), .rst_n(rst_n), .run(run), .frac_en(frac_en), .n(n), .f(f), .shift(2'sd0), .y(y), .d(d),
-              .integer_run());
+              .near(near), .room_early(), .room_late());
 
     always #5 clk_div = !clk_div;
 
     // from the first edge after run, lines of BLOCK cycles: F, first cycle,
-    // y + 3 as one octal digit a cycle, then D as one hex digit a cycle
+    // y + 3 as one octal digit a cycle, D as one hex digit a cycle, then near
+    // as one bit a cycle, read before the next edge
     task automatic dump(input int ratio, input int frac);
         string offsets;
         string ratios;
+        string nears;
         run = 1'b0;
         repeat (8) @(negedge clk_div);
         n = 4'(ratio);
@@ -32,12 +35,14 @@ module tb_mash_dump;
         for (int block = 0; block < BLOCKS; block++) begin
             offsets = "";
             ratios = "";
+            nears = "";
             for (int cycle = 0; cycle < BLOCK; cycle++) begin
                 @(negedge clk_div);
                 offsets = {offsets, $sformatf("%0o", 3'(y + 4'sd3))};
                 ratios = {ratios, $sformatf("%0h", d)};
+                nears = {nears, $sformatf("%0b", near)};
             end
-            $display("block %0d %0d %s %s", frac, block * BLOCK, offsets, ratios);
+            $display("block %0d %0d %s %s %s", frac, block * BLOCK, offsets, ratios, nears);
         end
     endtask
 

@@ -58,24 +58,52 @@ module tb_seq;
         return lowest_mhz * (1.07 ** code);
     endfunction
 
-    // divider: D read after each output edge sets the next period; once the loop is
-    // closed the oscillator sits at the target and the first edge meets the reference
+    // divider: D read after each output edge sets the next period while the loop is
+    // open; once it is closed, D sets the period after the next edge, as in the
+    // divider itself, the oscillator sits at the target, the first edge meets the
+    // reference, and the edges move by the modulator's phase less its mean since
+    // then, as in a locked loop
     bit aligned = 1'b0;
 
     initial begin
         real frequency;
+        real period;
+        real phase;
+        real phase_sum;
+        real mean;
         int ratio;
+        int held;
+        int closed_cycles;
+        held = 4;
+        phase = 0.0;
+        phase_sum = 0.0;
+        mean = 0.0;
+        closed_cycles = 0;
         #2.3;
         forever begin
             clk_div = 1'b1;
             #0.2;
-            ratio = int'(d);
+            ratio = loop_en ? held : int'(d);
+            held = int'(d);
             if (loop_en)
                 frequency = target_mhz;
             else
                 frequency = band_mhz(int'(band)) + shift_mhz;
-            #(ratio * 500.0 / frequency - 0.2) clk_div = 1'b0;
-            #(ratio * 500.0 / frequency);
+            period = ratio * 1000.0 / frequency;
+            if (loop_en && aligned) begin
+                phase += ratio - target_mhz / 100.0;
+                phase_sum += phase;
+                closed_cycles++;
+                period -= (phase_sum / closed_cycles - mean) * 1000.0 / frequency;
+                mean = phase_sum / closed_cycles;
+            end else begin
+                phase = 0.0;
+                phase_sum = 0.0;
+                mean = 0.0;
+                closed_cycles = 0;
+            end
+            #(period / 2.0 - 0.2) clk_div = 1'b0;
+            #(period / 2.0);
             if (loop_en && !aligned) begin
                 @(posedge clk_ref);
                 aligned = 1'b1;
@@ -357,7 +385,7 @@ module tb_seq;
         expect_true(band == 4'd15, "band not left at the fastest");
 
         // scaled code above 15 and below 1
-        failing_start("weak pump", 450.0, 0.3, 7, 37, scale_fails);
+        failing_start("weak pump", 450.0, 0.25, 7, 37, scale_fails);
         failing_start("strong pump", 450.0, 12.0, 7, 37, scale_fails);
 
         // a new start clears cal_fail
