@@ -33,13 +33,15 @@ TIMING_LIBERTY=$liberty TIMING_NETLIST=$out/gonlane_logic.v TIMING_REPORT=$out/p
 figures=""
 for clock in clk_ref clk_div clk_div_open monitor_count monitor_count_open lockdet_count lockdet_count_open; do
     for check in setup hold; do
-        line=$(grep -E "^$clock ${check}_slack_ns = -?[0-9]+\.[0-9]+ at [^ ]+$" "$out/sta.log" || true)
-        if [ "$(echo "$line" | grep -c .)" != 1 ]; then
-            cat "$out/sta.log"
-            echo "error: no single $check slack for $clock in the timing report"
-            exit 1
-        fi
-        figures+="$line"$'\n'
+        for pattern in "${check}_slack_ns = -?[0-9]+\.[0-9]+ at [^ ]+" "${check}_violations = [0-9]+"; do
+            line=$(grep -E "^$clock $pattern$" "$out/sta.log" || true)
+            if [ "$(echo "$line" | grep -c .)" != 1 ]; then
+                cat "$out/sta.log"
+                echo "error: no single line '$clock $pattern' in the timing report"
+                exit 1
+            fi
+            figures+="$line"$'\n'
+        done
     done
 done
 if grep -qiE '^(error|warning: .*(not found|unknown))' "$out/sta.log"; then
@@ -48,3 +50,4 @@ if grep -qiE '^(error|warning: .*(not found|unknown))' "$out/sta.log"; then
     exit 1
 fi
 printf "%s" "$figures"
+grep -E '^[a-z_]+ (setup|hold)_violations_in [a-z_]+ = [0-9]+$' "$out/sta.log" || true

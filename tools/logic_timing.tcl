@@ -88,6 +88,16 @@ foreach clock [concat clk_ref clk_div clk_div_open $halves] {
         set end [lindex $ends 0]
         set endpoint [register_name [get_property $end endpoint]]
         puts [format "%s %s_slack_ns = %.3f at %s" $clock $check [get_property $end slack] $endpoint]
+        set failing [find_timing_paths -path_group $clock -path_delay $delay -group_path_count 100000 \
+                         -endpoint_path_count 1 -slack_max 0]
+        puts [format "%s %s_violations = %d" $clock $check [llength $failing]]
+        set units {}
+        foreach path $failing {
+            dict incr units [lindex [split [register_name [get_property $path endpoint]] .] 0]
+        }
+        dict for {unit count} $units {
+            puts [format "%s %s_violations_in %s = %d" $clock $check $unit $count]
+        }
     }
 }
 
