@@ -449,3 +449,80 @@ standing lags and reported four failures. The copy is not kept.
 
 The logic bench around the models of ring, pumps, filter and divider, and the OpenROAD flow, are not part of these
 tests.
+
+Timing
+------
+
+tools/logic_timing.sh (make timing) maps rtl/*.sv onto sky130_fd_sc_hd cells with Yosys, each module on its own
+through a delay-driven ABC script with gate sizing (tools/logic_timing.abc), and times the flattened netlist in
+OpenSTA with the kit's ss_100C_1v60 Liberty, a 5 % derate (0.95 early, 1.05 late) and ideal clocks. It models no
+placement, wiring or clock tree, and the ports carry no input or output budgets, which the stock flow adds. It
+prints each clock's worst setup and hold slack with the register at the endpoint and the number of failing endpoints
+by unit, and it fails when any of those lines is missing from the report. It is not part of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - clock
+     - period
+     - registers timed
+   * - clk_ref
+     - 10 ns
+     - every clk_ref register, on both edges
+   * - clk_div
+     - 3.5 ns
+     - every clk_div register
+   * - clk_div_open
+     - 2.0 ns
+     - the divider at D = 4 in the fastest band at ff, while the loop is open: every clk_div register except the
+       modulator's datapath and the probe's divider side, which hold still then
+   * - monitor_count, lockdet_count
+     - 7.0 ns, and 4.0 ns from clk_div_open
+     - the upper stages of each Gray counter, generated clocks on the falling edge of its first stage
+
+The modulator meets 3.5 ns because D is picked by the probe's shift from three ratios registered with y, and because
+every term of y except the newest third-stage carry is registered an edge ahead, so that carry only selects between
+results made in advance. Each ratio still reaches the divider on the same clk_div edge as before, and the RTL equals
+tools/hkmash.py cycle by cycle (tests/test_logic_hkmash.py). The accumulators keep their one-cycle carry loops, which
+set the worst clk_div path. The Gray counters' first stage toggles on every divider edge and clocks the stages above
+it on its falling edge, so only single flops with an inverter or an XOR run at the open-loop rate. The stock flow's
+constraints need the same generated clocks and the same open-loop clock with its exceptions.
+
+Worst paths at commit 9fe3b8c (make timing):
+
+.. list-table::
+   :header-rows: 1
+
+   * - clock
+     - setup slack
+     - endpoint
+     - failing endpoints
+     - hold slack
+   * - clk_ref
+     - -2.900 ns
+     - sequencer.gain_sum[2]
+     - 85, every one a sequencer register
+     - 0.558 ns
+   * - clk_div
+     - 0.153 ns
+     - modulator.sum3[6]
+     - 0
+     - 0.231 ns
+   * - clk_div_open
+     - 0.028 ns
+     - lock_detector.quiet[4]
+     - 0
+     - 0.231 ns
+   * - monitor_count
+     - 4.096 ns (1.096 ns open loop)
+     - frequency_monitor.edge_counter.gray_upper[8]
+     - 0
+     - 0.649 ns
+   * - lockdet_count
+     - 4.221 ns (1.221 ns open loop)
+     - lock_detector.edge_counter.gray_upper[7]
+     - 0
+     - 0.621 ns
+
+The sequencer's band and gain decisions still fail clk_ref. Some of its registers are named in the report by the nets
+that they drive (window, band_value, ip_value, ip_load, cal_up, cal_done, cal_fail).

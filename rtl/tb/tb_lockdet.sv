@@ -195,6 +195,41 @@ module tb_lockdet;
         if (dut.lock_detector.shift != 2'sd0)
             probe_ratios++;
 
+    // a healthy loop locks with the probe running before lock and not after, and a
+    // standing lag beyond one VCO period either way, as with vint railed, never locks
+    task automatic check_probe(input string mode, input int control, input real windows);
+        lag_ns = 0.3;
+        write(0, 8'h00);
+        align = 1'b1;
+        write(0, control);
+        probe_ratios = 0;
+        watch(windows, saw_locked, saw_lol);
+        checks++;
+        if (!locked) fail($sformatf("%s, lag 0.3 ns: not locked after %0.0f windows", mode, windows));
+        checks++;
+        if (saw_lol) fail($sformatf("%s, lag 0.3 ns: lol", mode));
+        checks++;
+        if (probe_ratios < 8) fail($sformatf("%s: %0d probe ratios before lock", mode, probe_ratios));
+        probe_ratios = 0;
+        watch(8, saw_locked, saw_lol);
+        checks++;
+        if (probe_ratios != 0) fail($sformatf("%s: the probe runs after lock", mode));
+        checks++;
+        if (!locked || lol) fail($sformatf("%s, lag 0.3 ns: lock not held", mode));
+
+        foreach (standing_lags[index]) begin
+            lag_ns = standing_lags[index];
+            write(0, 8'h00);
+            align = 1'b1;
+            write(0, control);
+            watch(24, saw_locked, saw_lol);
+            checks++;
+            if (saw_locked) fail($sformatf("%s: locked with a standing lag of %0.1f ns", mode, lag_ns));
+            checks++;
+            if (saw_lol) fail($sformatf("%s: lol without lock, lag %0.1f ns", mode, lag_ns));
+        end
+    endtask
+
     initial begin
         repeat (3) @(negedge clk_ref);
         rst_n = 1'b1;
@@ -307,75 +342,11 @@ module tb_lockdet;
         checks++;
         if (locked || lol) fail("locked or lol with the loop open");
 
-        // integer mode: the probe moves the divider's edges
+        // integer mode, then fractional mode with the divider following y
         words = 127 * 7;
-        align = 1'b1;
-        lag_ns = 0.3;
-        write(0, 8'h00);
-        write(0, 8'h0d);
-        probe_ratios = 0;
-        watch(7, saw_locked, saw_lol);
-        checks++;
-        if (!locked) fail("integer mode, lag 0.3 ns: not locked after seven windows");
-        checks++;
-        if (saw_lol) fail("integer mode, lag 0.3 ns: lol");
-        checks++;
-        if (probe_ratios < 8) fail($sformatf("integer mode: %0d probe ratios before lock", probe_ratios));
-        probe_ratios = 0;
-        watch(8, saw_locked, saw_lol);
-        checks++;
-        if (probe_ratios != 0) fail("integer mode: the probe runs after lock");
-        checks++;
-        if (!locked || lol) fail("integer mode, lag 0.3 ns: lock not held");
-
-        // a standing lag beyond one VCO period either way, as with vint railed, never locks
-        foreach (standing_lags[index]) begin
-            lag_ns = standing_lags[index];
-            write(0, 8'h00);
-            align = 1'b1;
-            write(0, 8'h0d);
-            watch(24, saw_locked, saw_lol);
-            checks++;
-            if (saw_locked) fail($sformatf("integer mode: locked with a standing lag of %0.1f ns", lag_ns));
-            checks++;
-            if (saw_lol) fail($sformatf("integer mode: lol without lock, lag %0.1f ns", lag_ns));
-        end
-
-        // fractional mode: the divider follows D and its y, and the probe waits
-        // for an edge near the modulator's mean phase
+        check_probe("integer mode", 8'h0d, 7);
         words = 127 * 7 + 37;
-        lag_ns = 0.3;
-        write(0, 8'h00);
-        align = 1'b1;
-        write(0, 8'h0f);
-        probe_ratios = 0;
-        watch(10, saw_locked, saw_lol);
-        checks++;
-        if (!locked) fail("fractional mode, lag 0.3 ns: not locked after ten windows");
-        checks++;
-        if (saw_lol) fail("fractional mode, lag 0.3 ns: lol");
-        checks++;
-        if (probe_ratios < 8) fail($sformatf("fractional mode: %0d probe ratios before lock", probe_ratios));
-        probe_ratios = 0;
-        watch(8, saw_locked, saw_lol);
-        checks++;
-        if (probe_ratios != 0) fail("fractional mode: the probe runs after lock");
-        checks++;
-        if (!locked || lol) fail("fractional mode, lag 0.3 ns: lock not held");
-
-        foreach (standing_lags[index]) begin
-            if (standing_lags[index] == 1.7)
-                continue;
-            lag_ns = standing_lags[index];
-            write(0, 8'h00);
-            align = 1'b1;
-            write(0, 8'h0f);
-            watch(24, saw_locked, saw_lol);
-            checks++;
-            if (saw_locked) fail($sformatf("fractional mode: locked with a standing lag of %0.1f ns", lag_ns));
-            checks++;
-            if (saw_lol) fail($sformatf("fractional mode: lol without lock, lag %0.1f ns", lag_ns));
-        end
+        check_probe("fractional mode", 8'h0f, 10);
 
         // long fractional runs at N = 6 with the probe running in every window
         write(1, 6);
