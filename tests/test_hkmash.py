@@ -183,3 +183,25 @@ def test_phase_mean_equals_period_mean(frac):
     start = 1000
     phase = hkmash.divider_phase(hkmash.sequence(frac, start + length), frac)
     assert hkmash.phase_mean(frac) == pytest.approx(phase[start:start + length].mean(), abs=1e-12)
+
+
+@pytest.mark.parametrize("frac", (1, 37, 100))
+def test_phase_mean_is_minus_f_over_127_squared(frac):
+    assert hkmash.phase_mean_exact(frac) == Fraction(-frac, hkmash.MODULUS ** 2)
+
+
+def test_probe_edges_known_answers():
+    # F = 1 starts with eight zeros of y, which leave the divider 1/127 behind each cycle, within a quarter period
+    assert hkmash.probe_edges(1, 8).all()
+    phase = hkmash.divider_phase(hkmash.sequence(37, 5000), 37)[1:]
+    near = hkmash.probe_edges(37, 5000)
+    assert np.array_equal(near, np.abs(phase - hkmash.phase_mean(37)) <= 0.25)
+    assert hkmash.probe_edges(37, 100, frac_en=False).all()
+
+
+@pytest.mark.parametrize("frac", SAMPLE_WORDS)
+def test_probe_edges_cover_a_quarter(frac):
+    near = hkmash.probe_edges(frac, 200000)[hkmash.SETTLE:]
+    gaps = np.diff(np.flatnonzero(near))
+    assert 0.24 < near.mean() < 0.26
+    assert gaps.max() <= 91
