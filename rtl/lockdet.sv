@@ -98,7 +98,7 @@ module lockdet (
         end
     end
 
-    // phase probe, once a window until locked rises
+    // phase probe, once a window from the second until locked rises
     // A loop held by a railed vint counts exactly, so each window also moves two
     // divider edges a VCO period early or late and checks that they land on that
     // side of the reference edge. In fractional mode the probe waits for an edge
@@ -130,7 +130,9 @@ module lockdet (
             end else if (answered && asked) begin
                 probe_passed <= probe_result;
             end
-            if (closed && !clear && !lock_flag && phase == 6'd0 && answer_sync[1] == probe_request) begin
+            // none in the priming window, whose count is never judged, so the
+            // first 64 divider cycles after the release carry no probe
+            if (closed && !clear && primed && !lock_flag && phase == 6'd0 && answer_sync[1] == probe_request) begin
                 probe_request <= !probe_request;
                 probe_late <= !probe_late;
                 asked <= 1'b1;

@@ -514,6 +514,46 @@ def test_join_over_pipeline_zeros(zeros):
     assert loopmeas.align_to_model(offsets, 37, 1, 3) == (2, -zeros)
 
 
+def probed(sequence, moves):
+    """The sequence with a phase probe's move and return at each (cycle, step, return delay)."""
+    result = sequence.copy()
+    for cycle, step, delay in moves:
+        result[cycle] += step
+        result[cycle + delay] -= step
+    return result
+
+
+def test_join_forgives_probe_moves():
+    model = hkmash.sequence(37, 400)
+    offsets = np.concatenate(([-3, -3], probed(model, [(70, 1, 2), (140, -1, 2), (210, 1, 5), (300, -1, 2)])))
+    assert loopmeas.align_to_model(offsets, 37, 1, 3) == (2, 0)
+
+
+def test_join_counts_moves_without_return():
+    model = hkmash.sequence(37, 400)
+    moved = model.copy()
+    moved[[70, 140, 210, 300]] += 1
+    with pytest.raises(loopmeas.InputError):
+        loopmeas.align_to_model(np.concatenate(([-3, -3], moved)), 37, 1, 3)
+    late = probed(model, [(70, 1, loopmeas.PROBE_RETURN + 1), (140, -1, loopmeas.PROBE_RETURN + 1)])
+    with pytest.raises(loopmeas.InputError):
+        loopmeas.align_to_model(np.concatenate(([-3, -3], late)), 37, 1, 3)
+
+
+def test_join_refuses_another_word_with_probe_moves():
+    other = hkmash.sequence(38, 400)
+    offsets = np.concatenate(([-3, -3], probed(other, [(70, 1, 2), (140, -1, 2)])))
+    with pytest.raises(loopmeas.InputError):
+        loopmeas.align_to_model(offsets, 37, 1, 3)
+
+
+def test_join_misses_counts():
+    assert loopmeas.join_misses(np.array([0, 1, 0, -1, 0, 0])) == 0
+    assert loopmeas.join_misses(np.array([0, 1, 0, 1, 0, 0])) == 2
+    assert loopmeas.join_misses(np.array([0, 2, 0, -2, 0, 0])) == 2
+    assert loopmeas.join_misses(np.array([1, -1, -1, 0, 0, 0])) == 1
+
+
 def test_pump_probes_signs():
     from benches import loop
 

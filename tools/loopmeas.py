@@ -20,6 +20,8 @@ END_TOLERANCE = 1e-12
 # the first d bits read may already be a few modulator cycles in, or its pipeline may still give zeros
 MODEL_SKIP = 4
 LEAD_ZEROS = 8
+# the lock detector's phase probe moves one ratio by a VCO period and returns it two or more cycles later
+PROBE_RETURN = 8
 
 COLUMNS = ("ref", "div", "d0", "d1", "d2", "d3", "fvco", "power")
 PARAMETERS = ("vdd", "f_ref", "n_int", "frac", "frac_en", "t_end", "t_step")
@@ -161,6 +163,28 @@ def divider_latency(ratios, counted, join):
     return best
 
 
+def join_misses(difference):
+    """Cycles whose ratio differs from the model, less the moves and returns of the phase probe.
+
+    A move is a difference of +1 or -1 whose next difference, at most PROBE_RETURN cycles later, is
+    the opposite one. Until lock the probe makes one pair a lock window, so longer lists of differences
+    are counted whole.
+    """
+    different = np.flatnonzero(difference)
+    if different.size > JOIN_LIMIT + 2 * (difference.size // 32 + 1):
+        return int(different.size)
+    misses = different.size
+    index = 0
+    while index + 1 < different.size:
+        here, there = different[index], different[index + 1]
+        if abs(difference[here]) == 1 and difference[there] == -difference[here] and there - here <= PROBE_RETURN:
+            misses -= 2
+            index += 2
+        else:
+            index += 1
+    return int(misses)
+
+
 def align_to_model(offsets, frac, frac_en, first_usable):
     """Find where the measured ratio offsets join the model sequence.
 
@@ -168,7 +192,7 @@ def align_to_model(offsets, frac, frac_en, first_usable):
     model_start, and every later cycle follows. A negative model_start -z
     means that z zeros from the modulator's pipeline come before model cycle
     0. Only joins at or before cycle first_usable are tried, and the one with
-    the fewest mismatches wins, the earliest join breaking ties.
+    the fewest mismatches (join_misses) wins, the earliest join breaking ties.
     """
     count = offsets.size
     model = hkmash.sequence(frac, count + MODEL_SKIP, bool(frac_en))
@@ -180,7 +204,7 @@ def align_to_model(offsets, frac, frac_en, first_usable):
             length = count - start
             reference = np.concatenate((np.zeros(max(0, -model_start), dtype=model.dtype),
                                         model[max(0, model_start):]))[:length]
-            misses = int(np.count_nonzero(offsets[start:] != reference))
+            misses = join_misses(offsets[start:] - reference)
             key = (misses, start, abs(model_start))
             if best is None or key < best[:3]:
                 best = (*key, model_start)
