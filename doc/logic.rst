@@ -488,7 +488,7 @@ set the worst clk_div path. The Gray counters' first stage toggles on every divi
 it on its falling edge, so only single flops with an inverter or an XOR run at the open-loop rate. The stock flow's
 constraints need the same generated clocks and the same open-loop clock with its exceptions.
 
-Worst paths at commit 9fe3b8c (make timing):
+Worst paths at commit 87ff0ed (make timing):
 
 .. list-table::
    :header-rows: 1
@@ -499,9 +499,9 @@ Worst paths at commit 9fe3b8c (make timing):
      - failing endpoints
      - hold slack
    * - clk_ref
-     - -2.900 ns
-     - sequencer.gain_sum[2]
-     - 85, every one a sequencer register
+     - -3.035 ns
+     - sequencer.timer[8]
+     - 80, every one a sequencer register
      - 0.558 ns
    * - clk_div
      - 0.153 ns

@@ -50,4 +50,4 @@ if grep -qiE '^(error|warning: .*(not found|unknown))' "$out/sta.log"; then
     exit 1
 fi
 printf "%s" "$figures"
-grep -E '^[a-z_]+ (setup|hold)_violations_in [a-z_]+ = [0-9]+$' "$out/sta.log" || true
+grep -E '^[a-z_]+ (setup|hold)_violations_in [^ ]+ = [0-9]+$' "$out/sta.log" || true
