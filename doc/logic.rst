@@ -525,4 +525,5 @@ Worst paths at commit 87ff0ed (make timing):
      - 0.621 ns
 
 The sequencer's band and gain decisions still fail clk_ref. Some of its registers are named in the report by the nets
-that they drive (window, band_value, ip_value, ip_load, cal_up, cal_done, cal_fail).
+that they drive (band_value, ip_value, ip_load, cal_up, cal_done, cal_fail), and the two counted under
+frequency_monitor are bits of its window register, named by the monitor's input.
