@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tools import spice
+from tools import loopmeas, spice
 from tools.hkmash import hkmash
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -68,7 +68,8 @@ def test_d_follows_the_model(smoke):
     start = align(ratios, NINT, FRAC)
     dithered = ratios[start:]
     expected = NINT + np.asarray(hkmash(FRAC, len(dithered)))
-    assert np.array_equal(dithered, expected)
+    # once the loop is closed the lock detector's phase probe moves a ratio and returns it
+    assert loopmeas.join_misses(dithered - expected) == 0
     assert len(dithered) >= 2 * MODULUS
 
 
