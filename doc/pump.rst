@@ -52,7 +52,12 @@ out, so that the source drains do not jump when the switches move.
 cp_i has one source and one sink of 2 uA. They and their mirrors have long
 channels (L = 8 for the PMOS, L = 20 for the NMOS) for matching under mismatch,
 and MPN is made 1.7 % narrower than MPS, which centres the UP/DN error over the
-range of vint (failure note "Pump matching under device mismatch").
+range of vint (failure note "Pump matching under device mismatch"). Its
+follower has a tail of about 2 uA from vbn and 0.1 pF on dum. The tail device
+(MB5) is short and narrow, L = 1 and W = 2, because the L = 20 copy of MNS that
+it replaced coupled enough charge onto vbn, when the follower started far from
+vint, to unbalance the sink for hundreds of nanoseconds (failure note "cp_i
+sink bias pulled high by the follower tail").
 
 cp_p has four binary-weighted groups of 8 uA units for the code bits. Every
 group has its gate wired to ibias or vbn and is switched at its drain by a
@@ -309,6 +314,93 @@ is set by cp_i, whose net charge must be zero in lock. At 2 uA, 0.1 fC of switch
 charge a cycle is already 50 ps. It grew from 30 ps to 51 ps at tt with the
 wider drains of the long-channel cp_i, and with the present filter it settles
 at 48 ps at tt (section Run time).
+
+cp_i from a start far from lock
+-------------------------------
+
+The loop bench starts cp_i from an operating point with vint at 0.07 V and
+then sets vint to the lock voltage, much as a preset of C_I from a low vint
+would in the product. Its ten counted cycles at ss_125C_1v71 read cp_i's net charge from
+the ``i_cp_i`` column of loop.dat, from the release to the tenth counted
+reference edge. The linear figure is 2.4 uA, the model's charge gain of cp_i,
+times the sum of the run's own detector errors over those cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - MB5
+     - cp_i charge (fC)
+     - Linear figure (fC)
+     - lock_sign
+     - model_agreement (%)
+     - CPU minutes
+   * - 3e31966
+     - L = 20, W = 17
+     - -0.90
+     - +8.88
+     - 0
+     - 2.76
+     - 10.2
+   * - 0763db7
+     - L = 1, W = 2
+     - +5.31
+     - +8.80
+     - 0
+     - 3.72
+     - 10.4
+
+Both rows come from ``signoff sim signoff/gonlane.toml loop --corner
+ss_125C_1v71 -j 1 --out build/signoff/loop-ss-cpi-charge-before`` (and
+``-after``), with the CPU time from ``/usr/bin/time``. The lock_sign of these
+runs judges the sum of both pumps, so it read 0 before the fix as well. After
+the fix cp_i gives 60 % of the linear figure. Its charge in each cycle follows
+1.98 uA, the pump's DC current at ss, for errors of 0.1 to 1.4 ns, and the
+static offset takes 0.15 fC a cycle, which together bring the figure to about
+5.8 fC. The loop deck's start leaves cp_i a further 0.3 to 0.5 fC short: a
+replay of the run's edges into cp_i alone gives 5.45 fC from the loop deck's
+starting values and 5.74 fC from cp_i's own operating point (``python3
+tools/cp_i_replay.py`` on the run's folder, failure note "cp_i sink bias pulled
+high by the follower tail").
+
+Every row that reads cp_i was run again on the changed circuit (commit 0763db7,
+one job each, CPU minutes from ``/usr/bin/time``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Figures
+     - CPU minutes
+   * - ``signoff sim signoff/gonlane.toml pump_match -j 1 --out build/signoff/pump-match-cpi-tail``
+     - cp_i_mismatch_pct 1.97 % to 3.51 % over ten samples at tt (sample 8 worst)
+     - 0.2
+   * - ``signoff sim signoff/gonlane.toml pump --corner ss_125C_1v71 -j 1 --out build/signoff/pump-ss-cpi-tail``
+     - ref_spur_dbc -101.2, static_offset_ps 34.6, ii_ua 1.983, replay_charge_ratio_i 0.969,
+       replay_still_charge_fc_i -0.140
+     - about 5.3 (wall time of the nominal case; the run was stopped in its mismatch samples)
+   * - ``signoff sim signoff/gonlane.toml model --corner tt_27C_1v80 -j 1 --samples 0 --out build/signoff/model-tt-cpi-fix``
+     - bw_min_mhz 0.963, bw_max_mhz 1.204, pm_min_deg 54.97, jitter_rms_ps 12.87, lock_time_us 15.66
+     - 12.7
+   * - ``signoff sim signoff/gonlane.toml model --corner ss_125C_1v71 -j 1 --samples 0 --out build/signoff/model-ss-cpi-fix``
+     - bw_min_mhz 1.148, bw_max_mhz 1.581, pm_min_deg 52.88, lock_time_us 15.65
+     - 8.1
+
+Each row met its limit. The model's figures agree with the results table of the
+circuit before the change (jitter 12.86 ps, phase margin 55.0 and 52.9 degrees,
+bandwidth_high 1.204 and 1.581 MHz at tt and ss) to the digits printed there,
+jitter aside, which moved by 0.01 ps.
+
+The planted fault circuit_model_cpi_source_length draws MPS at L = 2 with its
+L = 8 width, so cp_i's UP current is several times its DN current and the
+model's integral path gains as much. It is judged on the row jitter, which is
+judged at tt_27C_1v80 alone, so the fault check reruns one model run (phase
+margin or fractional spur would rerun the model at all three corners). On a copy
+of the tree at commit 797e099 with the patch applied (``make netlists cosim``,
+then ``signoff sim signoff/gonlane.toml model --corner tt_27C_1v80 -j 1
+--samples 0``), the model gave jitter_rms_ps 72.65 against 12.87 without it,
+pm_min_deg 37.12 against 54.97 and frac_spur_dbc -18.56 against -63.96, and the
+run took 13.5 CPU minutes.
 
 Run time
 --------

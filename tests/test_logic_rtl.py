@@ -169,3 +169,20 @@ def test_planted_bug_fails(patch, bench, tmp_path):
 def test_an_extra_search_cycle_breaks_the_timing(tmp_path):
     output = simulate("tb_seq", patched_rtl("seq_search_extra_cycle", tmp_path), "icarus", work=tmp_path / "work")
     assert closed_after_reset(output, "below") != sequence.start_cycles(sequence.counts(), 5)
+
+
+# deliberate bugs in the lock detector, each with a line that tb_lockdet must print
+LOCKDET_BUGS = {
+    "lockdet_probe_ignored": "fractional mode: locked with a standing lag of 3.7 ns",
+    "lockdet_probe_anywhere": "of a VCO period from the mean",
+    "lockdet_room_ignored": "D = 2 out of range",
+    "lockdet_watchdog_rising": "lol during a healthy start",
+}
+
+
+@pytest.mark.parametrize("bug", sorted(LOCKDET_BUGS))
+def test_lockdet_catches(bug, tmp_path):
+    output = simulate("tb_lockdet", patched_rtl(bug, tmp_path), "icarus", work=tmp_path / "work")
+    checks, failures = failures_of(output)
+    assert failures > 0
+    assert any(LOCKDET_BUGS[bug] in line for line in output.splitlines() if line.startswith("FAIL"))

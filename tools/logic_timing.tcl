@@ -62,8 +62,9 @@ set_clock_groups -physically_exclusive -group {clk_div monitor_count lockdet_cou
     -group {clk_div_open monitor_count_open lockdet_count_open}
 set_clock_groups -asynchronous -group clk_ref -group [concat clk_div clk_div_open $halves]
 
-set still [registers_of {modulator.* lock_detector.step* lock_detector.late lock_detector.shift*
-                         lock_detector.ref_sample lock_detector.probe_* lock_detector.request_sync*}]
+set still [registers_of {modulator.* lock_detector.moved lock_detector.age* lock_detector.late
+                         lock_detector.probed lock_detector.shift* lock_detector.ref_sample
+                         lock_detector.probe_* lock_detector.request_sync*}]
 set held [registers_of {modulator.run_meta modulator.run_sync modulator.running}]
 require $held "the modulator's run synchroniser"
 foreach cell $held {
@@ -87,6 +88,16 @@ foreach clock [concat clk_ref clk_div clk_div_open $halves] {
         set end [lindex $ends 0]
         set endpoint [register_name [get_property $end endpoint]]
         puts [format "%s %s_slack_ns = %.3f at %s" $clock $check [get_property $end slack] $endpoint]
+        set failing [find_timing_paths -path_group $clock -path_delay $delay -group_path_count 100000 \
+                         -endpoint_path_count 1 -slack_max 0]
+        puts [format "%s %s_violations = %d" $clock $check [llength $failing]]
+        set units {}
+        foreach path $failing {
+            dict incr units [lindex [split [register_name [get_property $path endpoint]] .] 0]
+        }
+        dict for {unit count} $units {
+            puts [format "%s %s_violations_in %s = %d" $clock $check $unit $count]
+        }
     }
 }
 
