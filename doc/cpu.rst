@@ -27,8 +27,8 @@ whole CI run's own time is given at the end.
      - 2.9
      - 3.1
      - one a corner and 10 mismatch samples at tt, each read at the balance point (section Pump mismatch
-       samples, PUMPSAMPLE each)
-     - PUMPTOTAL
+       samples, about 0.8 each)
+     - about 17
    * - pump_match
      - 0.2 with its 10 samples
      -
@@ -88,9 +88,8 @@ whole CI run's own time is given at the end.
      - range mode and drc, lvs, pex
      -
      -
-     - the range sweep on the extracted ring at every corner, two points a band, DRC, LVS and extraction, and
-       the layout fault
-     - RING8TOTAL
+     - the range sweep on the extracted ring at every corner, DRC, LVS and extraction, and the layout fault
+     - about 8
    * - faults
      - logic_monitor_window 5.4
      - circuit_bias_startup 0.1 a corner
@@ -98,7 +97,8 @@ whole CI run's own time is given at the end.
      - the logic bench once, bias and pump_match at every corner
      - 5.9
 
-The pump and ring8 rows were cut as described below, and the other rows are as measured before. SUMMARY
+The pump row was cut as described below, and the other rows are as measured before. The pump's ten samples take
+about 8 CPU minutes in place of 16 by this table's rate, so the benches together come to about 126 CPU minutes.
 
 Pump mismatch samples
 ---------------------
@@ -158,7 +158,77 @@ On a fresh clone of commit 0c5965c with an empty HOME, ``taskset -c 0 make`` too
 9.5 CPU minutes on one core of the loaded machine (settling bench 9.2 CPU minutes, lock_typical 68.3 ps), with 306
 lines of output, 178 of them progress lines.
 
-MEASURED
+Measured cuts
+-------------
+
+The pump bench was run at tt_27C_1v80 with its ten samples on commit 3e31966 and on commit ef67593, one after
+the other on one core of the shared machine, with seven other workers' simulations on the other cores:
+
+.. code-block:: sh
+
+   /usr/bin/time -v signoff sim signoff/gonlane.toml pump --corner tt_27C_1v80 -j 1 \
+       --out build/signoff/pump-tt-COMMIT-samples
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - CPU minutes
+     - Wall time
+     - ref_spur_dbc, nominal
+     - ref_spur_dbc over the samples
+   * - 3e31966 (loop at 2.5 us in every sample)
+     - 34.7
+     - 47 min 15 s
+     - -99.9
+     - -107.4 to -83.3 (sample 5)
+   * - ef67593 (balance point in every sample)
+     - 22.1
+     - 34 min 5 s
+     - -99.9
+     - -106.4 to -82.5 (sample 2)
+
+On that machine the bench takes about 1.8 times the CPU of the table above (a sample of 3e31966 took about
+2.8 minutes against 1.6). A sample now takes about 1.3 minutes there, of which the ring gain run is about half and the
+servo run about 0.5. The nominal run is unchanged apart from the order of its deck's lines, and its spur moved by 0.01 dB. The sample figures
+differ where the 2.5 us loop read before settling (section Pump mismatch samples).
+
+No simulated time that no figure reads was found in the ring and mmd benches. The ring's 2 us start-up run at tt
+is read over its whole length (start_ns judges every window and drift_ppm the two ends), and its band sweeps read
+windows of two cycles after two cycles of settling. The mmd bench counts every output cycle of its three sequence
+runs for wrong ratios and glitches, and the warm-up and the closing cycles are what the count needs at each end.
+In the pump's nominal run the ramp deck holds 3 us between the end of its supply ramp and its read, and the replay
+starts its detector 50 ns after the preset's release. Both could be shorter, but neither cut was measured. A
+two-point sweep (the ends of each band) in the ring's range mode would cut that mode by about a third, since the
+range reads only the ends, and it too was not measured at every corner in time, so the range mode keeps its three
+points.
+
+Time-outs
+---------
+
+signoff's time-out (``minutes``) is wall time, so every bench's is at least three times its CPU minutes at its
+slowest corner in the table above, and the pump's and the ring's take the loaded machine's figures (about 9
+minutes for the pump's nominal run at tt). The loop keeps 110, which also covers the whole run at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - minutes
+   * - ring, pump, settle
+     - 30
+   * - mmd, logic
+     - 20
+   * - phases
+     - 10
+   * - model
+     - 40
+   * - loop
+     - 110
+   * - pump_match, bias, lpf, lpf_vref, reset
+     - 5
+   * - ring (signoff/ring8.toml)
+     - 20
 
 The whole CI run of commit 21c45c7 (``bash .ci/run`` on a clean clone with an empty HOME, eight cores, shared with
 two long loop runs outside CI) took 32 min 41 s of wall time and 123 CPU minutes (121.4 user, 1.9 system), of which
