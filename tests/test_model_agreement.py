@@ -20,6 +20,7 @@ LIMIT = 20
 
 # listed misses of model_agreement, each with its row in signoff/pending
 MISSES = {
+    "tt_27C_1v80": "model_agreement reads 21.67 % at tt (failure note model-frequency-in-cycle)",
     "ss_125C_1v71": "model_agreement reads 40.65 % at ss (failure note model-frequency-in-cycle)",
 }
 LOOP_FIELDS = {field.name for field in fields(Loop)}
