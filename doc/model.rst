@@ -433,6 +433,53 @@ tests/test_model_agreement.py runs the model against each. The model as built mu
 agree within 20 %. With K_P and K_I both halved or both doubled, or with the
 sequence one cycle late, it must miss by more than 20 % at every corner.
 
+The records come from the loop bench of commits 9dbc488 (ss, ff) and 9737929
+(tt), run as ``signoff sim signoff/gonlane.toml loop --corner CORNER -j 1 --out
+build/signoff/loop-CORNER-model-sequence`` with CORNER shortened to tt, ss or ff in
+the folder's name. At tt the run is the whole 2.0 us run (199 cycles), at ss and ff
+ten cycles. Each figure is the corrected error's share and the frequency
+deviation's share, in % of the run's own peak.
+
+.. list-table::
+   :header-rows: 1
+
+   * - model
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - as built (model_error_pct)
+     - 8.10, 21.67
+     - 5.65, 40.65
+     - 4.48, 15.32
+   * - K_P and K_I halved
+     - 23.28, 49.83
+     - 8.17, 42.28
+     - 15.64, 52.00
+   * - K_P and K_I doubled
+     - 37.99, 78.27
+     - 31.22, 108.56
+     - 35.45, 63.73
+   * - K_P alone halved
+     - 23.63, 44.34
+     - 6.25, 37.96
+     - 13.68, 47.46
+   * - sequence one cycle late
+     - 17.67, 79.86
+     - 17.54, 104.96
+     - 20.12, 79.23
+   * - run's peak frequency deviation (MHz)
+     - 0.982
+     - 0.977
+     - 1.782
+
+The corrected error alone would pass the halved loop at ss and ff, as before. The
+frequency deviation separates every wrong model by more than 20 %, but the model as
+built misses at tt (21.67 %, and 20.33 % over the first ten cycles) and at ss
+(40.65 %), so model_agreement is met only at ff. The worst cycles follow the
+modulator's early divider edges, where the run's frequency falls 1.4 to 2.2 times
+as far as the model's (failure note "Model frequency off the transistor loop's within a
+cycle").
+
 Fractional spur and jitter
 --------------------------
 
