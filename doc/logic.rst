@@ -537,7 +537,7 @@ set the worst clk_div path. The Gray counters' first stage toggles on every divi
 it on its falling edge, so only single flops with an inverter or an XOR run at the open-loop rate. The stock flow's
 constraints need the same generated clocks and the same open-loop clock with its exceptions.
 
-Worst paths at commit 87ff0ed (make timing):
+Worst paths at commit a3c1866 (make timing), with the registered sequencer and the fractional probe together:
 
 .. list-table::
    :header-rows: 1
@@ -548,12 +548,12 @@ Worst paths at commit 87ff0ed (make timing):
      - failing endpoints
      - hold slack
    * - clk_ref
-     - -3.035 ns
-     - sequencer.timer[8]
-     - 80, every one a sequencer register
+     - 1.639 ns
+     - lock_detector.streak[0]
+     - 0
      - 0.558 ns
    * - clk_div
-     - 0.153 ns
+     - 0.205 ns
      - modulator.sum3[6]
      - 0
      - 0.231 ns
@@ -573,6 +573,7 @@ Worst paths at commit 87ff0ed (make timing):
      - 0
      - 0.621 ns
 
-The sequencer's band and gain decisions still fail clk_ref. Some of its registers are named in the report by the nets
-that they drive (band_value, ip_value, ip_load, cal_up, cal_done, cal_fail), and the two counted under
-frequency_monitor are bits of its window register, named by the monitor's input.
+Before the sequencer registered its decisions (commit 87ff0ed, the same script) clk_ref failed by 3.035 ns in 80
+sequencer registers. The script does not time the asynchronous reset. In its unplaced netlist the reset
+synchroniser's output drives 372 flop resets without a buffer, and OpenSTA's recovery check reads -8.18 ns at
+ss_100C_1v60, which the stock flow's buffering and its own recovery check must close.
