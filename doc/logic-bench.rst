@@ -267,14 +267,18 @@ testbench of commit b99b635 prints, run with iverilog on the include files of th
 run above. The case passes within its one-step tolerance, and a finer
 proportional pump (review row N9) would still centre such loops better.
 
-The fractional case is a listed miss. The probe is not applied in fractional
-mode, and the band 1 % short of 729.1 MHz locks. The note "A band 1 % short is
-reported locked" in doc/failures gives the cause and what a fix needs.
+In fractional mode the band 1 % short of 729.1 MHz no longer locks: with the
+probe on the edges near the modulator's mean phase, case_band_short_frac read 1
+and the loop never locked in 24 windows with vint at 1.796 V (commit f7ef5fa,
+signoff sim signoff/gonlane.toml logic -j 1). It locked after 1470 reference
+cycles before the probe (the note "A band 1 % short is reported locked" in
+doc/failures).
 
 The fault tests/faults/logic_monitor_window.patch closes every monitor window one
-reference cycle early. On a patched copy at commit 00dd48a the same command read
-monitor_error_max = 3.55 counts, so monitor_count fails where the clean copy
-passes. Its [[fault]] entry in signoff/gonlane.toml names that row.
+reference cycle early. On a patched copy at commit 00dd48a this bench read
+monitor_error_max = 3.55 counts. The [[fault]] entry now runs the monitor's RTL
+testbench instead, which catches the same patch in under a second ("count 524,
+expected 528.00").
 
 Two cases were also run against scratch copies of the logic, with the models of
 an earlier tt_27C_1v80 run of this bench, to see that they can fail. With the

@@ -33,7 +33,7 @@ write is taken from the third rising reference edge after rst_n rises.
    * - lockdet
      - rtl/lockdet.sv
      - both
-     - lock and loss of lock from closed-loop windows, phase probe in integer mode, reference watchdog
+     - lock and loss of lock from closed-loop windows, phase probe in both modes, reference watchdog
    * - gray_counter
      - rtl/gray_counter.sv
      - both
@@ -392,9 +392,13 @@ whose divider edge sits near the reference edge, passes with about a VCO period 
 stops once locked has risen, so a locked loop in integer mode carries no added spur. A band that drifts short after
 lock is not caught until the loop slips.
 
-In fractional mode the modulator already moves the divider edges by up to 3.3 ns, which hides a one-period probe,
-so the probe is answered as passed without moving an edge. A band short of its target in fractional mode is
-therefore still reported locked when the proportional path holds it (see the logic bench's case_band_short_frac).
+In fractional mode the modulator already moves the divider edges by up to 3.3 ns, which would hide a one-period
+probe on most edges. The probe is therefore made only on an edge whose modulator phase, the running sum of
+127 y - F, lies within a quarter VCO period of its mean -F/127. That holds on 24.6 to 25.3 % of edges, with gaps
+of at most 91. Every move and return keeps N + y + shift within 3 to 12, and a return that would leave it waits
+for an edge that allows it. No probe is made in the priming window, so the first 64 divider cycles after the
+release carry the modulator's ratios alone. The watchdog samples a toggle of the falling clk_ref edge, because on
+the rising edge it raised a false lol on a locked fractional loop.
 
 Clock-domain crossings
 ----------------------
@@ -478,7 +482,7 @@ co-simulated library in ngspice and tests/test_logic_reset.py runs the reset ben
      - a loop 1 % slow or fast never locks, a healthy start locks without lol, a missing edge raises a sticky lol,
        start clears it, a removed reference raises lol, no watchdog lol before lock; in integer mode with the
        divider following D, a lag of 0.3 ns locks with the probe running before lock and not after, and standing
-       lags of 1.7, 3.7, 7.0 and -3.7 ns never lock; in fractional mode D is never moved by the probe
+       lags of 1.7, 3.7, 7.0 and -3.7 ns never lock; in fractional mode the same lags of 1.7, 3.7, 7.0 and -3.7 ns never lock and 0.3 ns locks, every probed edge lies within a quarter period of its target, and over 1950 windows at N = 6 with F = 1, 37, 64 and 100 D stays in 3 to 12
    * - tb_reset
      - no output bit unknown during reset with no clock edge, or after release at any read address
 
@@ -493,8 +497,9 @@ copy of rtl/ and that the testbench named with it must fail: the failed state co
 cal_fail, one more settle cycle a band (which also breaks the agreement with model/sequence.py), IP = 0 taken, N = 8
 checked on FRAC writes alone, NINT taken while busy, and a CTRL write that clears start refused while busy.
 
-On a scratch copy of lockdet whose windows ignore the probe's verdict, tb_lockdet in Icarus locked at all four
-standing lags and reported four failures. The copy is not kept.
+Four deliberate bugs of the lock detector in tests/cases/ (the probe taken as passed, the probe on any edge, the
+room flags ignored, the watchdog on the rising edge) are applied to a copy of rtl/ by tests/test_logic_rtl.py, and
+tb_lockdet must print the failure named with each.
 
 The logic bench around the models of ring, pumps, filter and divider, and the OpenROAD flow, are not part of these
 tests.
