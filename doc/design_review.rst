@@ -7,8 +7,9 @@ shown by arithmetic on the plan's equations and the kit's corner files, not by s
 for each. The last column names the row, test or run that covers the finding today, and says plainly where that
 part is not built yet. Rows C1 to C3 come from a second reading of the plan and the specification, and rows B1 to
 B5 from building the first cut, where a simulation showed a case that the plan had not covered. Rows L1 to L13 come
-from reading the first loop as netlists and waveforms, rows N1 to N10 from building the second cut, and rows N11 to
-N13 from drawing the ring.
+from reading the first loop as netlists and waveforms, rows N1 to N10 from building the second cut, rows N11 to
+N13 from drawing the ring, rows D1 to D14 from reading the second cut and the drawn ring as netlists, layout and
+waveforms, and rows E1 to E5 from reading the plan as changed for them.
 
 .. list-table::
    :header-rows: 1
@@ -371,3 +372,141 @@ N13 from drawing the ring.
        shared by phases k and k + 4, needs the faster ring.
      - Row phase_spacing (phases bench, 20 samples), a pending row with its three attempts; failure note "Phase
        spacing under mismatch".
+   * - D1
+     - The drawn ring runs at 0.44 of its schematic. At band 15 a ring node goes from 35.7 fF to 82.9 fF when
+       extracted (switch-node wire, coupling to the complement node, ring-node wire), and at ss, -40 C, 1.71 V the
+       diode load's swing grows until the tail has 7 mV of headroom.
+     - serious
+     - Not built yet. A stage whose swing is held by a replica bias, and a layout with each band's switch node
+       under its own capacitors and the complement tracks shielded.
+     - Pending rows ring8_range, ring8_in_loop and crossing_ring_ss_cold.
+   * - D2
+     - The diode-load ring needs a frequency ratio of 3.86 to 4.03 across the corners, so 16 bands widened to 21 to
+       26 % and bandwidth_low fell to 0.611 MHz on the resize.
+     - serious
+     - Not built yet. With the swing held a ratio near 2.2 serves, which 16 bands of about 11 % cover.
+     - Rows band_overlap and ring8_range (pending).
+   * - D3
+     - The ring's own crossings spread with 2.57 ps sigma of edge delay, and the single-ended buffer adds 18.8 ps.
+     - serious
+     - Not built yet. 0.8 ps sigma budgeted for the stage and for a buffer, and one differential phase pair for
+       phases k and k + 4.
+     - Row phase_spacing (pending). The phases bench prints each sample's ring-crossing error and buffer error apart
+       (ring_error_ps, buffer_error_ps): 2.41 to 9.19 ps and 26.42 to 78.82 ps over the 20 samples of commit
+       45a5b40, so 5 of 20 samples exceed 6 ps on the ring's crossings alone.
+   * - D4
+     - The logic missed setup at slow by 10.21 ns in the stock flow: each band decision of the sequencer in one
+       reference cycle, 127 N + F built combinationally, the modulator's d and accumulators over 5 ns, and the
+       monitor's counter at the open-loop D = 4 rate outside the 3.5 ns constraint.
+     - serious
+     - The sequencer builds its targets in PRESET and decides each search count over three registered cycles, with a
+       fixed-length code scaling, so no clk_ref path holds more than one adder. D is picked from three ratios
+       registered with y. The Gray counters have a toggle first stage that clocks the upper stages at half rate.
+     - make timing (Yosys and OpenSTA, ss_100C_1v60, 5 % derate) at commit a3c1866: clk_ref +1.639 ns, clk_div at
+       3.5 ns +0.205 ns, the open-loop clk_div at 2.0 ns +0.028 ns, the counters' half-rate domains +1.096 and
+       +1.221 ns (the Logic document, section Timing). tb_seq against model/sequence.py's cycle counts; lock_time
+       15.89 us (model bench at tt, commit ce4d663). The stock flow's setup_slack and hold_slack are pending.
+   * - D5
+     - IP = 0, N = 8 with F > 0, and NINT, FRAC and CTRL writes while the sequencer was busy were accepted.
+     - serious
+     - Each is refused with bad_word in STATUS and the old value kept.
+     - tb_regs and tb_seq with planted bugs in tests/cases (tests/test_logic_rtl.py); rows logic_word_ip_zero,
+       logic_word_frac_above and logic_word_busy_ctrl, _nint, _band, _frac and _ip (logic bench).
+   * - D6
+     - In fractional mode the probe passed without moving an edge, so a 3.7 ns standing lag and a band 1 % short
+       locked.
+     - serious
+     - The probe is made only on edges whose modulator phase lies within a quarter VCO period of its mean, about a
+       quarter of all edges.
+     - tb_lockdet (lags of 1.7, 3.7, 7.0 and -3.7 ns never lock, 0.3 ns locks) with the planted bugs "probe taken as
+       passed" and "probe on any edge"; row logic_band_short_frac (logic bench, 1 at commit f7ef5fa); row
+       lock_flag (settling run).
+   * - D7
+     - The whole typical run stopped 2.0 us after the step, before the lock flag could rise, and its last
+       microsecond was still on the slow tail.
+     - serious
+     - lock_typical and lock_typical_frequency read the settling run at tt, which ends after the flag has risen and
+       held. The whole transistor run (loop bench --whole) goes on until the flag has risen and the last 0.5 us has
+       settled, in make sweep.
+     - Rows lock_typical, lock_typical_frequency and lock_flag (settling run); doc/sweep.rst.
+   * - D8
+     - lock_sign judged the two pumps' charge together, so cp_p's charge hid cp_i swapped. In the ss run cp_i's
+       ten-cycle charge was -0.90 fC where 2.4 uA on the run's errors gives +8.9 fC, because the follower's
+       L = 20 tail, leaving triode at the deck's start, kicked the sink's bias line 25 mV high.
+     - serious
+     - lock_sign judges cp_i's charge, cp_p's charge and the frequency change apart, and frequencies come from fits
+       over many periods. The follower tail is at L = 1, W = 2, and the same run gives +5.31 fC.
+     - Row lock_sign; each pump swapped fails it in runs outside CI (the Closed-loop bench document, section Pump
+       swaps); the loop bench at ss before and after the tail change and tools/cp_i_replay.py (failure note
+       "cp_i sink bias pulled high by the follower tail").
+   * - D9
+     - model_agreement over ten cycles could not catch a loop gain off by 2.
+     - serious
+     - The comparison covers the frequency deviation in every reference cycle as well as the corrected error, each
+       as a share of the run's own peak. The model as built misses it at tt and ss (the failure note "Model
+       frequency off the transistor loop's within a cycle").
+     - Row model_agreement; tests/test_model_agreement.py on one recorded run a corner: K_P and K_I halved read 49.8,
+       42.3 and 52.0 %, doubled 78.3, 108.6 and 63.7 % at tt, ss and ff.
+   * - D10
+     - The loop bench's band walk stopped on a knee at ff (band 5) where the logic's search takes band 4.
+     - serious
+     - One band walk, model/bandwalk.py, repeats the sequencer's binary search and neighbour check for the loop,
+       settling, phases and model benches.
+     - tests/test_bandwalk.py against the RTL's choice on seven tables; the loop and settling benches lock the same
+       band at every corner.
+   * - D11
+     - CI took 237.6 CPU minutes and 128.7 minutes on two cores.
+     - serious
+     - The loop bench runs ten cycles at every corner, the monitor fault runs the monitor's RTL testbench, the
+       phases bench starts from the logic's search and cuts unread time, and every bench has a time-out of three
+       times its CPU.
+     - The CPU table (doc/cpu.rst) and the whole CI run on two cores recorded there.
+   * - D12
+     - The circuit fault that must move a model row was judged only by cp_i_match.
+     - moderate
+     - The fault names the jitter row, which the model judges at tt alone, so it costs one model run.
+     - Patched copy at tt: jitter 72.65 ps, phase margin 37.12 deg, fractional spur -18.56 dBc.
+   * - D13
+     - Measurement code without a known-answer test, a test that could not fail, and logic bench cases with no row.
+     - moderate
+     - Known-answer tests with planted bugs for the pump mismatch, the preset error, the jitter combination and the
+       spacing error; the step-response test judged on its own behaviour; every logic bench case a project row.
+     - tests/test_pump_match.py, test_lpf_preset.py, test_model_noise.py, test_model_blocks.py,
+       test_phases_spread.py; the logic_* rows of signoff/gonlane.toml.
+   * - D14
+     - Documents cited role-named run folders and a branch that the repository does not hold; CI installed numpy
+       unpinned; make signoff did not build the layout.
+     - moderate
+     - Citations name commits of main and commands. .ci/run pins its Python packages and make signoff builds the
+       layout first.
+     - README, doc/*.rst and doc/failures/*.rst; .ci/run on a clean clone.
+   * - E1
+     - A whole typical run that raises the lock flag needs 31 to 53 CPU minutes, over the CI budget.
+     - serious
+     - The two-run form at every corner in CI, tt included. The integer-mode spur of the mismatch samples is read
+       from the settled ripple at the pumps' balance point.
+     - The CPU table and CI's own time on two cores; doc/sweep.rst.
+   * - E2
+     - A model that runs its own modulator slice differs from an identical loop by up to 99 % of the frequency peak.
+     - serious
+     - The model runs the y sequence of the co-simulated logic, aligned to the reference edges, from the run's own
+       divider phase.
+     - Row model_agreement; tests/test_model_agreement.py, where the sequence one cycle late reads 79.9, 105.0 and
+       79.2 % at tt, ss and ff.
+   * - E3
+     - A replica-held stage's K_P responds with the replica's own time constant, which the static gain misses.
+     - serious
+     - Not built yet. The replica with at least 30 MHz of bandwidth and K_P measured from a vprop step.
+     - Not built yet (the replica-held ring).
+   * - E4
+     - A fractional probe could take D to 2.
+     - moderate
+     - Room flags keep every probe move and return within N + y + shift of 3 to 12.
+     - tb_lockdet over 1950 windows at N = 6 with F = 1, 37, 64 and 100, with the planted bug that ignores the room
+       flags (D = 2); tb_mash checks the flags every cycle.
+   * - E5
+     - F > 0 with N = 8 was checked only on FRAC writes, and a sequencer stopped by cal_fail refused every write.
+     - moderate
+     - N, F and frac_en are checked together on every write and at start, the failed state counts as idle, and a
+       CTRL write that clears enable or start is always taken.
+     - tb_regs and tb_seq with planted bugs; rows logic_word_nint_above, logic_word_stop and logic_word_restart.
