@@ -266,11 +266,10 @@ waveforms, and rows E1 to E5 from reading the plan as changed for them.
      - serious
      - Fixed in integer mode: until lock rises, the lock detector moves two divider edges one VCO period early or
        late each window, and they must land on that side of the reference edge, so a standing lag beyond one VCO
-       period never locks. Open in fractional mode, where the modulator already moves the edges by up to 3.3 ns; a
-       catch there must place the probe against the modulator's own phase, or read vint or the detector's pulse
-       width.
-     - The logic bench's case_band_short (passes, standing lag 2.07 ns) and case_band_short_frac (a listed miss in
-       the pending list); tb_lockdet's standing-lag cases.
+       period never locks. In fractional mode the probe is made on the edges near the modulator's mean phase
+       (row D6).
+     - Rows logic_band_short (standing lag 2.07 ns) and logic_band_short_frac (logic bench); tb_lockdet's
+       standing-lag cases in both modes.
    * - N2
      - At ss, -40 C, 1.71 V band 15 reaches only 690.9 MHz (773.4 MHz with both controls on the supply).
      - serious
@@ -331,8 +330,11 @@ waveforms, and rows E1 to E5 from reading the plan as changed for them.
        moves the code by 8 %, and in the logic bench's compliance case, which asks for code 14, the loop is not
        released and IP stays at 5.
      - moderate
-     - Open. A finer proportional pump (more code bits or a smaller unit) for the low codes.
-     - Row bandwidth_high (model bench); the logic bench's case_compliance, a listed miss in the pending list.
+     - The calibration reaches every code from 1 to 15 and takes a rounded 16 as 15, so the compliance case
+       chooses code 15 for a linear 14.0 and locks. Open: a finer proportional pump (more code bits or a smaller
+       unit) for the low codes.
+     - Row bandwidth_high (model bench); row logic_compliance (logic bench, commit 8b4f1a1); tb_seq's aimed codes
+       1 to 16 with a planted bug.
    * - N10
      - Over the whole 6 us transistor run at ss the model misses the loop by 36.2 % of the step (27.8 % without pump
        offsets), while the ten-cycle comparison of CI reads 2.76 %. The model's offset run puts cp_i's balance point
