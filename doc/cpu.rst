@@ -134,9 +134,9 @@ long enough to settle (commands below). The 2.5 us readings are those of the run
 
 In both samples the readings agree within 0.4 dB, and in sample 2 the loop's offset was still 8 ps short of the
 balance point at 6 us. The nominal spur lies in a deep null about 80 dB below the limit, where the 1.3 ps between
-the two offsets moves the figure by a few dB (about 2 dB a picosecond near 48 ps, by the 6 us run of the pump
-document's section Run time), and the balance point reads the higher figure. The 2.5 us loop read 9 dB low in
-sample 1 and 3 dB low in sample 2, because their offsets were still moving.
+the two offsets moves the figure by a few dB (about 2 dB a picosecond near 48 ps, by the 6 us run in the Phase
+detector and charge pumps document, section Run time), and the balance point reads the higher figure. The 2.5 us
+loop read 9 dB low in sample 1 and 3 dB low in sample 2, because their offsets were still moving.
 
 .. code-block:: sh
 
@@ -190,8 +190,8 @@ the other on one core of the shared machine, with seven other workers' simulatio
 
 On that machine the bench takes about 1.8 times the CPU of the table above (a sample of 3e31966 took about
 2.8 minutes against 1.6). A sample now takes about 1.3 minutes there, of which the ring gain run is about half and the
-servo run about 0.5. The nominal run is unchanged apart from the order of its deck's lines, and its spur moved by 0.01 dB. The sample figures
-differ where the 2.5 us loop read before settling (section Pump mismatch samples).
+servo run about 0.5. The nominal run is unchanged apart from the order of its deck's lines, and its spur moved
+by 0.01 dB. The sample figures differ where the 2.5 us loop read before settling (section Pump mismatch samples).
 
 No simulated time that no figure reads was found in the ring and mmd benches. The ring's 2 us start-up run at tt
 is read over its whole length (start_ns judges every window and drift_ppm the two ends), and its band sweeps read
@@ -207,8 +207,8 @@ Time-outs
 ---------
 
 signoff's time-out (``minutes``) is wall time, so every bench's is at least three times its CPU minutes at its
-slowest corner in the table above, and the pump's and the ring's take the loaded machine's figures (about 9
-minutes for the pump's nominal run at tt). The loop keeps 110, which also covers the whole run at tt.
+slowest corner in the table above. The pump's takes the loaded machine's figure (about 9 minutes for its
+nominal run at tt), and the ring's allows the same load on its 7.7 minutes at tt. The loop keeps its 110.
 
 .. list-table::
    :header-rows: 1
@@ -229,6 +229,9 @@ minutes for the pump's nominal run at tt). The loop keeps 110, which also covers
      - 5
    * - ring (signoff/ring8.toml)
      - 20
+
+Whole CI runs
+-------------
 
 The whole CI run of commit 21c45c7 (``bash .ci/run`` on a clean clone with an empty HOME, eight cores, shared with
 two long loop runs outside CI) took 32 min 41 s of wall time and 123 CPU minutes (121.4 user, 1.9 system), of which
