@@ -623,3 +623,10 @@ def test_register_port_writes():
         assert [level(f"reg_addr{bit}", rises[edge]) for bit in range(4)] == [bool(address >> bit & 1) for bit in range(4)]
         assert [level(f"reg_wdata{bit}", rises[edge]) for bit in range(8)] == [bool(data >> bit & 1) for bit in range(8)]
     assert not level("reg_we", rises[writes[-1][0] + 1])
+
+
+def test_a_short_run_joins_where_no_probe_pair_is_needed():
+    # the alignment run of the ss loop bench: open-loop D = 4, then five cycles of N after the release;
+    # a join two zeros short differs from these ratios by one +1/-1 pair, which only a probe may make
+    offsets = np.array([-3] * 6 + [0] * 5)
+    assert loopmeas.align_to_model(offsets, 37, 1, 8) == (6, -4)

@@ -192,7 +192,8 @@ def align_to_model(offsets, frac, frac_en, first_usable):
     model_start, and every later cycle follows. A negative model_start -z
     means that z zeros from the modulator's pipeline come before model cycle
     0. Only joins at or before cycle first_usable are tried, and the one with
-    the fewest mismatches (join_misses) wins, the earliest join breaking ties.
+    the fewest mismatches (join_misses) wins, then the one with the fewest
+    differences of any kind, the earliest join breaking ties.
     """
     count = offsets.size
     model = hkmash.sequence(frac, count + MODEL_SKIP, bool(frac_en))
@@ -204,14 +205,17 @@ def align_to_model(offsets, frac, frac_en, first_usable):
             length = count - start
             reference = np.concatenate((np.zeros(max(0, -model_start), dtype=model.dtype),
                                         model[max(0, model_start):]))[:length]
-            misses = join_misses(offsets[start:] - reference)
-            key = (misses, start, abs(model_start))
-            if best is None or key < best[:3]:
+            # a probe's move and return is forgiven, but a join that needs none is preferred, because in a
+            # short run a wrong join can differ from the ratios by one such pair
+            difference = offsets[start:] - reference
+            misses = join_misses(difference)
+            key = (misses, int(np.count_nonzero(difference)), start, abs(model_start))
+            if best is None or key < best[:4]:
                 best = (*key, model_start)
     if best is None or best[0] > JOIN_LIMIT:
         misses = "no" if best is None else best[0]
         raise InputError(f"divider ratios do not follow the modulator model ({misses} mismatches at the best join)")
-    return best[1], best[3]
+    return best[2], best[4]
 
 
 def measure(parameters, waves):
