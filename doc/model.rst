@@ -304,8 +304,8 @@ Lock time
 Lock time runs from reset to the lock detector's flag at 600, 700 and 800 MHz.
 The sequencer part is counted in reference cycles from the RTL's localparams:
 
-    2 + BIAS_WAIT + 1 + PRESET_HOLD + 4 (BAND_SETTLE + SEARCH_WINDOW + 1)
-      + 2 (GAIN_SETTLE + GAIN_WINDOWS GAIN_WINDOW + 1) + (code + 2) + GAIN_SETTLE
+    2 + BIAS_WAIT + 1 + PRESET_HOLD + 4 (BAND_SETTLE + SEARCH_WINDOW + 3) + 1
+      + 2 (GAIN_SETTLE + GAIN_WINDOWS GAIN_WINDOW + 1) + (CODE_STEPS + 3) + GAIN_SETTLE
 
 The search leaves the band whose frequency at V_mid lies nearest the target, and
 the model stops with cal_fail where that band is further than 1/BAND_WINDOW from

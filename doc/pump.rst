@@ -516,7 +516,7 @@ whole CI run of commit 196d988.
      - 2.9
    * - ff_n40C_1v89
      - 3.1
-   * - one mismatch sample at tt, mean of ten
+   * - one mismatch sample at tt, mean of ten, integer loop (before the balance-point reading)
      - 1.6
    * - whole bench (CPU)
      - 24.6
@@ -534,10 +534,13 @@ At code 15 a continuous pump current would move vpf by 120 uA x 6.6 kohm =
 vpf moves 0.27 V each way at tt, 0.33 V at ss and 0.23 V at ff, with the pump
 current within 0.6 % of its rated value.
 
-The loop deck reads the spur 2.5 us after its start, before the static offset
-has settled (section Run time). In the typical run the printed figure lies above
-the settled spur, but a sample whose offset passes the point of zero net cp_p
-charge late in its tail could read below it.
+The nominal loop deck of each corner reads the spur 2.5 us after its start, before
+the static offset has settled (section Run time), so the printed figure lies above
+the settled spur. The mismatch samples no longer run that loop. Each reads its
+spur at cp_i's balance point, where the integer loop settles, in one 500 ns run in
+which the divider follows a servo on cp_i's own charge (the CPU time document,
+section Pump mismatch samples, and the failure note "Pump sample spur read before
+the loop settled").
 
 The follower of each pump is a single stage with its input pair in weak
 inversion. At the ends of the vint range the cp_i follower is off by tens of
