@@ -237,8 +237,14 @@ swapped (5.56 % at tt, 10.59 % at ss), so lock_sign is the row that catches that
 Model comparison
 ----------------
 
-The model's response is model.step_response with this corner's block figures, band and code, released from rest
-at the step (``released=True``) with the held frequency error as its frequency_error. Released from rest, the
+The model is the loop of model.measure.build_loop with this corner's block figures, band and code, run by
+model.loop.driven_response from the run's own divider phase with the y sequence that the co-simulated logic
+produced in the run, read from its d bits and aligned to the reference edges. It is released from rest at the
+step with the held frequency error as its frequency_error. The figure is the larger of two differences, each in %
+of the run's own peak: the corrected error at every reference edge, and the oscillator's mean frequency deviation
+in every reference cycle. The compared cycles, the y sequence and the model loop are written to model_cycles.txt
+in the run folder, and the Loop model document, section Comparison with the transistor loop, gives the tests that
+rerun the model on one such record a corner. Released from rest, the
 model's loop starts as the deck does after the sequencer's preset hold: C_I at its start, vprop at the filter
 reference, no charge from the pumps before the release and a corrected error of 300 ps at the first edge. The
 loop carries the pumps' charge at zero error from the offset run, so it drifts from there toward the pumps'
