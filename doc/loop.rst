@@ -317,6 +317,62 @@ figure by 0.6 %.
 Results
 -------
 
+The runs are ``signoff sim signoff/gonlane.toml loop --corner CORNER -j 1`` on commit 716db4d, with the registered
+sequencer, the fractional probe, cp_i's follower tail at L = 1 and the model driven by the run's own sequence, each
+corner on its own core of a machine shared with other jobs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - band, I_P code
+     - 11, 3
+     - 14, 3
+     - 4, 4
+   * - start_error_ps, open_loop_error_ps
+     - 300.8, 301.1
+     - 300.8, 300.8
+     - 300.1, 300.4
+   * - charge_i_fc, charge_p_fc
+     - +5.66, +66.7
+     - +5.31, +62.8
+     - +4.99, +84.2
+   * - frequency_change_ppm
+     - +687
+     - +856
+     - +971
+   * - wrong_counts (lock_count)
+     - 0
+     - 0
+     - 0
+   * - wrong_signs (lock_sign)
+     - 0
+     - 0
+     - 0
+   * - model against the run, corrected error and frequency deviation (%)
+     - 2.55, 19.90
+     - 2.54, 28.76
+     - 4.24, 18.87
+   * - power_mw (power at tt)
+     - 4.28
+     - 3.16
+     - 5.57
+   * - CPU minutes
+     - 10.6
+     - 9.7
+     - 19.0
+
+lock_sign is met at every corner now that cp_i's charge at ss follows the error (failure note "cp_i sink bias
+pulled high by the follower tail"). model_agreement is met at tt and ff, narrowly, and missed at ss, where the
+model's frequency in each cycle falls short of the run's (failure note "Model frequency off the transistor loop's
+within a cycle"). The corrected error alone agrees within 4.3 % at every corner.
+
+Results of commit 052fa9e
+-------------------------
+
 The runs are ``signoff sim signoff/gonlane.toml loop --corner CORNER -j 1 --out build/signoff/loop-C-ten-cycles``
 (C is tt, ss or ff) on the schematics with the bench of commit 052fa9e, two corners at a time on a machine shared
 with other jobs.
