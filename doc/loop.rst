@@ -671,6 +671,59 @@ time, outside CI. tools/sweep.py writes every row and every figure that each run
 the commit. At tt this run carries the figures that lock_typical and lock_typical_frequency read from the
 settling run in CI (review rows D7 and E1).
 
+The sweep of commit 716db4d (``taskset -c 5,6,7 make sweep SWEEP_JOBS=3`` on a clean clone, the three corners at
+once) settled at tt and ss within the first try of 400 reference cycles after the step. Its ff run had not
+finished when this table was written, and doc/sweep.rst is written only when all three have.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - limit of the matching row
+   * - phase_error_ps (corrected, last 0.5 us)
+     - 82.1
+     - 80.4
+     - 200
+   * - phase_error_raw_ps
+     - 279.6
+     - 281.8
+     -
+   * - freq_error_ppm
+     - 3.53
+     - 21.69
+     - 100
+   * - lock_detect, settled
+     - 1, 1
+     - 1, 1
+     - 1
+   * - lock_rise_us (after the step)
+     - 3.186
+     - 3.186
+     -
+   * - wrong_counts, wrong_signs
+     - 0, 0
+     - 0, 0
+     - 0
+   * - model against the run over 400 cycles, corrected error and frequency deviation (%)
+     - 7.33, 17.30
+     - 12.52, 26.13
+     - 20
+   * - power_mw (ten cycles), locked_power_mw (last 0.5 us)
+     - 4.28, 4.29
+     - 3.16, 3.17
+     - 65
+   * - CPU minutes
+     - 68.7
+     - 63.2
+     -
+
+The whole runs lock and hold the logic's flag at both corners, with the corrected error about 80 ps, so the
+settling run's figures at tt in CI (66.5 ps, 14.9 ppm) and the whole transistor run agree within 16 ps. Over the
+whole run at ss the model misses by 26.1 % on the frequency deviation and by 12.5 % on the corrected error, against
+36.2 % on the corrected error alone in the 6 us run of commit ee12a64 below (review row N10).
+
 Before commit 052fa9e the sweep ran ss and ff alone, for a fixed 6 us after the step. Two such sweeps were made,
 each on a clean clone with both corners at once.
 
