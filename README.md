@@ -17,9 +17,9 @@ logic: registers, HK-MASH (clk_div), lock detector
 ## Results
 
 Each figure names the run that made it and whether it comes from the model, the schematic or an extracted layout.
-The figures are from the whole CI run of commit 21c45c7 (`bash .ci/run` on a clean clone with an empty HOME, every
-block on its schematic), and the CI run of commit 1e48ad9 printed the same figures and added phase_spacing and
-ring8_range. doc/results.md holds the table of 1e48ad9. Rows not met stand in signoff/pending, which CI prints.
+The figures are from the whole CI run of commit 9f4032c (`taskset -c 0,1 bash .ci/run` on a clean clone with an
+empty HOME, every block on its schematic), except the whole transistor run, which `make sweep` made on commit
+716db4d. Rows not met stand in signoff/pending, which CI prints.
 
 ring8 is drawn in Magic and passes DRC and LVS in its own configuration (signoff/ring8.toml), but its extracted
 netlist runs at 0.44 of the schematic, so the loop's benches still simulate the schematic with wire estimates and
@@ -33,8 +33,8 @@ phase buffers, was built at commits 2b92a1f to 314f32a and left the product at c
 | band_overlap | at least 2 % | 7.17, 3.35, 11.47 % | ring |
 | ring_drift (project) | at most 100 ppm | 0.7 ppm (tt) | ring, 2 us at fixed controls |
 | ring_start (project) | at most 2 us | 196.6, 197.4, 197.0 ns | ring, supply ramp with no initial condition |
-| ref_spur | at most -35 dBc | -99.9, -101.1, -103.8 dBc | pump, ring gain measured |
-| ref_spur_mismatch | at most -35 dBc | -83.3 dBc, worst of 10 samples at tt | pump |
+| ref_spur | at most -35 dBc | -99.8, -101.3, -103.6 dBc | pump, ring gain measured |
+| ref_spur_mismatch | at most -35 dBc | -82.8 dBc, worst of 10 samples at tt | pump, each sample at cp_i's balance point |
 | cp_i_match (project) | at most 5 % | 3.51 %, worst of 10 samples at tt | pump_match |
 | divider_ratios | 0 wrong | 0, 0, 0 | mmd, 1.2 GHz |
 | divider_top (project) | 0 wrong | 0, 0, 0 | mmd, 1.1 times the ring's top |
@@ -44,25 +44,26 @@ phase buffers, was built at commits 2b92a1f to 314f32a and left the product at c
 | bandwidth_low | at least 0.7 MHz | 0.963, 1.148, 0.945 MHz | model at the calibrated codes |
 | bandwidth_high | at most 1.6 MHz | 1.204, 1.581, 1.398 MHz | model at the calibrated codes |
 | phase_margin | at least 50 deg | 55.0, 52.9, 57.7 deg | model at the calibrated codes |
-| lock_time | at most 20 us | 15.66, 15.65, 15.72 us | model, sequencer counts from the RTL |
+| lock_time | at most 20 us | 15.89, 15.89, 15.96 us | model, registered sequencer counts from the RTL |
 | jitter | at most 15 ps | 12.9 ps rms, estimate (tt) | model |
 | fom (stretch) | at most -201 dB | -211.4 dB, estimate (tt) | model |
 | fractional_spur (stretch) | at most -40 dBc | -64.0, -63.2, -61.7 dBc | model, every carry fed back |
-| lock_every_corner | at most 200 ps | 68.3, 73.7, 93.6 ps | settle (behavioural ring and divider fitted at the corner) |
-| lock_every_corner_frequency | at most 100 ppm | 15.3, 1.2, 11.7 ppm | settle |
+| lock_every_corner | at most 200 ps | 66.5, 73.5, 98.1 ps | settle (behavioural ring and divider fitted at the corner) |
+| lock_every_corner_frequency | at most 100 ppm | 14.9, 5.8, 6.5 ppm | settle |
 | lock_flag | 1 | 1, 1, 1 | settle, logic co-simulated |
-| lock_typical | at most 200 ps | 73.8 ps (tt) | loop, whole run on transistors, logic co-simulated |
-| lock_typical_frequency | at most 100 ppm | 48.0 ppm (tt) | loop |
-| power | at most 65 mW | 4.29 mW (tt) | loop |
-| lock_count | 0 | 0, 0, 0 | loop: whole run at tt, ten cycles started in lock at ss and ff |
-| lock_sign | 0 | 0, 0, 0 | loop |
-| model_agreement | at most 20 % | 7.5, 2.8, 5.5 % | loop against the model, pump offsets from the model's own block run |
+| lock_typical | at most 200 ps | 66.5 ps (tt); whole transistor run 82.1 ps (make sweep) | settle at tt, lock flag risen |
+| lock_typical_frequency | at most 100 ppm | 14.9 ppm (tt); whole transistor run 3.5 ppm (make sweep) | settle at tt |
+| power | at most 65 mW | 4.28 mW (tt) | loop, ten cycles on transistors |
+| lock_count | 0 | 0, 0, 0 | loop: ten cycles started in lock at every corner |
+| lock_sign | 0 | 0, 0, 0 | loop: cp_i, cp_p and the frequency change judged apart |
+| model_agreement | at most 20 % | 19.90, missed 28.76, 18.87 % | loop against the model driven by the run's own sequence, phase and frequency, pending |
 | monitor_count | at most 1 count | 0.82 counts | logic bench on the models |
 | reference_loss, no_band | 1 | 1, 1 | logic bench on the models |
+| logic_* (project) | 1 | every case 1, the word cases and both band-short cases included | logic bench on the models |
 | reset_known | 0 unknown | 0 | reset test, Icarus |
-| phase_spacing | at most 6 ps | missed, 29.90 to 78.08 ps over 20 samples (tt, schematic) | phases, pending |
+| phase_spacing | at most 6 ps | missed, 29.88 to 78.07 ps over 20 samples (tt, schematic) | phases, pending |
 | ring8_range (ring8, project) | at least 4 % over 570 to 840 MHz | missed, -37.79, -50.9, -5.51 % (extracted, layout of 160eb6e) | ring, range mode, pending |
-| route_clean, setup_slack, hold_slack | 0 violations, slack at least 0 | not built (no flow yet) | pending |
+| route_clean, setup_slack, hold_slack | 0 violations, slack at least 0 | not built (no flow yet); make timing meets every clock without placement | pending |
 
 ## Using it
 
@@ -71,12 +72,13 @@ phase buffers, was built at commits 2b92a1f to 314f32a and left the product at c
 | `make` | writes the netlists from the schematics, draws the ring's layout, builds the co-simulated logic and runs the settling bench at tt_27C_1v80, printing each ngspice run's progress (about 10 minutes) |
 | `make layout` | draws ring8 in Magic (layout/ring8.tcl) into build/layout/ring8.gds |
 | `make check` | the test command: builds, then runs the measurement and logic tests |
+| `make timing` | synthesises the logic with Yosys and times it in OpenSTA at the slow corner, outside CI |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
-| `make sweep` | the whole transistor loop at ss and ff with a long settling time, outside CI; writes doc/sweep.rst |
+| `make sweep` | the whole transistor loop at tt, ss and ff until the lock flag has risen and the last 0.5 us has settled, outside CI; writes doc/sweep.rst |
 | `bash .ci/run` | what CI runs on a clean clone |
 
 The project needs `signoff`, the sign-off tool installed on the design machines, besides ngspice 45 (with d_cosim),
-xschem, Verilator 5, Icarus Verilog, Magic, netgen, KLayout and the SKY130 PDK under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is
+xschem, Verilator 5, Icarus Verilog, Magic, netgen, KLayout, Yosys and OpenSTA (for make timing) and the SKY130 PDK under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is
 signed off. A run that ends in SIGNOFF OPEN has failures that are all on the pending list.
 
 ## Layout of the repository
