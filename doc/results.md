@@ -7,23 +7,23 @@
 | lowest frequency that the band bank reaches, every band swept over its control range (ring bench, transistors) | at most 600 | 559.7 | MHz | ff_n40C_1v89 | 232.4 | 559.7 | met on the schematic |
 | highest frequency that the band bank reaches (ring bench, transistors) | at least 800 | 934.6 | MHz | ss_125C_1v71 | 934.6 | 1811.4 | met on the schematic |
 | least overlap of adjacent bands that cover 600 to 800 MHz (ring bench, transistors) | at least 2 | 3.35 | % | ss_125C_1v71 | 3.35 | 11.47 | met on the schematic |
-| integrated random jitter from 10 kHz to 50 MHz in fractional mode (model estimate from .noise and impulse sensitivity of ring and pumps and the shaped modulator noise through the loop response) | at most 15 | 12.86 | ps | tt_27C_1v80 | 12.86 | 12.86 | met on the schematic |
-| reference spur in integer mode (detector and pump bench on transistors, with the ring's measured gain) | at most -35 | -99.923 | dBc | tt_27C_1v80 | -103.84 | -99.923 | met on the schematic |
-| reference spur in integer mode over fixed-seed mismatch of detector and pumps (transistors) | at most -35 | -83.278 | dBc | tt_27C_1v80 sample 5 | -107.42 | -83.278 | met on the schematic |
+| integrated random jitter from 10 kHz to 50 MHz in fractional mode (model estimate from .noise and impulse sensitivity of ring and pumps and the shaped modulator noise through the loop response) | at most 15 | 12.87 | ps | tt_27C_1v80 | 12.87 | 12.87 | met on the schematic |
+| reference spur in integer mode (detector and pump bench on transistors, with the ring's measured gain) | at most -35 | -99.775 | dBc | tt_27C_1v80 | -103.61 | -99.775 | met on the schematic |
+| reference spur in integer mode over fixed-seed mismatch of detector and pumps (transistors) | at most -35 | -82.763 | dBc | tt_27C_1v80 sample 2 | -105.83 | -82.763 | met on the schematic |
 | narrowest closed-loop -3 dB bandwidth over every band (model, parameters from this corner's block benches) | at least 0.7 | 0.9453 | MHz | ff_n40C_1v89 | 0.9453 | 1.148 | met on the schematic |
 | widest closed-loop -3 dB bandwidth over every band (model) | at most 1.6 | 1.581 | MHz | ss_125C_1v71 | 1.204 | 1.581 | met on the schematic |
 | least phase margin over every band (model) | at least 50 | 52.88 | deg | ss_125C_1v71 | 52.88 | 57.7 | met on the schematic |
-| largest error of the eight 45-degree spacings at 800 MHz, untrimmed, with lane samplers and the divider as load, in every mismatch sample (extracted ring and buffers) | at most 6 | 78.079 | ps | tt_27C_1v80 sample 1 | 29.899 | 78.079 | missed on the schematic |
-| reset to lock with band search and gain calibration, worst of the 600, 700 and 800 MHz targets (model) | at most 20 | 15.72 | us | ff_n40C_1v89 | 15.65 | 15.72 | met on the schematic |
-| supply power of the locked loop with eight buffers driving lane samplers (transistors) | at most 65 | 4.2908 | mW | tt_27C_1v80 | 4.2908 | 4.2908 | met on the schematic |
-| largest detector phase error less the modulator's own divider phase, averaged over 8 reference cycles, in the last microsecond of a run from preset codes and a phase step (transistors, logic co-simulated) | at most 200 | 73.837 | ps | tt_27C_1v80 | 73.837 | 73.837 | met on the schematic |
-| mean output frequency over the last microsecond against (N + F/127) times the reference (transistors, logic co-simulated) | at most 100 | 48.011 | ppm | tt_27C_1v80 | 48.011 | 48.011 | met on the schematic |
-| the phase error of lock_typical, measured the same way, in the settling run: behavioural ring and divider fitted to this corner's ring and divider benches, transistor detector, pumps, filter and bias, logic co-simulated, from preset codes and voltages and a phase step | at most 200 | 93.55 | ps | ff_n40C_1v89 | 68.321 | 93.55 | met on the schematic |
-| the frequency error of lock_typical_frequency, measured the same way, in the settling run | at most 100 | 15.278 | ppm | tt_27C_1v80 | 1.1762 | 15.278 | met on the schematic |
+| largest error of the eight 45-degree spacings at 800 MHz, untrimmed, with lane samplers and the divider as load, in every mismatch sample (extracted ring and buffers) | at most 6 | 78.068 | ps | tt_27C_1v80 sample 1 | 29.885 | 78.068 | missed on the schematic |
+| reset to lock with band search and gain calibration, worst of the 600, 700 and 800 MHz targets (model) | at most 20 | 15.96 | us | ff_n40C_1v89 | 15.89 | 15.96 | met on the schematic |
+| supply power of the locked loop with eight buffers driving lane samplers (transistors) | at most 65 | 4.2839 | mW | tt_27C_1v80 | 4.2839 | 4.2839 | met on the schematic |
+| largest detector phase error less the modulator's own divider phase, averaged over 8 reference cycles, in the last microsecond of the settling run at typical, which ends after the logic's lock flag has risen and held (behavioural ring and divider fitted at this corner, transistor detector, pumps, filter and bias, logic co-simulated) | at most 200 | 66.45 | ps | tt_27C_1v80 | 66.45 | 66.45 | met on the schematic |
+| mean output frequency over the last microsecond of the settling run at typical against (N + F/127) times the reference | at most 100 | 14.908 | ppm | tt_27C_1v80 | 14.908 | 14.908 | met on the schematic |
+| the phase error of lock_typical, measured the same way, in the settling run: behavioural ring and divider fitted to this corner's ring and divider benches, transistor detector, pumps, filter and bias, logic co-simulated, from preset codes and voltages and a phase step | at most 200 | 98.095 | ps | ff_n40C_1v89 | 66.45 | 98.095 | met on the schematic |
+| the frequency error of lock_typical_frequency, measured the same way, in the settling run | at most 100 | 14.908 | ppm | tt_27C_1v80 | 5.7946 | 14.908 | met on the schematic |
 | the logic's lock flag rises in the settling run and does not fall before its end (logic co-simulated) | at least 1 | 1 |  | tt_27C_1v80 | 1 | 1 | met on the schematic |
-| divider cycles whose oscillator edge count differs from the ratio that the modulator set, in the transistor loop: the whole run at the typical corner, and at least ten reference cycles started in lock at the others | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
-| of two checks on the transistor loop started with a phase error, the net charge of the two pumps over the run and the change of the oscillator frequency, those whose sign does not reduce the starting error (0 to 2) | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
-| largest difference of the model's and the transistors' responses to the starting phase step, as a share of the step, over the transistor loop's run at this corner | at most 20 | 7.4545 | % | tt_27C_1v80 | 2.7636 | 7.4545 | met on the schematic |
+| divider cycles whose oscillator edge count differs from the ratio that the modulator set, in at least ten reference cycles of the whole transistor loop started in lock with a phase error | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
+| of three checks on the whole transistor loop started in lock with a phase error, the net charge of cp_i over the run, that of cp_p, and the change of the oscillator frequency, those whose sign does not reduce the starting error (0 to 3) | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
+| largest difference of the model's and the transistors' responses to the starting phase step over the whole transistor loop's run at this corner, corrected phase error and oscillator frequency deviation each as a share of its own peak, the model driven by the run's own modulator sequence | at most 20 | 28.764 | % | ss_125C_1v71 | 18.867 | 28.764 | missed on the schematic |
 | ratios of 3 to 12 that the divider gets wrong at a 1.2 GHz input (transistors) | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
 | time from the supply ramp to a reference current within 5 % of its final value (transistors) | at most 2 | 0.83192 | us | ss_125C_1v71 | 0.75392 | 0.83192 | met on the schematic |
 | largest difference of the monitor count from the expected count in every band (logic bench on the models) | at most 1 | 0.82335 | counts | tt_27C_1v80 | 0.82335 | 0.82335 | met on the schematic |
@@ -34,10 +34,26 @@
 | worst setup slack of the slow and fast Liberty corners with a 5 % derate (stock OpenROAD flow) | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the slow and fast Liberty corners with a 5 % derate (stock OpenROAD flow) | at least 0 |  | ns |  |  |  | not measured |
 | jitter-power figure of merit 10 log10((jitter / 1 s)^2 (power / 1 mW)) (model estimate) | at most -201 | -211.4 | dB | tt_27C_1v80 | -211.4 | -211.4 | met on the schematic (stretch) |
-| worst fractional spur over a sweep of fractional words (model) | at most -40 | -61.67 | dBc | ff_n40C_1v89 | -63.97 | -61.67 | met on the schematic (stretch) |
+| worst fractional spur over a sweep of fractional words (model) | at most -40 | -61.65 | dBc | ff_n40C_1v89 | -63.96 | -61.65 | met on the schematic (stretch) |
 | frequency change of the free-running ring from 0.5 us to 2 us at fixed controls, band nearest 700 MHz at V_mid, after a 200 ns supply ramp with no initial condition (ring bench, transistors) | at most 100 | 0.7 | ppm | tt_27C_1v80 | 0.7 | 0.7 | met on the schematic |
 | time from the start of a 200 ns supply ramp, with no initial condition and both controls at vdda/2, until the ring stays within 1 % of its steady frequency in the band nearest 700 MHz, before the sequencer's first count after the bias's 2 us (ring bench, transistors) | at most 2000 | 197.4 | ns | ss_125C_1v71 | 196.6 | 197.4 | met on the schematic |
-| largest difference of the UP and DN currents of cp_i over vint from 0.4 V to vdd - 0.4 V, in percent of their mean, in every fixed-seed mismatch sample (transistors) | at most 5 | 3.5061 | % | tt_27C_1v80 sample 8 | 1.9723 | 3.5061 | met on the schematic |
+| largest difference of the UP and DN currents of cp_i over vint from 0.4 V to vdd - 0.4 V, in percent of their mean, in every fixed-seed mismatch sample (transistors) | at most 5 | 3.5061 | % | tt_27C_1v80 sample 8 | 1.9724 | 3.5061 | met on the schematic |
 | ratios of 3 to 12 that the divider gets wrong at 1.1 times the ring's top (band 15, vint and vprop on vdda), driven with the ring node's own cycle through a phase buffer (transistors) | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
 | largest error of C_I from its preset share of vdda at the end of the sequencer's 320 ns hold, from either rail (filter and bias on transistors) | at most 1 | 0.30667 | % | ss_125C_1v71 | 0.1924 | 0.30667 | met on the schematic |
 | phase margin of the filter reference's buffer with R_P, C_P and the idle pumps as load, at rest and with 2, 40 and 120 uA sunk or sourced through R_P (filter, pumps and bias on transistors) | at least 45 | 64.515 | deg | ff_n40C_1v89 | 64.515 | 73.898 | met on the schematic |
+| NINT outside 6 to 8 and FRAC above 126 are refused with bad_word set and the old value kept, and a start write clears bad_word (logic bench on the models) | at least 1 | 1 |  | tt_27C_1v80 | 1 | 1 | met on the schematic |
+| IP = 0 is refused with bad_word set and the old code kept (logic bench on the models) | at least 1 | 1 |  | tt_27C_1v80 | 1 | 1 | met on the schematic |
+| NINT = 8 written while FRAC holds 100 with frac_en set is refused with bad_word set and N = 7 kept (logic bench on the models) | at least 1 | 1 |  | tt_27C_1v80 | 1 | 1 | met on the schematic |
+| FRAC = 5 written at N = 8 with frac_en set is refused with bad_word set and F = 0 kept (logic bench on the models) | at least 1 | 1 |  | tt_27C_1v80 | 1 | 1 | met on the schematic |
+| a CTRL write that keeps enable and start, made while a start waits for the bias, is refused with bad_word set, and the start releases with the nominal band and code and locks (logic bench on the models) | at least 1 | 1 |  | tt_27C_1v80 | 1 | 1 | met on the schematic |
+| a NINT write in the preset hold of a start is refused with bad_word set, and the start releases with the nominal band and code and locks (logic bench on the models) | at least 1 | 1 |  | tt_27C_1v80 | 1 | 1 | met on the schematic |
+| a BAND write during the band search is refused, and the start releases with the nominal band and code and locks (logic bench on the models) | at least 1 | 1 |  | tt_27C_1v80 | 1 | 1 | met on the schematic |
+| a FRAC write during the UP drive of the gain calibration is refused with bad_word set, and the start releases with the nominal band and code and locks (logic bench on the models) | at least 1 | 1 |  | tt_27C_1v80 | 1 | 1 | met on the schematic |
+| an IP write during the DN drive of the gain calibration is refused, and the start releases with the nominal band and code and locks (logic bench on the models) | at least 1 | 1 |  | tt_27C_1v80 | 1 | 1 | met on the schematic |
+| a CTRL write that clears start during the search, or enable during the calibration, is taken without bad_word and stops the start with the loop open, and a new start releases and locks (logic bench on the models) | at least 1 | 1 |  | tt_27C_1v80 | 1 | 1 | met on the schematic |
+| after cal_fail, NINT, BAND and IP writes are taken without bad_word, and a new start releases with the nominal band and code and locks (logic bench on the models) | at least 1 | 1 |  | tt_27C_1v80 | 1 | 1 | met on the schematic |
+| a preset start into a band whose top (vint at the supply, vprop at rest) is 1 % short of 700 MHz in integer mode never raises locked in 24 lock windows (logic bench on the models) | at least 1 | 1 |  | tt_27C_1v80 | 1 | 1 | met on the schematic |
+| the same with N = 7 and F = 37, the band 1 % short of 729.1 MHz, never raises locked in 24 lock windows (logic bench on the models) | at least 1 | 1 |  | tt_27C_1v80 | 1 | 1 | met on the schematic |
+| with R_P 22 % high and every MIM capacitor 12 % high, the code that the calibration chooses at 700 MHz gives 0.7 to 1.6 MHz of closed-loop bandwidth and at least 50 degrees of margin by the loop formula (logic bench on the models) | at least 1 | 1 |  | tt_27C_1v80 | 1 | 1 | met on the schematic |
+| with K_P lowered until code 14 is the linear choice at 700 MHz, cp_p keeps 95 % of its current during the calibration, the code is within one step of the linear one, and the loop locks (logic bench on the models) | at least 1 | 1 |  | tt_27C_1v80 | 1 | 1 | met on the schematic |
+| with the bias start-up stretched to 2 us, the 700 MHz search finds the nominal band, a code within one step of the nominal one and every count within 1 of its settled value (logic bench on the models) | at least 1 | 1 |  | tt_27C_1v80 | 1 | 1 | met on the schematic |
