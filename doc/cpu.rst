@@ -247,3 +247,9 @@ row. Both ended SIGNOFF OPEN. The whole loop at tt took 28.7 minutes of ngspice 
 21c45c7, with the same deck and circuits, and the phases bench 12.4 minutes, more than twice its time alone. This
 run is over the 150 CPU minutes that the table aims at, which is listed in signoff/pending (ci_cpu_budget).
 
+The whole CI run of commit 9f4032c (``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME, two
+cores, while ``make sweep`` ran on three other cores of the machine) took 111.5 minutes of wall time and 201 CPU
+minutes (198.1 user, 2.9 system). The tests (598 passed, 2 expected failures) took 6 min 41 s. The rows of
+signoff/gonlane.toml took 87.1 minutes and its three faults 8.7 minutes, and both configurations ended SIGNOFF
+OPEN. This is under CI's 120 minutes but over the 90 minutes and 150 CPU minutes that leave room for the logic
+flow, which is listed in signoff/pending (ci_cpu_budget).
