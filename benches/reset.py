@@ -33,7 +33,8 @@ def main():
     image = work / "tb_reset.vvp"
     log_path = work / "reset.log"
 
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), *[str(ROOT / name) for name in SOURCES]],
+    build = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl" / "tb"), "-o", str(image),
+                            *[str(ROOT / name) for name in SOURCES]],
                            capture_output=True, text=True)
     run = None
     if build.returncode == 0:

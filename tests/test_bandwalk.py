@@ -43,8 +43,8 @@ def rtl_choices():
     WORK.mkdir(parents=True, exist_ok=True)
     image = WORK / "band_search_tb.vvp"
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources, str(BENCH)],
-                           capture_output=True, text=True)
+    build = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl" / "tb"), "-o", str(image), *sources,
+                            str(BENCH)], capture_output=True, text=True)
     assert build.returncode == 0, build.stdout + build.stderr
     choices = {}
     for index, (name, table) in enumerate(TABLES.items()):

@@ -12,6 +12,7 @@ NAMES = ("reset_sync.sv", "regs.sv", "seq.sv", "gray_counter.sv", "monitor.sv", 
          "gonlane_logic.sv")
 RTL = [ROOT / "rtl" / name for name in NAMES]
 WORK = ROOT / "build" / "work" / "logic_tests"
+HARNESS = ROOT / "rtl" / "tb"
 CASES = ROOT / "tests" / "cases"
 
 
@@ -23,8 +24,8 @@ def simulate(bench, sources, simulator, work=WORK):
         for tool in ("iverilog", "vvp"):
             assert shutil.which(tool), f"{tool} is not on PATH"
         image = work / f"{bench}.vvp"
-        build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, sources), str(testbench)],
-                               capture_output=True, text=True)
+        build = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(HARNESS), "-o", str(image), *map(str, sources),
+                                str(testbench)], capture_output=True, text=True)
         command = ["vvp", "-n", str(image)]
     else:
         assert shutil.which("verilator"), "verilator is not on PATH"
@@ -34,7 +35,8 @@ def simulate(bench, sources, simulator, work=WORK):
         folder.mkdir(parents=True)
         # the testbenches mix widths freely and wait for computed delays
         build = subprocess.run(["verilator", "--binary", "--timing", "-j", "1", "--timescale", "1ns/1ps",
-                                "-Wno-WIDTH", "-Wno-ZERODLY", "--top-module", bench, "-Mdir", str(folder),
+                                "-Wno-WIDTH", "-Wno-ZERODLY", f"-I{HARNESS}", "--top-module", bench,
+                                "-Mdir", str(folder),
                                 *map(str, sources), str(testbench)], capture_output=True, text=True)
         command = [str(folder / f"V{bench}")]
     assert build.returncode == 0, build.stdout + build.stderr

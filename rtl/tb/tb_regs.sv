@@ -2,37 +2,14 @@
 
 module tb_regs;
 
-    logic clk_ref = 1'b0;
-    logic clk_div = 1'b0;
     logic rst_n = 1'b0;
-    logic [3:0] reg_addr = 4'd0;
-    logic [7:0] reg_wdata = 8'd0;
-    logic reg_we = 1'b0;
-    logic [7:0] reg_rdata;
-    logic [3:0] d, band, ip;
-    logic pre_lo, pre_mid, pre_hi, locked, lol, cal_fail, loop_en, cal_up, cal_dn;
+    `include "logic_harness.svh"
 
     int failures = 0;
     int checks = 0;
 
-    gonlane_logic dut (
-        .clk_ref(clk_ref), .clk_div(clk_div), .rst_n(rst_n),
-        .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
-        .d(d), .band(band), .ip(ip), .pre_lo(pre_lo), .pre_mid(pre_mid), .pre_hi(pre_hi),
-        .locked(locked), .lol(lol), .cal_fail(cal_fail), .loop_en(loop_en), .cal_up(cal_up), .cal_dn(cal_dn)
-    );
-
     always #5 clk_ref = !clk_ref;
     always #5.05 clk_div = !clk_div;
-
-    task automatic write(input int address, input int value);
-        @(negedge clk_ref);
-        reg_addr = 4'(address);
-        reg_wdata = 8'(value);
-        reg_we = 1'b1;
-        @(negedge clk_ref);
-        reg_we = 1'b0;
-    endtask
 
     task automatic expect_read(input int address, input int value, input string what);
         @(negedge clk_ref);

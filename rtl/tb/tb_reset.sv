@@ -2,22 +2,8 @@
 
 module tb_reset;
 
-    logic clk_ref = 1'b0;
-    logic clk_div = 1'b0;
     logic rst_n = 1'b1;
-    logic [3:0] reg_addr = 4'd0;
-    logic [7:0] reg_wdata = 8'd0;
-    logic reg_we = 1'b0;
-    logic [7:0] reg_rdata;
-    logic [3:0] d, band, ip;
-    logic pre_lo, pre_mid, pre_hi, locked, lol, cal_fail, loop_en, cal_up, cal_dn;
-
-    gonlane_logic dut (
-        .clk_ref(clk_ref), .clk_div(clk_div), .rst_n(rst_n),
-        .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
-        .d(d), .band(band), .ip(ip), .pre_lo(pre_lo), .pre_mid(pre_mid), .pre_hi(pre_hi),
-        .locked(locked), .lol(lol), .cal_fail(cal_fail), .loop_en(loop_en), .cal_up(cal_up), .cal_dn(cal_dn)
-    );
+    `include "logic_harness.svh"
 
     logic [28:0] outputs;
     logic [28:0] unknown = 29'd0;

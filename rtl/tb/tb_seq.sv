@@ -21,25 +21,11 @@ module tb_seq;
     localparam int CODE_STEPS = 17;
     localparam int GAIN_TARGET = 363;
 
-    logic clk_ref = 1'b0;
-    logic clk_div = 1'b0;
     logic rst_n = 1'b0;
-    logic [3:0] reg_addr = 4'd0;
-    logic [7:0] reg_wdata = 8'd0;
-    logic reg_we = 1'b0;
-    logic [7:0] reg_rdata;
-    logic [3:0] d, band, ip;
-    logic pre_lo, pre_mid, pre_hi, locked, lol, cal_fail, loop_en, cal_up, cal_dn;
+    `include "logic_harness.svh"
 
     int failures = 0;
     int checks = 0;
-
-    gonlane_logic dut (
-        .clk_ref(clk_ref), .clk_div(clk_div), .rst_n(rst_n),
-        .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
-        .d(d), .band(band), .ip(ip), .pre_lo(pre_lo), .pre_mid(pre_mid), .pre_hi(pre_hi),
-        .locked(locked), .lol(lol), .cal_fail(cal_fail), .loop_en(loop_en), .cal_up(cal_up), .cal_dn(cal_dn)
-    );
 
     // reference, rising at 5 ns + k 10 ns, held while stopped
     bit ref_running = 1'b1;
@@ -153,24 +139,6 @@ module tb_seq;
     task automatic expect_true(input bit condition, input string what);
         checks++;
         if (!condition) fail(what);
-    endtask
-
-    task automatic write(input int address, input int value);
-        @(negedge clk_ref);
-        reg_addr = 4'(address);
-        reg_wdata = 8'(value);
-        reg_we = 1'b1;
-        @(negedge clk_ref);
-        reg_we = 1'b0;
-        reg_addr = 4'd5;
-    endtask
-
-    task automatic read(input int address, output int value);
-        @(negedge clk_ref);
-        reg_addr = 4'(address);
-        #1;
-        value = int'(reg_rdata);
-        reg_addr = 4'd5;
     endtask
 
     function automatic string state_name(input int state);
