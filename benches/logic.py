@@ -40,8 +40,12 @@ SWEEP_STEP = 0.05
 
 # ring points: vint at the control range's ends and the middle tap, and vprop raised by about the calibration's swing
 PROP_SWING = 0.25
-RING_SLOW_MARGIN = 0.95
+RING_SLOW_MARGIN = 0.9
 RING_FAST_MARGIN = 1.05
+
+# Each point's window holds five cycles at the predicted bottom of its band, so the slowest point reads at
+# least four. The faster points read more, and eight cycles gave the same curves to 3e-5.
+RING_WINDOW_CYCLES = 5
 
 # bandwidth and margin limits of the specification, for the calibration cases
 BANDWIDTH_LIMITS = (0.7e6, 1.6e6)
@@ -367,7 +371,7 @@ def measure_ring(corner, params, bands=range(BANDS)):
             try:
                 measured = ringmeas.measure(band, points, str(corner.folder), header=str(corner.header),
                                             netlist=str(corner.netlist), vdd=corner.vdd, slow=slow, fast=fast,
-                                            name=f"logic_ring_b{band:02d}")
+                                            name=f"logic_ring_b{band:02d}", window_cycles=RING_WINDOW_CYCLES)
                 break
             except ringmeas.TooFewCycles:
                 if attempt == 2:
