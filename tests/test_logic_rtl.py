@@ -16,8 +16,8 @@ HARNESS = ROOT / "rtl" / "tb"
 CASES = ROOT / "tests" / "cases"
 
 
-def simulate(bench, sources, simulator, work=WORK):
-    """Build a testbench with Icarus or Verilator, run it and return its output."""
+def simulate(bench, sources, simulator, work=WORK, plusargs=()):
+    """Build a testbench with Icarus or Verilator, run it with plusargs and return its output."""
     testbench = ROOT / "rtl" / "tb" / f"{bench}.sv"
     work.mkdir(parents=True, exist_ok=True)
     if simulator == "icarus":
@@ -33,14 +33,15 @@ def simulate(bench, sources, simulator, work=WORK):
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
-        # the testbenches mix widths freely and wait for computed delays
+        # The testbenches mix widths freely and wait for computed delays. The C++ is compiled without
+        # optimisation, which halves the build and costs a few seconds of run time.
         build = subprocess.run(["verilator", "--binary", "--timing", "-j", "1", "--timescale", "1ns/1ps",
                                 "-Wno-WIDTH", "-Wno-ZERODLY", f"-I{HARNESS}", "--top-module", bench,
-                                "-Mdir", str(folder),
+                                "-MAKEFLAGS", "OPT_FAST=-O0 OPT_GLOBAL=-O0", "-Mdir", str(folder),
                                 *map(str, sources), str(testbench)], capture_output=True, text=True)
         command = [str(folder / f"V{bench}")]
     assert build.returncode == 0, build.stdout + build.stderr
-    run = subprocess.run(command, capture_output=True, text=True)
+    run = subprocess.run([*command, *plusargs], capture_output=True, text=True)
     output = run.stdout + run.stderr
     (work / f"{bench}.{simulator}.log").write_text(output)
     assert run.returncode == 0, output
@@ -56,8 +57,30 @@ def failures_of(output):
     return int(checks[0]), int(failures[0])
 
 
+@pytest.fixture(scope="module")
+def run(tmp_path_factory):
+    """Simulate each testbench once for each simulator and planted bug, and share its output between tests."""
+    outputs = {}
+
+    def output(bench, simulator="icarus", patch=None, plusargs=()):
+        key = (bench, simulator, patch, tuple(plusargs))
+        if key not in outputs:
+            if patch is None:
+                outputs[key] = simulate(bench, RTL, simulator, plusargs=plusargs)
+            else:
+                folder = tmp_path_factory.mktemp(patch)
+                outputs[key] = simulate(bench, patched_rtl(patch, folder), simulator, work=folder / "work",
+                                        plusargs=plusargs)
+        return outputs[key]
+
+    return output
+
+
 def check_bench(bench, sources, simulator):
-    output = simulate(bench, sources, simulator)
+    check_output(simulate(bench, sources, simulator))
+
+
+def check_output(output):
     checks, failures = failures_of(output)
     assert checks > 0
     assert failures == 0, "\n".join(line for line in output.splitlines() if line.startswith("FAIL"))
@@ -95,8 +118,8 @@ def test_monitor(simulator):
 
 
 @pytest.mark.parametrize("simulator", SIMULATORS)
-def test_seq(simulator):
-    check_bench("tb_seq", RTL, simulator)
+def test_seq(simulator, run):
+    check_output(run("tb_seq", simulator))
 
 
 def test_failures_of():
@@ -120,8 +143,8 @@ def closed_after_reset(output, name):
     return int(found[0])
 
 
-def test_model_counts_the_sequence_as_the_rtl_runs_it():
-    output = simulate("tb_seq", RTL, "icarus")
+def test_model_counts_the_sequence_as_the_rtl_runs_it(run):
+    output = run("tb_seq")
     counts = sequence.counts()
     assert closed_after_reset(output, "below") == sequence.start_cycles(counts, 5)
     assert closed_after_reset(output, "bottom") == sequence.start_cycles(counts, 5, band_zero=True)
@@ -161,15 +184,14 @@ def patched_rtl(patch, folder):
 
 
 @pytest.mark.parametrize("patch, bench", PLANTED)
-def test_planted_bug_fails(patch, bench, tmp_path):
-    sources = patched_rtl(patch, tmp_path)
-    checks, failures = failures_of(simulate(bench, sources, "icarus", work=tmp_path / "work"))
+def test_planted_bug_fails(patch, bench, run):
+    checks, failures = failures_of(run(bench, patch=patch))
     assert checks > 0
     assert failures > 0
 
 
-def test_an_extra_search_cycle_breaks_the_timing(tmp_path):
-    output = simulate("tb_seq", patched_rtl("seq_search_extra_cycle", tmp_path), "icarus", work=tmp_path / "work")
+def test_an_extra_search_cycle_breaks_the_timing(run):
+    output = run("tb_seq", patch="seq_search_extra_cycle")
     assert closed_after_reset(output, "below") != sequence.start_cycles(sequence.counts(), 5)
 
 
@@ -183,8 +205,8 @@ LOCKDET_BUGS = {
 
 
 @pytest.mark.parametrize("bug", sorted(LOCKDET_BUGS))
-def test_lockdet_catches(bug, tmp_path):
-    output = simulate("tb_lockdet", patched_rtl(bug, tmp_path), "icarus", work=tmp_path / "work")
+def test_lockdet_catches(bug, run):
+    output = run("tb_lockdet", patch=bug, plusargs=[f"+stop_at={LOCKDET_BUGS[bug]}"])
     checks, failures = failures_of(output)
     assert failures > 0
     assert any(LOCKDET_BUGS[bug] in line for line in output.splitlines() if line.startswith("FAIL"))

@@ -112,21 +112,15 @@ module tb_lockdet;
         if (follow_ratio && loop_en && tracked >= 64 && !sampled_last && dut.lock_detector.probed) begin
             sampled_edges++;
             if (edge_units - (dut.lock_detector.late ? 127.0 : -127.0) > 127.0 / 4.0 + 8.0
-                || edge_units - (dut.lock_detector.late ? 127.0 : -127.0) < -127.0 / 4.0 - 8.0) begin
-                failures++;
-                $display("FAIL at %0t ns: probed edge %0.1f/127 of a VCO period from the mean", $time / 1000,
-                         edge_units);
-            end
+                || edge_units - (dut.lock_detector.late ? 127.0 : -127.0) < -127.0 / 4.0 - 8.0)
+                fail($sformatf("probed edge %0.1f/127 of a VCO period from the mean", edge_units));
         end
         sampled_last = dut.lock_detector.probed;
-        if (loop_en && (d < 4'd3 || d > 4'd12)) begin
-            failures++;
-            $display("FAIL at %0t ns: D = %0d out of range", $time / 1000, d);
-        end
+        if (loop_en && (d < 4'd3 || d > 4'd12))
+            fail($sformatf("D = %0d out of range", d));
         probe_balance += dut.lock_detector.shift;
         if (!dut.lock_detector.moved && dut.lock_detector.shift == 2'sd0 && probe_balance != 0) begin
-            failures++;
-            $display("FAIL at %0t ns: a probe left its ratios %0d VCO periods off", $time / 1000, probe_balance);
+            fail($sformatf("a probe left its ratios %0d VCO periods off", probe_balance));
             probe_balance = 0;
         end
     end
@@ -136,9 +130,30 @@ module tb_lockdet;
     always @(posedge locked)
         ever_locked = 1'b1;
 
+    // With +stop_at=TEXT the run ends at the first failure that mentions TEXT, so that a planted bug caught
+    // early does not run the whole testbench.
+    string stop_at = "";
+
+    initial
+        if (!$value$plusargs("stop_at=%s", stop_at))
+            stop_at = "";
+
+    function automatic bit mentions(input string text, input string part);
+        for (int start = 0; start + part.len() <= text.len(); start++)
+            if (text.substr(start, start + part.len() - 1) == part)
+                return 1'b1;
+        return 1'b0;
+    endfunction
+
     task automatic fail(input string what);
         failures++;
         $display("FAIL at %0t ns: %s", $time / 1000, what);
+        if (stop_at != "" && mentions(what, stop_at)) begin
+            $display("stopped at the first failure that mentions %s", stop_at);
+            $display("checks = %0d", checks);
+            $display("failures = %0d", failures);
+            $finish;
+        end
     endtask
 
     // wait a number of windows and report whether locked or lol was ever high
