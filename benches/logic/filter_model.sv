@@ -42,9 +42,7 @@ module filter_model #(
     endtask
 
     // forward Euler in steps of at most STEP, far below the shortest time constant (R_3 with C_3 and C_P)
-    // Kept static, as are the other models' per-step functions, because Icarus builds a frame for every call of
-    // an automatic one, which took a fifth of the testbench's run time.
-    task advance(input real moment);
+    task automatic advance(input real moment);
         real span, width, tap, into_int, rp, cp, c3, ci;
         rp = r_prop * r_scale;
         cp = c_prop * c_scale;

@@ -62,7 +62,7 @@ module bias_model (
         reference_ready = 0.0;
     end
 
-    function real lookup(input real moment, input int which);
+    function automatic real lookup(input real moment, input int which);
         real fraction;
         if (moment <= ready_time[0])
             return which == 0 ? ready_pump[0] : ready_reference[0];
@@ -117,11 +117,11 @@ module pump_model (
         watch = 1'b0;
     end
 
-    function real table_prop(input int which, input int index, input int position);
+    function automatic real table_prop(input int which, input int index, input int position);
         return which == 0 ? prop_up[index][position] : prop_dn[index][position];
     endfunction
 
-    function real interpolate(input int which, input int index, input real voltage);
+    function automatic real interpolate(input int which, input int index, input real voltage);
         real place, fraction, low, high;
         int position;
         place = voltage / grid_step;

@@ -35,7 +35,7 @@ module ring_model #(
         restart();
     end
 
-    function real band_frequency(input int code, input real control, input real proportional);
+    function automatic real band_frequency(input int code, input real control, input real proportional);
         real offset, clipped, value;
         offset = control - centre;
         clipped = offset < reach_low ? reach_low : (offset > reach_high ? reach_high : offset);
