@@ -43,8 +43,8 @@ PROP_SWING = 0.25
 RING_SLOW_MARGIN = 0.9
 RING_FAST_MARGIN = 1.05
 
-# Each point's window holds five cycles at the predicted bottom of its band, so the slowest point reads at
-# least four. The faster points read more, and eight cycles gave the same curves to 3e-5.
+# Five-cycle windows at 0.9 of the predicted band bottom read 4 to 7 whole cycles a point at tt. Windows of
+# eight cycles gave the same band 11 curve to 30 ppm.
 RING_WINDOW_CYCLES = 5
 
 # bandwidth and margin limits of the specification, for the calibration cases

@@ -296,6 +296,99 @@ one start, so the NINT or CTRL word that the old logic took changed the search
 and failed all five. The compliance case read compliance_difference = 10 there
 too, ended in cal_fail and left IP at 5.
 
+Run time
+--------
+
+Most of the bench's CPU time goes to the sixteen ring runs, and about a fifth
+to the testbench. The start-up, pump and filter runs take about 15 s together.
+
+Each ring run holds its four control points in turn for two settling cycles and
+a window, both counted at 0.9 of the band's predicted lowest frequency (the
+lowest frequency of the band below, scaled by the step between the two bands
+below). The window holds five cycles, and at least four whole cycles must be
+read, or the band is run again with longer windows. Up to commit 8391890 the
+windows held eight cycles at 0.95 of the prediction and six had to be read. The
+sixteen transients at tt_27C_1v80 now simulate 1071 ns in place of 1441 ns, and
+no band was run again. Every point read 4 to 7 whole cycles. A band's lowest
+point came out 0.95 to 1.02 times the prediction, except in band 0, whose
+windows are counted at a fixed 250 MHz.
+
+Both runs below were made within 20 minutes of each other on one core of the
+machine, with the other seven cores busy (load average near 8), by
+
+.. code-block:: sh
+
+   /usr/bin/time -f "%U %S %e" signoff sim signoff/gonlane.toml logic --corner tt_27C_1v80 -j 1 \
+       --out build/signoff/NAME
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - commit
+     - user and system time
+     - bench's own count
+     - testbench
+     - ring runs (wall)
+   * - logic-tt-eight-cycle-windows
+     - 8391890
+     - 7.72 min
+     - 7.67 min
+     - 1.42 min
+     - 6.0 min
+   * - logic-tt-five-cycle-windows-alone
+     - eed9ad4
+     - 6.10 min
+     - 6.07 min
+     - 1.60 min
+     - 4.2 min
+
+The testbench is the same in both runs, so its 1.42 and 1.60 minutes show the
+spread that the load gives. An earlier run of commit 8391890 with tests
+running on the same core took 7.36 minutes and gave the same figures to the
+last digit.
+
+Every case and row kept its value. These figures moved:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 8391890
+     - eed9ad4
+   * - monitor_error_max
+     - 0.823
+     - 0.827
+   * - slow_bias_error_max
+     - 0.303
+     - 0.735
+   * - short_lag_ns, slight_lag_ns
+     - 2.000, 1.486
+     - 1.999, 1.486
+   * - lock_700_lag_ns
+     - 0.0118
+     - 0.0117
+   * - nominal_bw_mhz, nominal_pm_deg
+     - 0.9714, 61.10
+     - 0.9715, 61.11
+   * - spread_bw_mhz, spread_pm_deg
+     - 0.8492, 55.95
+     - 0.8492, 55.96
+
+The ring frequencies of the two runs differ by up to 111 ppm, with either sign
+from point to point, and K_P by up to 0.15 %. In band 11, the same run with
+eight-cycle and five-cycle windows and the same prediction agreed to 30 ppm.
+The monitor counts are integers of edges, and whether a window holds one edge
+more or less depends on the ring's phase at its start. A frequency change of
+1e-4 moves that phase by most of a cycle over the thousands of cycles before a
+window, so a count can change by one. slow_bias_error_max is the largest
+distance of one such count from its settled value in the stretched start-up,
+and it moved by less than one count, within its limit of one.
+
+The cuts that were tried and not kept are in the failure notes "Static model
+functions gave no measurable gain" and "Modulator dump filled in place ran
+slower".
+
 Limits of the models
 --------------------
 
