@@ -19,7 +19,7 @@ RATIOS = range(3, 13)
 # the ring at its top: fastest band with both controls on the supply
 TOP_BAND = 15
 TOP_MARGIN = 1.1
-TOP_RUN_NS = 20.0
+TOP_RUN_NS = 16.0
 TOP_CYCLES = 12
 TOP_RATIO = 3
 CYCLE_POINTS = 24
@@ -42,6 +42,7 @@ EARLY_SEQUENCE = SEQUENCE + [POWER_RATIO] * 6
 # so the late run presents every ratio in one
 LATE_SEQUENCE = WARMUP + [value for r in ORDER for value in (3, r)]
 WAVES = ['v(fin)', 'v(fout)', 'v(d0)', 'v(d1)', 'v(d2)', 'v(d3)', 'i(vddd)']
+TOP_WAVES = ['v(xring.r0)', 'v(fvco)', 'v(fout)']
 
 
 class MeasureError(Exception):
@@ -219,6 +220,7 @@ def sequence_deck(header, netlist, vdd, driver, frequency, delay_ns, stop_s, tit
         'abits [b0 b1 b2 b3] [d0 d1 d2 d3] level',
         '.model level dac_bridge(out_low=0 out_high=%g out_undef=%g t_rise=40p t_fall=40p)' % (vdd, vdd / 2),
         '.options method=trap',
+        '.save %s' % ' '.join(WAVES),
         '.tran %gp %gn 0 %gp' % (step * 1e12, stop_s * 1e9, step * 1e12),
         '.control',
         'set num_threads=1',
@@ -255,13 +257,14 @@ def top_deck(header, netlist, vdd):
         '* with r0 low, fvco starts low and the divider finds its operating point',
         '.ic v(xring.r0)=0 v(xring.r4)=%g' % vdd,
         '.options method=trap',
+        '.save %s' % ' '.join(TOP_WAVES),
         '.tran %gp %gn 0 %gp' % (step * 1e12 / 10, TOP_RUN_NS, step * 1e12),
         '.control',
         'set num_threads=1',
         'set wr_singlescale',
         'set wr_vecnames',
         'run',
-        'wrdata ring_top.txt v(xring.r0) v(fvco) v(fout)',
+        'wrdata ring_top.txt %s' % ' '.join(TOP_WAVES),
         '.endc',
         '.end',
     ]
@@ -294,8 +297,7 @@ def sequence_run(folder, name, deck, sequence, vdd, report):
 def ring_top(corner):
     spice.run(corner.folder, 'ring_top', top_deck(corner.header, corner.netlist, corner.vdd),
               outputs=['ring_top.txt'])
-    table = spice.read_table(os.path.join(corner.folder, 'ring_top.txt'),
-                             ['v(xring.r0)', 'v(fvco)', 'v(fout)'])
+    table = spice.read_table(os.path.join(corner.folder, 'ring_top.txt'), TOP_WAVES)
     time = table['time']
     frequency, shape = one_cycle(time, table['v(xring.r0)'], 0.5 * corner.vdd)
 

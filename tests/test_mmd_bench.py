@@ -223,3 +223,15 @@ def test_ring_driver_sources_add_up_to_the_cycle():
         degrees = float(words[8].rstrip(')'))
         total += offset + amplitude * np.sin(2 * np.pi * frequency * phase / 1e9 + np.radians(degrees))
     assert np.max(np.abs(total - shape)) < 1e-3
+
+
+def test_decks_save_what_they_write():
+    # a vector written but not saved stops ngspice, and every vector saved beyond these costs time
+    decks = [bench.sequence_deck('header.spice', 'cells.spice', VDD, bench.sine_driver(1.2e9), 1.2e9, 0.1, 10e-9,
+                                 'mmd test', 'test.states'),
+             bench.top_deck('header.spice', 'cells.spice', VDD)]
+    for deck in decks:
+        lines = deck.splitlines()
+        saved = [line.split()[1:] for line in lines if line.startswith('.save')]
+        written = [line.split()[2:] for line in lines if line.startswith('wrdata')]
+        assert len(saved) == 1 and saved == written
