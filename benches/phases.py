@@ -236,14 +236,7 @@ def measuring_deck(corner, band, held):
     last_rise = first_rise + phases_spread.CYCLES
     lines = [corner.preamble(f"phases of ring8 at 800 MHz in band {band}, lane samplers and the divider as load")]
     lines += circuit(corner, band, vmid, divider=True)
-    lines += [
-        "",
-        "* the divider's operating point fails plain Newton iteration, and gmin stepping starts again from zero,",
-        "* so skip the failed attempt",
-        ".options noopiter",
-        "",
-        ".save " + " ".join(names),
-    ]
+    lines += ["", ".save " + " ".join(names)]
     control = MEASURING_CONTROL.format(
         target=f"{TARGET:.6g}", aim=f"{AIM:.8g}", vint_low=VINT_MARGIN, vmid=f"{vmid:.6g}", held=f"{held:.8g}",
         gain=GAIN, band=band, coarse=f"{COARSE_STEP:.6g}", fine=f"{FINE_STEP:.6g}",

@@ -90,9 +90,3 @@ def test_measuring_deck_carries_the_load_and_saves_every_node(tmp_path):
     # one settling cycle, then four measured ones
     assert "first_edge when v(ph0)=$&half rise=2" in deck
     assert "last_edge when v(ph0)=$&half rise=6" in deck
-
-
-def test_only_the_whole_load_skips_plain_operating_point_iterations(tmp_path):
-    # the held runs converge without gmin stepping, which would only add iterations there
-    assert "noopiter" in bench.measuring_deck(corner(tmp_path), 12, 767e6)
-    assert "noopiter" not in bench.held_deck(corner(tmp_path), [12])
