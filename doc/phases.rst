@@ -441,6 +441,51 @@ band 12 held 758.43 MHz and band 13 839.13 MHz, so band 13 lay nearer
 800 MHz. Over the 20 samples band 12 held 758.4 to 777.0 MHz and band 13
 839.1 to 859.4 MHz.
 
+The run of commit 8391890 (the same command with the run folder
+build/signoff/phases-tt-20-samples-before) took 6.93 CPU minutes (397.8 s
+user, 18.0 s system) and 7 min 0 s, of which ngspice spent 1.24 minutes
+analysing the held runs and 4.45 minutes the runs of the whole load. A later
+run with the same held decks took 1.94 minutes in them, so the load of the
+shared machine alone moves CPU times by half. Newton iteration counts do not
+depend on that load. The decks of sample 1 from the run folder, run again by
+ngspice with ``rusage`` after each transient, gave these counts.
+
+.. list-table:: ngspice runs of sample 1
+   :header-rows: 1
+
+   * - Transient
+     - Time points
+     - Newton iterations
+     - In operating points
+     - Analysis (s)
+   * - held run, four bands
+     - 591
+     - 2,917
+     - 92
+     - 2.65
+   * - coarse probe
+     - 139
+     - 860
+     - 178
+     - 2.40
+   * - measuring run
+     - 1,087
+     - 3,904
+     - 178
+     - 10.07
+
+The measuring run holds four fifths of the iterations of the whole load, and
+every part of it is read except the start from the initial condition and the
+settling cycle, which the figures need (section Measurement). Each probe runs
+11 to 15 % past the third edge of ph0 that it reads, which is its margin
+against stopping short. A smaller margin would save about 3 % of a sample, but
+a coarse probe that stops short voids its sample because it has no second
+try, so the margin was kept. Skipping the failed first attempt at each
+operating point of the whole load saved 4 % of its iterations but moved
+sample 16 (failure note "Skipped operating-point iterations in the phases
+bench"), so it was taken out again. The bench is therefore unchanged, and its
+20 samples keep a budget of about 7 CPU minutes.
+
 Ring crossings and buffers
 --------------------------
 
