@@ -180,7 +180,7 @@ more than a nanosecond, as in the early run.
 The third run finds the ring's top. It runs ring8 in band 15 with vint and vprop
 both on vdda, which is as fast as a loop that has run away to the rail can drive
 it, with the lane samplers on the phases and the divider at D = 3 on fvco as its
-real load, for 20 ns. It measures the frequency of ring node r0 over the last 12
+real load, for 16 ns. It measures the frequency of ring node r0 over the last 12
 cycles, keeps their mean cycle as 24 points, and counts the fvco edges in each
 divider cycle of the second half.
 
@@ -230,7 +230,9 @@ Results
 -------
 
 Each row is from ``signoff sim`` of the mmd bench at the corner, on the schematic,
-with the bench as committed.
+at commit e85bf16 (run folders build/signoff/mmd-tt-saved-vectors,
+mmd-ss-saved-vectors and mmd-ff-after-second). The CPU minutes depend on the
+load of the shared machine (section Run time).
 
 .. list-table::
    :header-rows: 1
@@ -252,7 +254,7 @@ with the bench as committed.
      - 1429.4
      - 0
      - 0
-     - 3.6
+     - 5.15
    * - ss_125C_1v71
      - 0
      - 0
@@ -261,16 +263,16 @@ with the bench as committed.
      - 1144.6
      - 0
      - 0
-     - 3.4
+     - 4.19
    * - ff_n40C_1v89
      - 0
      - 0
      - 319.7
      - 1969.8
-     - 2166.7
+     - 2166.8
      - 0
      - 0
-     - 4.2
+     - 4.86
 
 ring_top_wrong_cycles was 0 at every corner. The ring's top depends on the ring's
 own schematic, which the bench reads at each run, so these figures move with it.
@@ -290,8 +292,8 @@ points, where 50 steps per fin cycle need 29 000, and the top run, whose pwl
 source had 24 corners a cycle, took 71 000. The sine source and the harmonic
 source leave the runs at 28 000 to 33 000 points. The late run is 24 ratios
 long instead of 79, the top run leaves out the power window, and the ring's top
-run stops at 20 ns instead of 40 ns. The CPU time of the bench fell from 6.5 to
-7.3 minutes a corner to 3.4 to 4.2 (table above, machine shared with other
+run was cut from 40 ns to 20 ns. The CPU time of the bench fell from 6.5 to
+7.3 minutes a corner to 3.4 to 4.2 (machine shared with other
 simulations). At tt_27C_1v80 the early, late, ring top and top runs took 97, 27,
 19 and 70 s of wall time.
 
@@ -303,3 +305,71 @@ the sine drive gives fin slightly different edges. In the 40 ns top runs of the
 previous bench, the 12 ring cycles that end at 20 ns gave the same frequency as
 the last 12 within 0.04 MHz at all three corners, so the ring has settled well
 before 20 ns.
+
+Each run now saves only the vectors that it writes (seven in the sequence runs,
+three in the ring's top run), where ngspice by default keeps every node of the
+circuit at every time point. The solution does not change. At ff_n40C_1v89 the
+early and late runs wrote the same tables byte for byte with and without the
+list. Run by ngspice alone from a copy of the run folder, one after the other on
+one core, the decks took these CPU times with the same Newton iterations (159,316
+in the early run, 45,613 in the late run).
+
+.. list-table:: CPU time of the ff_n40C_1v89 decks (s)
+   :header-rows: 1
+
+   * - Run
+     - Every node saved
+     - Written vectors saved
+   * - early
+     - 169.1
+     - 141.5
+   * - late, first pair
+     - 36.9
+     - 29.2
+   * - late, second pair
+     - 60.6
+     - 44.8
+   * - late, third pair
+     - 50.8
+     - 37.0
+
+The ring's top run stops at 16 ns. Its 20 ns runs, read up to 16 ns, give
+ring_top_mhz of 1299.441, 1040.564 and 1969.774 MHz at tt_27C_1v80,
+ss_125C_1v71 and ff_n40C_1v89 against 1299.444, 1040.552 and 1969.770 MHz up
+to 20 ns, and windows that end anywhere from 14 to 20 ns spread over 0.03 MHz
+at tt and 0.05 MHz at ff, so the change lies within the figure's own noise. At
+ff it moves fin_top_mhz from 2166.747 to 2166.751 MHz, which prints as 2166.8
+in place of 2166.7, and the fourth run's output edges by up to 1 ps, with
+every count and glitch figure the same. A longer step cap in the fourth run
+did not help (failure note "Longer step cap in the divider's top run").
+
+The whole bench at ff_n40C_1v89 was timed twice before the change (commit
+8391890) and twice after it (commit e85bf16) with ``/usr/bin/time taskset -c 4
+signoff sim signoff/gonlane.toml mmd --corner ff_n40C_1v89 -j 1 --out
+build/signoff/NAME``. The machine was shared with seven other workers, and the
+same late run took 31 s and 51 s of wall time in the two runs after the change,
+so these figures vary with the load more than with the change.
+
+.. list-table:: CPU time of the mmd bench at ff_n40C_1v89
+   :header-rows: 1
+
+   * - Commit
+     - Run folder
+     - CPU (min)
+     - Wall time
+   * - 8391890
+     - mmd-ff-before
+     - 4.80
+     - 4 min 50 s
+   * - 8391890
+     - mmd-ff-before-second
+     - 5.77
+     - 5 min 48 s
+   * - e85bf16
+     - mmd-ff-after
+     - 5.05
+     - 5 min 5 s
+   * - e85bf16
+     - mmd-ff-after-second
+     - 4.86
+     - 4 min 52 s
