@@ -312,7 +312,7 @@ circuit at every time point. The solution does not change. At ff_n40C_1v89 the
 early and late runs wrote the same tables byte for byte with and without the
 list. Run by ngspice alone from a copy of the run folder, one after the other on
 one core, the decks took these CPU times with the same Newton iterations (159,316
-in the early run, 45,613 in the late run).
+in the early run, 45,613 in the late run and 116,361 in the fourth run).
 
 .. list-table:: CPU time of the ff_n40C_1v89 decks (s)
    :header-rows: 1
@@ -332,16 +332,21 @@ in the early run, 45,613 in the late run).
    * - late, third pair
      - 50.8
      - 37.0
+   * - fourth run
+     - 110.6
+     - 107.3
 
-The ring's top run stops at 16 ns. Its 20 ns runs, read up to 16 ns, give
-ring_top_mhz of 1299.441, 1040.564 and 1969.774 MHz at tt_27C_1v80,
-ss_125C_1v71 and ff_n40C_1v89 against 1299.444, 1040.552 and 1969.770 MHz up
-to 20 ns, and windows that end anywhere from 14 to 20 ns spread over 0.03 MHz
-at tt and 0.05 MHz at ff, so the change lies within the figure's own noise. At
-ff it moves fin_top_mhz from 2166.747 to 2166.751 MHz, which prints as 2166.8
-in place of 2166.7, and the fourth run's output edges by up to 1 ps, with
-every count and glitch figure the same. A longer step cap in the fourth run
-did not help (failure note "Longer step cap in the divider's top run").
+The list saves 16 to 27 % in the 1.2 GHz runs and 3 % in the fourth run. The
+ring's top run stops at 16 ns. The 20 ns deck of commit 8391890 with the
+saved-vector list, run by ngspice alone at each corner and read up to 16 ns,
+gives ring_top_mhz of 1299.441, 1040.564 and 1969.774 MHz at tt_27C_1v80,
+ss_125C_1v71 and ff_n40C_1v89 against 1299.444, 1040.552 and 1969.770 MHz up to
+20 ns, and windows that end anywhere from 14 to 20 ns spread over 0.03 MHz at tt
+and 0.05 MHz at ff, so the change lies within the figure's own noise. At ff it
+moves fin_top_mhz from 2166.747 to 2166.751 MHz, which prints as 2166.8 in place
+of 2166.7, and the fourth run's output edges by up to 1 ps, with every count and
+glitch figure the same. A longer step cap in the fourth run did not help
+(failure note "Longer step cap in the divider's top run").
 
 The whole bench at ff_n40C_1v89 was timed twice before the change (commit
 8391890) and twice after it (commit e85bf16) with ``/usr/bin/time taskset -c 4
