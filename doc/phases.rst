@@ -483,8 +483,7 @@ a coarse probe that stops short voids its sample because it has no second
 try, so the margin was kept. Skipping the failed first attempt at each
 operating point of the whole load saved 4 % of its iterations but moved
 sample 16 (failure note "Skipped operating-point iterations in the phases
-bench"), so it was taken out again. The bench is therefore unchanged, and its
-20 samples keep a budget of about 7 CPU minutes.
+bench"), so it was taken out again. The bench is therefore unchanged.
 
 Ring crossings and buffers
 --------------------------
