@@ -170,8 +170,9 @@ def write_report(corner, found, counts, rows, locks, spurs):
     folder = corner.folder
     write_csv(folder / "model_blocks.csv", ["quantity", "value"],
               [[name, f"{value:.6g}"] for name, value in list(found.pumps.items()) + list(found.lpf.items())])
-    write_csv(folder / "model_bands.csv", ["band", "f_low_hz", "f_mid_hz", "f_high_hz"],
-              [[band] + [f"{f:.6g}" for f in freq] for band, freq in found.coarse.items()])
+    write_csv(folder / "model_bands.csv", ["band", "f_low_hz", "f_mid_hz", "f_high_hz", "ends"],
+              [[band] + [f"{f:.6g}" for f in freq] + ["measured" if band in found.measured_ends else "scaled"]
+               for band, freq in found.coarse.items()])
     curve_rows = []
     for band, curve in found.curves.items():
         curve_rows += [[band, "curve", f"{v:.4f}", f"{f:.6g}"] for v, f in zip(curve.vint, curve.freq)]

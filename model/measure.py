@@ -13,17 +13,21 @@ from tools.spice import SimulationError
 
 F_REF = 100e6
 LOCK_TARGETS = (600e6, 700e6, 800e6)
-BAND_STEP = 1.11
 START_BAND = 8
-# bounds of a band's frequencies against the neighbour's scaled by BAND_STEP, for
-# steps of 1.04 to 1.15; a miss is caught by the runner and measured again
-GUESS_SLOW = 0.85
-GUESS_FAST = 1.15
+# the bank's steps between adjacent bands lie within these ratios
+BANK_STEPS = (1.04, 1.15)
+# room around a held-frequency run's window from the nearest band, scaled by BANK_STEPS; a miss is
+# caught by the runner and measured again
+HELD_SLOW = 0.9
+HELD_FAST = 1.1
 # a band with no guess yet; a faster ring is caught by the runner and measured again
 START_FAST = 1.5e9
-# window of a held-frequency run against the nearest band's frequency scaled by BAND_STEP
-HELD_SLOW = 0.6
-HELD_FAST = 1.5
+# window of the run at the ends of the control range against the band's held frequency
+ENDS_SLOW = 0.75
+ENDS_FAST = 1.35
+# scaled ends count as reaching a target this close to it, since the bank's scaling holds to
+# about 0.4 %; a band that then misses gets no lock point from its curve
+ENDS_MARGIN = 0.02
 # the detector's reset delay, from the block interface, not measured here
 RESET_OVERLAP = 150e-12
 
@@ -39,6 +43,7 @@ class Blocks:
     curves: dict = field(default_factory=dict)
     swing_freq: dict = field(default_factory=dict)
     offsets: dict | None = None
+    measured_ends: set = field(default_factory=set)
 
     @property
     def vmid(self):
@@ -58,66 +63,72 @@ class Blocks:
         return self.swing_freq[band][2]
 
 
-def band_walk(corner, span=(LOCK_TARGETS[0], LOCK_TARGETS[-1]), start=START_BAND, targets=LOCK_TARGETS):
-    """Coarse points of the bands that can serve span, walking out from the reset band
-    until a band misses span on each side, and of every band that the logic's search
-    tries for each of targets. Each run's time step and windows follow from the band
-    already measured."""
-    vint = ring.coarse_points(corner.vdd)
-    points = [(v, corner.vdd / 2) for v in vint]
+def held_frequency(corner, band, held, name):
+    """Frequency of band with vint and vprop at V_mid, from one ring run whose window is set by the
+    bank's steps from the nearest band in held. A run that finds too few cycles is made again with
+    the default window."""
+    point = [(corner.vdd / 2, corner.vdd / 2)]
+    title = f"{name}_b{band:02d}"
+    if held:
+        nearest = min(held, key=lambda code: abs(code - band))
+        guesses = sorted(held[nearest] * step ** (band - nearest) for step in BANK_STEPS)
+        bounds = {"slow": HELD_SLOW * guesses[0], "fast": HELD_FAST * guesses[1]}
+    else:
+        bounds = {"fast": START_FAST}
+    try:
+        return ring.band_frequencies(corner, band, point, title, **bounds)[0]
+    except ringmeas.TooFewCycles:
+        return ring.band_frequencies(corner, band, point, title)[0]
 
-    def measure(band, guess):
-        name = f"model_ring_b{band:02d}"
-        if guess is not None:
-            try:
-                return ring.band_frequencies(corner, band, points, name,
-                                             slow=GUESS_SLOW * guess[0], fast=GUESS_FAST * guess[1])
-            except ringmeas.TooFewCycles:
-                pass
-        return ring.band_frequencies(corner, band, points, name, fast=START_FAST)
 
-    def beyond(freq, step):
-        return freq[-1] < span[0] if step < 0 else freq[0] > span[1]
+def band_walk(corner, targets=LOCK_TARGETS, name="model_ring"):
+    """Coarse points of every band that the logic's search tries for one of targets or can end on
+    for it. Each band gets one held-frequency run. The ends of the control range are measured in the
+    band that the search leaves for the middle target and scaled to the others by their held
+    frequencies, because the bank scales a band's whole curve. Returns the coarse points and the
+    band whose ends were measured."""
+    held = {}
+    window = sequence.counts()["band_window"]
 
-    def reaches(freq, step):
-        return freq[0] <= span[1] if step < 0 else freq[-1] >= span[0]
-
-    coarse = {start: measure(start, None)}
-    for step in (-1, 1):
-        band = start
-        while 0 <= band + step <= 15:
-            freq = coarse[band]
-            if beyond(freq, step):
-                break
-
-            # Two bands away from the span a band is skipped: with the bank in order, it
-            # lies between its neighbours, so it is measured only if the next one reaches
-            # the span.
-            ratio = BAND_STEP if step > 0 else 1 / BAND_STEP
-            far = (freq[0] > span[1] * BAND_STEP ** 2) if step < 0 else (freq[-1] < span[0] / BAND_STEP ** 2)
-            stride = 2 if far and 0 <= band + 2 * step <= 15 else 1
-            landed = band + stride * step
-            coarse[landed] = measure(landed, (freq[0] * ratio ** stride, freq[-1] * ratio ** stride))
-            if stride == 2 and reaches(coarse[landed], step):
-                coarse[band + step] = measure(band + step, (freq[0] * ratio, freq[-1] * ratio))
-            band = landed
-
-    # bands that the search tries beyond the walk, guessed from the nearest one measured
-    def held(band):
-        if band not in coarse:
-            nearest = min(coarse, key=lambda code: abs(code - band))
-            scale = BAND_STEP ** (band - nearest)
-            coarse[band] = measure(band, (coarse[nearest][0] * scale, coarse[nearest][-1] * scale))
-        return coarse[band][1]
+    def measure(band):
+        if band not in held:
+            held[band] = held_frequency(corner, band, held, name)
+        return held[band]
 
     for target in targets:
-        bandwalk.search(held, target)
-    return dict(sorted(coarse.items()))
+        bandwalk.search(measure, target)
+
+    # the bank is in order, so the bands that the search can end on for a target are closed
+    # off by a band on each side that lies outside its window
+    for target in targets:
+        below = max((band for band in held if held[band] <= target), default=None)
+        above = min((band for band in held if held[band] > target), default=None)
+        for band in range(above if below is None else below, (below if above is None else above) + 1):
+            measure(band)
+        for band, step in ((below, -1), (above, 1)):
+            while band is not None and 0 <= band + step <= 15 and accepted(held[band], target, window):
+                band += step
+                measure(band)
+
+    reference = search_band(held, sorted(targets)[len(targets) // 2])
+    mid = corner.vdd / 2
+    low, high = ring.control_range(corner.vdd)
+    points = [(low, mid), (high, mid)]
+    title = f"{name}_ends_b{reference:02d}"
+    try:
+        ends = ring.band_frequencies(corner, reference, points, title, slow=ENDS_SLOW * held[reference],
+                                     fast=ENDS_FAST * held[reference])
+    except ringmeas.TooFewCycles:
+        ends = ring.band_frequencies(corner, reference, points, title)
+    coarse = {band: [ends[0] * value / held[reference], value, ends[1] * value / held[reference]]
+              for band, value in sorted(held.items())}
+    coarse[reference] = [ends[0], held[reference], ends[1]]
+    return coarse, reference
 
 
-def served(freq, targets):
-    """Targets that a band's coarse points reach."""
-    return [target for target in targets if freq[0] <= target <= freq[-1]]
+def served(freq, targets, margin=0.0):
+    """Targets that a band's coarse points reach, with margin (a share) on each end."""
+    return [target for target in targets if freq[0] * (1 - margin) <= target <= freq[-1] * (1 + margin)]
 
 
 def search_band(held, target):
@@ -132,24 +143,12 @@ def search_band(held, target):
 
 def held_search(corner, target, name):
     """The band that the logic's search leaves for target, and the held frequency of each band that it
-    tried, from one ring run per band at V_mid with vprop at V_mid. Each run's window is set from the
-    nearest band measured so far, and a run that finds too few cycles is made again with the default
-    window. Raises SearchFailed where the logic would raise cal_fail."""
-    point = [(corner.vdd / 2, corner.vdd / 2)]
+    tried, from one ring run per band at V_mid with vprop at V_mid. Raises SearchFailed where the logic
+    would raise cal_fail."""
     held = {}
 
     def measure(band):
-        title = f"{name}_b{band:02d}"
-        if held:
-            nearest = min(held, key=lambda code: abs(code - band))
-            guess = BAND_STEP ** (band - nearest) * held[nearest]
-            bounds = {"slow": HELD_SLOW * guess, "fast": HELD_FAST * guess}
-        else:
-            bounds = {"fast": START_FAST}
-        try:
-            held[band] = ring.band_frequencies(corner, band, point, title, **bounds)[0]
-        except ringmeas.TooFewCycles:
-            held[band] = ring.band_frequencies(corner, band, point, title)[0]
+        held[band] = held_frequency(corner, band, held, name)
         return held[band]
 
     band, _ = bandwalk.search_or_fail(measure, target)
@@ -157,19 +156,21 @@ def held_search(corner, target, name):
 
 
 def measure_blocks(corner, bands=None, targets=LOCK_TARGETS):
-    """Block figures at this corner. Every band that reaches one of the targets, and whose
-    held frequency the band search accepts for it, gets a curve around its lock points. Bands named instead get theirs over the part of
-    min(targets) to max(targets) that they reach. A band that the search would choose
-    for a target also gets it down or up to V_mid."""
+    """Block figures at this corner. Every band that the search can end on for one of the
+    targets, and that reaches it, gets a curve around its lock points. Bands named instead get
+    theirs over the part of min(targets) to max(targets) that they reach. A band that the search
+    would choose for a target also gets it down or up to V_mid."""
     pumps = blocks.pumps(corner)
     lpf = blocks.loop_filter(corner)
     if bands is None:
-        coarse = band_walk(corner, (min(targets), max(targets)), targets=targets)
+        coarse, reference = band_walk(corner, targets)
+        measured = {reference}
     else:
         points = [(v, corner.vdd / 2) for v in ring.coarse_points(corner.vdd)]
         coarse = {band: ring.band_frequencies(corner, band, points, f"model_ring_b{band:02d}", fast=START_FAST)
                   for band in bands}
-    found = Blocks(corner.vdd, pumps, lpf, coarse)
+        measured = set(bands)
+    found = Blocks(corner.vdd, pumps, lpf, coarse, measured_ends=measured)
     mid_index = 1
     held = {band: coarse[band][mid_index] for band in coarse}
     window = sequence.counts()["band_window"]
@@ -179,7 +180,11 @@ def measure_blocks(corner, bands=None, targets=LOCK_TARGETS):
     def reach_of(band):
         if bands is not None:
             return list(targets)
-        return [target for target in served(coarse[band], targets) if accepted(held[band], target, window)]
+        return [target for target in served(coarse[band], targets, margin(band))
+                if accepted(held[band], target, window)]
+
+    def margin(band):
+        return 0.0 if band in measured else ENDS_MARGIN
 
     chosen = [band for band in coarse if reach_of(band)]
     if not chosen:
@@ -199,7 +204,7 @@ def measure_blocks(corner, bands=None, targets=LOCK_TARGETS):
 
         # the coarse points place a lock point in the flat bottom too low, so a curve
         # that misses a target is measured again out to the end of the control range
-        inside = served(coarse[band], reach)
+        inside = served(coarse[band], reach, margin(band))
         lower = [t for t in inside if curve.lock(t, found.vref) is None and t < curve.high]
         upper = [t for t in inside if curve.lock(t, found.vref) is None and t > curve.low]
         if lower or upper:

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import measure, ring
+from model import bandwalk, measure, ring
 from model.blocks import fit_filter
 from model.calibration import CROSSOVER
 from tools.spice import SimulationError
@@ -92,24 +92,67 @@ def stand_in_ring(table):
     return frequencies, calls
 
 
-def test_band_walk_stops_past_the_span(monkeypatch):
-    table = {band: (400e6 * 1.11 ** band, 480e6 * 1.11 ** band) for band in range(16)}
-    frequencies, calls = stand_in_ring(table)
+def scaled_bank(base, step=1.1):
+    # every band the same curve scaled, held at base in band 8 and 10 % off at the ends
+    return {band: (0.9 * base * step ** (band - 8), 1.1 * base * step ** (band - 8)) for band in range(16)}
+
+
+@pytest.mark.parametrize("base", [300e6, 540e6, 650e6, 900e6, 1.05e9])
+def test_band_walk_measures_every_band_that_the_search_reads_once(monkeypatch, base):
+    table = scaled_bank(base)
+    runs = []
+
+    def frequencies(corner, band, points, name, slow=300e6, fast=2.5e9):
+        runs.append((band, len(points), name))
+        low, high = table[band]
+        return [low + (high - low) * (v - 0.4) for v, _ in points]
     monkeypatch.setattr(ring, "band_frequencies", frequencies)
-    coarse = measure.band_walk(StandInCorner())
-    covering = [b for b in range(16) if table[b][1] >= 600e6 and table[b][0] <= 800e6]
-    assert [b for b in coarse if coarse[b][-1] >= 600e6 and coarse[b][0] <= 800e6] == covering
-    # the reset band lies above the span here, so the walk goes down alone
-    assert calls == [8, 7, 6, 5, 4, 3, 2]
-    assert min(coarse) == min(covering) - 1
+    coarse, reference = measure.band_walk(StandInCorner())
+
+    held = {band: sum(table[band]) / 2 for band in range(16)}
+    tried = set()
+    for target in measure.LOCK_TARGETS:
+        bandwalk.search(lambda band: tried.add(band) or held[band], target)
+    ends_here = {band for band in range(16)
+                 if any(measure.accepted(held[band], target, 16) for target in measure.LOCK_TARGETS)}
+    assert tried | ends_here <= set(coarse)
+    assert set(coarse) - tried - ends_here <= {band + step for band in ends_here for step in (-1, 1)}
+
+    # one held run a band and one run at the ends, in the band that the search leaves for 700 MHz
+    held_runs = [band for band, count, _ in runs if count == 1]
+    assert sorted(held_runs) == sorted(coarse) and len(held_runs) == len(set(held_runs))
+    assert [(band, count) for band, count, name in runs if count != 1] == [(reference, 2)]
+    assert reference == measure.search_band({band: coarse[band][1] for band in coarse}, 700e6)
+    for band in coarse:
+        assert coarse[band] == pytest.approx([table[band][0], held[band], table[band][1]], rel=1e-9)
 
 
-def test_band_walk_from_a_slow_reset_band(monkeypatch):
-    table = {band: (250e6 * 1.11 ** band, 300e6 * 1.11 ** band) for band in range(16)}
+def test_band_walk_scales_the_ends_by_the_held_frequency(monkeypatch):
+    # band 4 spans twice as wide as the others, which its scaled ends do not show
+    table = scaled_bank(900e6)
+    held = 900e6 * 1.1 ** -4
+    table[4] = (0.8 * held, 1.2 * held)
     frequencies, _ = stand_in_ring(table)
     monkeypatch.setattr(ring, "band_frequencies", frequencies)
-    # band 4 is the search's second trial for 600 MHz, band 8 being too fast
-    assert list(measure.band_walk(StandInCorner())) == [4] + list(range(6, 13))
+    coarse, reference = measure.band_walk(StandInCorner())
+    assert reference == 5
+    assert coarse[4] == pytest.approx([0.9 * held, held, 1.1 * held])
+
+
+def test_held_run_is_bounded_by_the_bank_steps(monkeypatch):
+    bounds = []
+
+    def frequencies(corner, band, points, name, slow=300e6, fast=2.5e9):
+        bounds.append((band, slow, fast))
+        return [700e6 * 1.1 ** (band - 8)]
+    monkeypatch.setattr(ring, "band_frequencies", frequencies)
+    held = {8: 700e6}
+    measure.held_frequency(StandInCorner(), 9, held, "b")
+    measure.held_frequency(StandInCorner(), 4, held, "b")
+    (_, slow_up, fast_up), (_, slow_down, fast_down) = bounds
+    assert slow_up <= 700e6 * 1.04 and fast_up >= 700e6 * 1.15
+    assert slow_down <= 700e6 / 1.15 ** 4 and fast_down >= 700e6 / 1.04 ** 4
+    assert fast_up / slow_up < 1.4
 
 
 @pytest.mark.parametrize("order", [(3, 4, 5), (5, 4, 3), (4, 5, 3)])
@@ -315,20 +358,6 @@ def test_curve_grid_is_fine_below_the_knee(vdd):
     assert points[0] == pytest.approx(0.4) and points[-1] == pytest.approx(vdd - 0.4)
     assert np.all(steps[np.array(points[1:]) <= vdd / 2 + 0.1 + 1e-9] <= 0.05 + 1e-9)
     assert np.all(steps <= 0.2 + 1e-9)
-
-
-@pytest.mark.parametrize("base", [900e6, 1.05e9, 300e6])
-def test_band_walk_skips_far_bands_and_finds_every_covering_one(monkeypatch, base):
-    table = {band: (base * 1.1 ** (band - 8), 1.2 * base * 1.1 ** (band - 8)) for band in range(16)}
-    frequencies, calls = stand_in_ring(table)
-    monkeypatch.setattr(ring, "band_frequencies", frequencies)
-    coarse = measure.band_walk(StandInCorner())
-    covering = [b for b in range(16) if table[b][1] >= 600e6 and table[b][0] <= 800e6]
-    assert [b for b in coarse if coarse[b][-1] >= 600e6 and coarse[b][0] <= 800e6] == covering
-    assert len(calls) == len(set(calls))
-    skipped = {900e6: [8, 7, 6, 5, 4, 3, 2, 1], 1.05e9: [8, 6, 5, 4, 3, 2, 1, 0],
-               300e6: [8, 10, 12, 13, 14, 15]}
-    assert calls == skipped[base]
 
 
 def test_flat_bottom_curve_reaches_the_middle_in_one_run(monkeypatch):
