@@ -8,6 +8,9 @@ from tools.spice import SimulationError, measures, read_table, run
 
 F_LOW = 10e3
 F_HIGH = 50e6
+# ngspice refuses .noise under KLU, which the sign-off header turns on, so noise decks go
+# back to the default solver
+NOISE_SOLVER = ".options sparse"
 
 
 def welch(x, f_sample, segments=8):
@@ -104,7 +107,7 @@ def pump_noise(corner):
     DN state, with the output held at vdd/2 through a noiseless current sense."""
     half = corner.vdd / 2
     bits = " ".join(code_bits(PRESET_CODE))
-    lines = [corner.preamble("pump output noise for the loop model"),
+    lines = [corner.preamble("pump output noise for the loop model"), NOISE_SOLVER,
              f"vsupply vdda 0 dc {corner.vdd} ac 1"]
     cases = []
     for state, up, upb, dn, dnb in (("up", "vdda", "0", "0", "vdda"),
@@ -153,7 +156,7 @@ def filter_noise(corner):
     """Noise voltage PSD (V^2/Hz) at vprop from R_P, its reference buffer and R_3,
     with vint held and vpf left to the filter."""
     half = corner.vdd / 2
-    lines = [corner.preamble("loop filter noise at vprop for the loop model"),
+    lines = [corner.preamble("loop filter noise at vprop for the loop model"), NOISE_SOLVER,
              f"vsupply vdda 0 dc {corner.vdd} ac 1",
              "xbias vdda 0 bx by lpf_bias bias",
              "rx vdda bx 50k",

@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 
+from model.noise import NOISE_SOLVER
 from model.ring import RING8
 from tools.edges import edges as find_edges
 from tools.ringmeas import DIVIDER_LOAD
@@ -183,7 +184,7 @@ def _column(table, k):
 def bias_point_noise(corner, band, vint, vprop, voltages, name="model_ring_noise"):
     """Noise current PSD (A^2/Hz) into the first stage's positive output with every
     ring node held at each bias point of the cycle."""
-    lines = [corner.preamble(f"ring8 band {band} noise at the cycle's bias points"),
+    lines = [corner.preamble(f"ring8 band {band} noise at the cycle's bias points"), NOISE_SOLVER,
              f".include {corner.folder / 'ring8_probe.spice'}",
              f"vsupply vdda 0 dc {corner.vdd} ac 1",
              f"vint vint 0 {vint:.5f}",

@@ -246,3 +246,37 @@ def test_swapped_duty_is_caught(tmp_path):
     shares = copy.loop_phase_noise(OPEN, pumps, filter_psd, 2e-9, 3e-9)
     result = integrate(shares["freq"], shares["pumps"])
     assert result != pytest.approx(closed_form(2e-9, 3e-9, only_up)["pumps"], rel=0.1)
+
+
+class Captured(Exception):
+    pass
+
+
+@pytest.mark.parametrize("deck", ["pumps", "filter", "ring"])
+def test_noise_decks_leave_klu(monkeypatch, tmp_path, deck):
+    from model import noise, ring_noise
+
+    class KluCorner:
+        vdd = 1.8
+        folder = tmp_path
+
+        def preamble(self, title):
+            return f"{title}\n.include header.spice\n.option seed=1 method=trap klu\n"
+
+    decks = []
+
+    def run(folder, name, text, outputs=()):
+        decks.append(text)
+        raise Captured
+    monkeypatch.setattr(noise, "run", run)
+    monkeypatch.setattr(ring_noise, "run", run)
+    with pytest.raises(Captured):
+        if deck == "pumps":
+            noise.pump_noise(KluCorner())
+        elif deck == "filter":
+            noise.filter_noise(KluCorner())
+        else:
+            ring_noise.bias_point_noise(KluCorner(), 11, 0.9, 0.9, np.full((2, 8), 0.9))
+    lines = [line.strip().lower() for line in decks[0].splitlines()]
+    assert lines.index(".options sparse") > lines.index(".option seed=1 method=trap klu")
+    assert lines.index(".options sparse") < next(k for k, line in enumerate(lines) if line.startswith("noise "))
