@@ -199,8 +199,10 @@ def measure_blocks(corner, bands=None, targets=LOCK_TARGETS):
     for band in chosen:
         reach = reach_of(band)
         include = [found.vmid] if band in searched else []
+        # named bands may be read anywhere, and a searched band's acquisition runs from V_mid
+        near = None if bands is not None or band in searched else predicted_locks(found, band, reach, held)
         curve, swing = ring.measure_curve(corner, band, coarse[band], corner.vdd / 2, found.swings(),
-                                          found.vmid, (min(reach), max(reach)), include)
+                                          found.vmid, (min(reach), max(reach)), include, near)
 
         # the coarse points place a lock point in the flat bottom too low, so a curve
         # that misses a target is measured again out to the end of the control range
@@ -214,6 +216,17 @@ def measure_blocks(corner, bands=None, targets=LOCK_TARGETS):
         found.curves[band] = curve
         found.swing_freq[band] = tuple(swing)
     return found
+
+
+def predicted_locks(found, band, targets, held):
+    """Lock point of each target in band from the nearest band whose curve reaches all of them once
+    scaled, since the bank scales a curve by the ratio of the held frequencies, or None."""
+    for other in sorted(found.curves, key=lambda code: (abs(code - band), code)):
+        scale = held[other] / held[band]
+        locks = {target: found.curves[other].lock(target * scale, found.vref) for target in targets}
+        if None not in locks.values():
+            return locks
+    return None
 
 
 # calibration

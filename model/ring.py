@@ -20,6 +20,8 @@ KP_DELTA = 0.05
 # a point that reads below its lower neighbour by no more than this share is dropped
 FLAT_TOLERANCE = 2e-4
 FAST_MARGIN = 1.1
+# a lock point predicted from another band lies this close to the measured one
+NEAR_ROOM = 0.02
 
 
 def control_range(vdd):
@@ -113,7 +115,22 @@ def kp_points(dense, step=KP_STEP):
     return picks
 
 
-def measure_curve(corner, band, coarse_freq, vprop_0, swings, vmid, span, include=()):
+def interval(dense, v):
+    """Index of the grid interval that holds v, the end intervals taking what lies beyond."""
+    return min(max(int(np.searchsorted(dense, v, side="right")) - 1, 0), len(dense) - 2)
+
+
+def read_points(dense, locks, room=0.0):
+    """Grid points on which the cubic at each of locks (moved by up to room) rests: the ends of its
+    interval and one point beyond each."""
+    read = set()
+    for v in locks:
+        first, last = interval(dense, v - room), interval(dense, v + room)
+        read.update(dense[max(first - 1, 0):last + 3])
+    return read
+
+
+def measure_curve(corner, band, coarse_freq, vprop_0, swings, vmid, span, include=(), near=None):
     """A band's tuning curve over the vint range it needs, K_P along it, and its
     frequencies at vint = vmid with vprop at each of swings (the calibration's drive,
     then the R_P reference).
@@ -122,6 +139,10 @@ def measure_curve(corner, band, coarse_freq, vprop_0, swings, vmid, span, includ
     of +-KP_DELTA on vprop at grid points no more than KP_STEP apart, where the mean
     of the pair stands for the curve's point. The drive points go first because the
     first point of a run reads the ring before it has settled.
+
+    near maps targets to lock points predicted from another band, where nothing but the lock
+    points reads the curve. Grid points away from them are then left out, apart from the K_P
+    pairs. A lock point that lands beside a point left out has the curve measured again whole.
     """
     vint_coarse = coarse_points(corner.vdd)
     start, stop = curve_range(vint_coarse, coarse_freq, span, corner.vdd, include)
@@ -136,6 +157,9 @@ def measure_curve(corner, band, coarse_freq, vprop_0, swings, vmid, span, includ
         dense = list(np.linspace(start, stop, MIN_POINTS))
     paired = kp_points(dense)
     single = [v for v in dense if v not in paired]
+    if near:
+        read = read_points(dense, near.values(), NEAR_ROOM)
+        single = [v for v in single if v in read]
 
     # the reference point needs no run of its own: the coarse run held vmid at vprop_0
     drives = list(swings[:2])
@@ -159,7 +183,12 @@ def measure_curve(corner, band, coarse_freq, vprop_0, swings, vmid, span, includ
     pairs = measured[len(drives) + len(single):]
     kp = [(pairs[2 * k] - pairs[2 * k + 1]) / (2 * KP_DELTA) for k in range(len(paired))]
     lone.update({v: (pairs[2 * k] + pairs[2 * k + 1]) / 2 for k, v in enumerate(paired)})
-    curve_v, curve_f = rising(dense, [lone[v] for v in dense])
+    kept = [v for v in dense if v in lone]
+    curve_v, curve_f = rising(kept, [lone[v] for v in kept])
     curve = TuningCurve(band, tuple(curve_v), tuple(curve_f), vprop_0, tuple(paired), tuple(kp))
+    if near:
+        locks = [curve.lock(target, swings[2]) for target in near]
+        if any(v is not None and not read_points(dense, [v]) <= set(kept) for v in locks):
+            return measure_curve(corner, band, coarse_freq, vprop_0, swings, vmid, span, include)
     held = f_mid + curve.kp_at(vmid) * (swings[2] - vprop_0)
     return curve, swing_freq + [held]

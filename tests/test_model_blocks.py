@@ -528,3 +528,78 @@ def test_model_locks_at_the_offset_run_balance_point(blocks_at, monkeypatch):
     assert released[0] == pytest.approx(300e-12, rel=1e-3)
     with pytest.raises(SimulationError):
         measure.build_loop(found, 9, 700e6, 4)
+
+
+def knee_ring(runs):
+    # flat below 0.7 V, then rising; band 8 held at 676 MHz
+    def frequencies(corner, band, points, name, slow=300e6, fast=2.5e9):
+        runs.append(len(points))
+        return [650e6 + 25e6 * np.log1p(np.exp((v - 0.85) / 0.08)) + 150e6 * (p - 0.9) for v, p in points]
+    return frequencies
+
+
+def test_curve_leaves_out_points_that_no_lock_point_reads(monkeypatch):
+    runs = []
+    monkeypatch.setattr(ring, "band_frequencies", knee_ring(runs))
+    coarse = ring.band_frequencies(StandInCorner(), 8, [(0.4, 0.9), (0.9, 0.9), (1.4, 0.9)], "b")
+    args = (StandInCorner(), 8, coarse, 0.9, (1.17, 0.63, 0.901), 0.9, (665e6, 665e6))
+    full, full_swing = ring.measure_curve(*args)
+    lock = full.lock(665e6, 0.901)
+    runs.clear()
+    sparse, swing = ring.measure_curve(*args, near={665e6: lock + 0.01})
+    assert runs[0] < 2 + len(full.vint) + len(full.kp_vint) and len(sparse.vint) < len(full.vint)
+    assert sparse.lock(665e6, 0.901) == pytest.approx(lock, abs=1e-12)
+    assert sparse.ki(lock) == pytest.approx(full.ki(lock), rel=1e-12)
+    assert sparse.kp == full.kp and swing == full_swing
+
+
+def test_curve_measured_whole_when_the_prediction_misses(monkeypatch):
+    runs = []
+    monkeypatch.setattr(ring, "band_frequencies", knee_ring(runs))
+    coarse = ring.band_frequencies(StandInCorner(), 8, [(0.4, 0.9), (0.9, 0.9), (1.4, 0.9)], "b")
+    args = (StandInCorner(), 8, coarse, 0.9, (1.17, 0.63, 0.901), 0.9, (665e6, 665e6))
+    full, _ = ring.measure_curve(*args)
+    runs.clear()
+    again, _ = ring.measure_curve(*args, near={665e6: full.lock(665e6, 0.901) - 0.25})
+    assert len(runs) == 2 and runs[0] < runs[1]
+    assert again.vint == full.vint and again.freq == full.freq
+
+
+def test_scaled_band_predicts_the_lock_point(monkeypatch):
+    from model import blocks
+    monkeypatch.setattr(blocks, "pumps", lambda corner: PUMPS)
+    monkeypatch.setattr(blocks, "loop_filter", lambda corner: LPF)
+    monkeypatch.setattr(ring, "band_frequencies", linear_ring())
+    found = measure.measure_blocks(StandInCorner(), bands=[8])
+    held = {8: 650e6, 9: 650e6 * 1.11}
+    scaled = measure.predicted_locks(found, 9, [700e6], held)
+    assert scaled[700e6] == pytest.approx(found.curves[8].lock(700e6 / 1.11, found.vref))
+    assert measure.predicted_locks(found, 9, [2e9], held) is None
+
+
+def test_left_out_points_change_no_lock_point(monkeypatch):
+    from model import blocks
+    monkeypatch.setattr(blocks, "pumps", lambda corner: PUMPS)
+    monkeypatch.setattr(blocks, "loop_filter", lambda corner: LPF)
+    points = []
+
+    # every band the same knee scaled by 5 %, so that two bands carry each target
+    def frequencies(corner, band, run, name, slow=300e6, fast=2.5e9):
+        if name.startswith("model_curve"):
+            points.append(len(run))
+        return [1.05 ** (band - 8) * (650e6 + 25e6 * np.log1p(np.exp((v - 0.85) / 0.08)) + 150e6 * (p - 0.9))
+                for v, p in run]
+    monkeypatch.setattr(ring, "band_frequencies", frequencies)
+    sparse = measure.measure_blocks(StandInCorner())
+    sparse_points = list(points)
+    points.clear()
+    monkeypatch.setattr(measure, "predicted_locks", lambda *args: None)
+    full = measure.measure_blocks(StandInCorner())
+    assert sum(sparse_points) < sum(points) and len(sparse_points) == len(points)
+    assert set(sparse.curves) == set(full.curves)
+    held = {band: sparse.coarse[band][1] for band in sparse.coarse}
+    for band in full.curves:
+        for target in measure.LOCK_TARGETS:
+            if measure.accepted(held[band], target, 16) and full.curves[band].lock(target, LPF["vref"]):
+                assert measure.lock_gains(sparse, band, target) == pytest.approx(
+                    measure.lock_gains(full, band, target), rel=1e-12)
