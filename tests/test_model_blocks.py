@@ -538,11 +538,16 @@ def knee_ring(runs):
     return frequencies
 
 
-def test_curve_leaves_out_points_that_no_lock_point_reads(monkeypatch):
+@pytest.fixture
+def knee_curve(monkeypatch):
     runs = []
     monkeypatch.setattr(ring, "band_frequencies", knee_ring(runs))
     coarse = ring.band_frequencies(StandInCorner(), 8, [(0.4, 0.9), (0.9, 0.9), (1.4, 0.9)], "b")
-    args = (StandInCorner(), 8, coarse, 0.9, (1.17, 0.63, 0.901), 0.9, (665e6, 665e6))
+    return runs, (StandInCorner(), 8, coarse, 0.9, (1.17, 0.63, 0.901), 0.9, (665e6, 665e6))
+
+
+def test_curve_leaves_out_points_that_no_lock_point_reads(knee_curve):
+    runs, args = knee_curve
     full, full_swing = ring.measure_curve(*args)
     lock = full.lock(665e6, 0.901)
     runs.clear()
@@ -553,11 +558,8 @@ def test_curve_leaves_out_points_that_no_lock_point_reads(monkeypatch):
     assert sparse.kp == full.kp and swing == full_swing
 
 
-def test_curve_measured_whole_when_the_prediction_misses(monkeypatch):
-    runs = []
-    monkeypatch.setattr(ring, "band_frequencies", knee_ring(runs))
-    coarse = ring.band_frequencies(StandInCorner(), 8, [(0.4, 0.9), (0.9, 0.9), (1.4, 0.9)], "b")
-    args = (StandInCorner(), 8, coarse, 0.9, (1.17, 0.63, 0.901), 0.9, (665e6, 665e6))
+def test_curve_measured_whole_when_the_prediction_misses(knee_curve):
+    runs, args = knee_curve
     full, _ = ring.measure_curve(*args)
     runs.clear()
     again, _ = ring.measure_curve(*args, near={665e6: full.lock(665e6, 0.901) - 0.25})
