@@ -31,16 +31,22 @@ Block figures
    * - R_P reference (vref)
      - model_lpf
      - operating point of a copy with vpf and vprop open
-   * - band ends
+   * - held frequency of each band
      - model_ring_bNN
-     - ring8 with lane samplers at vint = 0.4 V, vdd/2 and vdd - 0.4 V, walking out
-       from band 8 until a band misses 600 to 800 MHz on each side (a band two bands
-       clear of the span is skipped, since the bank is in order)
+     - ring8 with lane samplers at vint = vprop = vdd/2, one run for every band that
+       the logic's search tries for 600, 700 or 800 MHz, and for every band that it
+       can end on, out to a band on each side whose held frequency lies outside the
+       search's window
+   * - band ends
+     - model_ring_ends_bNN
+     - vint = 0.4 V and vdd - 0.4 V in the band that the search leaves for 700 MHz,
+       scaled to every other band by its held frequency
    * - tuning curve, K_I
      - model_curve_bNN
      - vint 50 mV apart up to vdd/2 + 0.1 V and no more than 200 mV apart above, from
        0.1 V below to 0.1 V above the band's lock points (at least 0.3 V and five
-       points), with vprop at vdd/2
+       points), with vprop at vdd/2, less the points that no lock point reads in a band
+       that the search does not leave (see Tuning curve)
    * - K_P
      - model_curve_bNN
      - central difference of +-50 mV on vprop, at curve points no more than 0.3 V
@@ -99,6 +105,14 @@ in overlaps and lock points in a band's weak bottom are therefore included, and 
 band that no search can choose for a target is not. A band that the search
 chooses for a target gets its curve from V_mid to the lock point as well.
 
+The bank scales a band's whole curve. At ff_n40C_1v89 the three coarse points of
+bands 0 to 8 keep the same ratio to band 8 within 0.35 %, and the lock point of
+every curved band, placed from another band's curve scaled by the ratio of their
+held frequencies, lies within 1.3 mV of its own (run of commit 8391890 named under
+Run time). The ends of the control range are therefore measured in one band only.
+A band whose scaled ends come within 2 % of a target counts as reaching it, and
+one that then does not reach it gets no lock point there.
+
 The range of a curve is set from the chord through the coarse points. A band's
 flat bottom keeps its curve below the chord, so a target below the held frequency
 can lock anywhere from the chord's estimate up to V_mid, and the curve covers all
@@ -107,6 +121,15 @@ of it. Above V_mid the curve bends gently and the chord's estimate lies at most
 the grid is 200 mV wide, the grid point beyond each end is added when the end
 would stop short of the estimate. A curve that still misses a target is measured
 again out to the end of the control range.
+
+In a band that the search does not leave for any target, nothing but the loop
+rows reads the curve, and they read the cubic on the interval that holds the
+lock point, which rests on that interval's ends and one grid point beyond each.
+Such a band's lock point is placed first from the nearest curve already measured
+that reaches the scaled target. Its curve then keeps the grid points that the
+cubic reads with the lock point moved by up to 20 mV either way, and every K_P
+pair. The lock point, K_I and K_P are then those of the whole grid. A lock point
+that lands beside a point left out has the whole curve measured again.
 
 Gain calibration
 ----------------
@@ -509,7 +532,8 @@ Outputs
    * - model_blocks.csv
      - pump currents and filter fit
    * - model_bands.csv, model_curves.csv
-     - band ends, curve points and K_P points
+     - held frequencies and band ends (measured or scaled), curve points and K_P
+       points
    * - model_calibration.csv
      - swing frequencies, mean counts and the possible codes of each band
    * - model_loops.csv
@@ -607,37 +631,41 @@ Run time
 A ring run costs about 500 time steps a point times the ratio of its fast to its
 slow frequency bound, because each point holds ten cycles at the slow bound and the
 time step gives 50 steps a cycle at the fast bound. The bench keeps both factors
-small:
+small and makes no ring run that no figure reads:
 
-* The band walk bounds a band by its neighbour's ends scaled by 1.11, with 15 % of
-  room, since the bank's steps lie between 1.04 and 1.15. The first band is bounded by
-  300 MHz and 1.5 GHz. A run that finds a point above its fast bound is made again
-  with the bound 10 % above that point, and a run that counts too few cycles is made
-  again with the widest bounds.
-* The curve run takes the held frequency from the band's coarse point at V_mid
-  instead of measuring it again, and each K_P pair stands for the curve point at its
-  vint.
+* Every band that the search tries or can end on gets one run of one point, its
+  held frequency. The first (band 8) is bounded by 300 MHz and 1.5 GHz, and every
+  later one by the nearest band measured, scaled by the bank's steps of 1.04 to 1.15
+  a band, with 10 % of room. A run that finds a point above its fast bound is made
+  again with the bound 10 % above that point, and a run that counts too few cycles
+  is made again with the widest bounds.
+* The ends of the control range are measured in one band and scaled to the others
+  (see Tuning curve).
+* The curve run takes the held frequency from the band's held run instead of
+  measuring it again, and each K_P pair stands for the curve point at its vint.
 * A curve below the held frequency reaches V_mid in its first run. In the CI run of
   commit 196d988 three curves were measured twice, two of them out to the top of the
   control range.
+* In a band that the search does not leave, the curve keeps only the grid points
+  that its lock point reads and the K_P pairs (see Tuning curve).
 * The ring noise at the 16 bias points comes from one ring whose node holds are moved
   between the noise analyses. The earlier deck held 16 rings, and each of its 16
   analyses computed the noise of all of them. The new deck gives the spectra of the
   CI run of commit 196d988 at tt_27C_1v80 to every printed digit, in 1.7 s instead
   of about 200 s.
 
-The three corners took 23.0 CPU minutes, against 47 wall minutes in the CI run of
-commit 196d988. The ss_125C_1v71 run was made again with the walk and curves of
-commit 0b37c20 (model/ring.py and model/measure.py, the rest as above) and took 5.5
-CPU minutes against 4.5. The two runs place every lock point within 0.1 mV of each
-other and read K_I within 1.8 %.
+With the model of commit d65c328 the three corners took 23.0 CPU minutes, against
+47 wall minutes in the CI run of commit 196d988. The ss_125C_1v71 run was made
+again with the walk and curves of commit 0b37c20 (model/ring.py and
+model/measure.py, the rest as above) and took 5.5 CPU minutes against 4.5. The two
+runs place every lock point within 0.1 mV of each other and read K_I within 1.8 %.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure at ss_125C_1v71
      - Walk and curves of commit 0b37c20
-     - This bench
+     - Commit d65c328
    * - bw_min_mhz
      - 1.147
      - 1.148
@@ -653,3 +681,104 @@ other and read K_I within 1.8 %.
    * - frac_spur_dbc
      - -63.11
      - -63.15
+
+The walk of commit 8391890 measured three points in every band from band 8 out to
+the first band on each side that missed the span, although only the curved bands
+read the ends. At tt_27C_1v80 this took 222 s of the bench's 10.2 CPU
+minutes, band 8 alone 69 s with its wide bounds. The held runs and the one run at
+the ends took 46 s. The table compares the bench of commit 8391890 with that of
+commit a17791e, each run once as
+
+.. code-block:: sh
+
+   /usr/bin/time -f "%U %S %e" taskset -c 1 signoff sim signoff/gonlane.toml model \
+       --corner CORNER -j 1 --out build/signoff/NAME
+
+with NAME model-ff-before, model-ff-held-walk, model-tt-before and
+model-tt-held-walk. At tt_27C_1v80 the earlier bench stops in its noise runs on
+commit 8391890 (failure note "Model noise runs under KLU"), so its run was made on
+commit cdbd6a5 with model/measure.py and model/bench.py of commit 8391890. The
+time steps are the transient points that the ring runs (band and curve runs) wrote,
+which do not depend on the machine's load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_n40C_1v89, 8391890
+     - ff_n40C_1v89, a17791e
+     - tt_27C_1v80, 8391890
+     - tt_27C_1v80, a17791e
+   * - bw_min_mhz
+     - 0.9458
+     - 0.9461
+     - 0.9632
+     - 0.9628
+   * - bw_max_mhz
+     - 1.396
+     - 1.397
+     - 1.204
+     - 1.203
+   * - pm_min_deg
+     - 57.6
+     - 57.61
+     - 54.97
+     - 54.98
+   * - lock_time_us
+     - 15.96
+     - 15.96
+     - 15.89
+     - 15.89
+   * - frac_spur_dbc
+     - -61.65
+     - -61.65
+     - -63.96
+     - -63.96
+   * - ip_code at 600, 700, 800 MHz
+     - 4, 4, 4
+     - 4, 4, 4
+     - 3, 3, 3
+     - 3, 3, 3
+   * - jitter_rms_ps
+     -
+     -
+     - 12.87
+     - 12.91
+   * - fom_db
+     -
+     -
+     - -211.4
+     - -211.3
+   * - band runs (time steps)
+     - 9 (28769)
+     - 9 and one at the ends (11794)
+     - 8 (26512)
+     - 7 and one at the ends (10721)
+   * - curve runs (points, time steps)
+     - 6 (71, 50411)
+     - 6 (63, 44798)
+     - 4 (47, 32568)
+     - 4 (47, 32568)
+   * - CPU minutes (user and system)
+     - 13.0
+     - 11.8
+     - 10.2
+     - 8.1
+
+The ring runs' time steps fell by 28 % at ff_n40C_1v89 and 27 % at
+tt_27C_1v80. The CPU time at ff_n40C_1v89 fell by less, because the machine ran
+slower during the later run: the curve of band 5, the same 9 points and 6284 time
+steps in both runs, took 52 s in the first and 71 s in the second. At tt_27C_1v80
+the search needs no run of band 7, and no curve loses points, because band 13, the
+only curve that reaches back to V_mid, is the one that the search leaves for
+800 MHz.
+
+Every lock point moved by at most 0.3 mV, K_P by at most 0.2 % and K_I by at most
+0.8 %, which is the scatter of the ring runs themselves (their time steps and
+windows changed with the new bounds, and a held frequency now comes from the first
+point of a run). No I_P code changed. The jitter estimate rose from 12.87 to 12.91 ps,
+the ring's share from 10.94 to 10.98 ps, with K_P and K_I of band 11 at 700 MHz
+0.2 % higher and the impulse-sensitivity run 10 uV lower in vint. The placement
+check reads 4.5 mV at ff_n40C_1v89 against 1.9 mV, because it leaves out every
+other point of what a curve holds, and the curves of bands 1 and 4 now hold their
+lock point's neighbours and the K_P pairs alone.
