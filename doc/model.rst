@@ -782,3 +782,10 @@ the ring's share from 10.94 to 10.98 ps, with K_P and K_I of band 11 at 700 MHz
 check reads 4.5 mV at ff_n40C_1v89 against 1.9 mV, because it leaves out every
 other point of what a curve holds, and the curves of bands 1 and 4 now hold their
 lock point's neighbours and the K_P pairs alone.
+
+The fault circuit_model_cpi_source_length reruns this bench at tt_27C_1v80, so it
+costs what the bench costs there. With the bench of commit a17791e the faulted
+copy printed jitter_rms_ps 72.7, pm_min_deg 37.16 and frac_spur_dbc -18.54, and the
+jitter row failed (``signoff run signoff/gonlane.toml --only faults -j 1 --out
+build/signoff/faults-model-held-walk``, stopped after the faulted runs, before the
+clean reference run of every row).
