@@ -694,11 +694,12 @@ commit a17791e, each run once as
    /usr/bin/time -f "%U %S %e" taskset -c 1 signoff sim signoff/gonlane.toml model \
        --corner CORNER -j 1 --out build/signoff/NAME
 
-with NAME model-ff-before, model-ff-held-walk, model-tt-before and
-model-tt-held-walk. At tt_27C_1v80 the earlier bench stops in its noise runs on
+with NAME model-CORNER-before and model-CORNER-held-walk, CORNER shortened to
+ff, tt or ss. At tt_27C_1v80 the earlier bench stops in its noise runs on
 commit 8391890 (failure note "Model noise runs under KLU"), so its run was made on
 commit cdbd6a5 with model/measure.py and model/bench.py of commit 8391890. The
-time steps are the transient points that the ring runs (band and curve runs) wrote,
+ss_125C_1v71 run was made on commit ff9c64f with the same two files, which give
+the walk and curves of commit 8391890 there. The time steps are the transient points that the ring runs (band and curve runs) wrote,
 which do not depend on the machine's load.
 
 .. list-table::
@@ -709,24 +710,34 @@ which do not depend on the machine's load.
      - ff_n40C_1v89, a17791e
      - tt_27C_1v80, 8391890
      - tt_27C_1v80, a17791e
+     - ss_125C_1v71, 8391890
+     - ss_125C_1v71, a17791e
    * - bw_min_mhz
      - 0.9458
      - 0.9461
      - 0.9632
      - 0.9628
+     - 1.148
+     - 1.146
    * - bw_max_mhz
      - 1.396
      - 1.397
      - 1.204
      - 1.203
+     - 1.581
+     - 1.581
    * - pm_min_deg
      - 57.6
      - 57.61
      - 54.97
      - 54.98
+     - 52.88
+     - 52.88
    * - lock_time_us
      - 15.96
      - 15.96
+     - 15.89
+     - 15.89
      - 15.89
      - 15.89
    * - frac_spur_dbc
@@ -734,9 +745,13 @@ which do not depend on the machine's load.
      - -61.65
      - -63.96
      - -63.96
+     - -63.14
+     - -63.15
    * - ip_code at 600, 700, 800 MHz
      - 4, 4, 4
      - 4, 4, 4
+     - 3, 3, 3
+     - 3, 3, 3
      - 3, 3, 3
      - 3, 3, 3
    * - jitter_rms_ps
@@ -744,40 +759,50 @@ which do not depend on the machine's load.
      -
      - 12.87
      - 12.91
+     -
+     -
    * - fom_db
      -
      -
      - -211.4
      - -211.3
+     -
+     -
    * - band runs (time steps)
      - 9 (28769)
      - 9 and one at the ends (11794)
      - 8 (26512)
      - 7 and one at the ends (10721)
+     - 7 (23213)
+     - 6 and one at the ends (9034)
    * - curve runs (points, time steps)
      - 6 (71, 50411)
      - 6 (63, 44798)
      - 4 (47, 32568)
      - 4 (47, 32568)
+     - 4 (54, 37338)
+     - 4 (54, 37338)
    * - CPU minutes (user and system)
      - 13.0
      - 11.8
      - 10.2
      - 8.1
+     - 6.9
+     - 5.5
 
-The ring runs' time steps fell by 28 % at ff_n40C_1v89 and 27 % at
-tt_27C_1v80. The CPU time at ff_n40C_1v89 fell by less, because the machine ran
-slower during the later run: the curve of band 5, the same 9 points and 6284 time
-steps in both runs, took 52 s in the first and 71 s in the second. At tt_27C_1v80
-the search needs no run of band 7, and no curve loses points, because band 13, the
-only curve that reaches back to V_mid, is the one that the search leaves for
-800 MHz.
+The ring runs' time steps fell by 28 % at ff_n40C_1v89, 27 % at tt_27C_1v80 and
+23 % at ss_125C_1v71. The CPU time at ff_n40C_1v89 fell by less, because the
+machine ran slower during the later run: the curve of band 5, the same 9 points and
+6284 time steps in both runs, took 52 s in the first and 71 s in the second. At
+tt_27C_1v80 the search needs no run of band 7, and at ss_125C_1v71 none of band 10.
+At both corners no curve loses points, because every curve that reaches back to
+V_mid belongs to a band that the search leaves for its target.
 
 Every lock point moved by at most 0.3 mV, K_P by at most 0.2 % and K_I by at most
 0.8 %, which is the scatter of the ring runs themselves (their time steps and
 windows changed with the new bounds, and a held frequency now comes from the first
-point of a run). No I_P code changed. The jitter estimate rose from 12.87 to 12.91 ps,
-the ring's share from 10.94 to 10.98 ps, with K_P and K_I of band 11 at 700 MHz
+point of a run). No I_P code changed. The jitter estimate rose from 12.87 to
+12.91 ps, the ring's share from 10.94 to 10.98 ps, with K_P and K_I of band 11 at 700 MHz
 0.2 % higher and the impulse-sensitivity run 10 uV lower in vint. The placement
 check reads 4.5 mV at ff_n40C_1v89 against 1.9 mV, because it leaves out every
 other point of what a curve holds, and the curves of bands 1 and 4 now hold their
