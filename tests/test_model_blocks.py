@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import measure, ring
+from model import bandwalk, measure, ring
 from model.blocks import fit_filter
 from model.calibration import CROSSOVER
 from tools.spice import SimulationError
@@ -92,24 +92,67 @@ def stand_in_ring(table):
     return frequencies, calls
 
 
-def test_band_walk_stops_past_the_span(monkeypatch):
-    table = {band: (400e6 * 1.11 ** band, 480e6 * 1.11 ** band) for band in range(16)}
-    frequencies, calls = stand_in_ring(table)
+def scaled_bank(base, step=1.1):
+    # every band the same curve scaled, held at base in band 8 and 10 % off at the ends
+    return {band: (0.9 * base * step ** (band - 8), 1.1 * base * step ** (band - 8)) for band in range(16)}
+
+
+@pytest.mark.parametrize("base", [300e6, 540e6, 650e6, 900e6, 1.05e9])
+def test_band_walk_measures_every_band_that_the_search_reads_once(monkeypatch, base):
+    table = scaled_bank(base)
+    runs = []
+
+    def frequencies(corner, band, points, name, slow=300e6, fast=2.5e9):
+        runs.append((band, len(points), name))
+        low, high = table[band]
+        return [low + (high - low) * (v - 0.4) for v, _ in points]
     monkeypatch.setattr(ring, "band_frequencies", frequencies)
-    coarse = measure.band_walk(StandInCorner())
-    covering = [b for b in range(16) if table[b][1] >= 600e6 and table[b][0] <= 800e6]
-    assert [b for b in coarse if coarse[b][-1] >= 600e6 and coarse[b][0] <= 800e6] == covering
-    # the reset band lies above the span here, so the walk goes down alone
-    assert calls == [8, 7, 6, 5, 4, 3, 2]
-    assert min(coarse) == min(covering) - 1
+    coarse, reference = measure.band_walk(StandInCorner())
+
+    held = {band: sum(table[band]) / 2 for band in range(16)}
+    tried = set()
+    for target in measure.LOCK_TARGETS:
+        bandwalk.search(lambda band: tried.add(band) or held[band], target)
+    ends_here = {band for band in range(16)
+                 if any(measure.accepted(held[band], target, 16) for target in measure.LOCK_TARGETS)}
+    assert tried | ends_here <= set(coarse)
+    assert set(coarse) - tried - ends_here <= {band + step for band in ends_here for step in (-1, 1)}
+
+    # one held run a band and one run at the ends, in the band that the search leaves for 700 MHz
+    held_runs = [band for band, count, _ in runs if count == 1]
+    assert sorted(held_runs) == sorted(coarse) and len(held_runs) == len(set(held_runs))
+    assert [(band, count) for band, count, name in runs if count != 1] == [(reference, 2)]
+    assert reference == measure.search_band({band: coarse[band][1] for band in coarse}, 700e6)
+    for band in coarse:
+        assert coarse[band] == pytest.approx([table[band][0], held[band], table[band][1]], rel=1e-9)
 
 
-def test_band_walk_from_a_slow_reset_band(monkeypatch):
-    table = {band: (250e6 * 1.11 ** band, 300e6 * 1.11 ** band) for band in range(16)}
+def test_band_walk_scales_the_ends_by_the_held_frequency(monkeypatch):
+    # band 4 spans twice as wide as the others, which its scaled ends do not show
+    table = scaled_bank(900e6)
+    held = 900e6 * 1.1 ** -4
+    table[4] = (0.8 * held, 1.2 * held)
     frequencies, _ = stand_in_ring(table)
     monkeypatch.setattr(ring, "band_frequencies", frequencies)
-    # band 4 is the search's second trial for 600 MHz, band 8 being too fast
-    assert list(measure.band_walk(StandInCorner())) == [4] + list(range(6, 13))
+    coarse, reference = measure.band_walk(StandInCorner())
+    assert reference == 5
+    assert coarse[4] == pytest.approx([0.9 * held, held, 1.1 * held])
+
+
+def test_held_run_is_bounded_by_the_bank_steps(monkeypatch):
+    bounds = []
+
+    def frequencies(corner, band, points, name, slow=300e6, fast=2.5e9):
+        bounds.append((band, slow, fast))
+        return [700e6 * 1.1 ** (band - 8)]
+    monkeypatch.setattr(ring, "band_frequencies", frequencies)
+    held = {8: 700e6}
+    measure.held_frequency(StandInCorner(), 9, held, "b")
+    measure.held_frequency(StandInCorner(), 4, held, "b")
+    (_, slow_up, fast_up), (_, slow_down, fast_down) = bounds
+    assert slow_up <= 700e6 * 1.04 and fast_up >= 700e6 * 1.15
+    assert slow_down <= 700e6 / 1.15 ** 4 and fast_down >= 700e6 / 1.04 ** 4
+    assert fast_up / slow_up < 1.4
 
 
 @pytest.mark.parametrize("order", [(3, 4, 5), (5, 4, 3), (4, 5, 3)])
@@ -317,20 +360,6 @@ def test_curve_grid_is_fine_below_the_knee(vdd):
     assert np.all(steps <= 0.2 + 1e-9)
 
 
-@pytest.mark.parametrize("base", [900e6, 1.05e9, 300e6])
-def test_band_walk_skips_far_bands_and_finds_every_covering_one(monkeypatch, base):
-    table = {band: (base * 1.1 ** (band - 8), 1.2 * base * 1.1 ** (band - 8)) for band in range(16)}
-    frequencies, calls = stand_in_ring(table)
-    monkeypatch.setattr(ring, "band_frequencies", frequencies)
-    coarse = measure.band_walk(StandInCorner())
-    covering = [b for b in range(16) if table[b][1] >= 600e6 and table[b][0] <= 800e6]
-    assert [b for b in coarse if coarse[b][-1] >= 600e6 and coarse[b][0] <= 800e6] == covering
-    assert len(calls) == len(set(calls))
-    skipped = {900e6: [8, 7, 6, 5, 4, 3, 2, 1], 1.05e9: [8, 6, 5, 4, 3, 2, 1, 0],
-               300e6: [8, 10, 12, 13, 14, 15]}
-    assert calls == skipped[base]
-
-
 def test_flat_bottom_curve_reaches_the_middle_in_one_run(monkeypatch):
     from model import blocks
     monkeypatch.setattr(blocks, "pumps", lambda corner: PUMPS)
@@ -499,3 +528,80 @@ def test_model_locks_at_the_offset_run_balance_point(blocks_at, monkeypatch):
     assert released[0] == pytest.approx(300e-12, rel=1e-3)
     with pytest.raises(SimulationError):
         measure.build_loop(found, 9, 700e6, 4)
+
+
+def knee_ring(runs):
+    # flat below 0.7 V, then rising; band 8 held at 676 MHz
+    def frequencies(corner, band, points, name, slow=300e6, fast=2.5e9):
+        runs.append(len(points))
+        return [650e6 + 25e6 * np.log1p(np.exp((v - 0.85) / 0.08)) + 150e6 * (p - 0.9) for v, p in points]
+    return frequencies
+
+
+@pytest.fixture
+def knee_curve(monkeypatch):
+    runs = []
+    monkeypatch.setattr(ring, "band_frequencies", knee_ring(runs))
+    coarse = ring.band_frequencies(StandInCorner(), 8, [(0.4, 0.9), (0.9, 0.9), (1.4, 0.9)], "b")
+    return runs, (StandInCorner(), 8, coarse, 0.9, (1.17, 0.63, 0.901), 0.9, (665e6, 665e6))
+
+
+def test_curve_leaves_out_points_that_no_lock_point_reads(knee_curve):
+    runs, args = knee_curve
+    full, full_swing = ring.measure_curve(*args)
+    lock = full.lock(665e6, 0.901)
+    runs.clear()
+    sparse, swing = ring.measure_curve(*args, near={665e6: lock + 0.01})
+    assert runs[0] < 2 + len(full.vint) + len(full.kp_vint) and len(sparse.vint) < len(full.vint)
+    assert sparse.lock(665e6, 0.901) == pytest.approx(lock, abs=1e-12)
+    assert sparse.ki(lock) == pytest.approx(full.ki(lock), rel=1e-12)
+    assert sparse.kp == full.kp and swing == full_swing
+
+
+def test_curve_measured_whole_when_the_prediction_misses(knee_curve):
+    runs, args = knee_curve
+    full, _ = ring.measure_curve(*args)
+    runs.clear()
+    again, _ = ring.measure_curve(*args, near={665e6: full.lock(665e6, 0.901) - 0.25})
+    assert len(runs) == 2 and runs[0] < runs[1]
+    assert again.vint == full.vint and again.freq == full.freq
+
+
+def test_scaled_band_predicts_the_lock_point(monkeypatch):
+    from model import blocks
+    monkeypatch.setattr(blocks, "pumps", lambda corner: PUMPS)
+    monkeypatch.setattr(blocks, "loop_filter", lambda corner: LPF)
+    monkeypatch.setattr(ring, "band_frequencies", linear_ring())
+    found = measure.measure_blocks(StandInCorner(), bands=[8])
+    held = {8: 650e6, 9: 650e6 * 1.11}
+    scaled = measure.predicted_locks(found, 9, [700e6], held)
+    assert scaled[700e6] == pytest.approx(found.curves[8].lock(700e6 / 1.11, found.vref))
+    assert measure.predicted_locks(found, 9, [2e9], held) is None
+
+
+def test_left_out_points_change_no_lock_point(monkeypatch):
+    from model import blocks
+    monkeypatch.setattr(blocks, "pumps", lambda corner: PUMPS)
+    monkeypatch.setattr(blocks, "loop_filter", lambda corner: LPF)
+    points = []
+
+    # every band the same knee scaled by 5 %, so that two bands carry each target
+    def frequencies(corner, band, run, name, slow=300e6, fast=2.5e9):
+        if name.startswith("model_curve"):
+            points.append(len(run))
+        return [1.05 ** (band - 8) * (650e6 + 25e6 * np.log1p(np.exp((v - 0.85) / 0.08)) + 150e6 * (p - 0.9))
+                for v, p in run]
+    monkeypatch.setattr(ring, "band_frequencies", frequencies)
+    sparse = measure.measure_blocks(StandInCorner())
+    sparse_points = list(points)
+    points.clear()
+    monkeypatch.setattr(measure, "predicted_locks", lambda *args: None)
+    full = measure.measure_blocks(StandInCorner())
+    assert sum(sparse_points) < sum(points) and len(sparse_points) == len(points)
+    assert set(sparse.curves) == set(full.curves)
+    held = {band: sparse.coarse[band][1] for band in sparse.coarse}
+    for band in full.curves:
+        for target in measure.LOCK_TARGETS:
+            if measure.accepted(held[band], target, 16) and full.curves[band].lock(target, LPF["vref"]):
+                assert measure.lock_gains(sparse, band, target) == pytest.approx(
+                    measure.lock_gains(full, band, target), rel=1e-12)
