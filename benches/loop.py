@@ -57,6 +57,7 @@ WHOLE_CYCLES = (400, 700)
 WHOLE_SPAN = 0.5e-6
 TIME_STEP = 27e-12
 ALIGN_AFTER = 22e-9
+HELD_AFTER = 2e-9
 ALIGN_GUESS = 16e-9
 DETECTOR_READY = 0.5e-9
 QUIET_TIME = 4e-9
@@ -273,9 +274,9 @@ def ring_state(corner, vint, vprop):
     return state
 
 
-def starting_state(corner, driven, vint, fixed):
-    """.ic lines for every node of the IP and the lane samplers: the ring's from its own operating point,
-    the rest from that of the deck without the logic and the ring, and the nodes in fixed their own."""
+def top_state(corner, driven):
+    """Every node of the IP but ring8 and the nets that the logic drives, from the operating point of the
+    deck without the logic and the ring."""
     table = spice.read_table(os.path.join(corner.folder, "loop_op.dat"))
     skipped = {f"xip.{net}" for net in driven} | {"xip.fvco"}
     values = {name: table[name][0] for name in table
@@ -283,7 +284,13 @@ def starting_state(corner, driven, vint, fixed):
               and not name.startswith("xip.xring.")}
     if len(values) < 100 or "xip.vprop" not in values:
         raise BenchError(f"the operating point run gave only {len(values)} nodes")
-    values.update(ring_state(corner, vint, values["xip.vprop"]))
+    return values
+
+
+def starting_state(top, ring, fixed):
+    """.ic lines for every node of the IP and the lane samplers, the nodes in fixed at their own values."""
+    values = dict(top)
+    values.update(ring)
     values.update(fixed)
     words = [f"v({name})={value:.6g}" for name, value in values.items()]
     return ".ic " + "\n+ ".join(textwrap.wrap(" ".join(words), 100))
@@ -357,13 +364,19 @@ def release_time(waves, vdd):
     return float(rises[0])
 
 
+def held_frequency(waves, vdd):
+    """Release time and the oscillator's frequency over the last HELD_SPAN of the hold."""
+    release = release_time(waves, vdd)
+    vco = loopmeas.rising_edges(waves["time"], waves["fvco"], vdd)
+    return release, loopmeas.fitted_frequency(vco, release - HELD_SPAN, release)
+
+
 class Retime(Exception):
     """The first divider edge after the release comes too soon for a reference edge to lead it."""
 
-    def __init__(self, delay, held):
+    def __init__(self, delay):
         super().__init__(f"release moved by {delay * 1e9:.2f} ns")
         self.delay = delay
-        self.held = held
 
 
 def alignment(folder, vdd, rises):
@@ -372,10 +385,9 @@ def alignment(folder, vdd, rises):
     just after the release. The aligned divider edge is the first that the detector sees."""
     parameters = loopmeas.read_parameters(os.path.join(folder, "loop_align.par"), window=False)
     waves = loopmeas.read_waveforms(os.path.join(folder, "loop_align.dat"))
-    release = release_time(waves, vdd)
+    release, frequency = held_frequency(waves, vdd)
     divider = loopmeas.rising_edges(waves["time"], waves["div"], vdd)
     vco = loopmeas.rising_edges(waves["time"], waves["fvco"], vdd)
-    frequency = loopmeas.fitted_frequency(vco, release - HELD_SPAN, release)
 
     # the reference's crossing lags its source's edge by the edge and the 50 ohm
     reference = loopmeas.rising_edges(waves["time"], waves["ref"], vdd)
@@ -387,7 +399,7 @@ def alignment(folder, vdd, rises):
     # modulator's phase, so the release moves past it.
     early = divider[(divider > release) & (divider <= release + DETECTOR_READY)]
     if early.size:
-        raise Retime(early[-1] + DETECTOR_READY - release, frequency)
+        raise Retime(early[-1] + DETECTOR_READY - release)
 
     phase, _ = loopmeas.modulator_phase(parameters, waves, divider, vco, release)
     following = np.flatnonzero(divider > release + DETECTOR_READY)
@@ -400,7 +412,7 @@ def alignment(folder, vdd, rises):
     aligned = meet - PHASE_STEP - lag
     # the first detector edge comes QUIET_TIME or more after the release, as in every recorded run
     if min(aligned, divider[index]) < max(release + QUIET_TIME, rises[-1] + FAST_PERIOD):
-        raise Retime(divider[index] + DETECTOR_READY - release, frequency)
+        raise Retime(divider[index] + DETECTOR_READY - release)
     vint = float(waves["vint"][np.searchsorted(waves["time"], release)])
     return release, aligned, meet, frequency, vint
 
@@ -538,40 +550,45 @@ def main():
         # a preset start leaves C_I alone through the hold, so it starts at the lock voltage
         start = vint
         _, driven = open_top(folder)
-        initial = starting_state(corner, driven, start, {"xip.vint": start, "xip.xring.r0": vdd, "xip.xring.r4": 0.0})
+        top = top_state(corner, driven)
+        ring = ring_state(corner, start, top["xip.vprop"])
+        fixed = {"xip.xring.r0": vdd, "xip.xring.r4": 0.0}
+        initial = starting_state(top, ring, dict(fixed, **{"xip.vint": start}))
         log(f"C_I starts at {start:.4f} V for a lock voltage of {vint:.4f} V")
+
+        # The curve places the lock voltage only to a few hundred ppm, so where the held oscillator
+        # misses the target by more than PRESET_TOLERANCE, C_I is moved once by the curve's slope. The
+        # held frequency comes from a run that stops just after the release, identical to the alignment
+        # run up to there. The ring keeps the state solved at the first start, because the move is a
+        # fraction of a millivolt and the ring's own operating point costs as much as a run.
+        guessed = reference_rises(rises[-1] + ALIGN_GUESS, 2, rises)
+        text = deck(corner, guessed, writes, "loop_held", rises[-1] + HELD_AFTER, initial, probes, options.step)
+        simulate(corner, "loop_held", text, "loop_held.dat")
+        waves = loopmeas.read_waveforms(os.path.join(folder, "loop_held.dat"))
+        _, held = held_frequency(waves, vdd)
+        miss = held / TARGET - 1
+        if abs(miss) > PRESET_TOLERANCE:
+            start -= (held - TARGET) / found.curves[band].ki(start)
+            initial = starting_state(top, ring, dict(fixed, **{"xip.vint": start}))
+            log(f"held {miss * 1e6:+.0f} ppm from the target, so C_I starts again at {start:.5f} V")
 
         # Alignment run up to just after the release. Its reference resumes ALIGN_GUESS after the last
         # hold edge, because a detector left with divider edges alone holds DN, and the run then failed
         # on its last step. Where the first divider edge after the release comes too soon for the
         # reference to lead it, the last hold edge moves past it and the run is repeated.
-        # The curve places the lock voltage only to a few hundred ppm, so where the held oscillator
-        # misses the target by more than PRESET_TOLERANCE, C_I is moved once by the curve's slope
-        # and the run is repeated too.
-        moved = False
         for _ in range(4):
             t_align = rises[-1] + ALIGN_AFTER
             guessed = reference_rises(rises[-1] + ALIGN_GUESS, 2, rises)
             write_parameters(os.path.join(folder, "loop_align.par"), vdd, rises[0], t_align)
             text = deck(corner, guessed, writes, "loop_align", t_align, initial, probes, options.step)
             simulate(corner, "loop_align", text, "loop_align.dat")
-            later = None
             try:
                 release, aligned, meet, held, vint_release = alignment(folder, vdd, rises)
             except Retime as error:
                 log(str(error))
-                later, held = error, error.held
                 rises = rises[:-1] + [rises[-1] + error.delay]
-            miss = held / TARGET - 1
-            if moved or abs(miss) <= PRESET_TOLERANCE:
-                if later is None:
-                    break
                 continue
-            start -= (held - TARGET) / found.curves[band].ki(start)
-            initial = starting_state(corner, driven, start, {"xip.vint": start, "xip.xring.r0": vdd,
-                                                             "xip.xring.r4": 0.0})
-            moved = True
-            log(f"held {miss * 1e6:+.0f} ppm from the target, so C_I starts again at {start:.5f} V")
+            break
         else:
             raise BenchError("no alignment run gave a release in place")
         log(f"release at {release * 1e9:.3f} ns, held at {held / 1e6:.3f} MHz with vint {vint_release:.4f} V; "

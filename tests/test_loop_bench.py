@@ -77,6 +77,37 @@ def test_the_integral_pump_swapped_is_seen_beside_a_larger_proportional_charge()
     assert ten_cycle(current_i=-5e-6, current_p=50e-6)["wrong_signs"] == 1
 
 
+# held frequency and starting state
+
+def held_waves(frequency, release):
+    time = np.arange(0.0, release + 2e-9, STEP)
+    return {"time": time, "fvco": np.where((time * frequency) % 1 < 0.5, 1.8, 0.0),
+            "loop_en": np.where(time >= release, 1.8, 0.0)}
+
+
+def test_held_frequency_is_read_over_the_hold_before_the_release():
+    waves = held_waves(bench.TARGET * (1 + 300e-6), 56e-9)
+    release, frequency = bench.held_frequency(waves, 1.8)
+    assert release == pytest.approx(56e-9, abs=STEP)
+    assert (frequency / bench.TARGET - 1) * 1e6 == pytest.approx(300, abs=20)
+
+
+def test_held_run_that_stops_before_the_release_fails():
+    waves = held_waves(bench.TARGET, 80e-9)
+    waves = {name: values[waves["time"] < 60e-9] for name, values in waves.items()}
+    with pytest.raises(bench.BenchError):
+        bench.held_frequency(waves, 1.8)
+
+
+def test_starting_state_takes_the_fixed_nodes_over_the_solved_ones():
+    top = {"xip.vint": 0.9, "xip.vprop": 0.95}
+    ring = {"xip.xring.r0": 0.7, "xip.xring.r4": 1.1, "ph0": 0.2}
+    text = bench.starting_state(top, ring, {"xip.vint": 0.96, "xip.xring.r0": 1.8, "xip.xring.r4": 0.0})
+    assert text.startswith(".ic ")
+    assert set(text[4:].replace("\n+", " ").split()) == {
+        "v(xip.vint)=0.96", "v(xip.vprop)=0.95", "v(xip.xring.r0)=1.8", "v(xip.xring.r4)=0", "v(ph0)=0.2"}
+
+
 # whole run
 
 def whole(tmp_path, rise, offset=lambda time: 0.0):
