@@ -90,7 +90,9 @@ def choose_band(corner):
 def presets(corner):
     """Band, calibrated I_P code and lock voltage at the target, with the block figures behind them."""
     band = choose_band(corner)
-    found = model_measure.measure_blocks(corner, bands=[band])
+
+    # the curve spans the target and V_mid alone, since nothing here reads the band at 600 or 800 MHz
+    found = model_measure.measure_blocks(corner, bands=[band], targets=(TARGET,))
     code = model_measure.calibrated_code(found, band, TARGET)
     vint = found.curves[band].lock(TARGET, found.vref)
     if vint is None:
