@@ -57,6 +57,7 @@ WHOLE_CYCLES = (400, 700)
 WHOLE_SPAN = 0.5e-6
 TIME_STEP = 27e-12
 ALIGN_AFTER = 22e-9
+HELD_AFTER = 2e-9
 ALIGN_GUESS = 16e-9
 DETECTOR_READY = 0.5e-9
 QUIET_TIME = 4e-9
@@ -89,9 +90,7 @@ def choose_band(corner):
 def presets(corner):
     """Band, calibrated I_P code and lock voltage at the target, with the block figures behind them."""
     band = choose_band(corner)
-
-    # the curve spans the target and V_mid alone, since nothing here reads the band at 600 or 800 MHz
-    found = model_measure.measure_blocks(corner, bands=[band], targets=(TARGET,))
+    found = model_measure.measure_blocks(corner, bands=[band])
     code = model_measure.calibrated_code(found, band, TARGET)
     vint = found.curves[band].lock(TARGET, found.vref)
     if vint is None:
@@ -275,9 +274,9 @@ def ring_state(corner, vint, vprop):
     return state
 
 
-def top_state(corner, driven):
-    """Every node of the IP but ring8 and the nets that the logic drives, from the operating point of the
-    deck without the logic and the ring."""
+def starting_state(corner, driven, vint, fixed):
+    """.ic lines for every node of the IP and the lane samplers: the ring's from its own operating point,
+    the rest from that of the deck without the logic and the ring, and the nodes in fixed their own."""
     table = spice.read_table(os.path.join(corner.folder, "loop_op.dat"))
     skipped = {f"xip.{net}" for net in driven} | {"xip.fvco"}
     values = {name: table[name][0] for name in table
@@ -285,13 +284,7 @@ def top_state(corner, driven):
               and not name.startswith("xip.xring.")}
     if len(values) < 100 or "xip.vprop" not in values:
         raise BenchError(f"the operating point run gave only {len(values)} nodes")
-    return values
-
-
-def starting_state(top, ring, fixed):
-    """.ic lines for every node of the IP and the lane samplers, the nodes in fixed at their own values."""
-    values = dict(top)
-    values.update(ring)
+    values.update(ring_state(corner, vint, values["xip.vprop"]))
     values.update(fixed)
     words = [f"v({name})={value:.6g}" for name, value in values.items()]
     return ".ic " + "\n+ ".join(textwrap.wrap(" ".join(words), 100))
@@ -380,23 +373,15 @@ class Retime(Exception):
         self.delay = delay
 
 
-def alignment(folder, vdd, rises, moved_to=None):
+def alignment(folder, vdd, rises):
     """Release time, start of the aligned reference edge, the corrected divider edge it leads by the
-    phase step, and the oscillator's frequency just before the release, from the run that stops just
-    after the release. The aligned divider edge is the first that the detector sees. With moved_to, the
-    run's oscillator edges are taken as they fall with the held frequency moved to moved_to."""
+    phase step, the oscillator's frequency and vint just before the release, from the run that stops
+    just after the release. The aligned divider edge is the first that the detector sees."""
     parameters = loopmeas.read_parameters(os.path.join(folder, "loop_align.par"), window=False)
     waves = loopmeas.read_waveforms(os.path.join(folder, "loop_align.dat"))
     release, frequency = held_frequency(waves, vdd)
     divider = loopmeas.rising_edges(waves["time"], waves["div"], vdd)
     vco = loopmeas.rising_edges(waves["time"], waves["fvco"], vdd)
-    phase, _ = loopmeas.modulator_phase(parameters, waves, divider, vco, release)
-
-    # The ring runs at its held frequency from the start of the run, so a move of C_I stretches
-    # every edge time about zero. The release follows the reference and stays where it is.
-    if moved_to is not None:
-        divider = divider * frequency / moved_to
-        frequency = moved_to
 
     # the reference's crossing lags its source's edge by the edge and the 50 ohm
     reference = loopmeas.rising_edges(waves["time"], waves["ref"], vdd)
@@ -410,6 +395,7 @@ def alignment(folder, vdd, rises, moved_to=None):
     if early.size:
         raise Retime(early[-1] + DETECTOR_READY - release)
 
+    phase, _ = loopmeas.modulator_phase(parameters, waves, divider, vco, release)
     following = np.flatnonzero(divider > release + DETECTOR_READY)
     if following.size == 0 or divider[following[0]] > rises[-1] + ALIGN_GUESS:
         raise BenchError("no divider edge after the release in the alignment run")
@@ -421,7 +407,8 @@ def alignment(folder, vdd, rises, moved_to=None):
     # the first detector edge comes QUIET_TIME or more after the release, as in every recorded run
     if min(aligned, divider[index]) < max(release + QUIET_TIME, rises[-1] + FAST_PERIOD):
         raise Retime(divider[index] + DETECTOR_READY - release)
-    return release, aligned, meet, frequency
+    vint = float(waves["vint"][np.searchsorted(waves["time"], release)])
+    return release, aligned, meet, frequency, vint
 
 
 def corrected_response(parameters, waves, release):
@@ -557,49 +544,45 @@ def main():
         # a preset start leaves C_I alone through the hold, so it starts at the lock voltage
         start = vint
         _, driven = open_top(folder)
-        top = top_state(corner, driven)
-        ring = ring_state(corner, start, top["xip.vprop"])
-        fixed = {"xip.xring.r0": vdd, "xip.xring.r4": 0.0}
-        initial = starting_state(top, ring, dict(fixed, **{"xip.vint": start}))
+        initial = starting_state(corner, driven, start, {"xip.vint": start, "xip.xring.r0": vdd, "xip.xring.r4": 0.0})
         log(f"C_I starts at {start:.4f} V for a lock voltage of {vint:.4f} V")
+
+        # The curve places the lock voltage only to a few hundred ppm, so where the held oscillator
+        # misses the target by more than PRESET_TOLERANCE, C_I is moved once by the curve's slope. The
+        # held frequency comes from a run that stops just after the release and is identical to the
+        # alignment run up to there, so that a move costs no whole alignment run.
+        guessed = reference_rises(rises[-1] + ALIGN_GUESS, 2, rises)
+        text = deck(corner, guessed, writes, "loop_held", rises[-1] + HELD_AFTER, initial, probes, options.step)
+        simulate(corner, "loop_held", text, "loop_held.dat")
+        _, held = held_frequency(loopmeas.read_waveforms(os.path.join(folder, "loop_held.dat")), vdd)
+        miss = held / TARGET - 1
+        if abs(miss) > PRESET_TOLERANCE:
+            start -= (held - TARGET) / found.curves[band].ki(start)
+            initial = starting_state(corner, driven, start, {"xip.vint": start, "xip.xring.r0": vdd,
+                                                             "xip.xring.r4": 0.0})
+            log(f"held {miss * 1e6:+.0f} ppm from the target, so C_I starts again at {start:.5f} V")
 
         # Alignment run up to just after the release. Its reference resumes ALIGN_GUESS after the last
         # hold edge, because a detector left with divider edges alone holds DN, and the run then failed
         # on its last step. Where the first divider edge after the release comes too soon for the
         # reference to lead it, the last hold edge moves past it and the run is repeated.
-        # The curve places the lock voltage only to a few hundred ppm, so where the held oscillator
-        # misses the target by more than PRESET_TOLERANCE, C_I is moved once by the curve's slope. The
-        # same run then gives the alignment with its edges stretched to the target, and is not repeated.
-        # The ring keeps the state solved at the first start, since the move is a fraction of a millivolt.
-        moved = False
-        moved_to = None
         for _ in range(4):
             t_align = rises[-1] + ALIGN_AFTER
             guessed = reference_rises(rises[-1] + ALIGN_GUESS, 2, rises)
             write_parameters(os.path.join(folder, "loop_align.par"), vdd, rises[0], t_align)
             text = deck(corner, guessed, writes, "loop_align", t_align, initial, probes, options.step)
             simulate(corner, "loop_align", text, "loop_align.dat")
-            waves = loopmeas.read_waveforms(os.path.join(folder, "loop_align.dat"))
-            _, held = held_frequency(waves, vdd)
-            miss = held / TARGET - 1
-            if not moved and abs(miss) > PRESET_TOLERANCE:
-                start -= (held - TARGET) / found.curves[band].ki(start)
-                initial = starting_state(top, ring, dict(fixed, **{"xip.vint": start}))
-                moved, moved_to = True, TARGET
-                log(f"held {miss * 1e6:+.0f} ppm from the target, so C_I starts again at {start:.5f} V")
             try:
-                release, aligned, meet, frequency = alignment(folder, vdd, rises, moved_to)
+                release, aligned, meet, held, vint_release = alignment(folder, vdd, rises)
             except Retime as error:
                 log(str(error))
                 rises = rises[:-1] + [rises[-1] + error.delay]
-                moved_to = None
                 continue
             break
         else:
             raise BenchError("no alignment run gave a release in place")
-        log(f"release at {release * 1e9:.3f} ns, held at {held / 1e6:.3f} MHz in the run; corrected divider edge "
-            f"at {meet * 1e9:.4f} ns with the oscillator at {frequency / 1e6:.3f} MHz, reference edge from "
-            f"{aligned * 1e9:.4f} ns")
+        log(f"release at {release * 1e9:.3f} ns, held at {held / 1e6:.3f} MHz with vint {vint_release:.4f} V; "
+            f"corrected divider edge at {meet * 1e9:.3f} ns, reference edge from {aligned * 1e9:.3f} ns")
 
         # main run, identical up to the aligned edge
         for cycles in WHOLE_CYCLES if options.whole else (SHORT_CYCLES,):

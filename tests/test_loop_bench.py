@@ -77,7 +77,7 @@ def test_the_integral_pump_swapped_is_seen_beside_a_larger_proportional_charge()
     assert ten_cycle(current_i=-5e-6, current_p=50e-6)["wrong_signs"] == 1
 
 
-# held frequency and starting state
+# held frequency
 
 def held_waves(frequency, release):
     time = np.arange(0.0, release + 2e-9, STEP)
@@ -97,45 +97,6 @@ def test_held_run_that_stops_before_the_release_fails():
     waves = {name: values[waves["time"] < 60e-9] for name, values in waves.items()}
     with pytest.raises(bench.BenchError):
         bench.held_frequency(waves, 1.8)
-
-
-def alignment_run(folder, speed, release=55.2e-9):
-    """An alignment run whose oscillator runs speed times the target from 5 ns on, with loop_en rising
-    at release, between two divider edges."""
-    test_loopmeas.build_loop(folder, vco_scale=speed, t_end=110e-9)
-    table = np.loadtxt(folder / "loop.dat", skiprows=1)
-    header = (folder / "loop.dat").read_text().splitlines()[0].split() + ["v(loop_en)"]
-    loop_en = np.interp(table[:, 0], [0.0, release - 10e-12, release + 10e-12, 1.0], [0.0, 0.0, 1.8, 1.8])
-    np.savetxt(folder / "loop_align.dat", np.column_stack([table, loop_en]), fmt="%.12e", header=" ".join(header),
-               comments="")
-    (folder / "loop.par").rename(folder / "loop_align.par")
-    # the last hold edge is the reference source's edge 50 ps before the sixth crossing
-    return [test_loopmeas.REF_PERIOD * 5 + 3.9e-9]
-
-
-def test_alignment_of_a_moved_oscillator_is_read_from_the_run_before_the_move(tmp_path):
-    (tmp_path / "target").mkdir()
-    (tmp_path / "fast").mkdir()
-    rises = alignment_run(tmp_path / "target", 1.0)
-    _, _, meet, frequency = bench.alignment(tmp_path / "target", 1.8, rises)
-    assert frequency == pytest.approx(bench.TARGET, rel=1e-6)
-
-    # 300 ppm fast: 5 ns before the ring starts are stretched too, so 1.5 ps is left
-    alignment_run(tmp_path / "fast", 1 + 300e-6)
-    _, _, moved, frequency = bench.alignment(tmp_path / "fast", 1.8, rises, moved_to=bench.TARGET)
-    assert frequency == bench.TARGET
-    assert abs(moved - meet) < 2e-12
-    _, _, unmoved, _ = bench.alignment(tmp_path / "fast", 1.8, rises)
-    assert abs(unmoved - meet) > 15e-12
-
-
-def test_starting_state_takes_the_fixed_nodes_over_the_solved_ones():
-    top = {"xip.vint": 0.9, "xip.vprop": 0.95}
-    ring = {"xip.xring.r0": 0.7, "xip.xring.r4": 1.1, "ph0": 0.2}
-    text = bench.starting_state(top, ring, {"xip.vint": 0.96, "xip.xring.r0": 1.8, "xip.xring.r4": 0.0})
-    assert text.startswith(".ic ")
-    assert set(text[4:].replace("\n+", " ").split()) == {
-        "v(xip.vint)=0.96", "v(xip.vprop)=0.95", "v(xip.xring.r0)=1.8", "v(xip.xring.r4)=0", "v(ph0)=0.2"}
 
 
 # whole run
