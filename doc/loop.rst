@@ -22,10 +22,11 @@ The bench takes its presets from runs that it makes itself at the corner.
    gives each pump's charge a cycle at zero detector error and its charge gain at that lock voltage and code.
 3. C_I. A preset start leaves C_I alone through the sequencer's hold, so the deck gives it the lock voltage as its
    initial condition and the loop is released there.
-4. Held frequency. The alignment run (below) shows the oscillator's frequency over the last 40 ns of the hold, where
-   vint and vprop stand still, from a straight-line fit of its edge times. Where it misses the target by more than
-   50 ppm, C_I is moved once by that error over the curve's slope at the lock voltage and the alignment run is
-   repeated. The curve places the lock voltage only to a few hundred ppm (in run loop-tt1 band 11 had points at 1.0 V
+4. Held frequency. A held run, which stops 2 ns after the last hold edge and so just past the release, shows the
+   oscillator's frequency over the last 40 ns of the hold, where vint and vprop stand still, from a straight-line
+   fit of its edge times. Up to its end it is the same deck as the alignment run (below). Where the frequency
+   misses the target by more than 50 ppm, C_I is moved once by that error over the curve's slope at the lock
+   voltage before the alignment run. The curve places the lock voltage only to a few hundred ppm (in run loop-tt1 band 11 had points at 1.0 V
    and 1.2 V around its lock voltage of 1.064 V), and the deck's own ring differs from the ring bench's by the time
    step.
 
@@ -62,12 +63,12 @@ after it. The last eight hold cycles keep
 enough time for the divider to leave D = 4 and for the modulator's pipeline zeros to pass, so that the measured D
 sequence joins the modulator model before the release.
 
-A first run stops 22 ns after the release. Its reference resumes 16 ns after the last hold edge, because a
+The alignment run stops 22 ns after the last hold edge. Its reference resumes 16 ns after that edge, because a
 detector left with divider edges alone holds DN (see doc/failures/loop-alignment-held-dn.rst). It gives the release
 time (loop_en), the oscillator's held frequency, and the first divider edge that the detector sees, less the
 modulator's own divider phase at that edge. If that edge comes within 4 ns of the release, too soon for a reference
-edge to lead it and for the starting frequency to be read, the last hold edge moves to just after it and the first
-run is repeated, together with any move of C_I. The main run is identical to the last first run up to the aligned edge, which leads the
+edge to lead it and for the starting frequency to be read, the last hold edge moves to just after it and the
+alignment run is repeated. The main run is identical to the last alignment run up to the aligned edge, which leads the
 corrected divider edge by 300 ps. The loop therefore starts with a corrected detector error of +300 ps (the divider
 late), and with the held frequency within 50 ppm of the target.
 
@@ -314,6 +315,68 @@ The 8-cycle corrected error of the two runs differs by at most 6.2 ps over the w
 the 27 ps run lower), which is 5 % of the phase row's margin. The frequency figure moves by 1 ppm and the model
 figure by 0.6 %.
 
+Run time
+--------
+
+The table gives the wall seconds of each part at ff_n40C_1v89, the slowest corner, from the times of the run
+folder's files, and ngspice's Newton iterations of the runs with the logic, which do not depend on the machine's
+load. The runs are ``taskset -c 3 /usr/bin/time -f "%U %S %e" signoff sim signoff/gonlane.toml loop --corner
+ff_n40C_1v89 -j 1 --out build/signoff/NAME`` with NAME loop-ff-before at commit 8391890 and loop-ff-held-run at
+commit 30f4821, one after the other on a core of their own of a machine shared with seven other jobs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - commit 8391890 (s)
+     - commit 30f4821 (s)
+   * - band search (four ring runs)
+     - 53
+     - 74
+   * - pumps and filter
+     - 3
+     - 5
+   * - coarse ring run and curve run (24 points) of band 4
+     - 161
+     - 183
+   * - offset run
+     - 49
+     - 39
+   * - operating points
+     - 7
+     - 6
+   * - held run, 56 ns (iterations)
+     -
+     - 119 (26,547)
+   * - alignment run before the move of C_I, 76 ns (iterations)
+     - 159 (35,921)
+     -
+   * - alignment run after the move, 76 ns (iterations)
+     - 150 (35,921)
+     - 190 (35,921)
+   * - main run, 165 ns (iterations)
+     - 326 (78,303)
+     - 412 (78,303)
+   * - whole bench, user and system time (CPU minutes)
+     - 14.9
+     - 17.1
+
+Every figure that the two runs print is the same to its six digits (start_error_ps 300.359, held_frequency_error_ppm
+9.79755, charge_i_fc 5.03265, charge_p_fc 83.6708, power_mw 5.56553, model_error_pct 18.8814, wrong_counts and
+wrong_signs 0), and the moved alignment run and the main run take the same iterations in both. The held run gives
+the same held frequency (-62 ppm) as the whole alignment run that it replaces, with 26 % fewer iterations, which
+is about 40 s at ff and 15 s at tt and ss, where an alignment run takes about a minute. Where C_I is not moved,
+the held run adds those 40 s, but every corner has moved it in every recorded run (+271, -148 and -62 ppm at tt,
+ss and ff). The second run came out 2.2 CPU minutes slower because the machine's load rose between the two (load
+average 4 to 8.6), and the same alignment run took 150 s in the first and 190 s in the second.
+
+Two larger cuts were tried and left out. A curve around the target alone moved K_P and K_I at the lock by 2 to 3 %
+and model_agreement at ff from 18.88 to 20.92 % (failure note "Loop bench curve narrowed to the target"), and an
+alignment read from the run before the move with its edges scaled started the loop 2.6 ps short of the step
+(failure note "Alignment stretched to the moved C_I"). The ring's operating point is solved again after the move,
+because it takes 1.4 s. The band search, the model's block runs and the offset run take 4.4 minutes at ff, and the
+alignment and main runs the rest.
+
 Results
 -------
 
@@ -529,8 +592,8 @@ fitted from the compared run added. It read 9.88 % at tt (34.2 % without the fit
 and 8.64 % at ff. At ss and ff both changes (the start from rest and the pumps' offset charge) act over the ten
 cycles, and these runs do not separate them.
 
-Run time
---------
+Run time of commit deebf22
+--------------------------
 
 .. list-table::
    :header-rows: 1

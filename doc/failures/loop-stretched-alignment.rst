@@ -14,6 +14,6 @@ edge to edge and from run to run with the 27 ps time step. A repeated alignment 
 same time steps as the main run up to the aligned edge, while a scaled one carries that scatter into the start.
 The 3 ps also reach the model comparison, which starts the model from the 300 ps step.
 
-The alignment run is made again with the moved C_I (commit 30f4821). The first run now stops 2 ns after the
-release, since it gives only the held frequency when C_I moves (section Run time of the Closed-loop bench
-document).
+The alignment run is made with the moved C_I again (commit 30f4821). The held frequency now comes from a run
+that stops 2 ns after the last hold edge, just past the release, so a move costs that short run instead of a
+whole alignment run (section Run time of the Closed-loop bench document).
