@@ -377,6 +377,8 @@ alignment read from the run before the move with its edges scaled started the lo
 because it takes 1.4 s. The band search, the model's block runs and the offset run take 4.4 minutes at ff, and the
 alignment and main runs the rest.
 
+The bench's time-out is 55 minutes, three times the 17.1 CPU minutes of the slower run.
+
 Results
 -------
 

@@ -337,3 +337,36 @@ Two other cuts were tried on the decks of the same run and left out. A 400 ps ma
 fewer time points (91,410 against 99,791) but no shorter run (207 s of ngspice time against 202 s).
 The divider run with 40 steps a cycle instead of 60 took 32 s against 38 s and moved the fitted delay
 by 0.02 ps, too small a saving to change the fit.
+
+At ff_n40C_1v89, the bench's slowest corner, the parts took the wall seconds below in run settle-ff-before
+(``taskset -c 3 /usr/bin/time -f "%U %S %e" signoff sim signoff/gonlane.toml settle --corner ff_n40C_1v89 -j 1
+--out build/signoff/settle-ff-before`` at commit 8391890, on a core of its own of a machine shared with seven
+other jobs). The bench took 10.8 CPU minutes.
+
+.. list-table:: Wall seconds of each part at ff_n40C_1v89, from the times of the run folder's files
+   :header-rows: 1
+
+   * - Part
+     - Seconds
+   * - band search (settle_ring_b08, b04, b06, b05)
+     - 120
+   * - pumps and filter
+     - 6
+   * - model's coarse ring run and curve run of band 4 (9 points)
+     - 88
+   * - ring check (settle_check_b04)
+     - 28
+   * - divider run
+     - 43
+   * - first run (0.44 us, 17,761 iterations)
+     - 15
+   * - main run (5.01 us, 75,115 time points, 319,328 iterations)
+     - 347
+
+No run of the bench was cut. Each run feeds the deck or a figure: the check run gives the stand-in's fit figures,
+the divider run its delay and edges, and the first run the reference's shift. The main run ends 0.13 us after the
+flag has held for two windows at the earliest (4.47 us after the step), and the lock rows read its last
+microsecond, so a shorter run would move the window that they read. The first run ends 20 ns after the
+release edge that it must contain. The same deck of band 6 took 10.5 s in a loop bench run on the same core 40
+minutes earlier and 43 s here, so these part times carry the machine's load, and the bench's time-out of 35
+minutes is three times the 10.8 CPU minutes with a little to spare.
