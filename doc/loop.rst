@@ -377,7 +377,12 @@ alignment read from the run before the move with its edges scaled started the lo
 because it takes 1.4 s. The band search, the model's block runs and the offset run take 4.4 minutes at ff, and the
 alignment and main runs the rest.
 
-The bench's time-out is 55 minutes, three times the 17.1 CPU minutes of the slower run.
+At ss_125C_1v71 the held run took 11,381 iterations against 14,795 for the alignment run (run loop-ss-held-run,
+``signoff sim signoff/gonlane.toml loop --corner ss_125C_1v71 -j 1`` with the bench of commit 30f4821, 9.7 CPU
+minutes). It moved C_I for -146 ppm, and its figures are those of section Results (start_error_ps 300.76,
+charge_i_fc 5.31, charge_p_fc 62.75, frequency_change_ppm 856.3, power_mw 3.163, model_error_pct 28.76).
+
+The bench's time-out is 55 minutes, three times the 17.1 CPU minutes of the slower ff run.
 
 Results
 -------
