@@ -379,8 +379,8 @@ alignment and main runs the rest.
 
 At ss_125C_1v71 the held run took 11,381 iterations against 14,795 for the alignment run (run loop-ss-held-run,
 ``signoff sim signoff/gonlane.toml loop --corner ss_125C_1v71 -j 1`` with the bench of commit 30f4821, 9.7 CPU
-minutes). It moved C_I for -146 ppm, and its figures are those of section Results (start_error_ps 300.76,
-charge_i_fc 5.31, charge_p_fc 62.75, frequency_change_ppm 856.3, power_mw 3.163, model_error_pct 28.76).
+minutes). C_I was moved for a held error of -146 ppm, and the figures are those of section Results (start_error_ps
+300.76, charge_i_fc 5.31, charge_p_fc 62.75, frequency_change_ppm 856.3, power_mw 3.163, model_error_pct 28.76).
 
 The bench's time-out is 55 minutes, three times the 17.1 CPU minutes of the slower ff run.
 
