@@ -377,10 +377,12 @@ alignment read from the run before the move with its edges scaled started the lo
 because it takes 1.4 s. The band search, the model's block runs and the offset run take 4.4 minutes at ff, and the
 alignment and main runs the rest.
 
-At ss_125C_1v71 the held run took 11,381 iterations against 14,795 for the alignment run (run loop-ss-held-run,
-``signoff sim signoff/gonlane.toml loop --corner ss_125C_1v71 -j 1`` with the bench of commit 30f4821, 9.7 CPU
-minutes). C_I was moved for a held error of -146 ppm, and the figures are those of section Results (start_error_ps
-300.76, charge_i_fc 5.31, charge_p_fc 62.75, frequency_change_ppm 856.3, power_mw 3.163, model_error_pct 28.76).
+At tt_27C_1v80 and ss_125C_1v71 the held run took 12,563 and 11,381 iterations against 16,417 and 14,795 for the
+alignment run (runs loop-tt-held-run and loop-ss-held-run, ``signoff sim signoff/gonlane.toml loop --corner CORNER
+-j 1`` with the bench of commit 30f4821, 10.1 and 9.7 CPU minutes). C_I was moved for held errors of +271 and -146
+ppm, and the figures are those of section Results: start_error_ps 300.80 and 300.76, charge_i_fc 5.66 and 5.31,
+charge_p_fc 66.74 and 62.75, frequency_change_ppm 686.6 and 856.3, power_mw 4.284 and 3.163, and model_error_pct
+19.91 and 28.76, where section Results gives 19.90 at tt.
 
 The bench's time-out is 55 minutes, three times the 17.1 CPU minutes of the slower ff run.
 
