@@ -34,12 +34,14 @@ BALANCE_SETTLE_CYCLES = 30
 BALANCE_TOLERANCE = 0.5e-12
 BALANCE_TRACK = (3.5e-9, 1e-9)
 PRESET_RELEASE = 20e-9
+BALANCE_EDGE_CAP = "1p"
 
 # band 8 at vdda/2 runs near 400 MHz at ss and 925 MHz at ff
 RING_BAND = 8
 RING_SLOW = 450e6
 RING_FAST = 1.0e9
 RING_RETRIES = 2
+RING_STEP = 0.05
 
 # replay of the typical loop's detector sequence: band 11 at N = 6, F = 124, released at code 3
 # after the calibration at code 5
@@ -49,7 +51,10 @@ REPLAY_CODE = 3
 REPLAY_WARM = 10
 REPLAY_CYCLES = 40
 REPLAY_STEP = 300e-12
-REPLAY_START = 100e-9
+
+# the run starts from its operating point with C_I on the preset, so nothing moves before the release
+REPLAY_PRESET_RELEASE = 5e-9
+REPLAY_START = REPLAY_PRESET_RELEASE + 50e-9
 REPLAY_CODE_LEAD = 22e-9
 
 # the replay charges need the tighter reltol once the step cap is loosened, because with the
@@ -216,6 +221,9 @@ def balance_deck(corner, current):
         f".param servo={0.5 / current * 1e-15:.6g}",
         "bdiv divsource 0 v = vdd/2*(1 + tanh(30*sin(6.283185307*fref*(time - 1.04n + servo*v(held)))))",
         "rdiv divsource div 50",
+        "* the step control sees no error in a B source's edge, and a div edge that led ref moved by tens of",
+        "* picoseconds with the time grid. A capacitor on the ideal source makes it resolve every edge.",
+        f"cstep divsource 0 {BALANCE_EDGE_CAP}",
         f".options reltol={LOOP_RELTOL:.3g}",
         ".control",
         f"tran {STEP:.3g} {stop:.6e} {stop - (RIPPLE_CYCLES + 1) / F_REF:.6e} {LOOP_MAX_STEP:.3g}",
@@ -271,7 +279,7 @@ def replay_deck(corner, name, step, code_before):
         "xcpp vdda 0 up upb dn dnb ib_cpp ip0 ip1 ip2 ip3 outp cp_p",
         "vmeasp outp vpf 0",
         "xlpf vdda 0 ib_lpf vint vpf vprop 0 pre_mid 0 lpf",
-        "vpre pre_mid 0 pwl(0 {vdd} 50n {vdd} 50.1n 0)",
+        f"vpre pre_mid 0 pwl(0 {{vdd}} {REPLAY_PRESET_RELEASE:.4g} {{vdd}} {REPLAY_PRESET_RELEASE + 0.1e-9:.4g} 0)",
         f"vref refsource 0 pulse(0 {{vdd}} {REPLAY_START - edge / 2:.6e} {edge:.3g} {edge:.3g} "
         f"{0.5 / F_REF - edge:.4g} {1 / F_REF:.4g})",
         "rref refsource ref 50",
@@ -285,7 +293,7 @@ def replay_deck(corner, name, step, code_before):
     lines += [
         f".options reltol={REPLAY_RELTOL:.3g}",
         ".control",
-        f"tran 10p {end + 10e-9:.6e} 0 {REPLAY_MAX_STEP:.3g}",
+        f"tran 10p {end + 1e-9:.6e} 0 {REPLAY_MAX_STEP:.3g}",
         f"meas tran charge_p integ i(vmeasp) from={start:.6e} to={end:.6e}",
         f"meas tran charge_i integ i(vmeasi) from={start:.6e} to={end:.6e}",
         "set wr_singlescale",
@@ -371,11 +379,16 @@ def calibration(corner, currents):
 
 
 def ring_gains(folder, vdd):
+    # no figure reads the centre frequency, so the four steps around it are run alone and the first
+    # stands in for the centre
+    around = ringmeas.gain_points(vdd / 2, vdd / 2, RING_STEP)[1:]
+
     # a ring slower than expected leaves too few cycles in the windows, so widen them and rerun
     slow = RING_SLOW
     for attempt in range(RING_RETRIES + 1):
         try:
-            _, k_integral, k_proportional = ringmeas.gains(RING_BAND, vdd / 2, vdd / 2, folder, slow=slow, fast=RING_FAST)
+            points = ringmeas.measure(RING_BAND, around, folder, name=f"gain{RING_BAND:02d}", slow=slow, fast=RING_FAST)
+            _, k_integral, k_proportional = ringmeas.gains_from(points[:1] + points, RING_STEP)
             break
         except ringmeas.TooFewCycles as error:
             if attempt == RING_RETRIES:

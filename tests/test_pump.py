@@ -258,3 +258,22 @@ def test_balance_deck_servo_moves_the_divider_against_the_charge():
     assert ".param servo=2.5e-10" in deck
     assert "time - 1.04n + servo*v(held)" in deck
     assert "xcpi vdda 0 upi upib dni dnib ib_cpi outi cp_i" in deck and "vmeasi outi vint 0" in deck
+    # the divider's edges are resolved by the step control
+    assert "cstep divsource 0 1p" in deck
+
+
+def test_ring_gains_from_the_four_steps(monkeypatch):
+    # 10 MHz and 7 MHz across the 0.1 V spans of vint and vprop
+    frequencies = {(0.95, 0.9): 555e6, (0.85, 0.9): 545e6, (0.9, 0.95): 553.5e6, (0.9, 0.85): 546.5e6}
+    asked = []
+
+    def measure(band, points, folder, **options):
+        asked.extend(points)
+        return [bench.ringmeas.Point(vint, vprop, frequencies[(round(vint, 3), round(vprop, 3))], 0.125, 1e-3)
+                for vint, vprop in points]
+
+    monkeypatch.setattr(bench.ringmeas, "measure", measure)
+    k_proportional, k_integral = bench.ring_gains("unused", 1.8)
+    assert [(round(vint, 3), round(vprop, 3)) for vint, vprop in asked] == list(frequencies)
+    assert k_integral == pytest.approx(100e6)
+    assert k_proportional == pytest.approx(70e6)
