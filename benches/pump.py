@@ -34,7 +34,7 @@ BALANCE_SETTLE_CYCLES = 30
 BALANCE_TOLERANCE = 0.5e-12
 BALANCE_TRACK = (3.5e-9, 1e-9)
 PRESET_RELEASE = 20e-9
-BALANCE_EDGE_CAP = "1p"
+BALANCE_GRID_STARTS = (0.4e-9, 0.8e-9)
 
 # band 8 at vdda/2 runs near 400 MHz at ss and 925 MHz at ff
 RING_BAND = 8
@@ -221,9 +221,15 @@ def balance_deck(corner, current):
         f".param servo={0.5 / current * 1e-15:.6g}",
         "bdiv divsource 0 v = vdd/2*(1 + tanh(30*sin(6.283185307*fref*(time - 1.04n + servo*v(held)))))",
         "rdiv divsource div 50",
-        "* the step control sees no error in a B source's edge, and a div edge that led ref moved by tens of",
-        "* picoseconds with the time grid. A capacitor on the ideal source makes it resolve every edge.",
-        f"cstep divsource 0 {BALANCE_EDGE_CAP}",
+    ]
+
+    # the step control sees no edge on a B source, and a div edge that led ref moved by tens of picoseconds
+    # with the time grid, so breakpoints every 100 ps ahead of each ref edge give that span the same grid in
+    # every cycle
+    for index, start in enumerate(BALANCE_GRID_STARTS):
+        lines += [f"vgrid{index} grid{index} 0 pulse(0 1 {start:.4g} 100p 100p 100p {{1/fref}})",
+                  f"rgrid{index} grid{index} 0 1k"]
+    lines += [
         f".options reltol={LOOP_RELTOL:.3g}",
         ".control",
         f"tran {STEP:.3g} {stop:.6e} {stop - (RIPPLE_CYCLES + 1) / F_REF:.6e} {LOOP_MAX_STEP:.3g}",

@@ -258,8 +258,9 @@ def test_balance_deck_servo_moves_the_divider_against_the_charge():
     assert ".param servo=2.5e-10" in deck
     assert "time - 1.04n + servo*v(held)" in deck
     assert "xcpi vdda 0 upi upib dni dnib ib_cpi outi cp_i" in deck and "vmeasi outi vint 0" in deck
-    # the divider's edges are resolved by the step control
-    assert "cstep divsource 0 1p" in deck
+    # breakpoints every 100 ps from 600 ps ahead of the ref edge at 1 ns
+    assert "vgrid0 grid0 0 pulse(0 1 4e-10 100p 100p 100p {1/fref})" in deck
+    assert "vgrid1 grid1 0 pulse(0 1 8e-10 100p 100p 100p {1/fref})" in deck
 
 
 def test_ring_gains_from_the_four_steps(monkeypatch):
