@@ -127,10 +127,11 @@ The pump bench (benches/pump.py, measurement code in tools/pumpmeas.py) runs the
 following at each corner, all with the bias block on transistors.
 
 1. ring8 at band 8 with vint and vprop at vdda/2 and steps of 50 mV on each
-   port gives K_I and K_P (ring measurement code of the ring bench). The
-   windows hold 8 cycles at 450 MHz and the step is 20 ps. Band 8 runs near
-   400 MHz at ss, 549 MHz at tt and 925 MHz at ff, and the run is repeated with
-   wider windows if the ring is slower than that.
+   port gives K_I and K_P (ring measurement code of the ring bench). Only the
+   four stepped points are run, because no figure reads the frequency at the
+   centre. The windows hold 8 cycles at 450 MHz and the step is 20 ps. Band 8
+   runs near 400 MHz at ss, 549 MHz at tt and 925 MHz at ff, and the run is
+   repeated with wider windows if the ring is slower than that.
 2. A DC sweep as in the matching deck, at codes 1, 3, 5 and 15, gives the
    worst UP/DN mismatch of cp_p and the currents of both pumps at vdda/2.
 3. A 5 us transient holds two copies of cp_p at code 5, one with the supply at
@@ -154,8 +155,9 @@ following at each corner, all with the bias block on transistors.
    divider phase less its mean (1 to 3 ns a cycle), and a 300 ps step on 40
    counted cycles after 10 cycles of warm-up. The still run keeps code 3 and no
    step. The step run switches the code from 5 to 3 22 ns before the step, as
-   the sequencer does after the calibration. The charge of each pump through a
-   0 V source is integrated over the counted cycles. Both runs use
+   the sequencer does after the calibration. C_I leaves its preset 5 ns into
+   the run, and the reference starts 50 ns later. The charge of each pump
+   through a 0 V source is integrated over the counted cycles. Both runs use
    reltol = 1e-4 and a 100 ps step cap.
 
 The spur is the narrow-band FM sideband of the first harmonic of the ripple on
@@ -181,8 +183,8 @@ both windows (cal_cp_i_charge_fc).
 Any ngspice error, a missing or garbled data file, a dead pump, a loop that does
 not lock or a calibration drive that does not move vpf both ways fails the run.
 In a mismatch sample ($SIGNOFF_SEED set) the bench runs the gain, the sweep and
-the loop, and leaves out the supply ramp, the calibration and the replay, which
-no sampled row reads. It sets no seed, so the sampled rows draw their own
+the balance-point run (section Known limits), and leaves out the loop, the
+supply ramp, the calibration and the replay, which no sampled row reads. It sets no seed, so the sampled rows draw their own
 samples.
 
 Results
@@ -405,8 +407,8 @@ run took 13.5 CPU minutes.
 Run time
 --------
 
-The loop deck is the largest part of the bench, and every mismatch sample
-repeats it. It does not settle within its 2.5 us. Once the loop has acquired
+The loop deck is the largest part of the nominal run. It does not settle within
+its 2.5 us. Once the loop has acquired
 lock, vint must still move from the middle tap to its lock point, and that point
 depends on the static offset, because cp_p's net current through R_P moves vprop
 by about 26 uV for each picosecond of offset. This tail is set by the loop's
@@ -526,6 +528,219 @@ whole CI run of commit 196d988.
 The per-run minutes are wall times from the run folders of that single-job run,
 in which CPU and wall time agree within a few percent.
 
+With the KLU solver (commit 8391890) the nominal run at tt_27C_1v80 took 71 s in
+the loop deck, 73 s in the two replay runs, 32 s in the gain run, 18 s in the
+calibration, 3 s in the sweep and 2 s in the supply ramp (file times of its run
+folder). A mismatch sample took about 63 s, of which 34 s went to the gain run
+and 26 s to the balance run. Two parts that no figure reads were cut at commit
+75750c4:
+
+* the centre point of the gain run, whose frequency is never printed, so the
+  run steps through the other four points alone,
+* the 45 ns in which each replay run held its operating point before the
+  preset's release, and 9 of the 10 ns that it ran past its counted window.
+
+Commit 9739bf7 then added the breakpoints of the balance run (section Known
+limits), which cost time points of their own. ngspice's counts for these decks
+(``rusage traniter tranpoints`` added to the decks of the tt_27C_1v80 folders of
+both runs below, rerun one after the other on the same core) were as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Newton iterations before
+     - Newton iterations after
+     - Time points before
+     - Time points after
+   * - gain run (nominal)
+     - 24505
+     - 19746
+     - 5741
+     - 4624
+   * - replay, still run (nominal)
+     - 46911
+     - 45636
+     - 13278
+     - 12723
+   * - balance run (sample 1)
+     - 29132
+     - 33217
+     - 7878
+     - 9361
+
+At about 1.65 ms an iteration in the gain run and 1.3 ms in the others, a
+nominal run saves about 11 s and a sample about 2.5 s, which comes to about
+one CPU minute of a CI run with ten samples. The whole bench was timed with
+``/usr/bin/time -f "%U %S %e"`` around ``taskset -c 2 signoff sim
+signoff/gonlane.toml pump --corner CORNER -j 1`` (``--samples 0`` at
+ff_n40C_1v89) on both commits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU minutes at 8391890
+     - CPU minutes at 9739bf7
+   * - tt_27C_1v80 and ten samples
+     - 12.7
+     - 14.9
+   * - ff_n40C_1v89
+     - 4.1
+     - 5.4
+   * - ss_125C_1v71 and ten samples
+     - not run
+     - 13.9
+
+These minutes measure the machine's load more than the change. The loop deck,
+which did not change, took 71 s and 128 s of wall time at tt in the two runs
+and 106 s and 124 s at ff, and the unchanged calibration took 19 s and 39 s at
+ff.
+
+The nominal figures that moved are these. Every figure of the sweep, the supply
+ramp and the calibration is the same to the printed digits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ff before
+     - ff after
+   * - kp_mhz_per_v
+     - 137.94
+     - 137.938
+     - 220.749
+     - 220.44
+   * - ki_mhz_per_v
+     - 173.95
+     - 173.917
+     - 277.882
+     - 278.077
+   * - ref_spur_dbc
+     - -99.881
+     - -99.884
+     - -104.385
+     - -103.482
+   * - vprop_ripple_uv
+     - 13.634
+     - 13.631
+     - 4.827
+     - 5.409
+   * - static_offset_ps
+     - 35.454
+     - 35.605
+     - 47.565
+     - 47.583
+   * - replay_charge_ratio_p
+     - 1.0287
+     - 1.0270
+     - 1.0134
+     - 1.0117
+   * - replay_charge_ratio_i
+     - 0.9781
+     - 0.9760
+     - 0.9861
+     - 0.9869
+   * - replay_still_charge_fc_p
+     - -2.107
+     - -2.096
+     - -2.069
+     - -2.061
+   * - replay_still_charge_fc_i
+     - -0.154
+     - -0.157
+     - -0.189
+     - -0.190
+
+The gain moved by 0.14 % at most (K_P at ff). The four points that both runs
+share, with the same control steps between them, read frequencies that differ
+by 2 to 14 ppm at tt and 8 to 25 ppm at ff, with no trend from the start of the
+run, which is the spread of the frequency reading itself. The spur at ff lies in
+a deep null, where its 4.8 uV of ripple moves with that gain. The replay figures
+moved by less than their spread in the step settings above.
+
+The ten samples at tt_27C_1v80 read these figures. The balance offsets moved by
+0.6 to 7.7 ps, most in sample 5, whose div edge leads ref and was read on the
+coarse grid before the breakpoints.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - ref_spur_dbc before
+     - ref_spur_dbc after
+     - balance_offset_ps before
+     - balance_offset_ps after
+   * - 1
+     - -87.44
+     - -86.87
+     - 122.2
+     - 128.0
+   * - 2
+     - -82.76
+     - -82.85
+     - 215.8
+     - 214.1
+   * - 3
+     - -102.46
+     - -104.35
+     - 41.7
+     - 43.2
+   * - 4
+     - -92.87
+     - -93.00
+     - 10.8
+     - 12.7
+   * - 5
+     - -86.05
+     - -84.62
+     - -33.1
+     - -40.8
+   * - 6
+     - -92.89
+     - -93.07
+     - 30.8
+     - 32.2
+   * - 7
+     - -97.77
+     - -98.09
+     - 47.1
+     - 48.7
+   * - 8
+     - -105.45
+     - -108.22
+     - 37.6
+     - 38.4
+   * - 9
+     - -89.41
+     - -89.12
+     - 146.0
+     - 148.0
+   * - 10
+     - -86.72
+     - -86.40
+     - 2.1
+     - 1.4
+
+At ss_125C_1v71 the run of commit 9739bf7 met both rows, with the nominal spur
+at -101.33 dBc and the ten samples from -102.98 to -84.93 dBc (sample 5, at
+-110.1 ps). Its folders are build/signoff/pump-tt-ten-samples-before and -after,
+pump-ff-nominal-before and -after, and pump-ss-ten-samples-after.
+
+Three further cuts were looked at and not taken:
+
+* The supply ramp deck reads the last microsecond of 5 us. Its whole run takes
+  about 2 s, so a shorter hold saves under a second, and the figure still moves
+  at the 1e-5 level of the current over that time (0.00079 % read at 3 us
+  against 0.00061 % at 5 us, tt).
+* The replay keeps 50 ns between the preset's release and the first reference
+  edge, about 5 % of its time points. The filter's settling over that time was
+  not measured.
+* The calibration reads vpf's rest over the 50 ns before its drive starts at
+  100 ns. The first 50 ns are about 3 % of that run and were kept.
+
 Known limits
 ------------
 
@@ -540,7 +755,11 @@ the settled spur. The mismatch samples no longer run that loop. Each reads its
 spur at cp_i's balance point, where the integer loop settles, in one 500 ns run in
 which the divider follows a servo on cp_i's own charge (the CPU time document,
 section Pump mismatch samples, and the failure note "Pump sample spur read before
-the loop settled").
+the loop settled"). The divider there is a B source, whose edges the step
+control cannot see, so that run puts breakpoints every 100 ps over the 600 ps
+ahead of each ref edge. Without them a div edge that leads ref moved with the
+time grid and the servo did not settle (failure note "Pump balance point lost on
+the time grid").
 
 The follower of each pump is a single stage with its input pair in weak
 inversion. At the ends of the vint range the cp_i follower is off by tens of
