@@ -759,7 +759,9 @@ the loop settled"). The divider there is a B source, whose edges the step
 control cannot see, so that run puts breakpoints every 100 ps over the 600 ps
 ahead of each ref edge. Without them a div edge that leads ref moved with the
 time grid and the servo did not settle (failure note "Pump balance point lost on
-the time grid").
+the time grid"). The nominal loop deck has no such breakpoints. Its div edges
+lag ref at the three corners (static offset 35 to 48 ps), where the breakpoint of
+ref's own edge resolves them.
 
 The follower of each pump is a single stage with its input pair in weak
 inversion. At the ends of the vint range the cp_i follower is off by tens of
