@@ -38,7 +38,10 @@ cycles before. Its run took 32352 Newton iterations against 27799
 before. The bench then met both spur rows with all ten samples at
 tt_27C_1v80 and at ss_125C_1v71 (commit 9739bf7, ``signoff sim
 signoff/gonlane.toml pump --corner CORNER -j 1``), and sample 5 at ss read
--84.93 dBc at -110.1 ps.
+-84.93 dBc at -110.1 ps. The sweep and servo runs of the ten samples at
+ff_n40C_1v89, run alone from headers written as signoff writes them (seed n for
+sample n) with the nominal run's gains, found the balance point in every sample,
+at offsets from 20.4 to 172.0 ps.
 
 A 1 pF capacitor on the ideal divider source was tried first. Its charge
 gives the step control an error to bound at every div edge, and it mended the
