@@ -223,9 +223,9 @@ def balance_deck(corner, current):
         "rdiv divsource div 50",
     ]
 
-    # the step control sees no edge on a B source, and a div edge that led ref moved by tens of picoseconds
-    # with the time grid, so breakpoints every 100 ps ahead of each ref edge give that span the same grid in
-    # every cycle
+    # the step control sees no edge on a B source, so a div edge that leads ref can fall inside one long step
+    # and move with the grid. Breakpoints every 100 ps ahead of each ref edge give that span the same grid in
+    # every cycle.
     for index, start in enumerate(BALANCE_GRID_STARTS):
         lines += [f"vgrid{index} grid{index} 0 pulse(0 1 {start:.4g} 100p 100p 100p {{1/fref}})",
                   f"rgrid{index} grid{index} 0 1k"]
