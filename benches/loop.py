@@ -20,7 +20,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from model import measure as model_measure  # noqa: E402
-from model.loop import driven_response  # noqa: E402
+from model.loop import driven_response, fit_transimpedance  # noqa: E402
 from tools import edges, hkmash, loopmeas, ringmeas, spice  # noqa: E402
 
 TEMPLATE = os.path.join(ROOT, "benches", "loop.sp")
@@ -433,8 +433,8 @@ def revision():
 
 
 def model_error(found, band, code, times, errors, frequency_error):
-    """The model, released from rest with the run's held frequency error and driven by the run's own
-    modulator sequence, against the run: the larger of the corrected error's and the frequency
+    """The model, with the filter's measured transimpedance, released from rest with the run's held
+    frequency error and driven by the run's own modulator sequence, against the run: the larger of the corrected error's and the frequency
     deviation's largest difference, each in % of the run's own peak. The compared cycles and the model
     loop go to model_cycles.txt in the run folder."""
     corner = spice.corner()
@@ -449,7 +449,14 @@ def model_error(found, band, code, times, errors, frequency_error):
     record["step_s"] = -PHASE_STEP
     record["frequency_error"] = frequency_error
 
-    loop = model_measure.build_loop(found, band, TARGET, code)
+    # The two fitted poles hold only below 2 MHz, and within a cycle vprop follows the filter's
+    # response up to the reference rate, so the model takes the whole transimpedance of this
+    # corner's filter run.
+    table = spice.read_table(os.path.join(folder, "model_lpf_ac.dat"))
+    column = lambda name: np.asarray(table[f"{name}_re"]) + 1j * np.asarray(table[f"{name}_im"])
+    numerator, denominator = fit_transimpedance(np.asarray(table["frequency"]), column("h") / column("yp"))
+    loop = dataclasses.replace(model_measure.build_loop(found, band, TARGET, code),
+                               prop_numerator=numerator, prop_denominator=denominator)
     comments = [f"written by benches/loop.py at {corner.name} (band {band}, I_P code {code}) from commit {revision()}"]
     loopmeas.write_cycles(os.path.join(folder, "model_cycles.txt"), record, dataclasses.asdict(loop), comments)
 

@@ -3,6 +3,9 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
+# frequency unit of the transimpedance coefficients, which keeps them near unity
+FILTER_SCALE = 2 * math.pi * 10e6
+
 
 @dataclass(frozen=True)
 class Loop:
@@ -24,6 +27,9 @@ class Loop:
     overlap: float = 0.0      # s, both pumps on while the detector resets
     offset_i: float | None = None   # C a cycle of cp_i at zero error, in place of the overlap's
     offset_p: float | None = None
+    # vprop / i(vpf) as ascending powers of s / FILTER_SCALE, in place of the two poles
+    prop_numerator: tuple | None = None
+    prop_denominator: tuple | None = None
 
     @property
     def w_c(self):
@@ -56,10 +62,49 @@ def design_point(f_c=0.6e6, n=7.0, f_ref=100e6, kp=100e6, ki=100e6):
                 r3=10e3, c3=1 / (15 * w_c * 10e3), ci=ci, n=n, f_ref=f_ref)
 
 
+def proportional_shape(loop, s):
+    """vprop / i(vpf) over its value at DC."""
+    if loop.prop_numerator is None:
+        return 1 / ((1 + s / loop.w_p) * (1 + s / loop.w_3))
+    x = s / FILTER_SCALE
+    numerator = np.polyval(loop.prop_numerator[::-1], x)
+    return numerator / np.polyval(loop.prop_denominator[::-1], x) / loop.prop_numerator[0]
+
+
+def fit_transimpedance(freq, transimpedance, zeros=2, poles=4, iterations=30, tolerance=0.05):
+    """Numerator and denominator (ascending powers of s / FILTER_SCALE, the denominator's
+    first 1) of the rational function nearest a measured vprop / i(vpf), by reweighted
+    linear least squares. The poles must be stable, the zeros in the left half-plane and
+    the fit within tolerance of every point."""
+    freq = np.asarray(freq, dtype=float)
+    measured = np.asarray(transimpedance, dtype=complex)
+    if freq.size < 2 * (zeros + poles) or not np.all(np.isfinite(measured)) or np.any(measured == 0):
+        raise ValueError("the transimpedance is short, zero or not finite")
+    x = 2j * np.pi * freq / FILTER_SCALE
+    weight = 1 / np.abs(measured)
+    denominator_at = np.ones_like(x)
+    for _ in range(iterations):
+        columns = [x ** k for k in range(zeros + 1)] + [-measured * x ** k for k in range(1, poles + 1)]
+        basis = np.column_stack(columns) * (weight / denominator_at)[:, None]
+        target = measured * weight / denominator_at
+        solution, *_ = np.linalg.lstsq(np.vstack([basis.real, basis.imag]),
+                                       np.concatenate([target.real, target.imag]), rcond=None)
+        numerator = solution[:zeros + 1]
+        denominator = np.concatenate(([1.0], solution[zeros + 1:]))
+        denominator_at = np.polyval(denominator[::-1], x)
+
+    fitted = np.polyval(numerator[::-1], x) / denominator_at
+    residual = float(np.max(np.abs(fitted / measured - 1)))
+    if not np.all(np.roots(denominator[::-1]).real < 0) or not np.all(np.roots(numerator[::-1]).real < 0):
+        raise ValueError("the fitted transimpedance has a pole or zero in the right half-plane")
+    if residual > tolerance or not numerator[0] > 0:
+        raise ValueError(f"the fitted transimpedance misses the measured one by {100 * residual:.1f} %")
+    return tuple(float(value) for value in numerator), tuple(float(value) for value in denominator)
+
+
 def open_loop(loop, w, delay=True):
     s = 1j * np.asarray(w, dtype=float)
-    poles = (1 + s / loop.w_p) * (1 + s / loop.w_3)
-    gain = loop.w_c / s * (loop.w_z / s + 1 / poles)
+    gain = loop.w_c / s * (loop.w_z / s + proportional_shape(loop, s))
     if delay:
         gain = gain * np.exp(-s / (2 * loop.f_ref))
     return gain
@@ -146,28 +191,75 @@ def _expm(a):
     return result
 
 
-def _transition(loop):
-    # states: v_int, v_cp (across C_P), v_prop, excess vco phase in cycles
-    a = np.zeros((4, 4))
-    a[1, 1] = -loop.w_p if math.isfinite(loop.w_p) else 0.0
-    a[2, 1] = loop.w_3
-    a[2, 2] = -loop.w_3
-    a[3, 0] = loop.ki
-    a[3, 2] = loop.kp
-    if not math.isfinite(loop.w_3):
-        raise ValueError("the time-domain model needs a finite w_3")
-    return _expm(a / loop.f_ref)
+def proportional_filter(loop):
+    """A, B and C of the proportional path, with the cp_p current as input and vprop as output."""
+    if loop.prop_numerator is None:
+        # states: v_cp (across C_P), v_prop
+        if not math.isfinite(loop.w_3):
+            raise ValueError("the time-domain model needs a finite w_3")
+        a = np.array([[-loop.w_p if math.isfinite(loop.w_p) else 0.0, 0.0], [loop.w_3, -loop.w_3]])
+        return a, np.array([1 / loop.cp, 0.0]), np.array([0.0, 1.0])
+
+    # controllable canonical form in s / FILTER_SCALE, scaled to R_P at DC
+    numerator = np.asarray(loop.prop_numerator, dtype=float) * loop.rp / loop.prop_numerator[0]
+    denominator = np.asarray(loop.prop_denominator, dtype=float)
+    order = denominator.size - 1
+    if numerator.size > order:
+        raise ValueError("the transimpedance must fall at high frequency")
+    top = denominator[-1]
+    a = np.zeros((order, order))
+    a[:-1, 1:] = FILTER_SCALE * np.eye(order - 1)
+    a[-1, :] = -FILTER_SCALE * denominator[:-1] / top
+    b = np.zeros(order)
+    b[-1] = FILTER_SCALE
+    c = np.zeros(order)
+    c[:numerator.size] = numerator / top
+    return a, b, c
+
+
+def _dynamics(loop):
+    """A of the whole loop and the input vectors of cp_i and cp_p. States: v_int, the
+    proportional filter's own, excess vco phase in cycles."""
+    filter_a, filter_b, filter_c = proportional_filter(loop)
+    order = len(filter_a)
+    a = np.zeros((order + 2, order + 2))
+    a[1:-1, 1:-1] = filter_a
+    a[-1, 0] = loop.ki
+    a[-1, 1:-1] = loop.kp * filter_c
+    b_int = np.zeros(order + 2)
+    b_int[0] = 1 / loop.ci
+    b_prop = np.zeros(order + 2)
+    b_prop[1:-1] = filter_b
+    return a, b_int, b_prop, filter_c
+
+
+def _input_integral(a, inputs):
+    """Function of tau that gives the integral of exp(a t) over 0 to tau times each input."""
+    size, count = len(a), inputs.shape[1]
+    augmented = np.zeros((size + count, size + count))
+    augmented[:size, :size] = a
+    augmented[:size, size:] = inputs
+
+    def integral(tau):
+        if tau <= 0:
+            return np.zeros((size, count))
+        return _expm(augmented * tau)[:size, size:]
+    return integral
 
 
 def simulate(loop, y=None, frac=0, step_s=0.0, step_cycle=0, n_cycles=None, frequency_error=0.0,
-             released=False, divider_start=0.0):
+             released=False, divider_start=0.0, pulses=False):
     """Detector error (s, positive when the divider is late) and excess output phase
     (VCO cycles) at every reference edge. y[k] sets the divider cycle that ends at edge k,
     and divider_start is the divider's phase (VCO cycles) before the first. From step_cycle
     on, the reference edges come step_s later and the oscillator starts frequency_error
     (relative, positive when fast) away from the frequency that holds the loop. A released
     loop starts at step_cycle from rest, with the filter at its preset and no phase error,
-    as after the sequencer's preset hold, instead of from its own lock."""
+    as after the sequencer's preset hold, instead of from its own lock.
+
+    Each pump's charge lands as an impulse at the reference edge, or with pulses as the
+    detector's own pulses in time, DN from an early divider edge and both pumps through
+    the reset overlap."""
     if y is None:
         if n_cycles is None:
             raise ValueError("give y or n_cycles")
@@ -176,13 +268,30 @@ def simulate(loop, y=None, frac=0, step_s=0.0, step_cycle=0, n_cycles=None, freq
     count = len(y)
     frac_part = frac / 127
     f0 = loop.n * loop.f_ref
+    period = 1 / loop.f_ref
     up_p = loop.ip_up if loop.ip_up is not None else loop.ip
     dn_p = loop.ip_dn if loop.ip_dn is not None else loop.ip
     up_i = loop.ii_up if loop.ii_up is not None else loop.ii
     dn_i = loop.ii_dn if loop.ii_dn is not None else loop.ii
 
-    transition = _transition(loop)
-    state = np.zeros(4)
+    a, b_int, b_prop, filter_c = _dynamics(loop)
+    inputs = np.column_stack([b_int, b_prop])
+    transition = _expm(a * period)
+    integral = _input_integral(a, inputs)
+    whole = integral(period)
+    overlap_tail = whole - integral(period - loop.overlap)
+
+    # currents of each pump (columns cp_i, cp_p) while UP alone, DN alone and both are on
+    up = np.array([up_i, up_p])
+    dn = np.array([dn_i, dn_p])
+    both = up - dn
+    for pump, offset in enumerate((loop.offset_i, loop.offset_p)):
+        if offset is not None and pulses:
+            if not loop.overlap > 0:
+                raise ValueError("a pump's charge at zero error needs the reset overlap to land in")
+            both[pump] = offset / loop.overlap
+
+    state = np.zeros(len(a))
     divider_phase = divider_start + np.cumsum(y - frac_part)
     error = np.empty(count)
     phase = np.empty(count)
@@ -194,19 +303,31 @@ def simulate(loop, y=None, frac=0, step_s=0.0, step_cycle=0, n_cycles=None, freq
                 state[:] = 0.0
             state[0] += frequency_error * f0 / loop.ki
         offset = step_s if k >= step_cycle else 0.0
-        deviation = loop.ki * state[0] + loop.kp * state[2]
-        e = (divider_phase[k] - state[3]) / (f0 + deviation) - offset
+        deviation = loop.ki * state[0] + loop.kp * (filter_c @ state[1:-1])
+        e = (divider_phase[k] - state[-1]) / (f0 + deviation) - offset
         error[k] = e
-        phase[k] = state[3]
 
-        # pump charge lands as an impulse at the first edge
-        on_up = loop.overlap + max(e, 0.0)
-        on_dn = loop.overlap + max(-e, 0.0)
-        state[0] += charge(up_i, dn_i, on_up, on_dn, loop.overlap, loop.offset_i) / loop.ci
-        state[1] += charge(up_p, dn_p, on_up, on_dn, loop.overlap, loop.offset_p) / loop.cp
-        state = transition @ state
+        if not pulses:
+            phase[k] = state[-1]
+            on_up = loop.overlap + max(e, 0.0)
+            on_dn = loop.overlap + max(-e, 0.0)
+            state = state + inputs @ np.array([
+                charge(up_i, dn_i, on_up, on_dn, loop.overlap, loop.offset_i),
+                charge(up_p, dn_p, on_up, on_dn, loop.overlap, loop.offset_p)])
+            state = transition @ state
+            continue
+
+        # An early divider edge starts DN in the cycle before, so that part lands before
+        # this edge's phase is taken.
+        if e < 0:
+            state = state - integral(-e) @ dn
+            later = overlap_tail @ both
+        else:
+            late = integral(period - e)
+            later = (whole - late) @ up + (late - integral(period - e - loop.overlap)) @ both
+        phase[k] = state[-1]
+        state = transition @ state + later
     return error, phase
-
 
 def charge(up, dn, on_up, on_dn, overlap, offset):
     """A pump's charge in one cycle. A measured offset replaces the overlap's mismatch charge."""
@@ -233,7 +354,7 @@ def driven_response(loop, y, frac, divider_start, step_s, frequency_error=0.0):
     error less the divider's own phase."""
     y = np.append(np.asarray(y, dtype=float), 0.0)
     error, phase = simulate(loop, y=y, frac=frac, step_s=step_s, frequency_error=frequency_error,
-                            released=True, divider_start=divider_start)
+                            released=True, divider_start=divider_start, pulses=True)
     own = divider_start + np.cumsum(y - frac / 127)
     corrected = error - own / (loop.n * loop.f_ref)
     return corrected[:-1], np.diff(phase) * loop.f_ref

@@ -359,6 +359,7 @@ def modulator_phase(parameters, waves, div_edges, vco_edges, window_start):
 # model comparison
 
 CYCLE_COLUMNS = ("cycle", "error_s", "frequency_hz", "y")
+VALUES_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*((?:{NUMBER}\s+)+{NUMBER})\s*$")
 CYCLE_SCALARS = ("frac", "divider_start", "y_before", "step_s", "frequency_error")
 
 
@@ -442,14 +443,17 @@ def write_cycles(path, record, loop_fields, comments=()):
 
 
 def number_text(value):
-    """A number written so that it reads back exactly."""
+    """A number, or numbers apart by spaces, written so that they read back exactly."""
+    if isinstance(value, (tuple, list)):
+        return " ".join(number_text(item) for item in value)
     if isinstance(value, (int, np.integer)):
         return str(int(value))
     return repr(float(value))
 
 
 def read_cycles(path):
-    """Scalars (a dict of name = number lines) and the columns of a file from write_cycles."""
+    """Scalars (a dict of name = number lines, a tuple where a line holds several numbers) and the
+    columns of a file from write_cycles."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -465,6 +469,10 @@ def read_cycles(path):
             match = PARAMETER_LINE.match(line)
             if match:
                 scalars[match.group(1)] = float(match.group(2))
+                continue
+            match = VALUES_LINE.match(line)
+            if match:
+                scalars[match.group(1)] = tuple(float(word) for word in match.group(2).split())
                 continue
             if line.split() != list(CYCLE_COLUMNS):
                 raise InputError(f"{path}:{number}: not a 'name = number' line or the column names")
