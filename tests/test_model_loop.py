@@ -4,8 +4,10 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from model.loop import (Loop, design_point, figures, fractional_spur, open_loop, simulate,
-                        phase_step_response, pick_worst, response_error_pct, worst_tone_dbc)
+from model.loop import (FILTER_SCALE, Loop, _dynamics, _input_integral, design_point, driven_response, figures,
+                        fit_transimpedance, fractional_spur, open_loop, simulate, phase_step_response, pick_worst,
+                        response_error_pct, worst_tone_dbc)
+from tools import hkmash
 
 
 def type_two(w_n, zeta, f_ref=100e6, cp=0.0, c3=0.0):
@@ -174,3 +176,126 @@ def test_released_loop_starts_from_rest():
     assert held[3000] == pytest.approx(375e-12, rel=0.01)
     assert released[3000] == pytest.approx(300e-12, rel=1e-6)
     assert released[-1] == pytest.approx(75e-12, rel=0.01)
+
+
+# the proportional filter's measured transimpedance
+
+def network(freq, resistance=8e3, zeros=(-4e6 + 5e6j, -4e6 - 5e6j), poles=(-2e6, -8e6 + 3e6j, -8e6 - 3e6j, -28e6)):
+    s = 2j * np.pi * np.asarray(freq)
+    value = np.full(s.shape, resistance, dtype=complex)
+    for zero in zeros:
+        value *= 1 - s / (2 * np.pi * zero)
+    for pole in poles:
+        value /= 1 - s / (2 * np.pi * pole)
+    return value
+
+
+def as_polynomials(loop):
+    """The two-pole filter written as transimpedance coefficients."""
+    x_p, x_3 = loop.w_p / FILTER_SCALE, loop.w_3 / FILTER_SCALE
+    return (loop.rp,), (1.0, 1 / x_p + 1 / x_3, 1 / (x_p * x_3))
+
+
+def test_the_transimpedance_fit_finds_a_known_network():
+    freq = np.logspace(math.log10(30e3), math.log10(30e6), 31)
+    numerator, denominator = fit_transimpedance(freq, network(freq))
+    assert numerator[0] == pytest.approx(8e3, rel=1e-6)
+    poles = np.sort_complex(np.roots(denominator[::-1]) * FILTER_SCALE / (2 * np.pi))
+    assert poles == pytest.approx(np.sort_complex(np.array([-28e6, -8e6 - 3e6j, -8e6 + 3e6j, -2e6])), rel=1e-4)
+
+
+@pytest.mark.parametrize("damage", ["right half-plane pole", "not finite", "too few points", "far off"])
+def test_the_transimpedance_fit_refuses_what_it_cannot_use(damage):
+    freq = np.logspace(math.log10(30e3), math.log10(30e6), 31)
+    value = network(freq)
+    if damage == "right half-plane pole":
+        value = network(freq, poles=(-2e6, -8e6 + 3e6j, -8e6 - 3e6j, 28e6))
+    elif damage == "not finite":
+        value[5] = np.nan
+    elif damage == "too few points":
+        freq, value = freq[:8], value[:8]
+    else:
+        value = value * (1 + 0.3 * np.cos(np.arange(value.size)))
+    with pytest.raises(ValueError):
+        fit_transimpedance(freq, value)
+
+
+def test_the_two_poles_as_coefficients_give_the_same_loop():
+    loop = replace(design_point(), n=7 + 37 / 127, ip_up=38e-6, ip_dn=42e-6, overlap=150e-12)
+    numerator, denominator = as_polynomials(loop)
+    written = replace(loop, prop_numerator=numerator, prop_denominator=denominator)
+    for name, value in figures(loop).items():
+        assert figures(written)[name] == pytest.approx(value, rel=1e-9)
+    y = hkmash.sequence(37, 60)
+    for pulses in (False, True):
+        error, phase = simulate(loop, y=y, frac=37, step_s=-300e-12, released=True, pulses=pulses)
+        same_error, same_phase = simulate(written, y=y, frac=37, step_s=-300e-12, released=True, pulses=pulses)
+        assert same_error == pytest.approx(error, rel=1e-6, abs=1e-17)
+        assert same_phase == pytest.approx(phase, rel=1e-6, abs=1e-12)
+
+
+def fine_step_loop(loop, y, frac, divider_start, step_s, cycles, dt=1e-12):
+    """The same loop by brute force: the detector's UP and DN set by the reference edge and by the
+    vco phase crossing each divider count, both cleared the overlap after the later, and the
+    currents held over steps of dt. Returns the detector error and the excess phase at each
+    reference edge."""
+    a, b_int, b_prop, filter_c = _dynamics(loop)
+    inputs = np.column_stack([b_int, b_prop])
+    period = 1 / loop.f_ref
+    steps = int(round(period / dt))
+    transition = np.linalg.matrix_power(_input_step(a, inputs, dt)[0], 1)
+    _, drive = _input_step(a, inputs, dt)
+    f0 = loop.n * loop.f_ref
+    levels = divider_start + np.cumsum(np.asarray(y, dtype=float) - frac / 127) - f0 * step_s
+    up_current = np.array([loop.ii_up, loop.ip_up])
+    dn_current = np.array([loop.ii_dn, loop.ip_dn])
+
+    state = np.zeros(len(a))
+    errors, phases = [], []
+    divider = 0
+    up_at = dn_at = None
+    for tick in range(-steps // 2, cycles * steps):
+        time = tick * dt
+        if tick % steps == 0 and tick >= 0:
+            up_at = time
+            phases.append(state[-1])
+
+        # divider edge k when the vco phase passes its count
+        if divider < cycles and f0 * time + state[-1] >= f0 * divider * period + levels[divider]:
+            dn_at = time
+            errors.append(time - divider * period)
+            divider += 1
+
+        up = up_at is not None
+        dn = dn_at is not None
+        if up and dn and time >= max(up_at, dn_at) + loop.overlap:
+            up_at = dn_at = None
+            up = dn = False
+        state = transition @ state + drive @ (up * up_current - dn * dn_current)
+    return np.array(errors), np.array(phases)
+
+
+def _input_step(a, inputs, dt):
+    from model.loop import _expm
+    return _expm(a * dt), _input_integral(a, inputs)(dt)
+
+
+def test_the_pulses_in_time_follow_a_fine_time_step():
+    loop = replace(design_point(), n=7 + 37 / 127, ip_up=38e-6, ip_dn=42e-6, ii_up=1.9e-6, ii_dn=2.1e-6,
+                   overlap=150e-12)
+    sequence = hkmash.sequence(37, 40)
+    start = hkmash.divider_phase(sequence, 37)[30] - hkmash.phase_mean(37, True)
+    y = sequence[30:38]
+    fine_error, fine_phase = fine_step_loop(loop, y, 37, start, -300e-12, len(y))
+    assert np.any(fine_error < -500e-12) and np.any(fine_error > 500e-12)
+
+    error, phase = simulate(loop, y=y, frac=37, step_s=-300e-12, released=True, divider_start=start, pulses=True)
+    frequency = np.diff(phase) * loop.f_ref
+    fine_frequency = np.diff(fine_phase) * loop.f_ref
+    assert error == pytest.approx(fine_error, abs=2e-12)
+    assert np.max(np.abs(frequency - fine_frequency)) < 0.01 * np.max(np.abs(fine_frequency))
+
+    # charges as impulses at the reference edge miss the same loop by several times as much
+    _, impulse_phase = simulate(loop, y=y, frac=37, step_s=-300e-12, released=True, divider_start=start)
+    impulse_miss = np.max(np.abs(np.diff(impulse_phase) * loop.f_ref - fine_frequency))
+    assert impulse_miss > 3 * np.max(np.abs(frequency - fine_frequency))
