@@ -4,7 +4,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from model.loop import (FILTER_SCALE, Loop, _dynamics, _input_integral, design_point, driven_response, figures,
+from model.loop import (FILTER_SCALE, Loop, _dynamics, _expm, _input_integral, design_point, figures,
                         fit_transimpedance, fractional_spur, open_loop, simulate, phase_step_response, pick_worst,
                         response_error_pct, worst_tone_dbc)
 from tools import hkmash
@@ -243,8 +243,7 @@ def fine_step_loop(loop, y, frac, divider_start, step_s, cycles, dt=1e-12):
     inputs = np.column_stack([b_int, b_prop])
     period = 1 / loop.f_ref
     steps = int(round(period / dt))
-    transition = np.linalg.matrix_power(_input_step(a, inputs, dt)[0], 1)
-    _, drive = _input_step(a, inputs, dt)
+    transition, drive = _expm(a * dt), _input_integral(a, inputs)(dt)
     f0 = loop.n * loop.f_ref
     levels = divider_start + np.cumsum(np.asarray(y, dtype=float) - frac / 127) - f0 * step_s
     up_current = np.array([loop.ii_up, loop.ip_up])
@@ -273,11 +272,6 @@ def fine_step_loop(loop, y, frac, divider_start, step_s, cycles, dt=1e-12):
             up = dn = False
         state = transition @ state + drive @ (up * up_current - dn * dn_current)
     return np.array(errors), np.array(phases)
-
-
-def _input_step(a, inputs, dt):
-    from model.loop import _expm
-    return _expm(a * dt), _input_integral(a, inputs)(dt)
 
 
 def test_the_pulses_in_time_follow_a_fine_time_step():
