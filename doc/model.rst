@@ -398,6 +398,23 @@ divider phase that the run had before the first compared cycle. Another slice of
 the same sequence moves the oscillator by up to 0.57 MHz over ten cycles, against
 the step's 0.72 MHz, so the model must run the run's own.
 
+For this comparison the loop is also described within a reference cycle. The
+proportional filter is the whole transimpedance vprop / i(vpf) of the
+corner's filter run (model_lpf, 30 kHz to 30 MHz), fitted by
+``model.loop.fit_transimpedance`` as a second-order over a fourth-order
+polynomial in s and scaled to R_P at DC. The fit must keep its poles and zeros in
+the left half-plane and lie within 5 % of every point. The two fitted poles hold
+below 2 MHz, where the bandwidth and margin are decided, but at ss_125C_1v71 they
+miss the transimpedance by up to 41 % from 2 to 30 MHz, and vprop follows that
+range within a cycle (failure note "Model frequency off the transistor loop's
+within a cycle"). The pumps' charge lands as the detector's pulses in time: UP or
+DN alone from the earlier edge to the later one, then both pumps through the
+reset overlap, each integrated exactly. DN from an early divider edge therefore
+starts in the cycle before the reference edge, up to 1.4 ns early. The charge a
+cycle at zero error from the offset run is spread over the overlap. The model
+bench's own loops keep the two poles and land each charge as an impulse at the
+reference edge.
+
 The record is taken from the run as follows. Each reference edge after the step is
 paired with its nearest divider edge, and the paired edges must be successive. The
 modulator's divider phase at each divider edge comes from the d bits (see the
@@ -426,19 +443,21 @@ with the gain from the first cycle.
 
 The bench writes the compared cycles (corrected error, frequency deviation and y),
 the y and divider phase before them, the step, the held frequency error and the
-model loop's parameters to model_cycles.txt in its run folder. One such file for
-each corner is kept as tests/cases/model-cycles-CORNER.txt, with the commit and run
-that wrote it and the command that writes it again, and
-tests/test_model_agreement.py runs the model against each. The model as built must
-agree within 20 %. With K_P and K_I both halved or both doubled, or with the
-sequence one cycle late, it must miss by more than 20 % at every corner.
+model loop's parameters, the transimpedance's coefficients included, to
+model_cycles.txt in its run folder. One such file for each corner is kept as
+tests/cases/model-cycles-transimpedance-CORNER.txt, with the commit and run that
+wrote it and the command that writes it again, and tests/test_model_agreement.py
+runs the model against each. The model as built must agree within 20 %. With K_P
+and K_I both halved or both doubled, or with the sequence one cycle late, it must
+miss by more than 20 % at every corner, and with the two poles in place of the
+transimpedance it must agree less well.
 
-The records come from the loop bench of commits 9dbc488 (ss, ff) and 9737929
-(tt), run as ``signoff sim signoff/gonlane.toml loop --corner CORNER -j 1 --out
-build/signoff/loop-CORNER-model-sequence`` with CORNER shortened to tt, ss or ff in
-the folder's name. At tt the run is the whole 2.0 us run (199 cycles), at ss and ff
-ten cycles. Each figure is the corrected error's share and the frequency
-deviation's share, in % of the run's own peak.
+The records come from the loop bench of commits 283f2c5 (ss) and 38e131e (tt,
+ff), run as ``signoff sim signoff/gonlane.toml loop --corner CORNER -j 1 --out
+build/signoff/loop-C-transimpedance`` with C the corner shortened to tt or ff (at
+ss the folder is loop-ss-transimpedance-record). Each run covers ten cycles. Each
+figure is the corrected error's share and the frequency deviation's share, in % of
+the run's own peak.
 
 .. list-table::
    :header-rows: 1
@@ -448,37 +467,43 @@ deviation's share, in % of the run's own peak.
      - ss_125C_1v71
      - ff_n40C_1v89
    * - as built (model_error_pct)
-     - 8.10, 21.67
-     - 5.65, 40.65
-     - 4.48, 15.32
+     - 1.92, 12.20
+     - 2.35, 13.91
+     - 5.02, 14.78
    * - K_P and K_I halved
-     - 23.28, 49.83
-     - 8.17, 42.28
-     - 15.64, 52.00
+     - 9.42, 44.94
+     - 11.32, 43.56
+     - 11.10, 40.16
    * - K_P and K_I doubled
-     - 37.99, 78.27
-     - 31.22, 108.56
-     - 35.45, 63.73
+     - 22.01, 105.96
+     - 27.38, 105.16
+     - 33.46, 112.58
    * - K_P alone halved
-     - 23.63, 44.34
-     - 6.25, 37.96
-     - 13.68, 47.46
+     - 7.88, 38.29
+     - 9.44, 36.53
+     - 9.20, 34.30
    * - sequence one cycle late
-     - 17.67, 79.86
-     - 17.54, 104.96
-     - 20.12, 79.23
+     - 10.66, 71.03
+     - 13.83, 74.43
+     - 19.15, 86.07
+   * - two fitted poles in place of the transimpedance
+     - 2.26, 19.30
+     - 2.09, 27.70
+     - 4.87, 20.33
    * - run's peak frequency deviation (MHz)
-     - 0.982
-     - 0.977
-     - 1.782
+     - 0.960
+     - 1.110
+     - 1.423
 
-The corrected error alone would pass the halved loop at ss and ff, as before. The
-frequency deviation separates every wrong model by more than 20 %, but the model as
-built misses at tt (21.67 %, and 20.33 % over the first ten cycles) and at ss
-(40.65 %), so model_agreement is met only at ff. The worst cycles follow the
-modulator's early divider edges, where the run's frequency falls 1.4 to 2.2 times
-as far as the model's (failure note "Model frequency off the transistor loop's within a
-cycle").
+The corrected error alone would pass the halved loop and K_P alone halved at every
+corner. The frequency deviation separates every wrong model by more than 20 %, and
+the model as built meets the row at every corner.
+
+The earlier records, tests/cases/model-cycles-CORNER.txt, come from the loop bench
+of commits 9737929 (tt, the whole 2.0 us run of 199 cycles) and 9dbc488 (ss, ff),
+before cp_i's follower tail and the modulator join were mended. They carry no
+transimpedance, so the model runs them with the two poles, and they read 21.17 %
+(tt), 39.45 % (ss) and 16.75 % (ff). The tt and ss records stay as listed misses.
 
 Fractional spur and jitter
 --------------------------

@@ -18,16 +18,26 @@ from test_loopmeas import build_loop  # noqa: E402
 CORNERS = ("tt_27C_1v80", "ss_125C_1v71", "ff_n40C_1v89")
 LIMIT = 20
 
+# Records of the loop bench at each corner. The earlier ones carry no transimpedance of the
+# filter, so the model runs them with its two fitted poles.
+RECORDS = [f"model-cycles-transimpedance-{corner}" for corner in CORNERS] + [f"model-cycles-{corner}" for corner in CORNERS]
+
 # listed misses of model_agreement, each with its row in signoff/pending
 MISSES = {
-    "tt_27C_1v80": "model_agreement reads 21.67 % at tt (failure note model-frequency-in-cycle)",
-    "ss_125C_1v71": "model_agreement reads 40.65 % at ss (failure note model-frequency-in-cycle)",
+    "model-cycles-tt_27C_1v80": "the record of 9737929 reads 21.17 % without the filter's transimpedance "
+                                "(failure note model-frequency-in-cycle)",
+    "model-cycles-ss_125C_1v71": "the record of 9dbc488 reads 39.45 % without the filter's transimpedance "
+                                 "(failure note model-frequency-in-cycle)",
 }
 LOOP_FIELDS = {field.name for field in fields(Loop)}
 
 
-def case_path(corner):
-    return ROOT / "tests" / "cases" / f"model-cycles-{corner}.txt"
+def case_path(record):
+    return ROOT / "tests" / "cases" / f"{record}.txt"
+
+
+def corner_of(record):
+    return record.rsplit("-", 1)[1]
 
 
 def load(path):
@@ -53,31 +63,40 @@ def delayed(scalars, columns):
 
 # the recorded transistor runs
 
-@pytest.mark.parametrize("corner", [
-    pytest.param(corner, marks=pytest.mark.xfail(strict=True, reason=MISSES[corner])) if corner in MISSES else corner
-    for corner in CORNERS])
-def test_the_model_agrees_with_the_run(corner):
-    assert max(agreement(*load(case_path(corner)))) <= LIMIT
+@pytest.mark.parametrize("record", [
+    pytest.param(record, marks=pytest.mark.xfail(strict=True, reason=MISSES[record])) if record in MISSES else record
+    for record in RECORDS])
+def test_the_model_agrees_with_the_run(record):
+    assert max(agreement(*load(case_path(record)))) <= LIMIT
 
 
-@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("record", RECORDS)
 @pytest.mark.parametrize("scale", [0.5, 2.0])
-def test_a_loop_gain_off_by_two_fails(corner, scale):
-    loop, scalars, columns = load(case_path(corner))
+def test_a_loop_gain_off_by_two_fails(record, scale):
+    loop, scalars, columns = load(case_path(record))
     wrong = replace(loop, kp=scale * loop.kp, ki=scale * loop.ki)
     assert max(agreement(wrong, scalars, columns)) > LIMIT
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_a_sequence_shifted_by_one_cycle_fails(corner):
-    loop, scalars, columns = load(case_path(corner))
+@pytest.mark.parametrize("record", RECORDS)
+def test_a_sequence_shifted_by_one_cycle_fails(record):
+    loop, scalars, columns = load(case_path(record))
     y, start = delayed(scalars, columns)
     assert max(agreement(loop, scalars, columns, y, start)) > LIMIT
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_the_case_names_its_run(corner):
-    text = case_path(corner).read_text()
+def test_the_two_fitted_poles_agree_less_well(corner):
+    loop, scalars, columns = load(case_path(f"model-cycles-transimpedance-{corner}"))
+    assert loop.prop_numerator is not None
+    two_poles = replace(loop, prop_numerator=None, prop_denominator=None)
+    assert max(agreement(two_poles, scalars, columns)) > max(agreement(loop, scalars, columns))
+
+
+@pytest.mark.parametrize("record", RECORDS)
+def test_the_case_names_its_run(record):
+    corner = corner_of(record)
+    text = case_path(record).read_text()
     assert f"at {corner}" in text and "from commit " in text and "local changes" not in text
     assert f"--corner {corner}" in text
 
