@@ -434,9 +434,9 @@ def revision():
 
 def model_error(found, band, code, times, errors, frequency_error):
     """The model, with the filter's measured transimpedance, released from rest with the run's held
-    frequency error and driven by the run's own modulator sequence, against the run: the larger of the corrected error's and the frequency
-    deviation's largest difference, each in % of the run's own peak. The compared cycles and the model
-    loop go to model_cycles.txt in the run folder."""
+    frequency error and driven by the run's own modulator sequence, against the run: the larger of the
+    corrected error's and the frequency deviation's largest difference, each in % of the run's own peak.
+    The compared cycles and the model loop go to model_cycles.txt in the run folder."""
     corner = spice.corner()
     folder = corner.folder
     parameters = loopmeas.read_parameters(os.path.join(folder, "loop.par"), window=False)

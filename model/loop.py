@@ -329,6 +329,7 @@ def simulate(loop, y=None, frac=0, step_s=0.0, step_cycle=0, n_cycles=None, freq
         state = transition @ state + later
     return error, phase
 
+
 def charge(up, dn, on_up, on_dn, overlap, offset):
     """A pump's charge in one cycle. A measured offset replaces the overlap's mismatch charge."""
     if offset is None:

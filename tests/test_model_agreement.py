@@ -20,7 +20,8 @@ LIMIT = 20
 
 # Records of the loop bench at each corner. The earlier ones carry no transimpedance of the
 # filter, so the model runs them with its two fitted poles.
-RECORDS = [f"model-cycles-transimpedance-{corner}" for corner in CORNERS] + [f"model-cycles-{corner}" for corner in CORNERS]
+RECORDS = ([f"model-cycles-transimpedance-{corner}" for corner in CORNERS]
+           + [f"model-cycles-{corner}" for corner in CORNERS])
 
 # listed misses of model_agreement, each with its row in signoff/pending
 MISSES = {
