@@ -58,7 +58,14 @@ charge as the detector's pulses in time (UP or DN alone from the earlier edge,
 both through the reset overlap). On the run loop-ss-ten-cycles the pulses alone
 give 27.70 % and both changes 13.91 %. A copy of the model that kept the impulses
 gave 16.00 % with the transimpedance alone. The model bench's own loops keep the
-two poles and the impulses.
+two poles and the impulses, so its rows do not move. On commit 283f2c5 the model
+bench at tt_27C_1v80 stopped at its pump noise run, because the KLU solver that
+signoff/gonlane.toml puts in every deck's options refuses .noise. Run with a copy
+of that configuration without klu (``signoff sim build/gonlane-without-klu.toml
+model --corner tt_27C_1v80 -j 1 --out build/signoff/model-tt-without-klu``, 14.4
+CPU minutes), it printed bw_min_mhz 0.9632, bw_max_mhz 1.204, pm_min_deg 54.97,
+lock_time_us 15.89, frac_spur_dbc -63.96 and jitter_rms_ps 12.87, the figures of
+the CI run of commit 9f4032c.
 
 The runs are ``signoff sim signoff/gonlane.toml loop --corner CORNER -j 1 --out
 build/signoff/loop-C-transimpedance`` (C is tt or ff) and, at ss, the same with
