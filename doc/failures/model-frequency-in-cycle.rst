@@ -60,12 +60,15 @@ give 27.70 % and both changes 13.91 %. A copy of the model that kept the impulse
 gave 16.00 % with the transimpedance alone. The model bench's own loops keep the
 two poles and the impulses, so its rows do not move. On commit 283f2c5 the model
 bench at tt_27C_1v80 stopped at its pump noise run, because the KLU solver that
-signoff/gonlane.toml puts in every deck's options refuses .noise. Run with a copy
-of that configuration without klu (``signoff sim build/gonlane-without-klu.toml
-model --corner tt_27C_1v80 -j 1 --out build/signoff/model-tt-without-klu``, 14.4
-CPU minutes), it printed bw_min_mhz 0.9632, bw_max_mhz 1.204, pm_min_deg 54.97,
-lock_time_us 15.89, frac_spur_dbc -63.96 and jitter_rms_ps 12.87, the figures of
-the CI run of commit 9f4032c.
+signoff/gonlane.toml puts in every deck's options refuses .noise. On commit
+30f002c, with a copy of that configuration without klu (``signoff sim
+build/gonlane-without-klu.toml model --corner tt_27C_1v80 -j 1 --out
+build/signoff/model-tt-without-klu``, 14.4 CPU minutes), it printed bw_min_mhz
+0.9632, bw_max_mhz 1.204, pm_min_deg 54.97, frac_spur_dbc -63.96, lock_time_us
+15.89, jitter_rms_ps 12.87 and fom_db -211.4. The jitter and figure of merit are
+those of the CI run of commit 9f4032c, whose results table also gives 1.204, -63.96
+and 15.89 as the least of the three corners, and the bandwidth, margin and spur
+round to the model document's results at tt.
 
 The runs are ``signoff sim signoff/gonlane.toml loop --corner CORNER -j 1 --out
 build/signoff/loop-C-transimpedance`` (C is tt or ff) and, at ss, the same with
