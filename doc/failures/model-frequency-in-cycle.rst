@@ -61,7 +61,8 @@ gave 16.00 % with the transimpedance alone. The model bench's own loops keep the
 two poles and the impulses, so its rows do not move. On commit 283f2c5 the model
 bench at tt_27C_1v80 stopped at its pump noise run, because the KLU solver that
 signoff/gonlane.toml puts in every deck's options refuses .noise. On commit
-30f002c, with a copy of that configuration without klu (``signoff sim
+30f002c, with a copy of that configuration whose options read method=trap alone,
+written to build/gonlane-without-klu.toml (``signoff sim
 build/gonlane-without-klu.toml model --corner tt_27C_1v80 -j 1 --out
 build/signoff/model-tt-without-klu``, 14.4 CPU minutes), it printed bw_min_mhz
 0.9632, bw_max_mhz 1.204, pm_min_deg 54.97, frac_spur_dbc -63.96, lock_time_us
