@@ -86,7 +86,9 @@ def lane_includes(netlist):
 
 def band_range(corner):
     """Coverage and the overlap over the wide span, for the drawn block's own configuration."""
-    _, _, bands = sweep_all(str(corner.folder), sweep_points(corner.vdd), includes=lane_includes(corner.netlist))
+    # these figures read only the ends of each band, so the middle point is left out
+    top, _, bottom = sweep_points(corner.vdd)
+    _, _, bands = sweep_all(str(corner.folder), [top, bottom], includes=lane_includes(corner.netlist))
     cover_low, cover_high = ringmeas.coverage(bands)
     print(f"cover_low_mhz = {cover_low:.1f}")
     print(f"cover_high_mhz = {cover_high:.1f}")

@@ -286,7 +286,7 @@ def test_schedule_with_short_windows():
     for begin, open_at, stop in short:
         assert (stop - open_at) * 500e6 == pytest.approx(3)
     assert short[0][1] == pytest.approx(long[0][1])
-    assert short[-1][2] * 500e6 == pytest.approx(ringmeas.START_NS * 0.5 + 3 * (ringmeas.SETTLE_CYCLES + 3))
+    assert short[-1][2] * 500e6 == pytest.approx(ringmeas.START_CYCLES + 3 * (ringmeas.SETTLE_CYCLES + 3))
 
 
 def test_deck_sets_the_band_bits():

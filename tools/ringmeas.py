@@ -13,7 +13,6 @@ CONTROL_MARGIN = 0.4
 SPAN_MHZ = (600.0, 800.0)
 WIDE_SPAN_MHZ = (570.0, 840.0)
 STEPS_PER_CYCLE = 50
-WINDOW_CYCLES = 8
 SETTLE_CYCLES = 2
 MIN_CYCLES = 6
 RAMP_NS = 0.2
@@ -21,8 +20,13 @@ DIVIDER_LOAD = "3f"
 PHASE_LAG = 0.125
 PHASE_TOLERANCE = 0.05
 
-# the ring settles within 100 ppm about 1 ns after its start-up kick and 2 cycles after a control step
-START_NS = 3.0
+# The period of a steady ring wanders by about 150 ppm from cycle to cycle at 50 steps a cycle. A 6-cycle
+# window reads within 40 ppm of an 8-cycle one, no further than two 8-cycle windows a fraction of a cycle
+# apart, and 4 cycles would double that.
+WINDOW_CYCLES = 6
+
+# the first whole cycle after the start-up kick is off by up to 0.5 %, and the ones after it are settled
+START_CYCLES = 1
 
 # a crossing counts only after the wave has fallen back below this share of the level
 REARM = 0.6
@@ -206,7 +210,7 @@ def nearest(values, target):
 
 # deck
 
-def schedule(count, slow, start_ns=START_NS, window_cycles=WINDOW_CYCLES):
+def schedule(count, slow, window_cycles=WINDOW_CYCLES):
     """Start, window start and stop of each step, in seconds, for the slowest expected frequency."""
     settle = SETTLE_CYCLES / slow
     window = window_cycles / slow
@@ -214,7 +218,7 @@ def schedule(count, slow, start_ns=START_NS, window_cycles=WINDOW_CYCLES):
     time = 0.0
     for index in range(count):
         begin = time
-        open_at = begin + (start_ns * 1e-9 if index == 0 else 0.0) + settle
+        open_at = begin + (START_CYCLES / slow if index == 0 else 0.0) + settle
         time = open_at + window
         steps.append((begin, open_at, time))
     return steps
