@@ -265,10 +265,10 @@ vdda/2 from +-50 mV steps around the sweep's centre point instead of the whole
 curve, and runs the start-up case for 300 ns. `python3 benches/ring.py quick`
 runs only bands 0 and 15 and the start-up case in band 15, for corners outside
 the sign-off set (see "Ring at corner crossings"). `python3 benches/ring.py range`
-sweeps every band and prints only the three coverage figures and
-wide_overlap_pct, for the drawn block's own configuration (signoff/ring8.toml),
-where the lane samplers are not a listed cell and are taken from
-build/lane_sampler.spice.
+sweeps every band at vint = vdda - 0.4 V and 0.4 V only and prints the coverage
+figures and wide_overlap_pct, for the drawn block's own configuration
+(signoff/ring8.toml), where the lane samplers are not a listed cell and are
+taken from build/lane_sampler.spice.
 
 Run time
 --------

@@ -21,8 +21,7 @@ PHASE_LAG = 0.125
 PHASE_TOLERANCE = 0.05
 
 # The period of a steady ring wanders by about 150 ppm from cycle to cycle at 50 steps a cycle. A 6-cycle
-# window reads within 40 ppm of an 8-cycle one, no further than two 8-cycle windows a fraction of a cycle
-# apart, and 4 cycles would double that.
+# window reads within 45 ppm of an 8-cycle one, as close as two 8-cycle readings whose steps differ by 1 %.
 WINDOW_CYCLES = 6
 
 # the first whole cycle after the start-up kick is off by up to 0.5 %, and the ones after it are settled
