@@ -273,50 +273,188 @@ taken from build/lane_sampler.spice.
 Run time
 --------
 
-The CPU time of a transient grows with the number of cycles it simulates, so
-the bench simulates no cycle that a figure does not read. Each sweep point
-settles for 2 cycles and is read over a window of 2 cycles, both at 0.85 times
-the lowest frequency of the band above (600 MHz for band 15), and at least one
-whole cycle must fall in the window. Two cycles after a control step the period
-is within about 0.02 % of its final value (band 11 at ss_125C_1v71), far inside
-the rows' margins. The time step is a fiftieth of a cycle at 1.1 times the
-highest frequency of the band above (2.0 GHz for band 15). The tuning curve and
-the gains reuse the sweep's points of their band at the sweep's time step. The
-ring's top is no longer read here, since the divider bench measures it with its
-real load.
+The benches that need the ring's frequency at fixed controls (this one, the
+model, closed-loop, settling, pump and logic benches) call the band run of
+tools/ringmeas.py. It is one transient of one band, started from an
+initial-condition imbalance, that holds each control point in turn. The
+maximum step is a fiftieth of a cycle at the highest expected frequency, and
+the runs are bound by it (1086 time points in 1064 maximum steps for band 11
+at tt_27C_1v80), so their CPU time follows the simulated time. All lengths are
+counted in cycles at the lowest expected frequency. The first point waits one
+cycle for the start-up kick, and every point then settles for 2 cycles and is
+read over a window of 6 cycles (2 in this bench's own sweep).
 
-.. list-table:: CPU minutes of ngspice (signoff sim ring, schematic, machine shared with other simulations)
+Band runs of 350 ns that held seven control points of the band nearest
+700 MHz for 30 to 60 cycles each were made at every corner with a script that
+is not in the repository. In them the first whole cycle after the kick was off
+by up to 0.45 % (ff_n40C_1v89), and the first cycle after a control step by up
+to 0.7 %, but the next cycles were within the ring's numerical scatter. In
+steady state the period changed by about 150 ppm from one cycle to the next,
+as the steps fall differently on each edge, so the window length sets the
+noise of a reading. tools/ring_windows.py measures one band with 8-cycle and
+6-cycle windows, each with the maximum step as planned and 1 % longer, in a
+three-point sweep and in the five gain points around vdda/2. Against the
+8-cycle reading at the planned step, the largest change of the eight points
+was:
+
+.. list-table:: Largest change of a band run's readings in ppm (commit 98d8885, python3 tools/ring_windows.py FOLDER BAND VDD in the run folder of this bench)
+   :header-rows: 1
+
+   * - Corner (band)
+     - 8 cycles, step 1 % longer
+     - 6 cycles
+     - 6 cycles, step 1 % longer
+   * - tt_27C_1v80 (11)
+     - 38.6
+     - 19.0
+     - 35.7
+   * - ss_125C_1v71 (14)
+     - 52.5
+     - 32.5
+     - 37.5
+   * - ff_n40C_1v89 (3)
+     - 26.6
+     - 43.0
+     - 42.1
+
+A 6-cycle window therefore reads as close to the 8-cycle one as two 8-cycle
+readings whose steps differ by 1 %. K_I and K_P at vdda/2 agreed within 0.3 %
+in all four runs at every corner (K_P 172.4 to 172.7 MHz/V at tt, 188.5 to
+189.0 at ss and 166.4 to 166.8 at ff), and the 1 % change of step alone moved
+K_P by up to 0.23 %. The shorter windows and the start allowance of one cycle
+instead of 3 ns cut a band run by about a fifth. For band 11 at tt the
+schedule of a three-point run falls from 57.1 to 45.1 ns and that of the five
+gain points from 88.9 to 70.4 ns.
+
+In this bench each sweep point is read over 2 cycles, both at 0.85 times the
+lowest frequency of the band above (600 MHz for band 15), and at least one
+whole cycle must fall in the window. The time step is a fiftieth of a cycle at
+1.1 times the highest frequency of the band above (2.0 GHz for band 15). The
+tuning curve and the gains reuse the sweep's points of their band at the
+sweep's time step. Against runs with 8-cycle windows, every frequency in
+ring_table.csv agreed within 0.06 % at ss_125C_1v71 and within 0.03 % at the
+other two corners, and overlap_min_pct read 7.17, 3.35 and 11.47 % against
+7.16, 3.34 and 11.48 %. At tt_27C_1v80 the 17 points of the tuning curve agreed
+within 0.16 MHz and K_I within 1.7 MHz/V, and lock_700_v read 0.9188 V in both.
+
+The bench's own runs change little, because its sweep already reads 2-cycle
+windows and the 2 us run is unchanged. The start allowance of one cycle takes
+1 to 2 ns off each band's first point. The bench's figures at commit 8391890
+and at commit eb096f9 (``signoff sim signoff/gonlane.toml ring --corner CORNER
+-j 1``) were:
+
+.. list-table:: Ring bench before and after the one-cycle start allowance
+   :header-rows: 1
+
+   * - Figure
+     - tt, 8391890
+     - tt, eb096f9
+     - ss, 8391890
+     - ss, eb096f9
+     - ff, 8391890
+     - ff, eb096f9
+   * - cover_low_mhz
+     - 325.9
+     - 325.9
+     - 232.4
+     - 232.4
+     - 559.7
+     - 559.7
+   * - cover_high_mhz
+     - 1180.7
+     - 1180.7
+     - 934.6
+     - 934.6
+     - 1811.4
+     - 1811.4
+   * - overlap_min_pct
+     - 7.17
+     - 7.15
+     - 3.35
+     - 3.35
+     - 11.47
+     - 11.47
+   * - ki_mhz_per_v
+     - 217.6
+     - 218.0
+     - 238.0
+     - 237.6
+     - 209.3
+     - 209.8
+   * - kp_mhz_per_v
+     - 173.1
+     - 171.7
+     - 188.7
+     - 188.3
+     - 166.1
+     - 166.6
+   * - start_ns
+     - 196.6
+     - 198.1
+     - 197.4
+     - 197.4
+     - 197.0
+     - 198.6
+   * - Time points of the band runs
+     - 26863
+     - 26147
+     - 19650
+     - 19355
+     - 21178
+     - 19381
+   * - CPU minutes
+     - 8.56
+     - 11.99
+     - 2.86
+     - 4.36
+     - 4.26
+     - 5.08
+
+lock_700_v read 0.9188 V and drift_ppm 0.7 and 0.87 ppm at tt. Every frequency
+in ring_table.csv stayed within 0.06 %, the scatter of 2-cycle windows. K_P at
+tt moved by 1.4 MHz/V, less than the 3.5 MHz/V that a 0.05 % change of one of
+its two readings 0.1 V apart would give. start_ns moved by about one
+cycle at tt and ff, and a 300 ns run of the tt deck of commit 8391890 also read
+198.1 ns, so one cycle is that figure's numerical resolution. The runs after
+the change took more CPU although they computed 1.5 to 8.5 % fewer time
+points, because the machine was more heavily loaded then. ngspice prints a
+progress line about four times a CPU second, and the 2 us run, whose step
+differed by 9 ppm, printed 1932 lines after the change against 1419 before.
+
+The 2 us run at the typical corner is about 6 of the bench's 8.5 CPU minutes
+there, and no part of it goes unread. start_ns judges every 8-cycle window
+from the start, drift_ppm compares the 150 cycles after 0.5 us with the last
+150, only v(ph0) is saved, and the run is bound by its maximum step of a
+fiftieth of a cycle. A coarser step saved at most 5 % (failure note "Coarser
+time step in the ring's start-up run"). drift_ppm read 0.031 ppm at an
+earlier commit and 0.004 and 0.7 ppm in two runs whose steps differed by
+26 ppm, so about 1 ppm is the figure's numerical floor.
+
+The range mode of the drawn block reads only the ends of each band, so it
+sweeps vint = vdda - 0.4 V and 0.4 V and leaves out vdda/2. On the extracted
+ring of the layout as committed (make layout, then ``signoff sim
+signoff/ring8.toml ring --corner CORNER -j 1``) its figures stayed within
+0.1 MHz:
+
+.. list-table:: Range mode on the extracted ring (CPU minutes of signoff sim, user and system)
    :header-rows: 1
 
    * - Corner
-     - 8-cycle windows, top read here
-     - This bench
+     - Three points a band (commit 8391890)
+     - Band ends (commit 98d8885)
    * - tt_27C_1v80
-     - 9.4 and 12.5 (two runs)
-     - 7.6 (by wall time, sweep 1.5, curve 0.5, start-up and drift 5.6)
+     - 254.8 to 522.6 MHz, -37.79 %, 4.26 min
+     - 254.8 to 522.6 MHz, -37.79 %, 3.85 min
    * - ss_125C_1v71
-     - 4.9
-     - 1.8
+     - 185.2 to 412.5 MHz, -50.89 %, 2.76 min
+     - 185.3 to 412.5 MHz, -50.89 %, 2.00 min
    * - ff_n40C_1v89
-     - 7.5
-     - 3.3
+     - 424.8 to 793.7 MHz, -5.51 %, 6.00 min
+     - 424.8 to 793.8 MHz, -5.51 %, 4.21 min
 
-The shorter windows move no row. Against the runs with 8-cycle windows, every
-frequency in ring_table.csv agreed within 0.06 % at ss_125C_1v71 and within
-0.03 % at the other two corners, and overlap_min_pct read 7.17, 3.35 and
-11.47 % against 7.16, 3.34 and 11.48 %. At tt_27C_1v80 the 17 points of the
-tuning curve agreed within 0.16 MHz and K_I within 1.7 MHz/V, and lock_700_v
-read 0.9188 V in both.
-
-The 2 us run at the typical corner is now about three quarters of the bench,
-and its time step could not be relaxed. The start-up case used to take its step
-from 1.1 times the band's frequency, and now takes 50 steps a cycle of the band
-itself. Band 11 then reads about 0.01 % lower, the same in both windows, and
-start_ns stayed at 196.6 ns. drift_ppm read 0.031 ppm before the change and
-0.004 and 0.7 ppm in two runs after it, whose steps differed by 26 ppm, so
-about 1 ppm is the figure's numerical floor. Trial runs of the same deck at
-tt_27C_1v80 tried larger steps. With a maximum step of a tenth of a cycle and
-trtol = 20, a 300 ns run needed 40 % of the Newton iterations, but in a 2 us
-run the frequency of the 150-cycle windows wandered by 0.03 % and the drift
-read 318 ppm. With a maximum step of a 25th of a cycle and the default
-tolerances, a 300 ns run needed more iterations than at 50 steps a cycle.
+The three corners took 10.1 CPU minutes against 13.0. The cut is smaller than
+the third of the simulated time that the middle point held, because band 15
+is run first with windows sized for the schematic's 600 MHz. The extracted
+ring's band 15 runs near 520 MHz at tt and 410 MHz at ss, so its window can
+miss a whole cycle, and then the band is run again with windows twice as long.
+That happened at tt and ss with the band ends and at ss with three points.
