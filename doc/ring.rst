@@ -420,6 +420,8 @@ the change took more CPU although they computed 1.5 to 8.5 % fewer time
 points, because the machine was more heavily loaded then. ngspice prints a
 progress line about four times a CPU second, and the 2 us run, whose step
 differed by 9 ppm, printed 1932 lines after the change against 1419 before.
+A second run of commit 8391890 at tt under the later load gave the same
+figures in 12.68 CPU minutes, so the bench's CPU did not change measurably.
 
 The 2 us run at the typical corner is about 6 of the bench's 8.5 CPU minutes
 there, and no part of it goes unread. start_ns judges every 8-cycle window
