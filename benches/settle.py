@@ -526,6 +526,7 @@ def main():
             "VINT": f"{ring['lock']:.6g}", "MAX_STEP": f"{MAX_STEP * 1e12:.0f}p",
             "LETS": "\n".join(f"let {name} = v({name})" for name in bridged),
             "SAVED": " ".join(bridged),
+            "SAVE_BRIDGED": " ".join(f"v({name})" for name in bridged),
         }
         with open(TEMPLATE) as handle:
             template = handle.read()

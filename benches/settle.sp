@@ -49,6 +49,8 @@ rdiv div_source div 200
 * C_I starts at the target's vint, which a preset start keeps through the hold, and the proportional
 * path at the filter reference
 .ic v(vint)=@VINT@ v(vpf)={vdd/2} v(vprop)={vdd/2}
+* only what the table writes, since ngspice would keep every node at every step
+.save v(ref_clk) v(div) v(fvco) v(vint) v(vprop) v(vdda) v(vddd) i(vdda) i(vddd) @SAVE_BRIDGED@
 .options method=trap klu
 .tran 10p @T_END@ 0 @MAX_STEP@
 
