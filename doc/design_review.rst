@@ -445,10 +445,12 @@ waveforms, and rows E1 to E5 from reading the plan as changed for them.
      - model_agreement over ten cycles could not catch a loop gain off by 2.
      - serious
      - The comparison covers the frequency deviation in every reference cycle as well as the corrected error, each
-       as a share of the run's own peak. The model as built misses it at tt and ss (the failure note "Model
+       as a share of the run's own peak. The model carries the filter's measured transimpedance and places the
+       pumps' charge as the detector's pulses in time (commit 029fde0), and meets the row at every corner:
+       12.20, 13.91 and 14.78 % at tt, ss and ff (loop bench of 38e131e and 283f2c5, failure note "Model
        frequency off the transistor loop's within a cycle").
-     - Row model_agreement; tests/test_model_agreement.py on one recorded run a corner: K_P and K_I halved read 49.8,
-       42.3 and 52.0 %, doubled 78.3, 108.6 and 63.7 % at tt, ss and ff.
+     - Row model_agreement; tests/test_model_agreement.py on the records of 38e131e and 283f2c5: K_P and K_I
+       halved read 44.94, 43.56 and 40.16 %, doubled 105.96, 105.16 and 112.58 % at tt, ss and ff.
    * - D10
      - The loop bench's band walk stopped on a knee at ff (band 5) where the logic's search takes band 4.
      - serious
@@ -493,8 +495,8 @@ waveforms, and rows E1 to E5 from reading the plan as changed for them.
      - serious
      - The model runs the y sequence of the co-simulated logic, aligned to the reference edges, from the run's own
        divider phase.
-     - Row model_agreement; tests/test_model_agreement.py, where the sequence one cycle late reads 79.9, 105.0 and
-       79.2 % at tt, ss and ff.
+     - Row model_agreement; tests/test_model_agreement.py, where the sequence one cycle late reads 71.03, 74.43 and
+       86.07 % at tt, ss and ff on the records of 38e131e and 283f2c5.
    * - E3
      - A replica-held stage's K_P responds with the replica's own time constant, which the static gain misses.
      - serious
