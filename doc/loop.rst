@@ -240,7 +240,11 @@ Model comparison
 
 The model is the loop of model.measure.build_loop with this corner's block figures, band and code, run by
 model.loop.driven_response from the run's own divider phase with the y sequence that the co-simulated logic
-produced in the run, read from its d bits and aligned to the reference edges. It is released from rest at the
+produced in the run, read from its d bits and aligned to the reference edges. Its filter is this corner's measured
+transimpedance, fitted to the filter run's AC data from 30 kHz to 30 MHz, and the pumps' charge arrives as the
+detector's own pulses in time, because within one reference cycle vprop responds above the range in which the
+bench's two fitted poles hold (commit 029fde0, the Loop model document, section Comparison with the transistor
+loop). It is released from rest at the
 step with the held frequency error as its frequency_error. The figure is the larger of two differences, each in %
 of the run's own peak: the corrected error at every reference edge, and the oscillator's mean frequency deviation
 in every reference cycle. The compared cycles, the y sequence and the model loop are written to model_cycles.txt
@@ -744,54 +748,67 @@ the commit. At tt this run carries the figures that lock_typical and lock_typica
 settling run in CI (review rows D7 and E1).
 
 The sweep of commit 716db4d (``taskset -c 5,6,7 make sweep SWEEP_JOBS=3`` on a clean clone, the three corners at
-once) settled at tt and ss within the first try of 400 reference cycles after the step. Its ff run had not
-finished when this table was written, and doc/sweep.rst is written only when all three have.
+once) settled at tt and ss within the first try of 400 reference cycles after the step. Its ff run did not finish
+in that session, so ff was run again alone on a clean clone of commit 8391890 (the same circuits, logic and model,
+with the KLU solver in the decks' options), with ``taskset -c 7 python3 tools/sweep.py signoff/gonlane.toml loop
+ff_n40C_1v89 --arguments=--whole --doc doc/sweep.rst``, which wrote doc/sweep.rst. All three runs compare the
+model of before commit 029fde0, with two fitted filter poles and the pumps' charge at the reference edge.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - tt_27C_1v80
-     - ss_125C_1v71
+     - tt_27C_1v80 (716db4d)
+     - ss_125C_1v71 (716db4d)
+     - ff_n40C_1v89 (8391890)
      - limit of the matching row
    * - phase_error_ps (corrected, last 0.5 us)
      - 82.1
      - 80.4
+     - 104.7
      - 200
    * - phase_error_raw_ps
      - 279.6
      - 281.8
+     - 303.6
      -
    * - freq_error_ppm
      - 3.53
      - 21.69
+     - 15.02
      - 100
    * - lock_detect, settled
+     - 1, 1
      - 1, 1
      - 1, 1
      - 1
    * - lock_rise_us (after the step)
      - 3.186
      - 3.186
+     - 3.186
      -
    * - wrong_counts, wrong_signs
+     - 0, 0
      - 0, 0
      - 0, 0
      - 0
    * - model against the run over 400 cycles, corrected error and frequency deviation (%)
      - 7.33, 17.30
      - 12.52, 26.13
+     - 16.24, 14.58
      - 20
    * - power_mw (ten cycles), locked_power_mw (last 0.5 us)
      - 4.28, 4.29
      - 3.16, 3.17
+     - 5.57, 5.56
      - 65
    * - CPU minutes
      - 68.7
      - 63.2
+     - 156.4
      -
 
-The whole runs lock and hold the logic's flag at both corners, with the corrected error about 80 ps, so the
+The whole runs lock and hold the logic's flag at every corner, with the corrected error 80 to 105 ps, so the
 settling run's figures at tt in CI (66.5 ps, 14.9 ppm) and the whole transistor run agree within 16 ps. Over the
 whole run at ss the model misses by 26.1 % on the frequency deviation and by 12.5 % on the corrected error, against
 36.2 % on the corrected error alone in the 6 us run of commit ee12a64 below (review row N10).
