@@ -1,104 +1,227 @@
 CPU time of the benches
 =======================
 
-CI runs every bench at every corner through ``signoff run``, and every [[fault]] reruns its row. The table gives
-the CPU minutes of one run of each bench as measured by the block runs named in each block's document
-(``signoff sim signoff/gonlane.toml BENCH --corner CORNER -j 1``, timed by ``/usr/bin/time`` or by the bench's own
-count, on a machine shared with four to six other simulations, so the figures are high by up to about 15 %). The
-whole CI run's own time is given at the end.
+CI runs every bench at every corner through ``signoff run``, and every [[fault]] reruns its row. On two cores
+``signoff run`` keeps two bench runs going at once, each on one thread, so the minutes from the first to the last
+file that a run writes in its folder are close to its CPU minutes. tools/cpu_table.py prints those minutes for
+every run folder at the end of .ci/run, and .ci/run times its build, its tests and each ``signoff run`` with
+their children.
+
+Minutes in CI
+-------------
+
+The table is what tools/cpu_table.py printed at the end of the whole CI run of commit 0f637aa
+(``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME, with the whole transistor run at ff
+going on on another core for its first 37 minutes), copied from that run's log. Samples are summed into their corner.
 
 .. list-table::
    :header-rows: 1
 
-   * - bench
+   * - configuration
+     - bench
      - tt_27C_1v80
      - ss_125C_1v71
      - ff_n40C_1v89
-     - runs in CI
-     - CPU minutes in CI
-   * - ring
-     - 7.7
-     - 1.8
-     - 3.3
-     - one a corner (the 2 us drift run at tt alone)
-     - 12.8
-   * - pump
-     - 2.9
-     - 2.9
-     - 3.1
-     - one a corner and 10 mismatch samples at tt, each read at the balance point (section Pump mismatch
-       samples, about 0.8 each)
-     - about 17
-   * - pump_match
-     - 0.2 with its 10 samples
-     -
-     -
-     - tt and its samples
+     - total
+   * - gonlane
+     - bias
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+   * - gonlane
+     - logic
+     - 6.1
+     - 
+     - 
+     - 6.1
+   * - gonlane
+     - loop
+     - 8.5
+     - 8.9
+     - 17.7
+     - 35.2
+   * - gonlane
+     - lpf
      - 0.2
-   * - mmd
-     - 3.6
-     - 3.5
-     - 4.3
-     - one a corner
-     - 11.3
-   * - bias, lpf, lpf_vref
-     - 0.4
-     - 0.4
-     - 0.8
-     - one a corner each
-     - 1.6
-   * - model
-     - 8.0
-     - 4.5
-     - 10.4
-     - one a corner
-     - 23.0
-   * - logic
-     - 5.4
-     -
-     -
-     - tt alone
-     - 5.4
-   * - reset
-     - under 0.5
-     -
-     -
-     - tt alone
+     - 0.2
+     - 0.1
      - 0.5
-   * - settle
+   * - gonlane
+     - lpf_vref
+     - 0.3
+     - 0.2
+     - 0.5
+     - 1.1
+   * - gonlane
+     - mmd
+     - 5.3
+     - 4.7
+     - 5.6
+     - 15.6
+   * - gonlane
+     - model
+     - 8.1
+     - 3.6
+     - 7.5
+     - 19.2
+   * - gonlane
+     - phases
+     - 6.1 (20 samples)
+     - 
+     - 
+     - 6.1
+   * - gonlane
+     - pump
+     - 13.5 (10 samples)
+     - 4.1
+     - 4.5
+     - 22.1
+   * - gonlane
+     - pump_match
+     - 0.4 (10 samples)
+     - 
+     - 
+     - 0.4
+   * - gonlane
+     - reset
+     - 0.0
+     - 
+     - 
+     - 0.0
+   * - gonlane
+     - ring
+     - 10.6
+     - 2.8
+     - 4.9
+     - 18.3
+   * - gonlane
+     - settle
+     - 7.1
      - 5.7
-     - 5.8
-     - 6.9
-     - one a corner
-     - 18.4
-   * - loop
-     - 16.9
-     - 5.4
      - 8.3
-     - one a corner (the whole run at tt)
-     - 30.6
-   * - phases
-     - 0.3 to 0.6 a sample
+     - 21.1
+   * - gonlane
+     - fault circuit_bias_startup
      -
      -
-     - 20 mismatch samples at tt, each with its own band and vint search (12.4 minutes of ngspice analysis in
-       CI, about 5.5 alone)
-     - 12.4
-   * - ring8.toml (drawn ring)
-     - range mode and drc, lvs, pex
+     -
+     - 0.1
+   * - gonlane
+     - fault circuit_model_cpi_source_length
      -
      -
-     - the range sweep on the extracted ring at every corner, DRC, LVS and extraction, and the layout fault
-     - about 8
-   * - faults
-     - logic_monitor_window 5.4
-     - circuit_bias_startup 0.1 a corner
-     - circuit_model_cpi_source_length 0.2
-     - the logic bench once, bias and pump_match at every corner
-     - 5.9
+     -
+     - 8.9
+   * - gonlane
+     - fault logic_monitor_window
+     -
+     -
+     -
+     - 0.0
+   * - ring8
+     - ring
+     - 3.4
+     - 3.2
+     - 4.9
+     - 11.5
+   * - ring8
+     - fault layout_ring8_switch_drain
+     -
+     -
+     -
+     - 0.1
+   * - all
+     - benches and faults
+     -
+     -
+     -
+     - 166.1
 
-The pump row was cut as described below, and the other rows are as measured before. The pump's ten samples take
-about 8 CPU minutes in place of 16 by this table's rate, so the benches together come to about 126 CPU minutes.
+The tests took 344.5 s of wall time (325.3 s user and 18.8 s system) and the build 31.3 s.
+
+
+Cuts
+----
+
+Each cut keeps every case, corner, sample and band, and the figures of its bench within their numerical noise.
+The runs that measured each one, before and after, are in the document named beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cut
+     - commit
+     - measured
+     - document, section
+   * - the KLU solver in every deck's options
+     - 8391890
+     - ring at ss 4.72 to 3.0 CPU minutes, mmd at tt 5.3 to 4.4, with the same figures; the three noise decks of
+       the model bench keep the default solver (cdbd6a5), because ngspice refuses .noise under KLU
+     - failure note "Model noise runs under KLU"
+   * - band runs read six-cycle windows after a one-cycle start allowance; the drawn ring's range mode runs the
+       ends of each band alone
+     - 98d8885
+     - every band run about a fifth shorter; range mode 13.0 to 10.1 CPU minutes over three corners
+     - Ring oscillator, Run time
+   * - the model bench walks the bands on held-frequency runs, measures the ends of the control range in one
+       band, and leaves out curve points that no lock point reads
+     - c6f04aa, a17791e
+     - ff 13.0 to 11.8, tt 10.2 to 8.1, ss 6.9 to 5.5 CPU minutes
+     - Loop model, Run time
+   * - the pump's ring gain run without its unread centre point, the replay without its DC hold
+     - 75750c4
+     - about one CPU minute over the bench, from Newton iteration counts
+     - Phase detector and charge pumps, Run time
+   * - the divider's decks save only the vectors they write, and the ring top run stops at 16 ns
+     - e85bf16
+     - early run 16 % and late run about a quarter fewer CPU seconds, with identical tables
+     - Multi-modulus divider, Run time
+   * - the settling run saves only the vectors its table writes
+     - 3934b79
+     - main run at tt 3.8 to 3.1 minutes, bench 8.3 to 7.4 CPU minutes, with the same figures
+     - this section (``signoff sim signoff/gonlane.toml settle --corner tt_27C_1v80 -j 1``, before on 291b905)
+   * - the loop bench's held run in place of its first alignment run where C_I is moved
+     - 30f4821
+     - 23 to 26 % fewer Newton iterations than the run it replaces, about 40 s at ff
+     - Closed-loop bench, Run time
+   * - the logic bench's ring windows of five cycles; the logic RTL tests simulate each testbench once
+     - eed9ad4, 5bddaa2
+     - logic bench 7.72 to 6.10 CPU minutes; tests/test_logic_rtl.py 305 to 206 CPU seconds
+     - Logic testbench on the models, Run time
+
+The phases bench was examined and kept as it was (Phase spacing bench, Run time). Cuts that were tried and did
+not keep their figures, such as a narrowed curve in the loop bench, are failure notes.
+
+Time-outs
+---------
+
+signoff's time-out (``minutes``) is wall time, so every bench's is at least three times its CPU minutes at its
+slowest corner, measured on the shared machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - minutes
+   * - loop
+     - 55
+   * - ring
+     - 40
+   * - model
+     - 40
+   * - settle
+     - 35
+   * - pump, logic
+     - 30
+   * - mmd
+     - 20
+   * - phases
+     - 10
+   * - pump_match, bias, lpf, lpf_vref, reset
+     - 5
+   * - ring (signoff/ring8.toml)
+     - 20
 
 Pump mismatch samples
 ---------------------
@@ -106,7 +229,9 @@ Pump mismatch samples
 A mismatch sample reads its reference spur at cp_i's balance point, where the integer loop settles, in place of
 the 2.5 us integer loop that the nominal run keeps. In one 500 ns run the divider follows a servo on cp_i's own
 charge, and the ripple of vprop and vint is read over the last 20 of 50 cycles (Pump sample spur read before the
-loop settled, in the failure notes). The row ref_spur_mismatch still reads pump.ref_spur_dbc over the ten samples.
+loop settled, in the failure notes). The servo run puts breakpoints ahead of each reference edge, so that a
+divider edge that leads the reference falls on the same time grid in every cycle (failure note "Pump balance
+point lost on the time grid"). The row ref_spur_mismatch still reads pump.ref_spur_dbc over the ten samples.
 
 The bench's ``--compare`` option runs the integer loop for a given time beside the balance point. Both readings
 were taken at tt_27C_1v80 on commit ef67593 for the nominal run and samples 1 and 2, with the loop run for 6 us,
@@ -158,78 +283,6 @@ On a fresh clone of commit 0c5965c with an empty HOME, ``taskset -c 0 make`` too
 9.5 CPU minutes on one core of the loaded machine (settling bench 9.2 CPU minutes, lock_typical 68.3 ps), with 306
 lines of output, 178 of them progress lines.
 
-Measured cuts
--------------
-
-The pump bench was run at tt_27C_1v80 with its ten samples on commit 3e31966 and on commit ef67593, one after
-the other on one core of the shared machine, with seven other workers' simulations on the other cores:
-
-.. code-block:: sh
-
-   /usr/bin/time -v signoff sim signoff/gonlane.toml pump --corner tt_27C_1v80 -j 1 \
-       --out build/signoff/pump-tt-COMMIT-samples
-
-.. list-table::
-   :header-rows: 1
-
-   * - Commit
-     - CPU minutes
-     - Wall time
-     - ref_spur_dbc, nominal
-     - ref_spur_dbc over the samples
-   * - 3e31966 (loop at 2.5 us in every sample)
-     - 34.7
-     - 47 min 15 s
-     - -99.9
-     - -107.4 to -83.3 (sample 5)
-   * - ef67593 (balance point in every sample)
-     - 22.1
-     - 34 min 5 s
-     - -99.9
-     - -106.4 to -82.5 (sample 2)
-
-On that machine the bench takes about 1.8 times the CPU of the table above (a sample of 3e31966 took about
-2.8 minutes against 1.6). A sample now takes about 1.3 minutes there, of which the ring gain run is about half and the
-servo run about 0.5. The nominal run is unchanged apart from the order of its deck's lines, and its spur moved
-by 0.01 dB. The sample figures differ where the 2.5 us loop read before settling (section Pump mismatch samples).
-
-No simulated time that no figure reads was found in the ring and mmd benches. The ring's 2 us start-up run at tt
-is read over its whole length (start_ns judges every window and drift_ppm the two ends), and its band sweeps read
-windows of two cycles after two cycles of settling. The mmd bench counts every output cycle of its three sequence
-runs for wrong ratios and glitches, and the warm-up and the closing cycles are what the count needs at each end.
-In the pump's nominal run the ramp deck holds 3 us between the end of its supply ramp and its read, and the replay
-starts its detector 50 ns after the preset's release. Both could be shorter, but neither cut was measured. A
-two-point sweep (the ends of each band) in the ring's range mode would cut that mode by about a third, since the
-range reads only the ends, and it too was not measured at every corner in time, so the range mode keeps its three
-points.
-
-Time-outs
----------
-
-signoff's time-out (``minutes``) is wall time, so every bench's is at least three times its CPU minutes at its
-slowest corner in the table above. The pump's takes the loaded machine's figure (about 9 minutes for its
-nominal run at tt), and the ring's allows the same load on its 7.7 minutes at tt. The loop keeps its 110.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - minutes
-   * - ring, pump, settle
-     - 30
-   * - mmd, logic
-     - 20
-   * - phases
-     - 10
-   * - model
-     - 40
-   * - loop
-     - 110
-   * - pump_match, bias, lpf, lpf_vref, reset
-     - 5
-   * - ring (signoff/ring8.toml)
-     - 20
-
 Whole CI runs
 -------------
 
@@ -253,3 +306,13 @@ minutes (198.1 user, 2.9 system). The tests (598 passed, 2 expected failures) to
 signoff/gonlane.toml took 87.1 minutes and its three faults 8.7 minutes, and both configurations ended SIGNOFF
 OPEN. This is under CI's 120 minutes but over the 90 minutes and 150 CPU minutes that leave room for the logic
 flow, which is listed in signoff/pending (ci_cpu_budget).
+
+The whole CI run of commit 0f637aa (``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME, two
+cores, with the whole transistor run at ff going on on another core for its first 37 minutes) took 97.2 minutes of wall time and 172.8 CPU
+minutes (169.9 user, 2.9 system) and exited 0. The tests (639 passed, 2 expected failures) took 5.7 minutes. The
+``signoff run`` of signoff/gonlane.toml took 82.5 minutes (73.5 for the rows and 8.9 for the three faults) and
+154.6 CPU minutes, and that of signoff/ring8.toml 8.4 minutes. Both configurations ended SIGNOFF OPEN with every
+failure on the pending list. This is the third recorded run over the 90 minutes and 150 CPU minutes that leave
+room for the logic flow (237.6, 201 and 172.8 CPU minutes), so ci_cpu_budget stays on the pending list with this
+figure. The loop bench (35.2 minutes over three corners, 17.7 at ff), the pump bench with its samples (22.1), the
+settling bench (21.1), the model bench (19.2) and the ring bench (18.3) carry most of it.

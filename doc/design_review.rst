@@ -462,9 +462,12 @@ waveforms, and rows E1 to E5 from reading the plan as changed for them.
      - CI took 237.6 CPU minutes and 128.7 minutes on two cores.
      - serious
      - The loop bench runs ten cycles at every corner, the monitor fault runs the monitor's RTL testbench, the
-       phases bench starts from the logic's search and cuts unread time, and every bench has a time-out of three
-       times its CPU.
-     - The CPU table (doc/cpu.rst) and the whole CI run on two cores recorded there.
+       phases bench starts from the logic's search, every deck runs on the KLU solver, band runs read six-cycle
+       windows, the model bench walks on held-frequency runs, decks save only what they write, and every bench has
+       a time-out of three times its CPU. The run of 0f637aa still takes 97.2 minutes and 172.8 CPU minutes on two
+       cores, over the 90 minutes, and stays on the pending list (ci_cpu_budget) with its three recorded runs.
+     - The CPU table (doc/cpu.rst), printed by tools/cpu_table.py at the end of every CI run, and the whole CI
+       runs on two cores recorded there.
    * - D12
      - The circuit fault that must move a model row was judged only by cp_i_match.
      - moderate
