@@ -384,18 +384,19 @@ alignment and main runs the rest.
 At tt_27C_1v80 and ss_125C_1v71 the held run took 12,563 and 11,381 iterations against 16,417 and 14,795 for the
 alignment run (runs loop-tt-held-run and loop-ss-held-run, ``signoff sim signoff/gonlane.toml loop --corner CORNER
 -j 1`` with the bench of commit 30f4821, 10.1 and 9.7 CPU minutes). C_I was moved for held errors of +271 and -146
-ppm, and the figures are those of section Results: start_error_ps 300.80 and 300.76, charge_i_fc 5.66 and 5.31,
-charge_p_fc 66.74 and 62.75, frequency_change_ppm 686.6 and 856.3, power_mw 4.284 and 3.163, and model_error_pct
-19.91 and 28.76, where section Results gives 19.90 at tt.
+ppm, and the figures are those of section Results of commit 716db4d: start_error_ps 300.80 and 300.76,
+charge_i_fc 5.66 and 5.31, charge_p_fc 66.74 and 62.75, frequency_change_ppm 686.6 and 856.3, power_mw 4.284 and
+3.163, and model_error_pct 19.91 and 28.76, where that section gives 19.90 at tt (the model before commit
+029fde0).
 
 The bench's time-out is 55 minutes, three times the 17.1 CPU minutes of the slower ff run.
 
 Results
 -------
 
-The runs are ``signoff sim signoff/gonlane.toml loop --corner CORNER -j 1`` on commit 716db4d, with the registered
-sequencer, the fractional probe, cp_i's follower tail at L = 1 and the model driven by the run's own sequence, each
-corner on its own core of a machine shared with other jobs.
+The figures are from the whole CI run of commit 0f637aa (``taskset -c 0,1 bash .ci/run`` on a clean clone with an
+empty HOME), whose loop bench ran ``python3 benches/loop.py`` at each corner through ``signoff run``, with the
+model carrying the filter's transimpedance and the detector's pulses.
 
 .. list-table::
    :header-rows: 1
@@ -410,16 +411,16 @@ corner on its own core of a machine shared with other jobs.
      - 4, 4
    * - start_error_ps, open_loop_error_ps
      - 300.8, 301.1
-     - 300.8, 300.8
-     - 300.1, 300.4
+     - 300.7, 300.7
+     - 301.8, 299.6
    * - charge_i_fc, charge_p_fc
      - +5.66, +66.7
-     - +5.31, +62.8
-     - +4.99, +84.2
+     - +5.32, +62.9
+     - +4.97, +84.2
    * - frequency_change_ppm
      - +687
-     - +856
-     - +971
+     - +857
+     - +945
    * - wrong_counts (lock_count)
      - 0
      - 0
@@ -429,22 +430,31 @@ corner on its own core of a machine shared with other jobs.
      - 0
      - 0
    * - model against the run, corrected error and frequency deviation (%)
-     - 2.55, 19.90
-     - 2.54, 28.76
-     - 4.24, 18.87
+     - 1.92, 12.20
+     - 2.76, 13.74
+     - 5.03, 14.47
    * - power_mw (power at tt)
      - 4.28
      - 3.16
      - 5.57
    * - CPU minutes
-     - 10.6
-     - 9.7
-     - 19.0
+     - 8.5
+     - 8.8
+     - 17.7
 
-lock_sign is met at every corner now that cp_i's charge at ss follows the error (failure note "cp_i sink bias
-pulled high by the follower tail"). model_agreement is met at tt and ff, narrowly, and missed at ss, where the
-model's frequency in each cycle falls short of the run's (failure note "Model frequency off the transistor loop's
-within a cycle"). The corrected error alone agrees within 4.3 % at every corner.
+Every row of the bench is met at every corner. lock_sign holds with cp_i's charge at ss following the error
+(failure note "cp_i sink bias pulled high by the follower tail"), and model_agreement holds with at least 5.5
+points of margin now that the model's filter and pumps act within the reference cycle as the transistors do
+(failure note "Model frequency off the transistor loop's within a cycle").
+
+Results of commit 716db4d
+-------------------------
+
+The runs were ``signoff sim signoff/gonlane.toml loop --corner CORNER -j 1`` on commit 716db4d, with the model's
+two fitted filter poles and the pumps' charge at the reference edge. The figures that differ from the table above
+are the model comparison, 2.55 and 19.90 % at tt, 2.54 and 28.76 % at ss (missed) and 4.24 and 18.87 % at ff, the
+ff start errors (300.1, 300.4 ps), charge (+4.99, +84.2 fC) and frequency change (+971 ppm), and the CPU minutes
+(10.6, 9.7 and 19.0 on a shared machine).
 
 Results of commit 052fa9e
 -------------------------
