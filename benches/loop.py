@@ -20,6 +20,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from model import measure as model_measure  # noqa: E402
+from model.blocks import filter_response  # noqa: E402
 from model.loop import driven_response, fit_transimpedance  # noqa: E402
 from tools import edges, hkmash, loopmeas, ringmeas, spice  # noqa: E402
 
@@ -458,9 +459,8 @@ def model_error(found, band, code, times, errors, frequency_error):
     # The two fitted poles hold only below 2 MHz, and within a cycle vprop follows the filter's
     # response up to the reference rate, so the model takes the whole transimpedance of this
     # corner's filter run.
-    table = spice.read_table(os.path.join(folder, "model_lpf_ac.dat"))
-    column = lambda name: np.asarray(table[f"{name}_re"]) + 1j * np.asarray(table[f"{name}_im"])
-    numerator, denominator = fit_transimpedance(np.asarray(table["frequency"]), column("h") / column("yp"))
+    freq, response = filter_response(folder)
+    numerator, denominator = fit_transimpedance(freq, response["h"] / response["yp"])
     loop = dataclasses.replace(model_measure.build_loop(found, band, TARGET, code),
                                prop_numerator=numerator, prop_denominator=denominator)
     comments = [f"written by benches/loop.py at {corner.name} (band {band}, I_P code {code}) from commit {revision()}"]

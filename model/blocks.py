@@ -251,14 +251,19 @@ def loop_filter(corner):
         if current < 5e-6:
             raise SimulationError(f"lpf bias current {current:g} A: the bias did not start")
 
-    table = read_table(corner.folder / "model_lpf_ac.dat")
-    freq = np.array(table["frequency"])
-    column = lambda name: np.array(table[name + "_re"]) + 1j * np.array(table[name + "_im"])
-    values = fit_filter(freq, column("yi"), column("yp"), column("h"), op["r3_drop"] / 1e-6)
+    freq, response = filter_response(corner.folder)
+    values = fit_filter(freq, response["yi"], response["yp"], response["h"], op["r3_drop"] / 1e-6)
     values["vref"] = op["vref"]
     if abs(values["vref"] - half) > 0.1 * corner.vdd:
         raise SimulationError(f"R_P's reference rests at {values['vref']:.3f} V, not near vdd/2")
     return values
+
+
+def filter_response(folder):
+    """Frequencies and the complex yi, yp and h columns of the filter run's AC table in folder."""
+    table = read_table(folder / "model_lpf_ac.dat")
+    response = {name: np.array(table[name + "_re"]) + 1j * np.array(table[name + "_im"]) for name in ("yi", "yp", "h")}
+    return np.array(table["frequency"]), response
 
 
 # detector error of the offset run's outer points, well inside the reset overlap's linear range
