@@ -136,9 +136,11 @@ def measure_curve(corner, band, coarse_freq, vprop_0, swings, vmid, span, includ
     then the R_P reference).
 
     The curve's points lie on a grid of CURVE_STEP, and K_P is a central difference
-    of +-KP_DELTA on vprop at grid points no more than KP_STEP apart, where the mean
-    of the pair stands for the curve's point. The drive points go first because the
-    first point of a run reads the ring before it has settled.
+    of +-KP_DELTA on vprop at grid points no more than KP_STEP apart. The curve's point
+    there is measured at vprop_0 as well, because the pair's mean sits above it by half
+    the curvature in vprop times KP_DELTA squared, which is more than the flat bottom of
+    a band rises in one grid step. The drive points go first because the first point of
+    a run reads the ring before it has settled.
 
     near maps targets to lock points predicted from another band, where nothing but the lock
     points reads the curve. Grid points away from them are then left out, apart from the K_P
@@ -160,6 +162,7 @@ def measure_curve(corner, band, coarse_freq, vprop_0, swings, vmid, span, includ
     if near:
         read = read_points(dense, near.values(), NEAR_ROOM)
         single = [v for v in single if v in read]
+    single = sorted(single + paired)
 
     # the reference point needs no run of its own: the coarse run held vmid at vprop_0
     drives = list(swings[:2])
@@ -182,7 +185,6 @@ def measure_curve(corner, band, coarse_freq, vprop_0, swings, vmid, span, includ
     lone = dict(zip(single, measured[len(drives):len(drives) + len(single)]))
     pairs = measured[len(drives) + len(single):]
     kp = [(pairs[2 * k] - pairs[2 * k + 1]) / (2 * KP_DELTA) for k in range(len(paired))]
-    lone.update({v: (pairs[2 * k] + pairs[2 * k + 1]) / 2 for k, v in enumerate(paired)})
     kept = [v for v in dense if v in lone]
     curve_v, curve_f = rising(kept, [lone[v] for v in kept])
     curve = TuningCurve(band, tuple(curve_v), tuple(curve_f), vprop_0, tuple(paired), tuple(kp))

@@ -432,10 +432,10 @@ def test_kp_points_lie_on_the_curve_grid():
     assert ring.kp_points([0.8, 1.2]) == pytest.approx([0.8, 1.2])
 
 
-def test_curve_point_at_a_kp_point_is_the_pair_mean(monkeypatch):
+def test_curve_point_at_a_kp_point_is_measured_at_vprop_0(monkeypatch):
     names = []
 
-    # curved in vprop, so that the pair mean reads K_PP delta^2 / 2 above the point
+    # curved in vprop, so that the pair mean would read K_PP delta^2 / 2 above the point
     def frequencies(corner, band, points, name, slow=300e6, fast=2.5e9):
         names.append(len(points))
         return [650e6 + 100e6 * (v - 0.9) + 150e6 * (p - 0.9) + 400e6 * (p - 0.9) ** 2 for v, p in points]
@@ -445,13 +445,23 @@ def test_curve_point_at_a_kp_point_is_the_pair_mean(monkeypatch):
     paired = set(curve.kp_vint)
     assert len(paired) >= 2 and paired <= set(curve.vint)
     for v, f in zip(curve.vint, curve.freq):
-        lift = 400e6 * 0.05 ** 2 if v in paired else 0.0
-        assert f == pytest.approx(650e6 + 100e6 * (v - 0.9) + lift, abs=1)
+        assert f == pytest.approx(650e6 + 100e6 * (v - 0.9), abs=1)
     assert curve.kp_at(0.9) == pytest.approx(150e6, rel=1e-9)
 
-    # two drive points, one point for each grid point and one more for each K_P point
-    assert names == [2 + len(curve.vint) + len(paired)]
+    # two drive points, one point for each grid point and two more for each K_P point
+    assert names == [2 + len(curve.vint) + 2 * len(paired)]
     assert swing[2] == pytest.approx(650e6 + 150e6 * 0.001)
+
+
+def test_flat_bottom_with_curvature_in_vprop_keeps_rising(monkeypatch):
+    # a bottom that rises 0.1 MHz in the first step, with a pair mean that would read 0.3 MHz high
+    def frequencies(corner, band, points, name, slow=300e6, fast=2.5e9):
+        return [800e6 + 2e6 * max(v - 0.4, 0) + 120e6 * (p - 0.9) + 240e6 * (p - 0.9) ** 2 for v, p in points]
+    monkeypatch.setattr(ring, "band_frequencies", frequencies)
+    curve, _ = ring.measure_curve(StandInCorner(), 8, [800e6, 801e6, 803e6], 0.9, (1.17, 0.63, 0.9),
+                                  0.9, (800e6, 801e6))
+    assert curve.vint[0] == pytest.approx(0.4)
+    assert list(curve.freq) == sorted(curve.freq)
 
 
 def test_ring_run_repeated_when_a_point_is_faster_than_its_bound(monkeypatch):
@@ -552,7 +562,7 @@ def test_curve_leaves_out_points_that_no_lock_point_reads(knee_curve):
     lock = full.lock(665e6, 0.901)
     runs.clear()
     sparse, swing = ring.measure_curve(*args, near={665e6: lock + 0.01})
-    assert runs[0] < 2 + len(full.vint) + len(full.kp_vint) and len(sparse.vint) < len(full.vint)
+    assert runs[0] < 2 + len(full.vint) + 2 * len(full.kp_vint) and len(sparse.vint) < len(full.vint)
     assert sparse.lock(665e6, 0.901) == pytest.approx(lock, abs=1e-12)
     assert sparse.ki(lock) == pytest.approx(full.ki(lock), rel=1e-12)
     assert sparse.kp == full.kp and swing == full_swing
