@@ -191,7 +191,8 @@ while searching
 end
 
 * measuring run, stopped an eighth of a period after its last measured ph0 edge
-let stop = third_edge + {after_third} / aim + 1 / (8 * aim)
+* the stop is rounded up to a whole step, because a stop just past a step ended a run with "timestep too small"
+let stop = {fine} * ceil((third_edge + {after_third} / aim + 1 / (8 * aim)) / {fine})
 while fine_runs lt {fine_runs}
   alter vint dc=$&vint_now
   tran {fine} $&stop 0 {fine}
