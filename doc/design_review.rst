@@ -9,7 +9,8 @@ part is not built yet. Rows C1 to C3 come from a second reading of the plan and 
 B5 from building the first cut, where a simulation showed a case that the plan had not covered. Rows L1 to L13 come
 from reading the first loop as netlists and waveforms, rows N1 to N10 from building the second cut, rows N11 to
 N13 from drawing the ring, rows D1 to D14 from reading the second cut and the drawn ring as netlists, layout and
-waveforms, and rows E1 to E5 from reading the plan as changed for them.
+waveforms, rows E1 to E5 from reading the plan as changed for them, and row F1 from a
+run of the ring at a corner crossing outside the sign-off corners.
 
 .. list-table::
    :header-rows: 1
@@ -517,3 +518,8 @@ waveforms, and rows E1 to E5 from reading the plan as changed for them.
      - N, F and frac_en are checked together on every write and at start, the failed state counts as idle, and a
        CTRL write that clears enable or start is always taken.
      - tb_regs and tb_seq with planted bugs; rows logic_word_nint_above, logic_word_stop and logic_word_restart.
+   * - F1
+     - At ff, 125 C, 1.89 V band 0 stopped at 675.2 MHz, because the diode load's swing falls as the die warms.
+     - serious
+     - Cross-coupled pair at 7/8 of the diode: 543.4 MHz.
+     - Rows range_low_ff_hot, range_high_ff_hot, band_overlap_ff_hot (ring bench).

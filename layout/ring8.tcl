@@ -20,10 +20,10 @@ set stage_devices {
     M21 nfet 1    0.15 1 swn2 en2   vss
     M24 nfet 2    0.15 1 swp3 en3   vss
     M25 nfet 2    0.15 1 swn3 en3   vss
-    M5  pfet 5    0.15 1 outn outn  vdda
-    M3  pfet 2.5  0.15 1 outn outp  vdda
-    M4  pfet 2.5  0.15 1 outp outn  vdda
-    M6  pfet 5    0.15 1 outp outp  vdda
+    M5  pfet 4    0.15 1 outn outn  vdda
+    M3  pfet 3.5  0.15 1 outn outp  vdda
+    M4  pfet 3.5  0.15 1 outp outn  vdda
+    M6  pfet 4    0.15 1 outp outp  vdda
     M26 pfet 0.42 0.15 1 swp0 en0   outp
     M27 pfet 0.42 0.15 1 swn0 en0   outn
     M28 pfet 0.42 0.15 1 swp1 en1   outp

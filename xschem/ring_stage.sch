@@ -18,7 +18,7 @@ C {ipin.sym} -400 -200 0 0 {name=p11 lab=b2}
 C {ipin.sym} -400 -160 0 0 {name=p12 lab=b3}
 T {symmetric load} 0 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=M5
-W=5
+W=4
 L=0.15
 nf=1
 mult=1
@@ -35,9 +35,9 @@ C {lab_pin.sym} 20 -630 2 0 {name=l13 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 -600 0 0 {name=l14 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 -570 2 0 {name=l15 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 -600 2 0 {name=l16 sig_type=std_logic lab=vdda}
-T {diode load at minimum length, its pull-up sets the rising edge} 60 -610 0 0 0.2 0.2 {}
+T {diode load at minimum length, 4 um so that the pair beside it is 7/8 of it} 60 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -480 0 0 {name=M3
-W=2.5
+W=3.5
 L=0.15
 nf=1
 mult=1
@@ -54,9 +54,9 @@ C {lab_pin.sym} 20 -510 2 0 {name=l17 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 -480 0 0 {name=l18 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 20 -450 2 0 {name=l19 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 -480 2 0 {name=l20 sig_type=std_logic lab=vdda}
-T {half the diode, sharpens the edges and holds the high side} 60 -490 0 0 0.2 0.2 {}
+T {7/8 of the diode, so the swing follows the thresholds less and the spread from ff, 125 C to ss, -40 C fits the band bank} 60 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -480 0 0 {name=M4
-W=2.5
+W=3.5
 L=0.15
 nf=1
 mult=1
@@ -74,7 +74,7 @@ C {lab_pin.sym} 380 -480 0 0 {name=l22 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 420 -450 2 0 {name=l23 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 420 -480 2 0 {name=l24 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -600 0 0 {name=M6
-W=5
+W=4
 L=0.15
 nf=1
 mult=1

@@ -20,8 +20,9 @@ the ring runs slower cold than at ss_125C_1v71 (934.7 MHz at the same point).
 Fix
 ---
 
-None yet. The ring is to be recentred for the extracted layout, which already
-needs more speed at ss (an extracted ring runs at 0.45 to 0.8 of its
-schematic). That recentring must take ss at -40 C as its slow end, for example
-with wider or shorter tail devices or a tail whose fixed part is biased from
-the bias block rather than from vdda.
+Not mended. The load of the stage, with its cross-coupled pair now at 7/8 of
+the diode (failure note "Ring bottom at fast and hot"), brings band 15 to
+797.5 MHz at vint = vdda - 0.4 V and 897.2 MHz with both controls at the rail
+at this crossing, still 0.3 % short of 800 MHz. A wider or shorter tail, or a
+fixed part of the tail biased from the bias block rather than from vdda, is
+left to the recentring of the ring for its extracted layout.
