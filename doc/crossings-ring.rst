@@ -1,12 +1,12 @@
 Ring at corner crossings
 ========================
 
-The ring was run once at four crossings outside the sign-off corners, with a
-configuration of its own in the build folder (signoff sim, bench ring,
-`python3 benches/ring.py quick`, schematic of commit 707f47f). The quick case measures band 0 and
-band 15 at vint = 0.4 V, vdda/2 and vdda - 0.4 V with vprop at vdda/2, band 15
-with both controls at vdda, and the start-up case from a 200 ns supply ramp in
-band 15. These runs are not part of CI.
+The ring is run at five crossings of process, temperature and supply outside
+the sign-off corners, from a configuration of its own that CI does not run
+(``signoff sim signoff/crossings/ring.toml ring --corner NAME -j 1``, schematic
+with wire estimates, commit 8cb0be6). Its quick case measures band 0 and band 15
+at vint = 0.4 V, vdda/2 and vdda - 0.4 V with vprop at vdda/2, band 15 with both
+controls at vdda, and the start-up case from a 200 ns supply ramp in band 15.
 
 .. list-table::
    :header-rows: 1
@@ -16,39 +16,42 @@ band 15. These runs are not part of CI.
      - Highest (MHz)
      - Top at the rails (MHz)
      - Start-up (ns)
-     - CPU (s)
    * - ss, -40 C, 1.71 V, res and cap high
-     - 164.2
-     - 690.9
-     - 773.4
-     - 198.1
-     - 82
+     - 191.2
+     - 797.5
+     - 897.2
+     - 197.6
    * - ff, 125 C, 1.71 V, res and cap low
-     - 521.2
-     - 1603.3
-     - 1768.6
-     - 197.3
-     - 158
+     - 437.0
+     - 1375.0
+     - 1527.7
+     - 197.7
    * - ss, 125 C, 1.71 V, res and cap low
-     - 295.8
-     - 937.9
-     - 1044.1
-     - 197.9
-     - 131
+     - 290.1
+     - 924.5
+     - 1035.6
+     - 197.3
    * - ff, -40 C, 1.89 V, res and cap high
-     - 440.5
-     - 1807.3
-     - 1965.1
+     - 417.6
+     - 1723.3
+     - 1881.5
      - 198.3
-     - 161
+   * - ff, 125 C, 1.89 V, res and cap low
+     - 543.6
+     - 1701.9
+     - 1860.6
+     - 197.7
 
-The ring starts at every crossing and reaches below 600 MHz at every one. At
-ss, -40 C and 1.71 V it does not reach 800 MHz, even with both controls at the
-rail, so range_high fails there (failure note "Ring top at slow and cold").
-That is not mended yet, because the fix belongs to the recentring of the ring
-for its extracted layout. The overlap of the bands was not measured at the
-crossings, since the quick case does not sweep the inner bands.
+The ring starts at every crossing and reaches below 600 MHz at every one. The
+last crossing is also a row of the sign-off configuration (range_low_ff_hot,
+range_high_ff_hot and band_overlap_ff_hot, from the whole ring bench at
+ff_n40C_1v89 and 125 C), where the overlap is measured as well.
 
-The highest top at the crossings, 1965.1 MHz at ff, -40 C, 1.89 V with res
-and cap high, is close to the 1969.7 MHz of ff_n40C_1v89 itself, so a divider
+At ss, -40 C and 1.71 V band 15 stops at 797.5 MHz, 0.3 % short of 800 MHz,
+so range_high fails there (failure note "Ring top at slow and cold"). It is a
+listed miss, not mended yet. The overlap of the bands is not measured at the
+other crossings, since the quick case does not sweep the inner bands.
+
+The highest top at the crossings, 1881.5 MHz at ff, -40 C, 1.89 V with res and
+cap high, lies below the 1885.6 MHz of ff_n40C_1v89 itself, so the divider's
 check at 1.1 times the sign-off top also covers the crossings.

@@ -79,7 +79,7 @@ Checks
 ------
 
 ``signoff run signoff/ring8.toml --only drc,lvs,pex`` on the layout of commit
-160eb6e, with the stage and buffer sizes of the schematic as it stands, gave
+8cb0be6, with the stage and buffer sizes of the schematic as it stands, gave
 zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS
 match and a capacitance-only extraction. The block measures ring8.area_um2 =
 9687.5 um2 (194.9 by 49.7 um).
@@ -89,25 +89,25 @@ The table lists each net's wire capacitance in that netlist, summed over every
 capacitor on the net, coupling included. Device junctions and the MIM
 capacitors themselves are not part of it.
 
-.. list-table:: Extracted wire capacitance (layout of commit 160eb6e)
+.. list-table:: Extracted wire capacitance (layout of commit 8cb0be6)
    :header-rows: 1
 
    * - Nets
      - Capacitance (fF)
    * - r0 to r3 (stage outp)
-     - 30.01 to 30.24
+     - 30.03 to 30.26
    * - r4 to r7 (stage outn)
-     - 30.48 to 30.66
+     - 30.50 to 30.69
    * - swp0, swp1, swp2, swp3 (stage 1)
-     - 4.12, 4.74, 6.06, 8.40
+     - 4.13, 4.76, 6.09, 8.42
    * - swn0, swn1, swn2, swn3 (stage 1)
-     - 5.03, 5.82, 7.22, 9.65
+     - 5.04, 5.83, 7.24, 9.66
    * - ph0 to ph3
-     - 5.26
+     - 5.28
    * - ph4 to ph7
-     - 5.24
+     - 5.26
    * - fvco
-     - 5.57
+     - 5.59
 
 The coupling between the two outputs of a stage (about 8 fF) is part of each
 node's total and acts about twice over, because the two nodes swing in
@@ -128,8 +128,8 @@ Extracted speed
 The drawn ring runs far slower than its schematic with wire estimates. The
 range row of the block's own configuration (ring8_range, at least 4 % overlap
 of adjacent bands over 570 to 840 MHz) read as follows on the extracted
-netlist of the layout of commit 160eb6e (``signoff sim signoff/ring8.toml ring
---corner CORNER``).
+netlist of the layout of commit 8cb0be6 (``signoff sim signoff/ring8.toml ring
+--corner CORNER -j 1``).
 
 .. list-table::
    :header-rows: 1
@@ -139,19 +139,19 @@ netlist of the layout of commit 160eb6e (``signoff sim signoff/ring8.toml ring
      - ring8_range
      - Schematic range (MHz)
    * - tt_27C_1v80
-     - 254.9 to 522.5
-     - -37.79 %
-     - 325.9 to 1180.7
+     - 260.9 to 546.6
+     - -34.93 %
+     - 328.2 to 1191.1
    * - ss_125C_1v71
-     - 185.2 to 412.5
-     - -50.9 %
-     - 232.4 to 934.6
+     - 184.2 to 419.5
+     - -50.05 %
+     - 227.9 to 921.4
    * - ff_n40C_1v89
-     - 424.8 to 793.7
-     - -5.51 %
-     - 559.7 to 1811.4
+     - 414.7 to 796.8
+     - -5.14 %
+     - 530.8 to 1726.4
 
-At the top band the extracted ring runs at 0.44 of its schematic at every corner,
+At the top band the extracted ring runs at 0.46 of its schematic at every corner,
 because the drawn wiring and the extracted plate-to-plate charge of the band
 capacitors are larger than the whole device load of a node. The ring is
 therefore not put back into the loop yet, and the loop's benches still

@@ -142,7 +142,13 @@ Results
 -------
 
 The product ring (ring8 with the single-ended phase_buf, schematic with wire
-estimates) misses row phase_spacing in every sample. The mismatch run
+estimates) misses row phase_spacing in every sample. On the stage of commit
+8cb0be6, with its cross-coupled pair at 7/8 of the diode, the 20 samples gave
+worst errors of 20.38 to 54.37 ps, of which the ring's own crossings give 1.72
+to 6.89 ps and the buffers 18.22 to 54.96 ps (``signoff sim
+signoff/gonlane.toml phases --corner tt_27C_1v80 -j 1``, with the measuring run
+of commit fcca197). The tables below are from the stage with the pair at half
+the diode. Its mismatch run
 (``signoff sim signoff/gonlane.toml phases --corner tt_27C_1v80 --samples 20
 -j 3 --out build/signoff/phases-mc``, on the circuits of commit
 517ef82) gave worst errors of 29.90 to 78.08 ps (sample 1,

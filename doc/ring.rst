@@ -13,7 +13,12 @@ Stage
 -----
 
 An NMOS pair (M1, M2) steers the tail current into a symmetric load of PMOS
-diodes (M5, M6) and a cross-coupled PMOS pair (M3, M4) of half their width.
+diodes (M5, M6) and a cross-coupled PMOS pair (M3, M4) at 7/8 of their width.
+The load's differential conductance is the diode's less the pair's, so the
+swing depends more on the tail current than on the PMOS threshold. This keeps
+the ring's spread over temperature inside the band bank: a pair at half the
+diode ran 21 % faster at 125 C than at -40 C on fast transistors (failure note
+"Ring bottom at fast and hot").
 Three tail devices set the current: M7 with its gate on vdda, M8 on vint (the
 integral path) and M9 on vprop (the proportional path), all at L = 0.5 um.
 
@@ -58,7 +63,10 @@ Band plan
 
 The ring bench (benches/ring.py, signoff sim ring, schematic) sweeps every band
 at vint = 0.4 V, vdda/2 and vdda - 0.4 V with vprop at vdda/2. Each row below is
-from the bench as committed, at that corner.
+from the bench at commit 8cb0be6 (``signoff sim signoff/gonlane.toml ring
+--corner CORNER -j 1``). The run at ff_n40C_1v89 also runs the bench at 125 C
+for the rows range_low_ff_hot, range_high_ff_hot and band_overlap_ff_hot, where
+the ring runs fastest at fixed controls.
 
 .. list-table::
    :header-rows: 1
@@ -69,33 +77,36 @@ from the bench as committed, at that corner.
      - Least overlap in 600 to 800 MHz
      - Band nearest 700 MHz at vdda/2
    * - tt_27C_1v80
-     - 325.9
-     - 1180.7
-     - 7.17 %
+     - 328.2
+     - 1191.1
+     - 8.34 %
      - 11 (695.9 MHz)
    * - ss_125C_1v71
-     - 232.4
-     - 934.6
-     - 3.35 %
-     - 14 (733.2 MHz)
+     - 227.9
+     - 921.4
+     - 3.81 %
+     - 14 (715.6 MHz)
    * - ff_n40C_1v89
-     - 559.7
-     - 1811.4
-     - 11.47 %
-     - 3 (684.4 MHz)
+     - 530.8
+     - 1726.4
+     - 12.32 %
+     - 5 (715.6 MHz)
+   * - ff_n40C_1v89 at 125 C
+     - 543.4
+     - 1701.1
+     - 12.74 %
+     - 4 (709.7 MHz)
+
+Every band is 17 to 20 % wide. At ss_125C_1v71 the least overlap is that of
+bands 14 and 15 (band 15 starts at 773.9 MHz and band 14 ends at 803.9 MHz).
 
 The ring's top, band 15 with vint and vprop both on vdda, is measured by the
 divider bench, which needs it for its own run at 1.1 times the top and has the
-divider on fvco as its load. Its ring_top_mhz read 1299.4 MHz at tt_27C_1v80,
-1040.6 MHz at ss_125C_1v71 and 1969.8 MHz at ff_n40C_1v89 (signoff sim mmd,
-schematic).
-
-At ss_125C_1v71 the least overlap is that of bands 14 and 15 (3.3 % at 788 to
-815 MHz), which now lies inside the judged span. In the ring bench's run of the
-floating-plate design at that corner, that junction overlapped by 1.4 % just
-outside the span, and the least overlap inside it was 4.38 %. The same run gave
-946 MHz as the highest frequency and 556 MHz as the lowest at ff_n40C_1v89, so
-the plate short costs 1.2 % at the top at ss and 0.7 % at the bottom at ff.
+divider on fvco as its load. Its ring_top_mhz read 1318.2 MHz at tt_27C_1v80,
+1032.4 MHz at ss_125C_1v71 and 1885.6 MHz at ff_n40C_1v89 (``signoff sim
+signoff/gonlane.toml mmd --corner CORNER -j 1``, commit 8cb0be6). The highest
+top of the crossings, 1881.5 MHz at ff, -40 C, 1.89 V with high passives (the
+Ring at corner crossings document), lies below it.
 
 Tuning curve
 ------------
@@ -106,7 +117,7 @@ every 0.25 V. The sweep has already measured the band at 0.4 V, vdda/2 and
 vdda - 0.4 V, so one transient at the sweep's time step adds the other 24
 points. tools/ringmeas.py gives K_I and the lock voltage from the
 shape-preserving cubic through the points (model.curve), so a lock voltage is
-placed well within 10 mV. In band 11 at tt_27C_1v80 the curve is:
+placed well within 10 mV. In band 11 at tt_27C_1v80 (commit 8cb0be6) the curve is:
 
 .. list-table::
    :header-rows: 1
@@ -116,60 +127,58 @@ placed well within 10 mV. In band 11 at tt_27C_1v80 the curve is:
      - K_I (MHz/V)
      - K_P (MHz/V)
    * - 0.40
-     - 652.1
-     - 0.2
-     - 201.1
+     - 655.6
+     - 3.4
+     - 194.4
    * - 0.50
-     - 652.3
-     - 3.2
-     - 201.2
+     - 655.8
+     - 2.4
+     - 193.7
    * - 0.60
-     - 653.3
-     - 20.3
-     - 201.3
+     - 656.7
+     - 16.2
+     - 192.9
    * - 0.70
-     - 658.9
-     - 97.1
-     - 195.7
+     - 661.6
+     - 84.2
+     - 189.2
    * - 0.80
-     - 674.5
-     - 193.2
-     - 184.4
+     - 675.3
+     - 176.6
+     - 182.5
    * - 0.90
      - 695.9
-     - 217.6
-     - 173.1
+     - 221.5
+     - 175.8
    * - 1.00
-     - 717.1
-     - 197.0
-     - 157.5
+     - 718.4
+     - 218.8
+     - 161.8
    * - 1.10
-     - 735.7
-     - 171.0
-     - 142.0
+     - 739.7
+     - 195.4
+     - 147.9
    * - 1.20
-     - 751.5
-     - 145.7
-     - 129.5
+     - 757.8
+     - 167.1
+     - 135.9
    * - 1.30
-     - 765.0
-     - 124.9
-     - 120.2
+     - 773.3
+     - 140.8
+     - 125.8
    * - 1.40
-     - 776.6
-     - 106.9
-     - 110.9
+     - 786.2
+     - 115.3
+     - 115.7
 
 Below about 0.65 V the vint device is in weak inversion and the band barely
 tunes, so the lower third of the control range is of little use. K_I stays
-within a factor of 1.5 from 0.75 to 1.20 V at tt, from 0.72 to 1.13 V at
-ss_125C_1v71 (band 14) and from 0.80 to 1.13 V at ff_n40C_1v89 (band 3), the
-last two from full curves in trial runs of the bench. The design aim is a
-control range over which K_I changes by less than 1.5 times, and today that
-range is only 0.33 to 0.45 V wide. Widening it (source degeneration of M8, or a
-longer vint device) is left to the recentring of the extracted ring. K_P falls
-from 201 to 110 MHz/V over the control range, because the vint device takes a
-growing share of the tail current.
+within a factor of 1.5 from 0.80 to 1.20 V at tt. The design aim is a control
+range over which K_I changes by less than 1.5 times, and today that range is
+only 0.4 V wide. Widening it (source degeneration of M8, or a longer vint
+device) is left to the recentring of the extracted ring. K_P falls from 194 to
+116 MHz/V over the control range, because the vint device takes a growing share
+of the tail current.
 
 Start-up and drift
 ------------------
@@ -179,12 +188,12 @@ controls (to vdda/2) and the band bits together in 200 ns from zero, with no
 initial condition, in the band nearest 700 MHz. It reports the time from the
 start of the ramp after which every 8-cycle window stays within 1 % of the
 band's frequency from the sweep. The time step is a fiftieth of a cycle at that
-frequency. The ring started at every corner, at 196.6 ns (tt), 197.4 ns (ss)
-and 197.0 ns (ff), before the end of the ramp.
+frequency. The ring started at every corner, at 197.4 ns (tt), 197.2 ns (ss)
+and 197.8 ns (ff), before the end of the ramp.
 
 At the typical corner the same deck runs for 2 us, and the frequency of the
 150 cycles after 0.5 us is compared with that of the last 150 cycles. Band 11
-read 695.7276 MHz and then 695.7281 MHz, a change of 0.7 ppm (row ring_drift,
+read 695.4917 MHz and then 695.4916 MHz, a change of 0.09 ppm (row ring_drift,
 limit 100 ppm). The floating-plate ring had risen from 696.79 MHz at 0.3 us to
 697.45 MHz at 2.85 us in the same band.
 
@@ -194,10 +203,11 @@ Drawn ring
 ring8 is drawn in Magic (see the Layout of ring8 document) and passes DRC and
 LVS in its own configuration, signoff/ring8.toml. Its extracted netlist runs
 far slower than this schematic. The block's own row ring8_range (at least 4 %
-overlap of adjacent bands over 570 to 840 MHz) read -37.79 % at tt_27C_1v80
-(254.9 to 522.5 MHz), -50.9 % at ss_125C_1v71 (185.2 to 412.5 MHz) and -5.51 %
-at ff_n40C_1v89 (424.8 to 793.7 MHz), on the layout of commit 160eb6e. At the
-top band the extracted ring runs at 0.44 of the schematic at every corner,
+overlap of adjacent bands over 570 to 840 MHz) read -34.93 % at tt_27C_1v80
+(260.9 to 546.6 MHz), -50.05 % at ss_125C_1v71 (184.2 to 419.5 MHz) and
+-5.14 % at ff_n40C_1v89 (414.7 to 796.8 MHz), on the layout of commit 8cb0be6
+(``signoff sim signoff/ring8.toml ring --corner CORNER -j 1``). At the top band
+the extracted ring runs at 0.46 of the schematic at every corner,
 because each ring node carries about 30 fF of wiring and extracted plate charge
 of its band capacitors, more than the node's whole device load at that band.
 The loop's benches therefore still simulate the schematic with its wire

@@ -22,7 +22,7 @@ empty HOME, every block on its schematic), except the whole transistor runs, whi
 716db4d at tt and ss and tools/sweep.py on commit 8391890 at ff (doc/loop.rst, section Long runs). Rows not met stand in signoff/pending, which CI prints.
 
 ring8 is drawn in Magic and passes DRC and LVS in its own configuration (signoff/ring8.toml), but its extracted
-netlist runs at 0.44 of the schematic, so the loop's benches still simulate the schematic with wire estimates and
+netlist runs at 0.46 of the schematic, so the loop's benches still simulate the schematic with wire estimates and
 the drawn ring's rows are pending (doc/layout.rst, doc/ring.rst). A resize for the drawn wiring, with differential
 phase buffers, was built at commits 2b92a1f to 314f32a and left the product at commit 517ef82 until it keeps the loop's rows.
 
@@ -93,5 +93,5 @@ signed off. A run that ends in SIGNOFF OPEN has failures that are all on the pen
 | benches/ | the block and loop testbenches |
 | tools/ | measurement code used by the benches |
 | model/ | the loop model |
-| signoff/ | the sign-off configurations (gonlane.toml for the IP, ring8.toml for the drawn ring), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (gonlane.toml for the IP, ring8.toml for the drawn ring), the locked limits, the pending list, and crossings/ring.toml for the ring at corner crossings outside CI |
 | doc/ | datasheet, design review table and design notes |
