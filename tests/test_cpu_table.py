@@ -31,6 +31,19 @@ def test_spans_and_samples(tmp_path):
     assert "3.0 (2 samples)" in text and "10.5" in text
 
 
+def test_run_at_a_setting_has_its_own_line(tmp_path):
+    spec = tmp_path / "gonlane" / "spec"
+    written(spec / "ring" / "ff_n40C_1v89" / "a.log", 0)
+    written(spec / "ring" / "ff_n40C_1v89" / "b.log", 4)
+    written(spec / "ring" / "ff_n40C_1v89_temp_125" / "a.log", 10)
+    written(spec / "ring" / "ff_n40C_1v89_temp_125" / "b.log", 15)
+    table = cpu_table.bench_minutes(spec)
+    assert table["ring"]["ff_n40C_1v89"][0] == pytest.approx(4.0)
+    assert table["ring at temp 125"]["ff_n40C_1v89"][0] == pytest.approx(5.0)
+    text = cpu_table.rst({"gonlane": (table, {})}, "title")
+    assert "ring at temp 125" in text and "9.0" in text
+
+
 def test_unknown_corner_fails(tmp_path):
     spec = tmp_path / "spec"
     written(spec / "loop" / "nokit_corner" / "a.log", 1)

@@ -15,13 +15,24 @@ def span_minutes(folder):
     return (max(times) - min(times)) / 60
 
 
+def split_run(name):
+    """Corner, setting of a row's at (as "temp 125", or "") and sample of a run folder's name."""
+    corner, _, sample = name.partition("_sample_")
+    for known in CORNERS:
+        if corner.startswith(known + "_"):
+            return known, corner[len(known) + 1:].replace("_", " "), sample
+    return corner, "", sample
+
+
 def bench_minutes(spec):
-    """Minutes of every bench at every corner, samples summed into their corner."""
+    """Minutes of every bench at every corner, samples summed into their corner, and a run at
+    a row's own setting on a line of its own."""
     table = {}
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
         for run in sorted(path for path in bench.iterdir() if path.is_dir()):
-            corner, _, sample = run.name.partition("_sample_")
-            entry = table.setdefault(bench.name, {}).setdefault(corner, [0.0, 0])
+            corner, setting, sample = split_run(run.name)
+            line = f"{bench.name} at {setting}" if setting else bench.name
+            entry = table.setdefault(line, {}).setdefault(corner, [0.0, 0])
             entry[0] += span_minutes(run)
             entry[1] += 1 if sample else 0
     return table
