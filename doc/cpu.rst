@@ -10,9 +10,10 @@ their children.
 Minutes in CI
 -------------
 
-The table is what tools/cpu_table.py printed at the end of the whole CI run of commit 0f637aa
-(``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME, with the whole transistor run at ff
-going on on another core for its first 37 minutes), copied from that run's log. Samples are summed into their corner.
+The table is what tools/cpu_table.py printed at the end of the whole CI run of commit 6f6e617
+(``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME, nothing else running on the machine), copied
+from that run's log. Samples are summed into their corner, and the ring bench's run at 125 C for the range rows at
+ff, 125 C, 1.89 V has its own line.
 
 .. list-table::
    :header-rows: 1
@@ -31,58 +32,58 @@ going on on another core for its first 37 minutes), copied from that run's log. 
      - 0.0
    * - gonlane
      - logic
-     - 6.1
+     - 2.4
      - 
      - 
-     - 6.1
+     - 2.4
    * - gonlane
      - loop
-     - 8.5
-     - 8.9
-     - 17.7
-     - 35.2
+     - 2.8
+     - 2.4
+     - 5.1
+     - 10.2
    * - gonlane
      - lpf
-     - 0.2
-     - 0.2
+     - 0.0
+     - 0.0
+     - 0.0
      - 0.1
-     - 0.5
    * - gonlane
      - lpf_vref
-     - 0.3
+     - 0.1
+     - 0.1
      - 0.2
-     - 0.5
-     - 1.1
+     - 0.4
    * - gonlane
      - mmd
-     - 5.3
-     - 4.7
+     - 1.9
+     - 1.7
+     - 2.0
      - 5.6
-     - 15.6
    * - gonlane
      - model
-     - 8.1
-     - 3.6
-     - 7.5
-     - 19.2
+     - 3.2
+     - 1.3
+     - 4.7
+     - 9.2
    * - gonlane
      - phases
-     - 6.1 (20 samples)
+     - 2.7 (20 samples)
      - 
      - 
-     - 6.1
+     - 2.7
    * - gonlane
      - pump
-     - 13.5 (10 samples)
-     - 4.1
-     - 4.5
-     - 22.1
+     - 5.0 (10 samples)
+     - 1.6
+     - 1.7
+     - 8.3
    * - gonlane
      - pump_match
-     - 0.4 (10 samples)
+     - 0.1 (10 samples)
      - 
      - 
-     - 0.4
+     - 0.1
    * - gonlane
      - reset
      - 0.0
@@ -91,28 +92,34 @@ going on on another core for its first 37 minutes), copied from that run's log. 
      - 0.0
    * - gonlane
      - ring
-     - 10.6
-     - 2.8
-     - 4.9
-     - 18.3
+     - 4.3
+     - 1.3
+     - 1.8
+     - 7.4
+   * - gonlane
+     - ring at temp 125
+     - 
+     - 
+     - 1.2
+     - 1.2
    * - gonlane
      - settle
-     - 7.1
-     - 5.7
-     - 8.3
-     - 21.1
+     - 2.6
+     - 2.4
+     - 3.2
+     - 8.2
    * - gonlane
      - fault circuit_bias_startup
      -
      -
      -
-     - 0.1
+     - 0.0
    * - gonlane
      - fault circuit_model_cpi_source_length
      -
      -
      -
-     - 8.9
+     - 3.1
    * - gonlane
      - fault logic_monitor_window
      -
@@ -121,24 +128,24 @@ going on on another core for its first 37 minutes), copied from that run's log. 
      - 0.0
    * - ring8
      - ring
-     - 3.4
-     - 3.2
-     - 4.9
-     - 11.5
+     - 1.0
+     - 1.0
+     - 1.5
+     - 3.5
    * - ring8
      - fault layout_ring8_switch_drain
      -
      -
      -
-     - 0.1
+     - 0.0
    * - all
      - benches and faults
      -
      -
      -
-     - 166.1
+     - 62.5
 
-The tests took 344.5 s of wall time (325.3 s user and 18.8 s system) and the build 31.3 s.
+The tests took 118.2 s of wall time (112.5 s user and 5.9 s system) and the build 9.1 s.
 
 
 Cuts
@@ -316,3 +323,13 @@ failure on the pending list. This is the third recorded run over the 90 minutes 
 room for the logic flow (237.6, 201 and 172.8 CPU minutes), so ci_cpu_budget stays on the pending list with this
 figure. The loop bench (35.2 minutes over three corners, 17.7 at ff), the pump bench with its samples (22.1), the
 settling bench (21.1), the model bench (19.2) and the ring bench (18.3) carry most of it.
+
+The whole CI run of commit 6f6e617 (``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME, two cores,
+nothing else running) took 36.2 minutes of wall time and 64.7 CPU minutes (63.8 user, 1.0 system) and exited 0. The
+tests (641 passed, 2 expected failures) took 2.0 minutes. The ``signoff run`` of signoff/gonlane.toml took 31.5
+minutes and 59.0 CPU minutes, that of signoff/ring8.toml 2.6 minutes, and both ended SIGNOFF OPEN with every failure
+on the pending list. This is within the 90 minutes and 150 CPU minutes that leave room for the logic flow, so
+ci_cpu_budget is no longer on the pending list. The same decks ran 2.5 to 3.7 times faster than in the run of
+0f637aa (loop at ss 2.4 against 8.9 minutes, model at tt 3.2 against 8.1, ring at tt 4.3 against 10.6), with no cut
+of that size between the two commits, so most of the difference lies in the machine, which the earlier runs did
+not record.
