@@ -292,6 +292,12 @@ the count quantisation can give is allowed.
      - 4
      - 252 to 532
 
+At fast transistors, 125 C and 1.71 V the rows fail. The model bench there
+(``signoff sim signoff/gonlane.toml model --corner ff_n40C_1v89 --at temp=125
+--at vdd=1.71 -j 1`` on commit b59d98b) reads 1.878 MHz in band 8 at 700 MHz at
+code 3 and 47.14 degrees in band 5 at 600 MHz at code 2, and no whole code keeps
+band 5 at 600 MHz within 0.7 to 1.6 MHz with 50 degrees.
+
 Every window contains 330 to 442. 363 lies 10 % above the lower end and 22 % below
 the upper end, and it gives the same worst figures as the middle of the range
 (386). It was chosen as the middle of the range 283 to 442 that the same runs gave
