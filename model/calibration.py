@@ -1,7 +1,7 @@
 import math
 
 CODE_RANGE = (1, 15)
-CROSSOVER = 2 * math.pi * 0.56e6
+CROSSOVER = 2 * math.pi * 0.509e6
 DIVIDE = 4
 
 

@@ -46,14 +46,14 @@ module seq #(
 
     // The gain is measured at CAL_CODE. The target count difference of UP
     // against DN over GAIN_WINDOWS x GAIN_WINDOW cycles at D = 4 is
-    // 2 pi 0.56 MHz x (N + F/127) x 1.28 us. GAIN_TARGET is CAL_CODE times it,
+    // 2 pi 0.509 MHz x (N + F/127) x 1.28 us. GAIN_TARGET is CAL_CODE times it,
     // in units of 1/2048 and per unit of 127 N + F, so the new code is
     // GAIN_TARGET (127 N + F) / (2048 difference).
-    // The crossover is set to 0.56 MHz, not 0.6 MHz, because the calibration
-    // reads K_P low. It lies inside the range that keeps the loop model's
-    // calibrated loops within their bandwidth and margin limits.
+    // The crossover is set to 0.509 MHz, not 0.6 MHz, because the calibration
+    // reads K_P low. It lies in the middle of the range that keeps the loop
+    // model's calibrated loops within their bandwidth and margin limits.
     localparam int CAL_CODE = 5;
-    localparam int GAIN_TARGET = 363;
+    localparam int GAIN_TARGET = 330;
     localparam int GAIN_BITS = 9;
 
     // The scaling tries every code up to 17 whatever the difference, so SCALE

@@ -41,7 +41,7 @@ def design_parameters(kp=100e6, ki=100e6, code_current=8e-6):
 # constants of the logic
 
 COUNTS = {"bias_wait": 256, "preset_hold": 32, "band_settle": 4, "search_window": 64, "band_window": 16,
-          "gain_settle": 32, "gain_window": 128, "gain_windows": 2, "cal_code": 5, "gain_target": 363,
+          "gain_settle": 32, "gain_window": 128, "gain_windows": 2, "cal_code": 5, "gain_target": 330,
           "lock_window": 64, "lock_windows": 4, "ref_timeout": 16, "code_steps": 17}
 
 
@@ -160,7 +160,7 @@ def test_lock_control_finds_the_target():
 # calibration
 
 def test_design_product_and_code():
-    assert bench.design_product(7) == pytest.approx(2 * math.pi * 0.56e6 * 7)
+    assert bench.design_product(7) == pytest.approx(2 * math.pi * 0.509e6 * 7)
     params = design_parameters()
     # the design point is 40 uA at code 5
     assert bench.expected_code(params, 8, 7, 5) == pytest.approx(5)
@@ -173,8 +173,8 @@ def test_loop_figures_at_the_design_point():
     params = design_parameters()
     band = next(band for band, curve in params.curves.items() if curve.freq[0] < 700e6 < curve.freq[2])
     result = bench.loop_figures(params, band, 5, 700e6)
-    assert result["f_c"] == pytest.approx(0.56e6, rel=0.1)
-    assert 0.85e6 < result["bw"] < 1.1e6
+    assert result["f_c"] == pytest.approx(0.509e6, rel=0.1)
+    assert 0.75e6 < result["bw"] < 1.0e6
     assert result["pm_deg"] > 55
     assert bench.inside_limits(result)
     wide = bench.loop_figures(params, band, 15, 700e6)
@@ -280,7 +280,7 @@ def test_judge_reads_and_decides():
     assert result["case_spread"] == 1
     assert result["case_compliance"] == 1
     assert result["compliance_expected_code"] == pytest.approx(bench.COMPLIANCE_CODE)
-    assert 0.85 < result["nominal_bw_mhz"] < 1.1
+    assert 0.75 < result["nominal_bw_mhz"] < 1.0
     assert all(result[name] == (0 if name == "case_word_busy_frac" else 1) for name in bench.WORD_CASES)
 
     # a code one step off passes, two steps off fails, as do a pump out of compliance and a wild spread code

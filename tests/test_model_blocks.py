@@ -238,10 +238,10 @@ def test_only_bands_that_the_search_accepts_get_curves(blocks_at):
     assert set(found.curves) == accepted
 
 
-COUNTS = {"gain_settle": 32, "gain_window": 128, "gain_windows": 2, "gain_target": 363}
+COUNTS = {"gain_settle": 32, "gain_window": 128, "gain_windows": 2, "gain_target": 330}
 
 
-@pytest.mark.parametrize("kp, code", [(150e6, 3), (100e6, 5), (60e6, 8)])
+@pytest.mark.parametrize("kp, code", [(150e6, 3), (100e6, 4), (60e6, 7)])
 def test_calibrated_code_scales_to_the_design_point(blocks_at, kp, code):
     found = blocks_at(kp=kp)
     # K_P I_P R_P / N at code 5 against the design crossover

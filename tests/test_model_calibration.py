@@ -2,12 +2,13 @@ import math
 
 import pytest
 
-from model.calibration import (codes, design_difference, possible_differences, scaled_code, settling_loss,
+from model import sequence
+from model.calibration import (CROSSOVER, codes, design_difference, possible_differences, scaled_code, settling_loss,
                                step_left, window_counts, window_means)
 
 F_REF = 100e6
 # the sequencer's GAIN_TARGET: code 5 times the design difference a unit ratio, in 1/2048, over 127
-GAIN_TARGET = 363
+GAIN_TARGET = 330
 
 
 def test_window_count_at_divide_by_four():
@@ -19,9 +20,23 @@ def test_gain_target_is_the_design_point():
     assert 5 * design_difference(1, 256, F_REF) * 2048 / 127 == pytest.approx(GAIN_TARGET, abs=0.5)
 
 
+def encoded_target(counts):
+    """GAIN_TARGET that the model's crossover gives for the sequencer's code and windows."""
+    window = counts["gain_windows"] * counts["gain_window"]
+    return counts["cal_code"] * design_difference(1, window, F_REF) * 2048 / 127
+
+
+def test_sequencer_aims_at_the_model_crossover():
+    counts = sequence.counts()
+    assert encoded_target(counts) == pytest.approx(counts["gain_target"], abs=0.5)
+    # a target 10 % high, or windows a cycle short, would not agree
+    assert abs(encoded_target(counts) - 1.1 * counts["gain_target"]) > 0.5
+    assert abs(encoded_target(dict(counts, gain_window=127)) - counts["gain_target"]) > 0.5
+
+
 @pytest.mark.parametrize("ratio", [6, 7, 8])
 def test_design_point_keeps_code_five(ratio):
-    swing = ratio * 2 * math.pi * 0.56e6
+    swing = ratio * CROSSOVER
     up = window_counts(700e6 + swing, 256, F_REF)
     dn = window_counts(700e6 - swing, 256, F_REF)
     assert up - dn == pytest.approx(design_difference(ratio, 256, F_REF))
@@ -35,19 +50,19 @@ def test_code_scales_inversely_with_the_gain(gain, code):
 
 
 def test_code_follows_the_ratio():
-    # 32 counts is the design point at N = 7
-    assert scaled_code(32, 127 * 7, GAIN_TARGET) == 5
-    assert scaled_code(32, 127 * 8, GAIN_TARGET) == 6
-    assert scaled_code(32, 127 * 6, GAIN_TARGET) == 4
-    assert scaled_code(32, 127 * 7 + 126, GAIN_TARGET) == 6
+    # 29 counts is the design point at N = 7
+    assert scaled_code(29, 127 * 7, GAIN_TARGET) == 5
+    assert scaled_code(29, 127 * 8, GAIN_TARGET) == 6
+    assert scaled_code(29, 127 * 6, GAIN_TARGET) == 4
+    assert scaled_code(29, 127 * 7 + 126, GAIN_TARGET) == 6
 
 
 def test_code_rounds_half_up_like_the_sequencer():
-    # 363 * 889 / 2048 = 157.57, so 157.57 / d crosses k + 1/2 at d = 157.57 / (k + 1/2)
-    assert scaled_code(45, 889, GAIN_TARGET) == 4
-    assert scaled_code(46, 889, GAIN_TARGET) == 3
-    assert scaled_code(35, 889, GAIN_TARGET) == 5
-    assert scaled_code(36, 889, GAIN_TARGET) == 4
+    # 330 * 889 / 2048 = 143.25, so 143.25 / d crosses k + 1/2 at d = 143.25 / (k + 1/2)
+    assert scaled_code(40, 889, GAIN_TARGET) == 4
+    assert scaled_code(41, 889, GAIN_TARGET) == 3
+    assert scaled_code(31, 889, GAIN_TARGET) == 5
+    assert scaled_code(32, 889, GAIN_TARGET) == 4
 
 
 def test_code_out_of_range_is_a_failure():
@@ -55,12 +70,12 @@ def test_code_out_of_range_is_a_failure():
     assert scaled_code(400, 889, GAIN_TARGET) is None
     assert scaled_code(0, 889, GAIN_TARGET) is None
     assert scaled_code(-34, 889, GAIN_TARGET) is None
-    assert scaled_code(12, 1016, GAIN_TARGET) == 15
-    # a rounded 16 is taken as 15, a rounded 18 fails
     assert scaled_code(11, 1016, GAIN_TARGET) == 15
-    assert scaled_code(10, 1016, GAIN_TARGET) is None
-    assert scaled_code(315, 889, GAIN_TARGET) == 1
-    assert scaled_code(316, 889, GAIN_TARGET) is None
+    # a rounded 16 is taken as 15, a rounded 18 fails
+    assert scaled_code(10, 1016, GAIN_TARGET) == 15
+    assert scaled_code(9, 1016, GAIN_TARGET) is None
+    assert scaled_code(286, 889, GAIN_TARGET) == 1
+    assert scaled_code(287, 889, GAIN_TARGET) is None
 
 
 def test_quantised_differences():
@@ -70,10 +85,10 @@ def test_quantised_differences():
 
 
 def test_codes_cover_the_quantisation():
-    assert codes(50.5, 17.0, 889, GAIN_TARGET) == [5]
-    assert codes(200.4, 181.7, 889, GAIN_TARGET) == [8, 9]
-    assert codes(50.5, 39.6, 889, GAIN_TARGET) == [13, 14, 15]
-    assert codes(50.5, 41.6, 889, GAIN_TARGET) == [None, 15]
+    assert codes(50.5, 17.0, 889, GAIN_TARGET) == [4]
+    assert codes(200.4, 181.7, 889, GAIN_TARGET) == [7, 8]
+    assert codes(50.5, 39.6, 889, GAIN_TARGET) == [12, 13, 14]
+    assert codes(50.5, 41.6, 889, GAIN_TARGET) == [None, 14, 15]
 
 
 def test_settling_of_two_poles():

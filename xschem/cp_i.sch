@@ -20,12 +20,12 @@ C {lab_pin.sym} 220 40 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 260 70 0 1 {name=l3 lab=ibias}
 C {lab_pin.sym} 260 40 0 1 {name=l4 lab=vdda}
 T {10 uA diode, same cell as in cp_p} 280 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 240 240 0 0 {name=MPN L=8 W=17.3 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 240 240 0 0 {name=MPN L=10.5 W=17.3 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 260 210 0 1 {name=l5 lab=vdda}
 C {lab_pin.sym} 220 240 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 260 270 0 1 {name=l7 lab=vbn}
 C {lab_pin.sym} 260 240 0 1 {name=l8 lab=vdda}
-T {MPS made 1.7 % narrower, which centres the UP/DN error over 0.4 V to vdd - 0.4 V} 280 260 0 0 0.2 0.2 {}
+T {made 1.7 % narrower than MPS, which centres the UP/DN error over 0.4 V to vdd - 0.4 V} 280 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 440 0 0 {name=MND L=20 W=17 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 260 410 0 1 {name=l9 lab=vbn}
 C {lab_pin.sym} 220 440 0 0 {name=l10 lab=vbn}
@@ -34,18 +34,18 @@ C {lab_pin.sym} 260 440 0 1 {name=l12 lab=vss}
 T {copy of MNS as diode} 280 460 0 0 0.2 0.2 {}
 
 T {sources} 800 -60 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 40 0 0 {name=MPS L=8 W=17.6 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 40 0 0 {name=MPS L=10.5 W=17.6 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 10 0 1 {name=l13 lab=vdda}
 C {lab_pin.sym} 780 40 0 0 {name=l14 lab=ibias}
 C {lab_pin.sym} 820 70 0 1 {name=l15 lab=sp}
 C {lab_pin.sym} 820 40 0 1 {name=l16 lab=vdda}
-T {2 uA at L = 8, 140 um2 so that mismatch leaves UP and DN within 5 %} 840 60 0 0 0.2 0.2 {}
+T {1.5 uA at L = 10.5, low enough for 50 degrees of margin where the bias runs high (ff, 125 C, 1.71 V); 185 um2 so that mismatch leaves UP and DN within 5 %} 840 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 240 0 0 {name=MNS L=20 W=17 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 210 0 1 {name=l17 lab=sn}
 C {lab_pin.sym} 780 240 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 820 270 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 820 240 0 1 {name=l20 lab=vss}
-T {2 uA at L = 20, 340 um2 for matching, the longest channel the models bin} 840 260 0 0 0.2 0.2 {}
+T {1.5 uA at L = 20, 340 um2 for matching, the longest channel the models bin} 840 260 0 0 0.2 0.2 {}
 
 T {steering switches} 1400 -60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 40 0 0 {name=MSU L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 1420 710 0 1 {name=l316 lab=tl}
 C {lab_pin.sym} 1380 740 0 0 {name=l317 lab=vbn}
 C {lab_pin.sym} 1420 770 0 1 {name=l318 lab=vss}
 C {lab_pin.sym} 1420 740 0 1 {name=l319 lab=vss}
-T {1.6 to 1.9 uA tail from vbn, with 2 um2 of gate, because an L = 20 copy of MNS in triode at start-up pulled vbn 30 mV high through its gate} 1440 760 0 0 0.2 0.2 {}
+T {1.2 to 1.3 uA tail from vbn, with 2 um2 of gate, because an L = 20 copy of MNS in triode at start-up pulled vbn 30 mV high through its gate} 1440 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 740 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1700 710 0 1 {name=l320 lab=dum}
 C {lab_pin.sym} 1700 770 0 1 {name=l321 lab=vss}

@@ -19,7 +19,7 @@ module tb_seq;
     localparam int BAND_SETTLE = 4;
     localparam int SEARCH_WINDOW = 64;
     localparam int CODE_STEPS = 17;
-    localparam int GAIN_TARGET = 363;
+    localparam int GAIN_TARGET = 330;
 
     logic rst_n = 1'b0;
     `include "logic_harness.svh"
@@ -229,8 +229,9 @@ module tb_seq;
         return best;
     endfunction
 
+    // gain 1 is a crossover of 0.6 MHz at code 5, and the sequencer aims at 0.509 MHz
     function automatic int expected_code(input real gain);
-        return int'(5.0 / gain);
+        return int'(5.0 * 0.509 / 0.6 / gain);
     endfunction
 
     // the sequencer's rule on its own measured difference: the rounded code, and the code taken
