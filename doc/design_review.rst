@@ -9,8 +9,8 @@ part is not built yet. Rows C1 to C3 come from a second reading of the plan and 
 B5 from building the first cut, where a simulation showed a case that the plan had not covered. Rows L1 to L13 come
 from reading the first loop as netlists and waveforms, rows N1 to N10 from building the second cut, rows N11 to
 N13 from drawing the ring, rows D1 to D14 from reading the second cut and the drawn ring as netlists, layout and
-waveforms, rows E1 to E5 from reading the plan as changed for them, and row F1 from a
-run of the ring at a corner crossing outside the sign-off corners.
+waveforms, rows E1 to E5 from reading the plan as changed for them, and rows F1 and F2 from
+runs of the ring and the loop model at corner crossings outside the sign-off corners.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ run of the ring at a corner crossing outside the sign-off corners.
      - Pole ratios w_z = w_c/5, w_p = 6 w_c, w_3 = 15 w_c. The gain calibration measures K_P I_P R_P itself by
        driving cp_p into R_P with C_I held.
      - Row phase_margin at every corner (model bench, at the calibrated code). The logic bench's case_spread
-       (R_P +22 %, MIM +12 %) calibrates to code 3 with 1.19 MHz and 57.2 degrees at tt.
+       (R_P +22 %, MIM +12 %) calibrates to code 2 with 0.88 MHz and 59.7 degrees at tt.
    * - R3
      - A tuning plan of 460 to 1100 MHz at tt reaches only about 827 MHz at ss before extraction, and its bottom is
        605 MHz at ff.
@@ -302,10 +302,9 @@ run of the ring at a corner crossing outside the sign-off corners.
      - The calibration's swing of 0.27 V each way measures a secant of the ring's K_P about 20 % below its tangent at
        the lock point, which widens the bandwidth spread with K_P falling 2:1 along vint.
      - moderate
-     - The design point moved to a 0.56 MHz crossover (GAIN_TARGET 363), inside the window of 330 to 442 in which
-       every calibrated loop of the model meets its rows at the three corners. The worst loop (band 14 at 700 MHz,
-       ss) stays at code 3 across that window, so bandwidth_high keeps about 1 % of margin. A finer I_P code near
-       code 3, where a step is 33 %, is the remaining fix (row N9).
+     - The design point moved to a 0.509 MHz crossover (GAIN_TARGET 330), in the middle of the window of 303 to 356
+       in which every calibrated loop of the model meets its rows at the three corners and at ff, 125 C, 1.71 V. A
+       finer I_P code near codes 2 and 3, where a step is 50 % and 33 %, is the remaining fix (row N9).
      - Rows bandwidth_low, bandwidth_high and phase_margin (model bench; the Loop model document, section Design
        point).
    * - N7
@@ -523,3 +522,8 @@ run of the ring at a corner crossing outside the sign-off corners.
      - serious
      - Cross-coupled pair at 7/8 of the diode: 543.4 MHz.
      - Rows range_low_ff_hot, range_high_ff_hot, band_overlap_ff_hot (ring bench).
+   * - F2
+     - At ff, 125 C, 1.71 V the bias-scaled cp_i raised the loop's zero: 1.878 MHz, 47.14 degrees.
+     - serious
+     - cp_i at 1.5 uA, GAIN_TARGET 330: 1.302 MHz, 51.89 degrees.
+     - Rows bandwidth_low_ff_hot_1v71, bandwidth_high_ff_hot_1v71, phase_margin_ff_hot_1v71 (model bench).

@@ -298,7 +298,7 @@ The constants are localparams, and the lock-time model reads them from the RTL.
      - design-point I_P code used by the calibration
    * - GAIN_TARGET
      - seq.sv
-     - 363
+     - 330
      - see Gain calibration
    * - CODE_STEPS
      - seq.sv
@@ -347,28 +347,28 @@ GAIN_SETTLE cycles and then two windows of 128 cycles. The difference of the two
 
     difference = 2 K_P I_P R_P x 2.56 us / 4 = 1.28 us x K_P I_P R_P
 
-with K_P I_P R_P in Hz. The design point K_P I_P R_P / (N + F/127) = 2 pi 0.56 MHz gives a target difference of
-4.50 (N + F/127), and the code is scaled in proportion:
+with K_P I_P R_P in Hz. The design point K_P I_P R_P / (N + F/127) = 2 pi 0.509 MHz gives a target difference of
+4.09 (N + F/127), and the code is scaled in proportion:
 
     code = floor((GAIN_TARGET (127 N + F) + 1024 difference) / (2048 difference))
 
 which is the rounded quotient GAIN_TARGET (127 N + F) / (2048 difference), halves rounded up. GAIN_TARGET =
-round(2048 x CAL_CODE x 2 pi 0.56 MHz x 1.28 us / 127) = 363. The difference is registered first, and the division
+round(2048 x CAL_CODE x 2 pi 0.509 MHz x 1.28 us / 127) = 330. The difference is registered first, and the division
 is made by repeated addition over CODE_STEPS cycles, one trial code a cycle, whatever the result, so the scaling
 always takes CODE_STEPS + 3 cycles. A rounded 16 is taken as 15, the strongest code. A difference of 0 or less, or a
 rounded code of 0 or 17 and above, stops the sequencer in FAILED with IP at CAL_CODE. Otherwise IP takes the code,
 cal_done is set and the loop is released. model/calibration.py holds the same rule.
 
-At code 14 and 15 the difference is only 11 or 12 counts at 700 MHz, so one count moves the code by about 8 %. The
-count reads one or two low from the filter's settling loss, and a loop that needs code 14 or 15 then rounds to 16,
+At code 14 and 15 the difference is only about 10 counts at 700 MHz, so one count moves the code by about 10 %. The
+count can read one or two low from the filter's settling loss, and a loop that needs code 14 or 15 then rounds to 16,
 which is why 16 is taken as 15 rather than refused.
 
-The design point is 0.56 MHz rather than the architecture's 0.6 MHz because the swing reads K_P as its secant at
-V_mid, 4 to 29 % below the slope there, while the loop runs at its lock point, where K_P can be up to 58 % above the
-secant. The calibrated loops therefore cross over above the design point and land on codes 3 and 4, whose steps are
-33 % and 25 %. In the loop model, with the block runs at the three corners, every calibrated loop keeps its bandwidth
-and phase margin within the specification's limits for GAIN_TARGET from 330 to 442, and 363 lies 10 % above the lower
-end of that range. The Loop model document gives the loops under Design point.
+The design point is 0.509 MHz rather than the architecture's 0.6 MHz because the swing reads K_P as its secant at
+V_mid, 6 to 32 % below the slope there, while the loop runs at its lock point, where K_P can be up to 51 % above the
+secant. The calibrated loops therefore cross over above the design point and land on codes 2 to 4. In the loop
+model, with the block runs at the three corners and at fast transistors, 125 C and 1.71 V, every calibrated loop keeps
+its bandwidth and phase margin within the specification's limits for GAIN_TARGET from 303 to 356, and 330 lies in the
+middle of that range. The Loop model document gives the loops under Design point.
 
 Lock detection and watchdog
 ---------------------------

@@ -142,7 +142,7 @@ this is only diode current, which the ladder absorbs (the high preset settles to
 modelled, so the two wells need substrate taps around them in the layout.
 
 L stays at 0.5 um because gates of 0.15 um, even at half the width, leaked about
-24 nA into C_I at ss_125C_1v71 with the taps at vdda, against the 2 uA of cp_i.
+24 nA into C_I at ss_125C_1v71 with the taps at vdda, against the 1.5 uA of cp_i.
 The foot switches pull the taps up by about 0.25 % of their share, which is
 included in the settling figure below.
 

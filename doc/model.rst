@@ -161,12 +161,16 @@ of 600 to 800 MHz that it reaches (``targets=[f]`` narrows it to one lock point)
 Design point
 ------------
 
-GAIN_TARGET is 363, which encodes K_P I_P R_P / N = 2 pi 0.56 MHz at CAL_CODE 5. The
+GAIN_TARGET is 330, which encodes K_P I_P R_P / N = 2 pi 0.509 MHz at CAL_CODE 5. The
 table below gives every lock point that the band search can end on, with its
-closed-loop bandwidth and phase margin at codes 2 to 4, from the model bench runs
-under Results. A code is allowed where the loop lies within 0.7 to 1.6 MHz with at
-least 50 degrees. The window is the range of GAIN_TARGET in which every code that
-the count quantisation can give is allowed.
+closed-loop bandwidth and phase margin at codes 2 to 4, at the three sign-off corners
+and at fast transistors, 125 C and 1.71 V with the ff corner's passives, where the
+bias current is highest. A code is allowed where the loop lies within 0.7 to 1.6 MHz
+with at least 50 degrees. The window is the range of GAIN_TARGET in which every code
+that the count quantisation can give is allowed. The figures are from the model bench
+runs under Results (commit 6777bea), read by ``python3 tools/design_point.py`` on the
+four run folders, which applies the loop formula to each run's model_blocks.csv,
+model_loops.csv and model_calibration.csv.
 
 .. list-table::
    :header-rows: 1
@@ -177,155 +181,193 @@ the count quantisation can give is allowed.
      - Code 2 (MHz, deg)
      - Code 3 (MHz, deg)
      - Code 4 (MHz, deg)
-     - Codes at 363
+     - Codes at 330
      - GAIN_TARGET window
    * - tt_27C_1v80
      - 9
      - 600
-     - 0.869, 45.9
-     - 1.114, 55.0
-     - 1.395, 57.7
+     - 0.825, 50.2
+     - 1.086, 58.1
+     - 1.385, 59.7
      - 3
-     - 283 to 483
+     - 174 to 495
    * - tt_27C_1v80
      - 11
      - 700
-     - 0.889, 46.2
-     - 1.143, 55.0
-     - 1.434, 57.4
+     - 0.831, 50.8
+     - 1.100, 58.4
+     - 1.405, 59.8
      - 3
-     - 283 to 487
+     - 170 to 487
    * - tt_27C_1v80
      - 12
      - 800
-     - 0.762, 45.3
-     - 0.963, 55.5
-     - 1.204, 59.1
-     - 3, 4
-     - 268 to 565
+     - 0.743, 49.4
+     - 0.965, 58.4
+     - 1.226, 60.9
+     - 3
+     - 278 to 587
    * - tt_27C_1v80
      - 13
      - 800
-     - 0.782, 67.4
-     - 1.180, 66.5
-     - 1.588, 63.2
+     - 0.645, 77.0
+     - 1.062, 71.5
+     - 1.484, 66.5
      - 3
-     - 176 to 507
+     - 303 to 526
    * - ss_125C_1v71
      - 12
      - 600
-     - 1.003, 49.3
-     - 1.337, 52.9
-     - 1.659, 51.7
+     - 0.913, 52.7
+     - 1.243, 55.6
+     - 1.564, 54.0
      - 3
-     - 330 to 442
-   * - ss_125C_1v71
-     - 13
-     - 700
-     - 0.856, 50.4
-     - 1.148, 55.2
-     - 1.443, 54.7
-     - 3
-     - 187 to 539
+     - 198 to 568
    * - ss_125C_1v71
      - 14
      - 700
-     - 1.152, 54.4
-     - 1.581, 53.4
-     - 1.961, 49.8
-     - 3
+     - 1.057, 54.4
+     - 1.454, 54.6
+     - 1.815, 51.6
+     - 2, 3
      - 204 to 459
    * - ss_125C_1v71
      - 15
      - 800
-     - 1.092, 57.6
-     - 1.531, 55.4
-     - 1.916, 51.3
-     - 3
+     - 1.028, 55.6
+     - 1.426, 55.4
+     - 1.787, 52.3
+     - 2, 3
      - 200 to 451
    * - ff_n40C_1v89
      - 0
      - 600
-     - 0.832, 41.0
-     - 1.007, 53.0
-     - 1.226, 59.0
-     - 4
-     - 256 to 532
+     - 0.639, 43.5
+     - 0.770, 56.2
+     - 0.937, 62.6
+     - 3, 4
+     - 242 to 685
    * - ff_n40C_1v89
      - 1
      - 600
-     - 0.876, 47.2
-     - 1.111, 57.7
-     - 1.398, 61.5
-     - 3, 4
-     - 269 to 459
-   * - ff_n40C_1v89
+     - 0.740, 44.2
+     - 0.906, 56.2
+     - 1.116, 61.8
      - 3
-     - 700
-     - 0.755, 40.4
-     - 0.904, 52.9
-     - 1.092, 59.5
+     - 256 to 532
+   * - ff_n40C_1v89
+     - 2
+     - 600
+     - 0.761, 50.2
+     - 0.974, 60.6
+     - 1.236, 64.1
+     - 3
+     - 158 to 546
+   * - ff_n40C_1v89
      - 4
+     - 700
+     - 0.731, 43.7
+     - 0.891, 55.9
+     - 1.093, 61.6
+     - 3
      - 248 to 613
    * - ff_n40C_1v89
-     - 4
-     - 700
-     - 0.879, 44.8
-     - 1.096, 55.9
-     - 1.363, 60.4
-     - 4
-     - 260 to 445
-   * - ff_n40C_1v89
      - 5
-     - 800
-     - 0.668, 39.9
-     - 0.790, 52.8
-     - 0.945, 60.0
-     - 4
-     - 242 to 695
+     - 700
+     - 0.770, 49.2
+     - 0.979, 59.9
+     - 1.237, 63.6
+     - 3
+     - 265 to 557
    * - ff_n40C_1v89
      - 6
      - 800
-     - 0.858, 41.5
-     - 1.045, 53.3
-     - 1.277, 59.0
+     - 0.658, 43.2
+     - 0.794, 55.9
+     - 0.966, 62.2
+     - 3, 4
+     - 242 to 602
+   * - ff_n40C_1v89
+     - 7
+     - 800
+     - 0.763, 46.0
+     - 0.948, 57.6
+     - 1.179, 62.4
+     - 3
+     - 258 to 543
+   * - ff, 125 C, 1.71 V
      - 4
-     - 252 to 532
+     - 600
+     - 1.024, 52.0
+     - 1.381, 58.8
+     - 1.784, 59.4
+     - 2
+     - 210 to 470
+   * - ff, 125 C, 1.71 V
+     - 5
+     - 600
+     - 1.225, 51.9
+     - 1.669, 57.1
+     - 2.139, 56.6
+     - 2
+     - 222 to 356
+   * - ff, 125 C, 1.71 V
+     - 6
+     - 600
+     - 1.302, 58.3
+     - 1.865, 59.3
+     - 2.416, 56.5
+     - 2
+     - 230 to 369
+   * - ff, 125 C, 1.71 V
+     - 7
+     - 700
+     - 1.020, 52.1
+     - 1.376, 58.9
+     - 1.778, 59.5
+     - 2
+     - 208 to 467
+   * - ff, 125 C, 1.71 V
+     - 8
+     - 700
+     - 1.300, 54.2
+     - 1.806, 57.5
+     - 2.319, 56.0
+     - 2
+     - 225 to 362
+   * - ff, 125 C, 1.71 V
+     - 9
+     - 800
+     - 1.060, 52.1
+     - 1.435, 58.6
+     - 1.853, 58.9
+     - 2
+     - 212 to 479
+   * - ff, 125 C, 1.71 V
+     - 10
+     - 800
+     - 1.289, 53.6
+     - 1.782, 57.4
+     - 2.286, 56.1
+     - 2
+     - 224 to 362
 
-At fast transistors, 125 C and 1.71 V the rows fail. The model bench there
-(``signoff sim signoff/gonlane.toml model --corner ff_n40C_1v89 --at temp=125
---at vdd=1.71 -j 1`` on commit b59d98b) reads 1.878 MHz in band 8 at 700 MHz at
-code 3 and 47.14 degrees in band 5 at 600 MHz at code 2, and no whole code keeps
-band 5 at 600 MHz within 0.7 to 1.6 MHz with 50 degrees.
+Every window contains 303 to 356, and 330 lies in its middle, 8 % from either end.
+The lower end is set by band 13 at 800 MHz at tt_27C_1v80, whose lock point lies in
+the flat bottom of the band, and the upper end by band 5 at 600 MHz at ff, 125 C,
+1.71 V, where code 3 reads 1.669 MHz. The lowest bandwidth is band 0 at 600 MHz at
+ff_n40C_1v89 (0.770 MHz at code 3), the highest band 14 at 700 MHz at ss_125C_1v71
+(1.454 MHz at code 3), and the lowest margin band 5 at 600 MHz at ff, 125 C, 1.71 V
+(51.9 degrees at code 2).
 
-Every window contains 330 to 442. 363 lies 10 % above the lower end and 22 % below
-the upper end, and it gives the same worst figures as the middle of the range
-(386). It was chosen as the middle of the range 283 to 442 that the same runs gave
-on the filter of commit cbe0b48. The filter of commit 68b79c8 has a second pole
-again (34.6 MHz at ss_125C_1v71), which takes 1.4 degrees from band 12 at 600 MHz
-at ss_125C_1v71 and leaves it code 3 alone. The bandwidth row's margin is set by
-band 14 at 700 MHz at ss_125C_1v71 (1.581 MHz at code 3), which keeps code 3
-throughout the range, and the lowest bandwidth by band 5 at 800 MHz at
-ff_n40C_1v89 (0.945 MHz at code 4). The lowest phase margin is in band 12 at
-600 MHz at ss_125C_1v71 (52.9 degrees).
-
-The bandwidth cannot be lowered with the margin row held. At ff_n40C_1v89 the
-loop's zero, K_I I_I / (2 pi C_I K_P I_P R_P), lies at 285 to 321 kHz at code 3 in
-bands 0, 3, 5 and 6, only about half the crossover (0.51 to 0.65 MHz). A lower
-code moves the crossover down and the zero up, since the zero falls as 1/I_P, so
-the margin drops below 50 degrees under code 2.7 to 2.75 in those bands, and code 2
-gives 40 to 42 degrees at 0.67 to 0.86 MHz. At ss_125C_1v71 band 12 at 600 MHz has
-its zero at 171 kHz and its poles at 1.82 and 34.6 MHz, so its margin peaks at
-52.9 degrees near code 3 and stays at 50 degrees or more only from code 2.1 to 4.7.
-
-On the block runs of the CI run of commit 196d988, with the filter's earlier
-reference buffer, the windows did not overlap. The second filter pole (17.7 MHz at
-ss_125C_1v71) held the margin of band 12 at 600 MHz at ss_125C_1v71 to 51.3
-degrees, so only code 3 was allowed (window 330 to 442), while band 14 at 700 MHz
-at the same corner read 1.606 MHz at code 3 and allowed code 2 alone (204 to 328).
-With the class-AB buffer the second pole lies at 34.6 MHz or beyond, and band 14
-reads 1.581 MHz at code 3. CAL_CODE stays at 5, where the pumps and the swing are
-measured.
+The calibration sets K_P I_P R_P but not the integral path, so the loop's zero,
+K_I I_I / (2 pi C_I K_P I_P R_P), follows I_I / C_I at a calibrated crossover. The bias
+current, and I_I with it, runs from 10.1 to 10.5 uA at the sign-off corners but 16.2
+uA at ff, 125 C, 1.71 V, where C_I is also low, so I_I / C_I there is 1.8 times its
+value at tt. cp_i gives 1.5 uA, which keeps band 5 at 600 MHz at that crossing at 51.9
+degrees at code 2. The swing's secant reads K_P at 0.68 to 0.74 of its slope at V_mid
+at that crossing and at 0.73 at ss_125C_1v71, so the reading does not set the
+difference between them.
 
 Lock time
 ---------
@@ -582,9 +624,10 @@ Results
 -------
 
 The figures below are from ``signoff sim signoff/gonlane.toml model --corner
-CORNER -j 1`` on the schematics, with the model of commit d65c328, GAIN_TARGET 363
-and the filter of commit 68b79c8. CPU time is the user and system time of the whole
-run on a machine shared with five to seven other simulations.
+CORNER -j 1`` on the schematics of commit 6777bea, one corner a run, and for the
+crossing ``signoff sim signoff/gonlane.toml model --corner ff_n40C_1v89 --at temp=125
+--at vdd=1.71 -j 1``. The CPU time of each run is in the CPU document, from the CI
+run.
 
 .. list-table::
    :header-rows: 1
@@ -593,68 +636,71 @@ run on a machine shared with five to seven other simulations.
      - tt_27C_1v80
      - ss_125C_1v71
      - ff_n40C_1v89
+     - ff, 125 C, 1.71 V
      - Limit
    * - bw_min_mhz
-     - 0.963
-     - 1.148
-     - 0.945
+     - 0.965
+     - 1.028
+     - 0.770
+     - 1.020
      - at least 0.7
    * - bw_max_mhz
-     - 1.204
-     - 1.581
-     - 1.398
+     - 1.100
+     - 1.454
+     - 0.979
+     - 1.302
      - at most 1.6
    * - pm_min_deg
-     - 55.0
-     - 52.9
-     - 57.7
+     - 58.1
+     - 54.4
+     - 55.9
+     - 51.9
      - at least 50
    * - lock_time_us
-     - 15.66
-     - 15.65
-     - 15.72
+     - 15.89
+     - 16.54
+     - 15.89
+     - 15.25
      - at most 20
    * - frac_spur_dbc
      - -64.0
-     - -63.1
-     - -61.7
+     - -65.6
+     - -61.6
+     - -62.2
      - at most -40 (stretch)
    * - jitter_rms_ps (estimate)
-     - 12.9
+     - 10.3
+     -
      -
      -
      - at most 15
    * - fom_db (estimate)
-     - -211.4
+     - -213.3
+     -
      -
      -
      - at most -201 (stretch)
    * - I_P code at 600, 700, 800 MHz
      - 3, 3, 3
+     - 3, 2, 3
      - 3, 3, 3
-     - 4, 4, 4
+     - 2, 2, 2
      - 1 to 15
    * - loops checked (lock point and code)
-     - 5
      - 4
+     - 5
+     - 9
      - 7
      -
-   * - CPU minutes (user and system)
-     - 8.0
-     - 4.5
-     - 10.4
-     -
 
-The model bench was run again at ss_125C_1v71 with the model of commit deebf22, which
-added the pump offsets (run folder build/signoff/balance-model-ss). Every figure in the
-table was printed unchanged (bw_max_mhz 1.581), in 3.9 CPU minutes.
-
-At tt_27C_1v80 the jitter estimate is worst at code 3 and F = 1 (ring 10.9 ps,
-pumps 5.3 ps, filter 3.6 ps, modulator 2.2 ps, folding 0.4 ps). The lock time is
-set by the sequencer's 11.8 to 12.5 us up to loop_en. Acquisition then takes 3.2 to
-3.8 us, of which 3.2 us is the lock detector's five windows. The largest move of a
-lock point with every other grid point left out is 1.0, 1.1 and 1.8 mV at the three
-corners.
+The I_P code row gives the code of the nearest whole count difference (model.calibrated_code),
+and the loops checked hold every code that the quantisation can give. At tt_27C_1v80 the
+jitter estimate is worst at code 3 and F = 1 (ring 7.7 ps, pumps 5.3 ps, filter 3.6 ps,
+modulator 2.1 ps, folding 0.4 ps). The lock time is set by the sequencer's 12.06 us up to
+loop_en. Acquisition then takes 3.2 to 3.8 us at tt_27C_1v80 and ff_n40C_1v89 and up to
+4.5 us at ss_125C_1v71, of which 3.2 us is the lock detector's five windows. The largest
+move of a lock point with every other grid point left out is 1.09, 0.40 and 1.22 mV at the
+three corners and 0.76 mV at the crossing.
 
 Run time
 --------

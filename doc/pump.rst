@@ -3,7 +3,7 @@ Phase detector and charge pumps
 
 The phase detector (pfd) compares the reference with the divided clock and drives
 two current-steering pumps, each from its own set of four lines. The integral pump
-(cp_i) charges C_I on vint with 2 uA. The proportional pump (cp_p) drives vpf,
+(cp_i) charges C_I on vint with 1.5 uA. The proportional pump (cp_p) drives vpf,
 where R_P returns to the filter reference, with I_P = 8 uA x code. While the loop
 is open (loop_en low) the detector is held in reset and the logic can drive cp_p
 fully UP or fully DN for the gain calibration. All three blocks are kit
@@ -49,11 +49,11 @@ the sinks. Each source and sink always conducts and is steered either to out or
 to a dummy node (dum). A five-transistor follower holds dum at the voltage of
 out, so that the source drains do not jump when the switches move.
 
-cp_i has one source and one sink of 2 uA. They and their mirrors have long
-channels (L = 8 for the PMOS, L = 20 for the NMOS) for matching under mismatch,
+cp_i has one source and one sink of 1.5 uA. They and their mirrors have long
+channels (L = 10.5 for the PMOS, L = 20 for the NMOS) for matching under mismatch,
 and MPN is made 1.7 % narrower than MPS, which centres the UP/DN error over the
 range of vint (failure note "Pump matching under device mismatch"). Its
-follower has a tail of about 2 uA from vbn and 0.1 pF on dum. The tail device
+follower has a tail of 1.2 to 1.3 uA from vbn and 0.1 pF on dum. The tail device
 (MB5) is short and narrow, L = 1 and W = 2, because the L = 20 copy of MNS that
 it replaced coupled enough charge onto vbn, when the follower started far from
 vint, to unbalance the sink for hundreds of nanoseconds (failure note "cp_i
@@ -192,7 +192,8 @@ Results
 
 The pump bench figures come from one run of the whole bench, three corners and
 ten mismatch samples (``signoff sim signoff/gonlane.toml pump -j 1``), on the
-schematics with the filter's class-AB reference buffer. The pump_match figures
+schematics with the filter's class-AB reference buffer and cp_i at 2 uA (L = 8);
+section Integral current gives the runs of cp_i at 1.5 uA. The pump_match figures
 come from ``signoff sim signoff/gonlane.toml pump_match``. The ring gains are
 those of ring8 at the time of the run, and the spur follows them.
 
@@ -312,8 +313,8 @@ replay gave replay_charge_ratio_p = 1.54 at tt, from the charge that the code
 switch left on the bias lines. The spur is far inside the -35 dBc limit at every
 corner because the pumps leave only a few femtocoulombs a cycle on C_P, and
 R_3 C_3 attenuates the 100 MHz ripple before it reaches vprop. The static offset
-is set by cp_i, whose net charge must be zero in lock. At 2 uA, 0.1 fC of switch
-charge a cycle is already 50 ps. It grew from 30 ps to 51 ps at tt with the
+is set by cp_i, whose net charge must be zero in lock. At 1.5 uA, 0.1 fC of switch
+charge a cycle is already 67 ps. It grew from 30 ps to 51 ps at tt with the
 wider drains of the long-channel cp_i, and with the present filter it settles
 at 48 ps at tt (section Run time).
 
@@ -394,7 +395,7 @@ bandwidth_high 1.204 and 1.581 MHz at tt and ss) to the digits printed there,
 jitter aside, which moved by 0.01 ps.
 
 The planted fault circuit_model_cpi_source_length draws MPS at L = 2 with its
-L = 8 width, so cp_i's UP current is several times its DN current and the
+L = 10.5 width, so cp_i's UP current is several times its DN current and the
 model's integral path gains as much. It is judged on the row jitter, which is
 judged at tt_27C_1v80 alone, so the fault check reruns one model run (phase
 margin or fractional spur would rerun the model at all three corners). On a copy
@@ -403,6 +404,37 @@ then ``signoff sim signoff/gonlane.toml model --corner tt_27C_1v80 -j 1
 --samples 0``), the model gave jitter_rms_ps 72.65 against 12.87 without it,
 pm_min_deg 37.12 against 54.97 and frac_spur_dbc -18.56 against -63.96, and the
 run took 13.5 CPU minutes.
+
+Integral current
+----------------
+
+cp_i's source MPS and its mirror copy MPN are L = 10.5 at their widths of 17.6 and
+17.3 um, so cp_i gives 1.46 uA at tt_27C_1v80 where it gave 1.92 uA at L = 8. The
+gain calibration sets K_P I_P R_P but not the integral path, and at fast
+transistors, 125 C and 1.71 V, where the bias runs at 16.2 uA and C_I is low, the
+loop's zero rose so far against the crossover that no whole I_P code kept the
+loop within its bandwidth and margin (the Loop model document, section Design
+point, and the failure note "Loop bandwidth at fast, hot and low supply"). The
+sink is unchanged, and its mirror diode MND now carries 1.5 uA.
+
+On commit 6777bea, one bench at one corner each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Figures
+   * - ``signoff sim signoff/gonlane.toml pump_match --corner tt_27C_1v80 --samples 10 -j 1``
+     - cp_i_mismatch_pct 2.04 % to 3.79 % over ten samples (sample 8 worst), cp_i_up_ua 1.35 to 1.47
+   * - ``signoff sim signoff/gonlane.toml pump --corner tt_27C_1v80 -j 1``
+     - ii_ua 1.465, static_offset_ps 31.6, ref_spur_dbc -97.0, ref_spur_mismatch worst -81.5 dBc
+       over ten samples
+
+The follower tail MB5 carries 1.28, 1.32 and 1.21 uA at tt, ss and ff with 10 uA on
+ibias and out at vdda/2 (an operating point of cp_i alone, not kept). On a copy of
+commit 6777bea with the planted fault circuit_model_cpi_source_length applied, the
+model bench at tt_27C_1v80 gave jitter_rms_ps 69.34 and pm_min_deg 36.9, so the
+fault still fails its row.
 
 Run time
 --------
