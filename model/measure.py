@@ -299,20 +299,24 @@ def lock_gains(found, band, target):
     return vint, curve.ki(vint), curve.kp_at(vint)
 
 
-def build_loop(found, band, target, code, kp=None, ki=None):
-    gains = lock_gains(found, band, target)
-    if gains is None:
-        raise SimulationError(f"band {band} does not reach {target / 1e6:.2f} MHz")
-    _, ki_lock, kp_lock = gains
-    pumps, lpf = found.pumps, found.lpf
+def pump_loop(pumps, lpf, kp, ki, target, code):
+    """The linear loop at target and I_P code from the pumps measured at code 5, the fitted
+    filter and the ring's gains."""
     scale = code / blocks.PRESET_CODE
-    loop = Loop(kp=kp or kp_lock, ki=ki or ki_lock,
-                ip=scale * (pumps["ip_up"] + pumps["ip_dn"]) / 2,
+    return Loop(kp=kp, ki=ki, ip=scale * (pumps["ip_up"] + pumps["ip_dn"]) / 2,
                 ii=(pumps["ii_up"] + pumps["ii_dn"]) / 2,
                 rp=lpf["rp"], cp=lpf["cp_loop"], r3=lpf["r3"], c3=lpf["c3_loop"], ci=lpf["ci"],
                 n=target / F_REF, f_ref=F_REF,
                 ip_up=scale * pumps["ip_up"], ip_dn=scale * pumps["ip_dn"],
                 ii_up=pumps["ii_up"], ii_dn=pumps["ii_dn"], overlap=RESET_OVERLAP)
+
+
+def build_loop(found, band, target, code, kp=None, ki=None):
+    gains = lock_gains(found, band, target)
+    if gains is None:
+        raise SimulationError(f"band {band} does not reach {target / 1e6:.2f} MHz")
+    _, ki_lock, kp_lock = gains
+    loop = pump_loop(found.pumps, found.lpf, kp or kp_lock, ki or ki_lock, target, code)
     if found.offsets is not None:
         if found.offsets["code"] != code:
             raise SimulationError(f"pump offsets were measured at code {found.offsets['code']}, not {code}")

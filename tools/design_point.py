@@ -19,9 +19,9 @@ from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from model import blocks, calibration, sequence  # noqa: E402
-from model.loop import Loop, figures  # noqa: E402
-from model.measure import F_REF, RESET_OVERLAP, ratio_127  # noqa: E402
+from model import calibration, sequence  # noqa: E402
+from model.loop import figures  # noqa: E402
+from model.measure import pump_loop, ratio_127  # noqa: E402
 
 BANDWIDTH = (0.7e6, 1.6e6)
 MARGIN = 50.0
@@ -47,14 +47,10 @@ def read_run(folder):
 
 
 def loop_at(found, point, code):
-    """The model bench's loop (model.measure.build_loop) at one lock point and I_P code."""
-    scale = code / blocks.PRESET_CODE
-    return Loop(kp=float(point["kp_hz_per_v"]), ki=float(point["ki_hz_per_v"]),
-                ip=scale * (found["ip_up"] + found["ip_dn"]) / 2, ii=(found["ii_up"] + found["ii_dn"]) / 2,
-                rp=found["rp"], cp=found["cp_loop"], r3=found["r3"], c3=found["c3_loop"], ci=found["ci"],
-                n=float(point["target_hz"]) / F_REF, f_ref=F_REF,
-                ip_up=scale * found["ip_up"], ip_dn=scale * found["ip_dn"],
-                ii_up=found["ii_up"], ii_dn=found["ii_dn"], overlap=RESET_OVERLAP)
+    """The model bench's loop at one lock point and I_P code (model_blocks.csv holds both the
+    pumps and the filter)."""
+    return pump_loop(found, found, float(point["kp_hz_per_v"]), float(point["ki_hz_per_v"]),
+                     float(point["target_hz"]), code)
 
 
 def allowed(result):
