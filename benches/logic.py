@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import blocks, calibration, sequence  # noqa: E402
-from model.loop import Loop, figures  # noqa: E402
+from model.loop import Loop, figures, inside_limits  # noqa: E402
 from tools import edges, ringmeas, spice  # noqa: E402
 
 F_REF = 100e6
@@ -46,10 +46,6 @@ RING_FAST_MARGIN = 1.05
 # Five-cycle windows at 0.9 of the predicted band bottom read 4 to 7 whole cycles a point at tt. Windows of
 # eight cycles gave the same band 11 curve to 30 ppm.
 RING_WINDOW_CYCLES = 5
-
-# bandwidth and margin limits of the specification, for the calibration cases
-BANDWIDTH_LIMITS = (0.7e6, 1.6e6)
-MARGIN_LIMIT = 50.0
 
 # the case of review R2: R_P at the top of its spread with the MIM capacitors high
 SPREAD_RP = 1.22
@@ -508,10 +504,6 @@ def loop_figures(params, band, code, target, rp_scale=1.0, mim_scale=1.0, kp_sca
                 c3=lpf["c3_loop"] * mim_scale, ci=lpf["ci"] * mim_scale, n=ratio, f_ref=F_REF,
                 overlap=RESET_OVERLAP)
     return figures(loop)
-
-
-def inside_limits(result):
-    return BANDWIDTH_LIMITS[0] <= result["bw"] <= BANDWIDTH_LIMITS[1] and result["pm_deg"] >= MARGIN_LIMIT
 
 
 def compliance_scale(params, band, design_code):

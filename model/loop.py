@@ -166,6 +166,16 @@ def closed_loop_bandwidth(gain):
     return _refine(excess, w[k], w[k + 1])
 
 
+# bandwidth and margin limits of the specification
+BANDWIDTH_LIMITS = (0.7e6, 1.6e6)
+MARGIN_LIMIT = 50.0
+
+
+def inside_limits(result):
+    """Whether figures() of a loop meet the specification's bandwidth and margin."""
+    return BANDWIDTH_LIMITS[0] <= result["bw"] <= BANDWIDTH_LIMITS[1] and result["pm_deg"] >= MARGIN_LIMIT
+
+
 def figures(loop, delay=True):
     gain = lambda w: open_loop(loop, w, delay)
     return {

@@ -1,4 +1,5 @@
 import csv
+import math
 
 from model import calibration
 from model.loop import design_point, figures
@@ -45,7 +46,8 @@ def test_a_designed_loop_has_a_window_and_a_strong_integral_path_none(tmp_path):
     window = tool.target_window(found, points[("9", str(TARGET))], *counts[("9", str(TARGET))])
     assert window is not None and window[0] < window[1]
     # code 5 of the design point must lie inside: 5 x (the design difference) in the sequencer's units
-    encoded = 5 * 2 * 2 * 3.141592653589793 * 0.56e6 * 7 * 256 / (4 * F_REF) * 2048 / 889
+    difference = 2 * (2 * math.pi * 0.56e6) * 7 * 256 / (4 * F_REF)
+    encoded = 5 * difference * 2048 / 889
     assert window[0] <= encoded <= window[1]
 
     strong = tmp_path / "strong"

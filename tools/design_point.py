@@ -20,11 +20,9 @@ from pathlib import Path
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from model import calibration, sequence  # noqa: E402
-from model.loop import figures  # noqa: E402
+from model.loop import figures, inside_limits  # noqa: E402
 from model.measure import pump_loop, ratio_127  # noqa: E402
 
-BANDWIDTH = (0.7e6, 1.6e6)
-MARGIN = 50.0
 SHOWN_CODES = (2, 3, 4)
 TARGET_RANGE = range(100, 1000)
 
@@ -53,10 +51,6 @@ def loop_at(found, point, code):
                      float(point["target_hz"]), code)
 
 
-def allowed(result):
-    return BANDWIDTH[0] <= result["bw"] <= BANDWIDTH[1] and result["pm_deg"] >= MARGIN
-
-
 def target_window(found, point, count_up, count_dn):
     """Lowest and highest GAIN_TARGET at which every code that the calibration can choose is
     allowed, or None; raises if the allowed targets are not one range."""
@@ -69,7 +63,7 @@ def target_window(found, point, count_up, count_dn):
             return False
         for code in chosen:
             if code not in verdicts:
-                verdicts[code] = allowed(figures(loop_at(found, point, code)))
+                verdicts[code] = inside_limits(figures(loop_at(found, point, code)))
         return all(verdicts[code] for code in chosen)
 
     good = [target for target in TARGET_RANGE if fine(target)]
