@@ -10,10 +10,11 @@ their children.
 Minutes in CI
 -------------
 
-The table is what tools/cpu_table.py printed at the end of the whole CI run of commit 6f6e617
+The table is what tools/cpu_table.py printed at the end of the whole CI run of commit 4e208d2
 (``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME, nothing else running on the machine), copied
-from that run's log. Samples are summed into their corner, and the ring bench's run at 125 C for the range rows at
-ff, 125 C, 1.89 V has its own line.
+from that run's log. Samples are summed into their corner, and the runs at a row's own setting (the ring bench at
+125 C for the range rows at ff, 125 C, 1.89 V, and the model bench at 125 C and 1.71 V for the loop rows at ff,
+125 C, 1.71 V) have lines of their own.
 
 .. list-table::
    :header-rows: 1
@@ -32,16 +33,16 @@ ff, 125 C, 1.89 V has its own line.
      - 0.0
    * - gonlane
      - logic
-     - 2.4
+     - 2.3
      - 
      - 
-     - 2.4
+     - 2.3
    * - gonlane
      - loop
-     - 2.8
-     - 2.4
-     - 5.1
-     - 10.2
+     - 2.9
+     - 2.6
+     - 4.4
+     - 9.9
    * - gonlane
      - lpf
      - 0.0
@@ -57,15 +58,21 @@ ff, 125 C, 1.89 V has its own line.
    * - gonlane
      - mmd
      - 1.9
-     - 1.7
+     - 1.6
      - 2.0
-     - 5.6
+     - 5.5
    * - gonlane
      - model
-     - 3.2
-     - 1.3
-     - 4.7
-     - 9.2
+     - 2.9
+     - 1.2
+     - 4.8
+     - 8.9
+   * - gonlane
+     - model at temp 125 vdd 1.71
+     - 
+     - 
+     - 2.6
+     - 2.6
    * - gonlane
      - phases
      - 2.7 (20 samples)
@@ -74,7 +81,7 @@ ff, 125 C, 1.89 V has its own line.
      - 2.7
    * - gonlane
      - pump
-     - 5.0 (10 samples)
+     - 5.1 (10 samples)
      - 1.6
      - 1.7
      - 8.3
@@ -92,10 +99,10 @@ ff, 125 C, 1.89 V has its own line.
      - 0.0
    * - gonlane
      - ring
-     - 4.3
-     - 1.3
-     - 1.8
-     - 7.4
+     - 3.8
+     - 1.1
+     - 1.7
+     - 6.6
    * - gonlane
      - ring at temp 125
      - 
@@ -104,10 +111,10 @@ ff, 125 C, 1.89 V has its own line.
      - 1.2
    * - gonlane
      - settle
-     - 2.6
+     - 2.7
      - 2.4
-     - 3.2
-     - 8.2
+     - 3.3
+     - 8.4
    * - gonlane
      - fault circuit_bias_startup
      -
@@ -129,23 +136,23 @@ ff, 125 C, 1.89 V has its own line.
    * - ring8
      - ring
      - 1.0
-     - 1.0
-     - 1.5
+     - 0.9
+     - 1.6
      - 3.5
    * - ring8
      - fault layout_ring8_switch_drain
      -
      -
      -
-     - 0.0
+     - 0.1
    * - all
      - benches and faults
      -
      -
      -
-     - 62.5
+     - 63.9
 
-The tests took 118.2 s of wall time (112.5 s user and 5.9 s system) and the build 9.1 s.
+The tests took 116.7 s of wall time (112.0 s user and 5.0 s system) and the build 7.6 s.
 
 
 Cuts
@@ -323,6 +330,12 @@ failure on the pending list. This is the third recorded run over the 90 minutes 
 room for the logic flow (237.6, 201 and 172.8 CPU minutes), so ci_cpu_budget stays on the pending list with this
 figure. The loop bench (35.2 minutes over three corners, 17.7 at ff), the pump bench with its samples (22.1), the
 settling bench (21.1), the model bench (19.2) and the ring bench (18.3) carry most of it.
+
+The whole CI run of commit 4e208d2 (``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME, two cores,
+nothing else running) took 37.2 minutes of wall time and 66.1 CPU minutes (65.2 user, 1.0 system) and exited 0. The
+tests (644 passed, 2 expected failures) took 1.9 minutes. The ``signoff run`` of signoff/gonlane.toml took 32.6
+minutes and 60.4 CPU minutes, that of signoff/ring8.toml 2.6 minutes, and both ended SIGNOFF OPEN with every failure
+on the pending list. The model bench's run at ff, 125 C, 1.71 V added 2.6 minutes.
 
 The whole CI run of commit 6f6e617 (``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME, two cores,
 nothing else running) took 36.2 minutes of wall time and 64.7 CPU minutes (63.8 user, 1.0 system) and exited 0. The

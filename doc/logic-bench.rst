@@ -238,6 +238,15 @@ testbench.
      - 1: band 11, code 3, counts within 0.30
      - 1, met
 
+On commit 6777bea (GAIN_TARGET 330, cp_i at 1.5 uA), ``signoff sim
+signoff/gonlane.toml logic -j 1`` gave 1 in every case. The 700 MHz search ended
+in band 11 at code 2, where the loop formula gives 0.73 MHz and 59.4 degrees
+(nominal_bw_mhz, nominal_pm_deg): the bench's ring is linear in vprop, so the
+calibration reads its K_P at the slope, while the transistor ring's swing reads it
+6 to 32 % low (the Logic document, Gain calibration). case_spread chose code 2
+with 0.88 MHz and 59.7 degrees, and case_compliance code 13 for a linear 14.0 with
+99.2 % of cp_p's current kept, and locked. monitor_error_max read 0.86 counts.
+
 The same command on commit cbc2ec8, whose Gray counters have a toggle first stage
 (``--out build/signoff/logic-word-cases-toggle-counters``), gave the same value
 for every figure of the table, printed compliance_difference = 10, and took 9.91

@@ -17,7 +17,7 @@ logic: registers, HK-MASH (clk_div), lock detector
 ## Results
 
 Each figure names the run that made it and whether it comes from the model, the schematic or an extracted layout.
-The figures are from the whole CI run of commit 6f6e617 (`taskset -c 0,1 bash .ci/run` on a clean clone with an
+The figures are from the whole CI run of commit 4e208d2 (`taskset -c 0,1 bash .ci/run` on a clean clone with an
 empty HOME, every block on its schematic), except the whole transistor runs, which `make sweep` made on commit
 716db4d at tt and ss and tools/sweep.py on commit 8391890 at ff (doc/loop.rst, section Long runs). Rows not met stand in signoff/pending, which CI prints.
 
@@ -34,30 +34,31 @@ phase buffers, was built at commits 2b92a1f to 314f32a and left the product at c
 | range_low_ff_hot, range_high_ff_hot, band_overlap_ff_hot (project) | as range_low, range_high, band_overlap | 543.4 MHz, 1701.1 MHz, 12.74 % (ff, 125 C, 1.89 V) | ring, run at 125 C |
 | ring_drift (project) | at most 100 ppm | 0.09 ppm (tt) | ring, 2 us at fixed controls |
 | ring_start (project) | at most 2 us | 197.4, 197.2, 197.8 ns | ring, supply ramp with no initial condition |
-| ref_spur | at most -35 dBc | -99.9, -101.3, -104.2 dBc | pump, ring gain measured |
-| ref_spur_mismatch | at most -35 dBc | -82.7 dBc, worst of 10 samples at tt | pump, each sample at cp_i's balance point |
-| cp_i_match (project) | at most 5 % | 3.51 %, worst of 10 samples at tt | pump_match |
+| ref_spur | at most -35 dBc | -97.0, -100.0, -96.1 dBc | pump, ring gain measured |
+| ref_spur_mismatch | at most -35 dBc | -81.5 dBc, worst of 10 samples at tt | pump, each sample at cp_i's balance point |
+| cp_i_match (project) | at most 5 % | 3.79 %, worst of 10 samples at tt | pump_match |
 | divider_ratios | 0 wrong | 0, 0, 0 | mmd, 1.2 GHz |
 | divider_top (project) | 0 wrong | 0, 0, 0 | mmd, 1.1 times the ring's top |
 | bias_start | at most 2 us | 0.79, 0.83, 0.75 us from the ramp's start | bias |
 | preset_settle (project) | at most 1 % | 0.26, 0.31, 0.19 % | lpf, 320 ns hold |
 | vref_margin (project) | at least 45 deg | 67.0, 73.9, 64.5 deg | lpf_vref, filter reference loop gain |
-| bandwidth_low | at least 0.7 MHz | 1.027, 1.291, 0.997 MHz | model at the calibrated codes |
-| bandwidth_high | at most 1.6 MHz | 1.163, 1.495, 1.298 MHz | model at the calibrated codes |
-| phase_margin | at least 50 deg | 54.2, 52.2, 55.6 deg | model at the calibrated codes |
-| lock_time | at most 20 us | 15.89, 15.89, 15.25 us | model, registered sequencer counts from the RTL |
-| jitter | at most 15 ps | 10.2 ps rms, estimate (tt) | model |
-| fom (stretch) | at most -201 dB | -213.4 dB, estimate (tt) | model |
-| fractional_spur (stretch) | at most -40 dBc | -63.9, -64.1, -60.8 dBc | model, every carry fed back |
-| lock_every_corner | at most 200 ps | 64.0, 54.8, 89.5 ps | settle (behavioural ring and divider fitted at the corner) |
-| lock_every_corner_frequency | at most 100 ppm | 5.9, 4.3, 4.8 ppm | settle |
+| bandwidth_low | at least 0.7 MHz | 0.965, 1.028, 0.770 MHz | model at the calibrated codes |
+| bandwidth_high | at most 1.6 MHz | 1.100, 1.454, 0.979 MHz | model at the calibrated codes |
+| phase_margin | at least 50 deg | 58.1, 54.4, 55.9 deg | model at the calibrated codes |
+| bandwidth_low_ff_hot_1v71, bandwidth_high_ff_hot_1v71, phase_margin_ff_hot_1v71 (project) | as bandwidth_low, bandwidth_high, phase_margin | 1.020 MHz, 1.302 MHz, 51.9 deg (ff, 125 C, 1.71 V) | model, run at 125 C and 1.71 V |
+| lock_time | at most 20 us | 15.89, 16.54, 15.89 us | model, registered sequencer counts from the RTL |
+| jitter | at most 15 ps | 10.3 ps rms, estimate (tt) | model |
+| fom (stretch) | at most -201 dB | -213.3 dB, estimate (tt) | model |
+| fractional_spur (stretch) | at most -40 dBc | -64.0, -65.6, -61.6 dBc | model, every carry fed back |
+| lock_every_corner | at most 200 ps | 66.9, 53.8, 93.6 ps | settle (behavioural ring and divider fitted at the corner) |
+| lock_every_corner_frequency | at most 100 ppm | 10.5, 14.5, 9.2 ppm | settle |
 | lock_flag | 1 | 1, 1, 1 | settle, logic co-simulated |
-| lock_typical | at most 200 ps | 64.0 ps (tt); whole transistor runs at tt, ss, ff 82.1, 80.4, 104.7 ps | settle at tt, lock flag risen |
-| lock_typical_frequency | at most 100 ppm | 5.9 ppm (tt); whole transistor runs at tt, ss, ff 3.5, 21.7, 15.0 ppm | settle at tt |
+| lock_typical | at most 200 ps | 66.9 ps (tt); whole transistor runs at tt, ss, ff 82.1, 80.4, 104.7 ps | settle at tt, lock flag risen |
+| lock_typical_frequency | at most 100 ppm | 10.5 ppm (tt); whole transistor runs at tt, ss, ff 3.5, 21.7, 15.0 ppm | settle at tt |
 | power | at most 65 mW | 4.25 mW (tt) | loop, ten cycles on transistors |
 | lock_count | 0 | 0, 0, 0 | loop: ten cycles started in lock at every corner |
 | lock_sign | 0 | 0, 0, 0 | loop: cp_i, cp_p and the frequency change judged apart |
-| model_agreement | at most 20 % | 12.73, 15.53, 14.57 % | loop against the model driven by the run's own sequence, with the filter's transimpedance and the detector's pulses |
+| model_agreement | at most 20 % | 13.22, 16.62, 13.04 % | loop against the model driven by the run's own sequence, with the filter's transimpedance and the detector's pulses |
 | monitor_count | at most 1 count | 0.86 counts | logic bench on the models |
 | reference_loss, no_band | 1 | 1, 1 | logic bench on the models |
 | logic_* (project) | 1 | every case 1, the word cases and both band-short cases included | logic bench on the models |

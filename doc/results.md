@@ -7,23 +7,23 @@
 | lowest frequency that the band bank reaches, every band swept over its control range (ring bench, transistors) | at most 600 | 530.8 | MHz | ff_n40C_1v89 | 227.9 | 530.8 | met on the schematic |
 | highest frequency that the band bank reaches (ring bench, transistors) | at least 800 | 921.4 | MHz | ss_125C_1v71 | 921.4 | 1726.4 | met on the schematic |
 | least overlap of adjacent bands that cover 600 to 800 MHz (ring bench, transistors) | at least 2 | 3.81 | % | ss_125C_1v71 | 3.81 | 12.32 | met on the schematic |
-| integrated random jitter from 10 kHz to 50 MHz in fractional mode (model estimate from .noise and impulse sensitivity of ring and pumps and the shaped modulator noise through the loop response) | at most 15 | 10.2 | ps | tt_27C_1v80 | 10.2 | 10.2 | met on the schematic |
-| reference spur in integer mode (detector and pump bench on transistors, with the ring's measured gain) | at most -35 | -99.866 | dBc | tt_27C_1v80 | -104.23 | -99.866 | met on the schematic |
-| reference spur in integer mode over fixed-seed mismatch of detector and pumps (transistors) | at most -35 | -82.724 | dBc | tt_27C_1v80 sample 2 | -108.04 | -82.724 | met on the schematic |
-| narrowest closed-loop -3 dB bandwidth over every band (model, parameters from this corner's block benches) | at least 0.7 | 0.9973 | MHz | ff_n40C_1v89 | 0.9973 | 1.291 | met on the schematic |
-| widest closed-loop -3 dB bandwidth over every band (model) | at most 1.6 | 1.495 | MHz | ss_125C_1v71 | 1.163 | 1.495 | met on the schematic |
-| least phase margin over every band (model) | at least 50 | 52.18 | deg | ss_125C_1v71 | 52.18 | 55.55 | met on the schematic |
+| integrated random jitter from 10 kHz to 50 MHz in fractional mode (model estimate from .noise and impulse sensitivity of ring and pumps and the shaped modulator noise through the loop response) | at most 15 | 10.27 | ps | tt_27C_1v80 | 10.27 | 10.27 | met on the schematic |
+| reference spur in integer mode (detector and pump bench on transistors, with the ring's measured gain) | at most -35 | -96.08 | dBc | ff_n40C_1v89 | -100.05 | -96.08 | met on the schematic |
+| reference spur in integer mode over fixed-seed mismatch of detector and pumps (transistors) | at most -35 | -81.549 | dBc | tt_27C_1v80 sample 2 | -99.68 | -81.549 | met on the schematic |
+| narrowest closed-loop -3 dB bandwidth over every band (model, parameters from this corner's block benches) | at least 0.7 | 0.7702 | MHz | ff_n40C_1v89 | 0.7702 | 1.028 | met on the schematic |
+| widest closed-loop -3 dB bandwidth over every band (model) | at most 1.6 | 1.454 | MHz | ss_125C_1v71 | 0.9787 | 1.454 | met on the schematic |
+| least phase margin over every band (model) | at least 50 | 54.41 | deg | ss_125C_1v71 | 54.41 | 58.11 | met on the schematic |
 | largest error of the eight 45-degree spacings at 800 MHz, untrimmed, with lane samplers and the divider as load, in every mismatch sample (extracted ring and buffers) | at most 6 | 54.374 | ps | tt_27C_1v80 sample 1 | 20.375 | 54.374 | missed on the schematic |
-| reset to lock with band search and gain calibration, worst of the 600, 700 and 800 MHz targets (model) | at most 20 | 15.89 | us | tt_27C_1v80 | 15.25 | 15.89 | met on the schematic |
-| supply power of the locked loop with eight buffers driving lane samplers (transistors) | at most 65 | 4.2484 | mW | tt_27C_1v80 | 4.2484 | 4.2484 | met on the schematic |
-| largest detector phase error less the modulator's own divider phase, averaged over 8 reference cycles, in the last microsecond of the settling run at typical, which ends after the logic's lock flag has risen and held (behavioural ring and divider fitted at this corner, transistor detector, pumps, filter and bias, logic co-simulated) | at most 200 | 63.964 | ps | tt_27C_1v80 | 63.964 | 63.964 | met on the schematic |
-| mean output frequency over the last microsecond of the settling run at typical against (N + F/127) times the reference | at most 100 | 5.8836 | ppm | tt_27C_1v80 | 5.8836 | 5.8836 | met on the schematic |
-| the phase error of lock_typical, measured the same way, in the settling run: behavioural ring and divider fitted to this corner's ring and divider benches, transistor detector, pumps, filter and bias, logic co-simulated, from preset codes and voltages and a phase step | at most 200 | 89.462 | ps | ff_n40C_1v89 | 54.8 | 89.462 | met on the schematic |
-| the frequency error of lock_typical_frequency, measured the same way, in the settling run | at most 100 | 5.8836 | ppm | tt_27C_1v80 | 4.2911 | 5.8836 | met on the schematic |
+| reset to lock with band search and gain calibration, worst of the 600, 700 and 800 MHz targets (model) | at most 20 | 16.54 | us | ss_125C_1v71 | 15.89 | 16.54 | met on the schematic |
+| supply power of the locked loop with eight buffers driving lane samplers (transistors) | at most 65 | 4.2457 | mW | tt_27C_1v80 | 4.2457 | 4.2457 | met on the schematic |
+| largest detector phase error less the modulator's own divider phase, averaged over 8 reference cycles, in the last microsecond of the settling run at typical, which ends after the logic's lock flag has risen and held (behavioural ring and divider fitted at this corner, transistor detector, pumps, filter and bias, logic co-simulated) | at most 200 | 66.887 | ps | tt_27C_1v80 | 66.887 | 66.887 | met on the schematic |
+| mean output frequency over the last microsecond of the settling run at typical against (N + F/127) times the reference | at most 100 | 10.521 | ppm | tt_27C_1v80 | 10.521 | 10.521 | met on the schematic |
+| the phase error of lock_typical, measured the same way, in the settling run: behavioural ring and divider fitted to this corner's ring and divider benches, transistor detector, pumps, filter and bias, logic co-simulated, from preset codes and voltages and a phase step | at most 200 | 93.582 | ps | ff_n40C_1v89 | 53.821 | 93.582 | met on the schematic |
+| the frequency error of lock_typical_frequency, measured the same way, in the settling run | at most 100 | 14.497 | ppm | ss_125C_1v71 | 9.2365 | 14.497 | met on the schematic |
 | the logic's lock flag rises in the settling run and does not fall before its end (logic co-simulated) | at least 1 | 1 |  | tt_27C_1v80 | 1 | 1 | met on the schematic |
 | divider cycles whose oscillator edge count differs from the ratio that the modulator set, in at least ten reference cycles of the whole transistor loop started in lock with a phase error | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
 | of three checks on the whole transistor loop started in lock with a phase error, the net charge of cp_i over the run, that of cp_p, and the change of the oscillator frequency, those whose sign does not reduce the starting error (0 to 3) | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
-| largest difference of the model's and the transistors' responses to the starting phase step over the whole transistor loop's run at this corner, corrected phase error and oscillator frequency deviation each as a share of its own peak, the model driven by the run's own modulator sequence | at most 20 | 15.528 | % | ss_125C_1v71 | 12.726 | 15.528 | met on the schematic |
+| largest difference of the model's and the transistors' responses to the starting phase step over the whole transistor loop's run at this corner, corrected phase error and oscillator frequency deviation each as a share of its own peak, the model driven by the run's own modulator sequence | at most 20 | 16.623 | % | ss_125C_1v71 | 13.043 | 16.623 | met on the schematic |
 | ratios of 3 to 12 that the divider gets wrong at a 1.2 GHz input (transistors) | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
 | time from the supply ramp to a reference current within 5 % of its final value (transistors) | at most 2 | 0.83192 | us | ss_125C_1v71 | 0.75392 | 0.83192 | met on the schematic |
 | largest difference of the monitor count from the expected count in every band (logic bench on the models) | at most 1 | 0.8632 | counts | tt_27C_1v80 | 0.8632 | 0.8632 | met on the schematic |
@@ -33,11 +33,11 @@
 | router and antenna violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack of the slow and fast Liberty corners with a 5 % derate (stock OpenROAD flow) | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the slow and fast Liberty corners with a 5 % derate (stock OpenROAD flow) | at least 0 |  | ns |  |  |  | not measured |
-| jitter-power figure of merit 10 log10((jitter / 1 s)^2 (power / 1 mW)) (model estimate) | at most -201 | -213.4 | dB | tt_27C_1v80 | -213.4 | -213.4 | met on the schematic (stretch) |
-| worst fractional spur over a sweep of fractional words (model) | at most -40 | -60.76 | dBc | ff_n40C_1v89 | -64.11 | -60.76 | met on the schematic (stretch) |
+| jitter-power figure of merit 10 log10((jitter / 1 s)^2 (power / 1 mW)) (model estimate) | at most -201 | -213.3 | dB | tt_27C_1v80 | -213.3 | -213.3 | met on the schematic (stretch) |
+| worst fractional spur over a sweep of fractional words (model) | at most -40 | -61.57 | dBc | ff_n40C_1v89 | -65.55 | -61.57 | met on the schematic (stretch) |
 | frequency change of the free-running ring from 0.5 us to 2 us at fixed controls, band nearest 700 MHz at V_mid, after a 200 ns supply ramp with no initial condition (ring bench, transistors) | at most 100 | 0.09 | ppm | tt_27C_1v80 | 0.09 | 0.09 | met on the schematic |
 | time from the start of a 200 ns supply ramp, with no initial condition and both controls at vdda/2, until the ring stays within 1 % of its steady frequency in the band nearest 700 MHz, before the sequencer's first count after the bias's 2 us (ring bench, transistors) | at most 2000 | 197.8 | ns | ff_n40C_1v89 | 197.2 | 197.8 | met on the schematic |
-| largest difference of the UP and DN currents of cp_i over vint from 0.4 V to vdd - 0.4 V, in percent of their mean, in every fixed-seed mismatch sample (transistors) | at most 5 | 3.5061 | % | tt_27C_1v80 sample 8 | 1.9724 | 3.5061 | met on the schematic |
+| largest difference of the UP and DN currents of cp_i over vint from 0.4 V to vdd - 0.4 V, in percent of their mean, in every fixed-seed mismatch sample (transistors) | at most 5 | 3.7875 | % | tt_27C_1v80 sample 8 | 2.0384 | 3.7875 | met on the schematic |
 | ratios of 3 to 12 that the divider gets wrong at 1.1 times the ring's top (band 15, vint and vprop on vdda), driven with the ring node's own cycle through a phase buffer (transistors) | at most 0 | 0 |  | tt_27C_1v80 | 0 | 0 | met on the schematic |
 | largest error of C_I from its preset share of vdda at the end of the sequencer's 320 ns hold, from either rail (filter and bias on transistors) | at most 1 | 0.30667 | % | ss_125C_1v71 | 0.1924 | 0.30667 | met on the schematic |
 | phase margin of the filter reference's buffer with R_P, C_P and the idle pumps as load, at rest and with 2, 40 and 120 uA sunk or sourced through R_P (filter, pumps and bias on transistors) | at least 45 | 64.515 | deg | ff_n40C_1v89 | 64.515 | 73.898 | met on the schematic |
@@ -60,3 +60,6 @@
 | lowest frequency that the band bank reaches at ff, 125 C, 1.89 V, every band swept over its control range (ring bench, transistors) | at most 600 | 543.4 | MHz | ff_n40C_1v89 temp=125 | 543.4 | 543.4 | met on the schematic |
 | highest frequency that the band bank reaches at ff, 125 C, 1.89 V (ring bench, transistors) | at least 800 | 1701.1 | MHz | ff_n40C_1v89 temp=125 | 1701.1 | 1701.1 | met on the schematic |
 | least overlap of adjacent bands that cover 600 to 800 MHz at ff, 125 C, 1.89 V (ring bench, transistors) | at least 2 | 12.74 | % | ff_n40C_1v89 temp=125 | 12.74 | 12.74 | met on the schematic |
+| narrowest closed-loop -3 dB bandwidth over every band at ff, 125 C, 1.71 V (model, parameters from the block benches at that crossing) | at least 0.7 | 1.02 | MHz | ff_n40C_1v89 temp=125 vdd=1.71 | 1.02 | 1.02 | met on the schematic |
+| widest closed-loop -3 dB bandwidth over every band at ff, 125 C, 1.71 V (model) | at most 1.6 | 1.302 | MHz | ff_n40C_1v89 temp=125 vdd=1.71 | 1.302 | 1.302 | met on the schematic |
+| least phase margin over every band at ff, 125 C, 1.71 V (model) | at least 50 | 51.89 | deg | ff_n40C_1v89 temp=125 vdd=1.71 | 51.89 | 51.89 | met on the schematic |
