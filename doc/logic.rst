@@ -389,8 +389,7 @@ ratio at its next output edge or at the one after. It must be low for an early p
 window whose probe fails, or is not answered before the window ends, resets the run of windows. A standing lag of
 more than one VCO period (1.43 ns at 700 MHz) in either direction therefore never locks, while a healthy loop,
 whose divider edge sits near the reference edge, passes with about a VCO period of margin on each side. The probe
-stops once locked has risen, so a locked loop in integer mode carries no added spur. A band that drifts short after
-lock is not caught until the loop slips.
+stops once locked has risen, so a locked loop in integer mode carries no added spur.
 
 In fractional mode the modulator already moves the divider edges by up to 3.3 ns, which would hide a one-period
 probe on most edges. The probe is therefore made only on an edge whose modulator phase, the running sum of
@@ -399,6 +398,10 @@ of at most 91. Every move and return keeps N + y + shift within 3 to 12, and a r
 for an edge that allows it. No probe is made in the priming window, so the first 64 divider cycles after the
 release carry the modulator's ratios alone. The watchdog samples a toggle of the falling clk_ref edge, because on
 the rising edge it raised a false lol on a locked fractional loop.
+
+The band and I_P code are chosen at start-up and are not followed afterwards. A later change of temperature or
+supply within the specified ranges can leave the chosen band with no lock point. The loop then slips and raises lol,
+and start must be written again, with CTRL.preset clear, to repeat the search and calibration.
 
 Clock-domain crossings
 ----------------------
