@@ -40,7 +40,6 @@ def test_loop_at_the_measured_code_is_the_design_loop(tmp_path):
 
 
 def test_a_designed_loop_has_a_window_and_a_strong_integral_path_none(tmp_path):
-    # with five times the integral current no whole code keeps 50 degrees within 1.6 MHz
     run_folder(tmp_path)
     found, points, counts = tool.read_run(tmp_path)
     window = tool.target_window(found, points[("9", str(TARGET))], *counts[("9", str(TARGET))])
@@ -50,6 +49,7 @@ def test_a_designed_loop_has_a_window_and_a_strong_integral_path_none(tmp_path):
     encoded = 5 * difference * 2048 / 889
     assert window[0] <= encoded <= window[1]
 
+    # with five times the integral current no whole code keeps 50 degrees within 1.6 MHz
     strong = tmp_path / "strong"
     strong.mkdir()
     run_folder(strong, ii_scale=5.0)

@@ -16,14 +16,15 @@ def test_window_count_at_divide_by_four():
     assert window_counts(1.65e9, 128, F_REF) == pytest.approx(528)
 
 
-def test_gain_target_is_the_design_point():
-    assert 5 * design_difference(1, 256, F_REF) * 2048 / 127 == pytest.approx(GAIN_TARGET, abs=0.5)
-
-
 def encoded_target(counts):
     """GAIN_TARGET that the model's crossover gives for the sequencer's code and windows."""
     window = counts["gain_windows"] * counts["gain_window"]
     return counts["cal_code"] * design_difference(1, window, F_REF) * 2048 / 127
+
+
+def test_gain_target_is_the_design_point():
+    counts = {"cal_code": 5, "gain_windows": 2, "gain_window": 128}
+    assert encoded_target(counts) == pytest.approx(GAIN_TARGET, abs=0.5)
 
 
 def test_sequencer_aims_at_the_model_crossover():
